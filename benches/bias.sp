@@ -1,0 +1,24 @@
+cestrel_bias tail current into cestrel_inbuf, input common mode 0.45 V to 0.60 V
+
+* Keep rload equal to R1 and R2 of cestrel_inbuf. The tail current is read
+* from the drop across the two loads, which carry all of it at DC.
+.param rload=800
+
+vdd vdd 0 {vdd}
+vddbias vddbias 0 {vdd}
+
+* BALANCED INPUT, 50 OHM A SIDE
+vcm cm 0 0.45
+rckp cm ckp 50
+rckn cm ckn 50
+
+xbias nbias vddbias 0 cestrel_bias
+xinbuf ckp ckn nbias ck0 vdd 0 cestrel_inbuf
+
+.dc vcm 0.45 0.60 0.05
+.meas dc tail_current_ua find par('1e6*(2*vdd - v(xinbuf.outp) - v(xinbuf.outn))/(rload*res_scale)') at=0.45
+.meas dc tail_current_cm060_ua find par('1e6*(2*vdd - v(xinbuf.outp) - v(xinbuf.outn))/(rload*res_scale)') at=0.60
+.meas dc nbias_mv find par('1e3*v(nbias)') at=0.45
+.meas dc bias_power_mw find par('-1e3*vdd*i(vddbias)') at=0.45
+
+.end

@@ -1,0 +1,155 @@
+// Cestrel control logic: register port, loop filter, code tracking and lock detection.
+module cestrel_ctrl (
+  input  logic       ckdiv,
+  input  logic       rst_n,
+  input  logic       late,
+  input  logic       clk_ok,
+
+  // REGISTER PORT
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+
+  // LINE CODE
+  output logic [7:0] coarse_sel,
+  output logic [7:0] bank,
+  output logic       fine_on,
+  output logic       fine_off,
+  output logic       fine_vfine,
+  output logic [3:0] dac_gray,
+
+  // STATUS
+  output logic       lock,
+  output logic       cal_fail
+);
+
+  logic       reset_n;
+  /* verilator lint_off SYNCASYNCNET */
+  logic       clock_ok;    // asynchronous clear of the lock detector, sampled by the sticky bit
+  /* verilator lint_on SYNCASYNCNET */
+
+  logic       enable;
+  logic       manual;
+  logic       trusted_start;
+  logic       code_write;
+  logic [2:0] coarse_set;
+  logic [7:0] fine_set;
+  logic [3:0] k;
+  logic [4:0] lock_count;
+
+  logic [2:0] state;
+  logic       load;
+  logic       run;
+  logic       start;
+
+  logic       move_up;
+  logic       move_down;
+  logic       busy;
+  logic       lost;
+  logic [2:0] coarse_code;
+  logic [7:0] fine_code;
+
+  // RESETS
+  cestrel_reset_sync u_reset_sync (
+    .clk     (ckdiv),
+    .clear_n (rst_n),
+    .sync_n  (reset_n)
+  );
+
+  // A stopped clock clears LOCK through this clear with no clock edge needed.
+  cestrel_reset_sync u_clock_sync (
+    .clk     (ckdiv),
+    .clear_n (rst_n & clk_ok),
+    .sync_n  (clock_ok)
+  );
+
+  // REGISTERS
+  cestrel_regs u_regs (
+    .clk           (ckdiv),
+    .reset_n       (reset_n),
+    .clock_ok      (clock_ok),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (reg_rdata),
+    .lock          (lock),
+    .lost          (lost),
+    .cal_fail      (cal_fail),
+    .state         (state),
+    .coarse_code   (coarse_code),
+    .fine_code     (fine_code),
+    .enable        (enable),
+    .manual        (manual),
+    .trusted_start (trusted_start),
+    .code_write    (code_write),
+    .coarse_set    (coarse_set),
+    .fine_set      (fine_set),
+    .k             (k),
+    .lock_count    (lock_count)
+  );
+
+  // SEQUENCER
+  cestrel_sequencer u_sequencer (
+    .clk           (ckdiv),
+    .reset_n       (reset_n),
+    .enable        (enable),
+    .manual        (manual),
+    .trusted_start (trusted_start),
+    .code_write    (code_write),
+    .state         (state),
+    .load          (load),
+    .run           (run),
+    .start         (start)
+  );
+
+  // LOOP FILTER
+  cestrel_filter u_filter (
+    .clk       (ckdiv),
+    .reset_n   (reset_n),
+    .run       (run),
+    .hold      (busy || load),
+    .late      (late),
+    .k         (k),
+    .move_up   (move_up),
+    .move_down (move_down)
+  );
+
+  // CODE TRACKING
+  cestrel_track u_track (
+    .clk         (ckdiv),
+    .reset_n     (reset_n),
+    .load        (load),
+    .load_coarse (coarse_set),
+    .load_fine   (fine_set),
+    .move_up     (move_up),
+    .move_down   (move_down),
+    .coarse_code (coarse_code),
+    .fine_code   (fine_code),
+    .busy        (busy),
+    .coarse_sel  (coarse_sel),
+    .bank        (bank),
+    .fine_on     (fine_on),
+    .fine_off    (fine_off),
+    .fine_vfine  (fine_vfine),
+    .dac_gray    (dac_gray)
+  );
+
+  // LOCK DETECTION
+  cestrel_lockdet u_lockdet (
+    .clk        (ckdiv),
+    .clear_n    (clock_ok),
+    .run        (run),
+    .start      (start),
+    .move_up    (move_up),
+    .move_down  (move_down),
+    .fine_code  (fine_code),
+    .lock_count (lock_count),
+    .lock       (lock),
+    .lost       (lost)
+  );
+
+  // Calibration can only fail in the search, which this logic does not hold yet.
+  assign cal_fail = 1'b0;
+
+endmodule

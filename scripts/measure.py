@@ -1,0 +1,126 @@
+"""Edge timing and lock figures from ngspice wrdata tables."""
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+def read_table(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = [name.lower() for name in lines[0]]
+    columns = {}
+    for name in ["time"] + list(names):
+        key = name.lower()
+        if key not in header:
+            raise MeasureError(f"{path} has no column {name}")
+        columns[name] = header.index(key)
+    table = {name: [] for name in columns}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number} is not numeric") from error
+        if any(math.isnan(value) for value in values):
+            raise MeasureError(f"{path}:{number} holds nan")
+        for name, index in columns.items():
+            table[name].append(values[index])
+    if len(table["time"]) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    if any(b < a for a, b in zip(table["time"], table["time"][1:])):
+        raise MeasureError(f"{path} time does not increase")
+    return table
+
+
+# EDGES
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in one direction, interpolated linearly."""
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            fraction = (level - before) / (after - before)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def paired_delays(reference_edges, signal_edges, window):
+    """Delay from each reference edge to the first signal edge within window after it."""
+    delays = []
+    position = 0
+    for edge in reference_edges:
+        while position < len(signal_edges) and signal_edges[position] < edge:
+            position += 1
+        if position == len(signal_edges):
+            break
+        delay = signal_edges[position] - edge
+        if delay <= window:
+            delays.append(delay)
+    return delays
+
+
+# LOCK
+def sample_code(time, bits, at, level):
+    """Unsigned code of bit traces (most significant first) sampled at one time."""
+    index = next((i for i, t in enumerate(time) if t >= at), None)
+    if index is None:
+        raise MeasureError(f"no sample at or after {at}")
+    code = 0
+    for trace in bits:
+        code = 2 * code + (1 if trace[index] > level else 0)
+    return code
+
+
+def lock_start(time, lock, level):
+    """Time from which lock stays high to the end, or None."""
+    if lock[-1] <= level:
+        return None
+    start = None
+    for index in range(len(lock) - 1, -1, -1):
+        if lock[index] <= level:
+            start = time[index + 1]
+            break
+    return time[0] if start is None else start
+
+
+def loop_figures(table, vdd, period, code_names):
+    """Lock flag, static quarter-phase error and code spread from a whole-loop table."""
+    level = vdd / 2
+    time = table["time"]
+    figures = {"locked": 0}
+    start = lock_start(time, table["lock"], level)
+    if start is None:
+        return figures
+    edges0 = [t for t in crossings(time, table["out0"], level) if t >= start]
+    edges90 = [t for t in crossings(time, table["out90"], level) if t >= start]
+    if len(edges0) < 2:
+        raise MeasureError("fewer than two OUT0 edges after lock")
+    bits = [table[name] for name in code_names]
+    codes = [sample_code(time, bits, edge, level) for edge in edges0]
+    delays = paired_delays(edges0, edges90, period)
+    if not delays:
+        raise MeasureError("no OUT90 edge follows OUT0 within a period after lock")
+    error = sum(delays) / len(delays) - period / 4
+    figures.update({
+        "locked": 1 if max(codes) - min(codes) <= 1 else 0,
+        "lock_ns": start * 1e9,
+        "qerr_abs_ps": abs(error) * 1e12,
+        "qerr_ps": error * 1e12,
+        "locked_cycles": len(delays),
+        "code_min": min(codes),
+        "code_max": max(codes),
+    })
+    return figures

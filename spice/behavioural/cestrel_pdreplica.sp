@@ -1,0 +1,6 @@
+* Behavioural stand-in: cestrel_pdreplica
+
+.subckt cestrel_pdreplica IN OUT VDD VSS
+Adelay IN OUT replica_delay
+.model replica_delay delay(delay=12p buffer_size=20000)
+.ends cestrel_pdreplica

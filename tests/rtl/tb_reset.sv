@@ -1,0 +1,121 @@
+// Reset testbench: every output of cestrel_ctrl must be known from reset on.
+`timescale 1ns/1ps
+module tb_reset;
+
+  logic       ckdiv = 1'b0;
+  logic       rst_n;
+  logic       late = 1'bx;
+  logic       clk_ok;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic [7:0] coarse_sel;
+  logic [7:0] bank;
+  logic       fine_on;
+  logic       fine_off;
+  logic       fine_vfine;
+  logic [3:0] dac_gray;
+  logic       lock;
+  logic       cal_fail;
+
+  int checks = 0;
+  int failures = 0;
+
+  cestrel_ctrl dut (.*);
+
+  bit clock_running = 1'b0;
+  always begin
+    #1.25;
+    if (clock_running) ckdiv = ~ckdiv;
+  end
+
+  // Every output bit, checked one by one because Icarus misreads $isunknown of a concatenation.
+  logic [32:0] outputs;
+  assign outputs = {reg_rdata, coarse_sel, bank, fine_on, fine_off, fine_vfine, dac_gray, lock, cal_fail};
+
+  task automatic check_known(input string what);
+    checks++;
+    for (int i = 0; i < 33; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+        failures++;
+        $display("FAIL %0t: %s: output bit %0d is %b (%b)", $time, what, i, outputs[i], outputs);
+        return;
+      end
+  endtask
+
+  task automatic check_reset_code(input string what);
+    checks++;
+    if (!(coarse_sel == 8'h01 && bank == 8'h00 && dac_gray == 4'h0 && fine_vfine === 1'b1 && fine_on === 1'b0
+          && fine_off === 1'b0 && lock === 1'b0 && cal_fail === 1'b0)) begin
+      failures++;
+      $display("FAIL %0t: %s: outputs %b are not the reset code", $time, what, outputs);
+    end
+  endtask
+
+  bit watching = 1'b0;
+  always @(ckdiv) if (watching) begin
+    #0.3;
+    check_known("while running");
+  end
+
+  task automatic write(input int address, input int data);
+    @(negedge ckdiv);
+    reg_addr  = 4'(address);
+    reg_wdata = 8'(data);
+    reg_we    = 1'b1;
+    @(negedge ckdiv);
+    reg_we    = 1'b0;
+  endtask
+
+  initial begin
+    // RESET WITH NO CLOCK AND NO CLOCK DETECTOR
+    // Every flop and input starts unknown, as at power-up, until reset is asserted.
+    #0.5 rst_n = 1'b0;
+    clk_ok = 1'b0;
+    #0.5;
+    check_known("reset, no clock");
+    check_reset_code("reset, no clock");
+
+    // CLOCK RUNS UNDER RESET, DETECTOR STILL LOW
+    clock_running = 1'b1;
+    watching = 1'b1;
+    repeat (10) @(negedge ckdiv);
+    check_reset_code("reset with the clock running");
+    clk_ok = 1'b1;
+    repeat (5) @(negedge ckdiv);
+
+    // RELEASE, IDLE WITH AN UNKNOWN DECISION
+    rst_n = 1'b1;
+    repeat (200) @(negedge ckdiv);
+    check_reset_code("idle after reset");
+    for (int a = 0; a < 16; a++) begin
+      reg_addr = 4'(a);
+      repeat (2) @(negedge ckdiv);
+    end
+
+    // RESET IN THE MIDDLE OF TRACKING
+    late = 1'b1;
+    write(4'h6, 8'd15);
+    write(4'h1, 8'h09);
+    repeat (40) @(negedge ckdiv);
+    checks++;
+    if (bank == 8'h00) begin
+      failures++;
+      $display("FAIL %0t: tracking did not cross the first bank boundary", $time);
+    end
+    #0.4 rst_n = 1'b0;
+    #0.1 check_known("asynchronous reset while tracking");
+    check_reset_code("asynchronous reset while tracking");
+    late = 1'bx;
+    repeat (5) @(negedge ckdiv);
+    rst_n = 1'b1;
+    repeat (100) @(negedge ckdiv);
+    check_reset_code("idle after the second reset");
+
+    $display("tb_reset: %0d checks, %0d failures", checks, failures);
+    if (failures != 0) $fatal(1, "tb_reset failed");
+    $finish;
+  end
+
+endmodule
