@@ -1,13 +1,16 @@
-PYTHON ?= $(or $(PYTHON_EXE),python3)
+PYTHON ?= python3
+VENV := build/venv
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
+MAIN_RUN := build/signoff/cestrel.sim.loop/spec/loop/tt_wire_scale_1.0
 
 CELLS := $(basename $(notdir $(wildcard xschem/cestrel_*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/devices/*.sym)
+RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists rtl setup loop test signoff clean
 
-all: netlists
+all: netlists rtl
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -18,9 +21,33 @@ build/netlist/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc scripts/wirecap.p
 	@test -s build/xschem/raw/$*.spice || { cat build/xschem/$*.log; exit 1; }
 	$(PYTHON) scripts/wirecap.py build/xschem/raw/$*.spice $@
 
+# LOGIC
+rtl: build/rtl/lint.ok build/rtl/synth.ok
+
+build/rtl/lint.ok: $(RTL)
+	@mkdir -p $(@D)
+	verilator --lint-only -Wall --top-module cestrel_ctrl $(RTL)
+	@touch $@
+
+build/rtl/synth.ok: $(RTL)
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top cestrel_ctrl; synth -top cestrel_ctrl; stat"
+	@touch $@
+
+# MAIN JOB
+setup:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet matplotlib
+
+loop: all
+	signoff sim signoff/cestrel.toml loop --corner tt --at wire_scale=1.0
+	@mkdir -p doc/plots
+	$(VENV)/bin/python scripts/plot_lock.py $(MAIN_RUN)/loop.txt 0.70 doc/plots/lock_transient.png
+
 # TESTS
-test:
+test: all
 	$(PYTHON) -m unittest discover -s tests -v
+	sh tests/rtl/run.sh
 
 signoff: all
 	signoff run signoff/cestrel.toml

@@ -33,10 +33,17 @@ def main(argv):
         if later and later[0] - edge <= PERIOD:
             errors.append((edge, (later[0] - edge - PERIOD / 4) * 1e12))
 
+    # Show the run from just after the warm-start load, where the code leaves its reset value.
+    load = next((edge for edge, code in zip(edges0, codes) if code != codes[0]), edges0[0])
+    start = load + 1e-9
+    kept = [(edge, code) for edge, code in zip(edges0, codes) if edge >= start]
+    errors = [(edge, error) for edge, error in errors if edge >= start]
+    samples = [(t, v) for t, v in zip(time, table["v(mon_lock)"]) if t >= start]
+
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.2))
-    axes[0].step([t * 1e9 for t in edges0], codes, where="post")
+    axes[0].step([edge * 1e9 for edge, _ in kept], [code for _, code in kept], where="post")
     axes[0].set_ylabel("fine code f")
-    axes[1].plot([t * 1e9 for t in time], [v / vdd for v in table["v(mon_lock)"]])
+    axes[1].plot([t * 1e9 for t, _ in samples], [v / vdd for _, v in samples])
     axes[1].set_ylabel("LOCK")
     axes[2].plot([t * 1e9 for t, _ in errors], [e for _, e in errors], ".", markersize=2)
     axes[2].set_ylabel("OUT90 - OUT0 - T/4 (ps)")

@@ -36,7 +36,7 @@ module cestrel_loop_host (
   cestrel_ctrl u_ctrl (.*);
 
   // START CODES
-  localparam int WRITES = 5;
+  localparam int WRITES = 4;
   localparam int READS = 6;
 
   int         coarse_start;
@@ -52,8 +52,9 @@ module cestrel_loop_host (
     if (fine_start < 0 || fine_start > 143)          $fatal(1, "cestrel_loop_host: +fine=%0d outside 0 to 143", fine_start);
     $display("host: trusted warm start at coarse %0d, f %0d", coarse_start, fine_start);
 
-    write_address = '{4'h3, 4'h4, 4'h5, 4'h6, 4'h1};
-    write_data    = '{8'd4, 8'd2, 8'(coarse_start), 8'(fine_start), 8'h09};
+    // K keeps its reset value of 4 and is read back below, which saves a write cycle.
+    write_address = '{4'h4, 4'h5, 4'h6, 4'h1};
+    write_data    = '{8'd2, 8'(coarse_start), 8'(fine_start), 8'h09};
     read_address  = '{4'h3, 4'h4, 4'h5, 4'h6, 4'h7, 4'h8};
   end
 
@@ -74,7 +75,7 @@ module cestrel_loop_host (
       wait_count  <= 0;
       write_index <= 0;
       read_index  <= 0;
-    end else if (wait_count < 4) begin
+    end else if (wait_count < 2) begin
       if (clk_ok) wait_count <= wait_count + 1;
     end else if (write_index < WRITES) begin
       reg_addr    <= write_address[write_index];

@@ -1,0 +1,111 @@
+import re
+
+TAPS = 8
+BANK_UNITS = 8
+DAC_CODES = 16
+BANK_TOP = BANK_UNITS * DAC_CODES      # f = 128: every bank unit on, fine line off
+RAIL = BANK_TOP + DAC_CODES            # f = 144: fine line on the on rail, the highest code
+SWEPT_TAPS = (0, TAPS - 1)
+
+MEASURE = re.compile(r"^d_(\d+)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+FAILURE = re.compile(r"error|fail|abort|too small|converge|\bnan\b", re.IGNORECASE)
+
+
+class LineError(Exception):
+    pass
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def sweep_codes():
+    codes = []
+    for tap in range(TAPS):
+        if tap in SWEPT_TAPS:
+            codes += [(tap, f) for f in range(RAIL + 1)]
+        else:
+            codes += [(tap, f) for f in (0, BANK_TOP, RAIL)]
+    return codes
+
+
+def buffer_codes():
+    return [(tap, f) for tap in range(TAPS) for f in (0, BANK_TOP, RAIL)]
+
+
+def line_state(tap, f):
+    """Control-line state of one code: tap, bank units on, DAC code and fine-line mode."""
+    if not 0 <= tap < TAPS or not 0 <= f <= RAIL:
+        raise LineError(f"code {tap}/{f} is out of range")
+    if f == RAIL:
+        return {"tap": tap, "units": BANK_UNITS, "dac": DAC_CODES - 1, "fine": "on"}
+    return {"tap": tap, "units": f // DAC_CODES, "dac": f % DAC_CODES, "fine": "vfine"}
+
+
+def parse_delays(text, codes):
+    """Delays in ps, keyed by (tap, f), from the ngspice output of the line decks."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise LineError(f"simulation reported: {line.strip()}")
+    delays = {}
+    for match in MEASURE.finditer(text):
+        code = (int(match.group(1)), int(match.group(2)))
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise LineError(f"unreadable delay for code {code}: {match.group(3)}")
+        if code in delays:
+            raise LineError(f"code {code} measured twice")
+        if not 0 < value < 1e-9:
+            raise LineError(f"delay of code {code} is {value} s, outside 0 to 1 ns")
+        delays[code] = value * 1e12
+    missing = [code for code in codes if code not in delays]
+    if missing:
+        raise LineError(f"{len(missing)} codes not measured, first {missing[0]}")
+    return delays
+
+
+def figures(delays, driven=None):
+    """The five line figures. With a code-buffer pass (driven), the end codes come from it."""
+    ends = delays if driven is None else driven
+
+    def delay(table, tap, f):
+        if (tap, f) not in table:
+            raise LineError(f"code {tap}/{f} not measured")
+        return table[(tap, f)]
+
+    # coarse steps against the bank range at the setting below
+    ratios = []
+    for tap in range(TAPS - 1):
+        step = delay(ends, tap + 1, 0) - delay(ends, tap, 0)
+        if step <= 0:
+            raise LineError(f"coarse step {tap} to {tap + 1} is not positive ({step:.3f} ps)")
+        ratios.append((delay(ends, tap, BANK_TOP) - delay(ends, tap, 0)) / step)
+
+    # single-code steps of the full sweeps
+    lsb = 0.0
+    for tap in SWEPT_TAPS:
+        for f in range(RAIL):
+            lsb = max(lsb, abs(delay(delays, tap, f + 1) - delay(delays, tap, f)))
+
+    # every measured pair of neighbouring codes within one coarse setting
+    falls = 0
+    for table in [delays] + ([driven] if driven is not None else []):
+        for tap in range(TAPS):
+            measured = sorted(f for (t, f) in table if t == tap)
+            for low, high in zip(measured, measured[1:]):
+                if table[(tap, high)] < table[(tap, low)]:
+                    falls += 1
+
+    return {
+        "seg_delay_min_ps": delay(ends, 0, 0),
+        "seg_delay_max_ps": delay(ends, TAPS - 1, RAIL),
+        "bank_over_coarse": min(ratios),
+        "lsb_max_ps": lsb,
+        "nonmonotonic_steps": falls,
+    }
+
+
+def format_figures(values):
+    digits = {"seg_delay_min_ps": 3, "seg_delay_max_ps": 3, "bank_over_coarse": 3, "lsb_max_ps": 4, "nonmonotonic_steps": 0}
+    return [f"{name} = {values[name]:.{digits[name]}f}" for name in digits]

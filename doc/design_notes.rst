@@ -1,0 +1,56 @@
+Design notes
+============
+
+Each note records a design failure met while building the first closed loop, with its cause and the fix. Figures name the bench and corner that showed them, and all come from the schematic netlists unless stated.
+
+Delay segment and DAC
+---------------------
+
+- Early sizing decks left out junction areas and wire loads and under-read the segment delay by about 35%. Sizing now uses only the netlisted xschem schematics, which carry both.
+- A stronger driver on tap T0 made the first coarse step 25% larger than the rest and pulled the bank over coarse ratio down to 1.11. Every tap is now driven by the same 6-fin inverter.
+- The last tap had no following stage and gave a short last coarse step. A dummy gate now loads T7 like the other taps.
+- Units drawn at l=20n raised the lowest-code delay at ss_hot by about 10 ps through their off-state load. The units are drawn at l=128n.
+- A DAC tree of 2-fin lvt gates with 1-fin select inverters left 0.74, then 0.30, of a step after 1 ns at ss_hot. The tree is 8-fin slvt with 4-fin select inverters (0.22 of a step at ss_hot, dac bench).
+- The vfine ripple from the units' kickback stays above a quarter of the smallest step at tt (0.36) and ff_cold (0.59) in the dac bench. A larger decoupling capacitor breaks the 1 ns settling at ss_hot and a stiffer string costs power, so the row stays on the pending list.
+- In the line bench, turning units on while node C was high dragged C down by 200 mV and read the unit step 6% low. The drive edge now waits until the lines and C have settled, and the bench fails if they have not.
+
+Code buffer and clock detector
+------------------------------
+
+- With the clocked PMOS of the TSPC output stage at the supply side, the internal node shared charge onto a held-low output, which sat at 0.22 V for the whole hold phase. The clocked PMOS is now next to the output.
+- Strengthening one flop stage moved the exchange skew to 4.5 ps at tt, and the larger segment unit moved it to -3.8 ps. A 2-fin output NMOS, a 3n/2p predriver and a 6n/10p line driver bring it to 0.28 ps at tt and 1.30 ps at ff_cold (codebuf bench).
+- The codebuf flops are dynamic and hold no defined state at an operating point. At ss_hot the fine-line driver then fights the DAC and holds FINE at 0.56 V. Benches that start from an operating point either clock the flops before they measure or keep the driver off the fine line, and the whole-loop run starts from zero with the supply ramping.
+
+Phase detector and divider
+--------------------------
+
+- A mid-rail resistor reference on the StrongARM made the aperture far more corner-sensitive than the replica (slow-to-fast ratio 2.7 against 1.8) and misread by about 5 ps. The reference side is the complement of the data through a matched inverter.
+- The NAND SR latch loaded the StrongARM outputs by its stored state and gave 1.7 ps of hysteresis. The outputs now drive set PMOS devices of a 1-fin cross-coupled latch.
+- The StrongARM stalled at mid-rail when an input swung off during regeneration. Clocked 3-fin devices (NKA, NKB) keep a path from each internal node to the tail.
+- Removing the internal-node resets moved the offset to -3.5 to -5.3 ps. The resets stay.
+- Retiming straight from the SR latch left 20 to 25 ps of margin, because the divider delay is close to the resolve time. A half-cycle latch open while CKR is low now feeds the retiming flop, which samples on the falling CKDIV edge (75 ps of margin at ss_hot, 4.0 GHz, pd bench).
+- The TSPC divider has no DC operating point at ss_hot and ff_cold. Its bench ramps the supply from zero.
+
+Input buffer and bias
+---------------------
+
+- A feedback resistor from the first inverter's output to its input set the duty cycle by the inverter threshold and gave about 1% of offset. The AC-coupled input is biased from a separate replica inverter instead.
+- At ss_hot with no clock, every stage sat at its threshold and ck0 rested at mid-rail. The second and third inverters have raised thresholds (7/6 and 14/12 fins), so ck0 rests at a rail.
+- A bias current set by a resistor from VDD spread by +30% and -21% over corners. A beta multiplier holds it to -2% and +2% (bias bench).
+- An slvt input pair at ss_hot and 0.60 V common mode went into triode, with a gain of 0.8. A 96-fin lvt pair with 800 ohm loads gives a gain of 1.96 there (inbuf bench).
+
+Control logic
+-------------
+
+- A four-step bank crossing left the fine line undriven for half a cycle in both directions, because the codebuf applies FON and FOFF on the falling CKDIV edge while fine_vfine moves on the rising edge. The crossing takes five steps, and each change of the fine line's source connects the new source before the old one is released.
+
+Whole-loop bench
+----------------
+
+- The first lock-point search bisected the coarse setting as if the detector decision were monotonic over the whole range. The detector knows the phase only modulo one period, so the search settled on the highest coarse setting at two periods. The search now scans coarse settings upward from the lowest code, as the start-up does.
+- A behavioural stand-in named its digital nodes b0 and c0, which ngspice takes as the ports B0 and C0 because node names ignore case. Bank and select lines sat at half the supply. The stand-in nodes now carry a suffix.
+- The Icarus shim of d_cosim hangs on a port wider than 32 bits. The cosimulation host splits its outputs over two ports.
+- A $fatal in the host prints its line but does not stop ngspice, which exits with code 0. The bench fails on any FATAL line in the log.
+- Dynamic gmin stepping crashed ngspice on the deck with design-aid stand-ins, and with every block on transistors no stepping method found an operating point. The whole-loop run starts from zero with the supply ramping up in 0.5 ns, as at power-up.
+- With the lock-point search holding the code lines on ideal sources, the warm start came out two to three codes below the lock point of the transistor loop, because the codebuf lines carry the units' kickback. The search now drives the lines through cestrel_codebuf.
+- A 2 ps maximum step moved OUT90 against OUT0 by 0.32 ps compared with 0.5 ps, and 1 ps moved it by 0.07 ps (whole-loop deck at tt, first 4 ns). The loop keeps a 1 ps maximum step, and the lock-point search, which only places the warm start, uses 2 ps.

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, and S1 to S5 from a second reading of the plan and the specification. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the coarse step capped at 16 ps at slow and a slow-to-fast ratio of 2.27, the highest code at ff_cold reaches 83 to 85 ps, so a 3.0 GHz input ends in CAL_FAIL.
+     - serious
+     - The coarse step is a floor set from the measured ratio r, (92 r - 56)/8.45, with a bank over coarse ratio of 1.3 and the DAC string evened at ss_hot.
+     - line bench, rows segment_delay_min, segment_delay_max, bank_overlap, segment_lsb and monotonic
+   * - R2
+     - The whole-loop run at K = 1 from 6 steps off never declares lock, and at K = 4 with a lock count of 16 it needs about 2 hours a corner.
+     - serious
+     - The run uses K = 4, a trusted warm start 2 fine steps off and a lock count of 2, on a deck of about 700 devices.
+     - loop bench, rows lock_typical and lock_corners; model_agreement is pending (``cestrel:spec:model_agreement``)
+   * - R3
+     - A lock point on a bank boundary never declares lock, because the filter counts stale decisions during a crossing.
+     - serious
+     - The filter accumulator is cleared and held until a crossing has finished and its effect has passed the latency. The DAC settles within 1 ns.
+     - logic unit bench ``tests/rtl/tb_ctrl.sv`` (lock point on a bank boundary for K = 1 to 8, drift both ways); the model dither run is pending (``cestrel:spec:dither``)
+   * - R4
+     - The bank exchange moves an OUT90 edge by a whole bank unit when the bank line and the fine line switch at different times.
+     - serious
+     - The fine line has three states. The exchange swaps two rail-driven lines through matched codebuf drivers on one CKDIV edge.
+     - codebuf bench row exchange_skew; the line bench crossing at the worst update phase is pending (``line_crossing``)
+   * - R5
+     - A warm start at coarse 3 at 4.0 GHz and ss_hot locks to two periods and raises LOCK.
+     - serious
+     - A plain warm start runs the coarse scan first. Only a trusted warm start skips it.
+     - not built yet (``cestrel:spec:logic_cases``)
+   * - R6
+     - When the forwarded clock stops, LOCK stays high because the logic has no clock.
+     - serious
+     - cestrel_clkdet clears LOCK asynchronously after about 20 ns without CKDIV and sets the sticky loss-of-lock bit.
+     - clkdet bench rows clkdet_flag_low and clkdet_flag_high; logic unit bench (clk_ok clear with the clock stopped); the restart on the returning clock is pending (``cestrel:spec:logic_cases``)
+   * - R7
+     - The detector aperture and unequal fanout loads put OUT90 3.5 to 4.5 ps late.
+     - serious
+     - A replica of the detector clock path sits in the master input path, and every fanout buffer is a copy of the segment output stage with a segment input as its load.
+     - pd bench row pd_offset, measured from fanout outputs with real loads; loop bench row quarter_phase_error; the mismatch bench is pending (``cestrel:spec:quarter_phase_sigma``)
+   * - R8
+     - The line and loop benches exceed their CPU time, 6 CPU hours in all.
+     - serious
+     - Each line code is a short transient from its own operating point. Each bench has a CPU budget.
+     - run times in the datasheet
+   * - R9
+     - The input buffer alone breaks the jitter budget at 150 mVppd.
+     - moderate
+     - The minimum swing is 400 mVppd, and the buffer gets 0.45 mW and a 0.15 ps sub-budget.
+     - inbuf bench at 400 mVppd; the jitter bench is pending (``cestrel:spec:random_jitter``)
+   * - R10
+     - Tracking room after lock is 0.15 to 0.2 coarse step, about 20 C or 15 mV of drift.
+     - moderate
+     - None in the circuit. The datasheet will state the drift covered, and loss of lock is flagged at either end of f.
+     - logic unit bench (loss of lock at f = 0 and 143); the drift figure is pending (``tracking_drift``)
+   * - R11
+     - At 4.05 GHz and slow, the lowest master delay reads as long, and the start-up locks at two periods.
+     - moderate
+     - A project row holds the lowest-code segment delay to 56 ps at every corner.
+     - line bench row segment_delay_min_budget
+   * - R12
+     - A move in lock takes K + 2(L - 1) cycles, not K, and a large K pushes lock past 2 us.
+     - minor
+     - K resets to 4 and is capped at 8, bank and fine are searched by binary steps, and the lock count resets to 8.
+     - register unit bench (reset values and clamping); the model lock-time rows are pending (``cestrel:spec:lock_time_3g0``, ``cestrel:spec:lock_time_4g0``)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Routed logic can skew the bank input and the fine-line rail input by 30 ps, so during an exchange both units are on or both off and an edge moves by a whole bank unit.
+     - serious
+     - cestrel_codebuf retimes B0 to B7, FON and FOFF in flops on its own local CKDIV branch, on the falling edge, directly ahead of the matched drivers.
+     - codebuf bench row exchange_skew, with the inputs skewed by 30 ps in both orders; the line bench with skewed logic inputs is pending (``line_crossing``)
+   * - S2
+     - Supply or temperature drift after lock uses up the fine range at the fast corner, LOCK falls, and nothing restarts the search.
+     - serious
+     - The search restarts when f reaches either end. Loss of lock is already declared there.
+     - loss of lock at the ends in the logic unit bench; the restart and the model drift cases are pending (``restart_on_range_end``)
+   * - S3
+     - With detector jitter and the lock point on a code, strictly alternating moves are rare, and lock can take over 2 us.
+     - moderate
+     - Lock is declared when the code has stayed within three adjacent levels over the last N moves with at least one reversal.
+     - logic unit bench ``tests/rtl/tb_lockdet.sv`` (dither locks, ramp does not); the model lock-time cases with jitter are pending (``cestrel:spec:lock_time_3g0``)
+   * - S4
+     - Binary DAC select bits with a late MSB pass through 0000 or 1111 between 7 and 8, so vfine glitches by up to 2.4 steps on every dither cycle.
+     - moderate
+     - The DAC code is Gray coded, and the transmission-gate tree is ordered so that each fine move changes one select bit.
+     - logic unit bench (one Gray bit a move); the 7-to-8 transition in the line bench is pending (``line_crossing``)
+   * - S5
+     - The line bench loads the code buffer and the DAC with one segment, while they drive five.
+     - moderate
+     - Every control line and vfine in the line bench carries the bank and fine units of the other four segments.
+     - line bench; ripple and crossing at the real clock phases are pending (``line_crossing``)
