@@ -16,7 +16,7 @@ FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
 FINE_MAX = 143
 WARM_OFFSET = 2
-RUN_NS = 75.0
+RUN_NS = 85.0
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 HOST = ROOT / "benches" / "loop" / "cestrel_loop_host.sv"
@@ -69,7 +69,11 @@ def header_lines(behavioural):
 
 
 def search_deck(coarse, fine, behavioural):
-    """Master path, detector and code path with the logic outputs held at one code."""
+    """Both lines, detector and code path with the logic outputs held at one code.
+
+    The slave stays in, because its units kick the shared code lines at their own
+    phase and move the lock point by about a code.
+    """
     sel = " ".join(f"SEL{i}" for i in range(8))
     selb = " ".join(f"SELB{i}" for i in range(8))
     bank = " ".join(f"BANK{i}" for i in range(8))
@@ -83,6 +87,10 @@ def search_deck(coarse, fine, behavioural):
         "Xfan_master ck0 ck_master vdd 0 cestrel_fanout",
         "Xfan_ref ck0 ck_ref vdd 0 cestrel_fanout",
         f"Xmaster ck_master ckd {sel} {selb} {bank} FINE vdd 0 cestrel_master",
+        "Xfan_slave ck0 ck_slave vdd 0 cestrel_fanout",
+        f"Xslave ck_slave ck90 {sel} {selb} {bank} FINE vdd 0 cestrel_slave",
+        "Xout90 ck90 out90 vdd 0 cestrel_outbuf",
+        "Cout90 out90 0 20f",
         "Xpd ck_ref ckd ckdiv late vdd 0 cestrel_pd",
         "Nlate_n late_b late 0 0 nmos_lvt l=20n nfin=2",
         "Nlate_p late_b late vdd vdd pmos_lvt l=20n nfin=2",
@@ -182,8 +190,10 @@ def decision(work, coarse, fine, behavioural, count):
 def find_lock_point(work, behavioural):
     """Coarse setting and lowest f at which the detector stops asking for more delay.
 
-    The detector only knows the phase modulo one period, so the coarse
-    setting is scanned upward from the lowest code, as the start-up does.
+    The detector reads the sign right only for master delays between half a
+    period and one and a half periods. As the start-up does, the coarse setting
+    steps up from the lowest code until the detector has asked for more delay
+    and then asks for less.
     """
     count = 0
 
@@ -192,11 +202,16 @@ def find_lock_point(work, behavioural):
         count += 1
         return decision(work, coarse, fine, behavioural, count)
 
-    if not late(0, 0):
-        raise BenchError("the line is longer than one period at the lowest code")
-    coarse = next((c for c in range(8) if not late(c, FINE_MAX)), None)
+    asked_more = late(0, 0)
+    coarse = None
+    for setting in range(8):
+        if late(setting, FINE_MAX):
+            asked_more = True
+        elif asked_more:
+            coarse = setting
+            break
     if coarse is None:
-        raise BenchError("the line is shorter than one period at the highest code")
+        raise BenchError("the detector never asks for less delay up to the highest code")
     if coarse > 0 and not late(coarse, 0):
         raise BenchError(f"no lock point inside coarse setting {coarse}")
     low, high = 0, FINE_MAX

@@ -1,0 +1,88 @@
+Cestrel datasheet
+=================
+
+Cestrel is a receive-side clock DLL for a die-to-die link. It takes the forwarded clock, 3.0 to 4.0 GHz, and returns a copy delayed by a quarter period (OUT90) together with a matched reference copy (OUT0). It is a pre-layout design on the ASAP7 models at 0.7 V within 5%, from -40 to 125 C. Every figure below comes from ngspice on the netlisted xschem schematics, with junction areas and an estimated wire load of 0.15 fF on every local net, unless a row says otherwise.
+
+Operation
+---------
+
+A master line of four segments, behind a replica of the detector clock path, is locked to one period of ck0. A StrongARM phase detector samples the master output on the rising edge of the reference copy of ck0 and retimes its decision on CKDIV. The control logic accumulates the decisions in a bang-bang filter (threshold K, reset value 4) and moves a single code shared by all five segments. The slave segment takes the same code, so OUT90 follows OUT0 by a quarter period.
+
+Each segment is tuned in three steps, after the coarse tuning of an LC synthesizer in "A Frequency Synthesizer for MB-OFDM UWB with Fine Resolution VCO Tuning Scheme" (section II.2, Fig. 3 and Fig. 4) and its conference version "A frequency synthesizer and sub-band generator for MB-OFDM UWB" (section II.2):
+
+- a 3-bit coarse tap select picks one of eight taps of a chain after the loaded stages,
+- an eight-unit thermometer bank of NMOS MOS capacitors loads node C of the segment, each unit on when its drive line is at VSS,
+- a ninth unit of the same size has its drive line on vfine, set by a 4-bit resistor-string DAC from the off level (VDD) to one step short of the on level, so sixteen DAC steps make one bank step.
+
+The loop tracks with one fine code a coarse setting, f = 16 b + d, where b counts the bank units on and d is the DAC code. A bank boundary is crossed in five steps, one CKDIV cycle each, so no edge moves by more than one fine step. The code buffer retimes the bank lines and the two rail states of the fine line on its own CKDIV branch, so a bank unit and the fine line exchange on one edge whatever the skew of the routed logic. The DAC code is Gray coded, so every fine move changes one select bit.
+
+Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
+
+Not built yet
+-------------
+
+The first closed loop holds every analog block on transistors and the logic as RTL. The three-step search, the start-up sequencer, the checked warm start, CAL_FAIL, the restart after loss of lock, the real-number model, the mismatch, jitter and power benches, the logic bench and flow, and the faults are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cell
+     - Contents
+   * - Input buffer
+     - cestrel_inbuf
+     - CML pair with resistive loads, AC coupled onto an inverter biased by a replica of itself, tapered to ck0
+   * - Bias
+     - cestrel_bias
+     - beta multiplier mirrored into the CML tail
+   * - Fanout buffer
+     - cestrel_fanout
+     - copy of the segment output stage, five instances
+   * - Segment
+     - cestrel_segment
+     - input inverter, two stages to node C with nine MOS-capacitor units, 8-tap chain, transmission-gate tap select, output stage
+   * - Detector replica
+     - cestrel_pdreplica
+     - copy of the fanout buffer, sized against the detector aperture
+   * - Phase detector
+     - cestrel_pd
+     - segment-input buffers, StrongARM with the complement of the data as reference, SR latch, half-cycle latch, retiming flop on the falling CKDIV edge
+   * - Divider
+     - cestrel_div8
+     - three TSPC divide-by-2 stages and an output buffer
+   * - Clock detector
+     - cestrel_clkdet
+     - CKDIV-pumped RC node and a threshold inverter
+   * - Code buffer
+     - cestrel_codebuf
+     - falling-edge TSPC retiming flops, matched bank and fine-line drivers, select buffers
+   * - DAC
+     - cestrel_dac
+     - 16-resistor string evened at ss_hot, Gray-decoded transmission-gate tree, decoupling, vfine switch
+   * - Output buffer
+     - cestrel_outbuf
+     - segment input, then one 28/24-fin inverter into 20 fF
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+   * - loop
+     - Lock-point search on the master path, detector and code path at the corner, then the whole loop on transistors with the logic in Icarus through d_cosim, from a trusted warm start 2 fine steps below the lock point, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. The run starts from zero with the supply ramping, because the whole loop has no operating point.
+   * - line
+     - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, and the ends of every tap driven through cestrel_codebuf.
+   * - pd
+     - Detector aperture from fanout outputs with real loads, replica delay, resolve time and retiming margin at 3.0 and 4.0 GHz.
+   * - codebuf, dac, clkdet, div8, inbuf, bias, outbuf
+     - One block with its real load each, as named in the rows below.
+
+The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. The stand-ins are never part of a signed-off run.
+
+.. include:: datasheet_tables.rst

@@ -1,0 +1,57 @@
+Recorded runs
+=============
+
+These runs were made while designing, outside CI, and are kept here with the command that made them. Figures are from the schematic netlists at tt unless stated.
+
+Closing the loop block by block
+-------------------------------
+
+The loop was closed first with every block replaced by its design-aid stand-in from ``spice/behavioural``, and the blocks were then swapped for their transistors in groups. Each run is ``benches/loop.py --behavioural CELLS`` at tt with the cells named, from a warm start 2 fine steps below the lock point found by its own search. The stand-in replica and detector do not match each other, so the quarter-phase error of the early runs says nothing about the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells on transistors
+     - Locked
+     - Lock code (coarse, f)
+     - Quarter-phase error (ps)
+   * - 1
+     - none
+     - yes
+     - 1, 45 to 46
+     - -2.96
+   * - 2
+     - inbuf, bias
+     - yes
+     - 1, 45 to 46
+     - -3.02
+   * - 3
+     - and fanout, outbuf
+     - yes
+     - 1, 45 to 46
+     - -4.67
+   * - 4
+     - and segment, dac
+     - yes
+     - 1, 88 to 89
+     - -2.47
+   * - 5
+     - and pd, pdreplica, div8, clkdet (codebuf on its stand-in)
+     - yes
+     - 1, 103 to 104
+     - -0.26
+   * - 6
+     - every block
+     - yes, after four moves up from a warm start found with ideal code lines
+     - 1, 106 to 107
+     - -0.44
+
+Run 6 showed that a lock-point search with the code lines held by ideal sources places the warm start about three codes low, which led to the search driving the lines through cestrel_codebuf (``doc/design_notes.rst``).
+
+Numerical error of one fine step
+--------------------------------
+
+The line bench was run at ss_hot, tap 0, f = 60 to 66, once with a 0.5 ps step and once with 0.25 ps, using the bench options --codes and --step. No single-code step moved by more than 0.0026 ps, and the absolute delays moved by about 0.010 ps, against the 0.02 ps needed to resolve a 0.2 ps step.
+
+The whole-loop deck at tt was run for its first 4 ns with maximum steps of 0.5, 1, 2 and 5 ps. OUT90 against OUT0 moved by 0.07 ps at 1 ps, 0.32 ps at 2 ps and 1.9 ps at 5 ps, compared with 0.5 ps. The loop runs at 1 ps.
