@@ -67,11 +67,16 @@ def header_lines(behavioural):
     return lines
 
 
-def search_deck(coarse, fine, behavioural):
-    """Both lines, detector and code path with the logic outputs held at one code.
+def search_deck(coarse, fine, behavioural, power_up=False):
+    """The analog top less its input buffer and divider, with the logic outputs held at one code.
 
-    The slave stays in, because its units kick the shared code lines at their own
-    phase and move the lock point by about a code.
+    Neither the whole top nor the input buffer has an operating point, so ck0
+    comes from a source with edges as sharp as the buffer's. The slave stays in,
+    because its units kick the shared code lines at their own phase. The step is
+    the loop's own, because a 2 ps step lengthened every segment by 0.3 to 0.5 ps
+    and put the warm start up to four codes low. Where the operating point fails,
+    power_up starts the run from zero with the supply ramping, and reads the
+    decision later, once vfine has settled.
     """
     sel = " ".join(f"SEL{i}" for i in range(8))
     selb = " ".join(f"SELB{i}" for i in range(8))
@@ -79,14 +84,22 @@ def search_deck(coarse, fine, behavioural):
     c = " ".join(f"C{i}" for i in range(8))
     b = " ".join(f"B{i}" for i in range(8))
     levels = line_levels(coarse, fine)
+    supply = "pwl(0 0 0.3n {vdd})" if power_up else "{vdd}"
+    ckdiv_delay, stop = ("0.35n", 3.62e-9) if power_up else ("50p", 1.32e-9)
     lines = ["* lock point search"] + header_lines(behavioural) + [
-        "vdd vdd 0 {vdd}",
-        f"vclk clk_src 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:.4g} {PERIOD:.4g})",
+        f"vdd vdd 0 {supply}",
+        f"vclk clk_src 0 pulse(0 {{vdd}} 50p 4p 4p {PERIOD / 2 - 4e-12:.4g} {PERIOD:.4g})",
         "rclk clk_src ck0 50",
         "Xfan_master ck0 ck_master vdd 0 cestrel_fanout",
         "Xfan_ref ck0 ck_ref vdd 0 cestrel_fanout",
-        f"Xmaster ck_master ckd {sel} {selb} {bank} FINE vdd 0 cestrel_master",
         "Xfan_slave ck0 ck_slave vdd 0 cestrel_fanout",
+        "Xfan_div ck0 ck_div vdd 0 cestrel_fanout",
+        "Xfan_out0 ck0 ck_out0 vdd 0 cestrel_fanout",
+        "Nload_n ck_div_b ck_div 0 0 nmos_lvt l=20n nfin=4",
+        "Nload_p ck_div_b ck_div vdd vdd pmos_lvt l=20n nfin=4",
+        "Xout0 ck_out0 out0 vdd 0 cestrel_outbuf",
+        "Cout0 out0 0 20f",
+        f"Xmaster ck_master ckd {sel} {selb} {bank} FINE vdd 0 cestrel_master",
         f"Xslave ck_slave ck90 {sel} {selb} {bank} FINE vdd 0 cestrel_slave",
         "Xout90 ck90 out90 vdd 0 cestrel_outbuf",
         "Cout90 out90 0 20f",
@@ -99,17 +112,16 @@ def search_deck(coarse, fine, behavioural):
         f"Xcodebuf ckdiv {c} {b} FON FOFF {sel} {selb} {bank} fine_codebuf vdd 0 cestrel_codebuf",
         "Xdac D0 D1 D2 D3 FVF FINE vdd 0 cestrel_dac",
 
-        "* The divider is left out to keep this short. Its first falling edge loads the",
-        "* codebuf flops, and the second retimes the decision of the settled line.",
-        "vckdiv ckdiv 0 pulse(0 {vdd} 50p 30p 30p 100p 1n)",
+        "* The divider has no operating point, so CKDIV is a source here. Its first falling",
+        "* edge loads the codebuf flops, and the second retimes the decision of the settled line.",
+        f"vckdiv ckdiv 0 pulse(0 {{vdd}} {ckdiv_delay} 30p 30p 100p 1n)",
     ]
     for name, level in levels.items():
         lines.append(f"v{name.lower()} {name} 0 {{{level}*vdd}}")
     lines += [
-        "* A 2 ps step is enough to place the warm start within a code or so.",
         ".options method=trap rshunt=1e10 klu",
-        ".tran 1p 1.32n 0 2p",
-        ".meas tran late_v find v(late) at=1.3n",
+        f".tran 1p {stop * 1e9:.2f}n" + (" uic" if power_up else ""),
+        f".meas tran late_v find v(late) at={(stop - 20e-12) * 1e9:.2f}n",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -176,12 +188,21 @@ def run_ngspice(deck_path, log_path):
 
 
 def decision(work, coarse, fine, behavioural, count):
+    """Detector decision at one code, True when it asks for more delay."""
     deck = work / f"search_{count:02d}.sp"
     deck.write_text(search_deck(coarse, fine, behavioural))
-    text = run_ngspice(deck, work / f"search_{count:02d}.log")
+    try:
+        text = run_ngspice(deck, work / f"search_{count:02d}.log")
+    except BenchError:
+        log = (work / f"search_{count:02d}.log").read_text(errors="replace")
+        if "operating point could not be simulated" not in log:
+            raise
+        deck = work / f"search_{count:02d}_power_up.sp"
+        deck.write_text(search_deck(coarse, fine, behavioural, power_up=True))
+        text = run_ngspice(deck, work / f"search_{count:02d}_power_up.log")
     match = re.search(r"^late_v\s*=\s*([-+0-9.eE]+)", text, re.M)
     if not match:
-        raise BenchError(f"no late_v in search_{count:02d}.log")
+        raise BenchError(f"no late_v in {deck.stem}.log")
     vdd = float(os.environ["SIGNOFF_VDD"])
     return float(match.group(1)) > vdd / 2
 

@@ -8,7 +8,7 @@ mkdir -p "$out"
 status=0
 for bench in "$root"/tests/rtl/tb_*.sv; do
   name=$(basename "$bench" .sv)
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/$name.vvp" "$bench" "$root"/rtl/*.sv > "$out/$name.compile.log" 2>&1; then
+  if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/tests/rtl" -o "$out/$name.vvp" "$bench" "$root"/rtl/*.sv > "$out/$name.compile.log" 2>&1; then
     cat "$out/$name.compile.log"
     echo "$name: COMPILE ERROR"
     status=1

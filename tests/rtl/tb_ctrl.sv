@@ -19,8 +19,7 @@ module tb_ctrl;
   logic       lock;
   logic       cal_fail;
 
-  int checks = 0;
-  int failures = 0;
+  `include "check.svh"
 
   cestrel_ctrl dut (.*);
 
@@ -30,14 +29,6 @@ module tb_ctrl;
     #1.333;
     if (clock_running) ckdiv = ~ckdiv;
   end
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
 
   // Icarus miscounts $countones of an expression, so bits are counted here.
   function automatic int ones(input logic [7:0] value);
@@ -353,9 +344,7 @@ module tb_ctrl;
     cycles(200);
     check(line_code() == code, "code moved with ENABLE low");
 
-    $display("tb_ctrl: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "tb_ctrl failed");
-    $finish;
+    report("tb_ctrl");
   end
 
 endmodule

@@ -11,20 +11,11 @@ module tb_filter;
   logic       move_up;
   logic       move_down;
 
-  int checks = 0;
-  int failures = 0;
+  `include "check.svh"
 
   cestrel_filter dut (.*);
 
   always #1.25 clk = ~clk;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
 
   // One decision into the filter; returns +1, -1 or 0 for the move it caused.
   task automatic sample(input logic value, output int move);
@@ -134,9 +125,7 @@ module tb_filter;
       check(move == 0, "move on alternating decisions at K=2");
     end
 
-    $display("tb_filter: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "tb_filter failed");
-    $finish;
+    report("tb_filter");
   end
 
 endmodule

@@ -13,20 +13,11 @@ module tb_lockdet;
   logic       lock;
   logic       lost;
 
-  int checks = 0;
-  int failures = 0;
+  `include "check.svh"
 
   cestrel_lockdet dut (.*);
 
   always #1.25 clk = ~clk;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
 
   // REFERENCE
   int  path[$];          // walk position after each move, latest first
@@ -249,9 +240,7 @@ module tb_lockdet;
     $display("random paths: %0d moves in lock, %0d loss pulses", random_locks, random_losses);
     check(random_locks > 1000 && random_losses > 100, "random paths did not reach both lock and loss");
 
-    $display("tb_lockdet: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "tb_lockdet failed");
-    $finish;
+    report("tb_lockdet");
   end
 
 endmodule

@@ -24,20 +24,11 @@ module tb_regs;
   logic [3:0] k;
   logic [4:0] lock_count;
 
-  int checks = 0;
-  int failures = 0;
+  `include "check.svh"
 
   cestrel_regs dut (.*);
 
   always #1.25 clk = ~clk;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
 
   task automatic write(input int address, input int data);
     @(negedge clk);
@@ -190,9 +181,7 @@ module tb_regs;
     expect_read(3, 4, "K after reset");
     expect_read(4, 8, "LOCK_COUNT after reset");
 
-    $display("tb_regs: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "tb_regs failed");
-    $finish;
+    report("tb_regs");
   end
 
 endmodule

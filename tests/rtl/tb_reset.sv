@@ -19,8 +19,7 @@ module tb_reset;
   logic       lock;
   logic       cal_fail;
 
-  int checks = 0;
-  int failures = 0;
+  `include "check.svh"
 
   cestrel_ctrl dut (.*);
 
@@ -113,9 +112,7 @@ module tb_reset;
     repeat (100) @(negedge ckdiv);
     check_reset_code("idle after the second reset");
 
-    $display("tb_reset: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "tb_reset failed");
-    $finish;
+    report("tb_reset");
   end
 
 endmodule

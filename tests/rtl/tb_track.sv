@@ -19,20 +19,11 @@ module tb_track;
   logic       fine_vfine;
   logic [3:0] dac_gray;
 
-  int checks = 0;
-  int failures = 0;
+  `include "check.svh"
 
   cestrel_track dut (.*);
 
   always #1.25 clk = ~clk;
-
-  task automatic check(input bit condition, input string what);
-    checks++;
-    if (!condition) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
 
   // Icarus miscounts $countones of an expression, so bits are counted here.
   function automatic int ones(input logic [7:0] value);
@@ -259,9 +250,7 @@ module tb_track;
       expect_code(143 - 17 * c, "load");
     end
 
-    $display("tb_track: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "tb_track failed");
-    $finish;
+    report("tb_track");
   end
 
 endmodule
