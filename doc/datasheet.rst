@@ -75,7 +75,7 @@ Benches
    * - Bench
      - What it runs
    * - loop
-     - Lock-point search on the master path, detector and code path at the corner, then the whole loop on transistors with the logic in Icarus through d_cosim, from a trusted warm start 2 fine steps below the lock point, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. The run starts from zero with the supply ramping, because the whole loop has no operating point.
+     - A static lock-point search on the analog top with the code held (bisection on the detector decision, scanning coarse settings up from the lowest code), then the whole loop on transistors with the logic in Icarus through d_cosim, from a trusted warm start 2 fine steps below the first code the search reads as long, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. The run starts from zero with the supply ramping, because the whole loop has no operating point. The static search and the running loop can disagree by a code or two, so the table of whole-loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max).
    * - line
      - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, and the ends of every tap driven through cestrel_codebuf.
    * - pd
@@ -84,5 +84,14 @@ Benches
      - One block with its real load each, as named in the rows below.
 
 The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. The stand-ins are never part of a signed-off run.
+
+Plots
+-----
+
+Both plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). ``make loop`` makes the second one again from a fresh run at tt.
+
+.. image:: plots/tuning_curves.png
+
+.. image:: plots/lock_transient.png
 
 .. include:: datasheet_tables.rst

@@ -84,18 +84,24 @@ def worst(row, figures):
     return max(figures.items(), key=lambda item: abs(item[1] - middle))
 
 
-def status(row, item, pending):
+def stretch_states(report):
+    """Stretch rows are not items of the spec check, only notes such as 'stretch row NAME, met: ...'."""
+    notes = report.get("checks", {}).get("spec", {}).get("notes", [])
+    return dict(re.findall(r"^stretch row (\w+), ([^:]+):", "\n".join(notes), re.MULTILINE))
+
+
+def status(row, item, pending, stretch):
     key = f"cestrel:spec:{row['name']}"
     state = item.get("status", "not run") if item else "not run"
     text = {"pass": "met", "fail": "unmet", "error": "not measured"}.get(state, state)
     if row.get("stretch"):
-        text = "stretch, " + text
+        text = "stretch, " + stretch.get(row["name"], "not run")
     if key in pending:
         text += f" (pending: {pending[key]})"
     return text
 
 
-def table_rows(values, items, pending):
+def table_rows(values, items, pending, stretch):
     out = []
     for row in spec_rows():
         figures = values.get(row["name"], {})
@@ -103,16 +109,18 @@ def table_rows(values, items, pending):
         figure = f"{found[1]:.4g} ({found[0]})" if found else "none"
         out.append({
             "name": row["name"], "limit": limit_text(row), "figure": figure, "kind": run_kind(row),
-            "status": status(row, items.get(row["name"]), pending), "figures": figures,
+            "status": status(row, items.get(row["name"]), pending, stretch), "figures": figures,
             "unit": row.get("unit", ""),
         })
     return out
 
 
 def markdown(rows, report):
+    seconds = report.get("checks", {}).get("spec", {}).get("seconds")
+    took = f", whose spec check took {seconds / 60:.0f} minutes" if seconds else ""
     lines = [BEGIN, "",
-             f"Run: `signoff run signoff/cestrel.toml`, signoff {report.get('version', '?')}, "
-             f"verdict {report.get('verdict', '?')}. The figure is the worst over the corners run.", "",
+             f"Run: `signoff run signoff/cestrel.toml` from `.ci/run`, signoff {report.get('version', '?')}, "
+             f"verdict {report.get('verdict', '?')}{took}. The figure is the worst over the corners run.", "",
              "| Row | Limit | Figure (corner) | Run | Status |", "|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['name']} | {row['limit']} | {row['figure']} | {row['kind']} | {row['status']} |")
@@ -137,7 +145,7 @@ def restructured(rows, report):
 
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
-LOOP_FIGURES = ["locked", "lock_ns", "qerr_ps", "lock_coarse", "lock_fine", "warm_fine", "run_minutes"]
+LOOP_FIGURES = ["locked", "lock_ns", "qerr_ps", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max", "run_minutes"]
 
 
 def loop_runs(run):
@@ -176,7 +184,7 @@ def main(argv):
     run = pathlib.Path(argv[1])
     values = read_values(run / "spec" / "values.csv")
     report, items = read_report(run / "report.json")
-    rows = table_rows(values, items, read_pending())
+    rows = table_rows(values, items, read_pending(), stretch_states(report))
 
     readme = (ROOT / "README.md").read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)

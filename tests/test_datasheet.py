@@ -52,6 +52,13 @@ class InputTest(unittest.TestCase):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.read_report("/nonexistent/report.json")
 
+    def test_stretch_notes(self):
+        report = {"checks": {"spec": {"notes": [
+            "stretch row quarter_phase_error_wire2x, met: 0.68 ps (at most 3) at ss_hot wire_scale=2.0",
+            "stretch row random_jitter_stretch, not measured: there is no [[bench]] named jitter yet"]}}}
+        self.assertEqual(datasheet.stretch_states(report),
+                         {"quarter_phase_error_wire2x": "met", "random_jitter_stretch": "not measured"})
+
     def test_limit_text(self):
         self.assertEqual(datasheet.limit_text({"min": 10, "max": 40, "unit": "ns"}), "at least 10 and at most 40 ns")
 
