@@ -19,7 +19,8 @@ RUN_NS = 85.0
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 HOST = ROOT / "benches" / "loop" / "cestrel_loop_host.sv"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+SPICEINIT = f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n"
 CODE_NAMES = [f"mon_f{bit}" for bit in range(7, -1, -1)]
 ERROR = re.compile(r"^(error|fatal)|simulations? aborted|doAnalyses: |timestep too small", re.I | re.M)
 
@@ -36,8 +37,6 @@ def gray(value):
 def line_levels(coarse, fine):
     """Logic-level code lines for a static code: {name: 0 or 1}."""
     units, dac = divmod(fine, 16)
-    if units == 9:
-        units, dac = 8, 15
     levels = {f"C{i}": int(i == coarse) for i in range(8)}
     levels.update({f"B{i}": int(i < units) for i in range(8)})
     levels.update({"FON": 0, "FOFF": 0, "FVF": 1})

@@ -54,7 +54,7 @@ First review
      - The line and loop benches exceed their CPU time, 6 CPU hours in all.
      - serious
      - Each line code is a short transient from its own operating point. Each bench has a CPU budget.
-     - run times in the datasheet
+     - loop bench run times in the datasheet and the sign-off time in the README; both are still over budget (``loop_run_time``, ``ci_time``)
    * - R9
      - The input buffer alone breaks the jitter budget at 150 mVppd.
      - moderate
