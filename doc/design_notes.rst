@@ -56,3 +56,8 @@ Whole-loop bench
 - A 2 ps maximum step moved OUT90 against OUT0 by 0.32 ps compared with 0.5 ps, and 1 ps moved it by 0.07 ps (whole-loop deck at tt, first 4 ns). The loop keeps a 1 ps maximum step.
 - The lock-point search first ran at a 2 ps step to save time. Every segment then read 0.3 to 0.5 ps long, so the warm start came out one code low at tt and four low at ff_cold, where the transistor loop climbed for the whole run and never declared lock. The search now runs at the loop's 1 ps step. In the whole sign-off run the first code it reads as long was the loop's upper dither code at tt, one code above it at the other runs, and two above it at ss_hot with wire loads doubled.
 - At ff_cold with wire loads doubled, the operating point of one lock-point search run failed. A run whose operating point fails is simulated again from zero with the supply ramping, and the decision is read once vfine has settled.
+
+Sign-off configuration
+----------------------
+
+- In the first whole sign-off run every block-bench row failed with "has no schematic", although the same decks ran under ``signoff sim``. A whole run simulates decks on each cell's schematic netlist, and only ``netlist`` was set. ``[library]`` now also names the netlisted schematics as ``schematic``.
