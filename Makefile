@@ -48,6 +48,7 @@ loop: all
 test: all
 	$(PYTHON) -m unittest discover -s tests -v
 	sh tests/rtl/run.sh
+	sh tests/model/run.sh
 
 signoff: all
 	signoff run signoff/cestrel.toml
