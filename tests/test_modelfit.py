@@ -1,0 +1,192 @@
+import math
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import modelfit as mf  # noqa: E402
+
+
+def ramp_wave(edges, width, stop, step=0.5, vdd=0.7, slope=10.0):
+    """Rising edges at the given times (ps), each high for width ps, linear edges of slope ps."""
+    time, values = [], []
+    t = 0.0
+    while t <= stop:
+        level = 0.0
+        for edge in edges:
+            if edge - slope / 2 <= t < edge + slope / 2:
+                level = max(level, (t - edge + slope / 2) / slope)
+            elif edge + slope / 2 <= t < edge + width - slope / 2:
+                level = 1.0
+            elif edge + width - slope / 2 <= t < edge + width + slope / 2:
+                level = max(level, 1.0 - (t - edge - width + slope / 2) / slope)
+        time.append(t)
+        values.append(level * vdd)
+        t += step
+    return time, values
+
+
+class Edges(unittest.TestCase):
+    def test_known_delay(self):
+        time, reference = ramp_wave([100, 350, 600], 125, 900)
+        _, signal = ramp_wave([162.3, 412.3, 662.3], 125, 900)
+        delays = mf.edge_delays(mf.crossings(time, reference, 0.35), mf.crossings(time, signal, 0.35), 250)
+        self.assertEqual(len(delays), 3)
+        for delay in delays:
+            self.assertAlmostEqual(delay, 62.3, places=6)
+
+    def test_falling_edges_are_not_rising(self):
+        time, reference = ramp_wave([100], 100, 400)
+        rises = mf.crossings(time, reference, 0.35)
+        falls = mf.crossings(time, reference, 0.35, rising=False)
+        self.assertAlmostEqual(rises[0], 100.0, places=6)
+        self.assertAlmostEqual(falls[0], 200.0, places=6)
+
+    def test_settled_mean_needs_settled_edges(self):
+        self.assertAlmostEqual(mf.settled_mean([9.0, 62.0, 62.02, 62.01], 3, 0.05), 62.01, places=6)
+        with self.assertRaises(mf.FitError):
+            mf.settled_mean([61.0, 62.0, 63.0], 3, 0.05)
+        with self.assertRaises(mf.FitError):
+            mf.settled_mean([62.0], 3, 0.05)
+
+
+class Detector(unittest.TestCase):
+    def test_flip_bracket_in_either_order(self):
+        samples = [(8.0, False), (7.2, True), (7.5, False), (6.9, True)]
+        self.assertEqual(mf.flip_point(samples), (7.2, 7.5))
+        self.assertEqual(mf.flip_point(list(reversed(samples))), (7.2, 7.5))
+
+    def test_flip_needs_both_decisions_in_order(self):
+        with self.assertRaises(mf.FitError):
+            mf.flip_point([(7.0, True), (7.5, True)])
+        with self.assertRaises(mf.FitError):
+            mf.flip_point([(7.0, False), (7.5, True)])
+
+    def test_effective_offset_known_answer(self):
+        # tt context run: four slave segments 248.5 ps, ckd 7.70 ps past the aperture of 7.20 ps
+        offset = mf.effective_offset(62.125, 7.70, 7.20, 250.0)
+        self.assertAlmostEqual(offset, -2.0, places=6)
+        self.assertNotAlmostEqual(mf.effective_offset(62.125, 7.20, 7.70, 250.0), offset, places=1)
+
+
+class Line(unittest.TestCase):
+    def linear(self, step=0.16):
+        return [step * f for f in range(mf.FINE_MAX + 1)]
+
+    def test_jump_known_answer_and_worst_in_both_orders(self):
+        fine = self.linear()
+        for f in range(32, mf.FINE_MAX + 1):
+            fine[f] += 0.3
+        for f in range(96, mf.FINE_MAX + 1):
+            fine[f] -= 0.1
+        mean = (fine[-1] - fine[0]) / mf.FINE_MAX
+        self.assertAlmostEqual(mf.crossing_jump(fine), 0.16 + 0.3 - mean, places=6)
+        fine = self.linear()
+        for f in range(32, mf.FINE_MAX + 1):
+            fine[f] -= 0.1
+        for f in range(96, mf.FINE_MAX + 1):
+            fine[f] += 0.3
+        mean = (fine[-1] - fine[0]) / mf.FINE_MAX
+        self.assertAlmostEqual(mf.crossing_jump(fine), 0.16 + 0.3 - mean, places=6)
+
+    def test_jump_of_even_line_is_small(self):
+        self.assertLess(mf.crossing_jump(self.linear()), 1e-9)
+
+    def test_curve_and_lock_prediction(self):
+        sweep = {(c, f): 30.0 + 20.0 * c + 0.16 * f for c in range(mf.TAPS) for f in range(mf.FINE_MAX + 1)}
+        taps, fine = mf.segment_curve(sweep, 1)
+        self.assertEqual(fine[0], 0.0)
+        # four segments reach 250 - 2 ps at 62.0 ps: coarse 0 tops out at 52.9, coarse 1 gives 50 + 0.16 f, so f = 75
+        coarse, upper, error = mf.predict_lock(taps, fine, -2.0, 250.0)
+        self.assertEqual((coarse, upper), (1, 75))
+        self.assertAlmostEqual(error, 50.0 + 0.16 * 74.5 - 62.5, places=6)
+        self.assertNotEqual(mf.predict_lock(taps, fine, 2.0, 250.0)[1], upper)
+
+    def test_taps_must_rise(self):
+        sweep = {(c, f): 100.0 - c + 0.1 * f for c in range(mf.TAPS) for f in range(mf.FINE_MAX + 1)}
+        with self.assertRaises(mf.FitError):
+            mf.segment_curve(sweep, 0)
+
+
+class Settling(unittest.TestCase):
+    def test_first_order_known_answer(self):
+        time = [float(t) for t in range(0, 3000)]
+        values = [0.30 if t < 115 else 0.30 + 0.04 * (1 - math.exp(-(t - 115) / 200.0)) for t in time]
+        self.assertAlmostEqual(mf.settling_tau(time, values, 115.0), 200.0, delta=2.0)
+        falling = [0.6 - v for v in values]
+        self.assertAlmostEqual(mf.settling_tau(time, falling, 115.0), 200.0, delta=2.0)
+
+    def test_flat_line_fails(self):
+        with self.assertRaises(mf.FitError):
+            mf.settling_tau([0.0, 100.0, 200.0], [0.3, 0.3, 0.3], 50.0)
+
+
+class Buffer(unittest.TestCase):
+    def test_delay_and_duty_known_answer(self):
+        period = 250.0
+        edges = [3000 + period * k for k in range(4)]
+        time, ck0 = ramp_wave([e + 20.0 for e in edges], 130.0, 4000)
+        difference = [math.sin(2 * math.pi * (t - 3000) / period) for t in time]
+        delay, duty = mf.inbuf_figures({"time": [t * 1e-12 for t in time], "v(ckp)": difference,
+                                        "v(ckn)": [0.0] * len(time), "v(ck0)": ck0}, 0.7, period, 2990)
+        self.assertAlmostEqual(delay, 20.0, delta=0.05)
+        self.assertAlmostEqual(duty, 0.52, delta=0.002)
+
+
+class Files(unittest.TestCase):
+    def values(self):
+        return {name: 1.0 for name in mf.PARAM_ORDER} | {"duty": 0.5}
+
+    def test_round_trip(self):
+        taps = [40.0 + 10 * c for c in range(mf.TAPS)]
+        fine = [0.16 * f for f in range(mf.FINE_MAX + 1)]
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "p.params"
+            mf.write_params(path, taps, fine, self.values(), ["made by a test"])
+            read_taps, read_fine, values = mf.read_params(path)
+        self.assertEqual(read_taps, taps)
+        self.assertAlmostEqual(read_fine[100], 16.0, places=4)
+        self.assertEqual(values["duty"], 0.5)
+
+    def test_missing_or_garbled_entries_fail(self):
+        taps = [40.0 + 10 * c for c in range(mf.TAPS)]
+        fine = [0.16 * f for f in range(mf.FINE_MAX + 1)]
+        values = self.values()
+        del values["jump_ps"]
+        with self.assertRaises(mf.FitError):
+            mf.write_params("unused", taps, fine, values, [])
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "p.params"
+            mf.write_params(path, taps, fine, self.values(), [])
+            text = path.read_text()
+            path.write_text(text.replace("duty 0.5000", "duty half"))
+            with self.assertRaises(mf.FitError):
+                mf.read_params(path)
+            path.write_text(text + "duty 0.5\n")
+            with self.assertRaises(mf.FitError):
+                mf.read_params(path)
+            path.write_text(text.replace("fine_ps 7 ", "# fine_ps 7 "))
+            with self.assertRaises(mf.FitError):
+                mf.read_params(path)
+
+    def test_figures_must_be_printed_once_and_numeric(self):
+        self.assertEqual(mf.parse_figures("a = 1.5\nb = 2\n", ["a", "b"]), {"a": 1.5, "b": 2.0})
+        for text in ("a = 1.5\n", "a = 1.5\nb = x\n", "a = 1\na = 2\nb = 1\n", "a = nan\nb = 1\n"):
+            with self.assertRaises(mf.FitError):
+                mf.parse_figures(text, ["a", "b"])
+
+
+class Codes(unittest.TestCase):
+    def test_levels_of_one_code(self):
+        levels = mf.line_levels(1, 107)
+        self.assertEqual([levels[f"B{k}"] for k in range(8)], [1, 1, 1, 1, 1, 1, 0, 0])
+        self.assertEqual([levels[f"C{k}"] for k in range(8)], [0, 1, 0, 0, 0, 0, 0, 0])
+        word = sum(levels[f"D{bit}"] << bit for bit in range(4))
+        self.assertEqual(word, 11 ^ (11 >> 1))
+        with self.assertRaises(mf.FitError):
+            mf.line_levels(8, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
