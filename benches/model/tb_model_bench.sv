@@ -46,6 +46,12 @@ module tb_model_bench;
 
   task automatic start_locked(input real period);
     find_point(period);
+    start_locked_at(point_coarse, point_fine);
+  endtask
+
+  task automatic start_locked_at(input int setting, input int code);
+    point_coarse = setting;
+    point_fine   = code;
     write(4'h4, 2);
     write(4'h5, point_coarse);
     write(4'h6, point_fine - 2);
@@ -59,7 +65,7 @@ module tb_model_bench;
   // RUNS
   string mode;
   real   nominal, period, placed, high, low, target, covered_up, covered_down, start_ps;
-  int    cycles, failures, relocked;
+  int    cycles, failures, relocked, setting;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_model_bench: +mode= not given");
@@ -126,11 +132,19 @@ module tb_model_bench;
 
     else if (mode == "drift") begin
       // lock point placed at the highest f that the room rule keeps, then drift to either end
-      find_point(nominal);
-      period = model.lock_period_ps(point_coarse, ROOM_FINE);
+      // the setting whose f = 107 lies nearest the nominal period inside the input range
+      period = 0.0;
+      for (int c = 0; c < 8; c++) begin
+        placed = model.lock_period_ps(c, ROOM_FINE);
+        if (placed >= 245.0 && placed <= 330.0 && (period == 0.0 || $abs(placed - nominal) < $abs(period - nominal))) begin
+          period = placed;
+          setting = c;
+        end
+      end
+      if (period == 0.0) $fatal(1, "tb_model_bench: no setting puts f = %0d inside the input range", ROOM_FINE);
       model.set_period(period);
       repeat (4) @(negedge ckdiv);
-      start_locked(period);
+      start_locked_at(setting, ROOM_FINE);
       covered_up = 0.0;
       covered_down = 0.0;
       failures = 0;
@@ -156,10 +170,10 @@ module tb_model_bench;
         repeat (4) @(negedge ckdiv);
         rst_n = 1'b1;
         repeat (4) @(negedge ckdiv);
-        start_locked(period);
+        start_locked_at(setting, ROOM_FINE);
       end
-      $display("model_bench: drift_to_top = %0.5f, drift_to_bottom = %0.5f, relock_failures = %0d", covered_up, covered_down,
-               failures);
+      $display("model_bench: drift_to_top = %0.5f, drift_to_bottom = %0.5f, relock_failures = %0d, point %0d/%0d at %0.2f ps",
+               covered_up, covered_down, failures, setting, ROOM_FINE, period);
     end
 
     else $fatal(1, "tb_model_bench: unknown mode %s", mode);
