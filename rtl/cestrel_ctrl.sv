@@ -1,4 +1,4 @@
-// Cestrel control logic: register port, loop filter, code tracking and lock detection.
+// Cestrel control logic: register port, search, loop filter, code tracking and lock detection.
 module cestrel_ctrl (
   input  logic       ckdiv,
   input  logic       rst_n,
@@ -32,6 +32,8 @@ module cestrel_ctrl (
   logic       enable;
   logic       manual;
   logic       trusted_start;
+  logic       warm_start;
+  logic       restart;
   logic       code_write;
   logic [2:0] coarse_set;
   logic [7:0] fine_set;
@@ -40,8 +42,23 @@ module cestrel_ctrl (
 
   logic [2:0] state;
   logic       load;
+  logic       from_search;
   logic       run;
   logic       start;
+
+  logic       search_start;
+  logic       search_warm;
+  logic       search_cancel;
+  logic       search_load;
+  logic [2:0] search_coarse;
+  logic [7:0] search_fine;
+  logic [1:0] search_phase;
+  logic       search_done;
+  logic       search_fail;
+
+  logic       line_load;
+  logic [2:0] line_coarse;
+  logic [7:0] line_fine;
 
   logic       move_up;
   logic       move_down;
@@ -82,6 +99,8 @@ module cestrel_ctrl (
     .enable        (enable),
     .manual        (manual),
     .trusted_start (trusted_start),
+    .warm_start    (warm_start),
+    .restart       (restart),
     .code_write    (code_write),
     .coarse_set    (coarse_set),
     .fine_set      (fine_set),
@@ -93,22 +112,59 @@ module cestrel_ctrl (
   cestrel_sequencer u_sequencer (
     .clk           (ckdiv),
     .reset_n       (reset_n),
+    .clock_ok      (clock_ok),
     .enable        (enable),
     .manual        (manual),
     .trusted_start (trusted_start),
+    .warm_start    (warm_start),
+    .restart       (restart),
     .code_write    (code_write),
+    .lost          (lost),
+    .search_done   (search_done),
+    .search_fail   (search_fail),
+    .search_phase  (search_phase),
     .state         (state),
+    .search_start  (search_start),
+    .search_warm   (search_warm),
+    .search_cancel (search_cancel),
     .load          (load),
+    .from_search   (from_search),
     .run           (run),
-    .start         (start)
+    .start         (start),
+    .cal_fail      (cal_fail)
   );
+
+  // SEARCH
+  cestrel_search u_search (
+    .clk         (ckdiv),
+    .reset_n     (reset_n),
+    .start       (search_start),
+    .warm        (search_warm),
+    .cancel      (search_cancel),
+    .warm_coarse (coarse_set),
+    .warm_fine   (fine_set),
+    .late        (late),
+    .load        (search_load),
+    .coarse      (search_coarse),
+    .fine        (search_fine),
+    .phase       (search_phase),
+    .done        (search_done),
+    .fail        (search_fail)
+  );
+
+  // CODE SOURCE
+  // Register codes win when both load in one cycle, so a trusted warm start
+  // takes over from a running search at once.
+  assign line_load   = load || search_load;
+  assign line_coarse = (load && !from_search) ? coarse_set : search_coarse;
+  assign line_fine   = (load && !from_search) ? fine_set   : search_fine;
 
   // LOOP FILTER
   cestrel_filter u_filter (
     .clk       (ckdiv),
     .reset_n   (reset_n),
     .run       (run),
-    .hold      (busy || load),
+    .hold      (busy || line_load),
     .late      (late),
     .k         (k),
     .move_up   (move_up),
@@ -119,9 +175,9 @@ module cestrel_ctrl (
   cestrel_track u_track (
     .clk         (ckdiv),
     .reset_n     (reset_n),
-    .load        (load),
-    .load_coarse (coarse_set),
-    .load_fine   (fine_set),
+    .load        (line_load),
+    .load_coarse (line_coarse),
+    .load_fine   (line_fine),
     .move_up     (move_up),
     .move_down   (move_down),
     .coarse_code (coarse_code),
@@ -148,8 +204,5 @@ module cestrel_ctrl (
     .lock       (lock),
     .lost       (lost)
   );
-
-  // Calibration can only fail in the search, which this logic does not hold yet.
-  assign cal_fail = 1'b0;
 
 endmodule

@@ -21,7 +21,7 @@ module cestrel_lockdet (
   logic signed [2:0] offset_next [16];
   logic        [4:0] seen;         // moves since start, held at 16
   logic        [4:0] seen_next;
-  logic        [3:0] run_length;   // latest moves in one direction, held at 8
+  logic        [3:0] run_length;   // latest moves in one direction while locked, held at 8
   logic        [3:0] run_next;
   logic              last_up;
   logic              armed;        // lock may be declared
@@ -77,7 +77,9 @@ module cestrel_lockdet (
   assign run_next = (run_length != 4'd0 && move_up == last_up)
                   ? ((run_length == 4'd8) ? run_length : run_length + 4'd1)
                   : 4'd1;
-  assign one_way  = (run_next == 4'd8);
+  // Before LOCK has risen a long walk from a stale warm start is normal
+  // acquisition, so only moves made while locked count toward the eight.
+  assign one_way  = lock && (run_next == 4'd8);
   assign at_end   = (move_up && fine_code >= FINE_TOP - 8'd1) || (move_down && fine_code <= 8'd1);
 
   always_ff @(posedge clk or negedge clear_n)
@@ -103,7 +105,7 @@ module cestrel_lockdet (
       end else if (moved) begin
         for (int i = 0; i < 16; i++) offset[i] <= offset_next[i];
         seen       <= seen_next;
-        run_length <= run_next;
+        run_length <= lock ? run_next : 4'd0;
         last_up    <= move_up;
 
         // Only a new start arms the detector again after a loss, because

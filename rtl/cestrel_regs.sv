@@ -20,6 +20,8 @@ module cestrel_regs (
   output logic       enable,
   output logic       manual,
   output logic       trusted_start,  // one-cycle pulse
+  output logic       warm_start,     // one-cycle pulse
+  output logic       restart,        // one-cycle pulse
   output logic       code_write,     // one-cycle pulse
   output logic [2:0] coarse_set,
   output logic [7:0] fine_set,
@@ -57,9 +59,11 @@ module cestrel_regs (
   // WRITES
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      enable        <= 1'b0;
+      enable        <= 1'b1;
       manual        <= 1'b0;
       trusted_start <= 1'b0;
+      warm_start    <= 1'b0;
+      restart       <= 1'b0;
       code_write    <= 1'b0;
       coarse_set    <= '0;
       fine_set      <= '0;
@@ -67,6 +71,8 @@ module cestrel_regs (
       lock_count    <= 5'd8;
     end else begin
       trusted_start <= write_ctrl && reg_wdata[3];
+      warm_start    <= write_ctrl && reg_wdata[2];
+      restart       <= write_ctrl && reg_wdata[1];
       code_write    <= reg_we && (reg_addr == ADDR_COARSE_SET || reg_addr == ADDR_FINE_SET);
 
       if (write_ctrl) begin

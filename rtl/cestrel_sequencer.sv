@@ -1,44 +1,129 @@
-// Loop state and start requests: idle on the held code, tracking, or manual codes.
+// Loop state: start requests, search hand-over, tracking, manual codes and calibration failure.
 module cestrel_sequencer (
   input  logic       clk,
   input  logic       reset_n,
+  input  logic       clock_ok,
   input  logic       enable,
   input  logic       manual,
   input  logic       trusted_start,
+  input  logic       warm_start,
+  input  logic       restart,
   input  logic       code_write,
+  input  logic       lost,
+  input  logic       search_done,
+  input  logic       search_fail,
+  input  logic [1:0] search_phase,
   output logic [2:0] state,
-  output logic       load,       // one-cycle pulse, codes taken at the next edge
-  output logic       run,        // filter and lock detector active
-  output logic       start       // lock detector restarts its history
+  output logic       search_start,  // one-cycle pulse
+  output logic       search_warm,
+  output logic       search_cancel,
+  output logic       load,          // one-cycle pulse, codes taken at the next edge
+  output logic       from_search,   // load takes the search's codes, else the registers'
+  output logic       run,           // filter and lock detector active
+  output logic       start,         // lock detector restarts its history
+  output logic       cal_fail
 );
 
   // STATE CODES
-  // Codes 3 to 7 are left free for the search.
   localparam logic [2:0] STATE_IDLE   = 3'd0;
   localparam logic [2:0] STATE_TRACK  = 3'd1;
   localparam logic [2:0] STATE_MANUAL = 3'd2;
+  localparam logic [2:0] STATE_SCAN   = 3'd3;   // search phases follow as 4 to 6
+  localparam logic [2:0] STATE_FAIL   = 3'd7;
+
+  typedef enum logic [2:0] {
+    MODE_IDLE,
+    MODE_WAIT,     // search requested, waiting for a running clock
+    MODE_SEARCH,
+    MODE_TRACK,
+    MODE_MANUAL,
+    MODE_FAIL
+  } mode_t;
+
+  mode_t mode;
+  mode_t mode_next;
+  logic  enable_last;
+  logic  load_next;
+  logic  from_search_next;
+  logic  search_start_next;
+  logic  search_warm_next;
+
+  // NEXT MODE
+  // A stopped clock holds every running mode in MODE_WAIT, so the search
+  // starts again when the clock detector reports the clock back.
+  always_comb begin
+    mode_next         = mode;
+    load_next         = 1'b0;
+    from_search_next  = from_search;
+    search_start_next = 1'b0;
+    search_warm_next  = search_warm;
+
+    if (!enable) begin
+      mode_next = MODE_IDLE;
+    end else if (manual) begin
+      if (mode != MODE_MANUAL || code_write) begin
+        load_next        = 1'b1;
+        from_search_next = 1'b0;
+      end
+      mode_next = MODE_MANUAL;
+    end else if (!clock_ok) begin
+      if (mode != MODE_IDLE || !enable_last) mode_next = MODE_WAIT;
+    end else if (trusted_start) begin
+      mode_next        = MODE_TRACK;
+      load_next        = 1'b1;
+      from_search_next = 1'b0;
+    end else if (warm_start) begin
+      mode_next         = MODE_SEARCH;
+      search_start_next = 1'b1;
+      search_warm_next  = 1'b1;
+    end else if (restart || !enable_last || mode == MODE_WAIT || (mode == MODE_TRACK && lost)) begin
+      mode_next         = MODE_SEARCH;
+      search_start_next = 1'b1;
+      search_warm_next  = 1'b0;
+    end else if (mode == MODE_MANUAL) begin
+      mode_next = MODE_IDLE;
+    end else if (mode == MODE_SEARCH && search_done) begin
+      mode_next        = MODE_TRACK;
+      load_next        = 1'b1;
+      from_search_next = 1'b1;
+    end else if (mode == MODE_SEARCH && search_fail) begin
+      mode_next        = MODE_FAIL;
+      load_next        = 1'b1;
+      from_search_next = 1'b1;
+    end
+  end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state <= STATE_IDLE;
-      load  <= 1'b0;
+      mode         <= MODE_WAIT;
+      enable_last  <= 1'b1;
+      load         <= 1'b0;
+      from_search  <= 1'b0;
+      search_start <= 1'b0;
+      search_warm  <= 1'b0;
+      cal_fail     <= 1'b0;
     end else begin
-      load <= 1'b0;
-
-      if (!enable) begin
-        state <= STATE_IDLE;
-      end else if (manual) begin
-        if (state != STATE_MANUAL || code_write) load <= 1'b1;
-        state <= STATE_MANUAL;
-      end else if (trusted_start) begin
-        load  <= 1'b1;
-        state <= STATE_TRACK;
-      end else if (state == STATE_MANUAL) begin
-        state <= STATE_IDLE;
-      end
+      mode         <= mode_next;
+      enable_last  <= enable;
+      load         <= load_next;
+      from_search  <= from_search_next;
+      search_start <= search_start_next;
+      search_warm  <= search_warm_next;
+      cal_fail     <= (mode_next == MODE_FAIL);
     end
 
-  assign run   = (state == STATE_TRACK);
-  assign start = run && load;
+  always_comb
+    case (mode)
+      MODE_TRACK:  state = STATE_TRACK;
+      MODE_MANUAL: state = STATE_MANUAL;
+      MODE_WAIT:   state = STATE_SCAN;
+      MODE_SEARCH: state = STATE_SCAN + {1'b0, search_phase};
+      MODE_FAIL:   state = STATE_FAIL;
+      default:     state = STATE_IDLE;
+    endcase
+
+  assign search_cancel = (mode != MODE_SEARCH);
+  assign run           = (mode == MODE_TRACK);
+  assign start         = run && load;
 
 endmodule

@@ -50,22 +50,43 @@ module tb_ctrl;
     return int'(result);
   endfunction
 
+  function automatic int coarse_index(input logic [7:0] select);
+    for (int i = 0; i < 8; i++) if (select[i]) return i;
+    return -1;
+  endfunction
+
   // LINE AND DETECTOR MODEL
-  // The codebuf retimes bank and rail lines on the falling edge. The detector
-  // flop takes the latest decision on the rising edge, and the logic samples
-  // that flop one edge later.
+  // One segment delays by tap + c coarse + u fine ps, where u counts the fine
+  // units on (16 a bank unit). The codebuf retimes the coarse, bank and rail
+  // lines on the falling edge. The detector reports the sampled level of the
+  // master output, "more" in its high phase, so the wrong-sign bands below T/2
+  // and above 3T/2 are modelled. Its flop takes the decision on the rising
+  // edge, and the logic samples that flop one edge later.
+  real tap_ps = 44.0;
+  real coarse_ps = 12.0;
+  real fine_ps = 0.125;
+  real period_ps = 250.0;
+
+  typedef enum {DETECT_TRUE, DETECT_LOW, DETECT_HIGH} detect_t;
+  detect_t detect = DETECT_TRUE;
+
+  logic [7:0] coarse_line = 8'h01;
   logic [7:0] bank_line = '0;
   logic       on_line = 1'b0;
   logic       off_line = 1'b0;
-  real        target = 10.5;
 
   always @(negedge ckdiv) begin
-    bank_line <= bank;
-    on_line   <= fine_on;
-    off_line  <= fine_off;
+    coarse_line <= coarse_sel;
+    bank_line   <= bank;
+    on_line     <= fine_on;
+    off_line    <= fine_off;
   end
 
-  function automatic int delay_units;
+  function automatic real master_ps(input int c, input real units);
+    return 4.0 * (tap_ps + coarse_ps * c + fine_ps * units);
+  endfunction
+
+  function automatic int line_units;
     int units;
     units = 16 * ones(bank_line);
     if (on_line)         units += 16;
@@ -73,15 +94,31 @@ module tb_ctrl;
     return units;
   endfunction
 
-  // A code exactly on the target gives a random decision, as detector noise would.
-  always @(posedge ckdiv)
-    if (real'(delay_units()) == target) late <= 1'($urandom_range(1, 0));
-    else                                late <= (real'(delay_units()) < target);
+  // Lock point at a number of fine units in setting c; a whole number puts it on a code.
+  task automatic place_lock(input int c, input real units);
+    period_ps = master_ps(c, units);
+  endtask
+
+  // A master delay exactly on the period gives a random decision, as detector noise would.
+  always @(posedge ckdiv) begin
+    real master, phase_ps;
+    master = master_ps(coarse_index(coarse_line), real'(line_units()));
+    phase_ps = master - period_ps * $floor(master / period_ps);
+    case (detect)
+      DETECT_LOW:  late <= 1'b0;
+      DETECT_HIGH: late <= 1'b1;
+      default:
+        if (master == period_ps) late <= 1'($urandom_range(1, 0));
+        else                     late <= (phase_ps >= 0.5 * period_ps);
+    endcase
+  end
 
   // OUTPUT CHECKS ON EVERY HALF CYCLE
+  // The search and register loads write codes straight to the line, so the
+  // one-bit Gray rule holds only for tracking moves.
   logic [3:0] last_gray = '0;
   bit         load_edge = 1'b0;
-  always @(posedge ckdiv) load_edge = dut.load;
+  always @(posedge ckdiv) load_edge = dut.line_load;
   always @(ckdiv) begin
     #0.4;
     if (rst_n) begin
@@ -93,13 +130,15 @@ module tb_ctrl;
       check(ones(coarse_sel) == 1, "coarse select not one-hot");
       check(bank == ((8'd1 << ones(bank)) - 8'd1) || bank == 8'hFF, "bank not a thermometer");
       if (!load_edge) check(ones({4'h0, dac_gray ^ last_gray}) <= 1, "more than one Gray bit changed");
-      check(!cal_fail, "CAL_FAIL set");
+      check(!(lock && cal_fail), "LOCK and CAL_FAIL together");
     end
     last_gray = dac_gray;
   end
 
   // REGISTER MASTER
   localparam int CTRL = 1, STATUS = 2, K = 3, LOCK_COUNT = 4, COARSE_SET = 5, FINE_SET = 6, COARSE = 7, FINE = 8;
+  localparam int STATE_IDLE = 0, STATE_TRACK = 1, STATE_MANUAL = 2, STATE_SCAN = 3, STATE_FINE = 4, STATE_ROOM = 5,
+                 STATE_WARM = 6, STATE_FAIL = 7;
 
   task automatic write(input int address, input int data);
     @(negedge ckdiv);
@@ -134,6 +173,27 @@ module tb_ctrl;
     cycles(3);
   endtask
 
+  task automatic start_warm(input int coarse, input int fine);
+    write(COARSE_SET, coarse);
+    write(FINE_SET, fine);
+    write(CTRL, 8'h05);
+  endtask
+
+  // STATE WATCH
+  // Every loop state seen, the line loads while searching, and the search
+  // steps counted from the search's own code loads.
+  bit [7:0] states_seen = '0;
+  int       search_loads = 0;
+  always @(posedge ckdiv) begin
+    states_seen[dut.state] = 1'b1;
+    if (dut.search_load) search_loads++;
+  end
+
+  task automatic clear_watch;
+    states_seen = '0;
+    search_loads = 0;
+  endtask
+
   // Cycles until LOCK rises, or -1 after a limit.
   task automatic wait_lock(input int limit, output int count);
     count = 0;
@@ -144,22 +204,35 @@ module tb_ctrl;
     if (!lock) count = -1;
   endtask
 
-  // Runs a number of cycles and checks that lock holds with the code on the two
-  // levels around the target, widened by the levels left behind after a drift.
+  // Runs a number of cycles and checks that lock holds in one setting with the
+  // code on the two levels around the lock point, widened by the levels left
+  // behind after a drift.
+  real target = 0.0;
+  int  target_coarse = 0;
+
+  task automatic aim(input int c, input real units);
+    target_coarse = c;
+    target = units;
+    place_lock(c, units);
+  endtask
+
   task automatic hold_lock(input int count, input string what, input int below = 0, input int above = 0);
     int low, high, code;
-    bit dropped;
+    bit dropped, moved;
     low = 1000;
     high = -1;
     dropped = 1'b0;
+    moved = 1'b0;
     repeat (count) begin
       @(negedge ckdiv);
       code = int'(dut.fine_code);
       if (code < low)  low = code;
       if (code > high) high = code;
       if (!lock) dropped = 1'b1;
+      if (int'(dut.coarse_code) != target_coarse) moved = 1'b1;
     end
     check(!dropped, $sformatf("%s: lock dropped", what));
+    check(!moved, $sformatf("%s: coarse setting left %0d", what, target_coarse));
     check(real'(low) >= $ceil(target - 1.0) - below && real'(high) <= $floor(target + 1.0) + above,
           $sformatf("%s: code spread %0d to %0d about %0.1f", what, low, high, target));
   endtask
@@ -170,37 +243,51 @@ module tb_ctrl;
     check(data[1] == expected, $sformatf("%s: sticky loss of lock %0d", what, data[1]));
   endtask
 
+  task automatic expect_state(input int expected, input string what);
+    int data;
+    read(STATUS, data);
+    check(data[6:4] == expected, $sformatf("%s: state %0d, expected %0d", what, data[6:4], expected));
+  endtask
+
+  task automatic expect_parked(input string what);
+    check(cal_fail && !lock && coarse_sel == 8'h01 && bank == 8'h00 && dac_gray == 4'h0 && fine_vfine
+          && !fine_on && !fine_off, $sformatf("%s: not parked at the lowest code with CAL_FAIL", what));
+    expect_state(STATE_FAIL, what);
+  endtask
+
   int data;
   int count;
   int code;
+  int write_edge;
 
   initial begin
-    // RESET AND IDLE ON THE LOWEST CODE
+    // RESET: THE SEARCH STARTS BY ITSELF AND LOCKS
+    // The lock point is in setting 2 between codes, so the run is the search
+    // with no noise, then eight moves of lock detection.
+    aim(2, 60.5);
     cycles(3);
+    check(coarse_sel == 8'h01 && bank == 8'h00 && dac_gray == 4'h0 && fine_vfine && !fine_on && !fine_off && !lock
+          && !cal_fail, "reset code is not the lowest");
+    clear_watch();
+    @(negedge ckdiv);
     rst_n = 1'b1;
-    cycles(4);
-    check(coarse_sel == 8'h01 && bank == 8'h00 && dac_gray == 4'h0 && fine_vfine && !fine_on && !fine_off && !lock,
-          "reset code is not the lowest");
-    cycles(50);
-    check(line_code() == 0, "code moved while idle");
-
-    // START REQUESTS THAT ARE NOT BUILT LEAVE THE CODE WHERE IT IS
-    write(CTRL, 8'h01);
-    cycles(50);
-    write(CTRL, 8'h03);
-    cycles(50);
-    write(CTRL, 8'h05);
-    cycles(50);
-    read(STATUS, data);
-    check(data[6:4] == 3'd0 && line_code() == 0 && coarse_sel == 8'h01, "enable, restart or warm start moved the code");
+    wait_lock(1000, count);
+    check(count > 0, "no lock from reset");
+    check(int'(dut.coarse_code) == 2, "lock from reset: wrong setting");
+    check(states_seen == 8'b0001_1010 || states_seen == 8'b0001_1011,
+          $sformatf("lock from reset: states %b", states_seen));
+    $display("start-up: %0d search steps, LOCK %0d cycles after reset release", search_loads, count);
+    check(count <= 26 * 8 + 64 + 8, $sformatf("lock from reset took %0d cycles", count));
+    hold_lock(1000, "lock from reset");
+    read(CTRL, data);
+    check(data == 8'h01, $sformatf("CTRL reads %02h after reset", data));
 
     // TRUSTED WARM START TWO STEPS OFF, K = 4, N = 2
-    target = 62.5;
+    aim(3, 62.5);
     start_trusted(3, 60, 4, 2);
     cycles(2);
     check(coarse_sel == 8'h08 && int'(dut.fine_code) == 60, "trusted warm start did not load");
-    read(STATUS, data);
-    check(data[6:4] == 3'd1, "state is not tracking");
+    expect_state(STATE_TRACK, "trusted warm start");
     wait_lock(200, count);
     check(count > 0, "no lock after a warm start two steps off");
     $display("warm start two steps off: lock after %0d cycles", count);
@@ -211,8 +298,32 @@ module tb_ctrl;
     check(data == 3, "COARSE register does not read 3");
     expect_sticky(1'b0, "warm start");
 
+    // TRUSTED WARM START TAKES OVER A RUNNING SEARCH
+    // It is written as the whole-loop bench writes it, in the middle of a search step.
+    write(CTRL, 8'h03);
+    cycles(37);
+    check(dut.state >= STATE_SCAN && dut.state <= STATE_ROOM, "no search before the takeover");
+    write(LOCK_COUNT, 2);
+    write(COARSE_SET, 3);
+    write(FINE_SET, 61);
+    @(negedge ckdiv);
+    reg_addr  = 4'(CTRL);
+    reg_wdata = 8'h09;
+    reg_we    = 1'b1;
+    @(negedge ckdiv);
+    reg_we    = 1'b0;
+    @(negedge ckdiv);
+    check(coarse_sel != 8'h08 || int'(dut.fine_code) != 61, "takeover applied before the second edge");
+    @(negedge ckdiv);
+    check(coarse_sel == 8'h08 && int'(dut.fine_code) == 61, "trusted codes not on the line two edges after the write");
+    clear_watch();
+    wait_lock(200, count);
+    check(count > 0 && search_loads == 0, $sformatf("takeover: lock after %0d cycles, %0d search loads", count,
+                                                     search_loads));
+    hold_lock(500, "takeover");
+
     // LOCK POINT ON A CODE WITH A NOISY DECISION
-    target = 90.0;
+    aim(5, 90.0);
     start_trusted(5, 86, 4, 8);
     wait_lock(2000, count);
     check(count > 0, "no lock with the lock point on a code");
@@ -222,7 +333,7 @@ module tb_ctrl;
 
     // LOCK POINT ON A BANK BOUNDARY, EVERY K
     for (int k = 1; k <= 8; k++) begin
-      target = 31.5;
+      aim(0, 31.5);
       start_trusted(0, 27, k, 8);
       wait_lock(600, count);
       check(count > 0, $sformatf("no lock on a bank boundary at K = %0d", k));
@@ -232,90 +343,205 @@ module tb_ctrl;
     end
 
     // DRIFT ACROSS THE BOUNDARY BOTH WAYS
-    target = 31.5;
+    aim(0, 31.5);
     start_trusted(0, 27, 4, 8);
     wait_lock(600, count);
     for (int step = 0; step < 8; step++) begin
-      target = target + 1.0;
+      aim(0, target + 1.0);
       hold_lock(300, "drift up", 1, 0);
     end
     for (int step = 0; step < 16; step++) begin
-      target = target - 1.0;
+      aim(0, target - 1.0);
       hold_lock(300, "drift down", 0, 1);
     end
     expect_sticky(1'b0, "drift across the boundary");
 
-    // CLOCK STOPS: LOCK CLEARED WITHOUT A CLOCK EDGE
+    // CLOCK STOPS: LOCK CLEARED WITHOUT A CLOCK EDGE, SEARCH ON ITS RETURN
     check(lock, "no lock before the clock stops");
     @(negedge ckdiv);
+    clear_watch();
     clock_running = 1'b0;
     #5;
     clk_ok = 1'b0;
     #0.5;
     check(!lock, "lock not cleared while the clock is stopped");
     #30;
+    aim(1, 100.5);
     clock_running = 1'b1;
     cycles(5);
+    check(!lock && search_loads == 0, "search or lock before the clock detector reports the clock");
     clk_ok = 1'b1;
     cycles(5);
     expect_sticky(1'b1, "clock loss");
-    cycles(500);
-    check(!lock, "lock declared again without a new start");
+    wait_lock(600, count);
+    check(count > 0 && search_loads > 0 && int'(dut.coarse_code) == 1,
+          $sformatf("clock return: lock after %0d cycles, %0d search loads, setting %0d", count, search_loads,
+                    dut.coarse_code));
+    hold_lock(500, "clock return");
     write(STATUS, 8'h02);
     expect_sticky(1'b0, "after clearing");
-    start_trusted(0, 29, 4, 8);
-    wait_lock(600, count);
-    check(count > 0, "no lock after a new start");
 
     // CLOCK DETECTOR GLITCH WHILE THE CLOCK RUNS
     @(posedge ckdiv);
     #0.3 clk_ok = 1'b0;
     #0.2 check(!lock, "lock not cleared by a clk_ok glitch");
     clk_ok = 1'b1;
+    clear_watch();
     cycles(2);
     expect_sticky(1'b1, "clk_ok glitch");
     write(STATUS, 8'h02);
+    wait_lock(600, count);
+    check(count > 0 && search_loads > 0, "no search and lock after a clk_ok glitch");
 
-    // EIGHT MOVES ONE WAY
-    target = 100.5;
+    // RESTART WRITE
+    aim(4, 40.5);
+    clear_watch();
+    write(CTRL, 8'h03);
+    cycles(2);
+    check(!lock, "lock held through a restart");
+    wait_lock(600, count);
+    check(count > 0 && int'(dut.coarse_code) == 4 && states_seen[STATE_SCAN] && states_seen[STATE_FINE],
+          $sformatf("restart: lock after %0d cycles in setting %0d", count, dut.coarse_code));
+    hold_lock(500, "restart");
+    expect_sticky(1'b0, "restart");
+
+    // EIGHT MOVES ONE WAY BEFORE LOCK: ACQUISITION
+    aim(2, 100.5);
+    clear_watch();
     start_trusted(2, 20, 1, 8);
+    wait_lock(1000, count);
+    check(count > 0 && search_loads == 0, $sformatf("walk of 80 codes: lock after %0d cycles", count));
+    hold_lock(500, "walk of 80 codes");
+    expect_sticky(1'b0, "walk of 80 codes");
+
+    // EIGHT MOVES ONE WAY AFTER LOCK: LOSS AND A NEW SEARCH
+    clear_watch();
+    aim(2, 120.5);
     count = 0;
-    while (int'(dut.fine_code) < 40 && count < 400) begin
+    while (lock && count < 200) begin
       @(negedge ckdiv);
       count++;
-      check(!lock, "lock during a ramp");
     end
-    expect_sticky(1'b1, "ramp");
-    cycles(1000);
-    check(!lock, "lock after a loss without a new start");
+    check(!lock && int'(dut.fine_code) >= 108 && int'(dut.fine_code) <= 110,
+          $sformatf("jump of 20 codes in lock: lock %0d at f %0d", lock, dut.fine_code));
+    expect_sticky(1'b1, "jump of 20 codes in lock");
+    write(STATUS, 8'h02);
+    wait_lock(600, count);
+    check(count > 0 && search_loads > 0, "no new search and lock after the jump");
+    $display("jump of 20 codes in lock: relocked at (%0d, %0d)", dut.coarse_code, dut.fine_code);
+
+    // RANGE END: SEARCH AGAIN AT ONCE
+    // Both lock points lie outside the setting that tracking starts in.
+    aim(3, 60.5);
+    start_trusted(2, 136, 1, 8);
+    clear_watch();
+    count = 0;
+    while (int'(dut.fine_code) != 143 && count < 200) begin
+      @(negedge ckdiv);
+      count++;
+    end
+    check(int'(dut.fine_code) == 143, "code did not reach the top end");
+    cycles(4);
+    check(states_seen[STATE_SCAN], "no search after the top end");
+    wait_lock(600, count);
+    check(count > 0 && int'(dut.coarse_code) == 3, $sformatf("top end: relock in setting %0d", dut.coarse_code));
+    hold_lock(500, "top end");
+    expect_sticky(1'b1, "top end");
     write(STATUS, 8'h02);
 
-    // CODE AT THE TOP END
-    target = 200.0;
-    start_trusted(7, 138, 1, 2);
-    cycles(200);
-    check(int'(dut.fine_code) == 143 && line_code() == 143, "code did not stop at 143");
-    expect_sticky(1'b1, "code at the top end");
-    check(!lock, "lock at the top end");
+    aim(3, 40.5);
+    start_trusted(4, 6, 1, 8);
+    clear_watch();
+    count = 0;
+    while (int'(dut.fine_code) != 0 && count < 200) begin
+      @(negedge ckdiv);
+      count++;
+    end
+    check(int'(dut.fine_code) == 0, "code did not reach the bottom end");
+    cycles(4);
+    check(states_seen[STATE_SCAN], "no search after the bottom end");
+    wait_lock(600, count);
+    check(count > 0 && int'(dut.coarse_code) == 3, $sformatf("bottom end: relock in setting %0d", dut.coarse_code));
+    hold_lock(500, "bottom end");
+    expect_sticky(1'b1, "bottom end");
     write(STATUS, 8'h02);
 
-    // CODE AT THE BOTTOM END
-    target = -5.0;
-    start_trusted(7, 5, 1, 2);
+    // CHECKED WARM START KEEPS CODES IN THE SCAN'S SETTING
+    aim(2, 60.5);
+    clear_watch();
+    start_warm(2, 58);
+    cycles(2);
+    expect_state(STATE_WARM, "warm start kept");
+    wait_lock(600, count);
+    check(count > 0 && search_loads == 4 && !states_seen[STATE_FINE],
+          $sformatf("warm start kept: lock after %0d cycles, %0d search loads", count, search_loads));
+    hold_lock(300, "warm start kept");
+
+    // CHECKED WARM START KEEPS THE SEARCH'S OWN CODES ONE SETTING ABOVE
+    aim(1, 135.5);
+    write(CTRL, 8'h03);
+    cycles(2);
+    wait_lock(600, count);
+    check(count > 0 && int'(dut.coarse_code) == 2, $sformatf("room step did not move to setting 2 (%0d)",
+                                                             dut.coarse_code));
+    code = int'(dut.fine_code);
+    clear_watch();
+    start_warm(2, code);
+    cycles(2);
+    wait_lock(600, count);
+    check(count > 0 && search_loads == 4 && !states_seen[STATE_FINE] && int'(dut.coarse_code) == 2,
+          $sformatf("warm start above: lock after %0d cycles, %0d search loads", count, search_loads));
+    target_coarse = 2;
+    target = 135.5 - 12.0 / 0.125;
+    hold_lock(300, "warm start above");
+
+    // CHECKED WARM START REJECTS A SETTING ABOVE 3T/2
+    // On a slow line at 4.0 GHz coarse 3 lies in the band above 3T/2 and reads
+    // "more", so tracking would climb to 2T. The scan sends it back to setting 0.
+    tap_ps = 56.0;
+    coarse_ps = 18.0;
+    fine_ps = 0.19;
+    period_ps = 250.0;
+    target_coarse = 0;
+    target = (62.5 - 56.0) / 0.19;
+    clear_watch();
+    start_warm(3, 40);
+    cycles(2);
+    wait_lock(600, count);
+    check(count > 0 && int'(dut.coarse_code) == 0 && states_seen[STATE_FINE],
+          $sformatf("warm start at coarse 3: lock in setting %0d", dut.coarse_code));
+    hold_lock(300, "warm start rejected");
+    tap_ps = 44.0;
+    coarse_ps = 12.0;
+    fine_ps = 0.125;
+
+    // DETECTOR STUCK AT EITHER LEVEL: CALIBRATION FAILS
+    aim(2, 60.5);
+    detect = DETECT_LOW;
+    write(CTRL, 8'h03);
+    cycles(9 * 8 + 6);
+    expect_parked("detector stuck low");
     cycles(200);
-    check(int'(dut.fine_code) == 0 && line_code() == 0, "code did not stop at 0");
-    expect_sticky(1'b1, "code at the bottom end");
-    write(STATUS, 8'h02);
+    expect_parked("detector stuck low, later");
+    detect = DETECT_HIGH;
+    write(CTRL, 8'h03);
+    cycles(2);
+    check(!cal_fail, "CAL_FAIL held through a restart");
+    cycles(9 * 8 + 6);
+    expect_parked("detector stuck high");
+    detect = DETECT_TRUE;
+    write(CTRL, 8'h03);
+    cycles(2);
+    wait_lock(600, count);
+    check(count > 0 && !cal_fail, "no lock after calibration failed and the detector recovered");
 
     // MANUAL CODES
-    target = 140.5;
     write(COARSE_SET, 6);
     write(FINE_SET, 77);
     write(CTRL, 8'h11);
     cycles(3);
     check(coarse_sel == 8'h40 && line_code() == 77, "manual code not applied");
-    read(STATUS, data);
-    check(data[6:4] == 3'd2, "state is not manual");
+    expect_state(STATE_MANUAL, "manual codes");
     cycles(100);
     check(line_code() == 77 && !lock, "code moved in manual mode");
     write(FINE_SET, 78);
@@ -328,11 +554,11 @@ module tb_ctrl;
     check(coarse_sel == 8'h02, "manual coarse not updated");
     write(CTRL, 8'h01);
     cycles(100);
-    read(STATUS, data);
-    check(data[6:4] == 3'd0 && line_code() == 78 && coarse_sel == 8'h02, "leaving manual mode moved the code");
+    expect_state(STATE_IDLE, "leaving manual mode");
+    check(line_code() == 78 && coarse_sel == 8'h02, "leaving manual mode moved the code");
 
-    // ENABLE LOW STOPS TRACKING
-    target = 45.5;
+    // ENABLE LOW STOPS TRACKING, ENABLE HIGH SEARCHES AGAIN
+    aim(4, 45.5);
     start_trusted(4, 40, 4, 4);
     wait_lock(600, count);
     check(count > 0, "no lock before disable");
@@ -340,9 +566,17 @@ module tb_ctrl;
     cycles(2);
     check(!lock, "lock with ENABLE low");
     code = line_code();
-    target = 90.5;
+    aim(4, 90.5);
+    clear_watch();
     cycles(200);
-    check(line_code() == code, "code moved with ENABLE low");
+    check(line_code() == code && search_loads == 0, "code moved with ENABLE low");
+    write(CTRL, 8'h02);
+    cycles(100);
+    check(line_code() == code && search_loads == 0, "RESTART with ENABLE low started a search");
+    write(CTRL, 8'h01);
+    wait_lock(600, count);
+    check(count > 0 && search_loads > 0, "no search after ENABLE was set again");
+    hold_lock(300, "ENABLE set again");
 
     report("tb_ctrl");
   end

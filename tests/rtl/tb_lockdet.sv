@@ -24,7 +24,9 @@ module tb_lockdet;
   int  directions[$];    // +1 or -1, latest first
   bit  model_armed;
   bit  model_lock;
+  int  model_run;        // moves in one direction made while locked
   int  fine;
+  int  one_way_losses = 0;
 
   function automatic bit model_steady(input int n);
     int highest, lowest;
@@ -41,12 +43,6 @@ module tb_lockdet;
     return (highest - lowest <= 2) && reversed;
   endfunction
 
-  function automatic bit model_one_way;
-    if (directions.size() < 8) return 1'b0;
-    for (int j = 1; j < 8; j++) if (directions[j] != directions[0]) return 1'b0;
-    return 1'b1;
-  endfunction
-
   // STIMULUS
   task automatic begin_tracking(input int from, input int n);
     @(negedge clk);
@@ -61,6 +57,7 @@ module tb_lockdet;
     directions = {};
     model_armed = 1'b1;
     model_lock = 1'b0;
+    model_run = 0;
     check(!lock, "lock set at start");
   endtask
 
@@ -69,9 +66,13 @@ module tb_lockdet;
     bit at_end;
     bit expect_lost;
     at_end = (direction > 0 && fine >= 142) || (direction < 0 && fine <= 1);
+    if (!model_lock)                                           model_run = 0;
+    else if (model_run > 0 && direction == directions[0])      model_run++;
+    else                                                       model_run = 1;
     path.push_front(path[0] + direction);
     directions.push_front(direction);
-    expect_lost = model_one_way() || at_end;
+    expect_lost = (model_run >= 8) || at_end;
+    if (model_run >= 8) one_way_losses++;
     if (expect_lost) begin
       model_lock = 1'b0;
       model_armed = 1'b0;
@@ -153,22 +154,31 @@ module tb_lockdet;
     pattern("++-++-++-++-++-", first_lock, lost_count);
     check(first_lock == 0, $sformatf("drifting dither: lock at move %0d", first_lock));
 
-    // MONOTONIC RAMP: NO LOCK, LOSS AT THE EIGHTH MOVE
+    // RAMP BEFORE LOCK IS ACQUISITION
     begin_tracking(40, 2);
-    pattern("+++++++", first_lock, lost_count);
-    check(first_lock == 0 && lost_count == 0, "ramp of seven moves");
-    step(1, lost_seen);
-    check(lost_seen && !lock, "no loss after eight moves up");
+    pattern("++++++++++++", first_lock, lost_count);
+    check(first_lock == 0 && lost_count == 0, $sformatf("ramp up before lock: %0d loss pulses", lost_count));
     begin_tracking(100, 2);
     pattern("--------------------", first_lock, lost_count);
-    check(first_lock == 0 && lost_count == 13, $sformatf("ramp down: lock at %0d, %0d loss pulses", first_lock, lost_count));
+    check(first_lock == 0 && lost_count == 0, $sformatf("ramp down before lock: %0d loss pulses", lost_count));
+
+    // RAMP AFTER LOCK: LOSS AT THE EIGHTH MOVE
+    begin_tracking(70, 2);
+    pattern("+-", first_lock, lost_count);
+    check(lock, "no lock before the ramp");
+    pattern("+++++++", first_lock, lost_count);
+    check(lock && lost_count == 0, "loss before the eighth move up in lock");
+    step(1, lost_seen);
+    check(lost_seen && !lock, "no loss after eight moves up in lock");
+    pattern("++++++++++", first_lock, lost_count);
+    check(!lock && lost_count == 0, "ramp after a loss made another loss");
 
     // LOSS CLEARS LOCK, WHICH WAITS FOR A NEW START
     begin_tracking(70, 2);
     pattern("+-+-", first_lock, lost_count);
     check(lock, "no lock before the ramp");
     pattern("--------", first_lock, lost_count);
-    check(!lock && lost_count == 2, $sformatf("lock survived nine moves down, %0d loss pulses", lost_count));
+    check(!lock && lost_count == 1, $sformatf("lock survived eight moves down, %0d loss pulses", lost_count));
     pattern("+-+-+-+-+-", first_lock, lost_count);
     check(first_lock == 0, "lock declared again without a start");
     begin_tracking(fine, 2);
@@ -201,6 +211,7 @@ module tb_lockdet;
     run = 1'b1;
     model_armed = 1'b0;
     model_lock = 1'b0;
+    model_run = 0;
     pattern("+-+-", first_lock, lost_count);
     check(first_lock == 0, "lock declared after run low without a start");
 
@@ -214,6 +225,7 @@ module tb_lockdet;
     #0.5 clear_n = 1'b1;
     model_armed = 1'b0;
     model_lock = 1'b0;
+    model_run = 0;
     pattern("+-+-+-+-", first_lock, lost_count);
     check(first_lock == 0, "lock declared after the clear without a start");
 
@@ -237,8 +249,10 @@ module tb_lockdet;
         if (lock) random_locks++;
       end
     end
-    $display("random paths: %0d moves in lock, %0d loss pulses", random_locks, random_losses);
-    check(random_locks > 1000 && random_losses > 100, "random paths did not reach both lock and loss");
+    $display("random paths: %0d moves in lock, %0d loss pulses, %0d runs of eight in lock", random_locks,
+             random_losses, one_way_losses);
+    check(random_locks > 1000 && random_losses > 100 && one_way_losses > 20,
+          "random paths did not reach lock, loss and runs of eight in lock");
 
     report("tb_lockdet");
   end

@@ -18,6 +18,8 @@ module tb_regs;
   logic       enable;
   logic       manual;
   logic       trusted_start;
+  logic       warm_start;
+  logic       restart;
   logic       code_write;
   logic [2:0] coarse_set;
   logic [7:0] fine_set;
@@ -59,9 +61,13 @@ module tb_regs;
 
   // Pulse widths seen on the control outputs.
   int trusted_cycles = 0;
+  int warm_cycles = 0;
+  int restart_cycles = 0;
   int code_cycles = 0;
   always @(posedge clk) begin
     if (trusted_start) trusted_cycles++;
+    if (warm_start)    warm_cycles++;
+    if (restart)       restart_cycles++;
     if (code_write)    code_cycles++;
   end
 
@@ -74,7 +80,7 @@ module tb_regs;
 
     // RESET VALUES
     expect_read(0, 8'hCE, "identifier");
-    expect_read(1, 8'h00, "reset CTRL");
+    expect_read(1, 8'h01, "reset CTRL");
     expect_read(2, 8'h00, "reset STATUS");
     expect_read(3, 4,     "reset K");
     expect_read(4, 8,     "reset LOCK_COUNT");
@@ -83,7 +89,7 @@ module tb_regs;
     expect_read(7, 0,     "reset COARSE");
     expect_read(8, 0,     "reset FINE");
     for (int a = 9; a < 16; a++) expect_read(a, 0, "unused address");
-    check(!enable && !manual && k == 4'd4 && lock_count == 5'd8 && coarse_set == 3'd0 && fine_set == 8'd0,
+    check(enable && !manual && k == 4'd4 && lock_count == 5'd8 && coarse_set == 3'd0 && fine_set == 8'd0,
           "reset control outputs");
 
     // K CLAMPED TO 1..8
@@ -117,16 +123,32 @@ module tb_regs;
     check(coarse_set == 3'd3 && fine_set == 8'h5A, "code outputs");
     check(code_cycles == 6, $sformatf("%0d code write pulse cycles for 6 writes", code_cycles));
 
-    // CONTROL BITS AND START PULSE
+    // CONTROL BITS AND START PULSES
+    write(1, 8'h00);
+    expect_read(1, 8'h00, "ENABLE cleared");
+    check(!enable && !manual, "ENABLE cleared");
     write(1, 8'h01);
     expect_read(1, 8'h01, "ENABLE");
-    check(enable && !manual && trusted_cycles == 0, "ENABLE write");
+    check(enable && !manual && trusted_cycles == 0 && warm_cycles == 0 && restart_cycles == 0, "ENABLE write");
     write(1, 8'h09);
     expect_read(1, 8'h01, "TRUSTED reads back 0");
-    check(trusted_cycles == 1, $sformatf("trusted start pulse lasted %0d cycles", trusted_cycles));
-    write(1, 8'h07);
-    expect_read(1, 8'h01, "RESTART and WARM read back 0");
-    check(trusted_cycles == 1, "RESTART or WARM made a start pulse");
+    check(trusted_cycles == 1 && warm_cycles == 0 && restart_cycles == 0,
+          $sformatf("trusted start pulse lasted %0d cycles", trusted_cycles));
+    write(1, 8'h03);
+    expect_read(1, 8'h01, "RESTART reads back 0");
+    check(restart_cycles == 1 && warm_cycles == 0 && trusted_cycles == 1,
+          $sformatf("restart pulse lasted %0d cycles", restart_cycles));
+    write(1, 8'h05);
+    expect_read(1, 8'h01, "WARM reads back 0");
+    check(warm_cycles == 1 && restart_cycles == 1 && trusted_cycles == 1,
+          $sformatf("warm start pulse lasted %0d cycles", warm_cycles));
+    write(1, 8'h0F);
+    @(negedge clk);
+    check(warm_cycles == 2 && restart_cycles == 2 && trusted_cycles == 2, "all three start pulses in one write");
+    write(2, 8'h0E);
+    write(3, 8'h0E);
+    @(negedge clk);
+    check(warm_cycles == 2 && restart_cycles == 2 && trusted_cycles == 2, "start pulse from another address");
     write(1, 8'h11);
     expect_read(1, 8'h11, "MANUAL");
     check(manual && enable, "MANUAL write");
@@ -174,7 +196,7 @@ module tb_regs;
     write(4, 5);
     @(negedge clk);
     reset_n = 1'b0;
-    #0.1 check(reg_rdata == 8'h00 && k == 4'd4 && lock_count == 5'd8 && !enable && !manual && fine_set == 8'd0,
+    #0.1 check(reg_rdata == 8'h00 && k == 4'd4 && lock_count == 5'd8 && enable && !manual && fine_set == 8'd0,
                "asynchronous reset");
     @(negedge clk);
     reset_n = 1'b1;

@@ -43,12 +43,13 @@ module tb_reset;
       end
   endtask
 
-  task automatic check_reset_code(input string what);
+  // The lowest code with LOCK low, and CAL_FAIL as given.
+  task automatic check_reset_code(input string what, input logic failed = 1'b0);
     checks++;
     if (!(coarse_sel == 8'h01 && bank == 8'h00 && dac_gray == 4'h0 && fine_vfine === 1'b1 && fine_on === 1'b0
-          && fine_off === 1'b0 && lock === 1'b0 && cal_fail === 1'b0)) begin
+          && fine_off === 1'b0 && lock === 1'b0 && cal_fail === failed)) begin
       failures++;
-      $display("FAIL %0t: %s: outputs %b are not the reset code", $time, what, outputs);
+      $display("FAIL %0t: %s: outputs %b are not the lowest code with CAL_FAIL %b", $time, what, outputs, failed);
     end
   endtask
 
@@ -84,14 +85,33 @@ module tb_reset;
     clk_ok = 1'b1;
     repeat (5) @(negedge ckdiv);
 
-    // RELEASE, IDLE WITH AN UNKNOWN DECISION
+    // RELEASE, SEARCH WITH AN UNKNOWN DECISION
+    // The search takes the detector level only through if conditions, so an
+    // unknown level reads as "less", the scan is never armed and the line ends
+    // parked with CAL_FAIL high.
     rst_n = 1'b1;
     repeat (200) @(negedge ckdiv);
-    check_reset_code("idle after reset");
+    check_reset_code("search after reset with an unknown decision", 1'b1);
     for (int a = 0; a < 16; a++) begin
       reg_addr = 4'(a);
       repeat (2) @(negedge ckdiv);
     end
+
+    // RANDOM DECISIONS AND A CLOCK STOP
+    for (int i = 0; i < 3000; i++) begin
+      @(posedge ckdiv);
+      late <= 1'($urandom_range(1, 0));
+      if (i == 1000) begin
+        write(4'h1, 8'h03);
+      end
+      if (i == 2000) begin
+        clock_running = 1'b0;
+        #40 clk_ok = 1'b0;
+        #20 clock_running = 1'b1;
+        #5 clk_ok = 1'b1;
+      end
+    end
+    @(negedge ckdiv);
 
     // RESET IN THE MIDDLE OF TRACKING
     late = 1'b1;
@@ -109,8 +129,8 @@ module tb_reset;
     late = 1'bx;
     repeat (5) @(negedge ckdiv);
     rst_n = 1'b1;
-    repeat (100) @(negedge ckdiv);
-    check_reset_code("idle after the second reset");
+    repeat (200) @(negedge ckdiv);
+    check_reset_code("search after the second reset", 1'b1);
 
     report("tb_reset");
   end
