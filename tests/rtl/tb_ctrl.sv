@@ -578,6 +578,24 @@ module tb_ctrl;
     check(count > 0 && search_loads > 0, "no search after ENABLE was set again");
     hold_lock(300, "ENABLE set again");
 
+    // LONGEST SEARCH FROM RESET
+    // The scan reaches setting 6 and the room step searches setting 7 as well.
+    // With 0.11 ps fine steps both binary searches take 8 reads, so the search
+    // makes 8 + 8 + 1 + 8 reads. The lock point is between codes, and K and N
+    // keep their reset values.
+    @(negedge ckdiv);
+    rst_n = 1'b0;
+    fine_ps = 0.11;
+    aim(6, 135.5);
+    cycles(3);
+    clear_watch();
+    rst_n = 1'b1;
+    wait_lock(1000, count);
+    check(count > 0 && search_loads == 25 && int'(dut.coarse_code) == 7,
+          $sformatf("longest search: lock after %0d cycles, %0d search steps, setting %0d", count, search_loads,
+                    dut.coarse_code));
+    $display("longest search: %0d search steps, LOCK %0d cycles after reset release", search_loads, count);
+
     report("tb_ctrl");
   end
 
