@@ -16,12 +16,50 @@ Each segment is tuned in three steps, after the coarse tuning of an LC synthesiz
 
 The loop tracks with one fine code a coarse setting, f = 16 b + d, where b counts the bank units on and d is the DAC code. A bank boundary is crossed in five steps, one CKDIV cycle each, so no edge moves by more than one fine step. The code buffer retimes the bank lines and the two rail states of the fine line on its own CKDIV branch, so a bank unit and the fine line exchange on one edge whatever the skew of the routed logic. The DAC code is Gray coded, so every fine move changes one select bit.
 
-Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
+Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction once LOCK has risen, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
+
+Search and start-up
+-------------------
+
+ENABLE resets to 1, so the logic searches for the lock point by itself once RST_N is released and the clock detector reports a running clock. No register write is needed for a lock from reset. The search starts from the lowest code, because the detector sign is only right for T/2 < D < 3T/2 and the lowest code is below T at every corner and frequency. It writes its codes straight to the line.
+
+Each search step applies one code and takes the majority of four detector decisions: one CKDIV cycle to apply the code, three cycles of loop latency, then four samples, 8 cycles a step. A tie of two against two reads as "less". The steps are:
+
+- Coarse scan. The lowest code (coarse 0, f = 0) is read, then f = 143 of each coarse setting from 0 upward. A "more" arms the scan, and the first setting whose top reads "less" after that holds the lock point. A "less" before the first "more" is a wrong-sign reading below T/2 and is ignored.
+- Fine search. A binary search of f over 0 to 143 in that setting ends at the lowest f that reads "less", in at most 8 steps.
+- Room step. When the result is above 107 and a setting above exists, the next setting is read at f = 0. If it reads "more", it is searched as well, and the setting whose result leaves more room to both ends of f is kept.
+
+Tracking then starts from the result, and LOCK rises after N moves. A full search takes at most 25 steps (200 CKDIV cycles), because a room step needs a setting above the chosen one. A checked warm start that is rejected takes at most one step more. The table gives two runs of ``tb_ctrl`` (``sh tests/rtl/run.sh`` at commit aad546a, RTL with an ideal detector, no noise, lock point between codes, K = 4, N = 8). Cycles are counted from the release of RST_N, and the times are the same counts at a CKDIV period of 8 T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Search steps
+     - CKDIV cycles to LOCK
+     - At 3.0 GHz
+     - At 4.0 GHz
+   * - Lock point inside coarse 2
+     - 11
+     - 142
+     - 379 ns
+     - 284 ns
+   * - Scan to coarse 6, room step into coarse 7
+     - 25
+     - 254
+     - 677 ns
+     - 508 ns
+
+Calibration fails when the scan reaches coarse 7 without choosing a setting, or when the chosen setting reads "less" at f = 0. CAL_FAIL is then high, LOCK stays low and the line is parked at the lowest code. A detector stuck at either level ends this way after the 9 reads of the scan.
+
+A checked warm start (CTRL.WARM) runs the coarse scan first. It keeps the written codes when their coarse setting is the one the scan chooses, or the setting above it when that setting reads "more" at f = 0, so codes saved after a room step are kept too. Otherwise the search goes on from the scan's choice. A stale coarse code that lies in the band above 3T/2, which tracking would carry to 2T, is rejected this way. A trusted warm start (CTRL.TRUSTED) skips the scan, takes over at once even from a running search, and is meant only for codes saved at the same frequency.
+
+A new search starts on a write of CTRL.RESTART, when ENABLE is set again, at once after a loss of lock (f reaching either end, or eight moves in one direction in lock), and when the clock detector reports the clock back after a stop. Moves made before LOCK rises do not count toward the eight, so a long walk from a stale warm start is acquisition and not a loss.
 
 Not built yet
 -------------
 
-The first closed loop holds every analog block on transistors and the logic as RTL. The three-step search, the start-up sequencer, the checked warm start, CAL_FAIL, the restart after loss of lock, the real-number model, the mismatch, jitter and power benches, the logic bench and flow, and the faults are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
+The first closed loop holds every analog block on transistors and the logic as RTL. The real-number model, the mismatch, jitter and power benches, the logic bench and flow, and the faults are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
 
 Blocks
 ------

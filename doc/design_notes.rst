@@ -43,6 +43,8 @@ Control logic
 -------------
 
 - A four-step bank crossing left the fine line undriven for half a cycle in both directions, because the codebuf applies FON and FOFF on the falling CKDIV edge while fine_vfine moves on the rising edge. The crossing takes five steps, and each change of the fine line's source connects the new source before the old one is released.
+- In the search bench, a first read of the lowest code forced to "less" on a line whose lock point lies in coarse 0 left the scan unarmed until the band above 3T/2, and the search chose the crossing at 2T. Only that first read arms the scan inside coarse 0. On the product line the case needs the lowest code within the detector noise of T/2 while coarse 0 still reaches T, so the fine range of one segment would have to span T/8 (31 ps at 4.0 GHz), against about 23 ps at slow. Every read is a majority of four samples, and the bench keeps the case as a known answer for the tie rule.
+- The search takes the detector level only through if conditions. An unknown level in the reset test then reads as "less" and ends in CAL_FAIL with every output known, where arithmetic on the level would have made the codes unknown.
 
 Whole-loop bench
 ----------------

@@ -25,27 +25,27 @@ Register map
    * - 0x1
      - CTRL.ENABLE
      - [0]
-     - 0
+     - 1
      - RW
-     - The loop runs while this bit is 1. Clearing it stops tracking, holds the present code and clears LOCK.
+     - The loop runs while this bit is 1. It resets to 1, so the search starts by itself after reset. Clearing it stops the search or tracking, holds the present code and clears LOCK and CAL_FAIL. Setting it again starts a new search.
    * - 0x1
      - CTRL.RESTART
      - [1]
      - 0
      - W
-     - Restart of the search. Not built yet, so a write is ignored. Reads 0.
+     - Writing 1 starts a new search from the lowest code. Needs ENABLE = 1 in the same write and MANUAL = 0. Reads 0.
    * - 0x1
      - CTRL.WARM
      - [2]
      - 0
      - W
-     - Warm start checked by the coarse scan. Not built yet, so a write is ignored. Reads 0.
+     - Writing 1 starts a checked warm start from COARSE_SET and FINE_SET (see below). Needs ENABLE = 1 in the same write and MANUAL = 0. Reads 0.
    * - 0x1
      - CTRL.TRUSTED
      - [3]
      - 0
      - W
-     - Trusted warm start. Loads COARSE_SET and FINE_SET and starts tracking at once. Needs ENABLE = 1 in the same write or earlier, and MANUAL = 0. Reads 0.
+     - Writing 1 starts a trusted warm start. COARSE_SET and FINE_SET are loaded and tracking starts at once, also in the middle of a search. Needs ENABLE = 1 in the same write and MANUAL = 0. TRUSTED wins over WARM, and WARM over RESTART, when a write sets more than one. Reads 0.
    * - 0x1
      - CTRL.MANUAL
      - [4]
@@ -69,13 +69,13 @@ Register map
      - [2]
      - 0
      - RO
-     - Calibration failure, the same as the CAL_FAIL output. Only the search can set it, so it reads 0 for now.
+     - Calibration failure, the same as the CAL_FAIL output. Set when the search finds no lock point and parks the line at the lowest code. It stays set until a new search, a trusted warm start or manual codes take over, or ENABLE is cleared.
    * - 0x2
      - STATUS.STATE
      - [6:4]
      - 0
      - RO
-     - Loop state: 0 idle, 1 tracking, 2 manual codes. Values 3 to 7 are kept for the search.
+     - Loop state, coded as in the state table below.
    * - 0x3
      - K
      - [3:0]
@@ -113,29 +113,64 @@ Register map
      - RO
      - Fine code f in use, in the same format as FINE_SET. It takes the new value on the edge of a move, while the line outputs of a bank crossing follow over the next four cycles.
 
-Starting the loop
------------------
+Loop states
+-----------
 
-After reset the logic holds the lowest code (coarse 0, f = 0, fine line on vfine) and waits. We start tracking with a trusted warm start:
+.. list-table::
+   :header-rows: 1
+   :widths: 10 25 65
+
+   * - STATE
+     - Name
+     - Meaning
+   * - 0
+     - Idle
+     - ENABLE is 0, or manual codes were left. The code is held.
+   * - 1
+     - Tracking
+     - The filter moves the code and the lock detector runs.
+   * - 2
+     - Manual
+     - COARSE_SET and FINE_SET drive the line.
+   * - 3
+     - Coarse scan
+     - Also shown while a search waits for CLKOK after reset or a clock stop.
+   * - 4
+     - Fine search
+     - Binary search of f in the chosen coarse setting.
+   * - 5
+     - Room step
+     - The next setting is read at f = 0 and, if it reads "more", searched too.
+   * - 6
+     - Warm check
+     - Coarse scan of a checked warm start and, when needed, the read of the written setting at f = 0.
+   * - 7
+     - Failed
+     - Calibration failed. CAL_FAIL is high and the line is parked at the lowest code.
+
+Start-up
+--------
+
+After reset the logic holds the lowest code (coarse 0, f = 0, fine line on vfine). ENABLE resets to 1, so the search starts without a register write, three CKDIV edges after both RST_N and CLKOK are high. It ends in tracking, where LOCK rises after N moves, or in the failed state. The search and its timing are described in ``doc/datasheet.rst``.
+
+K and LOCK_COUNT can be written during the search, because they are only used once tracking starts.
+
+Warm starts
+-----------
+
+A checked warm start (WARM) runs the coarse scan first. The written codes are kept when COARSE_SET is the setting the scan chooses, or the setting above it when that setting reads "more" at f = 0 (a room step can have chosen it). Tracking then starts from COARSE_SET and FINE_SET. Otherwise the search goes on from the scan's choice as a full search. Codes saved from an earlier lock at the same frequency are therefore kept, also when a room step had placed them in the setting above the scan's choice.
+
+A trusted warm start (TRUSTED) skips the scan and is meant only for codes saved at the same input frequency, because tracking never changes the coarse setting. We use it as follows:
 
 - write K and LOCK_COUNT if the reset values do not suit,
 - write COARSE_SET and FINE_SET,
 - write CTRL = 0x09 (ENABLE and TRUSTED).
 
-The codes reach the line outputs on the second CKDIV edge after the CTRL write, and the filter counts decisions from the second edge after that. A trusted warm start is meant only for codes saved at the same input frequency, because tracking never changes the coarse setting.
-
-Requests that are not built yet
--------------------------------
-
-The search, the start-up sequencer and the checked warm start are not part of this logic yet. Until they are:
-
-- ENABLE alone, RESTART and WARM are ignored, and the code stays where it is,
-- CAL_FAIL and STATUS.CAL_FAIL stay 0,
-- a loss of lock does not restart anything. Tracking goes on, and LOCK stays low until the next trusted warm start.
+The codes reach the line outputs on the second CKDIV edge after the CTRL write, and the filter counts decisions from the second edge after that. This holds whether the loop was idle, searching or tracking.
 
 Lock and loss of lock
 ---------------------
 
-LOCK is set when, over the last N moves, the code stayed within three adjacent levels and the direction reversed at least once. A loss of lock is declared after 8 moves in a row in one direction, or on a move that leaves f at 0 or 143. It clears LOCK and sets STATUS.LOSS.
+LOCK is set when, over the last N moves, the code stayed within three adjacent levels and the direction reversed at least once. A loss of lock is declared on a move that leaves f at 0 or 143, and, once LOCK has risen, after 8 moves in a row in one direction. Moves made before LOCK rises do not count toward the 8, because a long walk from a stale warm start is normal acquisition. A loss clears LOCK, sets STATUS.LOSS and starts a new search at once.
 
-CLKOK low clears LOCK at once, with no CKDIV edge needed, and STATUS.LOSS is set at the first CKDIV edge while CLKOK is low or on the return of the clock. The bit can therefore read 1 after reset if the clock detector had not yet flagged a running clock when reset was released, and software should clear it once after start-up.
+CLKOK low clears LOCK at once, with no CKDIV edge needed, and stops the search or tracking. A new search starts when CLKOK is high again. STATUS.LOSS is set at the first CKDIV edge while CLKOK is low or on the return of the clock. The bit can therefore read 1 after reset if the clock detector had not yet flagged a running clock when reset was released, and software should clear it once after start-up.
