@@ -34,7 +34,10 @@ module cestrel_search (
   localparam logic [7:0] FINE_TOP    = 8'd143;
   localparam logic [7:0] FINE_MIDDLE = 8'd71;
   localparam logic [7:0] ROOM_LIMIT  = 8'd107;   // results above this are in the top quarter
-  localparam logic [2:0] FIRST_SAMPLE = 3'd4;    // cycles after the code is issued
+  // A step is one cycle to apply the code, three of loop latency and four
+  // samples. The samples are taken on the fifth to eighth edges after the
+  // issue, and the eighth edge also issues the next code.
+  localparam logic [2:0] FIRST_SAMPLE = 3'd4;
   localparam logic [2:0] LAST_SAMPLE  = 3'd7;
 
   step_t      step;
@@ -79,13 +82,14 @@ module cestrel_search (
     middle_next = 8'((9'(low_next) + 9'(high_next)) >> 1);
   end
 
+  // PHASE FOR STATUS
   always_comb
     case (step)
-      SCAN:                phase = warm_check ? PHASE_WARM : PHASE_SCAN;
-      ABOVE:               phase = PHASE_WARM;
-      FINE:                phase = PHASE_FINE;
+      SCAN:                 phase = warm_check ? PHASE_WARM : PHASE_SCAN;
+      ABOVE:                phase = PHASE_WARM;
+      FINE:                 phase = PHASE_FINE;
       ROOM_READ, ROOM_FINE: phase = PHASE_ROOM;
-      default:             phase = PHASE_SCAN;
+      default:              phase = PHASE_SCAN;
     endcase
 
   // SEQUENCE
