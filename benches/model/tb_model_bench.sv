@@ -18,6 +18,7 @@ module tb_model_bench;
   localparam int  LOCK_LIMIT_CYCLES = 2000;  // ckdiv cycles from reset, well past the 2 us row
   localparam int  ROOM_FINE = 107;           // highest f kept without trying the setting above
   localparam real DRIFT_SPAN = 0.4;          // ramped at 1% a microsecond, far slower than tracking
+  localparam real DRIFT_PAST = 0.02;         // beyond the range end, then held for the relock
 
   // REGISTER PORT
   task automatic write(input int address, input int data);
@@ -65,7 +66,7 @@ module tb_model_bench;
   // RUNS
   string mode;
   real   nominal, period, placed, high, low, target, covered_up, covered_down, start_ps;
-  int    cycles, failures, relocked, setting;
+  int    cycles, failures, relocked, setting, lost;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_model_bench: +mode= not given");
@@ -136,11 +137,11 @@ module tb_model_bench;
 
     else if (mode == "drift") begin
       // lock point placed at the highest f that the room rule keeps, then drift to either end
-      // the setting whose f = 107 lies nearest the nominal period inside the input range
+      // the setting with a neighbour on both sides whose f = 107 lies nearest the nominal period
       period = 0.0;
-      for (int c = 0; c < 8; c++) begin
+      for (int c = 1; c < 7; c++) begin
         placed = model.lock_period_ps(c, ROOM_FINE);
-        if (placed >= 245.0 && placed <= 330.0 && (period == 0.0 || $abs(placed - nominal) < $abs(period - nominal))) begin
+        if (placed >= 245.0 && placed <= 395.0 && (period == 0.0 || $abs(placed - nominal) < $abs(period - nominal))) begin
           period = placed;
           setting = c;
         end
@@ -158,17 +159,30 @@ module tb_model_bench;
           model.ramp_drift(target, DRIFT_SPAN * 1.0e8);
         join_none
         while (fine > 0 && fine < 143 && lock && model.drift != target) @(negedge ckdiv);
+        disable fork;
         if (direction == 0) covered_up = model.drift;
         else covered_down = model.drift;
-        // keep drifting past the end and wait for a new lock inside the range
-        relocked = 0;
-        for (int wait_cycles = 0; wait_cycles < LOCK_LIMIT_CYCLES && !relocked; wait_cycles++) begin
-          @(negedge ckdiv);
-          if (lock && fine > 0 && fine < 143 && model.drift != target) relocked = 1;
-          if (lock && fine > 0 && fine < 143 && wait_cycles > 200) relocked = 1;
+
+        // a little further past the end, held there, must give a new lock inside the range
+        if (model.drift != target) begin
+          model.set_drift(model.drift + (direction == 0 ? -DRIFT_PAST : DRIFT_PAST));
+          lost = 0;
+          relocked = 0;
+          for (int wait_cycles = 0; wait_cycles < LOCK_LIMIT_CYCLES && !relocked; wait_cycles++) begin
+            @(negedge ckdiv);
+            if (!lock) lost = 1;
+            if (lost && lock && fine > 0 && fine < 143) relocked = 1;
+          end
+          // a relock counts only on the lock point of the setting it chose, never at two periods
+          point_fine = -1;
+          for (int f = 0; f < 144 && point_fine < 0; f++)
+            if (model.lock_period_ps(coarse, f) >= period) point_fine = f;
+          if (point_fine < 0 || fine + 2 < point_fine || fine > point_fine + 1) relocked = 0;
+          $display("model_bench_relock: direction %0d, drift %0.5f, relocked %0d at %0d/%0d", direction, model.drift,
+                   relocked, coarse, fine);
+          if (!relocked) failures++;
         end
-        if (!relocked) failures++;
-        wait (model.drift == target);
+
         model.set_drift(0.0);
         rst_n = 1'b0;
         repeat (4) @(negedge ckdiv);
