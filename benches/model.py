@@ -117,15 +117,15 @@ def run_model(work, vvp, params, mode, period, seed):
 
 def lock_time(work, vvp, params, period):
     """Worst lock time over the seeds and both placements, or None with the first failure."""
-    worst = 0.0
+    times = []
     for mode in ("lock_on", "lock_between"):
         for seed in range(1, SEEDS + 1):
             value = run_model(work, vvp, params, mode, period, seed).get("lock_ns")
             if value is None or value == "none":
                 print(f"model: no lock from reset at {period:.1f} ps, {mode}, seed {seed}", file=sys.stderr)
                 return None
-            worst = max(worst, float(value))
-    return worst
+            times.append(float(value))
+    return mf.worst_lock(times)
 
 
 def main():

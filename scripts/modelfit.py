@@ -634,6 +634,17 @@ def read_params(path):
     return [taps[c] for c in range(TAPS)], [fine[f] for f in range(FINE_MAX + 1)], values
 
 
+def worst_lock(times):
+    """Worst lock time over the runs, or None when any run did not lock."""
+    if not times:
+        raise FitError("no lock runs")
+    if any(value is None for value in times):
+        return None
+    if any(value <= 0 for value in times):
+        raise FitError("a lock time is not positive")
+    return max(times)
+
+
 # PREDICTION
 def predict_lock(taps, fine, pd_offset_ps, period_ps):
     """Lock point of the model: coarse setting, lowest f whose four segments reach T + offset,

@@ -134,6 +134,19 @@ class Buffer(unittest.TestCase):
         self.assertAlmostEqual(duty, 0.52, delta=0.002)
 
 
+class Lock(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        self.assertEqual(mf.worst_lock([529.1, 805.9, 610.0]), 805.9)
+        self.assertEqual(mf.worst_lock([805.9, 529.1, 610.0]), 805.9)
+
+    def test_a_run_without_lock_has_no_time(self):
+        self.assertIsNone(mf.worst_lock([529.1, None]))
+        with self.assertRaises(mf.FitError):
+            mf.worst_lock([])
+        with self.assertRaises(mf.FitError):
+            mf.worst_lock([529.1, -1.0])
+
+
 class Files(unittest.TestCase):
     def values(self):
         return {name: 1.0 for name in mf.PARAM_ORDER} | {"duty": 0.5}
