@@ -66,7 +66,8 @@ module tb_model_bench;
   // RUNS
   string mode;
   real   nominal, period, placed, high, low, target, covered_up, covered_down, start_ps;
-  int    cycles, failures, relocked, setting, lost;
+  int    cycles, failures, relocked, setting, lost, boundary, far;
+  real   step;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_model_bench: +mode= not given");
@@ -115,9 +116,20 @@ module tb_model_bench;
       // drift far enough to carry the lock point three codes past the nearest bank boundary
       repeat (4) @(negedge ckdiv);
       start_locked(period);
-      target = (point_fine % 16 < 8) ? point_fine - point_fine % 16 - 3 : point_fine - point_fine % 16 + 19;
-      if (target < 1 || target > 142) target = point_fine - point_fine % 16 + 13;
-      target = model.segment_delay_ps(point_coarse, point_fine) / model.segment_delay_ps(point_coarse, target) - 1.0;
+      boundary = (point_fine % 16 < 8) ? point_fine - point_fine % 16 : point_fine - point_fine % 16 + 16;
+      if (boundary < 16) boundary = 16;
+      if (boundary > 128) boundary = 128;
+      step = (model.segment_delay_ps(point_coarse, 143) - model.segment_delay_ps(point_coarse, 0)) / 143.0;
+      // the far code's delay must clear the near side of the boundary by three mean steps, so that
+      // a boundary which steps the delay back is crossed as well
+      far = boundary > point_fine ? boundary : boundary - 1;
+      if (boundary > point_fine)
+        while (far < 143 && model.segment_delay_ps(point_coarse, far) <
+               model.segment_delay_ps(point_coarse, boundary - 1) + 3.0 * step) far++;
+      else
+        while (far > 0 && model.segment_delay_ps(point_coarse, far) >
+               model.segment_delay_ps(point_coarse, boundary) - 3.0 * step) far--;
+      target = model.segment_delay_ps(point_coarse, point_fine) / model.segment_delay_ps(point_coarse, far) - 1.0;
       high = -1.0e9;
       low  = 1.0e9;
       fork
@@ -131,8 +143,8 @@ module tb_model_bench;
           end
         end
       join
-      $display("model_bench: dither_pp_ps = %0.4f, drift %0.5f, code %0d/%0d from %0d, lock %0d", high - low, target,
-               coarse, fine, point_fine, lock);
+      $display("model_bench: dither_pp_ps = %0.4f, drift %0.5f, code %0d/%0d from %0d across %0d, lock %0d", high - low,
+               target, coarse, fine, point_fine, boundary, lock);
     end
 
     else if (mode == "drift") begin
