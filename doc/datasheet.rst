@@ -118,10 +118,173 @@ Benches
      - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, and the ends of every tap driven through cestrel_codebuf.
    * - pd
      - Detector aperture from fanout outputs with real loads, replica delay, resolve time and retiming margin at 3.0 and 4.0 GHz.
+   * - model
+     - The model's parameters measured on transistors (see Model fit), then the real-number model with the RTL in Icarus: lock from reset at 3.0 and 4.0 GHz, dither in lock under a drift across a bank boundary, drift covered after lock and relock after a drift past either end of f.
    * - codebuf, dac, clkdet, div8, inbuf, bias, outbuf
      - One block with its real load each, as named in the rows below.
 
 The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. The stand-ins are never part of a signed-off run.
+
+Model fit
+---------
+
+The model bench measures every parameter of the model at its corner and writes the parameter file into its own run folder. The segment delay of the model is the slave's delay in the loop's own context. One segment is swept in the slave's place (fanout buffer in, output buffer out, every f of the setting that holds the 4.0 GHz lock point and both ends of every tap), and the whole curve is then shifted to the slave's delay in a periodic deck of the analog top at the code nearest the lock point, with the code lines through cestrel_codebuf and every wire load of the top. The same deck gives the replica, fanout and output buffer delays. The detector offset is an effective one: the reference branch alone is shifted in five runs to find the skew of ckd at which the decision flips, and the offset is set so that four slave segments reach the period plus the offset exactly where the master flips. It therefore carries the master's own difference from four slaves, about -1.3 ps, which ``doc/design_notes.rst`` explains. The input buffer delay and duty cycle come from a CML input at 400 mVppd, the DAC time constant from the worst of four one-code steps into five segments' units, and the clock detector time-out from CKDIV stopping low. The metastable window is the last bracket of the flip search (at least 0.1 ps), and the detector noise is the 0.3 ps placeholder until the jitter estimate exists.
+
+Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER`` at commit f5f2b28. Figures in this section come from the model with these parameters, or from the schematic where a row says so.
+
+.. list-table:: Parameters (ps unless stated)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_cold
+
+   * - tap_ps 0 to 7
+     - 36.45, 46.39, 56.40, 66.41, 76.41, 86.42, 96.43, 106.40
+     - 50.87, 64.54, 78.29, 92.03, 105.77, 119.51, 133.25, 146.92
+     - 26.79, 34.36, 41.99, 49.63, 57.25, 64.89, 72.53, 80.16
+   * - fine_ps 143 (range of f)
+     - 21.08
+     - 21.24
+     - 22.30
+   * - jump_ps
+     - 0.024
+     - 0.006
+     - 0.039
+   * - replica_ps
+     - 7.90
+     - 11.05
+     - 5.89
+   * - fanout_ps
+     - 7.18
+     - 9.55
+     - 5.62
+   * - outbuf_ps
+     - 20.51
+     - 28.11
+     - 15.53
+   * - inbuf_ps
+     - 26.71
+     - 34.91
+     - 21.15
+   * - duty
+     - 0.5079
+     - 0.5060
+     - 0.5069
+   * - pd_offset_ps
+     - -2.02
+     - -2.47
+     - -2.60
+   * - pd_window_ps
+     - 0.15
+     - 0.15
+     - 0.15
+   * - pd_resolve_ps
+     - 27.5
+     - 49.2
+     - 18.9
+   * - dac_tau_ps
+     - 446
+     - 654
+     - 300
+   * - clkdet_timeout_ns
+     - 20.6
+     - 28.1
+     - 15.2
+   * - sigma_ps
+     - 0.3
+     - 0.3
+     - 0.3
+   * - slave in context at the fitted code
+     - 62.13 at 1/107
+     - 62.14 at 0/76
+     - 61.91 at 2/128
+   * - sweep shifted by
+     - -0.47
+     - -0.38
+     - -0.68
+
+The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the recorded whole sign-off run (signoff 1.6c, the whole-loop runs table). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
+
+.. list-table:: Lock point and quarter-phase error at 4.0 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Model lock code
+     - Model error (ps)
+     - Loop codes (schematic)
+     - Loop error (ps, schematic)
+
+   * - tt
+     - 1/107
+     - -0.45
+     - 1/106 to 107
+     - -0.39
+   * - ss_hot
+     - 0/75
+     - -0.58
+     - 0/74 to 75
+     - -0.48
+   * - ff_cold
+     - 2/128
+     - -0.66
+     - 2/127 to 128
+     - -0.59
+
+The drift covered after lock is the slow ramp of every delay that the loop follows from a lock at f = 107, the highest f that the room step keeps, until f reaches an end. It is given as a share of the segment delay. Toward the top of f the delays shrink and toward the bottom they grow. The ramp runs at 1% a microsecond. At the worst lock point, toward the top of f at ss_hot, the loop covers a drift of 6.1% of the segment delay, about 5.0 ps of its 81.7 ps. Past each end the drift is held 2% further, the search starts again, and the count of failed relocks is the project row model_relock.
+
+.. list-table:: Drift covered after lock, model
+   :header-rows: 1
+
+   * - Corner
+     - Lock point (coarse/f at period)
+     - Toward the top of f
+     - Toward the bottom of f
+     - Failed relocks
+
+   * - tt
+     - 1/107 at 250.52 ps
+     - 7.7 %
+     - 33.3 %
+     - 0
+   * - ss_hot
+     - 1/107 at 324.16 ps
+     - 6.1 %
+     - 24.1 %
+     - 0
+   * - ff_cold
+     - 3/107 at 267.66 ps
+     - 7.7 %
+     - 32.9 %
+     - 0
+
+.. list-table:: Model rows
+   :header-rows: 1
+
+   * - Corner
+     - Dither (ps pp)
+     - Lock from reset, 3.0 GHz (ns)
+     - Lock from reset, 4.0 GHz (ns)
+     - Run minutes, wall (transistor part)
+
+   * - tt
+     - 0.380
+     - 806
+     - 529
+     - 6.1 (4.2)
+   * - ss_hot
+     - 0.419
+     - 779
+     - 541
+     - 5.0 (3.4)
+   * - ff_cold
+     - 0.386
+     - 839
+     - 629
+     - 6.9 (4.6)
+
+The dither run locks at 4.0 GHz and ramps every delay over 10 us far enough to carry the lock point three mean fine steps of delay past the nearest bank boundary. The lock times are the worst of 20 seeds with the lock point placed on a code and halfway between two. The crossing jump (jump_ps) is measured from the static fine sweep only, as the largest departure of a bank-boundary step from the mean step. The dynamic part of an exchange is not in it.
 
 Plots
 -----

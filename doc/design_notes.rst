@@ -63,3 +63,59 @@ Sign-off configuration
 ----------------------
 
 - In the first whole sign-off run every block-bench row failed with "has no schematic", although the same decks ran under ``signoff sim``. A whole run simulates decks on each cell's schematic netlist, and only ``netlist`` was set. ``[library]`` now also names the netlisted schematics as ``schematic``.
+
+Model bench
+-----------
+
+The block benches did not predict the first closed loop. At the loop's codes the line bench read 61.8, 61.2 and 62.2 ps a segment at tt, ss_hot and ff_cold, while the loop's quarter-phase errors put the slave at about 62.1, 62.0 and 61.9 ps, and the master implied a detector offset of -1.6 to -2.4 ps after the replica against 0.3 ps in the pd bench. We ran the analog top at a held code in a periodic deck at 4.0 GHz, with the code lines through cestrel_codebuf, and measured every segment, the slave and ckd against ck_ref. At tt and code 1/107:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Segment 1
+     - Segment 2
+     - Segment 3
+     - Segment 4
+     - Slave
+     - OUT90 - OUT0 - T/4
+   * - analog top at a held code
+     - 62.28
+     - 62.32
+     - 62.81
+     - 62.38
+     - 62.13
+     - -0.31
+   * - the same without the top level's wire loads
+     - 62.29
+     - 62.29
+     - 62.82
+     - 62.06
+     - 61.68
+     - -0.74
+   * - line bench as it was
+     - 61.77
+     -
+     -
+     -
+     -
+     -
+
+Delays are in ps. The loop itself dithered between 106 and 107 with -0.39 ps, which the first row gives once half a fine step is taken off. The causes, largest first:
+
+- Wire load on the segment ports. In the master every net between two segments carries three wire estimates of 0.15 fF (each segment's own port and the line level), and ck90 carries the same. The line bench had only the segment's own 0.15 fF on its output and read 0.64 ps short at tt, plus 0.12 ps for its input net. The line bench now loads both nets as the master does. At ss_hot the lowest code reads 51.2 ps instead of 49.6 ps (line bench options ``--tap 0 --codes 0-1``), still under the 56 ps budget.
+- The top level's own wire loads. A deck that instantiates the top's blocks without ``spice/cestrel_top.sp`` leaves ckd and ck90 0.15 fF light, so the slave reads 0.45 ps fast and ckd 0.3 ps early. The loop bench's lock-point search deck still lacks them. The model bench builds its deck from the body of cestrel_top.sp, so it carries every load of the top.
+- Kickback on the shared select and bank lines. Each segment's loaded node and tap select kick the lines that cestrel_codebuf drives, at the segment's own phase. Segment 3 switches while ck0 falls, when segment 1 and the slave switch the other way, and is 0.5 ps slower than segments 1 and 2. With ideal sources on the bank lines segment 1 slowed by 0.20 ps, the slave by 0.37 ps and segment 3 by 0.02 ps. The line bench holds the other segments static and cannot show this.
+- The detector in its context. Driven by segment 4 and sampled by its own fanout branch, the detector flips with ckd 7.18 ps after ck_ref at tt, 0.72 ps ahead of the replica's 7.90 ps, where the pd bench measures an offset of about +0.3 ps. Together with the master's four segments reading 1.3 ps longer than four slaves, this is the -2.0 ps that the loop implied.
+
+Three candidates were ruled out on the same deck: a 20 pF capacitor on the fine line moved no delay by more than 0.03 ps, so the vfine ripple is not the cause, and neither a 10 ps ck0 edge nor a 50.8% ck0 duty cycle moved any delay by more than 0.03 ps.
+
+The model takes one delay for every segment, so the model bench measures the slave in the loop's context and gives the detector an effective offset that places the master where the transistors place it. It sweeps one segment in the slave's place (fanout in, output buffer out, every f of the lock setting and both ends of every tap) for the shape of the curve, and shifts the whole curve to the slave's delay in the context deck at the code nearest the lock point. The effective offset is 4 D_slave + (A - E) - T, where E is ckd after ck_ref at that code and A the same skew at the detector's flip, found by shifting the reference branch alone in five context runs. The master and slave are measured at the code itself, so the kickback and the loads of every block are those of the loop.
+
+With these parameters the model's lock point at 4.0 GHz is the upper code on which the transistor loop dithered at every corner, and its quarter-phase error lies 0.07 to 0.10 ps from the loop's (``doc/datasheet.rst``, Model fit).
+
+Further notes from building the model bench:
+
+- Near the flip the detector's decision can toggle from cycle to cycle at a fixed skew (ss_hot, 0.15 ps from the flip). The flip search first failed on this as an unsettled run. A run whose decision still toggles in its last two cycles is now taken as the flip itself.
+- The first drift run placed the lock point at f = 107 of the 4.0 GHz setting. At ff_cold that needs a 237 ps period, outside the input range, and the model's period assertion fired. The run now takes the setting whose f = 107 lies nearest 250 ps inside the input range, with a setting on either side.
+- A relock was first judged while the drift kept ramping toward 40%. From coarse 0 at ss_hot, a delay drift of +32% put the lowest code's master delay above the period, and the restarted search armed on a "more" from the wrong-sign band and locked at two periods (3/62). A drift of that size lies far outside the corners, but it shows that nothing below the lowest code guards the start. The run now holds the drift 2% past the range end and counts a relock only on the lock point of the setting it chose.
