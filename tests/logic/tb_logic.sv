@@ -90,11 +90,19 @@ module tb_logic;
   endtask
 
   // MONITORS
-  // LOCK must never be high while the master sits at two periods or more.
+  // LOCK must never be high while the master sits at two periods or more. Each
+  // such stretch counts as one failure.
+  bit at_two_periods = 1'b0;
+
   always @(negedge ckdiv)
-    if (lock === 1'b1 && period_ps > 0.0 && 4.0 * model.segment_delay_ps(coarse, fine) > 1.5 * period_ps)
-      check(1'b0, $sformatf("LOCK high with the master at %0.1f ps, period %0.1f ps", 4.0 * model.segment_delay_ps(coarse, fine),
-                            period_ps));
+    if (lock === 1'b1 && period_ps > 0.0 && 4.0 * model.segment_delay_ps(coarse, fine) > 1.5 * period_ps) begin
+      if (!at_two_periods)
+        check(1'b0, $sformatf("LOCK high with the master at %0.1f ps, period %0.1f ps",
+                              4.0 * model.segment_delay_ps(coarse, fine), period_ps));
+      at_two_periods = 1'b1;
+    end else begin
+      at_two_periods = 1'b0;
+    end
 
   real lock_fall_ps = -1.0;
   real ckdiv_edge_ps = -1.0;
