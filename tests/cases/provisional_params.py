@@ -80,7 +80,7 @@ def main(folder):
     write_set(Path(folder) / "model_slow_budget.params", [
         "Slow line of design review R5: lowest code from ss_hot in " + TABLES + ",",
         "coarse step 18 ps and bank over coarse 1.3 from the delay budget of the architecture,",
-        "so coarse 3 spans about 415 to 510 ps of master delay. Other entries as model_ss_hot.params.",
+        "so coarse 3 spans about 415 to 519 ps of master delay at 4.0 GHz. Other entries as model_ss_hot.params.",
     ], corner["seg_min"], 18.0, 1.3 * 18.0 / 128.0, corner)
 
 
