@@ -56,10 +56,182 @@ A checked warm start (CTRL.WARM) runs the coarse scan first. It keeps the writte
 
 A new search starts on a write of CTRL.RESTART, when ENABLE is set again, at once after a loss of lock (f reaching either end, or eight moves in one direction in lock), and when the clock detector reports the clock back after a stop. Moves made before LOCK rises do not count toward the eight, so a long walk from a stale warm start is acquisition and not a loss.
 
+Model
+-----
+
+The real-number model in ``model/`` holds one SystemVerilog module for each analog block and closes them around the unchanged control logic (``cestrel_ctrl``) in Icarus. Time is kept in ps as a real number with a 1 fs resolution. Every clock edge is an event with a real time stamp, and each block schedules its output edges from its input edges, so a period change, a stopped clock or a drift acts edge by edge as it does on transistors. The top is ``cestrel_model``, and ``model/cestrel_model.f`` lists its files in compile order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Module
+     - Model
+   * - Input buffer
+     - cestrel_model_inbuf
+     - ck0 rises inbuf_ps after the CKP rising edge and stays high for 2 duty times the CKP high time.
+   * - Fanout, replica, output buffer
+     - cestrel_model_fanout, cestrel_model_pdreplica, cestrel_model_outbuf
+     - fixed delays fanout_ps, replica_ps and outbuf_ps on both edges
+   * - Segment
+     - cestrel_model_segment
+     - D_seg = (tap_ps[c] + fine_ps[f]) (1 + drift), taken when an edge enters the segment, with f = 16 b + FINE interpolated between codes. The first rising edge after a bank exchange takes jump_ps more.
+   * - Code buffer
+     - cestrel_model_codebuf
+     - select lines follow the logic, and the bank lines and the two rail states of the fine line are retimed on the falling CKDIV edge
+   * - DAC and fine line
+     - cestrel_model_dac
+     - vfine(t) = d + (v0 - d) exp(-(t - t0) / dac_tau_ps) from each code change at t0. FINE is 16 steps on the on rail, 0 on the off rail and vfine otherwise, and a rail wins while both are connected.
+   * - Phase detector
+     - cestrel_model_pd
+     - the level of ckd at t_ref + (replica_ps + pd_offset_ps) (1 + drift) + sigma_ps n, with n a seeded Gaussian number drawn for every decision. The decision is random when a ckd transition lies within pd_window_ps / 2 of that instant. It is ready pd_resolve_ps after t_ref, passes a latch that is open while the reference branch is low, and is retimed on the falling CKDIV edge.
+   * - Divider
+     - cestrel_model_div8
+     - CKDIV toggles on every fourth rising edge of its branch, with no delay of its own
+   * - Clock detector
+     - cestrel_model_clkdet
+     - CLKOK falls clkdet_timeout_ns after the last CKDIV edge and rises at the next one
+
+In steady state the detector rule reduces to x = mod(D_master - replica_ps - pd_offset_ps, T) with D_master = replica_ps + 4 D_seg. The decision is "more" (LATE high) when x lies between (1 - duty) T and T, and "less" otherwise. The master therefore settles where 4 D_seg = T + pd_offset_ps, and the wrong-sign bands below T/2 and above 3T/2 are part of the model, which the start-up and warm-start cases need. Drift is a fraction that the testbench sets or ramps, and every delay is multiplied by 1 + drift.
+
+Parameters
+~~~~~~~~~~
+
+The model reads its parameters from the file named by the plusarg ``+cestrel_params``, one entry a line as ``name value`` or ``name index value``, with ``#`` starting a comment. Every entry must appear exactly once. A missing, repeated, unknown or unreadable entry, an index out of range and a value out of range stop the model with $fatal, so no default is ever taken. The noise seed comes from ``+cestrel_seed`` and is required as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Meaning
+   * - tap_ps C
+     - segment delay at coarse setting C (0 to 7) with f = 0
+   * - fine_ps F
+     - delay that fine code F (0 to 143) adds to a segment at any coarse setting, 0 at F = 0
+   * - jump_ps
+     - largest extra delay of one segment on an edge during a bank exchange, beyond the fine step
+   * - replica_ps, fanout_ps, outbuf_ps, inbuf_ps
+     - buffer delays
+   * - duty
+     - ck0 duty cycle as a fraction
+   * - pd_offset_ps
+     - detector aperture less the replica delay, as the pd bench measures it
+   * - pd_window_ps
+     - width of the metastability window
+   * - pd_resolve_ps
+     - StrongARM and latch resolve time
+   * - dac_tau_ps
+     - vfine settling time constant
+   * - clkdet_timeout_ns
+     - time without CKDIV after which CLKOK falls
+   * - sigma_ps
+     - rms timing error of every detector decision (0.3 ps until the jitter estimate exists)
+
+The sets in ``tests/cases/model_*.params`` are provisional and are written by ``tests/cases/provisional_params.py``. Each one models the line as linear between the segment delays at the lowest and highest code of its corner, with the bank range set by bank_overlap, and takes pd_offset, pd_resolve, ck0 duty, the clock detector time-out and the DAC settling from the same whole sign-off run (``doc/datasheet_tables.rst``). The buffer delays and the metastability window are estimates, and jump_ps is one fine step from the crossing budget. The buffer delays cancel in every decision and in OUT90 - OUT0. ``model_slow_budget.params`` is the slow line of design review R5, with the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, where coarse 3 spans two periods at 4.0 GHz. The fitted figures at each corner will come from the model bench.
+
+With the provisional sets a trusted warm start at 4.0 GHz locks at coarse 1, f = 112 to 113 at tt, at 0, 88 at ss_hot and at 2, 131 to 132 at ff_cold (``sh tests/model/run.sh`` at commit fa8f25d, model). The transistor loop locked at 1, 107, at 0, 76 and at 2, 129 (table of whole-loop runs), so the linear sets are 2 to 12 codes off. The block benches themselves miss the loop's lock codes by 2 to 5 fine steps, so the fitted sets will not close this gap alone.
+
+Assertions
+~~~~~~~~~~
+
+A failed assertion prints ``MODEL ASSERTION`` with its time and is counted in the ``violations`` output, which every testbench checks. The model asserts that:
+
+- the input period lies within 240 to 400 ps between CKP rising edges closer together than the clock detector time-out,
+- the clock detector flags every CKDIV gap over 40 ns,
+- the coarse select is one-hot, the bank lines are a thermometer code, the fine line is on exactly one source and f stays within 0 to 143,
+- a detector sample taken one rising CKDIV edge or more after a one-code DAC step, or three after a larger step, sees FINE within a quarter step of its final level,
+- no output of the logic is unknown once reset has been asserted (checked at every CKDIV edge),
+- no block schedules an output edge before its previous one.
+
+Using the model
+~~~~~~~~~~~~~~~
+
+The top carries the register port, LOCK, CAL_FAIL, CKDIV, OUT0 and OUT90, the line code as the logic drives it, and real outputs with the input period, the drift, the latest OUT0 and OUT90 rising edges and OUT90 - OUT0 of each ck0 edge. Tasks of the top start, stop and retime the input clock, set or ramp the drift and hold the detector at either level. ``tests/model/tb_model_smoke.sv`` is the smallest testbench, and it is compiled as::
+
+    iverilog -g2012 -Wno-timescale -o build/model/tb.vvp -f model/cestrel_model.f rtl/*.sv tests/model/tb_model_smoke.sv
+    vvp -n build/model/tb.vvp +cestrel_params=tests/cases/model_tt.params +cestrel_seed=1
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench (``benches/logic.py``, bench ``logic``) runs ``tests/logic/tb_logic.sv``, the RTL closed around the model, once for each case with a committed parameter set and a fixed seed. It measures nothing on transistors. Every case checks what the case is about and, where the loop should lock, that LOCK rises within 2 us, the code lies within 1.5 codes of the lock point of its setting, the mean OUT90 - OUT0 lies within 1 ps of T/4, LOCK holds with the code on at most three levels, CAL_FAIL stays low and no model assertion failed. A monitor fails any case in which LOCK is high while the master sits above 3T/2. Each bad parameter file in ``tests/cases/bad`` must stop the model, and the reset test ``tests/rtl/tb_reset.sv`` counts unknown outputs. The bench prints failures, cases and reset_unknown_outputs.
+
+The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit 96ebd2f (model, 53 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases also passed with seeds 101, 202 and 303 outside the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Set
+     - What it holds
+     - Result
+   * - lock_3g0_slow, lock_4g0_slow
+     - ss_hot
+     - lock from reset at 3.0 and 4.0 GHz
+     - 663 ns at (2, 42), 301 ns at (0, 88)
+   * - lock_3g0_fast, lock_4g0_fast
+     - ff_cold
+     - lock from reset at 3.0 and 4.0 GHz, the second after a room step
+     - 791 ns at (6, 70), 449 ns at (3, 83)
+   * - lock_4g0_typical
+     - tt
+     - lock from reset at 4.0 GHz
+     - 521 ns at (2, 45)
+   * - ff_cold_3g0_lowest_less
+     - ff_cold
+     - the lowest code reads "less" for 16 CKDIV cycles under reset at 3.0 GHz, then lock from reset (design review T1)
+     - 711 ns at (6, 70)
+   * - cal_fail_slow_input
+     - ff_cold
+     - 2.5 GHz with every delay 10% short, so the line never reaches T. CAL_FAIL, LOCK low, line parked at the lowest code
+     - CAL_FAIL after 248 ns
+   * - cal_fail_stuck_low, cal_fail_stuck_high
+     - tt
+     - detector held at either level, with the same checks
+     - CAL_FAIL after 155 ns each
+   * - warm_coarse3_4g0_slow
+     - slow_budget
+     - checked warm start at coarse 3, f = 100 at 4.0 GHz, which lies in the band above 3T/2. No lock at 2T, lock at T (design review R5)
+     - 289 ns at (0, 71)
+   * - warm_own_codes_fast
+     - ff_cold
+     - warm start after a reset with the codes that the search found after a room step. Only scan codes and codes within 4 of the written ones are seen, and lock stays in the written setting (T4)
+     - 208 ns at (3, 82)
+   * - warm_eight_off
+     - tt
+     - warm start 8 codes below the lock point. Lock, and no loss of lock on the way (T4)
+     - 333 ns at (2, 45)
+   * - clock_stop_restart
+     - tt
+     - clock stopped for 50 ns after lock at 4.0 GHz. LOCK falls within the time-out without a CKDIV edge, the sticky loss bit is set, and the loop locks again at 3.0 GHz (R6, T5)
+     - 644 ns after the restart at (4, 51)
+   * - boundary_drift
+     - tt
+     - trusted start with the lock point on the boundary between f = 111 and 112, then drift that moves it 3 codes up, 6 down and back over 8 us. LOCK held and the code within 2 of the lock point at every cycle (R3)
+     - held throughout
+   * - drift_past_top, drift_past_bottom
+     - tt
+     - lock point at f = 135 or 8, then drift that moves it 14 codes past the end. Loss of lock, a new search and lock in another setting within 2 us of the loss (S2)
+     - 470 ns at (2, 76) and at (2, 68)
+   * - room_step
+     - tt
+     - lock point at f = 125 of coarse 1. Lock in coarse 2 (T6)
+     - 466 ns at (2, 58)
+   * - register_writes
+     - tt
+     - writes of K, LOCK_COUNT, COARSE_SET and FINE_SET and reads of IDENT and STATUS during the search. Lock, and every register reads back
+     - 705 ns at (2, 45)
+   * - noise_on_code
+     - tt, ss_hot, ff_cold
+     - lock point exactly on a code with sigma_ps = 0.3, held for 1000 CKDIV cycles (S3)
+     - 486 ns at (2, 60), 440 ns at (1, 60), 623 ns at (4, 59)
+
+The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a patched copy of the tree at commit 96ebd2f the logic bench printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
+
 Not built yet
 -------------
 
-The first closed loop holds every analog block on transistors and the logic as RTL. The real-number model, the mismatch, jitter and power benches, the logic bench and flow, and the faults are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
+The first closed loop holds every analog block on transistors and the logic as RTL. The model bench, which fits the model at each corner, the mismatch, jitter and power benches, the logic flow and the circuit faults are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
 
 Blocks
 ------
@@ -120,6 +292,8 @@ Benches
      - Detector aperture from fanout outputs with real loads, replica delay, resolve time and retiming margin at 3.0 and 4.0 GHz.
    * - codebuf, dac, clkdet, div8, inbuf, bias, outbuf
      - One block with its real load each, as named in the rows below.
+   * - logic
+     - The control logic RTL closed around the real-number model in Icarus, one run a case with a committed parameter set, the bad parameter files and the reset test (see Logic bench above). It runs once, at no transistor corner.
 
 The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. The stand-ins are never part of a signed-off run.
 

@@ -71,5 +71,5 @@ Model and logic bench
 - Icarus 13 does not accept an automatic variable declared in an always block, which the detector used to keep the time of each reference edge for its decision thread. The edge time is now passed as the argument of the forked task, which is evaluated before the thread starts.
 - The fine-line and select checks of the model fired at time zero, when the logic outputs are still unknown before reset. They now judge only known lines, and unknown outputs are left to the assertion that starts once reset has been seen.
 - With the recorded ss_hot figures, coarse 3 spans only 363 to 448 ps of master delay at 4.0 GHz, so a warm start there walks to the top of f instead of reaching two periods, and the warm-start case of design review R5 could not fail without the scan. The case runs on the slow line of the review (``model_slow_budget.params``, coarse step 18 ps), where coarse 3 spans 415 to 519 ps. Without the scan the logic then locks at 500.8 ps of master delay and the case fails, as the logic fault shows.
-- In the logic fault run, the lock at two periods failed the monitor on every CKDIV cycle, 208 failures for one event. The monitor now counts each stretch of LOCK at two periods once.
+- In the first logic fault run, the lock at two periods failed the monitor on every CKDIV cycle, 208 failures for one event. The monitor now counts each stretch of LOCK at two periods once, and the same run gives 3 failures.
 - The provisional parameter sets are linear fits of the line ends and put the lock points 2 to 12 codes away from the transistor loop. The logic bench checks codes against the lock point of the model's own line, so the cases do not depend on that gap, but the sets say nothing about the product's lock codes until the model bench fits them.
