@@ -29,7 +29,7 @@ First review
      - A lock point on a bank boundary never declares lock, because the filter counts stale decisions during a crossing.
      - serious
      - The filter accumulator is cleared and held until a crossing has finished and its effect has passed the latency. The DAC settles within 1 ns.
-     - logic unit bench ``tests/rtl/tb_ctrl.sv`` (lock point on a bank boundary for K = 1 to 8, drift both ways); the model dither run is pending (``cestrel:spec:dither``)
+     - logic unit bench ``tests/rtl/tb_ctrl.sv`` (lock point on a bank boundary for K = 1 to 8, drift both ways); logic bench case boundary_drift (row logic_bench); the model dither run is pending (``cestrel:spec:dither``)
    * - R4
      - The bank exchange moves an OUT90 edge by a whole bank unit when the bank line and the fine line switch at different times.
      - serious
@@ -39,12 +39,12 @@ First review
      - A warm start at coarse 3 at 4.0 GHz and ss_hot locks to two periods and raises LOCK.
      - serious
      - A plain warm start runs the coarse scan first. Only a trusted warm start skips it.
-     - not built yet (``cestrel:spec:logic_cases``)
+     - logic bench case warm_coarse3_4g0_slow (row logic_bench), which the logic fault warm_start_no_scan fails
    * - R6
      - When the forwarded clock stops, LOCK stays high because the logic has no clock.
      - serious
      - cestrel_clkdet clears LOCK asynchronously after about 20 ns without CKDIV and sets the sticky loss-of-lock bit.
-     - clkdet bench rows clkdet_flag_low and clkdet_flag_high; logic unit bench (clk_ok clear with the clock stopped); the restart on the returning clock is pending (``cestrel:spec:logic_cases``)
+     - clkdet bench rows clkdet_flag_low and clkdet_flag_high; logic unit bench (clk_ok clear with the clock stopped); logic bench case clock_stop_restart (row logic_bench)
    * - R7
      - The detector aperture and unequal fanout loads put OUT90 3.5 to 4.5 ps late.
      - serious
@@ -97,12 +97,12 @@ Second reading
      - Supply or temperature drift after lock uses up the fine range at the fast corner, LOCK falls, and nothing restarts the search.
      - serious
      - The search restarts when f reaches either end. Loss of lock is already declared there.
-     - loss of lock at the ends in the logic unit bench; the restart and the model drift cases are pending (``restart_on_range_end``)
+     - loss of lock at the ends in the logic unit bench; logic bench cases drift_past_top and drift_past_bottom (row logic_bench)
    * - S3
      - With detector jitter and the lock point on a code, strictly alternating moves are rare, and lock can take over 2 us.
      - moderate
      - Lock is declared when the code has stayed within three adjacent levels over the last N moves with at least one reversal.
-     - logic unit bench ``tests/rtl/tb_lockdet.sv`` (dither locks, ramp does not); the model lock-time cases with jitter are pending (``cestrel:spec:lock_time_3g0``)
+     - logic unit bench ``tests/rtl/tb_lockdet.sv`` (dither locks, ramp does not); logic bench case noise_on_code at three corners (row logic_bench); the model lock-time rows with jitter are pending (``cestrel:spec:lock_time_3g0``)
    * - S4
      - Binary DAC select bits with a late MSB pass through 0000 or 1111 between 7 and 8, so vfine glitches by up to 2.4 steps on every dither cycle.
      - moderate
