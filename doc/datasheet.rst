@@ -191,7 +191,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
      - CAL_FAIL after 155 ns each
    * - warm_coarse3_4g0_slow
      - slow_budget
-     - checked warm start at coarse 3, f = 100 at 4.0 GHz, which lies in the band above 3T/2. No lock at 2T, lock at T (design review R5)
+     - checked warm start at coarse 3, f = 100 at 4.0 GHz, which lies in the band above 3T/2. LOCK falls at the write, never rises at 2T, and rises again at T (design review R5)
      - 289 ns at (0, 71)
    * - warm_own_codes_fast
      - ff_cold
@@ -199,7 +199,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
      - 208 ns at (3, 82)
    * - warm_eight_off
      - tt
-     - warm start 8 codes below the lock point. Lock, and no loss of lock on the way (T4)
+     - warm start 8 codes below the lock point. The written codes reach the line, LOCK falls at the write and rises again, and no loss of lock is raised on the way (T4)
      - 333 ns at (2, 45)
    * - clock_stop_restart
      - tt

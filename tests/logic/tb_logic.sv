@@ -267,6 +267,7 @@ module tb_logic;
     start_ps = $realtime;
     write(CTRL, ENABLE | WARM);
     cycles(4);
+    check(lock === 1'b0, "LOCK still high after the warm start at coarse 3");
     expect_lock(start_ps, "warm start at coarse 3");
     expect_locked("warm start at coarse 3");
   endtask
@@ -306,10 +307,12 @@ module tb_logic;
     expect_locked("warm start with the search's own codes");
   endtask
 
-  // Codes 8 below the lock point must not raise loss of lock before LOCK rises.
+  // Codes 8 below the lock point must be kept, and the walk up from them must
+  // not raise loss of lock before LOCK rises.
   task automatic warm_eight_off;
     int  setting, code;
-    real start_ps;
+    real start_ps, lock_ns;
+    bit  kept;
     power_up(250.0);
     expect_lock($realtime, "lock from reset");
     cycles(50);
@@ -322,7 +325,17 @@ module tb_logic;
     start_ps = $realtime;
     write(CTRL, ENABLE | WARM);
     cycles(4);
-    expect_lock(start_ps, "warm start 8 codes low");
+    check(lock === 1'b0, "LOCK still high after the warm start 8 codes low");
+    kept = 1'b0;
+    for (int i = 0; i < int'(LOCK_LIMIT_NS * 1000.0 / (8.0 * period_ps)) && lock !== 1'b1; i++) begin
+      @(negedge ckdiv);
+      if (coarse == setting && fine == code - 8) kept = 1'b1;
+    end
+    lock_ns = (lock === 1'b1) ? ($realtime - start_ps) / 1000.0 : -1.0;
+    check(lock_ns > 0.0, "warm start 8 codes low: no lock");
+    check(kept, $sformatf("warm start 8 codes low: codes %0d/%0d never reached the line", setting, code - 8));
+    $display("case %s: warm start with %0d/%0d: lock after %0.1f ns at %0d/%0d", case_name, setting, code - 8, lock_ns,
+             coarse, fine);
     expect_locked("warm start 8 codes low");
     expect_loss(1'b0, "warm start 8 codes low");
   endtask
