@@ -4,6 +4,7 @@ CASE_SUMMARY = re.compile(r"^case (\S+): (\d+) checks, (\d+) failures$", re.MULT
 RESET_SUMMARY = re.compile(r"^tb_reset: (\d+) checks, (\d+) failures$", re.MULTILINE)
 RESET_UNKNOWN = re.compile(r"^FAIL .*: output bit \d+ is ", re.MULTILINE)
 PARAMETER_REJECTED = re.compile(r"^FATAL: .*model parameters: ", re.MULTILINE)
+SIMULATOR_ERROR = re.compile(r"^(VVP ERROR|ERROR|Error|FATAL)\b.*$", re.MULTILINE)
 
 
 class LogicError(Exception):
@@ -12,6 +13,9 @@ class LogicError(Exception):
 
 def case_failures(name, text):
     """Failed checks of one case run of tb_logic, from its log."""
+    error = SIMULATOR_ERROR.search(text)
+    if error:
+        raise LogicError(f"case {name}: {error.group(0)}")
     found = CASE_SUMMARY.findall(text)
     if len(found) != 1:
         raise LogicError(f"case {name}: {len(found)} summary lines in its log")

@@ -33,6 +33,10 @@ class CaseTest(unittest.TestCase):
         with self.assertRaises(lr.LogicError):
             lr.case_failures("lock_4g0_typical", self.text.replace("14 checks, 2 failures", "14 checks, two failures"))
 
+    def test_simulator_error_fails(self):
+        with self.assertRaises(lr.LogicError):
+            lr.case_failures("lock_4g0_typical", "VVP ERROR: %cmp/u operand width mismatch\n" + self.text)
+
     def test_no_checks_fails(self):
         with self.assertRaises(lr.LogicError):
             lr.case_failures("lock_4g0_typical", self.text.replace("14 checks", "0 checks"))
