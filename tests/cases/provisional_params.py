@@ -1,5 +1,8 @@
 """Writes the provisional model parameter sets from recorded figures.
 
+The tt set is no longer written here: model_tt.params is the set that the
+model bench measured, as its first line says.
+
 Every set models the line as linear: eight equal coarse steps, and a bank
 range of bank_overlap coarse steps spread evenly over f = 0 to 128, which puts
 the f = 144 rail level at 1.125 bank ranges.
@@ -13,8 +16,6 @@ TABLES = "doc/datasheet_tables.rst (whole sign-off run, signoff 1.6c, verdict OP
 # recorded anywhere yet, so they are estimates; they cancel in every detector
 # decision and in OUT90 - OUT0.
 CORNERS = {
-    "tt": dict(seg_min=35.94, seg_max=127.0, overlap=1.892, pd_offset=0.08391, pd_resolve=36.89,
-               duty=50.77, dac_settle=0.1081, clkdet_flag=20.4, buffer_scale=1.0),
     "ss_hot": dict(seg_min=49.64, seg_max=166.9, overlap=1.382, pd_offset=0.3202, pd_resolve=52.65,
                    duty=50.56, dac_settle=0.2176, clkdet_flag=27.9, buffer_scale=1.4),
     "ff_cold": dict(seg_min=26.83, seg_max=102.5, overlap=2.631, pd_offset=-0.05866, pd_resolve=26.16,
