@@ -127,9 +127,9 @@ The model reads its parameters from the file named by the plusarg ``+cestrel_par
    * - sigma_ps
      - rms timing error of every detector decision (0.3 ps until the jitter estimate exists)
 
-The sets in ``tests/cases/model_*.params`` are provisional and are written by ``tests/cases/provisional_params.py``. Each one models the line as linear between the segment delays at the lowest and highest code of its corner, with the bank range set by bank_overlap, and takes pd_offset, pd_resolve, ck0 duty, the clock detector time-out and the DAC settling from the same whole sign-off run (``doc/datasheet_tables.rst``). The buffer delays and the metastability window are estimates, and jump_ps is one fine step from the crossing budget. The buffer delays cancel in every decision and in OUT90 - OUT0. ``model_slow_budget.params`` is the slow line of design review R5, with the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, where coarse 3 spans two periods at 4.0 GHz. The fitted figures at each corner will come from the model bench.
+``tests/cases/model_tt.params`` is the set that the model bench measured at tt, and its first line names that run. The ss_hot and ff_cold sets are provisional until the model bench gives theirs, and are written by ``tests/cases/provisional_params.py``. Each one models the line as linear between the segment delays at the lowest and highest code of its corner, with the bank range set by bank_overlap, and takes pd_offset, pd_resolve, ck0 duty, the clock detector time-out and the DAC settling from the same whole sign-off run (``doc/datasheet_tables.rst``). The buffer delays and the metastability window of these two sets are estimates, and their jump_ps is one fine step from the crossing budget. The buffer delays cancel in every decision and in OUT90 - OUT0. ``model_slow_budget.params`` is the slow line of design review R5, with the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, where coarse 3 spans two periods at 4.0 GHz.
 
-With the provisional sets a trusted warm start at 4.0 GHz locks at coarse 1, f = 112 to 113 at tt, at 0, 88 at ss_hot and at 2, 131 to 132 at ff_cold (``sh tests/model/run.sh`` at commit fa8f25d, model). The transistor loop locked at 1, 107, at 0, 76 and at 2, 129 (table of whole-loop runs), so the linear sets are 2 to 12 codes off. The block benches themselves miss the loop's lock codes by 2 to 5 fine steps, so the fitted sets will not close this gap alone.
+A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 on the measured tt set, and at 0, 88 on the provisional ss_hot set and 2, 131 to 132 on the provisional ff_cold set (``sh tests/model/run.sh`` at commit c34ea61, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 (table of whole-loop runs). The provisional sets are therefore up to 13 codes off, while the measured tt set lands on the transistor loop's codes.
 
 Assertions
 ~~~~~~~~~~
