@@ -156,7 +156,7 @@ Logic bench
 
 The logic bench (``benches/logic.py``, bench ``logic``) runs ``tests/logic/tb_logic.sv``, the RTL closed around the model, once for each case with a committed parameter set and a fixed seed. It measures nothing on transistors. Every case checks what the case is about and, where the loop should lock, that LOCK rises within 2 us, the code lies within 1.5 codes of the lock point of its setting, the mean OUT90 - OUT0 lies within 1 ps of T/4, LOCK holds with the code on at most three levels, CAL_FAIL stays low and no model assertion failed. A monitor fails any case in which LOCK is high while the master sits above 3T/2. Each bad parameter file in ``tests/cases/bad`` must stop the model, and the reset test ``tests/rtl/tb_reset.sv`` counts unknown outputs. The bench prints failures, cases and reset_unknown_outputs.
 
-The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit 96ebd2f (model, 53 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases also passed with seeds 101, 202 and 303 outside the bench.
+The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit f43d349 (model, 53 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases on the first, provisional tt set also passed with seeds 101, 202 and 303 outside the bench.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - lock_4g0_typical
      - tt
      - lock from reset at 4.0 GHz
-     - 521 ns at (2, 45)
+     - 337 ns at (1, 106)
    * - ff_cold_3g0_lowest_less
      - ff_cold
      - the lowest code reads "less" for 16 CKDIV cycles under reset at 3.0 GHz, then lock from reset (design review T1)
@@ -200,11 +200,11 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - warm_eight_off
      - tt
      - warm start 8 codes below the lock point. The written codes reach the line, LOCK falls at the write and rises again, and no loss of lock is raised on the way (T4)
-     - 333 ns at (2, 45)
+     - 300 ns at (1, 107)
    * - clock_stop_restart
      - tt
      - clock stopped for 50 ns after lock at 4.0 GHz. LOCK falls within the time-out without a CKDIV edge, the sticky loss bit is set, and the loop locks again at 3.0 GHz (R6, T5)
-     - 644 ns after the restart at (4, 51)
+     - 622 ns after the restart at (4, 44)
    * - boundary_drift
      - tt
      - trusted start with the lock point on the boundary between f = 111 and 112, then drift that moves it 3 codes up, 6 down and back over 8 us. LOCK held and the code within 2 of the lock point at every cycle (R3)
@@ -212,19 +212,19 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - drift_past_top, drift_past_bottom
      - tt
      - lock point at f = 135 or 8, then drift that moves it 14 codes past the end. Loss of lock, a new search and lock in another setting within 2 us of the loss (S2)
-     - 470 ns at (2, 76) and at (2, 68)
+     - 446 ns at (2, 76) and 468 ns at (2, 69)
    * - room_step
      - tt
      - lock point at f = 125 of coarse 1. Lock in coarse 2 (T6)
-     - 466 ns at (2, 58)
+     - 448 ns at (2, 58)
    * - register_writes
      - tt
      - writes of K, LOCK_COUNT, COARSE_SET and FINE_SET and reads of IDENT and STATUS during the search. Lock, and every register reads back
-     - 705 ns at (2, 45)
+     - 453 ns at (1, 107)
    * - noise_on_code
      - tt, ss_hot, ff_cold
      - lock point exactly on a code with sigma_ps = 0.3, held for 1000 CKDIV cycles (S3)
-     - 486 ns at (2, 60), 440 ns at (1, 60), 623 ns at (4, 59)
+     - 447 ns at (2, 61), 440 ns at (1, 60), 623 ns at (4, 59)
 
 The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a patched copy of the tree at commit 96ebd2f the logic bench printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
 
