@@ -1,7 +1,9 @@
 """Writes the provisional model parameter sets from recorded figures.
 
-The tt set is no longer written here: model_tt.params is the set that the
-model bench measured, as its first line says.
+The tt and ss_hot sets are no longer written here: model_tt.params and
+model_ss_hot.params are the sets that the model bench measured, as their first
+lines say. The slow budget line still takes its other entries from the
+recorded ss_hot figures.
 
 Every set models the line as linear: eight equal coarse steps, and a bank
 range of bank_overlap coarse steps spread evenly over f = 0 to 128, which puts
@@ -15,9 +17,9 @@ TABLES = "doc/datasheet_tables.rst (whole sign-off run, signoff 1.6c, verdict OP
 # Figures from TABLES unless a note says otherwise. Buffer delays are not
 # recorded anywhere yet, so they are estimates; they cancel in every detector
 # decision and in OUT90 - OUT0.
+SS_HOT = dict(seg_min=49.64, seg_max=166.9, overlap=1.382, pd_offset=0.3202, pd_resolve=52.65,
+              duty=50.56, dac_settle=0.2176, clkdet_flag=27.9, buffer_scale=1.4)
 CORNERS = {
-    "ss_hot": dict(seg_min=49.64, seg_max=166.9, overlap=1.382, pd_offset=0.3202, pd_resolve=52.65,
-                   duty=50.56, dac_settle=0.2176, clkdet_flag=27.9, buffer_scale=1.4),
     "ff_cold": dict(seg_min=26.83, seg_max=102.5, overlap=2.631, pd_offset=-0.05866, pd_resolve=26.16,
                     duty=50.69, dac_settle=0.0423, clkdet_flag=15.08, buffer_scale=0.75),
 }
@@ -77,12 +79,14 @@ def main(folder):
 
     # The slow line that design review R5 works through: coarse step at the
     # budget floor of 18 ps and a bank of 1.3 coarse steps, lowest code as ss_hot.
-    corner = CORNERS["ss_hot"]
     write_set(Path(folder) / "model_slow_budget.params", [
         "Slow line of design review R5: lowest code from ss_hot in " + TABLES + ",",
         "coarse step 18 ps and bank over coarse 1.3 from the delay budget of the architecture,",
-        "so coarse 3 spans about 415 to 519 ps of master delay at 4.0 GHz. Other entries as model_ss_hot.params.",
-    ], corner["seg_min"], 18.0, 1.3 * 18.0 / 128.0, corner)
+        "so coarse 3 spans about 415 to 519 ps of master delay at 4.0 GHz. pd_offset, pd_resolve,",
+        "ck0_duty_cm045, clkdet_flag_low and dac_settle as recorded at ss_hot in the same run.",
+        "jump_ps is one fine step, the crossing budget of the architecture (not measured yet).",
+        "Buffer delays and pd_window_ps are estimates, sigma_ps the 0.3 ps placeholder.",
+    ], SS_HOT["seg_min"], 18.0, 1.3 * 18.0 / 128.0, SS_HOT)
 
 
 if __name__ == "__main__":
