@@ -127,9 +127,9 @@ The model reads its parameters from the file named by the plusarg ``+cestrel_par
    * - sigma_ps
      - rms timing error of every detector decision (0.3 ps until the jitter estimate exists)
 
-``tests/cases/model_tt.params`` is the set that the model bench measured at tt, and its first line names that run. The ss_hot and ff_cold sets are provisional until the model bench gives theirs, and are written by ``tests/cases/provisional_params.py``. Each one models the line as linear between the segment delays at the lowest and highest code of its corner, with the bank range set by bank_overlap, and takes pd_offset, pd_resolve, ck0 duty, the clock detector time-out and the DAC settling from the same whole sign-off run (``doc/datasheet_tables.rst``). The buffer delays and the metastability window of these two sets are estimates, and their jump_ps is one fine step from the crossing budget. The buffer delays cancel in every decision and in OUT90 - OUT0. ``model_slow_budget.params`` is the slow line of design review R5, with the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, where coarse 3 spans two periods at 4.0 GHz.
+``tests/cases/model_tt.params`` and ``model_ss_hot.params`` are the sets that the model bench measured at those corners, and the first line of each names its run. The ff_cold set is provisional until the model bench gives its own, and is written by ``tests/cases/provisional_params.py``. It models the line as linear between the segment delays at the lowest and highest code of the corner, with the bank range set by bank_overlap, and takes pd_offset, pd_resolve, ck0 duty, the clock detector time-out and the DAC settling from the whole sign-off run in ``doc/datasheet_tables.rst``. Its buffer delays and metastability window are estimates, and its jump_ps is one fine step from the crossing budget. ``model_slow_budget.params`` is the slow line of design review R5, with the lowest code of ss_hot, the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, so coarse 3 spans two periods at 4.0 GHz. Its other entries come from the same recorded ss_hot figures.
 
-A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 on the measured tt set, and at 0, 88 on the provisional ss_hot set and 2, 131 to 132 on the provisional ff_cold set (``sh tests/model/run.sh`` at commit c34ea61, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 (table of whole-loop runs). The provisional sets are therefore up to 13 codes off, while the measured tt set lands on the transistor loop's codes.
+A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 on the measured tt set, at 0, 74 to 75 on the measured ss_hot set and at 2, 131 to 132 on the provisional ff_cold set (``sh tests/model/run.sh`` at commit dbbc5e9, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 (table of whole-loop runs), so the measured sets land on the transistor loop's codes and the provisional ff_cold set is 4 codes high.
 
 Assertions
 ~~~~~~~~~~
