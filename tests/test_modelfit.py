@@ -70,6 +70,64 @@ class Detector(unittest.TestCase):
         self.assertNotAlmostEqual(mf.effective_offset(62.125, 7.20, 7.70, 250.0), offset, places=1)
 
 
+class Context(unittest.TestCase):
+    def table(self, q_levels):
+        period, cycles = 250.0, 7
+        starts = [50.0 + period * k for k in range(cycles)]
+        nodes = {"ck0": 0.0, "ck_master": 7.0, "ck_slave": 7.0, "ck_ref": 7.0, "ck_out0": 7.0,
+                 "xmaster.seg_in1": 14.9, "ck90": 69.1, "ckd": 7.0 + 7.9 + 249.5 - period,
+                 "out0": 27.5, "out90": 89.6}
+        table = {}
+        for node, offset in nodes.items():
+            time, values = ramp_wave([t + offset for t in starts], period / 2, period * (cycles + 0.3))
+            table["time"] = [t * 1e-12 for t in time]
+            table[f"v({node})"] = values
+        time = [t * 1e12 for t in table["time"]]
+        table["v(xpd.outa)"] = ramp_wave([t + 7.0 - period / 2 for t in starts] + [period * cycles],
+                                         period / 2 + 25.0, period * (cycles + 0.3))[1]
+        table["v(xpd.outb)"] = [0.7] * len(time)
+        levels = []
+        for t in time:
+            cycle = min(int((t - 57.0) // period), len(q_levels) - 1)
+            levels.append(0.7 * q_levels[cycle] if cycle >= 0 else 0.0)
+        table["v(xpd.q)"] = levels
+        return table
+
+    def test_known_delays_and_decision(self):
+        figures = mf.context_figures(self.table([1] * 8), 0.7, 250.0, 7)
+        self.assertAlmostEqual(figures["slave_ps"], 62.1, places=6)
+        self.assertAlmostEqual(figures["replica_ps"], 7.9, places=6)
+        self.assertAlmostEqual(figures["excess_ps"], 7.9 - 0.5, places=6)
+        self.assertAlmostEqual(figures["outbuf_ps"], 20.5, places=6)
+        self.assertAlmostEqual(figures["quarter_ps"], 62.1, places=6)
+        self.assertAlmostEqual(figures["resolve_ps"], 25.0, delta=0.5)
+        self.assertIs(figures["more"], True)
+        self.assertIs(mf.context_figures(self.table([0] * 8), 0.7, 250.0, 7)["more"], False)
+
+    def test_toggling_decision_is_undecided(self):
+        figures = mf.context_figures(self.table([0, 0, 0, 0, 1, 0, 1, 0]), 0.7, 250.0, 7)
+        self.assertIsNone(figures["more"])
+
+    def test_missing_node_fails(self):
+        table = self.table([1] * 8)
+        del table["v(ck90)"]
+        with self.assertRaises(KeyError):
+            mf.context_figures(table, 0.7, 250.0, 7)
+
+    def test_top_body_keeps_the_top_loads(self):
+        body = mf.top_body()
+        names = [line.split()[0].lower() for line in body]
+        for dropped in ("xbias", "xinbuf", "xdiv", "xclkdet"):
+            self.assertNotIn(dropped, names)
+        self.assertIn("cwire_ckd", names)
+        self.assertIn("cwire_ck90", names)
+        codebuf = next(line for line in body if line.lower().startswith("xcodebuf"))
+        self.assertIn("fine_codebuf", codebuf.split())
+        self.assertNotIn("FINE", codebuf.split())
+        reference = next(line for line in body if line.lower().startswith("xfan_ref"))
+        self.assertEqual(reference.split()[1], "ck0_ref")
+
+
 class Line(unittest.TestCase):
     def linear(self, step=0.16):
         return [step * f for f in range(mf.FINE_MAX + 1)]
