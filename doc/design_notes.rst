@@ -105,8 +105,8 @@ Delays are in ps. The loop itself dithered between 106 and 107 with -0.39 ps, wh
 
 - Wire load on the segment ports. In the master every net between two segments carries three wire estimates of 0.15 fF (each segment's own port and the line level), and ck90 carries the same. The line bench had only the segment's own 0.15 fF on its output and read 0.64 ps short at tt, plus 0.12 ps for its input net. The line bench now loads both nets as the master does. At ss_hot the lowest code reads 51.2 ps instead of 49.6 ps (line bench options ``--tap 0 --codes 0-1``), still under the 56 ps budget.
 - The top level's own wire loads. A deck that instantiates the top's blocks without ``spice/cestrel_top.sp`` leaves ckd and ck90 0.15 fF light, so the slave reads 0.45 ps fast and ckd 0.3 ps early. The loop bench's lock-point search deck still lacks them. The model bench builds its deck from the body of cestrel_top.sp, so it carries every load of the top.
-- Kickback on the shared select and bank lines. Each segment's loaded node and tap select kick the lines that cestrel_codebuf drives, at the segment's own phase. Segment 3 switches while ck0 falls, when segment 1 and the slave switch the other way, and is 0.5 ps slower than segments 1 and 2. With ideal sources on the bank lines segment 1 slowed by 0.20 ps, the slave by 0.37 ps and segment 3 by 0.02 ps. The line bench holds the other segments static and cannot show this.
-- The detector in its context. Driven by segment 4 and sampled by its own fanout branch, the detector flips with ckd 7.18 ps after ck_ref at tt, 0.72 ps ahead of the replica's 7.90 ps, where the pd bench measures an offset of about +0.3 ps. Together with the master's four segments reading 1.3 ps longer than four slaves, this is the -2.0 ps that the loop implied.
+- Kickback on the shared select and bank lines. Each segment's loaded node and tap select kick the lines that cestrel_codebuf drives, at the segment's own phase. Segment 3 switches while ck0 falls, when segment 1 and the slave switch the other way, and is 0.5 ps slower than segments 1 and 2. With ideal sources on the bank lines (on the deck without the top's wire loads) segment 1 slowed by 0.20 ps, the slave by 0.37 ps and segment 3 by 0.02 ps. The line bench holds the other segments static and cannot show this.
+- The detector in its context. Driven by segment 4 and sampled by its own fanout branch, the detector flips with ckd 7.18 ps after ck_ref at tt, 0.72 ps ahead of the replica's 7.90 ps, where the pd bench gives an offset of at most +0.32 ps (ss_hot). Together with the master's four segments reading 1.3 ps longer than four slaves, this is the -2.0 ps that the loop implied.
 
 Three candidates were ruled out on the same deck: a 20 pF capacitor on the fine line moved no delay by more than 0.03 ps, so the vfine ripple is not the cause, and neither a 10 ps ck0 edge nor a 50.8% ck0 duty cycle moved any delay by more than 0.03 ps.
 
