@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/devices/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl setup loop test signoff clean
+.PHONY: all netlists rtl setup loop test signoff crossings clean
 
 all: netlists rtl
 
@@ -43,6 +43,29 @@ loop: all
 	signoff sim signoff/cestrel.toml loop --corner tt --at wire_scale=1.0
 	@mkdir -p doc/plots
 	$(VENV)/bin/python scripts/plot_lock.py $(MAIN_RUN)/loop.txt 0.70 doc/plots/lock_transient.png
+
+# CORNER CROSSINGS
+# Each block bench once at the corners that the specification's ranges allow besides the three
+# sign-off corners: slow and cold, fast and hot at low supply, and passives against transistors.
+# signoff refuses res_scale and cap_scale for a deck that does not name them, so the deck
+# benches take those two cases from scripts/deck_corner.py, which writes the header the same way.
+CROSSING_DECKS ?= inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac
+CROSSING_JOBS ?= 2
+CROSSING_OUT := build/crossings
+CROSSING_SIM = signoff sim signoff/cestrel.toml -j $(CROSSING_JOBS)
+CROSSING_DECK = $(PYTHON) scripts/deck_corner.py
+
+crossings: all
+	@status=0; \
+	$(CROSSING_SIM) $(CROSSING_DECKS) line --corner ss_hot --at temp=-40 --out $(CROSSING_OUT)/ss_cold || status=1; \
+	$(CROSSING_SIM) $(CROSSING_DECKS) line --corner ff_cold --at temp=125 --at vdd=0.665 --out $(CROSSING_OUT)/ff_hot_low || status=1; \
+	$(CROSSING_SIM) line --corner ss_hot --at res_scale=0.85 --at cap_scale=0.85 --out $(CROSSING_OUT)/ss_hot_passives_low || status=1; \
+	$(CROSSING_DECK) --process ss --vdd 0.665 --temp 125 --param res_scale=0.85 --param cap_scale=0.85 \
+	  --out $(CROSSING_OUT)/ss_hot_passives_low/decks $(CROSSING_DECKS) || status=1; \
+	$(CROSSING_SIM) line --corner ff_cold --at res_scale=1.15 --at cap_scale=1.15 --out $(CROSSING_OUT)/ff_cold_passives_high || status=1; \
+	$(CROSSING_DECK) --process ff --vdd 0.735 --temp -40 --param res_scale=1.15 --param cap_scale=1.15 \
+	  --out $(CROSSING_OUT)/ff_cold_passives_high/decks $(CROSSING_DECKS) || status=1; \
+	exit $$status
 
 # TESTS
 test: all

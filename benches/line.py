@@ -8,34 +8,18 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import crossing  # noqa: E402
 import linefigures as lf  # noqa: E402
 
 EDGE_PS = 20            # drive edge after the operating point
 BUFFER_EDGE_PS = 300    # drive edge when the code buffer loads its code first
 OTHER_SEGMENTS = 4
+CROSSING_TAP = 0
+CROSSING_BANK = 3       # f = 63 to 64, and the DAC move from 7 to 8 at f = 55 to 56
+CROSSING_STEP = "1p"    # halving it moved no crossing jump by more than 0.004 ps
 STAND_IN = "1k"
 SETTLED = 0.02          # line within 2% of its rail at the drive edge
 NODE_SETTLED = 0.002    # loaded node within 0.2% of VDD at the drive edge
-
-
-def cell_text(netlist):
-    text = ""
-    for line in netlist.read_text().splitlines():
-        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
-        text += (pathlib.Path(match.group(1)).read_text() if match else line) + "\n"
-    return text
-
-
-def unit_device(cells):
-    """Model and instance parameters of the bank unit, as drawn in the segment."""
-    body = re.search(r"^\.subckt cestrel_segment .*?^\.ends", cells, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise lf.LineError("cestrel_segment is not in the netlist")
-    for line in body.group(0).splitlines():
-        tokens = line.split()
-        if len(tokens) > 5 and tokens[0][0] in "Nn" and tokens[1] == "BANK0" and tokens[3] == "BANK0":
-            return " ".join(tokens[5:])
-    raise lf.LineError("no bank unit on BANK0 in cestrel_segment")
 
 
 def bus(name):
@@ -94,7 +78,7 @@ def netlist_part(cells, with_buffer):
 
     # The other four segments hang their units on the same lines. Their delay nodes are held
     # high, the state ahead of the measured edge, so the lines carry the full inverted load.
-    unit = unit_device(cells)
+    unit = lf.unit_device(cells)
     lines += ["", "* OTHER SEGMENTS"]
     lines += [f"Nother{k} bank{k} vdd bank{k} 0 {unit} m={OTHER_SEGMENTS}" for k in range(8)]
     lines.append(f"Notherfine fine vdd fine 0 {unit} m={OTHER_SEGMENTS}")
@@ -187,7 +171,7 @@ def main():
 
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    cells = cell_text(pathlib.Path(os.environ["SIGNOFF_NETLIST"]))
+    cells = lf.cell_text(pathlib.Path(os.environ["SIGNOFF_NETLIST"]))
     with_buffer = re.search(r"^\.subckt\s+cestrel_codebuf\s", cells, re.MULTILINE | re.IGNORECASE) is not None
     osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
@@ -223,19 +207,32 @@ def main():
     # CODE BUFFER ON EVERY LINE
     # Rail codes only (f = 0, 128 and 144 at every tap). These give the delay range and the
     # bank over coarse ratio, the sweep gives the steps.
-    driven = None
-    if with_buffer:
-        head = netlist_part(cells, True)
-        windows = {tap: BUFFER_EDGE_PS + 40 + 1.1 * delays[(tap, lf.RAIL)] for tap in range(lf.TAPS)}
-        driven = simulate("buffer", head, lf.buffer_codes(), vdd, True, args.step, windows, folder)
-        write_table(folder / "line_buffer_delays.csv", driven)
-    else:
-        print("line: no cestrel_codebuf in the netlist, every figure from lines driven by sources behind 1 kohm",
-              file=sys.stderr)
+    if not with_buffer:
+        raise lf.LineError("no cestrel_codebuf in the netlist, so neither the rail codes nor the crossing can run")
+    head = netlist_part(cells, True)
+    windows = {tap: BUFFER_EDGE_PS + 40 + 1.1 * delays[(tap, lf.RAIL)] for tap in range(lf.TAPS)}
+    driven = simulate("buffer", head, lf.buffer_codes(), vdd, True, args.step, windows, folder)
+    write_table(folder / "line_buffer_delays.csv", driven)
 
-    print(f"line: {len(delays) + len(driven or {})} codes in {time.time() - start:.0f} s", file=sys.stderr)
+    # BANK CROSSING
+    # The local fine steps come from the sweep at the same tap, so a crossing that loses a
+    # unit is not measured against its own wrong step.
+    low = lf.DAC_CODES * CROSSING_BANK + lf.DAC_CODES - 1
+    middle = lf.DAC_CODES * CROSSING_BANK + lf.DAC_CODES // 2 - 1
+    steps = {name: delays[(CROSSING_TAP, f + 1)] - delays[(CROSSING_TAP, f)]
+             for name, f in (("exchange", low), ("dac", middle))}
+    results = crossing.bank_crossing(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                                     CROSSING_TAP, CROSSING_BANK, steps["exchange"], steps["dac"], CROSSING_STEP,
+                                     unit=lf.unit_device(cells))
+    for name, result in results.items():
+        print(f"line: {name} jump {result['jump_ps']:+.4f} ps ({result['steps']:.3f} fine steps of "
+              f"{steps[name]:.4f} ps) on the {result['polarity']} edge at {result['time_ps']:.0f} ps", file=sys.stderr)
+
+    print(f"line: {len(delays) + len(driven)} codes and the crossing in {time.time() - start:.0f} s", file=sys.stderr)
     for text in lf.format_figures(lf.figures(delays, driven)):
         print(text)
+    for name, value in crossing.figures(results).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 TAPS = 8
@@ -13,6 +14,26 @@ FAILURE = re.compile(r"error|fail|abort|too small|converge|\bnan\b", re.IGNORECA
 
 class LineError(Exception):
     pass
+
+
+def cell_text(netlist):
+    text = ""
+    for line in netlist.read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
+        text += (pathlib.Path(match.group(1)).read_text() if match else line) + "\n"
+    return text
+
+
+def unit_device(cells):
+    """Model and instance parameters of the bank unit, as drawn in the segment."""
+    body = re.search(r"^\.subckt cestrel_segment .*?^\.ends", cells, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise LineError("cestrel_segment is not in the netlist")
+    for line in body.group(0).splitlines():
+        tokens = line.split()
+        if len(tokens) > 5 and tokens[0][0] in "Nn" and tokens[1] == "BANK0" and tokens[3] == "BANK0":
+            return " ".join(tokens[5:])
+    raise LineError("no bank unit on BANK0 in cestrel_segment")
 
 
 def gray(code):

@@ -34,7 +34,7 @@ First review
      - The bank exchange moves an OUT90 edge by a whole bank unit when the bank line and the fine line switch at different times.
      - serious
      - The fine line has three states. The exchange swaps two rail-driven lines through matched codebuf drivers on one CKDIV edge.
-     - codebuf bench row exchange_skew; the line bench crossing at the worst update phase is pending (``line_crossing``)
+     - codebuf bench row exchange_skew; line bench row crossing_jump (bank crossing at the worst update phase)
    * - R5
      - A warm start at coarse 3 at 4.0 GHz and ss_hot locks to two periods and raises LOCK.
      - serious
@@ -92,7 +92,7 @@ Second reading
      - Routed logic can skew the bank input and the fine-line rail input by 30 ps, so during an exchange both units are on or both off and an edge moves by a whole bank unit.
      - serious
      - cestrel_codebuf retimes B0 to B7, FON and FOFF in flops on its own local CKDIV branch, on the falling edge, directly ahead of the matched drivers.
-     - codebuf bench row exchange_skew, with the inputs skewed by 30 ps in both orders; the line bench with skewed logic inputs is pending (``line_crossing``)
+     - codebuf bench row exchange_skew, with the inputs skewed by 30 ps in both orders, and codebuf3g0 row exchange_skew_3g0 at a 3.0 GHz input; line bench row crossing_jump with the bank inputs 30 ps ahead of FON and FOFF in the upward crossing and behind them in the downward one
    * - S2
      - Supply or temperature drift after lock uses up the fine range at the fast corner, LOCK falls, and nothing restarts the search.
      - serious
@@ -107,9 +107,9 @@ Second reading
      - Binary DAC select bits with a late MSB pass through 0000 or 1111 between 7 and 8, so vfine glitches by up to 2.4 steps on every dither cycle.
      - moderate
      - The DAC code is Gray coded, and the transmission-gate tree is ordered so that each fine move changes one select bit.
-     - logic unit bench (one Gray bit a move); the 7-to-8 transition in the line bench is pending (``line_crossing``)
+     - logic unit bench (one Gray bit a move); line bench row crossing_jump, which includes the DAC move from 7 to 8 and back
    * - S5
      - The line bench loads the code buffer and the DAC with one segment, while they drive five.
      - moderate
      - Every control line and vfine in the line bench carries the bank and fine units of the other four segments.
-     - line bench; ripple and crossing at the real clock phases are pending (``line_crossing``)
+     - line bench; its crossing runs clock the other four segments' loaded nodes at their lock phases (row crossing_jump)

@@ -88,6 +88,10 @@ The tests run the unit tests of the measurement code and the logic benches:
 
     make test
 
+The corner crossings run every block bench once outside CI, at ss and -40 C, at ff with 125 C and 0.665 V, and at ss_hot and ff_cold with the passives at the opposite spread. The results are recorded in `doc/runs.rst`:
+
+    make crossings
+
 CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run signoff/cestrel.toml` whole, and prints `signoff/pending`, the list of rows, benches, cells and faults that are not met or not built yet, each with its reason.
 
 ## Layout
