@@ -125,7 +125,7 @@ def crossing_deck(header, netlist, unit, vdd, states, phase_ps, launch_ps, other
         "line crossing",
         f".include {header}",
         f".include {netlist}",
-        ".options klu noinit",
+        ".options klu noinit rshunt=1e10",
         "",
         "* OTHER SEGMENT STAND-IN",
         "* Node C of a segment as the shared lines see it: its driver, nine units, the tap inverter and wire.",

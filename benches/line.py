@@ -60,7 +60,9 @@ def netlist_part(cells, with_buffer):
     if with_buffer:
         # The buffer's flops are dynamic and have no DC state, so each run starts with CKDIV
         # high and loads the code on a falling edge well ahead of the drive edge.
-        lines += ["", "* CODE BUFFER",
+        # The flop nodes float at the operating point, and at ss and -40 C the run diverged from
+        # there, so every node gets 10 Gohm to ground as in the codebuf bench.
+        lines += ["", "* CODE BUFFER", ".options rshunt=1e10",
                   "vckdiv ckdivs 0 pwl(0 {vdd} 2p {vdd} 17p 0)", "rckdiv ckdivs ckdiv 50",
                   f"xbuf ckdiv {bus('c')} {bus('b')} fon foff",
                   f"+ {bus('sel')} {bus('selb')} {bus('bank')} fine vdd 0 cestrel_codebuf"]
