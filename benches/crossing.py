@@ -18,7 +18,8 @@ CLOCK_EDGE_PS = 15.0
 CKDIV_EDGE_PS = 30.0
 LOGIC_EDGE_PS = 20.0
 LOGIC_OHMS = 200
-LIMIT_STEPS = 2.0
+SWAP_PERIOD_PS = 750.0         # CKDIV of the exchange-only decks
+SWAP_OFFSETS_PS = (-45.0, -35.0, -25.0, -15.0, -5.0)
 
 # The other segments on the shared lines, in quarter periods after the segment under test
 OTHER_SEGMENTS = (("seg2", 1), ("seg3", 2), ("seg4", 3), ("slave", 0))
@@ -346,23 +347,63 @@ def crossing_timing(calibration):
     }
 
 
+def swap_search(folder, header, netlist, unit, vdd, exchange, timing, offsets_ps, step="1p"):
+    """Largest jump through each bank exchange of a crossing sequence alone, with CKDIV moved by
+    each offset from the phase that centres the line transitions on node C. Each deck loads
+    the state ahead of the exchange and exchanges on its second falling CKDIV edge. The fine
+    line sits on a rail and vfine is open in both states, so CKDIV runs at 1.33 GHz here to
+    keep the decks short. Returns {offset: {"up": (jump, time, polarity), "down": ...}}."""
+    swaps = [k for k in range(1, len(exchange)) if exchange[k]["bank"] != exchange[k - 1]["bank"]]
+    if len(swaps) != 2 or exchange[swaps[0]]["bank"] < exchange[swaps[0] - 1]["bank"]:
+        raise lf.LineError("the logic did not exchange a bank unit up and then down")
+    results = {}
+    for offset in offsets_ps:
+        phase = timing["phase"] + offset
+        phase = phase if phase >= 20.0 else phase + CLOCK_PS
+        stop = phase + SWAP_PERIOD_PS + 600.0
+        results[offset] = {}
+        for name, swap, skew in (("up", swaps[0], -SKEW_PS), ("down", swaps[1], SKEW_PS)):
+            lines = crossing_deck(header, netlist, unit, vdd, exchange[swap - 1:swap + 1], phase, timing["launch"],
+                                  timing["others"], [0.0, skew], stop, edge_measures(vdd, stop), step,
+                                  SWAP_PERIOD_PS)
+            edges = parse_edges(simulate(folder, f"crossing_swap_{name}_{offset:+.0f}", lines))
+            results[offset][name] = largest_jump(edges, phase + SWAP_PERIOD_PS - 300.0, float("inf"))
+    return results
+
+
+def worst_swap(search):
+    """Offset and direction of the largest jump, by size, in the results of swap_search."""
+    worst = None
+    for offset, jumps in search.items():
+        for direction in ("up", "down"):
+            if direction not in jumps:
+                raise lf.LineError(f"no {direction} exchange at offset {offset}")
+            if worst is None or abs(jumps[direction][0]) > abs(search[worst[0]][worst[1]][0]):
+                worst = (offset, direction)
+    if worst is None:
+        raise lf.LineError("no exchange run")
+    return worst
+
+
 def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, dac_step_ps, step="1p",
                   unit=None):
     """Largest delay jump per edge of one segment through a bank crossing up and down between
-    f = 16 bank + 15 and 16 (bank + 1), and through the DAC move from 7 to 8 and back inside
-    the same bank. The bank inputs lead FON and FOFF by 30 ps in the upward crossing and trail
+    f = 16 bank + 15 and 16 (bank + 1), through each bank exchange alone at five update phases
+    from 45 to 5 ps ahead of node C, and through the DAC move from 7 to 8 and back inside the
+    same bank. The bank inputs lead FON and FOFF by 30 ps in the upward crossing and trail
     them in the downward one. crossing_step_ps and dac_step_ps are the local fine steps at
-    those codes. Returns, for "exchange" and "dac", the largest jump in ps and in fine steps,
-    the part of it beyond one fine step, the input time of the edge that showed it, and its
-    polarity (r or f). folder must hold a .spiceinit that loads the device models."""
+    those codes. Returns, for "exchange" (the whole crossing at the centred phase), "swap"
+    (the worst exchange of the phase search) and "dac", the largest jump in ps and in fine
+    steps, the part of it beyond one fine step, the input time of the edge that showed it and
+    its polarity (r or f), and for "swap" also the offset and the direction.
+    folder must hold a .spiceinit that loads the device models."""
     folder = pathlib.Path(folder)
     if unit is None:
         unit = lf.unit_device(lf.cell_text(pathlib.Path(netlist)))
     low = lf.DAC_CODES * bank + lf.DAC_CODES - 1
     middle = lf.DAC_CODES * bank + lf.DAC_CODES // 2 - 1
     exchange = track_states(coarse, low, ".u....d....", folder)
-    swaps = [k for k in range(1, len(exchange)) if exchange[k]["bank"] != exchange[k - 1]["bank"]]
-    if exchange[-1]["fine"] != low or exchange[6]["fine"] != low + 1 or len(swaps) != 2:
+    if exchange[-1]["fine"] != low or exchange[6]["fine"] != low + 1:
         raise lf.LineError("the logic did not cross the bank boundary and back")
     offsets = [-SKEW_PS if k <= 6 else SKEW_PS for k in range(len(exchange))]
     dac = track_states(coarse, middle, ".ud", folder)
@@ -378,49 +419,32 @@ def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, 
         jump, time, polarity = largest_jump(edges, first + CKDIV_PS / 2, float("inf"))
         results[name] = {"jump_ps": jump, "time_ps": time, "polarity": polarity,
                          "steps": jump_in_steps(jump, fine_step), "extra_ps": max(0.0, abs(jump) - fine_step)}
+
+    search = swap_search(folder, header, netlist, unit, vdd, exchange, timing, SWAP_OFFSETS_PS, step)
+    offset, direction = worst_swap(search)
+    jump, time, polarity = search[offset][direction]
+    results["swap"] = {"jump_ps": jump, "time_ps": time, "polarity": polarity, "offset_ps": offset,
+                       "direction": direction, "steps": jump_in_steps(jump, crossing_step_ps),
+                       "extra_ps": max(0.0, abs(jump) - crossing_step_ps)}
     return results
 
 
 def figures(results):
     """Figures printed by a bench from the results of bank_crossing."""
-    for name in ("exchange", "dac"):
+    for name in ("exchange", "swap", "dac"):
         if name not in results:
             raise lf.LineError(f"crossing result {name} missing")
+    exchange = max(results["exchange"]["steps"], results["swap"]["steps"])
     return {
-        "crossing_jump_steps": max(results["exchange"]["steps"], results["dac"]["steps"]),
-        "crossing_exchange_steps": results["exchange"]["steps"],
+        "crossing_jump_steps": max(exchange, results["dac"]["steps"]),
+        "crossing_exchange_steps": exchange,
         "crossing_dac78_steps": results["dac"]["steps"],
-        "crossing_jump_ps": max(abs(results[name]["jump_ps"]) for name in ("exchange", "dac")),
+        "crossing_jump_ps": max(abs(results[name]["jump_ps"]) for name in ("exchange", "swap", "dac")),
     }
 
 
-def phase_sweep(folder, header, netlist, vdd, coarse, bank, offsets_ps, step="1p", unit=None):
-    """Largest jump through each bank exchange alone, with CKDIV moved by each offset from the
-    phase that centres the line transitions on node C. Returns {offset: {"up": ps, "down": ps}}."""
-    folder = pathlib.Path(folder)
-    if unit is None:
-        unit = lf.unit_device(lf.cell_text(pathlib.Path(netlist)))
-    low = lf.DAC_CODES * bank + lf.DAC_CODES - 1
-    exchange = track_states(coarse, low, ".u....d....", folder)
-    swaps = [k for k in range(1, len(exchange)) if exchange[k]["bank"] != exchange[k - 1]["bank"]]
-    if len(swaps) != 2:
-        raise lf.LineError("the logic did not cross the bank boundary and back")
-    timing = crossing_timing(calibrate(folder, header, netlist, unit, vdd, exchange[0], step))
-    results = {}
-    for offset in offsets_ps:
-        phase = timing["phase"] + offset
-        shifted = dict(timing, phase=phase if phase >= 20.0 else phase + CLOCK_PS)
-        results[offset] = {}
-        for name, swap, skew in (("up", swaps[0], -SKEW_PS), ("down", swaps[1], SKEW_PS)):
-            states = exchange[swap - 1:swap + 1]
-            edges, first = crossing_run(folder, f"phase_{name}_{offset:+.0f}", header, netlist, unit, vdd, states,
-                                        shifted, [0.0, skew], step)
-            results[offset][name] = largest_jump(edges, first, float("inf"))[0]
-    return results
-
-
 def main():
-    parser = argparse.ArgumentParser(description="bank exchange jump against the CKDIV phase")
+    parser = argparse.ArgumentParser(description="bank exchange jump against the update phase")
     parser.add_argument("--header", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--vdd", type=float, required=True)
@@ -431,11 +455,14 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     (args.out / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
+    header = pathlib.Path(args.header).resolve()
+    netlist = pathlib.Path(args.netlist).resolve()
+    unit = lf.unit_device(lf.cell_text(netlist))
+    exchange = track_states(0, 63, ".u....d....", args.out)
+    timing = crossing_timing(calibrate(args.out, header, netlist, unit, args.vdd, exchange[0]))
     offsets = [float(x) for x in args.offsets.split(",")]
-    results = phase_sweep(args.out, pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(),
-                          args.vdd, 0, 3, offsets)
-    for offset, jumps in results.items():
-        print(f"offset {offset:+.0f} ps: up {jumps['up']:+.4f} ps, down {jumps['down']:+.4f} ps")
+    for offset, jumps in swap_search(args.out, header, netlist, unit, args.vdd, exchange, timing, offsets).items():
+        print(f"offset {offset:+.0f} ps: up {jumps['up'][0]:+.4f} ps, down {jumps['down'][0]:+.4f} ps", flush=True)
     return 0
 
 

@@ -226,9 +226,13 @@ def main():
     results = crossing.bank_crossing(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
                                      CROSSING_TAP, CROSSING_BANK, steps["exchange"], steps["dac"], CROSSING_STEP,
                                      unit=lf.unit_device(cells))
+    steps["swap"] = steps["exchange"]
     for name, result in results.items():
         print(f"line: {name} jump {result['jump_ps']:+.4f} ps ({result['steps']:.3f} fine steps of "
               f"{steps[name]:.4f} ps) on the {result['polarity']} edge at {result['time_ps']:.0f} ps", file=sys.stderr)
+    swap = results["swap"]
+    print(f"line: worst exchange {swap['direction']} with CKDIV {swap['offset_ps']:+.0f} ps from the centred phase",
+          file=sys.stderr)
 
     print(f"line: {len(delays) + len(driven)} codes and the crossing in {time.time() - start:.0f} s", file=sys.stderr)
     for text in lf.format_figures(lf.figures(delays, driven)):

@@ -151,20 +151,51 @@ class JumpTest(unittest.TestCase):
             cx.jump_in_steps(0.2, -0.15)
 
 
+class SwapTest(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        for up, down in ((0.3, -0.9), (-0.9, 0.3)):
+            search = {-30.0: {"up": (up, 850.0, "r"), "down": (down, 850.0, "r")},
+                      -15.0: {"up": (0.5, 1100.0, "r"), "down": (-0.6, 850.0, "f")}}
+            self.assertEqual(cx.worst_swap(search), (-30.0, "up" if abs(up) > abs(down) else "down"))
+
+    def test_worst_across_offsets(self):
+        search = {-45.0: {"up": (0.1, 850.0, "r"), "down": (-0.2, 850.0, "r")},
+                  -5.0: {"up": (0.4, 850.0, "r"), "down": (-0.1, 850.0, "r")}}
+        self.assertEqual(cx.worst_swap(search), (-5.0, "up"))
+        search[-45.0]["down"] = (-0.8, 850.0, "r")
+        self.assertEqual(cx.worst_swap(search), (-45.0, "down"))
+
+    def test_missing_direction_fails(self):
+        with self.assertRaises(lf.LineError):
+            cx.worst_swap({-30.0: {"up": (0.3, 850.0, "r")}})
+        with self.assertRaises(lf.LineError):
+            cx.worst_swap({})
+
+
 class FigureTest(unittest.TestCase):
+    def setUp(self):
+        self.results = {"exchange": {"jump_ps": -0.35, "steps": 1.75}, "swap": {"jump_ps": 0.3, "steps": 1.5},
+                        "dac": {"jump_ps": 0.15, "steps": 1.25}}
+
     def test_known_figures(self):
-        results = {"exchange": {"jump_ps": -0.35, "steps": 1.75}, "dac": {"jump_ps": 0.3, "steps": 1.5}}
-        values = cx.figures(results)
+        values = cx.figures(self.results)
         self.assertAlmostEqual(values["crossing_jump_steps"], 1.75)
         self.assertAlmostEqual(values["crossing_exchange_steps"], 1.75)
-        self.assertAlmostEqual(values["crossing_dac78_steps"], 1.5)
+        self.assertAlmostEqual(values["crossing_dac78_steps"], 1.25)
         self.assertAlmostEqual(values["crossing_jump_ps"], 0.35)
-        results["dac"]["steps"] = 2.5
-        self.assertAlmostEqual(cx.figures(results)["crossing_jump_steps"], 2.5)
+
+    def test_worst_of_each_part(self):
+        for name, steps in (("swap", 6.0), ("dac", 2.5)):
+            results = {key: dict(value) for key, value in self.results.items()}
+            results[name]["steps"] = steps
+            self.assertAlmostEqual(cx.figures(results)["crossing_jump_steps"], steps)
 
     def test_missing_result_fails(self):
-        with self.assertRaises(lf.LineError):
-            cx.figures({"exchange": {"jump_ps": 0.2, "steps": 1.0}})
+        for name in ("exchange", "swap", "dac"):
+            results = dict(self.results)
+            del results[name]
+            with self.assertRaises(lf.LineError):
+                cx.figures(results)
 
 
 if __name__ == "__main__":
