@@ -395,7 +395,8 @@ def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, 
     those codes. Returns, for "exchange" (the whole crossing at the centred phase), "swap"
     (the worst exchange of the phase search) and "dac", the largest jump in ps and in fine
     steps, the part of it beyond one fine step, the input time of the edge that showed it and
-    its polarity (r or f), and for "swap" also the offset and the direction.
+    its polarity (r or f), and for "swap" also the offset and the direction. An exchange alone
+    should move no edge, so its whole jump counts as the part beyond the fine step.
     folder must hold a .spiceinit that loads the device models."""
     folder = pathlib.Path(folder)
     if unit is None:
@@ -424,8 +425,7 @@ def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, 
     offset, direction = worst_swap(search)
     jump, time, polarity = search[offset][direction]
     results["swap"] = {"jump_ps": jump, "time_ps": time, "polarity": polarity, "offset_ps": offset,
-                       "direction": direction, "steps": jump_in_steps(jump, crossing_step_ps),
-                       "extra_ps": max(0.0, abs(jump) - crossing_step_ps)}
+                       "direction": direction, "steps": jump_in_steps(jump, crossing_step_ps), "extra_ps": abs(jump)}
     return results
 
 

@@ -18,6 +18,47 @@ The loop tracks with one fine code a coarse setting, f = 16 b + d, where b count
 
 Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
 
+Bank crossing
+-------------
+
+An upward bank crossing from f = 16 b + 15 takes five CKDIV cycles:
+
+1. The fine line is tied to the on rail while vfine, one step short of it, is still connected. This is the fine step.
+2. vfine is released.
+3. The DAC is set to code 0 while it is disconnected.
+4. Bank unit b goes on and the fine line goes to the off rail on the same falling CKDIV edge.
+5. vfine, now at the off level, is connected again, and the rail is released half a cycle later.
+
+A downward crossing runs the same steps the other way. Its fine step comes last, when the on rail is released and vfine at code 15 takes the line over.
+
+The line bench runs this sequence on one segment at tap 0 between f = 63 and 64, up and back down, and the DAC move from 7 to 8 and back. The logic states come from the RTL of the tracking logic. The segment is clocked at 4.0 GHz while the loaded nodes of the other four segments switch at their lock phases on the same lines, and the bank inputs of the code buffer lead FON and FOFF by 30 ps in the upward crossing and trail them in the downward one. Each exchange is also run alone with the line transitions placed from 45 to 5 ps ahead of the segment's falling node C. The figure is the largest change of delay from one clock edge to the next, over the local fine step at that code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole crossing, lines centred on node C (fine steps)
+     - Exchange at its worst phase (ps)
+     - Exchange at its worst phase (fine steps)
+     - DAC 7 to 8 (fine steps)
+   * - tt
+     - 1.05
+     - 0.80
+     - 5.6
+     - 0.49
+   * - ss_hot
+     - 1.01
+     - 1.04
+     - 7.0
+     - 0.38
+   * - ff_cold
+     - 1.16
+     - 0.61
+     - 4.3
+     - 0.58
+
+With the line transitions centred on node C, the largest jump is the intended fine step itself. With the lines switching about 25 ps ahead of a falling node C, the exchange moves that one edge by 4 to 7 fine steps and the next edge returns. The row crossing_jump (2 fine steps) is therefore not met and is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists (tt: ``signoff sim signoff/cestrel.toml line --corner tt`` at commit b4eceee, ss_hot and ff_cold: the same bench at commit a3b8960 and its exchange search at b4eceee).
+
 Not built yet
 -------------
 
@@ -77,7 +118,7 @@ Benches
    * - loop
      - A static lock-point search on the analog top with the code held (bisection on the detector decision, scanning coarse settings up from the lowest code), then the whole loop on transistors with the logic in Icarus through d_cosim, from a trusted warm start 2 fine steps below the first code the search reads as long, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. The run starts from zero with the supply ramping, because the whole loop has no operating point. The static search and the running loop can disagree by a code or two, so the table of whole-loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max).
    * - line
-     - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, and the ends of every tap driven through cestrel_codebuf.
+     - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, the ends of every tap driven through cestrel_codebuf, and the bank crossing and DAC move described above.
    * - pd
      - Detector aperture from fanout outputs with real loads, replica delay, resolve time and retiming margin at 3.0 and 4.0 GHz.
    * - codebuf, dac, clkdet, div8, inbuf, bias, outbuf

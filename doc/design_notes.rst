@@ -13,12 +13,15 @@ Delay segment and DAC
 - A DAC tree of 2-fin lvt gates with 1-fin select inverters left 0.74, then 0.30, of a step after 1 ns at ss_hot. The tree is 8-fin slvt with 4-fin select inverters (0.22 of a step at ss_hot, dac bench).
 - The vfine ripple from the units' kickback stays above a quarter of the smallest step at tt (0.36) and ff_cold (0.59) in the dac bench. A larger decoupling capacitor breaks the 1 ns settling at ss_hot and a stiffer string costs power, so the row stays on the pending list.
 - In the line bench, turning units on while node C was high dragged C down by 200 mV and read the unit step 6% low. The drive edge now waits until the lines and C have settled, and the bench fails if they have not.
+- The first DAC crossing deck moved its code 1 ns after the operating point, while vfine was still recovering from the code buffer's undefined fine-line driver, and the recovery added 0.08 ps an edge at tt. The crossing decks now hold one CKDIV cycle before the first move and take jumps from the next falling CKDIV edge.
+- At ss and -40 C the code-buffer pass of the line bench diverged in its first time steps, because the flop nodes of cestrel_codebuf float at the operating point. The buffer pass and the crossing decks give every node 10 Gohm to ground, as the codebuf bench does.
 
 Code buffer and clock detector
 ------------------------------
 
 - With the clocked PMOS of the TSPC output stage at the supply side, the internal node shared charge onto a held-low output, which sat at 0.22 V for the whole hold phase. The clocked PMOS is now next to the output.
 - Strengthening one flop stage moved the exchange skew to 4.5 ps at tt, and the larger segment unit moved it to -3.8 ps. A 2-fin output NMOS, a 3n/2p predriver and a 6n/10p line driver bring it to 0.28 ps at tt and 1.30 ps at ff_cold (codebuf bench).
+- A bank exchange that lands 15 to 35 ps ahead of a falling node C moves that one edge by up to 1.04 ps at ss_hot (7.0 fine steps), 0.80 ps at tt and 0.61 ps at ff_cold, against 0.14 ps when the lines switch on the 50% point of C (line bench exchange search). In the upward exchange the fine line rises through the 10-fin PMOS of its driver faster than the bank line falls through the 6-fin NMOS of its own, so the fine unit's release kicks C up and the tail of the bank line then pulls it about 16 mV below its rail just as C starts to fall. The downward exchange is the mirror case. The matched 50% points of the two drivers (exchange_skew) do not make their charge on C cancel. Line-driver NMOS devices of 10 fins, equal to the PMOS devices, only brought ss_hot to 0.61 ps in a netlist copy, because the units' charge on C does not cancel while both lines are between the rails either. The four master segments bring a falling C every quarter period, and the exchange phase moves with the input frequency, so some segment meets the bad phase somewhere in the input range and the timing cannot be chosen to avoid it. Not mended yet. The candidates are line drivers whose rising and falling edges mirror each other at every corner, or an exchange order that keeps the sum of the two units' charge on C constant. Row crossing_jump is listed in ``signoff/pending`` with its figure.
 - The codebuf flops are dynamic and hold no defined state at an operating point. At ss_hot the fine-line driver then fights the DAC and holds FINE at 0.56 V. Benches that start from an operating point either clock the flops before they measure or keep the driver off the fine line, and the whole-loop run starts from zero with the supply ramping.
 
 Phase detector and divider
@@ -38,6 +41,7 @@ Input buffer and bias
 - At ss_hot with no clock, every stage sat at its threshold and ck0 rested at mid-rail. The second and third inverters have raised thresholds (7/6 and 14/12 fins), so ck0 rests at a rail.
 - A bias current set by a resistor from VDD spread by +30% and -21% over corners. A beta multiplier holds it to -2% and +2% (bias bench).
 - An slvt input pair at ss_hot and 0.60 V common mode went into triode, with a gain of 0.8. A 96-fin lvt pair with 800 ohm loads gives a gain of 1.96 there (inbuf bench).
+- The beta multiplier holds the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. At ss and -40 C it gives 300.5 uA and at ff, 125 C and 0.665 V 635.2 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench). Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. The input buffer still meets its duty-cycle and edge rows at both corners. Not mended yet. A current set by a fraction of VDD across the resistor, held by a servo amplifier, would spread by about +24% and -17% over the resistor and supply ranges alone.
 
 Control logic
 -------------
@@ -61,3 +65,5 @@ Sign-off configuration
 ----------------------
 
 - In the first whole sign-off run every block-bench row failed with "has no schematic", although the same decks ran under ``signoff sim``. A whole run simulates decks on each cell's schematic netlist, and only ``netlist`` was set. ``[library]`` now also names the netlisted schematics as ``schematic``.
+- ``signoff sim --at`` places any bench at another temperature and supply, and a command bench at other passives, but it refuses res_scale and cap_scale for a deck that never names them. The corner crossings with the passives at the opposite spread run the deck benches through ``scripts/deck_corner.py``, which writes the same header (models, seed, temperature and parameters) ahead of the deck. Its bias figure at ff, 125 C and 0.665 V matched signoff's to every printed digit.
+- ``--corner`` judges every row at the corner it names, including inbuf_power, which the specification sets at tt only. Its figure at the crossings is recorded but is not a miss.

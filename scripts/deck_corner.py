@@ -34,8 +34,9 @@ def run_deck(bench, process, vdd, temp, params, out):
     (folder / "run.log").write_text(text)
     if result.returncode != 0:
         raise RuntimeError(f"{bench}: ngspice exited with {result.returncode}")
+    # A failed gmin stepping is followed by source stepping, whose own failure is still caught.
     for line in text.splitlines():
-        if FAILURE.search(line) and "meas_failed" not in line:
+        if FAILURE.search(line) and "meas_failed" not in line and "gmin stepping failed" not in line:
             raise RuntimeError(f"{bench}: {line.strip()}")
     return text
 
