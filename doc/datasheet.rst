@@ -127,9 +127,9 @@ The model reads its parameters from the file named by the plusarg ``+cestrel_par
    * - sigma_ps
      - rms timing error of every detector decision (0.3 ps until the jitter estimate exists)
 
-``tests/cases/model_tt.params`` and ``model_ss_hot.params`` are the sets that the model bench measured at those corners, and the first line of each names its run. The ff_cold set is provisional until the model bench gives its own, and is written by ``tests/cases/provisional_params.py``. It models the line as linear between the segment delays at the lowest and highest code of the corner, with the bank range set by bank_overlap, and takes pd_offset, pd_resolve, ck0 duty, the clock detector time-out and the DAC settling from the whole sign-off run in ``doc/datasheet_tables.rst``. Its buffer delays and metastability window are estimates, and its jump_ps is one fine step from the crossing budget. ``model_slow_budget.params`` is the slow line of design review R5, with the lowest code of ss_hot, the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, so coarse 3 spans two periods at 4.0 GHz. Its other entries come from the same recorded ss_hot figures.
+``tests/cases/model_tt.params``, ``model_ss_hot.params`` and ``model_ff_cold.params`` are the sets that the model bench measured at the three corners, and the first line of each names its run. ``model_slow_budget.params`` is the slow line of design review R5, written by ``tests/cases/slow_budget_params.py``. It has the lowest code of ss_hot from the whole sign-off run in ``doc/datasheet_tables.rst``, the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, so coarse 3 spans two periods at 4.0 GHz. Its detector, DAC and clock detector entries are the recorded ss_hot figures, its buffer delays and metastability window are estimates, and its jump_ps is one fine step from the crossing budget.
 
-A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 on the measured tt set, at 0, 74 to 75 on the measured ss_hot set and at 2, 131 to 132 on the provisional ff_cold set (``sh tests/model/run.sh`` at commit dbbc5e9, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 (table of whole-loop runs), so the measured sets land on the transistor loop's codes and the provisional ff_cold set is 4 codes high.
+A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 at tt, at 0, 74 to 75 at ss_hot and at 2, 128 at ff_cold (``sh tests/model/run.sh`` at commit 959cceb, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 (table of whole-loop runs).
 
 Assertions
 ~~~~~~~~~~
@@ -156,7 +156,7 @@ Logic bench
 
 The logic bench (``benches/logic.py``, bench ``logic``) runs ``tests/logic/tb_logic.sv``, the RTL closed around the model, once for each case with a committed parameter set and a fixed seed. It measures nothing on transistors. Every case checks what the case is about and, where the loop should lock, that LOCK rises within 2 us, the code lies within 1.5 codes of the lock point of its setting, the mean OUT90 - OUT0 lies within 1 ps of T/4, LOCK holds with the code on at most three levels, CAL_FAIL stays low and no model assertion failed. A monitor fails any case in which LOCK is high while the master sits above 3T/2. Each bad parameter file in ``tests/cases/bad`` must stop the model, and the reset test ``tests/rtl/tb_reset.sv`` counts unknown outputs. The bench prints failures, cases and reset_unknown_outputs.
 
-The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit f43d349 (model, 53 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases on the first, provisional tt set also passed with seeds 101, 202 and 303 outside the bench.
+The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit 959cceb (model, 49 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases also passed with seeds 101, 202 and 303 outside the bench, once on the first, provisional sets and once with the measured tt set.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +168,11 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - lock_3g0_slow, lock_4g0_slow
      - ss_hot
      - lock from reset at 3.0 and 4.0 GHz
-     - 663 ns at (2, 42), 301 ns at (0, 88)
+     - 577 ns at (2, 30), 325 ns at (0, 75)
    * - lock_3g0_fast, lock_4g0_fast
      - ff_cold
      - lock from reset at 3.0 and 4.0 GHz, the second after a room step
-     - 791 ns at (6, 70), 449 ns at (3, 83)
+     - 657 ns at (6, 67), 413 ns at (3, 79)
    * - lock_4g0_typical
      - tt
      - lock from reset at 4.0 GHz
@@ -180,7 +180,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - ff_cold_3g0_lowest_less
      - ff_cold
      - the lowest code reads "less" for 16 CKDIV cycles under reset at 3.0 GHz, then lock from reset (design review T1)
-     - 711 ns at (6, 70)
+     - 695 ns at (6, 66)
    * - cal_fail_slow_input
      - ff_cold
      - 2.5 GHz with every delay 10% short, so the line never reaches T. CAL_FAIL, LOCK low, line parked at the lowest code
@@ -196,7 +196,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - warm_own_codes_fast
      - ff_cold
      - warm start after a reset with the codes that the search found after a room step. Only scan codes and codes within 4 of the written ones are seen, and lock stays in the written setting (T4)
-     - 208 ns at (3, 82)
+     - 204 ns at (3, 78)
    * - warm_eight_off
      - tt
      - warm start 8 codes below the lock point. The written codes reach the line, LOCK falls at the write and rises again, and no loss of lock is raised on the way (T4)
@@ -224,7 +224,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - noise_on_code
      - tt, ss_hot, ff_cold
      - lock point exactly on a code with sigma_ps = 0.3, held for 1000 CKDIV cycles (S3)
-     - 447 ns at (2, 61), 440 ns at (1, 60), 623 ns at (4, 59)
+     - 447 ns at (2, 61), 428 ns at (1, 61), 620 ns at (4, 60)
 
 The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a patched copy of the tree at commit 96ebd2f the logic bench printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
 

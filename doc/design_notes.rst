@@ -70,6 +70,6 @@ Model and logic bench
 - The first parameter reader looked names up with a case statement on strings, which Icarus 13 compared with the wrong width, so every entry was taken as jump_ps and the file was rejected as repeating it. Names are now compared with ``==`` in a loop over the list.
 - Icarus 13 does not accept an automatic variable declared in an always block, which the detector used to keep the time of each reference edge for its decision thread. The edge time is now passed as the argument of the forked task, which is evaluated before the thread starts.
 - The fine-line and select checks of the model fired at time zero, when the logic outputs are still unknown before reset. They now judge only known lines, and unknown outputs are left to the assertion that starts once reset has been seen.
-- With the recorded ss_hot figures, coarse 3 spans only 363 to 448 ps of master delay at 4.0 GHz, so a warm start there walks to the top of f instead of reaching two periods, and the warm-start case of design review R5 could not fail without the scan. The case runs on the slow line of the review (``model_slow_budget.params``, coarse step 18 ps), where coarse 3 spans 415 to 519 ps. Without the scan the logic then locks at 500.8 ps of master delay and the case fails, as the logic fault shows.
+- At ss_hot coarse 3 spans only 363 to 448 ps of master delay from the recorded line figures, and 368 to 453 ps in the set that the model bench measured, so a warm start there walks to the top of f instead of reaching two periods, and the warm-start case of design review R5 could not fail without the scan. The case runs on the slow line of the review (``model_slow_budget.params``, coarse step 18 ps), where coarse 3 spans 415 to 519 ps. Without the scan the logic then locks at 500.8 ps of master delay and the case fails, as the logic fault shows.
 - In the first logic fault run, the lock at two periods failed the monitor on every CKDIV cycle, 208 failures for one event. The monitor now counts each stretch of LOCK at two periods once, and the same run gives 3 failures.
-- The first parameter sets were linear fits of the line ends and put the lock points up to 13 codes away from the transistor loop (tt at 1, 112 to 113 against 1, 106 to 107). The logic bench checks codes against the lock point of the model's own line, so the cases do not depend on that gap. The tt and ss_hot sets measured by the model bench lock at 1, 106 to 107 and 0, 74 to 75, the transistor loop's codes, and they replaced the fits at those corners.
+- The first parameter sets were linear fits of the line ends and put the lock points up to 13 codes away from the transistor loop (tt at 1, 112 to 113 against 1, 106 to 107). The logic bench checks codes against the lock point of the model's own line, so the cases do not depend on that gap. The sets measured by the model bench lock at 1, 106 to 107, at 0, 74 to 75 and at 2, 128, the transistor loop's codes, and they replaced the fits.
