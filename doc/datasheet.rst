@@ -156,7 +156,7 @@ Logic bench
 
 The logic bench (``benches/logic.py``, bench ``logic``) runs ``tests/logic/tb_logic.sv``, the RTL closed around the model, once for each case with a committed parameter set and a fixed seed. It measures nothing on transistors. Every case checks what the case is about and, where the loop should lock, that LOCK rises within 2 us, the code lies within 1.5 codes of the lock point of its setting, the mean OUT90 - OUT0 lies within 1 ps of T/4, LOCK holds with the code on at most three levels, CAL_FAIL stays low and no model assertion failed. A monitor fails any case in which LOCK is high while the master sits above 3T/2. Each bad parameter file in ``tests/cases/bad`` must stop the model, and the reset test ``tests/rtl/tb_reset.sv`` counts unknown outputs. The bench prints failures, cases and reset_unknown_outputs.
 
-The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit 959cceb (model, 49 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases also passed with seeds 101, 202 and 303 outside the bench, once on the first, provisional sets and once with the measured tt set.
+The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit 959cceb (model, 49 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases also passed with seeds 101, 202 and 303 outside the bench, on the first, provisional sets, on the measured tt set alone and on the three measured sets.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
      - lock point exactly on a code with sigma_ps = 0.3, held for 1000 CKDIV cycles (S3)
      - 447 ns at (2, 61), 428 ns at (1, 61), 620 ns at (4, 60)
 
-The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a patched copy of the tree at commit 96ebd2f the logic bench printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
+The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a copy of the tree at commit a66ecc0 with the patch applied, ``signoff sim signoff/cestrel.toml logic --corner tt`` printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
 
 Not built yet
 -------------
