@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, and S1 to S5 from a second reading of the plan and the specification. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, S1 to S5 from a second reading of the plan and the specification, and T1 to T9 from a review of the search, the model, the model agreement and the CI budget, with T8 read from the first closed loop's own results. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - A lock point on a bank boundary never declares lock, because the filter counts stale decisions during a crossing.
      - serious
      - The filter accumulator is cleared and held until a crossing has finished and its effect has passed the latency. The DAC settles within 1 ns.
-     - logic unit bench ``tests/rtl/tb_ctrl.sv`` (lock point on a bank boundary for K = 1 to 8, drift both ways); logic bench case boundary_drift (row logic_bench); the model dither run is pending (``cestrel:spec:dither``)
+     - logic unit bench ``tests/rtl/tb_ctrl.sv`` (lock point on a bank boundary for K = 1 to 8, drift both ways); logic bench case boundary_drift (row logic_bench); model bench dither run with a drift across a bank boundary (row dither)
    * - R4
      - The bank exchange moves an OUT90 edge by a whole bank unit when the bank line and the fine line switch at different times.
      - serious
@@ -64,7 +64,7 @@ First review
      - Tracking room after lock is 0.15 to 0.2 coarse step, about 20 C or 15 mV of drift.
      - moderate
      - None in the circuit. The datasheet will state the drift covered, and loss of lock is flagged at either end of f.
-     - logic unit bench (loss of lock at f = 0 and 143); the drift figure is pending (``tracking_drift``)
+     - logic unit bench (loss of lock at f = 0 and 143); the drift covered after lock at the worst lock point, from the model bench, in the datasheet (Model fit)
    * - R11
      - At 4.05 GHz and slow, the lowest master delay reads as long, and the start-up locks at two periods.
      - moderate
@@ -74,7 +74,7 @@ First review
      - A move in lock takes K + 2(L - 1) cycles, not K, and a large K pushes lock past 2 us.
      - minor
      - K resets to 4 and is capped at 8, bank and fine are searched by binary steps, and the lock count resets to 8.
-     - register unit bench (reset values and clamping); the model lock-time rows are pending (``cestrel:spec:lock_time_3g0``, ``cestrel:spec:lock_time_4g0``)
+     - register unit bench (reset values and clamping); model bench rows lock_time_3g0 and lock_time_4g0
 
 Second reading
 --------------
@@ -102,7 +102,7 @@ Second reading
      - With detector jitter and the lock point on a code, strictly alternating moves are rare, and lock can take over 2 us.
      - moderate
      - Lock is declared when the code has stayed within three adjacent levels over the last N moves with at least one reversal.
-     - logic unit bench ``tests/rtl/tb_lockdet.sv`` (dither locks, ramp does not); logic bench case noise_on_code at three corners (row logic_bench); the model lock-time rows with jitter are pending (``cestrel:spec:lock_time_3g0``)
+     - logic unit bench ``tests/rtl/tb_lockdet.sv`` (dither locks, ramp does not); logic bench case noise_on_code at three corners (row logic_bench); model bench rows lock_time_3g0 and lock_time_4g0, worst of 20 seeds with the lock point on a code and between codes
    * - S4
      - Binary DAC select bits with a late MSB pass through 0000 or 1111 between 7 and 8, so vfine glitches by up to 2.4 steps on every dither cycle.
      - moderate
@@ -113,3 +113,61 @@ Second reading
      - moderate
      - Every control line and vfine in the line bench carries the bank and fine units of the other four segments.
      - line bench; its crossing runs clock the other four segments' loaded nodes at their lock phases (row crossing_jump)
+
+Review of the search, the model and the CI budget
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A model detector that decides by the sign of T - D reads a warm start at coarse 3 (4.0 GHz, slow) as "less" and passes with or without the warm-start scan, and reads the lowest code at ff_cold and 3.0 GHz as "more", so the arming rule is never exercised.
+     - serious
+     - The model's detector samples the level of ckd, with both wrong-sign bands and a metastability window at both transitions.
+     - logic bench cases warm_coarse3_4g0_slow and ff_cold_3g0_lowest_less (row logic_bench); the fault warm_start_no_scan, a copy of the logic without the warm-start scan, fails the first
+   * - T2
+     - The integral of the absolute phase error passes a model with one extra latency cycle (6.8%) and fails a correct model whose lock point sits half a step off (22%).
+     - serious
+     - Both runs start 2 codes below their own lock code, and the metric is the largest relative difference in the CKDIV cycles to the first move, the second move and the first reversal.
+     - loop bench row model_agreement; known-answer test of the metric in ``tests/test_measure.py``
+   * - T3
+     - The planned two-run form took row 2 off transistors.
+     - serious
+     - The whole loop is cut first. The two-run form, if ever needed, keeps every block but the master segments and div8 on transistors.
+     - loop bench run_minutes in the whole CI run, rows quarter_phase_error, lock_typical and lock_corners
+   * - T4
+     - A plain warm start rejected the search's own codes after a room step, and stale codes 8 steps off raised loss of lock before LOCK rose.
+     - moderate
+     - The scan also keeps the setting above its choice when that setting's f = 0 reads "more", and the 8-move rule counts only after LOCK has risen.
+     - logic unit benches ``tests/rtl/tb_search.sv`` and ``tests/rtl/tb_ctrl.sv``; logic bench cases warm_own_codes_fast and warm_eight_off
+   * - T5
+     - The model's period assertion fired on the first edge after a clock stop.
+     - moderate
+     - The period is checked only between edges closer together than the clkdet time-out, and a further assertion checks that clkdet flags every gap over 40 ns.
+     - logic bench case clock_stop_restart (stopped at 4.0 GHz, restarted at 3.0 GHz)
+   * - T6
+     - The loop bench's own search put the tt run with doubled wire loads at the top of f, where the range-end restart fires.
+     - moderate
+     - The bench's lock-point search applies the room rule of the search.
+     - loop bench at every corner and wire load; logic bench case room_step; ``tests/rtl/tb_search.sv``
+   * - T7
+     - With every bench and fault the CI load came to 263 to 471 CPU minutes, 59 to 89 minutes on 8 cores.
+     - moderate
+     - The logic bench runs the model on committed parameter sets, the loop run is cut, faults aim at short benches, and the whole CI must finish within 60 minutes on 8 cores.
+     - CI wall time and CPU minutes in the README
+   * - T8
+     - The block benches do not predict the loop: at the loop's lock codes the line bench reads the slave 0.3 to 0.8 ps off, and the master implies a detector offset of -1.6 to -2.4 ps against 0.3 ps in the pd bench.
+     - serious
+     - The causes were the wire loads on the segment ports and at the top level, kickback on the shared lines at each segment's own phase, and the detector's flip in its own context (``doc/design_notes.rst``, Model bench). The model bench measures the slave and the detector's flip in the loop's context.
+     - loop bench project rows on the model's lock code and quarter-phase error against the transistor loop
+   * - T9
+     - The input buffer's 10 fF coupling node may carry about 0.15 ps rms of kT/C noise at ss_hot, its whole sub-budget.
+     - moderate
+     - A larger coupling capacitor with the resistor scaled, if the jitter bench confirms it.
+     - not built yet (``jitter_bench``)
