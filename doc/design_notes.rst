@@ -41,7 +41,7 @@ Input buffer and bias
 - At ss_hot with no clock, every stage sat at its threshold and ck0 rested at mid-rail. The second and third inverters have raised thresholds (7/6 and 14/12 fins), so ck0 rests at a rail.
 - A bias current set by a resistor from VDD spread by +30% and -21% over corners. A beta multiplier holds it to -2% and +2% (bias bench).
 - An slvt input pair at ss_hot and 0.60 V common mode went into triode, with a gain of 0.8. A 96-fin lvt pair with 800 ohm loads gives a gain of 1.96 there (inbuf bench).
-- The beta multiplier holds the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. At ss and -40 C it gives 300.5 uA and at ff, 125 C and 0.665 V 635.2 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench). Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. The input buffer still meets its duty-cycle and edge rows at both corners. Not mended yet. A current set by a fraction of VDD across the resistor, held by a servo amplifier, would spread by about +24% and -17% over the resistor and supply ranges alone.
+- The beta multiplier holds the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. At ss and -40 C it gives 300.5 uA, at ff, 125 C and 0.665 V 635.2 uA, and at ff_cold with the passives at 1.15 308.0 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench). Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. The input buffer still meets its duty-cycle and edge rows at all three. Not mended yet. A current set by a fraction of VDD across the resistor, held by a servo amplifier, would spread by about +24% and -17% over the resistor and supply ranges alone.
 
 Control logic
 -------------

@@ -184,3 +184,193 @@ Numerical error of the crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The DAC deck at tt was run through crossing_run of commit a3b8960 from a short script, once with a 0.5 ps and once with a 1 ps maximum step. No edge-to-edge jump moved by more than 0.004 ps, while the absolute delays moved by 0.06 ps. The crossing decks run at 1 ps, which takes 47 s for the DAC deck against 80 s.
+
+Corner crossings
+----------------
+
+Every block bench was run once outside CI at four corners that the specification's ranges allow besides the three sign-off corners:
+
+- ss and -40 C (the ss_hot corner with temp = -40, passives at 1.15),
+- ff, 125 C and 0.665 V (the ff_cold corner with temp = 125 and vdd = 0.665, passives at 0.85),
+- ss_hot with res_scale = cap_scale = 0.85,
+- ff_cold with res_scale = cap_scale = 1.15.
+
+The first two corners, and the line bench at all four, ran through ``signoff sim signoff/cestrel.toml BENCH --corner C --at KEY=VALUE`` (decks of commit 5ce5b15, unchanged since, codebuf3g0 of commit a3b8960, line bench of commit a3b8960 at ff, 125 C, of 5286a04 at ss and -40 C and at ss_hot with low passives, and of 952d211 at ff_cold with high passives). signoff refuses res_scale and cap_scale for a deck that never names them, so the deck benches at the last two corners ran through ``python3 scripts/deck_corner.py --process P --vdd V --temp T --param res_scale=S --param cap_scale=S --out DIR BENCH...`` at commit 952d211, which writes the header the same way. ``make crossings`` runs all of it again. In the line runs of the first three corners crossing_jump was measured with the exchange centred on node C only, and the exchange search at the first two is in the table of the bank crossing above. At ff_cold with high passives the input buffer deck reached its operating point by source stepping after gmin stepping failed, and its transient ran to the end.
+
+The dynamic flops of the divider and the code buffer hold their state longest at the lowest input frequency, and leak most at ff and 125 C. At ff, 125 C and 0.665 V the divider bench at 2.5 GHz divides correctly (3.2 ns), and codebuf3g0, the code buffer bench with CKDIV at 375 MHz for a 3.0 GHz input, keeps every held line within 0.44 mV of its rail, with an exchange skew of 0.35 ps. codebuf3g0 is also a CI bench (row exchange_skew_3g0, 0.23 ps at tt, 2.29 ps at ss_hot and 1.27 ps at ff_cold, ``signoff sim signoff/cestrel.toml codebuf3g0 --corner tt,ss_hot,ff_cold`` at commit a3b8960).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+     - ss_hot, passives 0.85
+     - ff_cold, passives 1.15
+   * - segment_delay_min
+     - at most 62.5 ps
+     - 43.68
+     - 34.22
+     - 47.92
+     - 27.65
+   * - segment_delay_max
+     - at least 83.3 ps
+     - 144
+     - 127.4
+     - 161.7
+     - 105
+   * - bank_overlap
+     - at least 1.2
+     - 1.516
+     - 2.116
+     - 1.433
+     - 2.555
+   * - segment_lsb
+     - at most 0.3 ps
+     - 0.1624
+     - 0.1883
+     - 0.1621
+     - 0.1757
+   * - monotonic
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - segment_delay_min_budget
+     - at most 56 ps
+     - 43.68
+     - 34.22
+     - 47.92
+     - 27.65
+   * - crossing_jump
+     - at most 2 steps
+     - 0.907 centred, 5.85 searched
+     - 1.085 centred, 4.97 searched
+     - 1.06 centred, not searched
+     - 4.805
+   * - pd_offset
+     - -2 to 2 ps
+     - -0.117
+     - 0.2349
+     - 0.2953
+     - -0.03672
+   * - pd_resolve
+     - at most 60 ps
+     - 47.59
+     - 34.14
+     - 49.86
+     - 27.5
+   * - pd_retime_margin_4g0
+     - at least 60 ps
+     - 82.49
+     - 90.13
+     - 78.18
+     - 96.4
+   * - pd_retime_margin_3g0
+     - at least 60 ps
+     - 124.1
+     - 131.8
+     - 119.8
+     - 138
+   * - exchange_skew
+     - at most 5 ps
+     - 1.326
+     - 0.198
+     - 0.312
+     - 1.141
+   * - exchange_skew_3g0
+     - at most 5 ps
+     - 0.431
+     - 0.346
+     - 1.87
+     - 1.108
+   * - dac_settle
+     - at most 0.25 step
+     - 0.1877
+     - 0.06252
+     - 0.1039
+     - 0.1304
+   * - dac_ripple
+     - at most 0.25 step
+     - 0.2429
+     - 0.5087
+     - 0.3153
+     - 0.4384
+   * - clkdet_flag_low
+     - 10 to 40 ns
+     - 26.57
+     - 15.75
+     - 14.6
+     - 27.9
+   * - clkdet_flag_high
+     - 10 to 40 ns
+     - 24.8
+     - 14.14
+     - 13.03
+     - 26.09
+   * - clkdet_running
+     - at least 0.6 V
+     - 0.665
+     - 0.6649
+     - 0.6649
+     - 0.735
+   * - ck0_duty_cm045
+     - 47 to 53 %
+     - 50.98
+     - 50.18
+     - 50.98
+     - 50.63
+   * - ck0_duty_cm060
+     - 47 to 53 %
+     - 50.38
+     - 49.21
+     - 49.98
+     - 50.36
+   * - ck0_edge
+     - 0.8 to 1.2
+     - 1.03
+     - 1.035
+     - 1.029
+     - 1.018
+   * - tail_current
+     - 336 to 560 uA
+     - 300.5
+     - 635.2
+     - 518.2
+     - 308
+   * - out_edge
+     - at most 25 ps
+     - 15.28
+     - 12.43
+     - 19.47
+     - 9.309
+   * - div8_period_2g5
+     - 3.19 to 3.21 ns
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+   * - div8_period_5g0
+     - 1.59 to 1.61 ns
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+   * - inbuf_power
+     - at most 0.45 mW (tt only)
+     - 0.2518
+     - 0.523
+     - 0.4477
+     - 0.3053
+
+The results at these corners are as follows.
+
+- The bias tail current misses its row at ss and -40 C (300.5 uA), at ff, 125 C and 0.665 V (635.2 uA) and at ff_cold with high passives (308.0 uA). The input buffer still meets its duty-cycle and edge rows at all four corners. The bias is not mended and stays on the pending list.
+- vfine ripple is over a quarter step at three of the corners (0.51 at ff, 125 C, 0.32 and 0.44 with the passives moved), as at tt and ff_cold, where row dac_ripple is already pending.
+- inbuf_power is set at tt only, so its figures here are recorded and are not misses.
+- The bank exchange misses crossing_jump wherever it was searched, as at the sign-off corners.
+- Every other row is met at every corner.
+
+The four line runs took 753 to 959 s each (959 s with the exchange search), and every deck bench 1 to 3 minutes.
