@@ -57,7 +57,7 @@ The line bench runs this sequence on one segment at tap 0 between f = 63 and 64,
      - 4.3
      - 0.58
 
-With the line transitions centred on node C, the largest jump is the intended fine step itself. With the lines switching about 25 ps ahead of a falling node C, the exchange moves that one edge by 4 to 7 fine steps and the next edge returns. The row crossing_jump (2 fine steps) is therefore not met and is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists (tt: ``signoff sim signoff/cestrel.toml line --corner tt`` at commit b4eceee, ss_hot and ff_cold: the same bench at commit a3b8960 and its exchange search at b4eceee).
+With the line transitions centred on node C, the largest jump is the intended fine step itself. With the lines switching about 25 ps ahead of a falling node C, the exchange moves that one edge by 4 to 7 fine steps and the next edge returns. The row crossing_jump (2 fine steps) is therefore not met and is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists (``signoff sim signoff/cestrel.toml line --corner C``, tt at commit b4eceee, ss_hot and ff_cold at commit 952d211).
 
 Not built yet
 -------------

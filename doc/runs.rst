@@ -130,7 +130,7 @@ The centred phase is not the worst one. ``python3 benches/crossing.py --header H
 
 With the lines switching 15 to 30 ps ahead of node C, one rising input edge moves by up to 0.92 ps at ss_hot, about 6 fine steps, and the next edge returns. The line bench now runs each exchange alone at offsets of -45, -35, -25, -15 and -5 ps as well, with CKDIV at 1.33 GHz in those short decks, and takes the worst. At -30 and -15 ps the short decks gave -0.71 and -0.88 ps (-30 ps) and 0.63 and -0.72 ps (-15 ps), within 5% of the decks with the full CKDIV period. The cause and the state of the row are in ``doc/design_notes.rst``.
 
-The search of commit b4eceee gave the jumps below, in ps for the upward and downward exchange. The tt row comes from the whole line bench (``signoff sim signoff/cestrel.toml line --corner tt``, 855 s, crossing_jump_steps = 5.59, every other line figure unchanged from commit a3b8960). The other rows come from ``python3 benches/crossing.py --offsets=-45,-35,-25,-15,-5`` with the header and cells of that corner's line run, and are divided by the local fine step of that run.
+The search of commit b4eceee gave the jumps below, in ps for the upward and downward exchange. The tt row comes from the whole line bench (``signoff sim signoff/cestrel.toml line --corner tt``, 855 s, crossing_jump_steps = 5.59, every other line figure unchanged from commit a3b8960). The other rows come from ``python3 benches/crossing.py --offsets=-45,-35,-25,-15,-5`` with the header and cells of that corner's line run, and are divided by the local fine step of that run. The whole line bench at commit 952d211 then gave crossing_jump_steps = 6.98 at ss_hot (1066 s) and 4.31 at ff_cold (951 s), with the same worst exchange and every other line figure unchanged.
 
 .. list-table::
    :header-rows: 1
