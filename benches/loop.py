@@ -14,15 +14,21 @@ import measure  # noqa: E402
 FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
 FINE_MAX = 143
+ROOM_FINE = 107            # a lock point above this f tries the setting above
 WARM_OFFSET = 2
-RUN_NS = 85.0
+RUN_NS = 85.0             # longest run, the monitor stops it earlier once lock has held
+HOLD_CYCLES = 10
+SEED = 1
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-HOST = ROOT / "benches" / "loop" / "cestrel_loop_host.sv"
+HOST = [ROOT / "benches" / "loop" / name for name in ("cestrel_loop_monitor.sv", "cestrel_loop_host.sv")]
+MODEL_BENCH = [ROOT / "benches" / "loop" / name for name in ("cestrel_loop_monitor.sv", "tb_loop_model.sv")]
+MODEL_FILES = ROOT / "model" / "cestrel_model.f"
+MODEL_PARAMS = ROOT / "tests" / "cases"
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 SPICEINIT = f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n"
 CODE_NAMES = [f"mon_f{bit}" for bit in range(7, -1, -1)]
-ERROR = re.compile(r"^(error|fatal)|simulations? aborted|doAnalyses: |timestep too small", re.I | re.M)
+ERROR = re.compile(r"^(error|fatal)|FATAL:|simulations? aborted|doAnalyses: (?!pause requested)|timestep too small", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -84,7 +90,9 @@ def search_deck(coarse, fine, behavioural, power_up=False):
     b = " ".join(f"B{i}" for i in range(8))
     levels = line_levels(coarse, fine)
     supply = "pwl(0 0 0.3n {vdd})" if power_up else "{vdd}"
-    ckdiv_delay, stop = ("0.35n", 3.62e-9) if power_up else ("50p", 1.32e-9)
+    ckdiv_delay, stop = ("0.30n", 3.57e-9) if power_up else ("50p", 1.32e-9)
+    # The CKDIV edge at stop - 0.27 ns retimes the sample taken one period earlier.
+    sample = stop - 0.27e-9 - PERIOD
     lines = ["* lock point search"] + header_lines(behavioural) + [
         f"vdd vdd 0 {supply}",
         f"vclk clk_src 0 pulse(0 {{vdd}} 50p 4p 4p {PERIOD / 2 - 4e-12:.4g} {PERIOD:.4g})",
@@ -121,6 +129,8 @@ def search_deck(coarse, fine, behavioural, power_up=False):
         ".options method=trap rshunt=1e10 klu",
         f".tran 1p {stop * 1e9:.2f}n" + (" uic" if power_up else ""),
         f".meas tran late_v find v(late) at={(stop - 20e-12) * 1e9:.2f}n",
+        f".meas tran ref_t when v(ck_ref)={{vdd/2}} rise=1 td={(sample - PERIOD / 2) * 1e9:.3f}n",
+        f".meas tran ckd_t when v(ckd)={{vdd/2}} rise=1 td={(sample - PERIOD / 2) * 1e9:.3f}n",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -129,11 +139,11 @@ def search_deck(coarse, fine, behavioural, power_up=False):
 def loop_deck(coarse, fine, behavioural, vvp):
     outputs = ([f"C{i}" for i in range(7, -1, -1)] + [f"B{i}" for i in range(7, -1, -1)]
                + ["FON", "FOFF", "FVF", "D3", "D2", "D1", "D0", "mon_lock", "mon_cal_fail"]
-               + CODE_NAMES + ["mon_move"])
+               + CODE_NAMES + ["mon_move", "mon_done"])
     digital = [f"d_{name.lower()}" for name in outputs]
     c = " ".join(f"C{i}" for i in range(8))
     b = " ".join(f"B{i}" for i in range(8))
-    saved = ["v(OUT0)", "v(OUT90)", "v(mon_lock)"] + [f"v({name})" for name in CODE_NAMES]
+    saved = ["v(OUT0)", "v(OUT90)", "v(mon_lock)", "v(mon_done)"] + [f"v({name})" for name in CODE_NAMES]
     lines = ["* Cestrel whole loop"] + header_lines(behavioural) + [
         "vdd vdd 0 pwl(0 0 0.5n {vdd})",
 
@@ -150,14 +160,17 @@ def loop_deck(coarse, fine, behavioural, vvp):
         "Cckdiv CKDIV 0 2f",
 
         "* LOGIC",
-        "vrst rst_src 0 pwl(0 0 1.5n 0 1.52n {vdd})",
+        "* Reset is released before the first full CKDIV cycle, so the register writes",
+        "* start on the third CKDIV edge.",
+        "vrst rst_src 0 pwl(0 0 0.6n 0 0.62n {vdd})",
         "Asense [rst_src CKDIV LATE CLKOK] [d_rst_n d_ckdiv d_late d_clk_ok] logic_in",
         f"Alogic [d_rst_n d_ckdiv d_late d_clk_ok] [{' '.join(digital)}] logic_host",
         f"Adrive [{' '.join(digital)}] [{' '.join(outputs)}] logic_out",
         ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
         f".model logic_host d_cosim simulation=\"ivlng\" delay=40p "
-        f"sim_args=[\"{vvp}\" \"+coarse={coarse}\" \"+fine={fine}\"]",
+        f"sim_args=[\"{vvp}\" \"+coarse={coarse}\" \"+fine={fine}\" \"+hold={HOLD_CYCLES}\" "
+        f"\"+moves=moves.txt\"]",
 
         "* No operating point: every stepping method fails on the whole loop, so the run",
         "* starts from zero with the supply ramping up, as at power-up.",
@@ -166,6 +179,7 @@ def loop_deck(coarse, fine, behavioural, vvp):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"stop when v(mon_done) > {float(os.environ['SIGNOFF_VDD']) / 2:.4g}",
         f"tran 1p {RUN_NS}n uic",
         "wrdata loop.txt " + " ".join(saved),
         "quit",
@@ -187,7 +201,7 @@ def run_ngspice(deck_path, log_path):
 
 
 def decision(work, coarse, fine, behavioural, count):
-    """Detector decision at one code, True when it asks for more delay."""
+    """Detector decision at one code (True asks for more delay) and the skew of ckd after ck_ref in ps."""
     deck = work / f"search_{count:02d}.sp"
     deck.write_text(search_deck(coarse, fine, behavioural))
     try:
@@ -199,60 +213,193 @@ def decision(work, coarse, fine, behavioural, count):
         deck = work / f"search_{count:02d}_power_up.sp"
         deck.write_text(search_deck(coarse, fine, behavioural, power_up=True))
         text = run_ngspice(deck, work / f"search_{count:02d}_power_up.log")
-    match = re.search(r"^late_v\s*=\s*([-+0-9.eE]+)", text, re.M)
-    if not match:
-        raise BenchError(f"no late_v in {deck.stem}.log")
+    values = {}
+    for name in ("late_v", "ref_t", "ckd_t"):
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match:
+            raise BenchError(f"no {name} in {deck.stem}.log")
+        values[name] = float(match.group(1))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return float(match.group(1)) > vdd / 2
+    return values["late_v"] > vdd / 2, (values["ckd_t"] - values["ref_t"]) * 1e12
 
 
-def find_lock_point(work, behavioural):
-    """Coarse setting and lowest f at which the detector stops asking for more delay.
+# SEARCH
+def find_lock_point(read):
+    """Lock point (coarse, f) by the search of the product, and the codes read.
 
-    The detector reads the sign right only for master delays between half a
-    period and one and a half periods. As the start-up does, the coarse setting
-    steps up from the lowest code until the detector has asked for more delay
-    and then asks for less.
+    read(coarse, fine) gives the detector decision (True asks for more delay)
+    and the skew of ckd after ck_ref in ps. The coarse scan and the room rule
+    are those of the logic. Inside a setting the lowest f that reads "less" is
+    found from an estimate, which the skews give because the fine
+    characteristic is common to every setting, and is then confirmed by the
+    decisions on both sides of it.
     """
-    count = 0
+    seen = {}
 
-    def late(coarse, fine):
-        nonlocal count
-        count += 1
-        return decision(work, coarse, fine, behavioural, count)
+    def at(coarse, fine):
+        if (coarse, fine) not in seen:
+            seen[(coarse, fine)] = read(coarse, fine)
+        return seen[(coarse, fine)]
 
-    asked_more = late(0, 0)
+    # COARSE SCAN
+    # The lowest code only arms the scan, so it is read only when the first top code reads "less".
+    armed = False
     coarse = None
     for setting in range(8):
-        if late(setting, FINE_MAX):
-            asked_more = True
-        elif asked_more:
-            coarse = setting
-            break
-    if coarse is None:
-        raise BenchError("the detector never asks for less delay up to the highest code")
-    if coarse > 0 and not late(coarse, 0):
-        raise BenchError(f"no lock point inside coarse setting {coarse}")
-    low, high = 0, FINE_MAX
-    while high - low > 1:
-        probe = (low + high) // 2
-        if late(coarse, probe):
-            low = probe
+        if at(setting, FINE_MAX)[0]:
+            armed = True
         else:
-            high = probe
-    return coarse, high, count
+            if setting == 0:
+                armed = at(0, 0)[0]
+            if armed:
+                coarse = setting
+                break
+    if coarse is None:
+        raise BenchError("the detector never asks for less delay after asking for more, up to the highest code")
+    if not at(coarse, 0)[0]:
+        raise BenchError(f"no lock point inside coarse setting {coarse}")
+
+    # FINE SEARCH
+    fine = lowest_less(at, seen, coarse, coarse)
+
+    # ROOM
+    if fine > ROOM_FINE and coarse < 7 and at(coarse + 1, 0)[0]:
+        fine_above = lowest_less(at, seen, coarse + 1, coarse)
+        if room(fine_above) > room(fine):
+            coarse, fine = coarse + 1, fine_above
+    return coarse, fine, seen
+
+
+def room(fine):
+    return min(fine, FINE_MAX - fine)
+
+
+def lowest_less(at, seen, coarse, reference):
+    """Lowest f of a setting that reads "less", with its own f = 0 read as "more".
+
+    The estimate takes the skew at f = 0 of this setting and the fine
+    characteristic measured in the reference setting. The top code of a
+    setting above the scan's choice is taken as "less" unread, because its
+    delay exceeds that of the chosen setting's top code.
+    """
+    def known():
+        decided = {f: more for (c, f), (more, _) in seen.items() if c == coarse}
+        decided.setdefault(FINE_MAX, False)
+        low = max(f for f, more in decided.items() if more)
+        high = min(f for f, more in decided.items() if not more and f > low)
+        return low, high
+
+    low, high = known()
+    probe = estimate(seen, coarse, reference, low, high)
+    stride = 1
+    walking = None
+    while high - low > 1:
+        probe = min(max(probe, low + 1), high - 1)
+        more = at(coarse, probe)[0]
+        low, high = known()
+        if walking is None or walking == more:
+            walking = more
+            probe = probe + stride if more else probe - stride
+            stride *= 2
+        else:
+            walking = "bisect"
+            probe = (low + high) // 2
+    return high
+
+
+def estimate(seen, coarse, reference, low, high):
+    """First f in (low, high] whose skew is expected to reach the detector threshold."""
+    shape = sorted((f, skew) for (c, f), (_, skew) in seen.items() if c == reference)
+    if not shape or shape[0][0] != 0 or (coarse, 0) not in seen:
+        return (low + high) // 2
+
+    def skew_at(fine):
+        for (f0, s0), (f1, s1) in zip(shape, shape[1:]):
+            if f0 <= fine <= f1:
+                return seen[(coarse, 0)][1] + s0 + (s1 - s0) * (fine - f0) / (f1 - f0) - shape[0][1]
+        return None
+
+    # The threshold is the middle of two adjacent codes that read differently,
+    # else the skew of a detector without offset, kept between the skews that
+    # read "more" and those that read "less" in the window of right sign.
+    threshold = 0.0
+    window = [(more, skew) for more, skew in seen.values() if abs(skew) < PERIOD * 1e12 / 4]
+    above = max((skew for more, skew in window if more), default=None)
+    below = min((skew for more, skew in window if not more), default=None)
+    if above is not None and threshold <= above:
+        threshold = above + 0.01
+    if below is not None and threshold >= below:
+        threshold = below - 0.01
+    for (c, f), (more, skew) in seen.items():
+        if more and (c, f + 1) in seen and not seen[(c, f + 1)][0]:
+            threshold = (skew + seen[(c, f + 1)][1]) / 2
+    for fine in range(low + 1, high + 1):
+        predicted = skew_at(fine)
+        if predicted is not None and predicted >= threshold:
+            return fine
+    return (low + high) // 2
 
 
 def compile_host(work):
     vvp = work / "host.vvp"
-    missing = [path for path in RTL + [str(HOST)] if not pathlib.Path(path).exists()]
+    compile_logic(vvp, HOST)
+    return vvp
+
+
+def compile_logic(vvp, bench, model=False):
+    sources = RTL + [str(path) for path in bench]
+    missing = [path for path in sources + ([str(MODEL_FILES)] if model else []) if not pathlib.Path(path).exists()]
     if not RTL or missing:
         raise BenchError(f"logic sources missing: {missing or 'rtl/*.sv'}")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + RTL + [str(HOST)],
-                            capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-o", str(vvp)]
+    if model:
+        command += ["-Wno-timescale", "-f", str(MODEL_FILES)]
+    result = subprocess.run(command + sources, capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-    return vvp
+
+
+# MODEL RUN
+def model_params(work, corner):
+    """Parameter file of the model run: the corner's set with a noiseless detector."""
+    source = MODEL_PARAMS / f"model_{corner}.params"
+    if not source.exists():
+        raise BenchError(f"no model parameter set {source}")
+    # The transistor transient has no noise, so the model runs with a noiseless
+    # detector and no metastable band. Where the lock code lies within the band,
+    # a random decision there would move the reversal by whole moves.
+    quiet = {"sigma_ps": "sigma_ps 0", "pd_window_ps": "pd_window_ps 0"}
+    lines = [quiet.get(line.split()[0], line) if line.split() else line
+             for line in source.read_text().splitlines()]
+    path = work / "model.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_model(work, corner, coarse):
+    vvp = work / "model.vvp"
+    compile_logic(vvp, MODEL_BENCH, model=True)
+    params = model_params(work, corner)
+    moves = work / "model_moves.txt"
+    command = ["vvp", "-n", str(vvp), f"+cestrel_params={params}", f"+cestrel_seed={SEED}",
+               f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+compare_coarse={coarse}",
+               f"+hold={HOLD_CYCLES}", f"+moves={moves}"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=work)
+    (work / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
+        raise BenchError("model run failed, see model.log")
+    figures = {}
+    for name in ("model_lock_coarse", "model_lock_fine", "model_fine_in_setting", "model_locked",
+                 "model_violations", "model_qerr_ps"):
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)$", result.stdout, re.M)
+        if match:
+            figures[name] = float(match.group(1))
+    for name in ("model_lock_fine", "model_locked", "model_violations"):
+        if name not in figures:
+            raise BenchError(f"model run printed no {name}, see model.log")
+    if figures["model_violations"]:
+        raise BenchError(f"{figures['model_violations']:.0f} model assertions failed, see model.log")
+    return figures, measure.read_moves(moves)
 
 
 def main():
@@ -260,7 +407,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells replaced by design-aid stand-ins")
     args = parser.parse_args()
     behavioural = [cell for cell in args.behavioural.split(",") if cell]
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if name not in os.environ:
             raise BenchError(f"{name} is not set")
 
@@ -268,8 +415,25 @@ def main():
     (work / ".spiceinit").write_text(SPICEINIT)
     started = time.time()
 
-    coarse, lock_fine, searches = find_lock_point(work, behavioural)
+    # LOCK POINT
+    count = 0
+
+    def read(coarse, fine):
+        nonlocal count
+        count += 1
+        return decision(work, coarse, fine, behavioural, count)
+
+    coarse, lock_fine, seen = find_lock_point(read)
+    for (setting, fine), (more, skew) in sorted(seen.items()):
+        print(f"search: coarse {setting} f {fine} reads {'more' if more else 'less'}, ckd {skew:+.2f} ps after ck_ref",
+              file=sys.stderr)
     warm = max(0, lock_fine - WARM_OFFSET)
+    search_minutes = (time.time() - started) / 60
+
+    # MODEL
+    model, model_moves = run_model(work, os.environ["SIGNOFF_CORNER"], coarse)
+
+    # TRANSISTOR LOOP
     vvp = compile_host(work)
     deck = work / "loop.sp"
     deck.write_text(loop_deck(coarse, warm, behavioural, vvp))
@@ -280,10 +444,31 @@ def main():
     table = {"time": table["time"], "out0": table["v(out0)"], "out90": table["v(out90)"],
              "lock": table["v(mon_lock)"], **{name: table[f"v({name})"] for name in CODE_NAMES}}
     figures = measure.loop_figures(table, float(os.environ["SIGNOFF_VDD"]), PERIOD, CODE_NAMES)
-    figures.update({"search_runs": searches, "lock_coarse": coarse, "lock_fine": lock_fine,
-                    "warm_fine": warm, "run_minutes": (time.time() - started) / 60})
+    figures.update({"search_runs": len(seen), "lock_coarse": coarse, "lock_fine": lock_fine,
+                    "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
+    figures.update(model)
+
+    # AGREEMENT
+    problems = []
+    try:
+        transistor_cycles = measure.response_cycles(measure.read_moves(work / "moves.txt"))
+        model_cycles = measure.response_cycles(model_moves)
+        figures["model_error_pct"] = measure.model_error_pct(transistor_cycles, model_cycles)
+        print(f"response cycles: transistors {transistor_cycles}, model {model_cycles}", file=sys.stderr)
+    except measure.MeasureError as error:
+        problems.append(f"no model_error_pct: {error}")
+    if figures.get("model_fine_in_setting", -1) >= 0:
+        figures["model_lock_code_diff"] = abs(figures["model_fine_in_setting"] - lock_fine)
+    else:
+        problems.append(f"the model has no lock point in coarse setting {coarse}")
+    if "qerr_ps" in figures and "model_qerr_ps" in figures:
+        figures["model_qerr_diff_ps"] = abs(figures["model_qerr_ps"] - figures["qerr_ps"])
+
+    figures.update({"search_minutes": search_minutes, "run_minutes": (time.time() - started) / 60})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for problem in problems:
+        print(f"loop bench: {problem}", file=sys.stderr)
     return 0
 
 

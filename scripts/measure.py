@@ -124,3 +124,45 @@ def loop_figures(table, vdd, period, code_names):
         "code_max": max(codes),
     })
     return figures
+
+
+# STEP RESPONSE
+def read_moves(path):
+    """Moves logged by the loop monitor: (cycle, up, fine code before the move) a line."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    moves = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 3 or fields[1] not in ("up", "down"):
+            raise MeasureError(f"{path}:{number} is not a move")
+        try:
+            cycle, fine = int(fields[0]), int(fields[2])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number} is not a move") from error
+        if moves and cycle <= moves[-1][0]:
+            raise MeasureError(f"{path}:{number} cycle does not increase")
+        moves.append((cycle, fields[1] == "up", fine))
+    return moves
+
+
+def response_cycles(moves):
+    """Cycles from the start to the first move, the second move and the first reversal."""
+    if len(moves) < 2:
+        raise MeasureError(f"{len(moves)} moves, the response needs two and a reversal")
+    reversal = next((cycle for (cycle, up, _), (_, previous, _) in zip(moves[1:], moves) if up != previous),
+                    None)
+    if reversal is None:
+        raise MeasureError("the code never reverses")
+    return moves[0][0], moves[1][0], reversal
+
+
+def model_error_pct(transistor, model):
+    """Largest relative difference of the model's response cycles from the transistor run, in %."""
+    if len(transistor) != 3 or len(model) != 3:
+        raise MeasureError("a response is three cycle counts")
+    if any(count <= 0 for count in transistor):
+        raise MeasureError("transistor response cycles must be positive")
+    return max(abs(m - t) / t for t, m in zip(transistor, model)) * 100

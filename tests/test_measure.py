@@ -95,6 +95,102 @@ class LoopFigureTest(unittest.TestCase):
         self.assertAlmostEqual(figures["lock_ns"], 7 * PERIOD * 1e9, delta=0.002)
 
 
+def moves_at(cycles, directions):
+    fine = 40
+    moves = []
+    for cycle, up in zip(cycles, directions):
+        moves.append((cycle, up, fine))
+        fine += 1 if up else -1
+    return moves
+
+
+class ResponseTest(unittest.TestCase):
+    def test_cycles_to_moves_and_reversal(self):
+        moves = moves_at([8, 16, 24, 32], [True, True, False, True])
+        self.assertEqual(measure.response_cycles(moves), (8, 16, 24))
+
+    def test_reversal_downward(self):
+        moves = moves_at([6, 12, 18, 30], [False, False, False, True])
+        self.assertEqual(measure.response_cycles(moves), (6, 12, 30))
+
+    def test_no_reversal_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.response_cycles(moves_at([8, 16, 24], [True, True, True]))
+
+    def test_one_move_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.response_cycles(moves_at([8], [True]))
+
+    def test_extra_latency_cycle_fails(self):
+        # A move takes K + 2 (L - 1) cycles, so at K = 4 one more latency cycle turns 8 into 10.
+        transistor = (8, 16, 24)
+        model = (10, 20, 30)
+        self.assertAlmostEqual(measure.model_error_pct(transistor, model), 25.0)
+        self.assertGreater(measure.model_error_pct(transistor, model), 20)
+
+    def test_same_response_is_zero(self):
+        self.assertEqual(measure.model_error_pct((8, 16, 24), (8, 16, 24)), 0.0)
+
+    def test_worst_in_both_orders(self):
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (9, 16, 24)), 12.5)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (8, 16, 21)), 12.5)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (6, 16, 27)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (8, 20, 24)), 25.0)
+
+    def test_relative_to_transistors(self):
+        self.assertAlmostEqual(measure.model_error_pct((10, 20, 30), (8, 16, 24)), 20.0)
+
+    def test_short_response_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error_pct((8, 16), (8, 16))
+
+    def test_zero_transistor_count_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error_pct((0, 16, 24), (8, 16, 24))
+
+
+class MovesFileTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(pathlib.Path(handle.name).unlink)
+        return handle.name
+
+    def test_reads_moves(self):
+        path = self.write("8 up 103\n16 up 104\n24 down 105\n")
+        self.assertEqual(measure.read_moves(path), [(8, True, 103), (16, True, 104), (24, False, 105)])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_moves("/nonexistent/moves.txt")
+
+    def test_garbled_direction_fails(self):
+        path = self.write("8 up 103\n16 sideways 104\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_moves(path)
+
+    def test_garbled_number_fails(self):
+        path = self.write("8 up 103\nx up 104\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_moves(path)
+
+    def test_short_line_fails(self):
+        path = self.write("8 up\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_moves(path)
+
+    def test_cycles_out_of_order_fail(self):
+        path = self.write("16 up 103\n8 up 104\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_moves(path)
+
+    def test_empty_file_gives_no_response(self):
+        path = self.write("")
+        with self.assertRaises(measure.MeasureError):
+            measure.response_cycles(measure.read_moves(path))
+
+
 class TableTest(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)

@@ -1,0 +1,64 @@
+// Move log and end-of-run flag shared by the transistor and model runs of the loop bench.
+`timescale 1ps/1ps
+module cestrel_loop_monitor (
+  input  logic       ckdiv,
+  input  logic       rst_n,
+  input  logic       load,          // start code taken at this edge
+  input  logic       move_up,
+  input  logic       move_down,
+  input  logic       lock,
+  input  logic [7:0] fine_code,
+  output logic       move_toggle,
+  output logic       done           // LOCK has been high for +hold cycles
+);
+
+  int    hold_cycles;
+  int    moves_file;
+  string moves_path;
+
+  initial begin
+    if (!$value$plusargs("hold=%d", hold_cycles)) $fatal(1, "cestrel_loop_monitor: +hold=N missing");
+    if (!$value$plusargs("moves=%s", moves_path)) $fatal(1, "cestrel_loop_monitor: +moves=FILE missing");
+    if (hold_cycles < 1)                          $fatal(1, "cestrel_loop_monitor: +hold=%0d below 1", hold_cycles);
+    moves_file = $fopen(moves_path, "w");
+    if (moves_file == 0) $fatal(1, "cestrel_loop_monitor: cannot open %0s", moves_path);
+  end
+
+  // Cycles count rising CKDIV edges from the one that loads the start code to
+  // the one that applies the move.
+  int cycle;
+  int lock_cycles;
+  bit loaded;
+
+  always @(posedge ckdiv or negedge rst_n)
+    if (!rst_n) begin
+      move_toggle <= 1'b0;
+      done        <= 1'b0;
+      loaded      <= 1'b0;
+      cycle       <= 0;
+      lock_cycles <= 0;
+    end else begin
+      if (load) begin
+        loaded <= 1'b1;
+        cycle  <= 0;
+        $display("monitor: %0.3f ns load", $realtime / 1000.0);
+      end else if (loaded) begin
+        cycle <= cycle + 1;
+      end
+
+      if (loaded && (move_up || move_down)) begin
+        move_toggle <= ~move_toggle;
+        $display("monitor: %0.3f ns cycle %0d move %0s from f %0d", $realtime / 1000.0, cycle + 1,
+                 move_up ? "up" : "down", fine_code);
+        $fdisplay(moves_file, "%0d %0s %0d", cycle + 1, move_up ? "up" : "down", fine_code);
+        $fflush(moves_file);
+      end
+
+      lock_cycles <= lock ? lock_cycles + 1 : 0;
+      if (lock && lock_cycles + 1 >= hold_cycles && !done) begin
+        done <= 1'b1;
+        $display("monitor: %0.3f ns LOCK held %0d cycles", $realtime / 1000.0, hold_cycles);
+      end
+    end
+
+endmodule

@@ -1,0 +1,126 @@
+// Model run of the loop bench: trusted warm start two codes below the model's own lock point.
+`timescale 1ps/1fs
+module tb_loop_model;
+
+  localparam int FINE_MAX   = 143;
+  localparam int ROOM_FINE  = 107;
+  localparam int WARM_OFFSET = 2;
+
+  logic       rst_n = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       lock, cal_fail, ckdiv, ckp, out0, out90, late, clk_ok;
+  logic [2:0] coarse;
+  logic [7:0] fine;
+  real        period_ps, drift, out0_rise_ps, out90_rise_ps, quarter_ps;
+  int         quarter_count, violations;
+
+  logic       move_toggle;
+  logic       done;
+
+  cestrel_model model (.*);
+
+  cestrel_loop_monitor u_monitor (
+    .ckdiv       (ckdiv),
+    .rst_n       (rst_n),
+    .load        (model.u_ctrl.load),
+    .move_up     (model.u_ctrl.move_up),
+    .move_down   (model.u_ctrl.move_down),
+    .lock        (lock),
+    .fine_code   (model.u_ctrl.fine_code),
+    .move_toggle (move_toggle),
+    .done        (done)
+  );
+
+  task automatic write(input int address, input int data);
+    @(negedge ckdiv);
+    reg_addr  = 4'(address);
+    reg_wdata = 8'(data);
+    reg_we    = 1'b1;
+    @(negedge ckdiv);
+    reg_we    = 1'b0;
+  endtask
+
+  // LOCK POINT
+  // Lowest f of a setting whose master settles at or above the period, -1 if none.
+  function automatic int lowest_less(input int setting, input real period);
+    if (model.lock_period_ps(setting, 0) >= period) return -1;
+    for (int f = 1; f <= FINE_MAX; f++)
+      if (model.lock_period_ps(setting, f) >= period) return f;
+    return -1;
+  endfunction
+
+  function automatic int room(input int f);
+    return (f < FINE_MAX - f) ? f : FINE_MAX - f;
+  endfunction
+
+  // QUARTER PHASE IN LOCK
+  real error_sum;
+  int  error_count;
+
+  always @(quarter_count)
+    if (lock && !done) begin
+      error_sum   += quarter_ps - period_ps / 4.0;
+      error_count += 1;
+    end
+
+  real period;
+  int  max_cycles;
+  int  compare_coarse;
+  int  setting;
+  int  target;
+  int  above;
+  int  cycles;
+
+  initial begin
+    if (!$value$plusargs("period_ps=%f", period))            $fatal(1, "tb_loop_model: +period_ps=P missing");
+    if (!$value$plusargs("max_cycles=%d", max_cycles))       $fatal(1, "tb_loop_model: +max_cycles=N missing");
+    if (!$value$plusargs("compare_coarse=%d", compare_coarse)) $fatal(1, "tb_loop_model: +compare_coarse=C missing");
+    if (compare_coarse < 0 || compare_coarse > 7)            $fatal(1, "tb_loop_model: +compare_coarse=%0d outside 0 to 7", compare_coarse);
+    error_sum   = 0.0;
+    error_count = 0;
+
+    // The search of the logic, with the room rule, on the model's own delays.
+    setting = 0;
+    while (setting < 8 && lowest_less(setting, period) < 0) setting++;
+    if (setting == 8) $fatal(1, "tb_loop_model: no lock point at %0.1f ps", period);
+    target = lowest_less(setting, period);
+    if (target > ROOM_FINE && setting < 7) begin
+      above = lowest_less(setting + 1, period);
+      if (above >= 0 && room(above) > room(target)) begin
+        setting = setting + 1;
+        target  = above;
+      end
+    end
+    if (target < WARM_OFFSET) $fatal(1, "tb_loop_model: lock point f %0d leaves no warm start below it", target);
+    $display("model_lock_coarse = %0d", setting);
+    $display("model_lock_fine = %0d", target);
+    $display("model_fine_in_setting = %0d", lowest_less(compare_coarse, period));
+    $display("model: master at the lock code %0.3f ps over the period, one code below %0.3f ps",
+             model.lock_period_ps(setting, target) - period, model.lock_period_ps(setting, target - 1) - period);
+
+    // START
+    model.clock_start(period);
+    repeat (40) @(posedge ckp);
+    rst_n = 1'b1;
+    repeat (4) @(negedge ckdiv);
+    write(4'h5, setting);
+    write(4'h6, target - WARM_OFFSET);
+    write(4'h1, 8'h09);
+    write(4'h4, 2);
+
+    cycles = 0;
+    while (!done && cycles < max_cycles) begin
+      @(posedge ckdiv);
+      cycles++;
+    end
+
+    $display("model_locked = %0d", done);
+    if (done && error_count > 0) $display("model_qerr_ps = %0.4f", error_sum / error_count);
+    $display("model_violations = %0d", violations);
+    $finish;
+  end
+
+endmodule
