@@ -17,6 +17,8 @@ module cestrel_loop_monitor (
   string moves_path;
 
   initial begin
+    move_toggle = 1'b0;
+    done        = 1'b0;
     if (!$value$plusargs("hold=%d", hold_cycles)) $fatal(1, "cestrel_loop_monitor: +hold=N missing");
     if (!$value$plusargs("moves=%s", moves_path)) $fatal(1, "cestrel_loop_monitor: +moves=FILE missing");
     if (hold_cycles < 1)                          $fatal(1, "cestrel_loop_monitor: +hold=%0d below 1", hold_cycles);
