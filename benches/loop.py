@@ -90,9 +90,9 @@ def search_deck(coarse, fine, behavioural, power_up=False):
     b = " ".join(f"B{i}" for i in range(8))
     levels = line_levels(coarse, fine)
     supply = "pwl(0 0 0.3n {vdd})" if power_up else "{vdd}"
-    ckdiv_delay, stop = ("0.30n", 3.57e-9) if power_up else ("50p", 1.32e-9)
-    # The CKDIV edge at stop - 0.27 ns retimes the sample taken one period earlier.
-    sample = stop - 0.27e-9 - PERIOD
+    ckdiv_delay, stop = ("0.35n", 3.62e-9) if power_up else ("50p", 1.32e-9)
+    # The four segments are timed on an edge of the settled line, two periods before the decision is read.
+    sample = stop - 0.52e-9
     lines = ["* lock point search"] + header_lines(behavioural) + [
         f"vdd vdd 0 {supply}",
         f"vclk clk_src 0 pulse(0 {{vdd}} 50p 4p 4p {PERIOD / 2 - 4e-12:.4g} {PERIOD:.4g})",
@@ -129,7 +129,7 @@ def search_deck(coarse, fine, behavioural, power_up=False):
         ".options method=trap rshunt=1e10 klu",
         f".tran 1p {stop * 1e9:.2f}n" + (" uic" if power_up else ""),
         f".meas tran late_v find v(late) at={(stop - 20e-12) * 1e9:.2f}n",
-        f".meas tran ref_t when v(ck_ref)={{vdd/2}} rise=1 td={(sample - PERIOD / 2) * 1e9:.3f}n",
+        f".meas tran seg_t when v(xmaster.seg_in1)={{vdd/2}} rise=1 td={(sample - 1.5 * PERIOD) * 1e9:.3f}n",
         f".meas tran ckd_t when v(ckd)={{vdd/2}} rise=1 td={(sample - PERIOD / 2) * 1e9:.3f}n",
         ".end",
     ]
@@ -169,8 +169,7 @@ def loop_deck(coarse, fine, behavioural, vvp):
         ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
         f".model logic_host d_cosim simulation=\"ivlng\" delay=40p "
-        f"sim_args=[\"{vvp}\" \"+coarse={coarse}\" \"+fine={fine}\" \"+hold={HOLD_CYCLES}\" "
-        f"\"+moves=moves.txt\"]",
+        f"sim_args=[\"{vvp}\" \"+coarse={coarse}\" \"+fine={fine}\" \"+hold={HOLD_CYCLES}\"]",
 
         "* No operating point: every stepping method fails on the whole loop, so the run",
         "* starts from zero with the supply ramping up, as at power-up.",
@@ -201,7 +200,7 @@ def run_ngspice(deck_path, log_path):
 
 
 def decision(work, coarse, fine, behavioural, count):
-    """Detector decision at one code (True asks for more delay) and the skew of ckd after ck_ref in ps."""
+    """Detector decision at one code (True asks for more delay) and 4 D_seg - T in ps."""
     deck = work / f"search_{count:02d}.sp"
     deck.write_text(search_deck(coarse, fine, behavioural))
     try:
@@ -214,13 +213,13 @@ def decision(work, coarse, fine, behavioural, count):
         deck.write_text(search_deck(coarse, fine, behavioural, power_up=True))
         text = run_ngspice(deck, work / f"search_{count:02d}_power_up.log")
     values = {}
-    for name in ("late_v", "ref_t", "ckd_t"):
+    for name in ("late_v", "seg_t", "ckd_t"):
         match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
         if not match:
             raise BenchError(f"no {name} in {deck.stem}.log")
         values[name] = float(match.group(1))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return values["late_v"] > vdd / 2, (values["ckd_t"] - values["ref_t"]) * 1e12
+    return values["late_v"] > vdd / 2, (values["ckd_t"] - values["seg_t"] - PERIOD) * 1e12
 
 
 # SEARCH
@@ -228,9 +227,9 @@ def find_lock_point(read):
     """Lock point (coarse, f) by the search of the product, and the codes read.
 
     read(coarse, fine) gives the detector decision (True asks for more delay)
-    and the skew of ckd after ck_ref in ps. The coarse scan and the room rule
-    are those of the logic. Inside a setting the lowest f that reads "less" is
-    found from an estimate, which the skews give because the fine
+    and the excess 4 D_seg - T in ps. The coarse scan and the room rule are
+    those of the logic. Inside a setting the lowest f that reads "less" is
+    found from an estimate, which the excesses give because the fine
     characteristic is common to every setting, and is then confirmed by the
     decisions on both sides of it.
     """
@@ -277,7 +276,7 @@ def room(fine):
 def lowest_less(at, seen, coarse, reference):
     """Lowest f of a setting that reads "less", with its own f = 0 read as "more".
 
-    The estimate takes the skew at f = 0 of this setting and the fine
+    The estimate takes the excess at f = 0 of this setting and the fine
     characteristic measured in the reference setting. The top code of a
     setting above the scan's choice is taken as "less" unread, because its
     delay exceeds that of the chosen setting's top code.
@@ -308,33 +307,33 @@ def lowest_less(at, seen, coarse, reference):
 
 
 def estimate(seen, coarse, reference, low, high):
-    """First f in (low, high] whose skew is expected to reach the detector threshold."""
-    shape = sorted((f, skew) for (c, f), (_, skew) in seen.items() if c == reference)
+    """First f in (low, high] whose excess is expected to reach the detector threshold."""
+    shape = sorted((f, excess) for (c, f), (_, excess) in seen.items() if c == reference)
     if not shape or shape[0][0] != 0 or (coarse, 0) not in seen:
         return (low + high) // 2
 
-    def skew_at(fine):
+    def excess_at(fine):
         for (f0, s0), (f1, s1) in zip(shape, shape[1:]):
             if f0 <= fine <= f1:
                 return seen[(coarse, 0)][1] + s0 + (s1 - s0) * (fine - f0) / (f1 - f0) - shape[0][1]
         return None
 
-    # The threshold is the middle of two adjacent codes that read differently,
-    # else the skew of a detector without offset, kept between the skews that
-    # read "more" and those that read "less" in the window of right sign.
+    # The threshold lies midway between two adjacent codes that read
+    # differently, else at no offset after the replica, kept between the
+    # excesses read as "more" and those read as "less".
     threshold = 0.0
-    window = [(more, skew) for more, skew in seen.values() if abs(skew) < PERIOD * 1e12 / 4]
-    above = max((skew for more, skew in window if more), default=None)
-    below = min((skew for more, skew in window if not more), default=None)
+    window = [(more, excess) for more, excess in seen.values() if abs(excess) < PERIOD * 1e12 / 4]
+    above = max((excess for more, excess in window if more), default=None)
+    below = min((excess for more, excess in window if not more), default=None)
     if above is not None and threshold <= above:
         threshold = above + 0.01
     if below is not None and threshold >= below:
         threshold = below - 0.01
-    for (c, f), (more, skew) in seen.items():
+    for (c, f), (more, excess) in seen.items():
         if more and (c, f + 1) in seen and not seen[(c, f + 1)][0]:
-            threshold = (skew + seen[(c, f + 1)][1]) / 2
+            threshold = (excess + seen[(c, f + 1)][1]) / 2
     for fine in range(low + 1, high + 1):
-        predicted = skew_at(fine)
+        predicted = excess_at(fine)
         if predicted is not None and predicted >= threshold:
             return fine
     return (low + high) // 2
@@ -424,8 +423,8 @@ def main():
         return decision(work, coarse, fine, behavioural, count)
 
     coarse, lock_fine, seen = find_lock_point(read)
-    for (setting, fine), (more, skew) in sorted(seen.items()):
-        print(f"search: coarse {setting} f {fine} reads {'more' if more else 'less'}, ckd {skew:+.2f} ps after ck_ref",
+    for (setting, fine), (more, excess) in sorted(seen.items()):
+        print(f"search: coarse {setting} f {fine} reads {'more' if more else 'less'}, 4 D_seg - T {excess:+.2f} ps",
               file=sys.stderr)
     warm = max(0, lock_fine - WARM_OFFSET)
     search_minutes = (time.time() - started) / 60

@@ -75,7 +75,7 @@ Benches
    * - Bench
      - What it runs
    * - loop
-     - A static lock-point search on the analog top with the code held (bisection on the detector decision, scanning coarse settings up from the lowest code), then the whole loop on transistors with the logic in Icarus through d_cosim, from a trusted warm start 2 fine steps below the first code the search reads as long, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. The run starts from zero with the supply ramping, because the whole loop has no operating point. The static search and the running loop can disagree by a code or two, so the table of whole-loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max).
+     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107), then the whole loop on transistors with the logic in Icarus through d_cosim, from a trusted warm start 2 fine steps below that code, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. The run starts from zero with the supply ramping, because the whole loop has no operating point, and stops once LOCK has been high for 10 CKDIV cycles. The static search and the running loop can disagree by a code or two, so the table of whole-loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max). The real-number model is then run from 2 codes below its own lock code, and the CKDIV cycles to its first move, second move and first reversal are compared with those of the transistor run (model_error_pct).
    * - line
      - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, and the ends of every tap driven through cestrel_codebuf.
    * - pd
@@ -88,7 +88,7 @@ The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` a
 Plots
 -----
 
-Both plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). ``make loop`` makes the second one again from a fresh run at tt.
+Both plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). ``make transistor-loop`` makes the second one again from a fresh run at tt, and ``make loop`` plots lock from reset on the model to ``doc/plots/lock_from_reset.png``.
 
 .. image:: plots/tuning_curves.png
 

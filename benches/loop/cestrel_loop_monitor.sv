@@ -20,7 +20,9 @@ module cestrel_loop_monitor (
     move_toggle = 1'b0;
     done        = 1'b0;
     if (!$value$plusargs("hold=%d", hold_cycles)) $fatal(1, "cestrel_loop_monitor: +hold=N missing");
-    if (!$value$plusargs("moves=%s", moves_path)) $fatal(1, "cestrel_loop_monitor: +moves=FILE missing");
+    // ngspice reads a name after "=" in d_cosim arguments as a parameter, so
+    // the cosimulated run leaves +moves out and logs to moves.txt in its folder.
+    if (!$value$plusargs("moves=%s", moves_path)) moves_path = "moves.txt";
     if (hold_cycles < 1)                          $fatal(1, "cestrel_loop_monitor: +hold=%0d below 1", hold_cycles);
     moves_file = $fopen(moves_path, "w");
     if (moves_file == 0) $fatal(1, "cestrel_loop_monitor: cannot open %0s", moves_path);
