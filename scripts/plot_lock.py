@@ -33,9 +33,9 @@ def main(argv):
         if later and later[0] - edge <= PERIOD:
             errors.append((edge, (later[0] - edge - PERIOD / 4) * 1e12))
 
-    # Show the run from just after the warm-start load, where the code leaves its reset value.
-    load = next((edge for edge, code in zip(edges0, codes) if code != codes[0]), edges0[0])
-    start = load + 1e-9
+    # Show the run from the warm-start load, the last jump of more than one code.
+    jumps = [edge for edge, code, previous in zip(edges0[1:], codes[1:], codes) if abs(code - previous) > 1]
+    start = (jumps[-1] if jumps else edges0[0]) + 1e-9
     kept = [(edge, code) for edge, code in zip(edges0, codes) if edge >= start]
     errors = [(edge, error) for edge, error in errors if edge >= start]
     samples = [(t, v) for t, v in zip(time, table["v(mon_lock)"]) if t >= start]
