@@ -10,6 +10,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import modelfit  # noqa: E402
 
 FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
@@ -73,62 +74,48 @@ def header_lines(behavioural):
 
 
 def search_deck(coarse, fine, behavioural, power_up=False):
-    """The analog top less its input buffer and divider, with the logic outputs held at one code.
+    """The analog top less its input buffer, bias, divider and clock detector, with the code held.
 
-    Neither the whole top nor the input buffer has an operating point, so ck0
-    comes from a source with edges as sharp as the buffer's. The slave stays in,
-    because its units kick the shared code lines at their own phase. The step is
-    the loop's own, because a 2 ps step lengthened every segment by 0.3 to 0.5 ps
-    and put the warm start up to four codes low. Where the operating point fails,
-    power_up starts the run from zero with the supply ramping, and reads the
-    decision later, once vfine has settled.
+    Those blocks have no operating point, so ck0 comes from a source with edges
+    as sharp as the buffer's and CKDIV is a source. The rest of the top is taken
+    as it stands, wire loads included, because without them ckd arrived 0.47 ps
+    early at tt. The step is the loop's own, because a 2 ps step lengthened every
+    segment by 0.3 to 0.5 ps and put the warm start up to four codes low. Where
+    the operating point fails, power_up starts the run from zero with the supply
+    ramping, and reads the decision later, once vfine has settled. The codebuf
+    flops are dynamic and hold no state at the operating point, where the
+    fine-line driver would fight the DAC, so that driver is kept off the fine
+    line, which sits at vfine.
     """
-    sel = " ".join(f"SEL{i}" for i in range(8))
-    selb = " ".join(f"SELB{i}" for i in range(8))
-    bank = " ".join(f"BANK{i}" for i in range(8))
-    c = " ".join(f"C{i}" for i in range(8))
-    b = " ".join(f"B{i}" for i in range(8))
-    levels = line_levels(coarse, fine)
+    body = [line.replace(" ck0_ref ", " ck0 ", 1) if line.lower().startswith("xfan_ref ") else line
+            for line in modelfit.top_body()]
     supply = "pwl(0 0 0.3n {vdd})" if power_up else "{vdd}"
     ckdiv_delay, stop = ("0.35n", 3.62e-9) if power_up else ("50p", 1.32e-9)
     # The four segments are timed on an edge of the settled line, two periods before the decision is read.
     sample = stop - 0.52e-9
     lines = ["* lock point search"] + header_lines(behavioural) + [
-        f"vdd vdd 0 {supply}",
+        f"vdd VDD 0 {supply}",
+        "vss VSS 0 0",
         f"vclk clk_src 0 pulse(0 {{vdd}} 50p 4p 4p {PERIOD / 2 - 4e-12:.4g} {PERIOD:.4g})",
         "rclk clk_src ck0 50",
-        "Xfan_master ck0 ck_master vdd 0 cestrel_fanout",
-        "Xfan_ref ck0 ck_ref vdd 0 cestrel_fanout",
-        "Xfan_slave ck0 ck_slave vdd 0 cestrel_fanout",
-        "Xfan_div ck0 ck_div vdd 0 cestrel_fanout",
-        "Xfan_out0 ck0 ck_out0 vdd 0 cestrel_fanout",
-        "Nload_n ck_div_b ck_div 0 0 nmos_lvt l=20n nfin=4",
-        "Nload_p ck_div_b ck_div vdd vdd pmos_lvt l=20n nfin=4",
-        "Xout0 ck_out0 out0 vdd 0 cestrel_outbuf",
-        "Cout0 out0 0 20f",
-        f"Xmaster ck_master ckd {sel} {selb} {bank} FINE vdd 0 cestrel_master",
-        f"Xslave ck_slave ck90 {sel} {selb} {bank} FINE vdd 0 cestrel_slave",
-        "Xout90 ck90 out90 vdd 0 cestrel_outbuf",
-        "Cout90 out90 0 20f",
-        "Xpd ck_ref ckd ckdiv late vdd 0 cestrel_pd",
-        "Nlate_n late_b late 0 0 nmos_lvt l=20n nfin=2",
-        "Nlate_p late_b late vdd vdd pmos_lvt l=20n nfin=2",
-        "* The codebuf flops are dynamic and hold no defined state at the operating point,",
-        "* where its fine-line driver would fight the DAC for the whole run. The fine line",
-        "* sits at vfine here, so that driver is left off it.",
-        f"Xcodebuf ckdiv {c} {b} FON FOFF {sel} {selb} {bank} fine_codebuf vdd 0 cestrel_codebuf",
-        "Xdac D0 D1 D2 D3 FVF FINE vdd 0 cestrel_dac",
+        "Ndiv_n div_in ck_div VSS VSS nmos_lvt l=20n nfin=4",
+        "Ndiv_p div_in ck_div VDD VDD pmos_lvt l=20n nfin=4",
+        "Cout0 OUT0 0 20f",
+        "Cout90 OUT90 0 20f",
 
-        "* The divider has no operating point, so CKDIV is a source here. Its first falling",
-        "* edge loads the codebuf flops, and the second retimes the decision of the settled line.",
-        f"vckdiv ckdiv 0 pulse(0 {{vdd}} {ckdiv_delay} 30p 30p 100p 1n)",
+        "* ANALOG TOP",
+        *body,
+
+        "* The first falling CKDIV edge loads the codebuf flops, and the second retimes",
+        "* the decision of the settled line.",
+        f"vckdiv CKDIV 0 pulse(0 {{vdd}} {ckdiv_delay} 30p 30p 100p 1n)",
     ]
-    for name, level in levels.items():
+    for name, level in line_levels(coarse, fine).items():
         lines.append(f"v{name.lower()} {name} 0 {{{level}*vdd}}")
     lines += [
         ".options method=trap rshunt=1e10 klu",
         f".tran 1p {stop * 1e9:.2f}n" + (" uic" if power_up else ""),
-        f".meas tran late_v find v(late) at={(stop - 20e-12) * 1e9:.2f}n",
+        f".meas tran late_v find v(LATE) at={(stop - 20e-12) * 1e9:.2f}n",
         f".meas tran seg_t when v(xmaster.seg_in1)={{vdd/2}} rise=1 td={(sample - 1.5 * PERIOD) * 1e9:.3f}n",
         f".meas tran ckd_t when v(ckd)={{vdd/2}} rise=1 td={(sample - PERIOD / 2) * 1e9:.3f}n",
         ".end",
@@ -359,43 +346,44 @@ def compile_logic(vvp, bench, model=False):
 
 
 # MODEL RUN
-def model_params(work, corner):
-    """Parameter file of the model run: the corner's set with a noiseless detector."""
+FITTED = ("pd_offset_ps", "pd_resolve_ps", "replica_ps", "fanout_ps", "outbuf_ps", "dac_tau_ps")
+
+
+def model_params(work, corner, fit):
+    """Parameter file of the model run: the corner's recorded set with the figures fitted in this run."""
     source = MODEL_PARAMS / f"model_{corner}.params"
     if not source.exists():
         raise BenchError(f"no model parameter set {source}")
     # The transistor transient has no noise, so the model runs with a noiseless
     # detector and no metastable band. Where the lock code lies within the band,
     # a random decision there would move the reversal by whole moves.
-    quiet = {"sigma_ps": "sigma_ps 0", "pd_window_ps": "pd_window_ps 0"}
-    lines = [quiet.get(line.split()[0], line) if line.split() else line
-             for line in source.read_text().splitlines()]
+    replaced = {name: f"{name} {fit[name]:.4f}" for name in FITTED}
+    replaced.update({"sigma_ps": "sigma_ps 0", "pd_window_ps": "pd_window_ps 0"})
+    lines = [f"# {source.name} with {', '.join(FITTED)} from this run's fit, and a noiseless detector"]
+    for line in source.read_text().splitlines():
+        name = line.split()[0] if line.split() else ""
+        lines.append(replaced.get(name, line))
     path = work / "model.params"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_model(work, corner, coarse):
+def run_model(work, params):
     vvp = work / "model.vvp"
     compile_logic(vvp, MODEL_BENCH, model=True)
-    params = model_params(work, corner)
     moves = work / "model_moves.txt"
     command = ["vvp", "-n", str(vvp), f"+cestrel_params={params}", f"+cestrel_seed={SEED}",
-               f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+compare_coarse={coarse}",
-               f"+hold={HOLD_CYCLES}", f"+moves={moves}"]
+               f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+hold={HOLD_CYCLES}", f"+moves={moves}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=work)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
         raise BenchError("model run failed, see model.log")
     figures = {}
-    for name in ("model_lock_coarse", "model_lock_fine", "model_fine_in_setting", "model_locked",
-                 "model_violations", "model_qerr_ps"):
+    for name in ("model_lock_coarse", "model_lock_fine", "model_locked", "model_violations"):
         match = re.search(rf"^{name} = ([-+0-9.eE]+)$", result.stdout, re.M)
-        if match:
-            figures[name] = float(match.group(1))
-    for name in ("model_lock_fine", "model_locked", "model_violations"):
-        if name not in figures:
+        if not match:
             raise BenchError(f"model run printed no {name}, see model.log")
+        figures[name] = float(match.group(1))
     if figures["model_violations"]:
         raise BenchError(f"{figures['model_violations']:.0f} model assertions failed, see model.log")
     return figures, measure.read_moves(moves)
@@ -429,8 +417,13 @@ def main():
     warm = max(0, lock_fine - WARM_OFFSET)
     search_minutes = (time.time() - started) / 60
 
-    # MODEL
-    model, model_moves = run_model(work, os.environ["SIGNOFF_CORNER"], coarse)
+    # MODEL FIT AND MODEL RUN
+    # The fit runs before the loop, so that a failed fit costs no loop run.
+    fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, float(os.environ["SIGNOFF_VDD"]),
+                                   period_ps=PERIOD * 1e12)
+    fit_minutes = (time.time() - started) / 60 - search_minutes
+    params = model_params(work, os.environ["SIGNOFF_CORNER"], fit)
+    model, model_moves = run_model(work, params)
 
     # TRANSISTOR LOOP
     vvp = compile_host(work)
@@ -446,6 +439,8 @@ def main():
     figures.update({"search_runs": len(seen), "lock_coarse": coarse, "lock_fine": lock_fine,
                     "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
     figures.update(model)
+    figures.update({"fit_lock_coarse": fit["lock_coarse"], "fit_lock_fine": fit["lock_fine"],
+                    "fit_qerr_ps": fit["qerr_ps"], "fit_pd_offset_ps": fit["pd_offset_ps"]})
 
     # AGREEMENT
     problems = []
@@ -456,14 +451,16 @@ def main():
         print(f"response cycles: transistors {transistor_cycles}, model {model_cycles}", file=sys.stderr)
     except measure.MeasureError as error:
         problems.append(f"no model_error_pct: {error}")
-    if figures.get("model_fine_in_setting", -1) >= 0:
-        figures["model_lock_code_diff"] = abs(figures["model_fine_in_setting"] - lock_fine)
-    else:
-        problems.append(f"the model has no lock point in coarse setting {coarse}")
-    if "qerr_ps" in figures and "model_qerr_ps" in figures:
-        figures["model_qerr_diff_ps"] = abs(figures["model_qerr_ps"] - figures["qerr_ps"])
 
-    figures.update({"search_minutes": search_minutes, "run_minutes": (time.time() - started) / 60})
+    # The fit predicts the upper dither code, which the loop shows as code_max.
+    if figures["locked"] and fit["lock_coarse"] == coarse:
+        figures["model_lock_code_diff"] = abs(fit["lock_fine"] - figures["code_max"])
+        figures["model_qerr_diff_ps"] = abs(fit["qerr_ps"] - figures["qerr_ps"])
+    else:
+        problems.append("no model_lock_code_diff or model_qerr_diff_ps: the loop did not lock in the searched setting")
+
+    figures.update({"search_minutes": search_minutes, "fit_minutes": fit_minutes,
+                    "run_minutes": (time.time() - started) / 60})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for problem in problems:
@@ -474,6 +471,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, modelfit.FitError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,8 +2,8 @@
 `timescale 1ps/1fs
 module tb_loop_model;
 
-  localparam int FINE_MAX   = 143;
-  localparam int ROOM_FINE  = 107;
+  localparam int FINE_MAX    = 143;
+  localparam int ROOM_FINE   = 107;
   localparam int WARM_OFFSET = 2;
 
   logic       rst_n = 1'b0;
@@ -56,31 +56,16 @@ module tb_loop_model;
     return (f < FINE_MAX - f) ? f : FINE_MAX - f;
   endfunction
 
-  // QUARTER PHASE IN LOCK
-  real error_sum;
-  int  error_count;
-
-  always @(quarter_count)
-    if (lock && !done) begin
-      error_sum   += quarter_ps - period_ps / 4.0;
-      error_count += 1;
-    end
-
   real period;
   int  max_cycles;
-  int  compare_coarse;
   int  setting;
   int  target;
   int  above;
   int  cycles;
 
   initial begin
-    if (!$value$plusargs("period_ps=%f", period))            $fatal(1, "tb_loop_model: +period_ps=P missing");
-    if (!$value$plusargs("max_cycles=%d", max_cycles))       $fatal(1, "tb_loop_model: +max_cycles=N missing");
-    if (!$value$plusargs("compare_coarse=%d", compare_coarse)) $fatal(1, "tb_loop_model: +compare_coarse=C missing");
-    if (compare_coarse < 0 || compare_coarse > 7)            $fatal(1, "tb_loop_model: +compare_coarse=%0d outside 0 to 7", compare_coarse);
-    error_sum   = 0.0;
-    error_count = 0;
+    if (!$value$plusargs("period_ps=%f", period))      $fatal(1, "tb_loop_model: +period_ps=P missing");
+    if (!$value$plusargs("max_cycles=%d", max_cycles)) $fatal(1, "tb_loop_model: +max_cycles=N missing");
 
     // The search of the logic, with the room rule, on the model's own delays.
     setting = 0;
@@ -97,7 +82,6 @@ module tb_loop_model;
     if (target < WARM_OFFSET) $fatal(1, "tb_loop_model: lock point f %0d leaves no warm start below it", target);
     $display("model_lock_coarse = %0d", setting);
     $display("model_lock_fine = %0d", target);
-    $display("model_fine_in_setting = %0d", lowest_less(compare_coarse, period));
     $display("model: master at the lock code %0.3f ps over the period, one code below %0.3f ps",
              model.lock_period_ps(setting, target) - period, model.lock_period_ps(setting, target - 1) - period);
 
@@ -118,7 +102,6 @@ module tb_loop_model;
     end
 
     $display("model_locked = %0d", done);
-    if (done && error_count > 0) $display("model_qerr_ps = %0.4f", error_sum / error_count);
     $display("model_violations = %0d", violations);
     $finish;
   end
