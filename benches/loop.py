@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import os
 import pathlib
 import re
@@ -418,7 +419,10 @@ def main():
     search_minutes = (time.time() - started) / 60
 
     # MODEL FIT AND MODEL RUN
-    # The fit runs before the loop, so that a failed fit costs no loop run.
+    # The fit runs before the loop, so that a failed fit costs no loop run. Its
+    # sweep is held to one deck at a time, because every bench here keeps to one
+    # ngspice process and the loop runs of all corners share the CI machine.
+    modelfit.run_sweep = functools.partial(modelfit.run_sweep, parallel=1)
     fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, float(os.environ["SIGNOFF_VDD"]),
                                    period_ps=PERIOD * 1e12)
     fit_minutes = (time.time() - started) / 60 - search_minutes
