@@ -423,6 +423,7 @@ def main():
     # sweep is held to one deck at a time, because every bench here keeps to one
     # ngspice process and the loop runs of all corners share the CI machine.
     modelfit.run_sweep = functools.partial(modelfit.run_sweep, parallel=1)
+    (work / "fit").mkdir(exist_ok=True)
     fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, float(os.environ["SIGNOFF_VDD"]),
                                    period_ps=PERIOD * 1e12)
     fit_minutes = (time.time() - started) / 60 - search_minutes

@@ -55,3 +55,38 @@ Numerical error of one fine step
 The line bench was run at ss_hot, tap 0, f = 60 to 66, once with a 0.5 ps step and once with 0.25 ps, using the bench options --codes and --step. No single-code step moved by more than 0.0026 ps, and the absolute delays moved by about 0.010 ps, against the 0.02 ps needed to resolve a 0.2 ps step.
 
 The whole-loop deck at tt was run for its first 4 ns with maximum steps of 0.5, 1, 2 and 5 ps. OUT90 against OUT0 moved by 0.07 ps at 1 ps, 0.32 ps at 2 ps and 1.9 ps at 5 ps, compared with 0.5 ps. The loop runs at 1 ps.
+
+Whole-loop runs after the run-time cuts
+---------------------------------------
+
+Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_scale=1.0`` on the schematic netlists, with the bench at the commit named. Two loop runs and other ngspice work shared the 8 cores (load average about 10), so the minutes are wall time of one busy core. The response columns give the CKDIV cycles from the start code to the first move, the second move and the first reversal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bench commit
+     - Search decks (minutes)
+     - Lock point of the search
+     - Loop codes in lock
+     - Quarter-phase error (ps)
+     - Response, transistors and model
+     - model_error_pct
+     - Run minutes
+   * - tt, 3565dff
+     - 7 (2.9)
+     - 1, 107
+     - 106 to 107
+     - -0.39
+     - 6, 12, 18 and 6, 12, 18
+     - 0
+     - 23.5
+   * - ff_cold, 3565dff
+     - 11 (4.4)
+     - 3, 79 (room rule, from 2, 129)
+     - 77 to 78
+     - -0.45
+     - 6, 12, 12 and 6, 12, 18
+     - 50
+     - 24.2
+
+At 3565dff the search deck left out the wire loads of the top level, and the model run used the recorded parameter set of its corner with a noiseless detector. In the ff_cold run the missing loads put the lock point of the search one code above that of the loop, so the loop started one code below its own lock code and reversed on its second move.
