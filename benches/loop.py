@@ -16,9 +16,9 @@ import modelfit  # noqa: E402
 FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
 FINE_MAX = 143
-ROOM_FINE = 107            # a lock point above this f tries the setting above
+ROOM_FINE = 107     # a lock point above this f tries the setting above
 WARM_OFFSET = 2
-RUN_NS = 85.0             # longest run, the monitor stops it earlier once lock has held
+RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
 HOLD_CYCLES = 10
 SEED = 1
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
@@ -369,12 +369,13 @@ def model_params(work, corner, fit):
     return path
 
 
-def run_model(work, params):
+def run_model(work, params, warm_offset):
     vvp = work / "model.vvp"
     compile_logic(vvp, MODEL_BENCH, model=True)
     moves = work / "model_moves.txt"
     command = ["vvp", "-n", str(vvp), f"+cestrel_params={params}", f"+cestrel_seed={SEED}",
-               f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+hold={HOLD_CYCLES}", f"+moves={moves}"]
+               f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+hold={HOLD_CYCLES}",
+               f"+warm_offset={warm_offset}", f"+moves={moves}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=work)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
@@ -418,7 +419,7 @@ def main():
     warm = max(0, lock_fine - WARM_OFFSET)
     search_minutes = (time.time() - started) / 60
 
-    # MODEL FIT AND MODEL RUN
+    # MODEL FIT
     # The fit runs before the loop, so that a failed fit costs no loop run. Its
     # sweep is held to one deck at a time, because every bench here keeps to one
     # ngspice process and the loop runs of all corners share the CI machine.
@@ -428,7 +429,6 @@ def main():
                                    period_ps=PERIOD * 1e12)
     fit_minutes = (time.time() - started) / 60 - search_minutes
     params = model_params(work, os.environ["SIGNOFF_CORNER"], fit)
-    model, model_moves = run_model(work, params)
 
     # TRANSISTOR LOOP
     vvp = compile_host(work)
@@ -443,12 +443,24 @@ def main():
     figures = measure.loop_figures(table, float(os.environ["SIGNOFF_VDD"]), PERIOD, CODE_NAMES)
     figures.update({"search_runs": len(seen), "lock_coarse": coarse, "lock_fine": lock_fine,
                     "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
-    figures.update(model)
+
+    # MODEL RUN
+    # The static search can differ from the running loop by a code, so the model
+    # starts as far below its own lock code as the loop started below the upper
+    # code it dithers on. Started one code short, a run reverses on its second move.
+    problems = []
+    offset = int(figures["code_max"]) - warm if figures["locked"] else WARM_OFFSET
+    model_moves = []
+    if offset >= 1:
+        model, model_moves = run_model(work, params, offset)
+        figures.update(model)
+        figures["start_offset"] = offset
+    else:
+        problems.append(f"no model run: the loop locked on code {figures['code_max']:.0f}, not above its start {warm}")
     figures.update({"fit_lock_coarse": fit["lock_coarse"], "fit_lock_fine": fit["lock_fine"],
                     "fit_qerr_ps": fit["qerr_ps"], "fit_pd_offset_ps": fit["pd_offset_ps"]})
 
     # AGREEMENT
-    problems = []
     try:
         transistor_cycles = measure.response_cycles(measure.read_moves(work / "moves.txt"))
         model_cycles = measure.response_cycles(model_moves)

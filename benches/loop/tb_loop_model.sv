@@ -1,10 +1,9 @@
-// Model run of the loop bench: trusted warm start two codes below the model's own lock point.
+// Model run of the loop bench: trusted warm start a given number of codes below the model's own lock point.
 `timescale 1ps/1fs
 module tb_loop_model;
 
   localparam int FINE_MAX    = 143;
   localparam int ROOM_FINE   = 107;
-  localparam int WARM_OFFSET = 2;
 
   logic       rst_n = 1'b0;
   logic [3:0] reg_addr = '0;
@@ -58,6 +57,7 @@ module tb_loop_model;
 
   real period;
   int  max_cycles;
+  int  warm_offset;
   int  setting;
   int  target;
   int  above;
@@ -66,6 +66,7 @@ module tb_loop_model;
   initial begin
     if (!$value$plusargs("period_ps=%f", period))      $fatal(1, "tb_loop_model: +period_ps=P missing");
     if (!$value$plusargs("max_cycles=%d", max_cycles)) $fatal(1, "tb_loop_model: +max_cycles=N missing");
+    if (!$value$plusargs("warm_offset=%d", warm_offset)) $fatal(1, "tb_loop_model: +warm_offset=N missing");
 
     // The search of the logic, with the room rule, on the model's own delays.
     setting = 0;
@@ -79,7 +80,7 @@ module tb_loop_model;
         target  = above;
       end
     end
-    if (target < WARM_OFFSET) $fatal(1, "tb_loop_model: lock point f %0d leaves no warm start below it", target);
+    if (target < warm_offset) $fatal(1, "tb_loop_model: lock point f %0d leaves no warm start %0d below it", target, warm_offset);
     $display("model_lock_coarse = %0d", setting);
     $display("model_lock_fine = %0d", target);
     $display("model: master at the lock code %0.3f ps over the period, one code below %0.3f ps",
@@ -91,7 +92,7 @@ module tb_loop_model;
     rst_n = 1'b1;
     repeat (4) @(negedge ckdiv);
     write(4'h5, setting);
-    write(4'h6, target - WARM_OFFSET);
+    write(4'h6, target - warm_offset);
     write(4'h1, 8'h09);
     write(4'h4, 2);
 
