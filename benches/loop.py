@@ -347,35 +347,68 @@ def compile_logic(vvp, bench, model=False):
 
 
 # MODEL RUN
+FIT_SPAN = 8         # codes either side of the searched code that the fit sweeps
 FITTED = ("pd_offset_ps", "pd_resolve_ps", "replica_ps", "fanout_ps", "outbuf_ps", "dac_tau_ps")
 
 
-def model_params(work, corner, fit):
-    """Parameter file of the model run: the corner's recorded set with the figures fitted in this run."""
+def model_params(work, corner, fit, coarse, fine):
+    """Parameter file of the model run: the corner's recorded set with the figures fitted in this run.
+
+    The segment delay at the searched code and the fine steps around it come
+    from the fit, so that the model settles where the fit predicts. The tap of
+    the searched setting is moved to give that delay, and the fine table takes
+    the fitted steps, with the codes above them shifted as a block.
+    """
     source = MODEL_PARAMS / f"model_{corner}.params"
     if not source.exists():
         raise BenchError(f"no model parameter set {source}")
+    text = source.read_text().splitlines()
+    fine_ps = {}
+    for line in text:
+        fields = line.split()
+        if fields[:1] == ["fine_ps"] and len(fields) == 3:
+            fine_ps[int(fields[1])] = float(fields[2])
+    if sorted(fine_ps) != list(range(FINE_MAX + 1)):
+        raise BenchError(f"{source} holds no full fine_ps table")
+    steps = fit["fine_steps_ps"]
+    low = max(0, fine - FIT_SPAN)
+    if low + len(steps) > FINE_MAX or any(step <= 0 for step in steps):
+        raise BenchError(f"fitted fine steps around f = {fine} do not fit the table")
+    fitted = dict(fine_ps)
+    for index, step in enumerate(steps):
+        fitted[low + index + 1] = fitted[low + index] + step
+    for code in range(low + len(steps) + 1, FINE_MAX + 1):
+        fitted[code] = fine_ps[code] + fitted[low + len(steps)] - fine_ps[low + len(steps)]
+    tap = fit["slave_ps"] - fitted[fine]
+
     # The transistor transient has no noise, so the model runs with a noiseless
     # detector and no metastable band. Where the lock code lies within the band,
     # a random decision there would move the reversal by whole moves.
     replaced = {name: f"{name} {fit[name]:.4f}" for name in FITTED}
     replaced.update({"sigma_ps": "sigma_ps 0", "pd_window_ps": "pd_window_ps 0"})
-    lines = [f"# {source.name} with {', '.join(FITTED)} from this run's fit, and a noiseless detector"]
-    for line in source.read_text().splitlines():
-        name = line.split()[0] if line.split() else ""
-        lines.append(replaced.get(name, line))
+    lines = [f"# {source.name} with {', '.join(FITTED)}, tap {coarse} and the fine steps from {low} "
+             f"to {low + len(steps)} from this run's fit, and a noiseless detector"]
+    for line in text:
+        fields = line.split()
+        if fields[:1] == ["fine_ps"] and len(fields) == 3:
+            line = f"fine_ps {fields[1]} {fitted[int(fields[1])]:.5f}"
+        elif fields[:2] == ["tap_ps", str(coarse)]:
+            line = f"tap_ps {coarse} {tap:.5f}"
+        elif fields:
+            line = replaced.get(fields[0], line)
+        lines.append(line)
     path = work / "model.params"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_model(work, params, warm_offset):
+def run_model(work, params, coarse, warm_offset):
     vvp = work / "model.vvp"
     compile_logic(vvp, MODEL_BENCH, model=True)
     moves = work / "model_moves.txt"
     command = ["vvp", "-n", str(vvp), f"+cestrel_params={params}", f"+cestrel_seed={SEED}",
                f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+hold={HOLD_CYCLES}",
-               f"+warm_offset={warm_offset}", f"+moves={moves}"]
+               f"+coarse={coarse}", f"+warm_offset={warm_offset}", f"+moves={moves}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=work)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
@@ -426,9 +459,9 @@ def main():
     modelfit.run_sweep = functools.partial(modelfit.run_sweep, parallel=1)
     (work / "fit").mkdir(exist_ok=True)
     fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, float(os.environ["SIGNOFF_VDD"]),
-                                   period_ps=PERIOD * 1e12)
+                                   period_ps=PERIOD * 1e12, span=FIT_SPAN)
     fit_minutes = (time.time() - started) / 60 - search_minutes
-    params = model_params(work, os.environ["SIGNOFF_CORNER"], fit)
+    params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
 
     # TRANSISTOR LOOP
     vvp = compile_host(work)
@@ -452,7 +485,7 @@ def main():
     offset = int(figures["code_max"]) - warm if figures["locked"] else WARM_OFFSET
     model_moves = []
     if offset >= 1:
-        model, model_moves = run_model(work, params, offset)
+        model, model_moves = run_model(work, params, coarse, offset)
         figures.update(model)
         figures["start_offset"] = offset
     else:

@@ -6,8 +6,8 @@ import re
 import sys
 
 SHOWN = ["locked", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max", "lock_ns", "qerr_ps",
-         "model_error_pct", "model_lock_code_diff", "model_qerr_diff_ps", "search_runs", "run_ns",
-         "search_minutes", "run_minutes"]
+         "fit_lock_fine", "fit_qerr_ps", "model_error_pct", "model_lock_code_diff", "model_qerr_diff_ps",
+         "search_runs", "run_ns", "search_minutes", "fit_minutes", "run_minutes"]
 
 
 class SummaryError(Exception):

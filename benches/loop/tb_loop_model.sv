@@ -68,16 +68,23 @@ module tb_loop_model;
     if (!$value$plusargs("max_cycles=%d", max_cycles)) $fatal(1, "tb_loop_model: +max_cycles=N missing");
     if (!$value$plusargs("warm_offset=%d", warm_offset)) $fatal(1, "tb_loop_model: +warm_offset=N missing");
 
-    // The search of the logic, with the room rule, on the model's own delays.
-    setting = 0;
-    while (setting < 8 && lowest_less(setting, period) < 0) setting++;
-    if (setting == 8) $fatal(1, "tb_loop_model: no lock point at %0.1f ps", period);
-    target = lowest_less(setting, period);
-    if (target > ROOM_FINE && setting < 7) begin
-      above = lowest_less(setting + 1, period);
-      if (above >= 0 && room(above) > room(target)) begin
-        setting = setting + 1;
-        target  = above;
+    // The lock point in the given setting, else by the search of the logic,
+    // with the room rule, on the model's own delays.
+    if ($value$plusargs("coarse=%d", setting)) begin
+      if (setting < 0 || setting > 7) $fatal(1, "tb_loop_model: +coarse=%0d outside 0 to 7", setting);
+      target = lowest_less(setting, period);
+      if (target < 0) $fatal(1, "tb_loop_model: no lock point in coarse setting %0d", setting);
+    end else begin
+      setting = 0;
+      while (setting < 8 && lowest_less(setting, period) < 0) setting++;
+      if (setting == 8) $fatal(1, "tb_loop_model: no lock point at %0.1f ps", period);
+      target = lowest_less(setting, period);
+      if (target > ROOM_FINE && setting < 7) begin
+        above = lowest_less(setting + 1, period);
+        if (above >= 0 && room(above) > room(target)) begin
+          setting = setting + 1;
+          target  = above;
+        end
       end
     end
     if (target < warm_offset) $fatal(1, "tb_loop_model: lock point f %0d leaves no warm start %0d below it", target, warm_offset);
