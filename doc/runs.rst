@@ -59,7 +59,7 @@ The whole-loop deck at tt was run for its first 4 ns with maximum steps of 0.5, 
 Whole-loop runs after the run-time cuts
 ---------------------------------------
 
-Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_scale=1.0`` on the schematic netlists, with the bench at the commit named. Two loop runs and other ngspice work shared the 8 cores (load average about 10), so the minutes are wall time of one busy core. The response columns give the CKDIV cycles from the start code to the first move, the second move and the first reversal.
+Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_scale=1.0`` on the schematic netlists, with the bench at the commit named. Two loop runs and other ngspice work shared the 8 cores (load average about 10), so the minutes are wall time of one busy core. The fit columns give the lock code and quarter-phase error that ``scripts/modelfit.py`` predicts in the same run. The response columns give the CKDIV cycles from the start code to the first move, the second move and the first reversal, on transistors and on the model.
 
 .. list-table::
    :header-rows: 1
@@ -69,6 +69,7 @@ Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_sc
      - Lock point of the search
      - Loop codes in lock
      - Quarter-phase error (ps)
+     - Fit, code and error (ps)
      - Response, transistors and model
      - model_error_pct
      - Run minutes
@@ -77,6 +78,7 @@ Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_sc
      - 1, 107
      - 106 to 107
      - -0.39
+     - not run
      - 6, 12, 18 and 6, 12, 18
      - 0
      - 23.5
@@ -85,8 +87,27 @@ Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_sc
      - 3, 79 (room rule, from 2, 129)
      - 77 to 78
      - -0.45
+     - not run
      - 6, 12, 12 and 6, 12, 18
      - 50
      - 24.2
-
-At 3565dff the search deck left out the wire loads of the top level, and the model run used the recorded parameter set of its corner with a noiseless detector. In the ff_cold run the missing loads put the lock point of the search one code above that of the loop, so the loop started one code below its own lock code and reversed on its second move.
+   * - tt, 5c1f156
+     - 7 (3.7)
+     - 1, 107
+     - 106 to 107
+     - -0.39
+     - 107, -0.45
+     - 6, 12, 18 and 6, 12, 18
+     - 0
+     - 27.7
+   * - ff_cold, 51b9028
+     - 11 (5.0)
+     - 3, 79 (room rule, from 2, 128)
+     - 77 to 78
+     - -0.45
+     - 79, -0.35
+     - 6, 12, 12 and 6, 16, 16
+     - 33
+     - 25.8
+FINAL_ROWS
+At 3565dff the search deck left out the wire loads of the top level, there was no fit, and the model ran from 2 codes below the lock code of the corner's recorded parameter set with a noiseless detector. In the ff_cold run the loop settled one code below the lock point of the search, so it started one code below its own lock code and reversed on its second move. At 51b9028 the model started as far below its own lock code as the loop did, but its lock code came from the recorded taps and fell on the first code of a bank, where the crossing delayed its reversal. From b0721d4 on the model takes the fitted segment delay and fine steps at the searched code (``doc/design_notes.rst``).

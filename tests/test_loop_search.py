@@ -9,28 +9,28 @@ PERIOD_PS = 250.0
 
 
 class Line:
-    """Master line of a replica and four segments, D_seg = base + coarse step c + fine step f."""
+    """Four segments with D_seg = base + coarse step c + fine step f, and 4 D_seg = T + offset at lock."""
 
     def __init__(self, base, coarse_step=11.0, fine_step=0.11, offset=0.0, bow=0.0):
         self.base, self.coarse_step, self.fine_step = base, coarse_step, fine_step
         self.offset, self.bow = offset, bow
         self.reads = []
 
-    def master(self, coarse, fine):
+    def segments(self, coarse, fine):
         segment = self.base + self.coarse_step * coarse + self.fine_step * fine + self.bow * (fine / 143) ** 2
-        return 8.0 + 4 * segment
+        return 4 * segment
 
     def read(self, coarse, fine):
         self.reads.append((coarse, fine))
-        delay = self.master(coarse, fine)
-        skew = (delay - PERIOD_PS + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+        delay = self.segments(coarse, fine)
+        excess = (delay - PERIOD_PS + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
         # ckd is sampled high, so the detector asks for more, in the second half of its period.
         more = (delay - self.offset) % PERIOD_PS >= PERIOD_PS / 2
-        return more, skew
+        return more, excess
 
     def lowest_less(self, coarse):
         for fine in range(1, 144):
-            if self.master(coarse, fine) - self.offset >= PERIOD_PS > self.master(coarse, fine - 1) - self.offset:
+            if self.segments(coarse, fine) - self.offset >= PERIOD_PS > self.segments(coarse, fine - 1) - self.offset:
                 return fine
         return None
 
@@ -39,49 +39,49 @@ class SearchTest(unittest.TestCase):
     def test_finds_lowest_less_code(self):
         for offset in (-2.4, 0.0, 0.3, 2.0):
             for bow in (-3.0, 0.0, 3.0):
-                line = Line(40.0, offset=offset, bow=bow)
+                line = Line(42.0, offset=offset, bow=bow)
                 coarse, fine, _ = loop.find_lock_point(line.read)
                 self.assertEqual((coarse, fine), (1, line.lowest_less(1)), (offset, bow))
 
     def test_fewer_decks_than_bisection(self):
-        line = Line(40.0)
+        line = Line(42.0)
         loop.find_lock_point(line.read)
         self.assertLessEqual(len(set(line.reads)), 6)
 
     def test_room_moves_up(self):
         # f = 132 leaves 11 codes of room, the setting above 32.
-        line = Line(46.0)
+        line = Line(48.0)
         self.assertEqual((line.lowest_less(0), line.lowest_less(1)), (132, 32))
         self.assertEqual(loop.find_lock_point(line.read)[:2], (1, 32))
 
     def test_room_keeps_setting_with_more_room(self):
         # f = 111 leaves 32 codes of room, the setting above only 11.
-        line = Line(48.35)
+        line = Line(50.35)
         self.assertEqual((line.lowest_less(0), line.lowest_less(1)), (111, 11))
         self.assertEqual(loop.find_lock_point(line.read)[:2], (0, 111))
         self.assertIn((1, 0), line.reads)
 
     def test_room_not_tried_at_or_below_107(self):
-        line = Line(40.0, coarse_step=11.0)
+        line = Line(42.0, coarse_step=11.0)
         coarse, fine, _ = loop.find_lock_point(line.read)
         self.assertEqual((coarse, fine), (1, 87))
         self.assertNotIn((2, 0), line.reads)
 
     def test_room_setting_above_reads_less(self):
         # A coarse step wider than the bank range puts f = 0 of the setting above past the period.
-        line = Line(48.35, coarse_step=20.0)
+        line = Line(50.35, coarse_step=20.0)
         self.assertIsNone(line.lowest_less(1))
         self.assertEqual(loop.find_lock_point(line.read)[:2], (0, 111))
         self.assertIn((1, 0), line.reads)
 
     def test_scan_not_armed_below_half_period(self):
         # The lowest code is under half a period and reads "less", so only setting 3 holds the lock point.
-        line = Line(20.0, coarse_step=10.0, fine_step=0.1)
+        line = Line(22.0, coarse_step=10.0, fine_step=0.1)
         self.assertFalse(line.read(0, 0)[0])
         self.assertEqual(loop.find_lock_point(line.read)[:2], (3, line.lowest_less(3)))
 
     def test_never_less_fails(self):
-        line = Line(10.0, coarse_step=1.0, fine_step=0.01)
+        line = Line(12.0, coarse_step=1.0, fine_step=0.01)
         with self.assertRaises(loop.BenchError):
             loop.find_lock_point(line.read)
 
