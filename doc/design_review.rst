@@ -24,7 +24,7 @@ First review
      - The whole-loop run at K = 1 from 6 steps off never declares lock, and at K = 4 with a lock count of 16 it needs about 2 hours a corner.
      - serious
      - The run uses K = 4, a trusted warm start 2 fine steps off and a lock count of 2, on a deck of about 700 devices.
-     - loop bench, rows lock_typical and lock_corners; model_agreement is pending (``cestrel:spec:model_agreement``)
+     - loop bench, rows lock_typical, lock_corners and model_agreement
    * - R3
      - A lock point on a bank boundary never declares lock, because the filter counts stale decisions during a crossing.
      - serious
