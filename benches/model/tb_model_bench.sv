@@ -18,6 +18,7 @@ module tb_model_bench;
   localparam int  LOCK_LIMIT_CYCLES = 2000;  // ckdiv cycles from reset, well past the 2 us row
   localparam int  ROOM_FINE = 107;           // highest f kept without trying the setting above
   localparam real DRIFT_SPAN = 0.4;          // ramped at 1% a microsecond, far slower than tracking
+  localparam real DRIFT_PAST = 0.02;         // beyond the range end, then held for the relock
 
   // REGISTER PORT
   task automatic write(input int address, input int data);
@@ -46,6 +47,12 @@ module tb_model_bench;
 
   task automatic start_locked(input real period);
     find_point(period);
+    start_locked_at(point_coarse, point_fine);
+  endtask
+
+  task automatic start_locked_at(input int setting, input int code);
+    point_coarse = setting;
+    point_fine   = code;
     write(4'h4, 2);
     write(4'h5, point_coarse);
     write(4'h6, point_fine - 2);
@@ -59,7 +66,8 @@ module tb_model_bench;
   // RUNS
   string mode;
   real   nominal, period, placed, high, low, target, covered_up, covered_down, start_ps;
-  int    cycles, failures, relocked;
+  int    cycles, failures, relocked, setting, lost, boundary, far;
+  real   step;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_model_bench: +mode= not given");
@@ -85,15 +93,19 @@ module tb_model_bench;
     start_ps = $realtime;
 
     if (mode == "lock_on" || mode == "lock_between") begin
-      write(4'h1, 8'h01);
+      // ENABLE resets to 1, so the search starts by itself
       cycles = 0;
       while (!lock && cycles < LOCK_LIMIT_CYCLES) begin
         @(negedge ckdiv);
         cycles++;
       end
       repeat (16) @(negedge ckdiv);
-      find_point(period);
-      if (!lock || coarse != point_coarse || fine + 2 < point_fine || fine > point_fine + 1)
+      // the room step may keep the setting above, so the code is judged in the setting it locked in
+      point_coarse = coarse;
+      point_fine = -1;
+      for (int f = 0; f < 144 && point_fine < 0; f++)
+        if (model.lock_period_ps(coarse, f) >= period) point_fine = f;
+      if (!lock || point_fine < 0 || fine + 2 < point_fine || fine > point_fine + 1)
         $display("model_bench: lock_ns = none, locked %0d at %0d/%0d, lock point %0d/%0d", lock, coarse, fine,
                  point_coarse, point_fine);
       else
@@ -104,9 +116,20 @@ module tb_model_bench;
       // drift far enough to carry the lock point three codes past the nearest bank boundary
       repeat (4) @(negedge ckdiv);
       start_locked(period);
-      target = (point_fine % 16 < 8) ? point_fine - point_fine % 16 - 3 : point_fine - point_fine % 16 + 19;
-      if (target < 1 || target > 142) target = point_fine - point_fine % 16 + 13;
-      target = model.segment_delay_ps(point_coarse, point_fine) / model.segment_delay_ps(point_coarse, target) - 1.0;
+      boundary = (point_fine % 16 < 8) ? point_fine - point_fine % 16 : point_fine - point_fine % 16 + 16;
+      if (boundary < 16) boundary = 16;
+      if (boundary > 128) boundary = 128;
+      step = (model.segment_delay_ps(point_coarse, 143) - model.segment_delay_ps(point_coarse, 0)) / 143.0;
+      // the far code's delay must clear the near side of the boundary by three mean steps, so that
+      // a boundary which steps the delay back is crossed as well
+      far = boundary > point_fine ? boundary : boundary - 1;
+      if (boundary > point_fine)
+        while (far < 143 && model.segment_delay_ps(point_coarse, far) <
+               model.segment_delay_ps(point_coarse, boundary - 1) + 3.0 * step) far++;
+      else
+        while (far > 0 && model.segment_delay_ps(point_coarse, far) >
+               model.segment_delay_ps(point_coarse, boundary) - 3.0 * step) far--;
+      target = model.segment_delay_ps(point_coarse, point_fine) / model.segment_delay_ps(point_coarse, far) - 1.0;
       high = -1.0e9;
       low  = 1.0e9;
       fork
@@ -120,17 +143,25 @@ module tb_model_bench;
           end
         end
       join
-      $display("model_bench: dither_pp_ps = %0.4f, drift %0.5f, code %0d/%0d from %0d, lock %0d", high - low, target,
-               coarse, fine, point_fine, lock);
+      $display("model_bench: dither_pp_ps = %0.4f, drift %0.5f, code %0d/%0d from %0d across %0d, lock %0d", high - low,
+               target, coarse, fine, point_fine, boundary, lock);
     end
 
     else if (mode == "drift") begin
       // lock point placed at the highest f that the room rule keeps, then drift to either end
-      find_point(nominal);
-      period = model.lock_period_ps(point_coarse, ROOM_FINE);
+      // the setting with a neighbour on both sides whose f = 107 lies nearest the nominal period
+      period = 0.0;
+      for (int c = 1; c < 7; c++) begin
+        placed = model.lock_period_ps(c, ROOM_FINE);
+        if (placed >= 245.0 && placed <= 395.0 && (period == 0.0 || $abs(placed - nominal) < $abs(period - nominal))) begin
+          period = placed;
+          setting = c;
+        end
+      end
+      if (period == 0.0) $fatal(1, "tb_model_bench: no setting puts f = %0d inside the input range", ROOM_FINE);
       model.set_period(period);
       repeat (4) @(negedge ckdiv);
-      start_locked(period);
+      start_locked_at(setting, ROOM_FINE);
       covered_up = 0.0;
       covered_down = 0.0;
       failures = 0;
@@ -140,26 +171,39 @@ module tb_model_bench;
           model.ramp_drift(target, DRIFT_SPAN * 1.0e8);
         join_none
         while (fine > 0 && fine < 143 && lock && model.drift != target) @(negedge ckdiv);
+        disable fork;
         if (direction == 0) covered_up = model.drift;
         else covered_down = model.drift;
-        // keep drifting past the end and wait for a new lock inside the range
-        relocked = 0;
-        for (int wait_cycles = 0; wait_cycles < LOCK_LIMIT_CYCLES && !relocked; wait_cycles++) begin
-          @(negedge ckdiv);
-          if (lock && fine > 0 && fine < 143 && model.drift != target) relocked = 1;
-          if (lock && fine > 0 && fine < 143 && wait_cycles > 200) relocked = 1;
+
+        // a little further past the end, held there, must give a new lock inside the range
+        if (model.drift != target) begin
+          model.set_drift(model.drift + (direction == 0 ? -DRIFT_PAST : DRIFT_PAST));
+          lost = 0;
+          relocked = 0;
+          for (int wait_cycles = 0; wait_cycles < LOCK_LIMIT_CYCLES && !relocked; wait_cycles++) begin
+            @(negedge ckdiv);
+            if (!lock) lost = 1;
+            if (lost && lock && fine > 0 && fine < 143) relocked = 1;
+          end
+          // a relock counts only on the lock point of the setting it chose, never at two periods
+          point_fine = -1;
+          for (int f = 0; f < 144 && point_fine < 0; f++)
+            if (model.lock_period_ps(coarse, f) >= period) point_fine = f;
+          if (point_fine < 0 || fine + 2 < point_fine || fine > point_fine + 1) relocked = 0;
+          $display("model_bench_relock: direction %0d, drift %0.5f, relocked %0d at %0d/%0d", direction, model.drift,
+                   relocked, coarse, fine);
+          if (!relocked) failures++;
         end
-        if (!relocked) failures++;
-        wait (model.drift == target);
+
         model.set_drift(0.0);
         rst_n = 1'b0;
         repeat (4) @(negedge ckdiv);
         rst_n = 1'b1;
         repeat (4) @(negedge ckdiv);
-        start_locked(period);
+        start_locked_at(setting, ROOM_FINE);
       end
-      $display("model_bench: drift_to_top = %0.5f, drift_to_bottom = %0.5f, relock_failures = %0d", covered_up, covered_down,
-               failures);
+      $display("model_bench: drift_to_top = %0.5f, drift_to_bottom = %0.5f, relock_failures = %0d, point %0d/%0d at %0.2f ps",
+               covered_up, covered_down, failures, setting, ROOM_FINE, period);
     end
 
     else $fatal(1, "tb_model_bench: unknown mode %s", mode);
