@@ -352,7 +352,7 @@ FITTED = ("pd_offset_ps", "pd_resolve_ps", "replica_ps", "fanout_ps", "outbuf_ps
 
 
 def model_params(work, corner, fit, coarse, fine):
-    """Parameter file of the model run: the corner's recorded set with the figures fitted in this run.
+    """Parameter file of the model run: the corner's committed set with the figures fitted in this run.
 
     The segment delay at the searched code and the fine steps around it come
     from the fit, so that the model settles where the fit predicts. The tap of

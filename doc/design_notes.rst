@@ -62,9 +62,9 @@ Whole-loop bench
 - The bench's own search took the first coarse setting whose top code reads "less", so at tt with wire loads doubled it found (0, 143) and started the loop two codes below the top of f. It now applies the room rule of the logic: above f = 107 it reads f = 0 of the next setting and, if that reads "more", keeps whichever setting leaves more room on both sides.
 - Bisecting f took 8 decks a setting, about 4 minutes at tt, and the room rule could add another 9. Each search deck now also times one edge through the four segments, and the fine characteristic, which is common to every setting, gives an estimate of the lowest code that reads "less". The decisions on both sides of the estimate confirm it (7 decks in all at tt, against 12 with bisection). An estimate from ckd against ck_ref was about 10 codes low at tt, because at lock ckd trails ck_ref by the replica delay (about 8 ps), so the excess is taken as 4 D_seg - T, which is near zero at lock.
 - At ff_cold the search deck, which then left out the wire loads of the top level, put the lock point at (3, 79), while the loop settled on 77 and 78. The loop started only one code below its own lock code, reversed on its second move, and model_error_pct read 50 %. The search deck now takes the body of the analog top as it stands, wire loads included, less the blocks that have no operating point. That moved the lock point in setting 2 from 129 to 128 but left it at 79 in setting 3, where 78 still reads "more" by 0.3 ps in the static deck. The model run therefore starts as many codes below its own lock code as the loop started below the upper code it dithered on, so both runs answer the same step.
-- With the recorded ff_cold taps and fine table, the model's own lock code in setting 3 was 80, the first code of a bank. Its move onto that code took the five-step crossing, the reversal came 4 cycles late against the loop's, and model_error_pct read 33 %. The model run now takes the segment delay and the fine steps that the fit measures at the searched code, and looks for its lock code in the loop's own setting, so it settles where the fit predicts.
+- With the provisional ff_cold taps and fine table, the model's own lock code in setting 3 was 80, the first code of a bank. Its move onto that code took the five-step crossing, the reversal came 4 cycles late against the loop's, and model_error_pct read 33 %. The model run now takes the segment delay and the fine steps that the fit measures at the searched code, and looks for its lock code in the loop's own setting, so it settles where the fit predicts.
 - A move log passed to the cosimulated logic as ``+moves=moves.txt`` stopped ngspice with "Undefined parameter [moves.txt]", because ngspice reads a name after ``=`` in the d_cosim arguments as a parameter. The monitor logs to ``moves.txt`` in the run folder when the argument is left out.
-- With the recorded tt parameter set, the model's lock code lay 0.02 ps above the period, inside the 0.1 ps metastability window, so its first reversal came 18, 24 or 52 cycles after the start depending on the seed, against a deterministic transistor run. The model run of the loop bench uses no detector noise and no metastability window, because the transistor transient has neither.
+- With the provisional tt parameter set, the model's lock code lay 0.02 ps above the period, inside the 0.1 ps metastability window, so its first reversal came 18, 24 or 52 cycles after the start depending on the seed, against a deterministic transistor run. The model run of the loop bench uses no detector noise and no metastability window, because the transistor transient has neither.
 
 Sign-off configuration
 ----------------------

@@ -128,6 +128,6 @@ Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_sc
      - 0
      - 29.7
 
-At 3565dff the search deck left out the wire loads of the top level, there was no fit, and the model ran from 2 codes below the lock code of the corner's recorded parameter set with a noiseless detector. In the ff_cold run the loop settled one code below the lock point of the search, so it started one code below its own lock code and reversed on its second move. At 51b9028 the model started as far below its own lock code as the loop did, but its lock code came from the recorded taps and fell on the first code of a bank, where the crossing delayed its reversal. From b0721d4 on the model takes the fitted segment delay and fine steps at the searched code (``doc/design_notes.rst``).
+At 3565dff the search deck left out the wire loads of the top level, there was no fit, and the model ran from 2 codes below the lock code of the corner's provisional parameter set with a noiseless detector. In the ff_cold run the loop settled one code below the lock point of the search, so it started one code below its own lock code and reversed on its second move. At 51b9028 the model started as far below its own lock code as the loop did, but its lock code came from the recorded taps and fell on the first code of a bank, where the crossing delayed its reversal. From b0721d4 on the model takes the fitted segment delay and fine steps at the searched code (``doc/design_notes.rst``).
 
 The two runs at b0721d4 are those of the present bench, with the control logic that searches from reset and keeps the trusted warm start. They ran side by side. The fit took 4.1 minutes at tt and 3.8 at ff_cold, and the transistor loop about 22 and 20. Every row that the bench measures was met in both, with the fitted lock code one step above the loop's upper code at ff_cold and on it at tt. The run time is at the 30-minute limit and over the 25-minute aim, and ss_hot was not run with this bench.

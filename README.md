@@ -80,7 +80,7 @@ Run: `signoff run signoff/cestrel.toml` from `.ci/run`, signoff 1.6c, verdict OP
 
 The project needs the `signoff` command, the project's sign-off, which judges every row above on the benches here. Only a run whose last line reads SIGNOFF PASS is signed off. It also needs ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator 5, Yosys with read_slang, and Python 3 with NumPy, all of which the machine image holds, and the ASAP7 kit under `$PDK_ROOT`.
 
-The main job lints and synthesises the control logic, then runs it closed around the real-number model from reset at 3.0 and 4.0 GHz, with the parameter set recorded for the typical corner (`tests/cases/model_tt.params`). It takes well under a minute, prints the lock time, the lock code and the quarter-phase error of each run, and plots the search and lock to `doc/plots/lock_from_reset.png`:
+The main job lints and synthesises the control logic, then runs it closed around the real-number model from reset at 3.0 and 4.0 GHz, with the parameter set that the model bench measured at tt (`tests/cases/model_tt.params`). It takes well under a minute, prints the lock time, the lock code and the quarter-phase error of each run, and plots the search and lock to `doc/plots/lock_from_reset.png`:
 
     make setup loop
 
