@@ -9,6 +9,7 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import exchange  # noqa: E402
 import modelfit as mf  # noqa: E402
 
 PERIOD_4G0 = 250.0
@@ -51,6 +52,18 @@ def measure(work, vdd, corner):
     taps = [tap + shift for tap in taps]
     offset = mf.effective_offset(base["slave_ps"], base["excess_ps"], aperture, PERIOD_4G0)
 
+    # bank exchange at the product's update phase, next to the lock point
+    exchange_started = time.time()
+    lock_coarse, lock_fine, _ = mf.predict_lock(taps, fine, offset, PERIOD_4G0)
+    context = mf.read_table(work / f"context_{setting}_{guess}_0.txt")
+    swap = exchange.measure(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, lock_coarse,
+                            lock_fine, fine, context, guess, PERIOD_4G0)
+    edge = "rising" if swap["polarity"] == "r" else "falling"
+    print(f"model: {swap['direction']} exchange at f = {swap['boundary']} moves a {edge} input edge by "
+          f"{swap['jump_ps']:.4f} ps, lines {swap['offset_ps']:+.1f} ps from the slave's falling node C",
+          file=sys.stderr)
+    exchange_minutes = (time.time() - exchange_started) / 60
+
     # input buffer, DAC and clock detector
     deck = work / "inbuf.sp"
     deck.write_text(mf.inbuf_deck(PERIOD_4G0))
@@ -73,12 +86,17 @@ def measure(work, vdd, corner):
     values = {
         "replica_ps": base["replica_ps"], "fanout_ps": base["fanout_ps"], "outbuf_ps": base["outbuf_ps"],
         "inbuf_ps": inbuf, "duty": duty, "pd_offset_ps": offset, "pd_window_ps": max(window, 0.1),
-        "pd_resolve_ps": max(run["resolve_ps"] for run in runs), "jump_ps": mf.crossing_jump(fine),
+        "pd_resolve_ps": max(run["resolve_ps"] for run in runs), "jump_ps": swap["jump_ps"],
         "dac_tau_ps": max(taus), "clkdet_timeout_ns": timeout, "sigma_ps": mf.SIGMA_PS,
     }
     figures = {"fit_setting": setting, "fit_context_fine": guess, "fit_context_runs": len(runs),
                "fit_slave_ps": base["slave_ps"], "fit_excess_ps": base["excess_ps"], "fit_aperture_ps": aperture,
-               "fit_context_shift_ps": shift, "fit_minutes": (time.time() - started) / 60}
+               "fit_context_shift_ps": shift, "fit_minutes": (time.time() - started) / 60,
+               "jump_steps": swap["steps"], "jump_up_ps": swap["up_ps"], "jump_down_ps": swap["down_ps"],
+               "jump_boundary": swap["boundary"], "static_jump_ps": mf.crossing_jump(fine),
+               "update_phase_ps": swap["offset_ps"], "update_ckdiv_ps": swap["ckdiv_ps"],
+               "update_local_ps": swap["local_ps"], "update_line_ps": swap["line_ps"],
+               "update_node_c_ps": swap["node_c_ps"], "exchange_minutes": exchange_minutes}
     return taps, fine, values, figures
 
 
@@ -178,6 +196,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (mf.FitError, OSError, ValueError, KeyError) as error:
+    except (mf.FitError, exchange.lf.LineError, OSError, ValueError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

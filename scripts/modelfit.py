@@ -19,6 +19,7 @@ SIGMA_PS = 0.3              # detector noise until the jitter estimate exists
 SKEW_SPAN_PS = 2.4          # aperture search either side of the held code's own ckd
 SKEW_STEPS = 4
 UNITS = ["C", "B"]
+SLAVE_NODE_C = "xslave.xseg5.c"     # loaded node of the slave segment
 
 ERROR = re.compile(r"^(error|fatal)|simulations? aborted|doAnalyses: |timestep too small", re.I | re.M)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
@@ -217,7 +218,7 @@ def context_deck(coarse, fine, period_ps, skew_ps, cycles):
     for name, level in line_levels(coarse, fine).items():
         lines.append(f"v{name.lower()} {name} 0 {{{level}*vdd}}")
     saved = ["ck0", "ck0_ref", "ck_master", "ck_slave", "ck_ref", "ck_out0", "xmaster.seg_in1", "ckd",
-             "ck90", "OUT0", "OUT90", "xpd.outa", "xpd.outb", "xpd.q"]
+             "ck90", "OUT0", "OUT90", "xpd.outa", "xpd.outb", "xpd.q", SLAVE_NODE_C]
     lines += [
         ".options method=trap rshunt=1e10 klu",
         ".save " + " ".join(f"v({node})" for node in saved),
