@@ -1,5 +1,3 @@
-"""Jump of a bank exchange at the update phase that the divider and code buffer give the slave."""
-
 import math
 import os
 import pathlib
@@ -16,7 +14,7 @@ POWER_UP_PS = 100.0
 CLOCK_START_PS = 150.0
 PHASE_CYCLES = 22           # room for at least two settled CKDIV falls after power-up
 DIVIDE = 8
-PHASE_SPREAD_PS = 0.5       # the last two exchanges must see the same phase
+PHASE_SPREAD_PS = 0.5       # settled when the last two CKDIV falls agree
 LOCAL = re.compile(r"^local_ps\s*=\s*(\S+)", re.M)
 
 
