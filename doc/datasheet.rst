@@ -345,7 +345,7 @@ Model fit
 
 The model bench measures every parameter of the model at its corner and writes the parameter file into its own run folder. The segment delay of the model is the slave's delay in the loop's own context. One segment is swept in the slave's place (fanout buffer in, output buffer out, every f of the setting that holds the 4.0 GHz lock point and both ends of every tap), and the whole curve is then shifted to the slave's delay in a periodic deck of the analog top at the code nearest the lock point, with the code lines through cestrel_codebuf and every wire load of the top. The same deck gives the replica, fanout and output buffer delays. The detector offset is an effective one: the reference branch alone is shifted in five runs to find the skew of ckd at which the decision flips, and the offset is set so that four slave segments reach the period plus the offset exactly where the master flips. It therefore carries the master's own difference from four slaves, about -1.3 ps, which ``doc/design_notes.rst`` explains. The input buffer delay and duty cycle come from a CML input at 400 mVppd, the DAC time constant from the worst of four one-code steps into five segments' units, and the clock detector time-out from CKDIV stopping low. The metastable window is the last bracket of the flip search (at least 0.1 ps), and the detector noise is the 0.3 ps placeholder until the jitter estimate exists.
 
-Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER`` at commit f5f2b28. Figures in this section come from the model with these parameters, or from the schematic where a row says so.
+Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build/signoff/jump_CORNER`` at commit c0fdbe7. Every entry other than jump_ps came out as in the runs at commit f5f2b28 to the digits given. Figures in this section come from the model with these parameters, or from the schematic where a row says so.
 
 .. list-table:: Parameters (ps unless stated)
    :header-rows: 1
@@ -364,9 +364,9 @@ Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER`` at commit
      - 21.24
      - 22.30
    * - jump_ps
-     - 0.024
-     - 0.006
-     - 0.039
+     - 0.016
+     - 0.456
+     - 0.013
    * - replica_ps
      - 7.90
      - 11.05
@@ -484,22 +484,114 @@ The drift covered after lock is the slow ramp of every delay that the loop follo
      - Run minutes, wall (transistor part)
 
    * - tt
-     - 0.380
+     - 0.372
      - 806
      - 529
-     - 6.1 (4.2)
+     - 8.6 (5.9)
    * - ss_hot
-     - 0.419
+     - 0.817
      - 779
      - 541
-     - 5.0 (3.4)
+     - 6.8 (4.9)
    * - ff_cold
      - 0.386
      - 839
      - 629
-     - 6.9 (4.6)
+     - 8.1 (5.3)
 
-The dither run locks at 4.0 GHz and ramps every delay over 10 us far enough to carry the lock point three mean fine steps of delay past the nearest bank boundary. The lock times are the worst of 20 seeds with the lock point placed on a code and halfway between two. The crossing jump (jump_ps) is measured from the static fine sweep only, as the largest departure of a bank-boundary step from the mean step. The dynamic part of an exchange is not in it.
+The dither run locks at 4.0 GHz and ramps every delay over 10 us far enough to carry the lock point three mean fine steps of delay past the nearest bank boundary. The lock times are the worst of 20 seeds with the lock point placed on a code and halfway between two. Every jump of a bank exchange is carried by jump_ps, measured as below. The exchange measurement took 0.94 to 0.99 minutes of each transistor part. The runs shared the machine with other work, so the wall times are only a guide.
+
+Bank exchange at the update phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+jump_ps is the jump that a bank exchange puts on the slave at the update phase that the product itself has at 4.0 GHz. The code buffer retimes the bank lines and the fine line's rail states on the falling CKDIV edge, which div8 makes from its own ck0 fanout branch, while node C of the slave switches after the slave's branch. The bench takes that phase from three runs, each timed against a rising ck0 edge:
+
+- A deck of the divider branch, div8 and the CKDIV loads, with cestrel_codebuf, cestrel_pd and cestrel_clkdet on transistors and the logic's clock input as the 4-fin inverters of the div8 bench. div8 has no operating point, so the supply ramps from zero. The deck gives the falling CKDIV edge and the falling edge of the code buffer's local clock (ck_local), and fails unless the last two CKDIV falls lie eight periods apart and agree within 0.5 ps.
+- The context deck at the fitted code, which gives the falling node C of the slave. It is moved by the fine delay from the fitted code to the code below the boundary, because the units load node C.
+- The calibration deck of the crossing decks (``benches/crossing.py``), with ck_local measured as well, which gives the bank line transition after ck_local.
+
+The update phase is the bank line transition less the slave's falling node C, wrapped into one period, and is negative when the lines switch first. The crossing decks take CKDIV from an ideal source, so they are placed by ck_local and the difference between that source and the divider's own edge drops out. The exchange at the boundary that the dither run crosses is then run alone in the crossing decks at that phase, up and down, with the bank inputs 30 ps ahead of FON and FOFF in the upward exchange and 30 ps behind them in the downward one. jump_ps is the largest change of delay from one edge to the next of either polarity, and it is given in fine steps of the boundary step of the sweep as well. The model puts it on the first rising edge after each exchange.
+
+.. list-table:: Update phase and exchange jump at 4.0 GHz (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - CKDIV fall after ck0 (ps)
+     - ck_local fall after ck0 (ps)
+     - Bank line after ck_local (ps)
+     - Slave node C after ck0 (ps)
+     - Update phase (ps)
+     - Boundary (f)
+     - Upward, downward exchange (ps)
+     - jump_ps (ps)
+     - Fine steps
+   * - tt
+     - 61.6
+     - 82.1
+     - 30.4
+     - 33.9
+     - +78.5
+     - 111 to 112
+     - +0.016, +0.013
+     - 0.016
+     - 0.12
+   * - ss_hot
+     - 85.6
+     - 113.9
+     - 42.7
+     - 37.5
+     - +119.2
+     - 79 to 80
+     - -0.328, +0.456
+     - 0.456
+     - 2.99
+   * - ff_cold
+     - 46.2
+     - 61.9
+     - 22.3
+     - 31.5
+     - +52.8
+     - 127 to 128
+     - -0.013, -0.013
+     - 0.013
+     - 0.10
+
+At tt and ff_cold the lines switch 53 to 79 ps after the slave's falling node C, and no edge moves by more than 0.02 ps. The slower divider at ss_hot moves them to within a few ps of the next rising node C, half a period later, and the downward exchange moves one falling input edge by 0.46 ps there. The dither row stays met at every corner with the measured jump.
+
+The phase at ss_hot lies on the flank of a second window. ``python3 benches/crossing.py`` with the header and cells of the ss_hot run (exchange between f = 63 and 64 at tap 0, commit c0fdbe7) gave the jumps below, with the offset counted from the falling node C as in the table above.
+
+.. list-table:: Exchange jump near the rising node C at ss_hot (schematic, ps)
+   :header-rows: 1
+
+   * - Offset (ps)
+     - +90
+     - +100
+     - +110
+     - +119
+     - +130
+     - +140
+     - +155
+     - +170
+   * - Upward exchange
+     - -0.02
+     - -0.02
+     - -0.02
+     - -0.27
+     - -1.11
+     - -0.72
+     - +0.02
+     - -0.03
+   * - Downward exchange
+     - +0.02
+     - +0.01
+     - +0.01
+     - +0.38
+     - +1.29
+     - +0.80
+     - -0.02
+     - -0.05
+
+About 10 ps more divider or code buffer delay at ss_hot would therefore move an edge by about 1.3 ps, over the 1 ps of the dither row without any dither. The CKDIV load of the logic is a stand-in until the logic flow exists, and a heavier clock input delays CKDIV toward that window. Row crossing_jump stays listed in ``signoff/pending``.
 
 Plots
 -----
