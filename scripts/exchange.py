@@ -189,7 +189,7 @@ def exchange_jump(jumps, step_ps):
     """Largest jump per edge of the upward and downward exchange, as a size in ps and in fine
     steps, with the exchange and the edge polarity that showed it."""
     if not step_ps > 0:
-        raise mf.FitError(f"fine step of {step_ps} ps at the boundary is not positive")
+        raise mf.FitError(f"mean fine step of {step_ps} ps is not positive")
     worst = None
     for direction in ("up", "down"):
         if direction not in jumps:
@@ -231,7 +231,8 @@ def measure(work, header, netlist, vdd, coarse, point_fine, fine, context_table,
     offset = update_offset(divider["local_ps"], calibration["line"] - calibration["local"], node_c, period_ps)
     timing = crossing.crossing_timing(calibration)
     search = crossing.swap_search(folder, header, netlist, unit, vdd, exchange, timing, [offset])
-    result = exchange_jump(search[offset], fine[boundary] - fine[boundary - 1])
+    # A faulty line can step back at the boundary, so the jump is counted in mean fine steps.
+    result = exchange_jump(search[offset], (fine[mf.FINE_MAX] - fine[0]) / mf.FINE_MAX)
     result.update({"offset_ps": offset, "boundary": boundary, "ckdiv_ps": divider["ckdiv_ps"],
                    "local_ps": divider["local_ps"], "line_ps": calibration["line"] - calibration["local"],
                    "node_c_ps": node_c, "up_ps": search[offset]["up"][0], "down_ps": search[offset]["down"][0]})
