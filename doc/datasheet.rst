@@ -510,7 +510,7 @@ jump_ps is the jump that a bank exchange puts on the slave at the update phase t
 - The context deck at the fitted code, which gives the falling node C of the slave. It is moved by the fine delay from the fitted code to the code below the boundary, because the units load node C.
 - The calibration deck of the crossing decks (``benches/crossing.py``), with ck_local measured as well, which gives the bank line transition after ck_local.
 
-The update phase is the bank line transition less the slave's falling node C, wrapped into one period, and is negative when the lines switch first. The crossing decks take CKDIV from an ideal source, so they are placed by ck_local and the difference between that source and the divider's own edge drops out. The exchange at the boundary that the dither run crosses is then run alone in the crossing decks at that phase, up and down, with the bank inputs 30 ps ahead of FON and FOFF in the upward exchange and 30 ps behind them in the downward one. jump_ps is the largest change of delay from one edge to the next of either polarity, and the model puts it on the first rising edge after each exchange. The bench also prints it in mean fine steps of the sweep (jump_steps). The runs in the table divided by the boundary step of the sweep instead (0.1370, 0.1525 and 0.1272 ps), which a faulty line can make negative. In mean fine steps the same jumps come to 0.11, 3.07 and 0.08, computed from the printed jump_ps and fine_range_ps. A second ss_hot run at commit f081a5e, which counts in mean fine steps, printed jump_steps = 3.07 with every other figure above unchanged.
+The update phase is the bank line transition less the slave's falling node C, wrapped into one period, and is negative when the lines switch first. The crossing decks take CKDIV from an ideal source, so they are placed by ck_local and the difference between that source and the divider's own edge drops out. The exchange at the boundary that the dither run crosses is then run alone in the crossing decks at that phase, up and down, with the bank inputs 30 ps ahead of FON and FOFF in the upward exchange and 30 ps behind them in the downward one. jump_ps is the largest change of delay from one edge to the next of either polarity, and the model puts it on the first rising edge after each exchange. The bench also prints it in mean fine steps of the sweep (jump_steps). The runs in the table divided by the boundary step of the sweep instead (0.1370, 0.1525 and 0.1272 ps), which a faulty line can make negative. In mean fine steps the same jumps come to 0.11, 3.07 and 0.08, computed from the printed jump_ps and fine_range_ps. A second ss_hot run at commit f081a5e, which counts in mean fine steps, printed jump_steps = 3.07 with the same jump, update phase, dither and lock times in 5.9 minutes.
 
 .. list-table:: Update phase and exchange jump at 4.0 GHz (schematic)
    :header-rows: 1
