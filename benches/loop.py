@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import functools
 import os
 import pathlib
 import re
@@ -456,10 +455,9 @@ def main():
     # The fit runs before the loop, so that a failed fit costs no loop run. Its
     # sweep is held to one deck at a time, because every bench here keeps to one
     # ngspice process and the loop runs of all corners share the CI machine.
-    modelfit.run_sweep = functools.partial(modelfit.run_sweep, parallel=1)
     (work / "fit").mkdir(exist_ok=True)
     fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, float(os.environ["SIGNOFF_VDD"]),
-                                   period_ps=PERIOD * 1e12, span=FIT_SPAN)
+                                   period_ps=PERIOD * 1e12, span=FIT_SPAN, parallel=1)
     fit_minutes = (time.time() - started) / 60 - search_minutes
     params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
 

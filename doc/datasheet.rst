@@ -596,10 +596,12 @@ About 10 ps more divider or code buffer delay at ss_hot would therefore move an 
 Plots
 -----
 
-Both plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). ``make transistor-loop`` makes the second one again from a fresh run at tt, and ``make loop`` plots lock from reset on the model to ``doc/plots/lock_from_reset.png``.
+The first two plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). ``make transistor-loop`` makes the second one again from a fresh run at tt. The third, ``doc/plots/lock_from_reset.png``, is drawn by ``make loop`` (``scripts/lock_from_reset.py``) from the model with the tt parameter set in ``tests/cases``, and shows lock from reset at 3.0 and 4.0 GHz.
 
 .. image:: plots/tuning_curves.png
 
 .. image:: plots/lock_transient.png
+
+.. image:: plots/lock_from_reset.png
 
 .. include:: datasheet_tables.rst

@@ -669,18 +669,18 @@ def predict_lock(taps, fine, pd_offset_ps, period_ps):
 
 
 # LEAN FIT FOR THE LOOP BENCH
-def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8):
+def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8, parallel=2):
     """Model lock point and quarter-phase error at a code the loop bench has found.
 
     Measures the fine steps within span codes of (coarse, fine), the detector
     aperture and the slave delay in the loop's context at that code, and the DAC
     settling. Needs SIGNOFF_HEADER and SIGNOFF_NETLIST, writes only in work, and
-    runs at most two ngspice processes at once.
+    runs at most parallel ngspice processes at once.
     """
     work = pathlib.Path(work)
     spiceinit(work)
     low, high = max(0, fine - span), min(FINE_MAX, fine + span)
-    sweep = run_sweep(work, [(coarse, f) for f in range(low, high + 1)], vdd, "loopfit")
+    sweep = run_sweep(work, [(coarse, f) for f in range(low, high + 1)], vdd, "loopfit", parallel)
     flip, window, base, runs = aperture(work, coarse, fine, period_ps, vdd)
     shift = base["slave_ps"] - sweep[(coarse, fine)]
     offset = effective_offset(base["slave_ps"], base["excess_ps"], flip, period_ps)
