@@ -135,7 +135,7 @@ Review of the search, the model and the CI budget
      - The integral of the absolute phase error passes a model with one extra latency cycle (6.8%) and fails a correct model whose lock point sits half a step off (22%).
      - serious
      - Both runs start 2 codes below their own lock code, and the metric is the largest relative difference in the CKDIV cycles to the first move, the second move and the first reversal.
-     - loop bench row model_agreement; known-answer test of the metric in ``tests/test_measure.py``
+     - loop bench row model_agreement; known-answer test of the metric in ``tests/test_measure.py``, where one extra latency cycle fails
    * - T3
      - The planned two-run form took row 2 off transistors.
      - serious
@@ -165,7 +165,7 @@ Review of the search, the model and the CI budget
      - The block benches do not predict the loop: at the loop's lock codes the line bench reads the slave 0.3 to 0.8 ps off, and the master implies a detector offset of -1.6 to -2.4 ps against 0.3 ps in the pd bench.
      - serious
      - The causes were the wire loads on the segment ports and at the top level, kickback on the shared lines at each segment's own phase, and the detector's flip in its own context (``doc/design_notes.rst``, Model bench). The model bench measures the slave and the detector's flip in the loop's context.
-     - loop bench project rows on the model's lock code and quarter-phase error against the transistor loop
+     - loop bench project rows model_lock_code (one fine step) and model_quarter_phase (0.2 ps), the model's prediction from its own measurements against the transistor loop in the same run
    * - T9
      - The input buffer's 10 fF coupling node may carry about 0.15 ps rms of kT/C noise at ss_hot, its whole sub-budget.
      - moderate
