@@ -115,12 +115,14 @@ def table_rows(values, items, pending, stretch):
     return out
 
 
-def markdown(rows, report):
+def markdown(rows, report, ci_time=None):
     seconds = report.get("checks", {}).get("spec", {}).get("seconds")
     took = f", whose spec check took {seconds / 60:.0f} minutes" if seconds else ""
+    whole = (f" The whole `.ci/run` took {ci_time[0]:.0f} minutes of wall time and {ci_time[1]:.0f} CPU minutes "
+             f"(user and system, bash time) on 8 cores." if ci_time else "")
     lines = [BEGIN, "",
              f"Run: `signoff run signoff/cestrel.toml` from `.ci/run`, signoff {report.get('version', '?')}, "
-             f"verdict {report.get('verdict', '?')}{took}. The figure is the worst over the corners run.", "",
+             f"verdict {report.get('verdict', '?')}{took}.{whole} The figure is the worst over the corners run.", "",
              "| Row | Limit | Figure (corner) | Run | Status |", "|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['name']} | {row['limit']} | {row['figure']} | {row['kind']} | {row['status']} |")
@@ -145,7 +147,27 @@ def restructured(rows, report):
 
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
-LOOP_FIGURES = ["locked", "lock_ns", "qerr_ps", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max", "run_minutes"]
+LOOP_FIGURES = ["locked", "lock_ns", "qerr_ps", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max",
+                "fit_lock_fine", "fit_qerr_ps", "model_error_pct", "run_minutes"]
+TIME_LINE = re.compile(r"^(real|user|sys)\s+(\d+)m([0-9.]+)s$")
+
+
+# CI TIME
+def read_ci_time(path):
+    """Wall and CPU minutes (user plus system) from the bash time report of one .ci/run."""
+    try:
+        lines = [line.strip() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    minutes = {}
+    for line in lines[-3:]:
+        match = TIME_LINE.match(line)
+        if not match:
+            raise DatasheetError(f"{path}: '{line}' is not a line of a bash time report")
+        minutes[match.group(1)] = int(match.group(2)) + float(match.group(3)) / 60
+    if sorted(minutes) != ["real", "sys", "user"]:
+        raise DatasheetError(f"{path} does not end with the real, user and sys lines of a bash time report")
+    return minutes["real"], minutes["user"] + minutes["sys"]
 
 
 def loop_runs(run):
@@ -178,10 +200,11 @@ def device_counts():
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.stderr.write("usage: datasheet.py SIGNOFF_RUN_FOLDER\n")
+    if len(argv) not in (2, 3):
+        sys.stderr.write("usage: datasheet.py SIGNOFF_RUN_FOLDER [CI_TIME_REPORT]\n")
         return 2
     run = pathlib.Path(argv[1])
+    ci_time = read_ci_time(argv[2]) if len(argv) == 3 else None
     values = read_values(run / "spec" / "values.csv")
     report, items = read_report(run / "report.json")
     rows = table_rows(values, items, read_pending(), stretch_states(report))
@@ -190,7 +213,7 @@ def main(argv):
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
     if not pattern.search(readme):
         raise DatasheetError("README.md has no results markers")
-    (ROOT / "README.md").write_text(pattern.sub(lambda _: markdown(rows, report), readme))
+    (ROOT / "README.md").write_text(pattern.sub(lambda _: markdown(rows, report, ci_time), readme))
 
     counts = device_counts()
     generated = ROOT / "doc" / "datasheet_tables.rst"

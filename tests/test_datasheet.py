@@ -63,5 +63,35 @@ class InputTest(unittest.TestCase):
         self.assertEqual(datasheet.limit_text({"min": 10, "max": 40, "unit": "ns"}), "at least 10 and at most 40 ns")
 
 
+class CiTimeTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".log", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(pathlib.Path(handle.name).unlink)
+        return handle.name
+
+    def test_wall_and_cpu_minutes(self):
+        path = self.write("SIGNOFF OPEN\n\nreal\t48m30.000s\nuser\t250m0.000s\nsys\t10m30.000s\n")
+        wall, cpu = datasheet.read_ci_time(path)
+        self.assertAlmostEqual(wall, 48.5)
+        self.assertAlmostEqual(cpu, 260.5)
+
+    def test_user_and_sys_are_not_swapped_with_wall(self):
+        path = self.write("real\t10m0.000s\nuser\t60m0.000s\nsys\t0m30.000s\n")
+        wall, cpu = datasheet.read_ci_time(path)
+        self.assertLess(wall, cpu)
+
+    def test_missing_report_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_ci_time("/nonexistent/time.log")
+
+    def test_garbled_report_fails(self):
+        for text in ("real\t48m30s\nuser\tlong\nsys\t0m1.0s\n", "user\t1m0.0s\nsys\t0m1.0s\n",
+                     "real\t1m0.0s\nreal\t1m0.0s\nsys\t0m1.0s\n"):
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_ci_time(self.write(text))
+
+
 if __name__ == "__main__":
     unittest.main()
