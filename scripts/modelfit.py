@@ -257,6 +257,9 @@ def context_figures(table, vdd, period_ps, cycles):
     data = edges("ckd")
     excess = []
     for reference in references:
+        # A late ckd edge of the last reference can fall after the end of the run.
+        if reference + period_ps / 2 > time[-1]:
+            continue
         nearest = min(data, key=lambda t: abs(t - reference))
         excess.append(nearest - reference)
     excess = settled_mean(excess, 3, 0.1)

@@ -71,11 +71,11 @@ class Detector(unittest.TestCase):
 
 
 class Context(unittest.TestCase):
-    def table(self, q_levels):
+    def table(self, q_levels, first=50.0, excess=7.9 - 0.5):
         period, cycles = 250.0, 7
-        starts = [50.0 + period * k for k in range(cycles)]
+        starts = [first + period * k for k in range(cycles)]
         nodes = {"ck0": 0.0, "ck_master": 7.0, "ck_slave": 7.0, "ck_ref": 7.0, "ck_out0": 7.0,
-                 "xmaster.seg_in1": 14.9, "ck90": 69.1, "ckd": 7.0 + 7.9 + 249.5 - period,
+                 "xmaster.seg_in1": 14.9, "ck90": 69.1, "ckd": 7.0 + excess,
                  "out0": 27.5, "out90": 89.6}
         table = {}
         for node, offset in nodes.items():
@@ -103,6 +103,12 @@ class Context(unittest.TestCase):
         self.assertAlmostEqual(figures["resolve_ps"], 25.0, delta=0.5)
         self.assertIs(figures["more"], True)
         self.assertIs(mf.context_figures(self.table([0] * 8), 0.7, 250.0, 7)["more"], False)
+
+    def test_late_ckd_after_the_last_reference_is_not_taken_from_the_cycle_before(self):
+        # The last reference edge lies 11 ps before the end, and its ckd edge 12.3 ps after it.
+        for excess in (12.3, -12.3):
+            figures = mf.context_figures(self.table([1] * 8, first=307.0, excess=excess), 0.7, 250.0, 7)
+            self.assertAlmostEqual(figures["excess_ps"], excess, places=6)
 
     def test_toggling_decision_is_undecided(self):
         figures = mf.context_figures(self.table([0, 0, 0, 0, 1, 0, 1, 0]), 0.7, 250.0, 7)
