@@ -134,6 +134,7 @@ Further notes from building the model bench:
 - A relock was first judged while the drift kept ramping toward 40%. From coarse 0 at ss_hot, a delay drift of +32% put the lowest code's master delay above the period, and the restarted search armed on a "more" from the wrong-sign band and locked at two periods (3/62). A drift of that size lies far outside the corners, but it shows that nothing below the lowest code guards the start. The run now holds the drift 2% past the range end and counts a relock only on the lock point of the setting it chose.
 - At the product's own update phase the slave meets a second window of the bank exchange, behind its rising node C. The code buffer's lines follow the falling CKDIV edge through the divider branch, div8 and the code buffer (113.9 ps from ck0 to ck_local and 42.7 ps more to the bank line at ss_hot), while the slave's node C falls 37.5 ps after ck0. The lines therefore switch 52.8 ps after the falling node C at ff_cold, 78.5 ps at tt and 119.2 ps at ss_hot. At ss_hot that is a few ps ahead of the rising node C, and the downward exchange at f = 80 moves one falling input edge by 0.46 ps (3.0 fine steps), over the 2 steps of the crossing budget (model bench). The crossing decks place this window from about +115 to +150 ps at ss_hot, with 1.29 ps at +130 ps. The dither row holds at 0.82 ps, but about 10 ps more latency on the CKDIV path, for instance from the logic's clock input, would put an edge 1.3 ps off. Not mended yet. With the windows of the ss_hot crossing decks, an update about 30 ps earlier would place all three corners between the two windows, so a shorter CKDIV path to the code buffer is a candidate next to the driver and charge fixes listed under the code buffer.
 - The first run of the segment_fine_unit fault stopped the model bench before the dither run. With the 6-fin fine unit the delay steps back by 0.97 ps at the boundary, and the bench refused to count the exchange jump in that step, so the dither row was not measured at all. The jump is now counted in mean fine steps of the sweep. On a copy of the tree at commit 89da61b with the fault applied and the netlists made again, the model bench at tt then measured an exchange jump of 1.15 ps, because the exchange now swaps a 4-fin bank unit for the 6-fin fine unit, and the dither row missed with 1.492 ps.
+- In the first whole CI run with the fit inside the loop bench, the fit at ss_hot with wire loads doubled stopped with "edges not settled: -237.7 to 12.34". At its code ckd came 12.3 ps after the reference edge, and the last reference edge of the context run lay 11 ps before the end of the run, so its ckd edge fell outside the run and the skew was taken from the cycle before. The skew is now read only from reference edges at least half a period before the end, and a unit test places ckd 12.3 ps after the last reference edge in both signs.
 
 Model and logic bench
 ---------------------
