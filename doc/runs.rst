@@ -180,6 +180,59 @@ The search of commit b4eceee gave the jumps below, in ps for the upward and down
 
 To test the cause, a copy of the cestrel_codebuf netlist with 10-fin NMOS devices in the nine line drivers, matching their 10-fin PMOS devices, was run through the same search at ss_hot, at offsets of -35, -25 and -15 ps, from a short script (not committed). The worst jump fell from 1.04 to 0.61 ps, so the unequal drivers account for less than half of it, and the rest comes from the units' charge on C not cancelling while both lines move.
 
+A third set of copies changed the balance of the line drivers the other way, so that every line falls faster than it rises. The copies were made from the netlists of commit e8b9495 by a short script (not committed) that resizes the nine line drivers and the two predriver dummies and then calls track_states, calibrate and swap_search of ``benches/crossing.py``, as ``python3 benches/crossing.py --offsets=-35,-25,-15`` does, with the header that signoff writes for each corner. On the unchanged netlists the script gave the same ss_hot figures as the table above. The jumps, in ps for the upward and downward exchange, are divided by the local fine step of the line run at each corner (0.149 ps at ss_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line drivers (NMOS/PMOS fins)
+     - Corner
+     - -35 ps
+     - -25 ps
+     - -15 ps
+     - Worst (fine steps)
+   * - 6/10, as drawn
+     - ss_hot
+     - -0.55, -0.69
+     - +0.86, -1.04
+     - +0.63, -0.72
+     - 6.98
+   * - 10/8
+     - ss_hot
+     - -0.16, -0.28
+     - -0.24, -0.42
+     - -0.14, -0.19
+     - 2.79
+   * - 10/6
+     - ss_hot
+     - -0.05, -0.10
+     - +0.06, -0.12
+     - +0.05, -0.08
+     - 0.82
+   * - 10/6
+     - tt
+     - -0.08, -0.03
+     - +0.12, -0.03
+     - +0.03, -0.02
+     - 0.86
+   * - 10/6
+     - ff_cold
+     - +0.05, -0.00
+     - +0.14, -0.03
+     - +0.12, -0.06
+     - 0.98
+   * - 10/4
+     - ss_hot
+     - -0.45, -0.26
+     - -0.37, -0.22
+     - -0.04, -0.05
+     - 3.03
+
+With 10-fin NMOS and 6-fin PMOS devices the search meets the 2 fine steps of row crossing_jump at all three corners. The change is a swap of the fin counts in cestrel_codebuf: N17, N30, N43, N56, N69, N82, N95, N108 and N133 go from 6 to 10 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 go from 10 to 6, and the dummies N135 and N136 follow their drivers (6 and 10) to keep the predriver loads equal. It is not in the product, and two results hold it back:
+
+- The codebuf bench deck of commit e8b9495, run by hand at ss_hot on the same copies, gives exchange_skew_ps = 7.98 with 10/6 against 0.76 as drawn, over the 5 ps of row exchange_skew, because the falling line now leads the rising one at the 50% point on purpose.
+- The window behind a rising node C is smaller but still there. At +130 ps the 10/6 copy gives -0.27 and +0.46 ps (3.1 fine steps), against 1.29 ps as drawn (``doc/design_notes.rst``, model bench). Between -60 and +30 ps and at +115 and +145 ps no jump exceeds 0.12 ps.
+
 Numerical error of the crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
