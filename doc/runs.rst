@@ -180,7 +180,7 @@ The search of commit b4eceee gave the jumps below, in ps for the upward and down
 
 To test the cause, a copy of the cestrel_codebuf netlist with 10-fin NMOS devices in the nine line drivers, matching their 10-fin PMOS devices, was run through the same search at ss_hot, at offsets of -35, -25 and -15 ps, from a short script (not committed). The worst jump fell from 1.04 to 0.61 ps, so the unequal drivers account for less than half of it, and the rest comes from the units' charge on C not cancelling while both lines move.
 
-A third set of copies changed the balance of the line drivers the other way, so that every line falls faster than it rises. The copies were made from the netlists of commit e8b9495 by a short script (not committed) that resizes the nine line drivers and the two predriver dummies and then calls track_states, calibrate and swap_search of ``benches/crossing.py``, as ``python3 benches/crossing.py --offsets=-35,-25,-15`` does, with the header that signoff writes for each corner. On the unchanged netlists the script gave the same ss_hot figures as the table above. The jumps, in ps for the upward and downward exchange, are divided by the local fine step of the line run at each corner (0.149 ps at ss_hot).
+A third set of copies changed the balance of the line drivers the other way, so that every line falls faster than it rises. The copies were made from the netlists of commit e8b9495 by a short script (not committed) that resizes the nine line drivers and the two predriver dummies and then calls track_states, calibrate and swap_search of ``benches/crossing.py``, as ``python3 benches/crossing.py --offsets=-35,-25,-15`` does, with the header that signoff writes for each corner. On the unchanged netlists the script gave the same ss_hot figures as the table above. The jumps, in ps for the upward and downward exchange, are divided by the local fine step of the line run at each corner (about 0.143, 0.149 and 0.142 ps at tt, ss_hot and ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -226,12 +226,49 @@ A third set of copies changed the balance of the line drivers the other way, so 
      - -0.45, -0.26
      - -0.37, -0.22
      - -0.04, -0.05
-     - 3.03
+     - 3.04
+   * - 14/8
+     - ss_hot
+     - -0.01, -0.08
+     - -0.01, -0.11
+     - -0.04, -0.06
+     - 0.75
+   * - 14/8
+     - tt
+     - -0.06, -0.02
+     - +0.09, -0.01
+     - +0.04, -0.01
+     - 0.60
+   * - 14/8
+     - ff_cold
+     - +0.06, -0.03
+     - +0.14, -0.08
+     - +0.13, -0.09
+     - 0.99
 
-With 10-fin NMOS and 6-fin PMOS devices the search meets the 2 fine steps of row crossing_jump at all three corners. The change is a swap of the fin counts in cestrel_codebuf: N17, N30, N43, N56, N69, N82, N95, N108 and N133 go from 6 to 10 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 go from 10 to 6, and the dummies N135 and N136 follow their drivers (6 and 10) to keep the predriver loads equal. It is not in the product, and two results hold it back:
+With 10/6 and with 14/8 the search meets the 2 fine steps of row crossing_jump at all three corners, and 14/8 gives the best figure, 0.75 fine steps at ss_hot. For 14/8 the change in cestrel_codebuf is N17, N30, N43, N56, N69, N82, N95, N108 and N133 from 6 to 14 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 from 10 to 8 fins, and the predriver dummies N135 (PMOS) at 8 and N136 (NMOS) at 14, which keep the loads of fon_drive and foff_drive equal to those of the bank predrivers. For 10/6 the same devices take 10 and 6 fins. Neither change is in the product, for two reasons:
 
-- The codebuf bench deck of commit e8b9495, run by hand at ss_hot on the same copies, gives exchange_skew_ps = 7.98 with 10/6 against 0.76 as drawn, over the 5 ps of row exchange_skew, because the falling line now leads the rising one at the 50% point on purpose.
-- The window behind a rising node C is smaller but still there. At +130 ps the 10/6 copy gives -0.27 and +0.46 ps (3.1 fine steps), against 1.29 ps as drawn (``doc/design_notes.rst``, model bench). Between -60 and +30 ps and at +115 and +145 ps no jump exceeds 0.12 ps.
+- The falling line now leads at its 50% point on purpose, and that breaks row exchange_skew (5 ps). The codebuf bench deck of commit e8b9495, run by hand at ss_hot on the same copies, gave the exchange skews in the table below. For 14/8 it gave 5.79 ps at tt and 5.95 ps at ff_cold.
+- The window behind a rising node C is smaller but still there. At +130 ps the copies give 0.46 ps (10/6) and 0.42 ps (14/8), about 3 fine steps, against 1.29 ps as drawn (``doc/design_notes.rst``, model bench). For 10/6, a wider search at -60, -45, -5, 0, +15, +30, +115 and +145 ps gave no jump above 0.12 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line drivers (NMOS/PMOS fins)
+     - exchange_skew_ps at ss_hot
+     - Jump at +130 ps (ps)
+   * - 6/10, as drawn
+     - 0.76
+     - 1.29
+   * - 10/8
+     - 4.63
+     - -0.55, +0.71
+   * - 10/6
+     - 7.98
+     - -0.27, +0.46
+   * - 14/8
+     - 6.02
+     - -0.30, +0.42
 
 Numerical error of the crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
