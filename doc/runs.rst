@@ -245,11 +245,29 @@ A third set of copies changed the balance of the line drivers the other way, so 
      - +0.14, -0.08
      - +0.13, -0.09
      - 0.99
+   * - 20/12
+     - ss_hot
+     - -0.12, -0.14
+     - -0.18, -0.21
+     - -0.09, -0.10
+     - 1.43
+   * - 20/12
+     - tt
+     - +0.03, +0.04
+     - +0.05, -0.07
+     - +0.01, -0.02
+     - 0.48
+   * - 20/12
+     - ff_cold
+     - +0.02, -0.01
+     - +0.05, -0.04
+     - +0.10, -0.08
+     - 0.68
 
-With 10/6 and with 14/8 the search meets the 2 fine steps of row crossing_jump at all three corners, and 14/8 gives the best figure, 0.75 fine steps at ss_hot. For 14/8 the change in cestrel_codebuf is N17, N30, N43, N56, N69, N82, N95, N108 and N133 from 6 to 14 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 from 10 to 8 fins, and the predriver dummies N135 (PMOS) at 8 and N136 (NMOS) at 14, which keep the loads of fon_drive and foff_drive equal to those of the bank predrivers. For 10/6 the same devices take 10 and 6 fins. Neither change is in the product, for two reasons:
+With 10/6, 14/8 and 20/12 the search meets the 2 fine steps of row crossing_jump at all three corners, and 14/8 gives the smallest jump, 0.75 fine steps at ss_hot. Only 20/12 also keeps row exchange_skew (below). For 14/8 the change in cestrel_codebuf is N17, N30, N43, N56, N69, N82, N95, N108 and N133 from 6 to 14 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 from 10 to 8 fins, and the predriver dummies N135 (PMOS) at 8 and N136 (NMOS) at 14, which keep the loads of fon_drive and foff_drive equal to those of the bank predrivers. For 10/6 the same devices take 10 and 6 fins. For 20/12 they take 20 and 12 fins, so the predriver (3-fin NMOS, 2-fin PMOS) drives twice the gate load it drives now. None of these changes is in the product, because the corners could not be rerun with them, and two results limit them:
 
-- The falling line now leads at its 50% point on purpose, and that breaks row exchange_skew (5 ps). The codebuf bench deck of commit e8b9495, run by hand at ss_hot on the same copies, gave the exchange skews in the table below. For 14/8 it gave 5.79 ps at tt and 5.95 ps at ff_cold.
-- The window behind a rising node C is smaller but still there. At +130 ps the copies give 0.46 ps (10/6) and 0.42 ps (14/8), about 3 fine steps, against 1.29 ps as drawn (``doc/design_notes.rst``, model bench). For 10/6, a wider search at -60, -45, -5, 0, +15, +30, +115 and +145 ps gave no jump above 0.12 ps.
+- The falling line now leads at its 50% point on purpose, and that breaks row exchange_skew (5 ps) for 10/6 and 14/8. The codebuf bench deck of commit e8b9495, run by hand at ss_hot on the same copies, gave the exchange skews in the table below. For 14/8 it gave 5.79 ps at tt and 5.95 ps at ff_cold, and for 20/12 4.47 ps at tt and 4.87 ps at ff_cold.
+- The window behind a rising node C is smaller but still there. At +130 ps the copies give 0.46 ps (10/6), 0.42 ps (14/8) and 0.51 ps (20/12), about 3 fine steps, against 1.29 ps as drawn (``doc/design_notes.rst``, model bench). For 10/6, a wider search at -60, -45, -5, 0, +15, +30, +115 and +145 ps gave no jump above 0.12 ps.
 
 .. list-table::
    :header-rows: 1
@@ -269,6 +287,11 @@ With 10/6 and with 14/8 the search meets the 2 fine steps of row crossing_jump a
    * - 14/8
      - 6.02
      - -0.30, +0.42
+   * - 20/12
+     - 3.60
+     - -0.48, +0.51
+
+The DAC settling, the line figures and the loop were not rerun with any copy, and the larger drivers add drain capacitance to the fine line that the DAC drives.
 
 Numerical error of the crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
