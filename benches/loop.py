@@ -18,7 +18,7 @@ FINE_MAX = 143
 ROOM_FINE = 107     # a lock point above this f tries the setting above
 WARM_OFFSET = 2
 RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
-HOLD_CYCLES = 10
+HOLD_CYCLES = 7     # LOCK rises on the reversal, so the run shows the next move and one settled cycle
 SEED = 1
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -176,14 +176,22 @@ def loop_deck(coarse, fine, behavioural, vvp):
 
 
 # RUNS
-def run_ngspice(deck_path, log_path):
+def start_ngspice(deck_path, log_path):
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+        return subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
                                 stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(process, deck_path, log_path):
+    returncode = process.wait()
     text = pathlib.Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or ERROR.search(text):
+    if returncode != 0 or ERROR.search(text):
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
     return text
+
+
+def run_ngspice(deck_path, log_path):
+    return finish_ngspice(start_ngspice(deck_path, log_path), deck_path, log_path)
 
 
 def decision(work, coarse, fine, behavioural, count):
@@ -210,21 +218,34 @@ def decision(work, coarse, fine, behavioural, count):
 
 
 # SEARCH
-def find_lock_point(read):
-    """Lock point (coarse, f) by the search of the product, and the codes read.
+MARGIN_PS = 5.0     # a code predicted this far from the detector threshold is not read
+
+
+def find_lock_point(read, predict=None, seen=None):
+    """Lock point (coarse, f) by the search of the product, the codes read and the codes predicted.
 
     read(coarse, fine) gives the detector decision (True asks for more delay)
     and the excess 4 D_seg - T in ps. The coarse scan and the room rule are
     those of the logic. Inside a setting the lowest f that reads "less" is
-    found from an estimate, which the excesses give because the fine
-    characteristic is common to every setting, and is then confirmed by the
-    decisions on both sides of it.
+    found from an estimate and confirmed by the decisions on both sides of it.
+    predict(coarse, fine, seen), where given, estimates the excess from the
+    codes read so far, and a code whose estimate lies MARGIN_PS or more from
+    the threshold takes its decision from the estimate unread.
     """
-    seen = {}
+    seen = {} if seen is None else seen
+    predicted = {}
 
-    def at(coarse, fine):
-        if (coarse, fine) not in seen:
-            seen[(coarse, fine)] = read(coarse, fine)
+    def at(coarse, fine, exact=False):
+        if (coarse, fine) in seen:
+            return seen[(coarse, fine)]
+        if (coarse, fine) in predicted and not exact:
+            return predicted[(coarse, fine)]
+        guess = predict(coarse, fine, seen) if predict and not exact else None
+        if guess is not None and abs(guess) >= MARGIN_PS:
+            predicted[(coarse, fine)] = (guess < 0, guess)
+            return predicted[(coarse, fine)]
+        predicted.pop((coarse, fine), None)
+        seen[(coarse, fine)] = read(coarse, fine)
         return seen[(coarse, fine)]
 
     # COARSE SCAN
@@ -246,60 +267,80 @@ def find_lock_point(read):
         raise BenchError(f"no lock point inside coarse setting {coarse}")
 
     # FINE SEARCH
-    fine = lowest_less(at, seen, coarse, coarse)
+    fine = lowest_less(at, seen, predicted, coarse, coarse, predict)
 
     # ROOM
     if fine > ROOM_FINE and coarse < 7 and at(coarse + 1, 0)[0]:
-        fine_above = lowest_less(at, seen, coarse + 1, coarse)
+        fine_above = lowest_less(at, seen, predicted, coarse + 1, coarse, predict)
         if room(fine_above) > room(fine):
             coarse, fine = coarse + 1, fine_above
-    return coarse, fine, seen
+    return coarse, fine, seen, predicted
 
 
 def room(fine):
     return min(fine, FINE_MAX - fine)
 
 
-def lowest_less(at, seen, coarse, reference):
+def lowest_less(at, seen, predicted, coarse, reference, predict=None):
     """Lowest f of a setting that reads "less", with its own f = 0 read as "more".
 
-    The estimate takes the excess at f = 0 of this setting and the fine
-    characteristic measured in the reference setting. The top code of a
-    setting above the scan's choice is taken as "less" unread, because its
-    delay exceeds that of the chosen setting's top code.
+    The estimate takes the prediction where one is given, else the excess at
+    f = 0 of this setting and the fine characteristic measured in the
+    reference setting. The top code of a setting above the scan's choice is
+    taken as "less" unread, because its delay exceeds that of the chosen
+    setting's top code. The two codes that decide the result are always read.
     """
     def known():
-        decided = {f: more for (c, f), (more, _) in seen.items() if c == coarse}
+        decided = {f: more for (c, f), (more, _) in list(predicted.items()) + list(seen.items()) if c == coarse}
         decided.setdefault(FINE_MAX, False)
-        low = max(f for f, more in decided.items() if more)
-        high = min(f for f, more in decided.items() if not more and f > low)
+        low = max((f for f, more in decided.items() if more), default=None)
+        high = min((f for f, more in decided.items() if not more and f > (low or 0)), default=None)
+        if low is None or high is None:
+            raise BenchError(f"coarse {coarse} holds no code that reads \"more\" below one that reads \"less\"")
         return low, high
 
     low, high = known()
-    probe = estimate(seen, coarse, reference, low, high)
-    stride = 1
-    walking = None
-    while high - low > 1:
-        probe = min(max(probe, low + 1), high - 1)
-        more = at(coarse, probe)[0]
+    while True:
+        probe = estimate(seen, coarse, reference, low, high, predict)
+        stride = 1
+        walking = None
+        while high - low > 1:
+            probe = min(max(probe, low + 1), high - 1)
+            more = at(coarse, probe)[0]
+            low, high = known()
+            if predict:
+                probe = estimate(seen, coarse, reference, low, high, predict)
+            elif walking is None or walking == more:
+                walking = more
+                probe = probe + stride if more else probe - stride
+                stride *= 2
+            else:
+                walking = "bisect"
+                probe = (low + high) // 2
+        unread = [fine for fine in (low, high) if (coarse, fine) in predicted]
+        if not unread:
+            break
+        for fine in unread:
+            at(coarse, fine, exact=True)
         low, high = known()
-        if walking is None or walking == more:
-            walking = more
-            probe = probe + stride if more else probe - stride
-            stride *= 2
-        else:
-            walking = "bisect"
-            probe = (low + high) // 2
+
+    read_more = [f for (c, f), (more, _) in seen.items() if c == coarse and more]
+    read_less = [f for (c, f), (more, _) in seen.items() if c == coarse and not more]
+    for (c, f), (more, excess) in predicted.items():
+        if c == coarse and (more and any(f >= g for g in read_less) or not more and any(f <= g for g in read_more)):
+            raise BenchError(f"coarse {c} f {f} predicted at {excess:+.2f} ps contradicts the codes read")
     return high
 
 
-def estimate(seen, coarse, reference, low, high):
+def estimate(seen, coarse, reference, low, high, predict=None):
     """First f in (low, high] whose excess is expected to reach the detector threshold."""
     shape = sorted((f, excess) for (c, f), (_, excess) in seen.items() if c == reference)
-    if not shape or shape[0][0] != 0 or (coarse, 0) not in seen:
+    if not predict and (not shape or shape[0][0] != 0 or (coarse, 0) not in seen):
         return (low + high) // 2
 
     def excess_at(fine):
+        if predict:
+            return predict(coarse, fine, seen)
         for (f0, s0), (f1, s1) in zip(shape, shape[1:]):
             if f0 <= fine <= f1:
                 return seen[(coarse, 0)][1] + s0 + (s1 - s0) * (fine - f0) / (f1 - f0) - shape[0][1]
@@ -324,6 +365,58 @@ def estimate(seen, coarse, reference, low, high):
         if predicted is not None and predicted >= threshold:
             return fine
     return (low + high) // 2
+
+
+class Predictor:
+    """Excess 4 D_seg - T at any code from one-segment sweeps, shifted onto the nearest code read.
+
+    The sweep has neither the replica nor the other segments switching, so
+    its delays are offset from the master's by a few ps, and the offset is
+    taken from a code read on the top deck, preferably in the same setting.
+    sweep(codes) gives the segment delay in ps of each code.
+    """
+    GRID = [*range(0, FINE_MAX, 16), FINE_MAX]
+
+    def __init__(self, sweep):
+        self.sweep = sweep
+        self.delays = {}
+
+    def measure(self, codes):
+        codes = [code for code in codes if code not in self.delays]
+        if codes:
+            measured = self.sweep(codes)
+            missing = [code for code in codes if code not in measured]
+            if missing:
+                raise BenchError(f"the sweep gave no delay at {missing[0]}")
+            self.delays.update({code: measured[code] for code in codes})
+
+    def segment(self, coarse, fine):
+        if (coarse, fine) in self.delays:
+            return self.delays[(coarse, fine)]
+        self.measure([(coarse, f) for f in self.GRID])
+        for f0, f1 in zip(self.GRID, self.GRID[1:]):
+            if f0 <= fine <= f1:
+                d0, d1 = self.delays[(coarse, f0)], self.delays[(coarse, f1)]
+                return d0 + (d1 - d0) * (fine - f0) / (f1 - f0)
+        raise BenchError(f"f = {fine} lies outside 0 to {FINE_MAX}")
+
+    def first_code(self, period_ps):
+        """Code at which four segments of the sweep come nearest the period, from the ends of each setting."""
+        self.measure([(coarse, fine) for coarse in range(8) for fine in (0, FINE_MAX)])
+        for coarse in range(8):
+            low, high = self.delays[(coarse, 0)], self.delays[(coarse, FINE_MAX)]
+            if 4 * high >= period_ps:
+                fine = round(FINE_MAX * (period_ps / 4 - low) / (high - low)) if 4 * low < period_ps else 0
+                return coarse, min(max(fine, 0), FINE_MAX)
+        return 7, FINE_MAX
+
+    def __call__(self, coarse, fine, seen):
+        anchors = [code for code, (_, excess) in seen.items() if abs(excess) < PERIOD * 1e12 / 4]
+        if not anchors:
+            return None
+        anchor = min(anchors, key=lambda code: (code[0] != coarse, abs(code[0] - coarse), abs(code[1] - fine)))
+        offset = seen[anchor][1] - 4 * self.segment(*anchor)
+        return 4 * self.segment(coarse, fine) + offset
 
 
 def compile_host(work):
@@ -438,42 +531,53 @@ def main():
 
     # LOCK POINT
     count = 0
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
     def read(coarse, fine):
         nonlocal count
         count += 1
         return decision(work, coarse, fine, behavioural, count)
 
-    coarse, lock_fine, seen = find_lock_point(read)
+    def sweep(codes):
+        return modelfit.run_sweep(work, codes, vdd, f"search_{len(predictor.delays):03d}", parallel=1)
+
+    predictor = Predictor(sweep)
+    first = predictor.first_code(PERIOD * 1e12)
+    coarse, lock_fine, seen, predicted = find_lock_point(read, predictor, {first: read(*first)})
     for (setting, fine), (more, excess) in sorted(seen.items()):
         print(f"search: coarse {setting} f {fine} reads {'more' if more else 'less'}, 4 D_seg - T {excess:+.2f} ps",
               file=sys.stderr)
+    for (setting, fine), (more, excess) in sorted(predicted.items()):
+        print(f"search: coarse {setting} f {fine} predicted {'more' if more else 'less'}, "
+              f"4 D_seg - T {excess:+.1f} ps", file=sys.stderr)
     warm = max(0, lock_fine - WARM_OFFSET)
     search_minutes = (time.time() - started) / 60
 
-    # MODEL FIT
-    # The fit runs before the loop, so that a failed fit costs no loop run. Its
-    # sweep is held to one deck at a time, because every bench here keeps to one
-    # ngspice process and the loop runs of all corners share the CI machine.
-    (work / "fit").mkdir(exist_ok=True)
-    fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, float(os.environ["SIGNOFF_VDD"]),
-                                   period_ps=PERIOD * 1e12, span=FIT_SPAN, parallel=1)
-    fit_minutes = (time.time() - started) / 60 - search_minutes
-    params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
-
-    # TRANSISTOR LOOP
+    # TRANSISTOR LOOP AND MODEL FIT
+    # The fit runs beside the loop, one deck at a time, and a failed fit stops the loop.
     vvp = compile_host(work)
     deck = work / "loop.sp"
     deck.write_text(loop_deck(coarse, warm, behavioural, vvp))
-    run_ngspice(deck, work / "loop.log")
+    loop_run = start_ngspice(deck, work / "loop.log")
+    try:
+        (work / "fit").mkdir(exist_ok=True)
+        fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, vdd,
+                                       period_ps=PERIOD * 1e12, span=FIT_SPAN, parallel=1)
+        fit_minutes = (time.time() - started) / 60 - search_minutes
+        params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
+    except BaseException:
+        loop_run.kill()
+        loop_run.wait()
+        raise
+    finish_ngspice(loop_run, deck, work / "loop.log")
 
     names = ["v(out0)", "v(out90)", "v(mon_lock)"] + [f"v({name})" for name in CODE_NAMES]
     table = measure.read_table(work / "loop.txt", names)
     table = {"time": table["time"], "out0": table["v(out0)"], "out90": table["v(out90)"],
              "lock": table["v(mon_lock)"], **{name: table[f"v({name})"] for name in CODE_NAMES}}
-    figures = measure.loop_figures(table, float(os.environ["SIGNOFF_VDD"]), PERIOD, CODE_NAMES)
-    figures.update({"search_runs": len(seen), "lock_coarse": coarse, "lock_fine": lock_fine,
-                    "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
+    figures = measure.loop_figures(table, vdd, PERIOD, CODE_NAMES)
+    figures.update({"search_runs": len(seen), "search_predicted": len(predicted), "lock_coarse": coarse,
+                    "lock_fine": lock_fine, "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
 
     # MODEL RUN
     # The static search can differ from the running loop by a code, so the model

@@ -1,5 +1,6 @@
 """Edge timing and lock figures from ngspice wrdata tables."""
 
+import bisect
 import math
 
 
@@ -75,8 +76,8 @@ def paired_delays(reference_edges, signal_edges, window):
 # LOCK
 def sample_code(time, bits, at, level):
     """Unsigned code of bit traces (most significant first) sampled at one time."""
-    index = next((i for i, t in enumerate(time) if t >= at), None)
-    if index is None:
+    index = bisect.bisect_left(time, at)
+    if index == len(time):
         raise MeasureError(f"no sample at or after {at}")
     code = 0
     for trace in bits:
@@ -96,34 +97,56 @@ def lock_start(time, lock, level):
     return time[0] if start is None else start
 
 
-def loop_figures(table, vdd, period, code_names):
-    """Lock flag, static quarter-phase error and code spread from a whole-loop table."""
+def loop_figures(table, vdd, period, code_names, settle_edges=4):
+    """Lock flag, static quarter-phase error and code spread from a whole-loop table.
+
+    The static error weights each code of the dither equally, so it does not
+    depend on where in the dither the run stops. Edges within settle_edges
+    after a code change are left out, because vfine is still moving.
+    """
     level = vdd / 2
     time = table["time"]
     figures = {"locked": 0}
     start = lock_start(time, table["lock"], level)
     if start is None:
         return figures
-    edges0 = [t for t in crossings(time, table["out0"], level) if t >= start]
-    edges90 = [t for t in crossings(time, table["out90"], level) if t >= start]
-    if len(edges0) < 2:
-        raise MeasureError("fewer than two OUT0 edges after lock")
     bits = [table[name] for name in code_names]
+    edges0 = crossings(time, table["out0"], level)
     codes = [sample_code(time, bits, edge, level) for edge in edges0]
-    delays = paired_delays(edges0, edges90, period)
-    if not delays:
-        raise MeasureError("no OUT90 edge follows OUT0 within a period after lock")
-    error = sum(delays) / len(delays) - period / 4
+    settled = settled_edges(codes, settle_edges)
+    locked = [index for index, edge in enumerate(edges0) if edge >= start]
+    if len(locked) < 2:
+        raise MeasureError("fewer than two OUT0 edges after lock")
+    edges90 = [t for t in crossings(time, table["out90"], level) if t >= start]
+    by_code = {}
+    for index in locked:
+        delay = paired_delays([edges0[index]], edges90, period)
+        if settled[index] and delay:
+            by_code.setdefault(codes[index], []).append(delay[0])
+    codes = [codes[index] for index in locked]
+    figures.update({"code_min": min(codes), "code_max": max(codes), "lock_ns": start * 1e9})
+    if max(codes) - min(codes) > 1:
+        return figures
+    if not by_code:
+        raise MeasureError("no settled OUT0 edge with an OUT90 edge within a period after lock")
+    error = sum(sum(delays) / len(delays) for delays in by_code.values()) / len(by_code) - period / 4
     figures.update({
-        "locked": 1 if max(codes) - min(codes) <= 1 else 0,
-        "lock_ns": start * 1e9,
+        "locked": 1,
         "qerr_abs_ps": abs(error) * 1e12,
         "qerr_ps": error * 1e12,
-        "locked_cycles": len(delays),
-        "code_min": min(codes),
-        "code_max": max(codes),
+        "locked_cycles": sum(len(delays) for delays in by_code.values()),
     })
     return figures
+
+
+def settled_edges(codes, count):
+    """For each edge, whether the code has held for at least count edges before it."""
+    settled = []
+    held = 0
+    for index, code in enumerate(codes):
+        held = held + 1 if index and code == codes[index - 1] else 0
+        settled.append(held >= count)
+    return settled
 
 
 # STEP RESPONSE

@@ -40,7 +40,7 @@ class SearchTest(unittest.TestCase):
         for offset in (-2.4, 0.0, 0.3, 2.0):
             for bow in (-3.0, 0.0, 3.0):
                 line = Line(42.0, offset=offset, bow=bow)
-                coarse, fine, _ = loop.find_lock_point(line.read)
+                coarse, fine, *_ = loop.find_lock_point(line.read)
                 self.assertEqual((coarse, fine), (1, line.lowest_less(1)), (offset, bow))
 
     def test_fewer_decks_than_bisection(self):
@@ -63,7 +63,7 @@ class SearchTest(unittest.TestCase):
 
     def test_room_not_tried_at_or_below_107(self):
         line = Line(42.0, coarse_step=11.0)
-        coarse, fine, _ = loop.find_lock_point(line.read)
+        coarse, fine, *_ = loop.find_lock_point(line.read)
         self.assertEqual((coarse, fine), (1, 87))
         self.assertNotIn((2, 0), line.reads)
 
@@ -84,6 +84,64 @@ class SearchTest(unittest.TestCase):
         line = Line(12.0, coarse_step=1.0, fine_step=0.01)
         with self.assertRaises(loop.BenchError):
             loop.find_lock_point(line.read)
+
+
+def sweep_of(line, bias=-4.0, slope_error=0.0):
+    """Segment delays as a one-segment sweep would give them: offset, and with a fine slope off by a fraction."""
+    def sweep(codes):
+        return {(c, f): line.segments(c, f) / 4 + bias + slope_error * line.fine_step * f for c, f in codes}
+    return sweep
+
+
+def predicted_search(line, **sweep_options):
+    predictor = loop.Predictor(sweep_of(line, **sweep_options))
+    first = predictor.first_code(PERIOD_PS)
+    return loop.find_lock_point(line.read, predictor, {first: line.read(*first)})
+
+
+class PredictedSearchTest(unittest.TestCase):
+    def test_same_lock_point_as_reading_every_code(self):
+        for base, coarse_step in ((42.0, 11.0), (48.0, 11.0), (50.35, 11.0), (50.35, 20.0), (22.0, 10.0)):
+            for offset in (-2.4, 0.0, 2.0):
+                plain = Line(base, coarse_step=coarse_step, offset=offset)
+                guided = Line(base, coarse_step=coarse_step, offset=offset)
+                expected = loop.find_lock_point(plain.read)[:2]
+                self.assertEqual(predicted_search(guided)[:2], expected, (base, coarse_step, offset))
+
+    def test_fewer_decks(self):
+        plain, guided = Line(48.0), Line(48.0)
+        loop.find_lock_point(plain.read)
+        predicted_search(guided)
+        self.assertLess(len(set(guided.reads)), len(set(plain.reads)))
+        self.assertLessEqual(len(set(guided.reads)), 6)
+
+    def test_deciding_codes_are_read(self):
+        line = Line(42.0, offset=0.3)
+        coarse, fine, seen, predicted = predicted_search(line)
+        self.assertIn((coarse, fine), seen)
+        self.assertIn((coarse, fine - 1), seen)
+        self.assertTrue(seen[(coarse, fine - 1)][0])
+        self.assertFalse(seen[(coarse, fine)][0])
+        self.assertTrue(predicted)
+
+    def test_slope_error_still_finds_lock_point(self):
+        for slope_error in (-0.2, 0.2):
+            line = Line(42.0, bow=3.0)
+            self.assertEqual(predicted_search(line, slope_error=slope_error)[:2], (1, Line(42.0, bow=3.0).lowest_less(1)))
+
+    def test_wrong_prediction_fails_or_finds_lock_point(self):
+        # A sweep whose fine slope is three times too steep predicts decisions far from the truth.
+        line = Line(42.0)
+        try:
+            result = predicted_search(line, slope_error=2.0)[:2]
+        except loop.BenchError:
+            return
+        self.assertEqual(result, (1, Line(42.0).lowest_less(1)))
+
+    def test_missing_sweep_code_fails(self):
+        predictor = loop.Predictor(lambda codes: {})
+        with self.assertRaises(loop.BenchError):
+            predictor.first_code(PERIOD_PS)
 
 
 if __name__ == "__main__":

@@ -41,6 +41,27 @@ def loop_table(qerr, lock_at, codes):
     return table
 
 
+def dither_table(codes, qerr_by_code, lock_at, glitch=0.0, glitch_edges=0):
+    """Loop table whose OUT90 delay follows the code of each period, with a glitch after each change."""
+    step = 1e-12
+    time = [i * step for i in range(int(len(codes) * PERIOD / step))]
+    delays = []
+    held = 0
+    for index, code in enumerate(codes):
+        held = held + 1 if index and code == codes[index - 1] else 0
+        extra = glitch if index and held < glitch_edges else 0.0
+        delays.append(30e-12 + PERIOD / 4 + qerr_by_code[code] + extra)
+    out90 = []
+    for t in time:
+        out90 += clock([t], delays[min(int(t / PERIOD), len(codes) - 1)])
+    table = {"time": time, "out0": clock(time, 30e-12), "out90": out90}
+    table["lock"] = [VDD if t >= lock_at else 0.0 for t in time]
+    code_at = [codes[min(int(t / PERIOD), len(codes) - 1)] for t in time]
+    for bit in range(8):
+        table[f"f{7 - bit}"] = [VDD if (c >> (7 - bit)) & 1 else 0.0 for c in code_at]
+    return table
+
+
 CODE_NAMES = [f"f{7 - bit}" for bit in range(8)]
 
 
@@ -88,6 +109,30 @@ class LoopFigureTest(unittest.TestCase):
         table = loop_table(0.0, 5 * PERIOD, [40])
         table["lock"][-10:] = [0.0] * 10
         self.assertEqual(measure.loop_figures(table, VDD, PERIOD, CODE_NAMES), {"locked": 0})
+
+    def test_dither_codes_weighted_equally(self):
+        # 12 periods at one code and 6 at the other: the static error is the mean of the two codes' errors.
+        for low, high in ((40, 41), (41, 40)):
+            codes = [39] * 6 + [low] * 12 + [high] * 6
+            table = dither_table(codes, {39: 5e-12, low: 1e-12, high: 3e-12}, 6 * PERIOD)
+            figures = measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
+            self.assertEqual(figures["locked"], 1)
+            self.assertAlmostEqual(figures["qerr_ps"], 2.0, delta=0.02)
+
+    def test_edges_after_a_change_left_out(self):
+        codes = [39] * 6 + [40] * 12 + [41] * 6
+        table = dither_table(codes, {39: 0.0, 40: -1e-12, 41: 1e-12}, 6 * PERIOD, glitch=8e-12, glitch_edges=2)
+        figures = measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
+        self.assertAlmostEqual(figures["qerr_ps"], 0.0, delta=0.02)
+        self.assertEqual(figures["locked_cycles"], 10 + 4)
+        kept_glitch = measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=1)
+        self.assertGreater(kept_glitch["qerr_ps"], 1.0)
+
+    def test_no_settled_edge_in_lock_fails(self):
+        codes = [39] * 6 + [40, 41] * 6
+        table = dither_table(codes, {39: 0.0, 40: 0.0, 41: 0.0}, 6 * PERIOD)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
 
     def test_lock_time_reported(self):
         table = loop_table(0.0, 7 * PERIOD, [40])

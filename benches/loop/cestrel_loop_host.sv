@@ -38,7 +38,7 @@ module cestrel_loop_host (
 
   // START CODES
   localparam int WRITES = 4;
-  localparam int CTRL_WRITE = 2;   // index of the trusted start
+  localparam int CTRL_WRITE = 1;   // index of the trusted start
 
   int         coarse_start;
   int         fine_start;
@@ -52,10 +52,12 @@ module cestrel_loop_host (
     if (fine_start < 0 || fine_start > 143)          $fatal(1, "cestrel_loop_host: +fine=%0d outside 0 to 143", fine_start);
     $display("host: trusted warm start at coarse %0d, f %0d", coarse_start, fine_start);
 
-    // K keeps its reset value of 4. The lock count goes in after the start,
+    // K keeps its reset value of 4. The trusted start goes in before the fine
+    // code, because the codes are loaded two cycles after the start is written
+    // and the fine code lands one cycle before that. The lock count follows,
     // because the first move comes several cycles later.
-    write_address = '{4'h5, 4'h6, 4'h1, 4'h4};
-    write_data    = '{8'(coarse_start), 8'(fine_start), 8'h09, 8'd2};
+    write_address = '{4'h5, 4'h1, 4'h6, 4'h4};
+    write_data    = '{8'(coarse_start), 8'h09, 8'(fine_start), 8'd2};
   end
 
   // REGISTER SCRIPT
