@@ -559,7 +559,27 @@ Each run is ``signoff sim signoff/cestrel.toml loop --corner CORNER --at wire_sc
      - 6, 12, 12 and 6, 12, 12
      - 0
      - 29.7
+   * - ff_cold, 207f7bd
+     - 5 and 3 sweeps (3.7)
+     - 3, 79 (room rule, from 2, 128)
+     - 77 to 78
+     - -0.43
+     - 79, -0.35
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 24.1
+   * - ff_cold with wire loads doubled, 207f7bd
+     - 3 and 2 sweeps (2.3)
+     - 2, 102
+     - 101 to 102
+     - -0.46
+     - 102, -0.53
+     - 6, 12, 18 and 6, 12, 18
+     - 0
+     - 25.3
 
 At 3565dff the search deck left out the wire loads of the top level, there was no fit, and the model ran from 2 codes below the lock code of the corner's provisional parameter set with a noiseless detector. In the ff_cold run the loop settled one code below the lock point of the search, so it started one code below its own lock code and reversed on its second move. At 51b9028 the model started as far below its own lock code as the loop did, but its lock code came from the recorded taps and fell on the first code of a bank, where the crossing delayed its reversal. From b0721d4 on the model takes the fitted segment delay and fine steps at the searched code (``doc/design_notes.rst``).
 
-The two runs at b0721d4 are those of the present bench, with the control logic that searches from reset and keeps the trusted warm start. They ran side by side. The fit took 4.1 minutes at tt and 3.8 at ff_cold, and the transistor loop about 22 and 20. Every row that the bench measures was met in both, with the fitted lock code one step above the loop's upper code at ff_cold and on it at tt. The run time is at the 30-minute limit and over the 25-minute aim, and ss_hot was not run with this bench.
+The two runs at 207f7bd (``signoff sim signoff/cestrel.toml loop --corner ff_cold``, both wire loads side by side while other work kept about five cores busy) have the cuts of ``doc/design_notes.rst``: the search predicts the decisions of the codes it leaves unread from one-segment sweeps, the fit runs beside the transistor loop (4.0 minutes), the start code loads one CKDIV cycle earlier and the run stops 7 cycles after LOCK. The search read (2, 127), (2, 128), (2, 129), (3, 78) and (3, 79) and predicted (0, 143) at -51.2 ps, (1, 143) at -21.2 ps, (2, 0) at -79.9 ps, (2, 143) at +9.3 ps and (3, 0) at -49.3 ps, against -50.99, -20.80, -79.61, +8.84 and -49.22 ps read on the analog top in the whole sign-off run at 80f8df7. The transistor loop took 20.4 minutes for 49.9 ns at ff_cold and about 23 minutes for 60.9 ns with wire loads doubled, about 0.4 to 0.5 minutes a simulated ns. The quarter-phase error now weights both dither codes equally, which moved ff_cold from -0.45 to -0.43 ps. Every row that the bench measures was met in both runs.
+
+The two runs at b0721d4 are those of the earlier bench, with the control logic that searches from reset and keeps the trusted warm start. They ran side by side. The fit took 4.1 minutes at tt and 3.8 at ff_cold, and the transistor loop about 22 and 20. Every row that the bench measures was met in both, with the fitted lock code one step above the loop's upper code at ff_cold and on it at tt. The run time is at the 30-minute limit and over the 25-minute aim, and ss_hot was not run with this bench.
