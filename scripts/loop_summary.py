@@ -7,7 +7,7 @@ import sys
 
 SHOWN = ["locked", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max", "lock_ns", "qerr_ps",
          "fit_lock_fine", "fit_qerr_ps", "model_error_pct", "model_lock_code_diff", "model_qerr_diff_ps",
-         "search_runs", "run_ns", "search_minutes", "fit_minutes", "run_minutes"]
+         "search_runs", "search_predicted", "run_ns", "search_minutes", "fit_minutes", "run_minutes"]
 
 
 class SummaryError(Exception):
