@@ -34,7 +34,7 @@ First review
      - The bank exchange moves an OUT90 edge by a whole bank unit when the bank line and the fine line switch at different times.
      - serious
      - The fine line has three states. The exchange swaps two rail-driven lines through matched codebuf drivers on one CKDIV edge.
-     - codebuf bench row exchange_skew; line bench row crossing_jump (bank crossing, and each exchange alone at five update phases), which is not met: an exchange 25 ps ahead of node C moves one edge by 4 to 7 fine steps (``cestrel:spec:crossing_jump``)
+     - codebuf bench row exchange_skew; line bench row crossing_jump (bank crossing, and each exchange alone at five update phases), met with line drivers that fall faster than they rise (at most 1.44 fine steps)
    * - R5
      - A warm start at coarse 3 at 4.0 GHz and ss_hot locks to two periods and raises LOCK.
      - serious

@@ -293,6 +293,324 @@ With 10/6, 14/8 and 20/12 the search meets the 2 fine steps of row crossing_jump
 
 The DAC settling, the line figures and the loop were not rerun with any copy, and the larger drivers add drain capacitance to the fine line that the DAC drives.
 
+Line drivers of 20 and 12 fins in the product
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 20/12 line drivers were put into ``xschem/cestrel_codebuf.sch`` at commit 948ce62. N17, N30, N43, N56, N69, N82, N95, N108 and N133 have 20 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 have 12, and the predriver dummies N135 (PMOS) and N136 (NMOS) have 12 and 20. The predrivers keep their 3-fin NMOS and 2-fin PMOS devices. Each run below is ``signoff sim signoff/cestrel.toml BENCH --corner C`` at commit 948ce62, one bench and one corner a run, each with its own ``--out`` folder and no more than three ngspice processes at once. The figures before the change are those of the whole CI run at commit 80f8df7, whose netlists and benches are those of 6f210a0, the parent of 948ce62.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 80f8df7
+     - tt, 948ce62
+     - ss_hot, 80f8df7
+     - ss_hot, 948ce62
+     - ff_cold, 80f8df7
+     - ff_cold, 948ce62
+   * - seg_delay_min_ps
+     - 36.695
+     - 36.697
+     - 50.936
+     - 50.939
+     - 27.271
+     - 27.273
+   * - seg_delay_max_ps
+     - 127.73
+     - 127.86
+     - 168.2
+     - 168.37
+     - 102.98
+     - 103.12
+   * - bank_over_coarse
+     - 1.892
+     - 1.904
+     - 1.382
+     - 1.394
+     - 2.632
+     - 2.649
+   * - lsb_max_ps
+     - 0.1632
+     - 0.1632
+     - 0.162
+     - 0.162
+     - 0.1775
+     - 0.1775
+   * - nonmonotonic_steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - crossing_jump_steps
+     - 5.586
+     - 1.28
+     - 6.979
+     - 1.435
+     - 4.407
+     - 1.441
+   * - crossing_exchange_steps
+     - 5.586
+     - 1.28
+     - 6.979
+     - 1.435
+     - 4.407
+     - 1.441
+   * - crossing_dac78_steps
+     - 0.4907
+     - 0.4696
+     - 0.3837
+     - 0.3934
+     - 0.5627
+     - 0.5787
+   * - crossing_jump_ps
+     - 0.7979
+     - 0.1828
+     - 1.038
+     - 0.2135
+     - 0.6122
+     - 0.2002
+
+Every line row is met at the three corners, and crossing_jump falls from 4.4 to 7.0 fine steps to 1.28 to 1.44. The exchange search now gives the jumps below, in ps for the upward and downward exchange, which agree with the netlist copies above to 0.01 ps. The largest figure at tt and ff_cold is now the whole crossing with the lines centred on node C. Its worst edge is the same edge as before, and it moved by 0.18 to 0.21 ps against 0.15 to 0.16 ps. The line runs took 1130 s (tt), 1118 s (ss_hot) and 1044 s (ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -45 ps
+     - -35 ps
+     - -25 ps
+     - -15 ps
+     - -5 ps
+     - Worst exchange (fine steps)
+     - Whole crossing, centred (fine steps)
+   * - tt
+     - -0.02, -0.02
+     - +0.03, +0.04
+     - +0.05, -0.07
+     - +0.01, -0.02
+     - +0.00, -0.01
+     - 0.48
+     - 1.28
+   * - ss_hot
+     - -0.07, -0.07
+     - -0.12, -0.14
+     - -0.18, -0.21
+     - -0.09, -0.10
+     - -0.02, -0.03
+     - 1.43
+     - 1.40
+   * - ff_cold
+     - +0.01, -0.00
+     - +0.02, -0.01
+     - +0.05, -0.04
+     - +0.10, -0.08
+     - +0.01, -0.01
+     - 0.70
+     - 1.44
+
+The codebuf and codebuf3g0 benches gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 80f8df7
+     - tt, 948ce62
+     - ss_hot, 80f8df7
+     - ss_hot, 948ce62
+     - ff_cold, 80f8df7
+     - ff_cold, 948ce62
+   * - exchange_skew_ps
+     - 0.282
+     - 4.465
+     - 0.763
+     - 3.602
+     - 1.298
+     - 4.869
+   * - skew_up_ps
+     - -0.277
+     - -4.146
+     - 0.249
+     - -3.205
+     - -1.296
+     - -4.652
+   * - skew_down_ps
+     - -0.013
+     - 4.465
+     - -0.761
+     - 3.602
+     - 1.085
+     - 4.869
+   * - bank_delay_ps
+     - 54.478
+     - 59.009
+     - 71.835
+     - 76.004
+     - 43.188
+     - 46.948
+   * - fine_delay_ps
+     - 54.524
+     - 58.834
+     - 72.165
+     - 75.928
+     - 43.186
+     - 46.788
+   * - bank_edge_ps
+     - 9.604
+     - 6.887
+     - 10.905
+     - 8.781
+     - 8.371
+     - 5.612
+   * - fine_edge_ps
+     - 9.499
+     - 6.467
+     - 10.902
+     - 8.119
+     - 8.389
+     - 5.315
+   * - sel_delay_ps
+     - 16.974
+     - 16.974
+     - 21.809
+     - 21.809
+     - 13.455
+     - 13.455
+   * - bank_kick_mv
+     - 64.586
+     - 26.126
+     - 58.113
+     - 24.913
+     - 75.064
+     - 30.117
+   * - static_line_mv
+     - 0.3677
+     - 0.2058
+     - 0.3169
+     - 0.1633
+     - 0.5163
+     - 0.286
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 80f8df7
+     - tt, 948ce62
+     - ss_hot, 80f8df7
+     - ss_hot, 948ce62
+     - ff_cold, 80f8df7
+     - ff_cold, 948ce62
+   * - exchange_skew_ps
+     - 0.229
+     - 4.412
+     - 2.286
+     - 3.78
+     - 1.266
+     - 4.84
+   * - skew_up_ps
+     - -0.225
+     - -4.096
+     - 1.896
+     - -3.265
+     - -1.264
+     - -4.626
+   * - skew_down_ps
+     - -0.067
+     - 4.412
+     - -2.286
+     - 3.777
+     - 1.045
+     - 4.839
+   * - bank_delay_ps
+     - 54.48
+     - 59.01
+     - 72.985
+     - 76.82
+     - 43.18
+     - 46.95
+   * - fine_delay_ps
+     - 54.55
+     - 58.836
+     - 73.25
+     - 76.641
+     - 43.182
+     - 46.792
+   * - bank_edge_ps
+     - 9.641
+     - 6.88
+     - 12.359
+     - 9.404
+     - 8.377
+     - 5.62
+   * - fine_edge_ps
+     - 9.636
+     - 6.466
+     - 12.34
+     - 8.745
+     - 8.388
+     - 5.321
+   * - sel_delay_ps
+     - 16.975
+     - 16.975
+     - 21.816
+     - 21.816
+     - 13.455
+     - 13.455
+   * - bank_kick_mv
+     - 64.667
+     - 26.126
+     - 58.174
+     - 24.912
+     - 75.147
+     - 30.117
+   * - static_line_mv
+     - 0.3683
+     - 0.2056
+     - 0.3331
+     - 0.1621
+     - 0.5183
+     - 0.2856
+
+Both skew rows are met at every corner. The falling line now leads on purpose, so the skews rise to 3.6 to 4.9 ps, and the margin at ff_cold is 0.13 ps for exchange_skew and 0.16 ps for exchange_skew_3g0. The bank and fine delays grow by 3.4 to 4.5 ps, because each 3n/2p predriver drives 32 fins of gate instead of 16. The line edges are faster, and the bounce on a held low line (bank_kick_mv) falls from 58 to 75 mV to 25 to 30 mV. The deck runs took 57 to 104 s each.
+
+To win back skew margin, the ten predrivers (N14 and N15 of bank 0 and their copies in the other banks, N120 and N121, N131 and N132) were resized in copies of the tree at commit 948ce62, with the netlists regenerated and the same commands run. The table gives exchange_skew_ps in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Predriver (NMOS/PMOS fins)
+     - tt
+     - ss_hot
+     - ff_cold
+     - crossing_jump_steps at ss_hot
+   * - 3/2, as placed
+     - 4.465
+     - 3.602
+     - 4.869
+     - 1.435
+   * - 6/4
+     - 8.413
+     - 9.183
+     - 7.668
+     - not run
+   * - 6/2
+     - 0.347
+     - 2.469
+     - 1.110
+     - not run
+   * - 4/2
+     - 2.253
+     - 0.919
+     - 3.061
+     - 3.462
+
+A predriver sized for the doubled load (6/4) raises the skew to 7.7 to 9.2 ps, and codebuf3g0 gave 7.64 ps with it at ff_cold. A stronger predriver NMOS alone speeds the rising line and cuts the skew, and at 6/2 the rising line leads at ss_hot (skew_up_ps = +2.47). It also cuts the lead of the falling line that makes the charge on C cancel, and at 4/2 the ss_hot search gave 3.46 fine steps (-0.48 and -0.52 ps at -25 ps). The predrivers therefore stay at 3/2, and the thin margin of the skew rows is the price of the crossing fix.
+
+The dac bench holds no code buffer, so none of its printed figures moved. It gave dac_settle_worst = 0.1081 at tt and 0.0423 at ff_cold, and dac_ripple_over_step = 0.3616 at tt and 0.5845 at ff_cold, as in the CI run, and row dac_ripple stays pending. The larger drivers put 16 more fins of drain on FINE. Copies of the dac deck with the off fine-line driver of cestrel_codebuf added on FINE (not committed) gave the effect of that load. Going from 6n/10p to 20n/12p changed dac_settle_worst from 0.1096 to 0.1110 (tt), 0.2197 to 0.2214 (ss_hot) and 0.0432 to 0.0440 (ff_cold), and dac_ripple_over_step from 0.3574 to 0.3534, 0.2309 to 0.2281 and 0.5778 to 0.5717. The dac runs took 50 to 109 s each.
+
 Numerical error of the crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
