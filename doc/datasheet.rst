@@ -591,7 +591,7 @@ The phase at ss_hot lies on the flank of a second window. ``python3 benches/cros
      - -0.02
      - -0.05
 
-About 10 ps more divider or code buffer delay at ss_hot would therefore move an edge by about 1.3 ps, over the 1 ps of the dither row without any dither. The CKDIV load of the logic is a stand-in until the logic flow exists, and a heavier clock input delays CKDIV toward that window. Row crossing_jump stays listed in ``signoff/pending``.
+With the 6n/10p line drivers of that run, about 10 ps more divider or code buffer delay at ss_hot would therefore move an edge by about 1.3 ps, over the 1 ps of the dither row without any dither. The CKDIV load of the logic is a stand-in until the logic flow exists, and a heavier clock input delays CKDIV toward that window. The 20n/12p line drivers shrink that window. In netlist copies they left about 0.5 ps at +130 ps, and the model bench with them (``signoff sim signoff/cestrel.toml model --corner ss_hot``, commit 948ce62) put the update phase at +119.2 ps with a jump of 0.17 ps (1.13 mean fine steps) and dither_pp_ps = 0.525. The tables above are from the whole run and still show the earlier drivers.
 
 Plots
 -----

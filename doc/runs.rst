@@ -611,6 +611,70 @@ A predriver sized for the doubled load (6/4) raises the skew to 7.7 to 9.2 ps, a
 
 The dac bench holds no code buffer, so none of its printed figures moved. It gave dac_settle_worst = 0.1081 at tt and 0.0423 at ff_cold, and dac_ripple_over_step = 0.3616 at tt and 0.5845 at ff_cold, as in the CI run, and row dac_ripple stays pending. The larger drivers put 16 more fins of drain on FINE. Copies of the dac deck with the off fine-line driver of cestrel_codebuf added on FINE (not committed) gave the effect of that load. Going from 6n/10p to 20n/12p changed dac_settle_worst from 0.1096 to 0.1110 (tt), 0.2197 to 0.2214 (ss_hot) and 0.0432 to 0.0440 (ff_cold), and dac_ripple_over_step from 0.3574 to 0.3534, 0.2309 to 0.2281 and 0.5778 to 0.5717. The dac runs took 50 to 109 s each.
 
+The model bench carries the exchange jump at the update phase into the dither run, so it was run as well (``signoff sim signoff/cestrel.toml model --corner C``, netlists and benches of commit 948ce62, 8.5 to 9.7 minutes a corner). Every row it holds is met at the three corners. The update phase moved by less than 0.6 ps, and the jump at ss_hot, where the lines switch close to the next rising node C, fell from 0.46 to 0.17 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 80f8df7
+     - tt, 948ce62
+     - ss_hot, 80f8df7
+     - ss_hot, 948ce62
+     - ff_cold, 80f8df7
+     - ff_cold, 948ce62
+   * - update_phase_ps
+     - 78.55
+     - 78.48
+     - 119.17
+     - 119.19
+     - 52.75
+     - 52.16
+   * - jump_ps
+     - 0.0163
+     - 0.0115
+     - 0.4558
+     - 0.1677
+     - 0.0133
+     - 0.0032
+   * - jump_steps
+     - 0.110
+     - 0.078
+     - 3.068
+     - 1.129
+     - 0.085
+     - 0.021
+   * - dither_pp_ps
+     - 0.364
+     - 0.400
+     - 0.781
+     - 0.525
+     - 0.386
+     - 0.419
+   * - lock_ns_3g0
+     - 858.6
+     - 832.0
+     - 778.9
+     - 756.9
+     - 838.9
+     - 1024.5
+   * - lock_ns_4g0
+     - 529.1
+     - 517.0
+     - 537.0
+     - 536.4
+     - 628.6
+     - 560.4
+   * - relock_failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+At tt and ff_cold the jump stays under 0.02 ps. There the dither grew by 0.03 to 0.04 ps and the lock time at 3.0 GHz and ff_cold by 186 ns, all within their rows, and the model's lock code was one code lower at tt (106 against 107) and two at ff_cold (126 against 128). The loop bench and the corner crossings were not rerun with the new drivers.
+
 Numerical error of the crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
