@@ -296,7 +296,7 @@ The DAC settling, the line figures and the loop were not rerun with any copy, an
 Line drivers of 20 and 12 fins in the product
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 20/12 line drivers were put into ``xschem/cestrel_codebuf.sch`` at commit 948ce62. N17, N30, N43, N56, N69, N82, N95, N108 and N133 have 20 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 have 12, and the predriver dummies N135 (PMOS) and N136 (NMOS) have 12 and 20. The predrivers keep their 3-fin NMOS and 2-fin PMOS devices. Each run below is ``signoff sim signoff/cestrel.toml BENCH --corner C`` at commit 948ce62, one bench and one corner a run, each with its own ``--out`` folder and no more than three ngspice processes at once. The figures before the change are those of the whole CI run at commit 80f8df7, whose netlists and benches are those of 6f210a0, the parent of 948ce62.
+The fourth attempt put the 20/12 line drivers into ``xschem/cestrel_codebuf.sch`` at commit 948ce62. N17, N30, N43, N56, N69, N82, N95, N108 and N133 have 20 fins, N16, N29, N42, N55, N68, N81, N94, N107 and N134 have 12, and the predriver dummies N135 (PMOS) and N136 (NMOS) have 12 and 20. The predrivers keep their 3-fin NMOS and 2-fin PMOS devices. Each run below is ``signoff sim signoff/cestrel.toml BENCH --corner C`` at commit 948ce62, one bench and one corner a run, each with its own ``--out`` folder and no more than three ngspice processes at once. The figures before the change are those of the whole CI run at commit 80f8df7, whose netlists and benches are those of 6f210a0, the parent of 948ce62.
 
 .. list-table::
    :header-rows: 1
