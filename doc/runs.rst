@@ -860,6 +860,30 @@ The dynamic flops of the divider and the code buffer hold their state longest at
      - 0.4477
      - 0.3053
 
+The table above holds the code buffer as first drawn, with 6-fin NMOS and 10-fin PMOS line drivers. With the 20-fin NMOS and 12-fin PMOS drivers of the fourth exchange attempt, the two code buffer benches were run again at the four crossings at commit 14b954a, the first two with ``signoff sim signoff/cestrel.toml codebuf codebuf3g0 --corner C --at KEY=VALUE`` and the passive spreads with ``python3 scripts/deck_corner.py``, as ``make crossings`` runs them. The exchange skew now misses its 5 ps row by 0.03 ps at ss and -40 C, where the falling line leads by the most. That case is listed in ``signoff/pending`` (crossing_exchange_skew). The line bench and the other blocks were not run again at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+     - ss_hot, passives 0.85
+     - ff_cold, passives 1.15
+   * - exchange_skew
+     - at most 5 ps
+     - 5.033
+     - 4.645
+     - 4.390
+     - 4.827
+   * - exchange_skew_3g0
+     - at most 5 ps
+     - 4.622
+     - 4.500
+     - 3.924
+     - 4.795
+
 The results at these corners are as follows.
 
 - The bias tail current misses its row at ss and -40 C (300.5 uA), at ff, 125 C and 0.665 V (635.2 uA) and at ff_cold with high passives (308.0 uA). The input buffer still meets its duty-cycle and edge rows at all four corners. The bias is not mended and stays on the pending list.
