@@ -23,7 +23,7 @@ Code buffer and clock detector
 - Strengthening one flop stage moved the exchange skew to 4.5 ps at tt, and the larger segment unit moved it to -3.8 ps. A 2-fin output NMOS, a 3n/2p predriver and a 6n/10p line driver bring it to 0.28 ps at tt and 1.30 ps at ff_cold (codebuf bench).
 - A bank exchange that lands 15 to 35 ps ahead of a falling node C moves that one edge by up to 1.04 ps at ss_hot (7.0 fine steps), 0.80 ps at tt and 0.61 ps at ff_cold, against 0.14 ps when the lines switch on the 50% point of C (line bench exchange search). In the upward exchange the fine line rises through the 10-fin PMOS of its driver faster than the bank line falls through the 6-fin NMOS of its own, so the fine unit's release kicks C up and the tail of the bank line then pulls it about 16 mV below its rail just as C starts to fall. The downward exchange is the mirror case. The matched 50% points of the two drivers (exchange_skew) do not make their charge on C cancel. Line-driver NMOS devices of 10 fins, equal to the PMOS devices, only brought ss_hot to 0.61 ps in a netlist copy, because the units' charge on C does not cancel while both lines are between the rails either. The four master segments bring a falling C every quarter period, and the exchange phase moves with the input frequency, so some segment meets the bad phase somewhere in the input range and the timing cannot be chosen to avoid it. The line drivers of the next note mend it.
 - The bank and fine units are NMOS capacitors that take little charge from C until their channel forms. While C is high, a falling line adds charge to C only after it has fallen by about a threshold, and a rising line gives up most of its unit's charge early in its swing, so two lines with mirrored edges leave the sum of charge on C moving during the exchange, however strong they are. In both exchanges the line that turns a unit on is the falling one, so a line driver that falls faster than it rises lets that line lead in both. Netlist copies with stronger driver NMOS than PMOS devices (``doc/runs.rst``) brought the worst exchange ahead of a falling C under 1 fine step at every corner, with 0.75 steps at ss_hot for 14 and 8 fins and 0.82 for 10 and 6. The balance is narrow, because 10 and 8 fins gave 2.8 steps and 10 and 4 gave 3.0. The lead that cancels the charge is a voltage, about a threshold, so it costs less time on faster edges. At 14 and 8 fins it puts the falling line 6.0 ps ahead at the 50% point in the codebuf bench at ss_hot, over the 5 ps of row exchange_skew, while 20 and 12 fins keep the skew at 3.6 ps (4.9 ps at ff_cold) and the jump at 1.43 steps. The product now has 20-fin NMOS and 12-fin PMOS line drivers, with the predriver dummies to match. The line bench gives crossing_jump 1.28, 1.43 and 1.44 fine steps at tt, ss_hot and ff_cold, and the skew rows read 3.6 to 4.9 ps, which leaves 0.13 ps of margin at ff_cold (commit 948ce62, ``doc/runs.rst``). The window behind a rising C also keeps about 0.5 ps (3 steps) at +130 ps in every copy, down from 1.29 ps, and at the ss_hot update phase of the model bench the jump fell from 0.46 to 0.17 ps.
-- A predriver sized for the doubled gate load of the 20n/12p drivers (6n/4p) raised the exchange skew to 7.7 to 9.2 ps. A stronger predriver NMOS alone (4n/2p) brought the skew down to 0.9 to 3.1 ps, but it also took away the lead of the falling line, and the exchange jump went back to 3.46 fine steps at ss_hot. The predrivers stay at 3n/2p, so the skew rows keep a thin margin and the code buffer delay is 3.4 to 4.5 ps longer than with the 6n/10p drivers.
+- A predriver sized for the doubled gate load of the 20n/12p drivers (6n/4p) raised the exchange skew to 7.7 to 9.2 ps. A stronger predriver NMOS alone (4n/2p) brought the skew down to 0.9 to 3.1 ps, but it also took away the lead of the falling line, and the exchange jump went back to 3.46 fine steps at ss_hot. The predrivers stay at 3n/2p, so the skew rows keep a thin margin and the code buffer delay is 3.4 to 4.5 ps longer than with the 6n/10p drivers. At the ss, -40 C crossing the exchange skew reads 5.03 ps, 0.03 ps over its row, and is listed.
 - The codebuf flops are dynamic and hold no defined state at an operating point. At ss_hot the fine-line driver then fights the DAC and holds FINE at 0.56 V. Benches that start from an operating point either clock the flops before they measure or keep the driver off the fine line, and the whole-loop run starts from zero with the supply ramping.
 
 Phase detector and divider
