@@ -219,6 +219,7 @@ def decision(work, coarse, fine, behavioural, count):
 
 # SEARCH
 MARGIN_PS = 5.0     # a code predicted this far from the detector threshold is not read
+SLOPE_TOLERANCE = 0.25  # and further by this share of the delay the sweep adds from the nearest code read
 
 
 def find_lock_point(read, predict=None, seen=None):
@@ -229,8 +230,9 @@ def find_lock_point(read, predict=None, seen=None):
     those of the logic. Inside a setting the lowest f that reads "less" is
     found from an estimate and confirmed by the decisions on both sides of it.
     predict(coarse, fine, seen), where given, estimates the excess from the
-    codes read so far, and a code whose estimate lies MARGIN_PS or more from
-    the threshold takes its decision from the estimate unread.
+    codes read so far and gives the part of it that the sweep adds to the
+    nearest code read. A code whose estimate lies MARGIN_PS, and a quarter of
+    that part, or more from the threshold takes its decision unread.
     """
     seen = {} if seen is None else seen
     predicted = {}
@@ -241,8 +243,8 @@ def find_lock_point(read, predict=None, seen=None):
         if (coarse, fine) in predicted and not exact:
             return predicted[(coarse, fine)]
         guess = predict(coarse, fine, seen) if predict and not exact else None
-        if guess is not None and abs(guess) >= MARGIN_PS:
-            predicted[(coarse, fine)] = (guess < 0, guess)
+        if guess is not None and abs(guess[0]) >= MARGIN_PS + SLOPE_TOLERANCE * abs(guess[1]):
+            predicted[(coarse, fine)] = (guess[0] < 0, guess[0])
             return predicted[(coarse, fine)]
         predicted.pop((coarse, fine), None)
         seen[(coarse, fine)] = read(coarse, fine)
@@ -340,7 +342,8 @@ def estimate(seen, coarse, reference, low, high, predict=None):
 
     def excess_at(fine):
         if predict:
-            return predict(coarse, fine, seen)
+            guess = predict(coarse, fine, seen)
+            return None if guess is None else guess[0]
         for (f0, s0), (f1, s1) in zip(shape, shape[1:]):
             if f0 <= fine <= f1:
                 return seen[(coarse, 0)][1] + s0 + (s1 - s0) * (fine - f0) / (f1 - f0) - shape[0][1]
@@ -411,12 +414,19 @@ class Predictor:
         return 7, FINE_MAX
 
     def __call__(self, coarse, fine, seen):
+        """Estimated excess at a code, and the part of it that the sweep adds to the nearest code read."""
         anchors = [code for code, (_, excess) in seen.items() if abs(excess) < PERIOD * 1e12 / 4]
         if not anchors:
             return None
-        anchor = min(anchors, key=lambda code: (code[0] != coarse, abs(code[0] - coarse), abs(code[1] - fine)))
-        offset = seen[anchor][1] - 4 * self.segment(*anchor)
-        return 4 * self.segment(coarse, fine) + offset
+        anchors.sort(key=lambda code: (code[0] != coarse, abs(code[0] - coarse), abs(code[1] - fine)))
+        offsets = [(code[1], seen[code][1] - 4 * self.segment(*code)) for code in anchors[:2]]
+        offset = offsets[0][1]
+        # Two codes read in this setting and near f also correct the sweep's slope.
+        same = [code for code in anchors[:2] if code[0] == coarse]
+        if len(same) == 2 and offsets[0][0] != offsets[1][0] and abs(fine - offsets[0][0]) <= self.GRID[1]:
+            (f0, o0), (f1, o1) = offsets
+            offset = o0 + (o1 - o0) * (fine - f0) / (f1 - f0)
+        return 4 * self.segment(coarse, fine) + offset, 4 * (self.segment(coarse, fine) - self.segment(*anchors[0]))
 
 
 def compile_host(work):

@@ -79,6 +79,7 @@ Sign-off configuration
 
 - In the first whole sign-off run every block-bench row failed with "has no schematic", although the same decks ran under ``signoff sim``. A whole run simulates decks on each cell's schematic netlist, and only ``netlist`` was set. ``[library]`` now also names the netlisted schematics as ``schematic``.
 - ``signoff sim --at`` places any bench at another temperature and supply, and a command bench at other passives, but it refuses res_scale and cap_scale for a deck that never names them. The corner crossings with the passives at the opposite spread run the deck benches through ``scripts/deck_corner.py``, which writes the same header (models, seed, temperature and parameters) ahead of the deck. Its bias figure at ff, 125 C and 0.665 V matched signoff's to every printed digit.
+- signoff starts the runs of a whole run in the order of the rows, and the specification's rows come first, so the three line runs and five of the six loop runs start together and the loop at ff_cold with wire loads doubled waits for the first line run (about 22 minutes in the run at d5ce9fe). That chain, about 48 minutes, and the model bench of the circuit fault after it set the CI time, so the line and loop benches and the model bench's own transistor part must stay short.
 - ``--corner`` judges every row at the corner it names, including inbuf_power, which the specification sets at tt only. Its figure at the crossings is recorded but is not a miss.
 
 Model bench
@@ -138,6 +139,7 @@ Further notes from building the model bench:
 - A relock was first judged while the drift kept ramping toward 40%. From coarse 0 at ss_hot, a delay drift of +32% put the lowest code's master delay above the period, and the restarted search armed on a "more" from the wrong-sign band and locked at two periods (3/62). A drift of that size lies far outside the corners, but it shows that nothing below the lowest code guards the start. The run now holds the drift 2% past the range end and counts a relock only on the lock point of the setting it chose.
 - At the product's own update phase the slave meets a second window of the bank exchange, behind its rising node C. The code buffer's lines follow the falling CKDIV edge through the divider branch, div8 and the code buffer (113.9 ps from ck0 to ck_local and 42.7 ps more to the bank line at ss_hot), while the slave's node C falls 37.5 ps after ck0. The lines therefore switch 52.8 ps after the falling node C at ff_cold, 78.5 ps at tt and 119.2 ps at ss_hot. At ss_hot that is a few ps ahead of the rising node C, and the downward exchange at f = 80 moves one falling input edge by 0.46 ps (3.0 fine steps), over the 2 steps of the crossing budget (model bench). The crossing decks place this window from about +115 to +150 ps at ss_hot, with 1.29 ps at +130 ps. The dither row holds at 0.82 ps, but about 10 ps more latency on the CKDIV path, for instance from the logic's clock input, would put an edge 1.3 ps off. Not mended yet. With the windows of the ss_hot crossing decks, an update about 30 ps earlier would place all three corners between the two windows, so a shorter CKDIV path to the code buffer is a candidate next to the driver and charge fixes listed under the code buffer.
 - The first run of the segment_fine_unit fault stopped the model bench before the dither run. With the 6-fin fine unit the delay steps back by 0.97 ps at the boundary, and the bench refused to count the exchange jump in that step, so the dither row was not measured at all. The jump is now counted in mean fine steps of the sweep. On a copy of the tree at commit 89da61b with the fault applied and the netlists made again, the model bench at tt then measured an exchange jump of 1.15 ps, because the exchange now swaps a 4-fin bank unit for the 6-fin fine unit, and the dither row missed with 1.492 ps.
+- In the whole CI run at d5ce9fe the segment_fine_unit fault ran the model bench's dither run at ff_cold for over 10 minutes without an end, and the run was stopped 65 minutes in. The tasks that ramp the drift set each step as start + (target - start) i / n, which can miss the target by the last bit, and the dither loop waited for the drift to equal its target. With the faulty fine unit's table it never did. The last step now lands on the target itself, and the dither loop waits for the ramp task to finish instead of comparing reals. The same faulty parameter set then finished its dither run in 13 s (dither 42 ps).
 - In the first whole CI run with the fit inside the loop bench, the fit at ss_hot with wire loads doubled stopped with "edges not settled: -237.7 to 12.34". At its code ckd came 12.3 ps after the reference edge, and the last reference edge of the context run lay 11 ps before the end of the run, so its ckd edge fell outside the run and the skew was taken from the cycle before. The skew is now read only from reference edges at least half a period before the end, and a unit test places ckd 12.3 ps after the last reference edge in both signs.
 
 Model and logic bench

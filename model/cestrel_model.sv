@@ -88,9 +88,10 @@ module cestrel_model (
     int  steps;
     start = drift;
     steps = (over_ps < 1000.0) ? 1 : int'($ceil(over_ps / 1000.0));
+    // The last step lands on the target itself, because callers compare drift with it.
     for (int i = 1; i <= steps; i++) begin
       #(over_ps / steps);
-      drift = start + (target - start) * i / steps;
+      drift = (i == steps) ? target : start + (target - start) * i / steps;
     end
   endtask
 

@@ -129,6 +129,13 @@ class PredictedSearchTest(unittest.TestCase):
             line = Line(42.0, bow=3.0)
             self.assertEqual(predicted_search(line, slope_error=slope_error)[:2], (1, Line(42.0, bow=3.0).lowest_less(1)))
 
+    def test_room_rule_with_slope_error(self):
+        # The room decision rests on f = 0 of the setting above, far from every code read.
+        for slope_error in (-0.4, 0.4):
+            for base in (48.0, 50.35):
+                expected = loop.find_lock_point(Line(base).read)[:2]
+                self.assertEqual(predicted_search(Line(base), slope_error=slope_error)[:2], expected, (slope_error, base))
+
     def test_wrong_prediction_fails_or_finds_lock_point(self):
         # A sweep whose fine slope is three times too steep predicts decisions far from the truth.
         line = Line(42.0)

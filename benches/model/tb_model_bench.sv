@@ -68,6 +68,7 @@ module tb_model_bench;
   real   nominal, period, placed, high, low, target, covered_up, covered_down, start_ps;
   int    cycles, failures, relocked, setting, lost, boundary, far;
   real   step;
+  bit    ramping;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tb_model_bench: +mode= not given");
@@ -132,11 +133,15 @@ module tb_model_bench;
       target = model.segment_delay_ps(point_coarse, point_fine) / model.segment_delay_ps(point_coarse, far) - 1.0;
       high = -1.0e9;
       low  = 1.0e9;
+      ramping = 1'b1;
       fork
-        model.ramp_drift(target, 10.0e6);
+        begin
+          model.ramp_drift(target, 10.0e6);
+          ramping = 1'b0;
+        end
         begin
           repeat (2) @(quarter_count);
-          while (model.drift != target) begin
+          while (ramping) begin
             @(quarter_count);
             if (quarter_ps > high) high = quarter_ps;
             if (quarter_ps < low) low = quarter_ps;
