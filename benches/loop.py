@@ -363,6 +363,13 @@ def estimate(seen, coarse, reference, low, high, predict=None):
     for (c, f), (more, excess) in seen.items():
         if more and (c, f + 1) in seen and not seen[(c, f + 1)][0]:
             threshold = (excess + seen[(c, f + 1)][1]) / 2
+    # The threshold moves by a few tenths of a ps from one setting to the next,
+    # so the codes read in this setting bound it.
+    for (c, f), (more, excess) in seen.items():
+        if c == coarse and more and threshold <= excess:
+            threshold = excess + 0.01
+        if c == coarse and not more and threshold >= excess:
+            threshold = excess - 0.01
     for fine in range(low + 1, high + 1):
         predicted = excess_at(fine)
         if predicted is not None and predicted >= threshold:
