@@ -145,6 +145,18 @@ class PredictedSearchTest(unittest.TestCase):
             return
         self.assertEqual(result, (1, Line(42.0).lowest_less(1)))
 
+    def test_threshold_of_another_setting_does_not_mislead(self):
+        # The detector flips 0.5 ps lower in setting 1 than in setting 0, where the search reads first.
+        class Shifted(Line):
+            def read(self, coarse, fine):
+                self.offset = 0.0 if coarse == 0 else -0.5
+                return super().read(coarse, fine)
+
+        plain, guided = Shifted(48.0), Shifted(48.0)
+        expected = loop.find_lock_point(plain.read)[:2]
+        self.assertEqual(predicted_search(guided)[:2], expected)
+        self.assertLessEqual(len(set(guided.reads)), 7)
+
     def test_missing_sweep_code_fails(self):
         predictor = loop.Predictor(lambda codes: {})
         with self.assertRaises(loop.BenchError):
