@@ -66,6 +66,7 @@ Whole-loop bench
 - At ff_cold with wire loads doubled, the operating point of one lock-point search run failed. A run whose operating point fails is simulated again from zero with the supply ramping, and the decision is read once vfine has settled.
 - The whole-loop run took 35 to 44 minutes a corner in the first whole sign-off run, over the 30 minutes allowed. About 7 CKDIV cycles went to the register writes before the first counted decision, 18 cycles were simulated after lock where 10 show the hold, and the search read 12 decks. The writes now start on the edge that releases the internal reset and the lock count is written after the start, the monitor stops ngspice (``stop when``) once LOCK has been high for 10 cycles, and the search reads about 7 decks (see the next notes). At tt the loop now loads its start code at 12.6 ns and stops at 68.6 ns, against 85 ns before (``doc/runs.rst``).
 - In the whole sign-off run at 80f8df7 the loop bench still took 31 to 35 minutes a run, of which the search took 4 to 6, the fit 3 to 5 and the transistor loop 23 to 26. The search now sweeps one segment in the slave's place at both ends of every setting (about 15 s) and at every 16th code of a setting it looks into (about 7 s), and predicts the excess at any code from that sweep, offset onto the nearest code read on the analog top. A code predicted 5 ps or more from the threshold takes its decision unread, and the two codes on either side of the lock point are always read. At ff_cold the search read 5 decks instead of 11, and its predictions of the codes it left unread were within 0.5 ps of the decks read at 80f8df7. The fit runs beside the transistor loop, one deck at a time. The trusted start is written before the fine code, so the start code loads one cycle earlier, and the run stops one cycle after the first move that follows lock (LOCK high for 7 cycles instead of 10). At ff_cold the bench took 24.1 minutes and 25.3 with wire loads doubled (``doc/runs.rst``).
+- In the whole CI run at 9a14789 the search at tt with wire loads doubled read 11 decks (8.2 minutes). The detector threshold that the search places between two adjacent codes is not the same in every setting: it lay at -0.97 ps in setting 0 and between -1.35 and -1.00 ps in setting 1, where f = 65 read "less" at -1.00 ps. No code below it was then predicted to reach the threshold, and the search fell back to bisecting from f = 56. The threshold is now bounded by the codes read in the setting searched. Replayed on the decks of that run the search reads 7 decks, and in the whole CI run at 09c4223 it read 7 in 4.8 minutes.
 - With the hold cut, the run stops early in the second half of a dither, and the mean over every edge after lock weighted the lower code about five times as much as the upper one. The quarter-phase error is now the mean of the two dither codes' own means, each taken from OUT0 edges at least four edges (1 ns) after a code change, while vfine still settles. This is also the error that the fit predicts.
 - The bench's own search took the first coarse setting whose top code reads "less", so at tt with wire loads doubled it found (0, 143) and started the loop two codes below the top of f. It now applies the room rule of the logic: above f = 107 it reads f = 0 of the next setting and, if that reads "more", keeps whichever setting leaves more room on both sides.
 - Bisecting f took 8 decks a setting, about 4 minutes at tt, and the room rule could add another 9. Each search deck now also times one edge through the four segments, and the fine characteristic, which is common to every setting, gives an estimate of the lowest code that reads "less". The decisions on both sides of the estimate confirm it (7 decks in all at tt, against 12 with bisection). An estimate from ckd against ck_ref was about 10 codes low at tt, because at lock ckd trails ck_ref by the replica delay (about 8 ps), so the excess is taken as 4 D_seg - T, which is near zero at lock.
