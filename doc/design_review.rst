@@ -139,7 +139,7 @@ Review of the search, the model and the CI budget
    * - T3
      - The planned two-run form took row 2 off transistors.
      - serious
-     - The whole loop is cut first. The two-run form, if ever needed, keeps every block but the master segments and div8 on transistors.
+     - The whole loop is cut first: the search predicts the codes it leaves unread from segment sweeps, the fit runs beside the loop, the start code loads a cycle earlier and the run stops 7 cycles after LOCK. In the whole CI runs a loop bench run then takes 24 to 31 minutes, and the runs that still exceed 30 minutes are listed (``loop_run_time``). The two-run form, which keeps every block but the master segments and div8 on transistors, is not built.
      - loop bench run_minutes in the whole CI run, rows quarter_phase_error, lock_typical and lock_corners
    * - T4
      - A plain warm start rejected the search's own codes after a room step, and stale codes 8 steps off raised loss of lock before LOCK rose.

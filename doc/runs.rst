@@ -988,4 +988,40 @@ At 3565dff the search deck left out the wire loads of the top level, there was n
 
 The two runs at 207f7bd (``signoff sim signoff/cestrel.toml loop --corner ff_cold``, both wire loads side by side while other work kept about five cores busy) have the cuts of ``doc/design_notes.rst``: the search predicts the decisions of the codes it leaves unread from one-segment sweeps, the fit runs beside the transistor loop (4.0 minutes), the start code loads one CKDIV cycle earlier and the run stops 7 cycles after LOCK. The search read (2, 127), (2, 128), (2, 129), (3, 78) and (3, 79) and predicted (0, 143) at -51.2 ps, (1, 143) at -21.2 ps, (2, 0) at -79.9 ps, (2, 143) at +9.3 ps and (3, 0) at -49.3 ps, against -50.99, -20.80, -79.61, +8.84 and -49.22 ps read on the analog top in the whole sign-off run at 80f8df7. The transistor loop took 20.4 minutes for 49.9 ns at ff_cold and about 23 minutes for 60.9 ns with wire loads doubled, about 0.4 to 0.5 minutes a simulated ns. The quarter-phase error now weights both dither codes equally, which moved ff_cold from -0.45 to -0.43 ps. Every row that the bench measures was met in both runs.
 
+In the whole CI runs the loop bench shares the machine with every other bench, and its times are those of ``bash .ci/run`` in a fresh clone with an empty HOME. The table gives the bench's wall time in minutes, search included, with the decks the search read in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt, wire loads doubled
+     - ss_hot, wire loads doubled
+     - ff_cold, wire loads doubled
+   * - 80f8df7 (before the cuts)
+     - 34.5 (7)
+     - 32.0 (8)
+     - 34.6 (11)
+     - 34.1 (9)
+     - 31.1 (8)
+     - 33.2 (8)
+   * - d5ce9fe (stopped in the fault run)
+     - 30.1 (2)
+     - 28.8 (4)
+     - 34.0 (4)
+     - 36.4 (10)
+     - 28.4 (5)
+     - 25.4 (2)
+   * - 9a14789
+     - 24.8 (2)
+     - 23.7 (4)
+     - 28.9 (4)
+     - 31.6 (11)
+     - 23.6 (5)
+     - 24.2 (2)
+
+The run at d5ce9fe is the first with the 20/12 line drivers, and from there the loop at ff_cold settles two codes above its start, so it simulates 62 ns instead of 50. At tt with wire loads doubled the loop crosses a bank boundary on its way to lock, which adds 4 CKDIV cycles (69 ns). The whole CI run at 09c4223, with the search threshold bounded by each setting's own codes, is in ``doc/datasheet_tables.rst``. Two runs of the same bench on the same commit differ by up to 2 minutes, because the load of the other benches differs.
+
 The two runs at b0721d4 are those of the earlier bench, with the control logic that searches from reset and keeps the trusted warm start. They ran side by side. The fit took 4.1 minutes at tt and 3.8 at ff_cold, and the transistor loop about 22 and 20. Every row that the bench measures was met in both, with the fitted lock code one step above the loop's upper code at ff_cold and on it at tt. The run time is at the 30-minute limit and over the 25-minute aim, and ss_hot was not run with this bench.
