@@ -129,7 +129,7 @@ The model reads its parameters from the file named by the plusarg ``+cestrel_par
 
 ``tests/cases/model_tt.params``, ``model_ss_hot.params`` and ``model_ff_cold.params`` are the sets that the model bench measured at the three corners, and the first line of each names its run. ``model_slow_budget.params`` is the slow line of design review R5, written by ``tests/cases/slow_budget_params.py``. It has the lowest code of ss_hot from the whole sign-off run in ``doc/datasheet_tables.rst``, the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, so coarse 3 spans two periods at 4.0 GHz. Its detector, DAC and clock detector entries are the recorded ss_hot figures, its buffer delays and metastability window are estimates, and its jump_ps is one fine step from the crossing budget.
 
-A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 at tt, at 0, 74 to 75 at ss_hot and at 2, 128 at ff_cold (``sh tests/model/run.sh`` at commit 959cceb, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 (table of whole-loop runs).
+A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 at tt, at 0, 74 to 75 at ss_hot and at 2, 128 at ff_cold (``sh tests/model/run.sh`` at commit 959cceb, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 in the first whole sign-off run, with the line drivers as first drawn.
 
 Assertions
 ~~~~~~~~~~
@@ -420,7 +420,7 @@ Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build
      - -0.38
      - -0.68
 
-The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the recorded whole sign-off run (signoff 1.6c, the whole-loop runs table). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
+The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the first whole sign-off run, with the line drivers as first drawn. With the present 20/12 line drivers the loop settles one code lower at tt and ff_cold, and the loop bench sets its own fit beside each run (``doc/datasheet_tables.rst``, rows model_lock_code and model_quarter_phase). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
 
 .. list-table:: Lock point and quarter-phase error at 4.0 GHz
    :header-rows: 1
