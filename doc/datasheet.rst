@@ -267,7 +267,7 @@ The line bench runs this sequence on one segment at tap 0 between f = 63 and 64,
      - 0.70
      - 0.58
 
-The line drivers of the code buffer fall faster than they rise (20-fin NMOS, 12-fin PMOS), so in both exchanges the line that turns a unit on leads by about a threshold and the two units' charge on C cancels. Every exchange alone then moves an edge by at most 1.43 fine steps, and the whole crossing centred on node C by at most 1.44, which meets row crossing_jump (2 fine steps) at the three corners. With the earlier 6n/10p drivers an exchange about 25 ps ahead of a falling node C moved one edge by 4 to 7 fine steps. The falling line's lead also shows at the 50% points, where exchange_skew reads 3.6 to 4.9 ps against its 5 ps row, and 5.03 ps at the ss, -40 C crossing outside CI, which is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists (``signoff sim signoff/cestrel.toml line --corner C`` at commit 948ce62).
+The line drivers of the code buffer fall faster than they rise (20-fin NMOS, 12-fin PMOS), so in both exchanges the line that turns a unit on leads by about a threshold and the two units' charge on C cancels. Every exchange alone then moves an edge by at most 1.43 fine steps, and the whole crossing centred on node C by at most 1.44, which meets row crossing_jump (2 fine steps) at the three corners. With the earlier 6n/10p drivers an exchange about 25 ps ahead of a falling node C moved one edge by 4 to 7 fine steps. The falling line's lead also shows at the 50% points, where exchange_skew reads 3.6 to 4.9 ps against its 5 ps row, and 5.03 ps at the ss, -40 C crossing outside CI (codebuf bench, schematic, commit 14b954a, ``doc/runs.rst``), which is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists (``signoff sim signoff/cestrel.toml line --corner C`` at commit 948ce62).
 
 Not built yet
 -------------
@@ -420,7 +420,7 @@ Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build
      - -0.38
      - -0.68
 
-The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the first whole sign-off run, with the line drivers as first drawn. With the present 20/12 line drivers the loop settles one code lower at tt and ss_hot, at ff_cold the room rule keeps it at 3, 77 to 78, and the loop bench sets its own fit beside each run (``doc/datasheet_tables.rst``, rows model_lock_code and model_quarter_phase). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
+The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the first whole sign-off run, with the line drivers as first drawn. With the present 20/12 line drivers the loop settles one code lower at tt and ss_hot, at ff_cold the room rule keeps it at 3, 77 to 78, and the loop bench sets its own fit beside each run (whole CI run at 09c4223, model and schematic, ``doc/datasheet_tables.rst``, rows model_lock_code and model_quarter_phase). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
 
 .. list-table:: Lock point and quarter-phase error at 4.0 GHz
    :header-rows: 1
