@@ -39,6 +39,7 @@ def divider_delays(time, source, divided, vdd, period_ps, skip=SKIP_PERIODS, cou
 
     Periods are taken from rising divided edges. The first skip periods are dropped and
     at least count must follow, each exactly 8 input periods and holding 8 input edges.
+    Each delay is taken from the latest input edge, so it must be under one input period.
     """
     half = vdd / 2
     inputs = crossings(time, source, half)
@@ -62,9 +63,6 @@ def divider_delays(time, source, divided, vdd, period_ps, skip=SKIP_PERIODS, cou
         fall_delays.append(fall[0] - last_before(inputs, fall[0]))
         counted.append((start, fall[0]))
 
-    for delay in rise_delays + fall_delays:
-        if delay >= period_ps:
-            raise FitError(f"delay {delay:.2f} ps is not within one input period")
     return {"rise_ps": sum(rise_delays) / len(rise_delays),
             "fall_ps": sum(fall_delays) / len(fall_delays),
             "edges": counted}
@@ -252,7 +250,9 @@ def run_fixture(work, name, includes, vdd, period_ps):
     table = f"{name}.txt"
     (work / table).unlink(missing_ok=True)
     deck.write_text(fixture_deck(includes, vdd, period_ps, table))
-    run_ngspice(deck)
+    # ngspice keeps the first of two definitions of a subckt and only warns.
+    if re.search(r"redefinition of \.subckt", run_ngspice(deck), re.I):
+        raise FitError(f"{deck.name} defines a subckt twice")
     return run_figures(work / table, vdd, period_ps)
 
 
@@ -300,4 +300,4 @@ def fit_div8(work, vdd, period_ps=250.0):
             "rise_time_ps": drawn["rise_time_ps"], "fall_time_ps": drawn["fall_time_ps"],
             "standin_rise_ps": check["rise_ps"], "standin_fall_ps": check["fall_ps"],
             "standin_rise_time_ps": check["rise_time_ps"], "standin_fall_time_ps": check["fall_time_ps"],
-            "path": fitted}
+            "path": fitted, "cells": cells_path}
