@@ -152,3 +152,13 @@ Model and logic bench
 - At ss_hot coarse 3 spans only 363 to 448 ps of master delay from the recorded line figures, and 368 to 453 ps in the set that the model bench measured, so a warm start there walks to the top of f instead of reaching two periods, and the warm-start case of design review R5 could not fail without the scan. The case runs on the slow line of the review (``model_slow_budget.params``, coarse step 18 ps), where coarse 3 spans 415 to 519 ps. Without the scan the logic then locks at 500.8 ps of master delay and the case fails, as the logic fault shows.
 - In the first logic fault run, the lock at two periods failed the monitor on every CKDIV cycle, 208 failures for one event. The monitor now counts each stretch of LOCK at two periods once, and the same run gives 3 failures.
 - The first parameter sets were linear fits of the line ends and put the lock points up to 13 codes away from the transistor loop (tt at 1, 112 to 113 against 1, 106 to 107). The logic bench checks codes against the lock point of the model's own line, so the cases do not depend on that gap. The sets measured by the model bench lock at 1, 106 to 107, at 0, 74 to 75 and at 2, 128, the transistor loop's codes, and they replaced the fits.
+
+Divider stand-in
+----------------
+
+The settling run replaces cestrel_div8 by a stand-in that ``scripts/div8fit.py`` fits at the corner. It keeps the drawn input and output inverters and puts an XSPICE divide-by-8 between INB and Q3B, whose last-stage delays are set so that the stand-in repeats the drawn divider's rise and fall delays in the same fixture.
+
+- In the first stand-in the digital output of the last stage was named q3b. Node names in ngspice ignore case, so it was the analog node Q3B that its dac_bridge drives, and Q3B sat at 0.35 V (the bridge's undefined level) for every other half of the CKDIV period at tt. The digital nets now carry a ``d_`` prefix.
+- A deck that includes the cell netlist and then the stand-in keeps the drawn divider, because ngspice keeps the first definition of a subckt and only warns. A check run built that way at tt read the drawn delays (61.94 and 53.97 ps). The fit writes the cell list without the divider (``div8fit_cells.spice`` in its folder) for its stand-in runs, and it fails a run whose log reports a redefinition.
+
+At commit 9be7240 the check runs repeat the drawn delays within 0.03 ps at tt, ss_hot and ff_cold (``fit_div8`` on the loop run folders of the tree's netlists, 4.0 GHz). The stand-in's CKDIV edges are 8 to 11% faster from 20 to 80%, because the dac_bridge ramp has no tail.
