@@ -116,6 +116,22 @@ class Table(unittest.TestCase):
         path.write_text(text)
         return path
 
+    def test_run_figures(self):
+        rises, source_edges = clock()
+        edges = divided(rises, 61.9, 53.9)
+        driver_edges = [(t - 4.0, not rising) for t, rising in edges]
+        time, source = wave(source_edges, step=1.0)
+        _, output = wave(edges, step=1.0, rise=10.0, fall=20.0)
+        _, driver = wave(driver_edges, step=1.0, rise=15.0, fall=12.0)
+        lines = ["time v(in) v(ckdiv) v(xdiv.q3b)"]
+        lines += [f"{t * 1e-12:.6e} {a:.6f} {b:.6f} {c:.6f}" for t, a, b, c in zip(time, source, output, driver)]
+        with tempfile.TemporaryDirectory() as folder:
+            figures = div8fit.run_figures(self.write(folder, "\n".join(lines) + "\n"), VDD, PERIOD)
+        expected = {"rise_ps": 61.9, "fall_ps": 53.9, "rise_time_ps": 6.0, "fall_time_ps": 12.0,
+                    "driver_rise_ps": 9.0, "driver_fall_ps": 7.2}
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name], value, delta=0.05, msg=name)
+
     def test_missing_column_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             rows = "".join(f"{t}e-12 0 0\n" for t in range(5))
