@@ -250,9 +250,13 @@ def run_fixture(work, name, includes, vdd, period_ps):
     table = f"{name}.txt"
     (work / table).unlink(missing_ok=True)
     deck.write_text(fixture_deck(includes, vdd, period_ps, table))
+    log = run_ngspice(deck)
+
     # ngspice keeps the first of two definitions of a subckt and only warns.
-    if re.search(r"redefinition of \.subckt", run_ngspice(deck), re.I):
+    if re.search(r"redefinition of \.subckt", log, re.I):
         raise FitError(f"{deck.name} defines a subckt twice")
+    if re.search(r"FATAL:", log):
+        raise FitError(f"ngspice failed on {deck.name}")
     return run_figures(work / table, vdd, period_ps)
 
 
@@ -264,7 +268,8 @@ def fit_div8(work, vdd, period_ps=250.0):
         if name not in os.environ:
             raise FitError(f"{name} is not set")
     header = os.environ["SIGNOFF_HEADER"]
-    spiceinit(work)
+    if not (work / ".spiceinit").exists():
+        spiceinit(work)
 
     # DRAWN DIVIDER
     drawn = run_fixture(work, "div8fit_drawn", [header, os.environ["SIGNOFF_NETLIST"]], vdd, period_ps)
