@@ -161,4 +161,4 @@ The settling run replaces cestrel_div8 by a stand-in that ``scripts/div8fit.py``
 - In the first stand-in the digital output of the last stage was named q3b. Node names in ngspice ignore case, so it was the analog node Q3B that its dac_bridge drives, and Q3B sat at 0.35 V (the bridge's undefined level) for every other half of the CKDIV period at tt. The digital nets now carry a ``d_`` prefix.
 - A deck that includes the cell netlist and then the stand-in keeps the drawn divider, because ngspice keeps the first definition of a subckt and only warns. A check run built that way at tt read the drawn delays (61.94 and 53.97 ps). The fit writes the cell list without the divider (``div8fit_cells.spice`` in its folder) for its stand-in runs, and it fails a run whose log reports a redefinition.
 
-At commit 9be7240 the check runs repeat the drawn delays within 0.03 ps at tt, ss_hot and ff_cold (``fit_div8`` at 4.0 GHz on the header and cells of each corner's loop run folder). The stand-in's CKDIV edges are 8 to 10% faster from 20 to 80% than the drawn ones, although the Q3B ramp is set to the drawn 20-80% time.
+At commit c06a271 the check runs repeat the drawn delays within 0.03 ps at tt, ss_hot and ff_cold (``fit_div8`` at 4.0 GHz on the header and cells of each corner's loop run folder). The stand-in's CKDIV edges are 8 to 10% faster from 20 to 80% than the drawn ones, although the Q3B ramp is set to the drawn 20-80% time.
