@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -9,6 +10,8 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import div8fit  # noqa: E402
+import masterfit  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402
 
@@ -53,27 +56,37 @@ def line_levels(coarse, fine):
 
 
 # DECKS
-def cell_netlist(behavioural):
-    """The cell netlist, less the cells that design-aid stand-ins replace."""
+def cell_netlist(standins, folder):
+    """The cell netlist, less the cells that stand-ins replace."""
     path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    if not behavioural:
+    if not standins:
         return path
     kept = [line for line in path.read_text().splitlines()
-            if not any(f"/{cell}.spice" in line for cell in behavioural)]
-    filtered = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "cells_kept.spice"
+            if not any(f"/{cell}.spice" in line for cell in standins)]
+    filtered = pathlib.Path(folder) / "cells_kept.spice"
     filtered.write_text("\n".join(kept) + "\n")
     return filtered
 
 
-def header_lines(behavioural):
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {cell_netlist(behavioural)}"]
-    for cell in behavioural:
-        lines.append(f".include {ROOT / 'spice' / 'behavioural' / (cell + '.sp')}")
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+def header_lines(standins, master=None, folder=None):
+    """Includes of a deck: the corner, the cells less those that stand-ins replace, and the levels.
+
+    standins maps a cell to the file of its stand-in, and master, where given,
+    takes the place of the master line level.
+    """
+    folder = folder or os.environ["SIGNOFF_DIR"]
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {cell_netlist(standins, folder)}"]
+    lines += [f".include {path}" for path in standins.values()]
+    for level in LEVELS:
+        lines.append(f".include {master if master and level.endswith('cestrel_master.sp') else ROOT / level}")
     return lines
 
 
-def search_deck(coarse, fine, behavioural, power_up=False):
+def design_aids(cells):
+    return {cell: ROOT / "spice" / "behavioural" / f"{cell}.sp" for cell in cells}
+
+
+def search_deck(coarse, fine, standins, power_up=False, master=None):
     """The analog top less its input buffer, bias, divider and clock detector, with the code held.
 
     Those blocks have no operating point, so ck0 comes from a source with edges
@@ -93,7 +106,7 @@ def search_deck(coarse, fine, behavioural, power_up=False):
     ckdiv_delay, stop = ("0.35n", 3.62e-9) if power_up else ("50p", 1.32e-9)
     # The four segments are timed on an edge of the settled line, two periods before the decision is read.
     sample = stop - 0.52e-9
-    lines = ["* lock point search"] + header_lines(behavioural) + [
+    lines = ["* lock point search"] + header_lines(standins, master) + [
         f"vdd VDD 0 {supply}",
         "vss VSS 0 0",
         f"vclk clk_src 0 pulse(0 {{vdd}} 50p 4p 4p {PERIOD / 2 - 4e-12:.4g} {PERIOD:.4g})",
@@ -123,15 +136,19 @@ def search_deck(coarse, fine, behavioural, power_up=False):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(coarse, fine, behavioural, vvp):
+def loop_deck(coarse, fine, standins, vvp, master=None, folder=None, stop_cycles=None):
+    """The whole loop from a trusted start at (coarse, fine), ended HOLD_CYCLES after LOCK or after stop_cycles."""
     outputs = ([f"C{i}" for i in range(7, -1, -1)] + [f"B{i}" for i in range(7, -1, -1)]
                + ["FON", "FOFF", "FVF", "D3", "D2", "D1", "D0", "mon_lock", "mon_cal_fail"]
                + CODE_NAMES + ["mon_move", "mon_done"])
     digital = [f"d_{name.lower()}" for name in outputs]
     c = " ".join(f"C{i}" for i in range(8))
     b = " ".join(f"B{i}" for i in range(8))
-    saved = ["v(OUT0)", "v(OUT90)", "v(mon_lock)", "v(mon_done)"] + [f"v({name})" for name in CODE_NAMES]
-    lines = ["* Cestrel whole loop"] + header_lines(behavioural) + [
+    saved = ["v(OUT0)", "v(OUT90)", "v(CKDIV)", "v(mon_lock)", "v(mon_done)"] + [f"v({name})" for name in CODE_NAMES]
+    arguments = [str(vvp), f"+coarse={coarse}", f"+fine={fine}", f"+hold={HOLD_CYCLES}"]
+    if stop_cycles:
+        arguments.append(f"+stop={stop_cycles}")
+    lines = ["* Cestrel whole loop"] + header_lines(standins, master, folder) + [
         "vdd vdd 0 pwl(0 0 0.5n {vdd})",
 
         "* FORWARDED CLOCK",
@@ -155,8 +172,8 @@ def loop_deck(coarse, fine, behavioural, vvp):
         f"Adrive [{' '.join(digital)}] [{' '.join(outputs)}] logic_out",
         ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
-        f".model logic_host d_cosim simulation=\"ivlng\" delay=40p "
-        f"sim_args=[\"{vvp}\" \"+coarse={coarse}\" \"+fine={fine}\" \"+hold={HOLD_CYCLES}\"]",
+        ".model logic_host d_cosim simulation=\"ivlng\" delay=40p "
+        "sim_args=[" + " ".join(f'"{argument}"' for argument in arguments) + "]",
 
         "* No operating point: every stepping method fails on the whole loop, so the run",
         "* starts from zero with the supply ramping up, as at power-up.",
@@ -194,19 +211,19 @@ def run_ngspice(deck_path, log_path):
     return finish_ngspice(start_ngspice(deck_path, log_path), deck_path, log_path)
 
 
-def decision(work, coarse, fine, behavioural, count):
+def decision(work, coarse, fine, standins, count, master=None, tag="search"):
     """Detector decision at one code (True asks for more delay) and 4 D_seg - T in ps."""
-    deck = work / f"search_{count:02d}.sp"
-    deck.write_text(search_deck(coarse, fine, behavioural))
+    deck = work / f"{tag}_{count:02d}.sp"
+    deck.write_text(search_deck(coarse, fine, standins, master=master))
     try:
-        text = run_ngspice(deck, work / f"search_{count:02d}.log")
+        text = run_ngspice(deck, work / f"{tag}_{count:02d}.log")
     except BenchError:
-        log = (work / f"search_{count:02d}.log").read_text(errors="replace")
+        log = (work / f"{tag}_{count:02d}.log").read_text(errors="replace")
         if "operating point could not be simulated" not in log:
             raise
-        deck = work / f"search_{count:02d}_power_up.sp"
-        deck.write_text(search_deck(coarse, fine, behavioural, power_up=True))
-        text = run_ngspice(deck, work / f"search_{count:02d}_power_up.log")
+        deck = work / f"{tag}_{count:02d}_power_up.sp"
+        deck.write_text(search_deck(coarse, fine, standins, power_up=True, master=master))
+        text = run_ngspice(deck, work / f"{tag}_{count:02d}_power_up.log")
     values = {}
     for name in ("late_v", "seg_t", "ckd_t"):
         match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -533,11 +550,122 @@ def run_model(work, params, coarse, warm_offset):
     return figures, measure.read_moves(moves)
 
 
+# TWO-RUN FORM
+STOP_CYCLES = 10    # CKDIV cycles of the short whole-loop run after its start code loads
+CALIBRATION_ROUNDS = 4
+CALIBRATION_TOLERANCE_PS = 0.05     # mean error of the stand-in at the deciding codes
+
+
+def standin_codes(coarse, fine):
+    """Codes of the stand-in sweep: the fit span and every DAC code of the bank unit at the lock point."""
+    span = range(max(0, fine - FIT_SPAN), min(FINE_MAX, fine + FIT_SPAN) + 1)
+    unit = range(16 * min(fine // 16, FINE_MAX // 16 - 1), 16 * min(fine // 16, FINE_MAX // 16 - 1) + 16)
+    return [(coarse, f) for f in sorted(set(span) | set(unit))]
+
+
+def standin_tables(delays, seen, coarse, deciding):
+    """Four-segment delay (ps) by code of every setting, from one-segment sweeps and the top's own readings.
+
+    The sweep differs from the master by a few ps. That offset is taken from
+    the two codes that decide the lock point, which were read on the top, and
+    runs linearly between them, so the stand-in meets both readings, and is
+    held at the nearer one's value elsewhere.
+    """
+    low, high = sorted(deciding)
+    offsets = {f: seen[(coarse, f)][1] - 4 * delays[(coarse, f)] for f in (low, high)}
+
+    def offset(setting, fine):
+        if setting != coarse or fine <= low:
+            return offsets[low] if setting <= coarse else offsets[high]
+        if fine >= high:
+            return offsets[high]
+        return offsets[low] + (offsets[high] - offsets[low]) * (fine - low) / (high - low)
+
+    tables = {}
+    for setting in range(8):
+        codes = sorted(f for (c, f) in delays if c == setting)
+        if len(codes) < 2:
+            raise BenchError(f"coarse {setting} has {len(codes)} swept codes, the stand-in needs two")
+        tables[setting] = [(f, PERIOD * 1e12 + 4 * delays[(setting, f)] + offset(setting, f)) for f in codes]
+    return tables
+
+
+def standin_readings(work, coarse, codes, master, tag):
+    """Static readings of the top with the stand-in master, two decks at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {f: pool.submit(decision, work, coarse, f, {}, index + 1, master, tag)
+                   for index, f in enumerate(codes)}
+        return {f: future.result() for f, future in futures.items()}
+
+
+def fit_master(work, coarse, lock_fine, seen, predictor, vdd):
+    """Stand-in master fitted at this corner and calibrated on the top at the two deciding codes."""
+    levels = {}
+    sweep = modelfit.run_sweep(work, standin_codes(coarse, lock_fine), vdd, "standin", parallel=1, levels=levels)
+    predictor.delays.update(sweep)
+    deciding = [lock_fine - 1, lock_fine]
+    tables = standin_tables(predictor.delays, seen, coarse, deciding)
+    dacs = masterfit.dac_points(levels)
+    master = work / "master_fitted.sp"
+
+    # CALIBRATION
+    # The stand-in's delay moves by close to one ps a ps of stage offset, but
+    # not exactly, so the offset is found by the secant method on the mean
+    # error at the deciding codes.
+    offset = masterfit.STAGE_OFFSET_PS
+    history = []
+    for attempt in range(CALIBRATION_ROUNDS):
+        masterfit.write_master(master, tables, dacs, offset)
+        check = standin_readings(work, coarse, deciding, master, f"standin{attempt + 1}")
+        error = sum(check[f][1] - seen[(coarse, f)][1] for f in deciding) / len(deciding)
+        history.append((offset, error))
+        print(f"stand-in: stage offset {offset:.3f} ps, mean error {error:+.3f} ps", file=sys.stderr)
+        if abs(error) <= CALIBRATION_TOLERANCE_PS or attempt + 1 == CALIBRATION_ROUNDS:
+            break
+        offset = masterfit.next_offset(history)
+    for f in deciding:
+        print(f"stand-in: coarse {coarse} f {f} reads {'more' if check[f][0] else 'less'}, "
+              f"4 D_seg - T {check[f][1]:+.2f} ps against {seen[(coarse, f)][1]:+.2f} ps on transistors",
+              file=sys.stderr)
+    figures = {"standin_offset_ps": offset, "standin_rounds": len(history),
+               "standin_error_ps": max(abs(check[f][1] - seen[(coarse, f)][1]) for f in deciding),
+               "standin_decisions_agree": int(all(check[f][0] == seen[(coarse, f)][0] for f in deciding))}
+    return master, sweep, figures
+
+
+def loop_table(folder):
+    names = ["v(out0)", "v(out90)", "v(ckdiv)", "v(mon_lock)"] + [f"v({name})" for name in CODE_NAMES]
+    table = measure.read_table(folder / "loop.txt", names)
+    return {"time": table["time"], "out0": table["v(out0)"], "out90": table["v(out90)"],
+            "ckdiv": table["v(ckdiv)"], "lock": table["v(mon_lock)"],
+            **{name: table[f"v({name})"] for name in CODE_NAMES}}
+
+
+def short_run_figures(folder, vdd):
+    """Divide count and first correction of the short whole-loop run, started one code below lock."""
+    table = loop_table(folder)
+    counts = measure.divide_counts(table["time"], table["ckdiv"], table["out0"], vdd / 2)
+    moves = measure.read_moves(folder / "moves.txt")
+    return {"whole_divide_min": min(counts), "whole_divide_max": max(counts), "whole_divide_periods": len(counts),
+            "whole_correction": measure.correction_sign(moves, below=True),
+            "whole_first_move_cycle": moves[0][0] if moves else 0,
+            "whole_run_ns": table["time"][-1] * 1e9}
+
+
+def stop(processes):
+    for process in processes:
+        process.kill()
+        process.wait()
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--form", choices=("two-run", "whole"), default="two-run",
+                        help="settling run with fitted master segments and divider beside a short "
+                             "whole-loop run, or the whole loop on transistors alone")
     parser.add_argument("--behavioural", default="", help="cells replaced by design-aid stand-ins")
     args = parser.parse_args()
-    behavioural = [cell for cell in args.behavioural.split(",") if cell]
+    standins = design_aids([cell for cell in args.behavioural.split(",") if cell])
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if name not in os.environ:
             raise BenchError(f"{name} is not set")
@@ -553,7 +681,7 @@ def main():
     def read(coarse, fine):
         nonlocal count
         count += 1
-        return decision(work, coarse, fine, behavioural, count)
+        return decision(work, coarse, fine, standins, count)
 
     def sweep(codes):
         return modelfit.run_sweep(work, codes, vdd, f"search_{len(predictor.delays):03d}", parallel=1)
@@ -569,32 +697,58 @@ def main():
               f"4 D_seg - T {excess:+.1f} ps", file=sys.stderr)
     warm = max(0, lock_fine - WARM_OFFSET)
     search_minutes = (time.time() - started) / 60
+    figures = {}
 
-    # TRANSISTOR LOOP AND MODEL FIT
-    # The fit runs beside the loop, one deck at a time, and a failed fit stops the loop.
-    vvp = compile_host(work)
-    deck = work / "loop.sp"
-    deck.write_text(loop_deck(coarse, warm, behavioural, vvp))
-    loop_run = start_ngspice(deck, work / "loop.log")
+    # LOOP RUNS AND MODEL FIT
+    # The fit runs beside the loop runs, one deck at a time, and a failure stops them all.
+    processes = []
     try:
+        fit_sweep = None
+        loop_standins = dict(standins)
+        master = None
+        if args.form == "two-run":
+            # Short run on transistors alone, one code below the lock point
+            short = work / "whole"
+            short.mkdir(exist_ok=True)
+            (short / ".spiceinit").write_text(SPICEINIT)
+            deck = short / "loop.sp"
+            deck.write_text(loop_deck(coarse, max(0, lock_fine - 1), standins, compile_host(short),
+                                      folder=short, stop_cycles=STOP_CYCLES))
+            processes.append(start_ngspice(deck, short / "loop.log"))
+
+            # Settling run with the master segments and the divider fitted at this corner
+            master, fit_sweep, standin_figures = fit_master(work, coarse, lock_fine, seen, predictor, vdd)
+            figures.update(standin_figures)
+            divider = div8fit.fit_div8(work / "div8", vdd, PERIOD * 1e12)
+            loop_standins["cestrel_div8"] = divider["path"]
+            figures.update({"div8_rise_ps": divider["rise_ps"], "div8_standin_rise_ps": divider["standin_rise_ps"]})
+        deck = work / "loop.sp"
+        deck.write_text(loop_deck(coarse, warm, loop_standins, compile_host(work), master=master))
+        processes.append(start_ngspice(deck, work / "loop.log"))
+
         (work / "fit").mkdir(exist_ok=True)
-        fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, vdd,
-                                       period_ps=PERIOD * 1e12, span=FIT_SPAN, parallel=1)
+        fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, vdd, period_ps=PERIOD * 1e12,
+                                       span=FIT_SPAN, parallel=1, sweep=fit_sweep)
         fit_minutes = (time.time() - started) / 60 - search_minutes
         params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
     except BaseException:
-        loop_run.kill()
-        loop_run.wait()
+        stop(processes)
         raise
-    finish_ngspice(loop_run, deck, work / "loop.log")
+    try:
+        finish_ngspice(processes[-1], deck, work / "loop.log")
+        settle_minutes = (time.time() - started) / 60
+        if args.form == "two-run":
+            finish_ngspice(processes[0], work / "whole" / "loop.sp", work / "whole" / "loop.log")
+    except BaseException:
+        stop(processes)
+        raise
 
-    names = ["v(out0)", "v(out90)", "v(mon_lock)"] + [f"v({name})" for name in CODE_NAMES]
-    table = measure.read_table(work / "loop.txt", names)
-    table = {"time": table["time"], "out0": table["v(out0)"], "out90": table["v(out90)"],
-             "lock": table["v(mon_lock)"], **{name: table[f"v({name})"] for name in CODE_NAMES}}
-    figures = measure.loop_figures(table, vdd, PERIOD, CODE_NAMES)
+    table = loop_table(work)
+    figures.update(measure.loop_figures(table, vdd, PERIOD, CODE_NAMES))
     figures.update({"search_runs": len(seen), "search_predicted": len(predicted), "lock_coarse": coarse,
                     "lock_fine": lock_fine, "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
+    if args.form == "two-run":
+        figures.update(short_run_figures(work / "whole", vdd))
 
     # MODEL RUN
     # The static search can differ from the running loop by a code, so the model
@@ -617,7 +771,7 @@ def main():
         transistor_cycles = measure.response_cycles(measure.read_moves(work / "moves.txt"))
         model_cycles = measure.response_cycles(model_moves)
         figures["model_error_pct"] = measure.model_error_pct(transistor_cycles, model_cycles)
-        print(f"response cycles: transistors {transistor_cycles}, model {model_cycles}", file=sys.stderr)
+        print(f"response cycles: loop {transistor_cycles}, model {model_cycles}", file=sys.stderr)
     except measure.MeasureError as error:
         problems.append(f"no model_error_pct: {error}")
 
@@ -628,7 +782,7 @@ def main():
     else:
         problems.append("no model_lock_code_diff or model_qerr_diff_ps: the loop did not lock in the searched setting")
 
-    figures.update({"search_minutes": search_minutes, "fit_minutes": fit_minutes,
+    figures.update({"search_minutes": search_minutes, "fit_minutes": fit_minutes, "settle_minutes": settle_minutes,
                     "run_minutes": (time.time() - started) / 60})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

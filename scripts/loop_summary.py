@@ -1,4 +1,4 @@
-"""Short summary of a transistor loop run made by signoff sim: figures of the bench and the status of its rows."""
+"""Short summary of loop bench runs made by signoff sim: figures of each run and the status of the rows."""
 
 import argparse
 import pathlib
@@ -7,7 +7,8 @@ import sys
 
 SHOWN = ["locked", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max", "lock_ns", "qerr_ps",
          "fit_lock_fine", "fit_qerr_ps", "model_error_pct", "model_lock_code_diff", "model_qerr_diff_ps",
-         "search_runs", "search_predicted", "run_ns", "search_minutes", "fit_minutes", "run_minutes"]
+         "search_runs", "search_predicted", "run_ns", "whole_divide_min", "whole_divide_max", "whole_correction",
+         "whole_run_ns", "search_minutes", "fit_minutes", "settle_minutes", "run_minutes"]
 
 
 class SummaryError(Exception):
@@ -48,12 +49,13 @@ def row_status(table):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", help="spec folder of the signoff sim run")
-    parser.add_argument("run", help="folder of the loop bench run")
+    parser.add_argument("runs", nargs="+", help="folders of the loop bench runs")
     args = parser.parse_args(argv)
 
-    figures = bench_figures(pathlib.Path(args.run) / "command.log")
-    print("Whole loop on transistors, tt, 4.0 GHz:")
-    print("  " + ", ".join(f"{name} {figures[name]}" for name in SHOWN if name in figures))
+    for run in args.runs:
+        figures = bench_figures(pathlib.Path(run) / "command.log")
+        print(f"Loop bench, {pathlib.Path(run).name}, 4.0 GHz:")
+        print("  " + ", ".join(f"{name} {figures[name]}" for name in SHOWN if name in figures))
 
     missed = []
     print("Rows:")

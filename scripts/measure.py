@@ -171,6 +171,28 @@ def read_moves(path):
     return moves
 
 
+def divide_counts(time, ckdiv, clock, level, skip=2):
+    """Clock rising edges in each CKDIV period, from the CKDIV rising edge after the first skip."""
+    divided = crossings(time, ckdiv, level)
+    edges = crossings(time, clock, level)
+    if len(divided) < skip + 2:
+        raise MeasureError(f"{len(divided)} rising CKDIV edges, too few to count a period after the first {skip}")
+    counts = []
+    for start, end in zip(divided[skip:], divided[skip + 1:]):
+        counts.append(sum(1 for edge in edges if start <= edge < end))
+    return counts
+
+
+def correction_sign(moves, below):
+    """+1 when the first move heads for the lock point, -1 when it leaves it, 0 without a move.
+
+    below tells whether the run started below the lock point.
+    """
+    if not moves:
+        return 0
+    return 1 if moves[0][1] == below else -1
+
+
 def response_cycles(moves):
     """Cycles from the start to the first move, the second move and the first reversal."""
     if len(moves) < 2:

@@ -388,6 +388,7 @@ def sweep_deck(codes, vdd):
         window = 60 + 20 * coarse + 90
         lines.append(f"tran 0.5p {window}p 0 {STEP}")
         lines.append(f"meas tran d_{coarse}_{fine} trig v(in) val={vdd / 2} rise=1 targ v(out) val={vdd / 2} rise=1")
+        lines.append(f"meas tran vfine_{coarse}_{fine} find v(fine) at=10p")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -428,8 +429,26 @@ def parse_sweep(text, codes):
     return delays
 
 
-def run_sweep(work, codes, vdd, tag, parallel=2):
-    """Segment delays (ps) by code, split over up to two ngspice runs at once."""
+def parse_fine_levels(text):
+    """Fine-line voltage by code at the start of each sweep transient."""
+    levels = {}
+    for coarse, fine, value in re.findall(r"^vfine_(\d+)_(\d+)\s*=\s*(\S+)", text, re.M):
+        code = (int(coarse), int(fine))
+        try:
+            volts = float(value)
+        except ValueError:
+            raise FitError(f"unreadable fine-line voltage at {code}: {value}")
+        if code in levels:
+            raise FitError(f"fine-line voltage at {code} read twice")
+        levels[code] = volts
+    return levels
+
+
+def run_sweep(work, codes, vdd, tag, parallel=2, levels=None):
+    """Segment delays (ps) by code, split over up to two ngspice runs at once.
+
+    levels, where given, receives the fine-line voltage of every code.
+    """
     folder = pathlib.Path(work)
     parts = [codes[k::parallel] for k in range(parallel) if codes[k::parallel]]
     processes = []
@@ -447,7 +466,9 @@ def run_sweep(work, codes, vdd, tag, parallel=2):
         if code != 0 or ERROR.search(text):
             raise FitError(f"ngspice failed on {deck.name}")
         delays.update(parse_sweep(text, []))
-    missing = [code for code in codes if code not in delays]
+        if levels is not None:
+            levels.update(parse_fine_levels(text))
+    missing = [code for code in codes if code not in delays or levels is not None and code not in levels]
     if missing:
         raise FitError(f"{len(missing)} codes not measured, first {missing[0]}")
     return delays
@@ -672,18 +693,24 @@ def predict_lock(taps, fine, pd_offset_ps, period_ps):
 
 
 # LEAN FIT FOR THE LOOP BENCH
-def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8, parallel=2):
+def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8, parallel=2, sweep=None):
     """Model lock point and quarter-phase error at a code the loop bench has found.
 
     Measures the fine steps within span codes of (coarse, fine), the detector
     aperture and the slave delay in the loop's context at that code, and the DAC
     settling. Needs SIGNOFF_HEADER and SIGNOFF_NETLIST, writes only in work, and
-    runs at most parallel ngspice processes at once.
+    runs at most parallel ngspice processes at once. A sweep already made
+    at those codes can be passed in.
     """
     work = pathlib.Path(work)
     spiceinit(work)
     low, high = max(0, fine - span), min(FINE_MAX, fine + span)
-    sweep = run_sweep(work, [(coarse, f) for f in range(low, high + 1)], vdd, "loopfit", parallel)
+    codes = [(coarse, f) for f in range(low, high + 1)]
+    if sweep is None:
+        sweep = run_sweep(work, codes, vdd, "loopfit", parallel)
+    missing = [code for code in codes if code not in sweep]
+    if missing:
+        raise FitError(f"the sweep passed in lacks {missing[0]}")
     flip, window, base, runs = aperture(work, coarse, fine, period_ps, vdd)
     shift = base["slave_ps"] - sweep[(coarse, fine)]
     offset = effective_offset(base["slave_ps"], base["excess_ps"], flip, period_ps)

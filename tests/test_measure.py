@@ -194,6 +194,56 @@ class ResponseTest(unittest.TestCase):
             measure.model_error_pct((0, 16, 24), (8, 16, 24))
 
 
+def divided(time, ratio, delay):
+    """Square wave of ratio input periods with its rising edges at delay + k ratio PERIOD."""
+    length = ratio * PERIOD
+    return [VDD if (t - delay) % length < length / 2 else 0.0 for t in time]
+
+
+class DivideTest(unittest.TestCase):
+    def setUp(self):
+        self.time = [i * 1e-12 for i in range(int(40 * PERIOD / 1e-12))]
+        self.clock = clock(self.time, 30e-12)
+
+    def test_eight_edges_a_period(self):
+        counts = measure.divide_counts(self.time, divided(self.time, 8, 60e-12), self.clock, VDD / 2, skip=1)
+        self.assertEqual(counts, [8, 8, 8])
+
+    def test_divide_by_four_counted_as_four(self):
+        counts = measure.divide_counts(self.time, divided(self.time, 4, 60e-12), self.clock, VDD / 2)
+        self.assertTrue(counts and all(count == 4 for count in counts))
+
+    def test_divide_by_sixteen_not_eight(self):
+        counts = measure.divide_counts(self.time, divided(self.time, 16, 60e-12), self.clock, VDD / 2, skip=0)
+        self.assertEqual(counts, [16, 16])
+
+    def test_first_periods_skipped(self):
+        ckdiv = divided(self.time, 8, 60e-12)
+        self.assertEqual(len(measure.divide_counts(self.time, ckdiv, self.clock, VDD / 2, skip=2)), 2)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.divide_counts(self.time, [0.0] * len(self.time), self.clock, VDD / 2)
+
+    def test_garbled_length_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.divide_counts(self.time, divided(self.time, 8, 60e-12)[:-5], self.clock, VDD / 2)
+
+
+class CorrectionTest(unittest.TestCase):
+    def test_up_from_below(self):
+        self.assertEqual(measure.correction_sign([(6, True, 77), (12, True, 78)], below=True), 1)
+
+    def test_down_from_below_is_wrong(self):
+        self.assertEqual(measure.correction_sign([(6, False, 77)], below=True), -1)
+
+    def test_down_from_above(self):
+        self.assertEqual(measure.correction_sign([(6, False, 79), (12, True, 78)], below=False), 1)
+
+    def test_no_move_is_zero(self):
+        self.assertEqual(measure.correction_sign([], below=True), 0)
+
+
 class MovesFileTest(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)

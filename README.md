@@ -91,7 +91,7 @@ The main job lints and synthesises the control logic, then runs it closed around
 
 `make setup` makes a Python environment in `build/venv` that adds matplotlib to the system packages, for the plots.
 
-The whole loop on transistors at tt has a target of its own. It runs the loop bench through `signoff sim`, which takes about half an hour on one core, plots the lock transient to `doc/plots/lock_transient.png`, and prints the bench's figures with the status of each row it measures. It fails only when the bench fails or a measured row misses its limit. Rows without a figure are listed as not measured.
+In CI the loop bench takes its two-run form: a settling run with the master segments and the divider as stand-ins fitted at the corner and every other block on transistors, beside ten CKDIV cycles of the whole loop on transistors. The whole loop on transistors at every corner has a target of its own. It runs the loop bench through `signoff sim` at tt, ss_hot and ff_cold side by side, about half an hour a corner on a core each, and prints each run's figures with the status of each row it measures. It fails only when a bench fails or a measured row misses its limit. Rows without a figure, such as those of the short run, are listed as not measured.
 
     make transistor-loop
 
