@@ -326,7 +326,7 @@ Benches
    * - Bench
      - What it runs
    * - loop
-     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. Then the whole loop runs on transistors with the logic in Icarus through d_cosim, from a trusted warm start 2 fine steps below that code, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. The run starts from zero with the supply ramping, because the whole loop has no operating point, and stops once LOCK has been high for 7 CKDIV cycles, one cycle after the first move that follows lock. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change. The static search and the running loop can disagree by a code or two, so the table of whole-loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max). Beside the loop, one deck at a time, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the loop. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the loop started below the upper code it dithered on (2 where the search and the loop agree), and the CKDIV cycles to its first move, second move and first reversal are compared with those of the transistor run (model_error_pct).
+     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The loop then runs in the two-run form (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. Both runs start from zero with the supply ramping, because the whole loop has no operating point. The settling run starts from a trusted warm start 2 fine steps below the searched code and stops once LOCK has been high for 7 CKDIV cycles, one cycle after the first move that follows lock. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change. The static search and the running loop can disagree by a code or two, so the table of loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max). Beside the runs, one deck at a time, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the settling run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the settling run started below the upper code it dithered on (2 where the search and the loop agree), and the CKDIV cycles to its first move, second move and first reversal are compared with those of the settling run (model_error_pct).
    * - line
      - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, the ends of every tap driven through cestrel_codebuf, and the bank crossing and DAC move described above.
    * - pd
@@ -338,7 +338,21 @@ Benches
    * - logic
      - The control logic RTL closed around the real-number model in Icarus, one run a case with a committed parameter set, the bad parameter files and the reset test (see Logic bench above). It runs once, at no transistor corner.
 
-The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. The stand-ins are never part of a signed-off run.
+The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. Those stand-ins are never part of a signed-off run. The settling run below uses two other stand-ins, which the loop bench fits at the corner of each run.
+
+Loop runs
+---------
+
+The whole loop on transistors takes 25 to 31 minutes a corner in the whole sign-off run, over the 30 minutes allowed, so the loop bench takes the two-run form. Each figure of the loop bench names its run in the table of loop bench runs (``doc/datasheet_tables.rst``).
+
+- The settling run has the four master segments and cestrel_div8 as stand-ins fitted at the corner, and every other block on transistors (the replica, slave, detector, code buffer, DAC, fanouts, output buffers, input buffer, bias and clock detector). It gives the lock, the lock codes, the quarter-phase error (rows quarter_phase_error, lock_typical and lock_corners) and the response that the model is compared with.
+- The short run is the whole loop on transistors for 10 CKDIV cycles after its start code loads, from a trusted start one code below the searched lock point. It must show 8 input periods in every CKDIV period from the third on (rows short_loop_divide_min and short_loop_divide_max) and a first move up toward the lock point (row short_loop_correction). On transistors the first move comes 6 cycles after the load.
+
+The short run starts as soon as the search ends, and the settling run and the fit run beside it. ``make transistor-loop`` runs the whole loop on transistors at every corner instead, and its results are recorded in ``doc/runs.rst``.
+
+The master stand-in (``scripts/masterfit.py``) keeps the replica and the drawn output stage of the last segment, from its tap multiplexer to ckd, so ckd has the drawn edge and drive. Each segment is a timed stage (``spice/behavioural/cestrel_segment_timed.sp``): every input edge starts a ramp, and the output takes the edge once the ramp passes a level set by the code. The level follows the select and bank lines as logic levels and the fine line as an analog voltage, through the DAC levels that the fit sweep reads at every DAC code. Its table comes from the one-segment sweeps of the search and a sweep of every code within 8 of the searched one, offset so that the stand-in meets the top's own readings at the two codes that decide the lock point. The stage offset is then set by the secant method until the stand-in, read in the search deck at those two codes, is within 0.05 ps of the transistor readings on average, and the bench prints the residual (standin_error_ps) and whether both decisions agree. The stand-in loads the code lines as the four drawn segments do: the units hang on a node that swings against each stage's input, and the select gates have their channel on each stage's output.
+
+The divider stand-in (``scripts/div8fit.py``) keeps the drawn input and output inverters with an XSPICE divide-by-8 between them, and its delays are set so that it repeats the drawn divider's rise and fall delays in a fixture with the CKDIV loads of the div8 bench.
 
 Model fit
 ---------
@@ -596,7 +610,7 @@ With the 6n/10p line drivers of that run, about 10 ps more divider or code buffe
 Plots
 -----
 
-The first two plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). ``make transistor-loop`` makes the second one again from a fresh run at tt. The third, ``doc/plots/lock_from_reset.png``, is drawn by ``make loop`` (``scripts/lock_from_reset.py``) from the model with the tt parameter set in ``tests/cases``, and shows lock from reset at 3.0 and 4.0 GHz.
+The first two plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the settling run of the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). The third, ``doc/plots/lock_from_reset.png``, is drawn by ``make loop`` (``scripts/lock_from_reset.py``) from the model with the tt parameter set in ``tests/cases``, and shows lock from reset at 3.0 and 4.0 GHz.
 
 .. image:: plots/tuning_curves.png
 

@@ -162,3 +162,14 @@ The settling run replaces cestrel_div8 by a stand-in that ``scripts/div8fit.py``
 - A deck that includes the cell netlist and then the stand-in keeps the drawn divider, because ngspice keeps the first definition of a subckt and only warns. A check run built that way at tt read the drawn delays (61.94 and 53.97 ps). The fit writes the cell list without the divider (``div8fit_cells.spice`` in its folder) for its stand-in runs, and it fails a run whose log reports a redefinition.
 
 At commit c06a271 the check runs repeat the drawn delays within 0.03 ps at tt, ss_hot and ff_cold (``fit_div8`` at 4.0 GHz on the header and cells of each corner's loop run folder). The stand-in's CKDIV edges are 8 to 10% faster from 20 to 80% than the drawn ones, although the Q3B ramp is set to the drawn 20-80% time.
+
+Master line stand-in
+--------------------
+
+The settling run of the loop bench replaces the four master segments by timed stages whose delay follows the code lines, fitted at the corner by ``scripts/masterfit.py`` and calibrated on the analog top at the two codes that decide the lock point.
+
+- The first stand-in used the XSPICE ``delay`` model with its delay-control input. That model stores one input sample per transient step (TSTEP, 1 ps here) and rounds the delay to whole steps, so it cannot show a fine step of 0.15 ps a segment. Each segment is now a ramp timer: an input edge starts a ramp, and the output takes the edge once the ramp passes a level set by the code.
+- With comparators 5 mV wide and the ramp started by a sharp threshold on the input, the switching fell between time points, and seven fine steps of 0.28 ps in four stages read from 0.06 to 0.82 ps (behavioural deck, 1 ps step). The ramp now integrates the input itself and the comparators are 0.1 V (10 ps) wide. The same steps then read 0.278 to 0.279 ps.
+- Ramps charged from a pure current have no operating point, and after the drawn output stage and the swinging unit loads were added, every stand-in search deck at tt failed its operating point and fell back to the power-up deck, whose readings do not compare with the transistor decks. The ramps now charge through a conductance toward 4 V (time constant 400 ps), the code table is mapped through the exponential, and the output state has a weak pull to mid-rail. The stand-in decks at tt then found their operating point.
+- One shift of the stage offset by the mean error of the first readings left the stand-in 0.3 ps off at tt, because a stage's delay does not move by exactly one ps a ps of offset. The offset is now found by the secant method, and at tt it converged in two rounds to within 0.01 ps.
+- The drawn master's nodes kick the code lines that it shares with the slave, and the stand-in first missed most of that. In the loop context at tt, code (1, 106), the slave's delay read 62.231 ps with the drawn master (context deck of ``scripts/modelfit.py``), 62.389 ps with the stand-in's unit loads on the supply and its select-gate loads on their bulk, and 62.340 ps with the units on a node that swings against each stage's input. With that last stand-in the settling run at tt settled 0.08 ps from the whole transistor loop in quarter-phase error (-0.198 against -0.280 ps at 09c4223). The select gates now also have their channel on each stage's output, where the taps and the multiplexer swing, and the context deck reads 62.283 ps. The stand-in first read the select and bank lines linearly, and with swinging loads their ripple moved its delay by up to 10 ps, so it now reads them as logic levels.

@@ -139,8 +139,8 @@ Review of the search, the model and the CI budget
    * - T3
      - The planned two-run form took row 2 off transistors.
      - serious
-     - The whole loop is cut first: the search predicts the codes it leaves unread from segment sweeps, the fit runs beside the loop, the start code loads a cycle earlier and the run stops 7 cycles after LOCK. In the whole CI runs a loop bench run then takes 24 to 31 minutes, and the runs that still exceed 30 minutes are listed (``loop_run_time``). The two-run form, which keeps every block but the master segments and div8 on transistors, is not built.
-     - loop bench run_minutes in the whole CI run, rows quarter_phase_error, lock_typical and lock_corners
+     - The whole loop is cut first: the search predicts the codes it leaves unread from segment sweeps, the fit runs beside the loop, the start code loads a cycle earlier and the run stops 7 cycles after LOCK. In the whole CI runs a loop bench run then took 24 to 31 minutes, so the loop bench takes the two-run form: a settling run in ngspice with only the master segments and div8 as stand-ins fitted at the corner and every other block on transistors, beside 10 CKDIV cycles of the whole loop on transistors started one code below the lock point. ``make transistor-loop`` keeps the whole loop on transistors at every corner, and its results are recorded in ``doc/runs.rst``.
+     - loop bench run_minutes in the whole CI run, rows quarter_phase_error, lock_typical and lock_corners from the settling run, rows short_loop_divide_min, short_loop_divide_max and short_loop_correction from the short run
    * - T4
      - A plain warm start rejected the search's own codes after a room step, and stale codes 8 steps off raised loss of lock before LOCK rose.
      - moderate

@@ -1021,7 +1021,14 @@ In the whole CI runs the loop bench shares the machine with every other bench, a
      - 31.6 (11)
      - 23.6 (5)
      - 24.2 (2)
+   * - 09c4223
+     - 27.0 (2)
+     - 25.7 (4)
+     - 30.5 (4)
+     - 30.9 (7)
+     - 25.8 (5)
+     - 23.5 (2)
 
-The run at d5ce9fe is the first with the 20/12 line drivers, and from there the loop at ff_cold settles two codes above its start, so it simulates 62 ns instead of 50. At tt with wire loads doubled the loop crosses a bank boundary on its way to lock, which adds 4 CKDIV cycles (69 ns). The whole CI run at 09c4223, with the search threshold bounded by each setting's own codes, is in ``doc/datasheet_tables.rst``. Two runs of the same bench on the same commit differ by up to 2 minutes, because the load of the other benches differs.
+The run at d5ce9fe is the first with the 20/12 line drivers, and from there the loop at ff_cold settles two codes above its start, so it simulates 62 ns instead of 50. At tt with wire loads doubled the loop crosses a bank boundary on its way to lock, which adds 4 CKDIV cycles (69 ns). The whole CI run at 09c4223 has the search threshold bounded by each setting's own codes. It was the last whole CI run with the whole loop on transistors in the loop bench, and its loop figures are given under Whole loop on transistors below. Two runs of the same bench on the same commit differ by up to 2 minutes, because the load of the other benches differs.
 
 The two runs at b0721d4 are those of the earlier bench, with the control logic that searches from reset and keeps the trusted warm start. They ran side by side. The fit took 4.1 minutes at tt and 3.8 at ff_cold, and the transistor loop about 22 and 20. Every row that the bench measures was met in both, with the fitted lock code one step above the loop's upper code at ff_cold and on it at tt. The run time is at the 30-minute limit and over the 25-minute aim, and ss_hot was not run with this bench.

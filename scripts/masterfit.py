@@ -114,9 +114,13 @@ def output_stage(body):
 
 # STAND-IN
 def level(line, on_low=False):
-    """Smooth logic level of a code line, 1 when the line is on."""
+    """Smooth logic level of a code line, 1 when the line is on.
+
+    The step is 50 mV wide. At 20 mV the settling run at ss_hot stopped on a
+    time step too small while the supply ramped up.
+    """
     sign = "-" if on_low else "+"
-    return f"0.5*(1 {sign} tanh((V({line},VSS) - V(VDD,VSS)/2)/0.02))"
+    return f"0.5*(1 {sign} tanh((V({line},VSS) - V(VDD,VSS)/2)/0.05))"
 
 
 def ramp_level(delay_ps):

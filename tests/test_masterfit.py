@@ -214,7 +214,7 @@ class MasterTextTest(unittest.TestCase):
         tables = {c: [(0, 230.0 + c), (143, 260.0 + c)] for c in range(8)}
         text = masterfit.master_text(tables, [(0.1, 15), (0.6, 0)], 10.0, ["Cx IN VSS 1f"], ["Nout CKD x VSS VSS"],
                                      "test")
-        self.assertEqual(len(re.findall(r"tanh\(\(V\(SEL\d,VSS\) - V\(VDD,VSS\)/2\)/0.02\)\)\*pwl\(V\(position\)", text)), 8)
+        self.assertEqual(len(re.findall(r"tanh\(\(V\(SEL\d,VSS\) - V\(VDD,VSS\)/2\)/0.05\)\)\*pwl\(V\(position\)", text)), 8)
         self.assertEqual(len(re.findall(r"0.5\*\(1 - tanh\(\(V\(BANK\d,VSS\)", text)), 8)
         self.assertIn("Cx seg_in1 VSS 1f", text)
         self.assertIn("Xseg4 seg_in4 tail_m delay loaded4 VDD VSS cestrel_segment_timed", text)

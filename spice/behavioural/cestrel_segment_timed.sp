@@ -10,7 +10,8 @@
 * after it, as the node that carries the units does, so units hung on it
 * disturb the code lines as the drawn segment's do.
 .subckt cestrel_segment_timed IN OUT DEL LOADED VDD VSS
-Bhigh high VSS V = max(0, min(1, V(IN,VSS)/max(V(VDD,VSS), 0.05)))
+* INPUT LEVEL
+Bhigh high VSS V = V(IN,VSS)/sqrt(V(VDD,VSS)*V(VDD,VSS) + 1e-4)
 
 * EDGE RAMPS
 * The ramps charge through a conductance, not from a pure current, so every
