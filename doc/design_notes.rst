@@ -173,3 +173,4 @@ The settling run of the loop bench replaces the four master segments by timed st
 - Ramps charged from a pure current have no operating point, and after the drawn output stage and the swinging unit loads were added, every stand-in search deck at tt failed its operating point and fell back to the power-up deck, whose readings do not compare with the transistor decks. The ramps now charge through a conductance toward 4 V (time constant 400 ps), the code table is mapped through the exponential, and the output state has a weak pull to mid-rail. The stand-in decks at tt then found their operating point.
 - One shift of the stage offset by the mean error of the first readings left the stand-in 0.3 ps off at tt, because a stage's delay does not move by exactly one ps a ps of offset. The offset is now found by the secant method, and at tt it converged in two rounds to within 0.01 ps.
 - The drawn master's nodes kick the code lines that it shares with the slave, and the stand-in first missed most of that. In the loop context at tt, code (1, 106), the slave's delay read 62.231 ps with the drawn master (context deck of ``scripts/modelfit.py``), 62.389 ps with the stand-in's unit loads on the supply and its select-gate loads on their bulk, and 62.340 ps with the units on a node that swings against each stage's input. With that last stand-in the settling run at tt settled 0.08 ps from the whole transistor loop in quarter-phase error (-0.198 against -0.280 ps at 09c4223). The select gates now also have their channel on each stage's output, where the taps and the multiplexer swing, and the context deck reads 62.283 ps. The stand-in first read the select and bank lines linearly, and with swinging loads their ripple moved its delay by up to 10 ps, so it now reads them as logic levels.
+- The first settling run at ss_hot stopped 0.37 ns into the supply ramp on a time step too small, at nodes of the stand-in master and the bank lines. The first 1.5 ns ran with either stand-in alone, and with both once the code lines were read through 50 mV steps instead of 20 mV. The input level of each stage is also kept free of clipping.

@@ -1032,3 +1032,94 @@ In the whole CI runs the loop bench shares the machine with every other bench, a
 The run at d5ce9fe is the first with the 20/12 line drivers, and from there the loop at ff_cold settles two codes above its start, so it simulates 62 ns instead of 50. At tt with wire loads doubled the loop crosses a bank boundary on its way to lock, which adds 4 CKDIV cycles (69 ns). The whole CI run at 09c4223 has the search threshold bounded by each setting's own codes. It was the last whole CI run with the whole loop on transistors in the loop bench, and its loop figures are given under Whole loop on transistors below. Two runs of the same bench on the same commit differ by up to 2 minutes, because the load of the other benches differs.
 
 The two runs at b0721d4 are those of the earlier bench, with the control logic that searches from reset and keeps the trusted warm start. They ran side by side. The fit took 4.1 minutes at tt and 3.8 at ff_cold, and the transistor loop about 22 and 20. Every row that the bench measures was met in both, with the fitted lock code one step above the loop's upper code at ff_cold and on it at tt. The run time is at the 30-minute limit and over the 25-minute aim, and ss_hot was not run with this bench.
+
+Whole loop on transistors
+-------------------------
+
+Since the two-run form, CI runs the whole loop on transistors only for the 10 CKDIV cycles of the short run, and ``make transistor-loop`` runs it whole at every corner (``signoff sim signoff/cestrel.toml loop -D loop_form=whole`` at tt, ss_hot and ff_cold side by side). The table gives the last whole CI run with the whole loop in the loop bench (09c4223) and the make target at 1ee18c8, which ran beside one loop bench run of the two-run form. The circuit is the same in both, and so are the figures, apart from the run time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Locked
+     - Codes (coarse, f)
+     - Quarter-phase error (ps)
+     - Fitted lock code and error (ps)
+     - model_error_pct
+     - Minutes
+   * - CI 09c4223
+     - tt
+     - yes
+     - 1, 105 to 106
+     - -0.280
+     - 106, -0.350
+     - 0
+     - 27.0
+   * - CI 09c4223
+     - ss_hot
+     - yes
+     - 0, 73 to 74
+     - -0.480
+     - 74, -0.587
+     - 0
+     - 25.7
+   * - CI 09c4223
+     - ff_cold
+     - yes
+     - 3, 77 to 78
+     - -0.229
+     - 78, -0.299
+     - 0
+     - 30.5
+   * - CI 09c4223
+     - tt, wire loads doubled
+     - yes
+     - 1, 64 to 65
+     - -0.407
+     - 65, -0.442
+     - 0
+     - 30.9
+   * - CI 09c4223
+     - ss_hot, wire loads doubled
+     - yes
+     - 0, 19 to 20
+     - -0.660
+     - 20, -0.750
+     - 0
+     - 25.8
+   * - CI 09c4223
+     - ff_cold, wire loads doubled
+     - yes
+     - 2, 100 to 101
+     - -0.289
+     - 101, -0.334
+     - 0
+     - 23.5
+   * - make transistor-loop at 1ee18c8
+     - tt
+     - yes
+     - 1, 105 to 106
+     - -0.280
+     - 106, -0.350
+     - 0
+     - 22.4
+   * - make transistor-loop at 1ee18c8
+     - ss_hot
+     - yes
+     - 0, 73 to 74
+     - -0.480
+     - 74, -0.587
+     - 0
+     - 21.7
+   * - make transistor-loop at 1ee18c8
+     - ff_cold
+     - yes
+     - 3, 77 to 78
+     - -0.229
+     - 78, -0.299
+     - 0
+     - 26.2
+
+Every row that these runs measure was met. The rows of the short run are not measured by the whole form.
