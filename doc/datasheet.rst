@@ -434,7 +434,7 @@ Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build
      - -0.38
      - -0.68
 
-The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the first whole sign-off run, with the line drivers as first drawn. With the present 20/12 line drivers the loop settles one code lower at tt and ss_hot, at ff_cold the room rule keeps it at 3, 77 to 78, and the loop bench sets its own fit beside each run (whole CI run at 09c4223, model and schematic, ``doc/datasheet_tables.rst``, rows model_lock_code and model_quarter_phase). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
+The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the first whole sign-off run, with the line drivers as first drawn. With the present 20/12 line drivers the loop settles one code lower at tt and ss_hot, at ff_cold the room rule keeps it at 3, 77 to 78, and the loop bench sets its own fit beside each run. In the whole CI run at 09c4223 the fit predicted the upper dither code of the whole loop on transistors at every corner, and its quarter-phase error within 0.11 ps (model and schematic, ``doc/runs.rst``). The loop bench now sets the fit beside its settling run (``doc/datasheet_tables.rst``, rows model_lock_code and model_quarter_phase). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
 
 .. list-table:: Lock point and quarter-phase error at 4.0 GHz
    :header-rows: 1

@@ -1033,6 +1033,41 @@ The run at d5ce9fe is the first with the 20/12 line drivers, and from there the 
 
 The two runs at b0721d4 are those of the earlier bench, with the control logic that searches from reset and keeps the trusted warm start. They ran side by side. The fit took 4.1 minutes at tt and 3.8 at ff_cold, and the transistor loop about 22 and 20. Every row that the bench measures was met in both, with the fitted lock code one step above the loop's upper code at ff_cold and on it at tt. The run time is at the 30-minute limit and over the 25-minute aim, and ss_hot was not run with this bench.
 
+Two-run form
+------------
+
+The loop bench in its two-run form was run once at tt and once at ss_hot before the whole CI run (``signoff sim signoff/cestrel.toml loop --corner C --at wire_scale=1.0``). The tt run at 1ee18c8 had the master stand-in with its select-gate loads on their bulk and the code lines read linearly. The ss_hot run at 383217a has the present stand-in, and it ran beside the make target below for its first 5 minutes. Both runs met every row that the bench measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - Stand-in rounds and error (ps)
+     - Codes (coarse, f)
+     - Quarter-phase error (ps)
+     - The same on transistors alone (ps)
+     - Short run divide and first move
+     - Minutes (search, settling run)
+   * - tt
+     - 1ee18c8
+     - 3, 0.056
+     - 1, 105 to 106
+     - -0.198
+     - -0.280
+     - 8 to 8, up at cycle 6
+     - 15.2 (1.2, 15.1)
+   * - ss_hot
+     - 383217a
+     - 2, 0.004
+     - 0, 73 to 74
+     - -0.488
+     - -0.480
+     - 8 to 8, up at cycle 6
+     - 16.5 (1.7, 16.5)
+
+The settling run moved at the same CKDIV cycles as the whole loop on transistors (6, 12 and 18, then 24 after lock) and loaded its start code 1.5 to 1.75 ns later, because the divider stand-in starts in a fixed phase after power-up. The tt run settled 0.08 ps away from the transistors, which led to the select-gate loads on each stage's output (``doc/design_notes.rst``). The short run took 10 CKDIV cycles from its load at 10.6 ns (tt) and 10.9 ns (ss_hot), and ended at 30.6 and 30.9 ns.
+
 Whole loop on transistors
 -------------------------
 

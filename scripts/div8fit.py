@@ -3,6 +3,7 @@ import pathlib
 import re
 
 from modelfit import FitError, crossings, read_table, run_ngspice, spiceinit
+from wirecap import logical_lines
 
 CELL = "cestrel_div8"
 KEPT = {"NINP": ("INB", "IN"), "NINN": ("INB", "IN"),
@@ -105,21 +106,11 @@ def run_figures(path, vdd, period_ps):
 
 
 # CELL NETLIST
-def joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
 def split_cells(netlist):
     """The cell netlist less the divider, with absolute includes, and the divider's own lines."""
     netlist = pathlib.Path(netlist)
     try:
-        lines = joined_lines(netlist.read_text())
+        lines = logical_lines(netlist.read_text())
     except OSError as error:
         raise FitError(f"cannot read {netlist}: {error}")
     kept, found = [], []
@@ -143,7 +134,7 @@ def split_cells(netlist):
             except OSError as error:
                 raise FitError(f"cannot read {path}: {error}")
             if re.search(rf"^\.subckt\s+{CELL}\s", included, re.I | re.M):
-                found += [entry for entry in joined_lines(included) if entry.strip()]
+                found += [entry for entry in logical_lines(included) if entry.strip()]
                 continue
             line = f'.include "{path}"'
         kept.append(line)

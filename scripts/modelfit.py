@@ -410,18 +410,25 @@ def unit_parameters():
     raise FitError("no bank unit on BANK0 in cestrel_segment")
 
 
-def parse_sweep(text, codes):
-    delays = {}
-    for coarse, fine, value in re.findall(r"^d_(\d+)_(\d+)\s*=\s*(\S+)", text, re.M):
+def coded_figures(text, name):
+    """Figures printed as NAME_COARSE_F = number, keyed by (coarse, f); each code once."""
+    figures = {}
+    for coarse, fine, value in re.findall(rf"^{name}_(\d+)_(\d+)\s*=\s*(\S+)", text, re.M):
         code = (int(coarse), int(fine))
         try:
-            seconds = float(value)
+            figures[code] = float(value) if code not in figures else None
         except ValueError:
-            raise FitError(f"unreadable delay at {code}: {value}")
-        if code in delays:
-            raise FitError(f"code {code} measured twice")
+            raise FitError(f"unreadable {name} at {code}: {value}")
+        if figures[code] is None:
+            raise FitError(f"{name} at {code} measured twice")
+    return figures
+
+
+def parse_sweep(text, codes):
+    delays = {}
+    for code, seconds in coded_figures(text, "d").items():
         if not 0 < seconds < 1e-9:
-            raise FitError(f"delay at {code} is {value} s")
+            raise FitError(f"delay at {code} is {seconds} s")
         delays[code] = seconds * 1e12
     missing = [code for code in codes if code not in delays]
     if missing:
@@ -431,17 +438,7 @@ def parse_sweep(text, codes):
 
 def parse_fine_levels(text):
     """Fine-line voltage by code at the start of each sweep transient."""
-    levels = {}
-    for coarse, fine, value in re.findall(r"^vfine_(\d+)_(\d+)\s*=\s*(\S+)", text, re.M):
-        code = (int(coarse), int(fine))
-        try:
-            volts = float(value)
-        except ValueError:
-            raise FitError(f"unreadable fine-line voltage at {code}: {value}")
-        if code in levels:
-            raise FitError(f"fine-line voltage at {code} read twice")
-        levels[code] = volts
-    return levels
+    return coded_figures(text, "vfine")
 
 
 def run_sweep(work, codes, vdd, tag, parallel=2, levels=None):
