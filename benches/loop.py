@@ -559,34 +559,28 @@ CALIBRATION_TOLERANCE_PS = 0.05     # mean error of the stand-in at the deciding
 def standin_codes(coarse, fine):
     """Codes of the stand-in sweep: the fit span and every DAC code of the bank unit at the lock point."""
     span = range(max(0, fine - FIT_SPAN), min(FINE_MAX, fine + FIT_SPAN) + 1)
-    unit = range(16 * min(fine // 16, FINE_MAX // 16 - 1), 16 * min(fine // 16, FINE_MAX // 16 - 1) + 16)
-    return [(coarse, f) for f in sorted(set(span) | set(unit))]
+    first = 16 * min(fine // 16, FINE_MAX // 16 - 1)
+    return [(coarse, f) for f in sorted(set(span) | set(range(first, first + 16)))]
 
 
 def standin_tables(delays, seen, coarse, deciding):
     """Four-segment delay (ps) by code of every setting, from one-segment sweeps and the top's own readings.
 
     The sweep differs from the master by a few ps. That offset is taken from
-    the two codes that decide the lock point, which were read on the top, and
-    runs linearly between them, so the stand-in meets both readings, and is
-    held at the nearer one's value elsewhere.
+    the two adjacent codes that decide the lock point, which were read on the
+    top, so the stand-in meets both readings. Codes and settings below them
+    take the lower one's offset, and the rest the upper one's.
     """
     low, high = sorted(deciding)
     offsets = {f: seen[(coarse, f)][1] - 4 * delays[(coarse, f)] for f in (low, high)}
-
-    def offset(setting, fine):
-        if setting != coarse or fine <= low:
-            return offsets[low] if setting <= coarse else offsets[high]
-        if fine >= high:
-            return offsets[high]
-        return offsets[low] + (offsets[high] - offsets[low]) * (fine - low) / (high - low)
-
     tables = {}
     for setting in range(8):
         codes = sorted(f for (c, f) in delays if c == setting)
         if len(codes) < 2:
             raise BenchError(f"coarse {setting} has {len(codes)} swept codes, the stand-in needs two")
-        tables[setting] = [(f, PERIOD * 1e12 + 4 * delays[(setting, f)] + offset(setting, f)) for f in codes]
+        tables[setting] = [(f, PERIOD * 1e12 + 4 * delays[(setting, f)]
+                            + offsets[low if setting < coarse or setting == coarse and f <= low else high])
+                           for f in codes]
     return tables
 
 

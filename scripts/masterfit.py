@@ -1,5 +1,4 @@
 import math
-import os
 import pathlib
 import re
 
@@ -43,18 +42,6 @@ def dac_points(levels):
 
 
 # LINE LOADS
-def segment_body(netlist_path):
-    """Lines of cestrel_segment as drawn, with the netlist's includes resolved."""
-    text = ""
-    for line in pathlib.Path(netlist_path).read_text().splitlines():
-        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.I)
-        text += (pathlib.Path(match.group(1)).read_text() if match else line) + "\n"
-    body = re.search(r"^\.subckt cestrel_segment .*?^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise FitError("cestrel_segment is not in the netlist")
-    return body.group(0).splitlines()[1:-1]
-
-
 def line_loads(body):
     """Device and wire lines that load the code lines and the input as the four drawn segments do.
 
@@ -183,7 +170,7 @@ def master_text(tables, dacs, stage_offset_ps, loads, output, source):
 
 
 def write_master(path, tables, dacs, stage_offset_ps, netlist=None, source="benches/loop.py"):
-    body = segment_body(netlist or os.environ["SIGNOFF_NETLIST"])
+    body = modelfit.segment_body(netlist)
     pathlib.Path(path).write_text(master_text(tables, dacs, stage_offset_ps, line_loads(body), output_stage(body),
                                               source))
     return path

@@ -394,16 +394,21 @@ def sweep_deck(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def unit_parameters():
-    """Model and instance parameters of the bank unit as drawn in the segment netlist."""
+def segment_body(netlist_path=None):
+    """Lines of cestrel_segment as drawn, with the netlist's includes resolved."""
     text = ""
-    for line in pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
+    for line in pathlib.Path(netlist_path or os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.I)
         text += (pathlib.Path(match.group(1)).read_text() if match else line) + "\n"
     body = re.search(r"^\.subckt cestrel_segment .*?^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise FitError("cestrel_segment is not in the netlist")
-    for line in body.group(0).splitlines():
+    return body.group(0).splitlines()[1:-1]
+
+
+def unit_parameters():
+    """Model and instance parameters of the bank unit as drawn in the segment netlist."""
+    for line in segment_body():
         tokens = line.split()
         if len(tokens) > 5 and tokens[0][0] in "Nn" and tokens[1] == "BANK0" and tokens[3] == "BANK0":
             return " ".join(tokens[5:])

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import masterfit  # noqa: E402
+import modelfit  # noqa: E402
 from modelfit import FitError  # noqa: E402
 
 SEGMENT = """.subckt cestrel_segment IN OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 BANK6 BANK7 FINE VDD VSS
@@ -109,14 +110,14 @@ class LoadTest(unittest.TestCase):
             cell.write_text(SEGMENT)
             cells = pathlib.Path(folder) / "cells.spice"
             cells.write_text(f'.include "{cell}"\n')
-            self.assertEqual(masterfit.segment_body(cells), body())
+            self.assertEqual(modelfit.segment_body(cells), body())
 
     def test_missing_segment_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             cells = pathlib.Path(folder) / "cells.spice"
             cells.write_text("* nothing\n")
             with self.assertRaises(FitError):
-                masterfit.segment_body(cells)
+                modelfit.segment_body(cells)
 
 
 class RampTest(unittest.TestCase):
