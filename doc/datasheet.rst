@@ -343,7 +343,7 @@ The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` a
 Loop runs
 ---------
 
-The whole loop on transistors took 23.5 to 30.9 minutes a run in the whole sign-off run at 09c4223, over the 30 minutes allowed, so the loop bench takes the two-run form. Each figure of the loop bench names its run in the table of loop bench runs (``doc/datasheet_tables.rst``). In the whole sign-off run at 01a2ece the two-run form took 20.7 to 30.9 minutes a run, and the runs over 30 minutes are listed (``loop_run_time`` in ``signoff/pending``), because the short run costs about as much CPU as the stand-ins save (``doc/runs.rst``).
+The whole loop on transistors took 23.5 to 30.9 minutes a run in the whole sign-off run at 09c4223, over the 30 minutes allowed, so the loop bench takes the two-run form. Each figure of the loop bench names its run in the table of loop bench runs (``doc/datasheet_tables.rst``). In the whole sign-off runs at 01a2ece and 5e181d0 the two-run form took 18.2 to 31.3 minutes a run, and the runs over 30 minutes are listed (``loop_run_time`` in ``signoff/pending``), because the short run costs about as much CPU as the stand-ins save (``doc/runs.rst``).
 
 - The settling run has the four master segments and cestrel_div8 as stand-ins fitted at the corner, and every other block on transistors (the replica, slave, detector, code buffer, DAC, fanouts, output buffers, input buffer, bias and clock detector). It gives the lock, the lock codes, the quarter-phase error (rows quarter_phase_error, lock_typical and lock_corners) and the response that the model is compared with.
 - The short run is the whole loop on transistors for 10 CKDIV cycles after its start code loads, from a trusted start one code below the searched lock point. It must show 8 input periods in every CKDIV period from the third on (rows short_loop_divide_min and short_loop_divide_max) and a first move up toward the lock point (row short_loop_correction). On transistors the first move comes 6 cycles after the load.

@@ -1035,6 +1035,13 @@ In the whole CI runs the loop bench shares the machine with every other bench, a
      - 30.9 (7)
      - 25.9 (5)
      - 20.7 (2)
+   * - 5e181d0 (two-run form)
+     - 27.3 (2)
+     - 26.4 (4)
+     - 30.1 (4)
+     - 31.3 (7)
+     - 26.8 (5)
+     - 18.2 (2)
 
 The run at d5ce9fe is the first with the 20/12 line drivers, and from there the loop at ff_cold settles two codes above its start, so it simulates 62 ns instead of 50. At tt with wire loads doubled the loop crosses a bank boundary on its way to lock, which adds 4 CKDIV cycles (69 ns). The whole CI run at 09c4223 has the search threshold bounded by each setting's own codes. It was the last whole CI run with the whole loop on transistors in the loop bench, and its loop figures are given under Whole loop on transistors below. Two runs of the same bench on the same commit differ by up to 2 minutes, because the load of the other benches differs.
 
@@ -1075,7 +1082,7 @@ The loop bench in its two-run form was run once at tt and once at ss_hot before 
 
 The settling run moved at the same CKDIV cycles as the whole loop on transistors (6, 12 and 18, then 24 after lock) and loaded its start code 1.5 to 1.75 ns later, because the divider stand-in starts in a fixed phase after power-up. The tt run settled 0.08 ps away from the transistors, which led to the select-gate loads on each stage's output (``doc/design_notes.rst``). The short run took 10 CKDIV cycles from its load at 10.6 ns (tt) and 10.9 ns (ss_hot), and ended at 30.6 and 30.9 ns.
 
-In the whole CI run at 01a2ece (``bash .ci/run`` in a fresh clone with an empty HOME, 52 minutes, SIGNOFF OPEN with only pending rows open) the two-run form settled on the same codes as the whole loop on transistors at 09c4223 at every corner and wire load, and its quarter-phase error lay within 0.035 ps of it: -0.260 against -0.280 ps at tt, -0.488 against -0.480 at ss_hot, -0.263 against -0.229 at ff_cold, and with wire loads doubled -0.435 against -0.407, -0.641 against -0.660 and -0.257 against -0.289. The stand-in met the transistor readings within 0.038 ps after two rounds in every run, with both decisions agreeing. Every short run counted 8 input periods in each CKDIV period and moved up at cycle 6. The bench still took 20.7 to 30.9 minutes a run (table above). An estimate from the rates of the first runs at tt explains it: with little else running, the settling run simulated about 0.21 minutes a ns and the whole loop on transistors about 0.33, so the stand-ins save about 7 CPU minutes over 62 ns, while the 31 ns of the short run cost about 10. Under the load of the whole run the bench is therefore no faster than the whole loop on transistors was. At tt with wire loads doubled it took 30.9 minutes, of which the search took 5.3 (7 decks) and the settling run simulated 70.7 ns.
+In the whole CI run at 01a2ece (``bash .ci/run`` in a fresh clone with an empty HOME, 52 minutes, SIGNOFF OPEN with only pending rows open) the two-run form settled on the same codes as the whole loop on transistors at 09c4223 at every corner and wire load, and its quarter-phase error lay within 0.035 ps of it: -0.260 against -0.280 ps at tt, -0.488 against -0.480 at ss_hot, -0.263 against -0.229 at ff_cold, and with wire loads doubled -0.435 against -0.407, -0.641 against -0.660 and -0.257 against -0.289. The stand-in met the transistor readings within 0.038 ps after two rounds in every run, with both decisions agreeing. Every short run counted 8 input periods in each CKDIV period and moved up at cycle 6. The bench took 20.7 to 30.9 minutes a run at 01a2ece. The whole CI run at 5e181d0 (49 minutes, SIGNOFF OPEN) printed the same loop figures to the last digit apart from the times, and the bench took 18.2 to 31.3 minutes a run (table above). An estimate from the rates of the first runs at tt explains it: with little else running, the settling run simulated about 0.21 minutes a ns and the whole loop on transistors about 0.33, so the stand-ins save about 7 CPU minutes over 62 ns, while the 31 ns of the short run cost about 10. Under the load of the whole run the bench is therefore no faster than the whole loop on transistors was. At tt with wire loads doubled it took 30.9 minutes, of which the search took 5.3 (7 decks) and the settling run simulated 70.7 ns.
 
 Whole loop on transistors
 -------------------------
