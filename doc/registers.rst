@@ -63,7 +63,7 @@ Register map
      - [1]
      - 0
      - R/W1C
-     - Sticky loss of lock. Set by a loss-of-lock event and by CLKOK low. Writing 1 clears it.
+     - Sticky loss of lock. Set by a loss-of-lock event and by CLKOK low once the clock has been reported since reset. Writing 1 clears it.
    * - 0x2
      - STATUS.CAL_FAIL
      - [2]
@@ -151,7 +151,7 @@ Loop states
 Start-up
 --------
 
-After reset the logic holds the lowest code (coarse 0, f = 0, fine line on vfine). ENABLE resets to 1, so the search starts without a register write, three CKDIV edges after both RST_N and CLKOK are high. It ends in tracking, where LOCK rises after N moves, or in the failed state. The search and its timing are described in ``doc/datasheet.rst``.
+After reset the logic holds the lowest code (coarse 0, f = 0, fine line on vfine). ENABLE resets to 1, so the search starts without a register write, on the fifth CKDIV edge after both RST_N and CLKOK are high. It ends in tracking, where LOCK rises after N moves, or in the failed state. The search and its timing are described in ``doc/datasheet.rst``.
 
 K and LOCK_COUNT can be written during the search, because they are only used once tracking starts.
 
@@ -166,11 +166,20 @@ A trusted warm start (TRUSTED) skips the scan and is meant only for codes saved 
 - write COARSE_SET and FINE_SET,
 - write CTRL = 0x09 (ENABLE and TRUSTED).
 
-The codes reach the line outputs on the second CKDIV edge after the CTRL write, and the filter counts decisions from the second edge after that. This holds whether the loop was idle, searching or tracking.
+The codes reach the line outputs on the second CKDIV edge after the CTRL write, and the filter counts decisions from the second edge after that. This holds whether the loop was idle, searching or tracking, as long as the clock is reported present (see below).
 
 Lock and loss of lock
 ---------------------
 
 LOCK is set when, over the last N moves, the code stayed within three adjacent levels and the direction reversed at least once. A loss of lock is declared on a move that leaves f at 0 or 143, and, once LOCK has risen, after 8 moves in a row in one direction. Moves made before LOCK rises do not count toward the 8, because a long walk from a stale warm start is normal acquisition. A loss clears LOCK, sets STATUS.LOSS and starts a new search at once.
 
-CLKOK low clears LOCK at once, with no CKDIV edge needed, and stops the search or tracking. A new search starts when CLKOK is high again. STATUS.LOSS is set at the first CKDIV edge while CLKOK is low or on the return of the clock. The bit can therefore read 1 after reset if the clock detector had not yet flagged a running clock when reset was released, and software should clear it once after start-up.
+Clock loss
+----------
+
+CLKOK low clears LOCK at once, with no CKDIV edge needed. The rest of the logic sees CLKOK only through a two-flop synchroniser, because CLKOK can fall a few ps before a CKDIV edge while CKDIV still runs. The loss is held from the moment CLKOK falls until the second CKDIV edge with CLKOK high, so the logic sees it even when CKDIV stopped at once:
+
+- While CKDIV runs, the search or tracking stops on the third CKDIV edge after CLKOK falls (the fourth if the synchroniser resolves late), and STATUS.LOSS is set on the same edge.
+- After a stop, the same happens on the third edge after CKDIV returns, and a new search starts on the fifth edge after CLKOK is high again.
+- STATUS.LOSS is set only once the clock has been reported since reset, so a start-up with CLKOK still low does not set it.
+
+A RESTART, WARM or TRUSTED request that arrives while the clock is reported lost is held and taken when the clock is reported again. TRUSTED wins over WARM and WARM over RESTART when more than one is held. The synchronised flag still shows the clock for two edges after a stop (three if the synchroniser resolves late), so a request taken in the three edges before the loss shows is held again and taken once more. A trusted warm start written on one of the first four CKDIV edges after CLKOK is high again is therefore taken, and its codes reach the line on the sixth edge. One written later reaches the line on the second edge after the write, as usual. Clearing ENABLE or setting MANUAL drops a held request.

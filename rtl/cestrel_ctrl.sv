@@ -25,9 +25,9 @@ module cestrel_ctrl (
 );
 
   logic       reset_n;
-  /* verilator lint_off SYNCASYNCNET */
-  logic       clock_ok;    // asynchronous clear of the lock detector, sampled by the sticky bit
-  /* verilator lint_on SYNCASYNCNET */
+  logic       lock_clear_n;   // asynchronous clear of the lock detector
+  logic       clock_held_n;   // low from a clock loss until the clock is back
+  logic       clock_ok;       // synchronised clock flag
 
   logic       enable;
   logic       manual;
@@ -75,10 +75,30 @@ module cestrel_ctrl (
   );
 
   // A stopped clock clears LOCK through this clear with no clock edge needed.
-  cestrel_reset_sync u_clock_sync (
+  cestrel_reset_sync u_lock_clear (
     .clk     (ckdiv),
     .clear_n (rst_n & clk_ok),
-    .sync_n  (clock_ok)
+    .sync_n  (lock_clear_n)
+  );
+
+  // CLOCK FLAG
+  // CLKOK can fall a few ps before a CKDIV edge while CKDIV still runs, so the
+  // sequencer and the sticky bit see it only through the synchroniser. The hold
+  // falls at once and stays low until the second edge with CLKOK high, so a
+  // stop with no further CKDIV edge still reaches them when the clock returns.
+  // It repeats the lock detector's clear in flops of its own, so that the
+  // clear net drives nothing but asynchronous clears.
+  cestrel_reset_sync u_clock_hold (
+    .clk     (ckdiv),
+    .clear_n (rst_n & clk_ok),
+    .sync_n  (clock_held_n)
+  );
+
+  cestrel_sync u_clock_sync (
+    .clk     (ckdiv),
+    .reset_n (reset_n),
+    .in      (clock_held_n),
+    .out     (clock_ok)
   );
 
   // REGISTERS
@@ -194,7 +214,7 @@ module cestrel_ctrl (
   // LOCK DETECTION
   cestrel_lockdet u_lockdet (
     .clk        (ckdiv),
-    .clear_n    (clock_ok),
+    .clear_n    (lock_clear_n),
     .run        (run),
     .start      (start),
     .move_up    (move_up),

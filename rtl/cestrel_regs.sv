@@ -2,7 +2,7 @@
 module cestrel_regs (
   input  logic       clk,
   input  logic       reset_n,
-  input  logic       clock_ok,       // 0 while the clock is reported lost
+  input  logic       clock_ok,       // 0 while the clock is reported lost, synchronised to clk
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
@@ -50,6 +50,7 @@ module cestrel_regs (
   localparam logic [7:0] FINE_TOP       = 8'd143;
 
   logic loss_sticky;
+  logic clock_seen;
   logic write_ctrl;
   logic write_status;
 
@@ -99,12 +100,17 @@ module cestrel_regs (
     end
 
   // STICKY LOSS OF LOCK
-  // clock_ok falls at once and rises two edges after the clock returns, so a
-  // plain sample sets the bit before any read can reach it.
+  // The clock flag counts only once it has been high since reset, because the
+  // synchroniser holds it low for the first edges after every reset. A clock
+  // stop with no CKDIV edge sets the bit on the third edge after the clock returns.
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                          loss_sticky <= 1'b0;
-    else if (!clock_ok || lost)            loss_sticky <= 1'b1;
-    else if (write_status && reg_wdata[1]) loss_sticky <= 1'b0;
+    if (!reset_n)      clock_seen <= 1'b0;
+    else if (clock_ok) clock_seen <= 1'b1;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                               loss_sticky <= 1'b0;
+    else if ((clock_seen && !clock_ok) || lost) loss_sticky <= 1'b1;
+    else if (write_status && reg_wdata[1])      loss_sticky <= 1'b0;
 
   // READS
   always_ff @(posedge clk or negedge reset_n)

@@ -184,14 +184,17 @@ module tb_ctrl;
   // steps counted from the search's own code loads.
   bit [7:0] states_seen = '0;
   int       search_loads = 0;
+  int       register_loads = 0;
   always @(posedge ckdiv) begin
     states_seen[dut.state] = 1'b1;
     if (dut.search_load) search_loads++;
+    if (dut.load && !dut.from_search) register_loads++;
   end
 
   task automatic clear_watch;
     states_seen = '0;
     search_loads = 0;
+    register_loads = 0;
   endtask
 
   // Cycles until LOCK rises, or -1 after a limit.
@@ -253,6 +256,85 @@ module tb_ctrl;
     check(cal_fail && !lock && coarse_sel == 8'h01 && bank == 8'h00 && dac_gray == 4'h0 && fine_vfine
           && !fine_on && !fine_off, $sformatf("%s: not parked at the lowest code with CAL_FAIL", what));
     expect_state(STATE_FAIL, what);
+  endtask
+
+
+  // CLOCK FLAG AROUND A CKDIV EDGE
+  // CLKOK falls at an offset from a rising CKDIV edge while CKDIV runs on. A
+  // flop whose next state the raw flag moves within its setup window is taken
+  // as metastable, and the mode bits that differ each resolve to the old or
+  // the new value, in a pattern that steps through every mix over the sweep.
+  localparam int SETUP_PS = 10;
+  int metastable_events = 0;
+
+  function automatic logic [6:0] sequencer_next;
+    return {dut.u_sequencer.mode_next, dut.u_sequencer.load_next, dut.u_sequencer.from_search_next,
+            dut.u_sequencer.search_start_next, dut.u_sequencer.search_warm_next};
+  endfunction
+
+  task automatic drop_clock_flag(input int offset_ps, input string what);
+    logic [6:0] next_old, next_new;
+    logic       sticky_old, sticky_new;
+    logic [2:0] mask, mixed;
+    int         count;
+
+    @(posedge ckdiv);
+    #(2.666 + 0.001 * offset_ps);
+    next_old = sequencer_next();
+    sticky_old = dut.u_regs.clock_ok;
+    clk_ok = 1'b0;
+    #0.001;
+    next_new = sequencer_next();
+    sticky_new = dut.u_regs.clock_ok;
+    check(next_old == next_new && sticky_old == sticky_new,
+          $sformatf("%s, CLKOK %0d ps from the edge: raw flag moved the next sequencer state %b to %b, sticky input %b to %b",
+                    what, offset_ps, next_old, next_new, sticky_old, sticky_new));
+    if (next_old[6:4] != next_new[6:4] && offset_ps < 0 && offset_ps >= -SETUP_PS) begin
+      mask = 3'(metastable_events);
+      metastable_events++;
+      mixed = (next_new[6:4] & mask) | (next_old[6:4] & ~mask);
+      @(posedge ckdiv);
+      #0.001 $deposit(dut.u_sequencer.mode, mixed);
+    end
+
+    // Detector gap over, the flag returns on a falling edge.
+    cycles(3);
+    clear_watch();
+    clk_ok = 1'b1;
+    count = 0;
+    while (search_loads == 0 && count < 20) begin
+      @(negedge ckdiv);
+      count++;
+    end
+    check(search_loads > 0, $sformatf("%s, CLKOK %0d ps from the edge: no search %0d cycles after the flag returned",
+                                      what, offset_ps, count));
+    wait_lock(600, count);
+    check(count > 0, $sformatf("%s, CLKOK %0d ps from the edge: no lock after the flag returned", what, offset_ps));
+    check(!states_seen[STATE_IDLE], $sformatf("%s, CLKOK %0d ps from the edge: idle with ENABLE = 1", what, offset_ps));
+  endtask
+
+  // REQUEST AS THE CLOCK RETURNS
+  // CKDIV stops low and CLKOK falls. When CKDIV runs again, CLKOK rises 1 ps
+  // after its first rising edge, as a flag whose synchroniser resolves one edge
+  // late, and CTRL is written on the given rising edge of the returned clock.
+  task automatic write_on_return(input int write_edge, input int data);
+    @(negedge ckdiv);
+    clock_running = 1'b0;
+    #5 clk_ok = 1'b0;
+    #30;
+    reg_addr  = 4'(CTRL);
+    reg_wdata = 8'(data);
+    reg_we    = (write_edge == 1);
+    clear_watch();
+    clock_running = 1'b1;
+    @(posedge ckdiv);
+    #0.001 clk_ok = 1'b1;
+    for (int edge_index = 2; edge_index <= write_edge; edge_index++) begin
+      @(negedge ckdiv);
+      reg_we = (edge_index == write_edge);
+    end
+    @(negedge ckdiv);
+    reg_we = 1'b0;
   endtask
 
   int data;
@@ -387,7 +469,7 @@ module tb_ctrl;
     #0.2 check(!lock, "lock not cleared by a clk_ok glitch");
     clk_ok = 1'b1;
     clear_watch();
-    cycles(2);
+    cycles(4);
     expect_sticky(1'b1, "clk_ok glitch");
     write(STATUS, 8'h02);
     wait_lock(600, count);
@@ -577,6 +659,67 @@ module tb_ctrl;
     wait_lock(600, count);
     check(count > 0 && search_loads > 0, "no search after ENABLE was set again");
     hold_lock(300, "ENABLE set again");
+
+    // CLKOK FALLING AROUND A CKDIV EDGE, SEARCHING AND TRACKING
+    // Offsets from 20 ps before to 20 ps after the edge in 2 ps steps. The
+    // edge's own time step is left out, because zero-delay event order would
+    // decide it.
+    for (int offset = -20; offset <= 20; offset += 2) begin
+      if (offset == 0) continue;
+      aim(4, 45.5);
+      write(CTRL, 8'h03);
+      cycles(30);
+      drop_clock_flag(offset, "searching");
+    end
+    for (int offset = -20; offset <= 20; offset += 2) begin
+      if (offset == 0) continue;
+      aim(4, 45.5);
+      start_trusted(4, 44, 4, 2);
+      cycles(10);
+      drop_clock_flag(offset, "tracking");
+    end
+    $display("clock flag around an edge: %0d metastable mode captures", metastable_events);
+
+    // TRUSTED START WRITTEN AS THE CLOCK RETURNS
+    for (int write_edge = 1; write_edge <= 6; write_edge++) begin
+      aim(5, 90.5);
+      start_trusted(5, 88, 4, 8);
+      wait_lock(600, count);
+      write(COARSE_SET, 3);
+      write(FINE_SET, 60);
+      aim(3, 62.5);
+      write_on_return(write_edge, 8'h09);
+      cycles(8);
+      check(register_loads >= 1 && coarse_sel == 8'h08,
+            $sformatf("trusted start on edge %0d of the returned clock: %0d register loads, setting %0d", write_edge,
+                      register_loads, coarse_index(coarse_sel)));
+      wait_lock(200, count);
+      check(count > 0 && !states_seen[STATE_FINE],
+            $sformatf("trusted start on edge %0d of the returned clock: lock after %0d cycles, fine search %0d",
+                      write_edge, count, states_seen[STATE_FINE]));
+    end
+
+    // CHECKED WARM START WRITTEN AS THE CLOCK RETURNS
+    write(COARSE_SET, 2);
+    write(FINE_SET, 58);
+    aim(2, 60.5);
+    write_on_return(1, 8'h05);
+    wait_lock(600, count);
+    check(count > 0 && states_seen[STATE_WARM] && !states_seen[STATE_FINE],
+          $sformatf("warm start on the first edge of the returned clock: lock after %0d cycles, states %b", count,
+                    states_seen));
+
+    // RESTART WRITTEN AS THE CLOCK RETURNS TO AN IDLE LOOP
+    write(CTRL, 8'h11);
+    cycles(3);
+    write(CTRL, 8'h01);
+    cycles(3);
+    expect_state(STATE_IDLE, "idle before the clock stop");
+    write_on_return(1, 8'h03);
+    wait_lock(600, count);
+    check(count > 0 && search_loads > 0,
+          $sformatf("restart on the first edge of the returned clock: lock after %0d cycles, %0d search loads", count,
+                    search_loads));
 
     // LONGEST SEARCH FROM RESET
     // The scan reaches setting 6 and the room step searches setting 7 as well.

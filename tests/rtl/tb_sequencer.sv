@@ -180,7 +180,37 @@ module tb_sequencer;
     expect_counts(0, 0, 0, 0, "requests while the clock is reported lost");
     clock_ok = 1'b1;
     repeat (2) @(negedge clk);
-    expect_counts(1, 0, 0, 0, "clock return");
+    check(state == STATE_TRACK && run, "held trusted warm start not taken when the clock returned");
+    expect_counts(0, 0, 1, 0, "clock return with three requests held");
+    repeat (3) @(negedge clk);
+    clock_ok = 1'b0;
+    pulse(WARM);
+    repeat (4) @(negedge clk);
+    clock_ok = 1'b1;
+    repeat (2) @(negedge clk);
+    expect_counts(0, 1, 0, 0, "clock return with a warm start held");
+    repeat (3) @(negedge clk);
+    clock_ok = 1'b0;
+    pulse(RESTART);
+    clock_ok = 1'b1;
+    repeat (2) @(negedge clk);
+    expect_counts(1, 0, 0, 0, "clock return with a restart held");
+
+    // A START TAKEN JUST BEFORE THE LOSS SHOWS IS TAKEN AGAIN
+    // The synchroniser can show the clock for up to three edges after it was
+    // lost, so a start taken in that time is held again.
+    for (int gap = 2; gap <= 5; gap++) begin
+      repeat (3) @(negedge clk);
+      pulse(TRUSTED);
+      expect_counts(0, 0, 1, 0, $sformatf("trusted warm start %0d edges before the loss shows", gap));
+      repeat (gap - 2) @(negedge clk);
+      clock_ok = 1'b0;
+      repeat (4) @(negedge clk);
+      clock_ok = 1'b1;
+      repeat (2) @(negedge clk);
+      if (gap <= 3) expect_counts(0, 0, 1, 0, $sformatf("loss shown %0d edges after a trusted warm start", gap));
+      else          expect_counts(1, 0, 0, 0, $sformatf("loss shown %0d edges after a trusted warm start", gap));
+    end
 
     // MANUAL CODES WIN OVER THE CLOCK AND EVERY START
     manual = 1'b1;
@@ -238,6 +268,25 @@ module tb_sequencer;
     clock_ok = 1'b1;
     repeat (3) @(negedge clk);
     expect_counts(1, 0, 0, 0, "ENABLE set during a clock stop");
+
+    // ILLEGAL MODE CODES GO TO WAIT
+    for (int code = 6; code <= 7; code++) begin
+      clear_counts();
+      @(negedge clk);
+      $deposit(dut.mode, 3'(code));
+      repeat (2) @(negedge clk);
+      check(state == STATE_SCAN && !run && !cal_fail, $sformatf("mode code %0d: state %0d", code, state));
+      expect_counts(1, 0, 0, 0, $sformatf("mode code %0d", code));
+      @(negedge clk);
+      clock_ok = 1'b0;
+      $deposit(dut.mode, 3'(code));
+      repeat (3) @(negedge clk);
+      check(state == STATE_SCAN && search_cancel && !run, $sformatf("mode code %0d without a clock: state %0d", code,
+                                                                    state));
+      clock_ok = 1'b1;
+      repeat (2) @(negedge clk);
+      expect_counts(1, 0, 0, 0, $sformatf("mode code %0d, clock return", code));
+    end
 
     report("tb_sequencer");
   end
