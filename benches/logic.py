@@ -35,6 +35,8 @@ LOGIC_CASES = [
     ("noise_on_code", "model_tt", 19),
     ("noise_on_code", "model_ss_hot", 20),
     ("noise_on_code", "model_ff_cold", 21),
+    ("cal_fail_top_3g0", "range_end_top", 22),
+    ("cal_fail_bottom_4g0", "range_end_bottom", 23),
 ]
 
 

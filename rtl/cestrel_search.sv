@@ -61,6 +61,13 @@ module cestrel_search (
     return (value < FINE_TOP - value) ? value : FINE_TOP - value;
   endfunction
 
+  // Tracking from a result within one code of an end of f meets the range end
+  // on its first move and restarts the search. In the extreme settings no other
+  // setting holds the lock point, so the search would repeat without end.
+  function automatic logic at_range_end(input logic [2:0] setting, input logic [7:0] value);
+    return (setting == 3'd0 || setting == 3'd7) && room(value) <= 8'd1;
+  endfunction
+
   // DECISION
   // The fourth sample is the one on the deciding edge. An unknown detector
   // level reads as "less" because it only ever enters through an if.
@@ -194,17 +201,17 @@ module cestrel_search (
               low  <= low_next;
               high <= high_next;
               fine <= middle_next;
-            end else if (low_next == 8'd0) begin
-              step   <= IDLE;
-              load   <= 1'b0;
-              fail   <= 1'b1;
-              coarse <= '0;
-              fine   <= '0;
             end else if (low_next > ROOM_LIMIT && coarse != 3'd7) begin
               step       <= ROOM_READ;
               first_fine <= low_next;
               coarse     <= coarse + 3'd1;
               fine       <= '0;
+            end else if (low_next == 8'd0 || at_range_end(coarse, low_next)) begin
+              step   <= IDLE;
+              load   <= 1'b0;
+              fail   <= 1'b1;
+              coarse <= '0;
+              fine   <= '0;
             end else begin
               step <= IDLE;
               load <= 1'b0;
@@ -218,6 +225,12 @@ module cestrel_search (
               low  <= '0;
               high <= FINE_TOP;
               fine <= FINE_MIDDLE;
+            end else if (at_range_end(coarse - 3'd1, first_fine)) begin
+              step   <= IDLE;
+              load   <= 1'b0;
+              fail   <= 1'b1;
+              coarse <= '0;
+              fine   <= '0;
             end else begin
               step   <= IDLE;
               load   <= 1'b0;
@@ -231,6 +244,13 @@ module cestrel_search (
               low  <= low_next;
               high <= high_next;
               fine <= middle_next;
+            end else if (room(low_next) > room(first_fine) ? at_range_end(coarse, low_next)
+                                                           : at_range_end(coarse - 3'd1, first_fine)) begin
+              step   <= IDLE;
+              load   <= 1'b0;
+              fail   <= 1'b1;
+              coarse <= '0;
+              fine   <= '0;
             end else begin
               step <= IDLE;
               load <= 1'b0;

@@ -28,6 +28,7 @@ module tb_logic;
   localparam real PHASE_LIMIT_PS  = 1.0;     // mean OUT90 - OUT0 against T/4
   localparam real CODE_LIMIT      = 1.5;     // fine code against the lock point
   localparam int  HOLD_CYCLES     = 200;
+  localparam int  SEARCH_CYCLES   = 26 * 8 + 16;   // longest search and the start from reset
   localparam real WATCHDOG_PS     = 60.0e6;
 
   string case_name;
@@ -106,7 +107,9 @@ module tb_logic;
 
   real lock_fall_ps = -1.0;
   real ckdiv_edge_ps = -1.0;
+  int  lock_rises = 0;
   always @(negedge lock) lock_fall_ps = $realtime;
+  always @(posedge lock) lock_rises++;
   always @(ckdiv) ckdiv_edge_ps = $realtime;
 
   initial begin
@@ -179,13 +182,13 @@ module tb_logic;
     check(status[STATUS_LOCK] && !status[STATUS_CAL_FAIL], $sformatf("%s: STATUS reads %02h", what, status));
   endtask
 
-  task automatic expect_cal_fail(input real from_ps, input string what);
+  task automatic expect_cal_fail(input real from_ps, input string what, input int limit_cycles = 0);
     int limit;
     int status;
-    limit = int'(LOCK_LIMIT_NS * 1000.0 / (8.0 * period_ps)) + 2;
+    limit = (limit_cycles > 0) ? limit_cycles : int'(LOCK_LIMIT_NS * 1000.0 / (8.0 * period_ps)) + 2;
     for (int i = 0; i < limit && cal_fail !== 1'b1; i++) @(posedge ckdiv);
-    check(cal_fail === 1'b1, $sformatf("%s: no CAL_FAIL within %0.0f ns", what, LOCK_LIMIT_NS));
-    $display("case %s: %s: CAL_FAIL after %0.1f ns", case_name, what, ($realtime - from_ps) / 1000.0);
+    check(cal_fail === 1'b1, $sformatf("%s: no CAL_FAIL within %0d CKDIV cycles", what, limit));
+    if (cal_fail === 1'b1) $display("case %s: %s: CAL_FAIL after %0.1f ns", case_name, what, ($realtime - from_ps) / 1000.0);
     cycles(HOLD_CYCLES);
     check(cal_fail === 1'b1 && lock === 1'b0, $sformatf("%s: CAL_FAIL %b, LOCK %b after holding", what, cal_fail, lock));
     check(coarse == 0 && fine == 0, $sformatf("%s: line at %0d/%0d, not parked at the lowest code", what, coarse, fine));
@@ -251,6 +254,24 @@ module tb_logic;
     model.set_detector_stuck(level);
     power_up(250.0);
     expect_cal_fail($realtime, $sformatf("detector stuck at %0d", level));
+  endtask
+
+  // A search result within one code of an end of f in coarse 7 or 0 must fail
+  // after one search, because tracking from it would meet the range end on its
+  // first move and search again without end.
+  task automatic cal_fail_range_end(input bit top);
+    int    setting;
+    real   period, point;
+    string what;
+    setting = top ? 7 : 0;
+    period = top ? 1.0e6 / 3000.0 : 250.0;
+    what = top ? "lock point at the top of coarse 7" : "lock point at the bottom of coarse 0";
+    point = lock_point(setting, period);
+    check(top ? point >= 141.0 : (point >= 0.0 && point <= 1.0),
+          $sformatf("lock point %0.2f of coarse %0d is not within one code of the end, case is void", point, setting));
+    power_up(period);
+    expect_cal_fail($realtime, what, SEARCH_CYCLES);
+    check(lock_rises == 0, $sformatf("%s: LOCK rose %0d times", what, lock_rises));
   endtask
 
   // A checked warm start at coarse 3 on the slow line puts the master near two
@@ -487,6 +508,8 @@ module tb_logic;
     else if (case_name == "cal_fail_slow_input") cal_fail_slow_input();
     else if (case_name == "cal_fail_stuck_low") cal_fail_stuck(0);
     else if (case_name == "cal_fail_stuck_high") cal_fail_stuck(1);
+    else if (case_name == "cal_fail_top_3g0") cal_fail_range_end(1'b1);
+    else if (case_name == "cal_fail_bottom_4g0") cal_fail_range_end(1'b0);
     else if (case_name == "warm_coarse3_4g0_slow") warm_wrong_coarse();
     else if (case_name == "warm_own_codes_fast") warm_own_codes();
     else if (case_name == "warm_eight_off") warm_eight_off();

@@ -184,6 +184,11 @@ module tb_search;
         end
       end
     end
+    if (!expected_fail && (expected_coarse == 0 || expected_coarse == 7) && room(expected_fine) <= 1) begin
+      expected_fail = 1'b1;
+      expected_coarse = 0;
+      expected_fine = 0;
+    end
   endtask
 
   // ONE SEARCH
@@ -283,6 +288,34 @@ module tb_search;
     period_ps = period_between(7, 120);
     expect_reference("top quarter of setting 7");
     check(!room_read && result_coarse == 7 && result_fine == 120, "top quarter of setting 7");
+
+    // RESULT WITHIN ONE CODE OF AN END OF F IN SETTING 7 OR 0
+    // The first move from there meets the range end, so tracking would
+    // restart the search without end. Calibration fails instead.
+    use_line(20.0, 8.0, 0.1);
+    for (int f = 141; f <= 143; f++) begin
+      period_ps = period_between(7, f);
+      expect_reference($sformatf("top of setting 7, f = %0d", f));
+      check(result_fail == (f >= 142) && (result_fail || (result_coarse == 7 && result_fine == f)),
+            $sformatf("top of setting 7, f = %0d: fail %0d at (%0d, %0d)", f, result_fail, result_coarse, result_fine));
+    end
+    use_line(56.0, 18.0, 0.19);
+    for (int f = 1; f <= 2; f++) begin
+      period_ps = period_between(0, f);
+      expect_reference($sformatf("bottom of setting 0, f = %0d", f));
+      check(result_fail == (f == 1) && (result_fail || (result_coarse == 0 && result_fine == f)),
+            $sformatf("bottom of setting 0, f = %0d: fail %0d at (%0d, %0d)", f, result_fail, result_coarse, result_fine));
+    end
+
+    // A coarse step longer than the fine range leaves the top of setting 0
+    // below the bottom of setting 1, and the room step keeps setting 0.
+    use_line(44.0, 30.0, 0.125);
+    for (int f = 141; f <= 142; f++) begin
+      period_ps = period_between(0, f);
+      expect_reference($sformatf("top of setting 0, f = %0d", f));
+      check(room_read && result_fail == (f == 142) && (result_fail || (result_coarse == 0 && result_fine == f)),
+            $sformatf("top of setting 0, f = %0d: fail %0d at (%0d, %0d)", f, result_fail, result_coarse, result_fine));
+    end
 
     // WRONG-SIGN BAND AT THE LOWEST CODE BEFORE ARMING
     // At 3.0 GHz on a fast line both (0, 0) and (0, 143) lie below T/2 and read "less".
