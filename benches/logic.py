@@ -37,6 +37,7 @@ LOGIC_CASES = [
     ("noise_on_code", "model_ff_cold", 21),
     ("cal_fail_top_3g0", "range_end_top", 22),
     ("cal_fail_bottom_4g0", "range_end_bottom", 23),
+    ("restart_on_crossing", "model_ss_hot", 24),
 ]
 
 

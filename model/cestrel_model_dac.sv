@@ -17,6 +17,7 @@ module cestrel_model_dac (
   real vfine_from = 0.0;
   real vfine_to = 0.0;
   real vfine_since_ps = 0.0;
+  bit  on_rail = 1'b0;
 
   function automatic int from_gray(input logic [3:0] value);
     logic [3:0] result;
@@ -46,15 +47,25 @@ module cestrel_model_dac (
   // FINE LINE
   // A rail driver is far stronger than the string, so a rail wins while both
   // are connected, which the crossing does for half a cycle on purpose.
+  // When a rail hands the line to vfine, the settling restarts from vfine's
+  // level at that moment. The curve is the same, but the detector's settling
+  // check then counts from the hand-over, because a code loaded while the line
+  // is on a rail only reaches the line when the rail lets go.
   task automatic update_line;
     if (on_line === 1'b1 || off_line === 1'b1) begin
       fine_from     = (on_line === 1'b1) ? UNIT : 0.0;
       fine_to       = fine_from;
       fine_since_ps = $realtime;
+      on_rail       = 1'b1;
     end else begin
+      if (on_rail) begin
+        vfine_from     = vfine_at($realtime);
+        vfine_since_ps = $realtime;
+      end
       fine_from     = vfine_from;
       fine_to       = vfine_to;
       fine_since_ps = vfine_since_ps;
+      on_rail       = 1'b0;
     end
   endtask
 

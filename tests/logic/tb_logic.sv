@@ -274,6 +274,53 @@ module tb_logic;
     check(lock_rises == 0, $sformatf("%s: LOCK rose %0d times", what, lock_rises));
   endtask
 
+  // At 3.25 GHz the ss_hot lock point lies between f = 79 and 80 of coarse 1,
+  // so the dither crosses a bank boundary. RESTART is taken one edge after a
+  // move from 80 to 79, and the search's first load lands on the last step of
+  // that crossing, with the fine line on the on rail and the DAC at 15. The
+  // load sets the DAC to 0, and half a cycle later the rail hands the line to
+  // vfine while vfine is still far from its new level.
+  task automatic restart_on_crossing;
+    real period, point, start_ps;
+    int  previous;
+    bit  crossed, loaded, on_rail;
+    period = 1.0e6 / 3250.0;
+    point = lock_point(1, period);
+    check(point > 79.0 && point < 80.0, $sformatf("lock point %0.2f of coarse 1 is not between 79 and 80, case is void",
+                                                  point));
+    power_up(period);
+    expect_lock($realtime, "lock from reset");
+
+    crossed = 1'b0;
+    previous = int'(model.u_ctrl.fine_code);
+    for (int i = 0; i < 2000 && !crossed; i++) begin
+      @(negedge ckdiv);
+      crossed = (previous == 80 && model.u_ctrl.fine_code == 8'd79);
+      previous = int'(model.u_ctrl.fine_code);
+    end
+    check(crossed, "no move from 80 to 79 within 2000 cycles, case is void");
+
+    start_ps = $realtime;
+    reg_addr  = 4'(CTRL);
+    reg_wdata = 8'(ENABLE | RESTART);
+    reg_we    = 1'b1;
+    @(negedge ckdiv);
+    reg_we    = 1'b0;
+
+    loaded = 1'b0;
+    on_rail = 1'b0;
+    for (int i = 0; i < 8 && !loaded; i++) begin
+      @(posedge ckdiv);
+      if (model.u_ctrl.line_load === 1'b1) begin
+        loaded = 1'b1;
+        on_rail = (model.on_line === 1'b1 || model.off_line === 1'b1) && model.dac_gray !== 4'b0000;
+      end
+    end
+    check(loaded && on_rail, "the search's first load did not land with the fine line on a rail, case is void");
+    expect_lock(start_ps, "relock after a restart on a bank crossing");
+    expect_locked("relock after a restart on a bank crossing");
+  endtask
+
   // A checked warm start at coarse 3 on the slow line puts the master near two
   // periods, where the detector reads "more".
   task automatic warm_wrong_coarse;
@@ -510,6 +557,7 @@ module tb_logic;
     else if (case_name == "cal_fail_stuck_high") cal_fail_stuck(1);
     else if (case_name == "cal_fail_top_3g0") cal_fail_range_end(1'b1);
     else if (case_name == "cal_fail_bottom_4g0") cal_fail_range_end(1'b0);
+    else if (case_name == "restart_on_crossing") restart_on_crossing();
     else if (case_name == "warm_coarse3_4g0_slow") warm_wrong_coarse();
     else if (case_name == "warm_own_codes_fast") warm_own_codes();
     else if (case_name == "warm_eight_off") warm_eight_off();
