@@ -29,7 +29,7 @@ Each search step applies one code and takes the majority of four detector decisi
 - Fine search. A binary search of f over 0 to 143 in that setting ends at the lowest f that reads "less", in at most 8 steps.
 - Room step. When the result is above 107 and a setting above exists, the next setting is read at f = 0. If it reads "more", it is searched as well, and the setting whose result leaves more room to both ends of f is kept.
 
-Tracking then starts from the result, and LOCK rises after N moves. A full search takes at most 25 steps (200 CKDIV cycles), because a room step needs a setting above the chosen one. A checked warm start that is rejected takes at most one step more. The table gives two runs of ``tb_ctrl`` (``sh tests/rtl/run.sh`` at commit aad546a, RTL with an ideal detector, no noise, lock point between codes, K = 4, N = 8). Cycles are counted from the release of RST_N, and the times are the same counts at a CKDIV period of 8 T.
+Tracking then starts from the result, and LOCK rises after N moves. A full search takes at most 25 steps (200 CKDIV cycles), because a room step needs a setting above the chosen one. A checked warm start that is rejected takes at most one step more. The table gives two runs of ``tb_ctrl`` (``sh tests/rtl/run.sh`` at commit a925005, RTL with an ideal detector, no noise, lock point between codes, K = 4, N = 8). Cycles are counted from the release of RST_N, and the times are the same counts at a CKDIV period of 8 T. They include the five CKDIV edges that the reset and clock-flag synchronisers take before the search starts.
 
 .. list-table::
    :header-rows: 1
@@ -41,16 +41,16 @@ Tracking then starts from the result, and LOCK rises after N moves. A full searc
      - At 4.0 GHz
    * - Lock point inside coarse 2
      - 11
-     - 142
-     - 379 ns
-     - 284 ns
+     - 144
+     - 384 ns
+     - 288 ns
    * - Scan to coarse 6, room step into coarse 7
      - 25
-     - 254
-     - 677 ns
-     - 508 ns
+     - 256
+     - 683 ns
+     - 512 ns
 
-Calibration fails when the scan reaches coarse 7 without choosing a setting, or when the chosen setting reads "less" at f = 0. CAL_FAIL is then high, LOCK stays low and the line is parked at the lowest code. A detector stuck at either level ends this way after the 9 reads of the scan.
+Calibration fails when the scan reaches coarse 7 without choosing a setting, when the chosen setting reads "less" at f = 0, or when the result lies within one code of either end of f in coarse 0 or coarse 7. From such a result the first move would meet the range end and restart the search, and no other setting holds the lock point, so the search would repeat without end. CAL_FAIL is then high, LOCK stays low and the line is parked at the lowest code. A detector stuck at either level ends this way after the 9 reads of the scan.
 
 A checked warm start (CTRL.WARM) runs the coarse scan first. It keeps the written codes when their coarse setting is the one the scan chooses, or the setting above it when that setting reads "more" at f = 0, so codes saved after a room step are kept too. Otherwise the search goes on from the scan's choice. A stale coarse code that lies in the band above 3T/2, which tracking would carry to 2T, is rejected this way. A trusted warm start (CTRL.TRUSTED) skips the scan, takes over at once even from a running search, and is meant only for codes saved at the same frequency.
 
@@ -127,7 +127,7 @@ The model reads its parameters from the file named by the plusarg ``+cestrel_par
    * - sigma_ps
      - rms timing error of every detector decision (0.3 ps until the jitter estimate exists)
 
-``tests/cases/model_tt.params``, ``model_ss_hot.params`` and ``model_ff_cold.params`` are the sets that the model bench measured at the three corners, and the first line of each names its run. ``model_slow_budget.params`` is the slow line of design review R5, written by ``tests/cases/slow_budget_params.py``. It has the lowest code of ss_hot from the whole sign-off run in ``doc/datasheet_tables.rst``, the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, so coarse 3 spans two periods at 4.0 GHz. Its detector, DAC and clock detector entries are the recorded ss_hot figures, its buffer delays and metastability window are estimates, and its jump_ps is one fine step from the crossing budget.
+``tests/cases/model_tt.params``, ``model_ss_hot.params`` and ``model_ff_cold.params`` are the sets that the model bench measured at the three corners, and the first line of each names its run. ``range_end_top.params`` and ``range_end_bottom.params``, written by ``tests/cases/range_end_params.py``, are the ff_cold and ss_hot sets with every tap scaled by one factor, so that the lock point lies on f = 142 of coarse 7 at 3.0 GHz and half way between f = 0 and 1 of coarse 0 at 4.0 GHz. The second has 0.1 ps of detector noise, because at 0.3 ps the first read of the scan, 0.32 ps of master delay below the lock point, reads "less" in about one search in ten (2 of 20 seeds), and the scan then arms only in the band above 3T/2. Each file's comment lines give the arithmetic. ``model_slow_budget.params`` is the slow line of design review R5, written by ``tests/cases/slow_budget_params.py``. It has the lowest code of ss_hot from the whole sign-off run in ``doc/datasheet_tables.rst``, the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, so coarse 3 spans two periods at 4.0 GHz. Its detector, DAC and clock detector entries are the recorded ss_hot figures, its buffer delays and metastability window are estimates, and its jump_ps is one fine step from the crossing budget.
 
 A trusted warm start at 4.0 GHz locks at coarse 1, f = 106 to 107 at tt, at 0, 74 to 75 at ss_hot and at 2, 128 at ff_cold (``sh tests/model/run.sh`` at commit 959cceb, model). The transistor loop locked at 1, 106 to 107, at 0, 74 to 75 and at 2, 127 to 128 in the first whole sign-off run, with the line drivers as first drawn.
 
@@ -139,7 +139,7 @@ A failed assertion prints ``MODEL ASSERTION`` with its time and is counted in th
 - the input period lies within 240 to 400 ps between CKP rising edges closer together than the clock detector time-out,
 - the clock detector flags every CKDIV gap over 40 ns,
 - the coarse select is one-hot, the bank lines are a thermometer code, the fine line is on exactly one source and f stays within 0 to 143,
-- a detector sample taken one rising CKDIV edge or more after a one-code DAC step, or three after a larger step, sees FINE within a quarter step of its final level,
+- a detector sample taken one rising CKDIV edge or more after a one-code DAC step, or three after a larger step, sees FINE within a quarter step of its final level. A step is counted from the DAC code change, or from the moment a rail hands the fine line to vfine, because a code loaded while the line is on a rail reaches the line only then,
 - no output of the logic is unknown once reset has been asserted (checked at every CKDIV edge),
 - no block schedules an output edge before its previous one.
 
@@ -156,7 +156,7 @@ Logic bench
 
 The logic bench (``benches/logic.py``, bench ``logic``) runs ``tests/logic/tb_logic.sv``, the RTL closed around the model, once for each case with a committed parameter set and a fixed seed. It measures nothing on transistors. Every case checks what the case is about and, where the loop should lock, that LOCK rises within 2 us, the code lies within 1.5 codes of the lock point of its setting, the mean OUT90 - OUT0 lies within 1 ps of T/4, LOCK holds with the code on at most three levels, CAL_FAIL stays low and no model assertion failed. A monitor fails any case in which LOCK is high while the master sits above 3T/2. Each bad parameter file in ``tests/cases/bad`` must stop the model, and the reset test ``tests/rtl/tb_reset.sv`` counts unknown outputs. The bench prints failures, cases and reset_unknown_outputs.
 
-The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit 959cceb (model, 49 s of one core), which printed failures = 0, cases = 30 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. The same cases also passed with seeds 101, 202 and 303 outside the bench, on the first, provisional sets, on the measured tt set alone and on the three measured sets.
+The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit a925005 (model, 127 s of wall time and 119 s of CPU on one core), which printed failures = 0, cases = 33 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. Every case also passed with seeds 101, 202 and 303 outside the bench, on the same compiled testbench (72 runs). At commit 959cceb the cases of that time had also passed on the first, provisional sets and on the measured tt set alone.
 
 .. list-table::
    :header-rows: 1
@@ -168,43 +168,51 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - lock_3g0_slow, lock_4g0_slow
      - ss_hot
      - lock from reset at 3.0 and 4.0 GHz
-     - 577 ns at (2, 30), 325 ns at (0, 75)
+     - 567 ns at (2, 30), 289 ns at (0, 73)
    * - lock_3g0_fast, lock_4g0_fast
      - ff_cold
      - lock from reset at 3.0 and 4.0 GHz, the second after a room step
-     - 657 ns at (6, 67), 413 ns at (3, 79)
+     - 668 ns at (6, 67), 473 ns at (3, 79)
    * - lock_4g0_typical
      - tt
      - lock from reset at 4.0 GHz
-     - 337 ns at (1, 106)
+     - 333 ns at (1, 107)
    * - ff_cold_3g0_lowest_less
      - ff_cold
      - the lowest code reads "less" for 16 CKDIV cycles under reset at 3.0 GHz, then lock from reset (design review T1)
-     - 695 ns at (6, 66)
+     - 727 ns at (6, 67)
    * - cal_fail_slow_input
      - ff_cold
      - 2.5 GHz with every delay 10% short, so the line never reaches T. CAL_FAIL, LOCK low, line parked at the lowest code
-     - CAL_FAIL after 248 ns
+     - CAL_FAIL after 254 ns
    * - cal_fail_stuck_low, cal_fail_stuck_high
      - tt
      - detector held at either level, with the same checks
-     - CAL_FAIL after 155 ns each
+     - CAL_FAIL after 159 ns each
+   * - cal_fail_top_3g0
+     - range_end_top
+     - lock point on f = 142 of coarse 7 at 3.0 GHz. CAL_FAIL within one search (224 CKDIV cycles), LOCK never rises, and the line stays parked at the lowest code for 200 cycles (design review U3)
+     - CAL_FAIL after 361 ns
+   * - cal_fail_bottom_4g0
+     - range_end_bottom
+     - lock point half way between f = 0 and 1 of coarse 0 at 4.0 GHz, with the same checks (U3)
+     - CAL_FAIL after 175 ns
    * - warm_coarse3_4g0_slow
      - slow_budget
      - checked warm start at coarse 3, f = 100 at 4.0 GHz, which lies in the band above 3T/2. LOCK falls at the write, never rises at 2T, and rises again at T (design review R5)
-     - 289 ns at (0, 71)
+     - 277 ns at (0, 71)
    * - warm_own_codes_fast
      - ff_cold
      - warm start after a reset with the codes that the search found after a room step. Only scan codes and codes within 4 of the written ones are seen, and lock stays in the written setting (T4)
-     - 204 ns at (3, 78)
+     - 224 ns at (3, 79)
    * - warm_eight_off
      - tt
      - warm start 8 codes below the lock point. The written codes reach the line, LOCK falls at the write and rises again, and no loss of lock is raised on the way (T4)
-     - 300 ns at (1, 107)
+     - 336 ns at (1, 105)
    * - clock_stop_restart
      - tt
      - clock stopped for 50 ns after lock at 4.0 GHz. LOCK falls within the time-out without a CKDIV edge, the sticky loss bit is set, and the loop locks again at 3.0 GHz (R6, T5)
-     - 622 ns after the restart at (4, 44)
+     - 681 ns after the restart at (4, 44)
    * - boundary_drift
      - tt
      - trusted start with the lock point on the boundary between f = 111 and 112, then drift that moves it 3 codes up, 6 down and back over 8 us. LOCK held and the code within 2 of the lock point at every cycle (R3)
@@ -216,17 +224,21 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - room_step
      - tt
      - lock point at f = 125 of coarse 1. Lock in coarse 2 (T6)
-     - 448 ns at (2, 58)
+     - 457 ns at (2, 58)
    * - register_writes
      - tt
      - writes of K, LOCK_COUNT, COARSE_SET and FINE_SET and reads of IDENT and STATUS during the search. Lock, and every register reads back
-     - 453 ns at (1, 107)
+     - 437 ns at (1, 107)
    * - noise_on_code
      - tt, ss_hot, ff_cold
      - lock point exactly on a code with sigma_ps = 0.3, held for 1000 CKDIV cycles (S3)
-     - 447 ns at (2, 61), 428 ns at (1, 61), 620 ns at (4, 60)
+     - 531 ns at (2, 60), 499 ns at (1, 60), 689 ns at (4, 61)
+   * - restart_on_crossing
+     - ss_hot
+     - lock point between f = 79 and 80 of coarse 1 at 3.25 GHz. RESTART is taken one edge after a move from 80 to 79, so the search's first load sets the DAC to 0 while the fine line is on the on rail. No model assertion fires, and the loop locks again (U5)
+     - 417 ns after the write at (1, 80)
 
-The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a copy of the tree at commit a66ecc0 with the patch applied, ``signoff sim signoff/cestrel.toml logic --corner tt`` printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
+The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a copy of the tree at commit a925005 with the patch applied, ``python3 benches/logic.py`` printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
 
 Bank crossing
 -------------

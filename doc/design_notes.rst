@@ -174,3 +174,14 @@ The settling run of the loop bench replaces the four master segments by timed st
 - One shift of the stage offset by the mean error of the first readings left the stand-in 0.3 ps off at tt, because a stage's delay does not move by exactly one ps a ps of offset. The offset is now found by the secant method, and at tt it converged in two rounds to within 0.01 ps.
 - The drawn master's nodes kick the code lines that it shares with the slave, and the stand-in first missed most of that. In the loop context at tt, code (1, 106), the slave's delay read 62.231 ps with the drawn master (context deck of ``scripts/modelfit.py``), 62.389 ps with the stand-in's unit loads on the supply and its select-gate loads on their bulk, and 62.340 ps with the units on a node that swings against each stage's input. With that last stand-in the settling run at tt settled 0.08 ps from the whole transistor loop in quarter-phase error (-0.198 against -0.280 ps at 09c4223). The select gates now also have their channel on each stage's output, where the taps and the multiplexer swing, and the context deck reads 62.283 ps. The stand-in first read the select and bank lines linearly, and with swinging loads their ripple moved its delay by up to 10 ps, so it now reads them as logic levels.
 - The first settling run at ss_hot stopped 0.37 ns into the supply ramp on a time step too small, at nodes of the stand-in master and the bank lines. The first 1.5 ns ran with either stand-in alone, and with both once the code lines were read through 50 mV steps instead of 20 mV. The input level of each stage is also kept free of clipping.
+
+Control logic at limits and mode changes
+----------------------------------------
+
+The old logic and model below are those of commit 4a5abf3, run with the testbenches of commit a925005 on a copy of the tree (``sh tests/rtl/run.sh`` and ``python3 benches/logic.py``). Every case named passes at a925005.
+
+- The clock-lost flag cleared the lock detector asynchronously, and the sequencer (through mode_next) and the sticky loss bit sampled the same net. ``tb_ctrl`` now drops CLKOK from 20 ps before to 20 ps after a CKDIV edge while CKDIV runs, and lets each mode bit whose next value the raw flag moves within a 10 ps setup window resolve to either value. On the old logic the flag moved the sequencer's next state at every offset, and a search whose mode resolved to IDLE at -6 ps stayed there with ENABLE = 1, no search and LOCK low. Unused mode codes 6 and 7 also held for good (``tb_sequencer``). Only the lock detector now keeps the asynchronous clear. The sequencer and the sticky bit take CLKOK through a two-flop synchroniser behind a hold that falls at once, and codes 6 and 7 continue as WAIT.
+- With the synchroniser in place, the sequencer still saw the clock present for two edges after a stop. A trusted warm start written on the first edge of the returned clock was taken on the stale flag and undone by the loss one edge later, and the loop searched instead (``tb_ctrl``, trusted start on edge 1 of the returned clock). On the old logic the same write was dropped outright, and a RESTART written as the clock returned to an idle loop left it idle. Start requests are now held while the clock is reported lost, and one taken in the three edges before a loss shows is held again.
+- A search result within one code of an end of f in coarse 0 or 7 restarted the search without end. On the old logic the logic bench case cal_fail_top_3g0 (lock point on f = 142 of coarse 7 at 3.0 GHz) had no CAL_FAIL after 1.1 us, with the line at 7/141 and the sticky loss bit set, and cal_fail_bottom_4g0 searched again the same way. Such a result now ends in CAL_FAIL.
+- With the lock point half way between f = 0 and 1 of coarse 0 and the 0.3 ps placeholder for detector noise, the first read of the scan came out "less" at 2 of 20 seeds (``tb_logic`` case cal_fail_bottom_4g0 at a925005 on that set with sigma_ps = 0.3, seeds 1 to 20, model). The scan then armed only in the band above 3T/2, and the logic locked with the master at 497.6 ps, two periods at 4.0 GHz. Within the input range the lowest code stays at least 23 ps of master delay below T (line bench row segment_delay_min_budget, 56 ps a segment), far outside the noise, so it is not mended. The logic bench case runs with 0.1 ps of noise.
+- The model's DAC-settling assertion fired at 0.344 steps on a healthy loop (restart_on_crossing, ss_hot at 3.25 GHz). The search's first load set the DAC from 15 to 0 while the fine line was on the on rail, so the model recorded a rail step of no size and checked one edge later, while vfine was still 15 codes away when the rail let go. The model now restarts the settling check when a rail hands the line to vfine.
