@@ -23,7 +23,7 @@ LINE = re.compile(r"^model_bench: (.*)$", re.M)
 def measure(work, vdd, corner):
     started = time.time()
 
-    # ends of every setting, then every f of the setting that holds the lock point
+    # ends of every setting, then the setting that holds the lock point on a grid of DAC codes
     ends = [(c, f) for c in range(mf.TAPS) for f in (0, mf.FINE_MAX)]
     sweep = mf.run_sweep(work, ends, vdd, "ends")
     quarter = PERIOD_4G0 / 4
@@ -31,7 +31,7 @@ def measure(work, vdd, corner):
     if not settings:
         raise mf.FitError("no coarse setting spans a quarter period")
     setting = settings[0]
-    sweep.update(mf.run_sweep(work, [(setting, f) for f in range(1, mf.FINE_MAX)], vdd, "fine"))
+    sweep.update(mf.run_sweep(work, [code for code in mf.grid_codes(setting) if code not in sweep], vdd, "grid"))
     taps, fine = mf.segment_curve(sweep, setting)
 
     # detector aperture and slave delay in the loop's own context, re-centred if the flip is far
@@ -39,7 +39,7 @@ def measure(work, vdd, corner):
     runs = []
     for attempt in range(3):
         try:
-            aperture, window, base, _ = mf.aperture(work, setting, guess, PERIOD_4G0, vdd, runs)
+            aperture, window, base, _ = mf.aperture_stairs(work, setting, guess, PERIOD_4G0, vdd, runs)
             break
         except mf.FitError as error:
             if "no flip" not in str(error) or attempt == 2:
@@ -48,13 +48,30 @@ def measure(work, vdd, corner):
             move = round(mf.SKEW_SPAN_PS / (4 * step))
             guess = min(mf.FINE_MAX - 1, max(1, guess + (-move if runs[-1]["more"] is False else move)))
             print(f"model: aperture re-centred at f = {guess}", file=sys.stderr)
-    shift = base["slave_ps"] - (taps[setting] + fine[guess])
-    taps = [tap + shift for tap in taps]
-    offset = mf.effective_offset(base["slave_ps"], base["excess_ps"], aperture, PERIOD_4G0)
+
+    # every f of the two banks beside the boundary that the dither run crosses, and the context code
+    full_banks = []
+    for sweeps in range(3):
+        taps, fine = mf.segment_curve(sweep, setting, full_banks)
+        shift = base["slave_ps"] - (taps[setting] + fine[guess])
+        taps = [tap + shift for tap in taps]
+        offset = mf.effective_offset(base["slave_ps"], base["excess_ps"], aperture, PERIOD_4G0)
+        lock_coarse, lock_fine, _ = mf.predict_lock(taps, fine, offset, PERIOD_4G0)
+        boundary = exchange.dither_boundary(lock_fine)
+        wanted = [boundary // mf.DAC_CODES - 1, boundary // mf.DAC_CODES]
+        codes = [code for bank in wanted for code in mf.bank_codes(setting, bank)] + [(setting, guess)]
+        codes = [code for code in dict.fromkeys(codes) if code not in sweep]
+        if not codes and set(wanted) <= set(full_banks):
+            break
+        if sweeps == 2:
+            raise mf.FitError("the dither boundary moves with every bank swept")
+        if codes:
+            sweep.update(mf.run_sweep(work, codes, vdd, f"banks{sweeps + 1}"))
+        full_banks = sorted(set(full_banks + wanted))
+    swept = sum(1 for coarse, _ in sweep if coarse == setting)
 
     # bank exchange at the product's update phase, next to the lock point
     exchange_started = time.time()
-    lock_coarse, lock_fine, _ = mf.predict_lock(taps, fine, offset, PERIOD_4G0)
     context = mf.read_table(work / f"context_{setting}_{guess}_0.txt")
     swap = exchange.measure(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, lock_coarse,
                             lock_fine, fine, context, guess, PERIOD_4G0)
@@ -89,7 +106,7 @@ def measure(work, vdd, corner):
         "pd_resolve_ps": max(run["resolve_ps"] for run in runs), "jump_ps": swap["jump_ps"],
         "dac_tau_ps": max(taus), "clkdet_timeout_ns": timeout, "sigma_ps": mf.SIGMA_PS,
     }
-    figures = {"fit_setting": setting, "fit_context_fine": guess, "fit_context_runs": len(runs),
+    figures = {"fit_setting": setting, "fit_swept_codes": swept, "fit_context_fine": guess, "fit_context_runs": len(runs),
                "fit_slave_ps": base["slave_ps"], "fit_excess_ps": base["excess_ps"], "fit_aperture_ps": aperture,
                "fit_context_shift_ps": shift, "fit_minutes": (time.time() - started) / 60,
                "jump_steps": swap["steps"], "jump_up_ps": swap["up_ps"], "jump_down_ps": swap["down_ps"],
@@ -187,6 +204,7 @@ def main():
         if worst is not None:
             figures[name] = worst
     figures["run_minutes"] = (time.time() - started) / 60
+    figures["bench_cpu_minutes"] = mf.bench_cpu_minutes()
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -12,7 +12,7 @@ import modelfit as mf  # noqa: E402
 
 POWER_UP_PS = 100.0
 CLOCK_START_PS = 150.0
-PHASE_CYCLES = 22           # room for at least two settled CKDIV falls after power-up
+PHASE_CYCLES = 15           # room for two settled CKDIV falls after power-up, the first at about 5 cycles
 DIVIDE = 8
 PHASE_SPREAD_PS = 0.5       # settled when the last two CKDIV falls agree
 LOCAL = re.compile(r"^local_ps\s*=\s*(\S+)", re.M)

@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -18,6 +19,10 @@ SETTLE_CYCLES = 4           # context runs read the cycles after this many perio
 SIGMA_PS = 0.3              # detector noise until the jitter estimate exists
 SKEW_SPAN_PS = 2.4          # aperture search either side of the held code's own ckd
 SKEW_STEPS = 4
+SKEW_STAIRS = 3             # reference skews of one staircase run, evenly inside the bracket
+STAIR_STAGES = 2            # staircase runs, each cutting the bracket by SKEW_STAIRS + 1
+STAIR_WARMUP = 3            # cycles at the first skew before the first one that is read
+GRID_DAC = (0, 4, 8, 12, 15)    # DAC codes swept in every bank of the lock setting
 UNITS = ["C", "B"]
 SLAVE_NODE_C = "xslave.xseg5.c"     # loaded node of the slave segment
 
@@ -189,19 +194,22 @@ def context_deck(coarse, fine, period_ps, skew_ps, cycles):
     ck0 and CKDIV come from sources and the divider branch drives a gate of its
     own size. The reference fanout gets its own copy of the ck0 source, delayed by
     skew_ps and loaded like ck0, so the detector can be swept across its aperture
-    without touching the lines. The codebuf flops hold no state at the operating
+    without touching the lines. skew_ps is one delay for every cycle, or a list
+    with one for each cycle from the first. The codebuf flops hold no state at the operating
     point, so its fine-line driver is kept off the fine line, which sits on vfine.
     """
     period = period_ps * 1e-12
     stop = (cycles + 0.3) * period
     clock = f"pulse(0 {{vdd}} {{50p+DELAY}} 4p 4p {period / 2 - 4e-12:.5g} {period:.5g})"
+    reference = clock.replace("DELAY", f"{skew_ps:.4f}p") if isinstance(skew_ps, (int, float)) \
+        else stair_clock(period_ps, skew_ps)
     lines = [f"* held code {coarse}/{fine}"] + header() + [f".include {ROOT / level}" for level in LEVELS] + [
         "vvdd VDD 0 {vdd}",
         "vvss VSS 0 0",
         "rclk clk_src ck0 50",
         "rclkref clk_ref ck0_ref 50",
         "vclk clk_src 0 " + clock.replace("DELAY", "0"),
-        "vclkref clk_ref 0 " + clock.replace("DELAY", f"{skew_ps:.4f}p"),
+        "vclkref clk_ref 0 " + reference,
         "* Four dummy branches load ck0_ref as the other fanouts load ck0, and one stands in on ck0.",
         "Xdummy_ck0 ck0 dummy_ck0 VDD VSS cestrel_fanout",
     ]
@@ -346,6 +354,103 @@ def aperture(work, coarse, fine, period_ps, vdd, runs=None):
     return (last_more + first_less) / 2, first_less - last_more, base, runs
 
 
+def stair_clock(period_ps, skews_ps):
+    """PWL clock with the edges of the context deck's pulse, rising skews_ps[n] late in cycle n."""
+    points = ["0 0"]
+    for cycle, skew in enumerate(skews_ps):
+        rise = 50.0 + cycle * period_ps + skew
+        points += [f"{rise:.4f}p 0", f"{rise + 4:.4f}p {{vdd}}", f"{rise + period_ps / 2:.4f}p {{vdd}}",
+                   f"{rise + period_ps / 2 + 4:.4f}p 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def cycle_samples(table, vdd, period_ps):
+    """Each reference edge of a context run that the run decides on: its ckd excess, the decision
+    that the latch holds just before the next reference edge (True for 'more'), and the time
+    from the reference edge to the first fall of OUTA or OUTB."""
+    half = vdd / 2
+    time = [t * 1e12 for t in table["time"]]
+    references = crossings(time, table["v(ck_ref)"], half)
+    data = crossings(time, table["v(ckd)"], half)
+    falls = sorted(crossings(time, table["v(xpd.outa)"], half, False)
+                   + crossings(time, table["v(xpd.outb)"], half, False))
+    q = table["v(xpd.q)"]
+    if not data:
+        raise FitError("no ckd edge in the context run")
+    samples = []
+    for reference, following in zip(references, references[1:]):
+        index = max(i for i, t in enumerate(time) if t < following - 2)
+        later = [t for t in falls if t > reference]
+        if not later:
+            raise FitError(f"the sense amplifier does not evaluate after {reference:.1f} ps")
+        samples.append({"excess_ps": min(data, key=lambda t: abs(t - reference)) - reference,
+                        "more": q[index] > half, "resolve_ps": later[0] - reference})
+    return samples
+
+
+def stair_bracket(near, far, base_more, stairs):
+    """Bracket of the flip after a staircase of skews ordered from near toward far.
+
+    The first stair whose decision differs from the base run's closes the bracket and
+    the stairs after it are not used, so a decision that toggles near the flip cannot
+    order the samples wrongly. Returns the new near and far skews and the (excess, more)
+    samples used.
+    """
+    used = []
+    for stair in stairs:
+        used.append((stair["excess_ps"], stair["more"]))
+        if stair["more"] != base_more:
+            return near, stair["skew_ps"], used
+        near = stair["skew_ps"]
+    return near, far, used
+
+
+def run_stairs(work, coarse, fine, period_ps, vdd, skews, tag):
+    """One context run stepping the reference through skews, one cycle each after the warm-up."""
+    cycles = STAIR_WARMUP + len(skews)
+    schedule = [skews[0]] * STAIR_WARMUP + list(skews) + [skews[-1]]
+    deck = pathlib.Path(work) / f"context_{tag}.sp"
+    deck.write_text(context_deck(coarse, fine, period_ps, schedule, cycles).replace("context.txt",
+                                                                                    f"context_{tag}.txt"))
+    run_ngspice(deck)
+    samples = cycle_samples(read_table(pathlib.Path(work) / f"context_{tag}.txt"), vdd, period_ps)
+    if len(samples) < cycles:
+        raise FitError(f"{len(samples)} decided cycles in context_{tag}, {cycles} expected")
+    read = samples[STAIR_WARMUP:cycles]
+    for stair, skew in zip(read, skews):
+        stair["skew_ps"] = skew
+    return read
+
+
+def aperture_stairs(work, coarse, fine, period_ps, vdd, runs=None):
+    """The flip of aperture() from the base run and STAIR_STAGES staircase runs.
+
+    Each staircase run holds the lines as the base run does and moves only the
+    reference edge, by one skew a cycle, and every cycle read is a sample of its own.
+    With three stairs a run, two runs cut the span to the bracket that four bisection
+    runs reach. Returns the flip, the last bracket, the base run and every run.
+    """
+    runs = [] if runs is None else runs
+    base = run_context(work, coarse, fine, period_ps, 0.0, vdd, f"{coarse}_{fine}_0")
+    runs.append(base)
+    if base["more"] is None:
+        return base["excess_ps"], 0.0, base, runs
+    samples = [(base["excess_ps"], base["more"])]
+    near, far = 0.0, (-1 if base["more"] else 1) * SKEW_SPAN_PS
+    for stage in range(STAIR_STAGES):
+        width = (far - near) / (SKEW_STAIRS + 1)
+        skews = [near + width * (k + 1) for k in range(SKEW_STAIRS)]
+        stairs = run_stairs(work, coarse, fine, period_ps, vdd, skews, f"{coarse}_{fine}_stairs{stage + 1}")
+        near, far, used = stair_bracket(near, far, base["more"], stairs)
+        samples += used
+        runs.append({"more": used[-1][1], "resolve_ps": max(stair["resolve_ps"] for stair in stairs[:len(used)]),
+                     "stairs": stairs})
+    if all(decision == base["more"] for _, decision in samples):
+        raise FitError(f"no flip within {SKEW_SPAN_PS} ps of code {coarse}/{fine}")
+    last_more, first_less = flip_point(samples)
+    return (last_more + first_less) / 2, first_less - last_more, base, runs
+
+
 # SEGMENT SWEEP
 def sweep_deck(codes, vdd):
     """One segment in the slave's place: fanout in, output buffer out, stand-in line drivers.
@@ -446,30 +551,21 @@ def parse_fine_levels(text):
     return coded_figures(text, "vfine")
 
 
-def run_sweep(work, codes, vdd, tag, parallel=2, levels=None):
-    """Segment delays (ps) by code, split over up to two ngspice runs at once.
+def run_sweep(work, codes, vdd, tag, parallel=1, levels=None):
+    """Segment delays (ps) by code from one ngspice run.
 
-    levels, where given, receives the fine-line voltage of every code.
+    levels, where given, receives the fine-line voltage of every code. parallel
+    stays for the callers and must be 1, because every bench runs one simulator
+    process at a time under signoff's own scheduling.
     """
-    folder = pathlib.Path(work)
-    parts = [codes[k::parallel] for k in range(parallel) if codes[k::parallel]]
-    processes = []
-    for index, part in enumerate(parts):
-        deck = folder / f"sweep_{tag}_{index}.sp"
-        deck.write_text(sweep_deck(part, vdd))
-        log = open(deck.with_suffix(".log"), "w")
-        processes.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-    delays = {}
-    for deck, log, process in processes:
-        code = process.wait()
-        log.close()
-        text = deck.with_suffix(".log").read_text(errors="replace")
-        if code != 0 or ERROR.search(text):
-            raise FitError(f"ngspice failed on {deck.name}")
-        delays.update(parse_sweep(text, []))
-        if levels is not None:
-            levels.update(parse_fine_levels(text))
+    if parallel != 1:
+        raise FitError(f"run_sweep runs one ngspice process, not {parallel}")
+    deck = pathlib.Path(work) / f"sweep_{tag}_0.sp"
+    deck.write_text(sweep_deck(codes, vdd))
+    text = run_ngspice(deck)
+    delays = parse_sweep(text, [])
+    if levels is not None:
+        levels.update(parse_fine_levels(text))
     missing = [code for code in codes if code not in delays or levels is not None and code not in levels]
     if missing:
         raise FitError(f"{len(missing)} codes not measured, first {missing[0]}")
@@ -584,11 +680,60 @@ def clkdet_deck():
 
 
 # PARAMETERS
-def segment_curve(sweep, lock_coarse):
-    """tap_ps at f = 0 and fine_ps of the lock setting from a sweep keyed by (coarse, f)."""
+def grid_codes(coarse):
+    return [(coarse, f) for f in range(FINE_MAX + 1) if f % DAC_CODES in GRID_DAC]
+
+
+def bank_codes(coarse, bank):
+    if not 0 <= bank <= FINE_MAX // DAC_CODES:
+        raise FitError(f"bank {bank} is out of range")
+    return [(coarse, f) for f in range(bank * DAC_CODES, (bank + 1) * DAC_CODES)]
+
+
+def fine_curve(delays, full_banks=()):
+    """fine_ps at every f from segment delays (ps) of one setting measured at some f, keyed by f.
+
+    Every bank needs its first and last code. A code between two measured ones follows
+    the mean shape of the sixteen DAC levels in full_banks, which must be measured at
+    every f, or a straight line when none is given. Measured codes are kept as measured.
+    """
+    banks = FINE_MAX // DAC_CODES + 1
+    for bank in range(banks):
+        for f in (bank * DAC_CODES, bank * DAC_CODES + DAC_CODES - 1):
+            if f not in delays:
+                raise FitError(f"f = {f} is not measured")
+    shape = [k / (DAC_CODES - 1) for k in range(DAC_CODES)]
+    if full_banks:
+        shapes = []
+        for bank in full_banks:
+            levels = [delays.get(bank * DAC_CODES + k) for k in range(DAC_CODES)]
+            if None in levels:
+                raise FitError(f"bank {bank} is not measured at every f")
+            if levels[-1] == levels[0]:
+                raise FitError(f"bank {bank} adds no delay")
+            shapes.append([(level - levels[0]) / (levels[-1] - levels[0]) for level in levels])
+        shape = [sum(column) / len(shapes) for column in zip(*shapes)]
+    fine = []
+    for f in range(FINE_MAX + 1):
+        if f in delays:
+            fine.append(delays[f] - delays[0])
+            continue
+        bank, level = divmod(f, DAC_CODES)
+        below = max(k for k in range(level) if bank * DAC_CODES + k in delays)
+        above = min(k for k in range(level + 1, DAC_CODES) if bank * DAC_CODES + k in delays)
+        low, high = delays[bank * DAC_CODES + below], delays[bank * DAC_CODES + above]
+        if shape[above] == shape[below]:
+            raise FitError(f"the DAC shape is flat between levels {below} and {above}")
+        part = (shape[level] - shape[below]) / (shape[above] - shape[below])
+        fine.append(low + part * (high - low) - delays[0])
+    return fine
+
+
+def segment_curve(sweep, lock_coarse, full_banks=()):
+    """tap_ps at f = 0 and fine_ps of the lock setting from a sweep keyed by (coarse, f), with the
+    codes of the lock setting that the sweep lacks filled in by fine_curve."""
     taps = [sweep[(coarse, 0)] for coarse in range(TAPS)]
-    base = sweep[(lock_coarse, 0)]
-    fine = [sweep[(lock_coarse, f)] - base for f in range(FINE_MAX + 1)]
+    fine = fine_curve({f: delay for (coarse, f), delay in sweep.items() if coarse == lock_coarse}, full_banks)
     if any(b <= a for a, b in zip(taps, taps[1:])):
         raise FitError("tap delays do not rise with the coarse setting")
     return taps, fine
@@ -694,8 +839,15 @@ def predict_lock(taps, fine, pd_offset_ps, period_ps):
     raise FitError("no coarse setting reaches the lock point")
 
 
+# BENCH COST
+def bench_cpu_minutes(getrusage=resource.getrusage):
+    """User and system time of this process and of every child it has waited for, in minutes."""
+    usages = [getrusage(resource.RUSAGE_SELF), getrusage(resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in usages) / 60
+
+
 # LEAN FIT FOR THE LOOP BENCH
-def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8, parallel=2, sweep=None):
+def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8, parallel=1, sweep=None):
     """Model lock point and quarter-phase error at a code the loop bench has found.
 
     Measures the fine steps within span codes of (coarse, fine), the detector

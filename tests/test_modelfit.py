@@ -265,5 +265,142 @@ class Codes(unittest.TestCase):
             mf.line_levels(8, 0)
 
 
+class Curve(unittest.TestCase):
+    # A DAC shape that is not a straight line, the same in every bank, with each bank step 2.2 ps
+    # and each bank boundary 0.13 ps.
+    SHAPE = [0.0, 0.04, 0.1, 0.17, 0.24, 0.31, 0.38, 0.45, 0.52, 0.59, 0.66, 0.73, 0.8, 0.87, 0.94, 1.0]
+
+    def full(self, fault=0.0):
+        """Delays of one setting at every f; fault moves every bank after the first back by that much."""
+        return {f: 40.0 + (f // 16) * (2.2 + 0.13 - fault) + 2.2 * self.SHAPE[f % 16] for f in range(mf.FINE_MAX + 1)}
+
+    def part(self, delays, banks=()):
+        codes = {f for _, f in mf.grid_codes(0)} | {f for bank in banks for _, f in mf.bank_codes(0, bank)}
+        return {f: delays[f] for f in codes}
+
+    def test_grid_holds_both_ends_of_every_bank(self):
+        fines = [f for _, f in mf.grid_codes(3)]
+        self.assertEqual(len(fines), 45)
+        for bank in range(9):
+            self.assertIn(16 * bank, fines)
+            self.assertIn(16 * bank + 15, fines)
+        self.assertEqual(mf.bank_codes(2, 8)[-1], (2, mf.FINE_MAX))
+        with self.assertRaises(mf.FitError):
+            mf.bank_codes(2, 9)
+
+    def test_shape_of_full_banks_fills_the_others_exactly(self):
+        delays = self.full()
+        fine = mf.fine_curve(self.part(delays, [6, 7]), [6, 7])
+        for f in range(mf.FINE_MAX + 1):
+            self.assertAlmostEqual(fine[f], delays[f] - delays[0], places=9)
+
+    def test_straight_line_without_full_banks(self):
+        delays = self.full()
+        fine = mf.fine_curve(self.part(delays))
+        # f = 1 lies a quarter of the way from level 0 to level 4: 40 + 0.25 * 2.2 * 0.24
+        self.assertAlmostEqual(fine[1], 0.25 * 2.2 * 0.24, places=9)
+        self.assertAlmostEqual(fine[20], delays[20] - delays[0], places=9)
+
+    def test_measured_codes_stay_as_measured(self):
+        delays = self.full()
+        part = self.part(delays, [2])
+        part[33] = delays[33] + 0.05
+        fine = mf.fine_curve(part, [2])
+        self.assertAlmostEqual(fine[33], delays[33] + 0.05 - delays[0], places=9)
+
+    def test_boundary_that_steps_back_is_kept(self):
+        delays = self.full(fault=0.9)
+        fine = mf.fine_curve(self.part(delays, [4, 5]), [4, 5])
+        self.assertAlmostEqual(fine[80] - fine[79], 0.13 - 0.9, places=9)
+        self.assertAlmostEqual(fine[101] - fine[100], 2.2 * 0.07, places=9)
+        self.assertAlmostEqual(fine[97], delays[97] - delays[0], places=9)
+
+    def test_missing_bank_end_or_short_full_bank_fails(self):
+        delays = self.part(self.full(), [6])
+        del delays[47]
+        with self.assertRaises(mf.FitError):
+            mf.fine_curve(delays)
+        delays = self.part(self.full())
+        with self.assertRaises(mf.FitError):
+            mf.fine_curve(delays, [6])
+
+    def test_segment_curve_fills_the_lock_setting(self):
+        sweep = {(c, f): 30.0 + 20.0 * c for c in range(mf.TAPS) for f in (0, mf.FINE_MAX)}
+        delays = self.full()
+        sweep.update({(1, f): 10.0 + value for f, value in self.part(delays, [3]).items()})
+        taps, fine = mf.segment_curve(sweep, 1, [3])
+        self.assertEqual(taps[1], 50.0)
+        self.assertAlmostEqual(fine[100], delays[100] - delays[0], places=9)
+
+
+class Stairs(unittest.TestCase):
+    def stairs(self, skews, decisions, excess=8.3):
+        return [{"skew_ps": skew, "excess_ps": excess - skew, "more": more} for skew, more in zip(skews, decisions)]
+
+    def test_first_opposite_decision_closes_the_bracket(self):
+        stairs = self.stairs([0.6, 1.2, 1.8], [False, True, True])
+        near, far, used = mf.stair_bracket(0.0, 2.4, False, stairs)
+        self.assertEqual((near, far), (0.6, 1.2))
+        self.assertEqual([more for _, more in used], [False, True])
+
+    def test_negative_skews_for_a_base_that_reads_more(self):
+        stairs = self.stairs([-0.6, -1.2, -1.8], [True, True, False])
+        near, far, used = mf.stair_bracket(0.0, -2.4, True, stairs)
+        self.assertEqual((near, far), (-1.2, -1.8))
+        self.assertEqual(len(used), 3)
+
+    def test_no_flip_keeps_the_far_end(self):
+        stairs = self.stairs([0.6, 1.2, 1.8], [False] * 3)
+        self.assertEqual(mf.stair_bracket(0.0, 2.4, False, stairs)[:2], (1.8, 2.4))
+
+    def test_toggling_after_the_flip_is_not_used(self):
+        stairs = self.stairs([1.35, 1.5, 1.65], [True, False, True])
+        near, far, used = mf.stair_bracket(1.2, 1.8, False, stairs)
+        self.assertEqual((near, far), (1.2, 1.35))
+        self.assertEqual(len(used), 1)
+        self.assertEqual(mf.flip_point([(8.3, False)] + used), (8.3 - 1.35, 8.3))
+
+    def test_stair_clock_moves_only_its_own_cycle(self):
+        text = mf.stair_clock(250.0, [0.0, 1.2, 1.2])
+        points = text[4:-1].split()
+        times = [float(value[:-1]) for value in points[0::2] if value.endswith("p")]
+        self.assertEqual(times[:4], [50.0, 54.0, 175.0, 179.0])
+        self.assertEqual(times[4:8], [301.2, 305.2, 426.2, 430.2])
+        self.assertEqual(len(times), 12)
+        self.assertEqual(points[5], "{vdd}")
+
+    def test_cycle_samples_pair_each_edge_with_its_own_decision(self):
+        table = Context().table([0, 0, 1, 1, 0, 1, 1, 1])
+        samples = mf.cycle_samples(table, 0.7, 250.0)
+        self.assertEqual(len(samples), 6)
+        self.assertEqual([sample["more"] for sample in samples], [False, False, True, True, False, True])
+        for sample in samples:
+            self.assertAlmostEqual(sample["excess_ps"], 7.9 - 0.5, places=6)
+        self.assertAlmostEqual(samples[-1]["resolve_ps"], 25.0, delta=0.5)
+
+    def test_cycle_samples_need_the_detector(self):
+        table = Context().table([1] * 8)
+        table["v(xpd.outa)"] = [0.7] * len(table["time"])
+        with self.assertRaises(mf.FitError):
+            mf.cycle_samples(table, 0.7, 250.0)
+
+
+class Cost(unittest.TestCase):
+    def test_self_and_children_in_minutes(self):
+        class Usage:
+            def __init__(self, user, system):
+                self.ru_utime, self.ru_stime = user, system
+
+        usages = {mf.resource.RUSAGE_SELF: Usage(6.0, 3.0), mf.resource.RUSAGE_CHILDREN: Usage(200.0, 31.0)}
+        self.assertAlmostEqual(mf.bench_cpu_minutes(usages.__getitem__), 4.0, places=9)
+
+    def test_grows_with_own_work(self):
+        before = mf.bench_cpu_minutes()
+        total = 0
+        for k in range(3000000):
+            total += k
+        self.assertGreater(mf.bench_cpu_minutes(), before)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -17,7 +17,7 @@ module tb_model_bench;
 
   localparam int  LOCK_LIMIT_CYCLES = 2000;  // ckdiv cycles from reset, well past the 2 us row
   localparam int  ROOM_FINE = 107;           // highest f kept without trying the setting above
-  localparam real DRIFT_SPAN = 0.4;          // ramped at 1% a microsecond, far slower than tracking
+  localparam real DRIFT_SPAN = 0.4;          // ramped at 2% a microsecond, an eighth of the fastest tracking
   localparam real DRIFT_PAST = 0.02;         // beyond the range end, then held for the relock
 
   // REGISTER PORT
@@ -173,7 +173,7 @@ module tb_model_bench;
       for (int direction = 0; direction < 2; direction++) begin
         target = direction == 0 ? -DRIFT_SPAN : DRIFT_SPAN;
         fork
-          model.ramp_drift(target, DRIFT_SPAN * 1.0e8);
+          model.ramp_drift(target, DRIFT_SPAN * 0.5e8);
         join_none
         while (fine > 0 && fine < 143 && lock && model.drift != target) @(negedge ckdiv);
         disable fork;
