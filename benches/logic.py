@@ -6,7 +6,9 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import logicresults as lr  # noqa: E402
+import modelfit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -104,6 +106,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"bench_cpu_minutes = {modelfit.bench_cpu_minutes():.4g}")
     return 0
 
 
