@@ -81,5 +81,7 @@ print clkok_min_running_v
 print alive_min_375_v
 print alive_min_625_v
 print clkdet_power_uw
+* elapsed time, added up by scripts/datasheet.py
+rusage totalcputime
 .endc
 .end

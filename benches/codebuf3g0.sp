@@ -172,5 +172,7 @@ print fine_edge_ps
 print sel_delay_ps
 print bank_kick_mv
 print static_line_mv
+* elapsed time, added up by scripts/datasheet.py
+rusage totalcputime
 .endc
 .end

@@ -117,6 +117,8 @@ if $errors = 0
   echo div8_delay_fall_4g0_ps = $delay_fall_4g0
   echo div8_power_uw = $power
 end
+* elapsed time, added up by scripts/datasheet.py
+rusage totalcputime
 .endc
 
 .end

@@ -185,6 +185,8 @@ echo inbuf_power_mw = $&inbuf_power_worst
 echo bias_power_mw = $&bias_power_worst
 echo pair_gain = $&gain_worst
 echo acin_slope_mv_ps = $&acin_slope_worst
+* elapsed time, added up by scripts/datasheet.py
+rusage totalcputime
 quit 0
 .endc
 
