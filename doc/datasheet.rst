@@ -357,7 +357,11 @@ The divider stand-in (``scripts/div8fit.py``) keeps the drawn input and output i
 Model fit
 ---------
 
-The model bench measures every parameter of the model at its corner and writes the parameter file into its own run folder. The segment delay of the model is the slave's delay in the loop's own context. One segment is swept in the slave's place (fanout buffer in, output buffer out, every f of the setting that holds the 4.0 GHz lock point and both ends of every tap), and the whole curve is then shifted to the slave's delay in a periodic deck of the analog top at the code nearest the lock point, with the code lines through cestrel_codebuf and every wire load of the top. The same deck gives the replica, fanout and output buffer delays. The detector offset is an effective one: the reference branch alone is shifted in five runs to find the skew of ckd at which the decision flips, and the offset is set so that four slave segments reach the period plus the offset exactly where the master flips. It therefore carries the master's own difference from four slaves, about -1.3 ps, which ``doc/design_notes.rst`` explains. The input buffer delay and duty cycle come from a CML input at 400 mVppd, the DAC time constant from the worst of four one-code steps into five segments' units, and the clock detector time-out from CKDIV stopping low. The metastable window is the last bracket of the flip search (at least 0.1 ps), and the detector noise is the 0.3 ps placeholder until the jitter estimate exists.
+The model bench measures every parameter of the model at its corner and writes the parameter file into its own run folder. The segment delay of the model is the slave's delay in the loop's own context. One segment is swept in the slave's place (fanout buffer in, output buffer out, both ends of every tap), and the whole curve is then shifted to the slave's delay in a periodic deck of the analog top at the code nearest the lock point, with the code lines through cestrel_codebuf and every wire load of the top. The same deck gives the replica, fanout and output buffer delays.
+
+The setting that holds the 4.0 GHz lock point is swept at DAC codes 0, 4, 8, 12 and 15 of every bank, and at every f of the two banks on either side of the boundary that the dither run crosses, 67 of its 144 codes. The other codes follow the mean shape of the sixteen DAC levels in the two full banks, scaled between the nearest measured codes of their own bank. Against a sweep of every f at commit 4a5abf3 the filled codes differ by at most 0.009 ps at tt, 0.008 ps at ss_hot and 0.013 ps at ff_cold, under a tenth of a fine step and about the sweep's own numerical error. Every bank boundary is measured on both sides, so a boundary that steps the delay back is kept as measured.
+
+The detector offset is an effective one. The reference branch alone is shifted to find the skew of ckd at which the decision flips, and the offset is set so that four slave segments reach the period plus the offset exactly where the master flips. After the run with the reference on time, two staircase runs move the reference edge by one skew a cycle, three skews a run, evenly inside the bracket left by the run before, after three warm-up cycles at the first skew. Every cycle read is a sample of its own, paired with the ckd excess of that cycle, and the first skew whose decision differs from the first run's closes the bracket. Two such runs leave the 0.15 ps bracket that four bisection runs of 2.4 ps reach. It therefore carries the master's own difference from four slaves, about -1.3 ps, which ``doc/design_notes.rst`` explains. The input buffer delay and duty cycle come from a CML input at 400 mVppd, the DAC time constant from the worst of four one-code steps into five segments' units, and the clock detector time-out from CKDIV stopping low. The metastable window is the last bracket of the flip search (at least 0.1 ps), and the detector noise is the 0.3 ps placeholder until the jitter estimate exists.
 
 Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build/signoff/jump_CORNER`` at commit c0fdbe7. Every entry other than jump_ps came out as in the runs at commit f5f2b28 to the digits given. Figures in this section come from the model with these parameters, or from the schematic where a row says so.
 
@@ -461,7 +465,7 @@ The model's lock point at 4.0 GHz is compared below with the codes on which the 
      - 2/127 to 128
      - -0.59
 
-The drift covered after lock is the slow ramp of every delay that the loop follows from a lock at f = 107, the highest f that the room step keeps, until f reaches an end. It is given as a share of the segment delay. Toward the top of f the delays shrink and toward the bottom they grow. The ramp runs at 1% a microsecond. At the worst lock point, toward the top of f at ss_hot, the loop covers a drift of 6.1% of the segment delay, about 5.0 ps of its 81.7 ps. Past each end the drift is held 2% further, the search starts again, and the count of failed relocks is the project row model_relock.
+The drift covered after lock is the slow ramp of every delay that the loop follows from a lock at f = 107, the highest f that the room step keeps, until f reaches an end. It is given as a share of the segment delay. Toward the top of f the delays shrink and toward the bottom they grow. The ramp runs at 2% a microsecond, an eighth of the fastest drift that the loop can follow (one fine step every 8 CKDIV cycles). At 1% and 4% a microsecond the drift covered at tt moved by under 0.25%, about one fine step of delay. At the worst lock point, toward the top of f at ss_hot, the loop covers a drift of 6.1% of the segment delay, about 5.0 ps of its 81.7 ps. Past each end the drift is held 2% further, the search starts again, and the count of failed relocks is the project row model_relock.
 
 .. list-table:: Drift covered after lock, model
    :header-rows: 1
@@ -513,7 +517,7 @@ The drift covered after lock is the slow ramp of every delay that the loop follo
      - 629
      - 8.1 (5.3)
 
-The dither run locks at 4.0 GHz and ramps every delay over 10 us far enough to carry the lock point three mean fine steps of delay past the nearest bank boundary. The lock times are the worst of 20 seeds with the lock point placed on a code and halfway between two. Every jump of a bank exchange is carried by jump_ps, measured as below. The exchange measurement took 0.94 to 0.99 minutes of each transistor part. The runs shared the machine with other work, so the wall times are only a guide.
+The dither run locks at 4.0 GHz and ramps every delay over 10 us far enough to carry the lock point three mean fine steps of delay past the nearest bank boundary. The lock times are the worst of 20 seeds with the lock point placed on a code and halfway between two. Every jump of a bank exchange is carried by jump_ps, measured as below. The exchange measurement took 0.94 to 0.99 minutes of each transistor part. The runs shared the machine with other work, so the wall times are only a guide. These runs swept every f of the lock setting and ran two sweep decks side by side. The bench now runs one simulator process at a time, with the grid sweep and staircase runs above, and took 8.5 to 11.9 CPU minutes a corner at f78fc3a (``doc/runs.rst``, model bench at one simulator process).
 
 Bank exchange at the update phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -174,3 +174,10 @@ The settling run of the loop bench replaces the four master segments by timed st
 - One shift of the stage offset by the mean error of the first readings left the stand-in 0.3 ps off at tt, because a stage's delay does not move by exactly one ps a ps of offset. The offset is now found by the secant method, and at tt it converged in two rounds to within 0.01 ps.
 - The drawn master's nodes kick the code lines that it shares with the slave, and the stand-in first missed most of that. In the loop context at tt, code (1, 106), the slave's delay read 62.231 ps with the drawn master (context deck of ``scripts/modelfit.py``), 62.389 ps with the stand-in's unit loads on the supply and its select-gate loads on their bulk, and 62.340 ps with the units on a node that swings against each stage's input. With that last stand-in the settling run at tt settled 0.08 ps from the whole transistor loop in quarter-phase error (-0.198 against -0.280 ps at 09c4223). The select gates now also have their channel on each stage's output, where the taps and the multiplexer swing, and the context deck reads 62.283 ps. The stand-in first read the select and bank lines linearly, and with swinging loads their ripple moved its delay by up to 10 ps, so it now reads them as logic levels.
 - The first settling run at ss_hot stopped 0.37 ns into the supply ramp on a time step too small, at nodes of the stand-in master and the bank lines. The first 1.5 ns ran with either stand-in alone, and with both once the code lines were read through 50 mV steps instead of 20 mV. The input level of each stage is also kept free of clipping.
+
+Model bench cost
+----------------
+
+- The first lean model bench at tt stopped with "d at (1, 107) measured twice". The context code 107 lies inside a full bank, and the bank sweep listed it once for the bank and once as the context code, so the deck measured it twice and the sweep reader refused it. Codes are now listed once.
+- Only the deck benches without a control section (bias and outbuf) had ngspice's "Total elapsed time (seconds)" at the end of their run.log. In batch mode ngspice writes it by itself only for a deck without a control section. The inbuf, codebuf, codebuf3g0, clkdet and div8 decks now end their control section with ``rusage totalcputime``, which writes that line alone. The dac and pd decks need the same line.
+- At ss_hot the first stair of the second staircase run landed inside the band where the detector's decision toggles from cycle to cycle (ckd 10.06 to 10.12 ps after the reference edge), read "more" at 10.119 ps and resolved in 55.7 ps. The bracket is still closed by that first opposite decision, and the stairs after it are not used, so a toggling decision cannot order the samples wrongly. The flip moved by 0.106 ps against the bisection, inside the 0.15 ps bracket of both.

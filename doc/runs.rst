@@ -1174,3 +1174,187 @@ Since the two-run form, CI runs the whole loop on transistors only for the 10 CK
      - 26.2
 
 Every row that these runs measure was met. The rows of the short run are not measured by the whole form.
+
+Model bench at one simulator process
+------------------------------------
+
+The model bench runs one ngspice or vvp process at a time, because signoff already runs one job a bench and corner. It also measures less than before: the lock setting on a grid of DAC codes with every f of the two banks beside the dither boundary (67 codes instead of 144), the detector flip from the on-time context run and two staircase runs instead of five bisection runs, a divider phase run of 15 input periods instead of 22, and the drift run ramped at 2% a microsecond instead of 1% (``doc/datasheet.rst``, model fit).
+
+Each run is ``signoff sim signoff/cestrel.toml model --corner C --out build/sim/NAME`` under ``/usr/bin/time``, whose user and system time (signoff, the bench and every simulator) is the CPU figure. The runs before are at 4a5abf3 with the sweep already run as one ngspice process (the same decks one after another, each code from its own operating point). The runs after are at f78fc3a, and at tt at ef5291c, whose model bench is the same. The machine ran the line and loop benches of other work at the same time, with a load of 5 to 6 simulator processes on 8 cores, so the CPU figures carry some contention and differ by up to about 20% between runs of the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU minutes before
+     - CPU minutes after (bench_cpu_minutes)
+     - Dither (ps)
+     - Lock 3.0 GHz (ns)
+     - Lock 4.0 GHz (ns)
+     - Drift covered, top and bottom (%)
+     - Failed relocks
+   * - tt
+     - 13.5
+     - 10.6 (10.56)
+     - 0.400, 0.381
+     - 832, 821
+     - 517, 481
+     - 7.73 and 33.21, 7.75 and 33.31
+     - 0, 0
+   * - ss_hot
+     - 12.1
+     - 8.5 (8.43)
+     - 0.525, 0.516
+     - 757, 801
+     - 536, 448
+     - 6.07 and 24.14, 6.06 and 24.12
+     - 0, 0
+   * - ff_cold
+     - 16.0
+     - 11.9 (11.80)
+     - 0.419, 0.450
+     - 1024, 966
+     - 560, 600
+     - 7.60 and 32.69, 7.67 and 32.76
+     - 0, 0
+
+Every row of the bench is met at the three corners, before and after. The lock times and the dither come from seeded detector noise and move with the smallest change of a parameter, by up to 88 ns and 0.03 ps here, far inside their rows.
+
+The parameter files before and after (``model.params`` in each run folder) differ only as follows. The tap delays are the same to the last digit, and so are the buffer delays, duty cycle, DAC time constant and clock detector time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fine_ps, largest difference (ps)
+     - pd_offset_ps
+     - pd_window_ps
+     - pd_resolve_ps
+     - jump_ps
+   * - tt
+     - 0.009 at f = 139
+     - -1.528 to -1.529
+     - 0.153 to 0.143
+     - 28.4 to 28.1
+     - 0.0115 to 0.0115
+   * - ss_hot
+     - 0.008 at f = 1
+     - -2.239 to -2.133
+     - 0.150 to 0.111
+     - 42.1 to 55.7
+     - 0.1677 to 0.1660
+   * - ff_cold
+     - 0.013 at f = 10
+     - -1.681 to -1.690
+     - 0.151 to 0.141
+     - 18.7 to 18.9
+     - 0.0032 to 0.0032
+
+- The filled fine codes lie within 0.013 ps of the full sweep, under a tenth of a fine step. Every measured code is the same to the last digit.
+- The offset moves by less than its 0.15 ps bracket at every corner. At ss_hot the detector toggles between decisions from cycle to cycle for ckd about 10.06 to 10.12 ps after the reference edge. The bisection took a run that toggled there as the flip (10.068 ps), while the first stair of the second staircase run read "more" at 10.119 ps, so the flip moved to the middle of 10.119 and 10.230 ps. The model's lock code and quarter-phase error are the same at every corner (1/106 and -0.349 ps, 0/74 and -0.593 ps, 2/126 and -0.466 ps).
+- pd_resolve_ps is the slowest resolve time of the runs near the flip, and it grows as a run lands closer to it. The ss_hot stair at 10.119 ps resolved in 55.7 ps, and the figure had already moved between 42.1 and 49.2 ps in earlier runs of the same circuit. The model uses it only to time the latch output, within one CKDIV period.
+- jump_ps moves with the update phase, which the shorter divider run reads within 0.05 ps of the longer one.
+
+Where the time goes, ff_cold, wall seconds of each step from the times of its files (one process at a time, so about its CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Before
+     - After
+   * - segment sweeps
+     - 198
+     - 120
+   * - context runs (detector flip and slave delay)
+     - 334
+     - 197
+   * - divider phase and bank exchange
+     - 102
+     - 98
+   * - input buffer, DAC and clock detector decks
+     - 24
+     - 36
+   * - dither run
+     - 30
+     - 35
+   * - drift run
+     - 130
+     - 68
+   * - lock from reset, 80 runs
+     - 160
+     - 159
+
+The bench stays above the 6 CPU minutes that a 2-core CI needs of it. The 80 lock runs of row 7 (20 seeds, two placements and two frequencies) and the dither run are about a third of it, and the on-time context run alone takes over a minute.
+
+The fault segment_fine_unit was applied to a copy of the tree at f78fc3a (``patch -p1``, ``make netlists``), and ``signoff sim signoff/cestrel.toml model --corner tt`` there missed the dither row with 1.491 ps (10.4 CPU minutes). The exchange jump at the boundary was 1.177 ps (7.6 mean fine steps), and the other rows were met.
+
+Deck benches, logic bench and unit tests
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ef5291c, ``signoff sim signoff/cestrel.toml inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac --corner tt --out build/sim/decks2 -j 1`` took 8.5 CPU minutes under ``/usr/bin/time`` (exit 1, because dac_ripple misses its pending row). The elapsed times that ngspice wrote in each run.log were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Seconds
+   * - bias
+     - 0.07
+   * - outbuf
+     - 0.57
+   * - inbuf
+     - 19.6
+   * - clkdet
+     - 31.5
+   * - div8
+     - 52.0
+   * - codebuf
+     - 105.8
+   * - codebuf3g0
+     - 135.1
+   * - dac and pd
+     - about 160 together, the rest of the 8.5 minutes (their decks write no elapsed time yet)
+
+``signoff sim signoff/cestrel.toml logic --out build/sim/logic`` took 1.78 CPU minutes and printed bench_cpu_minutes = 1.744, and ``make test`` took 0.73 CPU minutes (43.6 s, every test passed).
+
+CPU budget of the whole CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An estimate of the whole ``.ci/run`` after these changes, from the runs above, the loop bench's budget and the line bench's budget. The deck benches are taken as at tt at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU minutes
+     - From
+   * - loop, 6 runs
+     - about 144
+     - 24 a run, whole loop on transistors with its search and fit
+   * - line, 3 runs
+     - about 45
+     - 15 a corner
+   * - model, 3 runs
+     - 31
+     - 10.6, 8.5 and 11.9 measured above
+   * - deck benches, 3 corners
+     - about 26
+     - 8.5 at tt
+   * - logic
+     - 1.8
+     - measured
+   * - fault segment_fine_unit (model bench at 3 corners)
+     - about 31
+     - 10.4 at tt measured, the rest as the model bench
+   * - fault warm_start_no_scan (logic bench)
+     - 1.8
+     - as the logic bench
+   * - make all and make test
+     - 0.8
+     - measured
+   * - total
+     - about 281
+     -
+
+That is inside the 300 CPU minutes but over the 220 that a 2-core machine allows, before the mismatch, jitter, power and flow benches. The model bench and its fault now take about 62 CPU minutes against about 83 before (13.5, 12.1 and 16.0 a corner). The loop bench's fit still finds the detector flip by five bisection runs, and the staircase of ``aperture_stairs`` would save two context runs, about 2 CPU minutes a loop run.
