@@ -106,9 +106,9 @@ def measure(work, vdd, corner):
         "pd_resolve_ps": max(run["resolve_ps"] for run in runs), "jump_ps": swap["jump_ps"],
         "dac_tau_ps": max(taus), "clkdet_timeout_ns": timeout, "sigma_ps": mf.SIGMA_PS,
     }
-    figures = {"fit_setting": setting, "fit_swept_codes": swept, "fit_context_fine": guess, "fit_context_runs": len(runs),
-               "fit_slave_ps": base["slave_ps"], "fit_excess_ps": base["excess_ps"], "fit_aperture_ps": aperture,
-               "fit_context_shift_ps": shift, "fit_minutes": (time.time() - started) / 60,
+    figures = {"fit_setting": setting, "fit_swept_codes": swept, "fit_context_fine": guess,
+               "fit_context_runs": len(runs), "fit_slave_ps": base["slave_ps"], "fit_excess_ps": base["excess_ps"],
+               "fit_aperture_ps": aperture, "fit_context_shift_ps": shift, "fit_minutes": (time.time() - started) / 60,
                "jump_steps": swap["steps"], "jump_up_ps": swap["up_ps"], "jump_down_ps": swap["down_ps"],
                "jump_boundary": swap["boundary"], "static_jump_ps": mf.crossing_jump(fine),
                "update_phase_ps": swap["offset_ps"], "update_ckdiv_ps": swap["ckdiv_ps"],

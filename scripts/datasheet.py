@@ -130,11 +130,11 @@ def markdown(rows, report, ci_time, costs):
              "| Row | Limit | Figure (corner) | Run | Status |", "|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['name']} | {row['limit']} | {row['figure']} | {row['kind']} | {row['status']} |")
-    lines += ["", "CPU minutes of the same run by bench, summed over its corners and wire loads. A command bench prints "
-              "its own `bench_cpu_minutes` (user and system time of the bench and of every simulator it started). "
-              "A deck bench is one ngspice process on its own core, so the elapsed time that ngspice writes at the "
-              "end of each `run.log` stands for its CPU time. The rest of the bash CPU total is the build, the unit "
-              "tests, the faults and signoff itself.", "",
+    lines += ["", "CPU minutes of the same run by bench, summed over its corners and wire loads. A command bench "
+              "prints its own `bench_cpu_minutes` (user and system time of the bench and of every simulator it "
+              "started). A deck bench is one ngspice process on its own core, so the elapsed time that ngspice "
+              "writes at the end of each `run.log` stands for its CPU time. The rest of the bash CPU total is the "
+              "build, the unit tests, the faults and signoff itself.", "",
               "| Bench | Runs | CPU minutes | Longest run (minutes) |", "|---|---|---|---|"]
     for name, minutes in costs.items():
         where, longest = longest_run(minutes)
