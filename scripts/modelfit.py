@@ -195,8 +195,9 @@ def context_deck(coarse, fine, period_ps, skew_ps, cycles):
     own size. The reference fanout gets its own copy of the ck0 source, delayed by
     skew_ps and loaded like ck0, so the detector can be swept across its aperture
     without touching the lines. skew_ps is one delay for every cycle, or a list
-    with one for each cycle from the first. The codebuf flops hold no state at the operating
-    point, so its fine-line driver is kept off the fine line, which sits on vfine.
+    with one for each cycle from the first. The codebuf flops hold no state at the
+    operating point, so its fine-line driver is kept off the fine line, which sits
+    on vfine.
     """
     period = period_ps * 1e-12
     stop = (cycles + 0.3) * period

@@ -385,6 +385,13 @@ class Stairs(unittest.TestCase):
             mf.cycle_samples(table, 0.7, 250.0)
 
 
+class Sweep(unittest.TestCase):
+    def test_one_process_only(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(mf.FitError):
+                mf.run_sweep(folder, [(0, 0), (0, 1)], 0.7, "test", parallel=2)
+
+
 class Cost(unittest.TestCase):
     def test_self_and_children_in_minutes(self):
         class Usage:
