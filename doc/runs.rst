@@ -1180,7 +1180,7 @@ Model bench at one simulator process
 
 The model bench runs one ngspice or vvp process at a time, because signoff already runs one job a bench and corner. It also measures less than before: the lock setting on a grid of DAC codes with every f of the two banks beside the dither boundary (67 codes instead of 144), the detector flip from the on-time context run and two staircase runs instead of five bisection runs, a divider phase run of 15 input periods instead of 22, and the drift run ramped at 2% a microsecond instead of 1% (``doc/datasheet.rst``, model fit).
 
-Each run is ``signoff sim signoff/cestrel.toml model --corner C --out build/sim/NAME`` under ``/usr/bin/time``, whose user and system time (signoff, the bench and every simulator) is the CPU figure. The runs before are at 4a5abf3 with the sweep already run as one ngspice process (the same decks one after another, each code from its own operating point). The runs after are at f78fc3a, and at tt at ef5291c, whose model bench is the same. The machine ran the line and loop benches of other work at the same time, with a load of 5 to 6 simulator processes on 8 cores, so the CPU figures carry some contention and differ by up to about 20% between runs of the same deck.
+Each run is ``signoff sim signoff/cestrel.toml model --corner C --out build/sim/NAME`` under ``/usr/bin/time``, whose user and system time (signoff, the bench and every simulator) is the CPU figure. The runs before are at 4a5abf3 with the sweep already run as one ngspice process (the same decks one after another, each code from its own operating point). The runs after are at f78fc3a, and at tt at ef5291c, whose model bench is the same. Other line and loop simulations shared the machine, with a load of 5 to 6 simulator processes on 8 cores, so the CPU figures carry some contention and differ by up to about 20% between runs of the same deck.
 
 .. list-table::
    :header-rows: 1
