@@ -185,3 +185,10 @@ The old logic and model below are those of commit 4a5abf3, run with the testbenc
 - A search result within one code of an end of f in coarse 0 or 7 restarted the search without end. On the old logic the logic bench case cal_fail_top_3g0 (lock point on f = 142 of coarse 7 at 3.0 GHz) had no CAL_FAIL after 1.1 us, with the line at 7/141 and the sticky loss bit set, and cal_fail_bottom_4g0 searched again the same way. Such a result now ends in CAL_FAIL.
 - With the lock point half way between f = 0 and 1 of coarse 0 and the 0.3 ps placeholder for detector noise, the first read of the scan came out "less" at 2 of 20 seeds (``tb_logic`` case cal_fail_bottom_4g0 at a925005 on that set with sigma_ps = 0.3, seeds 1 to 20, model). The scan then armed only in the band above 3T/2, and the logic locked with the master at 497.6 ps, two periods at 4.0 GHz. Within the input range the lowest code stays at least 23 ps of master delay below T (line bench row segment_delay_min_budget, 56 ps a segment), far outside the noise, so it is not mended. The logic bench case runs with 0.1 ps of noise.
 - The model's DAC-settling assertion fired at 0.344 steps on a healthy loop (restart_on_crossing, ss_hot at 3.25 GHz). The search's first load set the DAC from 15 to 0 while the fine line was on the on rail, so the model recorded a rail step of no size and checked one edge later, while vfine was still 15 codes away when the rail let go. The model now restarts the settling check when a rail hands the line to vfine.
+
+Model bench cost
+----------------
+
+- The first lean model bench at tt stopped with "d at (1, 107) measured twice". The context code 107 lies inside a full bank, and the bank sweep listed it once for the bank and once as the context code, so the deck measured it twice and the sweep reader refused it. Codes are now listed once.
+- Only the deck benches without a control section (bias and outbuf) had ngspice's "Total elapsed time (seconds)" at the end of their run.log. In batch mode ngspice writes it by itself only for a deck without a control section. The inbuf, codebuf, codebuf3g0, clkdet and div8 decks now end their control section with ``rusage totalcputime``, which writes that line alone. The dac and pd decks need the same line.
+- At ss_hot the first stair of the second staircase run landed inside the band where the detector's decision toggles from cycle to cycle (ckd 10.06 to 10.12 ps after the reference edge), read "more" at 10.119 ps and resolved in 55.7 ps. The bracket is still closed by that first opposite decision, and the stairs after it are not used, so a toggling decision cannot order the samples wrongly. The flip moved by 0.106 ps against the bisection, inside the 0.15 ps bracket of both.
