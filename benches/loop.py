@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -10,8 +9,6 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-import div8fit  # noqa: E402
-import masterfit  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402
 
@@ -19,7 +16,11 @@ FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
 FINE_MAX = 143
 ROOM_FINE = 107     # a lock point above this f tries the setting above
-WARM_OFFSET = 2
+# The trusted start is the searched lock code itself, which asks for less delay. The code before the load
+# (the search's lowest code) asks for more, and the filter skips one sample after a load, so a loop latency
+# one cycle too long puts the first move at 8 cycles instead of 6. From a start below the lock code both
+# codes ask for more and the same slip does not show (doc/design_notes.rst).
+WARM_OFFSET = 0
 RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
 HOLD_CYCLES = 7     # LOCK rises on the reversal, so the run shows the next move and one settled cycle
 SEED = 1
@@ -68,17 +69,12 @@ def cell_netlist(standins, folder):
     return filtered
 
 
-def header_lines(standins, master=None, folder=None):
-    """Includes of a deck: the corner, the cells less those that stand-ins replace, and the levels.
-
-    standins maps a cell to the file of its stand-in, and master, where given,
-    takes the place of the master line level.
-    """
-    folder = folder or os.environ["SIGNOFF_DIR"]
+def header_lines(standins):
+    """Includes of a deck: the corner, the cells less those that stand-ins replace, and the levels."""
+    folder = os.environ["SIGNOFF_DIR"]
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {cell_netlist(standins, folder)}"]
     lines += [f".include {path}" for path in standins.values()]
-    for level in LEVELS:
-        lines.append(f".include {master if master and level.endswith('cestrel_master.sp') else ROOT / level}")
+    lines += [f".include {ROOT / level}" for level in LEVELS]
     return lines
 
 
@@ -86,7 +82,7 @@ def design_aids(cells):
     return {cell: ROOT / "spice" / "behavioural" / f"{cell}.sp" for cell in cells}
 
 
-def search_deck(coarse, fine, standins, power_up=False, master=None):
+def search_deck(coarse, fine, standins, power_up=False):
     """The analog top less its input buffer, bias, divider and clock detector, with the code held.
 
     Those blocks have no operating point, so ck0 comes from a source with edges
@@ -106,7 +102,7 @@ def search_deck(coarse, fine, standins, power_up=False, master=None):
     ckdiv_delay, stop = ("0.35n", 3.62e-9) if power_up else ("50p", 1.32e-9)
     # The four segments are timed on an edge of the settled line, two periods before the decision is read.
     sample = stop - 0.52e-9
-    lines = ["* lock point search"] + header_lines(standins, master) + [
+    lines = ["* lock point search"] + header_lines(standins) + [
         f"vdd VDD 0 {supply}",
         "vss VSS 0 0",
         f"vclk clk_src 0 pulse(0 {{vdd}} 50p 4p 4p {PERIOD / 2 - 4e-12:.4g} {PERIOD:.4g})",
@@ -136,8 +132,8 @@ def search_deck(coarse, fine, standins, power_up=False, master=None):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(coarse, fine, standins, vvp, master=None, folder=None, stop_cycles=None):
-    """The whole loop from a trusted start at (coarse, fine), ended HOLD_CYCLES after LOCK or after stop_cycles."""
+def loop_deck(coarse, fine, standins, vvp):
+    """The whole loop from a trusted start at (coarse, fine), ended HOLD_CYCLES after LOCK."""
     outputs = ([f"C{i}" for i in range(7, -1, -1)] + [f"B{i}" for i in range(7, -1, -1)]
                + ["FON", "FOFF", "FVF", "D3", "D2", "D1", "D0", "mon_lock", "mon_cal_fail"]
                + CODE_NAMES + ["mon_move", "mon_done"])
@@ -146,9 +142,7 @@ def loop_deck(coarse, fine, standins, vvp, master=None, folder=None, stop_cycles
     b = " ".join(f"B{i}" for i in range(8))
     saved = ["v(OUT0)", "v(OUT90)", "v(CKDIV)", "v(mon_lock)", "v(mon_done)"] + [f"v({name})" for name in CODE_NAMES]
     arguments = [str(vvp), f"+coarse={coarse}", f"+fine={fine}", f"+hold={HOLD_CYCLES}"]
-    if stop_cycles:
-        arguments.append(f"+stop={stop_cycles}")
-    lines = ["* Cestrel whole loop"] + header_lines(standins, master, folder) + [
+    lines = ["* Cestrel whole loop"] + header_lines(standins) + [
         "vdd vdd 0 pwl(0 0 0.5n {vdd})",
 
         "* FORWARDED CLOCK",
@@ -193,37 +187,37 @@ def loop_deck(coarse, fine, standins, vvp, master=None, folder=None, stop_cycles
 
 
 # RUNS
-def start_ngspice(deck_path, log_path):
+def run_ngspice(deck_path, log_path):
+    """Run one deck to its end: its log, and the CPU minutes of its ngspice process with Icarus inside."""
     with open(log_path, "w") as log:
-        return subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish_ngspice(process, deck_path, log_path):
-    returncode = process.wait()
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                   stdout=log, stderr=subprocess.STDOUT)
+    try:
+        returncode, cpu_minutes = measure.wait_cpu_minutes(process)
+    except BaseException:
+        if process.returncode is None:
+            process.kill()
+            process.wait()
+        raise
     text = pathlib.Path(log_path).read_text(errors="replace")
     if returncode != 0 or ERROR.search(text):
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
-    return text
+    return text, cpu_minutes
 
 
-def run_ngspice(deck_path, log_path):
-    return finish_ngspice(start_ngspice(deck_path, log_path), deck_path, log_path)
-
-
-def decision(work, coarse, fine, standins, count, master=None, tag="search"):
+def decision(work, coarse, fine, standins, count):
     """Detector decision at one code (True asks for more delay) and 4 D_seg - T in ps."""
-    deck = work / f"{tag}_{count:02d}.sp"
-    deck.write_text(search_deck(coarse, fine, standins, master=master))
+    deck = work / f"search_{count:02d}.sp"
+    deck.write_text(search_deck(coarse, fine, standins))
     try:
-        text = run_ngspice(deck, work / f"{tag}_{count:02d}.log")
+        text, _ = run_ngspice(deck, work / f"search_{count:02d}.log")
     except BenchError:
-        log = (work / f"{tag}_{count:02d}.log").read_text(errors="replace")
+        log = (work / f"search_{count:02d}.log").read_text(errors="replace")
         if "operating point could not be simulated" not in log:
             raise
-        deck = work / f"{tag}_{count:02d}_power_up.sp"
-        deck.write_text(search_deck(coarse, fine, standins, power_up=True, master=master))
-        text = run_ngspice(deck, work / f"{tag}_{count:02d}_power_up.log")
+        deck = work / f"search_{count:02d}_power_up.sp"
+        deck.write_text(search_deck(coarse, fine, standins, power_up=True))
+        text, _ = run_ngspice(deck, work / f"search_{count:02d}_power_up.log")
     values = {}
     for name in ("late_v", "seg_t", "ckd_t"):
         match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -474,7 +468,15 @@ def compile_logic(vvp, bench, model=False):
 
 # MODEL RUN
 FIT_SPAN = 8         # codes either side of the searched code that the fit sweeps
+RESPONSE = ("first_move", "second_move", "reversal")
 FITTED = ("pd_offset_ps", "pd_resolve_ps", "replica_ps", "fanout_ps", "outbuf_ps", "dac_tau_ps")
+
+
+def fit_sweep(predictor, coarse, fine):
+    """Segment delays of the fit span, swept where the search has not swept them already."""
+    codes = [(coarse, f) for f in range(max(0, fine - FIT_SPAN), min(FINE_MAX, fine + FIT_SPAN) + 1)]
+    predictor.measure(codes)
+    return {code: predictor.delays[code] for code in codes}
 
 
 def model_params(work, corner, fit, coarse, fine):
@@ -550,113 +552,16 @@ def run_model(work, params, coarse, warm_offset):
     return figures, measure.read_moves(moves)
 
 
-# TWO-RUN FORM
-STOP_CYCLES = 10    # CKDIV cycles of the short whole-loop run after its start code loads
-CALIBRATION_ROUNDS = 4
-CALIBRATION_TOLERANCE_PS = 0.05     # mean error of the stand-in at the deciding codes
-
-
-def standin_codes(coarse, fine):
-    """Codes of the stand-in sweep: the fit span and every DAC code of the bank unit at the lock point."""
-    span = range(max(0, fine - FIT_SPAN), min(FINE_MAX, fine + FIT_SPAN) + 1)
-    first = 16 * min(fine // 16, FINE_MAX // 16 - 1)
-    return [(coarse, f) for f in sorted(set(span) | set(range(first, first + 16)))]
-
-
-def standin_tables(delays, seen, coarse, deciding):
-    """Four-segment delay (ps) by code of every setting, from one-segment sweeps and the top's own readings.
-
-    The sweep differs from the master by a few ps. That offset is taken from
-    the two adjacent codes that decide the lock point, which were read on the
-    top, so the stand-in meets both readings. Codes and settings below them
-    take the lower one's offset, and the rest the upper one's.
-    """
-    low, high = sorted(deciding)
-    offsets = {f: seen[(coarse, f)][1] - 4 * delays[(coarse, f)] for f in (low, high)}
-    tables = {}
-    for setting in range(8):
-        codes = sorted(f for (c, f) in delays if c == setting)
-        if len(codes) < 2:
-            raise BenchError(f"coarse {setting} has {len(codes)} swept codes, the stand-in needs two")
-        tables[setting] = [(f, PERIOD * 1e12 + 4 * delays[(setting, f)]
-                            + offsets[low if setting < coarse or setting == coarse and f <= low else high])
-                           for f in codes]
-    return tables
-
-
-def standin_readings(work, coarse, codes, master, tag):
-    """Static readings of the top with the stand-in master, two decks at once."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {f: pool.submit(decision, work, coarse, f, {}, index + 1, master, tag)
-                   for index, f in enumerate(codes)}
-        return {f: future.result() for f, future in futures.items()}
-
-
-def fit_master(work, coarse, lock_fine, seen, predictor, vdd):
-    """Stand-in master fitted at this corner and calibrated on the top at the two deciding codes."""
-    levels = {}
-    sweep = modelfit.run_sweep(work, standin_codes(coarse, lock_fine), vdd, "standin", parallel=1, levels=levels)
-    predictor.delays.update(sweep)
-    deciding = [lock_fine - 1, lock_fine]
-    tables = standin_tables(predictor.delays, seen, coarse, deciding)
-    dacs = masterfit.dac_points(levels)
-    master = work / "master_fitted.sp"
-
-    # CALIBRATION
-    # The stand-in's delay moves by close to one ps a ps of stage offset, but
-    # not exactly, so the offset is found by the secant method on the mean
-    # error at the deciding codes.
-    offset = masterfit.STAGE_OFFSET_PS
-    history = []
-    for attempt in range(CALIBRATION_ROUNDS):
-        masterfit.write_master(master, tables, dacs, offset)
-        check = standin_readings(work, coarse, deciding, master, f"standin{attempt + 1}")
-        error = sum(check[f][1] - seen[(coarse, f)][1] for f in deciding) / len(deciding)
-        history.append((offset, error))
-        print(f"stand-in: stage offset {offset:.3f} ps, mean error {error:+.3f} ps", file=sys.stderr)
-        if abs(error) <= CALIBRATION_TOLERANCE_PS or attempt + 1 == CALIBRATION_ROUNDS:
-            break
-        offset = masterfit.next_offset(history)
-    for f in deciding:
-        print(f"stand-in: coarse {coarse} f {f} reads {'more' if check[f][0] else 'less'}, "
-              f"4 D_seg - T {check[f][1]:+.2f} ps against {seen[(coarse, f)][1]:+.2f} ps on transistors",
-              file=sys.stderr)
-    figures = {"standin_offset_ps": offset, "standin_rounds": len(history),
-               "standin_error_ps": max(abs(check[f][1] - seen[(coarse, f)][1]) for f in deciding),
-               "standin_decisions_agree": int(all(check[f][0] == seen[(coarse, f)][0] for f in deciding))}
-    return master, sweep, figures
-
-
+# TRANSISTOR RUN
 def loop_table(folder):
-    names = ["v(out0)", "v(out90)", "v(ckdiv)", "v(mon_lock)"] + [f"v({name})" for name in CODE_NAMES]
+    names = ["v(out0)", "v(out90)", "v(mon_lock)"] + [f"v({name})" for name in CODE_NAMES]
     table = measure.read_table(folder / "loop.txt", names)
     return {"time": table["time"], "out0": table["v(out0)"], "out90": table["v(out90)"],
-            "ckdiv": table["v(ckdiv)"], "lock": table["v(mon_lock)"],
-            **{name: table[f"v({name})"] for name in CODE_NAMES}}
-
-
-def short_run_figures(folder, vdd):
-    """Divide count and first correction of the short whole-loop run, started one code below lock."""
-    table = loop_table(folder)
-    counts = measure.divide_counts(table["time"], table["ckdiv"], table["out0"], vdd / 2)
-    moves = measure.read_moves(folder / "moves.txt")
-    return {"whole_divide_min": min(counts), "whole_divide_max": max(counts), "whole_divide_periods": len(counts),
-            "whole_correction": measure.correction_sign(moves, below=True),
-            "whole_first_move_cycle": moves[0][0] if moves else 0,
-            "whole_run_ns": table["time"][-1] * 1e9}
-
-
-def stop(processes):
-    for process in processes:
-        process.kill()
-        process.wait()
+            "lock": table["v(mon_lock)"], **{name: table[f"v({name})"] for name in CODE_NAMES}}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--form", choices=("two-run", "whole"), default="two-run",
-                        help="settling run with fitted master segments and divider beside a short "
-                             "whole-loop run, or the whole loop on transistors alone")
     parser.add_argument("--behavioural", default="", help="cells replaced by design-aid stand-ins")
     args = parser.parse_args()
     standins = design_aids([cell for cell in args.behavioural.split(",") if cell])
@@ -667,10 +572,10 @@ def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     (work / ".spiceinit").write_text(SPICEINIT)
     started = time.time()
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
     # LOCK POINT
     count = 0
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     def read(coarse, fine):
         nonlocal count
@@ -691,72 +596,35 @@ def main():
               f"4 D_seg - T {excess:+.1f} ps", file=sys.stderr)
     warm = max(0, lock_fine - WARM_OFFSET)
     search_minutes = (time.time() - started) / 60
-    figures = {}
+    search_cpu = measure.own_cpu_minutes()
 
-    # LOOP RUNS AND MODEL FIT
-    # The fit runs beside the loop runs, one deck at a time, and a failure stops them all.
-    processes = []
-    try:
-        fit_sweep = None
-        loop_standins = dict(standins)
-        master = None
-        if args.form == "two-run":
-            # Short run on transistors alone, one code below the lock point
-            short = work / "whole"
-            short.mkdir(exist_ok=True)
-            (short / ".spiceinit").write_text(SPICEINIT)
-            deck = short / "loop.sp"
-            deck.write_text(loop_deck(coarse, max(0, lock_fine - 1), standins, compile_host(short),
-                                      folder=short, stop_cycles=STOP_CYCLES))
-            processes.append(start_ngspice(deck, short / "loop.log"))
+    # MODEL FIT
+    # The fit reuses the segment delays that the search has swept already.
+    (work / "fit").mkdir(exist_ok=True)
+    fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, vdd, period_ps=PERIOD * 1e12,
+                                   span=FIT_SPAN, parallel=1, sweep=fit_sweep(predictor, coarse, lock_fine))
+    params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
+    fit_minutes = (time.time() - started) / 60 - search_minutes
+    fit_cpu = measure.own_cpu_minutes() - search_cpu
 
-            # Settling run with the master segments and the divider fitted at this corner
-            master, fit_sweep, standin_figures = fit_master(work, coarse, lock_fine, seen, predictor, vdd)
-            figures.update(standin_figures)
-            divider = div8fit.fit_div8(work / "div8", vdd, PERIOD * 1e12)
-            loop_standins["cestrel_div8"] = divider["path"]
-            figures.update({"div8_rise_ps": divider["rise_ps"], "div8_standin_rise_ps": divider["standin_rise_ps"]})
-        deck = work / "loop.sp"
-        deck.write_text(loop_deck(coarse, warm, loop_standins, compile_host(work), master=master))
-        processes.append(start_ngspice(deck, work / "loop.log"))
-
-        (work / "fit").mkdir(exist_ok=True)
-        fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, vdd, period_ps=PERIOD * 1e12,
-                                       span=FIT_SPAN, parallel=1, sweep=fit_sweep)
-        fit_minutes = (time.time() - started) / 60 - search_minutes
-        params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
-    except BaseException:
-        stop(processes)
-        raise
-    try:
-        finish_ngspice(processes[-1], deck, work / "loop.log")
-        settle_minutes = (time.time() - started) / 60
-        if args.form == "two-run":
-            finish_ngspice(processes[0], work / "whole" / "loop.sp", work / "whole" / "loop.log")
-    except BaseException:
-        stop(processes)
-        raise
-
+    # TRANSISTOR LOOP
+    deck = work / "loop.sp"
+    deck.write_text(loop_deck(coarse, warm, standins, compile_host(work)))
+    _, loop_cpu = run_ngspice(deck, work / "loop.log")
     table = loop_table(work)
-    figures.update(measure.loop_figures(table, vdd, PERIOD, CODE_NAMES))
+    figures = measure.loop_figures(table, vdd, PERIOD, CODE_NAMES)
     figures.update({"search_runs": len(seen), "search_predicted": len(predicted), "lock_coarse": coarse,
                     "lock_fine": lock_fine, "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
-    if args.form == "two-run":
-        figures.update(short_run_figures(work / "whole", vdd))
 
     # MODEL RUN
     # The static search can differ from the running loop by a code, so the model
-    # starts as far below its own lock code as the loop started below the upper
-    # code it dithers on. Started one code short, a run reverses on its second move.
+    # starts as far from its own lock code as the loop started from the upper
+    # code it dithers on.
     problems = []
     offset = int(figures["code_max"]) - warm if figures["locked"] else WARM_OFFSET
-    model_moves = []
-    if offset >= 1:
-        model, model_moves = run_model(work, params, coarse, offset)
-        figures.update(model)
-        figures["start_offset"] = offset
-    else:
-        problems.append(f"no model run: the loop locked on code {figures['code_max']:.0f}, not above its start {warm}")
+    model, model_moves = run_model(work, params, coarse, offset)
+    figures.update(model)
+    figures["start_offset"] = offset
     figures.update({"fit_lock_coarse": fit["lock_coarse"], "fit_lock_fine": fit["lock_fine"],
                     "fit_qerr_ps": fit["qerr_ps"], "fit_pd_offset_ps": fit["pd_offset_ps"]})
 
@@ -765,7 +633,8 @@ def main():
         transistor_cycles = measure.response_cycles(measure.read_moves(work / "moves.txt"))
         model_cycles = measure.response_cycles(model_moves)
         figures["model_error_pct"] = measure.model_error_pct(transistor_cycles, model_cycles)
-        print(f"response cycles: loop {transistor_cycles}, model {model_cycles}", file=sys.stderr)
+        figures.update({f"response_{name}": cycles for name, cycles in zip(RESPONSE, transistor_cycles)})
+        figures.update({f"model_response_{name}": cycles for name, cycles in zip(RESPONSE, model_cycles)})
     except measure.MeasureError as error:
         problems.append(f"no model_error_pct: {error}")
 
@@ -776,8 +645,9 @@ def main():
     else:
         problems.append("no model_lock_code_diff or model_qerr_diff_ps: the loop did not lock in the searched setting")
 
-    figures.update({"search_minutes": search_minutes, "fit_minutes": fit_minutes, "settle_minutes": settle_minutes,
-                    "run_minutes": (time.time() - started) / 60})
+    figures.update({"search_minutes": search_minutes, "fit_minutes": fit_minutes,
+                    "run_minutes": (time.time() - started) / 60, "search_cpu": search_cpu, "fit_cpu": fit_cpu,
+                    "loop_run_cpu": loop_cpu, "bench_cpu_minutes": measure.own_cpu_minutes()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for problem in problems:

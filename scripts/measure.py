@@ -1,7 +1,9 @@
-"""Edge timing and lock figures from ngspice wrdata tables."""
+"""Edge timing and lock figures from ngspice wrdata tables, and the CPU time of simulator runs."""
 
 import bisect
 import math
+import os
+import resource
 
 
 class MeasureError(Exception):
@@ -171,28 +173,6 @@ def read_moves(path):
     return moves
 
 
-def divide_counts(time, ckdiv, clock, level, skip=2):
-    """Clock rising edges in each CKDIV period, from the CKDIV rising edge after the first skip."""
-    divided = crossings(time, ckdiv, level)
-    edges = crossings(time, clock, level)
-    if len(divided) < skip + 2:
-        raise MeasureError(f"{len(divided)} rising CKDIV edges, too few to count a period after the first {skip}")
-    counts = []
-    for start, end in zip(divided[skip:], divided[skip + 1:]):
-        counts.append(sum(1 for edge in edges if start <= edge < end))
-    return counts
-
-
-def correction_sign(moves, below):
-    """+1 when the first move heads for the lock point, -1 when it leaves it, 0 without a move.
-
-    below tells whether the run started below the lock point.
-    """
-    if not moves:
-        return 0
-    return 1 if moves[0][1] == below else -1
-
-
 def response_cycles(moves):
     """Cycles from the start to the first move, the second move and the first reversal."""
     if len(moves) < 2:
@@ -211,3 +191,20 @@ def model_error_pct(transistor, model):
     if any(count <= 0 for count in transistor):
         raise MeasureError("transistor response cycles must be positive")
     return max(abs(m - t) / t for t, m in zip(transistor, model)) * 100
+
+
+# CPU TIME
+def wait_cpu_minutes(process):
+    """Wait for a started process: its exit code, and the CPU minutes (user and system) of it and its children."""
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except ChildProcessError as error:
+        raise MeasureError(f"process {process.pid} is no child left to wait for") from error
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, (usage.ru_utime + usage.ru_stime) / 60
+
+
+def own_cpu_minutes():
+    """CPU minutes of this process and of every child it has waited for."""
+    usages = [resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in usages) / 60

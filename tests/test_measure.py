@@ -1,7 +1,9 @@
 import math
 import pathlib
+import subprocess
 import sys
 import tempfile
+import time
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
@@ -166,15 +168,30 @@ class ResponseTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.response_cycles(moves_at([8], [True]))
 
+    # The responses below are those of the model at tt, ss_hot and ff_cold started on its lock
+    # code, and of copies with one or two more retiming flops after the detector or none.
     def test_extra_latency_cycle_fails(self):
-        # A move takes K + 2 (L - 1) cycles, so at K = 4 one more latency cycle turns 8 into 10.
-        transistor = (8, 16, 24)
-        model = (10, 20, 30)
-        self.assertAlmostEqual(measure.model_error_pct(transistor, model), 25.0)
-        self.assertGreater(measure.model_error_pct(transistor, model), 20)
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12), (8, 16, 16)), 100 / 3)
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12), (8, 14, 14)), 100 / 3)
+        self.assertGreater(measure.model_error_pct((6, 12, 12), (8, 14, 14)), 20)
+
+    def test_two_extra_latency_cycles_fail(self):
+        self.assertGreater(measure.model_error_pct((6, 12, 12), (10, 20, 20)), 20)
+        self.assertGreater(measure.model_error_pct((6, 12, 12), (8, 16, 16)), 20)
+
+    def test_extra_latency_cycle_unseen_from_below_lock_code(self):
+        # One code below, the start and the code before the load both ask for more delay.
+        self.assertEqual(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 0.0)
+        self.assertLess(measure.model_error_pct((6, 12, 12), (6, 14, 14)), 20)
+
+    @unittest.expectedFailure
+    def test_missing_latency_cycle_fails(self):
+        # Listed miss: the filter skips the samples that a shorter latency would have made fresh,
+        # so a model without its retiming flop gives the same moves from every start.
+        self.assertGreater(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 20)
 
     def test_same_response_is_zero(self):
-        self.assertEqual(measure.model_error_pct((8, 16, 24), (8, 16, 24)), 0.0)
+        self.assertEqual(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 0.0)
 
     def test_worst_in_both_orders(self):
         self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (9, 16, 24)), 12.5)
@@ -192,56 +209,6 @@ class ResponseTest(unittest.TestCase):
     def test_zero_transistor_count_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.model_error_pct((0, 16, 24), (8, 16, 24))
-
-
-def divided(time, ratio, delay):
-    """Square wave of ratio input periods with its rising edges at delay + k ratio PERIOD."""
-    length = ratio * PERIOD
-    return [VDD if (t - delay) % length < length / 2 else 0.0 for t in time]
-
-
-class DivideTest(unittest.TestCase):
-    def setUp(self):
-        self.time = [i * 1e-12 for i in range(int(40 * PERIOD / 1e-12))]
-        self.clock = clock(self.time, 30e-12)
-
-    def test_eight_edges_a_period(self):
-        counts = measure.divide_counts(self.time, divided(self.time, 8, 60e-12), self.clock, VDD / 2, skip=1)
-        self.assertEqual(counts, [8, 8, 8])
-
-    def test_divide_by_four_counted_as_four(self):
-        counts = measure.divide_counts(self.time, divided(self.time, 4, 60e-12), self.clock, VDD / 2)
-        self.assertTrue(counts and all(count == 4 for count in counts))
-
-    def test_divide_by_sixteen_not_eight(self):
-        counts = measure.divide_counts(self.time, divided(self.time, 16, 60e-12), self.clock, VDD / 2, skip=0)
-        self.assertEqual(counts, [16, 16])
-
-    def test_first_periods_skipped(self):
-        ckdiv = divided(self.time, 8, 60e-12)
-        self.assertEqual(len(measure.divide_counts(self.time, ckdiv, self.clock, VDD / 2, skip=2)), 2)
-
-    def test_too_few_edges_fail(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.divide_counts(self.time, [0.0] * len(self.time), self.clock, VDD / 2)
-
-    def test_garbled_length_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.divide_counts(self.time, divided(self.time, 8, 60e-12)[:-5], self.clock, VDD / 2)
-
-
-class CorrectionTest(unittest.TestCase):
-    def test_up_from_below(self):
-        self.assertEqual(measure.correction_sign([(6, True, 77), (12, True, 78)], below=True), 1)
-
-    def test_down_from_below_is_wrong(self):
-        self.assertEqual(measure.correction_sign([(6, False, 77)], below=True), -1)
-
-    def test_down_from_above(self):
-        self.assertEqual(measure.correction_sign([(6, False, 79), (12, True, 78)], below=False), 1)
-
-    def test_no_move_is_zero(self):
-        self.assertEqual(measure.correction_sign([], below=True), 0)
 
 
 class MovesFileTest(unittest.TestCase):
@@ -322,6 +289,54 @@ class TableTest(unittest.TestCase):
         path = self.write("time lock\n0 0\n1e-12 nan\n")
         with self.assertRaises(measure.MeasureError):
             measure.read_table(path, ["lock"])
+
+
+BURN = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end:\n    pass\n"
+
+
+def burn(seconds):
+    end = time.process_time() + seconds
+    while time.process_time() < end:
+        pass
+
+
+class CpuTimeTest(unittest.TestCase):
+    def child(self, code):
+        return measure.wait_cpu_minutes(subprocess.Popen([sys.executable, "-c", code]))
+
+    def test_busy_child_in_minutes(self):
+        status, minutes = self.child(BURN.format(seconds=0.6))
+        self.assertEqual(status, 0)
+        self.assertGreaterEqual(minutes * 60, 0.6)
+        self.assertLess(minutes * 60, 1.0)
+
+    def test_sleeping_child_takes_no_cpu(self):
+        _, minutes = self.child("import time\ntime.sleep(0.6)\n")
+        self.assertLess(minutes * 60, 0.3)
+
+    def test_grandchild_counted(self):
+        code = f"import subprocess, sys\nsubprocess.run([sys.executable, '-c', {BURN.format(seconds=0.6)!r}])\n"
+        _, minutes = self.child(code)
+        self.assertGreaterEqual(minutes * 60, 0.6)
+        self.assertLess(minutes * 60, 1.2)
+
+    def test_exit_code_kept(self):
+        status, _ = self.child("import sys\nsys.exit(3)\n")
+        self.assertEqual(status, 3)
+
+    def test_process_already_waited_fails(self):
+        process = subprocess.Popen([sys.executable, "-c", "pass"])
+        process.wait()
+        with self.assertRaises(measure.MeasureError):
+            measure.wait_cpu_minutes(process)
+
+    def test_own_cpu_counts_self_and_waited_children(self):
+        before = measure.own_cpu_minutes()
+        burn(0.3)
+        subprocess.run([sys.executable, "-c", BURN.format(seconds=0.3)])
+        gained = (measure.own_cpu_minutes() - before) * 60
+        self.assertGreaterEqual(gained, 0.6)
+        self.assertLess(gained, 1.0)
 
 
 if __name__ == "__main__":

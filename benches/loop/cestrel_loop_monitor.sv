@@ -9,11 +9,10 @@ module cestrel_loop_monitor (
   input  logic       lock,
   input  logic [7:0] fine_code,
   output logic       move_toggle,
-  output logic       done           // LOCK has been high for +hold cycles, or +stop cycles have passed
+  output logic       done           // LOCK has been high for +hold cycles
 );
 
   int    hold_cycles;
-  int    stop_cycles;
   int    moves_file;
   string moves_path;
 
@@ -25,8 +24,6 @@ module cestrel_loop_monitor (
     // the cosimulated run leaves +moves out and logs to moves.txt in its folder.
     if (!$value$plusargs("moves=%s", moves_path)) moves_path = "moves.txt";
     if (hold_cycles < 1)                          $fatal(1, "cestrel_loop_monitor: +hold=%0d below 1", hold_cycles);
-    if (!$value$plusargs("stop=%d", stop_cycles)) stop_cycles = 0;
-    if (stop_cycles < 0)                          $fatal(1, "cestrel_loop_monitor: +stop=%0d below 0", stop_cycles);
     moves_file = $fopen(moves_path, "w");
     if (moves_file == 0) $fatal(1, "cestrel_loop_monitor: cannot open %0s", moves_path);
   end
@@ -65,12 +62,6 @@ module cestrel_loop_monitor (
       if (lock && lock_cycles + 1 >= hold_cycles && !done) begin
         done <= 1'b1;
         $display("monitor: %0.3f ns LOCK held %0d cycles", $realtime / 1000.0, hold_cycles);
-      end
-
-      // A short run ends a fixed number of cycles after the load, locked or not.
-      if (stop_cycles > 0 && loaded && !load && cycle + 1 >= stop_cycles && !done) begin
-        done <= 1'b1;
-        $display("monitor: %0.3f ns stop after %0d cycles", $realtime / 1000.0, stop_cycles);
       end
     end
 

@@ -87,7 +87,8 @@ module tb_loop_model;
         end
       end
     end
-    if (target < warm_offset) $fatal(1, "tb_loop_model: lock point f %0d leaves no warm start %0d below it", target, warm_offset);
+    if (target - warm_offset < 0 || target - warm_offset > FINE_MAX)
+      $fatal(1, "tb_loop_model: a warm start %0d codes below f %0d lies outside 0 to %0d", warm_offset, target, FINE_MAX);
     $display("model_lock_coarse = %0d", setting);
     $display("model_lock_fine = %0d", target);
     $display("model: master at the lock code %0.3f ps over the period, one code below %0.3f ps",
