@@ -16,18 +16,19 @@ FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
 FINE_MAX = 143
 ROOM_FINE = 107     # a lock point above this f tries the setting above
-# The trusted start is the searched lock code itself, which asks for less delay. The code before the load
-# (the search's lowest code) asks for more, and the filter skips one sample after a load, so a loop latency
-# one cycle too long puts the first move at 8 cycles instead of 6. From a start below the lock code both
-# codes ask for more and the same slip does not show (doc/design_notes.rst).
-WARM_OFFSET = 0
+# The trusted start is one code below the searched lock point. There it asks for more delay, as the search's
+# lowest code before the load does, so the first move does not depend on how fast the line settles after the
+# load. The price is that the response cannot show a loop latency one cycle off (doc/design_notes.rst).
+WARM_OFFSET = 1
 RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
 HOLD_CYCLES = 7     # LOCK rises on the reversal, so the run shows the next move and one settled cycle
 SEED = 1
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-HOST = [ROOT / "benches" / "loop" / name for name in ("cestrel_loop_monitor.sv", "cestrel_loop_host.sv")]
-MODEL_BENCH = [ROOT / "benches" / "loop" / name for name in ("cestrel_loop_monitor.sv", "tb_loop_model.sv")]
+HOST = [ROOT / "benches" / "loop" / name
+        for name in ("cestrel_loop_writer.sv", "cestrel_loop_monitor.sv", "cestrel_loop_host.sv")]
+MODEL_BENCH = [ROOT / "benches" / "loop" / name
+               for name in ("cestrel_loop_writer.sv", "cestrel_loop_monitor.sv", "tb_loop_model.sv")]
 MODEL_FILES = ROOT / "model" / "cestrel_model.f"
 MODEL_PARAMS = ROOT / "tests" / "cases"
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
@@ -248,14 +249,22 @@ def find_lock_point(read, predict=None, seen=None):
     seen = {} if seen is None else seen
     predicted = {}
 
+    def unread(coarse, fine):
+        """Decision at a code from the codes read or from the prediction, else None."""
+        if (coarse, fine) in seen:
+            return seen[(coarse, fine)]
+        if (coarse, fine) in predicted:
+            return predicted[(coarse, fine)]
+        guess = predict(coarse, fine, seen) if predict else None
+        if guess is not None and abs(guess[0]) >= MARGIN_PS + SLOPE_TOLERANCE * abs(guess[1]):
+            predicted[(coarse, fine)] = (guess[0] < 0, guess[0])
+            return predicted[(coarse, fine)]
+        return None
+
     def at(coarse, fine, exact=False):
         if (coarse, fine) in seen:
             return seen[(coarse, fine)]
-        if (coarse, fine) in predicted and not exact:
-            return predicted[(coarse, fine)]
-        guess = predict(coarse, fine, seen) if predict and not exact else None
-        if guess is not None and abs(guess[0]) >= MARGIN_PS + SLOPE_TOLERANCE * abs(guess[1]):
-            predicted[(coarse, fine)] = (guess[0] < 0, guess[0])
+        if not exact and unread(coarse, fine) is not None:
             return predicted[(coarse, fine)]
         predicted.pop((coarse, fine), None)
         seen[(coarse, fine)] = read(coarse, fine)
@@ -278,6 +287,16 @@ def find_lock_point(read, predict=None, seen=None):
         raise BenchError("the detector never asks for less delay after asking for more, up to the highest code")
     if not at(coarse, 0)[0]:
         raise BenchError(f"no lock point inside coarse setting {coarse}")
+
+    # ROOM DECIDED EARLY
+    # A lock point above ROOM_FINE leaves at most FINE_MAX - ROOM_FINE - 1 codes of room. Where the
+    # prediction alone places it there and the setting above leaves more room, the exact code in this
+    # setting cannot change the choice, so it is not searched.
+    top = unread(coarse, ROOM_FINE)
+    if coarse < 7 and top is not None and top[0] and at(coarse + 1, 0)[0]:
+        fine_above = lowest_less(at, seen, predicted, coarse + 1, coarse, predict)
+        if room(fine_above) > FINE_MAX - ROOM_FINE - 1:
+            return coarse + 1, fine_above, seen, predicted
 
     # FINE SEARCH
     fine = lowest_less(at, seen, predicted, coarse, coarse, predict)

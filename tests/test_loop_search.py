@@ -115,6 +115,23 @@ class PredictedSearchTest(unittest.TestCase):
         self.assertLess(len(set(guided.reads)), len(set(plain.reads)))
         self.assertLessEqual(len(set(guided.reads)), 6)
 
+    def test_room_decided_without_searching_the_setting_below(self):
+        # Setting 0 locks near f = 141 and setting 1 near f = 41, more room than any code above 107 leaves.
+        for offset in (-2.0, 0.0, 0.4):
+            plain, guided = Line(47.0, offset=offset), Line(47.0, offset=offset)
+            self.assertGreater(plain.lowest_less(0), 107)
+            self.assertTrue(36 <= plain.lowest_less(1) <= 107)
+            expected = loop.find_lock_point(plain.read)[:2]
+            self.assertEqual(predicted_search(guided)[:2], expected)
+            self.assertEqual([code for code in guided.reads if code[0] == 0 and 0 < code[1] < 143], [])
+
+    def test_room_below_the_limit_still_searches_both(self):
+        # Setting 1 locks at f = 15, with less room than f = 115 leaves in setting 0.
+        plain, guided = Line(49.85), Line(49.85)
+        self.assertEqual((plain.lowest_less(0), plain.lowest_less(1)), (115, 15))
+        self.assertEqual(predicted_search(guided)[:2], loop.find_lock_point(plain.read)[:2])
+        self.assertEqual(predicted_search(Line(49.85))[:2], (0, 115))
+
     def test_deciding_codes_are_read(self):
         line = Line(42.0, offset=0.3)
         coarse, fine, seen, predicted = predicted_search(line)

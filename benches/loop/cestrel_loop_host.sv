@@ -37,13 +37,8 @@ module cestrel_loop_host (
   cestrel_ctrl u_ctrl (.*);
 
   // START CODES
-  localparam int WRITES = 4;
-  localparam int CTRL_WRITE = 1;   // index of the trusted start
-
-  int         coarse_start;
-  int         fine_start;
-  logic [3:0] write_address [WRITES];
-  logic [7:0] write_data    [WRITES];
+  int coarse_start;
+  int fine_start;
 
   initial begin
     if (!$value$plusargs("coarse=%d", coarse_start)) $fatal(1, "cestrel_loop_host: +coarse=N missing");
@@ -51,42 +46,18 @@ module cestrel_loop_host (
     if (coarse_start < 0 || coarse_start > 7)        $fatal(1, "cestrel_loop_host: +coarse=%0d outside 0 to 7", coarse_start);
     if (fine_start < 0 || fine_start > 143)          $fatal(1, "cestrel_loop_host: +fine=%0d outside 0 to 143", fine_start);
     $display("host: trusted warm start at coarse %0d, f %0d", coarse_start, fine_start);
-
-    // K keeps its reset value of 4. The trusted start goes in before the fine
-    // code, because the codes are loaded two cycles after the start is written
-    // and the fine code lands one cycle before that. The lock count follows,
-    // because the first move comes several cycles later.
-    write_address = '{4'h5, 4'h1, 4'h6, 4'h4};
-    write_data    = '{8'(coarse_start), 8'h09, 8'(fine_start), 8'd2};
   end
 
-  // REGISTER SCRIPT
-  // One register is written a cycle. The first write is launched on the edge
-  // that releases the internal reset. The trusted start waits for clk_ok,
-  // because the lock detector is held clear while it is low and a start made
-  // earlier would never declare lock.
-  int edges_after_reset;
-  int write_index;
-
-  always @(posedge ckdiv or negedge rst_n)
-    if (!rst_n) begin
-      reg_addr          <= '0;
-      reg_wdata         <= '0;
-      reg_we            <= 1'b0;
-      edges_after_reset <= 0;
-      write_index       <= 0;
-    end else begin
-      reg_we <= 1'b0;
-      if (edges_after_reset < 2) edges_after_reset <= edges_after_reset + 1;
-      if (edges_after_reset >= 1 && write_index < WRITES && (write_index != CTRL_WRITE || clk_ok)) begin
-        reg_addr    <= write_address[write_index];
-        reg_wdata   <= write_data[write_index];
-        reg_we      <= 1'b1;
-        write_index <= write_index + 1;
-        $display("host: %0.3f ns write address %0d = %0d", $realtime / 1000.0,
-                 write_address[write_index], write_data[write_index]);
-      end
-    end
+  cestrel_loop_writer u_writer (
+    .ckdiv        (ckdiv),
+    .rst_n        (rst_n),
+    .clk_ok       (clk_ok),
+    .coarse_start (3'(coarse_start)),
+    .fine_start   (8'(fine_start)),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_we       (reg_we)
+  );
 
   // MONITOR
   assign fine_code = u_ctrl.fine_code;

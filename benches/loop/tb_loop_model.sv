@@ -5,10 +5,10 @@ module tb_loop_model;
   localparam int FINE_MAX    = 143;
   localparam int ROOM_FINE   = 107;
 
-  logic       rst_n = 1'b0;
-  logic [3:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0;
-  logic       reg_we = 1'b0;
+  logic       rst_n = 1'b1;
+  logic [3:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic       reg_we;
   logic [7:0] reg_rdata;
   logic       lock, cal_fail, ckdiv, ckp, out0, out90, late, clk_ok;
   logic [2:0] coarse;
@@ -33,14 +33,21 @@ module tb_loop_model;
     .done        (done)
   );
 
-  task automatic write(input int address, input int data);
-    @(negedge ckdiv);
-    reg_addr  = 4'(address);
-    reg_wdata = 8'(data);
-    reg_we    = 1'b1;
-    @(negedge ckdiv);
-    reg_we    = 1'b0;
-  endtask
+  // The writes follow reset as in the transistor run, so both runs load their
+  // start over the same code of the search that runs from reset.
+  logic [2:0] coarse_start = '0;
+  logic [7:0] fine_start = '0;
+
+  cestrel_loop_writer u_writer (
+    .ckdiv        (ckdiv),
+    .rst_n        (rst_n),
+    .clk_ok       (clk_ok),
+    .coarse_start (coarse_start),
+    .fine_start   (fine_start),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_we       (reg_we)
+  );
 
   // LOCK POINT
   // Lowest f of a setting whose master settles at or above the period, -1 if none.
@@ -95,14 +102,13 @@ module tb_loop_model;
              model.lock_period_ps(setting, target) - period, model.lock_period_ps(setting, target - 1) - period);
 
     // START
+    // Reset falls at once and rises before the first CKDIV edge, as in the transistor run.
+    coarse_start = 3'(setting);
+    fine_start   = 8'(target - warm_offset);
+    rst_n = 1'b0;
     model.clock_start(period);
-    repeat (40) @(posedge ckp);
+    @(posedge ckp);
     rst_n = 1'b1;
-    repeat (4) @(negedge ckdiv);
-    write(4'h5, setting);
-    write(4'h6, target - warm_offset);
-    write(4'h1, 8'h09);
-    write(4'h4, 2);
 
     cycles = 0;
     while (!done && cycles < max_cycles) begin
