@@ -1,16 +1,13 @@
 PYTHON ?= python3
 VENV := build/venv
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
-comma := ,
-empty :=
-space := $(empty) $(empty)
 
 CELLS := $(basename $(notdir $(wildcard xschem/cestrel_*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/devices/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl setup loop transistor-loop test signoff crossings clean
+.PHONY: all netlists rtl setup loop test signoff crossings clean
 
 all: netlists rtl
 
@@ -43,20 +40,6 @@ setup:
 
 loop: rtl
 	$(VENV)/bin/python scripts/lock_from_reset.py tests/cases/model_tt.params doc/plots/lock_from_reset.png
-
-# WHOLE LOOP ON TRANSISTORS
-# CI runs the loop bench in its two-run form. This runs the whole loop on
-# transistors at every corner instead, about 30 minutes a corner on a core each.
-# signoff sim exits non-zero while any row of the bench has no figure, so the
-# summary decides from the rows the runs did measure.
-WHOLE_LOOP_OUT := build/signoff/whole_loop
-WHOLE_LOOP_CORNERS := tt ss_hot ff_cold
-WHOLE_LOOP_JOBS ?= 3
-
-transistor-loop: all
-	signoff sim signoff/cestrel.toml loop -D loop_form=whole --corner $(subst $(space),$(comma),$(WHOLE_LOOP_CORNERS)) \
-	  --at wire_scale=1.0 -j $(WHOLE_LOOP_JOBS) --out $(WHOLE_LOOP_OUT) || echo "signoff sim: rows not met or not measured, see the summary"
-	$(PYTHON) scripts/loop_summary.py $(WHOLE_LOOP_OUT)/spec $(WHOLE_LOOP_CORNERS:%=$(WHOLE_LOOP_OUT)/spec/loop/%_wire_scale_1.0)
 
 # CORNER CROSSINGS
 # Each block bench once at the corners that the specification's ranges allow besides the three

@@ -96,9 +96,11 @@ The main job lints and synthesises the control logic, then runs it closed around
 
 `make setup` makes a Python environment in `build/venv` that adds matplotlib to the system packages, for the plots.
 
-In CI the loop bench takes its two-run form: a settling run with the master segments and the divider as stand-ins fitted at the corner and every other block on transistors, beside ten CKDIV cycles of the whole loop on transistors. The whole loop on transistors at every corner has a target of its own. It runs the loop bench through `signoff sim` at tt, ss_hot and ff_cold side by side, about half an hour a corner on a core each, and prints each run's figures with the status of each row it measures. It fails only when a bench fails or a measured row misses its limit. Rows without a figure, such as those of the short run, are listed as not measured.
+The loop bench runs the whole loop on transistors at every corner, in CI as well: a static search for the lock point on the analog top, the fit of the model at that code, then the closed loop in ngspice with the control logic in Icarus, from a trusted start on the searched lock code until LOCK has held for 7 CKDIV cycles, and last the model from the same start. Each step runs one simulator at a time, and the bench prints the CPU minutes of its closed-loop run (`loop_run_cpu`) and of the whole bench (`bench_cpu_minutes`). One corner, on its own:
 
-    make transistor-loop
+    signoff sim signoff/cestrel.toml loop --corner tt --at wire_scale=1.0 --out build/sim/loop_tt
+
+Without `--at`, signoff also runs the same corner with the wire loads doubled, beside it.
 
 The tests run the unit tests of the measurement code and the logic benches:
 
