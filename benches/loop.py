@@ -441,13 +441,28 @@ class Predictor:
         raise BenchError(f"f = {fine} lies outside 0 to {FINE_MAX}")
 
     def first_code(self, period_ps):
-        """Code at which four segments of the sweep come nearest the period, from the ends of each setting."""
+        """Code at which four segments of the sweep come nearest the period, from the ends of each setting.
+
+        A code above ROOM_FINE gives way to the setting above where that leaves more room, as in the search.
+        """
         self.measure([(coarse, fine) for coarse in range(8) for fine in (0, FINE_MAX)])
-        for coarse in range(8):
+
+        def nearest(coarse):
             low, high = self.delays[(coarse, 0)], self.delays[(coarse, FINE_MAX)]
-            if 4 * high >= period_ps:
-                fine = round(FINE_MAX * (period_ps / 4 - low) / (high - low)) if 4 * low < period_ps else 0
-                return coarse, min(max(fine, 0), FINE_MAX)
+            if 4 * high < period_ps:
+                return None
+            fine = round(FINE_MAX * (period_ps / 4 - low) / (high - low)) if 4 * low < period_ps else 0
+            return min(max(fine, 0), FINE_MAX)
+
+        for coarse in range(8):
+            fine = nearest(coarse)
+            if fine is None:
+                continue
+            if fine > ROOM_FINE and coarse < 7:
+                above = nearest(coarse + 1)
+                if above is not None and above > 0 and room(above) > room(fine):
+                    return coarse + 1, above
+            return coarse, fine
         return 7, FINE_MAX
 
     def __call__(self, coarse, fine, seen):

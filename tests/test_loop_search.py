@@ -174,6 +174,20 @@ class PredictedSearchTest(unittest.TestCase):
         self.assertEqual(predicted_search(guided)[:2], expected)
         self.assertLessEqual(len(set(guided.reads)), 7)
 
+    def test_first_code_takes_the_room_rule(self):
+        # Setting 0 reaches the period near f = 141, setting 1 near f = 41.
+        predictor = loop.Predictor(sweep_of(Line(47.0), bias=0.0))
+        coarse, fine = predictor.first_code(PERIOD_PS)
+        self.assertEqual(coarse, 1)
+        self.assertLessEqual(abs(fine - 41), 1)
+
+    def test_first_code_keeps_the_setting_with_more_room(self):
+        # f = 111 leaves 32 codes of room, the setting above only 11.
+        predictor = loop.Predictor(sweep_of(Line(50.35), bias=0.0))
+        coarse, fine = predictor.first_code(PERIOD_PS)
+        self.assertEqual(coarse, 0)
+        self.assertLessEqual(abs(fine - 111), 1)
+
     def test_missing_sweep_code_fails(self):
         predictor = loop.Predictor(lambda codes: {})
         with self.assertRaises(loop.BenchError):
