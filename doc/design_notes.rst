@@ -174,3 +174,42 @@ The settling run of the loop bench replaces the four master segments by timed st
 - One shift of the stage offset by the mean error of the first readings left the stand-in 0.3 ps off at tt, because a stage's delay does not move by exactly one ps a ps of offset. The offset is now found by the secant method, and at tt it converged in two rounds to within 0.01 ps.
 - The drawn master's nodes kick the code lines that it shares with the slave, and the stand-in first missed most of that. In the loop context at tt, code (1, 106), the slave's delay read 62.231 ps with the drawn master (context deck of ``scripts/modelfit.py``), 62.389 ps with the stand-in's unit loads on the supply and its select-gate loads on their bulk, and 62.340 ps with the units on a node that swings against each stage's input. With that last stand-in the settling run at tt settled 0.08 ps from the whole transistor loop in quarter-phase error (-0.198 against -0.280 ps at 09c4223). The select gates now also have their channel on each stage's output, where the taps and the multiplexer swing, and the context deck reads 62.283 ps. The stand-in first read the select and bank lines linearly, and with swinging loads their ripple moved its delay by up to 10 ps, so it now reads them as logic levels.
 - The first settling run at ss_hot stopped 0.37 ns into the supply ramp on a time step too small, at nodes of the stand-in master and the bank lines. The first 1.5 ns ran with either stand-in alone, and with both once the code lines were read through 50 mV steps instead of 20 mV. The input level of each stage is also kept free of clipping.
+
+Whole loop in CI
+----------------
+
+The loop bench runs the whole loop on transistors at every corner again, and the two-run form has left the project.
+
+- The two-run form cost more CPU than the whole loop it stood in for. With little else running, its settling run simulated about 0.21 CPU minutes a ns against 0.33 for the whole loop on transistors, so the stand-ins saved about 7 CPU minutes over 62 ns, while the 31 ns of its short run cost about 10 and the stand-in fits and their calibration decks came on top (``doc/runs.rst``, Two-run form). In the whole CI runs at 01a2ece and 5e181d0 the bench took 18.2 to 31.3 minutes a run, against 23.5 to 30.9 for the whole loop at 09c4223. Its model agreement also compared the model with a settling run whose master and divider were fitted stand-ins. The rows short_loop_divide_min, short_loop_divide_max, short_loop_correction, standin_decisions and standin_error guarded only the stand-ins and the short run, so they went with them.
+- The two-run form ran its short run, its settling run and its fit side by side, which oversubscribed the machine in the whole CI run (design review U11). The search decks, the fit, the compiles, the loop run and the model run now follow one another, so the bench never runs more than one simulator.
+- We first started the loop on the searched lock code itself. The search's lowest code, which the line holds until the start loads, asks for more delay and the lock code asks for less, and the filter skips only one sample after a load, so a latency one cycle too long moved the model's first move from 6 to 8 cycles, 33% at every corner. At ss_hot, though, the transistor loop itself moved first at 8 cycles (8, 14 and 14 against 6, 12 and 12 on the model, model_error_pct 25%), so one of its first samples after the load still read "more". The slave's delay was within 0.02 ps of its final value by the last decision before that sample, and the static search deck had put the lock code only 0.3 ps of 4 D_seg - T past the threshold, so we take it that the master and the detector had not yet settled within that margin after the jump of 10 DAC codes and 4 bank units. LATE was not saved, so which sample it was is not known. Either way the first move from that start races the settling after the load, which the model does not follow to a tenth of a ps, rather than answering the step. The loop now starts one code below the searched lock point. There the code before the load and the start code both ask for more, and the settling after the jump moves the delay the same way, so the first samples agree. Every short run of the two-run form started there and moved first at 6 cycles.
+- From one code below the metric cannot see a latency one cycle off. The filter skips two samples after every move, and a one-code move reaches the detector within the first of them, so one retiming flop more or less leaves every move where it was. We ran the model from one code below its lock code with one, two or three more flops after the detector's retiming flop, and with none, at tt, ss_hot and ff_cold (committed parameter sets and the fitted sets of the runs at 28311e5):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Model
+       - Response cycles
+       - model_error_pct
+     * - as drawn
+       - 6, 12, 12
+       - 0
+     * - no retiming flop
+       - 6, 12, 12
+       - 0
+     * - one more flop
+       - 6, 12, 12 (6, 14, 14 with the fitted ss_hot set)
+       - 0 (16.7)
+     * - two more flops
+       - 6, 14, 14 (8, 16, 16 at ff_cold)
+       - 16.7 (33.3)
+     * - three more flops
+       - 6, 16, 16 (10, 20, 20 at ff_cold)
+       - 33.3 (66.7)
+
+  From two codes below, the start of the runs before the two-run form, one more flop also gave 0% and two gave 11.1% (6, 12 and 20 against 6, 12 and 18), so one code below is the more sensitive of the starts whose first move does not race the line. The known-answer tests in ``tests/test_measure.py`` hold these responses, and the cases of one cycle more and one cycle less stay in as listed misses.
+- The model run wrote its registers every other cycle after 40 input periods of reset and loaded its start at 30.8 ns, against 10.6 to 10.9 ns on transistors, with the line on the search's lowest code in both. Both runs now take their writes from one register script (``benches/loop/cestrel_loop_writer.sv``) with reset released before the first CKDIV edge, so the start loads on the same edge after reset. Released that early, the model's logic first stayed unknown, because no CKDIV edge fell while reset was low and reset had no falling edge of its own. The model run now drives reset low at time zero.
+- The start code loads on the sixth CKDIV edge (10.6 ns at tt), the earliest that the register port and the sequencer allow. At ff_cold it loaded at 11.8 ns, because the divider came out of the supply ramp in the other phase and its first rising edge came at 1.8 ns instead of 0.8 to 0.9 ns. The reset synchronizer releases on the second edge, the first write is taken on the third, the trusted start on the fourth, the load pulse on the fifth, and the line takes the codes on the sixth. The coarse code must be written before the trusted start and the fine code one edge after it, and CLKOK was high before the trusted start in every run, so an initial condition on the clock detector would gain nothing. Only a lock point in setting 0, where the coarse code keeps its reset value, could load one edge earlier.
+- LOCK rises on the reversal, 12 cycles after the load, and the run stops 7 cycles later. That is the least in whole cycles that shows the next move with LOCK high and a settled cycle on the second dither code.
+- The search read every code between the threshold and the top of setting 0 at tt with wire loads doubled (7 decks at 28311e5), although the setting above, with its lock point at f = 65, had more room than any code above f = 107 can leave. Where the prediction alone puts f = 107 below the threshold and the setting above leaves more than 36 codes of room, the setting below is no longer searched. The run at 3d55cfb still read 7 decks, because the search now walked down from f = 68 in setting 1 with no threshold read in setting 0 (its first guess is 0 ps, and the threshold lay near -1.2 ps there). The first code that the search reads, which anchors the prediction, is now taken in the setting that the room rule keeps, and the search then read 5 decks at tt with wire loads doubled and 2 instead of 4 at ff_cold (5979c7b).
+- The bench reads the CPU time of its loop run from the finished ngspice process (user and system, through os.wait4), and d_cosim runs Icarus inside that process. The same loop deck took 0.44 to 0.51 CPU minutes a simulated ns in the first runs and 0.29 to 0.37 in later ones, as other work on the machine changed, so the CPU time of a run also depends on the machine's load (``doc/runs.rst``).

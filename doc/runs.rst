@@ -1174,3 +1174,162 @@ Since the two-run form, CI runs the whole loop on transistors only for the 10 CK
      - 26.2
 
 Every row that these runs measure was met. The rows of the short run are not measured by the whole form.
+
+The two-run form left the project at commit 28311e5, and CI runs the whole loop on transistors again (``doc/design_notes.rst``, Whole loop in CI). The runs of the two-run form above stay as a record.
+
+Whole loop in CI, one simulator at a time
+-----------------------------------------
+
+The loop bench runs the search, the fit, the closed loop on transistors and the model one after another, and prints the CPU time of its loop run (loop_run_cpu, the ngspice process with Icarus inside it) and of the whole bench (bench_cpu_minutes, its own process and every child). The loop starts one code below the searched lock point. Each run is ``signoff sim signoff/cestrel.toml loop --corner C --at wire_scale=W --out build/sim/DIR`` on the schematic netlists, with the tree at the commit named. Up to three of these runs went side by side, and other simulations shared the 8 cores as well, so the CPU times are those of a machine under load. The response gives the CKDIV cycles from the load to the first move, the second move and the first reversal, on transistors and on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, commit
+     - Lock point of the search (decks read)
+     - Loop codes
+     - Quarter-phase error (ps)
+     - Response, transistors and model
+     - model_error_pct
+     - model_lock_code_diff
+     - model_qerr_diff_ps
+     - loop_run_cpu (min)
+     - bench_cpu_minutes (search, fit)
+     - Run (ns)
+   * - tt, 5979c7b
+     - 1, 106 (2)
+     - 105 to 106
+     - -0.279
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0
+     - 0.071
+     - 18.0
+     - 23.6 (1.4, 4.1)
+     - 48.6
+   * - ss_hot, 5979c7b
+     - 0, 74 (4)
+     - 73 to 74
+     - -0.481
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0
+     - 0.107
+     - 16.7
+     - 22.2 (2.0, 3.5)
+     - 48.9
+   * - ff_cold, 5979c7b
+     - 3, 78 (2)
+     - 77 to 78
+     - -0.234
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0
+     - 0.064
+     - 18.4
+     - 25.0 (1.7, 4.8)
+     - 49.9
+   * - tt, wire loads doubled, 5979c7b
+     - 1, 65 (5)
+     - 64 to 65
+     - -0.407
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0
+     - 0.036
+     - 14.1
+     - 20.8 (3.0, 3.7)
+     - 48.9
+   * - ss_hot, wire loads doubled, 3d55cfb
+     - 0, 20 (5)
+     - 19 to 20
+     - -0.660
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0
+     - 0.090
+     - 14.8
+     - 20.9 (3.0, 3.0)
+     - 49.0
+   * - ff_cold, wire loads doubled, 3d55cfb
+     - 2, 101 (2)
+     - 100 to 101
+     - -0.286
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0
+     - 0.048
+     - 18.3
+     - 23.0 (1.2, 3.5)
+     - 48.9
+
+Every row that the bench measures, the stretch rows included, was met in these runs. The lock codes are those of the whole loop on transistors at 09c4223 (Whole loop on transistors, above) at every corner and wire load, and the quarter-phase errors lie within 0.006 ps of them. At 3d55cfb the first code that the search reads was still taken in the setting nearest the period. Replayed on the decks of the two runs with wire loads doubled at ss_hot and ff_cold, the search of 5979c7b reads the same decks, and its loop deck and model run are the same.
+
+The loop deck of 5979c7b is that of 3d55cfb, and the runs at 3d55cfb at tt, ss_hot and ff_cold, made earlier while other work kept the machine busier, and at tt with wire loads doubled, made before the first search code moved, gave the same codes, errors and responses. Their CPU minutes were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, commit
+     - loop_run_cpu (min)
+     - bench_cpu_minutes (search, fit)
+   * - tt, 3d55cfb
+     - 23.1
+     - 32.4 (2.4, 6.9)
+   * - ss_hot, 3d55cfb
+     - 21.3
+     - 30.7 (3.5, 5.8)
+   * - ff_cold, 3d55cfb (4 search decks)
+     - 25.3
+     - 36.0 (4.2, 6.5)
+   * - tt, wire loads doubled, 3d55cfb (7 search decks)
+     - 16.1
+     - 23.7 (4.3, 3.3)
+
+The loop takes 48.6 to 49.9 ns in every run: the start loads at 10.6 to 11.8 ns, LOCK rises 12 cycles later and the run stops 7 cycles after that. It simulated 0.29 to 0.37 CPU minutes a ns in the later runs and 0.44 to 0.51 in the earlier ones, while the load average was 2 to 5 in the later runs and 4 to 6 in the earlier ones, so the CPU time of a run depends on what else the machine runs. The earlier run at ff_cold missed the stretch row loop_run_cpu_aim (25.3 against 25 minutes).
+
+The first runs of the bench, at commit 28311e5 (``signoff sim signoff/cestrel.toml loop --corner tt --out build/sim/loop_tt``, which ran tt and tt with wire loads doubled side by side, and ``signoff sim signoff/cestrel.toml loop --corner ss_hot --at wire_scale=1.0 --out build/sim/loop_ss_hot``), started the loop on the searched lock code itself, under the heavier load. At ss_hot the transistor loop moved first at 8 cycles and model_agreement missed (``doc/design_notes.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point of the search (decks read)
+     - Loop codes
+     - Quarter-phase error (ps)
+     - Response, transistors and model
+     - model_error_pct
+     - model_qerr_diff_ps
+     - loop_run_cpu (min)
+     - bench_cpu_minutes (search, fit)
+     - Run (ns)
+   * - tt
+     - 1, 106 (2)
+     - 105 to 106
+     - -0.277
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0.073
+     - 23.7
+     - 31.8 (2.2, 5.9)
+     - 48.6
+   * - tt, wire loads doubled
+     - 1, 65 (7)
+     - 64 to 65
+     - -0.397
+     - 6, 12, 12 and 6, 12, 12
+     - 0
+     - 0.045
+     - 23.0
+     - 34.2 (5.8, 5.4)
+     - 48.9
+   * - ss_hot
+     - 0, 74 (4)
+     - 73 to 74
+     - -0.472
+     - 8, 14, 14 and 6, 12, 12
+     - 25
+     - 0.115
+     - 23.9
+     - 32.1 (3.2, 5.0)
+     - 52.9
