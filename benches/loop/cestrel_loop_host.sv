@@ -51,7 +51,6 @@ module cestrel_loop_host (
   cestrel_loop_writer u_writer (
     .ckdiv        (ckdiv),
     .rst_n        (rst_n),
-    .clk_ok       (clk_ok),
     .coarse_start (3'(coarse_start)),
     .fine_start   (8'(fine_start)),
     .reg_addr     (reg_addr),

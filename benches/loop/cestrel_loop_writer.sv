@@ -3,7 +3,6 @@
 module cestrel_loop_writer (
   input  logic       ckdiv,
   input  logic       rst_n,
-  input  logic       clk_ok,
   input  logic [2:0] coarse_start,
   input  logic [7:0] fine_start,
   output logic [3:0] reg_addr,
@@ -12,7 +11,6 @@ module cestrel_loop_writer (
 );
 
   localparam int WRITES = 4;
-  localparam int CTRL_WRITE = 1;   // index of the trusted start
 
   // K keeps its reset value of 4. The trusted start goes in before the fine
   // code, because the codes are loaded two cycles after the start is written
@@ -25,9 +23,9 @@ module cestrel_loop_writer (
   assign write_data    = '{8'(coarse_start), 8'h09, fine_start, 8'd2};
 
   // One register is written a cycle. The first write is launched on the edge
-  // that releases the internal reset. The trusted start waits for clk_ok,
-  // because the lock detector is held clear while it is low and a start made
-  // earlier would never declare lock.
+  // that releases the internal reset. The trusted start needs no wait for
+  // CLKOK, because the sequencer holds it until the synchronised clock flag is
+  // high, two edges after the lock detector's clear has released.
   int edges_after_reset;
   int write_index;
 
@@ -41,7 +39,7 @@ module cestrel_loop_writer (
     end else begin
       reg_we <= 1'b0;
       if (edges_after_reset < 2) edges_after_reset <= edges_after_reset + 1;
-      if (edges_after_reset >= 1 && write_index < WRITES && (write_index != CTRL_WRITE || clk_ok)) begin
+      if (edges_after_reset >= 1 && write_index < WRITES) begin
         reg_addr    <= write_address[write_index];
         reg_wdata   <= write_data[write_index];
         reg_we      <= 1'b1;

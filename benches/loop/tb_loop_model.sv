@@ -41,7 +41,6 @@ module tb_loop_model;
   cestrel_loop_writer u_writer (
     .ckdiv        (ckdiv),
     .rst_n        (rst_n),
-    .clk_ok       (clk_ok),
     .coarse_start (coarse_start),
     .fine_start   (fine_start),
     .reg_addr     (reg_addr),
