@@ -18,7 +18,8 @@ FINE_MAX = 143
 ROOM_FINE = 107     # a lock point above this f tries the setting above
 # The trusted start is one code below the searched lock point. There it asks for more delay, as the search's
 # lowest code before the load does, so the first move does not depend on how fast the line settles after the
-# load. The price is that the response cannot show a loop latency one cycle off (doc/design_notes.rst).
+# load. The moves alone then cannot show a loop latency one cycle off, so the response also carries the
+# decision latency after the first move (doc/design_notes.rst).
 WARM_OFFSET = 1
 RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
 HOLD_CYCLES = 7     # LOCK rises on the reversal, so the run shows the next move and one settled cycle
@@ -502,7 +503,7 @@ def compile_logic(vvp, bench, model=False):
 
 # MODEL RUN
 FIT_SPAN = 8         # codes either side of the searched code that the fit sweeps
-RESPONSE = ("first_move", "second_move", "reversal")
+RESPONSE = ("first_move", "second_move", "reversal", "decision_latency")
 FITTED = ("pd_offset_ps", "pd_resolve_ps", "replica_ps", "fanout_ps", "outbuf_ps", "dac_tau_ps")
 
 
@@ -568,9 +569,10 @@ def run_model(work, params, coarse, warm_offset):
     vvp = work / "model.vvp"
     compile_logic(vvp, MODEL_BENCH, model=True)
     moves = work / "model_moves.txt"
+    decisions = work / "model_decisions.txt"
     command = ["vvp", "-n", str(vvp), f"+cestrel_params={params}", f"+cestrel_seed={SEED}",
                f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+hold={HOLD_CYCLES}",
-               f"+coarse={coarse}", f"+warm_offset={warm_offset}", f"+moves={moves}"]
+               f"+coarse={coarse}", f"+warm_offset={warm_offset}", f"+moves={moves}", f"+decisions={decisions}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=work)
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
@@ -583,7 +585,13 @@ def run_model(work, params, coarse, warm_offset):
         figures[name] = float(match.group(1))
     if figures["model_violations"]:
         raise BenchError(f"{figures['model_violations']:.0f} model assertions failed, see model.log")
-    return figures, measure.read_moves(moves)
+    return figures
+
+
+def response(moves_path, decisions_path):
+    """CKDIV cycles to the first move, the second move and the first reversal, and the decision latency."""
+    moves = measure.read_moves(moves_path)
+    return measure.response_cycles(moves) + (measure.decision_latency(moves, measure.read_decisions(decisions_path)),)
 
 
 # TRANSISTOR RUN
@@ -656,7 +664,7 @@ def main():
     # code it dithers on.
     problems = []
     offset = int(figures["code_max"]) - warm if figures["locked"] else WARM_OFFSET
-    model, model_moves = run_model(work, params, coarse, offset)
+    model = run_model(work, params, coarse, offset)
     figures.update(model)
     figures["start_offset"] = offset
     figures.update({"fit_lock_coarse": fit["lock_coarse"], "fit_lock_fine": fit["lock_fine"],
@@ -664,8 +672,8 @@ def main():
 
     # AGREEMENT
     try:
-        transistor_cycles = measure.response_cycles(measure.read_moves(work / "moves.txt"))
-        model_cycles = measure.response_cycles(model_moves)
+        transistor_cycles = response(work / "moves.txt", work / "decisions.txt")
+        model_cycles = response(work / "model_moves.txt", work / "model_decisions.txt")
         figures["model_error_pct"] = measure.model_error_pct(transistor_cycles, model_cycles)
         figures.update({f"response_{name}": cycles for name, cycles in zip(RESPONSE, transistor_cycles)})
         figures.update({f"model_response_{name}": cycles for name, cycles in zip(RESPONSE, model_cycles)})

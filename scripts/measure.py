@@ -184,10 +184,51 @@ def response_cycles(moves):
     return moves[0][0], moves[1][0], reversal
 
 
+def read_decisions(path):
+    """Decisions logged by the loop monitor: {cycle: True where the logic reads "more"}, every cycle from 1."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    decisions = {}
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 2 or fields[1] not in ("more", "less") or not fields[0].isdigit():
+            raise MeasureError(f"{path}:{number} is not a decision")
+        if int(fields[0]) != number:
+            raise MeasureError(f"{path}:{number} logs cycle {fields[0]}, expected {number}")
+        decisions[number] = fields[1] == "more"
+    return decisions
+
+
+def decision_latency(moves, decisions):
+    """Cycles from the first move to the first decision that reads against it, before the second move.
+
+    The decision that triggered the first move must read its way, so a log of
+    the wrong sign or of another run fails.
+    """
+    if len(moves) < 2:
+        raise MeasureError(f"{len(moves)} moves, the decision latency needs two")
+    (first, up, _), (second, _, _) = moves[0], moves[1]
+    if decisions.get(first - 1) != up:
+        raise MeasureError(f"the decision before the move at cycle {first} does not read "
+                           f"{'more' if up else 'less'}")
+    for cycle in range(first + 1, second):
+        if cycle not in decisions:
+            raise MeasureError(f"no decision logged at cycle {cycle}")
+        if decisions[cycle] != up:
+            return cycle - first
+    raise MeasureError(f"the decisions do not turn between the moves at cycles {first} and {second}")
+
+
 def model_error_pct(transistor, model):
-    """Largest relative difference of the model's response cycles from the transistor run, in %."""
-    if len(transistor) != 3 or len(model) != 3:
-        raise MeasureError("a response is three cycle counts")
+    """Largest relative difference of the model's response from the transistor run, in %.
+
+    A response is the cycles to the first move, the second move and the first
+    reversal, optionally followed by the decision latency.
+    """
+    if len(transistor) not in (3, 4) or len(model) != len(transistor):
+        raise MeasureError("a response is three cycle counts, or four with the decision latency, on both runs")
     if any(count <= 0 for count in transistor):
         raise MeasureError("transistor response cycles must be positive")
     return max(abs(m - t) / t for t, m in zip(transistor, model)) * 100

@@ -191,6 +191,34 @@ class ResponseTest(unittest.TestCase):
         # Listed miss: the samples that a shorter latency makes fresh are the ones the filter skips.
         self.assertGreater(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 20)
 
+    # With the decision latency the response sees the slip: the model copies with one more flop give
+    # (6, 12, 12, 2) against (6, 12, 12, 1) as drawn at every committed set, and at the fitted ss_hot set
+    # of 5979c7b the drawn model gives (6, 12, 12, 2) and the copy without a retiming flop (6, 12, 12, 1).
+    def test_extra_latency_cycle_fails_with_decision_latency(self):
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 1), (6, 12, 12, 2)), 100.0)
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 2), (6, 14, 14, 3)), 50.0)
+
+    def test_missing_latency_cycle_fails_with_decision_latency(self):
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 2), (6, 12, 12, 1)), 50.0)
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 1), (6, 12, 12, 0)), 100.0)
+
+    def test_combined_worst_in_both_orders(self):
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (9, 16, 24, 5)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (10, 16, 24, 5)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (8, 16, 24, 3)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (8, 12, 24, 4)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 2), (7, 16, 24, 2)), 12.5)
+
+    def test_latency_on_one_run_only_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error_pct((6, 12, 12, 1), (6, 12, 12))
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error_pct((6, 12, 12), (6, 12, 12, 1))
+
+    def test_zero_transistor_latency_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error_pct((6, 12, 12, 0), (6, 12, 12, 1))
+
     def test_same_response_is_zero(self):
         self.assertEqual(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 0.0)
 
@@ -210,6 +238,107 @@ class ResponseTest(unittest.TestCase):
     def test_zero_transistor_count_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.model_error_pct((0, 16, 24), (8, 16, 24))
+
+
+def decisions_at(turns):
+    """Decisions of cycles 1 to the end: "more" up to each cycle in turns, then the other way."""
+    decisions = {}
+    more = True
+    cycle = 1
+    for end in turns:
+        while cycle < end:
+            decisions[cycle] = more
+            cycle += 1
+        more = not more
+    return decisions
+
+
+class DecisionLatencyTest(unittest.TestCase):
+    def test_known_latency(self):
+        # First move up at 6 and the decisions turn at 7: one cycle.
+        moves = moves_at([6, 12, 18], [True, False, True])
+        self.assertEqual(measure.decision_latency(moves, decisions_at([7, 13, 19])), 1)
+        self.assertEqual(measure.decision_latency(moves, decisions_at([9, 14, 20])), 3)
+
+    def test_downward_first_move(self):
+        moves = moves_at([6, 12, 18], [False, True, False])
+        decisions = {cycle: not more for cycle, more in decisions_at([8, 13, 19]).items()}
+        self.assertEqual(measure.decision_latency(moves, decisions), 2)
+
+    def test_swapped_sign_fails(self):
+        moves = moves_at([6, 12, 18], [True, False, True])
+        swapped = {cycle: not more for cycle, more in decisions_at([7, 13, 19]).items()}
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latency(moves, swapped)
+
+    def test_no_turn_before_second_move_fails(self):
+        # Two moves up: the decisions never turned, which is a failure and not a latency of zero.
+        moves = moves_at([6, 12, 18], [True, True, False])
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latency(moves, decisions_at([13, 19]))
+
+    def test_turn_at_second_move_is_too_late(self):
+        moves = moves_at([6, 12, 18], [True, False, True])
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latency(moves, decisions_at([12, 19]))
+
+    def test_missing_cycle_fails(self):
+        moves = moves_at([6, 12, 18], [True, False, True])
+        decisions = decisions_at([9, 13, 19])
+        del decisions[7]
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latency(moves, decisions)
+
+    def test_one_move_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latency(moves_at([6], [True]), decisions_at([7, 13]))
+
+
+class DecisionsFileTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(pathlib.Path(handle.name).unlink)
+        return handle.name
+
+    def test_reads_decisions(self):
+        path = self.write("1 more\n2 more\n3 less\n")
+        self.assertEqual(measure.read_decisions(path), {1: True, 2: True, 3: False})
+
+    def test_latency_from_files(self):
+        moves = self.write("6 up 105\n12 down 106\n")
+        decisions = self.write("".join(f"{cycle} {'more' if cycle < 8 else 'less'}\n" for cycle in range(1, 13)))
+        self.assertEqual(measure.decision_latency(measure.read_moves(moves), measure.read_decisions(decisions)), 2)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_decisions("/nonexistent/decisions.txt")
+
+    def test_unknown_decision_fails(self):
+        path = self.write("1 more\n2 unknown\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_decisions(path)
+
+    def test_garbled_cycle_fails(self):
+        path = self.write("1 more\nx more\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_decisions(path)
+
+    def test_skipped_cycle_fails(self):
+        path = self.write("1 more\n3 more\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_decisions(path)
+
+    def test_short_line_fails(self):
+        path = self.write("1 more\n2\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_decisions(path)
+
+    def test_empty_file_gives_no_latency(self):
+        path = self.write("")
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latency(moves_at([6, 12], [True, False]), measure.read_decisions(path))
 
 
 class MovesFileTest(unittest.TestCase):

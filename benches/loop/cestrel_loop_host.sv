@@ -65,6 +65,7 @@ module cestrel_loop_host (
     .ckdiv       (ckdiv),
     .rst_n       (rst_n),
     .load        (u_ctrl.load),
+    .late        (late),
     .move_up     (u_ctrl.move_up),
     .move_down   (u_ctrl.move_down),
     .lock        (lock),

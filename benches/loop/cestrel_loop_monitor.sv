@@ -1,9 +1,10 @@
-// Move log and end-of-run flag shared by the transistor and model runs of the loop bench.
+// Move and decision logs and end-of-run flag shared by the transistor and model runs of the loop bench.
 `timescale 1ps/1ps
 module cestrel_loop_monitor (
   input  logic       ckdiv,
   input  logic       rst_n,
   input  logic       load,          // start code taken at this edge
+  input  logic       late,          // retimed detector decision, 1 asks for more delay
   input  logic       move_up,
   input  logic       move_down,
   input  logic       lock,
@@ -14,22 +15,29 @@ module cestrel_loop_monitor (
 
   int    hold_cycles;
   int    moves_file;
+  int    decisions_file;
   string moves_path;
+  string decisions_path;
 
   initial begin
     move_toggle = 1'b0;
     done        = 1'b0;
     if (!$value$plusargs("hold=%d", hold_cycles)) $fatal(1, "cestrel_loop_monitor: +hold=N missing");
-    // ngspice reads a name after "=" in d_cosim arguments as a parameter, so
-    // the cosimulated run leaves +moves out and logs to moves.txt in its folder.
-    if (!$value$plusargs("moves=%s", moves_path)) moves_path = "moves.txt";
-    if (hold_cycles < 1)                          $fatal(1, "cestrel_loop_monitor: +hold=%0d below 1", hold_cycles);
+    // ngspice reads a name after "=" in d_cosim arguments as a parameter, so the
+    // cosimulated run leaves +moves and +decisions out and logs to moves.txt and
+    // decisions.txt in its folder.
+    if (!$value$plusargs("moves=%s", moves_path))         moves_path = "moves.txt";
+    if (!$value$plusargs("decisions=%s", decisions_path)) decisions_path = "decisions.txt";
+    if (hold_cycles < 1) $fatal(1, "cestrel_loop_monitor: +hold=%0d below 1", hold_cycles);
     moves_file = $fopen(moves_path, "w");
     if (moves_file == 0) $fatal(1, "cestrel_loop_monitor: cannot open %0s", moves_path);
+    decisions_file = $fopen(decisions_path, "w");
+    if (decisions_file == 0) $fatal(1, "cestrel_loop_monitor: cannot open %0s", decisions_path);
   end
 
-  // Cycles count rising CKDIV edges from the one that loads the start code to
-  // the one that applies the move.
+  // Cycles count rising CKDIV edges from the one that loads the start code. A
+  // move is logged at the edge that applies it, and a decision at the edge
+  // where the filter takes it.
   int cycle;
   int lock_cycles;
   bit loaded;
@@ -48,6 +56,12 @@ module cestrel_loop_monitor (
         $display("monitor: %0.3f ns load", $realtime / 1000.0);
       end else if (loaded) begin
         cycle <= cycle + 1;
+      end
+
+      if (loaded && !load) begin
+        $fdisplay(decisions_file, "%0d %0s", cycle + 1,
+                  late === 1'b1 ? "more" : late === 1'b0 ? "less" : "unknown");
+        $fflush(decisions_file);
       end
 
       if (loaded && (move_up || move_down)) begin

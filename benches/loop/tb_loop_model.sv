@@ -25,6 +25,7 @@ module tb_loop_model;
     .ckdiv       (ckdiv),
     .rst_n       (rst_n),
     .load        (model.u_ctrl.load),
+    .late        (late),
     .move_up     (model.u_ctrl.move_up),
     .move_down   (model.u_ctrl.move_down),
     .lock        (lock),
