@@ -852,10 +852,10 @@ def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8, parallel=1
     """Model lock point and quarter-phase error at a code the loop bench has found.
 
     Measures the fine steps within span codes of (coarse, fine), the detector
-    aperture and the slave delay in the loop's context at that code, and the DAC
-    settling. Needs SIGNOFF_HEADER and SIGNOFF_NETLIST, writes only in work, and
-    runs at most parallel ngspice processes at once. A sweep already made
-    at those codes can be passed in.
+    aperture by the staircase and the slave delay in the loop's context at that
+    code, and the DAC settling. Needs SIGNOFF_HEADER and SIGNOFF_NETLIST, writes
+    only in work, and runs at most parallel ngspice processes at once. A sweep
+    already made at those codes can be passed in.
     """
     work = pathlib.Path(work)
     spiceinit(work)
@@ -866,7 +866,7 @@ def loop_prediction(work, coarse, fine, vdd, period_ps=250.0, span=8, parallel=1
     missing = [code for code in codes if code not in sweep]
     if missing:
         raise FitError(f"the sweep passed in lacks {missing[0]}")
-    flip, window, base, runs = aperture(work, coarse, fine, period_ps, vdd)
+    flip, window, base, runs = aperture_stairs(work, coarse, fine, period_ps, vdd)
     shift = base["slave_ps"] - sweep[(coarse, fine)]
     offset = effective_offset(base["slave_ps"], base["excess_ps"], flip, period_ps)
     delays = {f: sweep[(coarse, f)] + shift for f in range(low, high + 1)}
