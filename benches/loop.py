@@ -504,6 +504,7 @@ def compile_logic(vvp, bench, model=False):
 # MODEL RUN
 FIT_SPAN = 8         # codes either side of the searched code that the fit sweeps
 RESPONSE = ("first_move", "second_move", "reversal", "decision_latency")
+TURNS = ("first_turn", "reversal_turn")
 FITTED = ("pd_offset_ps", "pd_resolve_ps", "replica_ps", "fanout_ps", "outbuf_ps", "dac_tau_ps")
 
 
@@ -589,9 +590,11 @@ def run_model(work, params, coarse, warm_offset):
 
 
 def response(moves_path, decisions_path):
-    """CKDIV cycles to the first move, the second move and the first reversal, and the decision latency."""
+    """CKDIV cycles to the first move, the second move and the first reversal, the decision latency,
+    and the turn latencies after the first move and after the reversal."""
     moves = measure.read_moves(moves_path)
-    return measure.response_cycles(moves) + (measure.decision_latency(moves, measure.read_decisions(decisions_path)),)
+    first, after_reversal, latency = measure.decision_latencies(moves, measure.read_decisions(decisions_path))
+    return measure.response_cycles(moves) + (latency,), (first, after_reversal)
 
 
 # TRANSISTOR RUN
@@ -672,11 +675,12 @@ def main():
 
     # AGREEMENT
     try:
-        transistor_cycles = response(work / "moves.txt", work / "decisions.txt")
-        model_cycles = response(work / "model_moves.txt", work / "model_decisions.txt")
+        transistor_cycles, transistor_turns = response(work / "moves.txt", work / "decisions.txt")
+        model_cycles, model_turns = response(work / "model_moves.txt", work / "model_decisions.txt")
         figures["model_error_pct"] = measure.model_error_pct(transistor_cycles, model_cycles)
-        figures.update({f"response_{name}": cycles for name, cycles in zip(RESPONSE, transistor_cycles)})
-        figures.update({f"model_response_{name}": cycles for name, cycles in zip(RESPONSE, model_cycles)})
+        for prefix, cycles, turns in (("response", transistor_cycles, transistor_turns),
+                                      ("model_response", model_cycles, model_turns)):
+            figures.update({f"{prefix}_{name}": count for name, count in zip(RESPONSE + TURNS, cycles + turns)})
     except measure.MeasureError as error:
         problems.append(f"no model_error_pct: {error}")
 

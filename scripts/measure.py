@@ -201,24 +201,40 @@ def read_decisions(path):
     return decisions
 
 
-def decision_latency(moves, decisions):
-    """Cycles from the first move to the first decision that reads against it, before the second move.
+def turn_latency(moves, decisions, index):
+    """Cycles from a move to the first decision that reads against it, before the next move or the end of the log.
 
-    The decision that triggered the first move must read its way, so a log of
-    the wrong sign or of another run fails.
+    The decision that triggered the move must read its way, so a log of the
+    wrong sign or of another run fails.
+    """
+    cycle, up, _ = moves[index]
+    if decisions.get(cycle - 1) != up:
+        raise MeasureError(f"the decision before the move at cycle {cycle} does not read {'more' if up else 'less'}")
+    end = moves[index + 1][0] if index + 1 < len(moves) else max(decisions) + 1
+    for later in range(cycle + 1, end):
+        if later not in decisions:
+            raise MeasureError(f"no decision logged at cycle {later}")
+        if decisions[later] != up:
+            return later - cycle
+    raise MeasureError(f"the decisions do not turn after the move at cycle {cycle} before cycle {end}")
+
+
+def decision_latencies(moves, decisions):
+    """Turn latencies after the first move and after the first reversal, and the lesser of the two.
+
+    The detector threshold lies somewhere between the two dither codes, so one
+    of the two moves takes the line across it in at most half a step, which the
+    DAC covers well inside half a cycle. The lesser count is then the loop's own
+    latency, while the other also depends on where the threshold lies.
     """
     if len(moves) < 2:
-        raise MeasureError(f"{len(moves)} moves, the decision latency needs two")
-    (first, up, _), (second, _, _) = moves[0], moves[1]
-    if decisions.get(first - 1) != up:
-        raise MeasureError(f"the decision before the move at cycle {first} does not read "
-                           f"{'more' if up else 'less'}")
-    for cycle in range(first + 1, second):
-        if cycle not in decisions:
-            raise MeasureError(f"no decision logged at cycle {cycle}")
-        if decisions[cycle] != up:
-            return cycle - first
-    raise MeasureError(f"the decisions do not turn between the moves at cycles {first} and {second}")
+        raise MeasureError(f"{len(moves)} moves, the decision latency needs a move and a reversal")
+    reversal = next((index for index in range(1, len(moves)) if moves[index][1] != moves[index - 1][1]), None)
+    if reversal is None:
+        raise MeasureError("the code never reverses")
+    first = turn_latency(moves, decisions, 0)
+    after_reversal = turn_latency(moves, decisions, reversal)
+    return first, after_reversal, min(first, after_reversal)
 
 
 def model_error_pct(transistor, model):

@@ -191,9 +191,8 @@ class ResponseTest(unittest.TestCase):
         # Listed miss: the samples that a shorter latency makes fresh are the ones the filter skips.
         self.assertGreater(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 20)
 
-    # With the decision latency the response sees the slip: the model copies with one more flop give
-    # (6, 12, 12, 2) against (6, 12, 12, 1) as drawn at every committed set, and at the fitted ss_hot set
-    # of 5979c7b the drawn model gives (6, 12, 12, 2) and the copy without a retiming flop (6, 12, 12, 1).
+    # With the decision latency the response sees the slip: the copies with one more flop give (6, 12, 12, 2)
+    # against (6, 12, 12, 1) as drawn at every parameter set. One cycle less would need a latency of 0.
     def test_extra_latency_cycle_fails_with_decision_latency(self):
         self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 1), (6, 12, 12, 2)), 100.0)
         self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 2), (6, 14, 14, 3)), 50.0)
@@ -203,8 +202,8 @@ class ResponseTest(unittest.TestCase):
         self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 1), (6, 12, 12, 0)), 100.0)
 
     def test_combined_worst_in_both_orders(self):
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (9, 16, 24, 5)), 25.0)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (10, 16, 24, 5)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (9, 16, 24, 6)), 50.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (12, 16, 24, 5)), 50.0)
         self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (8, 16, 24, 3)), 25.0)
         self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (8, 12, 24, 4)), 25.0)
         self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 2), (7, 16, 24, 2)), 12.5)
@@ -241,7 +240,7 @@ class ResponseTest(unittest.TestCase):
 
 
 def decisions_at(turns):
-    """Decisions of cycles 1 to the end: "more" up to each cycle in turns, then the other way."""
+    """Decisions from cycle 1 to the cycle before the last of turns, "more" at first and turning at each of turns."""
     decisions = {}
     more = True
     cycle = 1
@@ -254,44 +253,56 @@ def decisions_at(turns):
 
 
 class DecisionLatencyTest(unittest.TestCase):
-    def test_known_latency(self):
-        # First move up at 6 and the decisions turn at 7: one cycle.
-        moves = moves_at([6, 12, 18], [True, False, True])
-        self.assertEqual(measure.decision_latency(moves, decisions_at([7, 13, 19])), 1)
-        self.assertEqual(measure.decision_latency(moves, decisions_at([9, 14, 20])), 3)
+    # Moves up at 6, down at 12 (the reversal) and up at 18, as the loop answers a start one code below.
+    MOVES = moves_at([6, 12, 18], [True, False, True])
+
+    def test_known_latencies(self):
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([7, 13, 19])), (1, 1, 1))
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([9, 15, 21])), (3, 3, 3))
+
+    def test_lesser_turn_in_both_orders(self):
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([8, 13, 19])), (2, 1, 1))
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([7, 14, 19])), (1, 2, 1))
 
     def test_downward_first_move(self):
         moves = moves_at([6, 12, 18], [False, True, False])
-        decisions = {cycle: not more for cycle, more in decisions_at([8, 13, 19]).items()}
-        self.assertEqual(measure.decision_latency(moves, decisions), 2)
+        decisions = {cycle: not more for cycle, more in decisions_at([8, 15, 19]).items()}
+        self.assertEqual(measure.decision_latencies(moves, decisions), (2, 3, 2))
+
+    def test_turn_after_reversal_read_to_the_end_of_the_log(self):
+        # The run can stop before the move after the reversal.
+        moves = moves_at([6, 12], [True, False])
+        decisions = decisions_at([8, 14, 17])
+        self.assertEqual(measure.decision_latencies(moves, decisions), (2, 2, 2))
 
     def test_swapped_sign_fails(self):
-        moves = moves_at([6, 12, 18], [True, False, True])
         swapped = {cycle: not more for cycle, more in decisions_at([7, 13, 19]).items()}
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latency(moves, swapped)
+            measure.decision_latencies(self.MOVES, swapped)
 
     def test_no_turn_before_second_move_fails(self):
-        # Two moves up: the decisions never turned, which is a failure and not a latency of zero.
-        moves = moves_at([6, 12, 18], [True, True, False])
+        # The decisions still read "more" when the reversal comes: a failure and never a latency of zero.
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latency(moves, decisions_at([13, 19]))
+            measure.decision_latencies(self.MOVES, decisions_at([12, 19]))
 
-    def test_turn_at_second_move_is_too_late(self):
-        moves = moves_at([6, 12, 18], [True, False, True])
+    def test_no_turn_after_reversal_fails(self):
+        moves = moves_at([6, 12], [True, False])
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latency(moves, decisions_at([12, 19]))
+            measure.decision_latencies(moves, {cycle: cycle < 7 for cycle in range(1, 16)})
+
+    def test_no_reversal_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latencies(moves_at([6, 12], [True, True]), decisions_at([7, 13]))
 
     def test_missing_cycle_fails(self):
-        moves = moves_at([6, 12, 18], [True, False, True])
         decisions = decisions_at([9, 13, 19])
         del decisions[7]
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latency(moves, decisions)
+            measure.decision_latencies(self.MOVES, decisions)
 
     def test_one_move_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latency(moves_at([6], [True]), decisions_at([7, 13]))
+            measure.decision_latencies(moves_at([6], [True]), decisions_at([7, 13]))
 
 
 class DecisionsFileTest(unittest.TestCase):
@@ -308,8 +319,9 @@ class DecisionsFileTest(unittest.TestCase):
 
     def test_latency_from_files(self):
         moves = self.write("6 up 105\n12 down 106\n")
-        decisions = self.write("".join(f"{cycle} {'more' if cycle < 8 else 'less'}\n" for cycle in range(1, 13)))
-        self.assertEqual(measure.decision_latency(measure.read_moves(moves), measure.read_decisions(decisions)), 2)
+        decisions = self.write("".join(f"{cycle} {'more' if cycle < 8 or cycle > 12 else 'less'}\n" for cycle in range(1, 16)))
+        latencies = measure.decision_latencies(measure.read_moves(moves), measure.read_decisions(decisions))
+        self.assertEqual(latencies, (2, 1, 1))
 
     def test_missing_file_fails(self):
         with self.assertRaises(measure.MeasureError):
@@ -338,7 +350,7 @@ class DecisionsFileTest(unittest.TestCase):
     def test_empty_file_gives_no_latency(self):
         path = self.write("")
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latency(moves_at([6, 12], [True, False]), measure.read_decisions(path))
+            measure.decision_latencies(moves_at([6, 12], [True, False]), measure.read_decisions(path))
 
 
 class MovesFileTest(unittest.TestCase):
