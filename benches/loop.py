@@ -19,7 +19,7 @@ ROOM_FINE = 107     # a lock point above this f tries the setting above
 # The trusted start is one code below the searched lock point. There it asks for more delay, as the search's
 # lowest code before the load does, so the first move does not depend on how fast the line settles after the
 # load. The moves alone then cannot show a loop latency one cycle off, so the response also carries the
-# decision latency after the first move (doc/design_notes.rst).
+# decision latency, the lesser of the turns after the first move and after the reversal (doc/design_notes.rst).
 WARM_OFFSET = 1
 RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
 HOLD_CYCLES = 7     # LOCK rises on the reversal, so the run shows the next move and one settled cycle
