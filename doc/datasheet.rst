@@ -338,7 +338,7 @@ Benches
    * - Bench
      - What it runs
    * - loop
-     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The loop then runs in the two-run form (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. Both runs start from zero with the supply ramping, because the whole loop has no operating point. The settling run starts from a trusted warm start 2 fine steps below the searched code and stops once LOCK has been high for 7 CKDIV cycles, one cycle after the first move that follows lock. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change. The static search and the running loop can disagree by a code or two, so the table of loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max). Beside the runs, one deck at a time, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the settling run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the settling run started below the upper code it dithered on (2 where the search and the loop agree), and the CKDIV cycles to its first move, second move and first reversal are compared with those of the settling run (model_error_pct).
+     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The loop then runs in the two-run form (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. Both runs start from zero with the supply ramping, because the whole loop has no operating point. The settling run starts from a trusted warm start 2 fine steps below the searched code and stops once LOCK has been high for 7 CKDIV cycles, one cycle after the first move that follows lock. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change. The static search and the running loop can disagree by a code or two, so the table of loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max). Beside the runs, one deck at a time, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the settling run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the transistor loop started below the upper code it dithered on (1 where the search and the loop agree). The CKDIV cycles from the load to its first move, second move and first reversal, and from the first move to the first detector decision that the logic takes the other way, are compared with those of the transistor loop (model_error_pct, the largest relative difference of the four).
    * - line
      - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, the ends of every tap driven through cestrel_codebuf, and the bank crossing and DAC move described above.
    * - pd

@@ -201,7 +201,7 @@ The loop bench runs the whole loop on transistors at every corner again, and the
 - The two-run form cost more CPU than the whole loop it stood in for. With little else running, its settling run simulated about 0.21 CPU minutes a ns against 0.33 for the whole loop on transistors, so the stand-ins saved about 7 CPU minutes over 62 ns, while the 31 ns of its short run cost about 10 and the stand-in fits and their calibration decks came on top (``doc/runs.rst``, Two-run form). In the whole CI runs at 01a2ece and 5e181d0 the bench took 18.2 to 31.3 minutes a run, against 23.5 to 30.9 for the whole loop at 09c4223. Its model agreement also compared the model with a settling run whose master and divider were fitted stand-ins. The rows short_loop_divide_min, short_loop_divide_max, short_loop_correction, standin_decisions and standin_error guarded only the stand-ins and the short run, so they went with them.
 - The two-run form ran its short run, its settling run and its fit side by side, which oversubscribed the machine in the whole CI run (design review U11). The search decks, the fit, the compiles, the loop run and the model run now follow one another, so the bench never runs more than one simulator.
 - We first started the loop on the searched lock code itself. The search's lowest code, which the line holds until the start loads, asks for more delay and the lock code asks for less, and the filter skips only one sample after a load, so a latency one cycle too long moved the model's first move from 6 to 8 cycles, 33% at every corner. At ss_hot, though, the transistor loop itself moved first at 8 cycles (8, 14 and 14 against 6, 12 and 12 on the model, model_error_pct 25%), so one of its first samples after the load still read "more". The slave's delay was within 0.02 ps of its final value by the last decision before that sample, and the static search deck had put the lock code only 0.3 ps of 4 D_seg - T past the threshold, so we take it that the master and the detector had not yet settled within that margin after the jump of 10 DAC codes and 4 bank units. LATE was not saved, so which sample it was is not known. Either way the first move from that start races the settling after the load, which the model does not follow to a tenth of a ps, rather than answering the step. The loop now starts one code below the searched lock point. There the code before the load and the start code both ask for more, and the settling after the jump moves the delay the same way, so the first samples agree. Every short run of the two-run form started there and moved first at 6 cycles.
-- From one code below the metric cannot see a latency one cycle off. The filter skips two samples after every move, and a one-code move reaches the detector within the first of them, so one retiming flop more or less leaves every move where it was. We ran the model from one code below its lock code with one, two or three more flops after the detector's retiming flop, and with none, at tt, ss_hot and ff_cold (committed parameter sets and the fitted sets of the runs at 28311e5):
+- From one code below the move counts alone cannot see a latency one cycle off. The filter skips two samples after every move, and a one-code move reaches the detector within the first of them, so one retiming flop more or less leaves every move where it was. We ran the model from one code below its lock code with one, two or three more flops after the detector's retiming flop, and with none, at tt, ss_hot and ff_cold (committed parameter sets and the fitted sets of the runs at 28311e5):
 
   .. list-table::
      :header-rows: 1
@@ -225,9 +225,50 @@ The loop bench runs the whole loop on transistors at every corner again, and the
        - 6, 16, 16 (10, 20, 20 at ff_cold)
        - 33.3 (66.7)
 
-  From two codes below, the start of the runs before the two-run form, one more flop also gave 0% and two gave 11.1% (6, 12 and 20 against 6, 12 and 18), so one code below is the more sensitive of the starts whose first move does not race the line. The known-answer tests in ``tests/test_measure.py`` hold these responses, and the cases of one cycle more and one cycle less stay in as listed misses.
+  From two codes below, the start of the runs before the two-run form, one more flop also gave 0% and two gave 11.1% (6, 12 and 20 against 6, 12 and 18), so one code below is the more sensitive of the starts whose first move does not race the line. The known-answer tests in ``tests/test_measure.py`` hold these responses, and the cases of one cycle more and one cycle less stay in as listed misses. The response now also carries the decision latency, which sees a cycle more (Decision latency in the model agreement, below).
 - The model run wrote its registers every other cycle after 40 input periods of reset and loaded its start at 30.8 ns, against 10.6 to 10.9 ns on transistors, with the line on the search's lowest code in both. Both runs now take their writes from one register script (``benches/loop/cestrel_loop_writer.sv``) with reset released before the first CKDIV edge, so the start loads on the same edge after reset. Released that early, the model's logic first stayed unknown, because no CKDIV edge fell while reset was low and reset had no falling edge of its own. The model run now drives reset low at time zero.
-- The start code loads on the sixth CKDIV edge (10.6 ns at tt), the earliest that the register port and the sequencer allow. At ff_cold it loaded at 11.8 ns, because the divider came out of the supply ramp in the other phase and its first rising edge came at 1.8 ns instead of 0.8 to 0.9 ns. The reset synchronizer releases on the second edge, the first write is taken on the third, the trusted start on the fourth, the load pulse on the fifth, and the line takes the codes on the sixth. The coarse code must be written before the trusted start and the fine code one edge after it, and CLKOK was high before the trusted start in every run, so an initial condition on the clock detector would gain nothing. Only a lock point in setting 0, where the coarse code keeps its reset value, could load one edge earlier.
+- The start code loads on the sixth CKDIV edge (10.6 ns at tt), the earliest that the register port and the sequencer allow. At ff_cold it loaded at 11.8 ns, because the divider came out of the supply ramp in the other phase and its first rising edge came at 1.8 ns instead of 0.8 to 0.9 ns. The reset synchronizer releases on the second edge, the first write is taken on the third, the trusted start on the fourth, the load pulse on the fifth, and the line takes the codes on the sixth. The coarse code must be written before the trusted start and the fine code one edge after it, and CLKOK was high before the trusted start in every run, so an initial condition on the clock detector would gain nothing. Only a lock point in setting 0, where the coarse code keeps its reset value, could load one edge earlier. This held up to 5979c7b. With the synchronised clock flag of the repaired logic the start loads on the seventh edge on transistors and still on the sixth in the model run (Decision latency in the model agreement, below).
 - LOCK rises on the reversal, 12 cycles after the load, and the run stops 7 cycles later. That is the least in whole cycles that shows the next move with LOCK high and a settled cycle on the second dither code.
 - The search read every code between the threshold and the top of setting 0 at tt with wire loads doubled (7 decks at 28311e5), although the setting above, with its lock point at f = 65, had more room than any code above f = 107 can leave. Where the prediction alone puts f = 107 below the threshold and the setting above leaves more than 36 codes of room, the setting below is no longer searched. The run at 3d55cfb still read 7 decks, because the search now walked down from f = 68 in setting 1 with no threshold read in setting 0 (its first guess is 0 ps, and the threshold lay near -1.2 ps there). The first code that the search reads, which anchors the prediction, is now taken in the setting that the room rule keeps, and the search then read 5 decks at tt with wire loads doubled and 2 instead of 4 at ff_cold (5979c7b).
 - The bench reads the CPU time of its loop run from the finished ngspice process (user and system, through os.wait4), and d_cosim runs Icarus inside that process. The same loop deck took 0.44 to 0.51 CPU minutes a simulated ns in the first runs and 0.29 to 0.37 in later ones, as other work on the machine changed, so the CPU time of a run also depends on the machine's load (``doc/runs.rst``).
+
+Decision latency in the model agreement
+---------------------------------------
+
+The loop monitor logs the decision that the logic takes on every CKDIV edge after the load, on transistors (``decisions.txt``) and on the model (``model_decisions.txt``). The decision latency is the number of cycles from a move to the first decision that reads against it. The response that model_error_pct compares is now the cycles to the first move, the second move and the first reversal, followed by the decision latency, and model_error_pct is the largest relative difference of the four.
+
+- A move inside a bank reaches the DAC on the CKDIV edge that applies it, and the retiming flop takes the detector's decision on the falling edge half a cycle later. Where the line crosses the detector threshold within that half cycle, the first decision after the move already reads the new code, one cycle after the move. No loop with this logic can show less, because the decision taken on the edge that applies a move was retimed before the code changed.
+- How long the line takes to cross the threshold depends on where the threshold lies between the two dither codes. The DAC settles with a time constant of 255 to 490 ps in the fits of the runs at 5979c7b, so a move that must carry the line across most of a step can need more than half a cycle. At ss_hot and at tt with wire loads doubled the transistor loop turned 2 cycles after its first move and 1 cycle after the reversal, so its threshold lies in the upper part of the step, and at tt it turned after 1 and 2 cycles. The model turned after 1 cycle both times in each of these runs. In the first bench runs (3e11365) the latency was the turn after the first move alone. There the ss_hot model, fitted in the same run, put the threshold 0.04 ps lower on the master, inside the fit's bracket, turned after 1 cycle, and model_agreement missed at 50% (response 6, 12, 12, 2 against 6, 12, 12, 1). The bisection fit of 5979c7b had put the ss_hot threshold high enough for 2 cycles, so that measure passed or failed on a few hundredths of a ps of detector offset. The run with wire loads doubled at tt (d78d451) shows the same turns as ss_hot, so the first turn alone would have read 50% there as well.
+- The decision latency is therefore the lesser of the turns after the first move and after the reversal. One of these two moves carries the line across at most half a step, which the DAC covers in 0.69 time constants (under 340 ps), so the lesser turn is the latency of the loop itself, wherever the threshold lies. The bench prints both turns (response_first_turn and response_reversal_turn, and the same with the prefix model_) beside the decision latency.
+- We ran copies of the model with one, two or three more flops after the detector's retiming flop, and with no latch or retiming flop, from one code below its lock code at tt, ss_hot and ff_cold, with the committed parameter sets made noiseless (as the bench runs them) and with the fitted sets of the runs at 5979c7b. The patches stay outside the repository. The error is taken against the drawn model.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Model
+       - Response and decision latency
+       - Turns after the first move and the reversal
+       - model_error_pct
+     * - as drawn
+       - 6, 12, 12, 1
+       - 1 and 2 (tt, ss_hot), 1 and 1 (ff_cold and the fitted tt, ff_cold and tt with wire loads doubled), 2 and 1 (fitted ss_hot)
+       - 0
+     * - no retiming flop
+       - 6, 12, 12, 1
+       - 1 and 1
+       - 0
+     * - one more flop
+       - 6, 12, 12, 2 (6, 14, 14, 2 with the fitted ss_hot set)
+       - one more than drawn
+       - 100
+     * - two more flops
+       - 6, 14, 14, 3 (8, 16, 16, 3 at ff_cold, 6, 16, 16, 3 with the fitted ss_hot set)
+       - two more than drawn
+       - 200
+     * - three more flops
+       - 6, 16, 16, 4 (10, 20, 20, 4 at ff_cold, 6, 18, 18, 4 with the fitted ss_hot set)
+       - three more than drawn
+       - 300
+
+- A model one cycle slower than the transistor loop now fails at every parameter set. The copy without the retiming flop is not a cycle faster. The logic then takes the latch on the next rising edge, half a cycle after the retiming flop would have, and both see the new code wherever the line crosses within half a cycle. With the first turn alone it read 1 against 2 at the fitted ss_hot set, which is the threshold effect above and not a latency. A model one cycle faster than a loop that turns after 1 cycle would need a latency of 0, which no model can show, and the known-answer tests hold that case failing at 100%.
+- The repaired logic takes CLKOK through the lock detector's clear synchroniser and a two-flop synchroniser, and the sequencer holds a trusted start until the synchronised flag is high. Run alone in Icarus with the loop host, the start loads on the sixth CKDIV edge only if CLKOK is high before the first edge, and on the seventh if it rises before the third. The transistor clock detector raises CLKOK once CKDIV has pumped its node, so the start now loads on the seventh edge on transistors (12.6 ns at tt, 12.9 ns at ss_hot, 13.8 ns at ff_cold), one edge later than at 5979c7b. The model's clock detector raises CLKOK on the first CKDIV edge, so the model run still loads on the sixth. The responses count from the load, so the two runs still compare. The register script's own wait for CLKOK never held a write (the writes fell on the same edges as at 5979c7b), and with the same RTL it gives the same load edge for every CLKOK time tried, so it was removed. The later load adds 2 ns to the loop run, about 4% of its CPU time.

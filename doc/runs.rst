@@ -1334,6 +1334,150 @@ The first runs of the bench, at commit 28311e5 (``signoff sim signoff/cestrel.to
      - 32.1 (3.2, 5.0)
      - 52.9
 
+Decision latency and the repaired logic
+---------------------------------------
+
+These runs are the loop bench on the present logic, with the synchronised clock flag and the held start requests, and with the decision latency in the response (``doc/design_notes.rst``, Decision latency in the model agreement). Each run is ``signoff sim signoff/cestrel.toml loop --corner C --at wire_scale=W --out build/sim/DIR`` on the schematic netlists at commit d78d451, two runs side by side, while line and crossing simulations of other work shared the 8 cores. The response gives the CKDIV cycles from the load to the first move, the second move and the first reversal, then the decision latency, and in parentheses the turns after the first move and after the reversal, whose lesser is the decision latency. The fit takes the detector flip from the staircase runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point of the search (decks read)
+     - Loop codes
+     - Quarter-phase error (ps)
+     - Response on transistors
+     - Response on the model
+     - model_error_pct
+     - model_lock_code_diff
+     - model_qerr_diff_ps
+     - loop_run_cpu (min)
+     - bench_cpu_minutes (search, fit)
+     - Run (ns)
+     - Load average
+   * - tt
+     - 1, 106 (2)
+     - 105 to 106
+     - -0.279
+     - 6, 12, 12, 1 (1, 2)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.071
+     - 25.6
+     - 32.0 (2.4, 4.0)
+     - 50.6
+     - 2.2 to 4.1
+   * - ss_hot
+     - 0, 74 (4)
+     - 73 to 74
+     - -0.481
+     - 6, 12, 12, 1 (2, 1)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.107
+     - 24.2
+     - 31.1 (3.6, 3.3)
+     - 50.9
+     - 2.2 to 4.1
+   * - ff_cold
+     - 3, 78 (2)
+     - 77 to 78
+     - -0.234
+     - 6, 12, 12, 1 (1, 1)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.064
+     - 23.1
+     - 27.7 (1.8, 2.8)
+     - 51.9
+     - 2.2 to 4.1
+   * - tt, wire loads doubled
+     - 1, 65 (5)
+     - 64 to 65
+     - -0.407
+     - 6, 12, 12, 1 (2, 1)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.035
+     - 19.3
+     - 25.9 (3.5, 3.0)
+     - 50.9
+     - 2.4 to 4.1
+
+Every row that the bench measures was met in these runs, except the stretch row loop_run_cpu_aim at tt (25.6 against 25 minutes). The lock points, loop codes, quarter-phase errors, model_lock_code_diff and model_qerr_diff_ps are those of the runs at 5979c7b (tt 1, 105 to 106, -0.279 ps; ss_hot 0, 73 to 74, -0.481 ps; ff_cold 3, 77 to 78, -0.234 ps; tt with wire loads doubled 1, 64 to 65, -0.407 ps against -0.4066 ps). The transistor loop turns 1 cycle after one of its two moves at every corner, and 2 cycles after the other at tt, ss_hot and tt with wire loads doubled, while the model turns after 1 cycle both times. The start now loads on the seventh CKDIV edge (12.6 ns at tt, 12.9 ns at ss_hot and tt with wire loads doubled, 13.8 ns at ff_cold, against 10.6 to 11.8 ns at 5979c7b), so every run is 2 ns longer (50.6 to 51.9 ns against 48.6 to 49.9 ns). The loop runs took 19.3 to 25.6 CPU minutes against 14.1 to 18.4 at 5979c7b, 0.38 to 0.51 CPU minutes a simulated ns against 0.29 to 0.37. The search decks, the same as at 5979c7b, took 1.0 to 1.8 times their CPU minutes then (search_cpu), so most of the rise comes from the machine's load. The load average is the one-minute figure, read every minute while the run lasted.
+
+The first runs on the present logic, at 3e11365, took the decision latency from the turn after the first move alone, three runs side by side. There model_agreement missed at ss_hot, because the model's threshold sat 0.04 ps lower on the master than the transistor loop's and its line crossed it within half a cycle (``doc/design_notes.rst``). With the load of the machine higher, the run at ff_cold also missed loop_run_cpu.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Response on transistors
+     - Response on the model
+     - model_error_pct
+     - loop_run_cpu (min)
+     - bench_cpu_minutes (search, fit)
+     - Load average
+   * - tt
+     - 6, 12, 12, 1
+     - 6, 12, 12, 1
+     - 0
+     - 29.0
+     - 35.3 (2.1, 4.2)
+     - 1.8 to 5.3
+   * - ss_hot
+     - 6, 12, 12, 2
+     - 6, 12, 12, 1
+     - 50
+     - 26.6
+     - 33.6 (3.3, 3.6)
+     - 1.8 to 5.3
+   * - ff_cold
+     - 6, 12, 12, 1
+     - 6, 12, 12, 1
+     - 0
+     - 32.9
+     - 39.4 (2.3, 4.2)
+     - 1.8 to 5.3
+
+Everything else matched the runs at d78d451 to the digits printed. The search decks of every run are those of 5979c7b, and they took 1.3 to 1.8 times the CPU minutes they took then (search_cpu 2.1 to 3.6 against 1.4 to 2.0), so the machine ran the same work that much slower.
+
+The fit of these runs finds the detector flip from the on-time context run and two staircase runs, as the model bench does, instead of five bisection runs. Before the switch both were run at the searched code of each corner on the decks of the runs at 5979c7b, whose netlists are those of these runs: the bisection replayed from the context runs stored in those run folders, and the staircase simulated afresh with the stored on-time run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flip, bisection (bracket) (ps)
+     - Flip, staircase (bracket) (ps)
+     - Fitted lock code, both
+     - Fitted quarter-phase error, both (ps)
+     - Detector offset, bisection and staircase (ps)
+   * - tt
+     - 7.181 (0.146)
+     - 7.204 (0.104)
+     - 106
+     - -0.350
+     - -1.598 and -1.576
+   * - ss_hot
+     - 10.083 (0.150)
+     - 10.039 (0.183)
+     - 74
+     - -0.587
+     - -2.197 and -2.240
+   * - ff_cold
+     - 5.232 (0.165)
+     - 5.236 (0.134)
+     - 78
+     - -0.299
+     - -1.380 and -1.377
+
+The fitted lock code and quarter-phase error are the same with either flip, because the quarter-phase error is taken from the two dither codes and the flip only decides which codes those are. The staircase needs the on-time run and two staircase runs, which took 30 to 39 s each here, where the bisection needs the on-time run and four more of about the same length. The fit of these runs took 2.8 to 4.0 CPU minutes, against 3.5 to 4.8 with the bisection at 5979c7b.
+
 Model bench at one simulator process
 ------------------------------------
 
