@@ -117,11 +117,11 @@ CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic a block, and the ASAP7 device symbols |
-| `spice/` | master line, slave line and analog top, the timed segment of the fitted master stand-in, and the design-aid stand-ins used to close the loop first |
+| `spice/` | master line, slave line and analog top, and the design-aid stand-ins used to close the loop first |
 | `rtl/` | control logic |
 | `model/` | real-number SystemVerilog model of the analog blocks, closed around the control logic in Icarus |
 | `benches/` | ngspice benches and the loop bench with its cosimulation host |
-| `scripts/` | netlisting, measurement, stand-in fitting and plotting code |
+| `scripts/` | netlisting, measurement, model fitting, results tables and plotting code |
 | `tests/` | unit tests of that code, logic testbenches, the logic bench around the model, and test inputs and model parameter sets in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, registers, design review and design notes |
