@@ -18,8 +18,9 @@ CLOCK_EDGE_PS = 15.0
 CKDIV_EDGE_PS = 30.0
 LOGIC_EDGE_PS = 20.0
 LOGIC_OHMS = 200
-SWAP_PERIOD_PS = 750.0         # CKDIV of the exchange-only decks
-SWAP_OFFSETS_PS = (-45.0, -35.0, -25.0, -15.0, -5.0)
+SWAP_PERIOD_PS = 500.0         # CKDIV of the exchange-only decks
+SWAP_TAIL_PS = 400.0           # exchange-only decks run on this long after the exchange
+SWAP_OFFSETS_PS = (-45.0, -35.0, -25.0, -15.0, -5.0)   # update phases the exchange search may run
 
 # The other segments on the shared lines, in quarter periods after the segment under test
 OTHER_SEGMENTS = (("seg2", 1), ("seg3", 2), ("seg4", 3), ("slave", 0))
@@ -122,6 +123,9 @@ def crossing_deck(header, netlist, unit, vdd, states, phase_ps, launch_ps, other
     driven through the given logic states, and the other segments' loaded nodes on every line."""
     levels = logic_inputs(states)
     times = launch_times(len(states), phase_ps, launch_ps, bank_offsets_ps, period_ps)
+    first = states[0]
+    hold = [f"v(xbuf.bank{k}_hold)={0 if first['bank'] >> k & 1 else vdd:g}" for k in range(8)]
+    hold += [f"v(xbuf.fon_hold)={0 if first['on'] else vdd:g}", f"v(xbuf.foff_hold)={vdd if first['off'] else 0:g}"]
     lines = [
         "line crossing",
         f".include {header}",
@@ -131,14 +135,14 @@ def crossing_deck(header, netlist, unit, vdd, states, phase_ps, launch_ps, other
         "* OTHER SEGMENT STAND-IN",
         "* Node C of a segment as the shared lines see it: its driver, nine units, the tap inverter and wire.",
         f".subckt crossing_node drive node {bus('bank')} fine vdd vss",
-        "Ndrivep node drive vdd vdd pmos_lvt l=20n nfin=4",
-        "Ndriven node drive vss vss nmos_lvt l=20n nfin=4",
+        f"Ndrivep node drive vdd vdd pmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Ndriven node drive vss vss nmos_lvt l=20n nfin=4 {lf.junctions(4)}",
     ]
     lines += [f"Nunit{k} bank{k} node bank{k} vss {unit}" for k in range(8)]
     lines += [
         f"Nunitfine fine node fine vss {unit}",
-        "Ntapp vdd node vdd vdd pmos_lvt l=20n nfin=6",
-        "Ntapn vss node vss vss nmos_lvt l=20n nfin=6",
+        f"Ntapp vdd node vdd vdd pmos_lvt l=20n nfin=6 {lf.junctions(6)}",
+        f"Ntapn vss node vss vss nmos_lvt l=20n nfin=6 {lf.junctions(6)}",
         "cwire node vss {0.15f*wire_scale*cap_scale}",
         ".ends",
         "",
@@ -152,10 +156,10 @@ def crossing_deck(header, netlist, unit, vdd, states, phase_ps, launch_ps, other
         "* SEGMENT AND THE NEXT SEGMENT INPUT",
         f"xdut in out {bus('sel')} {bus('selb')}",
         f"+ {bus('bank')} fine vdd 0 cestrel_segment",
-        "Nnextp nexta out vdd vdd pmos_lvt l=20n nfin=4",
-        "Nnextn nexta out 0 0 nmos_lvt l=20n nfin=4",
-        "Nnext2p nextb nexta vdd vdd pmos_lvt l=20n nfin=4",
-        "Nnext2n nextb nexta 0 0 nmos_lvt l=20n nfin=4",
+        f"Nnextp nexta out vdd vdd pmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Nnextn nexta out 0 0 nmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Nnext2p nextb nexta vdd vdd pmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Nnext2n nextb nexta 0 0 nmos_lvt l=20n nfin=4 {lf.junctions(4)}",
         "cnexta nexta 0 {0.15f*wire_scale*cap_scale}",
         "cnextb nextb 0 {0.15f*wire_scale*cap_scale}",
         "",
@@ -172,12 +176,15 @@ def crossing_deck(header, netlist, unit, vdd, states, phase_ps, launch_ps, other
     lines += [
         "",
         "* CODE BUFFER",
-        "* CKDIV starts high, so its first falling edge loads the starting state.",
+        "* CKDIV starts high, where the dynamic flops hold, so they start from the first state and",
+        "* the fine line's rail driver does not fight the DAC at the operating point. The first",
+        "* falling edge loads the same state.",
         f"vckdiv ckdivs 0 pulse({{vdd}} 0 {phase_ps:.2f}p {CKDIV_EDGE_PS:g}p {CKDIV_EDGE_PS:g}p "
         f"{period_ps / 2 - CKDIV_EDGE_PS:g}p {period_ps:g}p)",
         "rckdiv ckdivs ckdiv 200",
         f"xbuf ckdiv {bus('c')} {bus('b')} fon foff",
         f"+ {bus('sel')} {bus('selb')} {bus('bank')} fine vdd 0 cestrel_codebuf",
+        ".ic " + " ".join(hold),
         "",
         "* DAC",
         "xdac d0 d1 d2 d3 fvf fine vdd 0 cestrel_dac",
@@ -328,8 +335,9 @@ def calibrate(folder, header, netlist, unit, vdd, state, step="1p"):
 
 def crossing_run(folder, name, header, netlist, unit, vdd, states, timing, bank_offsets_ps, step="1p"):
     """Run one crossing deck through the given logic states and return its edges and the
-    first rising CKDIV edge. The run ends 1 ns after the last falling CKDIV edge, once the
-    slowest step (vfine taking the line over from a rail) has settled."""
+    first rising CKDIV edge, after which the logic moves to the second state. The run ends
+    1 ns after the last falling CKDIV edge, once the slowest step (vfine taking the line over
+    from a rail) has settled."""
     phase = timing["phase"]
     stop = phase + (len(states) - 1) * CKDIV_PS + 1000.0
     lines = crossing_deck(header, netlist, unit, vdd, states, phase, timing["launch"], timing["others"],
@@ -349,10 +357,10 @@ def crossing_timing(calibration):
 
 def swap_search(folder, header, netlist, unit, vdd, exchange, timing, offsets_ps, step="1p"):
     """Largest jump through each bank exchange of a crossing sequence alone, with CKDIV moved by
-    each offset from the phase that centres the line transitions on node C. Each deck loads
-    the state ahead of the exchange and exchanges on its second falling CKDIV edge. The fine
-    line sits on a rail and vfine is open in both states, so CKDIV runs at 1.33 GHz here to
-    keep the decks short. Returns {offset: {"up": (jump, time, polarity), "down": ...}}."""
+    each offset from the phase that centres the line transitions on node C. Each deck starts
+    in the state ahead of the exchange and exchanges on its second falling CKDIV edge. The fine
+    line sits on a rail and vfine is open in both states, so CKDIV runs at 2 GHz here to keep
+    the decks short. Returns {offset: {"up": (jump, time, polarity), "down": ...}}."""
     swaps = [k for k in range(1, len(exchange)) if exchange[k]["bank"] != exchange[k - 1]["bank"]]
     if len(swaps) != 2 or exchange[swaps[0]]["bank"] < exchange[swaps[0] - 1]["bank"]:
         raise lf.LineError("the logic did not exchange a bank unit up and then down")
@@ -360,7 +368,7 @@ def swap_search(folder, header, netlist, unit, vdd, exchange, timing, offsets_ps
     for offset in offsets_ps:
         phase = timing["phase"] + offset
         phase = phase if phase >= 20.0 else phase + CLOCK_PS
-        stop = phase + SWAP_PERIOD_PS + 600.0
+        stop = phase + SWAP_PERIOD_PS + SWAP_TAIL_PS
         results[offset] = {}
         for name, swap, skew in (("up", swaps[0], -SKEW_PS), ("down", swaps[1], SKEW_PS)):
             lines = crossing_deck(header, netlist, unit, vdd, exchange[swap - 1:swap + 1], phase, timing["launch"],
@@ -385,11 +393,32 @@ def worst_swap(search):
     return worst
 
 
+def peak_search(measure, grid):
+    """Worst exchange over the offsets of grid, which measure(offset) runs and returns as
+    {"up": ..., "down": ...}. The inner offsets run first, and the search moves out one offset
+    at a time while the worst jump lies at an end of what has run, so it stops at a peak or
+    at an end of the grid. Returns the results of the offsets run."""
+    if len(grid) < 3:
+        raise lf.LineError("the exchange search needs at least three offsets")
+    low, high = 1, len(grid) - 2
+    results = {offset: measure(offset) for offset in grid[low:high + 1]}
+    while True:
+        worst = grid.index(worst_swap(results)[0])
+        if worst == low and low > 0:
+            low -= 1
+            results[grid[low]] = measure(grid[low])
+        elif worst == high and high < len(grid) - 1:
+            high += 1
+            results[grid[high]] = measure(grid[high])
+        else:
+            return results
+
+
 def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, dac_step_ps, step="1p",
                   unit=None):
     """Largest delay jump per edge of one segment through a bank crossing up and down between
-    f = 16 bank + 15 and 16 (bank + 1), through each bank exchange alone at five update phases
-    from 45 to 5 ps ahead of node C, and through the DAC move from 7 to 8 and back inside the
+    f = 16 bank + 15 and 16 (bank + 1), through each bank exchange alone at the worst of the
+    update phases from 45 to 5 ps ahead of node C (see peak_search), and through the DAC move from 7 to 8 and back inside the
     same bank. The bank inputs lead FON and FOFF by 30 ps in the upward crossing and trail
     them in the downward one. crossing_step_ps and dac_step_ps are the local fine steps at
     those codes. Returns, for "exchange" (the whole crossing at the centred phase), "swap"
@@ -403,12 +432,12 @@ def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, 
         unit = lf.unit_device(lf.cell_text(pathlib.Path(netlist)))
     low = lf.DAC_CODES * bank + lf.DAC_CODES - 1
     middle = lf.DAC_CODES * bank + lf.DAC_CODES // 2 - 1
-    exchange = track_states(coarse, low, ".u....d....", folder)
-    if exchange[-1]["fine"] != low or exchange[6]["fine"] != low + 1:
+    exchange = track_states(coarse, low, "u....d....", folder)
+    if exchange[-1]["fine"] != low or exchange[5]["fine"] != low + 1:
         raise lf.LineError("the logic did not cross the bank boundary and back")
-    offsets = [-SKEW_PS if k <= 6 else SKEW_PS for k in range(len(exchange))]
-    dac = track_states(coarse, middle, ".ud", folder)
-    if [s["fine"] for s in dac] != [middle, middle, middle + 1, middle]:
+    offsets = [-SKEW_PS if k <= 5 else SKEW_PS for k in range(len(exchange))]
+    dac = track_states(coarse, middle, "ud", folder)
+    if [s["fine"] for s in dac] != [middle, middle + 1, middle]:
         raise lf.LineError("the logic did not move the DAC from 7 to 8 and back")
 
     timing = crossing_timing(calibrate(folder, header, netlist, unit, vdd, exchange[0], step))
@@ -417,11 +446,12 @@ def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, 
                                              ("dac", dac, [0.0] * len(dac), dac_step_ps)):
         edges, first = crossing_run(folder, f"crossing_{name}", header, netlist, unit, vdd, states, timing,
                                     offsets, step)
-        jump, time, polarity = largest_jump(edges, first + CKDIV_PS / 2, float("inf"))
+        jump, time, polarity = largest_jump(edges, first - CLOCK_PS, float("inf"))
         results[name] = {"jump_ps": jump, "time_ps": time, "polarity": polarity,
                          "steps": jump_in_steps(jump, fine_step), "extra_ps": max(0.0, abs(jump) - fine_step)}
 
-    search = swap_search(folder, header, netlist, unit, vdd, exchange, timing, SWAP_OFFSETS_PS, step)
+    search = peak_search(lambda offset: swap_search(folder, header, netlist, unit, vdd, exchange, timing,
+                                                    [offset], step)[offset], SWAP_OFFSETS_PS)
     offset, direction = worst_swap(search)
     jump, time, polarity = search[offset][direction]
     results["swap"] = {"jump_ps": jump, "time_ps": time, "polarity": polarity, "offset_ps": offset,
@@ -458,7 +488,7 @@ def main():
     header = pathlib.Path(args.header).resolve()
     netlist = pathlib.Path(args.netlist).resolve()
     unit = lf.unit_device(lf.cell_text(netlist))
-    exchange = track_states(0, 63, ".u....d....", args.out)
+    exchange = track_states(0, 63, "u....d....", args.out)
     timing = crossing_timing(calibrate(args.out, header, netlist, unit, args.vdd, exchange[0]))
     offsets = [float(x) for x in args.offsets.split(",")]
     for offset, jumps in swap_search(args.out, header, netlist, unit, args.vdd, exchange, timing, offsets).items():

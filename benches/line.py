@@ -3,6 +3,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -11,42 +12,54 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import crossing  # noqa: E402
 import linefigures as lf  # noqa: E402
 
-EDGE_PS = 20            # drive edge after the operating point
-BUFFER_EDGE_PS = 300    # drive edge when the code buffer loads its code first
+EDGE_PS = 1             # drive edge after the operating point
+REACH_PS = 400          # run of the first code, longer than any delay at any corner
+STEP_BOUND_PS = 0.5     # largest delay step per code that a run's length allows for
+MARGIN_PS = 2           # run length beyond the delay expected at most
+TAP_MARGIN_PS = 5       # the same for a tap timed only by its node in the first run
 OTHER_SEGMENTS = 4
+LOGIC_OHMS = 200
 CROSSING_TAP = 0
 CROSSING_BANK = 3       # f = 63 to 64, and the DAC move from 7 to 8 at f = 55 to 56
 CROSSING_STEP = "1p"    # halving it moved no crossing jump by more than 0.004 ps
-STAND_IN = "1k"
 SETTLED = 0.02          # line within 2% of its rail at the drive edge
-NODE_SETTLED = 0.002    # loaded node within 0.2% of VDD at the drive edge
+NODE_SETTLED = 0.002    # node C within 0.2% of VDD at the drive edge
+FINE_SETTLED = 0.002    # fine line within 0.2% of VDD of vfine, so its rail driver is off
+LEVELS = ([f"bank{k}" for k in range(8)] + ["fine", "xdut.c", "xdac.vfine"])
 
 
 def bus(name):
     return " ".join(f"{name}{k}" for k in range(8))
 
 
-def netlist_part(cells, with_buffer):
-    edge = BUFFER_EDGE_PS if with_buffer else EDGE_PS
+def held_state(tap, f):
+    """Flop state of the code buffer that holds a code: bank units on and the fine line on its rail."""
+    state = lf.line_state(tap, f)
+    return state["units"], state["fine"] == "on"
+
+
+def netlist_part(header, netlist, cells, vdd, held):
+    units, on_rail = held
+    unit = lf.unit_device(cells)
     lines = [
         "line bench",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".options klu noinit",
+        f".include {header}",
+        f".include {netlist}",
+        ".options klu noinit rshunt=1e10",
         "",
         "* SUPPLY AND DRIVE",
         "vdd vdd 0 {vdd}",
-        f"vck ck 0 pulse(0 {{vdd}} {edge}p 15p 15p 1n 2n)",
+        f"vck ck 0 pulse(0 {{vdd}} {EDGE_PS}p 15p 15p 1n 2n)",
         "rck ck ckr 50",
         "xdrive ckr in vdd 0 cestrel_fanout",
         "",
         "* SEGMENT AND THE NEXT SEGMENT INPUT",
         f"xdut in out {bus('sel')} {bus('selb')}",
         f"+ {bus('bank')} fine vdd 0 cestrel_segment",
-        "Nnextp nexta out vdd vdd pmos_lvt l=20n nfin=4",
-        "Nnextn nexta out 0 0 nmos_lvt l=20n nfin=4",
-        "Nnext2p nextb nexta vdd vdd pmos_lvt l=20n nfin=4",
-        "Nnext2n nextb nexta 0 0 nmos_lvt l=20n nfin=4",
+        f"Nnextp nexta out vdd vdd pmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Nnextn nexta out 0 0 nmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Nnext2p nextb nexta vdd vdd pmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Nnext2n nextb nexta 0 0 nmos_lvt l=20n nfin=4 {lf.junctions(4)}",
         "cnexta nexta 0 {0.15f*wire_scale*cap_scale}",
         "cnextb nextb 0 {0.15f*wire_scale*cap_scale}",
         "* In the master the segment's input and output nets also carry the wire estimates of",
@@ -54,110 +67,164 @@ def netlist_part(cells, with_buffer):
         "cwirein in 0 {0.15f*wire_scale*cap_scale}",
         "cwireout out 0 {0.3f*wire_scale*cap_scale}",
         "",
-        "* DAC",
+        "* CODE BUFFER AND DAC",
+        "vckdiv ckdivs 0 {vdd}",
+        f"rckdiv ckdivs ckdiv {LOGIC_OHMS}",
+        f"xbuf ckdiv {bus('c')} {bus('b')} fon foff",
+        f"+ {bus('sel')} {bus('selb')} {bus('bank')} fine vdd 0 cestrel_codebuf",
         "xdac d0 d1 d2 d3 fvf fine vdd 0 cestrel_dac",
+        "",
+        "* LOGIC OUTPUTS",
     ]
-    for bit in range(4):
-        lines += [f"vd{bit} d{bit}s 0 0", f"rd{bit} d{bit}s d{bit} {STAND_IN}"]
-    lines += ["vfvf fvfs 0 0", f"rfvf fvfs fvf {STAND_IN}"]
+    for name in [f"c{k}" for k in range(8)] + [f"b{k}" for k in range(8)] + ["fon", "foff"] \
+            + [f"d{k}" for k in range(4)] + ["fvf"]:
+        lines += [f"v{name} {name}s 0 0", f"r{name} {name}s {name} {LOGIC_OHMS}"]
 
-    if with_buffer:
-        # The buffer's flops are dynamic and have no DC state, so each run starts with CKDIV
-        # high and loads the code on a falling edge well ahead of the drive edge.
-        # The flop nodes float at the operating point, and at ss and -40 C the run diverged from
-        # there, so every node gets 10 Gohm to ground as in the codebuf bench.
-        lines += ["", "* CODE BUFFER", ".options rshunt=1e10",
-                  "vckdiv ckdivs 0 pwl(0 {vdd} 2p {vdd} 17p 0)", "rckdiv ckdivs ckdiv 50",
-                  f"xbuf ckdiv {bus('c')} {bus('b')} fon foff",
-                  f"+ {bus('sel')} {bus('selb')} {bus('bank')} fine vdd 0 cestrel_codebuf"]
-        for name in [f"c{k}" for k in range(8)] + [f"b{k}" for k in range(8)] + ["fon", "foff"]:
-            lines += [f"v{name} {name}s 0 0", f"r{name} {name}s {name} {STAND_IN}"]
-    else:
-        # Sources behind 1 kohm stand in for the code buffer. The fine line's rail driver is
-        # opened by raising its resistor, in place of the buffer's high-impedance state.
-        lines += ["", "* CODE BUFFER STAND-IN"]
-        for k in range(8):
-            lines += [f"vsel{k} sel{k}s 0 0", f"rsel{k} sel{k}s sel{k} {STAND_IN}",
-                      f"vselb{k} selb{k}s 0 0", f"rselb{k} selb{k}s selb{k} {STAND_IN}",
-                      f"vbank{k} bank{k}s 0 0", f"rbank{k} bank{k}s bank{k} {STAND_IN}"]
-        lines += ["vfon fons 0 0", "rfon fons fine 1e12"]
+    # The flops are dynamic, so an operating point alone leaves them in no state, and the fine
+    # line's rail driver then fights the DAC for about a nanosecond. CKDIV stays high, where the
+    # flops hold, and the held nodes start from the state of the deck's codes instead.
+    hold = [f"v(xbuf.bank{k}_hold)={0 if k < units else vdd:g}" for k in range(8)]
+    hold += [f"v(xbuf.fon_hold)={0 if on_rail else vdd:g}", "v(xbuf.foff_hold)=0"]
+    lines += ["", "* HELD CODE", ".ic " + " ".join(hold)]
 
     # The other four segments hang their units on the same lines. Their delay nodes are held
     # high, the state ahead of the measured edge, so the lines carry the full inverted load.
-    unit = lf.unit_device(cells)
     lines += ["", "* OTHER SEGMENTS"]
     lines += [f"Nother{k} bank{k} vdd bank{k} 0 {unit} m={OTHER_SEGMENTS}" for k in range(8)]
     lines.append(f"Notherfine fine vdd fine 0 {unit} m={OTHER_SEGMENTS}")
     return lines
 
 
-def control_part(codes, vdd, with_buffer, step, windows):
+def control_part(codes, vdd, step, stops, first=False):
+    """Runs of the codes, each from its own operating point to its stop time in ps. The first
+    run also times the input and every tap of the chain."""
     half = vdd / 2
     lines = [".control"]
     for tap, f in codes:
         state = lf.line_state(tap, f)
         on_rail = state["fine"] == "on"
-        if with_buffer:
-            # rails only: the fine line sits on the off rail below the top code
-            for k in range(8):
-                lines.append(f"alter vc{k} dc={vdd if k == tap else 0}")
-                lines.append(f"alter vb{k} dc={vdd if k < state['units'] else 0}")
-            lines.append(f"alter vfon dc={vdd if on_rail else 0}")
-            lines.append(f"alter vfoff dc={0 if on_rail else vdd}")
-            if state["dac"] and not on_rail:
-                raise lf.LineError(f"code {tap}/{f} needs the DAC, which the buffer pass leaves open")
-        else:
-            word = lf.gray(state["dac"])
-            for bit in range(4):
-                lines.append(f"alter vd{bit} dc={vdd if word >> bit & 1 else 0}")
-            lines.append(f"alter vfvf dc={0 if on_rail else vdd}")
-            for k in range(8):
-                lines.append(f"alter vsel{k} dc={vdd if k == tap else 0}")
-                lines.append(f"alter vselb{k} dc={0 if k == tap else vdd}")
-                lines.append(f"alter vbank{k} dc={0 if k < state['units'] else vdd}")
-            lines.append(f"alter rfon {STAND_IN if on_rail else '1e12'}")
-        lines.append(f"tran {step} {windows[tap]:.0f}p")
+        word = lf.gray(state["dac"])
+        for k in range(8):
+            lines.append(f"alter vc{k} dc={vdd if k == tap else 0}")
+            lines.append(f"alter vb{k} dc={vdd if k < state['units'] else 0}")
+        lines.append(f"alter vfon dc={vdd if on_rail else 0}")
+        lines.append("alter vfoff dc=0")
+        for bit in range(4):
+            lines.append(f"alter vd{bit} dc={vdd if word >> bit & 1 else 0}")
+        lines.append(f"alter vfvf dc={0 if on_rail else vdd}")
+
+        lines.append(f"tran {step} {stops[(tap, f)]:.1f}p")
         lines.append(f"meas tran d_{tap}_{f} trig v(in) val={half} rise=1 targ v(out) val={half} rise=1")
-        if with_buffer:
-            # Units turned on while C is high pull C down through their channels, and its slow
-            # return would shorten the delay, so C is checked as well as the lines.
-            for k in range(8):
-                lines.append(f"meas tran l_{tap}_{f}_{k} find v(bank{k}) at={BUFFER_EDGE_PS}p")
-            lines.append(f"meas tran l_{tap}_{f}_8 find v(fine) at={BUFFER_EDGE_PS}p")
-            lines.append(f"meas tran l_{tap}_{f}_9 find v(xdut.c) at={BUFFER_EDGE_PS}p")
+        for index, node in enumerate(LEVELS):
+            lines.append(f"meas tran l_{tap}_{f}_{index} find v({node}) at={EDGE_PS}p")
+        if first:
+            lines.append(f"meas tran reach_in when v(in)={half} rise=1")
+            lines += [f"meas tran reach_{k} when v(xdut.t{k})={half} rise=1" for k in range(lf.TAPS)]
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return lines
 
 
+def parse_reach(text):
+    """Input crossing and tap crossings of the first run, in ps."""
+    values = {}
+    for match in re.finditer(r"^reach_(in|\d)\s*=\s*(\S+)", text, re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2)) * 1e12
+        except ValueError:
+            raise lf.LineError(f"unreadable crossing {match.group(0).strip()}")
+    for name in ["in"] + [str(k) for k in range(lf.TAPS)]:
+        if name not in values or not 0 < values[name] < REACH_PS:
+            raise lf.LineError(f"first run: {name} crossing at {values.get(name)} ps")
+    return values["in"], [values[str(k)] for k in range(lf.TAPS)]
+
+
+def delay_bound(tap, f, delays, first, taps):
+    """Largest delay that code tap/f can have, in ps, from the codes measured so far: the nearest
+    code below it at the same tap, grown as much as a swept tap grew between the same codes
+    (or by STEP_BOUND_PS a code), else the first run moved along the chain of taps."""
+    below = [code for code in delays if code[0] == tap and code[1] <= f]
+    if below:
+        base = max(below)
+        growth = [delays[(sweep_tap, f)] - delays[(sweep_tap, base[1])] for sweep_tap in lf.SWEPT_TAPS
+                  if sweep_tap != tap and (sweep_tap, f) in delays and (sweep_tap, base[1]) in delays]
+        grown = max(growth) if growth else (f - base[1]) * STEP_BOUND_PS
+        return delays[base] + max(grown, 0.0) + MARGIN_PS
+    code, delay = first
+    if f < code[1]:
+        raise lf.LineError(f"code {tap}/{f} lies below the first run {code[0]}/{code[1]}")
+    return delay - (taps[code[0]] - taps[tap]) + (f - code[1]) * STEP_BOUND_PS + TAP_MARGIN_PS
+
+
 def check_settled(text, codes, vdd):
+    """Lines, node C and the fine line at the drive edge must hold the code, with the fine line
+    on vfine unless the code puts it on the on rail."""
     levels = {}
-    for match in re.finditer(r"^l_(\d+)_(\d+)_(\d)\s*=\s*(\S+)", text, re.MULTILINE):
-        levels[tuple(int(match.group(k)) for k in (1, 2, 3))] = float(match.group(4))
+    for match in re.finditer(r"^l_(\d+)_(\d+)_(\d+)\s*=\s*(\S+)", text, re.MULTILINE):
+        try:
+            levels[tuple(int(match.group(k)) for k in (1, 2, 3))] = float(match.group(4))
+        except ValueError:
+            raise lf.LineError(f"unreadable level {match.group(0).strip()}")
     for tap, f in codes:
+        measured = [levels.get((tap, f, index)) for index in range(len(LEVELS))]
+        if None in measured:
+            raise lf.LineError(f"code {tap}/{f}: net {LEVELS[measured.index(None)]} not measured")
         state = lf.line_state(tap, f)
-        targets = [0.0 if k < state["units"] else vdd for k in range(8)]
-        targets.append(0.0 if state["fine"] == "on" else vdd)
-        targets.append(vdd)
-        for line, target in enumerate(targets):
-            level = levels.get((tap, f, line))
-            limit = (NODE_SETTLED if line == 9 else SETTLED) * vdd
-            if level is None or abs(level - target) > limit:
-                raise lf.LineError(f"code {tap}/{f}: net {line} at {level} V, not settled to {target} V")
+        vfine = measured[-1]
+        targets = [(0.0 if k < state["units"] else vdd, SETTLED) for k in range(8)]
+        targets.append((0.0, SETTLED) if state["fine"] == "on" else (vfine, FINE_SETTLED))
+        targets.append((vdd, NODE_SETTLED))
+        for node, level, (target, share) in zip(LEVELS, measured, targets):
+            if abs(level - target) > share * vdd:
+                raise lf.LineError(f"code {tap}/{f}: {node} at {level:.4f} V, not {target:.4f} V")
 
 
-def simulate(name, head, codes, vdd, with_buffer, step, windows, folder):
+def simulate(name, head, codes, vdd, step, stops, folder, first=False):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text("\n".join(head + control_part(codes, vdd, with_buffer, step, windows)) + "\n")
+    deck.write_text("\n".join(head + control_part(codes, vdd, step, stops, first)) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
         raise lf.LineError(f"ngspice exited with {result.returncode}, see {log}")
     delays = lf.parse_delays(text, codes)
-    if with_buffer:
-        check_settled(text, codes, vdd)
+    check_settled(text, codes, vdd)
+    return delays, text
+
+
+def deck_order(codes):
+    """Codes in decks of one held state each: the swept taps through every state first, then
+    the other taps, so that every run's length can be bounded from codes already measured."""
+    decks = []
+    for swept in (True, False):
+        groups = {}
+        for code in codes:
+            if (code[0] in lf.SWEPT_TAPS) == swept:
+                groups.setdefault(held_state(*code), []).append(code)
+        decks += [(held, sorted(members)) for held, members in sorted(groups.items())]
+    return decks
+
+
+def sweep(codes, cells, vdd, step, folder):
+    """Delays of the codes. The first code, the lowest of the highest tap, runs long and times
+    the chain, and every later run stops a few ps after the latest edge its code can have."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    start = min(codes, key=lambda code: (-code[0], code[1]))
+    head = netlist_part(header, netlist, cells, vdd, held_state(*start))
+    delays, text = simulate("sweep_first", head, [start], vdd, step, {start: REACH_PS}, folder, first=True)
+    reach_in, taps = parse_reach(text)
+    first = (start, delays[start])
+
+    for index, (held, members) in enumerate(deck_order(codes)):
+        members = [code for code in members if code not in delays]
+        if not members:
+            continue
+        stops = {code: reach_in + delay_bound(*code, delays, first, taps) for code in members}
+        head = netlist_part(header, netlist, cells, vdd, held)
+        units, on_rail = held
+        name = f"sweep_{index:02d}_{units}{'_on' if on_rail else ''}"
+        delays.update(simulate(name, head, members, vdd, step, stops, folder)[0])
     return delays
 
 
@@ -168,9 +235,15 @@ def write_table(path, delays):
             table.write(f"{tap},{f},{delays[(tap, f)]:.4f}\n")
 
 
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--step", default="0.5p", help="transient step")
+    parser.add_argument("--step", default="1p", help="transient step")
     parser.add_argument("--tap", type=int, default=0, help="coarse setting for --codes")
     parser.add_argument("--codes", help="fine codes F1-F2 at --tap only, delays to stderr")
     args = parser.parse_args()
@@ -178,7 +251,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     cells = lf.cell_text(pathlib.Path(os.environ["SIGNOFF_NETLIST"]))
-    with_buffer = re.search(r"^\.subckt\s+cestrel_codebuf\s", cells, re.MULTILINE | re.IGNORECASE) is not None
+    if not re.search(r"^\.subckt\s+cestrel_codebuf\s", cells, re.MULTILINE | re.IGNORECASE):
+        raise lf.LineError("no cestrel_codebuf in the netlist, so the code lines cannot be driven")
     osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
     start = time.time()
@@ -188,37 +262,14 @@ def main():
         low, high = (int(x) for x in args.codes.split("-"))
         codes = [(args.tap, f) for f in range(low, high + 1)]
 
-    # ENDS OF EVERY COARSE SETTING
-    # Each run stops shortly after the output edge. The ends are measured first in a long
-    # window and bound the window of every code in between.
-    head = netlist_part(cells, False)
-    ends = sorted({(tap, f) for tap, _ in codes for f in (0, lf.RAIL)})
-    wide = {tap: EDGE_PS + 600 for tap in range(lf.TAPS)}
-    delays = simulate("ends", head, ends, vdd, False, args.step, wide, folder)
-
-    # FINE SWEEP
-    # The sweep drives the lines from the stand-in even when the code buffer is present. At the
-    # operating point the buffer's fine-line driver is in no defined state and fights the DAC,
-    # so vfine would need about a nanosecond to recover in every run.
-    windows = {tap: EDGE_PS + 40 + 1.1 * delays[(tap, lf.RAIL)] for tap, _ in ends}
-    rest = [code for code in codes if code not in delays]
-    if rest:
-        delays.update(simulate("sweep", head, rest, vdd, False, args.step, windows, folder))
+    # FINE SWEEP AND THE ENDS OF EVERY COARSE SETTING
+    delays = sweep(codes, cells, vdd, args.step, folder)
     write_table(folder / "line_delays.csv", delays)
     if args.codes:
         for tap, f in sorted(delays):
             print(f"line: tap {tap} f {f} delay {delays[(tap, f)]:.4f} ps", file=sys.stderr)
         return 0
-
-    # CODE BUFFER ON EVERY LINE
-    # Rail codes only (f = 0, 128 and 144 at every tap). These give the delay range and the
-    # bank over coarse ratio, the sweep gives the steps.
-    if not with_buffer:
-        raise lf.LineError("no cestrel_codebuf in the netlist, so neither the rail codes nor the crossing can run")
-    head = netlist_part(cells, True)
-    windows = {tap: BUFFER_EDGE_PS + 40 + 1.1 * delays[(tap, lf.RAIL)] for tap in range(lf.TAPS)}
-    driven = simulate("buffer", head, lf.buffer_codes(), vdd, True, args.step, windows, folder)
-    write_table(folder / "line_buffer_delays.csv", driven)
+    swept = time.time()
 
     # BANK CROSSING
     # The local fine steps come from the sweep at the same tap, so a crossing that loses a
@@ -238,11 +289,13 @@ def main():
     print(f"line: worst exchange {swap['direction']} with CKDIV {swap['offset_ps']:+.0f} ps from the centred phase",
           file=sys.stderr)
 
-    print(f"line: {len(delays) + len(driven)} codes and the crossing in {time.time() - start:.0f} s", file=sys.stderr)
-    for text in lf.format_figures(lf.figures(delays, driven)):
+    print(f"line: {len(delays)} codes in {swept - start:.0f} s and the crossing in {time.time() - swept:.0f} s",
+          file=sys.stderr)
+    for text in lf.format_figures(lf.figures(delays)):
         print(text)
     for name, value in crossing.figures(results).items():
         print(f"{name} = {value:.4f}")
+    print(f"bench_cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -36,6 +36,13 @@ def unit_device(cells):
     raise LineError("no bank unit on BANK0 in cestrel_segment")
 
 
+def junctions(nfin):
+    """Junction areas and perimeters of a device of nfin fins, as the netlisted cells carry them."""
+    area = f"{{{nfin}*7.29e-16}}"
+    perimeter = f"{{{nfin}*2.7e-08+5.4e-08}}"
+    return f"asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+
+
 def gray(code):
     return code ^ (code >> 1)
 
@@ -48,10 +55,6 @@ def sweep_codes():
         else:
             codes += [(tap, f) for f in (0, BANK_TOP, RAIL)]
     return codes
-
-
-def buffer_codes():
-    return [(tap, f) for tap in range(TAPS) for f in (0, BANK_TOP, RAIL)]
 
 
 def line_state(tap, f):
@@ -86,41 +89,38 @@ def parse_delays(text, codes):
     return delays
 
 
-def figures(delays, driven=None):
-    """The five line figures. With a code-buffer pass (driven), the end codes come from it."""
-    ends = delays if driven is None else driven
-
-    def delay(table, tap, f):
-        if (tap, f) not in table:
+def figures(delays):
+    """The five line figures."""
+    def delay(tap, f):
+        if (tap, f) not in delays:
             raise LineError(f"code {tap}/{f} not measured")
-        return table[(tap, f)]
+        return delays[(tap, f)]
 
     # coarse steps against the bank range at the setting below
     ratios = []
     for tap in range(TAPS - 1):
-        step = delay(ends, tap + 1, 0) - delay(ends, tap, 0)
+        step = delay(tap + 1, 0) - delay(tap, 0)
         if step <= 0:
             raise LineError(f"coarse step {tap} to {tap + 1} is not positive ({step:.3f} ps)")
-        ratios.append((delay(ends, tap, BANK_TOP) - delay(ends, tap, 0)) / step)
+        ratios.append((delay(tap, BANK_TOP) - delay(tap, 0)) / step)
 
     # single-code steps of the full sweeps
     lsb = 0.0
     for tap in SWEPT_TAPS:
         for f in range(RAIL):
-            lsb = max(lsb, abs(delay(delays, tap, f + 1) - delay(delays, tap, f)))
+            lsb = max(lsb, abs(delay(tap, f + 1) - delay(tap, f)))
 
     # every measured pair of neighbouring codes within one coarse setting
     falls = 0
-    for table in [delays] + ([driven] if driven is not None else []):
-        for tap in range(TAPS):
-            measured = sorted(f for (t, f) in table if t == tap)
-            for low, high in zip(measured, measured[1:]):
-                if table[(tap, high)] < table[(tap, low)]:
-                    falls += 1
+    for tap in range(TAPS):
+        measured = sorted(f for (t, f) in delays if t == tap)
+        for low, high in zip(measured, measured[1:]):
+            if delays[(tap, high)] < delays[(tap, low)]:
+                falls += 1
 
     return {
-        "seg_delay_min_ps": delay(ends, 0, 0),
-        "seg_delay_max_ps": delay(ends, TAPS - 1, RAIL),
+        "seg_delay_min_ps": delay(0, 0),
+        "seg_delay_max_ps": delay(TAPS - 1, RAIL),
         "bank_over_coarse": min(ratios),
         "lsb_max_ps": lsb,
         "nonmonotonic_steps": falls,

@@ -73,6 +73,35 @@ class InputTest(unittest.TestCase):
         self.assertAlmostEqual(cx.update_phase(30.0, 54.0 + 70.0), 248.5)
 
 
+class DeckTest(unittest.TestCase):
+    def setUp(self):
+        states = cx.parse_track(TRACK, 3)
+        unit = "nmos_lvt l=128n nfin=4 " + lf.junctions(4)
+        self.deck = cx.crossing_deck("header.spice", "cells.spice", unit, 0.7, states, 50.0, 40.0, 60.0,
+                                     [0.0, -30.0, -30.0], 3000.0, [])
+
+    def test_junctions_on_every_device(self):
+        devices = [text for text in self.deck if text[:1] in ("N", "n")]
+        self.assertEqual(len(devices), 17)
+        for device in devices:
+            self.assertIn("asej=", device)
+            self.assertIn("pdej=", device)
+
+    def test_flops_start_in_the_first_state(self):
+        # bank 00000111 with the fine line on vfine: units 0 to 2 on, both rail drivers off
+        held = [text for text in self.deck if text.startswith(".ic ")]
+        self.assertEqual(len(held), 1)
+        self.assertIn("v(xbuf.bank2_hold)=0 v(xbuf.bank3_hold)=0.7", held[0])
+        self.assertIn("v(xbuf.fon_hold)=0.7 v(xbuf.foff_hold)=0", held[0])
+        states = cx.parse_track(TRACK, 3)
+        states[0] = dict(states[0], on=1, off=0)
+        deck = cx.crossing_deck("h", "c", "nmos_lvt", 0.7, states, 50.0, 40.0, 60.0, [0.0] * 3, 3000.0, [])
+        self.assertIn("v(xbuf.fon_hold)=0 v(xbuf.foff_hold)=0", [t for t in deck if t.startswith(".ic ")][0])
+        states[0] = dict(states[0], on=0, off=1)
+        deck = cx.crossing_deck("h", "c", "nmos_lvt", 0.7, states, 50.0, 40.0, 60.0, [0.0] * 3, 3000.0, [])
+        self.assertIn("v(xbuf.fon_hold)=0.7 v(xbuf.foff_hold)=0.7", [t for t in deck if t.startswith(".ic ")][0])
+
+
 class EdgeTest(unittest.TestCase):
     def test_known_edges(self):
         edges = cx.parse_edges(edge_text(steady(60.0), steady(61.0, start=225.0)))
@@ -170,6 +199,35 @@ class SwapTest(unittest.TestCase):
             cx.worst_swap({-30.0: {"up": (0.3, 850.0, "r")}})
         with self.assertRaises(lf.LineError):
             cx.worst_swap({})
+
+
+class PeakSearchTest(unittest.TestCase):
+    GRID = (-45.0, -35.0, -25.0, -15.0, -5.0)
+
+    def search(self, sizes):
+        runs = []
+
+        def measure(offset):
+            runs.append(offset)
+            return {"up": (sizes[offset], 850.0, "r"), "down": (-sizes[offset] / 2, 850.0, "f")}
+        results = cx.peak_search(measure, self.GRID)
+        return cx.worst_swap(results), sorted(runs)
+
+    def test_inner_peak_runs_three(self):
+        sizes = {-45.0: 0.3, -35.0: 0.5, -25.0: 0.9, -15.0: 0.6, -5.0: 1.5}
+        self.assertEqual(self.search(sizes), ((-25.0, "up"), [-35.0, -25.0, -15.0]))
+
+    def test_peak_at_either_end(self):
+        sizes = {-45.0: 0.3, -35.0: 0.5, -25.0: 0.6, -15.0: 0.9, -5.0: 0.2}
+        self.assertEqual(self.search(sizes), ((-15.0, "up"), [-35.0, -25.0, -15.0, -5.0]))
+        sizes = {-45.0: 1.1, -35.0: 0.9, -25.0: 0.6, -15.0: 0.5, -5.0: 2.0}
+        self.assertEqual(self.search(sizes), ((-45.0, "up"), [-45.0, -35.0, -25.0, -15.0]))
+        sizes = {-45.0: 0.1, -35.0: 0.2, -25.0: 0.3, -15.0: 0.4, -5.0: 0.5}
+        self.assertEqual(self.search(sizes), ((-5.0, "up"), [-35.0, -25.0, -15.0, -5.0]))
+
+    def test_short_grid_fails(self):
+        with self.assertRaises(lf.LineError):
+            cx.peak_search(lambda offset: {}, (-25.0, -15.0))
 
 
 class FigureTest(unittest.TestCase):

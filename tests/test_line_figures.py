@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 import unittest
 
@@ -108,17 +109,6 @@ class FiguresTest(unittest.TestCase):
         with self.assertRaises(lf.LineError):
             lf.figures(delays)
 
-    def test_buffer_pass_gives_the_ends(self):
-        driven = {code: linear(*code) + 1.0 for code in lf.buffer_codes()}
-        driven[(6, 0)] += 0.5
-        values = lf.figures(self.delays, driven)
-        self.assertAlmostEqual(values["seg_delay_min_ps"], 51.0, places=6)
-        self.assertAlmostEqual(values["seg_delay_max_ps"], 156.6, places=6)
-        self.assertAlmostEqual(values["bank_over_coarse"], 0.15 * 128 / 12.5, places=6)
-        self.assertAlmostEqual(values["lsb_max_ps"], 0.15, places=6)
-        driven[(3, 144)] = driven[(3, 128)] - 0.1
-        self.assertEqual(lf.figures(self.delays, driven)["nonmonotonic_steps"], 1)
-
     def test_printed_form(self):
         printed = lf.format_figures(lf.figures(self.delays))
         self.assertEqual(printed[0], "seg_delay_min_ps = 50.000")
@@ -141,46 +131,155 @@ class CodeTest(unittest.TestCase):
         with self.assertRaises(lf.LineError):
             lf.line_state(0, 145)
 
-    def test_stand_in_levels(self):
-        text = "\n".join(line.control_part([(2, 17)], 0.7, False, "0.5p", {2: 200}))
-        self.assertIn("alter vsel2 dc=0.7", text)
-        self.assertIn("alter vselb2 dc=0", text)
-        self.assertIn("alter vbank0 dc=0\n", text)      # unit 0 on: line at VSS
-        self.assertIn("alter vbank1 dc=0.7", text)
+    def test_junctions(self):
+        self.assertEqual(lf.junctions(4), "asej={4*7.29e-16} adej={4*7.29e-16} "
+                                          "psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}")
+        self.assertIn("asej={6*7.29e-16}", lf.junctions(6))
+
+
+CELLS = """.subckt cestrel_segment IN OUT BANK0 FINE VDD VSS
+N9 BANK0 C BANK0 VSS nmos_lvt l=128n nfin=4 asej={ 4 * 7.29e-16 } adej={ 4 * 7.29e-16 } psej={ 4 * 2.7e-08 + 5.4e-08 } pdej={ 4 * 2.7e-08 + 5.4e-08 }
+.ends
+"""
+
+
+class DeckTest(unittest.TestCase):
+    def test_code_levels(self):
+        text = "\n".join(line.control_part([(2, 17)], 0.7, "1p", {(2, 17): 123.45}))
+        self.assertIn("alter vc2 dc=0.7", text)
+        self.assertIn("alter vc3 dc=0\n", text)
+        self.assertIn("alter vb0 dc=0.7", text)         # Bi = 1 turns unit i on
+        self.assertIn("alter vb1 dc=0\n", text)
         self.assertIn("alter vd0 dc=0.7", text)         # d = 1 is Gray 0001
         self.assertIn("alter vd1 dc=0\n", text)
-        self.assertIn("alter rfon 1e12", text)
+        self.assertIn("alter vfon dc=0\n", text)
+        self.assertIn("alter vfoff dc=0\n", text)
+        self.assertIn("alter vfvf dc=0.7", text)
+        self.assertIn("tran 1p 123.5p", text)
+        self.assertNotIn("reach_", text)
 
     def test_on_rail_code(self):
-        text = "\n".join(line.control_part([(7, 144)], 0.7, False, "0.5p", {7: 300}))
+        text = "\n".join(line.control_part([(7, 144)], 0.7, "1p", {(7, 144): 300}))
+        self.assertIn("alter vfon dc=0.7", text)
         self.assertIn("alter vfvf dc=0\n", text)
-        self.assertIn("alter rfon 1k", text)
-        self.assertIn("alter vbank7 dc=0\n", text)
+        self.assertIn("alter vb7 dc=0.7", text)
+
+    def test_held_state(self):
+        self.assertEqual(line.held_state(2, 17), (1, False))
+        self.assertEqual(line.held_state(0, 143), (8, False))
+        self.assertEqual(line.held_state(7, 144), (8, True))
+
+    def test_held_nodes(self):
+        deck = line.netlist_part("header.spice", "cells.spice", CELLS, 0.7, (3, False))
+        held = [text for text in deck if text.startswith(".ic ")]
+        self.assertEqual(len(held), 1)
+        self.assertIn("v(xbuf.bank2_hold)=0 v(xbuf.bank3_hold)=0.7", held[0])
+        self.assertIn("v(xbuf.fon_hold)=0.7 v(xbuf.foff_hold)=0", held[0])
+        deck = line.netlist_part("header.spice", "cells.spice", CELLS, 0.7, (8, True))
+        held = [text for text in deck if text.startswith(".ic ")][0]
+        self.assertIn("v(xbuf.bank7_hold)=0 ", held)
+        self.assertIn("v(xbuf.fon_hold)=0 ", held)
+
+    def test_junctions_on_every_device(self):
+        deck = line.netlist_part("header.spice", "cells.spice", CELLS, 0.7, (0, False))
+        devices = [text for text in deck if text[:1] in ("N", "n")]
+        self.assertEqual(len(devices), 13)
+        for device in devices:
+            self.assertIn("asej=", device)
+            self.assertIn("pdej=", device)
 
 
-class BufferPassTest(unittest.TestCase):
-    def test_buffer_levels(self):
-        text = "\n".join(line.control_part([(3, 128)], 0.7, True, "0.5p", {3: 300}))
-        self.assertIn("alter vc3 dc=0.7", text)
-        self.assertIn("alter vc2 dc=0\n", text)
-        self.assertIn("alter vb7 dc=0.7", text)         # Bi = 1 turns unit i on
-        self.assertIn("alter vfoff dc=0.7", text)
-        self.assertIn("alter vfon dc=0\n", text)
+class RunLengthTest(unittest.TestCase):
+    def setUp(self):
+        self.taps = [30.0 + 10.0 * k for k in range(8)]      # tap crossings of the first run
+        self.first = ((7, 0), 120.0)
 
-    def test_dac_code_refused(self):
+    def test_reach(self):
+        text = "reach_in            =  2.000000e-11\n" + "\n".join(
+            f"reach_{k}             =  {(30.0 + 10.0 * k) * 1e-12:.6e}" for k in range(8))
+        reach_in, taps = line.parse_reach(text)
+        self.assertAlmostEqual(reach_in, 20.0, places=6)
+        self.assertAlmostEqual(taps[7], 100.0, places=6)
         with self.assertRaises(lf.LineError):
-            line.control_part([(3, 5)], 0.7, True, "0.5p", {3: 300})
+            line.parse_reach(text.replace("reach_3 ", "reach_x "))
+        with self.assertRaises(lf.LineError):
+            line.parse_reach(text.replace("2.000000e-11", "2.00O000e-11"))
+        with self.assertRaises(lf.LineError):
+            line.parse_reach(text.replace("reach_in            =  2.000000e-11", "reach_in            =  -2.000000e-11"))
 
-    def test_settled_lines(self):
-        levels = [0.0] * 8 + [0.7, 0.7]
-        text = "\n".join(f"l_2_128_{k}            =  {v:.6e}" for k, v in enumerate(levels))
-        line.check_settled(text, [(2, 128)], 0.7)
+    def test_first_run_along_the_chain(self):
+        # tap 2 crosses 50 ps before tap 7, so code 2/0 is 70 ps, and each code may add 0.5 ps
+        self.assertAlmostEqual(line.delay_bound(2, 0, {}, self.first, self.taps), 70.0 + line.TAP_MARGIN_PS)
+        self.assertAlmostEqual(line.delay_bound(7, 10, {}, self.first, self.taps),
+                               120.0 + 10 * line.STEP_BOUND_PS + line.TAP_MARGIN_PS)
+
+    def test_nearest_code_below(self):
+        delays = {(0, 15): 50.0, (0, 3): 48.0, (0, 20): 51.0, (7, 15): 120.0}
+        self.assertAlmostEqual(line.delay_bound(0, 17, delays, self.first, self.taps),
+                               50.0 + 2 * line.STEP_BOUND_PS + line.MARGIN_PS)
+
+    def test_growth_of_a_swept_tap(self):
+        # tap 3 has only f = 0, and tap 0 grew by 21 ps and tap 7 by 22 ps up to f = 128
+        delays = {(3, 0): 80.0, (0, 0): 40.0, (0, 128): 61.0, (7, 0): 120.0, (7, 128): 142.0}
+        self.assertAlmostEqual(line.delay_bound(3, 128, delays, self.first, self.taps), 102.0 + line.MARGIN_PS)
+        delays[(0, 128)], delays[(7, 128)] = 62.0, 141.0
+        self.assertAlmostEqual(line.delay_bound(3, 128, delays, self.first, self.taps), 102.0 + line.MARGIN_PS)
+
+    def test_code_below_the_first_run_fails(self):
         with self.assertRaises(lf.LineError):
-            line.check_settled(text.replace("l_2_128_9            =  7.000000e-01", "l_2_128_9            =  6.960000e-01"), [(2, 128)], 0.7)
+            line.delay_bound(2, 3, {}, ((2, 10), 70.0), self.taps)
+
+    def test_deck_order(self):
+        decks = line.deck_order([(3, 144), (7, 17), (0, 0), (3, 0), (0, 144), (7, 0), (0, 16)])
+        self.assertEqual(decks, [((0, False), [(0, 0), (7, 0)]), ((1, False), [(0, 16), (7, 17)]),
+                                 ((8, True), [(0, 144)]), ((0, False), [(3, 0)]), ((8, True), [(3, 144)])])
+
+
+def levels_text(code, levels):
+    return "\n".join(f"l_{code[0]}_{code[1]}_{k}            =  {v:.6e}" for k, v in enumerate(levels))
+
+
+class SettledTest(unittest.TestCase):
+    # bank0 to bank7, fine, node C, vfine
+    def test_fine_on_vfine(self):
+        levels = [0.0] * 3 + [0.7] * 5 + [0.45, 0.7, 0.45]
+        text = levels_text((2, 60), levels)
+        line.check_settled(text, [(2, 60)], 0.7)
         with self.assertRaises(lf.LineError):
-            line.check_settled(text.replace("l_2_128_5            =  0.000000e+00", "l_2_128_5            =  4.000000e-02"), [(2, 128)], 0.7)
+            line.check_settled(text.replace("l_2_60_8            =  4.500000e-01",
+                                            "l_2_60_8            =  4.400000e-01"), [(2, 60)], 0.7)
         with self.assertRaises(lf.LineError):
-            line.check_settled(text, [(2, 144)], 0.7)
+            line.check_settled(text.replace("l_2_60_9            =  7.000000e-01",
+                                            "l_2_60_9            =  6.960000e-01"), [(2, 60)], 0.7)
+        with self.assertRaises(lf.LineError):
+            line.check_settled(text.replace("l_2_60_5            =  7.000000e-01",
+                                            "l_2_60_5            =  6.600000e-01"), [(2, 60)], 0.7)
+        with self.assertRaises(lf.LineError):
+            line.check_settled(text, [(2, 61)], 0.7)
+
+    def test_fine_on_rail(self):
+        levels = [0.0] * 8 + [0.0, 0.7, 0.05]
+        line.check_settled(levels_text((7, 144), levels), [(7, 144)], 0.7)
+        with self.assertRaises(lf.LineError):
+            line.check_settled(levels_text((7, 143), levels), [(7, 143)], 0.7)
+
+    def test_missing_or_garbled_level_fails(self):
+        levels = [0.0] * 8 + [0.0, 0.7, 0.05]
+        text = levels_text((7, 144), levels)
+        with self.assertRaises(lf.LineError):
+            line.check_settled(text.replace("l_7_144_9            =  7.000000e-01\n", ""), [(7, 144)], 0.7)
+        with self.assertRaises(lf.LineError):
+            line.check_settled(text.replace("7.000000e-01", "7.0000O0e-01"), [(7, 144)], 0.7)
+
+
+class CpuTest(unittest.TestCase):
+    def test_children_counted(self):
+        before = line.cpu_minutes()
+        subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\n"
+                        "while time.process_time() < end: pass"], check=True)
+        spent = line.cpu_minutes() - before
+        self.assertGreater(spent, 0.5 / 60)
+        self.assertLess(spent, 3.0 / 60)
 
 
 if __name__ == "__main__":
