@@ -23,8 +23,8 @@ xfdat ckd_in ckd vdd 0 cestrel_fanout
 
 * DETECTOR
 xpd ckr ckd ckdiv late vddpd 0 cestrel_pd
-Nlatep late_b late vdd vdd pmos_lvt l=20n nfin=2
-Nlaten late_b late 0 0 nmos_lvt l=20n nfin=2
+Nlatep late_b late vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Nlaten late_b late 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
 
 * Trials leave out the replica and the divider, which do not touch the decision.
 .if (trial == 0)
@@ -33,23 +33,23 @@ Nlaten late_b late 0 0 nmos_lvt l=20n nfin=2
 rmas ck ckm_in 50
 xfmas ckm_in ckm vdd 0 cestrel_fanout
 xrep ckm cks1 vdd 0 cestrel_pdreplica
-Nseg1p seg1 cks1 vdd vdd pmos_lvt l=20n nfin=4
-Nseg1n seg1 cks1 0 0 nmos_lvt l=20n nfin=4
-Nseg2p seg2 seg1 vdd vdd pmos_lvt l=20n nfin=4
-Nseg2n seg2 seg1 0 0 nmos_lvt l=20n nfin=4
+Nseg1p seg1 cks1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nseg1n seg1 cks1 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nseg2p seg2 seg1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nseg2n seg2 seg1 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
 
 * DIVIDER FANOUT, DIVIDER AND ITS LOADS
 rdiv ck ckv_in 50
 xfdiv ckv_in ckv vdd 0 cestrel_fanout
 xdiv ckv ckdiv vdd 0 cestrel_div8
-Ncodebufp codebuf ckdiv vdd vdd pmos_lvt l=20n nfin=2
-Ncodebufn codebuf ckdiv 0 0 nmos_lvt l=20n nfin=2
-Nclkdetp clkdet ckdiv vdd vdd pmos_lvt l=20n nfin=2
-Nclkdetn clkdet ckdiv 0 0 nmos_lvt l=20n nfin=2
-Nlogicp logic ckdiv vdd vdd pmos_lvt l=20n nfin=4
-Nlogicn logic ckdiv 0 0 nmos_lvt l=20n nfin=4
-Nportp port ckdiv vdd vdd pmos_lvt l=20n nfin=4
-Nportn port ckdiv 0 0 nmos_lvt l=20n nfin=4
+Ncodebufp codebuf ckdiv vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Ncodebufn codebuf ckdiv 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Nclkdetp clkdet ckdiv vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Nclkdetn clkdet ckdiv 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Nlogicp logic ckdiv vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nlogicn logic ckdiv 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nportp port ckdiv vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nportn port ckdiv 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
 
 * The dynamic divider nodes have no DC state of their own, so one is given.
 .ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0
