@@ -1,20 +1,6 @@
 DAC settling, kickback ripple and power
 .options klu noinit
 
-* ONE SEGMENT'S LOADED NODE
-* A copy of the segment's loaded stage as the DAC sees it: the fine unit on FINE, half the
-* bank units on, and the gate of the next stage. Unit size follows cestrel_segment.
-.subckt loaded_node clk fine vdd vss
-Ndrvp node clk vdd vdd pmos_lvt l=20n nfin=4
-Ndrvn node clk vss vss nmos_lvt l=20n nfin=4
-Nfine fine node fine vss nmos_lvt l=128n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nbankon vss node vss vss nmos_lvt l=128n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08} m=4
-Nbankoff vdd node vdd vss nmos_lvt l=128n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08} m=4
-Nnextp vdd node vdd vdd pmos_lvt l=20n nfin=6
-Nnextn vss node vss vss nmos_lvt l=20n nfin=6
-cwire node vss {0.15f*wire_scale*cap_scale}
-.ends
-
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdac vdac 0 {vdd}
@@ -34,6 +20,8 @@ rfvf fvfs fvf 1k
 
 * FIVE SEGMENTS ON THE FINE LINE
 * 4.0 GHz at the lock phases: master segments a quarter period apart, the slave with the first.
+* Each segment is the drawn cell behind its own fanout buffer, at tap 0 with half the bank
+* units on, and drives a segment input.
 vph0 ph0s 0 pulse(0 0 20p 15p 15p 110p 250p)
 vph1 ph1s 0 pulse(0 0 82.5p 15p 15p 110p 250p)
 vph2 ph2s 0 pulse(0 0 145p 15p 15p 110p 250p)
@@ -42,11 +30,34 @@ rph0 ph0s ph0 50
 rph1 ph1s ph1 50
 rph2 ph2s ph2 50
 rph3 ph3s ph3 50
-xseg1 ph0 fine vdd 0 loaded_node
-xseg2 ph1 fine vdd 0 loaded_node
-xseg3 ph2 fine vdd 0 loaded_node
-xseg4 ph3 fine vdd 0 loaded_node
-xslave ph0 fine vdd 0 loaded_node
+rphslave ph0s phslave 50
+xfanseg1 ph0 inseg1 vdd 0 cestrel_fanout
+xseg1 inseg1 outseg1 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
+xfanseg2 ph1 inseg2 vdd 0 cestrel_fanout
+xseg2 inseg2 outseg2 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
+xfanseg3 ph2 inseg3 vdd 0 cestrel_fanout
+xseg3 inseg3 outseg3 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
+xfanseg4 ph3 inseg4 vdd 0 cestrel_fanout
+xseg4 inseg4 outseg4 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
+xfanslave phslave inslave vdd 0 cestrel_fanout
+xslave inslave outslave vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
+
+* NEXT SEGMENT INPUTS
+Nnextseg1p nextseg1 outseg1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextseg1n nextseg1 outseg1 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextseg2p nextseg2 outseg2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextseg2n nextseg2 outseg2 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextseg3p nextseg3 outseg3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextseg3n nextseg3 outseg3 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextseg4p nextseg4 outseg4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextseg4n nextseg4 outseg4 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextslavep nextslave outslave vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextslaven nextslave outslave 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
 
 .control
 let vhi = @vdd[dc]
