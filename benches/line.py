@@ -14,6 +14,10 @@ import linefigures as lf  # noqa: E402
 
 EDGE_PS = 1             # drive edge after the operating point
 REACH_PS = 400          # run of the first code, longer than any delay at any corner
+FIRST_STEP = "0.5p"     # step of that run, which times the chain
+FIRST_CODE = (7, 0)     # lowest code of the highest tap
+STEP_PER_TAP = 0.1      # sweep step as a share of one tap's delay in the chain
+MAX_STEP_PS = 1.0
 STEP_BOUND_PS = 0.5     # largest delay step per code that a run's length allows for
 MARGIN_PS = 2           # run length beyond the delay expected at most
 TAP_MARGIN_PS = 5       # the same for a tap timed only by its node in the first run
@@ -206,26 +210,38 @@ def deck_order(codes):
     return decks
 
 
-def sweep(codes, cells, vdd, step, folder):
-    """Delays of the codes. The first code, the lowest of the highest tap, runs long and times
-    the chain, and every later run stops a few ps after the latest edge its code can have."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    start = min(codes, key=lambda code: (-code[0], code[1]))
-    head = netlist_part(header, netlist, cells, vdd, held_state(*start))
-    delays, text = simulate("sweep_first", head, [start], vdd, step, {start: REACH_PS}, folder, first=True)
-    reach_in, taps = parse_reach(text)
-    first = (start, delays[start])
+def sweep_step(taps):
+    """Transient step of the sweep in ps: a tenth of one tap's delay in the chain (two
+    inverters) to the nearest 0.05 ps and at most 1 ps, so a fast corner keeps as many
+    points on its edges as tt."""
+    tap_ps = (taps[lf.TAPS - 2] - taps[0]) / (lf.TAPS - 2)
+    step = min(MAX_STEP_PS, round(tap_ps * STEP_PER_TAP / 0.05) * 0.05)
+    if step < 0.25:
+        raise lf.LineError(f"a tap of the chain takes {tap_ps:.2f} ps, too fast for the sweep")
+    return step
 
+
+def sweep(codes, cells, vdd, step, folder):
+    """Delays of the codes and the transient step in ps. The first run, the lowest code of the
+    highest tap at a fine step, times the chain. It sets the step unless one is given, and
+    every later run stops a few ps after the latest edge its code can have."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    head = netlist_part(header, netlist, cells, vdd, held_state(*FIRST_CODE))
+    reached, text = simulate("sweep_first", head, [FIRST_CODE], vdd, FIRST_STEP, {FIRST_CODE: REACH_PS}, folder,
+                             first=True)
+    reach_in, taps = parse_reach(text)
+    first = (FIRST_CODE, reached[FIRST_CODE])
+    step = step or f"{sweep_step(taps):g}p"
+
+    # the first run's delay is not kept, because it was taken at another step
+    delays = {}
     for index, (held, members) in enumerate(deck_order(codes)):
-        members = [code for code in members if code not in delays]
-        if not members:
-            continue
         stops = {code: reach_in + delay_bound(*code, delays, first, taps) for code in members}
         head = netlist_part(header, netlist, cells, vdd, held)
         units, on_rail = held
         name = f"sweep_{index:02d}_{units}{'_on' if on_rail else ''}"
         delays.update(simulate(name, head, members, vdd, step, stops, folder)[0])
-    return delays
+    return delays, step
 
 
 def write_table(path, delays):
@@ -243,7 +259,7 @@ def cpu_minutes():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--step", default="1p", help="transient step")
+    parser.add_argument("--step", help="transient step of the sweep, in place of a tenth of a tap's delay")
     parser.add_argument("--tap", type=int, default=0, help="coarse setting for --codes")
     parser.add_argument("--codes", help="fine codes F1-F2 at --tap only, delays to stderr")
     args = parser.parse_args()
@@ -263,8 +279,9 @@ def main():
         codes = [(args.tap, f) for f in range(low, high + 1)]
 
     # FINE SWEEP AND THE ENDS OF EVERY COARSE SETTING
-    delays = sweep(codes, cells, vdd, args.step, folder)
+    delays, step = sweep(codes, cells, vdd, args.step, folder)
     write_table(folder / "line_delays.csv", delays)
+    print(f"line: sweep step {step}", file=sys.stderr)
     if args.codes:
         for tap, f in sorted(delays):
             print(f"line: tap {tap} f {f} delay {delays[(tap, f)]:.4f} ps", file=sys.stderr)

@@ -229,6 +229,17 @@ class RunLengthTest(unittest.TestCase):
         with self.assertRaises(lf.LineError):
             line.delay_bound(2, 3, {}, ((2, 10), 70.0), self.taps)
 
+    def test_sweep_step(self):
+        def taps(spacing):
+            return [30.0 + spacing * k for k in range(7)] + [30.0 + spacing * 7 + 5.0]
+        self.assertAlmostEqual(line.sweep_step(taps(10.01)), 1.0)
+        self.assertAlmostEqual(line.sweep_step(taps(9.8)), 1.0)
+        self.assertAlmostEqual(line.sweep_step(taps(7.63)), 0.75)
+        self.assertAlmostEqual(line.sweep_step(taps(13.75)), 1.0)
+        self.assertAlmostEqual(line.sweep_step(taps(5.0)), 0.5)
+        with self.assertRaises(lf.LineError):
+            line.sweep_step(taps(2.0))
+
     def test_deck_order(self):
         decks = line.deck_order([(3, 144), (7, 17), (0, 0), (3, 0), (0, 144), (7, 0), (0, 16)])
         self.assertEqual(decks, [((0, False), [(0, 0), (7, 0)]), ((1, False), [(0, 16), (7, 17)]),
