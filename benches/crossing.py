@@ -418,15 +418,15 @@ def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, 
                   unit=None):
     """Largest delay jump per edge of one segment through a bank crossing up and down between
     f = 16 bank + 15 and 16 (bank + 1), through each bank exchange alone at the worst of the
-    update phases from 45 to 5 ps ahead of node C (see peak_search), and through the DAC move from 7 to 8 and back inside the
-    same bank. The bank inputs lead FON and FOFF by 30 ps in the upward crossing and trail
-    them in the downward one. crossing_step_ps and dac_step_ps are the local fine steps at
-    those codes. Returns, for "exchange" (the whole crossing at the centred phase), "swap"
-    (the worst exchange of the phase search) and "dac", the largest jump in ps and in fine
-    steps, the part of it beyond one fine step, the input time of the edge that showed it and
-    its polarity (r or f), and for "swap" also the offset and the direction. An exchange alone
-    should move no edge, so its whole jump counts as the part beyond the fine step.
-    folder must hold a .spiceinit that loads the device models."""
+    update phases from 45 to 5 ps ahead of node C (see peak_search), and through the DAC move
+    from 7 to 8 and back inside the same bank. The bank inputs lead FON and FOFF by 30 ps in
+    the upward crossing and trail them in the downward one. crossing_step_ps and dac_step_ps
+    are the local fine steps at those codes. Returns, for "exchange" (the whole crossing at the
+    centred phase), "swap" (the worst exchange of the phase search) and "dac", the largest jump
+    in ps and in fine steps, the part of it beyond one fine step, the input time of the edge
+    that showed it and its polarity (r or f), and for "swap" also the offset and the direction.
+    An exchange alone should move no edge, so its whole jump counts as the part beyond the fine
+    step. folder must hold a .spiceinit that loads the device models."""
     folder = pathlib.Path(folder)
     if unit is None:
         unit = lf.unit_device(lf.cell_text(pathlib.Path(netlist)))
@@ -446,6 +446,8 @@ def bank_crossing(folder, header, netlist, vdd, coarse, bank, crossing_step_ps, 
                                              ("dac", dac, [0.0] * len(dac), dac_step_ps)):
         edges, first = crossing_run(folder, f"crossing_{name}", header, netlist, unit, vdd, states, timing,
                                     offsets, step)
+        # The DAC inputs are not retimed and move just after the first rising CKDIV edge, so
+        # the edges of the input period ahead of it are the baseline.
         jump, time, polarity = largest_jump(edges, first - CLOCK_PS, float("inf"))
         results[name] = {"jump_ps": jump, "time_ps": time, "polarity": polarity,
                          "steps": jump_in_steps(jump, fine_step), "extra_ps": max(0.0, abs(jump) - fine_step)}

@@ -241,7 +241,7 @@ An upward bank crossing from f = 16 b + 15 takes five CKDIV cycles:
 
 A downward crossing runs the same steps the other way. Its fine step comes last, when the on rail is released and vfine at code 15 takes the line over.
 
-The line bench runs this sequence on one segment at tap 0 between f = 63 and 64, up and back down, and the DAC move from 7 to 8 and back. The logic states come from the RTL of the tracking logic. The segment is clocked at 4.0 GHz while the loaded nodes of the other four segments switch at their lock phases on the same lines, and the bank inputs of the code buffer lead FON and FOFF by 30 ps in the upward crossing and trail them in the downward one. Each exchange is also run alone with the line transitions placed from 45 to 5 ps ahead of the segment's falling node C. The figure is the largest change of delay from one clock edge to the next, over the local fine step at that code.
+The line bench runs this sequence on one segment at tap 0 between f = 63 and 64, up and back down, and the DAC move from 7 to 8 and back. The logic states come from the RTL of the tracking logic. The segment is clocked at 4.0 GHz while the loaded nodes of the other four segments switch at their lock phases on the same lines, and the bank inputs of the code buffer lead FON and FOFF by 30 ps in the upward crossing and trail them in the downward one. Each exchange is also run alone with the line transitions placed 35, 25 and 15 ps ahead of the segment's falling node C, and one offset further at a time (to 45 or 5 ps) while the largest jump lies at an end of those run. The figure is the largest change of delay from one clock edge to the next, over the local fine step at that code.
 
 .. list-table::
    :header-rows: 1
@@ -328,12 +328,14 @@ Benches
    * - loop
      - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The loop then runs in the two-run form (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. Both runs start from zero with the supply ramping, because the whole loop has no operating point. The settling run starts from a trusted warm start 2 fine steps below the searched code and stops once LOCK has been high for 7 CKDIV cycles, one cycle after the first move that follows lock. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change. The static search and the running loop can disagree by a code or two, so the table of loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max). Beside the runs, one deck at a time, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the settling run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the settling run started below the upper code it dithered on (2 where the search and the loop agree), and the CKDIV cycles to its first move, second move and first reversal are compared with those of the settling run (model_error_pct).
    * - line
-     - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line. Full fine sweeps at the lowest and highest tap, the ends of every tap driven through cestrel_codebuf, and the bank crossing and DAC move described above.
+     - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line and every line driven by cestrel_codebuf. Full fine sweeps at the lowest and highest tap and the ends of every tap, each code a run from its own operating point with the fine line on vfine (the on rail at f = 144) and the code buffer's flops started in the code's state, then the bank crossing and DAC move described above.
    * - pd
      - Detector aperture from fanout outputs with real loads, replica delay, resolve time and retiming margin at 3.0 and 4.0 GHz.
    * - model
      - The model's parameters measured on transistors (see Model fit), then the real-number model with the RTL in Icarus: lock from reset at 3.0 and 4.0 GHz, dither in lock under a drift across a bank boundary, drift covered after lock and relock after a drift past either end of f.
-   * - codebuf, dac, clkdet, div8, inbuf, bias, outbuf
+   * - dac
+     - The DAC into the fine units of five drawn segments, each behind its own fanout buffer and clocked at its lock phase for the ripple.
+   * - codebuf, clkdet, div8, inbuf, bias, outbuf
      - One block with its real load each, as named in the rows below.
    * - logic
      - The control logic RTL closed around the real-number model in Icarus, one run a case with a committed parameter set, the bad parameter files and the reset test (see Logic bench above). It runs once, at no transistor corner.

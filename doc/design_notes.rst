@@ -174,3 +174,14 @@ The settling run of the loop bench replaces the four master segments by timed st
 - One shift of the stage offset by the mean error of the first readings left the stand-in 0.3 ps off at tt, because a stage's delay does not move by exactly one ps a ps of offset. The offset is now found by the secant method, and at tt it converged in two rounds to within 0.01 ps.
 - The drawn master's nodes kick the code lines that it shares with the slave, and the stand-in first missed most of that. In the loop context at tt, code (1, 106), the slave's delay read 62.231 ps with the drawn master (context deck of ``scripts/modelfit.py``), 62.389 ps with the stand-in's unit loads on the supply and its select-gate loads on their bulk, and 62.340 ps with the units on a node that swings against each stage's input. With that last stand-in the settling run at tt settled 0.08 ps from the whole transistor loop in quarter-phase error (-0.198 against -0.280 ps at 09c4223). The select gates now also have their channel on each stage's output, where the taps and the multiplexer swing, and the context deck reads 62.283 ps. The stand-in first read the select and bank lines linearly, and with swinging loads their ripple moved its delay by up to 10 ps, so it now reads them as logic levels.
 - The first settling run at ss_hot stopped 0.37 ns into the supply ramp on a time step too small, at nodes of the stand-in master and the bank lines. The first 1.5 ns ran with either stand-in alone, and with both once the code lines were read through 50 mV steps instead of 20 mV. The input level of each stage is also kept free of clipping.
+
+Line, DAC and detector benches
+------------------------------
+
+These notes come from driving the line sweep through the drawn code buffer, the DAC's loads through drawn segments, and from giving every device written in a bench its junction areas (``doc/runs.rst``, Benches on drawn drivers and loads).
+
+- The line sweep drove the select and bank lines from ideal sources behind 1 kohm. The unit that changes at a bank boundary sits on a line that bounces through that resistor while node C falls, so it read small: the fine step from f = 16 b + 15 to 16 (b + 1) came to 0.12 to 0.15 ps at tt, against 0.15 to 0.17 ps with the lines on the 20-fin and 12-fin drivers of cestrel_codebuf. The sweep now drives every line through cestrel_codebuf. The largest step rose from 0.163 to 0.170 ps at tt and from 0.162 to 0.1715 ps at ss_hot. crossing_jump counts in the local step at f = 63 to 64, which grew from 0.143 to 0.163 ps at tt, so it fell from 1.28 to 1.09 fine steps while the jump itself moved from 0.183 to 0.178 ps.
+- The code buffer's flops are dynamic and hold no state at an operating point, so its fine-line driver fought the DAC and vfine needed about a nanosecond to recover in every run. Each sweep run now keeps CKDIV high, where the flops hold, and starts the ten hold nodes in the state of its code (``.ic``). Both rail drivers of the fine line are then off and vfine starts at its settled level. A run fails unless the bank lines, node C and the fine line hold the code at the drive edge, with the fine line within 1.4 mV of vfine. The crossing decks start their flops the same way, so they no longer hold one CKDIV cycle before the first move.
+- Runs ended by ngspice's ``stop when`` at the output edge reported "Too many iterations without convergence" at ss_hot after the stop condition had been met, although every measure had its data. The bench does not use ``stop when``. Each run ends 2 ps after the latest output edge its code can have, bounded by the code below it at the same tap grown as much as a swept tap grew between the same codes, or by 0.5 ps a code. The first run, the lowest code of tap 7 at a 0.5 ps step, runs 400 ps and times every tap of the chain, which bounds the first code of each tap.
+- With a 1 ps step over the whole fine sweep of tap 0, single steps moved against a 0.5 ps step by up to 0.017 ps at tt and 0.013 ps at ss_hot, but by 0.048 ps at ff_cold, where the edges are fastest, and lsb_max_ps read 0.201 ps against 0.175 ps. That is over the 0.02 ps the bench must resolve. A tighter trtol changed nothing, because the 1 ps limit set every time point. The step is now a tenth of one tap's delay in the chain, timed by the first run, to the nearest 0.05 ps and at most 1 ps. That gives 1 ps at tt and ss_hot and 0.75 ps at ff_cold, where the largest change fell to 0.012 ps.
+- The dac bench drove its loaded nodes from ideal pulses through a copy of a segment inverter. Its loads are now five drawn segments at tap 0 with half the bank on, each behind its own fanout buffer from a clock behind 50 ohm. The error left after 1 ns rose from 0.108 to 0.111 of a step at tt and from 0.218 to 0.222 at ss_hot, and the ripple over the smallest step fell from 0.362 to 0.357 at tt and from 0.584 to 0.578 at ff_cold. Row dac_ripple stays pending. The deck now takes 4.2 to 5.7 CPU minutes a corner instead of about 1.

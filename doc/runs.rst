@@ -1174,3 +1174,313 @@ Since the two-run form, CI runs the whole loop on transistors only for the 10 CK
      - 26.2
 
 Every row that these runs measure was met. The rows of the short run are not measured by the whole form.
+
+Benches on drawn drivers and loads
+----------------------------------
+
+The line sweep now drives every code line through cestrel_codebuf, the dac bench loads the DAC with five drawn segments, and every device written in the line, crossing, dac and pd decks carries junction areas (``doc/design_notes.rst``, Line, DAC and detector benches). Each run below is ``signoff sim signoff/cestrel.toml BENCH --corner C --out build/sim/NAME``, one bench and one corner a run, with no more than two of these simulator processes at once. The line bench is that of commit 8e38594, the pd bench that of 334b65c and the dac bench that of 4434499. The figures before come from the unchanged benches of commit 4a5abf3, run from a copy of that tree on the same netlists, and they agree with the whole CI run at 5e181d0 (``doc/datasheet_tables.rst``) to its four digits. All figures are from the schematic netlists.
+
+Line bench
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 4a5abf3
+     - tt, 8e38594
+     - ss_hot, 4a5abf3
+     - ss_hot, 8e38594
+     - ff_cold, 4a5abf3
+     - ff_cold, 8e38594
+   * - seg_delay_min_ps
+     - 36.697
+     - 36.753
+     - 50.939
+     - 50.974
+     - 27.273
+     - 27.305
+   * - seg_delay_max_ps
+     - 127.86
+     - 128.06
+     - 168.37
+     - 168.53
+     - 103.12
+     - 103.24
+   * - bank_over_coarse
+     - 1.904
+     - 1.899
+     - 1.394
+     - 1.391
+     - 2.649
+     - 2.644
+   * - lsb_max_ps
+     - 0.1632
+     - 0.1697
+     - 0.162
+     - 0.1715
+     - 0.1775
+     - 0.1784
+   * - nonmonotonic_steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - crossing_jump_steps (and crossing_exchange_steps)
+     - 1.2795
+     - 1.0945
+     - 1.4347
+     - 1.181
+     - 1.4409
+     - 1.1801
+   * - crossing_dac78_steps
+     - 0.4696
+     - 0.432
+     - 0.3934
+     - 0.3669
+     - 0.5787
+     - 0.5881
+   * - crossing_jump_ps
+     - 0.1828
+     - 0.1784
+     - 0.2135
+     - 0.2025
+     - 0.2002
+     - 0.2056
+   * - Sweep step (ps)
+     - 0.5
+     - 1
+     - 0.5
+     - 1
+     - 0.5
+     - 0.75
+
+Every row of the bench is met at the three corners. The steps across a bank boundary read 0.15 to 0.17 ps at tt instead of 0.12 to 0.15 ps, because the bank unit on a line driven by cestrel_codebuf is no longer damped by the stand-in's 1 kohm, and they now set lsb_max_ps at tt and ss_hot. The jumps in ps moved by at most 0.027 ps. The local fine step at f = 63 to 64, which crossing_jump is counted in, grew from 0.143 to 0.163 ps at tt, from 0.149 to 0.171 ps at ss_hot and from 0.139 to 0.174 ps at ff_cold, so crossing_jump fell. The largest jump at ss_hot is now the whole crossing centred on node C (0.2025 ps on a falling edge) and no longer the downward exchange alone at -25 ps, which moved from 0.2135 to 0.1867 ps. The exchange search ran at 35, 25 and 15 ps ahead of node C at tt and ss_hot, where 25 ps was worst, and at 5 ps as well at ff_cold, where 15 ps was worst. seg_delay_max_ps and seg_delay_min_ps moved mostly with the longer time step (next table).
+
+The commit ad26e8a, whose sweep ran at 1 ps at every corner, gave the same figures at tt and ss_hot. At ff_cold it gave lsb_max_ps = 0.2012 and crossing_jump_steps = 1.2966, both inflated by the numerical error of the 1 ps step, which led to the step rule of 8e38594.
+
+Numerical error of the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep step is a tenth of one tap's delay in the chain, at most 1 ps, which gives 1 ps at tt and ss_hot and 0.75 ps at ff_cold. ``python3 benches/line.py --tap T --codes 46-50 --step S`` was run with the header and cells of each corner's run above (commit ad26e8a, and 8e38594 for the 0.75 ps runs), at taps 0 and 7. These codes cross the bank boundary at f = 47 to 48. The table gives the largest change of a single step and of a delay against a 0.25 ps step, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and step
+     - Step, tap 0
+     - Delay, tap 0
+     - Step, tap 7
+     - Delay, tap 7
+   * - tt, 1 ps
+     - 0.0059
+     - 0.077
+     - 0.0099
+     - 0.269
+   * - tt, 0.5 ps
+     - 0.0021
+     - 0.015
+     - 0.0027
+     - 0.055
+   * - ss_hot, 1 ps
+     - 0.0079
+     - 0.052
+     - 0.0058
+     - 0.194
+   * - ss_hot, 0.5 ps
+     - 0.0021
+     - 0.010
+     - 0.0011
+     - 0.037
+   * - ff_cold, 1 ps
+     - 0.0213
+     - 0.098
+     - 0.0116
+     - 0.366
+   * - ff_cold, 0.75 ps
+     - 0.0035
+     - 0.058
+     - 0.0035
+     - 0.201
+   * - ff_cold, 0.5 ps
+     - 0.0043
+     - 0.025
+     - 0.0025
+     - 0.079
+
+A few codes do not show the worst step, so the whole sweep of tap 0 (``--codes 0-144``) was also run at 0.5 ps and compared with the sweep of the line runs. At the bench's step the largest change of a single step was 0.0168 ps at tt (0.0051 ps rms), 0.0131 ps at ss_hot (0.0034 ps rms) and 0.0123 ps at ff_cold (0.0047 ps rms). With a 1 ps step at ff_cold it was 0.0475 ps, and lsb_max_ps read 0.2012 against 0.1747 at 0.5 ps. Every step of the bench is therefore resolved to within the 0.02 ps needed, with about 0.004 ps of that left at tt. The absolute delays move by up to 0.37 ps at tap 7, which the delay rows, with several ps of margin, do not feel. A tighter trtol did not change any 1 ps figure, because the 1 ps limit sets every time point, and a cubic fit through the points around each crossing did not reduce the error either.
+
+CPU time
+~~~~~~~~
+
+The line bench prints its CPU time as bench_cpu_minutes (``resource.getrusage`` of the bench and its children, user and system). The machine ran four to seven other ngspice processes during these runs, and that load moved the CPU time of one and the same bench by up to 1.8 times, so each new run was made beside a run of the old bench at the same corner and the two are compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old bench (4a5abf3), CPU minutes
+     - New bench, CPU minutes
+     - New over old
+     - Sweep and crossing (s)
+   * - tt
+     - 18.52
+     - 13.09 (ad26e8a)
+     - 0.71
+     - 368, 420
+   * - ss_hot
+     - 20.84
+     - 15.57 (ad26e8a)
+     - 0.75
+     - 514, 418
+   * - ff_cold
+     - 20.65
+     - 16.35 (8e38594)
+     - 0.79
+     - 485, 495
+
+The old bench took 1130, 1118 and 1044 s at commit 948ce62 with up to three ngspice processes on the machine, so the new one should cost about 13.3 (tt), 13.9 (ss_hot) and 13.8 (ff_cold) CPU minutes a corner on a quiet core. The runs at 8e38594 at tt and ss_hot, beside three whole-loop runs, printed bench_cpu_minutes = 23.08 and 25.25 with the same figures and took 27.5 and 29.7 minutes of wall time. The line bench's time-out is 60 minutes, twice the longest of these.
+
+DAC bench
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 4a5abf3
+     - tt, 4434499
+     - ss_hot, 4a5abf3
+     - ss_hot, 4434499
+     - ff_cold, 4a5abf3
+     - ff_cold, 4434499
+   * - dac_power_uw
+     - 40.826
+     - 40.826
+     - 32.466
+     - 32.466
+     - 52.921
+     - 52.921
+   * - dac_step_min_mv
+     - 25.067
+     - 25.067
+     - 23.929
+     - 23.929
+     - 26.316
+     - 26.316
+   * - dac_settle_worst
+     - 0.10808
+     - 0.11075
+     - 0.21763
+     - 0.222
+     - 0.042299
+     - 0.043626
+   * - dac_ripple_lock_mv
+     - 9.0653
+     - 8.9398
+     - 5.6021
+     - 5.4289
+     - 15.381
+     - 15.22
+   * - dac_ripple_inphase_mv
+     - 35.631
+     - 34.782
+     - 21.88
+     - 21.313
+     - 62.251
+     - 60.906
+   * - dac_ripple_over_step
+     - 0.36164
+     - 0.35663
+     - 0.23411
+     - 0.22687
+     - 0.58447
+     - 0.57836
+   * - CPU minutes
+     - 1.09
+     - 4.45
+     - 0.98
+     - 4.22
+     - 0.98
+     - 5.67
+
+Row dac_settle is met at the three corners. Row dac_ripple is missed at tt and ff_cold as before and stays pending. The power and the smallest step come from the operating point with the segments idle and did not move. The settling and ripple figures moved by 1 to 3%, because the fine unit now sits in a drawn segment whose node C is driven by the segment's own stage, with its junctions and wire. The deck holds 427 devices instead of 137 and runs about four times as long.
+
+Phase detector bench
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 4a5abf3
+     - tt, 334b65c
+     - ss_hot, 4a5abf3
+     - ss_hot, 334b65c
+     - ff_cold, 4a5abf3
+     - ff_cold, 334b65c
+   * - pd_replica_ps
+     - 7.1348
+     - 7.1358
+     - 9.7736
+     - 9.7726
+     - 5.4337
+     - 5.4345
+   * - pd_aperture_ps
+     - 7.2188
+     - 7.2188
+     - 10.094
+     - 10.094
+     - 5.375
+     - 5.375
+   * - pd_hysteresis_ps
+     - 0
+     - 0
+     - -0.125
+     - -0.125
+     - 0.0625
+     - 0.0625
+   * - pd_offset_ps
+     - 0.08391
+     - 0.08296
+     - 0.32019
+     - 0.32119
+     - -0.05866
+     - -0.05947
+   * - pd_resolve_ps
+     - 36.885
+     - 36.885
+     - 52.653
+     - 52.653
+     - 26.163
+     - 26.163
+   * - pd_retime_margin_4g0_ps
+     - 88.999
+     - 89.027
+     - 75.045
+     - 75.098
+     - 97.915
+     - 97.935
+   * - pd_retime_margin_3g0_ps
+     - 130.62
+     - 130.65
+     - 116.66
+     - 116.71
+     - 139.56
+     - 139.58
+   * - pd_power_uw
+     - 18.952
+     - 18.951
+     - 16.849
+     - 16.848
+     - 22.265
+     - 22.264
+
+Every row of the bench is met at the three corners. The junctions on the segment-input loads moved the replica delay and the retiming margins by under 0.06 ps. The aperture bisection ends on a grid of 0.0625 ps, so the aperture did not move, and pd_offset_ps moved only with the replica.
+
+Model bench
+~~~~~~~~~~~
+
+The model bench measures its exchange jump in the crossing decks of ``benches/crossing.py`` (through ``scripts/exchange.py``), so its decks now start their flops in state, carry the junction areas and run the exchange-only decks with CKDIV at 2 GHz and 400 ps after the exchange. ``signoff sim signoff/cestrel.toml model --corner ss_hot`` with the benches of commit 8e38594 (9.6 minutes, 10.9 CPU minutes) put the update phase at +119.2 ps as before, and the downward exchange at f = 80 moved a falling input edge by 0.1800 ps (1.21 mean fine steps) against 0.1677 ps (1.13) at commit 948ce62. dither_pp_ps read 0.537 against 0.525 ps and the lock times 756.9 and 536.4 ns as before, and every row of the bench was met. The model bench was not run at tt or ff_cold.
