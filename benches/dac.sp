@@ -183,5 +183,7 @@ echo "dac_settle_worst = $keep_settle"
 echo "dac_ripple_lock_mv = $keep_lock"
 echo "dac_ripple_inphase_mv = $keep_phase"
 echo "dac_ripple_over_step = $keep_ratio"
+* elapsed time, added up by scripts/datasheet.py
+rusage totalcputime
 .endc
 .end

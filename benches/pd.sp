@@ -204,6 +204,8 @@ if $errors = 0
   echo pd_retime_margin_ps = $&margin
   echo pd_power_uw = $power
 end
+* elapsed time, added up by scripts/datasheet.py
+rusage totalcputime
 .endc
 
 .end

@@ -190,7 +190,7 @@ Model bench cost
 ----------------
 
 - The first lean model bench at tt stopped with "d at (1, 107) measured twice". The context code 107 lies inside a full bank, and the bank sweep listed it once for the bank and once as the context code, so the deck measured it twice and the sweep reader refused it. Codes are now listed once.
-- Only the deck benches without a control section (bias and outbuf) had ngspice's "Total elapsed time (seconds)" at the end of their run.log. In batch mode ngspice writes it by itself only for a deck without a control section. The inbuf, codebuf, codebuf3g0, clkdet and div8 decks now end their control section with ``rusage totalcputime``, which writes that line alone. The dac and pd decks need the same line.
+- Only the deck benches without a control section (bias and outbuf) had ngspice's "Total elapsed time (seconds)" at the end of their run.log. In batch mode ngspice writes it by itself only for a deck without a control section. The inbuf, codebuf, codebuf3g0, clkdet, div8, dac and pd decks now end their control section with ``rusage totalcputime``, which writes that line alone.
 - At ss_hot the first stair of the second staircase run landed inside the band where the detector's decision toggles from cycle to cycle (ckd 10.06 to 10.12 ps after the reference edge), read "more" at 10.119 ps and resolved in 55.7 ps. The bracket is still closed by that first opposite decision, and the stairs after it are not used, so a toggling decision cannot order the samples wrongly. The flip moved by 0.106 ps against the bisection, inside the 0.15 ps bracket of both.
 
 Whole loop in CI
