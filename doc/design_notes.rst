@@ -190,7 +190,7 @@ Model bench cost
 ----------------
 
 - The first lean model bench at tt stopped with "d at (1, 107) measured twice". The context code 107 lies inside a full bank, and the bank sweep listed it once for the bank and once as the context code, so the deck measured it twice and the sweep reader refused it. Codes are now listed once.
-- Only the deck benches without a control section (bias and outbuf) had ngspice's "Total elapsed time (seconds)" at the end of their run.log. In batch mode ngspice writes it by itself only for a deck without a control section. The inbuf, codebuf, codebuf3g0, clkdet and div8 decks now end their control section with ``rusage totalcputime``, which writes that line alone. The dac and pd decks need the same line.
+- Only the deck benches without a control section (bias and outbuf) had ngspice's "Total elapsed time (seconds)" at the end of their run.log. In batch mode ngspice writes it by itself only for a deck without a control section. The inbuf, codebuf, codebuf3g0, clkdet, div8, dac and pd decks now end their control section with ``rusage totalcputime``, which writes that line alone.
 - At ss_hot the first stair of the second staircase run landed inside the band where the detector's decision toggles from cycle to cycle (ckd 10.06 to 10.12 ps after the reference edge), read "more" at 10.119 ps and resolved in 55.7 ps. The bracket is still closed by that first opposite decision, and the stairs after it are not used, so a toggling decision cannot order the samples wrongly. The flip moved by 0.106 ps against the bisection, inside the 0.15 ps bracket of both.
 
 Whole loop in CI
@@ -272,3 +272,14 @@ The loop monitor logs the decision that the logic takes on every CKDIV edge afte
 
 - A model one cycle slower than the transistor loop now fails at every parameter set. The copy without the retiming flop is not a cycle faster. The logic then takes the latch on the next rising edge, half a cycle after the retiming flop would have, and both see the new code wherever the line crosses within half a cycle. With the first turn alone it read 1 against 2 at the fitted ss_hot set, which is the threshold effect above and not a latency. A model one cycle faster than a loop that turns after 1 cycle would need a latency of 0, which no model can show, and the known-answer tests hold that case failing at 100%.
 - The repaired logic takes CLKOK through the lock detector's clear synchroniser and a two-flop synchroniser, and the sequencer holds a trusted start until the synchronised flag is high. Run alone in Icarus with the loop host, the start loads on the sixth CKDIV edge only if CLKOK is high before the first edge, and on the seventh if it rises before the third. The transistor clock detector raises CLKOK once CKDIV has pumped its node, so the start now loads on the seventh edge on transistors (12.6 ns at tt, 12.9 ns at ss_hot, 13.8 ns at ff_cold), one edge later than at 5979c7b. The model's clock detector raises CLKOK on the first CKDIV edge, so the model run still loads on the sixth. The responses count from the load, so the two runs still compare. The register script's own wait for CLKOK never held a write (the writes fell on the same edges as at 5979c7b), and with the same RTL it gives the same load edge for every CLKOK time tried, so it was removed. The later load adds 2 ns to the loop run, about 4% of its CPU time.
+
+Line, DAC and detector benches
+------------------------------
+
+These notes come from driving the line sweep through the drawn code buffer, the DAC's loads through drawn segments, and from giving every device written in a bench its junction areas (``doc/runs.rst``, Benches on drawn drivers and loads).
+
+- The line sweep drove the select and bank lines from ideal sources behind 1 kohm. The unit that changes at a bank boundary sits on a line that bounces through that resistor while node C falls, so it read small: the fine step from f = 16 b + 15 to 16 (b + 1) came to 0.12 to 0.15 ps at tt, against 0.15 to 0.17 ps with the lines on the 20-fin and 12-fin drivers of cestrel_codebuf. The sweep now drives every line through cestrel_codebuf. The largest step rose from 0.163 to 0.170 ps at tt and from 0.162 to 0.1715 ps at ss_hot. crossing_jump counts in the local step at f = 63 to 64, which grew from 0.143 to 0.163 ps at tt, so it fell from 1.28 to 1.09 fine steps while the jump itself moved from 0.183 to 0.178 ps.
+- The code buffer's flops are dynamic and hold no state at an operating point, so its fine-line driver fought the DAC and vfine needed about a nanosecond to recover in every run. Each sweep run now keeps CKDIV high, where the flops hold, and starts the ten hold nodes in the state of its code (``.ic``). Both rail drivers of the fine line are then off and vfine starts at its settled level. A run fails unless the bank lines, node C and the fine line hold the code at the drive edge, with the fine line within 1.4 mV of vfine. The crossing decks start their flops the same way, so they no longer hold one CKDIV cycle before the first move.
+- Runs ended by ngspice's ``stop when`` at the output edge reported "Too many iterations without convergence" at ss_hot after the stop condition had been met, although every measure had its data. The bench does not use ``stop when``. Each run ends 2 ps after the latest output edge its code can have, bounded by the code below it at the same tap grown as much as a swept tap grew between the same codes, or by 0.5 ps a code. The first run, the lowest code of tap 7 at a 0.5 ps step, runs 400 ps and times every tap of the chain, which bounds the first code of each tap.
+- With a 1 ps step over the whole fine sweep of tap 0, single steps moved against a 0.5 ps step by up to 0.017 ps at tt and 0.013 ps at ss_hot, but by 0.048 ps at ff_cold, where the edges are fastest, and lsb_max_ps read 0.201 ps against 0.175 ps. That is over the 0.02 ps the bench must resolve. A tighter trtol changed nothing, because the 1 ps limit set every time point. The step is now a tenth of one tap's delay in the chain, timed by the first run, to the nearest 0.05 ps and at most 1 ps. That gives 1 ps at tt and ss_hot and 0.75 ps at ff_cold, where the largest change fell to 0.012 ps.
+- The dac bench drove its loaded nodes from ideal pulses through a copy of a segment inverter. Its loads are now five drawn segments at tap 0 with half the bank on, each behind its own fanout buffer from a clock behind 50 ohm. The error left after 1 ns rose from 0.108 to 0.111 of a step at tt and from 0.218 to 0.222 at ss_hot, and the ripple over the smallest step fell from 0.362 to 0.357 at tt and from 0.584 to 0.578 at ff_cold. Row dac_ripple stays pending. The deck now takes 4.2 to 5.7 CPU minutes a corner instead of about 1.
