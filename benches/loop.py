@@ -22,12 +22,12 @@ ROOM_FINE = 107     # a lock point above this f tries the setting above
 # decision latency, the lesser of the turns after the first move and after the reversal (doc/design_notes.rst).
 WARM_OFFSET = 1
 RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
-HOLD_CYCLES = 7     # LOCK rises on the reversal, so the run shows the next move and one settled cycle
+HOLD_CYCLES = 3     # LOCK rises on the reversal, so the run shows the decisions that turn after it
 SEED = 1
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 HOST = [ROOT / "benches" / "loop" / name
-        for name in ("cestrel_loop_writer.sv", "cestrel_loop_monitor.sv", "cestrel_loop_host.sv")]
+        for name in ("cestrel_loop_monitor.sv", "cestrel_loop_host.sv")]
 MODEL_BENCH = [ROOT / "benches" / "loop" / name
                for name in ("cestrel_loop_writer.sv", "cestrel_loop_monitor.sv", "tb_loop_model.sv")]
 MODEL_FILES = ROOT / "model" / "cestrel_model.f"
@@ -610,7 +610,8 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells replaced by design-aid stand-ins")
     args = parser.parse_args()
     standins = design_aids([cell for cell in args.behavioural.split(",") if cell])
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+                 "SIGNOFF_WIRE_SCALE"):
         if name not in os.environ:
             raise BenchError(f"{name} is not set")
 
@@ -644,11 +645,15 @@ def main():
     search_cpu = measure.own_cpu_minutes()
 
     # MODEL FIT
+    # The rows that set the model beside the loop hold at the nominal wire load
+    # alone, so with the wire loads scaled the fit and the model run are left out.
     # The fit reuses the segment delays that the search has swept already.
-    (work / "fit").mkdir(exist_ok=True)
-    fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, vdd, period_ps=PERIOD * 1e12,
-                                   span=FIT_SPAN, parallel=1, sweep=fit_sweep(predictor, coarse, lock_fine))
-    params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
+    compare = float(os.environ["SIGNOFF_WIRE_SCALE"]) == 1.0
+    if compare:
+        (work / "fit").mkdir(exist_ok=True)
+        fit = modelfit.loop_prediction(work / "fit", coarse, lock_fine, vdd, period_ps=PERIOD * 1e12,
+                                       span=FIT_SPAN, parallel=1, sweep=fit_sweep(predictor, coarse, lock_fine))
+        params = model_params(work, os.environ["SIGNOFF_CORNER"], fit, coarse, lock_fine)
     fit_minutes = (time.time() - started) / 60 - search_minutes
     fit_cpu = measure.own_cpu_minutes() - search_cpu
 
@@ -661,10 +666,30 @@ def main():
     figures.update({"search_runs": len(seen), "search_predicted": len(predicted), "lock_coarse": coarse,
                     "lock_fine": lock_fine, "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
 
-    # MODEL RUN
-    # The static search can differ from the running loop by a code, so the model
-    # starts as far from its own lock code as the loop started from the upper
-    # code it dithers on.
+    problems = []
+    if compare:
+        problems += compare_model(work, figures, fit, params, coarse, warm)
+    else:
+        print(f"loop bench: no model fit or model run at wire_scale={os.environ['SIGNOFF_WIRE_SCALE']}, "
+              "where no row sets the model beside the loop", file=sys.stderr)
+
+    figures.update({"search_minutes": search_minutes, "fit_minutes": fit_minutes,
+                    "run_minutes": (time.time() - started) / 60, "search_cpu": search_cpu, "fit_cpu": fit_cpu,
+                    "loop_run_cpu": loop_cpu, "bench_cpu_minutes": measure.own_cpu_minutes()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for problem in problems:
+        print(f"loop bench: {problem}", file=sys.stderr)
+    return 0
+
+
+def compare_model(work, figures, fit, params, coarse, warm):
+    """Model run from the loop's start offset, its response against the loop's and the fit's predictions.
+
+    The static search can differ from the running loop by a code, so the model
+    starts as far from its own lock code as the loop started from the upper
+    code it dithers on. Gives the figures it could not make, with the reason.
+    """
     problems = []
     offset = int(figures["code_max"]) - warm if figures["locked"] else WARM_OFFSET
     model = run_model(work, params, coarse, offset)
@@ -690,15 +715,7 @@ def main():
         figures["model_qerr_diff_ps"] = abs(fit["qerr_ps"] - figures["qerr_ps"])
     else:
         problems.append("no model_lock_code_diff or model_qerr_diff_ps: the loop did not lock in the searched setting")
-
-    figures.update({"search_minutes": search_minutes, "fit_minutes": fit_minutes,
-                    "run_minutes": (time.time() - started) / 60, "search_cpu": search_cpu, "fit_cpu": fit_cpu,
-                    "loop_run_cpu": loop_cpu, "bench_cpu_minutes": measure.own_cpu_minutes()})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for problem in problems:
-        print(f"loop bench: {problem}", file=sys.stderr)
-    return 0
+    return problems
 
 
 if __name__ == "__main__":

@@ -338,7 +338,7 @@ Benches
    * - Bench
      - What it runs
    * - loop
-     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The loop then runs in the two-run form (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF. Both runs start from zero with the supply ramping, because the whole loop has no operating point. The settling run starts from a trusted warm start 2 fine steps below the searched code and stops once LOCK has been high for 7 CKDIV cycles, one cycle after the first move that follows lock. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change. The static search and the running loop can disagree by a code or two, so the table of loop runs gives the warm start (warm_fine) next to the codes the loop settled on (code_min, code_max). Beside the runs, one deck at a time, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the settling run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the transistor loop started below the upper code it dithered on (1 where the search and the loop agree). The CKDIV cycles from the load to its first move, second move and first reversal, and from the first move to the first detector decision that the logic takes the other way, are compared with those of the transistor loop (model_error_pct, the largest relative difference of the four).
+     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The whole loop then runs on transistors (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF, from preset codes one fine step below the searched code, until LOCK has been high for 3 CKDIV cycles. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change, from the code held as LOCK rose to the end of the run. The static search and the running loop can disagree by a code, so the table of loop runs gives the start code (warm_fine) next to the codes the loop dithered on (code_min, code_max). Between the search and the loop run, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the loop run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the transistor loop started below the upper code it dithered on (1 where the search and the loop agree). The CKDIV cycles from the load to its first move, second move and first reversal, and from a move to the first detector decision that the logic takes the other way, are compared with those of the transistor loop (model_error_pct, the largest relative difference of the four). Every step runs one simulator at a time.
    * - line
      - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line and every line driven by cestrel_codebuf. Full fine sweeps at the lowest and highest tap and the ends of every tap, each code a run from its own operating point with the fine line on vfine (the on rail at f = 144) and the code buffer's flops started in the code's state, then the bank crossing and DAC move described above.
    * - pd
@@ -352,21 +352,14 @@ Benches
    * - logic
      - The control logic RTL closed around the real-number model in Icarus, one run a case with a committed parameter set, the bad parameter files and the reset test (see Logic bench above). It runs once, at no transistor corner.
 
-The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. Those stand-ins are never part of a signed-off run. The settling run below uses two other stand-ins, which the loop bench fits at the corner of each run.
+The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` and each block was then swapped for its transistors, one group at a time, with the loop locked after each swap. Those stand-ins are never part of a signed-off run.
 
 Loop runs
 ---------
 
-The whole loop on transistors took 23.5 to 30.9 minutes a run in the whole sign-off run at 09c4223, over the 30 minutes allowed, so the loop bench takes the two-run form. Each figure of the loop bench names its run in the table of loop bench runs (``doc/datasheet_tables.rst``). In the whole sign-off runs at 01a2ece and 5e181d0 the two-run form took 18.2 to 31.3 minutes a run, and the runs over 30 minutes are listed (``loop_run_time`` in ``signoff/pending``), because the short run costs about as much CPU as the stand-ins save (``doc/runs.rst``).
+The loop run holds every analog block of the top on transistors, and the control logic is the RTL in Icarus inside the ngspice process. The whole loop has no operating point, so the run starts from zero with the supply ramping over 0.5 ns. It starts from preset codes. Once RST_N is released and CLKOK is high, the loop host sets the logic's reset and clock-flag synchronisers through, puts the start codes and a lock count of 2 in their registers and leaves a trusted start pending, so the start loads on the next CKDIV edge. The reset path, the register writes and the held start that this preset stands in for are tested in the logic bench and the unit benches. LOCK rises on the first reversal, 12 CKDIV cycles after the load, and the run stops 3 cycles later, once the decisions after the reversal have turned.
 
-- The settling run has the four master segments and cestrel_div8 as stand-ins fitted at the corner, and every other block on transistors (the replica, slave, detector, code buffer, DAC, fanouts, output buffers, input buffer, bias and clock detector). It gives the lock, the lock codes, the quarter-phase error (rows quarter_phase_error, lock_typical and lock_corners) and the response that the model is compared with.
-- The short run is the whole loop on transistors for 10 CKDIV cycles after its start code loads, from a trusted start one code below the searched lock point. It must show 8 input periods in every CKDIV period from the third on (rows short_loop_divide_min and short_loop_divide_max) and a first move up toward the lock point (row short_loop_correction). On transistors the first move comes 6 cycles after the load.
-
-The short run starts as soon as the search ends, and the settling run and the fit run beside it. ``make transistor-loop`` runs the whole loop on transistors at every corner instead, and its results are recorded in ``doc/runs.rst``.
-
-The master stand-in (``scripts/masterfit.py``) keeps the replica and the drawn output stage of the last segment, from its tap multiplexer to ckd, so ckd has the drawn edge and drive. Each segment is a timed stage (``spice/behavioural/cestrel_segment_timed.sp``): every input edge starts a ramp, and the output takes the edge once the ramp passes a level set by the code. The level follows the select and bank lines as logic levels and the fine line as an analog voltage, through the DAC levels that the fit sweep reads at every DAC code. Its table comes from the one-segment sweeps of the search and a sweep of every code within 8 of the searched one, offset so that the stand-in meets the top's own readings at the two codes that decide the lock point. The stage offset is then set by the secant method until the stand-in, read in the search deck at those two codes, is within 0.05 ps of the transistor readings on average, and the bench prints the residual (standin_error_ps) and whether both decisions agree. The stand-in loads the code lines as the four drawn segments do: the units hang on a node that swings against each stage's input, and the select gates have their channel on each stage's output.
-
-The divider stand-in (``scripts/div8fit.py``) keeps the drawn input and output inverters with an XSPICE divide-by-8 between them, and its delays are set so that it repeats the drawn divider's rise and fall delays in a fixture with the CKDIV loads of the div8 bench.
+The bench reads the CPU time (user and system) of the loop run from the finished ngspice process and prints it as loop_run_cpu, beside bench_cpu_minutes for the whole bench. The project rows loop_run_cpu and loop_run_cpu_wire2x hold it to 30 minutes at every corner and wire load, and loop_run_cpu_aim and loop_run_cpu_aim_wire2x to 25 minutes. The figures of every run are in the table of loop bench runs (``doc/datasheet_tables.rst``).
 
 Model fit
 ---------
@@ -452,7 +445,7 @@ Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build
      - -0.38
      - -0.68
 
-The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the first whole sign-off run, with the line drivers as first drawn. With the present 20/12 line drivers the loop settles one code lower at tt and ss_hot, at ff_cold the room rule keeps it at 3, 77 to 78, and the loop bench sets its own fit beside each run. In the whole CI run at 09c4223 the fit predicted the upper dither code of the whole loop on transistors at every corner, and its quarter-phase error within 0.11 ps (model and schematic, ``doc/runs.rst``). The loop bench now sets the fit beside its settling run (``doc/datasheet_tables.rst``, rows model_lock_code and model_quarter_phase). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
+The model's lock point at 4.0 GHz is compared below with the codes on which the transistor loop settled in the first whole sign-off run, with the line drivers as first drawn. With the present 20/12 line drivers the loop settles one code lower at tt and ss_hot, at ff_cold the room rule keeps it at 3, 77 to 78, and the loop bench sets its own fit beside each run. In the whole CI run at 09c4223 the fit predicted the upper dither code of the whole loop on transistors at every corner, and its quarter-phase error within 0.11 ps (model and schematic, ``doc/runs.rst``). The loop bench sets its fit beside its loop run (``doc/datasheet_tables.rst``, rows model_lock_code and model_quarter_phase). The model's code is the upper one of its two dither codes, and its quarter-phase error is taken between them.
 
 .. list-table:: Lock point and quarter-phase error at 4.0 GHz
    :header-rows: 1
@@ -628,7 +621,7 @@ With the 6n/10p line drivers of that run, about 10 ps more divider or code buffe
 Plots
 -----
 
-The first two plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the settling run of the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the warm-start load). The third, ``doc/plots/lock_from_reset.png``, is drawn by ``make loop`` (``scripts/lock_from_reset.py``) from the model with the tt parameter set in ``tests/cases``, and shows lock from reset at 3.0 and 4.0 GHz.
+The first two plots are written from the same whole sign-off run as the tables below: ``doc/plots/tuning_curves.png`` by ``scripts/plot_tuning.py`` from the line bench tables of the three corners (full fine sweeps at the lowest and highest tap, and the ends of every other tap), and ``doc/plots/lock_transient.png`` by ``scripts/plot_lock.py`` from the loop run of the loop bench at tt (fine code, LOCK and the quarter-phase error of every cycle after the start code loads). The third, ``doc/plots/lock_from_reset.png``, is drawn by ``make loop`` (``scripts/lock_from_reset.py``) from the model with the tt parameter set in ``tests/cases``, and shows lock from reset at 3.0 and 4.0 GHz.
 
 .. image:: plots/tuning_curves.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, S1 to S5 from a second reading of the plan and the specification, and T1 to T9 from a review of the search, the model, the model agreement and the CI budget, with T8 read from the first closed loop's own results. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, S1 to S5 from a second reading of the plan and the specification, T1 to T9 from a review of the search, the model, the model agreement and the CI budget, with T8 read from the first closed loop's own results, and U1 to U11 from a review of the landing of the search, the model and the corners. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - The line and loop benches exceed their CPU time, 6 CPU hours in all.
      - serious
      - Each line code is a short transient from its own operating point. Each bench has a CPU budget.
-     - loop bench run times in the datasheet and the sign-off time in the README; both are still over budget (``loop_run_time``, ``ci_time``)
+     - the loop bench's project rows loop_run_cpu and loop_run_cpu_wire2x, and the CPU minutes and wall time of the whole CI run in the README (``ci_time`` while over budget)
    * - R9
      - The input buffer alone breaks the jitter budget at 150 mVppd.
      - moderate
@@ -134,13 +134,13 @@ Review of the search, the model and the CI budget
    * - T2
      - The integral of the absolute phase error passes a model with one extra latency cycle (6.8%) and fails a correct model whose lock point sits half a step off (22%).
      - serious
-     - Both runs start 2 codes below their own lock code, and the metric is the largest relative difference in the CKDIV cycles to the first move, the second move and the first reversal.
-     - loop bench row model_agreement; known-answer test of the metric in ``tests/test_measure.py``, where one extra latency cycle fails
+     - Both runs start one code below their own lock code, and the metric is the largest relative difference in the CKDIV cycles to the first move, the second move and the first reversal and in the decision latency, the lesser of the turns after the first move and after the reversal.
+     - loop bench row model_agreement; known-answer tests of the metric in ``tests/test_measure.py``, where one latency cycle more fails through the decision latency and the move counts alone stay in as listed misses
    * - T3
      - The planned two-run form took row 2 off transistors.
      - serious
-     - The whole loop is cut first: the search predicts the codes it leaves unread from segment sweeps, the fit runs beside the loop, the start code loads a cycle earlier and the run stops 7 cycles after LOCK. In the whole CI runs a loop bench run then took 24 to 31 minutes, so the loop bench takes the two-run form: a settling run in ngspice with only the master segments and div8 as stand-ins fitted at the corner and every other block on transistors, beside 10 CKDIV cycles of the whole loop on transistors started one code below the lock point. ``make transistor-loop`` keeps the whole loop on transistors at every corner, and its results are recorded in ``doc/runs.rst``.
-     - loop bench run_minutes in the whole CI run, rows quarter_phase_error, lock_typical and lock_corners from the settling run, rows short_loop_divide_min, short_loop_divide_max and short_loop_correction from the short run
+     - The loop bench runs the whole loop on transistors at every corner and wire load, from preset codes one code below its searched lock point, and stops 3 cycles after LOCK. The two-run form that stood in for it for a time cost more CPU than the whole loop, and it was removed (U7).
+     - loop bench rows quarter_phase_error, lock_typical, lock_corners and model_agreement on the whole loop on transistors, and its project rows loop_run_cpu and loop_run_cpu_wire2x
    * - T4
      - A plain warm start rejected the search's own codes after a room step, and stale codes 8 steps off raised loss of lock before LOCK rose.
      - moderate
@@ -171,3 +171,73 @@ Review of the search, the model and the CI budget
      - moderate
      - A larger coupling capacitor with the resistor scaled, if the jitter bench confirms it.
      - not built yet (``jitter_bench``)
+
+Review of the search, model and corners landing
+-----------------------------------------------
+
+The landing of the search, the model and the corners was reviewed from its results and by rerunning its CI in a fresh clone with other simulations sharing the machine. Findings U1 to U11 came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The dac bench reads its ripple on the decoupled node vfine, while the fine units sit on FINE beyond the vfine switch, where the slave's kick is left uncancelled (39 and 35 mV peak to peak at tt and DAC codes 8 and 15, against a 25 mV step).
+     - serious
+     - Row dac_ripple read on FINE at each segment's node-C crossing with all five segments switching at their lock phases, the ripple mended at its cause, and segment_lsb and monotonic measured with the other four segments switching.
+     - not built yet (``cestrel:spec:dac_ripple``)
+   * - U2
+     - The asynchronous clock-lost clear drove the sequencer's state register and the sticky loss bit, so a CLKOK fall a few ps before a CKDIV edge could split the mode bits and leave the loop in IDLE with ENABLE = 1. Unused mode codes held for good.
+     - serious
+     - Only the lock detector keeps the asynchronous clear. The sequencer and the sticky bit take CLKOK through a two-flop synchroniser, unused mode codes continue as WAIT, and the SYNCASYNCNET waiver is removed.
+     - ``tests/rtl/tb_ctrl.sv`` case CLKOK FALLING AROUND A CKDIV EDGE (offsets from 20 ps before to 20 ps after the edge), ``tests/rtl/tb_sequencer.sv`` case ILLEGAL MODE CODES GO TO WAIT, and the Verilator lint with no waiver
+   * - U3
+     - A search result at an end of f (7, 143 at ff_cold and 2.44 GHz, 0, 1 at ss_hot near 5 GHz) met the range end on its first move and restarted the search without end.
+     - moderate
+     - A result within one code of either end of f in setting 7 or setting 0 ends in CAL_FAIL with the line parked at the lowest code.
+     - ``tests/rtl/tb_search.sv`` case RESULT WITHIN ONE CODE OF AN END OF F IN SETTING 7 OR 0; logic bench cases cal_fail_top_3g0 and cal_fail_bottom_4g0 on the parameter sets ``tests/cases/range_end_top.params`` and ``range_end_bottom.params`` (written by ``range_end_params.py``)
+   * - U4
+     - TRUSTED, WARM and RESTART written on the edge where the clock returned could meet the synchronised flag still low and were dropped.
+     - moderate
+     - Each is held as a pending bit until the sequencer takes it with the clock present.
+     - ``tests/rtl/tb_ctrl.sv`` cases TRUSTED START, CHECKED WARM START and RESTART WRITTEN AS THE CLOCK RETURNS, with the synchroniser resolving one edge late; the held-request cases of ``tests/rtl/tb_sequencer.sv``
+   * - U5
+     - The model's DAC-settling assertion started its clock at the DAC code change, so a search load during a downward bank crossing fired it on a healthy loop.
+     - moderate
+     - The settling check starts when the fine line is handed from a rail to vfine.
+     - logic bench case restart_on_crossing (model_ss_hot at 3.25 GHz, RESTART written so that the first load lands during the crossing from 80 to 79)
+   * - U6
+     - The line sweep drove the select and bank lines from ideal sources behind 1 kohm, the dac bench drove its loaded nodes from ideal pulses, and bench-local devices carried no junction areas.
+     - moderate
+     - The line sweep drives its code lines through cestrel_codebuf, the dac bench's loads are five drawn segments behind their fanout buffers, and every bench-local device carries junction areas.
+     - line, dac and pd benches at every corner with every row met as before; the moved figures are in ``doc/runs.rst`` and ``doc/design_notes.rst``
+   * - U7
+     - The two-run form cost more CPU than the whole loop and compared the model with fitted stand-ins.
+     - moderate
+     - The loop bench runs the whole loop on transistors at every corner and wire load from preset codes one code below its searched lock point, and reads the CPU time of that run. The two-run form, its stand-ins and their rows are removed.
+     - loop bench rows quarter_phase_error, lock_typical, lock_corners, model_agreement and the project rows loop_run_cpu, loop_run_cpu_wire2x (30 minutes) with their 25-minute aims
+   * - U8
+     - The whole CI took 302 CPU minutes before the mismatch, jitter, power and flow benches, over the 220 that a 2-core machine can run in CI's 120 minutes.
+     - moderate
+     - The whole CI stays within 300 CPU minutes and 50 minutes on 8 cores and aims at 220 CPU minutes, with the loop's cuts paying for the new benches.
+     - CPU minutes, wall time and each bench's share in the README from the whole run (``ci_time`` while over)
+   * - U9
+     - The input buffer's 10 fF coupling node carries about 0.13 ps rms of kT/C noise at ss_hot, 88% of the buffer's sub-budget, which confirms T9.
+     - moderate
+     - 40 fF with 25 kohm, the heavier load's edge checked.
+     - not built yet (``jitter_bench``)
+   * - U10
+     - The bias tail current reaches 300 and 635 uA at the corner crossings against 336 to 560 uA, because the beta multiplier goes as 1/(mobility R^2).
+     - moderate
+     - A replica bias that sets the current to a fixed fraction of VDD over a resistor of the load's kind.
+     - not built yet (``crossing_bias_tail``)
+   * - U11
+     - Under a modest extra load the whole CI ended in ERROR, because the loop bench ran three simulations side by side and the fit and model benches two each, so 17 simulator processes shared 8 cores.
+     - serious
+     - Every bench runs one simulator process at a time, and every time-out is at least twice the bench's wall time in the whole run.
+     - the whole ``.ci/run`` with each bench's wall and CPU minutes in the README

@@ -163,9 +163,10 @@ def restructured(rows, report):
 LOOP_FIGURES = ["locked", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max", "qerr_ps", "qerr_abs_ps",
                 "model_error_pct", "model_lock_code_diff", "model_qerr_diff_ps", "fit_lock_fine", "fit_qerr_ps",
                 "run_ns", "loop_run_cpu", "bench_cpu_minutes", "search_runs", "search_minutes"]
-# The loop prints these only when it locks in its searched setting and the model run compares.
+# The loop prints these only when it locks in its searched setting and the model run compares, and the fit's
+# figures only at the nominal wire load.
 LOOP_OPTIONAL = {"code_min", "code_max", "qerr_ps", "qerr_abs_ps", "model_error_pct", "model_lock_code_diff",
-                 "model_qerr_diff_ps"}
+                 "model_qerr_diff_ps", "fit_lock_fine", "fit_qerr_ps"}
 TIME_LINE = re.compile(r"^(real|user|sys)\s+(\d+)m([0-9.]+)s$")
 ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*(\S+)\s*$", re.MULTILINE)
 

@@ -100,11 +100,13 @@ def lock_start(time, lock, level):
 
 
 def loop_figures(table, vdd, period, code_names, settle_edges=4):
-    """Lock flag, static quarter-phase error and code spread from a whole-loop table.
+    """Lock flag, static quarter-phase error and dither codes from a whole-loop table.
 
-    The static error weights each code of the dither equally, so it does not
-    depend on where in the dither the run stops. Edges within settle_edges
-    after a code change are left out, because vfine is still moving.
+    LOCK rises on a reversal, so the dither is taken from the code held as LOCK
+    rose to the end of the run. The static error weights each code of the
+    dither equally, so it does not depend on where in the dither the run stops.
+    Edges within settle_edges after a code change are left out, because vfine
+    is still moving.
     """
     level = vdd / 2
     time = table["time"]
@@ -119,18 +121,24 @@ def loop_figures(table, vdd, period, code_names, settle_edges=4):
     locked = [index for index, edge in enumerate(edges0) if edge >= start]
     if len(locked) < 2:
         raise MeasureError("fewer than two OUT0 edges after lock")
-    edges90 = [t for t in crossings(time, table["out90"], level) if t >= start]
+    if locked[0] == 0:
+        raise MeasureError("no OUT0 edge before lock, so the code held as LOCK rose is not known")
+    begin = locked[0] - 1
+    while begin > 0 and codes[begin - 1] == codes[locked[0] - 1]:
+        begin -= 1
+    dither = range(begin, len(edges0))
+    edges90 = [t for t in crossings(time, table["out90"], level) if t >= edges0[begin]]
     by_code = {}
-    for index in locked:
+    for index in dither:
         delay = paired_delays([edges0[index]], edges90, period)
         if settled[index] and delay:
             by_code.setdefault(codes[index], []).append(delay[0])
-    codes = [codes[index] for index in locked]
+    codes = [codes[index] for index in dither]
     figures.update({"code_min": min(codes), "code_max": max(codes), "lock_ns": start * 1e9})
     if max(codes) - min(codes) > 1:
         return figures
     if not by_code:
-        raise MeasureError("no settled OUT0 edge with an OUT90 edge within a period after lock")
+        raise MeasureError("no settled OUT0 edge with an OUT90 edge within a period in the dither")
     error = sum(sum(delays) / len(delays) for delays in by_code.values()) / len(by_code) - period / 4
     figures.update({
         "locked": 1,

@@ -102,7 +102,7 @@ class LoopFigureTest(unittest.TestCase):
     def test_code_spread_in_both_orders(self):
         for codes in ([40, 42, 41], [42, 40, 41]):
             codes = [30] * 6 + codes * 5
-            table = loop_table(0.0, 6 * PERIOD, codes)
+            table = loop_table(0.0, 7 * PERIOD, codes)
             figures = measure.loop_figures(table, VDD, PERIOD, CODE_NAMES)
             self.assertEqual(figures["locked"], 0)
             self.assertEqual((figures["code_min"], figures["code_max"]), (40, 42))
@@ -116,14 +116,30 @@ class LoopFigureTest(unittest.TestCase):
         # 12 periods at one code and 6 at the other: the static error is the mean of the two codes' errors.
         for low, high in ((40, 41), (41, 40)):
             codes = [39] * 6 + [low] * 12 + [high] * 6
-            table = dither_table(codes, {39: 5e-12, low: 1e-12, high: 3e-12}, 6 * PERIOD)
+            table = dither_table(codes, {39: 5e-12, low: 1e-12, high: 3e-12}, 18 * PERIOD)
             figures = measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
             self.assertEqual(figures["locked"], 1)
             self.assertAlmostEqual(figures["qerr_ps"], 2.0, delta=0.02)
 
+    def test_dither_starts_at_the_code_held_as_lock_rose(self):
+        # LOCK rises on the reversal: the code before it belongs to the dither, the approach before that does not.
+        for first, second in ((40, 39), (39, 40)):
+            codes = [36] * 6 + [first] * 8 + [second] * 6
+            table = dither_table(codes, {36: 9e-12, first: 1e-12, second: -3e-12}, 14 * PERIOD)
+            figures = measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
+            self.assertEqual(figures["locked"], 1)
+            self.assertEqual((figures["code_min"], figures["code_max"]), (39, 40))
+            self.assertAlmostEqual(figures["qerr_ps"], -1.0, delta=0.02)
+            self.assertEqual(figures["locked_cycles"], 6 + 4)
+
+    def test_lock_from_the_first_edge_fails(self):
+        table = dither_table([40] * 8 + [41] * 8, {40: 0.0, 41: 0.0}, 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
+
     def test_edges_after_a_change_left_out(self):
         codes = [39] * 6 + [40] * 12 + [41] * 6
-        table = dither_table(codes, {39: 0.0, 40: -1e-12, 41: 1e-12}, 6 * PERIOD, glitch=8e-12, glitch_edges=2)
+        table = dither_table(codes, {39: 0.0, 40: -1e-12, 41: 1e-12}, 18 * PERIOD, glitch=8e-12, glitch_edges=2)
         figures = measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
         self.assertAlmostEqual(figures["qerr_ps"], 0.0, delta=0.02)
         self.assertEqual(figures["locked_cycles"], 10 + 4)
@@ -132,7 +148,7 @@ class LoopFigureTest(unittest.TestCase):
 
     def test_no_settled_edge_in_lock_fails(self):
         codes = [39] * 6 + [40, 41] * 6
-        table = dither_table(codes, {39: 0.0, 40: 0.0, 41: 0.0}, 6 * PERIOD)
+        table = dither_table(codes, {39: 0.0, 40: 0.0, 41: 0.0}, 7 * PERIOD)
         with self.assertRaises(measure.MeasureError):
             measure.loop_figures(table, VDD, PERIOD, CODE_NAMES, settle_edges=2)
 

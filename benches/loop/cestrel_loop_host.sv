@@ -48,15 +48,28 @@ module cestrel_loop_host (
     $display("host: trusted warm start at coarse %0d, f %0d", coarse_start, fine_start);
   end
 
-  cestrel_loop_writer u_writer (
-    .ckdiv        (ckdiv),
-    .rst_n        (rst_n),
-    .coarse_start (3'(coarse_start)),
-    .fine_start   (8'(fine_start)),
-    .reg_addr     (reg_addr),
-    .reg_wdata    (reg_wdata),
-    .reg_we       (reg_we)
-  );
+  // PRESET
+  // The closed loop starts from preset codes. Once RST_N is released and CLKOK
+  // is high, the reset and clock synchronisers are set through, the start codes
+  // and lock count are put in their registers and a trusted start is left
+  // pending, so the start loads on the next CKDIV edge instead of the seventh.
+  assign reg_addr  = '0;
+  assign reg_wdata = '0;
+  assign reg_we    = 1'b0;
+
+  initial begin
+    wait (rst_n === 1'b1 && clk_ok === 1'b1);
+    if (ckdiv === 1'b1) @(negedge ckdiv);
+    {u_ctrl.u_reset_sync.sync_n, u_ctrl.u_reset_sync.stage} = 2'b11;
+    {u_ctrl.u_lock_clear.sync_n, u_ctrl.u_lock_clear.stage} = 2'b11;
+    {u_ctrl.u_clock_hold.sync_n, u_ctrl.u_clock_hold.stage} = 2'b11;
+    {u_ctrl.u_clock_sync.out, u_ctrl.u_clock_sync.stage}    = 2'b11;
+    u_ctrl.u_regs.coarse_set        = 3'(coarse_start);
+    u_ctrl.u_regs.fine_set          = 8'(fine_start);
+    u_ctrl.u_regs.lock_count        = 5'd2;
+    u_ctrl.u_sequencer.trusted_held = 1'b1;
+    $display("host: %0.3f ns preset coarse %0d, f %0d, lock count 2", $realtime / 1000.0, coarse_start, fine_start);
+  end
 
   // MONITOR
   assign fine_code = u_ctrl.fine_code;

@@ -1,4 +1,4 @@
-// Register script of the loop bench: the trusted warm start and the lock count, one write a cycle from reset.
+// Register script of the loop bench's model run: the trusted warm start and the lock count, one write a cycle from reset.
 `timescale 1ps/1ps
 module cestrel_loop_writer (
   input  logic       ckdiv,

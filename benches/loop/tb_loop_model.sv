@@ -34,8 +34,9 @@ module tb_loop_model;
     .done        (done)
   );
 
-  // The writes follow reset as in the transistor run, so both runs load their
-  // start over the same code of the search that runs from reset.
+  // The model run reaches its start through reset and the register writes,
+  // which the transistor run presets. The line holds the lowest code before the
+  // load in both, and both count their cycles from the load.
   logic [2:0] coarse_start = '0;
   logic [7:0] fine_start = '0;
 
