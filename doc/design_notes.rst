@@ -228,9 +228,12 @@ The loop bench runs the whole loop on transistors at every corner again, and the
   From two codes below, the start of the runs before the two-run form, one more flop also gave 0% and two gave 11.1% (6, 12 and 20 against 6, 12 and 18), so one code below is the more sensitive of the starts whose first move does not race the line. The known-answer tests in ``tests/test_measure.py`` hold these responses, and the cases of one cycle more and one cycle less stay in as listed misses. The response now also carries the decision latency, which sees a cycle more (Decision latency in the model agreement, below).
 - The model run wrote its registers every other cycle after 40 input periods of reset and loaded its start at 30.8 ns, against 10.6 to 10.9 ns on transistors, with the line on the search's lowest code in both. Both runs now take their writes from one register script (``benches/loop/cestrel_loop_writer.sv``) with reset released before the first CKDIV edge, so the start loads on the same edge after reset. Released that early, the model's logic first stayed unknown, because no CKDIV edge fell while reset was low and reset had no falling edge of its own. The model run now drives reset low at time zero.
 - The start code loads on the sixth CKDIV edge (10.6 ns at tt), the earliest that the register port and the sequencer allow. At ff_cold it loaded at 11.8 ns, because the divider came out of the supply ramp in the other phase and its first rising edge came at 1.8 ns instead of 0.8 to 0.9 ns. The reset synchronizer releases on the second edge, the first write is taken on the third, the trusted start on the fourth, the load pulse on the fifth, and the line takes the codes on the sixth. The coarse code must be written before the trusted start and the fine code one edge after it, and CLKOK was high before the trusted start in every run, so an initial condition on the clock detector would gain nothing. Only a lock point in setting 0, where the coarse code keeps its reset value, could load one edge earlier. This held up to 5979c7b. With the synchronised clock flag of the repaired logic the start loads on the seventh edge on transistors and still on the sixth in the model run (Decision latency in the model agreement, below).
-- LOCK rises on the reversal, 12 cycles after the load, and the run stops 7 cycles later. That is the least in whole cycles that shows the next move with LOCK high and a settled cycle on the second dither code.
+- LOCK rises on the reversal, 12 cycles after the load, and the run stopped 7 cycles later up to d78d451. That is the least in whole cycles that shows the next move with LOCK high and a settled cycle on the second dither code.
 - The search read every code between the threshold and the top of setting 0 at tt with wire loads doubled (7 decks at 28311e5), although the setting above, with its lock point at f = 65, had more room than any code above f = 107 can leave. Where the prediction alone puts f = 107 below the threshold and the setting above leaves more than 36 codes of room, the setting below is no longer searched. The run at 3d55cfb still read 7 decks, because the search now walked down from f = 68 in setting 1 with no threshold read in setting 0 (its first guess is 0 ps, and the threshold lay near -1.2 ps there). The first code that the search reads, which anchors the prediction, is now taken in the setting that the room rule keeps, and the search then read 5 decks at tt with wire loads doubled and 2 instead of 4 at ff_cold (5979c7b).
 - The bench reads the CPU time of its loop run from the finished ngspice process (user and system, through os.wait4), and d_cosim runs Icarus inside that process. The same loop deck took 0.44 to 0.51 CPU minutes a simulated ns in the first runs and 0.29 to 0.37 in later ones, as other work on the machine changed, so the CPU time of a run also depends on the machine's load (``doc/runs.rst``).
+- The loop run took 19.3 to 25.6 CPU minutes at d78d451, and 31.6 at ff_cold in a CI run of ede8ee8, over its 30-minute row. A quarter of its 50.6 to 51.9 ns came before the start loaded and another quarter after LOCK rose. Run alone in Icarus with the loop host and an ideal CKDIV, the repaired logic loads the start on the seventh edge after reset whenever CLKOK rises and in whatever order the four registers are written, because the reset synchroniser, the hold and synchroniser of the clock flag and the writes follow one another. The specification lets the closed loop start from preset codes, so the host now presets the logic once RST_N is released and CLKOK is high. It sets those synchronisers through, puts the start codes and the lock count in their registers and leaves a trusted start pending, and the start loads on the next CKDIV edge, at 4.6 ns at tt and 5.8 ns at ff_cold against 12.6 and 13.8 ns. The transistor loop still moved at cycles 6 and 12 at every corner. The model run keeps the reset and the register writes.
+- LOCK rises on a reversal, so the code held as it rose is the other dither code. The quarter-phase error is now taken from the start of that code's run to the end, and the run stops 3 cycles after LOCK, the least that shows the decisions turning after the reversal (1 or 2 cycles in every run). The errors moved by 0.0002 to 0.011 ps (tt -0.2775 against -0.2793 ps, ss_hot -0.4766 against -0.4810 ps, ff_cold -0.2342 against -0.2345 ps, tt with wire loads doubled -0.3962 against -0.4070 ps), because the upper code's edges now come from before LOCK. A run now takes 34.6 to 35.9 ns and took 18.9 to 21.9 CPU minutes with four runs side by side (``doc/runs.rst``, Preset start).
+- Only the nominal wire load has rows that set the model beside the loop, so the fit and the model run, 2.6 to 3.4 CPU minutes of a run, are left out with the wire loads doubled, and the bench says so in its log.
 
 Decision latency in the model agreement
 ---------------------------------------

@@ -1478,6 +1478,77 @@ The fit of these runs finds the detector flip from the on-time context run and t
 
 The fitted lock code and quarter-phase error are the same with either flip, because the quarter-phase error is taken from the two dither codes and the flip only decides which codes those are. The staircase needs the on-time run and two staircase runs, which took 30 to 39 s each here, where the bisection needs the on-time run and four more of about the same length. The fit of these runs took 2.8 to 4.0 CPU minutes, against 3.5 to 4.8 with the bisection at 5979c7b.
 
+Preset start
+------------
+
+These runs are the loop bench with the logic preset at its start codes and the run stopped 3 cycles after LOCK, the quarter-phase error taken from the code held as LOCK rose (``doc/design_notes.rst``). Each run is ``signoff sim signoff/cestrel.toml loop --corner C --at wire_scale=W --out build/sim/DIR`` on the schematic netlists, with the tree of 03edd33 less its last change, which leaves the fit out with the wire loads scaled, so the run with wire loads doubled has its fit and model run. The four runs went side by side on the 8 cores with nothing else running, at a load average of about 4. The response gives the CKDIV cycles from the load to the first move, the second move and the first reversal and the decision latency, with the turns after the first move and after the reversal in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point of the search (decks read)
+     - Loop codes
+     - Quarter-phase error (ps)
+     - Load, LOCK, end (ns)
+     - Response on transistors
+     - Response on the model
+     - model_error_pct
+     - model_lock_code_diff
+     - model_qerr_diff_ps
+     - loop_run_cpu (min)
+     - bench_cpu_minutes (search, fit)
+   * - tt
+     - 1, 106 (2)
+     - 105 to 106
+     - -0.2775
+     - 4.6, 28.6, 34.6
+     - 6, 12, 12, 1 (1, 2)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.072
+     - 19.8
+     - 24.9 (1.8, 3.4)
+   * - ss_hot
+     - 0, 74 (4)
+     - 73 to 74
+     - -0.4766
+     - 4.9, 28.9, 34.9
+     - 6, 12, 12, 1 (2, 1)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.111
+     - 18.9
+     - 24.5 (3.0, 2.6)
+   * - ff_cold
+     - 3, 78 (2)
+     - 77 to 78
+     - -0.2342
+     - 5.8, 29.9, 35.9
+     - 6, 12, 12, 1 (1, 1)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.065
+     - 21.9
+     - 27.1 (2.0, 3.2)
+   * - tt, wire loads doubled
+     - 1, 65 (5)
+     - 64 to 65
+     - -0.3962
+     - 4.9, 28.9, 34.9
+     - 6, 12, 12, 1 (2, 1)
+     - 6, 12, 12, 1 (1, 1)
+     - 0
+     - 0
+     - 0.046
+     - 18.9
+     - 26.0 (4.1, 2.9)
+
+Every row that the bench measures was met, the aims included. The lock points, loop codes and responses are those of the runs at d78d451. The runs are 34.6 to 35.9 ns against 50.6 to 51.9 ns, and took 0.54 to 0.61 CPU minutes a simulated ns, against 0.38 to 0.51 at d78d451 with two runs side by side and other work on the machine. The fit's figures are those of d78d451, and the quarter-phase errors moved by 0.0002 to 0.011 ps with the dither taken from the code held as LOCK rose.
+
 Model bench at one simulator process
 ------------------------------------
 
