@@ -96,7 +96,7 @@ The main job lints and synthesises the control logic, then runs it closed around
 
 `make setup` makes a Python environment in `build/venv` that adds matplotlib to the system packages, for the plots.
 
-The loop bench runs the whole loop on transistors at every corner, in CI as well: a static search for the lock point on the analog top, the fit of the model at that code, then the closed loop in ngspice with the control logic in Icarus, from a trusted start one code below the searched lock point until LOCK has held for 7 CKDIV cycles, and last the model from the same start. Each step runs one simulator at a time, and the bench prints the CPU minutes of its closed-loop run (`loop_run_cpu`) and of the whole bench (`bench_cpu_minutes`). A corner took 14 to 18 CPU minutes for the loop run and 21 to 25 for the whole bench, and up to 25 and 36 while other work kept the machine busier (`doc/runs.rst`). One corner, on its own:
+The loop bench runs the whole loop on transistors at every corner and wire load, in CI as well: a static search for the lock point on the analog top, the fit of the model at that code, then the closed loop in ngspice with the control logic in Icarus, from preset codes one code below the searched lock point until LOCK has held for 3 CKDIV cycles, and last the model from the same start. With the wire loads doubled the fit and the model run are left out, because no row compares the model there. Each step runs one simulator at a time, and the bench prints the CPU minutes of its closed-loop run (`loop_run_cpu`) and of the whole bench (`bench_cpu_minutes`). With four runs side by side on 8 cores, a loop run took 18.9 to 21.9 CPU minutes and the whole bench 24.5 to 27.1 (`doc/runs.rst`, Preset start). One corner, on its own:
 
     signoff sim signoff/cestrel.toml loop --corner tt --at wire_scale=1.0 --out build/sim/loop_tt
 
