@@ -135,11 +135,14 @@ def markdown(rows, report, ci_time, costs):
               "started). A deck bench is one ngspice process on its own core, so the elapsed time that ngspice "
               "writes at the end of each `run.log` stands for its CPU time. The rest of the bash CPU total is the "
               "build, the unit tests, the faults and signoff itself.", "",
-              "| Bench | Runs | CPU minutes | Longest run (minutes) |", "|---|---|---|---|"]
+              "| Bench | Runs | CPU minutes | Share of the run (%) | Longest run (CPU minutes) |", "|---|---|---|---|---|"]
     for name, minutes in costs.items():
         where, longest = longest_run(minutes)
-        lines.append(f"| {name} | {len(minutes)} | {sum(minutes.values()):.1f} | {longest:.1f} ({where}) |")
-    lines.append(f"| build, tests, faults and signoff | | {remainder(ci_time[1], costs):.1f} | |")
+        total = sum(minutes.values())
+        lines.append(f"| {name} | {len(minutes)} | {total:.1f} | {100 * total / ci_time[1]:.1f} | "
+                     f"{longest:.1f} ({where}) |")
+    rest = remainder(ci_time[1], costs)
+    lines.append(f"| build, tests, faults and signoff | | {rest:.1f} | {100 * rest / ci_time[1]:.1f} | |")
     return "\n".join(lines + ["", END])
 
 
