@@ -11,13 +11,19 @@ class MeasureError(Exception):
 
 
 # TABLES
-def read_table(path, names):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def line_fields(path):
+    """Fields of every line of a text file that holds any."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+    return lines
+
+
+def read_table(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = line_fields(path)
     if not lines:
         raise MeasureError(f"{path} is empty")
     header = [name.lower() for name in lines[0]]
@@ -162,11 +168,7 @@ def settled_edges(codes, count):
 # STEP RESPONSE
 def read_moves(path):
     """Moves logged by the loop monitor: (cycle, up, fine code before the move) a line."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = line_fields(path)
     moves = []
     for number, fields in enumerate(lines, start=1):
         if len(fields) != 3 or fields[1] not in ("up", "down"):
@@ -194,11 +196,7 @@ def response_cycles(moves):
 
 def read_decisions(path):
     """Decisions logged by the loop monitor: {cycle: True where the logic reads "more"}, every cycle from 1."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = line_fields(path)
     decisions = {}
     for number, fields in enumerate(lines, start=1):
         if len(fields) != 2 or fields[1] not in ("more", "less") or not fields[0].isdigit():

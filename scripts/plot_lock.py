@@ -33,7 +33,7 @@ def main(argv):
         if later and later[0] - edge <= PERIOD:
             errors.append((edge, (later[0] - edge - PERIOD / 4) * 1e12))
 
-    # Show the run from the warm-start load, the last jump of more than one code.
+    # Show the run from the load of the start code, the last jump of more than one code.
     jumps = [edge for edge, code, previous in zip(edges0[1:], codes[1:], codes) if abs(code - previous) > 1]
     start = (jumps[-1] if jumps else edges0[0]) + 1e-9
     kept = [(edge, code) for edge, code in zip(edges0, codes) if edge >= start]

@@ -321,13 +321,16 @@ class DecisionLatencyTest(unittest.TestCase):
             measure.decision_latencies(moves_at([6], [True]), decisions_at([7, 13]))
 
 
-class DecisionsFileTest(unittest.TestCase):
+class FileTest(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
         handle.write(text)
         handle.close()
         self.addCleanup(pathlib.Path(handle.name).unlink)
         return handle.name
+
+
+class DecisionsFileTest(FileTest):
 
     def test_reads_decisions(self):
         path = self.write("1 more\n2 more\n3 less\n")
@@ -369,13 +372,7 @@ class DecisionsFileTest(unittest.TestCase):
             measure.decision_latencies(moves_at([6, 12], [True, False]), measure.read_decisions(path))
 
 
-class MovesFileTest(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(pathlib.Path(handle.name).unlink)
-        return handle.name
+class MovesFileTest(FileTest):
 
     def test_reads_moves(self):
         path = self.write("8 up 103\n16 up 104\n24 down 105\n")
@@ -411,13 +408,7 @@ class MovesFileTest(unittest.TestCase):
             measure.response_cycles(measure.read_moves(path))
 
 
-class TableTest(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(pathlib.Path(handle.name).unlink)
-        return handle.name
+class TableTest(FileTest):
 
     def test_reads_named_columns(self):
         path = self.write("time v(out0) lock\n0 0.1 0\n1e-12 0.2 0.7\n")
