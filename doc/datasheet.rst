@@ -264,22 +264,22 @@ The line bench runs this sequence on one segment at tap 0 between f = 63 and 64,
      - Exchange at its worst phase (fine steps)
      - DAC 7 to 8 (fine steps)
    * - tt
-     - 1.28
+     - 1.09
      - 0.07
-     - 0.48
-     - 0.47
+     - 0.41
+     - 0.43
    * - ss_hot
-     - 1.40
-     - 0.21
-     - 1.43
-     - 0.39
+     - 1.18
+     - 0.19
+     - 1.09
+     - 0.37
    * - ff_cold
-     - 1.44
-     - 0.10
-     - 0.70
-     - 0.58
+     - 1.18
+     - 0.11
+     - 0.61
+     - 0.59
 
-The line drivers of the code buffer fall faster than they rise (20-fin NMOS, 12-fin PMOS), so in both exchanges the line that turns a unit on leads by about a threshold and the two units' charge on C cancels. Every exchange alone then moves an edge by at most 1.43 fine steps, and the whole crossing centred on node C by at most 1.44, which meets row crossing_jump (2 fine steps) at the three corners. With the earlier 6n/10p drivers an exchange about 25 ps ahead of a falling node C moved one edge by 4 to 7 fine steps. The falling line's lead also shows at the 50% points, where exchange_skew reads 3.6 to 4.9 ps against its 5 ps row, and 5.03 ps at the ss, -40 C crossing outside CI (codebuf bench, schematic, commit 14b954a, ``doc/runs.rst``), which is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists (``signoff sim signoff/cestrel.toml line --corner C`` at commit 948ce62).
+The line drivers of the code buffer fall faster than they rise (20-fin NMOS, 12-fin PMOS), so in both exchanges the line that turns a unit on leads by about a threshold and the two units' charge on C cancels. Every exchange alone then moves an edge by at most 1.09 fine steps, and the whole crossing centred on node C by at most 1.18, which meets row crossing_jump (2 fine steps) at the three corners. With the earlier 6n/10p drivers an exchange about 25 ps ahead of a falling node C moved one edge by 4 to 7 fine steps. The falling line's lead also shows at the 50% points, where exchange_skew reads 3.6 to 4.9 ps against its 5 ps row, and 5.03 ps at the ss, -40 C crossing outside CI (codebuf bench, schematic, commit 14b954a, ``doc/runs.rst``), which is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists, printed by the line bench in the whole CI run at commit 25e585a (``doc/runs.rst``, Whole CI run).
 
 Not built yet
 -------------

@@ -1733,6 +1733,86 @@ An estimate of the whole ``.ci/run`` after these changes, from the runs above, t
 
 That is inside the 300 CPU minutes but over the 220 that a 2-core machine allows, before the mismatch, jitter, power and flow benches. The model bench and its fault now take about 62 CPU minutes against about 83 before (13.5, 12.1 and 16.0 a corner). The loop bench's fit still finds the detector flip by five bisection runs, and the staircase of ``aperture_stairs`` would save two context runs, about 2 CPU minutes a loop run.
 
+Whole CI run
+------------
+
+This is ``bash .ci/run`` in a fresh clone of commit 25e585a with an empty HOME, timed by bash, with nothing else running on the 8 cores. It ended SIGNOFF OPEN, and the spec check failed only on the rows listed in ``signoff/pending`` (quarter_phase_sigma, random_jitter, power, the five flow rows and dac_ripple). The unit tests ran 255 cases with the 2 listed misses. The README's results table and ``doc/datasheet_tables.rst`` are written from this run by ``scripts/datasheet.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (min)
+     - CPU minutes
+   * - whole ``.ci/run``
+     - 37.3
+     - 217.0 (216.0 user, 0.9 system)
+   * - spec check
+     - 29.1
+     - 194.2 over the benches
+   * - faults
+     - 7.6
+     - in the 22.8 left for build, tests, faults and signoff
+
+The loop bench, whole loop on transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock point of the search (decks read)
+     - Loop codes
+     - Quarter-phase error (ps)
+     - Simulated (ns)
+     - loop_run_cpu (min)
+     - bench_cpu_minutes
+   * - tt
+     - 1, 106 (2)
+     - 105 to 106
+     - -0.2775
+     - 34.65
+     - 13.61
+     - 17.46
+   * - ss_hot
+     - 0, 74 (4)
+     - 73 to 74
+     - -0.4766
+     - 34.94
+     - 12.38
+     - 16.89
+   * - ff_cold
+     - 3, 78 (2)
+     - 77 to 78
+     - -0.2342
+     - 35.87
+     - 14.99
+     - 18.89
+   * - tt, wire loads doubled
+     - 1, 65 (5)
+     - 64 to 65
+     - -0.3962
+     - 34.92
+     - 13.17
+     - 16.16
+   * - ss_hot, wire loads doubled
+     - 0, 20 (5)
+     - 19 to 20
+     - -0.6516
+     - 34.97
+     - 11.96
+     - 14.45
+   * - ff_cold, wire loads doubled
+     - 2, 101 (2)
+     - 100 to 101
+     - -0.2852
+     - 34.89
+     - 13.92
+     - 15.36
+
+The codes and quarter-phase errors at tt, ss_hot, ff_cold and tt with wire loads doubled are those of the preset runs above to the last digit, and model_error_pct and model_lock_code_diff were 0 at the three corners. loop_run_cpu was 12.0 to 15.0 minutes, half the 30-minute row, and the closed-loop runs took 0.34 to 0.42 CPU minutes a simulated ns. The preset runs above took 0.54 to 0.61 at a lower load, so the rate differs between machine sessions by more than the load explains, and the figures here are those of this session alone.
+
+Signoff started the three line runs and five loop runs together. The loop at ff_cold with wire loads doubled waited 14 minutes for the first line run to end and finished at 29 minutes, which set the spec check's wall time. The longest bench run, the loop at ff_cold, took 18 minutes against the 100-minute time-out of ``signoff/cestrel.toml``. The model, logic and deck benches ran in that time beside it. The loop bench took 46% of the CPU minutes, the line bench 20%, the model bench 9% and the dac bench 8% (README). Against the estimate above (about 281 CPU minutes) the loop took 99 instead of 144 and the model 20 instead of 31. The 217 CPU minutes are within the 220 aimed at, and the 37 minutes are within the 50-minute bound but over the 30 minutes that CI aims at, which ``ci_time`` in ``signoff/pending`` keeps listed.
+
 Benches on drawn drivers and loads
 ----------------------------------
 
