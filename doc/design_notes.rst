@@ -199,6 +199,7 @@ Whole loop in CI
 The loop bench runs the whole loop on transistors at every corner again, and the two-run form has left the project.
 
 - The two-run form cost more CPU than the whole loop it stood in for. With little else running, its settling run simulated about 0.21 CPU minutes a ns against 0.33 for the whole loop on transistors, so the stand-ins saved about 7 CPU minutes over 62 ns, while the 31 ns of its short run cost about 10 and the stand-in fits and their calibration decks came on top (``doc/runs.rst``, Two-run form). In the whole CI runs at 01a2ece and 5e181d0 the bench took 18.2 to 31.3 minutes a run, against 23.5 to 30.9 for the whole loop at 09c4223. Its model agreement also compared the model with a settling run whose master and divider were fitted stand-ins. The rows short_loop_divide_min, short_loop_divide_max, short_loop_correction, standin_decisions and standin_error guarded only the stand-ins and the short run, so they went with them.
+- ``make transistor-loop`` ran the whole loop on transistors at the three corners side by side while CI ran the two-run form. With the whole loop in the loop bench it would repeat CI's own runs, so the target and its summary script were removed.
 - The two-run form ran its short run, its settling run and its fit side by side, which oversubscribed the machine in the whole CI run (design review U11). The search decks, the fit, the compiles, the loop run and the model run now follow one another, so the bench never runs more than one simulator.
 - We first started the loop on the searched lock code itself. The search's lowest code, which the line holds until the start loads, asks for more delay and the lock code asks for less, and the filter skips only one sample after a load, so a latency one cycle too long moved the model's first move from 6 to 8 cycles, 33% at every corner. At ss_hot, though, the transistor loop itself moved first at 8 cycles (8, 14 and 14 against 6, 12 and 12 on the model, model_error_pct 25%), so one of its first samples after the load still read "more". The slave's delay was within 0.02 ps of its final value by the last decision before that sample, and the static search deck had put the lock code only 0.3 ps of 4 D_seg - T past the threshold, so we take it that the master and the detector had not yet settled within that margin after the jump of 10 DAC codes and 4 bank units. LATE was not saved, so which sample it was is not known. Either way the first move from that start races the settling after the load, which the model does not follow to a tenth of a ps, rather than answering the step. The loop now starts one code below the searched lock point. There the code before the load and the start code both ask for more, and the settling after the jump moves the delay the same way, so the first samples agree. Every short run of the two-run form started there and moved first at 6 cycles.
 - From one code below the move counts alone cannot see a latency one cycle off. The filter skips two samples after every move, and a one-code move reaches the detector within the first of them, so one retiming flop more or less leaves every move where it was. We ran the model from one code below its lock code with one, two or three more flops after the detector's retiming flop, and with none, at tt, ss_hot and ff_cold (committed parameter sets and the fitted sets of the runs at 28311e5):

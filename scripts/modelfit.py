@@ -18,7 +18,6 @@ STEP = "1p"                 # the whole loop's own maximum step
 SETTLE_CYCLES = 4           # context runs read the cycles after this many periods
 SIGMA_PS = 0.3              # detector noise until the jitter estimate exists
 SKEW_SPAN_PS = 2.4          # aperture search either side of the held code's own ckd
-SKEW_STEPS = 4
 SKEW_STAIRS = 3             # reference skews of one staircase run, evenly inside the bracket
 STAIR_STAGES = 2            # staircase runs, each cutting the bracket by SKEW_STAIRS + 1
 STAIR_WARMUP = 3            # cycles at the first skew before the first one that is read
@@ -322,39 +321,6 @@ def flip_point(samples):
     return max(more), min(less)
 
 
-def aperture(work, coarse, fine, period_ps, vdd, runs=None):
-    """ckd excess over the reference edge at which the decision flips, in the held code's context.
-
-    The first run has the reference on time. The reference is then shifted by
-    bisection toward the flip, which leaves the lines and their kickback as they are.
-    Returns the flip, the last bracket, the first run and every run. A run whose
-    decision still toggles is taken as the flip itself.
-    """
-    runs = [] if runs is None else runs
-    base = run_context(work, coarse, fine, period_ps, 0.0, vdd, f"{coarse}_{fine}_0")
-    runs.append(base)
-    if base["more"] is None:
-        return base["excess_ps"], 0.0, base, runs
-    samples = [(base["excess_ps"], base["more"])]
-    sign = -1 if base["more"] else 1
-    near, far = 0.0, sign * SKEW_SPAN_PS
-    for step in range(SKEW_STEPS):
-        skew = (near + far) / 2
-        run = run_context(work, coarse, fine, period_ps, skew, vdd, f"{coarse}_{fine}_{step + 1}")
-        runs.append(run)
-        if run["more"] is None:
-            return run["excess_ps"], abs(far - near) / 2, base, runs
-        samples.append((run["excess_ps"], run["more"]))
-        if run["more"] == base["more"]:
-            near = skew
-        else:
-            far = skew
-    if all(decision == base["more"] for _, decision in samples):
-        raise FitError(f"no flip within {SKEW_SPAN_PS} ps of code {coarse}/{fine}")
-    last_more, first_less = flip_point(samples)
-    return (last_more + first_less) / 2, first_less - last_more, base, runs
-
-
 def stair_clock(period_ps, skews_ps):
     """PWL clock with the edges of the context deck's pulse, rising skews_ps[n] late in cycle n."""
     points = ["0 0"]
@@ -424,7 +390,7 @@ def run_stairs(work, coarse, fine, period_ps, vdd, skews, tag):
 
 
 def aperture_stairs(work, coarse, fine, period_ps, vdd, runs=None):
-    """The flip of aperture() from the base run and STAIR_STAGES staircase runs.
+    """ckd excess over the reference edge at which the decision flips, in the held code's context.
 
     Each staircase run holds the lines as the base run does and moves only the
     reference edge, by one skew a cycle, and every cycle read is a sample of its own.
