@@ -225,7 +225,7 @@ The landing of the search, the model and the corners was reviewed from its resul
      - The whole CI took 302 CPU minutes before the mismatch, jitter, power and flow benches, over the 220 that a 2-core machine can run in CI's 120 minutes.
      - moderate
      - The whole CI stays within 300 CPU minutes and 50 minutes on 8 cores and aims at 220 CPU minutes, with the loop's cuts paying for the new benches.
-     - CPU minutes, wall time and each bench's share in the README from the whole run at 25e585a, 217 CPU minutes and 37 minutes (``doc/runs.rst``, Whole CI run); ``ci_time`` stays listed for the 30 minutes that CI aims at
+     - CPU minutes, wall time and each bench's share in the README from the whole run at 1764157, 215 CPU minutes and 36 minutes (``doc/runs.rst``, Whole CI run); ``ci_time`` stays listed for the 30 minutes that CI aims at
    * - U9
      - The input buffer's 10 fF coupling node carries about 0.13 ps rms of kT/C noise at ss_hot, 88% of the buffer's sub-budget, which confirms T9.
      - moderate
@@ -240,4 +240,4 @@ The landing of the search, the model and the corners was reviewed from its resul
      - Under a modest extra load the whole CI ended in ERROR, because the loop bench ran three simulations side by side and the fit and model benches two each, so 17 simulator processes shared 8 cores.
      - serious
      - Every bench runs one simulator process at a time, and every time-out is at least twice the bench's wall time in the whole run.
-     - the whole ``.ci/run`` with each bench's CPU minutes in the README; at 25e585a the longest bench run took 18 minutes against the 100-minute time-out (``doc/runs.rst``, Whole CI run)
+     - the whole ``.ci/run`` with each bench's CPU minutes in the README; at 1764157 the longest bench run took 19 minutes against the 100-minute time-out (``doc/runs.rst``, Whole CI run)

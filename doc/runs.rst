@@ -1736,7 +1736,7 @@ That is inside the 300 CPU minutes but over the 220 that a 2-core machine allows
 Whole CI run
 ------------
 
-This is ``bash .ci/run`` in a fresh clone of commit 25e585a with an empty HOME, timed by bash, with nothing else running on the 8 cores. It ended SIGNOFF OPEN, and the spec check failed only on the rows listed in ``signoff/pending`` (quarter_phase_sigma, random_jitter, power, the five flow rows and dac_ripple). The unit tests ran 255 cases with the 2 listed misses. The README's results table and ``doc/datasheet_tables.rst`` are written from this run by ``scripts/datasheet.py``.
+This is ``bash .ci/run`` in a fresh clone of commit 25e585a with an empty HOME, timed by bash, with nothing else running on the 8 cores. It ended SIGNOFF OPEN, and the spec check failed only on the rows listed in ``signoff/pending`` (quarter_phase_sigma, random_jitter, power, the five flow rows and dac_ripple). The unit tests ran 255 cases with the 2 listed misses.
 
 .. list-table::
    :header-rows: 1
@@ -1812,6 +1812,8 @@ The loop bench, whole loop on transistors:
 The codes and quarter-phase errors at tt, ss_hot, ff_cold and tt with wire loads doubled are those of the preset runs above to the last digit, and model_error_pct and model_lock_code_diff were 0 at the three corners. loop_run_cpu was 12.0 to 15.0 minutes, half the 30-minute row, and the closed-loop runs took 0.34 to 0.42 CPU minutes a simulated ns. The preset runs above took 0.54 to 0.61 at a lower load, so the rate differs between machine sessions by more than the load explains, and the figures here are those of this session alone.
 
 Signoff started the three line runs and five loop runs together. The loop at ff_cold with wire loads doubled waited 14 minutes for the first line run to end and finished at 29 minutes, which set the spec check's wall time. The longest bench run, the loop at ff_cold, took 18 minutes against the 100-minute time-out of ``signoff/cestrel.toml``. The model, logic and deck benches ran in that time beside it. The loop bench took 46% of the CPU minutes, the line bench 20%, the model bench 9% and the dac bench 8% (README). Against the estimate above (about 281 CPU minutes) the loop took 99 instead of 144 and the model 20 instead of 31. The 217 CPU minutes are within the 220 aimed at, and the 37 minutes are within the 50-minute bound but over the 30 minutes that CI aims at, which ``ci_time`` in ``signoff/pending`` keeps listed.
+
+The whole run was repeated in a fresh clone of commit 1764157, which removes the bisection aperture search that no bench called any more from ``scripts/modelfit.py`` and writes the two range-end parameter sets through the model's own parameter reader and writer, with the same files as output. It ended SIGNOFF OPEN on the same rows and exited 0 after 36.5 minutes and 215.1 CPU minutes (214.1 user, 1.0 system), with the spec check at 29.3 minutes and the faults at 6.4. Every figure of the spec check was that of the run at 25e585a to its last digit, apart from the CPU times. loop_run_cpu was 11.9 to 14.7 minutes and bench_cpu_minutes 14.9 to 19.4, the loop at ff_cold again the longest run at 19 minutes of wall time, and the loop bench took 47% of the CPU minutes. The README's results and cost tables and ``doc/datasheet_tables.rst`` are written from this second run by ``scripts/datasheet.py``.
 
 Benches on drawn drivers and loads
 ----------------------------------
