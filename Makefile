@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/devices/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl setup loop test signoff crossings clean
+.PHONY: all netlists rtl setup loop test signoff crossings margins clean
 
 all: netlists rtl
 
@@ -62,6 +62,40 @@ crossings: all
 	$(CROSSING_SIM) line --corner ff_cold --at res_scale=1.15 --at cap_scale=1.15 --out $(CROSSING_OUT)/ff_cold_passives_high || status=1; \
 	$(CROSSING_DECK) --process ff --vdd 0.735 --temp -40 --param res_scale=1.15 --param cap_scale=1.15 \
 	  --out $(CROSSING_OUT)/ff_cold_passives_high/decks $(CROSSING_DECKS) || status=1; \
+	exit $$status
+
+# WIRE LOAD MARGINS
+# Every analog bench at wire_scale = 2 at the three sign-off corners, one folder a corner, for the margin
+# table of scripts/datasheet.py. The loop is left out because CI already runs it at wire_scale = 2 at every
+# corner (rows quarter_phase_error_wire2x and loop_run_cpu_wire2x), and a second copy would add about
+# 50 CPU minutes. A bench in MARGIN_BENCHES that signoff/cestrel.toml does not hold yet is named and skipped.
+# signoff refuses wire_scale for a deck that never names it, although the netlisted cells take it from the
+# header. Such decks therefore run as copies with a .param line that names it, from a copy of the
+# configuration that points at them. A deck that draws its own wire loads, as inbuf does, runs unchanged.
+MARGIN_BENCHES ?= line model inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac mismatch
+MARGIN_CORNERS ?= tt ss_hot ff_cold
+MARGIN_JOBS ?= 4
+MARGIN_OUT := build/margins
+MARGIN_CONFIG := $(MARGIN_OUT)/config/cestrel.toml
+MARGIN_KNOWN = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/cestrel.toml", "rb"))["bench"]))')
+
+$(MARGIN_CONFIG): signoff/cestrel.toml $(wildcard benches/*.sp)
+	@mkdir -p $(@D)/decks
+	cp signoff/cestrel.toml $@.new
+	for deck in benches/*.sp; do \
+	  grep -q wire_scale $$deck && continue; \
+	  sed '1a .param cell_wire_scale={wire_scale}' $$deck > $(@D)/decks/$${deck#benches/}; \
+	  sed -i "s|\"$$deck\"|\"$(@D)/decks/$${deck#benches/}\"|" $@.new; \
+	done
+	mv $@.new $@
+
+margins: all $(MARGIN_CONFIG)
+	@status=0; run="$(filter $(MARGIN_KNOWN),$(MARGIN_BENCHES))"; \
+	for bench in $(filter-out $(MARGIN_KNOWN),$(MARGIN_BENCHES)); do echo "margins: no bench $$bench yet"; done; \
+	for corner in $(MARGIN_CORNERS); do \
+	  signoff sim $(MARGIN_CONFIG) -j $(MARGIN_JOBS) $$run --corner $$corner --at wire_scale=2.0 \
+	    --out $(MARGIN_OUT)/$$corner || status=1; \
+	done; \
 	exit $$status
 
 # TESTS

@@ -33,8 +33,11 @@ def read_values(path):
     try:
         with open(path) as handle:
             for record in csv.DictReader(handle):
-                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
-    except (OSError, KeyError, ValueError) as error:
+                value = float(record["value"])
+                if not math.isfinite(value):
+                    raise ValueError(f"{record['row']} at {record['where']} is {record['value']}")
+                values.setdefault(record["row"], {})[record["where"]] = value
+    except (OSError, KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"cannot read {path}: {error}") from error
     return values
 
@@ -161,6 +164,115 @@ def restructured(rows, report):
             f"(verdict {report.get('verdict', '?')}), whose spec check took "
             f"{seconds / 60:.0f} minutes." if seconds else "")
     return note + "\n\n" + "\n".join(lines) + "\n"
+
+
+# WIRE LOAD MARGINS
+DOUBLED = "wire_scale=2.0"
+NOMINAL = ([], ["wire_scale=1.0"])
+
+
+def figure_values(values, rows):
+    """{figure: {where: value}} of one values table. Rows that name one figure share its runs."""
+    named = {row["name"]: row["figure"] for row in rows if "figure" in row}
+    figures = {}
+    for name, wheres in values.items():
+        if name not in named:
+            raise DatasheetError(f"values of row {name}, which no spec row names")
+        held = figures.setdefault(named[name], {})
+        for where, value in wheres.items():
+            if held.setdefault(where, value) != value:
+                raise DatasheetError(f"{named[name]} at {where} is both {held[where]:g} and {value:g}")
+    return figures
+
+
+def read_margin_runs(folder, rows):
+    """Figures of make margins, one signoff sim folder a corner."""
+    figures = {}
+    for corner in CORNERS:
+        for figure, wheres in figure_values(read_values(pathlib.Path(folder) / corner / "spec" / "values.csv"),
+                                            rows).items():
+            for where in wheres:
+                if where.split()[0] != corner or DOUBLED not in where.split()[1:]:
+                    raise DatasheetError(f"{folder}/{corner} holds {figure} at {where}")
+            figures.setdefault(figure, {}).update(wheres)
+    return figures
+
+
+def at_load(row, figures, doubled):
+    """{corner: value} of a row's figure at one wire load, over the row's own corners."""
+    corners = row.get("corners", CORNERS)
+    found = {}
+    for where, value in figures.get(row.get("figure"), {}).items():
+        corner, *conditions = where.split()
+        if corner in corners and (conditions == [DOUBLED] if doubled else conditions in NOMINAL):
+            found[corner] = value
+    return found
+
+
+def margin(row, value):
+    """Distance to the nearest limit in the row's unit, positive when met."""
+    distances = ([value - row["min"]] if "min" in row else []) + ([row["max"] - value] if "max" in row else [])
+    if not distances:
+        raise DatasheetError(f"row {row['name']} has no limit")
+    return min(distances)
+
+
+def least_margin(row, figures):
+    """(corner, value, margin) at the corner nearest a limit, or None unless every corner of the row was measured."""
+    if not figures or set(figures) != set(row.get("corners", CORNERS)):
+        return None
+    return min(((corner, value, margin(row, value)) for corner, value in figures.items()), key=lambda item: item[2])
+
+
+def doubled_source(row, benches):
+    """Which run holds a row's figure with the wire loads doubled, or why none does."""
+    bench = row.get("figure", "").split(".")[0]
+    if bench == "loop":
+        return "CI"
+    if bench not in benches:
+        return "not built"
+    if "no_corners" in benches[bench]:
+        return "no wire load"
+    return "margins"
+
+
+def margin_rows(ci_figures, margin_figures, benches):
+    out = []
+    for row in spec_rows():
+        source = doubled_source(row, benches)
+        nominal = least_margin(row, at_load(row, ci_figures, False))
+        doubled = None
+        if source in ("CI", "margins"):
+            doubled = least_margin(row, at_load(row, ci_figures if source == "CI" else margin_figures, True))
+        if nominal is None or doubled is None:
+            state = "no wire load" if source == "no wire load" and nominal else "not measured"
+        elif doubled[2] < 0 <= nominal[2]:
+            state = "broken by the doubled load"
+        elif doubled[2] < 0:
+            state = "unmet at both loads"
+        elif nominal[2] < 0:
+            state = "unmet at 1x"
+        else:
+            state = "met at both loads"
+        if row.get("stretch"):
+            state = "stretch, " + state
+        out.append({"name": row["name"], "unit": row.get("unit", ""), "limit": limit_text(row), "nominal": nominal,
+                    "doubled": doubled, "source": source, "status": state})
+    return out
+
+
+def margin_table(rows):
+    def shown(found):
+        return ("none", "") if found is None else (f"{found[1]:.4g} ({found[0]})", f"{found[2]:+.4g}")
+
+    header = ["Row", "Limit", "1x figure (corner)", "1x margin", "2x figure (corner)", "2x margin", "2x run", "Status"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
+    for row in rows:
+        runs = {"CI": "whole CI", "margins": "make margins"}
+        cells = [row["name"], row["limit"], *shown(row["nominal"]), *shown(row["doubled"]),
+                 runs.get(row["source"], "none"), row["status"]]
+        lines.append("   * - " + "\n     - ".join(cell if cell else " " for cell in cells))
+    return "\n".join(lines) + "\n"
 
 
 LOOP_FIGURES = ["locked", "lock_coarse", "lock_fine", "warm_fine", "code_min", "code_max", "qerr_ps", "qerr_abs_ps",
@@ -306,8 +418,8 @@ def device_counts():
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.stderr.write("usage: datasheet.py SIGNOFF_RUN_FOLDER CI_TIME_REPORT\n")
+    if len(argv) not in (3, 4):
+        sys.stderr.write("usage: datasheet.py SIGNOFF_RUN_FOLDER CI_TIME_REPORT [MARGINS_FOLDER]\n")
         return 2
     run = pathlib.Path(argv[1])
     ci_time = read_ci_time(argv[2])
@@ -316,6 +428,11 @@ def main(argv):
     rows = table_rows(values, items, read_pending(), stretch_states(report))
     costs = bench_costs(run, bench_entries())
     runs = loop_runs(run)
+    margins = None
+    if len(argv) == 4:
+        ci_figures = figure_values(values, spec_rows())
+        benches = {bench["name"]: bench for bench in bench_entries()}
+        margins = margin_rows(ci_figures, read_margin_runs(argv[3], spec_rows()), benches)
 
     readme = (ROOT / "README.md").read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.DOTALL)
@@ -334,6 +451,13 @@ def main(argv):
              "codes, error or comparison with the model. loop_run_cpu is the CPU time of the closed-loop run and "
              "bench_cpu_minutes that of the whole bench, search and fit included, both in minutes.\n\n"
              + loop_table(runs) + "\n")
+    if margins:
+        text += ("Margins with wire loads doubled\n-------------------------------\n\nThe margin is the distance from "
+                 "the figure to the nearest limit, in the row's unit, and is negative where the row is missed. Each "
+                 "side gives the corner with the least margin. The 1x figures and the loop's 2x figures come from "
+                 "the whole CI run above, and the other 2x figures from ``make margins`` (every analog bench but the "
+                 "loop at wire_scale = 2.0 at tt, ss_hot and ff_cold). A row is not measured on a side that lacks "
+                 "any of its corners.\n\n" + margin_table(margins) + "\n")
     text += "Device counts\n-------------\n\nCounted from the netlisted schematics in build/netlist.\n\n"
     text += ".. list-table::\n   :header-rows: 1\n\n   * - Cell\n     - Transistors\n"
     for cell, count in counts.items():

@@ -3,6 +3,7 @@ import shutil
 import sys
 import tempfile
 import unittest
+import unittest.mock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import datasheet  # noqa: E402
@@ -242,6 +243,121 @@ class CostTest(unittest.TestCase):
         self.assertIn("| model | 2 | 11.8 | 58.8 | 6.2 (ss_hot) |", text)
         self.assertIn("| inbuf | 2 | 1.4 | ", text)
         self.assertIn("| build, tests, faults and signoff | | 6.8 | 34.2 | |", text)
+
+
+SKEW = {"name": "exchange_skew", "figure": "codebuf.exchange_skew_ps", "max": 5, "unit": "ps"}
+TAIL = {"name": "tail_current", "figure": "bias.tail_current_ua", "min": 336, "max": 560, "unit": "uA"}
+RETIME = {"name": "pd_retime_margin_4g0", "figure": "pd.pd_retime_margin_4g0_ps", "min": 60, "unit": "ps"}
+POWER = {"name": "inbuf_power", "figure": "inbuf.inbuf_power_mw", "max": 0.45, "corners": ["tt"]}
+
+
+class MarginTest(unittest.TestCase):
+    def test_known_margins(self):
+        self.assertAlmostEqual(datasheet.margin(SKEW, 4.87), 0.13)
+        self.assertAlmostEqual(datasheet.margin(SKEW, 5.03), -0.03)
+        self.assertAlmostEqual(datasheet.margin(RETIME, 75.1), 15.1)
+        self.assertAlmostEqual(datasheet.margin(RETIME, 58.0), -2.0)
+
+    def test_window_takes_the_nearer_limit(self):
+        self.assertAlmostEqual(datasheet.margin(TAIL, 437.6), 101.6)
+        self.assertAlmostEqual(datasheet.margin(TAIL, 500.0), 60.0)
+        self.assertAlmostEqual(datasheet.margin(TAIL, 300.5), -35.5)
+        self.assertAlmostEqual(datasheet.margin(TAIL, 635.2), -75.2)
+
+    def test_row_without_limit_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.margin({"name": "cases", "unit": "count"}, 3.0)
+
+    def test_least_margin_in_both_orders(self):
+        for figures in ({"tt": 0.23, "ss_hot": 4.84, "ff_cold": 1.27}, {"ff_cold": 1.27, "ss_hot": 4.84, "tt": 0.23}):
+            corner, value, left = datasheet.least_margin(SKEW, figures)
+            self.assertEqual((corner, value), ("ss_hot", 4.84))
+            self.assertAlmostEqual(left, 0.16)
+        for figures in ({"tt": 81.8, "ss_hot": 75.1, "ff_cold": 90.0}, {"ff_cold": 90.0, "ss_hot": 75.1, "tt": 81.8}):
+            self.assertEqual(datasheet.least_margin(RETIME, figures)[0], "ss_hot")
+        for figures in ({"tt": 448.0, "ss_hot": 380.0, "ff_cold": 530.0}, {"ff_cold": 530.0, "ss_hot": 380.0, "tt": 448.0}):
+            self.assertEqual(datasheet.least_margin(TAIL, figures)[:2], ("ff_cold", 530.0))
+
+    def test_a_missing_corner_is_not_measured(self):
+        self.assertIsNone(datasheet.least_margin(SKEW, {"tt": 0.23, "ff_cold": 1.27}))
+        self.assertIsNone(datasheet.least_margin(SKEW, {}))
+        self.assertEqual(datasheet.least_margin(POWER, {"tt": 0.398})[0], "tt")
+
+    def test_loads_are_kept_apart(self):
+        figures = {"codebuf.exchange_skew_ps": {"tt": 0.23, "tt wire_scale=2.0": 0.5, "ss_hot temp=-40": 5.03}}
+        self.assertEqual(datasheet.at_load(SKEW, figures, False), {"tt": 0.23})
+        self.assertEqual(datasheet.at_load(SKEW, figures, True), {"tt": 0.5})
+        power = {"inbuf.inbuf_power_mw": {"tt wire_scale=2.0": 0.398, "ss_hot wire_scale=2.0": 0.41}}
+        self.assertEqual(datasheet.at_load(POWER, power, True), {"tt": 0.398})
+
+    def test_rows_sharing_a_figure(self):
+        rows = [SKEW, dict(SKEW, name="exchange_skew_wire2x")]
+        values = {"exchange_skew": {"tt": 0.23}, "exchange_skew_wire2x": {"tt wire_scale=2.0": 0.5}}
+        self.assertEqual(datasheet.figure_values(values, rows),
+                         {"codebuf.exchange_skew_ps": {"tt": 0.23, "tt wire_scale=2.0": 0.5}})
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.figure_values({"exchange_skew": {"tt": 0.23}, "exchange_skew_wire2x": {"tt": 0.3}}, rows)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.figure_values({"nameless": {"tt": 1.0}}, rows)
+
+    def test_doubled_source(self):
+        benches = {"codebuf": {"deck": "benches/codebuf.sp"}, "logic": {"command": "x", "no_corners": "RTL"}}
+        self.assertEqual(datasheet.doubled_source({"figure": "loop.qerr_abs_ps"}, benches), "CI")
+        self.assertEqual(datasheet.doubled_source(SKEW, benches), "margins")
+        self.assertEqual(datasheet.doubled_source({"figure": "logic.failures"}, benches), "no wire load")
+        self.assertEqual(datasheet.doubled_source({"figure": "jitter.rj_rms_ps"}, benches), "not built")
+
+
+class MarginRunTest(unittest.TestCase):
+    ROWS = [SKEW, TAIL]
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+        for corner, skew in zip(datasheet.CORNERS, (0.5, 4.9, 5.2)):
+            self.write(corner, f"exchange_skew,{corner} wire_scale=2.0,{skew},ps,configured\n")
+
+    def write(self, corner, lines):
+        (self.folder / corner / "spec").mkdir(parents=True, exist_ok=True)
+        (self.folder / corner / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + lines)
+
+    def test_figures_of_every_corner(self):
+        figures = datasheet.read_margin_runs(self.folder, self.ROWS)
+        self.assertEqual(datasheet.at_load(SKEW, figures, True), {"tt": 0.5, "ss_hot": 4.9, "ff_cold": 5.2})
+        self.assertEqual(datasheet.at_load(TAIL, figures, True), {})
+
+    def test_missing_corner_fails(self):
+        shutil.rmtree(self.folder / "ss_hot")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_margin_runs(self.folder, self.ROWS)
+
+    def test_garbled_or_misplaced_values_fail(self):
+        for lines in ("exchange_skew,tt wire_scale=2.0,fast,ps,configured\n", "exchange_skew,tt,0.5,ps,configured\n",
+                      "exchange_skew,ss_hot wire_scale=2.0,0.5,ps,configured\n", "exchange_skew\n",
+                      "exchange_skew,tt wire_scale=2.0,nan,ps,configured\n"):
+            self.write("tt", lines)
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_margin_runs(self.folder, self.ROWS)
+
+    def test_status_of_each_row(self):
+        ci = {"codebuf.exchange_skew_ps": {"tt": 0.23, "ss_hot": 2.29, "ff_cold": 4.87},
+              "bias.tail_current_ua": {"tt": 448.0, "ss_hot": 400.0, "ff_cold": 500.0},
+              "loop.loop_run_cpu": {"tt": 14.7, "ss_hot": 12.0, "ff_cold": 11.9, "tt wire_scale=2.0": 13.8,
+                                    "ss_hot wire_scale=2.0": 13.0, "ff_cold wire_scale=2.0": 31.0}}
+        loop = {"name": "loop_run_cpu", "figure": "loop.loop_run_cpu", "max": 30, "unit": "min"}
+        benches = {"codebuf": {"deck": "benches/codebuf.sp"}, "bias": {"deck": "benches/bias.sp"}, "loop": {}}
+        with unittest.mock.patch.object(datasheet, "spec_rows", return_value=[SKEW, TAIL, loop]):
+            rows = datasheet.margin_rows(ci, datasheet.read_margin_runs(self.folder, self.ROWS), benches)
+        skew, tail, cpu = rows
+        self.assertEqual(skew["status"], "broken by the doubled load")
+        self.assertEqual(skew["doubled"][:2], ("ff_cold", 5.2))
+        self.assertAlmostEqual(skew["nominal"][2], 0.13)
+        self.assertEqual(tail["status"], "not measured")
+        self.assertEqual(tail["nominal"][:2], ("ff_cold", 500.0))
+        self.assertEqual((cpu["source"], cpu["status"], cpu["doubled"][0]), ("CI", "broken by the doubled load", "ff_cold"))
+        table = datasheet.margin_table(rows)
+        self.assertIn("     - 5.2 (ff_cold)\n     - -0.2\n     - make margins\n", table)
+        self.assertIn("     - none\n     -  \n     - make margins\n     - not measured", table)
 
 
 if __name__ == "__main__":
