@@ -618,6 +618,13 @@ The phase at ss_hot lies on the flank of a second window. ``python3 benches/cros
 
 With the 6n/10p line drivers of that run, about 10 ps more divider or code buffer delay at ss_hot would therefore move an edge by about 1.3 ps, over the 1 ps of the dither row without any dither. The CKDIV load of the logic is a stand-in until the logic flow exists, and a heavier clock input delays CKDIV toward that window. The 20n/12p line drivers shrink that window. In netlist copies they left about 0.5 ps at +130 ps, and the model bench with them (``signoff sim signoff/cestrel.toml model --corner ss_hot``, commit 948ce62) put the update phase at +119.2 ps with a jump of 0.17 ps (1.13 mean fine steps) and dither_pp_ps = 0.525. The tables above are from the whole run and still show the earlier drivers.
 
+Wire load margins
+-----------------
+
+Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by doubling the 0.15 fF load on every local net (wire_scale = 2). CI runs the loop bench at both loads. ``make margins`` runs every other analog bench at wire_scale = 2 at the three corners, and ``scripts/datasheet.py`` sets the margin of every row at 1x and 2x side by side, at the corner with the least margin (``doc/datasheet_tables.rst``, Margins with wire loads doubled). The 1x figures there come from the whole CI run at 1764157, and the 2x figures of the eight block benches from ``make margins`` at commit d7f6b59 with the bench list cut to inbuf, bias, outbuf, codebuf, codebuf3g0, clkdet, pd and div8, all on the schematic netlists. The line, model, dac and mismatch benches have not been run at 2x yet, so their rows read not measured there.
+
+Of the eight block benches, the detector is the only one that the doubled load breaks. Its StrongARM nodes are driven by 1- to 4-fin devices, so the wire load is a large share of their capacitance, and the resolve time at a 1 ps input grows by 13 to 18% to 61.89 ps at ss_hot, over the 60 ps of row pd_resolve. The retiming margin at 4.0 GHz falls with it from 75.1 to 63.2 ps at ss_hot. Elsewhere the blocks drive mostly device capacitance. The output edge into 20 fF and the clock detector time-out grow by 1 to 2.5%, the input buffer's duty cycle moves by under 0.1 points, the bias current and the divider periods do not move, and the code buffer's exchange skew moves by -1.0 to +0.3 ps, leaving 0.21 ps of its 5 ps at tt. In the loop the quarter-phase error at ss_hot grows from 0.48 to 0.65 ps, while the loop run's CPU time stays within 0.9 minutes of its 1x figure.
+
 Plots
 -----
 

@@ -35,6 +35,7 @@ Phase detector and divider
 - Removing the internal-node resets moved the offset to -3.5 to -5.3 ps. The resets stay.
 - Retiming straight from the SR latch left 20 to 25 ps of margin, because the divider delay is close to the resolve time. A half-cycle latch open while CKR is low now feeds the retiming flop, which samples on the falling CKDIV edge (75 ps of margin at ss_hot, 4.0 GHz, pd bench).
 - The TSPC divider has no DC operating point at ss_hot and ff_cold. Its bench ramps the supply from zero.
+- With every wire load doubled, the resolve time at a 1 ps input is 61.89 ps at ss_hot, over the 60 ps of row pd_resolve, against 52.65 ps at 1x (pd bench through ``make margins`` at commit d7f6b59, schematic, and the whole CI run at 1764157). The StrongARM's output, internal and tail nodes are driven by 1- to 4-fin devices, so the fixed 0.15 fF a net is a large share of their capacitance and doubling it slows the regeneration by 13 to 18% at every corner. The retiming margin at 4.0 GHz falls from 75.1 to 63.2 ps at ss_hot with it. Wider cross-coupled devices would raise the regeneration current against the fixed wire load, at the cost of more load on the segment outputs that drive the detector. The cell is not changed yet, and the miss stands in the margin table of ``doc/datasheet_tables.rst``.
 
 Input buffer and bias
 ---------------------

@@ -2124,3 +2124,158 @@ Model bench
 ~~~~~~~~~~~
 
 The model bench measures its exchange jump in the crossing decks of ``benches/crossing.py`` (through ``scripts/exchange.py``), so its decks now start their flops in state, carry the junction areas and run the exchange-only decks with CKDIV at 2 GHz and 400 ps after the exchange. ``signoff sim signoff/cestrel.toml model --corner ss_hot`` with the benches of commit 8e38594 (9.6 minutes, 10.9 CPU minutes) put the update phase at +119.2 ps as before, and the downward exchange at f = 80 moved a falling input edge by 0.1800 ps (1.21 mean fine steps) against 0.1677 ps (1.13) at commit 948ce62. dither_pp_ps read 0.537 against 0.525 ps and the lock times 756.9 and 536.4 ns as before, and every row of the bench was met. The model bench was not run at tt or ff_cold.
+
+Wire load margins
+-----------------
+
+The eight block benches ran with every wire load doubled through ``make margins MARGIN_BENCHES="inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8" MARGIN_JOBS=1`` at commit d7f6b59, on the schematic netlists and the benches of commit 1764157, one simulator at a time. signoff refuses wire_scale for a deck that never names it, and only the inbuf deck draws wire loads of its own, so the other seven ran as copies with one added ``.param cell_wire_scale={wire_scale}`` line. The netlisted cells take wire_scale from the header either way, and the nets that a deck draws between its cells carry no wire load at either wire load. The 1x figures are those of the whole CI run at 1764157. The line, model, dac and mismatch benches were not run at 2x. The runs took 12.2 CPU minutes in all (ngspice elapsed time, 4.0 at tt and 4.1 at ss_hot and at ff_cold), against 13.3 for the same benches at 1x in the CI run. codebuf3g0 took the most, 1.1 to 1.5 minutes a corner, then codebuf (0.9 to 1.2), div8, pd, clkdet and inbuf (0.2 to 0.6), while bias and outbuf took under a second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt 1x
+     - tt 2x
+     - ss_hot 1x
+     - ss_hot 2x
+     - ff_cold 1x
+     - ff_cold 2x
+   * - pd_offset
+     - at least -2 and at most 2 ps
+     - 0.08296
+     - 0.24847
+     - 0.32119
+     - 0.4099
+     - -0.05947
+     - 0.11327
+   * - pd_resolve
+     - at most 60 ps
+     - 36.885
+     - 42.908
+     - 52.653
+     - 61.888
+     - 26.163
+     - 29.576
+   * - pd_retime_margin_4g0
+     - at least 60 ps
+     - 89.027
+     - 81.832
+     - 75.098
+     - 63.237
+     - 97.935
+     - 93.664
+   * - pd_retime_margin_3g0
+     - at least 60 ps
+     - 130.65
+     - 123.43
+     - 116.71
+     - 104.78
+     - 139.58
+     - 135.3
+   * - exchange_skew
+     - at most 5 ps
+     - 4.465
+     - 4.788
+     - 3.602
+     - 2.602
+     - 4.869
+     - 4.716
+   * - exchange_skew_3g0
+     - at most 5 ps
+     - 4.412
+     - 4.111
+     - 3.78
+     - 3.96
+     - 4.84
+     - 4.683
+   * - clkdet_flag_low
+     - at least 10 and at most 40 ns
+     - 20.403
+     - 20.877
+     - 27.9
+     - 28.535
+     - 15.084
+     - 15.432
+   * - clkdet_flag_high
+     - at least 10 and at most 40 ns
+     - 18.73
+     - 19.015
+     - 26.121
+     - 26.491
+     - 13.48
+     - 13.692
+   * - clkdet_running
+     - at least 0.6 V
+     - 0.7
+     - 0.7
+     - 0.66497
+     - 0.66497
+     - 0.735
+     - 0.735
+   * - ck0_duty_cm045
+     - at least 47 and at most 53 %
+     - 50.769
+     - 50.73
+     - 50.557
+     - 50.528
+     - 50.692
+     - 50.667
+   * - ck0_duty_cm060
+     - at least 47 and at most 53 %
+     - 49.818
+     - 49.806
+     - 49.732
+     - 49.8
+     - 50.233
+     - 50.212
+   * - ck0_edge
+     - at least 0.8 and at most 1.2 ratio
+     - 1.0206
+     - 1.0134
+     - 1.0252
+     - 1.0121
+     - 1.0225
+     - 1.0168
+   * - tail_current
+     - at least 336 and at most 560 uA
+     - 448.12
+     - 448.12
+     - 437.58
+     - 437.58
+     - 455.03
+     - 455.03
+   * - out_edge
+     - at most 25 ps
+     - 13.057
+     - 13.21
+     - 19.544
+     - 19.807
+     - 9.2726
+     - 9.3755
+   * - div8_period_2g5
+     - at least 3.19 and at most 3.21 ns
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+   * - div8_period_5g0
+     - at least 1.59 and at most 1.61 ns
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+   * - inbuf_power
+     - at most 0.45 mW
+     - 0.39355
+     - 0.3978
+     - not run
+     - 0.37335
+     - not run
+     - 0.43021
+
+Every row is met at 2x except pd_resolve at ss_hot, 61.888 ps against at most 60 ps (``doc/design_notes.rst``, Phase detector and divider). inbuf_power is a row at tt only, and the ss_hot and ff_cold figures at 2x are given for reference.

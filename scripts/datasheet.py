@@ -185,6 +185,21 @@ def figure_values(values, rows):
     return figures
 
 
+def loop_figures(runs, figures):
+    """Adds the loop bench's printed figures to a CI figure table. Only the rows that ask for wire_scale = 2
+    record the loop there, while every loop run prints all of its figures."""
+    for folder, printed_figures in runs.items():
+        match = re.fullmatch(rf"({'|'.join(CORNERS)})(?:_wire_scale_(\d+\.\d+))?", folder)
+        if not match:
+            raise DatasheetError(f"loop run {folder} is at no known corner and wire load")
+        where = match[1] + (f" wire_scale={match[2]}" if match[2] else "")
+        for name, value in printed_figures.items():
+            held = figures.setdefault(f"loop.{name}", {})
+            if not math.isclose(held.setdefault(where, value), value, rel_tol=1e-5):
+                raise DatasheetError(f"loop.{name} at {where} is {held[where]:g} in the values and {value:g} in the log")
+    return figures
+
+
 def read_margin_runs(folder, rows):
     """Figures of make margins, one signoff sim folder a corner."""
     figures = {}
@@ -221,7 +236,8 @@ def least_margin(row, figures):
     """(corner, value, margin) at the corner nearest a limit, or None unless every corner of the row was measured."""
     if not figures or set(figures) != set(row.get("corners", CORNERS)):
         return None
-    return min(((corner, value, margin(row, value)) for corner, value in figures.items()), key=lambda item: item[2])
+    ordered = sorted(figures.items(), key=lambda item: CORNERS.index(item[0]))
+    return min(((corner, value, margin(row, value)) for corner, value in ordered), key=lambda item: item[2])
 
 
 def doubled_source(row, benches):
@@ -265,12 +281,13 @@ def margin_table(rows):
     def shown(found):
         return ("none", "") if found is None else (f"{found[1]:.4g} ({found[0]})", f"{found[2]:+.4g}")
 
-    header = ["Row", "Limit", "1x figure (corner)", "1x margin", "2x figure (corner)", "2x margin", "2x run", "Status"]
+    header = ["Row", "Limit", "1x figure (corner)", "1x margin", "1x run", "2x figure (corner)", "2x margin", "2x run",
+              "Status"]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
     for row in rows:
         runs = {"CI": "whole CI", "margins": "make margins"}
-        cells = [row["name"], row["limit"], *shown(row["nominal"]), *shown(row["doubled"]),
-                 runs.get(row["source"], "none"), row["status"]]
+        cells = [row["name"], row["limit"], *shown(row["nominal"]), "whole CI" if row["nominal"] else "none",
+                 *shown(row["doubled"]), runs.get(row["source"], "none") if row["doubled"] else "none", row["status"]]
         lines.append("   * - " + "\n     - ".join(cell if cell else " " for cell in cells))
     return "\n".join(lines) + "\n"
 
@@ -430,7 +447,7 @@ def main(argv):
     runs = loop_runs(run)
     margins = None
     if len(argv) == 4:
-        ci_figures = figure_values(values, spec_rows())
+        ci_figures = loop_figures(runs, figure_values(values, spec_rows()))
         benches = {bench["name"]: bench for bench in bench_entries()}
         margins = margin_rows(ci_figures, read_margin_runs(argv[3], spec_rows()), benches)
 
@@ -457,7 +474,8 @@ def main(argv):
                  "side gives the corner with the least margin. The 1x figures and the loop's 2x figures come from "
                  "the whole CI run above, and the other 2x figures from ``make margins`` (every analog bench but the "
                  "loop at wire_scale = 2.0 at tt, ss_hot and ff_cold). A row is not measured on a side that lacks "
-                 "any of its corners.\n\n" + margin_table(margins) + "\n")
+                 "any of its corners. With the wire loads doubled the loop bench runs no model, so the rows that "
+                 "compare the model with the loop are not measured there.\n\n" + margin_table(margins) + "\n")
     text += "Device counts\n-------------\n\nCounted from the netlisted schematics in build/netlist.\n\n"
     text += ".. list-table::\n   :header-rows: 1\n\n   * - Cell\n     - Transistors\n"
     for cell, count in counts.items():

@@ -300,6 +300,15 @@ class MarginTest(unittest.TestCase):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.figure_values({"nameless": {"tt": 1.0}}, rows)
 
+    def test_loop_logs_fill_the_doubled_load(self):
+        runs = {"tt": {"locked": 1.0, "loop_run_cpu": 13.0028}, "tt_wire_scale_2.0": {"locked": 0.0}}
+        figures = datasheet.loop_figures(runs, {"loop.loop_run_cpu": {"tt": 13.0028}})
+        self.assertEqual(figures["loop.locked"], {"tt": 1.0, "tt wire_scale=2.0": 0.0})
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.loop_figures(runs, {"loop.loop_run_cpu": {"tt": 14.7}})
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.loop_figures({"typical": {"locked": 1.0}}, {})
+
     def test_doubled_source(self):
         benches = {"codebuf": {"deck": "benches/codebuf.sp"}, "logic": {"command": "x", "no_corners": "RTL"}}
         self.assertEqual(datasheet.doubled_source({"figure": "loop.qerr_abs_ps"}, benches), "CI")
@@ -356,8 +365,8 @@ class MarginRunTest(unittest.TestCase):
         self.assertEqual(tail["nominal"][:2], ("ff_cold", 500.0))
         self.assertEqual((cpu["source"], cpu["status"], cpu["doubled"][0]), ("CI", "broken by the doubled load", "ff_cold"))
         table = datasheet.margin_table(rows)
-        self.assertIn("     - 5.2 (ff_cold)\n     - -0.2\n     - make margins\n", table)
-        self.assertIn("     - none\n     -  \n     - make margins\n     - not measured", table)
+        self.assertIn("     - +0.13\n     - whole CI\n     - 5.2 (ff_cold)\n     - -0.2\n     - make margins\n", table)
+        self.assertIn("     - none\n     -  \n     - none\n     - not measured", table)
 
 
 if __name__ == "__main__":

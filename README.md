@@ -128,6 +128,11 @@ The corner crossings run every block bench once outside CI, at ss and -40 C, at 
 
     make crossings
 
+The wire load margins run every analog bench but the loop once outside CI at wire_scale = 2 at tt, ss_hot and ff_cold, one folder a corner under `build/margins`. CI already runs the loop at both wire loads. `scripts/datasheet.py` then takes the folder as a third argument and writes the margin of every row at both loads into `doc/datasheet_tables.rst`:
+
+    make margins
+    python3 scripts/datasheet.py RUN_FOLDER CI_TIME_REPORT build/margins
+
 CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run signoff/cestrel.toml` whole, and prints `signoff/pending`, the list of rows, benches, cells and faults that are not met or not built yet, each with its reason.
 
 ## Layout
