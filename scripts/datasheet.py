@@ -283,9 +283,9 @@ def margin_table(rows):
 
     header = ["Row", "Limit", "1x figure (corner)", "1x margin", "1x run", "2x figure (corner)", "2x margin", "2x run",
               "Status"]
+    runs = {"CI": "whole CI", "margins": "make margins"}
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
     for row in rows:
-        runs = {"CI": "whole CI", "margins": "make margins"}
         cells = [row["name"], row["limit"], *shown(row["nominal"]), "whole CI" if row["nominal"] else "none",
                  *shown(row["doubled"]), runs.get(row["source"], "none") if row["doubled"] else "none", row["status"]]
         lines.append("   * - " + "\n     - ".join(cell if cell else " " for cell in cells))
