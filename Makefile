@@ -74,7 +74,8 @@ crossings: all
 # configuration that points at them. A deck that draws its own wire loads, as inbuf does, runs unchanged.
 MARGIN_BENCHES ?= line model inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac mismatch
 MARGIN_CORNERS ?= tt ss_hot ff_cold
-MARGIN_JOBS ?= 4        # each bench runs one simulator, so at most half of the 8 cores
+# Each bench runs one simulator at a time, so four benches take at most half of the 8 cores.
+MARGIN_JOBS ?= 4
 MARGIN_OUT := build/margins
 MARGIN_CONFIG := $(MARGIN_OUT)/config/cestrel.toml
 MARGIN_KNOWN = $(shell $(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/cestrel.toml", "rb"))["bench"]))')
