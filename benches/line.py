@@ -9,8 +9,10 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import crossing  # noqa: E402
 import linefigures as lf  # noqa: E402
+import modelfit  # noqa: E402
 
 EDGE_PS = 1             # drive edge after the operating point
 REACH_PS = 400          # run of the first code, longer than any delay at any corner
@@ -31,6 +33,30 @@ NODE_SETTLED = 0.002    # node C within 0.2% of VDD at the drive edge
 FINE_SETTLED = 0.002    # fine line within 0.2% of VDD of vfine, so its rail driver is off
 LEVELS = ([f"bank{k}" for k in range(8)] + ["fine", "xdut.c", "xdac.vfine"])
 
+# SWEEP IN CONTEXT
+# The analog top runs at each code from its own operating point, the clock at 4.0 GHz, and the
+# slave and segment 1 are read on their second rising edge. The first period only brings the
+# shared lines to their running state: on the first edge no segment kicks against segment 1 and
+# the slave, and steps read there were up to 0.036 ps off the fourth edge, against 0.006 ps on
+# the second (tt, 1/104 to 1/106). A run costs about 9 s at tt against 1.5 s for a static code,
+# so the sweep covers the bank of the corner's lock code and the bank beside it nearer that code,
+# 32 codes and the crossing between them, about 5 CPU minutes. Codes cannot share a run, because
+# a DAC step needs more than 1 ns to settle.
+CONTEXT_START_PS = 5
+CONTEXT_EDGE_PS = 4
+CONTEXT_EDGE = 2
+CONTEXT_LEAD_PS = 40    # clock source to the input of segment 1, bound at every corner
+CONTEXT_PATHS = (("ds", "ck_slave", "ck90"), ("dm", "xmaster.seg_in1", "xmaster.seg_in2"))
+CONTEXT_NAMES = {"ds": "slave", "dm": "segment 1"}
+CONTEXT_LEVELS = LEVELS[:9] + ["xslave.xseg5.c", "xdac.vfine"]
+PERIOD_PS = 250
+STATIC = {"paths": (("d", "in", "out"),), "edge": 1, "levels": LEVELS}
+CONTEXT = {"paths": CONTEXT_PATHS, "edge": CONTEXT_EDGE, "levels": CONTEXT_LEVELS}
+LOCK_CODES = {        # lock points of the loop runs, doc/runs.rst
+    ("tt", 1.0): (1, 105), ("ss_hot", 1.0): (0, 73), ("ff_cold", 1.0): (3, 77),
+    ("tt", 2.0): (1, 64), ("ss_hot", 2.0): (0, 19), ("ff_cold", 2.0): (2, 100),
+}
+
 
 def bus(name):
     return " ".join(f"{name}{k}" for k in range(8))
@@ -42,8 +68,25 @@ def held_state(tap, f):
     return state["units"], state["fine"] == "on"
 
 
-def netlist_part(header, netlist, cells, vdd, held):
+def logic_part():
+    lines = ["", "* LOGIC OUTPUTS"]
+    for name in [f"c{k}" for k in range(8)] + [f"b{k}" for k in range(8)] + ["fon", "foff"] \
+            + [f"d{k}" for k in range(4)] + ["fvf"]:
+        lines += [f"v{name} {name}s 0 0", f"r{name} {name}s {name} {LOGIC_OHMS}"]
+    return lines
+
+
+def held_part(buffer, held, vdd):
+    # The flops are dynamic, so an operating point alone leaves them in no state, and the fine
+    # line's rail driver then fights the DAC for about a nanosecond. CKDIV stays high, where the
+    # flops hold, and the held nodes start from the state of the deck's codes instead.
     units, on_rail = held
+    hold = [f"v({buffer}.bank{k}_hold)={0 if k < units else vdd:g}" for k in range(8)]
+    hold += [f"v({buffer}.fon_hold)={0 if on_rail else vdd:g}", f"v({buffer}.foff_hold)=0"]
+    return ["", "* HELD CODE", ".ic " + " ".join(hold)]
+
+
+def netlist_part(header, netlist, cells, vdd, held):
     unit = lf.unit_device(cells)
     lines = [
         "line bench",
@@ -77,19 +120,8 @@ def netlist_part(header, netlist, cells, vdd, held):
         f"xbuf ckdiv {bus('c')} {bus('b')} fon foff",
         f"+ {bus('sel')} {bus('selb')} {bus('bank')} fine vdd 0 cestrel_codebuf",
         "xdac d0 d1 d2 d3 fvf fine vdd 0 cestrel_dac",
-        "",
-        "* LOGIC OUTPUTS",
     ]
-    for name in [f"c{k}" for k in range(8)] + [f"b{k}" for k in range(8)] + ["fon", "foff"] \
-            + [f"d{k}" for k in range(4)] + ["fvf"]:
-        lines += [f"v{name} {name}s 0 0", f"r{name} {name}s {name} {LOGIC_OHMS}"]
-
-    # The flops are dynamic, so an operating point alone leaves them in no state, and the fine
-    # line's rail driver then fights the DAC for about a nanosecond. CKDIV stays high, where the
-    # flops hold, and the held nodes start from the state of the deck's codes instead.
-    hold = [f"v(xbuf.bank{k}_hold)={0 if k < units else vdd:g}" for k in range(8)]
-    hold += [f"v(xbuf.fon_hold)={0 if on_rail else vdd:g}", "v(xbuf.foff_hold)=0"]
-    lines += ["", "* HELD CODE", ".ic " + " ".join(hold)]
+    lines += logic_part() + held_part("xbuf", held, vdd)
 
     # The other four segments hang their units on the same lines. Their delay nodes are held
     # high, the state ahead of the measured edge, so the lines carry the full inverted load.
@@ -99,7 +131,76 @@ def netlist_part(header, netlist, cells, vdd, held):
     return lines
 
 
-def control_part(codes, vdd, step, stops, first=False):
+def context_part(header, netlist, cells, vdd, held):
+    """The analog top as spice/cestrel_top.sp holds it, with the code buffer on the fine line, less
+    the bias, input buffer, divider and clock detector, which have no operating point. ck0 comes
+    from a source behind 50 ohm and CKDIV stays high."""
+    body = [line.replace(" ck0_ref ", " ck0 ", 1) if line.lower().startswith("xfan_ref ") else line
+            for line in modelfit.top_body(codebuf_fine="FINE")]
+    levels = [modelfit.ROOT / level for level in modelfit.LEVELS]
+    check_cells(body, cells, [level.read_text() for level in levels])
+    lines = [
+        "line bench in context",
+        f".include {header}",
+        f".include {netlist}",
+    ] + [f".include {level}" for level in levels] + [
+        ".options klu noinit rshunt=1e10",
+        "",
+        "* SUPPLY, CLOCK AND CKDIV",
+        "vdd VDD 0 {vdd}",
+        "vss VSS 0 0",
+        f"vck ck 0 pulse(0 {{vdd}} {CONTEXT_START_PS}p {CONTEXT_EDGE_PS}p {CONTEXT_EDGE_PS}p "
+        f"{PERIOD_PS / 2 - CONTEXT_EDGE_PS:g}p {PERIOD_PS}p)",
+        "rck ck ck0 50",
+        "vckdiv ckdivs 0 {vdd}",
+        f"rckdiv ckdivs ckdiv {LOGIC_OHMS}",
+        "",
+        "* DIVIDER INPUT AND OUTPUT LOADS",
+        f"Ndivp div_in ck_div VDD VDD pmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        f"Ndivn div_in ck_div VSS VSS nmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+        "cout0 OUT0 0 20f",
+        "cout90 OUT90 0 20f",
+        "",
+        "* ANALOG TOP",
+    ] + body
+    return lines + logic_part() + held_part("xcodebuf", held, vdd)
+
+
+def check_cells(body, cells, levels):
+    """Every block of the top must be defined by the bench's cells or the levels above them."""
+    texts = [cells] + levels
+    defined = {name.lower() for text in texts for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    instances = list(body)
+    for text in levels:
+        instances += [line for line in text.replace("\n+", " ").splitlines() if line[:1].lower() == "x"]
+    for line in instances:
+        if line[:1].lower() == "x" and line.split()[-1].lower() not in defined:
+            raise lf.LineError(f"{line.split()[-1]} of the analog top is not among the bench's cells")
+
+
+def context_codes(lock):
+    """The bank of the lock code and the bank beside it nearer that code."""
+    tap, f = lock
+    bank, level = divmod(f, lf.DAC_CODES)
+    other = bank + 1 if level >= lf.DAC_CODES // 2 else bank - 1
+    if not 0 <= other < lf.RAIL // lf.DAC_CODES:
+        other = 2 * bank - other
+    low = min(bank, other) * lf.DAC_CODES
+    return [(tap, code) for code in range(low, low + 2 * lf.DAC_CODES)]
+
+
+def lock_code(text, corner, wire_scale):
+    if text:
+        match = re.fullmatch(r"(\d+)/(\d+)", text)
+        if not match:
+            raise lf.LineError(f"unreadable lock code {text}")
+        return int(match.group(1)), int(match.group(2))
+    if (corner, wire_scale) not in LOCK_CODES:
+        raise lf.LineError(f"no lock code for {corner} at wire_scale={wire_scale:g}, give one with --lock")
+    return LOCK_CODES[(corner, wire_scale)]
+
+
+def control_part(codes, vdd, step, stops, first=False, fixture=STATIC):
     """Runs of the codes, each from its own operating point to its stop time in ps. The first
     run also times the input and every tap of the chain."""
     half = vdd / 2
@@ -118,8 +219,11 @@ def control_part(codes, vdd, step, stops, first=False):
         lines.append(f"alter vfvf dc={0 if on_rail else vdd}")
 
         lines.append(f"tran {step} {stops[(tap, f)]:.1f}p")
-        lines.append(f"meas tran d_{tap}_{f} trig v(in) val={half} rise=1 targ v(out) val={half} rise=1")
-        for index, node in enumerate(LEVELS):
+        edge = fixture["edge"]
+        for name, start, end in fixture["paths"]:
+            lines.append(f"meas tran {name}_{tap}_{f} trig v({start}) val={half} rise={edge} "
+                         f"targ v({end}) val={half} rise={edge}")
+        for index, node in enumerate(fixture["levels"]):
             lines.append(f"meas tran l_{tap}_{f}_{index} find v({node}) at={EDGE_PS}p")
         if first:
             lines.append(f"meas tran reach_in when v(in)={half} rise=1")
@@ -160,9 +264,10 @@ def delay_bound(tap, f, delays, first, taps):
     return delay - (taps[code[0]] - taps[tap]) + (f - code[1]) * STEP_BOUND_PS + TAP_MARGIN_PS
 
 
-def check_settled(text, codes, vdd):
+def check_settled(text, codes, vdd, nodes=LEVELS):
     """Lines, node C and the fine line at the drive edge must hold the code, with the fine line
-    on vfine unless the code puts it on the on rail."""
+    on vfine unless the code puts it on the on rail. nodes lists the eight bank lines, the fine
+    line, node C and vfine."""
     levels = {}
     for match in re.finditer(r"^l_(\d+)_(\d+)_(\d+)\s*=\s*(\S+)", text, re.MULTILINE):
         try:
@@ -170,30 +275,31 @@ def check_settled(text, codes, vdd):
         except ValueError:
             raise lf.LineError(f"unreadable level {match.group(0).strip()}")
     for tap, f in codes:
-        measured = [levels.get((tap, f, index)) for index in range(len(LEVELS))]
+        measured = [levels.get((tap, f, index)) for index in range(len(nodes))]
         if None in measured:
-            raise lf.LineError(f"code {tap}/{f}: net {LEVELS[measured.index(None)]} not measured")
+            raise lf.LineError(f"code {tap}/{f}: net {nodes[measured.index(None)]} not measured")
         state = lf.line_state(tap, f)
         vfine = measured[-1]
         targets = [(0.0 if k < state["units"] else vdd, SETTLED) for k in range(8)]
         targets.append((0.0, SETTLED) if state["fine"] == "on" else (vfine, FINE_SETTLED))
         targets.append((vdd, NODE_SETTLED))
-        for node, level, (target, share) in zip(LEVELS, measured, targets):
+        for node, level, (target, share) in zip(nodes, measured, targets):
             if abs(level - target) > share * vdd:
                 raise lf.LineError(f"code {tap}/{f}: {node} at {level:.4f} V, not {target:.4f} V")
 
 
-def simulate(name, head, codes, vdd, step, stops, folder, first=False):
+def simulate(name, head, codes, vdd, step, stops, folder, first=False, fixture=STATIC):
+    """Delays of the codes in ps, {path name: {(tap, f): ps}}, and the log."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text("\n".join(head + control_part(codes, vdd, step, stops, first)) + "\n")
+    deck.write_text("\n".join(head + control_part(codes, vdd, step, stops, first, fixture)) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
         raise lf.LineError(f"ngspice exited with {result.returncode}, see {log}")
-    delays = lf.parse_delays(text, codes)
-    check_settled(text, codes, vdd)
+    delays = {path: lf.parse_delays(text, codes, path) for path, _, _ in fixture["paths"]}
+    check_settled(text, codes, vdd, fixture["levels"])
     return delays, text
 
 
@@ -230,7 +336,7 @@ def sweep(codes, cells, vdd, step, folder):
     reached, text = simulate("sweep_first", head, [FIRST_CODE], vdd, FIRST_STEP, {FIRST_CODE: REACH_PS}, folder,
                              first=True)
     reach_in, taps = parse_reach(text)
-    first = (FIRST_CODE, reached[FIRST_CODE])
+    first = (FIRST_CODE, reached["d"][FIRST_CODE])
     step = step or f"{sweep_step(taps):g}p"
 
     # the first run's delay is not kept, because it was taken at another step
@@ -240,8 +346,24 @@ def sweep(codes, cells, vdd, step, folder):
         head = netlist_part(header, netlist, cells, vdd, held)
         units, on_rail = held
         name = f"sweep_{index:02d}_{units}{'_on' if on_rail else ''}"
-        delays.update(simulate(name, head, members, vdd, step, stops, folder)[0])
+        delays.update(simulate(name, head, members, vdd, step, stops, folder)[0]["d"])
     return delays, step
+
+
+def context_sweep(codes, static, step, cells, vdd, folder):
+    """Delays of the codes in context, {path name: {(tap, f): ps}}. Each run stops a few ps
+    after the latest edge that the static delay of its code allows."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    delays = {name: {} for name, _, _ in CONTEXT_PATHS}
+    for index, (held, members) in enumerate(deck_order(codes)):
+        reach = CONTEXT_START_PS + (CONTEXT_EDGE - 1) * PERIOD_PS + CONTEXT_LEAD_PS
+        stops = {code: reach + static[code] + TAP_MARGIN_PS for code in members}
+        head = context_part(header, netlist, cells, vdd, held)
+        units, on_rail = held
+        name = f"context_{index:02d}_{units}{'_on' if on_rail else ''}"
+        for path, values in simulate(name, head, members, vdd, step, stops, folder, fixture=CONTEXT)[0].items():
+            delays[path].update(values)
+    return delays
 
 
 def write_table(path, delays):
@@ -262,6 +384,7 @@ def main():
     parser.add_argument("--step", help="transient step of the sweep, in place of a tenth of a tap's delay")
     parser.add_argument("--tap", type=int, default=0, help="coarse setting for --codes")
     parser.add_argument("--codes", help="fine codes F1-F2 at --tap only, delays to stderr")
+    parser.add_argument("--lock", help="lock code TAP/F that sets the codes read in context")
     args = parser.parse_args()
 
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -277,6 +400,10 @@ def main():
     if args.codes:
         low, high = (int(x) for x in args.codes.split("-"))
         codes = [(args.tap, f) for f in range(low, high + 1)]
+    else:
+        placed = context_codes(lock_code(args.lock, os.environ["SIGNOFF_CORNER"],
+                                         float(os.environ["SIGNOFF_WIRE_SCALE"])))
+        codes += [code for code in placed if code not in codes]
 
     # FINE SWEEP AND THE ENDS OF EVERY COARSE SETTING
     delays, step = sweep(codes, cells, vdd, args.step, folder)
@@ -287,6 +414,20 @@ def main():
             print(f"line: tap {tap} f {f} delay {delays[(tap, f)]:.4f} ps", file=sys.stderr)
         return 0
     swept = time.time()
+
+    # SWEEP IN CONTEXT
+    # The codes read in context are also in the sweep, which gives the shift of each.
+    context = context_sweep(placed, delays, step, cells, vdd, folder)
+    for path, values in context.items():
+        write_table(folder / f"line_context_{path}.csv", values)
+        own = lf.context_figures({path: values}, delays)
+        shifts = [values[code] - delays[code] for code in values]
+        print(f"line: {CONTEXT_NAMES[path]} in context, {min(values)[0]}/{min(values)[1]} to "
+              f"{max(values)[0]}/{max(values)[1]}: largest step {own['lsb_max_context_ps']:.4f} ps, "
+              f"{own['nonmonotonic_context_steps']} falls, {min(shifts):+.4f} to {max(shifts):+.4f} ps "
+              f"from the sweep", file=sys.stderr)
+    in_context = lf.context_figures({CONTEXT_NAMES[path]: values for path, values in context.items()}, delays)
+    read = time.time()
 
     # BANK CROSSING
     # The local fine steps come from the sweep at the same tap, so a crossing that loses a
@@ -306,10 +447,16 @@ def main():
     print(f"line: worst exchange {swap['direction']} with CKDIV {swap['offset_ps']:+.0f} ps from the centred phase",
           file=sys.stderr)
 
-    print(f"line: {len(delays)} codes in {swept - start:.0f} s and the crossing in {time.time() - swept:.0f} s",
-          file=sys.stderr)
-    for text in lf.format_figures(lf.figures(delays)):
+    print(f"line: {len(delays)} codes in {swept - start:.0f} s, {len(context['ds'])} in context "
+          f"in {read - swept:.0f} s and the crossing in {time.time() - read:.0f} s", file=sys.stderr)
+    static = lf.figures(delays)
+    for text in lf.format_figures(dict(static, **lf.worst_figures(static, in_context))):
         print(text)
+    print(f"lsb_max_static_ps = {static['lsb_max_ps']:.4f}")
+    print(f"nonmonotonic_static_steps = {static['nonmonotonic_steps']}")
+    print(f"lsb_max_context_ps = {in_context['lsb_max_context_ps']:.4f}")
+    print(f"nonmonotonic_context_steps = {in_context['nonmonotonic_context_steps']}")
+    print(f"context_shift_ps = {in_context['context_shift_ps']:+.4f}")
     for name, value in crossing.figures(results).items():
         print(f"{name} = {value:.4f}")
     print(f"bench_cpu_minutes = {cpu_minutes():.2f}")

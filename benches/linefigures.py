@@ -8,7 +8,6 @@ BANK_TOP = BANK_UNITS * DAC_CODES      # f = 128: every bank unit on, fine line 
 RAIL = BANK_TOP + DAC_CODES            # f = 144: fine line on the on rail, the highest code
 SWEPT_TAPS = (0, TAPS - 1)
 
-MEASURE = re.compile(r"^d_(\d+)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
 FAILURE = re.compile(r"error|fail|abort|too small|converge|\bnan\b", re.IGNORECASE)
 
 
@@ -66,13 +65,14 @@ def line_state(tap, f):
     return {"tap": tap, "units": f // DAC_CODES, "dac": f % DAC_CODES, "fine": "vfine"}
 
 
-def parse_delays(text, codes):
-    """Delays in ps, keyed by (tap, f), from the ngspice output of the line decks."""
+def parse_delays(text, codes, name="d"):
+    """Delays in ps, keyed by (tap, f), from the ngspice output of the line decks, measured as
+    NAME_TAP_F."""
     for line in text.splitlines():
         if FAILURE.search(line):
             raise LineError(f"simulation reported: {line.strip()}")
     delays = {}
-    for match in MEASURE.finditer(text):
+    for match in re.finditer(rf"^{name}_(\d+)_(\d+)\s*=\s*(\S+)", text, re.MULTILINE):
         code = (int(match.group(1)), int(match.group(2)))
         try:
             value = float(match.group(3))
@@ -125,6 +125,35 @@ def figures(delays):
         "lsb_max_ps": lsb,
         "nonmonotonic_steps": falls,
     }
+
+
+def context_figures(context, static):
+    """Figures of the sweep in context: context holds the delays of each segment read there,
+    {segment: {(tap, f): ps}}, and static the delays of the sweep. Steps are taken between
+    neighbouring codes of one setting that were both read in context."""
+    if not context:
+        raise LineError("no segment read in context")
+    lsb, falls, shift = 0.0, 0, None
+    for segment, delays in sorted(context.items()):
+        if len(delays) < 2:
+            raise LineError(f"{segment}: fewer than two codes read in context")
+        for (tap, f), delay in sorted(delays.items()):
+            if (tap, f) not in static:
+                raise LineError(f"code {tap}/{f} read in context but not in the sweep")
+            difference = delay - static[(tap, f)]
+            if shift is None or abs(difference) > abs(shift):
+                shift = difference
+            if (tap, f + 1) in delays:
+                step = delays[(tap, f + 1)] - delay
+                lsb = max(lsb, abs(step))
+                falls += step < 0
+    return {"lsb_max_context_ps": lsb, "nonmonotonic_context_steps": falls, "context_shift_ps": shift}
+
+
+def worst_figures(static, context):
+    """LSB and monotonicity of the rows: the worse of the static sweep and the sweep in context."""
+    return {"lsb_max_ps": max(static["lsb_max_ps"], context["lsb_max_context_ps"]),
+            "nonmonotonic_steps": max(static["nonmonotonic_steps"], context["nonmonotonic_context_steps"])}
 
 
 def format_figures(values):

@@ -153,8 +153,9 @@ def read_table(path):
 
 
 # CONTEXT DECK
-def top_body():
-    """Body of the analog top less the blocks that have no operating point."""
+def top_body(codebuf_fine="fine_codebuf"):
+    """Body of the analog top less the blocks that have no operating point. The code buffer's
+    fine-line driver goes on codebuf_fine, off FINE unless a deck starts its flops in a state."""
     text = TOP.read_text()
     match = re.search(r"^\.subckt\s+cestrel_top\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
@@ -175,7 +176,7 @@ def top_body():
             continue
         if name == "xcodebuf":
             tokens = line.split()
-            tokens[tokens.index("FINE")] = "fine_codebuf"
+            tokens[tokens.index("FINE")] = codebuf_fine
             line = " ".join(tokens)
         if name == "xfan_ref":
             line = line.replace(" ck0 ", " ck0_ref ", 1)
