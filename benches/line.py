@@ -34,14 +34,14 @@ FINE_SETTLED = 0.002    # fine line within 0.2% of VDD of vfine, so its rail dri
 LEVELS = ([f"bank{k}" for k in range(8)] + ["fine", "xdut.c", "xdac.vfine"])
 
 # SWEEP IN CONTEXT
-# The analog top runs at each code from its own operating point, the clock at 4.0 GHz, and the
-# slave and segment 1 are read on their second rising edge. The first period only brings the
-# shared lines to their running state: on the first edge no segment kicks against segment 1 and
-# the slave, and steps read there were up to 0.036 ps off the fourth edge, against 0.006 ps on
-# the second (tt, 1/104 to 1/106). A run costs about 9 s at tt against 1.5 s for a static code,
-# so the sweep covers the bank of the corner's lock code and the bank beside it nearer that code,
-# 32 codes and the crossing between them, about 5 CPU minutes. Codes cannot share a run, because
-# a DAC step needs more than 1 ns to settle.
+# The analog top runs at each code from its own operating point with the clock at 4.0 GHz, and
+# the slave and segment 1 are read on their second rising edge. On the first one segment 3 has
+# not yet switched against them and the shared lines have not reached their running state, and
+# on the first edge of segments 3 and 4 single steps read up to 0.037 ps off those of the fourth
+# edge, against 0.006 ps for the slave and segment 1 on the second (tt, 1/104 to 1/106). A code
+# costs about 9 CPU s at tt against 1.5 s in the sweep, so only the bank of the corner's lock code
+# and the bank beside it nearer that code are read, 32 codes with the crossing between them.
+# Codes cannot share a run, because a DAC step takes over 1 ns to settle on the fine line.
 CONTEXT_START_PS = 5
 CONTEXT_EDGE_PS = 4
 CONTEXT_EDGE = 2
@@ -52,7 +52,7 @@ CONTEXT_LEVELS = LEVELS[:9] + ["xslave.xseg5.c", "xdac.vfine"]
 PERIOD_PS = 250
 STATIC = {"paths": (("d", "in", "out"),), "edge": 1, "levels": LEVELS}
 CONTEXT = {"paths": CONTEXT_PATHS, "edge": CONTEXT_EDGE, "levels": CONTEXT_LEVELS}
-LOCK_CODES = {        # lock points of the loop runs, doc/runs.rst
+LOCK_CODES = {        # lower dither codes of the loop runs at 25e585a (doc/runs.rst)
     ("tt", 1.0): (1, 105), ("ss_hot", 1.0): (0, 73), ("ff_cold", 1.0): (3, 77),
     ("tt", 2.0): (1, 64), ("ss_hot", 2.0): (0, 19), ("ff_cold", 2.0): (2, 100),
 }
@@ -135,8 +135,7 @@ def context_part(header, netlist, cells, vdd, held):
     """The analog top as spice/cestrel_top.sp holds it, with the code buffer on the fine line, less
     the bias, input buffer, divider and clock detector, which have no operating point. ck0 comes
     from a source behind 50 ohm and CKDIV stays high."""
-    body = [line.replace(" ck0_ref ", " ck0 ", 1) if line.lower().startswith("xfan_ref ") else line
-            for line in modelfit.top_body(codebuf_fine="FINE")]
+    body = modelfit.top_body(codebuf_fine="FINE", reference="ck0")
     levels = [modelfit.ROOT / level for level in modelfit.LEVELS]
     check_cells(body, cells, [level.read_text() for level in levels])
     lines = [

@@ -98,8 +98,7 @@ def search_deck(coarse, fine, standins, power_up=False):
     fine-line driver would fight the DAC, so that driver is kept off the fine
     line, which sits at vfine.
     """
-    body = [line.replace(" ck0_ref ", " ck0 ", 1) if line.lower().startswith("xfan_ref ") else line
-            for line in modelfit.top_body()]
+    body = modelfit.top_body(reference="ck0")
     supply = "pwl(0 0 0.3n {vdd})" if power_up else "{vdd}"
     ckdiv_delay, stop = ("0.35n", 3.62e-9) if power_up else ("50p", 1.32e-9)
     # The four segments are timed on an edge of the settled line, two periods before the decision is read.

@@ -153,9 +153,10 @@ def read_table(path):
 
 
 # CONTEXT DECK
-def top_body(codebuf_fine="fine_codebuf"):
+def top_body(codebuf_fine="fine_codebuf", reference="ck0_ref"):
     """Body of the analog top less the blocks that have no operating point. The code buffer's
-    fine-line driver goes on codebuf_fine, off FINE unless a deck starts its flops in a state."""
+    fine-line driver goes on codebuf_fine, off FINE unless a deck starts its flops in a state,
+    and the reference fanout takes its input from reference."""
     text = TOP.read_text()
     match = re.search(r"^\.subckt\s+cestrel_top\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
@@ -179,7 +180,7 @@ def top_body(codebuf_fine="fine_codebuf"):
             tokens[tokens.index("FINE")] = codebuf_fine
             line = " ".join(tokens)
         if name == "xfan_ref":
-            line = line.replace(" ck0 ", " ck0_ref ", 1)
+            line = line.replace(" ck0 ", f" {reference} ", 1)
         kept.append(line)
     for needed in ("xfan_ref", "xcodebuf", "xslave", "xmaster", "xpd", "xout90", "xout0"):
         if not any(line.lower().startswith(needed + " ") for line in kept):

@@ -1,12 +1,15 @@
 import pathlib
 import subprocess
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import line  # noqa: E402
 import linefigures as lf  # noqa: E402
+import modelfit  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -281,6 +284,142 @@ class SettledTest(unittest.TestCase):
             line.check_settled(text.replace("l_7_144_9            =  7.000000e-01\n", ""), [(7, 144)], 0.7)
         with self.assertRaises(lf.LineError):
             line.check_settled(text.replace("7.000000e-01", "7.0000O0e-01"), [(7, 144)], 0.7)
+
+
+class ContextFiguresTest(unittest.TestCase):
+    def setUp(self):
+        self.static = {(1, f): 60.0 + 0.15 * (f - 96) for f in range(96, 128)}
+
+    def shifted(self, shift):
+        return {code: delay + shift for code, delay in self.static.items()}
+
+    def test_known_answer(self):
+        values = lf.context_figures({"slave": self.shifted(0.3)}, self.static)
+        self.assertAlmostEqual(values["lsb_max_context_ps"], 0.15, places=9)
+        self.assertEqual(values["nonmonotonic_context_steps"], 0)
+        self.assertAlmostEqual(values["context_shift_ps"], 0.3, places=9)
+
+    def test_doubled_step(self):
+        delays = self.shifted(0.0)
+        for f in range(112, 128):
+            delays[(1, f)] += 0.15      # the step from 111 to 112 reads 0.30 ps
+        values = lf.context_figures({"slave": delays}, self.static)
+        self.assertAlmostEqual(values["lsb_max_context_ps"], 0.30, places=9)
+        self.assertAlmostEqual(values["context_shift_ps"], 0.15, places=9)
+
+    def test_falling_step_and_negative_shift(self):
+        delays = self.shifted(0.0)
+        delays[(1, 110)] = delays[(1, 109)] - 0.05
+        values = lf.context_figures({"slave": delays}, self.static)
+        self.assertEqual(values["nonmonotonic_context_steps"], 1)
+        self.assertAlmostEqual(values["context_shift_ps"], -0.2, places=9)
+        self.assertAlmostEqual(values["lsb_max_context_ps"], 0.35, places=9)     # 110 to 111
+
+    def test_worst_segment_either_order(self):
+        small, large = self.shifted(-0.1), self.shifted(0.4)
+        large[(1, 120)] += 0.1
+        for order in (("a", "b"), ("b", "a")):
+            context = dict(zip(order, (small, large)))
+            values = lf.context_figures(context, self.static)
+            self.assertAlmostEqual(values["lsb_max_context_ps"], 0.25, places=9)
+            self.assertAlmostEqual(values["context_shift_ps"], 0.5, places=9)
+        low = self.shifted(-0.6)
+        for order in (("a", "b"), ("b", "a")):
+            values = lf.context_figures(dict(zip(order, (low, large))), self.static)
+            self.assertAlmostEqual(values["context_shift_ps"], -0.6, places=9)
+
+    def test_falls_counted_in_every_segment(self):
+        first, second = self.shifted(0.0), self.shifted(0.0)
+        first[(1, 100)] -= 0.2
+        second[(1, 120)] -= 0.2
+        values = lf.context_figures({"slave": first, "segment 1": second}, self.static)
+        self.assertEqual(values["nonmonotonic_context_steps"], 2)
+
+    def test_worse_of_static_and_context(self):
+        static = {"lsb_max_ps": 0.17, "nonmonotonic_steps": 0}
+        context = {"lsb_max_context_ps": 0.21, "nonmonotonic_context_steps": 2}
+        self.assertEqual(lf.worst_figures(static, context), {"lsb_max_ps": 0.21, "nonmonotonic_steps": 2})
+        static = {"lsb_max_ps": 0.25, "nonmonotonic_steps": 3}
+        self.assertEqual(lf.worst_figures(static, context), {"lsb_max_ps": 0.25, "nonmonotonic_steps": 3})
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(lf.LineError):
+            lf.context_figures({}, self.static)
+        with self.assertRaises(lf.LineError):
+            lf.context_figures({"slave": {(1, 100): 60.6}}, self.static)
+        delays = self.shifted(0.0)
+        delays[(1, 128)] = 65.0
+        with self.assertRaises(lf.LineError):
+            lf.context_figures({"slave": delays}, self.static)
+
+    def test_parsed_by_path(self):
+        text = "ds_1_100            =  6.210000e-11 targ=  3.6e-10 trig=  3.0e-10\n" \
+               "dm_1_100            =  6.230000e-11 targ=  3.7e-10 trig=  3.1e-10\n"
+        self.assertAlmostEqual(lf.parse_delays(text, [(1, 100)], "ds")[(1, 100)], 62.1, places=6)
+        self.assertAlmostEqual(lf.parse_delays(text, [(1, 100)], "dm")[(1, 100)], 62.3, places=6)
+        with self.assertRaises(lf.LineError):
+            lf.parse_delays(text, [(1, 100)], "d")
+        with self.assertRaises(lf.LineError):
+            lf.parse_delays(text.replace("6.210000e-11", "6.21OOOOe-11"), [(1, 100)], "ds")
+
+
+TOP_CELLS = "\n".join(f".subckt {name} A B\n.ends" for name in (
+    "cestrel_segment", "cestrel_fanout", "cestrel_codebuf", "cestrel_dac", "cestrel_pdreplica", "cestrel_pd",
+    "cestrel_outbuf"))
+
+
+class ContextDeckTest(unittest.TestCase):
+    def test_codes_around_the_lock_code(self):
+        self.assertEqual(line.context_codes((1, 105)), [(1, f) for f in range(96, 128)])
+        self.assertEqual(line.context_codes((0, 73)), [(0, f) for f in range(64, 96)])
+        self.assertEqual(line.context_codes((3, 71)), [(3, f) for f in range(48, 80)])
+        self.assertEqual(line.context_codes((0, 3)), [(0, f) for f in range(0, 32)])
+        self.assertEqual(line.context_codes((2, 140)), [(2, f) for f in range(112, 144)])
+
+    def test_lock_code(self):
+        self.assertEqual(line.lock_code(None, "ss_hot", 1.0), (0, 73))
+        self.assertEqual(line.lock_code(None, "tt", 2.0), (1, 64))
+        self.assertEqual(line.lock_code("2/101", "tt", 1.0), (2, 101))
+        with self.assertRaises(lf.LineError):
+            line.lock_code(None, "ss", 1.0)
+        with self.assertRaises(lf.LineError):
+            line.lock_code("2-101", "tt", 1.0)
+
+    def test_measures_in_context(self):
+        text = "\n".join(line.control_part([(1, 100)], 0.7, "1p", {(1, 100): 360.0}, fixture=line.CONTEXT))
+        self.assertIn("meas tran ds_1_100 trig v(ck_slave) val=0.35 rise=2 targ v(ck90) val=0.35 rise=2", text)
+        self.assertIn("meas tran dm_1_100 trig v(xmaster.seg_in1) val=0.35 rise=2 "
+                      "targ v(xmaster.seg_in2) val=0.35 rise=2", text)
+        self.assertIn("meas tran l_1_100_9 find v(xslave.xseg5.c)", text)
+        self.assertNotIn("v(in)", text)
+
+    def test_top_with_the_code_buffer_on_fine(self):
+        deck = line.context_part("header.spice", "cells.spice", TOP_CELLS, 0.7, (6, False))
+        buffer = [text for text in deck if text.lower().startswith("xcodebuf ")]
+        self.assertEqual(len(buffer), 1)
+        self.assertIn(" BANK7 FINE VDD VSS cestrel_codebuf", buffer[0])
+        held = [text for text in deck if text.startswith(".ic ")][0]
+        self.assertIn("v(xcodebuf.bank5_hold)=0 v(xcodebuf.bank6_hold)=0.7", held)
+        self.assertTrue(any(text.lower().startswith("xslave ") for text in deck))
+        self.assertTrue(any(text.startswith("Cwire_FINE FINE") for text in deck))
+        self.assertFalse(any(text.lower().startswith(("xdiv ", "xinbuf ")) for text in deck))
+
+    def test_new_block_of_the_top_is_carried(self):
+        top = modelfit.TOP.read_text().replace("* OUTPUTS", "Xkick ck_slave FINE VDD VSS cestrel_kick\n* OUTPUTS")
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "cestrel_top.sp"
+            path.write_text(top)
+            with mock.patch.object(modelfit, "TOP", path):
+                with self.assertRaises(lf.LineError):
+                    line.context_part("header.spice", "cells.spice", TOP_CELLS, 0.7, (6, False))
+                cells = TOP_CELLS + "\n.subckt cestrel_kick A B C D\n.ends"
+                deck = line.context_part("header.spice", "cells.spice", cells, 0.7, (6, False))
+        self.assertIn("Xkick ck_slave FINE VDD VSS cestrel_kick", deck)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(lf.LineError):
+            line.context_part("header.spice", "cells.spice", TOP_CELLS.replace("cestrel_pd ", "cestrel_px "), 0.7,
+                              (6, False))
 
 
 class CpuTest(unittest.TestCase):
