@@ -39,9 +39,10 @@ LEVELS = ([f"bank{k}" for k in range(8)] + ["fine", "xdut.c", "xdac.vfine"])
 # not yet switched against them and the shared lines have not reached their running state, and
 # on the first edge of segments 3 and 4 single steps read up to 0.037 ps off those of the fourth
 # edge, against 0.006 ps for the slave and segment 1 on the second (tt, 1/104 to 1/106). A code
-# costs about 9 CPU s at tt against 1.5 s in the sweep, so only the bank of the corner's lock code
-# and the bank beside it nearer that code are read, 32 codes with the crossing between them.
-# Codes cannot share a run, because a DAC step takes over 1 ns to settle on the fine line.
+# costs about 8 CPU s there against 1.3 s in the sweep, and codes cannot share a run because a
+# DAC step takes over 1 ns to settle on the fine line. The whole f range of a setting would add
+# about 19 CPU minutes a corner, so only the bank of the corner's lock code and the bank beside it
+# nearer that code are read, 32 codes with the crossing between them, about 4 CPU minutes.
 CONTEXT_START_PS = 5
 CONTEXT_EDGE_PS = 4
 CONTEXT_EDGE = 2
@@ -354,8 +355,8 @@ def context_sweep(codes, static, step, cells, vdd, folder):
     after the latest edge that the static delay of its code allows."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     delays = {name: {} for name, _, _ in CONTEXT_PATHS}
+    reach = CONTEXT_START_PS + (CONTEXT_EDGE - 1) * PERIOD_PS + CONTEXT_LEAD_PS
     for index, (held, members) in enumerate(deck_order(codes)):
-        reach = CONTEXT_START_PS + (CONTEXT_EDGE - 1) * PERIOD_PS + CONTEXT_LEAD_PS
         stops = {code: reach + static[code] + TAP_MARGIN_PS for code in members}
         head = context_part(header, netlist, cells, vdd, held)
         units, on_rail = held
