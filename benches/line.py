@@ -42,7 +42,7 @@ LEVELS = ([f"bank{k}" for k in range(8)] + ["fine", "xdut.c", "xdac.vfine"])
 # costs about 8 CPU s there against 1.3 s in the sweep, and codes cannot share a run because a
 # DAC step takes over 1 ns to settle on the fine line. The whole f range of a setting would add
 # about 19 CPU minutes a corner, so only the bank of the corner's lock code and the bank beside it
-# nearer that code are read, 32 codes with the crossing between them, about 4 CPU minutes.
+# nearer that code are read, 32 codes with the crossing between them, 4 to 6 CPU minutes.
 CONTEXT_START_PS = 5
 CONTEXT_EDGE_PS = 4
 CONTEXT_EDGE = 2

@@ -281,6 +281,49 @@ The line bench runs this sequence on one segment at tap 0 between f = 63 and 64,
 
 The line drivers of the code buffer fall faster than they rise (20-fin NMOS, 12-fin PMOS), so in both exchanges the line that turns a unit on leads by about a threshold and the two units' charge on C cancels. Every exchange alone then moves an edge by at most 1.09 fine steps, and the whole crossing centred on node C by at most 1.18, which meets row crossing_jump (2 fine steps) at the three corners. With the earlier 6n/10p drivers an exchange about 25 ps ahead of a falling node C moved one edge by 4 to 7 fine steps. The falling line's lead also shows at the 50% points, where exchange_skew reads 3.6 to 4.9 ps against its 5 ps row, and 5.03 ps at the ss, -40 C crossing outside CI (codebuf bench, schematic, commit 14b954a, ``doc/runs.rst``), which is listed in ``signoff/pending``. The cause is in ``doc/design_notes.rst`` and the runs in ``doc/runs.rst``. Figures are from the schematic netlists, printed by the line bench in the whole CI run at commit 25e585a (``doc/runs.rst``, Whole CI run).
 
+Line in context
+---------------
+
+The sweep holds the other four segments still, with their units on the lines and their nodes at VDD. The line bench therefore also reads the fine characteristic on the analog top, where the master's segments switch a quarter period apart and the slave switches with segment 1, and where their kicks reach the select, bank and fine lines through the code buffer, the DAC and the wire loads of the top. The deck is the body of ``spice/cestrel_top.sp`` less the bias, input buffer, divider and clock detector, which have no operating point, so a block that the top adds on the shared lines is read without an edit to the bench. ck0 comes from a 4.0 GHz source behind 50 ohm, CKDIV is held high and the code buffer's flops start in the code's state, with its fine-line driver on FINE. Each code runs from its own operating point, and the slave and segment 1 are timed on their second rising edge, after one period of switching.
+
+A code costs about 8 CPU seconds there (11 at ff_cold, where the step is 0.75 ps), against about 1.3 to 1.6 in the sweep, so the bench reads the bank of the corner's lock code at 4.0 GHz and the bank beside it nearer that code: 32 codes, every DAC step of both banks and the crossing between them. The lock codes are those of the loop runs (tt 1/105, ss_hot 0/73, ff_cold 3/77, and 1/64, 0/19 and 2/100 with wire loads doubled), and ``--lock TAP/F`` sets another. The codes read in context are also swept statically.
+
+lsb_max_ps and nonmonotonic_steps are the worse of the sweep and the context. The bench also prints each on its own (lsb_max_static_ps, nonmonotonic_static_steps, lsb_max_context_ps and nonmonotonic_context_steps), and context_shift_ps, the difference of one code's delay in context from the sweep that is largest in size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes in context
+     - lsb_max_static_ps
+     - lsb_max_context_ps (slave, segment 1)
+     - Falls in context
+     - Shift from the sweep, slave (ps)
+     - Shift from the sweep, segment 1 (ps)
+   * - tt
+     - 1/96 to 1/127
+     - 0.1697
+     - 0.1677, 0.1660
+     - 0
+     - -0.142 to -0.097
+     - -0.085 to -0.038
+   * - ss_hot
+     - 0/64 to 0/95
+     - 0.1715
+     - 0.1614, 0.1636
+     - 0
+     - -0.049 to -0.004
+     - +0.113 to +0.163
+   * - ff_cold
+     - 3/64 to 3/95
+     - 0.1784
+     - 0.1761, 0.1746
+     - 0
+     - -0.146 to -0.096
+     - -0.049 to -0.018
+
+The ripple that the other segments leave on FINE moves single steps by at most 0.025 ps against the sweep, and no step falls, so rows segment_lsb and monotonic are still set by the sweep. The delay of a whole setting moves by up to 0.16 ps, about one fine step, while its steps do not. A code read on its second edge still sits about 0.03 ps above its settled delay, and its step within 0.006 ps of the settled step (``doc/runs.rst``, Line bench in context). Figures are from the schematic netlists, printed by the line bench under ``signoff sim`` at commit d686116 (tt, ss_hot) and d342e32 (ff_cold), ``doc/runs.rst``.
+
 Not built yet
 -------------
 
@@ -340,7 +383,7 @@ Benches
    * - loop
      - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The whole loop then runs on transistors (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF, from preset codes one fine step below the searched code, until LOCK has been high for 3 CKDIV cycles. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change, from the code held as LOCK rose to the end of the run. The static search and the running loop can disagree by a code, so the table of loop runs gives the start code (warm_fine) next to the codes the loop dithered on (code_min, code_max). Between the search and the loop run, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the loop run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the transistor loop started below the upper code it dithered on (1 where the search and the loop agree). The CKDIV cycles from the load to its first move, second move and first reversal, and from a move to the first detector decision that the logic takes the other way, are compared with those of the transistor loop (model_error_pct, the largest relative difference of the four). Every step runs one simulator at a time.
    * - line
-     - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line and every line driven by cestrel_codebuf. Full fine sweeps at the lowest and highest tap and the ends of every tap, each code a run from its own operating point with the fine line on vfine (the on rail at f = 144) and the code buffer's flops started in the code's state, then the bank crossing and DAC move described above.
+     - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line and every line driven by cestrel_codebuf. Full fine sweeps at the lowest and highest tap and the ends of every tap, each code a run from its own operating point with the fine line on vfine (the on rail at f = 144) and the code buffer's flops started in the code's state, then the same at two banks of the lock setting on the analog top with every segment switching (Line in context above), and the bank crossing and DAC move described above.
    * - pd
      - Detector aperture from fanout outputs with real loads, replica delay, resolve time and retiming margin at 3.0 and 4.0 GHz.
    * - model

@@ -287,3 +287,6 @@ These notes come from driving the line sweep through the drawn code buffer, the 
 - Runs ended by ngspice's ``stop when`` at the output edge reported "Too many iterations without convergence" at ss_hot after the stop condition had been met, although every measure had its data. The bench does not use ``stop when``. Each run ends 2 ps after the latest output edge its code can have, bounded by the code below it at the same tap grown as much as a swept tap grew between the same codes, or by 0.5 ps a code. The first run, the lowest code of tap 7 at a 0.5 ps step, runs 400 ps and times every tap of the chain, which bounds the first code of each tap.
 - With a 1 ps step over the whole fine sweep of tap 0, single steps moved against a 0.5 ps step by up to 0.017 ps at tt and 0.013 ps at ss_hot, but by 0.048 ps at ff_cold, where the edges are fastest, and lsb_max_ps read 0.201 ps against 0.175 ps. That is over the 0.02 ps the bench must resolve. A tighter trtol changed nothing, because the 1 ps limit set every time point. The step is now a tenth of one tap's delay in the chain, timed by the first run, to the nearest 0.05 ps and at most 1 ps. That gives 1 ps at tt and ss_hot and 0.75 ps at ff_cold, where the largest change fell to 0.012 ps.
 - The dac bench drove its loaded nodes from ideal pulses through a copy of a segment inverter. Its loads are now five drawn segments at tap 0 with half the bank on, each behind its own fanout buffer from a clock behind 50 ohm. The error left after 1 ns rose from 0.108 to 0.111 of a step at tt and from 0.218 to 0.222 at ss_hot, and the ripple over the smallest step fell from 0.362 to 0.357 at tt and from 0.584 to 0.578 at ff_cold. Row dac_ripple stays pending. The deck now takes 4.2 to 5.7 CPU minutes a corner instead of about 1.
+- The sweep holds the other segments still, so it could not show what their kicks on FINE and on the select and bank lines do to the steps (design review U1). The bench now also runs the analog top at two banks of the lock setting. Read on the first rising edge after the operating point, single steps of segments 3 and 4 were up to 0.037 ps off those of the fourth edge (tt, 1/104 to 1/106), because the first kicks have no partner to cancel them and the lines still recover from them when the edge passes, and on the first edge of segment 1 and the slave segment 3 does not switch at all. The bench reads the slave and segment 1 on their second rising edge, where their steps agree with the fourth edge within 0.006 ps (``doc/runs.rst``, Line bench in context).
+- The model bench's context deck keeps the code buffer's fine-line driver off FINE, because its flops hold no state at the operating point. On the line bench's analog top the driver stays on FINE and the flops start in the code's state, as in the sweep, so that FINE carries the driver's own load.
+- A code of the analog top costs about 8 CPU seconds, and a DAC step takes over 1 ns to settle on the fine line, so codes cannot share a run and the whole f range of a setting (about 19 CPU minutes) does not fit. Two banks around the lock code cost 4.1 to 6.0 CPU minutes a corner (ff_cold, with its 0.75 ps step, is the dearest), and the bench now takes 17.3 to 22.6 CPU minutes a corner against the 18 that the CI budget gives it (``doc/runs.rst``, Line bench in context). Not mended.

@@ -2124,3 +2124,106 @@ Model bench
 ~~~~~~~~~~~
 
 The model bench measures its exchange jump in the crossing decks of ``benches/crossing.py`` (through ``scripts/exchange.py``), so its decks now start their flops in state, carry the junction areas and run the exchange-only decks with CKDIV at 2 GHz and 400 ps after the exchange. ``signoff sim signoff/cestrel.toml model --corner ss_hot`` with the benches of commit 8e38594 (9.6 minutes, 10.9 CPU minutes) put the update phase at +119.2 ps as before, and the downward exchange at f = 80 moved a falling input edge by 0.1800 ps (1.21 mean fine steps) against 0.1677 ps (1.13) at commit 948ce62. dither_pp_ps read 0.537 against 0.525 ps and the lock times 756.9 and 536.4 ns as before, and every row of the bench was met. The model bench was not run at tt or ff_cold.
+
+Line bench in context
+---------------------
+
+The line bench reads two banks of the lock setting on the analog top with every segment switching, beside its static sweep (``doc/datasheet.rst``, Line in context). Each run below is ``signoff sim signoff/cestrel.toml line --corner C --out build/sim/ctx_C``, with at most two of these runs at once while other work kept the machine's load at 6 to 7. tt and ss_hot ran at commit d686116 and ff_cold at d342e32, which only stops each run in context 10 ps sooner. All figures are from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Codes in context
+     - 1/96 to 1/127
+     - 0/64 to 0/95
+     - 3/64 to 3/95
+   * - lsb_max_ps (printed, the worse of the two)
+     - 0.1697
+     - 0.1715
+     - 0.1784
+   * - lsb_max_static_ps
+     - 0.1697
+     - 0.1715
+     - 0.1784
+   * - lsb_max_context_ps
+     - 0.1677
+     - 0.1636
+     - 0.1761
+   * - Largest step in context, slave and segment 1
+     - 0.1677, 0.1660
+     - 0.1614, 0.1636
+     - 0.1761, 0.1746
+   * - Largest step of the same codes in the sweep
+     - 0.1638
+     - 0.1642
+     - 0.1700
+   * - Largest change of one step from the sweep, slave and segment 1
+     - 0.013, 0.015
+     - 0.018, 0.025
+     - 0.006, 0.006
+   * - nonmonotonic_steps, static and context
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - context_shift_ps
+     - -0.1418
+     - +0.1632
+     - -0.1461
+   * - Mean shift from the sweep, slave and segment 1
+     - -0.120, -0.062
+     - -0.027, +0.141
+     - -0.122, -0.033
+   * - Sweep, context and crossing (s)
+     - 391, 247, 405
+     - 438, 254, 384
+     - 528, 359, 478
+   * - bench_cpu_minutes
+     - 17.30
+     - 17.83
+     - 22.61
+
+The sweep now holds 340 codes at tt and ff_cold, where the lock setting is neither tap 0 nor tap 7, and 308 at ss_hot. Every other figure of the bench (delays, bank over coarse, crossing) is that of commit 8e38594 above to its last digit. Segment 1, behind the detector replica and loaded by segment 2, reads 0.06 to 0.17 ps slower than the slave, which sees the output buffer. The context took 247 and 254 s at tt and ss_hot and 359 s at ff_cold, where the step is 0.75 ps, and the 32 added static codes at tt and ff_cold about 45 s more. The bench therefore took 17.3, 17.8 and 22.6 CPU minutes, against 18 for the CI budget. The static parts took 42.2 CPU minutes over the three corners here and 43.7 in the whole CI run at 1764157, so the load was alike, and the bench should add about 14 CPU minutes to the whole CI run (about 229 against the 220 aimed at). Its wall time grows by the same 4 to 7 minutes a corner, and so does the wait of the loop at ff_cold with wire loads doubled.
+
+Reading edge
+~~~~~~~~~~~~
+
+The edge that the context reads was chosen on a scratch copy of the bench's context deck at tt, with the clock's first edge at 50 ps, run for 1.1 ns at codes 1/104, 1/105 and 1/106. The table gives the largest change of a single step against the fourth rising edge of each segment, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - First edge
+     - Second edge
+     - Third edge
+   * - 1
+     - 0.0099
+     - 0.0054
+     - 0.0016
+   * - 2
+     - 0.0145
+     - 0.0057
+     - 0.0019
+   * - 3
+     - 0.0367
+     - 0.0113
+     - 0.0027
+   * - 4
+     - 0.0316
+     - 0.0042
+     - 0.0017
+   * - slave
+     - 0.0010
+     - 0.0052
+     - 0.0015
+
+On its second edge each delay still read 0.015 to 0.033 ps above the fourth, and it kept falling by about 0.01 ps a period. The slave's first edge reads close to the fourth only because segment 3 does not yet switch against it there. The slave and segment 1 are read on the second edge, about 350 ps a code, because a later edge costs another 250 ps a code, and their steps there agree with the fourth edge within 0.006 ps. Segments 3 and 4 would need about 120 ps more a code for the same edge.
+
+Numerical error in context
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same scratch set-up ran the bench's context decks (``context_sweep`` of commit d342e32 on the tt header and cells) at codes 1/111 to 1/113, 1/119 and 1/120 with a 1 ps and a 0.5 ps step. Single steps moved by at most 0.0074 ps (the slave from 1/119 to 1/120, 0.1677 against 0.1604 ps) and delays by 0.05 to 0.08 ps, so the steps in context are resolved within the 0.02 ps that the bench needs, as in the sweep. At ff_cold (codes 3/79 to 3/81, 3/90 and 3/91, on the header and cells of the run above) the bench's 0.75 ps step moved single steps by at most 0.0028 ps against 0.5 ps, and a 1 ps step by up to 0.0104 ps, which is why the context keeps the sweep's own step there.
