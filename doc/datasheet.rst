@@ -322,7 +322,7 @@ lsb_max_ps and nonmonotonic_steps are the worse of the sweep and the context. Th
      - -0.146 to -0.096
      - -0.049 to -0.018
 
-The ripple that the other segments leave on FINE moves single steps by at most 0.025 ps against the sweep, and no step falls, so rows segment_lsb and monotonic are still set by the sweep. The delay of a whole setting moves by up to 0.16 ps, about one fine step, while its steps do not. A code read on its second edge still sits about 0.03 ps above its settled delay, and its step within 0.006 ps of the settled step (``doc/runs.rst``, Line bench in context). Figures are from the schematic netlists, printed by the line bench under ``signoff sim`` at commit d686116 (tt, ss_hot) and d342e32 (ff_cold), ``doc/runs.rst``.
+The other segments' kicks on FINE and on the select and bank lines move single steps by at most 0.025 ps against the sweep, and no step falls, so rows segment_lsb and monotonic are still set by the sweep. The delay of a whole setting moves by up to 0.16 ps, about one fine step. At tt a code read on its second edge still sits about 0.03 ps above its settled delay, and its step within 0.006 ps of the settled step (``doc/runs.rst``, Line bench in context). Figures are from the schematic netlists, printed by the line bench under ``signoff sim`` at commit d686116 (tt, ss_hot) and d342e32 (ff_cold), ``doc/runs.rst``.
 
 Not built yet
 -------------
