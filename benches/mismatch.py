@@ -1,0 +1,540 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import modelfit  # noqa: E402
+import loop  # noqa: E402
+
+PERIOD_PS = 250.0
+SIGMA_ONE_FIN_V = 0.015     # threshold sigma of a one-fin device, scaled by 1/sqrt(nfin)
+SEEDS = {f"seed{index:02d}": 4000 + index for index in range(1, 41)}
+MISMATCHED = ("xfan_master", "xfan_slave", "xfan_ref", "xfan_div", "xfan_out0", "xmaster", "xslave", "xpd",
+              "xout90", "xout0")
+DETECTOR = ("xfan_ref", "xpd")
+SPAN = 12                   # codes either side of the nominal code swept for the fine characteristic
+STEP_RATIO = (0.4, 2.5)     # every step of the span against its mean, or the span is not taken as linear
+CENTRE_TRIES = 3
+DETECTOR_WINDOW_PS = (-12.0, 20.0)
+DETECTOR_STEPS = 8
+SEED_WINDOW_PS = 2.5        # either side of the nominal flip
+SEED_STEPS = 5
+KNOWN_OFFSET_V = 0.01
+EDGE_PS = 10.0              # first ck0 edge
+LINES_STOP_PS = EDGE_PS + PERIOD_PS + 60.0
+TRIAL_STOP_PS = EDGE_PS + PERIOD_PS + 70.0
+
+TRIAL = re.compile(r"^trial (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST
+def subcircuits(paths):
+    """Subcircuit bodies by lower-case name, continuation lines joined, includes followed."""
+    found, current = {}, None
+    pending = [pathlib.Path(path) for path in paths]
+    lines = []
+    while pending:
+        path = pending.pop(0)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {path}: {error}")
+        for raw in text.splitlines():
+            include = re.match(r'\s*\.include\s+"?([^"\s]+)"?', raw, re.I)
+            if include:
+                pending.append(pathlib.Path(include.group(1)))
+            elif raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:].strip()
+            else:
+                lines.append(raw.strip())
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if len(tokens) < 2:
+                raise BenchError("a .subckt line without a name")
+            current = tokens[1].lower()
+            found[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("*"):
+            found[current].append(line)
+    return found
+
+
+def parameters(tokens):
+    return {key.lower(): value for key, _, value in (token.partition("=") for token in tokens if "=" in token)}
+
+
+def devices(cells, cell, prefix):
+    """(path, fins) of every transistor under an instance of cell, path as ngspice names it."""
+    if cell not in cells:
+        raise BenchError(f"no subcircuit {cell}")
+    found = []
+    for line in cells[cell]:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head.startswith("n"):
+            values = parameters(tokens)
+            try:
+                fins = float(values["nfin"]) * float(values.get("m", 1))
+            except (KeyError, ValueError):
+                raise BenchError(f"{prefix}.{head} has no numeric nfin")
+            if fins <= 0:
+                raise BenchError(f"{prefix}.{head} has {fins} fins")
+            found.append((f"{prefix}.{head}", fins))
+        elif head.startswith("x"):
+            names = [token for token in tokens[1:] if "=" not in token]
+            found += devices(cells, names[-1].lower(), f"{prefix}.{head}")
+    return found
+
+
+def mismatched_devices(body, cells, blocks=MISMATCHED):
+    """Every transistor of the named top-level instances, sorted by path."""
+    found = []
+    for line in body:
+        tokens = line.split()
+        if tokens and tokens[0].lower() in blocks:
+            names = [token for token in tokens[1:] if "=" not in token]
+            found += devices(cells, names[-1].lower(), tokens[0].lower())
+    missing = [block for block in blocks if not any(path.startswith(block + ".") for path, _ in found)]
+    if missing:
+        raise BenchError(f"no transistors under {', '.join(missing)}")
+    return sorted(found)
+
+
+# MISMATCH
+def threshold_offsets(devices_found, normals):
+    """Threshold offset of each device in volts, one standard normal draw each, 15 mV / sqrt(nfin)."""
+    if len(normals) != len(devices_found):
+        raise BenchError(f"{len(normals)} draws for {len(devices_found)} devices")
+    return {path: SIGMA_ONE_FIN_V * float(normal) / math.sqrt(fins)
+            for (path, fins), normal in zip(devices_found, normals)}
+
+
+def seed_offsets(devices_found, seed):
+    return threshold_offsets(devices_found, numpy.random.default_rng(seed).standard_normal(len(devices_found)))
+
+
+def alter_lines(offsets, blocks=MISMATCHED):
+    """ngspice alter commands for the offsets of the devices under blocks.
+
+    The kit's BSIM-CMG lowers the threshold magnitude of both device types by
+    DELVTRAND (the known-answer deck checks it), so a threshold offset is
+    written with its sign turned.
+    """
+    return [f"alter @n.{path}[delvtrand] = {-offset:.6e}" for path, offset in sorted(offsets.items())
+            if path.split(".")[0] in blocks]
+
+
+def known_answer_deck():
+    lines = ["* delvtrand sign and unit"] + modelfit.header() + [
+        "vdd vdd 0 {vdd}",
+        "vgate gate 0 {vdd/2}",
+        f"vlow low 0 {{vdd/2 - {KNOWN_OFFSET_V}}}",
+        f"vhigh high 0 {{vdd/2 + {KNOWN_OFFSET_V}}}"]
+    for name, kind, gate_shifted, rail in (("n", "nmos_lvt", "high", "0"), ("p", "pmos_lvt", "low", "vdd")):
+        drain = "vdd" if name == "n" else "0"
+        for device, gate, extra in (("plain", "gate", ""), ("shifted", gate_shifted, ""),
+                                    ("offset", "gate", f" delvtrand={KNOWN_OFFSET_V}")):
+            lines.append(f"vi{name}{device} {drain} d{name}{device} 0")
+            lines.append(f"N{name}{device} d{name}{device} {gate} {rail} {rail} {kind} l=20n nfin=1{extra}")
+    lines += [".control", "op"]
+    lines += [f"print i(vi{name}{device})" for name in "np" for device in ("plain", "shifted", "offset")]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def check_known_answer(currents):
+    """DELVTRAND must act as the gate drive raised by the same voltage, on both device types."""
+    for name in "np":
+        plain, shifted, offset = (currents[f"i(vi{name}{device})"] for device in ("plain", "shifted", "offset"))
+        if abs(shifted) <= abs(plain) * 1.05:
+            raise BenchError(f"{name}: a {KNOWN_OFFSET_V * 1e3:.0f} mV stronger drive barely moves the current")
+        if abs(offset - shifted) > 0.02 * abs(shifted - plain):
+            raise BenchError(f"{name}: delvtrand={KNOWN_OFFSET_V} gives {offset:.4g} A, "
+                             f"the drive raised by {KNOWN_OFFSET_V} V gives {shifted:.4g} A")
+
+
+# DECKS
+def includes():
+    return modelfit.header() + [f".include {ROOT / level}" for level in modelfit.LEVELS]
+
+
+def lines_body():
+    """The analog top as the context deck holds it, with the reference branch back on ck0 and no code buffer."""
+    body = []
+    for line in modelfit.top_body():
+        name = line.split()[0].lower()
+        if name == "xcodebuf":
+            continue
+        if name == "xfan_ref":
+            line = line.replace(" ck0_ref ", " ck0 ", 1)
+        body.append(line)
+    return body
+
+
+def lines_deck(title, coarse, fine, vdd, alters):
+    """One rising ck0 edge through the top at a held code, code lines on their rails."""
+    levels = modelfit.line_levels(coarse, fine)
+    units = fine // modelfit.DAC_CODES
+    half = vdd / 2
+    lines = [f"* {title}, held code {coarse}/{fine}"] + includes() + [
+        "vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {EDGE_PS:.4g}p 4p 4p {PERIOD_PS / 2 - 4:.4g}p {PERIOD_PS:.4g}p)",
+        "rclk clk_src ck0 50",
+        "Ndivp div_in ck_div VDD VDD pmos_lvt l=20n nfin=4",
+        "Ndivn div_in ck_div VSS VSS nmos_lvt l=20n nfin=4",
+        "vckdiv CKDIV 0 0",
+        "Cout0 OUT0 0 20f",
+        "Cout90 OUT90 0 20f",
+        "* ANALOG TOP", *lines_body(),
+        "* CODE LINES"]
+    for k in range(modelfit.TAPS):
+        lines.append(f"vsel{k} SEL{k} 0 {{{int(k == coarse)}*vdd}}")
+        lines.append(f"vselb{k} SELB{k} 0 {{{int(k != coarse)}*vdd}}")
+        lines.append(f"vbank{k} BANK{k} 0 {{{int(k >= units)}*vdd}}")
+    for name in ("D0", "D1", "D2", "D3", "FVF"):
+        lines.append(f"v{name.lower()} {name} 0 {{{levels[name]}*vdd}}")
+    lines += [".options method=trap rshunt=1e10 klu", ".control", *alters,
+              f"tran 0.5p {LINES_STOP_PS:.1f}p 0 {modelfit.STEP}"]
+    for name, node, edge in (("ckref1_t", "ck_ref", 1), ("ckref2_t", "ck_ref", 2), ("ckd_t", "ckd", 1),
+                             ("out0_t", "OUT0", 1), ("out90_t", "OUT90", 1)):
+        lines += [f"let {name} = -1", f"meas tran {name} when v({node})={half:.5g} rise={edge}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lines_figures(text):
+    """Excess of ckd over the next reference edge and OUT90 - OUT0 - T/4, in ps."""
+    names = ["ckref1_t", "ckref2_t", "ckd_t", "out0_t", "out90_t"]
+    times = {name: seconds * 1e12 for name, seconds in modelfit.parse_figures(text, names).items()}
+    if any(value <= 0 for value in times.values()):
+        raise BenchError("an edge of the lines deck was not measured")
+    if not 0.9 * PERIOD_PS < times["ckref2_t"] - times["ckref1_t"] < 1.1 * PERIOD_PS:
+        raise BenchError("the reference edges are not one period apart")
+    excess = times["ckd_t"] - times["ckref2_t"]
+    quarter = times["out90_t"] - times["out0_t"] - PERIOD_PS / 4
+    if abs(excess) > PERIOD_PS / 4 or abs(quarter) > PERIOD_PS / 8:
+        raise BenchError(f"ckd excess {excess:.2f} ps or quarter-phase error {quarter:.2f} ps is implausible")
+    return excess, quarter
+
+
+def detector_deck(title, vdd, window, steps, alters):
+    """Reference branch and detector alone, with ckd from a copy of the segment output stage.
+
+    ckd starts high, so the first reference edge reads "more" and every judged
+    edge follows the same decision. A bisection over the delay of the next ckd
+    edge runs inside ngspice, one short transient a trial.
+    """
+    half = vdd / 2
+    lines = [f"* {title}"] + includes() + [
+        "vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+        f"vclkref clk_ref 0 pulse(0 {{vdd}} {EDGE_PS:.4g}p 4p 4p {PERIOD_PS / 2 - 4:.4g}p {PERIOD_PS:.4g}p)",
+        "rclkref clk_ref ck0_ref 50",
+        "* The other four branches of ck0",
+        *[f"Xdummy_ref{k} ck0_ref dummy_ref{k} VDD VSS cestrel_fanout" for k in range(4)],
+        "Cwire_ck0_ref ck0_ref VSS {0.15f*wire_scale*cap_scale}",
+        "Xfan_ref ck0_ref ck_ref VDD VSS cestrel_fanout",
+        "Cwire_ck_ref ck_ref VSS {0.15f*wire_scale*cap_scale}",
+        "vdat dat_src 0 pwl(0 {vdd} 1 {vdd})",
+        "rdat dat_src dat_in 50",
+        "Xdata dat_in ckd VDD VSS cestrel_fanout",
+        "Cwire_ckd ckd VSS {0.15f*wire_scale*cap_scale}",
+        "Xpd ck_ref ckd CKDIV LATE VDD VSS cestrel_pd",
+        "vckdiv CKDIV 0 0",
+        ".options method=trap rshunt=1e10 klu",
+        ".control", *alters,
+        f"let low = {window[0] * 1e-12:.4e}",
+        f"let high = {window[1] * 1e-12:.4e}",
+        "let trial = 0",
+        f"while trial < {steps}",
+        "  let skew = (low + high)/2",
+        f"  let fall = {(EDGE_PS + PERIOD_PS / 2) * 1e-12:.4e}",
+        "  let falle = fall + 4e-12",
+        f"  let rise = {(EDGE_PS + PERIOD_PS) * 1e-12:.4e} + skew",
+        "  let risee = rise + 4e-12",
+        "  alter @vdat[pwl] = [ 0 $&vdd_level $&fall $&vdd_level $&falle 0 $&rise 0 $&risee $&vdd_level ]",
+        f"  tran 0.5p {TRIAL_STOP_PS:.1f}p 0 {modelfit.STEP}",
+        "  let tref = -1",
+        "  let tdat = -1",
+        f"  meas tran tref when v(ck_ref)={half:.5g} rise=2",
+        f"  meas tran tdat when v(ckd)={half:.5g} rise=1",
+        "  let q = v(xpd.q)[length(v(xpd.q)) - 1]",
+        "  let excess = (tdat - tref)*1e12",
+        "  if (tref < 0) | (tdat < 0)",
+        "    let excess = 1e6",
+        "  end",
+        "  let skewps = skew*1e12",
+        "  echo trial $&trial $&skewps $&excess $&q",
+        f"  if q > {half:.5g}",
+        "    let low = skew",
+        "  else",
+        "    let high = skew",
+        "  end",
+        "  let trial = trial + 1",
+        "end",
+        "quit", ".endc", ".end"]
+    return "\n".join(lines).replace("$&vdd_level", f"{vdd:.5g}") + "\n"
+
+
+def detector_samples(text, vdd, steps):
+    """(excess_ps, more, skew_ps) of every trial of a detector deck."""
+    samples = []
+    for index, skew, excess, level in TRIAL.findall(text):
+        try:
+            skew, excess, level = float(skew), float(excess), float(level)
+        except ValueError:
+            raise BenchError(f"trial {index} is not numeric")
+        if abs(excess) > PERIOD_PS / 4:
+            raise BenchError(f"trial {index} measured no ckd or reference edge")
+        samples.append((excess, level > vdd / 2, skew))
+    if len(samples) != steps:
+        raise BenchError(f"{len(samples)} detector trials where {steps} were run")
+    return samples
+
+
+# LOCK POINT
+def upper_code(excess, flip, delays, code):
+    """Lowest f whose excess reaches the flip, from the excess at code and segment delays by f.
+
+    Four segments carry every fine step to ckd. None where no f of delays reaches it
+    or the lowest one already does.
+    """
+    codes = sorted(delays)
+    above = [f for f in codes if excess + 4 * (delays[f] - delays[code]) > flip]
+    if not above or above[0] == codes[0]:
+        return None
+    return above[0]
+
+
+def check_linear(delays):
+    steps = [delays[f + 1] - delays[f] for f in sorted(delays)[:-1]]
+    if not steps:
+        raise BenchError("no fine steps in the span")
+    mean = sum(steps) / len(steps)
+    if mean <= 0 or any(not STEP_RATIO[0] * mean <= step <= STEP_RATIO[1] * mean for step in steps):
+        raise BenchError(f"fine steps of the span run from {min(steps):.4f} to {max(steps):.4f} ps, not a line")
+
+
+def dither_error(quarter, delays, code, upper):
+    """Quarter-phase error averaged over the two dither codes, from its value at code."""
+    if upper - 1 not in delays or upper not in delays:
+        raise BenchError(f"the dither codes {upper - 1} and {upper} lie outside the span")
+    return quarter + (delays[upper] + delays[upper - 1]) / 2 - delays[code]
+
+
+# STATISTICS
+def spread(errors):
+    """Sample standard deviation and mean of the errors by seed, and the seed of the largest error."""
+    if len(errors) < 2:
+        raise BenchError("fewer than two seeds")
+    values = list(errors.values())
+    if any(not math.isfinite(value) for value in values):
+        raise BenchError("an error is not finite")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    worst = max(sorted(errors), key=lambda name: abs(errors[name]))
+    return sigma, mean, worst, errors[worst]
+
+
+# RUNS
+class Bench:
+    def __init__(self, work, vdd):
+        self.work = work
+        self.vdd = vdd
+        self.cells = subcircuits([os.environ["SIGNOFF_NETLIST"]] + [ROOT / level for level in modelfit.LEVELS])
+        self.devices = mismatched_devices(lines_body(), self.cells)
+
+    def run(self, name, text):
+        deck = self.work / f"{name}.sp"
+        deck.write_text(text)
+        try:
+            return modelfit.run_ngspice(deck)
+        except modelfit.FitError as error:
+            raise BenchError(str(error))
+
+    def lines(self, name, coarse, fine, alters):
+        return lines_figures(self.run(f"{name}_lines", lines_deck(name, coarse, fine, self.vdd, alters)))
+
+    def flip(self, name, alters, centre=None):
+        """Detector flip (ckd excess over the reference edge) in ps, and the excess less the source skew.
+
+        centre, where given, is the skew about which the first bisection runs narrow.
+        """
+        tries = [] if centre is None else [((centre - SEED_WINDOW_PS, centre + SEED_WINDOW_PS), SEED_STEPS)]
+        tries.append((DETECTOR_WINDOW_PS, DETECTOR_STEPS))
+        for attempt, (window, steps) in enumerate(tries):
+            tag = f"{name}_detector" + ("" if attempt == 0 else "_wide")
+            text = self.run(tag, detector_deck(f"{name} detector", self.vdd, window, steps, alters))
+            samples = detector_samples(text, self.vdd, steps)
+            try:
+                last_more, first_less = modelfit.flip_point([sample[:2] for sample in samples])
+            except modelfit.FitError as error:
+                print(f"mismatch bench: {tag}: {error}", file=sys.stderr)
+                continue
+            offset = sum(excess - skew for excess, _, skew in samples) / len(samples)
+            return (last_more + first_less) / 2, offset
+        raise BenchError(f"no detector flip for {name} inside {DETECTOR_WINDOW_PS} ps")
+
+
+def context_check(bench, name, coarse, code, alters):
+    """Excess and quarter-phase error of one seed in the periodic context deck of the whole top."""
+    text = modelfit.context_deck(coarse, code, PERIOD_PS, 0.0, modelfit.SETTLE_CYCLES + 3)
+    tag = f"{name}_context"
+    text = text.replace("context.txt", f"{tag}.txt").replace(".control\n", ".control\n" + "".join(
+        line + "\n" for line in alters), 1)
+    bench.run(tag, text)
+    figures = modelfit.context_figures(modelfit.read_table(bench.work / f"{tag}.txt"), bench.vdd, PERIOD_PS,
+                                       modelfit.SETTLE_CYCLES + 3)
+    return figures["excess_ps"], figures["quarter_ps"] - PERIOD_PS / 4
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--check", default="", help="seeds also run in the periodic context deck of the whole top")
+    args = parser.parse_args()
+    checked = [name for name in args.check.split(",") if name]
+    unknown = [name for name in checked if name not in SEEDS]
+    if unknown:
+        raise BenchError(f"no seed {', '.join(unknown)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            raise BenchError(f"{name} is not set")
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    modelfit.spiceinit(work)
+    bench = Bench(work, vdd)
+
+    # DELVTRAND SIGN AND UNIT
+    text = bench.run("known_answer", known_answer_deck())
+    currents = {}
+    for key, value in re.findall(r"^(i\(\w+\))\s*=\s*(\S+)", text, re.M):
+        currents[key.lower()] = float(value)
+    if len(currents) != 6:
+        raise BenchError(f"the known-answer deck printed {len(currents)} of 6 currents")
+    check_known_answer(currents)
+
+    # NOMINAL LOCK POINT
+    predictor = loop.Predictor(lambda codes: modelfit.run_sweep(work, codes, vdd,
+                                                                f"{len(predictor.delays):03d}"))
+    flip, skew_offset = bench.flip("nominal", [])
+    coarse, code = predictor.first_code(PERIOD_PS)
+    for attempt in range(CENTRE_TRIES):
+        span = range(max(0, code - SPAN), min(modelfit.FINE_MAX, code + SPAN) + 1)
+        predictor.measure([(coarse, f) for f in span])
+        delays = {f: predictor.delays[(coarse, f)] for f in span}
+        context = modelfit.run_context(work, coarse, code, PERIOD_PS, 0.0, vdd, f"nominal_{coarse}_{code}")
+        upper = upper_code(context["excess_ps"], flip, delays, code)
+        chosen = nominal_choice(predictor, context["excess_ps"], flip, coarse, code)
+        if upper is not None and chosen == (coarse, upper):
+            break
+        print(f"mismatch bench: code {coarse}/{code} puts the lock point at {chosen[0]}/{chosen[1]}", file=sys.stderr)
+        coarse, code = chosen
+    else:
+        raise BenchError(f"the nominal lock point did not settle within {CENTRE_TRIES} context runs")
+    check_linear(delays)
+    if context["more"] is not None and abs(context["excess_ps"] - flip) > 0.5 \
+            and context["more"] != (context["excess_ps"] < flip):
+        raise BenchError(f"the context run reads {'more' if context['more'] else 'less'} at an excess of "
+                         f"{context['excess_ps']:.2f} ps against a flip of {flip:.2f} ps")
+    nominal_excess, nominal_quarter = bench.lines("nominal", coarse, code, [])
+    context_quarter = context["quarter_ps"] - PERIOD_PS / 4
+    print(f"mismatch: nominal at {coarse}/{code}: context excess {context['excess_ps']:+.3f} ps, flip {flip:+.3f} ps, "
+          f"quarter-phase error {context_quarter:+.4f} ps; lines deck excess {nominal_excess:+.3f} ps, "
+          f"quarter-phase error {nominal_quarter:+.4f} ps", file=sys.stderr)
+
+    # SEEDS
+    errors, shifts = {}, {}
+    for name, seed in SEEDS.items():
+        offsets = seed_offsets(bench.devices, seed)
+        (work / f"{name}.delvtrand").write_text(
+            "".join(f"{path} {offset:.6e}\n" for path, offset in sorted(offsets.items())))
+        excess, quarter = bench.lines(name, coarse, code, alter_lines(offsets))
+        seed_flip, _ = bench.flip(name, alter_lines(offsets, DETECTOR), centre=flip - skew_offset)
+        excess = context["excess_ps"] + excess - nominal_excess
+        quarter = context_quarter + quarter - nominal_quarter
+        upper = upper_code(excess, seed_flip, delays, code)
+        if upper is None:
+            raise BenchError(f"{name} locks outside f = {min(delays)} to {max(delays)}")
+        errors[name] = dither_error(quarter, delays, code, upper)
+        shifts[name] = upper - code
+        if name in checked:
+            full_excess, full_quarter = context_check(bench, name, coarse, code, alter_lines(offsets))
+            print(f"mismatch: {name} in the whole top: excess {full_excess:+.3f} ps against {excess:+.3f}, "
+                  f"quarter-phase error at the held code {full_quarter:+.4f} ps against {quarter:+.4f}",
+                  file=sys.stderr)
+        print(f"mismatch: {name} excess {excess:+.3f} ps flip {seed_flip:+.3f} ps upper code {upper} "
+              f"error {errors[name]:+.4f} ps", file=sys.stderr)
+
+    sigma, mean, worst, worst_error = spread(errors)
+    nominal_upper = upper_code(context["excess_ps"], flip, delays, code)
+    figures = {
+        "qphase_sigma_ps": sigma,
+        "qphase_mean_ps": mean,
+        "qphase_worst_ps": worst_error,
+        "qphase_nominal_ps": dither_error(context_quarter, delays, code, nominal_upper),
+        "lock_coarse": coarse,
+        "lock_fine": nominal_upper,
+        "code_shift_min": min(shifts.values()),
+        "code_shift_max": max(shifts.values()),
+        "detector_flip_ps": flip,
+        "context_excess_ps": context["excess_ps"],
+        "bench_cpu_minutes": measure.own_cpu_minutes(),
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"qphase_worst_seed = {worst}", file=sys.stderr)
+    print(f"mismatch bench: worst seed {worst}")
+    return 0
+
+
+def nominal_choice(predictor, excess, flip, coarse, code):
+    """Lock point that the search of the product finds, from the excess read at one code.
+
+    The other codes follow the one-segment sweep, shifted onto the code read.
+    """
+    def excess_at(setting, fine):
+        return excess + 4 * (predictor.segment(setting, fine) - predictor.segment(coarse, code))
+
+    def lowest_less(setting):
+        fines = [f for f in range(modelfit.FINE_MAX + 1) if excess_at(setting, f) > flip]
+        return fines[0] if fines else None
+
+    for setting in range(modelfit.TAPS):
+        if excess_at(setting, modelfit.FINE_MAX) <= flip:
+            continue
+        fine = lowest_less(setting)
+        if fine == 0:
+            raise BenchError(f"coarse setting {setting} starts above the lock point")
+        if fine > loop.ROOM_FINE and setting < modelfit.TAPS - 1 and excess_at(setting + 1, 0) <= flip:
+            above = lowest_less(setting + 1)
+            if above and loop.room(above) > loop.room(fine):
+                return setting + 1, above
+        return setting, fine
+    raise BenchError("no coarse setting reaches the lock point")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, modelfit.FitError) as error:
+        print(f"mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

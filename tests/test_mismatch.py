@@ -1,0 +1,204 @@
+import math
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import mismatch  # noqa: E402
+import modelfit  # noqa: E402
+
+VDD = 0.7
+
+NETLIST = """\
+.subckt inv IN OUT VDD VSS
+N1 OUT IN VDD VDD pmos_lvt l=20n nfin=4
+N2 OUT IN VSS VSS nmos_lvt l=20n
++ nfin=1
+.ends
+.subckt pair IN OUT VDD VSS
+Xa IN MID VDD VSS inv
+Xb MID OUT VDD VSS inv
+Cwire MID VSS 0.15f
+.ends
+"""
+
+
+def alter_values(lines):
+    values = {}
+    for line in lines:
+        head, _, value = line.partition("=")
+        path = head.split("@n.")[1].split("[delvtrand]")[0]
+        if path in values:
+            raise AssertionError(f"{path} written twice")
+        values[path] = float(value)
+    return values
+
+
+class Statistics(unittest.TestCase):
+    def test_known_sample_sigma_and_mean(self):
+        sigma, mean, _, _ = mismatch.spread({"a": 1.0, "b": 2.0, "c": 3.0, "d": 4.0})
+        self.assertAlmostEqual(mean, 2.5, places=12)
+        self.assertAlmostEqual(sigma, math.sqrt(5 / 3), places=12)
+
+    def test_sigma_is_about_the_mean(self):
+        sigma, mean, _, _ = mismatch.spread({"a": 10.0, "b": 10.2})
+        self.assertAlmostEqual(mean, 10.1, places=12)
+        self.assertAlmostEqual(sigma, 0.2 / math.sqrt(2), places=12)
+
+    def test_worst_seed_in_both_orders(self):
+        for errors in ({"seed01": 0.4, "seed02": -0.9, "seed03": 0.7},
+                       {"seed03": 0.7, "seed02": -0.9, "seed01": 0.4}):
+            _, _, worst, value = mismatch.spread(errors)
+            self.assertEqual(worst, "seed02")
+            self.assertEqual(value, -0.9)
+        for errors in ({"seed01": 1.1, "seed02": -0.2}, {"seed02": -0.2, "seed01": 1.1}):
+            self.assertEqual(mismatch.spread(errors)[2], "seed01")
+
+    def test_too_few_or_bad_errors_fail(self):
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.spread({"seed01": 0.1})
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.spread({"seed01": 0.1, "seed02": float("nan")})
+
+
+class Writer(unittest.TestCase):
+    DEVICES = [("xmaster.xseg1.n1", 4.0), ("xmaster.xseg1.n2", 1.0), ("xpd.nina", 16.0)]
+
+    def test_each_device_gets_its_own_scaled_value(self):
+        offsets = mismatch.threshold_offsets(self.DEVICES, [1.0, -2.0, 0.5])
+        self.assertAlmostEqual(offsets["xmaster.xseg1.n1"], 0.0075, places=12)
+        self.assertAlmostEqual(offsets["xmaster.xseg1.n2"], -0.030, places=12)
+        self.assertAlmostEqual(offsets["xpd.nina"], 0.001875, places=12)
+
+    def test_alter_lines_turn_the_sign(self):
+        offsets = mismatch.threshold_offsets(self.DEVICES, [1.0, -2.0, 0.5])
+        values = alter_values(mismatch.alter_lines(offsets))
+        self.assertEqual(sorted(values), sorted(path for path, _ in self.DEVICES))
+        self.assertAlmostEqual(values["xmaster.xseg1.n1"], -0.0075, places=9)
+        self.assertAlmostEqual(values["xmaster.xseg1.n2"], 0.030, places=9)
+        self.assertAlmostEqual(values["xpd.nina"], -0.001875, places=9)
+
+    def test_detector_lines_hold_only_the_detector(self):
+        offsets = mismatch.threshold_offsets(self.DEVICES, [1.0, 1.0, 1.0])
+        self.assertEqual(list(alter_values(mismatch.alter_lines(offsets, mismatch.DETECTOR))), ["xpd.nina"])
+
+    def test_seed_spread_scales_with_fins(self):
+        for fins in (1.0, 4.0):
+            devices = [(f"xslave.xseg5.n{k}", fins) for k in range(4000)]
+            offsets = list(mismatch.seed_offsets(devices, 7).values())
+            sigma = math.sqrt(sum(value ** 2 for value in offsets) / len(offsets))
+            self.assertAlmostEqual(sigma / (0.015 / math.sqrt(fins)), 1.0, delta=0.05)
+            self.assertEqual(len(set(offsets)), len(offsets))
+
+    def test_seeds_are_fixed_and_differ(self):
+        devices = [(f"xpd.n{k}", 4.0) for k in range(10)]
+        self.assertEqual(mismatch.seed_offsets(devices, 4001), mismatch.seed_offsets(devices, 4001))
+        self.assertNotEqual(mismatch.seed_offsets(devices, 4001), mismatch.seed_offsets(devices, 4002))
+        self.assertEqual(len(mismatch.SEEDS), 40)
+        self.assertEqual(len(set(mismatch.SEEDS.values())), 40)
+
+    def test_draw_count_must_match(self):
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.threshold_offsets(self.DEVICES, [1.0, 1.0])
+
+
+class Netlist(unittest.TestCase):
+    def netlist(self, text):
+        folder = tempfile.mkdtemp()
+        path = pathlib.Path(folder) / "cells.spice"
+        path.write_text(text)
+        return path
+
+    def test_paths_and_fins_of_nested_instances(self):
+        cells = mismatch.subcircuits([self.netlist(NETLIST)])
+        body = ["Xbuf in out VDD VSS pair", "Xother in x VDD VSS inv"]
+        found = mismatch.mismatched_devices(body, cells, ("xbuf",))
+        self.assertEqual(found, [("xbuf.xa.n1", 4.0), ("xbuf.xa.n2", 1.0), ("xbuf.xb.n1", 4.0), ("xbuf.xb.n2", 1.0)])
+
+    def test_missing_fins_or_block_fail(self):
+        cells = mismatch.subcircuits([self.netlist(NETLIST.replace("nfin=4", "w=1u"))])
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.mismatched_devices(["Xbuf in out VDD VSS pair"], cells, ("xbuf",))
+        cells = mismatch.subcircuits([self.netlist(NETLIST)])
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.mismatched_devices(["Xbuf in out VDD VSS pair"], cells, ("xbuf", "xpd"))
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.mismatched_devices(["Xbuf in out VDD VSS nothing"], cells, ("xbuf",))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.subcircuits([pathlib.Path(tempfile.mkdtemp()) / "none.spice"])
+
+
+class KnownAnswer(unittest.TestCase):
+    def currents(self, n_offset, p_offset):
+        return {"i(vinplain)": 6.60e-06, "i(vinshifted)": 7.44e-06, "i(vinoffset)": n_offset,
+                "i(vipplain)": -5.03e-06, "i(vipshifted)": -5.67e-06, "i(vipoffset)": p_offset}
+
+    def test_offset_equal_to_raised_drive_passes(self):
+        mismatch.check_known_answer(self.currents(7.44e-06, -5.67e-06))
+
+    def test_opposite_sign_or_unit_fails(self):
+        for n, p in ((5.85e-06, -5.67e-06), (7.44e-06, -4.46e-06), (6.61e-06, -5.04e-06), (8.3e-06, -5.67e-06)):
+            with self.assertRaises(mismatch.BenchError):
+                mismatch.check_known_answer(self.currents(n, p))
+
+
+class Figures(unittest.TestCase):
+    LINES = "ckref1_t = 2.5e-11\nckref2_t = 2.75e-10\nckd_t = 2.82e-10\nout0_t = 1.0e-10\nout90_t = 1.632e-10\n"
+
+    def test_lines_known_answer(self):
+        excess, quarter = mismatch.lines_figures(self.LINES)
+        self.assertAlmostEqual(excess, 7.0, places=6)
+        self.assertAlmostEqual(quarter, 0.7, places=6)
+
+    def test_lines_missing_or_garbled_fail(self):
+        for text in (self.LINES.replace("ckd_t", "ckx_t"), self.LINES.replace("2.82e-10", "2.82e-1O"),
+                     self.LINES + "ckd_t = 2.9e-10\n", self.LINES.replace("2.82e-10", "-1")):
+            with self.assertRaises((mismatch.BenchError, modelfit.FitError)):
+                mismatch.lines_figures(text)
+
+    def test_detector_trials(self):
+        text = "trial 0 4 3.9 0.7\ntrial 1 12 11.9 1e-05\ntrial 2 8 7.9 0.0001\n"
+        samples = mismatch.detector_samples(text, VDD, 3)
+        self.assertEqual(samples, [(3.9, True, 4.0), (11.9, False, 12.0), (7.9, False, 8.0)])
+        self.assertEqual(modelfit.flip_point([sample[:2] for sample in samples]), (3.9, 7.9))
+
+    def test_detector_missing_or_garbled_fail(self):
+        for text in ("trial 0 4 3.9 0.7\n", "trial 0 4 3.9 0.7\ntrial 1 12 1e6 0\ntrial 2 8 7.9 0\n",
+                     "trial 0 4 3.9 0.7\ntrial 1 12 x 0\ntrial 2 8 7.9 0\n"):
+            with self.assertRaises(mismatch.BenchError):
+                mismatch.detector_samples(text, VDD, 3)
+
+
+class LockPoint(unittest.TestCase):
+    DELAYS = {f: 60.0 + 0.2 * f for f in range(4, 17)}
+
+    def test_upper_code_and_dither_error(self):
+        # Four segments at 0.2 ps a code close a 1.0 ps shortfall 1.25 codes up.
+        upper = mismatch.upper_code(-1.0, 0.0, self.DELAYS, 10)
+        self.assertEqual(upper, 12)
+        self.assertAlmostEqual(mismatch.dither_error(0.1, self.DELAYS, 10, upper), 0.4, places=9)
+        self.assertEqual(mismatch.upper_code(1.0, 0.0, self.DELAYS, 10), 9)
+
+    def test_lock_outside_the_span(self):
+        self.assertIsNone(mismatch.upper_code(-20.0, 0.0, self.DELAYS, 10))
+        self.assertIsNone(mismatch.upper_code(20.0, 0.0, self.DELAYS, 10))
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.dither_error(0.0, self.DELAYS, 10, 17)
+
+    def test_linear_span(self):
+        mismatch.check_linear(self.DELAYS)
+        bent = dict(self.DELAYS)
+        bent[16] += 1.0
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.check_linear(bent)
+        flat = dict(self.DELAYS)
+        flat[9] = flat[8]
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.check_linear(flat)
+
+
+if __name__ == "__main__":
+    unittest.main()
