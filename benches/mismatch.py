@@ -26,12 +26,12 @@ STEP_RATIO = (0.4, 2.5)     # every step of the span against its mean, or the sp
 CENTRE_TRIES = 3
 DETECTOR_WINDOW_PS = (-12.0, 20.0)
 DETECTOR_STEPS = 8
-SEED_WINDOW_PS = 2.5        # either side of the nominal flip
+SEED_WINDOW_PS = 3.5        # either side of the nominal flip
 SEED_STEPS = 5
 KNOWN_OFFSET_V = 0.01
 EDGE_PS = 10.0              # first ck0 edge
 LINES_STOP_PS = EDGE_PS + PERIOD_PS + 60.0
-TRIAL_STOP_PS = EDGE_PS + PERIOD_PS + 70.0
+TRIAL_STOP_PS = EDGE_PS + PERIOD_PS / 2 + 70.0
 
 TRIAL = re.compile(r"^trial (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
@@ -239,15 +239,16 @@ def lines_figures(text):
 def detector_deck(title, vdd, window, steps, alters):
     """Reference branch and detector alone, with ckd from a copy of the segment output stage.
 
-    ckd starts high, so the first reference edge reads "more" and every judged
-    edge follows the same decision. A bisection over the delay of the next ckd
-    edge runs inside ngspice, one short transient a trial.
+    Both clocks start high, so the operating point holds the detector evaluated
+    on "more", and the next rising reference edge is judged after a low phase
+    of half a period, as in the running loop. A bisection over the ckd edge
+    runs inside ngspice, one short transient a trial.
     """
     half = vdd / 2
     lines = [f"* {title}"] + includes() + [
         "vvdd VDD 0 {vdd}",
         "vvss VSS 0 0",
-        f"vclkref clk_ref 0 pulse(0 {{vdd}} {EDGE_PS:.4g}p 4p 4p {PERIOD_PS / 2 - 4:.4g}p {PERIOD_PS:.4g}p)",
+        f"vclkref clk_ref 0 pulse({{vdd}} 0 {EDGE_PS:.4g}p 4p 4p {PERIOD_PS / 2 - 4:.4g}p {PERIOD_PS:.4g}p)",
         "rclkref clk_ref ck0_ref 50",
         "* The other four branches of ck0",
         *[f"Xdummy_ref{k} ck0_ref dummy_ref{k} VDD VSS cestrel_fanout" for k in range(4)],
@@ -267,15 +268,15 @@ def detector_deck(title, vdd, window, steps, alters):
         "let trial = 0",
         f"while trial < {steps}",
         "  let skew = (low + high)/2",
-        f"  let fall = {(EDGE_PS + PERIOD_PS / 2) * 1e-12:.4e}",
-        "  let falle = fall + 4e-12",
-        f"  let rise = {(EDGE_PS + PERIOD_PS) * 1e-12:.4e} + skew",
+        f"  let rise = {(EDGE_PS + PERIOD_PS / 2) * 1e-12:.4e} + skew",
         "  let risee = rise + 4e-12",
+        f"  let fall = rise - {PERIOD_PS / 2 * 1e-12:.4e}",
+        "  let falle = fall + 4e-12",
         "  alter @vdat[pwl] = [ 0 $&vdd_level $&fall $&vdd_level $&falle 0 $&rise 0 $&risee $&vdd_level ]",
         f"  tran 0.5p {TRIAL_STOP_PS:.1f}p 0 {modelfit.STEP}",
         "  let tref = -1",
         "  let tdat = -1",
-        f"  meas tran tref when v(ck_ref)={half:.5g} rise=2",
+        f"  meas tran tref when v(ck_ref)={half:.5g} rise=1",
         f"  meas tran tdat when v(ckd)={half:.5g} rise=1",
         "  let q = v(xpd.q)[length(v(xpd.q)) - 1]",
         "  let excess = (tdat - tref)*1e12",
@@ -490,6 +491,7 @@ def main():
         "qphase_sigma_ps": sigma,
         "qphase_mean_ps": mean,
         "qphase_worst_ps": worst_error,
+        "qphase_worst_seed": int(worst[len("seed"):]),
         "qphase_nominal_ps": dither_error(context_quarter, delays, code, nominal_upper),
         "lock_coarse": coarse,
         "lock_fine": nominal_upper,
@@ -501,8 +503,7 @@ def main():
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    print(f"qphase_worst_seed = {worst}", file=sys.stderr)
-    print(f"mismatch bench: worst seed {worst}")
+    print(f"mismatch bench: worst seed {worst} at {worst_error:+.4f} ps")
     return 0
 
 

@@ -284,7 +284,7 @@ The line drivers of the code buffer fall faster than they rise (20-fin NMOS, 12-
 Not built yet
 -------------
 
-The first closed loop holds every analog block on transistors and the logic as RTL. The mismatch, jitter and power benches, the logic flow and the second circuit fault are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
+The first closed loop holds every analog block on transistors and the logic as RTL. The jitter and power benches, the logic flow and the second circuit fault are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
 
 Blocks
 ------
@@ -349,6 +349,8 @@ Benches
      - The DAC into the fine units of five drawn segments, each behind its own fanout buffer and clocked at its lock phase for the ripple.
    * - codebuf, clkdet, div8, inbuf, bias, outbuf
      - One block with its real load each, as named in the rows below.
+   * - mismatch
+     - The quarter-phase error of 40 fixed seeds of threshold mismatch on the master with its replica, the slave, the fanout buffers, the detector and the output buffers, each at its own lock point (see Mismatch below).
    * - logic
      - The control logic RTL closed around the real-number model in Icarus, one run a case with a committed parameter set, the bad parameter files and the reset test (see Logic bench above). It runs once, at no transistor corner.
 
