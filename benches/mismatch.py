@@ -33,6 +33,7 @@ EDGE_PS = 10.0              # first ck0 edge
 LINES_STOP_PS = EDGE_PS + PERIOD_PS + 60.0
 TRIAL_STOP_PS = EDGE_PS + PERIOD_PS / 2 + 70.0
 
+OPTIONS = ".options method=trap rshunt=1e10 klu"
 TRIAL = re.compile(r"^trial (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -212,7 +213,7 @@ def lines_deck(title, coarse, fine, vdd, alters):
         lines.append(f"vbank{k} BANK{k} 0 {{{int(k >= units)}*vdd}}")
     for name in ("D0", "D1", "D2", "D3", "FVF"):
         lines.append(f"v{name.lower()} {name} 0 {{{levels[name]}*vdd}}")
-    lines += [".options method=trap rshunt=1e10 klu", ".control", *alters,
+    lines += [OPTIONS, ".control", *alters,
               f"tran 0.5p {LINES_STOP_PS:.1f}p 0 {modelfit.STEP}"]
     for name, node, edge in (("ckref1_t", "ck_ref", 1), ("ckref2_t", "ck_ref", 2), ("ckd_t", "ckd", 1),
                              ("out0_t", "OUT0", 1), ("out90_t", "OUT90", 1)):
@@ -261,7 +262,7 @@ def detector_deck(title, vdd, window, steps, alters):
         "Cwire_ckd ckd VSS {0.15f*wire_scale*cap_scale}",
         "Xpd ck_ref ckd CKDIV LATE VDD VSS cestrel_pd",
         "vckdiv CKDIV 0 0",
-        ".options method=trap rshunt=1e10 klu",
+        OPTIONS,
         ".control", *alters,
         f"let low = {window[0] * 1e-12:.4e}",
         f"let high = {window[1] * 1e-12:.4e}",
@@ -363,10 +364,22 @@ class Bench:
         self.vdd = vdd
         self.cells = subcircuits([os.environ["SIGNOFF_NETLIST"]] + [ROOT / level for level in modelfit.LEVELS])
         self.devices = mismatched_devices(lines_body(), self.cells)
+        self.retried = 0
 
     def run(self, name, text):
+        """Log of one deck. A transient that aborts on its time step is rerun once with gmin at
+        1e-15, which moves the edges of a deck that runs either way by under 0.01 ps."""
         deck = self.work / f"{name}.sp"
         deck.write_text(text)
+        try:
+            return modelfit.run_ngspice(deck)
+        except modelfit.FitError as error:
+            if "timestep too small" not in deck.with_suffix(".log").read_text(errors="replace").lower():
+                raise BenchError(str(error))
+        self.retried += 1
+        print(f"mismatch bench: {name} aborted on its time step, rerun with gmin=1e-15", file=sys.stderr)
+        deck = self.work / f"{name}_gmin.sp"
+        deck.write_text(text.replace(OPTIONS, OPTIONS + " gmin=1e-15"))
         try:
             return modelfit.run_ngspice(deck)
         except modelfit.FitError as error:
@@ -498,6 +511,7 @@ def main():
         "code_shift_min": min(shifts.values()),
         "code_shift_max": max(shifts.values()),
         "detector_flip_ps": flip,
+        "retried_decks": bench.retried,
         "context_excess_ps": context["excess_ps"],
         "bench_cpu_minutes": measure.own_cpu_minutes(),
     }
