@@ -424,6 +424,7 @@ def context_check(bench, name, coarse, code, alters):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--check", default="", help="seeds also run in the periodic context deck of the whole top")
+    parser.add_argument("--code", default="", help="coarse,f held in place of the nominal lock point's own code")
     args = parser.parse_args()
     checked = [name for name in args.check.split(",") if name]
     unknown = [name for name in checked if name not in SEEDS]
@@ -450,14 +451,16 @@ def main():
     predictor = loop.Predictor(lambda codes: modelfit.run_sweep(work, codes, vdd,
                                                                 f"{len(predictor.delays):03d}"))
     flip, skew_offset = bench.flip("nominal", [])
-    coarse, code = predictor.first_code(PERIOD_PS)
+    coarse, code = predictor.first_code(PERIOD_PS) if not args.code else map(int, args.code.split(","))
     for attempt in range(CENTRE_TRIES):
         span = range(max(0, code - SPAN), min(modelfit.FINE_MAX, code + SPAN) + 1)
         predictor.measure([(coarse, f) for f in span])
         delays = {f: predictor.delays[(coarse, f)] for f in span}
         context = modelfit.run_context(work, coarse, code, PERIOD_PS, 0.0, vdd, f"nominal_{coarse}_{code}")
         upper = upper_code(context["excess_ps"], flip, delays, code)
-        chosen = nominal_choice(predictor, context["excess_ps"], flip, coarse, code)
+        if args.code and upper is None:
+            raise BenchError(f"the lock point lies outside the span about {args.code}")
+        chosen = (coarse, upper) if args.code else nominal_choice(predictor, context["excess_ps"], flip, coarse, code)
         if upper is not None and chosen == (coarse, upper):
             break
         print(f"mismatch bench: code {coarse}/{code} puts the lock point at {chosen[0]}/{chosen[1]}", file=sys.stderr)
