@@ -363,6 +363,66 @@ The loop run holds every analog block of the top on transistors, and the control
 
 The bench reads the CPU time (user and system) of the loop run from the finished ngspice process and prints it as loop_run_cpu, beside bench_cpu_minutes for the whole bench. The project rows loop_run_cpu and loop_run_cpu_wire2x hold it to 30 minutes at every corner and wire load, and loop_run_cpu_aim and loop_run_cpu_aim_wire2x to 25 minutes. The figures of every run are in the table of loop bench runs (``doc/datasheet_tables.rst``).
 
+Mismatch
+--------
+
+Row quarter_phase_sigma is measured by the mismatch bench (``benches/mismatch.py``) at each corner. Every transistor of the master line with its replica, the slave segment, the five fanout buffers, the phase detector and both output buffers gets its own threshold offset, drawn from a Gaussian of 15 mV / sqrt(nfin) sigma and written as the BSIM-CMG instance parameter DELVTRAND. The code buffer and the DAC keep nominal devices. The 40 seeds are fixed and named seed01 to seed40 (NumPy default generator seeded 4001 to 4040), and each one leaves its offsets (``seedNN.delvtrand``), decks and logs in the run folder under its name.
+
+DELVTRAND is in volts and lowers the threshold magnitude of both device types in the kit's BSIM-CMG. On a one-fin device at half the supply, DELVTRAND = 0.01 gives exactly the drain current of the same device with 10 mV more gate drive (7.44 against 6.60 uA for NMOS and 5.67 against 5.03 uA for PMOS at tt). The bench runs this six-device deck before the seeds, fails unless it holds, and writes every offset with its sign turned.
+
+Each seed is taken to its own lock point, as the loop would take it:
+
+- The nominal lock point comes first. The ends of every coarse setting of a one-segment sweep give the first code, as in the loop bench. A periodic context deck of the analog top at that code (code lines through cestrel_codebuf, ck0 from a 4 ps edge behind 50 ohm, every wire load of the top) gives the excess of ckd over the reference edge that samples it, and OUT90 - OUT0. The detector flip, as an excess, is bisected on a deck of the reference branch and the detector. The fine steps of a sweep over 12 codes either side carry the excess to the lowest code that reads "less", with the coarse scan and room rule of the search, and the context run is repeated until it holds that code.
+- Each seed then runs two decks. In the lines deck one ck0 edge passes through the top at the nominal code with the seed's offsets, and the seed's change of excess and of OUT90 - OUT0 is taken against the same deck without offsets. The detector deck, with the seed's offsets on the reference fanout and the detector, bisects its flip to 0.22 ps.
+- The lock point lies where the seed's excess reaches its flip. Four segments carry every fine step to ckd, so the lock point moves by the change of flip less excess over four fine steps. The quarter-phase error is the mean of the errors at the two codes that the loop would dither on, as in the loop bench.
+
+The lock point is linearised about the nominal code. The bench fails when a seed's dither codes leave the swept span or when a fine step of the span lies outside 0.4 to 2.5 times their mean. In the runs below the seeds moved the lock point by -10 to +4 codes. The lines deck holds the code lines on their rails by sources and starts from an operating point. The nominal figures come from the context deck, which has the code buffer and the periodic state, so these differences enter only through the change that a seed makes. A check run at tt (``--check seed01,seed18,seed37``, commit 3e8c763) also put three seeds through the periodic context deck of the whole top with their offsets. Their excess agreed with the bench's within 0.03 ps and their quarter-phase error at the held code within 0.07 ps, the bench reading 2 to 5% more of the change.
+
+A seed whose lock point lies above f = 107 is kept in the nominal coarse setting. The search of the product would read the setting above at f = 0 and can lock there instead. This happens to 10 of the 40 seeds at tt, and to none in the other runs. A run at tt holding the setting above (``--code 2,38``, commit 5c19ac2) gave 0.721 ps over the 40 seeds there. With those ten seeds taken in the setting above, where the room step puts them, the spread at tt is 0.810 ps (mean -0.303 ps, worst seed37 at -1.829 ps), so the bench's own figure of 0.831 ps is the larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Nominal lock code (coarse, f)
+     - qphase_sigma_ps
+     - qphase_mean_ps
+     - Worst seed
+     - qphase_worst_ps
+     - bench_cpu_minutes
+   * - tt, 3e8c763
+     - 1, 106
+     - 0.831
+     - -0.232
+     - seed37
+     - -1.829
+     - 8.96
+   * - ss_hot, 3e8c763
+     - 0, 75
+     - 1.024
+     - -0.272
+     - seed28
+     - +2.214
+     - 9.19
+   * - ff_cold, 3e8c763
+     - 3, 78
+     - 0.600
+     - -0.159
+     - seed18
+     - +1.276
+     - 10.03
+   * - tt, wire_scale=2.0, 29708fe
+     - 1, 66
+     - 0.846
+     - -0.310
+     - seed37
+     - -1.954
+     - 8.79
+
+Each run is ``signoff sim signoff/cestrel.toml mismatch --corner C --at wire_scale=S``, figures from the schematic netlists. The run with wire loads doubled was made at commit 29708fe, which differs from 3e8c763 only in the rerun of a deck that aborts on its time step, which that run did not need. The nominal lock codes are those of the loop bench's own runs (upper dither code 106, 74, 78 and 65, ``doc/datasheet_tables.rst``) within one code. The specification's 1.5 ps is met in every run, with the widest spread at ss_hot. The lock point's share of the spread, the change of flip less excess over four, has a sigma of 0.24 to 0.47 ps, and the rest comes from the OUT90 path against the OUT0 path at a held code (slave segment, its fanout buffer and output buffer against those of OUT0). The architecture's estimate was 1.0 ps with the detector and buffers, 0.8 ps of it from the slave against a quarter of the master.
+
+CPU minutes are those of the whole bench, with two bench runs side by side on a shared machine. About a fifth goes to the nominal lock point (sweeps, context deck and the nominal lines deck, which converges slowly without offsets) and the rest to the seeds.
+
 Model fit
 ---------
 

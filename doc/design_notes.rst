@@ -287,3 +287,9 @@ These notes come from driving the line sweep through the drawn code buffer, the 
 - Runs ended by ngspice's ``stop when`` at the output edge reported "Too many iterations without convergence" at ss_hot after the stop condition had been met, although every measure had its data. The bench does not use ``stop when``. Each run ends 2 ps after the latest output edge its code can have, bounded by the code below it at the same tap grown as much as a swept tap grew between the same codes, or by 0.5 ps a code. The first run, the lowest code of tap 7 at a 0.5 ps step, runs 400 ps and times every tap of the chain, which bounds the first code of each tap.
 - With a 1 ps step over the whole fine sweep of tap 0, single steps moved against a 0.5 ps step by up to 0.017 ps at tt and 0.013 ps at ss_hot, but by 0.048 ps at ff_cold, where the edges are fastest, and lsb_max_ps read 0.201 ps against 0.175 ps. That is over the 0.02 ps the bench must resolve. A tighter trtol changed nothing, because the 1 ps limit set every time point. The step is now a tenth of one tap's delay in the chain, timed by the first run, to the nearest 0.05 ps and at most 1 ps. That gives 1 ps at tt and ss_hot and 0.75 ps at ff_cold, where the largest change fell to 0.012 ps.
 - The dac bench drove its loaded nodes from ideal pulses through a copy of a segment inverter. Its loads are now five drawn segments at tap 0 with half the bank on, each behind its own fanout buffer from a clock behind 50 ohm. The error left after 1 ns rose from 0.108 to 0.111 of a step at tt and from 0.218 to 0.222 at ss_hot, and the ripple over the smallest step fell from 0.362 to 0.357 at tt and from 0.584 to 0.578 at ff_cold. Row dac_ripple stays pending. The deck now takes 4.2 to 5.7 CPU minutes a corner instead of about 1.
+
+Mismatch bench
+--------------
+
+- The first run at tt swept 6 codes either side of the nominal lock code. seed25 put the detector flip 1.65 ps early and ckd 1.87 ps late, which moved its lock point 6 codes down onto the lowest code swept, and the bench stopped. The sweep now spans 12 codes either side, and the seeds of the recorded runs moved by at most 9.
+- At ff_cold the lines deck of seed21 aborted 18.5 ps into its transient with "Timestep too small" at ck0, after singular-matrix warnings on the drain node of a bank unit in the slave. The same deck ran with gmin at 1e-15, and on seed01, which runs either way, that gmin moved ckd and OUT90 by under 0.01 ps. A deck that aborts on its time step is now rerun once with that gmin, and the bench counts these reruns (retried_decks). A 0.5 ps step also ran, but it moved ckd by 0.75 ps against the same deck at 1 ps, and the nominal deck runs at 1 ps, so the step would have entered the seed's change.

@@ -2124,3 +2124,89 @@ Model bench
 ~~~~~~~~~~~
 
 The model bench measures its exchange jump in the crossing decks of ``benches/crossing.py`` (through ``scripts/exchange.py``), so its decks now start their flops in state, carry the junction areas and run the exchange-only decks with CKDIV at 2 GHz and 400 ps after the exchange. ``signoff sim signoff/cestrel.toml model --corner ss_hot`` with the benches of commit 8e38594 (9.6 minutes, 10.9 CPU minutes) put the update phase at +119.2 ps as before, and the downward exchange at f = 80 moved a falling input edge by 0.1800 ps (1.21 mean fine steps) against 0.1677 ps (1.13) at commit 948ce62. dither_pp_ps read 0.537 against 0.525 ps and the lock times 756.9 and 536.4 ns as before, and every row of the bench was met. The model bench was not run at tt or ff_cold.
+
+Mismatch bench
+--------------
+
+The mismatch bench was run at each corner with ``signoff sim signoff/cestrel.toml mismatch --corner C --at wire_scale=S --out build/sim/mm_C``, two runs side by side on the shared machine, so the CPU minutes carry some contention. Figures are from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Nominal lock code
+     - qphase_sigma_ps
+     - qphase_mean_ps
+     - Worst seed, qphase_worst_ps
+     - Lock point moves (codes)
+     - retried_decks
+     - bench_cpu_minutes
+   * - tt
+     - 3e8c763
+     - 1, 106
+     - 0.8312
+     - -0.2319
+     - seed37, -1.8290
+     - -6 to +4
+     - 0
+     - 8.96
+   * - ss_hot
+     - 3e8c763
+     - 0, 75
+     - 1.0236
+     - -0.2725
+     - seed28, +2.2137
+     - -10 to +4
+     - 0
+     - 9.19
+   * - ff_cold
+     - 3e8c763
+     - 3, 78
+     - 0.5999
+     - -0.1592
+     - seed18, +1.2758
+     - -3 to +4
+     - 1
+     - 10.03
+   * - tt, wire_scale=2.0
+     - 29708fe
+     - 1, 66
+     - 0.8462
+     - -0.3101
+     - seed37, -1.9540
+     - -9 to +2
+     - 0 (no deck aborted)
+     - 8.79
+
+qphase_nominal_ps, the error of the nominal lock point from the context deck, read -0.287, -0.332, -0.258 and -0.281 ps, against -0.278, -0.477, -0.234 and -0.396 ps for the whole loop on transistors in the whole CI run at 1764157. The nominal detector flip came to 7.316, 10.430, 5.443 and 8.643 ps of excess, against an aperture of 7.22, 10.09 and 5.38 ps from the pd bench at tt, ss_hot and ff_cold.
+
+Earlier runs at commit 5f212d1, with the detector trials started from rest, 330 ps each, and a seed window of 2.5 ps, gave 0.8293 ps at tt (worst seed37, -1.829 ps, 9.78 CPU minutes) and 1.0099 ps at ss_hot (worst seed28, +2.214 ps, 10.07 CPU minutes). Three seeds at ss_hot needed the wide detector window there. The first run at tt, before that commit, swept only 6 codes either side and stopped at seed25 (``doc/design_notes.rst``).
+
+The check run, ``python3 benches/mismatch.py --check seed01,seed18,seed37`` with the header and cells of the tt run above (commit 3e8c763, 11.43 CPU minutes), gave the same figures as that run and put the three seeds through the periodic context deck of the whole top, with the code buffer, seven cycles and their offsets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Excess, context deck (ps)
+     - Excess, bench (ps)
+     - Error at the held code, context deck (ps)
+     - Error at the held code, bench (ps)
+   * - seed01
+     - 8.447
+     - 8.454
+     - -0.8661
+     - -0.8808
+   * - seed18
+     - 7.340
+     - 7.320
+     - +1.2589
+     - +1.3249
+   * - seed37
+     - 6.975
+     - 6.945
+     - -1.3937
+     - -1.4379
+
+At tt, 10 seeds lock above f = 107 in coarse 1, where the search's room step would read coarse 2. ``python3 benches/mismatch.py --code 2,38`` with the same header and cells (commit 5c19ac2, 8.69 CPU minutes) held the nominal code at (2, 38), whose context deck read an excess of 7.796 ps against the flip of 7.316 ps (upper code 38, qphase_nominal_ps -0.308). It gave qphase_sigma_ps 0.7209, mean -0.3024 and worst seed31 at -1.3872 ps. seed02, seed08, seed09, seed18, seed19, seed20, seed24, seed30, seed33 and seed35 leave more room in coarse 2, and with their errors taken from this run the 40 seeds at tt give 0.8101 ps, mean -0.3031 ps, worst seed37 at -1.8290 ps.
