@@ -291,3 +291,9 @@ These notes come from driving the line sweep through the drawn code buffer, the 
 - The sweep holds the other segments still, so it could not show what their kicks on FINE and on the select and bank lines do to the steps (design review U1). The bench now also runs the analog top at two banks of the lock setting. Read on the first rising edge after the operating point, single steps of segments 3 and 4 were up to 0.037 ps off those of the fourth edge (tt, 1/104 to 1/106), because the first kicks have no partner to cancel them and the lines still recover from them when the edge passes, and on the first edge of segment 1 and the slave segment 3 does not switch at all. The bench reads the slave and segment 1 on their second rising edge, where their steps agree with the fourth edge within 0.006 ps (``doc/runs.rst``, Line bench in context).
 - The model bench's context deck keeps the code buffer's fine-line driver off FINE, because its flops hold no state at the operating point. On the line bench's analog top the driver stays on FINE and the flops start in the code's state, as in the sweep, so that FINE carries the driver's own load.
 - A code of the analog top costs about 8 CPU seconds, and a DAC step takes over 1 ns to settle on the fine line, so codes cannot share a run and the whole f range of a setting (about 19 CPU minutes) does not fit. Two banks around the lock code cost 4.1 to 6.0 CPU minutes a corner (ff_cold, with its 0.75 ps step, is the dearest), and the bench now takes 17.3 to 22.6 CPU minutes a corner against the 18 that the CI budget gives it (``doc/runs.rst``, Line bench in context). Not mended.
+
+Mismatch bench
+--------------
+
+- The first run at tt swept 6 codes either side of the nominal lock code. seed25 put the detector flip 1.65 ps early and ckd 1.87 ps late, which moved its lock point 6 codes down onto the lowest code swept, and the bench stopped. The sweep now spans 12 codes either side, and the seeds of the recorded runs moved by at most 9.
+- At ff_cold the lines deck of seed21 aborted 18.5 ps into its transient with "Timestep too small" at ck0, after singular-matrix warnings on the drain node of a bank unit in the slave. The same deck ran with gmin at 1e-15, and on seed01, which runs either way, that gmin moved ckd and OUT90 by under 0.01 ps. A deck that aborts on its time step is now rerun once with that gmin, and the bench counts these reruns (retried_decks). A 0.5 ps step also ran, but it moved ckd by 0.75 ps against the same deck at 1 ps, and the nominal deck runs at 1 ps, so the step would have entered the seed's change.
