@@ -1,4 +1,4 @@
-DAC settling, kickback ripple and power
+DAC settling, ripple on the fine line and power
 .options klu noinit
 
 * SUPPLIES
@@ -18,10 +18,19 @@ rd3 d3s d3 1k
 vfvf fvfs 0 {vdd}
 rfvf fvfs fvf 1k
 
-* FIVE SEGMENTS ON THE FINE LINE
-* 4.0 GHz at the lock phases: master segments a quarter period apart, the slave with the first.
-* Each segment is the drawn cell behind its own fanout buffer, at tap 0 with half the bank
-* units on, and drives a segment input.
+* REST OF THE FINE LINE
+* The code buffer's line drivers are held off, as while the line sits on vfine.
+Nfinedrvn fine 0 0 0 nmos_lvt l=20n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={20*2.7e-08+5.4e-08} pdej={20*2.7e-08+5.4e-08}
+Nfinedrvp fine vdd vdd vdd pmos_lvt l=20n nfin=12 asej={12*7.29e-16} adej={12*7.29e-16} psej={12*2.7e-08+5.4e-08} pdej={12*2.7e-08+5.4e-08}
+cwirefine fine 0 {0.3f*wire_scale*cap_scale}
+
+* SEGMENTS AT THE LOCK PHASES
+* 4.0 GHz, the densest spacing of the kicks. Each master segment sits behind its own fanout buffer
+* and detector replica at its ideal phase, a quarter period from the next, and the slave sits
+* behind its own fanout buffer at the phase of segment 1, so it leads segment 1 by the replica delay
+* as in the locked top. A chain of segments holds these phases only at the code that locks it at each
+* corner, while ideal phases hold them at every DAC code, and the detector offset (within 2 ps) is
+* all they leave out. Every segment is at tap 0 with half the bank units on.
 vph0 ph0s 0 pulse(0 0 20p 15p 15p 110p 250p)
 vph1 ph1s 0 pulse(0 0 82.5p 15p 15p 110p 250p)
 vph2 ph2s 0 pulse(0 0 145p 15p 15p 110p 250p)
@@ -30,36 +39,34 @@ rph0 ph0s ph0 50
 rph1 ph1s ph1 50
 rph2 ph2s ph2 50
 rph3 ph3s ph3 50
-rphslave ph0s phslave 50
-xfanseg1 ph0 inseg1 vdd 0 cestrel_fanout
-xseg1 inseg1 outseg1 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
-xfanseg2 ph1 inseg2 vdd 0 cestrel_fanout
-xseg2 inseg2 outseg2 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
-xfanseg3 ph2 inseg3 vdd 0 cestrel_fanout
-xseg3 inseg3 outseg3 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
-xfanseg4 ph3 inseg4 vdd 0 cestrel_fanout
-xseg4 inseg4 outseg4 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
-xfanslave phslave inslave vdd 0 cestrel_fanout
-xslave inslave outslave vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 vdd vdd vdd vdd fine vdd 0 cestrel_segment
+xseg1 ph0 fine vdd 0 master_segment
+xseg2 ph1 fine vdd 0 master_segment
+xseg3 ph2 fine vdd 0 master_segment
+xseg4 ph3 fine vdd 0 master_segment
+xslave ph0 fine vdd 0 slave_segment
 
-* NEXT SEGMENT INPUTS
-Nnextseg1p nextseg1 outseg1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextseg1n nextseg1 outseg1 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextseg2p nextseg2 outseg2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextseg2n nextseg2 outseg2 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextseg3p nextseg3 outseg3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextseg3n nextseg3 outseg3 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextseg4p nextseg4 outseg4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextseg4n nextseg4 outseg4 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextslavep nextslave outslave vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
-Nnextslaven nextslave outslave 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+.subckt master_segment PHASE FINE VDD VSS
+xfan PHASE ck VDD VSS cestrel_fanout
+xreplica ck in VDD VSS cestrel_pdreplica
+xseg in out VDD VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD
++ VSS VSS VSS VSS VDD VDD VDD VDD FINE VDD VSS cestrel_segment
+Nnextp next out VDD VDD pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextn next out VSS VSS nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+cck ck VSS {0.15f*wire_scale*cap_scale}
+cin in VSS {0.15f*wire_scale*cap_scale}
+.ends
+
+.subckt slave_segment PHASE FINE VDD VSS
+xfan PHASE in VDD VSS cestrel_fanout
+xseg in out VDD VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD
++ VSS VSS VSS VSS VDD VDD VDD VDD FINE VDD VSS cestrel_segment
+Nnextp next out VDD VDD pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nnextn next out VSS VSS nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+cin in VSS {0.15f*wire_scale*cap_scale}
+.ends
 
 .control
+set crossing_nodes = ( xseg1.xseg.c xseg2.xseg.c xseg3.xseg.c xseg4.xseg.c xslave.xseg.c )
 let vhi = @vdd[dc]
 compose g0 values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0
 compose g1 values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0
@@ -135,13 +142,19 @@ while d < 30
 end
 set keep_settle = "$&settle"
 
-* RIPPLE AT THE LOCK PHASES
+* RIPPLE ON THE FINE LINE
+* v(fine) is sampled wherever a node C crosses half the supply, on both edges, over the four periods
+* from 1.5 ns, once vfine has settled. The spread of those samples is what the units see as they switch.
+* vfine behind the switch is kept for the record.
 alter @vph0[pulse] = [ 0 $&vhi 20e-12 15e-12 15e-12 110e-12 250e-12 ]
 alter @vph1[pulse] = [ 0 $&vhi 82.5e-12 15e-12 15e-12 110e-12 250e-12 ]
 alter @vph2[pulse] = [ 0 $&vhi 145e-12 15e-12 15e-12 110e-12 250e-12 ]
 alter @vph3[pulse] = [ 0 $&vhi 207.5e-12 15e-12 15e-12 110e-12 250e-12 ]
+set failed = 0
 let ripple = 0
-foreach code 8 15
+let ripple_code = -1
+let vfine_ripple = 0
+foreach code 1 8 12 15
   let z0 = g0[$code] * vhi
   let z1 = g1[$code] * vhi
   let z2 = g2[$code] * vhi
@@ -150,38 +163,66 @@ foreach code 8 15
   alter @vd1[pwl] = [ 0 $&z1 100e-12 $&z1 115e-12 $&z1 ]
   alter @vd2[pwl] = [ 0 $&z2 100e-12 $&z2 115e-12 $&z2 ]
   alter @vd3[pwl] = [ 0 $&z3 100e-12 $&z3 115e-12 $&z3 ]
-  tran 1p 3.5n
-  meas tran vfine_high max v(xdac.vfine) from=2.5n to=3.5n
-  meas tran vfine_low min v(xdac.vfine) from=2.5n to=3.5n
+  tran 1p 2.5n
+  let half = vhi / 2
+  let low = 10
+  let high = -10
+  foreach node $crossing_nodes
+    foreach edge rise fall
+      foreach n 1 2 3 4
+        let sample = 99
+        meas tran sample find v(fine) when v($node)=$&half $edge=$n td=1.5n
+        if sample > 50
+          echo "dac bench: no $edge $n of $node at code $code"
+          set failed = 1
+        else
+          if sample < low
+            let low = sample
+          end
+          if sample > high
+            let high = sample
+          end
+        end
+      end
+    end
+  end
+  let vfine_high = -10
+  let vfine_low = 10
+  meas tran vfine_high max v(xdac.vfine) from=1.5n to=2.5n
+  meas tran vfine_low min v(xdac.vfine) from=1.5n to=2.5n
+  let spread = 1000 * (high - low)
   let swing = 1000 * (vfine_high - vfine_low)
+  echo "dac bench: code $code, fine line $&spread mV at the crossings, vfine $&swing mV"
+  set keep_spread = "$&spread"
   set keep_swing = "$&swing"
   destroy all
+  let spread = $keep_spread
   let swing = $keep_swing
-  if swing > ripple
-    let ripple = swing
+  if spread > ripple
+    let ripple = spread
+    let ripple_code = $code
+  end
+  if swing > vfine_ripple
+    let vfine_ripple = swing
   end
 end
-set keep_lock = "$&ripple"
+if $failed > 0
+  echo dac bench: a crossing was not found
+  quit 1
+end
+set keep_ripple = "$&ripple"
+set keep_code = "$&ripple_code"
+set keep_vfine = "$&vfine_ripple"
 
-* RIPPLE WITH ALL FIVE IN PHASE, LAST CODE
-alter @vph1[pulse] = [ 0 $&vhi 20e-12 15e-12 15e-12 110e-12 250e-12 ]
-alter @vph2[pulse] = [ 0 $&vhi 20e-12 15e-12 15e-12 110e-12 250e-12 ]
-alter @vph3[pulse] = [ 0 $&vhi 20e-12 15e-12 15e-12 110e-12 250e-12 ]
-tran 1p 3.5n
-meas tran vfine_high max v(xdac.vfine) from=2.5n to=3.5n
-meas tran vfine_low min v(xdac.vfine) from=2.5n to=3.5n
-let swing = 1000 * (vfine_high - vfine_low)
-set keep_phase = "$&swing"
-destroy all
-
-let ripple_ratio = $keep_lock / $keep_step
+let ripple_ratio = $keep_ripple / $keep_step
 set keep_ratio = "$&ripple_ratio"
 
 echo "dac_power_uw = $keep_power"
 echo "dac_step_min_mv = $keep_step"
 echo "dac_settle_worst = $keep_settle"
-echo "dac_ripple_lock_mv = $keep_lock"
-echo "dac_ripple_inphase_mv = $keep_phase"
+echo "dac_ripple_fine_mv = $keep_ripple"
+echo "dac_ripple_code = $keep_code"
+echo "dac_ripple_vfine_mv = $keep_vfine"
 echo "dac_ripple_over_step = $keep_ratio"
 * elapsed time, added up by scripts/datasheet.py
 rusage totalcputime
