@@ -43,6 +43,9 @@ rseg1 seg1_source seg1 50
 rseg2 seg2_source seg2 50
 rseg3 seg3_source seg3 50
 rseg4 seg4_source seg4 50
+* The kick canceller's node D swings against the slave's node C.
+vcancel cancel_source 0 pulse({vdd} 0 0 15p 15p 110p 250p)
+rcancel cancel_source cancel 50
 
 * LOADS
 * A unit as drawn in cestrel_segment, and one side of a tap-select gate, both with their junctions.
@@ -60,14 +63,17 @@ xbank2 bank3 seg2 unit
 xbank3 bank3 seg3 unit
 xbank4 bank3 seg4 unit
 xbank5 bank3 seg1 unit
+xbank6 bank3 cancel unit
 xfine1 fine seg1 unit
 xfine2 fine seg2 unit
 xfine3 fine seg3 unit
 xfine4 fine seg4 unit
 xfine5 fine seg1 unit
+xfine6 fine cancel unit
 
-* DAC switch, open, with vfine at the off level
-xswitch 0 vdd fine vdd vdd tapgate
+* DAC switch, open, with vfine at the off level, both devices at the 8 fins of cestrel_dac
+nswitch fine 0 vdd 0 nmos_lvt l=20n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={8*2.7e-08+5.4e-08} pdej={8*2.7e-08+5.4e-08}
+nswitchb fine vdd vdd vdd pmos_lvt l=20n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={8*2.7e-08+5.4e-08} pdej={8*2.7e-08+5.4e-08}
 
 * TAP SELECT GATES ON BIT 1
 xtap1 sel1 selb1 seg1 seg1 vdd tapgate

@@ -15,19 +15,22 @@ rckn srcn ckn 50
 xbias nbias vddbias 0 cestrel_bias
 xinbuf ckp ckn nbias ck0 vddin 0 cestrel_inbuf
 
-* CK0 LOAD: FIVE FANOUT BUFFERS, EACH INTO A SEGMENT INPUT
-* The trunk carries one local-net wire estimate for each of its five branches.
-ctrunk ck0 0 {0.75f*wire_scale*cap_scale}
+* CK0 LOAD: SIX FANOUT BUFFERS, EACH INTO A SEGMENT INPUT
+* The sixth feeds the kick canceller, whose input stage is a segment input.
+* The trunk carries one local-net wire estimate for each of its six branches.
+ctrunk ck0 0 {0.9f*wire_scale*cap_scale}
 xfan1 ck0 seg1 vdd 0 cestrel_fanout
 xfan2 ck0 seg2 vdd 0 cestrel_fanout
 xfan3 ck0 seg3 vdd 0 cestrel_fanout
 xfan4 ck0 seg4 vdd 0 cestrel_fanout
 xfan5 ck0 seg5 vdd 0 cestrel_fanout
+xfan6 ck0 seg6 vdd 0 cestrel_fanout
 xload1 seg1 vdd 0 segment_input
 xload2 seg2 vdd 0 segment_input
 xload3 seg3 vdd 0 segment_input
 xload4 seg4 vdd 0 segment_input
 xload5 seg5 vdd 0 segment_input
+xload6 seg6 vdd 0 segment_input
 
 .subckt segment_input IN VDD VSS
 N1 OUT IN VDD VDD pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}

@@ -37,7 +37,7 @@ def phase_deck(period_ps, levels):
         "Xfan_div ck0 ck_div VDD 0 cestrel_fanout",
         "Cwire_ck_div ck_div 0 {0.15f*wire_scale*cap_scale}",
     ]
-    lines += [f"Xdummy{k} ck0 dummy{k} VDD 0 cestrel_fanout" for k in range(4)]
+    lines += [f"Xdummy{k} ck0 dummy{k} VDD 0 cestrel_fanout" for k in range(5)]
     lines += [
         "",
         "* DIVIDER AND CKDIV LOADS",

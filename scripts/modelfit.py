@@ -210,10 +210,10 @@ def context_deck(coarse, fine, period_ps, skew_ps, cycles):
         "rclkref clk_ref ck0_ref 50",
         "vclk clk_src 0 " + clock.replace("DELAY", "0"),
         "vclkref clk_ref 0 " + reference,
-        "* Four dummy branches load ck0_ref as the other fanouts load ck0, and one stands in on ck0.",
+        "* Five dummy branches load ck0_ref as the other fanouts load ck0, and one stands in on ck0.",
         "Xdummy_ck0 ck0 dummy_ck0 VDD VSS cestrel_fanout",
     ]
-    lines += [f"Xdummy_ref{k} ck0_ref dummy_ref{k} VDD VSS cestrel_fanout" for k in range(4)]
+    lines += [f"Xdummy_ref{k} ck0_ref dummy_ref{k} VDD VSS cestrel_fanout" for k in range(5)]
     lines += ["Cwire_ck0_ref ck0_ref VSS {0.15f*wire_scale*cap_scale}"]
     lines += ["* CK_DIV LOAD AND CKDIV",
               "Ndivp div_in ck_div VDD VDD pmos_lvt l=20n nfin=4",
@@ -423,7 +423,8 @@ def sweep_deck(codes, vdd):
     """One segment in the slave's place: fanout in, output buffer out, stand-in line drivers.
 
     The other four segments hang their units on the same lines with their loaded
-    node held high. Each code is a transient from its own operating point.
+    node held high, and the kick canceller switches against the segment as it does
+    against the slave. Each code is a transient from its own operating point.
     """
     sel = " ".join(f"sel{k}" for k in range(8))
     selb = " ".join(f"selb{k}" for k in range(8))
@@ -439,6 +440,9 @@ def sweep_deck(codes, vdd):
         "xout out outbuf vdd 0 cestrel_outbuf",
         "cload outbuf 0 20f",
         "xdac d0 d1 d2 d3 fvf fine vdd 0 cestrel_dac",
+        "xfan_cancel ck0 in_cancel vdd 0 cestrel_fanout",
+        "cwire_cancel in_cancel 0 {0.15f*wire_scale*cap_scale}",
+        f"xcancel in_cancel {bank} fine vdd 0 cestrel_kickcancel",
     ]
     for name in [f"sel{k}" for k in range(8)] + [f"selb{k}" for k in range(8)] + [f"bank{k}" for k in range(8)] \
             + ["d0", "d1", "d2", "d3", "fvf"]:
@@ -550,9 +554,9 @@ def inbuf_deck(period_ps):
         "xbias nbias vdd 0 cestrel_bias",
         "xinbuf ckp ckn nbias ck0 vdd 0 cestrel_inbuf",
         "cwire ck0 0 {0.15f*wire_scale*cap_scale}",
-    ] + [f"xfan{k} ck0 branch{k} vdd 0 cestrel_fanout" for k in range(5)] + [
+    ] + [f"xfan{k} ck0 branch{k} vdd 0 cestrel_fanout" for k in range(6)] + [
         f"Nload{k}p load{k} branch{k} vdd vdd pmos_lvt l=20n nfin=4\nNload{k}n load{k} branch{k} 0 0 nmos_lvt l=20n nfin=4"
-        for k in range(5)] + [
+        for k in range(6)] + [
         ".options method=trap klu",
         ".control",
         "set wr_singlescale",
@@ -582,13 +586,14 @@ def inbuf_figures(table, vdd, period_ps, after_ps=3000):
 
 
 def dac_deck(steps):
-    """DAC into the fine line of five loaded segment nodes, one code step a run."""
+    """DAC into the fine line of five loaded segment nodes and the idle canceller, one code step a run."""
     unit = unit_parameters()
     lines = ["* dac settling"] + header() + [
         "vdd vdd 0 {vdd}",
         "xdac d0 d1 d2 d3 fvf fine vdd 0 cestrel_dac",
         "vfvf fvf 0 {vdd}",
         f"Nunits fine vdd fine 0 {unit} m=5",
+        f"Ncancel fine 0 fine 0 {unit}",
         "cwire fine 0 {0.15f*wire_scale*cap_scale}",
     ]
     for bit in range(4):

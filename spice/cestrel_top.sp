@@ -11,12 +11,18 @@ Xfan_slave ck0 ck_slave VDD VSS cestrel_fanout
 Xfan_ref ck0 ck_ref VDD VSS cestrel_fanout
 Xfan_div ck0 ck_div VDD VSS cestrel_fanout
 Xfan_out0 ck0 ck_out0 VDD VSS cestrel_fanout
+Xfan_cancel ck0 ck_cancel VDD VSS cestrel_fanout
 
 * DELAY LINES
 Xmaster ck_master ckd SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5
 + SELB6 SELB7 BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 BANK6 BANK7 FINE VDD VSS cestrel_master
 Xslave ck_slave ck90 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5
 + SELB6 SELB7 BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 BANK6 BANK7 FINE VDD VSS cestrel_slave
+
+* KICK CANCELLER
+* Its node D swings against the slave's node C, so the slave's unit charge on FINE and the bank lines
+* is taken back at the same time. The master segments cancel each other in pairs half a period apart.
+Xcancel ck_cancel BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 BANK6 BANK7 FINE VDD VSS cestrel_kickcancel
 
 * DETECTOR AND DIVIDER
 Xpd ck_ref ckd CKDIV LATE VDD VSS cestrel_pd
@@ -41,6 +47,7 @@ Cwire_ck_slave ck_slave VSS {0.15f*wire_scale*cap_scale}
 Cwire_ck_ref ck_ref VSS {0.15f*wire_scale*cap_scale}
 Cwire_ck_div ck_div VSS {0.15f*wire_scale*cap_scale}
 Cwire_ck_out0 ck_out0 VSS {0.15f*wire_scale*cap_scale}
+Cwire_ck_cancel ck_cancel VSS {0.15f*wire_scale*cap_scale}
 Cwire_ckd ckd VSS {0.15f*wire_scale*cap_scale}
 Cwire_ck90 ck90 VSS {0.15f*wire_scale*cap_scale}
 Cwire_SEL0 SEL0 VSS {0.15f*wire_scale*cap_scale}
