@@ -14,6 +14,8 @@ Each segment is tuned in three steps, after the coarse tuning of an LC synthesiz
 - an eight-unit thermometer bank of NMOS MOS capacitors loads node C of the segment, each unit on when its drive line is at VSS,
 - a ninth unit of the same size has its drive line on vfine, set by a 4-bit resistor-string DAC from the off level (VDD) to one step short of the on level, so sixteen DAC steps make one bank step.
 
+Every unit kicks its drive line as node C switches. The master segments switch in pairs half a period apart, so their kicks cancel, and the kick canceller switches a copy of the slave's loaded node in antiphase to take back the slave's own kick on FINE and the bank lines.
+
 The loop tracks with one fine code a coarse setting, f = 16 b + d, where b counts the bank units on and d is the DAC code. A bank boundary is crossed in five steps, one CKDIV cycle each, so no edge moves by more than one fine step. The code buffer retimes the bank lines and the two rail states of the fine line on its own CKDIV branch, so a bank unit and the fine line exchange on one edge whatever the skew of the routed logic. The DAC code is Gray coded, so every fine move changes one select bit.
 
 Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction once LOCK has risen, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
@@ -303,10 +305,13 @@ Blocks
      - beta multiplier mirrored into the CML tail
    * - Fanout buffer
      - cestrel_fanout
-     - copy of the segment output stage, five instances
+     - copy of the segment output stage, six instances
    * - Segment
      - cestrel_segment
      - input inverter, two stages to node C with nine MOS-capacitor units, 8-tap chain, transmission-gate tap select, output stage
+   * - Kick canceller
+     - cestrel_kickcancel
+     - two inverters behind its own fanout buffer into node D, which swings against the slave's node C and carries a tap-inverter gate, eight bank units and a fine unit
    * - Detector replica
      - cestrel_pdreplica
      - copy of the fanout buffer, sized against the detector aperture
@@ -346,7 +351,7 @@ Benches
    * - model
      - The model's parameters measured on transistors (see Model fit), then the real-number model with the RTL in Icarus: lock from reset at 3.0 and 4.0 GHz, dither in lock under a drift across a bank boundary, drift covered after lock and relock after a drift past either end of f.
    * - dac
-     - The DAC into the fine units of five drawn segments, each behind its own fanout buffer and clocked at its lock phase for the ripple.
+     - The DAC into the fine units of five drawn segments and the kick canceller, with the code buffer's released line drivers and the wires on FINE. Settling is read with every segment idle. For the ripple each master segment sits behind its own fanout buffer and detector replica at its lock phase at 4.0 GHz, and the slave and the canceller behind their own fanout buffers, and FINE is sampled wherever a node C crosses half the supply, at DAC codes 6, 10 and 15.
    * - codebuf, clkdet, div8, inbuf, bias, outbuf
      - One block with its real load each, as named in the rows below.
    * - logic

@@ -12,6 +12,12 @@ Delay segment and DAC
 - Units drawn at l=20n raised the lowest-code delay at ss_hot by about 10 ps through their off-state load. The units are drawn at l=128n.
 - A DAC tree of 2-fin lvt gates with 1-fin select inverters left 0.74, then 0.30, of a step after 1 ns at ss_hot. The tree is 8-fin slvt with 4-fin select inverters (0.22 of a step at ss_hot, dac bench).
 - The vfine ripple from the units' kickback stays above a quarter of the smallest step at tt (0.36) and ff_cold (0.59) in the dac bench. A larger decoupling capacitor breaks the 1 ns settling at ss_hot and a stiffer string costs power, so the row stays on the pending list.
+- The dac bench read that ripple on vfine, behind the switch, while the units sit on FINE. Sampled on FINE wherever a node C crosses half the supply, the design at commit 2bca4d4 spread by 26.9 mV at code 15 against a smallest step of 25.1 mV at tt (1.07 steps), while vfine moved by 9.0 mV (dac bench, tt). The spread grows with the code, because a unit takes more charge with FINE low. The old deck also left every tap deselected, so the mux node of each segment floated. The bench now selects tap 0.
+- Each pair of master segments half a period apart pulls FINE down by about 15 mV at tt for about 10 ps around their crossings. Every master crossing sits at the bottom of such a dip, so the four masters alone spread by 0.9 mV (copy of the bench deck without the slave). The slave switches with segment 1 but about 7 ps ahead of it, because segment 1 sits behind the detector replica, and nothing takes its charge back. Its kick lands inside the dip of segment 1's pair, and the crossings of the slave and of segments 1 and 3 read apart from the rest.
+- Attempt 1, kept: a kick canceller (cestrel_kickcancel) behind a sixth ck0 fanout. Its first inverter carries a 4+4-fin dummy load, so two inversions take about as long as the slave's three, and node D is driven like node C and loaded like it, with a tap-inverter gate, eight bank units on the bank lines and a fine unit on FINE. At tt D falls 5 ps after the slave's C rises and rises 9 ps before it falls. With it the bench reads 10.9 mV at code 10 at tt (0.44 of a step), 6.3 mV at ss_hot (0.26) and 17.0 mV at ff_cold (0.65), and vfine moves by 4.3, 2.7 and 7.2 mV (dac bench at a583dff). Other timings of D did not do better at every code. A 6-fin PMOS and 3-fin NMOS D driver read 6.3 mV at code 15 but 12.1 mV at code 8 at tt, D within 1.3 ps of C read 12.7 mV at code 15, and a whole segment in antiphase read 17.4 mV at ff_cold (copies of the bench deck, ``doc/runs.rst``).
+- Attempt 2, dropped: a stronger vfine switch shortens the dip. With the canceller, lvt switches of 24, 32 and 48 fins read 8.4, 7.6 and 6.1 mV at ff_cold (0.23 of a step at 48 fins), and 24 fins alone read 8.7 mV at code 8 at tt against 21.2 mV at 8 fins. The switch's junctions load FINE in the bank exchange, though. The codebuf bench at ff_cold, with the canceller's units and the switch as drawn, read exchange_skew 4.79 ps at 8 fins, 5.03 ps at 16 and 5.99 ps at 48, against 5 ps, so the switch stays at 8 fins.
+- Attempt 3, dropped: an slvt switch of 8 fins has the junctions of the lvt one and more drive at mid-rail, but with the canceller it read 16.6 mV at code 10 at ff_cold, no better than lvt.
+- Row dac_ripple stays pending at 0.65 of a step (ff_cold). The spread is a fixed pattern that repeats every period, so the slave's unit meets FINE up to 0.65 of a DAC step away from the level at the master crossings, about 0.12 ps of slave delay at the 0.19 ps mean fine step of the slow corner (estimate). Row 2 carries it, because the whole-loop run switches all five segments and the canceller on FINE, and with the canceller the quarter-phase error at tt moved from -0.278 to -0.247 ps (loop bench at a583dff). The pattern moves by about 0.7 mV a code between the codes read at ff_cold, under 0.03 of a fine step a code, so rows 4 and 5, which depend on the steps between codes, move by well under their margins (estimate).
 - In the line bench, turning units on while node C was high dragged C down by 200 mV and read the unit step 6% low. The drive edge now waits until the lines and C have settled, and the bench fails if they have not.
 - The first DAC crossing deck moved its code 1 ns after the operating point, while vfine was still recovering from the code buffer's undefined fine-line driver, and the recovery added 0.08 ps an edge at tt. The crossing decks now hold one CKDIV cycle before the first move and take jumps from the next falling CKDIV edge.
 - At ss and -40 C the code-buffer pass of the line bench diverged in its first time steps, because the flop nodes of cestrel_codebuf float at the operating point. The buffer pass and the crossing decks give every node 10 Gohm to ground, as the codebuf bench does.
@@ -287,3 +293,4 @@ These notes come from driving the line sweep through the drawn code buffer, the 
 - Runs ended by ngspice's ``stop when`` at the output edge reported "Too many iterations without convergence" at ss_hot after the stop condition had been met, although every measure had its data. The bench does not use ``stop when``. Each run ends 2 ps after the latest output edge its code can have, bounded by the code below it at the same tap grown as much as a swept tap grew between the same codes, or by 0.5 ps a code. The first run, the lowest code of tap 7 at a 0.5 ps step, runs 400 ps and times every tap of the chain, which bounds the first code of each tap.
 - With a 1 ps step over the whole fine sweep of tap 0, single steps moved against a 0.5 ps step by up to 0.017 ps at tt and 0.013 ps at ss_hot, but by 0.048 ps at ff_cold, where the edges are fastest, and lsb_max_ps read 0.201 ps against 0.175 ps. That is over the 0.02 ps the bench must resolve. A tighter trtol changed nothing, because the 1 ps limit set every time point. The step is now a tenth of one tap's delay in the chain, timed by the first run, to the nearest 0.05 ps and at most 1 ps. That gives 1 ps at tt and ss_hot and 0.75 ps at ff_cold, where the largest change fell to 0.012 ps.
 - The dac bench drove its loaded nodes from ideal pulses through a copy of a segment inverter. Its loads are now five drawn segments at tap 0 with half the bank on, each behind its own fanout buffer from a clock behind 50 ohm. The error left after 1 ns rose from 0.108 to 0.111 of a step at tt and from 0.218 to 0.222 at ss_hot, and the ripple over the smallest step fell from 0.362 to 0.357 at tt and from 0.584 to 0.578 at ff_cold. Row dac_ripple stays pending. The deck now takes 4.2 to 5.7 CPU minutes a corner instead of about 1.
+- The codebuf benches modelled the open vfine switch as a pair of 4-fin devices, half the 8 fins of each device in cestrel_dac. With the switch as drawn and the canceller's units on bank 3 and FINE, exchange_skew reads 4.36, 3.04 and 4.79 ps at tt, ss_hot and ff_cold and exchange_skew_3g0 4.31, 3.59 and 4.76 ps, against 4.47, 3.60, 4.87 and 4.41, 3.78, 4.84 ps at 1764157 (codebuf and codebuf3g0 benches at a583dff).

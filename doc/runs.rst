@@ -2124,3 +2124,205 @@ Model bench
 ~~~~~~~~~~~
 
 The model bench measures its exchange jump in the crossing decks of ``benches/crossing.py`` (through ``scripts/exchange.py``), so its decks now start their flops in state, carry the junction areas and run the exchange-only decks with CKDIV at 2 GHz and 400 ps after the exchange. ``signoff sim signoff/cestrel.toml model --corner ss_hot`` with the benches of commit 8e38594 (9.6 minutes, 10.9 CPU minutes) put the update phase at +119.2 ps as before, and the downward exchange at f = 80 moved a falling input edge by 0.1800 ps (1.21 mean fine steps) against 0.1677 ps (1.13) at commit 948ce62. dither_pp_ps read 0.537 against 0.525 ps and the lock times 756.9 and 536.4 ns as before, and every row of the bench was met. The model bench was not run at tt or ff_cold.
+
+Fine-line ripple and the kick canceller
+---------------------------------------
+
+Each bench run below is ``signoff sim signoff/cestrel.toml BENCH --corner C --out build/sim/NAME``, one bench and one corner a run, with no more than three simulator processes at once. All figures are from the schematic netlists.
+
+DAC bench on FINE
+~~~~~~~~~~~~~~~~~
+
+The bench of commit 2bca4d4 samples FINE at every node-C crossing on the design as it stood (no canceller, codes 1, 8, 12 and 15). The bench of a583dff adds the canceller and reads codes 6, 10 and 15, with the settling runs at a 5 ps step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 2bca4d4
+     - tt, a583dff
+     - ss_hot, a583dff
+     - ff_cold, a583dff
+   * - dac_step_min_mv
+     - 25.067
+     - 25.067
+     - 23.929
+     - 26.316
+   * - dac_settle_worst
+     - 0.1147
+     - 0.1165
+     - 0.2296
+     - 0.0471
+   * - dac_ripple_fine_mv
+     - 26.856
+     - 10.939
+     - 6.301
+     - 16.992
+   * - dac_ripple_code
+     - 15
+     - 10
+     - 10
+     - 10
+   * - dac_ripple_vfine_mv
+     - 8.974
+     - 4.262
+     - 2.685
+     - 7.249
+   * - dac_ripple_over_step
+     - 1.071
+     - 0.436
+     - 0.263
+     - 0.646
+   * - CPU minutes
+     - 6.93
+     - 5.40
+     - 4.85
+     - 5.48
+
+Without the canceller the spread at tt was 7.5, 21.2, 26.0 and 26.9 mV at codes 1, 8, 12 and 15. With it the codes read at tt gave 8.8, 10.9 and 7.3 mV at 6, 10 and 15.
+
+Copies of the ripple deck
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These decks hold the ripple circuit of the dac bench at a583dff, with the canceller as a subcircuit whose sizes are parameters, and were run with ngspice outside signoff under the same corner header, changing one thing at a time: the canceller's sizes (first inverter PMOS and NMOS, dummy load, D driver PMOS and NMOS, in fins), the vfine switch (both devices, in fins, lvt unless stated), or the canceller replaced. Each entry is the spread of FINE at the node-C crossings in mV, from 1.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Spread (mV) by code
+   * - masters alone, no slave
+     - tt
+     - 0.9 at 1 and 15
+   * - canceller 4, 4, 4, 4, 4 (as built), switch 8
+     - tt
+     - 10.3 at 8, 7.4 at 15
+   * - canceller 4, 4, 4, 6, 3, switch 8
+     - tt
+     - 12.1 at 8, 6.3 at 15
+   * - canceller 4, 4, 4, 3, 6 (D within 1.3 ps of C), switch 8
+     - tt
+     - 12.7 at 15
+   * - a segment in antiphase behind its own fanout, switch 8
+     - ff_cold
+     - 17.4 at 8 and 10
+   * - no canceller, switch 24
+     - tt
+     - 8.7 at 8, 10.8 at 15
+   * - canceller as built, switch 24
+     - tt
+     - 5.0 at 8, 5.2 at 12, 3.6 at 15
+   * - canceller as built, switch 16
+     - ff_cold
+     - 11.0 at 8, 11.7 at 10
+   * - canceller as built, switch 24
+     - ff_cold
+     - 8.4 at 8, 7.6 at 12, 5.1 at 15
+   * - canceller as built, switch 32
+     - ff_cold
+     - 5.8 at 6, 7.0 at 8, 7.6 at 10, 6.5 at 12
+   * - canceller as built, switch 48
+     - ff_cold
+     - 4.6 at 6, 5.5 at 8, 6.1 at 10, 5.2 at 12
+   * - canceller as built, slvt switch 8
+     - ff_cold
+     - 15.7 at 8, 16.6 at 10
+
+Twenty-seven sizings of the canceller at tt and code 15 lay between 5.8 and 19.6 mV, and the two under 7 mV that were also read at code 8 gave 12.0 and 12.1 mV there. The codebuf bench deck at ff_cold, with the canceller's units and the switch drawn in full, read exchange_skew 4.79 ps with the 8-fin switch, 5.03 ps with 16 fins and 5.99 ps with 48 fins.
+
+Code buffer and input buffer benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The codebuf benches of a583dff carry the canceller's units on bank 3 and FINE, in antiphase with segment 1, and the open vfine switch at the 8 fins of cestrel_dac where they had 4. The inbuf bench loads ck0 with six fanout buffers. The figures at 1764157 come from the whole CI run in ``doc/datasheet_tables.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1764157
+     - tt, a583dff
+     - ss_hot, 1764157
+     - ss_hot, a583dff
+     - ff_cold, 1764157
+     - ff_cold, a583dff
+   * - exchange_skew_ps (codebuf)
+     - 4.465
+     - 4.358
+     - 3.602
+     - 3.042
+     - 4.869
+     - 4.790
+   * - exchange_skew_ps (codebuf3g0)
+     - 4.412
+     - 4.306
+     - 3.78
+     - 3.590
+     - 4.84
+     - 4.763
+   * - ck0_edge_ratio
+     - 1.021
+     - 1.114
+     - 1.025
+     - 1.118
+     - 1.023
+     - 1.120
+   * - ck0_duty_cm045_pct
+     - 50.77
+     - 50.76
+     - 50.56
+     - 50.54
+     - 50.69
+     - 50.69
+   * - inbuf_power_mw
+     - 0.3936
+     - 0.3951
+     -
+     -
+     -
+     -
+
+Every row of the three benches is met. The sixth fanout adds about 9% to the ck0 edge, which leaves 0.08 of the 1.2 allowed. Each run took 0.3 to 1.7 CPU minutes.
+
+Whole loop and model at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop and model benches of a583dff at tt, against the whole CI run at 1764157. The loop run with wire loads doubled was stopped at its start, to keep three simulators at once, and gave no figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1764157
+     - tt, a583dff
+   * - lock code, dither codes
+     - (1, 106), 105 and 106
+     - (1, 106), 105 and 106
+   * - qerr_ps (loop)
+     - -0.2775
+     - -0.2474
+   * - fit_qerr_ps
+     - -0.3499
+     - -0.3139
+   * - model_qerr_diff_ps
+     - 0.0723
+     - 0.0665
+   * - model_error_pct, model_lock_code_diff
+     - 0, 0
+     - 0, 0
+   * - loop_run_cpu (min)
+     - 13
+     - 14.55
+   * - dither_pp_ps (model bench)
+     - 0.381
+     - 0.376
+   * - lock_ns_3g0, lock_ns_4g0 (model bench)
+     - 784, 529
+     - 853, 509
+   * - bench_cpu_minutes, loop and model
+     - 17.69, not recorded here
+     - 19.01, 7.38
+
+The loop locked at 28.6 ns and every loop and model row at tt is met. The quarter-phase error moved by 0.03 ps towards zero, the size that the slave's share of the ripple predicts.
+
+The line bench of a583dff at ss_hot uses none of the changed cells and read crossing_jump 1.181 fine steps, segment_lsb 0.1715 ps and no non-monotonic step, as before (``build/sim/mend_line_ss_hot``). Its decks do not yet carry the canceller.
