@@ -26,12 +26,12 @@ cwirefine fine 0 {0.3f*wire_scale*cap_scale}
 
 * SEGMENTS AT THE LOCK PHASES
 * 4.0 GHz, the densest spacing of the kicks. Each master segment sits behind its own fanout buffer
-* and detector replica at its ideal phase, a quarter period from the next, and the slave sits
-* behind its own fanout buffer at the phase of segment 1, so it leads segment 1 by the replica delay
-* as in the locked top. The kick canceller has its own fanout buffer at the slave's phase, as in the
-* top. A chain of segments holds these phases only at the code that locks it at each
-* corner, while ideal phases hold them at every DAC code, and the detector offset (within 2 ps) is
-* all they leave out. Every segment is at tap 0 with half the bank units on.
+* and detector replica at its ideal phase, a quarter period from the next, and the slave and the
+* kick canceller sit behind their own fanout buffers at the phase of segment 1, so the slave leads
+* segment 1 by the replica delay as in the locked top. A chain of segments holds these phases only
+* at the code that locks it at each corner, while ideal phases hold them at every DAC code, and the
+* detector offset (within 2 ps) is all they leave out. Every segment is at tap 0 with half the bank
+* units on.
 vph0 ph0s 0 pulse(0 0 20p 15p 15p 110p 250p)
 vph1 ph1s 0 pulse(0 0 82.5p 15p 15p 110p 250p)
 vph2 ph2s 0 pulse(0 0 145p 15p 15p 110p 250p)
