@@ -17,7 +17,7 @@ Delay segment and DAC
 - Attempt 1, kept: a kick canceller (cestrel_kickcancel) behind a sixth ck0 fanout. Its first inverter carries a 4+4-fin dummy load, so two inversions take about as long as the slave's three, and node D is driven like node C and loaded like it, with a tap-inverter gate, eight bank units on the bank lines and a fine unit on FINE. At tt D falls 5 ps after the slave's C rises and rises 9 ps before it falls. With it the bench reads 10.9 mV at code 10 at tt (0.44 of a step), 6.3 mV at ss_hot (0.26) and 17.0 mV at ff_cold (0.65), and vfine moves by 4.3, 2.7 and 7.2 mV (dac bench at a583dff). Other timings of D did not do better at every code. A 6-fin PMOS and 3-fin NMOS D driver read 6.3 mV at code 15 but 12.1 mV at code 8 at tt, D within 1.3 ps of C read 12.7 mV at code 15, and a whole segment in antiphase read 17.4 mV at ff_cold (copies of the bench deck, ``doc/runs.rst``).
 - Attempt 2, dropped: a stronger vfine switch shortens the dip. With the canceller, lvt switches of 24, 32 and 48 fins read 8.4, 7.6 and 6.1 mV at ff_cold (0.23 of a step at 48 fins), and 24 fins alone read 8.7 mV at code 8 at tt against 21.2 mV at 8 fins. The switch's junctions load FINE in the bank exchange, though. The codebuf bench at ff_cold, with the canceller's units and the switch as drawn, read exchange_skew 4.79 ps at 8 fins, 5.03 ps at 16 and 5.99 ps at 48, against 5 ps, so the switch stays at 8 fins.
 - Attempt 3, dropped: an slvt switch of 8 fins has the junctions of the lvt one and more drive at mid-rail, but with the canceller it read 16.6 mV at code 10 at ff_cold, no better than lvt.
-- Row dac_ripple stays pending at 0.65 of a step (ff_cold). The spread is a fixed pattern that repeats every period, so the slave's unit meets FINE up to 0.65 of a DAC step away from the level at the master crossings, about 0.12 ps of slave delay at the 0.19 ps mean fine step of the slow corner (estimate). Row 2 carries it, because the whole-loop run switches all five segments and the canceller on FINE, and with the canceller the quarter-phase error at tt moved from -0.278 to -0.247 ps (loop bench at a583dff). The pattern moves by about 0.7 mV a code between the codes read at ff_cold, under 0.03 of a fine step a code, so rows 4 and 5, which depend on the steps between codes, move by well under their margins (estimate).
+- Row dac_ripple stays pending at 0.65 of a step (ff_cold). The spread is a fixed pattern that repeats every period, so the slave's unit meets FINE up to 0.65 of a DAC step away from the level at the master crossings, about 0.12 ps of slave delay at the 0.19 ps mean fine step of the slow corner (estimate). Row 2 carries it, because the whole-loop run switches all five segments and the canceller on FINE, and with the canceller the quarter-phase error at tt moved from -0.278 to -0.247 ps (loop bench at a583dff). The spread moves by at most 1.7 mV a code between the codes read at ff_cold, under 0.07 of a fine step a code, so rows 4 and 5, which depend on the steps between codes, move by well under their margins (estimate).
 - In the line bench, turning units on while node C was high dragged C down by 200 mV and read the unit step 6% low. The drive edge now waits until the lines and C have settled, and the bench fails if they have not.
 - The first DAC crossing deck moved its code 1 ns after the operating point, while vfine was still recovering from the code buffer's undefined fine-line driver, and the recovery added 0.08 ps an edge at tt. The crossing decks now hold one CKDIV cycle before the first move and take jumps from the next falling CKDIV edge.
 - At ss and -40 C the code-buffer pass of the line bench diverged in its first time steps, because the flop nodes of cestrel_codebuf float at the operating point. The buffer pass and the crossing decks give every node 10 Gohm to ground, as the codebuf bench does.
