@@ -12,6 +12,12 @@ Delay segment and DAC
 - Units drawn at l=20n raised the lowest-code delay at ss_hot by about 10 ps through their off-state load. The units are drawn at l=128n.
 - A DAC tree of 2-fin lvt gates with 1-fin select inverters left 0.74, then 0.30, of a step after 1 ns at ss_hot. The tree is 8-fin slvt with 4-fin select inverters (0.22 of a step at ss_hot, dac bench).
 - The vfine ripple from the units' kickback stays above a quarter of the smallest step at tt (0.36) and ff_cold (0.59) in the dac bench. A larger decoupling capacitor breaks the 1 ns settling at ss_hot and a stiffer string costs power, so the row stays on the pending list.
+- The dac bench read that ripple on vfine, behind the switch, while the units sit on FINE. Sampled on FINE wherever a node C crosses half the supply, the design at commit 2bca4d4 spread by 26.9 mV at code 15 against a smallest step of 25.1 mV at tt (1.07 steps), while vfine moved by 9.0 mV (dac bench, tt). The spread grows with the code, because a unit takes more charge with FINE low. The old deck also left every tap deselected, so the mux node of each segment floated. The bench now selects tap 0.
+- Each pair of master segments half a period apart pulls FINE down by about 15 mV at tt for about 10 ps around their crossings. Every master crossing sits at the bottom of such a dip, so the four masters alone spread by 0.9 mV (copy of the bench deck without the slave). The slave switches with segment 1 but about 7 ps ahead of it, because segment 1 sits behind the detector replica, and nothing takes its charge back. Its kick lands inside the dip of segment 1's pair, and the crossings of the slave and of segments 1 and 3 read apart from the rest.
+- Attempt 1, kept: a kick canceller (cestrel_kickcancel) behind a sixth ck0 fanout. Its first inverter carries a 4+4-fin dummy load, so two inversions take about as long as the slave's three, and node D is driven like node C and loaded like it, with a tap-inverter gate, eight bank units on the bank lines and a fine unit on FINE. At tt D falls 5 ps after the slave's C rises and rises 9 ps before it falls. With it the bench reads 10.9 mV at code 10 at tt (0.44 of a step), 6.3 mV at ss_hot (0.26) and 17.0 mV at ff_cold (0.65), and vfine moves by 4.3, 2.7 and 7.2 mV (dac bench at a583dff). Other timings of D did not do better at every code. A 6-fin PMOS and 3-fin NMOS D driver read 6.3 mV at code 15 but 12.1 mV at code 8 at tt, D within 1.3 ps of C read 12.7 mV at code 15, and a whole segment in antiphase read 17.4 mV at ff_cold (copies of the bench deck, ``doc/runs.rst``).
+- Attempt 2, dropped: a stronger vfine switch shortens the dip. With the canceller, lvt switches of 24, 32 and 48 fins read 8.4, 7.6 and 6.1 mV at ff_cold (0.23 of a step at 48 fins), and 24 fins alone read 8.7 mV at code 8 at tt against 21.2 mV at 8 fins. The switch's junctions load FINE in the bank exchange, though. The codebuf bench at ff_cold, with the canceller's units and the switch as drawn, read exchange_skew 4.79 ps at 8 fins, 5.03 ps at 16 and 5.99 ps at 48, against 5 ps, so the switch stays at 8 fins.
+- Attempt 3, dropped: an slvt switch of 8 fins has the junctions of the lvt one and more drive at mid-rail, but with the canceller it read 16.6 mV at code 10 at ff_cold, no better than lvt.
+- Row dac_ripple stays pending at 0.65 of a step (ff_cold). The spread is a fixed pattern that repeats every period, so the slave's unit meets FINE up to 0.65 of a DAC step away from the level at the master crossings, about 0.12 ps of slave delay at the 0.19 ps mean fine step of the slow corner (estimate). Row 2 carries it, because the whole-loop run switches all five segments and the canceller on FINE, and with the canceller the quarter-phase error at tt moved from -0.278 to -0.247 ps (loop bench at a583dff). The spread moves by at most 1.7 mV a code between the codes read at ff_cold, under 0.07 of a fine step a code, so rows 4 and 5, which depend on the steps between codes, move by well under their margins (estimate).
 - In the line bench, turning units on while node C was high dragged C down by 200 mV and read the unit step 6% low. The drive edge now waits until the lines and C have settled, and the bench fails if they have not.
 - The first DAC crossing deck moved its code 1 ns after the operating point, while vfine was still recovering from the code buffer's undefined fine-line driver, and the recovery added 0.08 ps an edge at tt. The crossing decks now hold one CKDIV cycle before the first move and take jumps from the next falling CKDIV edge.
 - At ss and -40 C the code-buffer pass of the line bench diverged in its first time steps, because the flop nodes of cestrel_codebuf float at the operating point. The buffer pass and the crossing decks give every node 10 Gohm to ground, as the codebuf bench does.
@@ -291,6 +297,7 @@ These notes come from driving the line sweep through the drawn code buffer, the 
 - The sweep holds the other segments still, so it could not show what their kicks on FINE and on the select and bank lines do to the steps (design review U1). The bench now also runs the analog top at two banks of the lock setting. Read on the first rising edge after the operating point, single steps of segments 3 and 4 were up to 0.037 ps off those of the fourth edge (tt, 1/104 to 1/106), because the first kicks have no partner to cancel them and the lines still recover from them when the edge passes, and on the first edge of segment 1 and the slave segment 3 does not switch at all. The bench reads the slave and segment 1 on their second rising edge, where their steps agree with the fourth edge within 0.006 ps (``doc/runs.rst``, Line bench in context).
 - The model bench's context deck keeps the code buffer's fine-line driver off FINE, because its flops hold no state at the operating point. On the line bench's analog top the driver stays on FINE and the flops start in the code's state, as in the sweep, so that FINE carries the driver's own load.
 - A code of the analog top costs about 8 CPU seconds, and a DAC step takes over 1 ns to settle on the fine line, so codes cannot share a run and the whole f range of a setting (about 19 CPU minutes) does not fit. Two banks around the lock code cost 4.1 to 6.0 CPU minutes a corner (ff_cold, with its 0.75 ps step, is the dearest), and the bench now takes 17.3 to 22.6 CPU minutes a corner against the 18 that the CI budget gives it (``doc/runs.rst``, Line bench in context). Not mended.
+- The codebuf benches modelled the open vfine switch as a pair of 4-fin devices, half the 8 fins of each device in cestrel_dac. With the switch as drawn and the canceller's units on bank 3 and FINE, exchange_skew reads 4.36, 3.04 and 4.79 ps at tt, ss_hot and ff_cold and exchange_skew_3g0 4.31, 3.59 and 4.76 ps, against 4.47, 3.60, 4.87 and 4.41, 3.78, 4.84 ps at 1764157 (codebuf and codebuf3g0 benches at a583dff).
 
 Mismatch bench
 --------------
