@@ -22,8 +22,9 @@ SWAP_PERIOD_PS = 500.0         # CKDIV of the exchange-only decks
 SWAP_TAIL_PS = 400.0           # exchange-only decks run on this long after the exchange
 SWAP_OFFSETS_PS = (-45.0, -35.0, -25.0, -15.0, -5.0)   # update phases the exchange search may run
 
-# The other segments on the shared lines, in quarter periods after the segment under test
-OTHER_SEGMENTS = (("seg2", 1), ("seg3", 2), ("seg4", 3), ("slave", 0))
+# The other segments on the shared lines, in quarter periods after the segment under test. The
+# kick canceller's node swings against the slave's, half a period from it.
+OTHER_SEGMENTS = (("seg2", 1), ("seg3", 2), ("seg4", 3), ("slave", 0), ("cancel", 2))
 
 STATE = re.compile(r"^cycle (\d+) sel ([01]{8}) bank ([01]{8}) on ([01]) off ([01]) vfine ([01]) "
                    r"gray ([01]{4}) fine (\d+) busy ([01])$")

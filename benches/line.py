@@ -129,6 +129,10 @@ def netlist_part(header, netlist, cells, vdd, held):
     lines += ["", "* OTHER SEGMENTS"]
     lines += [f"Nother{k} bank{k} vdd bank{k} 0 {unit} m={OTHER_SEGMENTS}" for k in range(8)]
     lines.append(f"Notherfine fine vdd fine 0 {unit} m={OTHER_SEGMENTS}")
+
+    # The kick canceller's node swings against the slave's node C, so it is held low.
+    lines += [f"Ncancel{k} bank{k} 0 bank{k} 0 {unit}" for k in range(8)]
+    lines.append(f"Ncancelfine fine 0 fine 0 {unit}")
     return lines
 
 

@@ -186,7 +186,7 @@ class DeckTest(unittest.TestCase):
     def test_junctions_on_every_device(self):
         deck = line.netlist_part("header.spice", "cells.spice", CELLS, 0.7, (0, False))
         devices = [text for text in deck if text[:1] in ("N", "n")]
-        self.assertEqual(len(devices), 13)
+        self.assertEqual(len(devices), 22)    # next-segment inputs, the other segments and the canceller
         for device in devices:
             self.assertIn("asej=", device)
             self.assertIn("pdej=", device)
@@ -365,7 +365,7 @@ class ContextFiguresTest(unittest.TestCase):
 
 TOP_CELLS = "\n".join(f".subckt {name} A B\n.ends" for name in (
     "cestrel_segment", "cestrel_fanout", "cestrel_codebuf", "cestrel_dac", "cestrel_pdreplica", "cestrel_pd",
-    "cestrel_outbuf"))
+    "cestrel_outbuf", "cestrel_kickcancel"))
 
 
 class ContextDeckTest(unittest.TestCase):
