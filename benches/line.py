@@ -130,9 +130,13 @@ def netlist_part(header, netlist, cells, vdd, held):
     lines += [f"Nother{k} bank{k} vdd bank{k} 0 {unit} m={OTHER_SEGMENTS}" for k in range(8)]
     lines.append(f"Notherfine fine vdd fine 0 {unit} m={OTHER_SEGMENTS}")
 
-    # The kick canceller's node swings against the slave's node C, so it is held low.
-    lines += [f"Ncancel{k} bank{k} 0 bank{k} 0 {unit}" for k in range(8)]
-    lines.append(f"Ncancelfine fine 0 fine 0 {unit}")
+    # The kick canceller's node swings against the slave's node C, so it is held low. It is held
+    # by an inverter as in the cell, because with its gate tied to ground the operating point
+    # of a code with every unit on needed gmin stepping that failed (ss_hot).
+    lines += [f"Ncancelp cancel vdd vdd vdd pmos_lvt l=20n nfin=4 {lf.junctions(4)}",
+              f"Ncanceln cancel vdd 0 0 nmos_lvt l=20n nfin=4 {lf.junctions(4)}"]
+    lines += [f"Ncancel{k} bank{k} cancel bank{k} 0 {unit}" for k in range(8)]
+    lines.append(f"Ncancelfine fine cancel fine 0 {unit}")
     return lines
 
 

@@ -186,7 +186,7 @@ class DeckTest(unittest.TestCase):
     def test_junctions_on_every_device(self):
         deck = line.netlist_part("header.spice", "cells.spice", CELLS, 0.7, (0, False))
         devices = [text for text in deck if text[:1] in ("N", "n")]
-        self.assertEqual(len(devices), 22)    # next-segment inputs, the other segments and the canceller
+        self.assertEqual(len(devices), 24)    # next-segment inputs, the other segments and the canceller
         for device in devices:
             self.assertIn("asej=", device)
             self.assertIn("pdej=", device)
