@@ -49,7 +49,7 @@ First review
      - The detector aperture and unequal fanout loads put OUT90 3.5 to 4.5 ps late.
      - serious
      - A replica of the detector clock path sits in the master input path, and every fanout buffer is a copy of the segment output stage with a segment input as its load.
-     - pd bench row pd_offset, measured from fanout outputs with real loads; loop bench row quarter_phase_error; the mismatch bench is pending (``cestrel:spec:quarter_phase_sigma``)
+     - pd bench row pd_offset, measured from fanout outputs with real loads; loop bench row quarter_phase_error; mismatch bench row quarter_phase_sigma
    * - R8
      - The line and loop benches exceed their CPU time, 6 CPU hours in all.
      - serious
@@ -189,8 +189,8 @@ The landing of the search, the model and the corners was reviewed from its resul
    * - U1
      - The dac bench reads its ripple on the decoupled node vfine, while the fine units sit on FINE beyond the vfine switch, where the slave's kick is left uncancelled (39 and 35 mV peak to peak at tt and DAC codes 8 and 15, against a 25 mV step).
      - serious
-     - Row dac_ripple is read on FINE at every node-C crossing with all five segments switching at their lock phases. A kick canceller behind a sixth ck0 fanout switches a copy of the slave's loaded node C in antiphase, which brought the worst spread from 1.07 to 0.44 of a step at tt. Three attempts are recorded in ``doc/design_notes.rst`` (Delay segment and DAC), and none reaches a quarter step at ff_cold within the exchange_skew row. Segment_lsb and monotonic with the other four segments switching belong to the line bench.
-     - dac bench row dac_ripple on FINE at a583dff (0.44, 0.26 and 0.65 of a step at tt, ss_hot and ff_cold), still pending (``cestrel:spec:dac_ripple``); the line bench's rows in context are not built yet
+     - Row dac_ripple is read on FINE at every node-C crossing with all five segments switching at their lock phases. A kick canceller behind a sixth ck0 fanout switches a copy of the slave's loaded node C in antiphase, which brought the worst spread from 1.07 to 0.44 of a step at tt. Three attempts are recorded in ``doc/design_notes.rst`` (Delay segment and DAC), and none reaches a quarter step at ff_cold within the exchange_skew row. The line bench also reads two banks of each corner's lock setting on the analog top with every segment and the canceller switching.
+     - dac bench row dac_ripple on FINE at a583dff (0.44, 0.26 and 0.65 of a step at tt, ss_hot and ff_cold), still pending (``cestrel:spec:dac_ripple``); line bench rows segment_lsb and monotonic, each the worse of the static sweep and the sweep in context
    * - U2
      - The asynchronous clock-lost clear drove the sequencer's state register and the sticky loss bit, so a CLKOK fall a few ps before a CKDIV edge could split the mode bits and leave the loop in IDLE with ENABLE = 1. Unused mode codes held for good.
      - serious
