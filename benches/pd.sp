@@ -26,6 +26,14 @@ xpd ckr ckd ckdiv late vddpd 0 cestrel_pd
 Nlatep late_b late vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
 Nlaten late_b late 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
 
+* WIRE LOADS
+cwire_ckr_in ckr_in 0 {0.15f*wire_scale*cap_scale}
+cwire_ckr ckr 0 {0.15f*wire_scale*cap_scale}
+cwire_ckd_in ckd_in 0 {0.15f*wire_scale*cap_scale}
+cwire_ckd ckd 0 {0.15f*wire_scale*cap_scale}
+cwire_ckdiv ckdiv 0 {0.15f*wire_scale*cap_scale}
+cwire_late late 0 {0.15f*wire_scale*cap_scale}
+
 * Trials leave out the replica and the divider, which do not touch the decision.
 .if (trial == 0)
 
@@ -37,11 +45,16 @@ Nseg1p seg1 cks1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-1
 Nseg1n seg1 cks1 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
 Nseg2p seg2 seg1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
 Nseg2n seg2 seg1 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+cwire_ckm_in ckm_in 0 {0.15f*wire_scale*cap_scale}
+cwire_ckm ckm 0 {0.15f*wire_scale*cap_scale}
+cwire_cks1 cks1 0 {0.15f*wire_scale*cap_scale}
 
 * DIVIDER FANOUT, DIVIDER AND ITS LOADS
 rdiv ck ckv_in 50
 xfdiv ckv_in ckv vdd 0 cestrel_fanout
 xdiv ckv ckdiv vdd 0 cestrel_div8
+cwire_ckv_in ckv_in 0 {0.15f*wire_scale*cap_scale}
+cwire_ckv ckv 0 {0.15f*wire_scale*cap_scale}
 Ncodebufp codebuf ckdiv vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
 Ncodebufn codebuf ckdiv 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
 Nclkdetp clkdet ckdiv vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}

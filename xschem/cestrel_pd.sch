@@ -21,12 +21,12 @@ C {lab_pin.sym} 20 -220 0 1 {name=l5 lab=CKRB}
 C {lab_pin.sym} -20 -190 0 0 {name=l6 lab=CKR}
 C {lab_pin.sym} 20 -160 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -190 0 1 {name=l8 lab=VSS}
-C {pfet.sym} 300 -310 0 0 {name=NCLKP model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 300 -310 0 0 {name=NCLKP model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 320 -340 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -310 0 0 {name=l10 lab=CKRB}
 C {lab_pin.sym} 320 -280 0 1 {name=l11 lab=CLK}
 C {lab_pin.sym} 320 -310 0 1 {name=l12 lab=VDD}
-C {nfet.sym} 300 -190 0 0 {name=NCLKN model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 300 -190 0 0 {name=NCLKN model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 320 -220 0 1 {name=l13 lab=CLK}
 C {lab_pin.sym} 280 -190 0 0 {name=l14 lab=CKRB}
 C {lab_pin.sym} 320 -160 0 1 {name=l15 lab=VSS}
@@ -52,19 +52,19 @@ C {lab_pin.sym} 280 310 0 0 {name=l30 lab=DATA}
 C {lab_pin.sym} 320 340 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 310 0 1 {name=l32 lab=VSS}
 T {4+4 fins: exactly a segment input} -40 -450 0 0 0.2 0.2 {}
-T {8+8 fins: sharp edge on the tail and resets} 260 -420 0 0 0.2 0.2 {}
+T {12+12 fins: sharp edge on the 12-fin tail and the resets} 260 -420 0 0 0.2 0.2 {}
 T {4+4 fins: DATAB, the complement of DATA, is the reference side} 260 420 0 0 0.2 0.2 {}
 C {pfet.sym} 800 -450 0 0 {name=NRA model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 -480 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 780 -450 0 0 {name=l34 lab=CLK}
 C {lab_pin.sym} 820 -420 0 1 {name=l35 lab=OUTA}
 C {lab_pin.sym} 820 -450 0 1 {name=l36 lab=VDD}
-C {pfet.sym} 1050 -450 0 0 {name=NPA model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 1050 -450 0 0 {name=NPA model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1070 -480 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1030 -450 0 0 {name=l38 lab=OUTB}
 C {lab_pin.sym} 1070 -420 0 1 {name=l39 lab=OUTA}
 C {lab_pin.sym} 1070 -450 0 1 {name=l40 lab=VDD}
-C {pfet.sym} 1300 -450 0 0 {name=NPB model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 1300 -450 0 0 {name=NPB model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1320 -480 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1280 -450 0 0 {name=l42 lab=OUTA}
 C {lab_pin.sym} 1320 -420 0 1 {name=l43 lab=OUTB}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 820 -230 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l50 lab=CLK}
 C {lab_pin.sym} 820 -170 0 1 {name=l51 lab=XA}
 C {lab_pin.sym} 820 -200 0 1 {name=l52 lab=VDD}
-C {nfet.sym} 1050 -200 0 0 {name=NXA model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 1050 -200 0 0 {name=NXA model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1070 -230 0 1 {name=l53 lab=OUTA}
 C {lab_pin.sym} 1030 -200 0 0 {name=l54 lab=OUTB}
 C {lab_pin.sym} 1070 -170 0 1 {name=l55 lab=XA}
 C {lab_pin.sym} 1070 -200 0 1 {name=l56 lab=VSS}
-C {nfet.sym} 1300 -200 0 0 {name=NXB model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 1300 -200 0 0 {name=NXB model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1320 -230 0 1 {name=l57 lab=OUTB}
 C {lab_pin.sym} 1280 -200 0 0 {name=l58 lab=OUTA}
 C {lab_pin.sym} 1320 -170 0 1 {name=l59 lab=XB}
@@ -114,22 +114,22 @@ C {lab_pin.sym} 1570 20 0 1 {name=l77 lab=XB}
 C {lab_pin.sym} 1530 50 0 0 {name=l78 lab=CLK}
 C {lab_pin.sym} 1570 80 0 1 {name=l79 lab=TAIL}
 C {lab_pin.sym} 1570 50 0 1 {name=l80 lab=VSS}
-C {nfet.sym} 1175 300 0 0 {name=NTAIL model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1175 300 0 0 {name=NTAIL model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1195 270 0 1 {name=l81 lab=TAIL}
 C {lab_pin.sym} 1155 300 0 0 {name=l82 lab=CLK}
 C {lab_pin.sym} 1195 330 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1195 300 0 1 {name=l84 lab=VSS}
 T {resets 1 fin: half a period to precharge} 740 -560 0 0 0.2 0.2 {}
-T {latch 3 fins: resolves 1 ps in 37 ps (pd bench, tt)} 1000 -560 0 0 0.2 0.2 {}
+T {latch 6n/4p fins: large against the fixed wire load of OUTA and OUTB} 1000 -560 0 0 0.2 0.2 {}
 T {NKA, NKB 3 fins: keep a path to the tail after an input has swung off, so the latch never stalls} 740 160 0 0 0.2 0.2 {}
 T {input pair 4 fins: 7.5 mV sigma each} 1000 190 0 0 0.2 0.2 {}
-T {tail 8 fins: aperture tracks the replica over corners} 1000 400 0 0 0.2 0.2 {}
-C {pfet.sym} 1900 -250 0 0 {name=NSETA model=pmos_lvt l=20n nfin=4}
+T {tail 12 fins: fast common-mode fall, aperture tracks the replica over corners} 1000 400 0 0 0.2 0.2 {}
+C {pfet.sym} 1900 -250 0 0 {name=NSETA model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1920 -280 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1880 -250 0 0 {name=l86 lab=OUTB}
 C {lab_pin.sym} 1920 -220 0 1 {name=l87 lab=Q}
 C {lab_pin.sym} 1920 -250 0 1 {name=l88 lab=VDD}
-C {pfet.sym} 2400 -250 0 0 {name=NSETB model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 2400 -250 0 0 {name=NSETB model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2420 -280 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 2380 -250 0 0 {name=l90 lab=OUTA}
 C {lab_pin.sym} 2420 -220 0 1 {name=l91 lab=QB}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 2170 10 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 2130 40 0 0 {name=l94 lab=QB}
 C {lab_pin.sym} 2170 70 0 1 {name=l95 lab=Q}
 C {lab_pin.sym} 2170 40 0 1 {name=l96 lab=VDD}
-C {nfet.sym} 2150 160 0 0 {name=NQAN model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2150 160 0 0 {name=NQAN model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2170 130 0 1 {name=l97 lab=Q}
 C {lab_pin.sym} 2130 160 0 0 {name=l98 lab=QB}
 C {lab_pin.sym} 2170 190 0 1 {name=l99 lab=VSS}
@@ -149,12 +149,12 @@ C {lab_pin.sym} 2670 10 0 1 {name=l101 lab=VDD}
 C {lab_pin.sym} 2630 40 0 0 {name=l102 lab=Q}
 C {lab_pin.sym} 2670 70 0 1 {name=l103 lab=QB}
 C {lab_pin.sym} 2670 40 0 1 {name=l104 lab=VDD}
-C {nfet.sym} 2650 160 0 0 {name=NQBN model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2650 160 0 0 {name=NQBN model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2670 130 0 1 {name=l105 lab=QB}
 C {lab_pin.sym} 2630 160 0 0 {name=l106 lab=Q}
 C {lab_pin.sym} 2670 190 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2670 160 0 1 {name=l108 lab=VSS}
-T {set devices 4 fins against a 1-fin latch} 1860 -400 0 0 0.2 0.2 {}
+T {set devices 8 fins against a latch of 2-fin NMOS and 1-fin PMOS} 1860 -400 0 0 0.2 0.2 {}
 C {nfet.sym} 3000 -250 0 0 {name=NHN model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3020 -280 0 1 {name=l109 lab=QB}
 C {lab_pin.sym} 2980 -250 0 0 {name=l110 lab=CKRB}
