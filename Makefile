@@ -69,9 +69,10 @@ crossings: all
 # table of scripts/datasheet.py. The loop is left out because CI already runs it at wire_scale = 2 at every
 # corner (rows quarter_phase_error_wire2x and loop_run_cpu_wire2x), and a second copy would add about
 # 50 CPU minutes. A bench in MARGIN_BENCHES that signoff/cestrel.toml does not hold yet is named and skipped.
-# signoff refuses wire_scale for a deck that never names it, although the netlisted cells take it from the
-# header. Such decks therefore run as copies with a .param line that names it, from a copy of the
-# configuration that points at them. A deck that draws its own wire loads, as inbuf does, runs unchanged.
+# A deck that draws the wire loads of its own nets names wire_scale and runs unchanged. signoff refuses
+# wire_scale for a deck that never names it, although the netlisted cells take it from the header, so the
+# copy step below is kept only for the decks that still draw none. Each runs as a copy with a .param line
+# that names it, from a copy of the configuration that points at the copies.
 MARGIN_BENCHES ?= line model inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac mismatch
 MARGIN_CORNERS ?= tt ss_hot ff_cold
 # Each bench runs one simulator at a time, so four benches take at most half of the 8 cores.

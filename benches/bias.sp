@@ -15,6 +15,12 @@ rckn cm ckn 50
 xbias nbias vddbias 0 cestrel_bias
 xinbuf ckp ckn nbias ck0 vdd 0 cestrel_inbuf
 
+* WIRE LOADS
+cwire_ckp ckp 0 {0.15f*wire_scale*cap_scale}
+cwire_ckn ckn 0 {0.15f*wire_scale*cap_scale}
+cwire_nbias nbias 0 {0.15f*wire_scale*cap_scale}
+cwire_ck0 ck0 0 {0.15f*wire_scale*cap_scale}
+
 .dc vcm 0.45 0.60 0.05
 .meas dc tail_current_ua find par('1e6*(2*vdd - v(xinbuf.outp) - v(xinbuf.outn))/(rload*res_scale)') at=0.45
 .meas dc tail_current_cm060_ua find par('1e6*(2*vdd - v(xinbuf.outp) - v(xinbuf.outn))/(rload*res_scale)') at=0.60

@@ -18,6 +18,10 @@ xdut ckdiv clkok vdd 0 cestrel_clkdet
 nloadp clkok_load clkok vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
 nloadn clkok_load clkok 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
 
+* WIRE LOADS
+cwire_ckdiv ckdiv 0 {0.15f*wire_scale*cap_scale}
+cwire_clkok clkok 0 {0.15f*wire_scale*cap_scale}
+
 .csparam vdd_bench={vdd}
 
 .control

@@ -27,6 +27,12 @@ Nlogicn logic ckdiv 0 0 nmos_lvt l=20n nfin=4
 Nportp port ckdiv vdd vdd pmos_lvt l=20n nfin=4
 Nportn port ckdiv 0 0 nmos_lvt l=20n nfin=4
 
+* WIRE LOADS
+cwire_in_src in_src 0 {0.15f*wire_scale*cap_scale}
+cwire_in in 0 {0.15f*wire_scale*cap_scale}
+cwire_ckdiv ckdiv 0 {0.15f*wire_scale*cap_scale}
+cwire_late late 0 {0.15f*wire_scale*cap_scale}
+
 .control
 set errors = 0
 

@@ -12,6 +12,11 @@ xfan in ck vdd 0 cestrel_fanout
 xout ck out vddout 0 cestrel_outbuf
 cload out 0 20f
 
+* WIRE LOADS
+cwire_in in 0 {0.15f*wire_scale*cap_scale}
+cwire_ck ck 0 {0.15f*wire_scale*cap_scale}
+cwire_out out 0 {0.15f*wire_scale*cap_scale}
+
 .tran 0.5p 1.1n
 .meas tran rise20 when v(out)={0.2*vdd} rise=3
 .meas tran rise80 when v(out)={0.8*vdd} rise=3
