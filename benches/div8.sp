@@ -18,14 +18,14 @@ xdiv in ckdiv vdddiv 0 cestrel_div8
 
 * CKDIV LOADS
 xpd 0 0 ckdiv late vdd 0 cestrel_pd
-Ncodebufp codebuf ckdiv vdd vdd pmos_lvt l=20n nfin=2
-Ncodebufn codebuf ckdiv 0 0 nmos_lvt l=20n nfin=2
-Nclkdetp clkdet ckdiv vdd vdd pmos_lvt l=20n nfin=2
-Nclkdetn clkdet ckdiv 0 0 nmos_lvt l=20n nfin=2
-Nlogicp logic ckdiv vdd vdd pmos_lvt l=20n nfin=4
-Nlogicn logic ckdiv 0 0 nmos_lvt l=20n nfin=4
-Nportp port ckdiv vdd vdd pmos_lvt l=20n nfin=4
-Nportn port ckdiv 0 0 nmos_lvt l=20n nfin=4
+Ncodebufp codebuf ckdiv vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Ncodebufn codebuf ckdiv 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Nclkdetp clkdet ckdiv vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Nclkdetn clkdet ckdiv 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}
+Nlogicp logic ckdiv vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nlogicn logic ckdiv 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nportp port ckdiv vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
+Nportn port ckdiv 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}
 
 * WIRE LOADS
 cwire_in_src in_src 0 {0.15f*wire_scale*cap_scale}
