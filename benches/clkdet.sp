@@ -25,7 +25,9 @@ cwire_clkok clkok 0 {0.15f*wire_scale*cap_scale}
 .csparam vdd_bench={vdd}
 
 .control
-tran 1p 150n 0 1p
+* The step limit is 0.9 ps, not 1 ps. With 1 ps steps and the wire loads doubled at tt, a step
+* ended a hair before the 375 MHz edge at 13.33 ns and the run stopped on a time step too small.
+tran 1p 150n 0 0.9p
 let half = vdd_bench/2
 
 * Every result starts at -1, because a failed meas leaves the old value in place.
