@@ -623,7 +623,7 @@ Wire load margins
 
 Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by doubling the 0.15 fF load on every local net (wire_scale = 2). CI runs the loop bench at both loads. ``make margins`` runs every other analog bench at wire_scale = 2 at the three corners, and ``scripts/datasheet.py`` sets the margin of every row at 1x and 2x side by side, at the corner with the least margin (``doc/datasheet_tables.rst``, Margins with wire loads doubled). The 1x figures there come from the whole CI run at 1764157, and the 2x figures of the eight block benches from ``make margins`` at commit d7f6b59 with the bench list cut to inbuf, bias, outbuf, codebuf, codebuf3g0, clkdet, pd and div8, all on the schematic netlists. The line, model, dac and mismatch benches have not been run at 2x yet, so their rows read not measured there.
 
-Of the eight block benches, the detector is the only one that the doubled load breaks. Its StrongARM nodes are driven by 1- to 4-fin devices, so the wire load is a large share of their capacitance, and the resolve time at a 1 ps input grows by 13 to 18% to 61.89 ps at ss_hot, over the 60 ps of row pd_resolve. The retiming margin at 4.0 GHz falls with it from 75.1 to 63.2 ps at ss_hot. Elsewhere the blocks drive mostly device capacitance. The output edge into 20 fF and the clock detector time-out grow by 1 to 2.5%, the input buffer's duty cycle moves by under 0.1 points, the bias current and the divider periods do not move, and the code buffer's exchange skew moves by -1.0 to +0.3 ps, leaving 0.21 ps of its 5 ps at tt. In the loop the quarter-phase error at ss_hot grows from 0.48 to 0.65 ps, while the loop run's CPU time stays within 0.9 minutes of its 1x figure.
+In that table the detector is the only block that the doubled load breaks. Its StrongARM and latch nodes were driven by 1- to 4-fin devices, so the wire load was a large share of their capacitance, and the resolve time at a 1 ps input grew by 13 to 18% to 61.89 ps at ss_hot, over the 60 ps of row pd_resolve. Since commit 7a0d2bb the regeneration devices, the tail and the clock driver are wider (``doc/design_notes.rst``, Phase detector and divider). The pd bench, which now draws the wire loads of its own nets, reads 54.50 ps at ss_hot with the wire loads doubled and 46.48 ps at 1x, and the retiming margin at 4.0 GHz is 63.48 and 76.06 ps there (pd bench at commit 7a0d2bb, schematic, ``doc/runs.rst``, Detector regeneration devices and bench wire loads). The margin table will show this after the next whole CI run and ``make margins``. Elsewhere the blocks drive mostly device capacitance. The output edge into 20 fF and the clock detector time-out grow by 1 to 2.5%, the input buffer's duty cycle moves by under 0.1 points, the bias current and the divider periods do not move, and the code buffer's exchange skew moves by -1.0 to +0.3 ps, leaving 0.21 ps of its 5 ps at tt. In the loop the quarter-phase error at ss_hot grows from 0.48 to 0.65 ps, while the loop run's CPU time stays within 0.9 minutes of its 1x figure.
 
 Plots
 -----

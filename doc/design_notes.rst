@@ -35,7 +35,81 @@ Phase detector and divider
 - Removing the internal-node resets moved the offset to -3.5 to -5.3 ps. The resets stay.
 - Retiming straight from the SR latch left 20 to 25 ps of margin, because the divider delay is close to the resolve time. A half-cycle latch open while CKR is low now feeds the retiming flop, which samples on the falling CKDIV edge (75 ps of margin at ss_hot, 4.0 GHz, pd bench).
 - The TSPC divider has no DC operating point at ss_hot and ff_cold. Its bench ramps the supply from zero.
-- With every wire load doubled, the resolve time at a 1 ps input is 61.89 ps at ss_hot, over the 60 ps of row pd_resolve, against 52.65 ps at 1x (pd bench through ``make margins`` at commit d7f6b59, schematic, and the whole CI run at 1764157). The StrongARM's output, internal and tail nodes are driven by 1- to 4-fin devices, so the fixed 0.15 fF a net is a large share of their capacitance and doubling it slows the regeneration by 13 to 18% at every corner. The retiming margin at 4.0 GHz falls from 75.1 to 63.2 ps at ss_hot with it. Wider cross-coupled devices would raise the regeneration current against the fixed wire load, at the cost of more load on the segment outputs that drive the detector. The cell is not changed yet, and the miss stands in the margin table of ``doc/datasheet_tables.rst``.
+- With every wire load doubled, the resolve time at a 1 ps input was 61.89 ps at ss_hot, over the 60 ps of row pd_resolve, against 52.65 ps at 1x (pd bench through ``make margins`` at commit d7f6b59, and the whole CI run at 1764157, schematic). The StrongARM and its SR latch were built of 1- to 4-fin devices, so the fixed 0.15 fF of each net was a large share of their node capacitance. Timed from the CKR edge in the resolve run of the pd bench at commit 7a0d2bb with the old cell (ss_hot, wire loads doubled, 62.03 ps), CLK crossed half supply at 13.0 ps, the falling output OUTA at 35.8 ps, QB at 47.6 ps and Q at 62.0 ps. The latch took 26 ps of it. Its set PMOS had to pull QB past the held latch while OUTA was still falling slowly, and Q then fell through a 1-fin NMOS.
+- Fix: wider regeneration devices, with no device added. The cross-coupled NMOS go from 3 to 6 fins and the PMOS from 3 to 4, the set devices from 4 to 8 and the latch NMOS from 1 to 2 (the latch PMOS stay at 1 fin). The tail and the clock driver go from 8 to 12 fins, which sharpens the common-mode fall of the internal nodes. The CKD input inverter stays at 4+4 fins, a segment input. At ss_hot with the wire loads doubled the resolve time is 54.50 ps (CLK at 14.0 ps, OUTA at 34.3 ps, QB at 44.4 ps, Q at 54.5 ps), and every row of the bench holds at the three corners at both wire loads (``doc/runs.rst``, Detector regeneration devices and bench wire loads). The retiming margin at 4.0 GHz is 63.48 ps at ss_hot with the wire loads doubled, the closest row. The detector draws 20.6 to 27.4 uW at 1x, against 16.8 to 22.3 uW before.
+- The larger clock driver and tail moved the aperture 1.19 ps later at ss_hot and 1x (10.13 to 11.31 ps), and with the old replica pd_offset_ps read 0.87 ps at tt. The replica's second stage grows from 6 to 9 fins in the same ratio as the clock driver, so that its MID node carries the load that CKRB carries in the detector. pd_offset_ps is now -0.55 to 0.43 ps over the corners and wire loads.
+- The margin table of ``doc/datasheet_tables.rst`` still holds the figures of the old cell until the next whole CI run and ``make margins`` write it again.
+
+We made the attempts below on copies of the netlists, run in the pd bench of commit 7a0d2bb at ss_hot with the wire loads doubled (schematic). Sizes are in fins, and every device not named is as in the old cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the old cell
+     - pd_resolve_ps
+     - Note
+   * - none
+     - 62.03
+     - retime margin 62.21 ps, offset -0.83 ps
+   * - latch 2 (NMOS and PMOS)
+     - 65.04
+     - the set devices fight a stronger latch longer, hysteresis 1.44 ps
+   * - set 6
+     - 60.05
+     -
+   * - cross-coupled 5
+     - 61.83
+     - the added self-load cancels most of the added current
+   * - set 6, latch NMOS 2
+     - 60.50
+     -
+   * - set 8, latch 2 (NMOS and PMOS)
+     - 59.71
+     -
+   * - set 6, cross-coupled 5
+     - 59.28
+     -
+   * - set 6, cross-coupled 6
+     - 59.57
+     -
+   * - set 6, cross-coupled NMOS 6 and PMOS 4
+     - 58.44
+     -
+   * - set 6, cross-coupled 5, input pair 6
+     - 59.44
+     -
+   * - set 6, cross-coupled 5, NKA and NKB 5
+     - 62.61
+     - offset -2.30 ps, outside row pd_offset
+   * - set 6, clock driver 12
+     - 60.77
+     -
+   * - set 6, cross-coupled 5, CKR inverter 6
+     - 57.85
+     - retime margin 59.81 ps, under its row, because DEC moves earlier
+   * - set 6, cross-coupled NMOS 6 and PMOS 4, CKR inverter 6
+     - 57.02
+     - retime margin 59.81 ps, offset -1.74 ps
+   * - set 6, cross-coupled 5, tail and clock driver 12
+     - 57.64
+     -
+   * - set 8, cross-coupled NMOS 6 and PMOS 4, latch NMOS 2
+     - 56.58
+     -
+   * - the same with tail and clock driver 12 (product)
+     - 54.50
+     - retime margin 63.48 ps, offset -0.39 ps with the old replica
+   * - product with cross-coupled NMOS 8
+     - 53.97
+     - 0.5 ps for 4 more fins on OUTA and OUTB
+   * - product with set 10 and latch NMOS 3
+     - 54.74
+     -
+   * - product with tail and clock driver 16
+     - 54.13
+     - power 26.2 uW against 24.2 uW
+
+For the replica we tried the second stage at 5 and at 4 fins first. They moved the replica by under 0.1 ps at tt and made it more sensitive to the wire load (offset -0.56 and -0.99 ps at ss_hot with the wire loads doubled), so they were dropped. A first stage of 3 fins gave 0.11 ps at tt, but it would load the master's fanout less than CKR loads the reference fanout, so it was dropped too.
 
 Input buffer and bias
 ---------------------

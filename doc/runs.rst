@@ -2279,3 +2279,184 @@ The eight block benches ran with every wire load doubled through ``make margins 
      - 0.43021
 
 Every row is met at 2x except pd_resolve at ss_hot, 61.888 ps against at most 60 ps (``doc/design_notes.rst``, Phase detector and divider). inbuf_power is a row at tt only, and the ss_hot and ff_cold figures at 2x are given for reference.
+
+Detector regeneration devices and bench wire loads
+--------------------------------------------------
+
+The pd bench ran with ``signoff sim signoff/cestrel.toml pd --corner CORNER --at wire_scale=W`` for W = 1.0 and 2.0 at the three corners, on the schematic netlists and the bench of commit 7a0d2bb, one run at a time and never more than two simulators side by side. The bench now draws 0.15 fF times wire_scale and cap_scale on every net between its cells and sources, so it runs at 2x as it is. The detector has wider regeneration devices, a 12-fin tail and clock driver, and a replica with a 9-fin second stage (``doc/design_notes.rst``, Phase detector and divider).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1x
+     - tt 2x
+     - ss_hot 1x
+     - ss_hot 2x
+     - ff_cold 1x
+     - ff_cold 2x
+   * - pd_replica_ps
+     - 8.01
+     - 9.36
+     - 10.95
+     - 13.20
+     - 6.12
+     - 6.90
+   * - pd_aperture_ps
+     - 8.44
+     - 9.31
+     - 11.31
+     - 12.66
+     - 6.53
+     - 7.06
+   * - pd_hysteresis_ps
+     - 0.06
+     - 0.06
+     - 0.06
+     - 0.13
+     - 0.13
+     - 0.06
+   * - pd_offset_ps
+     - 0.43
+     - -0.05
+     - 0.36
+     - -0.55
+     - 0.41
+     - 0.16
+   * - pd_resolve_ps
+     - 32.82
+     - 37.62
+     - 46.48
+     - 54.50
+     - 23.56
+     - 26.44
+   * - pd_retime_margin_4g0_ps
+     - 89.86
+     - 82.26
+     - 76.06
+     - 63.48
+     - 98.66
+     - 94.18
+   * - pd_retime_margin_3g0_ps
+     - 131.48
+     - 123.86
+     - 117.67
+     - 105.02
+     - 140.31
+     - 135.81
+   * - pd_power_uw
+     - 23.20
+     - 26.51
+     - 20.57
+     - 24.21
+     - 27.45
+     - 30.55
+   * - ngspice elapsed time (s)
+     - 38.5
+     - 29.9
+     - 39.0
+     - 40.8
+     - 44.4
+     - 45.0
+
+Every row of the bench is met at every corner at both wire loads. The old cell ran in the same bench from netlist copies with its sizes restored:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1x
+     - tt 2x
+     - ss_hot 1x
+     - ss_hot 2x
+     - ff_cold 1x
+     - ff_cold 2x
+   * - pd_offset_ps
+     - -0.35
+     - -0.55
+     - -0.39
+     - -0.83
+     - -0.31
+     - -0.34
+   * - pd_resolve_ps
+     - 37.29
+     - 43.52
+     - 53.11
+     - 62.03
+     - 26.37
+     - 30.03
+   * - pd_retime_margin_4g0_ps
+     - 88.74
+     - 81.26
+     - 74.58
+     - 62.21
+     - 97.78
+     - 93.35
+
+The bench wire loads alone moved pd_offset_ps at 1x from 0.08, 0.32 and -0.06 ps (whole CI run at 1764157) to -0.35, -0.39 and -0.31 ps, mostly through the replica, whose input and output nets now carry the estimate as seg_in1 does in cestrel_master. They also moved pd_resolve_ps at ss_hot and 2x from 61.89 to 62.03 ps. The new cell takes 7.5 ps off the resolve time at ss_hot and 2x and 6.6 ps at 1x, 4.5 to 5.9 ps at tt and 2.8 to 3.6 ps at ff_cold.
+
+The bias, outbuf, clkdet and div8 decks now draw their own wire loads too (commit 7360eab), and the div8 loads on CKDIV carry junction areas (e7a3841). With 1 ps steps the clkdet run at tt and 2x stopped on a time step too small at the 375 MHz edge at 13.33 ns, so its step limit is now 0.9 ps (c1e0ed9). The figures below are from those decks at c1e0ed9, each run with ``signoff sim`` at the corner and wire load, one run at a time (schematic). Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt 1x
+     - tt 2x
+     - ss_hot 1x
+     - ss_hot 2x
+     - ff_cold 1x
+     - ff_cold 2x
+   * - tail_current (uA)
+     - 448.12
+     - 448.12
+     - 437.58
+     - 437.58
+     - 455.03
+     - 455.03
+   * - out_edge (ps)
+     - 13.134
+     - 13.364
+     - 19.681
+     - 20.083
+     - 9.314
+     - 9.460
+   * - clkdet_flag_low (ns)
+     - 20.408
+     - 20.887
+     - 27.908
+     - 28.551
+     - 15.087
+     - 15.438
+   * - clkdet_flag_high (ns)
+     - 18.735
+     - 19.025
+     - 26.129
+     - 26.507
+     - 13.483
+     - 13.698
+   * - clkdet_running (V)
+     - 0.700
+     - 0.700
+     - 0.665
+     - 0.665
+     - 0.735
+     - 0.735
+   * - div8_period_2g5 (ns)
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+     - 3.2
+   * - div8_period_5g0 (ns)
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
+
+Against the old decks (whole CI run at 1764157 and ``make margins`` at d7f6b59), the bias current does not move, out_edge grows by 0.04 to 0.28 ps, and the clock detector time-outs by at most 0.02 ns. A deck run took under 1 s (bias, outbuf), 20 to 30 s (clkdet) and 30 to 50 s (div8) of ngspice elapsed time.
+
+The model bench at tt (``signoff sim signoff/cestrel.toml model --corner tt``, commit 7a0d2bb, 6.55 CPU minutes) gave dither_pp_ps = 0.372, lock from reset in 832.4 ns at 3.0 GHz and 496.1 ns at 4.0 GHz, no failed relock, a model lock point of 1/107 and a model quarter-phase error of -0.178 ps, and met every row. The loop bench at tt (``signoff sim signoff/cestrel.toml loop --corner tt``, commit 7a0d2bb, 17.9 CPU minutes, of which the closed-loop run took 14.0) locked at 1/107 with a quarter-phase error of -0.113 ps, against -0.28 ps in the whole CI run at 1764157. model_error_pct read 0%, the model's lock code differed by 0 steps and its quarter-phase error by 0.064 ps, so quarter_phase_error, locked, model_agreement, model_lock_code and model_quarter_phase are all met at tt. signoff also started the loop at tt with wire_scale = 2, for the rows that ask for it, and that run was stopped unfinished to keep to two simulators. The loop and model benches were not run at ss_hot or ff_cold.
