@@ -2395,7 +2395,7 @@ Every row of the bench is met at every corner at both wire loads. The old cell r
 
 The bench wire loads alone moved pd_offset_ps at 1x from 0.08, 0.32 and -0.06 ps (whole CI run at 1764157) to -0.35, -0.39 and -0.31 ps, mostly through the replica, whose input and output nets now carry the estimate as seg_in1 does in cestrel_master. They also moved pd_resolve_ps at ss_hot and 2x from 61.89 to 62.03 ps. The new cell takes 7.5 ps off the resolve time at ss_hot and 2x and 6.6 ps at 1x, 4.5 to 5.9 ps at tt and 2.8 to 3.6 ps at ff_cold.
 
-The bias, outbuf, clkdet and div8 decks now draw their own wire loads too (commit 7360eab), and the div8 loads on CKDIV carry junction areas (e7a3841). With 1 ps steps the clkdet run at tt and 2x stopped on a time step too small at the 375 MHz edge at 13.33 ns, so its step limit is now 0.9 ps (c1e0ed9). The figures below are from those decks at c1e0ed9, each run with ``signoff sim`` at the corner and wire load, one run at a time (schematic). Every row is met.
+The bias, outbuf, clkdet and div8 decks now draw their own wire loads too (commit 7360eab), and the div8 loads on CKDIV carry junction areas (e7a3841). With 1 ps steps the clkdet run at tt and 2x stopped on a time step too small at the 375 MHz edge at 13.33 ns, so its step limit is now 0.9 ps (84d5ef0). The figures below are from those decks at 84d5ef0, each run with ``signoff sim`` at the corner and wire load, one run at a time (schematic). Every row is met.
 
 .. list-table::
    :header-rows: 1
