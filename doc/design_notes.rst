@@ -30,7 +30,7 @@ Phase detector and divider
 --------------------------
 
 - A mid-rail resistor reference on the StrongARM made the aperture far more corner-sensitive than the replica (slow-to-fast ratio 2.7 against 1.8) and misread by about 5 ps. The reference side is the complement of the data through a matched inverter.
-- The NAND SR latch loaded the StrongARM outputs by its stored state and gave 1.7 ps of hysteresis. The outputs now drive set PMOS devices of a 1-fin cross-coupled latch.
+- The NAND SR latch loaded the StrongARM outputs by its stored state and gave 1.7 ps of hysteresis. The outputs now drive the set PMOS devices of a cross-coupled latch.
 - The StrongARM stalled at mid-rail when an input swung off during regeneration. Clocked 3-fin devices (NKA, NKB) keep a path from each internal node to the tail.
 - Removing the internal-node resets moved the offset to -3.5 to -5.3 ps. The resets stay.
 - Retiming straight from the SR latch left 20 to 25 ps of margin, because the divider delay is close to the resolve time. A half-cycle latch open while CKR is low now feeds the retiming flop, which samples on the falling CKDIV edge (75 ps of margin at ss_hot, 4.0 GHz, pd bench).
