@@ -37,7 +37,7 @@ Phase detector and divider
 - The TSPC divider has no DC operating point at ss_hot and ff_cold. Its bench ramps the supply from zero.
 - With every wire load doubled, the resolve time at a 1 ps input was 61.89 ps at ss_hot, over the 60 ps of row pd_resolve, against 52.65 ps at 1x (pd bench through ``make margins`` at commit d7f6b59, and the whole CI run at 1764157, schematic). The StrongARM and its SR latch were built of 1- to 4-fin devices, so the fixed 0.15 fF of each net was a large share of their node capacitance. Timed from the CKR edge in the resolve run of the pd bench at commit 7a0d2bb with the old cell (ss_hot, wire loads doubled, 62.03 ps), CLK crossed half supply at 13.0 ps, the falling output OUTA at 35.8 ps, QB at 47.6 ps and Q at 62.0 ps. The latch took 26 ps of it. Its set PMOS had to pull QB past the held latch while OUTA was still falling slowly, and Q then fell through a 1-fin NMOS.
 - Fix: wider regeneration devices, with no device added. The cross-coupled NMOS go from 3 to 6 fins and the PMOS from 3 to 4, the set devices from 4 to 8 and the latch NMOS from 1 to 2 (the latch PMOS stay at 1 fin). The tail and the clock driver go from 8 to 12 fins, which sharpens the common-mode fall of the internal nodes. The CKD input inverter stays at 4+4 fins, a segment input. At ss_hot with the wire loads doubled the resolve time is 54.50 ps (CLK at 14.0 ps, OUTA at 34.3 ps, QB at 44.4 ps, Q at 54.5 ps), and every row of the bench holds at the three corners at both wire loads (``doc/runs.rst``, Detector regeneration devices and bench wire loads). The retiming margin at 4.0 GHz is 63.48 ps at ss_hot with the wire loads doubled, the closest row. The detector draws 20.6 to 27.4 uW at 1x, against 16.8 to 22.3 uW before.
-- The larger clock driver and tail moved the aperture 1.19 ps later at ss_hot and 1x (10.13 to 11.31 ps), and with the old replica pd_offset_ps read 0.87 ps at tt. The replica's second stage grows from 6 to 9 fins in the same ratio as the clock driver, so that its MID node carries the load that CKRB carries in the detector. pd_offset_ps is now -0.55 to 0.43 ps over the corners and wire loads.
+- The larger clock driver and tail moved the aperture 1.19 ps later at ss_hot and 1x (10.13 to 11.31 ps), and with the old replica pd_offset_ps read 0.87 ps at tt. The replica's second stage grows from 6 to 9 fins in the same ratio as the clock driver, so that its MID node carries the load that CKRB carries in the detector. pd_offset_ps is now -0.55 to 0.43 ps over the corners and wire loads. In the whole loop on transistors the quarter-phase error reads -0.11, -0.19 and -0.06 ps at tt, ss_hot and ff_cold, against -0.28, -0.48 and -0.23 ps in the whole CI run at 1764157, and -0.36 and -0.13 ps at ss_hot and ff_cold with the wire loads doubled (loop bench on the netlists of 7a0d2bb, ``doc/runs.rst``).
 - The margin table of ``doc/datasheet_tables.rst`` still holds the figures of the old cell until the next whole CI run and ``make margins`` write it again.
 
 We made the attempts below on copies of the netlists, run in the pd bench of commit 7a0d2bb at ss_hot with the wire loads doubled (schematic). Sizes are in fins, and every device not named is as in the old cell.

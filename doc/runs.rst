@@ -2459,4 +2459,57 @@ The bias, outbuf, clkdet and div8 decks now draw their own wire loads too (commi
 
 Against the old decks (whole CI run at 1764157 and ``make margins`` at d7f6b59), the bias current does not move, out_edge grows by 0.04 to 0.28 ps, and the clock detector time-outs by at most 0.02 ns. A deck run took under 1 s (bias, outbuf), 20 to 30 s (clkdet) and 30 to 50 s (div8) of ngspice elapsed time.
 
-The model bench at tt (``signoff sim signoff/cestrel.toml model --corner tt``, commit 7a0d2bb, 6.55 CPU minutes) gave dither_pp_ps = 0.372, lock from reset in 832.4 ns at 3.0 GHz and 496.1 ns at 4.0 GHz, no failed relock, a model lock point of 1/107 and a model quarter-phase error of -0.178 ps, and met every row. The loop bench at tt (``signoff sim signoff/cestrel.toml loop --corner tt``, commit 7a0d2bb, 17.9 CPU minutes, of which the closed-loop run took 14.0) locked at 1/107 with a quarter-phase error of -0.113 ps, against -0.28 ps in the whole CI run at 1764157. model_error_pct read 0%, the model's lock code differed by 0 steps and its quarter-phase error by 0.064 ps, so quarter_phase_error, locked, model_agreement, model_lock_code and model_quarter_phase are all met at tt. signoff also started the loop at tt with wire_scale = 2, for the rows that ask for it, and that run was stopped unfinished to keep to two simulators. The loop and model benches were not run at ss_hot or ff_cold.
+The model bench at tt (``signoff sim signoff/cestrel.toml model --corner tt``, commit 7a0d2bb, 6.55 CPU minutes) gave dither_pp_ps = 0.372, lock from reset in 832.4 ns at 3.0 GHz and 496.1 ns at 4.0 GHz, no failed relock, a model lock point of 1/107 and a model quarter-phase error of -0.178 ps, and met every row. The loop bench at tt (``signoff sim signoff/cestrel.toml loop --corner tt``, commit 7a0d2bb, 17.9 CPU minutes, of which the closed-loop run took 14.0) locked at 1/107 with a quarter-phase error of -0.113 ps, against -0.28 ps in the whole CI run at 1764157. model_error_pct read 0%, the model's lock code differed by 0 steps and its quarter-phase error by 0.064 ps, so quarter_phase_error, locked, model_agreement, model_lock_code and model_quarter_phase are all met at tt. signoff also started the loop at tt with wire_scale = 2, for the rows that ask for it, and that run was stopped unfinished to keep to two simulators.
+
+The loop bench then ran at ss_hot and ff_cold (``signoff sim signoff/cestrel.toml loop --corner CORNER``, commit f09280b with the netlists of 7a0d2bb), each with its wire_scale = 2 run beside it. Every row of the bench is met at both corners and both wire loads. The model bench was not run at ss_hot or ff_cold, and the loop at tt with the wire loads doubled was not run to the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot 1x
+     - ss_hot 2x
+     - ff_cold 1x
+     - ff_cold 2x
+   * - lock point (coarse/fine)
+     - 0/76
+     - 0/22
+     - 3/79
+     - 2/102
+   * - qerr_ps
+     - -0.189
+     - -0.360
+     - -0.057
+     - -0.125
+   * - qerr_ps, whole CI run at 1764157
+     - -0.477
+     - -0.652
+     - -0.234
+     - -0.285
+   * - model_error_pct
+     - 0
+     -
+     - 0
+     -
+   * - model_lock_code_diff
+     - 0
+     -
+     - 0
+     -
+   * - model_qerr_diff_ps
+     - 0.109
+     -
+     - 0.070
+     -
+   * - loop_run_cpu (min)
+     - 13.26
+     - 12.10
+     - 15.67
+     - 14.07
+   * - bench_cpu_minutes
+     - 16.93
+     - 14.08
+     - 18.99
+     - 15.26
+
+The pd bench also ran at two corner crossings (``--corner ss_hot --at temp=-40`` and ``--corner ff_cold --at temp=125 --at vdd=0.665``, commit f09280b, schematic). pd_offset_ps read 0.20 and 0.58 ps, pd_resolve_ps 41.47 and 30.89 ps, and the retiming margins 83.19 and 91.11 ps at 4.0 GHz and 124.80 and 132.79 ps at 3.0 GHz, so every row holds there too.
