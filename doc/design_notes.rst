@@ -324,7 +324,7 @@ The loop monitor logs the decision that the logic takes on every CKDIV edge afte
 
 - A move inside a bank reaches the DAC on the CKDIV edge that applies it, and the retiming flop takes the detector's decision on the falling edge half a cycle later. Where the line crosses the detector threshold within that half cycle, the first decision after the move already reads the new code, one cycle after the move. No loop with this logic can show less, because the decision taken on the edge that applies a move was retimed before the code changed.
 - How long the line takes to cross the threshold depends on where the threshold lies between the two dither codes. The DAC settles with a time constant of 255 to 490 ps in the fits of the runs at 5979c7b, so a move that must carry the line across most of a step can need more than half a cycle. At ss_hot and at tt with wire loads doubled the transistor loop turned 2 cycles after its first move and 1 cycle after the reversal, so its threshold lies in the upper part of the step, and at tt it turned after 1 and 2 cycles. The model turned after 1 cycle both times in each of these runs. In the first bench runs (3e11365) the latency was the turn after the first move alone. There the ss_hot model, fitted in the same run, put the threshold 0.04 ps lower on the master, inside the fit's bracket, turned after 1 cycle, and model_agreement missed at 50% (response 6, 12, 12, 2 against 6, 12, 12, 1). The bisection fit of 5979c7b had put the ss_hot threshold high enough for 2 cycles, so that measure passed or failed on a few hundredths of a ps of detector offset. The run with wire loads doubled at tt (d78d451) shows the same turns as ss_hot, so the first turn alone would have read 50% there as well.
-- The decision latency is therefore the lesser of the turns after the first move and after the reversal. One of these two moves carries the line across at most half a step, which the DAC covers in 0.69 time constants (under 340 ps), so the lesser turn is the latency of the loop itself, wherever the threshold lies. The bench prints both turns (response_first_turn and response_reversal_turn, and the same with the prefix model_) beside the decision latency.
+- The decision latency is therefore the lesser of the turns after the first move and after the reversal. One of these two moves carries the line across at most half a step, which the DAC covers in 0.69 time constants (under 340 ps), so the lesser turn is the latency of the loop itself, wherever the threshold lies. The bench prints both turns (response_first_turn and response_reversal_turn, and the same with the prefix ``model_``) beside the decision latency.
 - We ran copies of the model with one, two or three more flops after the detector's retiming flop, and with no latch or retiming flop, from one code below its lock code at tt, ss_hot and ff_cold, with the committed parameter sets made noiseless (as the bench runs them) and with the fitted sets of the runs at 5979c7b. The patches stay outside the repository. The error is taken against the drawn model.
 
   .. list-table::
