@@ -15,9 +15,10 @@ A master line of four matched segments is locked to one clock period, and a fift
                              |                          control logic --> DAC code --> dac --> vfine
                              +--> seg (slave) --> outbuf --> OUT90
                              +--------------------> outbuf --> OUT0
+                             +--> kick canceller (units on FINE and the bank lines)
 ```
 
-Every arrow out of ck0 passes through its own fanout buffer, a copy of the segment output stage. The control logic is SystemVerilog clocked by CKDIV. The design is described in `doc/datasheet.rst`, its review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
+Every arrow out of ck0 passes through its own fanout buffer, a copy of the segment output stage. The kick canceller switches a copy of the slave's loaded node in antiphase, so that the slave's kick on the shared fine and bank lines is cancelled as the master segments cancel each other's in pairs. The control logic is SystemVerilog clocked by CKDIV. The design is described in `doc/datasheet.rst`, its review in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
