@@ -230,16 +230,10 @@ def calibration_measures(vdd, line):
 
 # MEASUREMENT
 
-def check_log(text):
-    for line in text.splitlines():
-        if lf.FAILURE.search(line):
-            raise lf.LineError(f"simulation reported: {line.strip()}")
-
-
 def parse_edges(text):
     """Input time and delay of every measured clock edge, in ps, as {"r": [...], "f": [...]}
     of (time, delay) in edge order."""
-    check_log(text)
+    lf.check_log(text)
     values = {}
     for match in EDGE.finditer(text):
         key = (match.group(1), match.group(2), int(match.group(3)))
@@ -289,7 +283,7 @@ def jump_in_steps(jump_ps, fine_step_ps):
 
 
 def parse_calibration(text):
-    check_log(text)
+    lf.check_log(text)
     values = {}
     for match in CALIBRATION.finditer(text):
         try:

@@ -9,6 +9,9 @@ RAIL = BANK_TOP + DAC_CODES            # f = 144: fine line on the on rail, the 
 SWEPT_TAPS = (0, TAPS - 1)
 
 FAILURE = re.compile(r"error|fail|abort|too small|converge|\bnan\b", re.IGNORECASE)
+# ngspice goes on to its next operating-point method after these, and a point it cannot find
+# stops the run with an error that FAILURE catches.
+STEPPING = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.IGNORECASE)
 
 
 class LineError(Exception):
@@ -65,12 +68,16 @@ def line_state(tap, f):
     return {"tap": tap, "units": f // DAC_CODES, "dac": f % DAC_CODES, "fine": "vfine"}
 
 
+def check_log(text):
+    for line in text.splitlines():
+        if FAILURE.search(line) and not STEPPING.match(line.strip()):
+            raise LineError(f"simulation reported: {line.strip()}")
+
+
 def parse_delays(text, codes, name="d"):
     """Delays in ps, keyed by (tap, f), from the ngspice output of the line decks, measured as
     NAME_TAP_F."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise LineError(f"simulation reported: {line.strip()}")
+    check_log(text)
     delays = {}
     for match in re.finditer(rf"^{name}_(\d+)_(\d+)\s*=\s*(\S+)", text, re.MULTILINE):
         code = (int(match.group(1)), int(match.group(2)))

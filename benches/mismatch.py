@@ -452,7 +452,9 @@ def main():
                                                                 f"{len(predictor.delays):03d}"))
     flip, skew_offset = bench.flip("nominal", [])
     coarse, code = predictor.first_code(PERIOD_PS) if not args.code else map(int, args.code.split(","))
+    read = set()
     for attempt in range(CENTRE_TRIES):
+        read.add((coarse, code))
         span = range(max(0, code - SPAN), min(modelfit.FINE_MAX, code + SPAN) + 1)
         predictor.measure([(coarse, f) for f in span])
         delays = {f: predictor.delays[(coarse, f)] for f in span}
@@ -462,6 +464,13 @@ def main():
             raise BenchError(f"the lock point lies outside the span about {args.code}")
         chosen = (coarse, upper) if args.code else nominal_choice(predictor, context["excess_ps"], flip, coarse, code)
         if upper is not None and chosen == (coarse, upper):
+            break
+
+        # Near f = 107 the room step's choice can swap with the code it is read from. The lock
+        # point inside the setting read is then kept, as the search could keep either.
+        if upper is not None and chosen in read:
+            print(f"mismatch bench: code {coarse}/{code} and {chosen[0]}/{chosen[1]} each choose the other, "
+                  f"so the lock point stays at {coarse}/{upper}", file=sys.stderr)
             break
         print(f"mismatch bench: code {coarse}/{code} puts the lock point at {chosen[0]}/{chosen[1]}", file=sys.stderr)
         coarse, code = chosen

@@ -130,7 +130,7 @@ def node_c_delay(table, vdd, period_ps):
 
 # CROSSING DECK FRAME
 def parse_local(text):
-    crossing.check_log(text)
+    lf.check_log(text)
     found = LOCAL.findall(text)
     if len(found) != 1:
         raise mf.FitError(f"local_ps printed {len(found)} times")

@@ -6,6 +6,7 @@ import pathlib
 import re
 import resource
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "cestrel_top.sp"
@@ -25,6 +26,7 @@ GRID_DAC = (0, 4, 8, 12, 15)    # DAC codes swept in every bank of the lock sett
 UNITS = ["C", "B"]
 SLAVE_NODE_C = "xslave.xseg5.c"     # loaded node of the slave segment
 
+TIMESTEP = re.compile(r"timestep too small", re.I)
 ERROR = re.compile(r"^(error|fatal)|simulations? aborted|doAnalyses: |timestep too small", re.I | re.M)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
@@ -61,17 +63,41 @@ def spiceinit(folder):
         f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nosdi {osdi}\n")
 
 
+def with_gmin(text):
+    """The deck with gmin at 1e-15 on its first .options line."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".options"):
+            lines[index] = line + " gmin=1e-15"
+            return "\n".join(lines) + "\n"
+    raise FitError("the deck has no .options line")
+
+
 def run_ngspice(deck_path):
-    """Run one deck in its own folder and return its log, failing on any ngspice error."""
+    """Run one deck in its own folder and return its log, failing on any ngspice error.
+
+    A transient that aborts on its time step is rerun once from a copy with gmin at 1e-15,
+    which moved no edge by more than 0.01 ps on decks that run either way.
+    """
     deck_path = pathlib.Path(deck_path)
+    text, result, log_path = run_once(deck_path)
+    if TIMESTEP.search(text):
+        retry = deck_path.with_name(f"{deck_path.stem}_gmin.sp")
+        retry.write_text(with_gmin(deck_path.read_text()))
+        print(f"{deck_path.name}: rerun with gmin=1e-15 after a time step abort", file=sys.stderr)
+        deck_path = retry
+        text, result, log_path = run_once(deck_path)
+    if result.returncode != 0 or ERROR.search(text):
+        raise FitError(f"ngspice failed on {deck_path.name}, see {log_path}")
+    return text
+
+
+def run_once(deck_path):
     log_path = deck_path.with_suffix(".log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                                 stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or ERROR.search(text):
-        raise FitError(f"ngspice failed on {deck_path.name}, see {log_path}")
-    return text
+    return log_path.read_text(errors="replace"), result, log_path
 
 
 def parse_figures(text, names):
@@ -546,6 +572,9 @@ def run_sweep(work, codes, vdd, tag, parallel=1, levels=None):
 
 
 # SMALL BLOCK DECKS
+LOAD_JUNCTIONS = "asej={4*7.29e-16} adej={4*7.29e-16} psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}"
+
+
 def inbuf_deck(period_ps):
     return "\n".join(["* input buffer"] + header() + [
         "vdd vdd 0 {vdd}",
@@ -553,11 +582,14 @@ def inbuf_deck(period_ps):
         f"vckn srcn 0 sin(0.45 -0.1 {1e12 / period_ps:.6g})",
         "rckp srcp ckp 50",
         "rckn srcn ckn 50",
+        "cwireckp ckp 0 {0.15f*wire_scale*cap_scale}",
+        "cwireckn ckn 0 {0.15f*wire_scale*cap_scale}",
         "xbias nbias vdd 0 cestrel_bias",
         "xinbuf ckp ckn nbias ck0 vdd 0 cestrel_inbuf",
         "cwire ck0 0 {0.15f*wire_scale*cap_scale}",
     ] + [f"xfan{k} ck0 branch{k} vdd 0 cestrel_fanout" for k in range(6)] + [
-        f"Nload{k}p load{k} branch{k} vdd vdd pmos_lvt l=20n nfin=4\nNload{k}n load{k} branch{k} 0 0 nmos_lvt l=20n nfin=4"
+        f"Nload{k}p load{k} branch{k} vdd vdd pmos_lvt l=20n nfin=4 {LOAD_JUNCTIONS}\n"
+        f"Nload{k}n load{k} branch{k} 0 0 nmos_lvt l=20n nfin=4 {LOAD_JUNCTIONS}"
         for k in range(6)] + [
         ".options method=trap klu",
         ".control",

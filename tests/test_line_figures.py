@@ -63,6 +63,17 @@ class ParseTest(unittest.TestCase):
         with self.assertRaises(lf.LineError):
             lf.parse_delays("", lf.sweep_codes())
 
+    def test_gmin_stepping_then_source_stepping_is_read(self):
+        stepping = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n" \
+                   "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+        delays = lf.parse_delays(stepping + self.text, lf.sweep_codes())
+        self.assertAlmostEqual(delays[(0, 0)], 50.0, places=6)
+
+    def test_failed_source_stepping_fails(self):
+        stepping = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+        with self.assertRaises(lf.LineError):
+            lf.parse_delays(stepping + self.text, lf.sweep_codes())
+
 
 class FiguresTest(unittest.TestCase):
     def setUp(self):

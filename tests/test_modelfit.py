@@ -411,3 +411,47 @@ class Cost(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# Stands in for ngspice: aborts on its time step unless the deck sets gmin, or always when told.
+if grep -q "gmin=1e-15" "$2" && ! grep -q "always abort" "$2"; then
+  echo "No. of Data Rows : 10"
+else
+  echo "doAnalyses: TRAN:  Timestep too small; time = 5.85e-11"
+  echo "tran simulation(s) aborted"
+fi
+"""
+
+
+class Rerun(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.work = pathlib.Path(self.folder.name)
+        fake = self.work / "bin" / "ngspice"
+        fake.parent.mkdir()
+        fake.write_text(FAKE_NGSPICE)
+        fake.chmod(0o755)
+        self.path = mf.os.environ["PATH"]
+        mf.os.environ["PATH"] = f"{fake.parent}:{self.path}"
+        self.addCleanup(mf.os.environ.__setitem__, "PATH", self.path)
+
+    def test_gmin_on_the_options_line(self):
+        text = mf.with_gmin("title\n.options method=trap klu\n.end\n")
+        self.assertEqual(text.splitlines()[1], ".options method=trap klu gmin=1e-15")
+        with self.assertRaises(mf.FitError):
+            mf.with_gmin("title\n.end\n")
+
+    def test_time_step_abort_is_rerun_once(self):
+        deck = self.work / "deck.sp"
+        deck.write_text("title\n.options klu\n.end\n")
+        text = mf.run_ngspice(deck)
+        self.assertIn("Data Rows", text)
+        self.assertTrue((self.work / "deck_gmin.sp").exists())
+
+    def test_second_abort_fails(self):
+        deck = self.work / "deck.sp"
+        deck.write_text("title always abort\n.options klu\n.end\n")
+        with self.assertRaises(mf.FitError):
+            mf.run_ngspice(deck)
