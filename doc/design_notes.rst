@@ -223,6 +223,7 @@ Further notes from building the model bench:
 - The first run of the segment_fine_unit fault stopped the model bench before the dither run. With the 6-fin fine unit the delay steps back by 0.97 ps at the boundary, and the bench refused to count the exchange jump in that step, so the dither row was not measured at all. The jump is now counted in mean fine steps of the sweep. On a copy of the tree at commit 89da61b with the fault applied and the netlists made again, the model bench at tt then measured an exchange jump of 1.15 ps, because the exchange now swaps a 4-fin bank unit for the 6-fin fine unit, and the dither row missed with 1.492 ps.
 - In the whole CI run at d5ce9fe the segment_fine_unit fault ran the model bench's dither run at ff_cold for over 10 minutes without an end, and the run was stopped 65 minutes in. The tasks that ramp the drift set each step as start + (target - start) i / n, which can miss the target by the last bit, and the dither loop waited for the drift to equal its target. With the faulty fine unit's table it never did. The last step now lands on the target itself, and the dither loop waits for the ramp task to finish instead of comparing reals. The same faulty parameter set then finished its dither run in 13 s (dither 42 ps).
 - In the first whole CI run with the fit inside the loop bench, the fit at ss_hot with wire loads doubled stopped with "edges not settled: -237.7 to 12.34". At its code ckd came 12.3 ps after the reference edge, and the last reference edge of the context run lay 11 ps before the end of the run, so its ckd edge fell outside the run and the skew was taken from the cycle before. The skew is now read only from reference edges at least half a period before the end, and a unit test places ckd 12.3 ps after the last reference edge in both signs.
+- In the whole CI run at b59965b, the first with the kick canceller's sixth fanout, the model bench's input-buffer deck at ff_cold aborted with "Timestep too small" at node ckp, and the bench and the segment_fine_unit fault, which reruns its dither row, gave no figures. The deck left CKP and CKN without their wire loads and its fanout loads without junctions. With both the same deck runs at every corner. Every fit deck that still aborts on its time step is now rerun once with gmin at 1e-15, which moved no edge by more than 0.01 ps on decks that run either way.
 
 Model and logic bench
 ---------------------
@@ -373,9 +374,11 @@ These notes come from driving the line sweep through the drawn code buffer, the 
 - A code of the analog top costs about 8 CPU seconds, and a DAC step takes over 1 ns to settle on the fine line, so codes cannot share a run and the whole f range of a setting (about 19 CPU minutes) does not fit. Two banks around the lock code cost 4.1 to 6.0 CPU minutes a corner (ff_cold, with its 0.75 ps step, is the dearest), and the bench now takes 17.3 to 22.6 CPU minutes a corner against the 18 that the CI budget gives it (``doc/runs.rst``, Line bench in context). Not mended.
 - The codebuf benches modelled the open vfine switch as a pair of 4-fin devices, half the 8 fins of each device in cestrel_dac. With the switch as drawn and the canceller's units on bank 3 and FINE, exchange_skew reads 4.36, 3.04 and 4.79 ps at tt, ss_hot and ff_cold and exchange_skew_3g0 4.31, 3.59 and 4.76 ps, against 4.47, 3.60, 4.87 and 4.41, 3.78, 4.84 ps at 1764157 (codebuf and codebuf3g0 benches at a583dff).
 - The kick canceller's units were first hung on the lines of the static sweep with their gates tied to ground, its idle state. At ss_hot the operating point of a deck with every bank unit on then needed gmin stepping that failed (``signoff sim signoff/cestrel.toml line --corner ss_hot`` at commit ee56a44), although every code was measured. The gates are now held low by an inverter, as in the cell, and the same deck converges without gmin stepping.
+- In the same run the first deck of the line bench in context at tt needed gmin stepping, which failed, before source stepping found the operating point, and the bench stopped on the word failed although every code was measured. The line and crossing decks now pass over the two gmin stepping warnings and still fail on any other failure, including failed source stepping.
 
 Mismatch bench
 --------------
 
 - The first run at tt swept 6 codes either side of the nominal lock code. seed25 put the detector flip 1.65 ps early and ckd 1.87 ps late, which moved its lock point 6 codes down onto the lowest code swept, and the bench stopped. The sweep now spans 12 codes either side, and the seeds of the recorded runs moved by at most 9.
 - At ff_cold the lines deck of seed21 aborted 18.5 ps into its transient with "Timestep too small" at ck0, after singular-matrix warnings on the drain node of a bank unit in the slave. The same deck ran with gmin at 1e-15, and on seed01, which runs either way, that gmin moved ckd and OUT90 by under 0.01 ps. A deck that aborts on its time step is now rerun once with that gmin, and the bench counts these reruns (retried_decks). A 0.5 ps step also ran, but it moved ckd by 0.75 ps against the same deck at 1 ps, and the nominal deck runs at 1 ps, so the step would have entered the seed's change.
+- In the whole CI run at b59965b the bench at tt read code 1/105, which put the lock point at 2/40 through the room step, while 2/40 put it at 1/107 and 1/107 at 2/40 again, and the bench stopped after three context runs. Near f = 107 the predicted room in the two settings differs by a code, so either setting is a lock point that the search could keep. The bench now keeps the lock point in the setting read when the choice swaps back. At ff_cold the nominal context deck aborted on its time step at ck0 and is now rerun with gmin at 1e-15 as the seed decks are.
