@@ -374,7 +374,7 @@ These notes come from driving the line sweep through the drawn code buffer, the 
 - A code of the analog top costs about 8 CPU seconds, and a DAC step takes over 1 ns to settle on the fine line, so codes cannot share a run and the whole f range of a setting (about 19 CPU minutes) does not fit. Two banks around the lock code cost 4.1 to 6.0 CPU minutes a corner (ff_cold, with its 0.75 ps step, is the dearest), and the bench now takes 17.3 to 22.6 CPU minutes a corner against the 18 that the CI budget gives it (``doc/runs.rst``, Line bench in context). Not mended.
 - The codebuf benches modelled the open vfine switch as a pair of 4-fin devices, half the 8 fins of each device in cestrel_dac. With the switch as drawn and the canceller's units on bank 3 and FINE, exchange_skew reads 4.36, 3.04 and 4.79 ps at tt, ss_hot and ff_cold and exchange_skew_3g0 4.31, 3.59 and 4.76 ps, against 4.47, 3.60, 4.87 and 4.41, 3.78, 4.84 ps at 1764157 (codebuf and codebuf3g0 benches at a583dff).
 - The kick canceller's units were first hung on the lines of the static sweep with their gates tied to ground, its idle state. At ss_hot the operating point of a deck with every bank unit on then needed gmin stepping that failed (``signoff sim signoff/cestrel.toml line --corner ss_hot`` at commit ee56a44), although every code was measured. The gates are now held low by an inverter, as in the cell, and the same deck converges without gmin stepping.
-- In the same run the first deck of the line bench in context at tt needed gmin stepping, which failed, before source stepping found the operating point, and the bench stopped on the word failed although every code was measured. The line and crossing decks now pass over the two gmin stepping warnings and still fail on any other failure, including failed source stepping.
+- In the whole CI run at b59965b the first deck of the line bench in context at tt needed gmin stepping, which failed, before source stepping found the operating point, and the bench stopped on the word failed although every code was measured. The line and crossing decks now pass over the two gmin stepping warnings and still fail on any other failure, including failed source stepping.
 
 Mismatch bench
 --------------
