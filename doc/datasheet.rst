@@ -469,6 +469,8 @@ A seed whose lock point lies above f = 107 is kept in the nominal coarse setting
 
 Each run is ``signoff sim signoff/cestrel.toml mismatch --corner C --at wire_scale=S``, figures from the schematic netlists. The run with wire loads doubled was made at commit 29708fe, which differs from 3e8c763 only in the rerun of a deck that aborts on its time step, which that run did not need. The nominal lock codes are those of the loop bench's own runs (upper dither code 106, 74, 78 and 65, ``doc/datasheet_tables.rst``) within one code. The specification's 1.5 ps is met in every run, with the widest spread at ss_hot. The lock point's share of the spread, the change of flip less excess over four, has a sigma of 0.24 to 0.47 ps, and the rest comes from the OUT90 path against the OUT0 path at a held code (slave segment, its fanout buffer and output buffer against those of OUT0). The architecture's estimate was 1.0 ps with the detector and buffers, 0.8 ps of it from the slave against a quarter of the master.
 
+The runs above predate the kick canceller and the resized detector. In the whole CI run at cdf564d the bench read 0.804, 1.005 and 0.580 ps at tt, ss_hot and ff_cold, with the worst seed28 at +2.388 ps at ss_hot, and ``make margins`` on the same commit read 0.821, 1.035 and 0.625 ps with the wire loads doubled (``doc/runs.rst``, Whole CI run and Wire load margins at cdf564d).
+
 CPU minutes are those of the whole bench, with two bench runs side by side on a shared machine. About a fifth goes to the nominal lock point (sweeps, context deck and the nominal lines deck, which converges slowly without offsets) and the rest to the seeds.
 
 Model fit
@@ -731,9 +733,11 @@ With the 6n/10p line drivers of that run, about 10 ps more divider or code buffe
 Wire load margins
 -----------------
 
-Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by doubling the 0.15 fF load on every local net (wire_scale = 2). CI runs the loop bench at both loads. ``make margins`` runs every other analog bench at wire_scale = 2 at the three corners, and ``scripts/datasheet.py`` sets the margin of every row at 1x and 2x side by side, at the corner with the least margin (``doc/datasheet_tables.rst``, Margins with wire loads doubled). The 1x figures there come from the whole CI run at 1764157, and the 2x figures of the eight block benches from ``make margins`` at commit d7f6b59 with the bench list cut to inbuf, bias, outbuf, codebuf, codebuf3g0, clkdet, pd and div8, all on the schematic netlists. The line, model, dac and mismatch benches have not been run at 2x yet, so their rows read not measured there.
+Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by doubling the 0.15 fF load on every local net (wire_scale = 2). CI runs the loop bench at both loads. ``make margins`` runs every other analog bench at wire_scale = 2 at the three corners, and ``scripts/datasheet.py`` sets the margin of every row at 1x and 2x side by side, at the corner with the least margin (``doc/datasheet_tables.rst``, Margins with wire loads doubled). The 1x figures and the loop's 2x figures come from the whole CI run at cdf564d, and the other 2x figures from ``make margins`` on the same commit, all on the schematic netlists (``doc/runs.rst``, Wire load margins at cdf564d).
 
-In that table the detector is the only block that the doubled load breaks. Its StrongARM and latch nodes were driven by 1- to 4-fin devices, so the wire load was a large share of their capacitance, and the resolve time at a 1 ps input grew by 13 to 18% to 61.89 ps at ss_hot, over the 60 ps of row pd_resolve. Since commit 7a0d2bb the regeneration devices, the tail and the clock driver are wider (``doc/design_notes.rst``, Phase detector and divider). The pd bench, which now draws the wire loads of its own nets, reads 54.50 ps at ss_hot with the wire loads doubled and 46.48 ps at 1x, and the retiming margin at 4.0 GHz is 63.48 and 76.06 ps there (pd bench at commit 7a0d2bb, schematic, ``doc/runs.rst``, Detector regeneration devices and bench wire loads). The margin table will show this after the next whole CI run and ``make margins``. Elsewhere the blocks drive mostly device capacitance. The output edge into 20 fF and the clock detector time-out grow by 1 to 2.5%, the input buffer's duty cycle moves by under 0.1 points, the bias current and the divider periods do not move, and the code buffer's exchange skew moves by -1.0 to +0.3 ps, leaving 0.21 ps of its 5 ps at tt. In the loop the quarter-phase error at ss_hot grows from 0.48 to 0.65 ps, while the loop run's CPU time stays within 0.9 minutes of its 1x figure.
+The doubled load slows every node that is driven by small devices, and most of all the delay line, whose segment nodes carry little else. The lowest-code segment delay at ss_hot grows from 50.97 to 58.77 ps, which still meets row 1 (62.5 ps) but misses the 56 ps budget that keeps a false two-period start away up to 4.4 GHz. At 58.77 ps four segments stay below a period up to 4.25 GHz, above the 4.0 GHz input range. The bank over coarse ratio falls to 1.226, 0.026 above its row, because the bank units stay the same while each coarse step grows. The crossing jump grows to 1.81 fine steps and the DAC settling error to 0.240 of a step, and the detector's 4.0 GHz retiming margin falls to 63.5 ps, each still inside its row. The quarter-phase error of the whole loop grows from 0.16 to 0.34 ps and its spread under mismatch from 1.005 to 1.035 ps, because the slave and master slow together. The fine-line ripple stays over its row at both loads (0.63 and 0.52 of a step at ff_cold).
+
+The model bench at tt with the wire loads doubled printed a dither of 31.2 ps. The bench takes the first coarse setting whose range spans a quarter period, without the search's room step, and at tt with doubled loads that is setting 0 at f = 142. Its drift run then crossed the top of f, the search restarted and relocked at 1/50, and the 31.2 ps is that relock. The loop's own search locks at 1/66 there. The dither row is therefore listed as not measured at 2x in ``signoff/pending`` until the bench takes the room step, and the lowest-code budget is listed with its figure.
 
 Plots
 -----

@@ -1815,6 +1815,89 @@ Signoff started the three line runs and five loop runs together. The loop at ff_
 
 The whole run was repeated in a fresh clone of commit 1764157, which removes the bisection aperture search that no bench called any more from ``scripts/modelfit.py`` and writes the two range-end parameter sets through the model's own parameter reader and writer, with the same files as output. It ended SIGNOFF OPEN on the same rows and exited 0 after 36.5 minutes and 215.1 CPU minutes (214.1 user, 1.0 system), with the spec check at 29.3 minutes and the faults at 6.4. Every figure of the spec check was that of the run at 25e585a to its last digit, apart from the CPU times. loop_run_cpu was 11.9 to 14.7 minutes and bench_cpu_minutes 14.9 to 19.4, the loop at ff_cold again the longest run at 19 minutes of wall time, and the loop bench took 47% of the CPU minutes. The README's results and cost tables and ``doc/datasheet_tables.rst`` are written from this second run by ``scripts/datasheet.py``.
 
+The whole run at b59965b, the first with the kick canceller, the mismatch bench, the line bench in context and the resized detector, ended SIGNOFF FAIL after 33 minutes. The line bench at tt, the model bench at ff_cold and the mismatch bench at tt and ff_cold gave no figures, and the segment_fine_unit fault could catch nothing because its row failed without it. The causes and fixes are in ``doc/design_notes.rst`` (model bench, line benches and mismatch bench notes on b59965b).
+
+The whole run was then repeated in a fresh clone of commit cdf564d with an empty HOME. ``make margins`` ran in the main tree at the same time under ``nice -n 19`` (below, Wire load margins at cdf564d), so the CI run had priority on the 8 cores but shared them whenever it left one idle. It ended SIGNOFF OPEN and exited 0 after 40.9 minutes and 267.5 CPU minutes (266.4 user, 1.1 system). The spec check took 34.1 minutes and the faults 6.2. The open rows are those of ``signoff/pending`` (random_jitter, power, the five flow rows and dac_ripple), and both faults were caught. The bench costs are in the README's cost table: loop 103.4 CPU minutes, line 66.0, mismatch 29.5, model 21.6 and dac 13.4. The longest bench run, the line at ff_cold, took 23.6 CPU minutes against its 80-minute time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop run at cdf564d
+     - Loop codes
+     - Quarter-phase error (ps)
+     - loop_run_cpu (min)
+     - bench_cpu_minutes
+   * - tt
+     - 1, 106 to 107
+     - -0.0824
+     - 13.35
+     - 19.17
+   * - ss_hot
+     - 0, 75 to 76
+     - -0.1577
+     - 12.20
+     - 16.54
+   * - ff_cold
+     - 3, 78 to 79
+     - -0.0061
+     - 15.55
+     - 20.48
+   * - tt, wire loads doubled
+     - 1, 66 to 67
+     - -0.1261
+     - 12.92
+     - 16.25
+   * - ss_hot, wire loads doubled
+     - 0, 21 to 22
+     - -0.3430
+     - 12.09
+     - 13.80
+   * - ff_cold, wire loads doubled
+     - 2, 101 to 102
+     - -0.1038
+     - 15.09
+     - 17.12
+
+The lock codes rose by one or two codes against 1764157 and the quarter-phase errors fell by 0.2 to 0.3 ps, with the canceller and the resized detector. model_error_pct and model_lock_code_diff were 0 at every corner and model_qerr_diff_ps at most 0.11 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at cdf564d
+     - tt
+     - ss_hot
+     - ff_cold
+   * - mismatch qphase_sigma_ps
+     - 0.804
+     - 1.005
+     - 0.580
+   * - mismatch mean (ps)
+     - +0.062
+     - -0.017
+     - +0.082
+   * - worst seed (ps)
+     - seed26, +1.874
+     - seed28, +2.388
+     - seed18, +1.332
+   * - mismatch lock point
+     - 1, 108
+     - 0, 77
+     - 3, 79
+   * - line lsb_max_static_ps, lsb_max_context_ps
+     - 0.1698, 0.1673
+     - 0.1713, 0.1621
+     - 0.1781, 0.1764
+   * - line context_shift_ps
+     - -0.307
+     - -0.252
+     - -0.199
+   * - dac_ripple_over_step on FINE
+     - 0.428
+     - 0.267
+     - 0.629
+
+At tt the mismatch bench's room step swapped between 1/107 and 2/40, and the bench kept the lock point at 1/108 in the setting it had read. No step fell in context at any corner.
+
 Benches on drawn drivers and loads
 ----------------------------------
 
@@ -2904,3 +2987,11 @@ The loop bench then ran at ss_hot and ff_cold (``signoff sim signoff/cestrel.tom
      - 15.26
 
 The pd bench also ran at two corner crossings (``--corner ss_hot --at temp=-40`` and ``--corner ff_cold --at temp=125 --at vdd=0.665``, commit f09280b, schematic). pd_offset_ps read 0.20 and 0.58 ps, pd_resolve_ps 41.47 and 30.89 ps, and the retiming margins 83.19 and 91.11 ps at 4.0 GHz and 124.80 and 132.79 ps at 3.0 GHz, so every row holds there too.
+
+Wire load margins at cdf564d
+----------------------------
+
+``make margins`` ran at commit cdf564d in the main tree as three runs side by side, one a corner (``make margins MARGIN_CORNERS=C MARGIN_JOBS=3``), under ``nice -n 19`` while the whole CI run of the same commit used the cores. The model and mismatch benches, which ran longest at that priority, hit their 30-minute time-outs at every corner and gave no figures. They were rerun alone once the CI run had ended, with ``signoff sim build/margins/config/cestrel.toml -j 2 model mismatch --corner C --at wire_scale=2.0 --out build/margins_rerun/C``, and their rows of ``values.csv`` were appended to those of the first run before ``python3 scripts/datasheet.py`` wrote the margin table. Every other bench gave its figures in the first run. All figures are from the schematic netlists.
+
+The doubled load breaks two rows. The lowest-code segment delay at ss_hot is 58.77 ps against the 56 ps budget of segment_delay_min_budget (row 1 at 62.5 ps is met). The model bench at tt printed dither_pp_ps = 31.233, because it placed the lock point at 0/142 without the search's room step and its drift run relocked at 1/50 after crossing the top of f. At ss_hot and ff_cold it printed 0.411 and 0.434 ps. quarter_phase_sigma read 0.821, 1.035 and 0.625 ps at tt, ss_hot and ff_cold, and every other row is met at 2x (``doc/datasheet_tables.rst``).
+
