@@ -16,6 +16,8 @@ Each segment is tuned in three steps, after the coarse tuning of an LC synthesiz
 
 Every unit kicks its drive line as node C switches. The master segments switch in pairs half a period apart, so their kicks cancel, and the kick canceller switches a copy of the slave's loaded node in antiphase to take back the slave's own kick on FINE and the bank lines.
 
+The ripple that the fine units see is read on FINE at every node-C crossing of the five segments (dac bench, schematic). Before the canceller it spread over 1.07 of the smallest DAC step at tt (26.9 mV against 25.1 mV, commit 2bca4d4), and with it 0.44 (a583dff). In the whole CI run at cdf564d it reads 0.43, 0.27 and 0.63 of a step at tt, ss_hot and ff_cold, still over the quarter step of row dac_ripple, which stays open after the three attempts of ``doc/design_notes.rst``. The slave switches about 7 ps ahead of segment 1, inside the dip that each pair of master segments leaves on FINE, so its cancelled kick still shows. The ripple offsets the slave by up to 0.65 of a fine step, about 0.12 ps (estimate), which the whole-loop figure of row 2 already contains.
+
 The loop tracks with one fine code a coarse setting, f = 16 b + d, where b counts the bank units on and d is the DAC code. A bank boundary is crossed in five steps, one CKDIV cycle each, so no edge moves by more than one fine step. The code buffer retimes the bank lines and the two rail states of the fine line on its own CKDIV branch, so a bank unit and the fine line exchange on one edge whatever the skew of the routed logic. The DAC code is Gray coded, so every fine move changes one select bit.
 
 Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction once LOCK has risen, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
