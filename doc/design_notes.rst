@@ -224,6 +224,7 @@ Further notes from building the model bench:
 - In the whole CI run at d5ce9fe the segment_fine_unit fault ran the model bench's dither run at ff_cold for over 10 minutes without an end, and the run was stopped 65 minutes in. The tasks that ramp the drift set each step as start + (target - start) i / n, which can miss the target by the last bit, and the dither loop waited for the drift to equal its target. With the faulty fine unit's table it never did. The last step now lands on the target itself, and the dither loop waits for the ramp task to finish instead of comparing reals. The same faulty parameter set then finished its dither run in 13 s (dither 42 ps).
 - In the first whole CI run with the fit inside the loop bench, the fit at ss_hot with wire loads doubled stopped with "edges not settled: -237.7 to 12.34". At its code ckd came 12.3 ps after the reference edge, and the last reference edge of the context run lay 11 ps before the end of the run, so its ckd edge fell outside the run and the skew was taken from the cycle before. The skew is now read only from reference edges at least half a period before the end, and a unit test places ckd 12.3 ps after the last reference edge in both signs.
 - In the whole CI run at b59965b, the first with the kick canceller's sixth fanout, the model bench's input-buffer deck at ff_cold aborted with "Timestep too small" at node ckp, and the bench and the segment_fine_unit fault, which reruns its dither row, gave no figures. The deck left CKP and CKN without their wire loads and its fanout loads without junctions. With both the same deck runs at every corner. Every fit deck that still aborts on its time step is now rerun once with gmin at 1e-15, which moved no edge by more than 0.01 ps on decks that run either way.
+- In ``make margins`` at cdf564d the model bench at tt with the wire loads doubled printed dither_pp_ps = 31.233. The bench measures in the first coarse setting whose range spans a quarter period, without the search's room step, and there that is setting 0 at f = 142. Its drift run crossed the top of f, the search restarted and relocked at 1/50, and the relock was counted as dither. The loop's own search, which takes the room step, locks at 1/66. Not mended yet: the bench must choose its setting with the room step, as the loop and mismatch benches do, and the miss stands in ``signoff/pending`` (wire2x_dither).
 
 Model and logic bench
 ---------------------
