@@ -15,7 +15,7 @@ import modelfit  # noqa: E402
 FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
 FINE_MAX = 143
-ROOM_FINE = 107     # a lock point above this f tries the setting above
+ROOM_FINE = modelfit.ROOM_FINE
 # The trusted start is one code below the searched lock point. There it asks for more delay, as the search's
 # lowest code before the load does, so the first move does not depend on how fast the line settles after the
 # load. The moves alone then cannot show a loop latency one cycle off, so the response also carries the
@@ -108,8 +108,8 @@ def search_deck(coarse, fine, standins, power_up=False):
         "vss VSS 0 0",
         f"vclk clk_src 0 pulse(0 {{vdd}} 50p 4p 4p {PERIOD / 2 - 4e-12:.4g} {PERIOD:.4g})",
         "rclk clk_src ck0 50",
-        "Ndiv_n div_in ck_div VSS VSS nmos_lvt l=20n nfin=4",
-        "Ndiv_p div_in ck_div VDD VDD pmos_lvt l=20n nfin=4",
+        f"Ndiv_n div_in ck_div VSS VSS nmos_lvt l=20n nfin=4 {modelfit.LOAD_JUNCTIONS}",
+        f"Ndiv_p div_in ck_div VDD VDD pmos_lvt l=20n nfin=4 {modelfit.LOAD_JUNCTIONS}",
         "Cout0 OUT0 0 20f",
         "Cout90 OUT90 0 20f",
 
@@ -309,8 +309,7 @@ def find_lock_point(read, predict=None, seen=None):
     return coarse, fine, seen, predicted
 
 
-def room(fine):
-    return min(fine, FINE_MAX - fine)
+room = modelfit.room
 
 
 def lowest_less(at, seen, predicted, coarse, reference, predict=None):

@@ -20,6 +20,26 @@ LINE = re.compile(r"^model_bench: (.*)$", re.M)
 
 
 # TRANSISTOR MEASUREMENTS
+def lock_setting(ends, quarter):
+    """Lowest coarse setting whose ends span a quarter period, or the one above it where the
+    loop's search takes its room step (f above ROOM_FINE and more room in the setting above)."""
+    def fine_at(coarse):
+        low, high = ends[(coarse, 0)], ends[(coarse, mf.FINE_MAX)]
+        if not low < quarter <= high:
+            return None
+        return mf.FINE_MAX * (quarter - low) / (high - low)
+
+    for coarse in range(mf.TAPS):
+        fine = fine_at(coarse)
+        if fine is None:
+            continue
+        above = fine_at(coarse + 1) if fine > mf.ROOM_FINE and coarse + 1 < mf.TAPS else None
+        if above is not None and mf.room(above) > mf.room(fine):
+            return coarse + 1
+        return coarse
+    raise mf.FitError("no coarse setting spans a quarter period")
+
+
 def measure(work, vdd, corner):
     started = time.time()
 
@@ -27,10 +47,7 @@ def measure(work, vdd, corner):
     ends = [(c, f) for c in range(mf.TAPS) for f in (0, mf.FINE_MAX)]
     sweep = mf.run_sweep(work, ends, vdd, "ends")
     quarter = PERIOD_4G0 / 4
-    settings = [c for c in range(mf.TAPS) if sweep[(c, 0)] < quarter <= sweep[(c, mf.FINE_MAX)]]
-    if not settings:
-        raise mf.FitError("no coarse setting spans a quarter period")
-    setting = settings[0]
+    setting = lock_setting(sweep, quarter)
     sweep.update(mf.run_sweep(work, [code for code in mf.grid_codes(setting) if code not in sweep], vdd, "grid"))
     taps, fine = mf.segment_curve(sweep, setting)
 

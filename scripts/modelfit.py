@@ -14,6 +14,7 @@ LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp"]
 
 TAPS = 8
 FINE_MAX = 143
+ROOM_FINE = 107     # a lock point above this f tries the setting above, as the search does
 DAC_CODES = 16
 STEP = "1p"                 # the whole loop's own maximum step
 SETTLE_CYCLES = 4           # context runs read the cycles after this many periods
@@ -244,8 +245,8 @@ def context_deck(coarse, fine, period_ps, skew_ps, cycles):
     lines += [f"Xdummy_ref{k} ck0_ref dummy_ref{k} VDD VSS cestrel_fanout" for k in range(5)]
     lines += ["Cwire_ck0_ref ck0_ref VSS {0.15f*wire_scale*cap_scale}"]
     lines += ["* CK_DIV LOAD AND CKDIV",
-              "Ndivp div_in ck_div VDD VDD pmos_lvt l=20n nfin=4",
-              "Ndivn div_in ck_div VSS VSS nmos_lvt l=20n nfin=4",
+              f"Ndivp div_in ck_div VDD VDD pmos_lvt l=20n nfin=4 {LOAD_JUNCTIONS}",
+              f"Ndivn div_in ck_div VSS VSS nmos_lvt l=20n nfin=4 {LOAD_JUNCTIONS}",
               "vckdiv CKDIV 0 pulse(0 {vdd} 50p 30p 30p 100p 1n)",
               "Cout0 OUT0 0 20f",
               "Cout90 OUT90 0 20f"]
@@ -666,8 +667,8 @@ def clkdet_deck():
         "vck src 0 pulse(0 {vdd} 0 30p 30p 0.97n 2n 6)",
         "rck src ckdiv 200",
         "xdut ckdiv clkok vdd 0 cestrel_clkdet",
-        "Nloadp load clkok vdd vdd pmos_lvt l=20n nfin=2",
-        "Nloadn load clkok 0 0 nmos_lvt l=20n nfin=2",
+        "Nloadp load clkok vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}",
+        "Nloadn load clkok 0 0 nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}",
         ".options method=trap klu",
         ".control",
         "tran 5p 70n 0 5p",
@@ -830,19 +831,34 @@ def predict_lock(taps, fine, pd_offset_ps, period_ps):
 
     Settings are scanned from the lowest as the start-up does. Near the lock point
     the master delay rises with f, so the first f that reads 'less' is the upper
-    dither code.
+    dither code. A point above ROOM_FINE moves to the setting above where that
+    leaves more room, as the search does.
     """
     target = (period_ps + pd_offset_ps) / 4
-    for coarse in range(TAPS):
+
+    def upper_in(coarse):
         delays = [taps[coarse] + step for step in fine]
         if delays[-1] < target:
-            continue
+            return None
         if delays[0] >= target:
             raise FitError(f"coarse setting {coarse} starts above the lock point")
-        upper = next(f for f, delay in enumerate(delays) if delay >= target)
-        error = (delays[upper] + delays[upper - 1]) / 2 - period_ps / 4
+        return next(f for f, delay in enumerate(delays) if delay >= target)
+
+    for coarse in range(TAPS):
+        upper = upper_in(coarse)
+        if upper is None:
+            continue
+        if upper > ROOM_FINE and coarse + 1 < TAPS and taps[coarse + 1] + fine[0] < target:
+            above = upper_in(coarse + 1)
+            if room(above) > room(upper):
+                coarse, upper = coarse + 1, above
+        error = taps[coarse] + (fine[upper] + fine[upper - 1]) / 2 - period_ps / 4
         return coarse, upper, error
     raise FitError("no coarse setting reaches the lock point")
+
+
+def room(fine_code):
+    return min(fine_code, FINE_MAX - fine_code)
 
 
 # BENCH COST

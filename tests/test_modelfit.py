@@ -167,6 +167,21 @@ class Line(unittest.TestCase):
         self.assertAlmostEqual(error, 50.0 + 0.16 * 74.5 - 62.5, places=6)
         self.assertNotEqual(mf.predict_lock(taps, fine, 2.0, 250.0)[1], upper)
 
+    def test_lock_prediction_room_step(self):
+        # four segments reach 248 ps at 62.0 ps: coarse 0 gives 40.6 + 0.15 f, so f = 143 with no room,
+        # and coarse 1 gives 52.0 + 0.15 f, so f = 67, which the search takes
+        taps = [40.6, 52.0, 64.0, 76.0, 88.0, 100.0, 112.0, 124.0]
+        fine = [0.15 * f for f in range(mf.FINE_MAX + 1)]
+        coarse, upper, error = mf.predict_lock(taps, fine, -2.0, 250.0)
+        self.assertEqual((coarse, upper), (1, 67))
+        self.assertAlmostEqual(error, 52.0 + 0.15 * 66.5 - 62.5, places=6)
+        # at f = 107 the point stays in its setting
+        taps[0] = 62.0 - 0.15 * 106.5
+        self.assertEqual(mf.predict_lock(taps, fine, -2.0, 250.0)[:2], (0, 107))
+        # above 107 with less room in the setting above it stays too
+        taps[0], taps[1] = 62.0 - 0.15 * 110.5, 62.0 - 0.15 * 140.5
+        self.assertEqual(mf.predict_lock(taps, fine, -2.0, 250.0)[:2], (0, 111))
+
     def test_taps_must_rise(self):
         sweep = {(c, f): 100.0 - c + 0.1 * f for c in range(mf.TAPS) for f in range(mf.FINE_MAX + 1)}
         with self.assertRaises(mf.FitError):
