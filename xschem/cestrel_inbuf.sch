@@ -41,17 +41,17 @@ T {lvt 96 fins: about 2.5 uA a fin for gm/Id near 18,
 lvt rather than slvt to keep headroom at 0.60 V
 common mode and ss_hot} -340 -260 0 0 0.2 0.2 {}
 T {56 fins: 14 times the bias diode, 450 to 500 uA} 140 -50 0 0 0.2 0.2 {}
-C {capa.sym} 360 -240 0 0 {name=C1 value="\{10f*cap_scale\}"}
+C {capa.sym} 360 -240 0 0 {name=C1 value="\{40f*cap_scale\}"}
 C {lab_pin.sym} 360 -270 0 1 {name=l13 lab=OUTP}
-C {res.sym} 520 -240 0 0 {name=R3 value="\{100k*res_scale\}"}
+C {res.sym} 520 -240 0 0 {name=R3 value="\{25k*res_scale\}"}
 C {lab_pin.sym} 520 -270 0 1 {name=l14 lab=TRIP}
 N 360 -210 520 -210 {lab=ACIN}
 N 520 -210 520 40 {lab=ACIN}
 N 520 40 580 40 {lab=ACIN}
 C {lab_wire.sym} 440 -210 0 1 {name=l15 lab=ACIN}
-T {10 fF: about 15 times the INV1 input,
-93% of the swing reaches ACIN} 260 -120 0 0 0.2 0.2 {}
-T {100k: 1 ns with C1} 540 -190 0 0 0.2 0.2 {}
+T {40 fF: kT/C on ACIN about 0.3 mV rms at 125 C,
+half that of 10 fF, and 98% of the swing reaches ACIN} 260 -120 0 0 0.2 0.2 {}
+T {25k: 1 ns with C1} 540 -190 0 0 0.2 0.2 {}
 C {pfet.sym} 720 -290 0 0 {name=N4 model=pmos_lvt l=20n nfin=4}
 C {nfet.sym} 720 -190 0 0 {name=N5 model=nmos_lvt l=20n nfin=4}
 N 700 -290 700 -190 {lab=TRIP}
