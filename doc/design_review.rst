@@ -229,8 +229,8 @@ The landing of the search, the model and the corners was reviewed from its resul
    * - U9
      - The input buffer's 10 fF coupling node carries about 0.13 ps rms of kT/C noise at ss_hot, 88% of the buffer's sub-budget, which confirms T9.
      - moderate
-     - 40 fF with 25 kohm, the heavier load's edge checked.
-     - not built yet (``jitter_bench``)
+     - C1 is 40 fF and R3 25 kohm at f8f9d7d. R3's share of the noise on ACIN fell from 0.614 to 0.314 mV rms at ss_hot (0.118 to 0.059 ps), and the OUTP edge moved by under 0.1 ps (``doc/design_notes.rst``, Input buffer and bias). The same noise runs put about 1.5 mV on ACIN from the bias block through the tail current, which is not mended.
+     - ``.noise`` copies of the inbuf deck outside CI (``doc/runs.rst``, Input buffer coupling capacitor); the jitter bench is not built yet (``jitter_bench``)
    * - U10
      - The bias tail current reaches 300 and 635 uA at the corner crossings against 336 to 560 uA, because the beta multiplier goes as 1/(mobility R^2).
      - moderate

@@ -2995,3 +2995,173 @@ Wire load margins at cdf564d
 
 The doubled load breaks two rows. The lowest-code segment delay at ss_hot is 58.77 ps against the 56 ps budget of segment_delay_min_budget (row 1 at 62.5 ps is met). The model bench at tt printed dither_pp_ps = 31.233, because it placed the lock point at 0/142 without the search's room step and its drift run relocked at 1/50 after crossing the top of f. At ss_hot and ff_cold it printed 0.411 and 0.434 ps. quarter_phase_sigma read 0.821, 1.035 and 0.625 ps at tt, ss_hot and ff_cold, and every other row is met at 2x (``doc/datasheet_tables.rst``).
 
+
+Input buffer coupling capacitor
+-------------------------------
+
+The input buffer's coupling capacitor C1 went from 10 to 40 fF and its bias resistor R3 from 100 to 25 kohm at commit f8f9d7d. The inbuf bench ran at both commits, at the three sign-off corners with ``signoff sim signoff/cestrel.toml inbuf --corner C`` and at the four crossings of ``make crossings``, the first two with ``--at temp=-40`` and ``--at temp=125 --at vdd=0.665`` and the passive cases through ``python3 scripts/deck_corner.py``. The c4f8b9c runs came from an export of that commit. All figures are from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - ck0_duty_cm045 (%)
+     - ck0_duty_cm060 (%)
+     - ck0_edge (ratio)
+     - inbuf_power (mW)
+   * - tt
+     - c4f8b9c
+     - 50.76
+     - 49.81
+     - 1.114
+     - 0.395
+   * - tt
+     - f8f9d7d
+     - 50.76
+     - 49.86
+     - 1.115
+     - 0.395
+   * - ss_hot
+     - c4f8b9c
+     - 50.54
+     - 49.71
+     - 1.118
+     - 0.370
+   * - ss_hot
+     - f8f9d7d
+     - 50.55
+     - 49.78
+     - 1.119
+     - 0.370
+   * - ff_cold
+     - c4f8b9c
+     - 50.69
+     - 50.23
+     - 1.120
+     - 0.428
+   * - ff_cold
+     - f8f9d7d
+     - 50.68
+     - 50.25
+     - 1.119
+     - 0.428
+   * - ss, -40 C
+     - c4f8b9c
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+   * - ss, -40 C
+     - f8f9d7d
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+   * - ff, 125 C, 0.665 V
+     - c4f8b9c
+     - 50.17
+     - 49.20
+     - 1.120
+     - 0.524
+   * - ff, 125 C, 0.665 V
+     - f8f9d7d
+     - 50.23
+     - 49.31
+     - 1.122
+     - 0.524
+   * - ss_hot, passives at 0.85
+     - c4f8b9c
+     - 50.96
+     - 49.96
+     - 1.117
+     - 0.449
+   * - ss_hot, passives at 0.85
+     - f8f9d7d
+     - 50.96
+     - 50.02
+     - 1.117
+     - 0.449
+   * - ff_cold, passives at 1.15
+     - c4f8b9c
+     - 50.63
+     - 50.36
+     - 1.116
+     - 0.307
+   * - ff_cold, passives at 1.15
+     - f8f9d7d
+     - 50.62
+     - 50.37
+     - 1.115
+     - 0.307
+
+At ss and -40 C the deck finds no operating point at 0.60 V common mode at either commit, so no row is printed. A copy of the deck with ``.nodeset v(xinbuf.mid3)=0 v(ck0)={vdd}`` reached it by source stepping and read 50.97 and 50.37% duty and an edge ratio of 1.131 at c4f8b9c, and 50.94 and 50.38% and 1.131 at f8f9d7d. Each deck run took 12 to 19 s of CPU at both commits.
+
+OUTP and OUTN edges
+~~~~~~~~~~~~~~~~~~~
+
+A copy of the bench deck at ss_hot with measures added on the CML outputs read the edges below, 10 to 90% of each node's own swing, at 0.60 V common mode. The slopes are taken where OUTP crosses OUTN, and on ACIN where it crosses TRIP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - OUTP rise (ps)
+     - OUTP fall (ps)
+     - OUTN rise (ps)
+     - OUTN fall (ps)
+     - OUTP slope (mV/ps)
+     - ACIN slope (mV/ps)
+     - ACIN over OUTP swing
+   * - c4f8b9c
+     - 57.16
+     - 68.38
+     - 56.01
+     - 68.39
+     - 5.47
+     - 5.21
+     - 0.938
+   * - f8f9d7d
+     - 57.22
+     - 68.44
+     - 56.04
+     - 68.19
+     - 5.39
+     - 5.35
+     - 0.984
+
+Noise on ACIN
+~~~~~~~~~~~~~
+
+Each copy of the ss_hot deck ran ``.noise`` on ACIN from vckp at the operating point with both inputs at 0.60 V, 100 points a decade from 1 MHz to 2 GHz, and the density was integrated in frequency. A source's share is the root of the difference of squares between the whole deck and a copy without that source: R3 with ``noisy=0``, the replica inverter replaced by a source at its own TRIP voltage, and the bias block replaced by a source at its NBIAS voltage (0.4124 V). The replica's share also holds the change of R3's load when the replica goes. These runs are outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Whole (mV rms)
+     - R3 (mV rms)
+     - Replica inverter (mV rms)
+     - Bias block (mV rms)
+   * - c4f8b9c
+     - 1.588
+     - 0.614
+     - 0.048
+     - 1.440
+   * - f8f9d7d
+     - 1.604
+     - 0.314
+     - 0.167
+     - 1.547
+
+At the ACIN slopes above, R3 gives 0.118 ps rms at c4f8b9c and 0.059 ps at f8f9d7d, and the bias block 0.28 and 0.29 ps.
+
+Model bench
+~~~~~~~~~~~
+
+``signoff sim signoff/cestrel.toml model --corner ss_hot`` printed dither_pp_ps 0.529, lock_ns_3g0 773.013, lock_ns_4g0 488.42 and relock_failures 0 at both c4f8b9c and f8f9d7d, the figures of the whole CI run at cdf564d. The fitted input buffer delay inbuf_ps went from 35.239 to 35.260 ps and its duty from 0.50581 to 0.50595, and the drift covered from 6.146 to 6.176%. Every other figure but the CPU times printed the same. The bench took 5.12 and 5.44 CPU minutes (schematic and model).
+
+Output buffer fault
+~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/outbuf_small_load.patch`` was applied with ``patch -p1`` to an export of commit f8f9d7d, the netlists were built with ``make netlists``, and the outbuf bench ran at the three corners. out_edge read 82.02 ps at tt and 59.70 ps at ff_cold, and at ss_hot the third rising edge, the one the bench reads, stopped short of 80% of the supply, so the row was not measured. The unpatched tree read 13.13, 19.68 and 9.31 ps at tt, ss_hot and ff_cold. The patch also applies to c4f8b9c, which has the same output buffer. Each outbuf run took under 1 s of CPU.
