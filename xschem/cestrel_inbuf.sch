@@ -49,7 +49,7 @@ N 360 -210 520 -210 {lab=ACIN}
 N 520 -210 520 40 {lab=ACIN}
 N 520 40 580 40 {lab=ACIN}
 C {lab_wire.sym} 440 -210 0 1 {name=l15 lab=ACIN}
-T {40 fF: kT/C on ACIN about 0.3 mV rms at 125 C,
+T {40 fF: kT/C on ACIN 0.37 mV rms at 125 C,
 half that of 10 fF, and 98% of the swing reaches ACIN} 260 -120 0 0 0.2 0.2 {}
 T {25k: 1 ns with C1} 540 -190 0 0 0.2 0.2 {}
 C {pfet.sym} 720 -290 0 0 {name=N4 model=pmos_lvt l=20n nfin=4}
