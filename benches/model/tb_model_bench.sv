@@ -34,6 +34,7 @@ module tb_model_bench;
   int point_coarse, point_fine;
 
   task automatic find_point(input real period);
+    int above;
     point_coarse = -1;
     for (int c = 0; c < 8 && point_coarse < 0; c++)
       if (model.lock_period_ps(c, 143) >= period && model.lock_period_ps(c, 0) < period)
@@ -43,7 +44,21 @@ module tb_model_bench;
             point_fine   = f;
           end
     if (point_coarse < 0) $fatal(1, "tb_model_bench: no lock point at %0.2f ps", period);
+
+    // room step, as the search takes it
+    above = -1;
+    if (point_fine > ROOM_FINE && point_coarse < 7 && model.lock_period_ps(point_coarse + 1, 0) < period)
+      for (int f = 1; f < 144 && above < 0; f++)
+        if (model.lock_period_ps(point_coarse + 1, f) >= period) above = f;
+    if (above > 0 && room(above) > room(point_fine)) begin
+      point_coarse = point_coarse + 1;
+      point_fine   = above;
+    end
   endtask
+
+  function automatic int room(input int code);
+    return code < 143 - code ? code : 143 - code;
+  endfunction
 
   task automatic start_locked(input real period);
     find_point(period);
