@@ -3171,4 +3171,4 @@ Stand-in loads and the room step
 
 The decks that stand a few devices in for a block outside them (the divider's input on ``ck_div`` in the loop, model and mismatch decks, the logic and register loads on CKDIV in the exchange deck, the load on CLKOK in the clock detector deck) now carry the junction areas that the netlisted cells carry, and the mismatch bench's detector deck loads its reference clock with five dummy fanouts beside the reference branch, as ck0 carries six branches since the kick canceller. ``signoff sim signoff/cestrel.toml mismatch --corner ss_hot`` on the tree of 595d4c9 printed quarter_phase_sigma 0.998 ps (1.005 at cdf564d), worst seed28 at +2.388 ps and the nominal error -0.156 ps, with lock code 0/76, in 6.7 CPU minutes (schematic).
 
-The model bench fitted the lowest coarse setting whose ends span a quarter period, and its lock prediction and the dither run's start took the lowest setting that reaches the lock point. The search takes the setting above when the point lies above f = 107 and the setting above leaves more room (the room step), so with wire loads doubled at tt the bench fitted setting 0, placed the point at 0/142, and its drift crossed the top of f (dither_pp_ps 31.2, make margins at cdf564d). The fit, the prediction and the dither run's start now take the room step as well. ``signoff sim signoff/cestrel.toml model --corner tt --at wire_scale=2.0`` on the tree of 595d4c9 with the test bench's room step (model) fitted setting 1, predicted 1/67 with a quarter-phase error of -0.174 ps, and printed dither_pp_ps 0.474 ps crossing the boundary at f = 64, lock_time_3g0 832.6 ns, lock_time_4g0 616.9 ns and no relock failure, in 5.2 CPU minutes. None of the lock points of the three corners at wire_scale = 1 lies above f = 107, so their fits are unchanged.
+The model bench fitted the lowest coarse setting whose ends span a quarter period, and its lock prediction and the dither run's start took the lowest setting that reaches the lock point. The search takes the setting above when the point lies above f = 107 and the setting above leaves more room (the room step), so with wire loads doubled at tt the bench fitted setting 0, placed the point at 0/142, and its drift crossed the top of f (dither_pp_ps 31.2, make margins at cdf564d). The fit, the prediction and the dither run's start now take the room step as well. ``signoff sim signoff/cestrel.toml model --corner tt --at wire_scale=2.0`` on the tree of 595d4c9 with the test bench's room step (model) fitted setting 1, predicted 1/67 with a quarter-phase error of -0.174 ps, and printed dither_pp_ps 0.474 ps crossing the boundary at f = 64, lock_time_3g0 832.6 ns, lock_time_4g0 616.9 ns and no relock failure, in 5.2 CPU minutes. None of the loop's lock points at the three corners at wire_scale = 1 lies above f = 107 (LOCK_CODES in ``benches/line.py``), so the fits there should not change; the whole CI run below shows them.
