@@ -4,40 +4,75 @@ K {}
 V {}
 S {}
 E {}
-T {CML tail bias, self-biased beta multiplier} -200 -280 0 0 0.3 0.3 {}
-C {opin.sym} -200 -200 0 0 {name=p1 lab=NBIAS}
-C {iopin.sym} -200 -160 0 1 {name=p2 lab=VDD}
-C {iopin.sym} -200 -120 0 1 {name=p3 lab=VSS}
-C {pfet.sym} 0 -100 0 0 {name=N1 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=PGATE}
-C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=VDD}
-C {pfet.sym} 300 -100 0 1 {name=N2 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 320 -100 0 1 {name=l4 lab=PGATE}
-C {lab_pin.sym} 280 -130 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 280 -100 0 0 {name=l6 lab=VDD}
-T {8 fins: near 0.36 V source-gate, so N4
-stays saturated at ss_hot} 340 -170 0 0 0.2 0.2 {}
-C {nfet.sym} 0 60 0 0 {name=N3 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} -20 60 0 0 {name=l7 lab=NBIAS}
-C {lab_pin.sym} 20 90 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 20 60 0 1 {name=l9 lab=VSS}
-C {nfet.sym} 300 60 0 1 {name=N4 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 320 60 0 1 {name=l10 lab=NBIAS}
-C {lab_pin.sym} 280 60 0 0 {name=l11 lab=VSS}
-N 20 -70 20 30 {lab=NBIAS}
-N 280 -70 280 30 {lab=PGATE}
-C {lab_wire.sym} 20 -20 0 0 {name=l12 lab=NBIAS}
-C {lab_wire.sym} 280 -20 0 1 {name=l13 lab=PGATE}
-N 280 90 280 130 {lab=DEGEN}
-C {lab_wire.sym} 280 110 0 1 {name=l14 lab=DEGEN}
-C {res.sym} 280 160 0 0 {name=R1 value="\{2.5k*res_scale\}"}
-C {lab_pin.sym} 280 190 0 1 {name=l15 lab=VSS}
-C {res.sym} -140 -20 0 0 {name=R2 value="\{500k*res_scale\}"}
-C {lab_pin.sym} -140 -50 0 1 {name=l16 lab=VDD}
-C {lab_pin.sym} -140 10 0 1 {name=l17 lab=NBIAS}
-T {4 and 16 fins: the gate-voltage difference of the 1:4 pair
-across R1 sets the current, the tail mirrors N3} 400 20 0 0 0.2 0.2 {}
-T {2.5k: about 37 uA a branch} 420 160 0 0 0.2 0.2 {}
-T {500k: start-up leak of 0.6 uA,
-under 2% of the branch current} -400 40 0 0 0.2 0.2 {}
+T {CML tail bias, replica half-circuit servoed to a fraction of VDD} -640 -400 0 0 0.3 0.3 {}
+C {opin.sym} -640 -320 0 0 {name=p1 lab=NBIAS}
+C {iopin.sym} -640 -280 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -640 -240 0 1 {name=p3 lab=VSS}
+T {DIVIDER} -460 -300 0 0 0.25 0.25 {}
+C {res.sym} -400 -200 0 0 {name=R1 value="\{44k*res_scale\}"}
+C {lab_pin.sym} -400 -230 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -400 -170 0 1 {name=l2 lab=REF}
+C {res.sym} -400 -100 0 0 {name=R2 value="\{20k*res_scale\}"}
+C {lab_pin.sym} -400 -130 0 1 {name=l3 lab=REF}
+C {lab_pin.sym} -400 -70 0 1 {name=l4 lab=CMREP}
+C {res.sym} -400 0 0 0 {name=R3 value="\{116k*res_scale\}"}
+C {lab_pin.sym} -400 -30 0 1 {name=l5 lab=CMREP}
+C {lab_pin.sym} -400 30 0 1 {name=l6 lab=VSS}
+T {44k/20k/116k: REF at 0.756 VDD, so the replica
+drops 0.244 VDD, and CMREP at 0.644 VDD, the
+0.45 V input common mode at 0.7 V; 3.9 uA} -620 60 0 0 0.2 0.2 {}
+T {REPLICA} -210 -300 0 0 0.25 0.25 {}
+C {res.sym} -150 -200 0 0 {name=R4 value="\{5.6k*res_scale\}"}
+C {lab_pin.sym} -150 -230 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} -150 -170 0 1 {name=l8 lab=RLOAD}
+T {5.6k: 14 x 400 ohm, one 800 ohm load
+at balance seen through the 1:14 tail} -120 -250 0 0 0.2 0.2 {}
+C {nfet.sym} -170 -100 0 0 {name=N1 model=nmos_lvt l=20n nfin=14}
+C {lab_pin.sym} -150 -130 0 1 {name=l9 lab=RLOAD}
+C {lab_pin.sym} -190 -100 0 0 {name=l10 lab=CMREP}
+C {lab_pin.sym} -150 -70 0 1 {name=l11 lab=RTAIL}
+C {lab_pin.sym} -150 -100 0 1 {name=l12 lab=VSS}
+T {14 fins: current density of one half
+of the 96-fin pair at balance} -120 -130 0 0 0.2 0.2 {}
+C {nfet.sym} -170 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} -150 -30 0 1 {name=l13 lab=RTAIL}
+C {lab_pin.sym} -190 0 0 0 {name=l14 lab=NBIAS}
+C {lab_pin.sym} -150 30 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} -150 0 0 1 {name=l16 lab=VSS}
+T {4 fins: 1/14 of the 56-fin tail, with
+its drain near the tail node's voltage} -120 -10 0 0 0.2 0.2 {}
+T {SERVO AMPLIFIER} 60 -300 0 0 0.25 0.25 {}
+C {pfet.sym} 80 -200 0 0 {name=N5 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 100 -170 0 1 {name=l17 lab=MIRROR}
+C {lab_pin.sym} 60 -200 0 0 {name=l18 lab=MIRROR}
+C {lab_pin.sym} 100 -230 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 100 -200 0 1 {name=l20 lab=VDD}
+C {pfet.sym} 280 -200 0 0 {name=N6 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 300 -170 0 1 {name=l21 lab=NBIAS}
+C {lab_pin.sym} 260 -200 0 0 {name=l22 lab=MIRROR}
+C {lab_pin.sym} 300 -230 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 300 -200 0 1 {name=l24 lab=VDD}
+C {nfet.sym} 80 -100 0 0 {name=N3 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 100 -130 0 1 {name=l25 lab=MIRROR}
+C {lab_pin.sym} 60 -100 0 0 {name=l26 lab=RLOAD}
+C {lab_pin.sym} 100 -70 0 1 {name=l27 lab=OTAIL}
+C {lab_pin.sym} 100 -100 0 1 {name=l28 lab=VSS}
+C {nfet.sym} 280 -100 0 0 {name=N4 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 300 -130 0 1 {name=l29 lab=NBIAS}
+C {lab_pin.sym} 260 -100 0 0 {name=l30 lab=REF}
+C {lab_pin.sym} 300 -70 0 1 {name=l31 lab=OTAIL}
+C {lab_pin.sym} 300 -100 0 1 {name=l32 lab=VSS}
+T {4 fins each: NMOS pair for the 0.5 V input
+level, about 6 uA a side} 340 -230 0 0 0.2 0.2 {}
+C {res.sym} 200 0 0 0 {name=R5 value="\{20k*res_scale\}"}
+C {lab_pin.sym} 200 -30 0 1 {name=l33 lab=OTAIL}
+C {lab_pin.sym} 200 30 0 1 {name=l34 lab=VSS}
+T {20k: a resistor tail leaves no zero-current
+state. With NBIAS low, R4 holds RLOAD at VDD
+and the amplifier drives NBIAS up.} 230 20 0 0 0.2 0.2 {}
+C {capa.sym} 450 -100 0 0 {name=C1 value="\{200f*cap_scale\}"}
+C {lab_pin.sym} 450 -130 0 1 {name=l35 lab=NBIAS}
+C {lab_pin.sym} 450 -70 0 1 {name=l36 lab=VSS}
+T {200 fF: dominant pole at NBIAS, phase margin
+over 90 degrees, and a low impedance against
+the tail node's ripple at twice the clock} 480 -120 0 0 0.2 0.2 {}
