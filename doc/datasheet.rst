@@ -347,7 +347,7 @@ Blocks
      - CML pair with resistive loads, AC coupled onto an inverter biased by a replica of itself, tapered to ck0
    * - Bias
      - cestrel_bias
-     - beta multiplier mirrored into the CML tail
+     - replica of one side of the CML stage at 1/14 of its current, held at a fixed fraction of VDD by a servo amplifier that drives the tail's gate
    * - Fanout buffer
      - cestrel_fanout
      - copy of the segment output stage, six instances

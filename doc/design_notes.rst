@@ -124,7 +124,85 @@ Input buffer and bias
 - At ss_hot with no clock, every stage sat at its threshold and ck0 rested at mid-rail. The second and third inverters have raised thresholds (7/6 and 14/12 fins), so ck0 rests at a rail.
 - A bias current set by a resistor from VDD spread by +30% and -21% over corners. A beta multiplier holds it to -2% and +2% (bias bench).
 - An slvt input pair at ss_hot and 0.60 V common mode went into triode, with a gain of 0.8. A 96-fin lvt pair with 800 ohm loads gives a gain of 1.96 there (inbuf bench).
-- The beta multiplier holds the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. At ss and -40 C it gives 300.5 uA, at ff, 125 C and 0.665 V 635.2 uA, and at ff_cold with the passives at 1.15 308.0 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench). Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. The input buffer still meets its duty-cycle and edge rows at all three. Not mended yet. A current set by a fraction of VDD across the resistor, held by a servo amplifier, would spread by about +24% and -17% over the resistor and supply ranges alone.
+- The beta multiplier held the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. At ss and -40 C it gave 300.5 uA, at ff, 125 C and 0.665 V 635.2 uA, and at ff_cold with the passives at 1.15 308.0 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench at 952d211 and again at c4f8b9c, schematic).
+- Fix: the tail is biased from a replica of one side of the CML stage, held at a fixed fraction of VDD by a servo amplifier. The tail current is 365.0 to 521.3 uA over the three sign-off corners and the four crossings (bias bench at 4f72a04, schematic), and every row of the inbuf bench holds there.
+
+Replica bias
+~~~~~~~~~~~~
+
+The replica carries 1/14 of the tail current through R4 (5.6 kohm, 14 times the 400 ohm that one 800 ohm load looks like at balance, scaled by res_scale as the loads are), a 14-fin device at the pair's current density and a 4-fin tail device on NBIAS, 1/14 of the 56-fin tail. A five-transistor amplifier with an NMOS pair drives NBIAS until the drop across R4 equals that of a divider tap (REF, 0.244 VDD below VDD). The current is then close to k VDD / R, with k set by a resistor ratio, and the swing at the pair's outputs is held to the same fraction of VDD. The spread of VDD / R alone is 0.83 to 1.24 of its value at tt.
+
+- The replica's pair device has its gate on a second tap at 0.644 VDD (0.45 V at 0.7 V), so that the replica's tail device sees about the drain voltage of the CML tail at 0.45 V common mode. The tail sits near the knee there, and its current still rises by about 11% from 0.45 to 0.60 V common mode. Without the pair device the replica's tail drain sat at about 0.5 V, and the current reached 330.8 uA at ss and -40 C.
+- The tap follows VDD while the input common mode does not. The replica's tail drain therefore rises with the supply and trims the current at high VDD, so the spread over the seven cases is 1.43 rather than 1.50.
+- The amplifier's tail is a 20 kohm resistor, so the bias has no zero-current state. With NBIAS low, R4 holds RLOAD at VDD and the amplifier drives NBIAS up.
+- The servo's DC loop gain is only 16.5 to 28.7 dB, so the drop across R4 exceeds that of the divider by 9.3 mV at ff, 125 C and 0.665 V and falls 2.5 mV short of it at ss and -40 C, about +6% and -1.5% of the current. The figures below include it.
+- The bias draws 24.6 to 43.1 uW, 33.1 uW at tt, against 52.3 uW for the beta multiplier at tt.
+- Not simulated (estimate): the amplifier pair's threshold mismatch, 10.6 mV sigma for two 4-fin devices, moves the current by about 6% sigma, and the 4-fin replica tail against the 56-fin tail moves it by about as much as the old 4-fin diode did. No row reads the bias under mismatch.
+
+The figures, from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 4f72a04 for the replica, schematic). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_current_ua, beta multiplier
+     - tail_current_ua, replica
+     - bias_power_mw, replica
+   * - tt
+     - 448.1
+     - 431.9
+     - 0.0331
+   * - ss_hot
+     - 437.6
+     - 372.6
+     - 0.0263
+   * - ff_cold
+     - 455.0
+     - 521.3
+     - 0.0431
+   * - ss, -40 C
+     - 300.5
+     - 365.0
+     - 0.0246
+   * - ff, 125 C, 0.665 V
+     - 635.2
+     - 518.4
+     - 0.0369
+   * - ss_hot, passives 0.85
+     - 518.2
+     - 491.9
+     - 0.0343
+   * - ff_cold, passives 1.15
+     - 308.0
+     - 394.4
+     - 0.0324
+
+Start-up and stability were checked on the netlist of 4f72a04 in the bias bench's circuit, from short decks that are not committed, at the same seven cases.
+
+- With VDD ramped from zero in 2 ns and in 200 ns, NBIAS settled to its DC value with no overshoot in every case (NBIAS passes 0.3 V 2.4 to 4.5 ns into the short ramp).
+- With the loop broken at the replica tail's gate, the loop gain is 16.5 to 28.7 dB at DC with unity gain at 65 to 356 MHz, a phase margin of 90 to 98 degrees and a gain margin over 49 dB. C1 (200 fF) sets the dominant pole at NBIAS and keeps NBIAS low in impedance against the tail node's ripple at twice the clock.
+
+We tried three other forms on copies of the netlist in the bias bench (schematic, 4f72a04 otherwise), and none is in the product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the replica bias
+     - Lowest, highest tail_current_ua
+     - Note
+   * - none
+     - 365.0, 521.3
+     - kept
+   * - no replica pair device, R4 at 4.9 kohm
+     - 330.8, 507.8
+     - the replica's tail drain at about 0.5 V against 0.13 to 0.20 V in the CML tail, low at ss and -40 C
+   * - amplifier tail from NBIAS (2 fins) in place of R5
+     - 361.5, 519.4
+     - a zero-current state, and the supply-ramp transient aborted (time step too small) at ff_cold, at ss and -40 C and at ff_cold with the passives at 1.15, in the last two before NBIAS had reached 0.3 V
+   * - amplifier pair 16 fins, loads 8 fins
+     - 367.9, 536.9
+     - half the pair's offset, but 4% from the limit at ff, 125 C and 0.665 V
+
 
 Control logic
 -------------

@@ -235,7 +235,7 @@ The landing of the search, the model and the corners was reviewed from its resul
      - The bias tail current reaches 300 and 635 uA at the corner crossings against 336 to 560 uA, because the beta multiplier goes as 1/(mobility R^2).
      - moderate
      - A replica bias that sets the current to a fixed fraction of VDD over a resistor of the load's kind.
-     - not built yet (``crossing_bias_tail``)
+     - bias bench at the three corners and the four crossings, 365.0 to 521.3 uA at commit 4f72a04 (``doc/runs.rst``, Replica bias at the corners and crossings)
    * - U11
      - Under a modest extra load the whole CI ended in ERROR, because the loop bench ran three simulations side by side and the fit and model benches two each, so 17 simulator processes shared 8 cores.
      - serious

@@ -886,13 +886,124 @@ The table above holds the code buffer as first drawn, with 6-fin NMOS and 10-fin
 
 The results at these corners are as follows.
 
-- The bias tail current misses its row at ss and -40 C (300.5 uA), at ff, 125 C and 0.665 V (635.2 uA) and at ff_cold with high passives (308.0 uA). The input buffer still meets its duty-cycle and edge rows at all four corners. The bias is not mended and stays on the pending list.
+- The bias tail current misses its row at ss and -40 C (300.5 uA), at ff, 125 C and 0.665 V (635.2 uA) and at ff_cold with high passives (308.0 uA). The input buffer still meets its duty-cycle and edge rows at all four corners. The bias was not mended in these runs (Replica bias at the corners and crossings, below).
 - vfine ripple is over a quarter step at three of the corners (0.51 at ff, 125 C, 0.32 and 0.44 with the passives moved), as at tt and ff_cold, where row dac_ripple is already pending.
 - inbuf_power is set at tt only, so its figures here are recorded and are not misses.
 - The bank exchange misses crossing_jump wherever it was searched, as at the sign-off corners.
 - Every other row is met at every corner.
 
 The four line runs took 753 to 959 s each (959 s with the exchange search), and every deck bench 1 to 3 minutes.
+
+Replica bias at the corners and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias and inbuf benches ran at the three sign-off corners and the four crossings with the beta multiplier (commit c4f8b9c) and with the replica bias that replaced it (commit 4f72a04), on the schematic netlists. The sign-off corners and the first two crossings ran through ``signoff sim signoff/cestrel.toml -j 2 bias inbuf --corner C [--at KEY=VALUE]`` and the passive cases through ``python3 scripts/deck_corner.py``, as ``make crossings`` runs them. Each cell gives the beta multiplier's figure first and the replica's second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_current_ua (336 to 560)
+     - tail_current_cm060_ua
+     - bias power (uW)
+   * - tt
+     - 448.1, 431.9
+     - 502.8, 482.3
+     - 52.3, 33.1
+
+   * - ss_hot
+     - 437.6, 372.6
+     - 503.1, 416.6
+     - 52.0, 26.3
+
+   * - ff_cold
+     - 455.0, 521.3
+     - 501.3, 580.8
+     - 53.2, 43.1
+
+   * - ss, -40 C
+     - 300.5, 365.0
+     - 334.3, 416.1
+     - 33.3, 24.6
+
+   * - ff, 125 C, 0.665 V
+     - 635.2, 518.4
+     - 713.7, 568.5
+     - 71.3, 36.9
+
+   * - ss_hot, passives 0.85
+     - 518.2, 491.9
+     - 623.7, 582.3
+     - 69.3, 34.3
+
+   * - ff_cold, passives 1.15
+     - 308.0, 394.4
+     - 334.7, 431.5
+     - 34.2, 32.4
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ck0_duty_cm045_pct (47 to 53)
+     - ck0_duty_cm060_pct (47 to 53)
+     - ck0_edge_ratio (0.8 to 1.2)
+     - inbuf_power_mw (0.45 at tt)
+     - pair_gain
+   * - tt
+     - 50.76, 50.46
+     - 49.81, 49.98
+     - 1.114, 1.120
+     - 0.395, 0.381
+     - 3.23, 3.20
+
+   * - ss_hot
+     - 50.54, 50.53
+     - 49.71, 50.25
+     - 1.118, 1.118
+     - 0.370, 0.315
+     - 1.96, 2.24
+
+   * - ff_cold
+     - 50.69, 50.39
+     - 50.23, 49.94
+     - 1.120, 1.117
+     - 0.428, 0.484
+     - 3.53, 3.89
+
+   * - ss, -40 C
+     - no figure, 50.68
+     - no figure, 50.20
+     - no figure, 1.130
+     - no figure, 0.305
+     - no figure, 3.54
+
+   * - ff, 125 C, 0.665 V
+     - 50.17, 50.37
+     - 49.20, 50.05
+     - 1.120, 1.118
+     - 0.524, 0.430
+     - 1.59, 2.15
+
+   * - ss_hot, passives 0.85
+     - 50.96, 50.91
+     - 49.96, 50.21
+     - 1.117, 1.119
+     - 0.449, 0.423
+     - 2.03, 2.08
+
+   * - ff_cold, passives 1.15
+     - 50.63, 50.17
+     - 50.36, 49.86
+     - 1.116, 1.118
+     - 0.307, 0.375
+     - 3.55, 4.30
+
+With the beta multiplier the inbuf deck at ss and -40 C found no operating point at 0.60 V common mode (gmin and source stepping failed, "Transient op failed, timestep too small" in its run.log), so it gave no figure. In the crossing runs above, whose inbuf deck loaded ck0 with five fanout buffers, the same case gave 50.98%. The sixth buffer came with the kick canceller at a583dff, and the cause of the failure was not looked into. With the replica bias the deck converges there.
+
+The tail current now meets its row at every case, 365.0 uA at ss and -40 C the lowest and 521.3 uA at ff_cold the highest. Every inbuf row holds. At 0.60 V common mode, which no row reads, the tail reaches 580.8 uA at ff_cold, against 713.7 uA for the beta multiplier at ff, 125 C and 0.665 V. Input buffer power rises to 0.484 mW at ff_cold with the larger tail current there, which row inbuf_power does not read (it is set at tt, 0.381 mW). With the wire loads doubled (``--at wire_scale=2.0``, same commit) the tail current is unchanged, the duty cycle reads 49.93 to 50.49% and the edge ratio 1.120 to 1.123 over the three corners.
+
+A bias run takes under a second of analysis and an inbuf run 16 to 19 s of CPU at every case, as before.
 
 Whole-loop runs after the run-time cuts
 ---------------------------------------

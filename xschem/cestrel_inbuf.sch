@@ -35,12 +35,12 @@ C {nfet.sym} 80 -40 0 0 {name=N3 model=nmos_lvt l=20n nfin=56}
 C {lab_pin.sym} 60 -40 0 0 {name=l10 lab=NBIAS}
 C {lab_pin.sym} 100 -10 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 100 -40 0 1 {name=l12 lab=VSS}
-T {800 ohm: 0.38 V swing a side, the crossing near 0.51 V
+T {800 ohm: 0.35 V swing a side at tt, the crossing near 0.53 V
 keeps the pair out of triode at 0.60 V common mode} -60 -420 0 0 0.2 0.2 {}
 T {lvt 96 fins: about 2.5 uA a fin for gm/Id near 18,
 lvt rather than slvt to keep headroom at 0.60 V
 common mode and ss_hot} -340 -260 0 0 0.2 0.2 {}
-T {56 fins: 14 times the bias diode, 450 to 500 uA} 140 -50 0 0 0.2 0.2 {}
+T {56 fins: 14 times the replica tail of cestrel_bias, 430 uA at tt} 140 -50 0 0 0.2 0.2 {}
 C {capa.sym} 360 -240 0 0 {name=C1 value="\{10f*cap_scale\}"}
 C {lab_pin.sym} 360 -270 0 1 {name=l13 lab=OUTP}
 C {res.sym} 520 -240 0 0 {name=R3 value="\{100k*res_scale\}"}
