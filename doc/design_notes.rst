@@ -139,7 +139,7 @@ The replica carries 1/14 of the tail current through R4 (5.6 kohm, 14 times the 
 - The bias draws 24.6 to 43.1 uW, 33.1 uW at tt, against 52.3 uW for the beta multiplier at tt.
 - Not simulated (estimate): the amplifier pair's threshold mismatch, 10.6 mV sigma for two 4-fin devices, moves the current by about 6% sigma, and the 4-fin replica tail against the 56-fin tail moves it by about as much as the old 4-fin diode did. No row reads the bias under mismatch.
 
-The figures, from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 4f72a04 for the replica, schematic). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures.
+The figures come from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and from ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 4f72a04 for the replica, schematic). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ Start-up and stability were checked on the netlist of 4f72a04 in the bias bench'
 - With VDD ramped from zero in 2 ns and in 200 ns, NBIAS settled to its DC value with no overshoot in every case (NBIAS passes 0.3 V 2.4 to 4.5 ns into the short ramp).
 - With the loop broken at the replica tail's gate, the loop gain is 16.5 to 28.7 dB at DC with unity gain at 65 to 356 MHz, a phase margin of 90 to 98 degrees and a gain margin over 49 dB. C1 (200 fF) sets the dominant pole at NBIAS and keeps NBIAS low in impedance against the tail node's ripple at twice the clock.
 
-We tried three other forms on copies of the netlist in the bias bench (schematic, 4f72a04 otherwise), and none is in the product.
+We tried three other forms on edited copies of the cell netlist of 4f72a04 in the bias bench (schematic), and none is in the product. The first two copies lack the netlister's junction areas and wire loads, which do not enter the DC figures.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,6 @@ We tried three other forms on copies of the netlist in the bias bench (schematic
    * - amplifier pair 16 fins, loads 8 fins
      - 367.9, 536.9
      - half the pair's offset, but 4% from the limit at ff, 125 C and 0.665 V
-
 
 Control logic
 -------------
