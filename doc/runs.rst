@@ -1005,6 +1005,8 @@ The tail current now meets its row at every case, 365.0 uA at ss and -40 C the l
 
 A bias run takes under a second of analysis and an inbuf run 16 to 19 s of CPU at every case, as before.
 
+The model bench, which fits the input buffer with its bias, ran once at ss_hot on the cells of 4f72a04 (``signoff sim signoff/cestrel.toml model --corner ss_hot``, 6.06 CPU minutes). It gave dither_pp_ps = 0.529, lock_ns_3g0 = 773.0, lock_ns_4g0 = 488.4 and relock_failures = 0, the figures of the whole CI run at cdf564d, with inbuf_ps = 35.98 and duty = 0.5058. It was not run at tt or ff_cold, and the loop bench was not run with the new bias.
+
 Whole-loop runs after the run-time cuts
 ---------------------------------------
 
