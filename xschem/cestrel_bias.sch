@@ -70,9 +70,9 @@ C {lab_pin.sym} 200 30 0 1 {name=l34 lab=VSS}
 T {20k: a resistor tail leaves no zero-current
 state. With NBIAS low, R4 holds RLOAD at VDD
 and the amplifier drives NBIAS up.} 230 20 0 0 0.2 0.2 {}
-C {capa.sym} 450 -100 0 0 {name=C1 value="\{200f*cap_scale\}"}
+C {capa.sym} 450 -100 0 0 {name=C1 value="\{50f*cap_scale\}"}
 C {lab_pin.sym} 450 -130 0 1 {name=l35 lab=NBIAS}
 C {lab_pin.sym} 450 -70 0 1 {name=l36 lab=VSS}
-T {200 fF: dominant pole at NBIAS, phase margin
-over 90 degrees, and a low impedance against
-the tail node's ripple at twice the clock} 480 -120 0 0 0.2 0.2 {}
+T {50 fF: dominant pole at NBIAS, phase margin
+over 85 degrees. Larger values slow the start-up
+after a fast supply ramp (4.7 ns at 100 fF, ss_hot)} 480 -120 0 0 0.2 0.2 {}
