@@ -125,7 +125,7 @@ Input buffer and bias
 - A bias current set by a resistor from VDD spread by +30% and -21% over corners. A beta multiplier holds it to -2% and +2% (bias bench).
 - An slvt input pair at ss_hot and 0.60 V common mode went into triode, with a gain of 0.8. A 96-fin lvt pair with 800 ohm loads gives a gain of 1.96 there (inbuf bench).
 - The beta multiplier held the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. At ss and -40 C it gave 300.5 uA, at ff, 125 C and 0.665 V 635.2 uA, and at ff_cold with the passives at 1.15 308.0 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench at 952d211 and again at c4f8b9c, schematic).
-- Fix: the tail is biased from a replica of one side of the CML stage, held at a fixed fraction of VDD by a servo amplifier. The tail current is 365.0 to 521.3 uA over the three sign-off corners and the four crossings (bias bench at 4f72a04, schematic), and every row of the inbuf bench holds there.
+- Fix: the tail is biased from a replica of one side of the CML stage, held at a fixed fraction of VDD by a servo amplifier. The tail current is 365.0 to 521.3 uA over the three sign-off corners and the four crossings (bias bench at 04f57d9, schematic), and every row of the inbuf bench holds there.
 
 Replica bias
 ~~~~~~~~~~~~
@@ -139,7 +139,7 @@ The replica carries 1/14 of the tail current through R4 (5.6 kohm, 14 times the 
 - The bias draws 24.6 to 43.1 uW, 33.1 uW at tt, against 52.3 uW for the beta multiplier at tt.
 - Not simulated (estimate): the amplifier pair's threshold mismatch, 10.6 mV sigma for two 4-fin devices, moves the current by about 6% sigma, and the 4-fin replica tail against the 56-fin tail moves it by about as much as the old 4-fin diode did. No row reads the bias under mismatch.
 
-The figures come from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and from ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 4f72a04 for the replica, schematic). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures.
+The figures come from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and from ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 04f57d9 for the replica, schematic). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures.
 
 .. list-table::
    :header-rows: 1
@@ -177,10 +177,12 @@ The figures come from ``signoff sim signoff/cestrel.toml bias inbuf`` at the cor
      - 394.4
      - 0.0324
 
-Start-up and stability were checked on the netlist of 4f72a04 in the bias bench's circuit, from short decks that are not committed, at the same seven cases.
+Start-up and stability were checked on the netlist of 04f57d9 in the bias bench's circuit, from short decks that are not committed, at the same seven cases.
 
-- With VDD ramped from zero in 2 ns and in 200 ns, NBIAS settled to its DC value with no overshoot in every case (NBIAS passes 0.3 V 2.4 to 4.5 ns into the short ramp).
-- With the loop broken at the replica tail's gate, the loop gain is 16.5 to 28.7 dB at DC with unity gain at 65 to 356 MHz, a phase margin of 90 to 98 degrees and a gain margin over 49 dB. C1 (200 fF) sets the dominant pole at NBIAS and keeps NBIAS low in impedance against the tail node's ripple at twice the clock.
+- With VDD ramped from zero in 0.5 ns (as in the loop bench), 2 ns and 200 ns, NBIAS settled to its DC value with no overshoot in every case. After the 0.5 ns ramp it is within 1% of its value 0.97 to 2.62 ns from the start, against 0.50 to 0.64 ns for the beta multiplier (tt, ss_hot, ff_cold and ss at -40 C).
+- With the loop broken at the replica tail's gate, the loop gain is 16.5 to 28.7 dB at DC with unity gain at 0.24 to 1.31 GHz, a phase margin of 85 to 97 degrees and a gain margin over 37 dB. C1 (50 fF) sets the dominant pole at NBIAS.
+- In the inbuf bench NBIAS ripples by 0.63 mV (tt) and 0.95 mV (ff_cold) peak to peak at 0.45 V common mode, against 5.2 and 6.4 mV with the beta multiplier, and its mean lies within 0.01 mV of the DC value.
+- C1 was first drawn at 200 fF (4f72a04), with a phase margin of 90 to 98 degrees. NBIAS then took up to 9.0 ns (ss_hot) to come within 1% after the 0.5 ns ramp, slew-limited by the amplifier's tail current of about 12 uA, while the beta multiplier followed the supply. Fix: 50 fF. The bias figures are unchanged and the inbuf figures moved by at most 0.06 points of duty cycle.
 
 We tried three other forms on edited copies of the cell netlist of 4f72a04 in the bias bench (schematic), and none is in the product. The first two copies lack the netlister's junction areas and wire loads, which do not enter the DC figures.
 

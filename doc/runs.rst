@@ -897,7 +897,7 @@ The four line runs took 753 to 959 s each (959 s with the exchange search), and 
 Replica bias at the corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias and inbuf benches ran at the three sign-off corners and the four crossings with the beta multiplier (commit c4f8b9c) and with the replica bias that replaced it (commit 4f72a04), on the schematic netlists. The sign-off corners and the first two crossings ran through ``signoff sim signoff/cestrel.toml -j 2 bias inbuf --corner C [--at KEY=VALUE]`` and the passive cases through ``python3 scripts/deck_corner.py``, as ``make crossings`` runs them. Each cell gives the beta multiplier's figure first and the replica's second.
+The bias and inbuf benches ran at the three sign-off corners and the four crossings with the beta multiplier (commit c4f8b9c) and with the replica bias that replaced it (commit 04f57d9), on the schematic netlists. The sign-off corners and the first two crossings ran through ``signoff sim signoff/cestrel.toml -j 2 bias inbuf --corner C [--at KEY=VALUE]`` and the passive cases through ``python3 scripts/deck_corner.py``, as ``make crossings`` runs them. Each cell gives the beta multiplier's figure first and the replica's second.
 
 .. list-table::
    :header-rows: 1
@@ -951,61 +951,61 @@ The bias and inbuf benches ran at the three sign-off corners and the four crossi
      - inbuf_power_mw (0.45 at tt)
      - pair_gain
    * - tt
-     - 50.76, 50.46
-     - 49.81, 49.98
+     - 50.76, 50.50
+     - 49.81, 49.97
      - 1.114, 1.120
      - 0.395, 0.381
      - 3.23, 3.20
 
    * - ss_hot
-     - 50.54, 50.53
-     - 49.71, 50.25
-     - 1.118, 1.118
+     - 50.54, 50.55
+     - 49.71, 50.22
+     - 1.118, 1.119
      - 0.370, 0.315
      - 1.96, 2.24
 
    * - ff_cold
-     - 50.69, 50.39
-     - 50.23, 49.94
+     - 50.69, 50.44
+     - 50.23, 49.95
      - 1.120, 1.117
      - 0.428, 0.484
-     - 3.53, 3.89
+     - 3.53, 3.88
 
    * - ss, -40 C
-     - no figure, 50.68
-     - no figure, 50.20
-     - no figure, 1.130
+     - no figure, 50.71
+     - no figure, 50.18
+     - no figure, 1.131
      - no figure, 0.305
      - no figure, 3.54
 
    * - ff, 125 C, 0.665 V
-     - 50.17, 50.37
-     - 49.20, 50.05
-     - 1.120, 1.118
+     - 50.17, 50.39
+     - 49.20, 49.99
+     - 1.120, 1.116
      - 0.524, 0.430
      - 1.59, 2.15
 
    * - ss_hot, passives 0.85
-     - 50.96, 50.91
-     - 49.96, 50.21
+     - 50.96, 50.93
+     - 49.96, 50.18
      - 1.117, 1.119
      - 0.449, 0.423
      - 2.03, 2.08
 
    * - ff_cold, passives 1.15
-     - 50.63, 50.17
-     - 50.36, 49.86
+     - 50.63, 50.22
+     - 50.36, 49.87
      - 1.116, 1.118
      - 0.307, 0.375
-     - 3.55, 4.30
+     - 3.55, 4.29
 
 With the beta multiplier the inbuf deck at ss and -40 C found no operating point at 0.60 V common mode (gmin and source stepping failed, "Transient op failed, timestep too small" in its run.log), so it gave no figure. In the crossing runs above, whose inbuf deck loaded ck0 with five fanout buffers, the same case gave 50.98%. The sixth buffer came with the kick canceller at a583dff, and the cause of the failure was not looked into. With the replica bias the deck converges there.
 
-The tail current now meets its row at every case, 365.0 uA at ss and -40 C the lowest and 521.3 uA at ff_cold the highest. Every inbuf row holds. At 0.60 V common mode, which no row reads, the tail reaches 580.8 uA at ff_cold, against 713.7 uA for the beta multiplier at ff, 125 C and 0.665 V. Input buffer power rises to 0.484 mW at ff_cold with the larger tail current there, which row inbuf_power does not read (it is set at tt, 0.381 mW). With the wire loads doubled (``--at wire_scale=2.0``, same commit) the tail current is unchanged, the duty cycle reads 49.93 to 50.49% and the edge ratio 1.120 to 1.123 over the three corners.
+The tail current now meets its row at every case, 365.0 uA at ss and -40 C the lowest and 521.3 uA at ff_cold the highest. Every inbuf row holds. At 0.60 V common mode, which no row reads, the tail reaches 580.8 uA at ff_cold, against 713.7 uA for the beta multiplier at ff, 125 C and 0.665 V. Input buffer power rises to 0.484 mW at ff_cold with the larger tail current there, which row inbuf_power does not read (it is set at tt, 0.381 mW). With the wire loads doubled (``--at wire_scale=2.0``) the tail current is unchanged, the duty cycle reads 49.93 to 50.51% and the edge ratio 1.120 to 1.123 over the three corners. The first form, with C1 at 200 fF (commit 4f72a04), gave the same bias figures, and its inbuf figures lie within 0.06 points of duty cycle and 0.002 of edge ratio of those above.
 
-A bias run takes under a second of analysis and an inbuf run 16 to 19 s of CPU at every case, as before.
+A bias run takes under a second of analysis and an inbuf run 13 to 17 s of CPU at every case, as before.
 
-The model bench, which fits the input buffer with its bias, ran once at ss_hot on the cells of 4f72a04 (``signoff sim signoff/cestrel.toml model --corner ss_hot``, 6.06 CPU minutes). It gave dither_pp_ps = 0.529, lock_ns_3g0 = 773.0, lock_ns_4g0 = 488.4 and relock_failures = 0, the figures of the whole CI run at cdf564d, with inbuf_ps = 35.98 and duty = 0.5058. It was not run at tt or ff_cold, and the loop bench was not run with the new bias.
+The model bench, which fits the input buffer with its bias, ran at ss_hot on the cells of 04f57d9 (``signoff sim signoff/cestrel.toml model --corner ss_hot``, bench_cpu_minutes = 4.82). It gave dither_pp_ps = 0.529, lock_ns_3g0 = 773.0, lock_ns_4g0 = 488.4 and relock_failures = 0, the figures of the whole CI run at cdf564d, with inbuf_ps = 35.96 and duty = 0.5060. On the cells of 4f72a04 it gave the same rows, with inbuf_ps = 35.98 and duty = 0.5058. It was not run at tt or ff_cold.
 
 Whole-loop runs after the run-time cuts
 ---------------------------------------
