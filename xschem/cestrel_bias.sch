@@ -63,7 +63,9 @@ C {lab_pin.sym} 260 -100 0 0 {name=l30 lab=REF}
 C {lab_pin.sym} 300 -70 0 1 {name=l31 lab=OTAIL}
 C {lab_pin.sym} 300 -100 0 1 {name=l32 lab=VSS}
 T {4 fins each: NMOS pair for the 0.5 V input
-level, about 6 uA a side} 340 -230 0 0 0.2 0.2 {}
+level under a PMOS mirror of the same size,
+about 6 uA a side. A 16-fin pair halves the
+offset but adds 4% to the current at ff, 125 C} 340 -250 0 0 0.2 0.2 {}
 C {res.sym} 200 0 0 0 {name=R5 value="\{20k*res_scale\}"}
 C {lab_pin.sym} 200 -30 0 1 {name=l33 lab=OTAIL}
 C {lab_pin.sym} 200 30 0 1 {name=l34 lab=VSS}
