@@ -1007,6 +1007,8 @@ A bias run takes under a second of analysis and an inbuf run 13 to 17 s of CPU a
 
 The model bench, which fits the input buffer with its bias, ran at ss_hot on the cells of 04f57d9 (``signoff sim signoff/cestrel.toml model --corner ss_hot``, bench_cpu_minutes = 4.82). It gave dither_pp_ps = 0.529, lock_ns_3g0 = 773.0, lock_ns_4g0 = 488.4 and relock_failures = 0, the figures of the whole CI run at cdf564d, with inbuf_ps = 35.96 and duty = 0.5060. On the cells of 4f72a04 it gave the same rows, with inbuf_ps = 35.98 and duty = 0.5058. It was not run at tt or ff_cold.
 
+The loop bench ran at ss_hot on the cells of 04f57d9 (``signoff sim signoff/cestrel.toml loop --corner ss_hot``, at 1x and 2x wire loads as configured), where the tail current fell most, from 437.6 to 372.6 uA. The loop locked at 0/76 as the model predicted, with a quarter-phase error of -0.166 ps (0.158 ps in magnitude at cdf564d), -0.350 ps with the wire loads doubled (0.343 ps), model_quarter_phase 0.102 ps (0.11 ps) and model_agreement 0%. It took 10.82 and 9.64 CPU minutes. The loop bench was not run at tt or ff_cold with the new bias.
+
 Whole-loop runs after the run-time cuts
 ---------------------------------------
 
