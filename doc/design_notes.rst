@@ -124,11 +124,90 @@ Input buffer and bias
 - At ss_hot with no clock, every stage sat at its threshold and ck0 rested at mid-rail. The second and third inverters have raised thresholds (7/6 and 14/12 fins), so ck0 rests at a rail.
 - A bias current set by a resistor from VDD spread by +30% and -21% over corners. A beta multiplier holds it to -2% and +2% (bias bench).
 - An slvt input pair at ss_hot and 0.60 V common mode went into triode, with a gain of 0.8. A 96-fin lvt pair with 800 ohm loads gives a gain of 1.96 there (inbuf bench).
-- The beta multiplier holds the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. At ss and -40 C it gives 300.5 uA, at ff, 125 C and 0.665 V 635.2 uA, and at ff_cold with the passives at 1.15 308.0 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench). Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. The input buffer still meets its duty-cycle and edge rows at all three. Not mended yet. A current set by a fraction of VDD across the resistor, held by a servo amplifier, would spread by about +24% and -17% over the resistor and supply ranges alone.
+- The beta multiplier held the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. At ss and -40 C it gave 300.5 uA, at ff, 125 C and 0.665 V 635.2 uA, and at ff_cold with the passives at 1.15 308.0 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench at 952d211 and again at c4f8b9c, schematic).
+- Fix: the tail is biased from a replica of one side of the CML stage, held at a fixed fraction of VDD by a servo amplifier. The tail current is 365.0 to 521.3 uA over the three sign-off corners and the four crossings (bias bench at 04f57d9, schematic), and every row of the inbuf bench holds there.
 - The 10 fF coupling capacitor with its 100 kohm bias resistor left kT/C noise on ACIN that took most of the buffer's 0.15 ps jitter share. We ran ``.noise`` on a copy of the inbuf deck at ss_hot, inputs balanced at 0.60 V common mode, and integrated the density on ACIN from 1 MHz to 2 GHz (outside CI, commit c4f8b9c). R3 gave 0.614 mV rms, found by running the copy again with R3 noiseless, which is 0.118 ps at the 5.21 mV/ps ACIN slope of the inbuf bench at that corner. C1 is now 40 fF and R3 25 kohm, so the time constant stays at 1 ns. At commit f8f9d7d the same run gives 0.314 mV from R3, and 98% of the OUTP swing now reaches ACIN instead of 94%, so the slope rises to 5.35 mV/ps and the term falls to 0.059 ps (schematic).
 - The larger capacitor adds about 0.04 fF to the load on OUTP, because it sits in series with the small input of INV1. At ss_hot and 0.60 V common mode the OUTP edge from 10 to 90% went from 57.16 to 57.22 ps rising and from 68.38 to 68.44 ps falling, and its slope at the crossing from 5.47 to 5.39 mV/ps (copy of the inbuf deck at c4f8b9c and f8f9d7d). OUTN carries only its wire load, so the two sides were not matched before the change and OUTN was left as it is. The duty-cycle rows moved by at most 0.07 points at the sign-off corners and 0.11 at the crossings, the edge ratio by at most 0.003 and the power by under 0.001 mW (``doc/runs.rst``, Input buffer coupling capacitor).
-- The same noise runs show a larger source that the change does not touch. NBIAS carries only its wire load, so the bias block's noise moves the tail current, which appears as common mode on OUTP and reaches ACIN through the single-ended take-off. With NBIAS held by an ideal source the noise on ACIN fell from 1.588 to 0.669 mV at c4f8b9c and from 1.604 to 0.423 mV at f8f9d7d, so the bias block adds about 1.55 mV, near 0.29 ps at 5.35 mV/ps (ss_hot, schematic). Most of it lies at high frequency, above the pole of the diode node. A 500 fF capacitor from NBIAS to VSS inside the input buffer (C2) brings the noise on ACIN to 0.454 mV, against 0.423 mV with NBIAS ideal. A series resistor ahead of it gained nothing (100 kohm with 1 pF gave 0.423 mV) and would slow the start-up, and 200 fF alone left 0.538 mV (same copy of the deck at 125b91f, outside CI). With C2 the inbuf bench reads duty 50.47 and 50.02% and edge ratio 1.119 at tt, 50.48 and 50.23% and 1.118 at ss_hot, 50.29 and 50.02% and 1.120 at ff_cold, with the same power as before (schematic).
+- The same noise runs show a larger source that the change does not touch. NBIAS carries only its wire load, so the bias block's noise moves the tail current, which appears as common mode on OUTP and reaches ACIN through the single-ended take-off. With NBIAS held by an ideal source the noise on ACIN fell from 1.588 to 0.669 mV at c4f8b9c and from 1.604 to 0.423 mV at f8f9d7d, so the bias block adds about 1.55 mV, near 0.29 ps at 5.35 mV/ps (ss_hot, schematic). Most of it lies at high frequency, above the pole of the diode node. A 500 fF capacitor from NBIAS to VSS inside the input buffer (C2) brings the noise on ACIN to 0.454 mV, against 0.423 mV with NBIAS ideal. A series resistor ahead of it gained nothing (100 kohm with 1 pF gave 0.423 mV) and would slow the start-up, and 200 fF alone left 0.538 mV (same copy of the deck at 125b91f, outside CI). With C2 the inbuf bench reads duty 50.47 and 50.02% and edge ratio 1.119 at tt, 50.48 and 50.23% and 1.118 at ss_hot, 50.29 and 50.02% and 1.120 at ff_cold, with the same power as before (schematic). The same copy with the replica bias of 04f57d9 reads 1.062 mV on ACIN without C2, 0.459 mV with it and 0.428 mV with NBIAS ideal, so C2 stays with that bias too. It slows the bias start-up: after a 0.5 ns supply ramp NBIAS comes within 1% of its final value in 24.1 ns at ss_hot, 12.4 ns at tt and 6.4 ns at ff_cold (a start-up deck of the bias and the input buffer outside CI), where it took 1 to 2.6 ns without C2. No bench starts the input buffer from a supply ramp.
 - At the ss, -40 C crossing the inbuf deck finds no operating point at 0.60 V common mode (``signoff sim signoff/cestrel.toml inbuf --corner ss_hot --at temp=-40``), at c4f8b9c as at f8f9d7d, so none of its rows is measured there. With no clock MID1 sits on the replica threshold, and at that corner the raised threshold of the second inverter is not enough to move MID2 off mid-rail (0.47 V), so gmin stepping fails and source stepping fails on the second common mode. A copy of the deck with ``.nodeset`` on MID3 and CK0 reaches the operating point by source stepping and reads duty 50.94 and 50.38% and edge ratio 1.131 at f8f9d7d (50.97, 50.37% and 1.131 at c4f8b9c). Not mended.
+
+Replica bias
+~~~~~~~~~~~~
+
+The replica carries 1/14 of the tail current through R4 (5.6 kohm, 14 times the 400 ohm that one 800 ohm load looks like at balance, scaled by res_scale as the loads are), a 14-fin device at the pair's current density and a 4-fin tail device on NBIAS, 1/14 of the 56-fin tail. A five-transistor amplifier with an NMOS pair drives NBIAS until the drop across R4 equals that of a divider tap (REF, 0.244 VDD below VDD). The current is then close to k VDD / R, with k set by a resistor ratio, and the swing at the pair's outputs is held to the same fraction of VDD. The spread of VDD / R alone is 0.83 to 1.24 of its value at tt.
+
+- The replica's pair device has its gate on a second tap at 0.644 VDD (0.45 V at 0.7 V), so that the replica's tail device sees about the drain voltage of the CML tail at 0.45 V common mode. The tail sits near the knee there, and its current still rises by about 11% from 0.45 to 0.60 V common mode. Without the pair device the replica's tail drain sat at about 0.5 V, and the current reached 330.8 uA at ss and -40 C.
+- The tap follows VDD while the input common mode does not. The replica's tail drain therefore rises with the supply and trims the current at high VDD, so the spread over the seven cases is 1.43 rather than 1.50.
+- The amplifier's tail is a 20 kohm resistor, so the bias has no zero-current state. With NBIAS low, R4 holds RLOAD at VDD and the amplifier drives NBIAS up.
+- The servo's DC loop gain is only 16.5 to 28.7 dB, so the drop across R4 exceeds that of the divider by 9.3 mV at ff, 125 C and 0.665 V and falls 2.5 mV short of it at ss and -40 C, about +6% and -1.5% of the current. The figures below include it.
+- The bias draws 24.6 to 43.1 uW, 33.1 uW at tt, against 52.3 uW for the beta multiplier at tt.
+- Not simulated (estimate): the amplifier pair's threshold mismatch, 10.6 mV sigma for two 4-fin devices, moves the current by about 6% sigma, and the 4-fin replica tail against the 56-fin tail moves it by about as much as the old 4-fin diode did. No row reads the bias under mismatch.
+
+The figures come from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and from ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 04f57d9 for the replica, schematic). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_current_ua, beta multiplier
+     - tail_current_ua, replica
+     - bias_power_mw, replica
+   * - tt
+     - 448.1
+     - 431.9
+     - 0.0331
+   * - ss_hot
+     - 437.6
+     - 372.6
+     - 0.0263
+   * - ff_cold
+     - 455.0
+     - 521.3
+     - 0.0431
+   * - ss, -40 C
+     - 300.5
+     - 365.0
+     - 0.0246
+   * - ff, 125 C, 0.665 V
+     - 635.2
+     - 518.4
+     - 0.0369
+   * - ss_hot, passives 0.85
+     - 518.2
+     - 491.9
+     - 0.0343
+   * - ff_cold, passives 1.15
+     - 308.0
+     - 394.4
+     - 0.0324
+
+Start-up and stability were checked on the netlist of 04f57d9 in the bias bench's circuit, from short decks that are not committed, at the same seven cases.
+
+- With VDD ramped from zero in 0.5 ns (as in the loop bench), 2 ns and 200 ns, NBIAS settled to its DC value with no overshoot in every case. After the 0.5 ns ramp it is within 1% of its value 0.97 to 2.62 ns from the start, against 0.50 to 0.64 ns for the beta multiplier (tt, ss_hot, ff_cold and ss at -40 C).
+- With the loop broken at the replica tail's gate, the loop gain is 16.5 to 28.7 dB at DC with unity gain at 0.24 to 1.31 GHz, a phase margin of 85 to 97 degrees and a gain margin over 37 dB. C1 (50 fF) sets the dominant pole at NBIAS.
+- In the inbuf bench NBIAS ripples by 0.63 mV (tt) and 0.95 mV (ff_cold) peak to peak at 0.45 V common mode, against 5.2 and 6.4 mV with the beta multiplier, and its mean lies within 0.01 mV of the DC value.
+- C1 was first drawn at 200 fF (4f72a04), with a phase margin of 90 to 98 degrees. NBIAS then took up to 9.0 ns (ss_hot) to come within 1% after the 0.5 ns ramp, slew-limited by the amplifier's tail current of about 12 uA, while the beta multiplier followed the supply. Fix: 50 fF. The bias figures are unchanged and the inbuf figures moved by at most 0.06 points of duty cycle.
+
+We tried three other forms on edited copies of the cell netlist of 4f72a04 in the bias bench (schematic), and none is in the product. The first two copies lack the netlister's junction areas and wire loads, which do not enter the DC figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the replica bias
+     - Lowest, highest tail_current_ua
+     - Note
+   * - none
+     - 365.0, 521.3
+     - kept
+   * - no replica pair device, R4 at 4.9 kohm
+     - 330.8, 507.8
+     - the replica's tail drain at about 0.5 V against 0.13 to 0.20 V in the CML tail, low at ss and -40 C
+   * - amplifier tail from NBIAS (2 fins) in place of R5
+     - 361.5, 519.4
+     - a zero-current state, and the supply-ramp transient aborted (time step too small) at ff_cold, at ss and -40 C and at ff_cold with the passives at 1.15, in the last two before NBIAS had reached 0.3 V
+   * - amplifier pair 16 fins, loads 8 fins
+     - 367.9, 536.9
+     - half the pair's offset, but 4% from the limit at ff, 125 C and 0.665 V
 
 Control logic
 -------------
