@@ -129,7 +129,7 @@ Input buffer and bias
 - The 10 fF coupling capacitor with its 100 kohm bias resistor left kT/C noise on ACIN that took most of the buffer's 0.15 ps jitter share. We ran ``.noise`` on a copy of the inbuf deck at ss_hot, inputs balanced at 0.60 V common mode, and integrated the density on ACIN from 1 MHz to 2 GHz (outside CI, commit c4f8b9c). R3 gave 0.614 mV rms, found by running the copy again with R3 noiseless, which is 0.118 ps at the 5.21 mV/ps ACIN slope of the inbuf bench at that corner. C1 is now 40 fF and R3 25 kohm, so the time constant stays at 1 ns. At commit f8f9d7d the same run gives 0.314 mV from R3, and 98% of the OUTP swing now reaches ACIN instead of 94%, so the slope rises to 5.35 mV/ps and the term falls to 0.059 ps (schematic).
 - The larger capacitor adds about 0.04 fF to the load on OUTP, because it sits in series with the small input of INV1. At ss_hot and 0.60 V common mode the OUTP edge from 10 to 90% went from 57.16 to 57.22 ps rising and from 68.38 to 68.44 ps falling, and its slope at the crossing from 5.47 to 5.39 mV/ps (copy of the inbuf deck at c4f8b9c and f8f9d7d). OUTN carries only its wire load, so the two sides were not matched before the change and OUTN was left as it is. The duty-cycle rows moved by at most 0.07 points at the sign-off corners and 0.11 at the crossings, the edge ratio by at most 0.003 and the power by under 0.001 mW (``doc/runs.rst``, Input buffer coupling capacitor).
 - The same noise runs show a larger source that the change does not touch. NBIAS carries only its wire load, so the bias block's noise moves the tail current, which appears as common mode on OUTP and reaches ACIN through the single-ended take-off. With NBIAS held by an ideal source the noise on ACIN fell from 1.588 to 0.669 mV at c4f8b9c and from 1.604 to 0.423 mV at f8f9d7d, so the bias block adds about 1.55 mV, near 0.29 ps at 5.35 mV/ps (ss_hot, schematic). Most of it lies at high frequency, above the pole of the diode node. A 500 fF capacitor from NBIAS to VSS inside the input buffer (C2) brings the noise on ACIN to 0.454 mV, against 0.423 mV with NBIAS ideal. A series resistor ahead of it gained nothing (100 kohm with 1 pF gave 0.423 mV) and would slow the start-up, and 200 fF alone left 0.538 mV (same copy of the deck at 125b91f, outside CI). With C2 the inbuf bench reads duty 50.47 and 50.02% and edge ratio 1.119 at tt, 50.48 and 50.23% and 1.118 at ss_hot, 50.29 and 50.02% and 1.120 at ff_cold, with the same power as before (schematic). The same copy with the replica bias of 04f57d9 reads 1.062 mV on ACIN without C2, 0.459 mV with it and 0.428 mV with NBIAS ideal, so C2 stays with that bias too. It slows the bias start-up: after a 0.5 ns supply ramp NBIAS comes within 1% of its final value in 24.1 ns at ss_hot, 12.4 ns at tt and 6.4 ns at ff_cold (a start-up deck of the bias and the input buffer outside CI), where it took 1 to 2.6 ns without C2. No bench starts the input buffer from a supply ramp.
-- At the ss, -40 C crossing the inbuf deck finds no operating point at 0.60 V common mode (``signoff sim signoff/cestrel.toml inbuf --corner ss_hot --at temp=-40``), at c4f8b9c as at f8f9d7d, so none of its rows is measured there. With no clock MID1 sits on the replica threshold, and at that corner the raised threshold of the second inverter is not enough to move MID2 off mid-rail (0.47 V), so gmin stepping fails and source stepping fails on the second common mode. A copy of the deck with ``.nodeset`` on MID3 and CK0 reaches the operating point by source stepping and reads duty 50.94 and 50.38% and edge ratio 1.131 at f8f9d7d (50.97, 50.37% and 1.131 at c4f8b9c). Not mended.
+- At the ss, -40 C crossing the inbuf deck finds no operating point at 0.60 V common mode (``signoff sim signoff/cestrel.toml inbuf --corner ss_hot --at temp=-40``), at c4f8b9c as at f8f9d7d, so none of its rows is measured there. With no clock MID1 sits on the replica threshold, and at that corner the raised threshold of the second inverter is not enough to move MID2 off mid-rail (0.47 V), so gmin stepping fails and source stepping fails on the second common mode. A copy of the deck with ``.nodeset`` on MID3 and CK0 reaches the operating point by source stepping and reads duty 50.94 and 50.38% and edge ratio 1.131 at f8f9d7d (50.97, 50.37% and 1.131 at c4f8b9c). With the replica bias the deck itself converges there (duty 50.71 and 50.18%, edge ratio 1.131 at 04f57d9), so the case is measured again, though the raised threshold of the second inverter is still marginal at that corner.
 
 Replica bias
 ~~~~~~~~~~~~
