@@ -1,0 +1,720 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import jitter_budget as jb  # noqa: E402
+import modelfit as mf  # noqa: E402
+from line import LOCK_CODES  # noqa: E402
+
+PERIOD_PS = 250.0
+SWING_V = 0.4               # differential, peak to peak, the specification's minimum
+COMMON_MODE_V = 0.60
+SOURCE_OHMS = 50
+SETTLE_CYCLES = {"input": 12, "slave": 3}
+KICKS = 20                  # offsets a node
+KICK_VOLTS = 0.01           # kick charge over the node's estimated capacitance
+FIN_FARADS = 0.08e-15       # gate or junction capacitance a fin, for the kick size only
+NODE_FARADS = {"xinbuf.outp": 10e-15, "out90": 20e-15}     # coupling capacitor and output load
+LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7)  # edge read at these shares of the supply, and averaged
+KICK_RAMP_PS = 0.5
+KICK_FLAT_PS = 1.0
+REFERENCE_EVERY = 5         # every fifth cycle carries no kick
+MAX_STEP = "1p"
+NOISE_POINTS = "dec 10 1e3 1e11"
+
+# Kick windows about each node's own crossing, in ps before and after it
+WINDOW_PS = {"slow": (-70.0, 25.0), "fast": (-30.0, 12.0)}
+SLOW_NODES = ("xinbuf.outp", "xinbuf.outn", "xinbuf.tail")
+
+INPUT_NODES = ["xinbuf.outp", "xinbuf.outn", "xinbuf.tail", "xinbuf.mid1", "xinbuf.mid2",
+               "xinbuf.mid3", "ck0", "xfan.mid", "ck_slave"]
+INPUT_EDGE = "ck_slave"
+SLAVE_EDGE = "out90"
+COUPLING = ("c1", "r3", "n4", "n5", "n6", "n7")     # coupling node, trip replica and the gate it drives
+PAIR_DEVICES = ("n1", "n2", "n3", "r1", "r2")
+
+OPTIONS = ".options method=trap rshunt=1e10"
+NOISE_LINE = re.compile(r"^noise (d\d+) (\d+)((?: \S+)+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST
+def cells(path):
+    """Ports and body of every subcircuit, continuation lines joined and includes followed."""
+    lines, pending = [], [pathlib.Path(path)]
+    while pending:
+        current = pending.pop(0)
+        try:
+            text = current.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {current}: {error}")
+        for raw in text.splitlines():
+            include = re.match(r'\s*\.include\s+"?([^"\s]+)"?', raw, re.I)
+            if include:
+                pending.append(pathlib.Path(include.group(1)))
+            elif raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:].strip()
+            else:
+                lines.append(raw.strip())
+    found, name = {}, None
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower() == ".subckt":
+            name = tokens[1].lower()
+            found[name] = ([port.lower() for port in tokens[2:] if "=" not in port], [])
+        elif tokens[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    return found
+
+
+def instance_devices(library, instance, cell, connections):
+    """Devices of one instance: (name, kind, drain, gate, source, bulk, parameters) with deck node names.
+    A resistor carries its two nodes as drain and source."""
+    if cell not in library:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    ports, body = library[cell]
+    if len(ports) != len(connections):
+        raise BenchError(f"{instance} connects {len(connections)} nodes to {len(ports)} ports")
+    mapping = dict(zip(ports, connections))
+
+    def node(name):
+        name = name.lower()
+        return mapping.get(name, f"{instance}.{name}")
+
+    found = []
+    for line in body:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head.startswith("n"):
+            drain, gate, source, bulk = (node(token) for token in tokens[1:5])
+            found.append((head, "mos", drain, gate, source, bulk, " ".join(tokens[5:])))
+        elif head.startswith("r"):
+            found.append((head, "res", node(tokens[1]), None, node(tokens[2]), None, " ".join(tokens[3:])))
+    return found
+
+
+def instances(circuit):
+    """(name, cell, connections) of every subcircuit instance of a deck body."""
+    found = []
+    for line in circuit:
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x"):
+            nodes = [token.lower() for token in tokens[1:] if "=" not in token]
+            found.append((tokens[0].lower(), nodes[-1], nodes[:-1]))
+    return found
+
+
+def path_devices(library, circuit):
+    """Noisy devices of the path's own blocks, by instance, with the cell they belong to."""
+    found = []
+    for instance, cell, connections in instances(circuit):
+        if cell not in ("cestrel_bias", "cestrel_inbuf", "cestrel_fanout", "cestrel_segment", "cestrel_outbuf"):
+            continue
+        if instance.startswith("xfan_other"):
+            continue
+        found += [(instance, cell, device) for device in instance_devices(library, instance, cell, connections)]
+    return found
+
+
+def instance_parameters(library, cell, device):
+    """Everything after the nodes of one device line of a cell, as drawn."""
+    for line in library[cell][1]:
+        tokens = line.split()
+        if tokens[0].lower() == device:
+            return " ".join(tokens[5:] if device.startswith("n") else tokens[3:])
+    raise BenchError(f"no {device} in {cell}")
+
+
+# DECKS
+def header():
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+def segment_input():
+    return [".subckt segment_input IN VDD VSS",
+            "N1 OUT IN VDD VDD pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} "
+            "psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}",
+            "N2 OUT IN VSS VSS nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} "
+            "psej={4*2.7e-08+5.4e-08} pdej={4*2.7e-08+5.4e-08}",
+            "cin IN VSS {0.15f*wire_scale*cap_scale}",
+            ".ends"]
+
+
+def input_circuit():
+    """Bias, input buffer at the minimum swing, ck0 with its six fanouts, the slave's fanout into a segment input."""
+    amplitude = SWING_V / 4
+    frequency = 1e12 / PERIOD_PS
+    lines = ["vvdd vdd 0 {vdd}",
+             f"vckp srcp 0 sin({COMMON_MODE_V} {amplitude} {frequency:.6g})",
+             f"vckn srcn 0 sin({COMMON_MODE_V} {-amplitude} {frequency:.6g})",
+             f"rckp srcp ckp {SOURCE_OHMS}",
+             f"rckn srcn ckn {SOURCE_OHMS}",
+             "xbias nbias vdd 0 cestrel_bias",
+             "xinbuf ckp ckn nbias ck0 vdd 0 cestrel_inbuf",
+             "xfan ck0 ck_slave vdd 0 cestrel_fanout",
+             "xload ck_slave vdd 0 segment_input",
+             "cwire_nbias nbias 0 {0.15f*wire_scale*cap_scale}",
+             "cwire_ck0 ck0 0 {0.15f*wire_scale*cap_scale}",
+             "cwire_ck_slave ck_slave 0 {0.15f*wire_scale*cap_scale}"]
+    # the other five branches of ck0
+    for k in range(5):
+        lines += [f"xfan_other{k} ck0 other{k} vdd 0 cestrel_fanout", f"xload_other{k} other{k} vdd 0 segment_input",
+                  f"cwire_other{k} other{k} 0 {{0.15f*wire_scale*cap_scale}}"]
+    return lines + segment_input()
+
+
+def line_sources(coarse, fine, vfine):
+    sel = " ".join(f"sel{k}" for k in range(8))
+    selb = " ".join(f"selb{k}" for k in range(8))
+    bank = " ".join(f"bank{k}" for k in range(8))
+    units = fine // mf.DAC_CODES
+    lines = [f"xseg ck_slave ck90 {sel} {selb} {bank} fine vdd 0 cestrel_segment"]
+    for k in range(8):
+        lines.append(f"vsel{k} sel{k} 0 {{{int(k == coarse)}*vdd}}")
+        lines.append(f"vselb{k} selb{k} 0 {{{int(k != coarse)}*vdd}}")
+        lines.append(f"vbank{k} bank{k} 0 {{{int(k >= units)}*vdd}}")
+    lines.append(f"vfine fine 0 {vfine:.6f}")
+    return lines
+
+
+def slave_circuit(coarse, fine, vfine):
+    """Fanout into the slave segment at the lock setting, output buffer into 20 fF."""
+    lines = ["vvdd vdd 0 {vdd}",
+             f"vck src 0 pulse(0 {{vdd}} 20p 15p 15p {PERIOD_PS / 2 - 15:.4g}p {PERIOD_PS:.4g}p)",
+             f"rck src ckin {SOURCE_OHMS}",
+             "xdrive ckin ck_slave vdd 0 cestrel_fanout",
+             "xout ck90 out90 vdd 0 cestrel_outbuf",
+             "cload out90 0 20f",
+             "cwire_ckin ckin 0 {0.15f*wire_scale*cap_scale}",
+             "cwire_ck_slave ck_slave 0 {0.15f*wire_scale*cap_scale}",
+             "cwire_ck90 ck90 0 {0.15f*wire_scale*cap_scale}",
+             "cwire_out90 out90 0 {0.15f*wire_scale*cap_scale}"]
+    return lines + line_sources(coarse, fine, vfine)
+
+
+def slave_nodes(coarse):
+    chain = ["xseg.a", "xseg.b", "xseg.c", "xseg.t0"]
+    for tap in range(coarse):
+        chain += [f"xseg.h{tap}", f"xseg.t{tap + 1}"]
+    return chain + ["xseg.m", "xseg.mid", "ck90", "xout.mid", "out90"]
+
+
+def dac_deck(fine):
+    """Operating point of the DAC at the lock code, for the fine line's level."""
+    levels = mf.line_levels(0, fine)
+    lines = ["* fine line level at the lock code"] + header() + [
+        "vvdd vdd 0 {vdd}",
+        "xdac d0 d1 d2 d3 fvf fine vdd 0 cestrel_dac"]
+    lines += [f"v{name} {name} 0 {{{levels[name.upper()]}*vdd}}" for name in ("d0", "d1", "d2", "d3", "fvf")]
+    lines += [OPTIONS, ".control", "op", "print v(fine)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_deck(title, circuit, cycles, saved, kicks=None):
+    """cycles periods of the circuit, optionally with kick current sources (node: PWL points), saving saved."""
+    lines = [f"* {title}"] + header() + circuit
+    for index, (node, points) in enumerate(sorted((kicks or {}).items())):
+        lines.append(f"ikick{index} 0 {node} pwl(" + " ".join(f"{t:.4f}p {i:.6g}" for t, i in points) + ")")
+    stop = cycles * PERIOD_PS
+    lines += [OPTIONS + " klu",
+              ".save " + " ".join(f"v({node})" for node in saved),
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 0.5p {stop:.1f}p 0 {MAX_STEP}",
+              "wrdata wave.txt " + " ".join(f"v({node})" for node in saved),
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_points(schedule):
+    """PWL points of one kick source from (cycle, offset_ps, charge) entries, a trapezoid each."""
+    amplitude = 1e-12 * (KICK_RAMP_PS + KICK_FLAT_PS)
+    points = [(0.0, 0.0)]
+    for cycle, offset, charge in sorted(schedule):
+        start = cycle * PERIOD_PS + offset - KICK_FLAT_PS / 2 - KICK_RAMP_PS
+        current = charge / amplitude
+        points += [(start, 0.0), (start + KICK_RAMP_PS, current), (start + KICK_RAMP_PS + KICK_FLAT_PS, current),
+                   (start + 2 * KICK_RAMP_PS + KICK_FLAT_PS, 0.0)]
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BenchError("kicks overlap")
+    return points
+
+
+# RUNS
+class Bench:
+    def __init__(self, work, vdd):
+        self.work, self.vdd = work, vdd
+
+    def run(self, name, text):
+        folder = self.work / name
+        folder.mkdir(exist_ok=True)
+        mf.spiceinit(folder)
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = mf.run_ngspice(deck)
+        return folder, log
+
+    def wave(self, name, text):
+        folder, _ = self.run(name, text)
+        table = mf.read_table(folder / "wave.txt")
+        return {key: numpy.array(values) for key, values in table.items()}
+
+    def crossings(self, table, node, rising=True, level=0.5):
+        return numpy.array(mf.crossings(list(table["time"] * 1e12), list(table[f"v({node})"]), self.vdd * level,
+                                        rising))
+
+    def edges(self, table, node, reach_ps=20.0):
+        """Rising edges, each the mean of its crossings of LEVELS, to average out the interpolation error."""
+        middle = self.crossings(table, node)
+        others = [self.crossings(table, node, True, level) for level in LEVELS]
+        found = []
+        for edge in middle:
+            near = [crossings[numpy.argmin(numpy.abs(crossings - edge))] for crossings in others if len(crossings)]
+            if len(near) == len(LEVELS) and all(abs(time - edge) < reach_ps for time in near):
+                found.append(numpy.mean(near))
+        return numpy.array(found)
+
+
+def crossing_in_cycle(edges, cycle, start_ps):
+    """The edge of one cycle, the first at or after cycle * period + start_ps."""
+    later = edges[edges >= cycle * PERIOD_PS + start_ps]
+    if not len(later) or later[0] > (cycle + 1) * PERIOD_PS + start_ps:
+        raise BenchError(f"no edge in cycle {cycle}")
+    return later[0]
+
+
+def node_crossings(bench, table, nodes, cycle, edge_ps):
+    """Each node's own crossing of half the supply nearest before the measured edge of one cycle, in ps
+    from the cycle's start. Inverting stages alternate, so a crossing of either direction counts. The
+    CML nodes never cross it, and take the steepest rise of OUTP instead."""
+    edge = cycle * PERIOD_PS + edge_ps
+    times = table["time"] * 1e12
+    inside = (times > edge - PERIOD_PS) & (times <= edge)
+    slope = numpy.gradient(table["v(xinbuf.outp)"], times) if "v(xinbuf.outp)" in table else None
+    found = {}
+    for node in nodes:
+        if node in SLOW_NODES:
+            if slope is None:
+                raise BenchError("OUTP was not saved")
+            found[node] = times[inside][numpy.argmax(slope[inside])] - cycle * PERIOD_PS
+            continue
+        both = numpy.concatenate([bench.crossings(table, node, True), bench.crossings(table, node, False)])
+        before = both[(both <= edge + 1e-9) & (both > edge - PERIOD_PS)]
+        if not len(before):
+            raise BenchError(f"{node} does not switch in the period before the edge")
+        found[node] = before.max() - cycle * PERIOD_PS
+    return found
+
+
+def plan_kicks(centres, charges, first_cycle):
+    """Cycle schedule of the kicks: KICKS offsets a node across its window, one kick of twice the
+    charge at the node's own crossing, and every REFERENCE_EVERY-th cycle empty."""
+    entries = []
+    for node, centre in centres.items():
+        before, after = WINDOW_PS["slow" if node in SLOW_NODES else "fast"]
+        offsets = list(centre + numpy.linspace(before, after, KICKS))
+        offsets[int(numpy.argmin(numpy.abs(numpy.array(offsets) - centre)))] = centre
+        entries += [(node, offset, charges[node]) for offset in offsets]
+        entries.append((node, centre, 2 * charges[node]))
+    schedule, cycle = [], first_cycle
+    for entry in entries:
+        while (cycle - first_cycle) % REFERENCE_EVERY == 0:
+            schedule.append((cycle, None))
+            cycle += 1
+        schedule.append((cycle, entry))
+        cycle += 1
+    schedule.append((cycle, None))
+    return schedule, cycle + 2
+
+
+def kick_shifts(edges, schedule, edge_ps):
+    """Edge shift (s) of every kicked cycle against the empty cycles around it, and the
+    rms scatter of the empty cycles about their own interpolation (the bench's floor)."""
+    reference = [(cycle, crossing_in_cycle(edges, cycle, edge_ps - PERIOD_PS / 2) - cycle * PERIOD_PS)
+                 for cycle, entry in schedule if entry is None]
+    if len(reference) < 3:
+        raise BenchError("too few empty cycles")
+    cycles = numpy.array([c for c, _ in reference], dtype=float)
+    phases = numpy.array([p for _, p in reference])
+    floor = []
+    for index in range(1, len(reference) - 1):
+        neighbours = numpy.delete(numpy.arange(len(reference)), index)
+        floor.append(phases[index] - numpy.interp(cycles[index], cycles[neighbours], phases[neighbours]))
+    shifts = []
+    for cycle, entry in schedule:
+        if entry is None:
+            continue
+        phase = crossing_in_cycle(edges, cycle, edge_ps - PERIOD_PS / 2) - cycle * PERIOD_PS
+        shifts.append((entry, 1e-12 * (phase - numpy.interp(cycle, cycles, phases))))
+    return shifts, 1e-12 * float(numpy.sqrt(numpy.mean(numpy.square(floor))))
+
+
+def gammas(shifts, charges, floor):
+    """ISF samples by node from the kick shifts, each node checked for linearity."""
+    by_node = {}
+    for (node, offset, charge), shift in shifts:
+        by_node.setdefault(node, []).append((offset, charge, shift))
+    times, values, ratios = {}, {}, {}
+    for node, samples in by_node.items():
+        single = sorted((offset, shift) for offset, charge, shift in samples if charge == charges[node])
+        double = [(offset, shift) for offset, charge, shift in samples if charge != charges[node]]
+        if len(single) != KICKS or len(double) != 1:
+            raise BenchError(f"{node}: {len(single)} kicks and {len(double)} linearity kicks")
+        matched = [shift for offset, shift in single if abs(offset - double[0][0]) < 1e-9]
+        if len(matched) != 1:
+            raise BenchError(f"{node}: no single kick at the linearity kick's offset")
+        ratios[node] = jb.check_linear(matched[0], double[0][1], floor)
+        times[node] = 1e-12 * numpy.array([offset for offset, _ in single])
+        values[node] = jb.sensitivity([shift for _, shift in single], charges[node])
+    return times, values, ratios
+
+
+# DEVICE NOISE
+def noise_deck(devices, coupling, tail, tail_level):
+    """One copy of each noisy device between its own terminal sources, its drain current read through
+    a sense resistor behind a blocking capacitor, at each bias point in turn. devices holds
+    (name, kind, parameters, bias points), a bias point being the drain, gate, source and bulk levels.
+    Then the coupling node's voltage noise with OUTP as a.c. ground, the bias block's noise on NBIAS
+    with the tail device as its load, and the transfer from OUTP to ACIN."""
+    lines = ["* device noise at the edge bias points"] + header() + ["vvdd vdd 0 {vdd}"]
+    control = [".control"]
+    for index, (name, kind, parameters, points) in enumerate(devices):
+        tag = f"d{index}"
+        lines += [f"v{tag}d {tag}_dc 0 0", f"l{tag} {tag}_dc {tag}_d 1", f"c{tag} {tag}_d {tag}_n 1",
+                  f"r{tag}n {tag}_n 0 1 noisy=0", f"i{tag} 0 {tag}_d dc 0 ac 1", f"v{tag}s {tag}_s 0 0"]
+        if kind == "mos":
+            lines += [f"v{tag}g {tag}_g 0 0", f"v{tag}b {tag}_b 0 0",
+                      f"N{tag} {tag}_d {tag}_g {tag}_s {tag}_b {parameters}"]
+        else:
+            lines.append(f"r{tag} {tag}_d {tag}_s {parameters}")
+        for step, point in enumerate(points):
+            for terminal, value in zip("dgsb", point):
+                if value is not None:
+                    control.append(f"alter v{tag}{terminal} dc={value:.6f}")
+            control += [f"noise v({tag}_n) i{tag} dec 1 1e3 1e10", "setplot noise1",
+                        "let low = inoise_spectrum[0]", "let mid = inoise_spectrum[3]",
+                        "let high = inoise_spectrum[7]", f"echo noise {tag} {step} $&low $&mid $&high",
+                        "destroy all"]
+    c1, r3, n4, n5, n6, n7 = coupling
+    lines += ["vcoutp c_outp 0 {vdd/2}", "vcmid c_mid 0 {vdd/2}", "ic 0 c_acin dc 0 ac 1",
+              f"cc1 c_outp c_acin {c1}",
+              f"rc3 c_trip c_acin {r3}",
+              f"Nc4 c_trip c_trip vdd vdd {n4}",
+              f"Nc5 c_trip c_trip 0 0 {n5}",
+              f"Nc6 c_mid c_acin vdd vdd {n6}",
+              f"Nc7 c_mid c_acin 0 0 {n7}",
+              "cc_wire c_acin 0 {0.15f*wire_scale*cap_scale}",
+              "xbn b_nbias vdd 0 cestrel_bias",
+              f"vbtail b_tail 0 {tail_level:.6f}",
+              f"Nbtail b_tail b_nbias 0 0 {tail}",
+              "cb_wire b_nbias 0 {0.15f*wire_scale*cap_scale}",
+              "ib 0 b_nbias dc 0 ac 1",
+              "vhoutp h_outp 0 dc {vdd/2} ac 0",
+              "vhmid h_mid 0 {vdd/2}",
+              f"ch1 h_outp h_acin {c1}",
+              f"rh3 h_trip h_acin {r3}",
+              f"Nh4 h_trip h_trip vdd vdd {n4}",
+              f"Nh5 h_trip h_trip 0 0 {n5}",
+              f"Nh6 h_mid h_acin vdd vdd {n6}",
+              f"Nh7 h_mid h_acin 0 0 {n7}",
+              "ch_wire h_acin 0 {0.15f*wire_scale*cap_scale}"]
+    control += ["set wr_singlescale", "set wr_vecnames",
+                f"noise v(c_acin) ic {NOISE_POINTS}", "setplot noise1", "wrdata coupling.txt onoise_spectrum",
+                "destroy all",
+                f"noise v(b_nbias) ib {NOISE_POINTS}", "setplot noise1", "wrdata bias.txt onoise_spectrum",
+                "destroy all", "op", "let tail_gm = @nbtail[gm]", "echo tail_gm = $&tail_gm", "destroy all",
+                "alter vhoutp ac=1", f"ac {NOISE_POINTS}", "let gain = mag(v(h_acin))", "wrdata highpass.txt gain",
+                "quit", ".endc"]
+    return "\n".join(lines + [OPTIONS] + control + [".end"]) + "\n"
+
+
+def level(table, node, instant, vdd):
+    if node is None:
+        return None
+    if node == "0":
+        return 0.0
+    if node == "vdd":
+        return vdd
+    key = f"v({node})"
+    if key not in table:
+        raise BenchError(f"{node} was not saved")
+    return float(numpy.interp(instant, table["time"], table[key]))
+
+
+def parse_noise(text, counts):
+    """Drain current density (A^2/Hz) at 1 kHz, 1 MHz and 10 GHz of each device at each bias point."""
+    found = {}
+    for tag, step, values in NOISE_LINE.findall(text):
+        numbers = values.split()
+        if len(numbers) != 3:
+            raise BenchError(f"noise line of {tag} holds {len(numbers)} values")
+        try:
+            densities = [float(value) ** 2 for value in numbers]
+        except ValueError:
+            raise BenchError(f"noise of {tag} at point {step} is not a number")
+        key = (int(tag[1:]), int(step))
+        if key in found:
+            raise BenchError(f"noise of {tag} at point {step} printed twice")
+        found[key] = densities
+    for index, count in enumerate(counts):
+        for step in range(count):
+            if (index, step) not in found:
+                raise BenchError(f"no noise for device {index} at point {step}")
+    return found
+
+
+def read_spectrum(path, column):
+    table = mf.read_table(path)
+    if "frequency" not in table or column not in table:
+        raise BenchError(f"{path} has no {column} against frequency")
+    return numpy.array(table["frequency"]), numpy.array(table[column]) ** 2
+
+
+def acin_slope(table, cycle, edge_ps):
+    """Slope (V/s) of ACIN where it rises through the trip level in the period before the edge."""
+    times = table["time"]
+    difference = table["v(xinbuf.acin)"] - table["v(xinbuf.trip)"]
+    edge = 1e-12 * (cycle * PERIOD_PS + edge_ps)
+    crossings = numpy.array(mf.crossings(list(times), list(difference), 0.0, True))
+    inside = crossings[(crossings < edge) & (crossings > edge - 1e-12 * PERIOD_PS)]
+    if len(inside) != 1:
+        raise BenchError(f"ACIN crosses the trip level {len(inside)} times in the period before the edge")
+    slope = numpy.interp(inside[0], times, numpy.gradient(table["v(xinbuf.acin)"], times))
+    if slope <= 0:
+        raise BenchError("ACIN does not rise at the trip level")
+    return float(slope)
+
+
+def difference_factor(band=jb.BAND_HZ, points=4000):
+    """Share of a 1/f variance in band left in the difference of two samples one period apart."""
+    grid = numpy.geomspace(band[0], band[1], points)
+    weight = 4 * numpy.sin(math.pi * grid * PERIOD_PS * 1e-12) ** 2 / grid
+    return numpy.trapezoid(weight, grid) / math.log(band[1] / band[0])
+
+
+def stationary_parts(frequency, density, floor, times, gamma):
+    """Variance (s^2) of a stationary current through an ISF, split into the part of its white floor
+    and the rest, with the timing density in band for the plot."""
+    total = jb.stationary_variance(frequency, density, times, gamma)
+    white = jb.stationary_variance(frequency, numpy.full_like(density, floor), times, gamma)
+    grid, values = jb.resample(frequency, density, jb.BAND_HZ[0], jb.BAND_HZ[1], points=200)
+    return white, max(total - white, 0.0), grid, values * numpy.abs(jb.transform(times, gamma, grid)) ** 2
+
+
+# MAIN
+def measure_path(bench, name, circuit, nodes, edge_node, saved, charges):
+    """Reference run, kick run and ISF of every kicked node of one path."""
+    settle = SETTLE_CYCLES[name]
+    table = bench.wave(f"{name}_reference", transient_deck(f"{name} path, no kick", circuit, settle + 2, saved))
+    edges = bench.edges(table, edge_node)
+    cycle = settle + 1
+    edge_ps = crossing_in_cycle(edges, cycle, 0.0) - cycle * PERIOD_PS
+    centres = node_crossings(bench, table, nodes, cycle, edge_ps)
+    schedule, cycles = plan_kicks(centres, charges, settle)
+    kicks = {}
+    for index, entry in schedule:
+        if entry is not None:
+            kicks.setdefault(entry[0], []).append((index, entry[1], entry[2]))
+    sources = {node: kick_points(entries) for node, entries in kicks.items()}
+    kicked = bench.wave(f"{name}_kicks", transient_deck(f"{name} path, kicks", circuit, cycles, [edge_node], sources))
+    shifts, floor = kick_shifts(bench.edges(kicked, edge_node), schedule, edge_ps)
+    times, values, ratios = gammas(shifts, charges, floor)
+    # ISF offsets go onto the reference run's own cycle, where the bias points are read
+    times = {node: offsets + 1e-12 * cycle * PERIOD_PS for node, offsets in times.items()}
+    return {"table": table, "cycle": cycle, "edge_ps": edge_ps, "times": times, "gamma": values,
+            "floor": floor, "linearity": ratios}
+
+
+def kick_charges(found, nodes):
+    """Kick charge of each node, KICK_VOLTS on its capacitance estimated from the fins on it."""
+    fins = {node: 0.0 for node in nodes}
+    for _, _, (name, kind, drain, gate, source, bulk, parameters) in found:
+        count = re.search(r"\bnfin=(\d+)", parameters)
+        length = re.search(r"\bl=(\d+)n", parameters)
+        if kind != "mos" or not count or not length:
+            continue
+        for node in {drain, source}:
+            if node in fins:
+                fins[node] += int(count.group(1))
+        if gate in fins:
+            fins[gate] += int(count.group(1)) * int(length.group(1)) / 20
+    return {node: KICK_VOLTS * (FIN_FARADS * fins[node] + NODE_FARADS.get(node, 0.0) + 0.15e-15) for node in nodes}
+
+
+def budget_source(instance, cell, device):
+    if cell == "cestrel_inbuf":
+        return "pair" if device in PAIR_DEVICES else "taper"
+    return {"cestrel_fanout": "fanout", "cestrel_segment": "segment", "cestrel_outbuf": "outbuf"}[cell]
+
+
+# Devices are silent in a transient, so the OUT90 edge is never timed in a noisy run. Small charge
+# kicks, one a cycle at stepped offsets about each node's own transition, give the impulse
+# sensitivity of the edge to charge on that node (ISF, s/C), and a kick of twice the charge checks
+# that it is linear. .noise of every device at its bias point at each kick instant (the operating
+# point held there, sparse solver, flicker included) gives its drain current density, white plus
+# 1/f. A device between two nodes sees the difference of their ISFs. White noise adds
+# S/2 * integral of ISF^2, which all falls in 1 MHz to 2 GHz because the edges sample it at 4 GHz,
+# and flicker goes through the ISF's d.c. value over 1 MHz to 2 GHz. Two nodes are slower than an
+# edge and are read as voltages instead: the coupling node ACIN through its slope at the trip level,
+# and the bias on NBIAS as tail current through the tail's ISF. The CML side reaches ACIN through
+# C1 and R3 only, so its flicker and the bias noise are weighted by that high-pass.
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+                 "SIGNOFF_WIRE_SCALE"):
+        if name not in os.environ:
+            raise BenchError(f"{name} is not set")
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    wire_scale = float(os.environ["SIGNOFF_WIRE_SCALE"])
+    if (corner, wire_scale) not in LOCK_CODES:
+        raise BenchError(f"no lock code for {corner} at wire_scale={wire_scale:g}")
+    coarse, fine = LOCK_CODES[(corner, wire_scale)]
+    bench = Bench(work, vdd)
+    started = time.time()
+    library = cells(os.environ["SIGNOFF_NETLIST"])
+
+    # FINE LINE LEVEL
+    _, log = bench.run("dac", dac_deck(fine))
+    match = re.search(r"^v\(fine\)\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise BenchError("the DAC operating point printed no v(fine)")
+    vfine = float(match.group(1))
+
+    # SENSITIVITIES
+    circuits = {"input": (input_circuit(), INPUT_NODES, INPUT_EDGE),
+                "slave": (slave_circuit(coarse, fine, vfine), slave_nodes(coarse), SLAVE_EDGE)}
+    paths, devices = {}, []
+    for name, (circuit, nodes, edge_node) in circuits.items():
+        found = path_devices(library, circuit)
+        saved = {node for _, _, device in found for node in (device[2], device[3], device[4], device[5]) if node}
+        saved |= set(nodes) | {edge_node}
+        if name == "input":
+            saved |= {"xinbuf.acin", "xinbuf.trip"}
+        paths[name] = measure_path(bench, name, circuit, nodes, edge_node, sorted(saved - {"0", "vdd"}),
+                                   kick_charges(found, nodes))
+        for instance, cell, device in found:
+            if cell == "cestrel_bias" or (cell == "cestrel_inbuf" and device[0] in COUPLING[1:4]) \
+                    or device[2] == device[4]:
+                continue
+            if device[2] not in paths[name]["times"] and device[4] not in paths[name]["times"]:
+                continue
+            times, gamma = jb.device_gamma(paths[name]["times"], paths[name]["gamma"], device[2], device[4])
+            points = [tuple(level(paths[name]["table"], node, instant, vdd)
+                            for node in (device[2], device[3], device[4], device[5])) for instant in times]
+            devices.append({"name": f"{instance}.{device[0]}", "kind": device[1], "parameters": device[6],
+                            "source": budget_source(instance, cell, device[0]), "times": times, "gamma": gamma,
+                            "points": points})
+
+    # DEVICE NOISE
+    coupling = [instance_parameters(library, "cestrel_inbuf", device) for device in COUPLING]
+    tail = instance_parameters(library, "cestrel_inbuf", "n3")
+    input_path = paths["input"]
+    tail_level = float(numpy.mean(input_path["table"]["v(xinbuf.tail)"][input_path["table"]["time"] >
+                                                                     1e-12 * (input_path["cycle"] - 1) * PERIOD_PS]))
+    folder, log = bench.run("noise", noise_deck([(d["name"], d["kind"], d["parameters"], d["points"])
+                                                 for d in devices], coupling, tail, tail_level))
+    if "Using SPARSE" not in log or "Using KLU" in log:
+        raise BenchError("the noise run did not use the sparse solver")
+    densities = parse_noise(log, [len(d["points"]) for d in devices])
+    match = re.search(r"^tail_gm = (\S+)", log, re.M)
+    if not match or not float(match.group(1)) > 0:
+        raise BenchError("no tail transconductance in the noise run")
+    tail_gm = float(match.group(1))
+    frequency_highpass, gain = read_spectrum(folder / "highpass.txt", "gain")
+    gain = numpy.sqrt(gain)
+    highpass = jb.highpass_weight(frequency_highpass, gain)
+
+    # BUDGET
+    # Below the coupling node's corner the CML side reaches the edge through C1 and R3 only, so the
+    # flicker of the pair and the bias is weighted by that high-pass.
+    frequencies = numpy.array([1e3, 1e6, 1e10])
+    white_by = {name: 0.0 for name in jb.SOURCES}
+    slow_by = dict(white_by)
+    spectra = {name: {"white_s2": 0.0, "flicker_s2": 0.0} for name in jb.SOURCES}
+    detector_white, detector_slow, rows = 0.0, 0.0, []
+    factor = difference_factor()
+    for index, device in enumerate(devices):
+        fits = [jb.fit_white_flicker(frequencies, densities[(index, step)]) for step in range(len(device["points"]))]
+        source = device["source"]
+        white = jb.white_variance(device["times"], device["gamma"], [fit[0] for fit in fits])
+        flicker = jb.flicker_variance(device["times"], device["gamma"], [fit[1] for fit in fits],
+                                      weight=highpass if source == "pair" else None)
+        white_by[source] += white
+        slow_by[source] += flicker
+        spectra[source]["white_s2"] += white
+        spectra[source]["flicker_s2"] += flicker / (highpass if source == "pair" else
+                                                    math.log(jb.BAND_HZ[1] / jb.BAND_HZ[0]))
+        rows.append({"device": device["name"], "source": source, "white_s2": white, "flicker_s2": flicker})
+        if source in jb.INBUF:
+            detector_white += white
+            detector_slow += flicker * factor
+
+    # bias block, its noise on NBIAS as tail current through the tail's ISF and the high-pass
+    frequency, density = read_spectrum(folder / "bias.txt", "onoise_spectrum")
+    current = density * tail_gm ** 2 * numpy.interp(frequency, frequency_highpass, gain) ** 2
+    floor = numpy.interp(jb.BAND_HZ[1], frequency, density) * tail_gm ** 2
+    white, slow, grid, timing = stationary_parts(frequency, current, floor,
+                                                 input_path["times"]["xinbuf.tail"],
+                                                 input_path["gamma"]["xinbuf.tail"])
+    white_by["bias"], slow_by["bias"] = white, slow
+    spectra["bias"].update({"frequency": list(grid), "density_s2_per_hz": list(timing)})
+    detector_white += white
+    detector_slow += slow * factor
+
+    # coupling node, its voltage read through the slope of ACIN at the trip level
+    slope = acin_slope(input_path["table"], input_path["cycle"], input_path["edge_ps"])
+    frequency, density = read_spectrum(folder / "coupling.txt", "onoise_spectrum")
+    timing = density / slope ** 2
+    slow_by["coupling"] = jb.sampled_variance(frequency, timing)
+    inside = (frequency >= jb.BAND_HZ[0]) & (frequency <= jb.BAND_HZ[1])
+    spectra["coupling"].update({"frequency": list(frequency[inside]), "density_s2_per_hz": list(timing[inside])})
+    detector_slow += jb.period_difference(frequency, timing)
+
+    results = {"corner": corner, "lock_code": [coarse, fine], "vfine_v": vfine, "acin_slope_v_per_s": slope,
+               "sources": {name: [white_by[name], slow_by[name]] for name in jb.SOURCES},
+               "detector": {"inbuf_white": detector_white, "inbuf_pairs": detector_slow},
+               "spectra": spectra, "devices": rows, "tail_gm_s": tail_gm,
+               "highpass": {"frequency": list(frequency_highpass), "gain": list(gain)},
+               "kick_floor_s": {name: path["floor"] for name, path in paths.items()},
+               "linearity": {node: ratio for path in paths.values() for node, ratio in path["linearity"].items()},
+               "isf": {node: {"time_s": list(path["times"][node]), "gamma_s_per_c": list(path["gamma"][node])}
+                       for path in paths.values() for node in path["times"]}}
+    (work / "jitter_results.json").write_text(json.dumps(results, indent=1))
+    figures, top = jb.report(results)
+    print(f"jitter bench: the largest source is the {jb.SOURCES[top]} (estimate)", file=sys.stderr)
+    figures["kick_floor_ps"] = 1e12 * max(path["floor"] for path in paths.values())
+    figures["acin_slope_mv_ps"] = slope * 1e-9
+    figures["run_minutes"] = (time.time() - started) / 60
+    figures["bench_cpu_minutes"] = mf.bench_cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, jb.BudgetError, mf.FitError, OSError, ValueError, KeyError) as error:
+        print(f"jitter bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
