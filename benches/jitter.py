@@ -22,7 +22,7 @@ COMMON_MODE_V = 0.60
 SOURCE_OHMS = 50
 SETTLE_CYCLES = {"input": 12, "slave": 3}
 KICKS = 20                  # offsets a node
-KICK_VOLTS = 0.01           # kick charge over the node's estimated capacitance
+KICK_VOLTS = 0.03           # kick charge over the node's estimated capacitance
 FIN_FARADS = 0.08e-15       # gate or junction capacitance a fin, for the kick size only
 NODE_FARADS = {"xinbuf.outp": 10e-15, "out90": 20e-15}     # coupling capacitor and output load
 LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7)  # edge read at these shares of the supply, and averaged
@@ -513,10 +513,10 @@ def difference_factor(band=jb.BAND_HZ, points=4000):
 
 
 def stationary_parts(frequency, density, floor, times, gamma):
-    """Variance (s^2) of a stationary current through an ISF, split into the part of its white floor
-    and the rest, with the timing density in band for the plot."""
+    """Variance (s^2) of a stationary current through an ISF, split into the part under its white floor
+    and the flicker above it, with the timing density in band for the plot."""
     total = jb.stationary_variance(frequency, density, times, gamma)
-    white = jb.stationary_variance(frequency, numpy.full_like(density, floor), times, gamma)
+    white = jb.stationary_variance(frequency, numpy.minimum(density, floor), times, gamma)
     grid, values = jb.resample(frequency, density, jb.BAND_HZ[0], jb.BAND_HZ[1], points=200)
     return white, max(total - white, 0.0), grid, values * numpy.abs(jb.transform(times, gamma, grid)) ** 2
 
