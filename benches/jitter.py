@@ -517,8 +517,16 @@ def stationary_parts(frequency, density, floor, times, gamma):
     and the flicker above it, with the timing density in band for the plot."""
     total = jb.stationary_variance(frequency, density, times, gamma)
     white = jb.stationary_variance(frequency, numpy.minimum(density, floor), times, gamma)
-    grid, values = jb.resample(frequency, density, jb.BAND_HZ[0], jb.BAND_HZ[1], points=200)
-    return white, max(total - white, 0.0), grid, values * numpy.abs(jb.transform(times, gamma, grid)) ** 2
+    grid = numpy.geomspace(jb.BAND_HZ[0], jb.BAND_HZ[1], 200)
+
+    def timing(values):
+        return interpolate(frequency, density, values) * numpy.abs(jb.transform(times, gamma, values)) ** 2
+
+    return white, max(total - white, 0.0), grid, jb.folded(grid, timing)
+
+
+def interpolate(frequency, density, values):
+    return numpy.exp(numpy.interp(numpy.log(values), numpy.log(frequency), numpy.log(density)))
 
 
 # MAIN
@@ -687,8 +695,9 @@ def main():
     frequency, density = read_spectrum(folder / "coupling.txt", "onoise_spectrum")
     timing = density / slope ** 2
     slow_by["coupling"] = jb.sampled_variance(frequency, timing)
-    inside = (frequency >= jb.BAND_HZ[0]) & (frequency <= jb.BAND_HZ[1])
-    spectra["coupling"].update({"frequency": list(frequency[inside]), "density_s2_per_hz": list(timing[inside])})
+    grid = numpy.geomspace(jb.BAND_HZ[0], jb.BAND_HZ[1], 200)
+    spectra["coupling"].update({"frequency": list(grid), "density_s2_per_hz":
+                                list(jb.folded(grid, lambda values: interpolate(frequency, timing, values)))})
     detector_slow += jb.period_difference(frequency, timing)
 
     results = {"corner": corner, "lock_code": [coarse, fine], "vfine_v": vfine, "acin_slope_v_per_s": slope,

@@ -331,7 +331,7 @@ The other segments' kicks on FINE and on the select and bank lines move single s
 Not built yet
 -------------
 
-The first closed loop holds every analog block on transistors and the logic as RTL. The jitter and power benches, the logic flow and the second circuit fault are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
+The first closed loop holds every analog block on transistors and the logic as RTL. The power bench, the logic flow and the second circuit fault are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
 
 Blocks
 ------
@@ -401,6 +401,8 @@ Benches
      - One block with its real load each, as named in the rows below.
    * - mismatch
      - The quarter-phase error of 40 fixed seeds of threshold mismatch on the master with its replica, the slave, the fanout buffers, the detector and the output buffers, each at its own lock point (see Mismatch below).
+   * - jitter
+     - Added random jitter on OUT90 from device noise at the edge bias points and kick sensitivities, an estimate (see Random jitter below).
    * - logic
      - The control logic RTL closed around the real-number model in Icarus, one run a case with a committed parameter set, the bad parameter files and the reset test (see Logic bench above). It runs once, at no transistor corner.
 
@@ -732,6 +734,72 @@ The phase at ss_hot lies on the flank of a second window. ``python3 benches/cros
 
 With the 6n/10p line drivers of that run, about 10 ps more divider or code buffer delay at ss_hot would therefore move an edge by about 1.3 ps, over the 1 ps of the dither row without any dither. The CKDIV load of the logic is a stand-in until the logic flow exists, and a heavier clock input delays CKDIV toward that window. The 20n/12p line drivers shrink that window. In netlist copies they left about 0.5 ps at +130 ps, and the model bench with them (``signoff sim signoff/cestrel.toml model --corner ss_hot``, commit 948ce62) put the update phase at +119.2 ps with a jump of 0.17 ps (1.13 mean fine steps) and dither_pp_ps = 0.525. The tables above are from the whole run and still show the earlier drivers.
 
+Random jitter
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so rows random_jitter and random_jitter_stretch are estimates from device noise and simulated sensitivities (``benches/jitter.py`` with ``scripts/jitter_budget.py``). The OUT90 path is simulated in two decks, each block with its real load:
+
+- The input path holds the bias block and the input buffer, driven at 400 mVppd and 4.0 GHz through 50 ohm a side with 0.60 V common mode, where the input edge is slowest (inbuf bench). ck0 carries six fanout buffers, five into a segment input and the slave's own into a segment input. Its edge is the rising edge of the slave's fanout output.
+- The slave path holds a fanout buffer driven through 50 ohm, the slave segment at the corner's lock code (``LOCK_CODES`` of the line bench) with its select and bank lines held by sources and FINE at the level that cestrel_dac gives for the code at its operating point, and the output buffer into 20 fF. Its edge is the rising edge of OUT90.
+
+An edge shift passes through the later stages unchanged, so the variances of the two paths add. Each path is measured in three steps:
+
+- A run without kicks gives each node's crossing before the measured edge and every device's terminal voltages through the cycle.
+- One transient gives the impulse sensitivity (ISF) of the edge to charge on each switching node: 20 kicks a node, one a cycle, at offsets stepped across a window about the node's own crossing (-30 to +12 ps, and -70 to +25 ps about the steepest rise of OUTP for the CML nodes). Each kick carries about 30 mV times the node's capacitance, estimated from the fins on it. One kick of twice the charge at the node's crossing must move the edge twice as far, within 15% and four times the bench's floor. Every fifth cycle has no kick, and those cycles give the reference edge and the floor (their scatter about each other, 0.009 to 0.014 ps).
+- One .noise run, with the sparse solver, puts a copy of every noisy device of the path between sources held at its terminal voltages of each kick instant and reads its drain current density at 1 kHz, 1 MHz and 10 GHz as white plus 1/f.
+
+A device between two nodes sees the difference of their ISFs. White noise of one-sided density S gives an edge variance of S/2 times the integral of ISF^2, and all of it falls in 1 MHz to 2 GHz, because the edges sample it at 4 GHz. Flicker goes through the ISF's d.c. value over 1 MHz to 2 GHz. Resistors add their thermal noise (4kT/R). The kit's BSIM-CMG cards set no noise parameter, so the model's defaults apply (TNOIMOD = 0, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, EF = 1, EM = 4.1e7, read with ``showmod`` for both device types), and a device's .noise falls as 1/f to a white floor near 10 MHz.
+
+Two sources are slower than an edge and are read as voltages instead. The coupling node ACIN (C1, R3 and the trip replica) is read through the slope of ACIN where it crosses the trip level, with OUTP as a.c. ground. The bias block's noise on NBIAS, with the tail device as its load, is tail current (gm of the tail times the voltage) through the tail's ISF. The CML side reaches ACIN through C1 and R3 only, so below the coupling node's corner the pair's flicker and the bias noise are weighted by that high-pass. Noise above 2 GHz folds into the band.
+
+``pd_sigma_ps`` estimates the random timing noise between the detector's inputs at one decision: the master path (fanout, replica, four segments at the same code) against the reference fanout, with the input buffer's white part counted twice because the two edges it compares leave it one period apart, and its slower part (flicker and the coupling node) taken as the difference of two samples one period apart. The replica is taken as one more fanout buffer, which it resembles. The sense amplifier's own input noise is not included.
+
+.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit 2377ee2)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - input buffer CML pair, tail and loads
+     - 0.096
+     - 0.164
+     - 0.076
+   * - bias block through the tail gate
+     - 0.466
+     - 0.674
+     - 0.386
+   * - coupling node (C1, R3) and trip replica
+     - 0.081
+     - 0.129
+     - 0.073
+   * - input buffer inverter taper
+     - 0.130
+     - 0.235
+     - 0.091
+   * - slave fanout buffer
+     - 0.044
+     - 0.070
+     - 0.033
+   * - slave segment
+     - 0.141
+     - 0.203
+     - 0.101
+   * - OUT90 output buffer
+     - 0.057
+     - 0.090
+     - 0.036
+   * - total (rj_rms_ps)
+     - 0.524
+     - 0.780
+     - 0.426
+   * - detector inputs (pd_sigma_ps)
+     - 0.758
+     - 1.122
+     - 0.612
+
+The specification's 0.35 ps at the slow corner is missed, and the bias block alone takes three quarters of the variance (``doc/design_notes.rst``, Input buffer and bias). Without it the path would reach about 0.39 ps at ss_hot. Flicker is under 0.01 ps for every source, because each device is in transition for a few ps only. The coupling node gives 0.129 ps at ss_hot, where the review's kT/C estimate gave 0.13 ps, and ACIN rises at 5.20 mV/ps there (inbuf bench 5.2 mV/ps). The bench takes 2.4 to 3.6 CPU minutes a corner (``doc/runs.rst``, Jitter bench).
+
 Wire load margins
 -----------------
 
@@ -751,5 +819,9 @@ The first two plots are written from the same whole sign-off run as the tables b
 .. image:: plots/lock_transient.png
 
 .. image:: plots/lock_from_reset.png
+
+``doc/plots/phase_noise.png`` is drawn by ``scripts/plot_phase_noise.py`` from ``jitter_results.json`` of the jitter bench at ss_hot (run named in ``doc/runs.rst``, Jitter bench). It gives the single-sideband phase noise that each source adds to OUT90 against the offset from the 4 GHz carrier, an estimate.
+
+.. image:: plots/phase_noise.png
 
 .. include:: datasheet_tables.rst

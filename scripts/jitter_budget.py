@@ -116,6 +116,18 @@ def arrays(*values):
     return found
 
 
+def folded(frequencies, density, top=FOLD_TOP_HZ, rate=EDGE_RATE_HZ):
+    """Density seen by the edges at each frequency of the band: the continuous density there and at
+    every image about a multiple of the edge rate up to top. density is a function of frequency."""
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    total = density(frequencies)
+    for multiple in range(1, int(top / rate) + 1):
+        for image in (multiple * rate - frequencies, multiple * rate + frequencies):
+            inside = image <= top
+            total[inside] += density(image[inside])
+    return total
+
+
 # DEVICE SPECTRA
 def fit_white_flicker(frequencies, density):
     """White density (A^2/Hz) and flicker coefficient (A^2) of a device spectrum, density = white + flicker/f,

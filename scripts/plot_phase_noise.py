@@ -46,7 +46,7 @@ def main(argv):
     axis.set_ylabel("L(f) (dBc/Hz), estimate")
     axis.set_title(f"OUT90 added phase noise at {results['corner']}", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=6)
+    axis.legend(fontsize=6, loc="lower left")
     figure.tight_layout()
     figure.savefig(argv[2], dpi=80)
     return 0

@@ -73,6 +73,11 @@ class WhiteAndFlicker(unittest.TestCase):
         self.assertAlmostEqual(white / 2e-24, 1.0, places=3)
         self.assertAlmostEqual(flicker / 3e-19, 1.0, places=3)
 
+    def test_folding_puts_everything_up_to_top_into_the_band(self):
+        band = numpy.geomspace(1e6, 2e9, 20)
+        found = jb.folded(band, lambda values: numpy.full_like(values, 1e-30), top=4e10)
+        self.assertTrue(numpy.allclose(found, 20e-30))
+
     def test_phase_noise_of_white_jitter(self):
         # 0.1 ps rms white over 2 GHz at a 4 GHz carrier: (2 pi f0)^2 sigma^2 / 2 GHz / 2
         level = jb.phase_noise([1e8], 1e-26, 0.0)[0]
