@@ -712,6 +712,7 @@ def main():
     (work / "jitter_results.json").write_text(json.dumps(results, indent=1))
     figures, top = jb.report(results)
     print(f"jitter bench: the largest source is the {jb.SOURCES[top]} (estimate)", file=sys.stderr)
+    print("jitter bench: pd_sigma_ps leaves out the sense amplifier's own input noise", file=sys.stderr)
     figures["kick_floor_ps"] = 1e12 * max(path["floor"] for path in paths.values())
     figures["acin_slope_mv_ps"] = slope * 1e-9
     figures["run_minutes"] = (time.time() - started) / 60

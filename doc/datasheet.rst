@@ -754,7 +754,7 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
 
 ``pd_sigma_ps`` estimates the random timing noise between the detector's inputs at one decision: the master path (fanout, replica, four segments at the same code) against the reference fanout, with the input buffer's white part counted twice because the two edges it compares leave it one period apart, and its slower part (flicker and the coupling node) taken as the difference of two samples one period apart. The replica is taken as one more fanout buffer, which it resembles. The sense amplifier's own input noise is not included.
 
-.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit 2377ee2)
+.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit 61825cd)
    :header-rows: 1
 
    * - Source

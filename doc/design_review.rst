@@ -59,7 +59,7 @@ First review
      - The input buffer alone breaks the jitter budget at 150 mVppd.
      - moderate
      - The minimum swing is 400 mVppd, and the buffer gets 0.45 mW and a 0.15 ps sub-budget.
-     - inbuf bench at 400 mVppd; the jitter bench is pending (``cestrel:spec:random_jitter``)
+     - inbuf bench at 400 mVppd; jitter bench at 400 mVppd with flicker, rows random_jitter and random_jitter_stretch (unmet, the bias block's noise through the tail dominates, ``doc/design_notes.rst``)
    * - R10
      - Tracking room after lock is 0.15 to 0.2 coarse step, about 20 C or 15 mV of drift.
      - moderate
@@ -170,7 +170,7 @@ Review of the search, the model and the CI budget
      - The input buffer's 10 fF coupling node may carry about 0.15 ps rms of kT/C noise at ss_hot, its whole sub-budget.
      - moderate
      - A larger coupling capacitor with the resistor scaled, if the jitter bench confirms it.
-     - not built yet (``jitter_bench``)
+     - jitter bench, source rj_coupling_ps (0.129 ps at ss_hot, see U9)
 
 Review of the search, model and corners landing
 -----------------------------------------------
@@ -230,7 +230,7 @@ The landing of the search, the model and the corners was reviewed from its resul
      - The input buffer's 10 fF coupling node carries about 0.13 ps rms of kT/C noise at ss_hot, 88% of the buffer's sub-budget, which confirms T9.
      - moderate
      - 40 fF with 25 kohm, the heavier load's edge checked.
-     - not built yet (``jitter_bench``)
+     - jitter bench, source rj_coupling_ps: 0.129 ps at ss_hot with 10 fF and 100 kohm, and 0.063 ps on a netlist copy with 40 fF and 25 kohm (``doc/runs.rst``, Jitter bench)
    * - U10
      - The bias tail current reaches 300 and 635 uA at the corner crossings against 336 to 560 uA, because the beta multiplier goes as 1/(mobility R^2).
      - moderate

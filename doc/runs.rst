@@ -2995,3 +2995,100 @@ Wire load margins at cdf564d
 
 The doubled load breaks two rows. The lowest-code segment delay at ss_hot is 58.77 ps against the 56 ps budget of segment_delay_min_budget (row 1 at 62.5 ps is met). The model bench at tt printed dither_pp_ps = 31.233, because it placed the lock point at 0/142 without the search's room step and its drift run relocked at 1/50 after crossing the top of f. At ss_hot and ff_cold it printed 0.411 and 0.434 ps. quarter_phase_sigma read 0.821, 1.035 and 0.625 ps at tt, ss_hot and ff_cold, and every other row is met at 2x (``doc/datasheet_tables.rst``).
 
+
+Jitter bench
+------------
+
+The jitter bench ran at the three corners at commit 61825cd, each as ``signoff sim signoff/cestrel.toml jitter --corner C --out build/sim/f_C``, the three side by side on a machine shared with other simulations. Every figure is an estimate from .noise and kick sensitivities on the schematic netlists, at 400 mVppd and 0.60 V common mode. The same figures came out of the runs at 2377ee2, which differs only in how the plot's spectra are folded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - rj_rms_ps
+     - 0.524
+     - 0.780
+     - 0.426
+   * - rj_inbuf_ps (pair, bias, coupling node and taper)
+     - 0.499
+     - 0.744
+     - 0.411
+   * - rj_bias_ps
+     - 0.466
+     - 0.674
+     - 0.386
+   * - rj_coupling_ps
+     - 0.081
+     - 0.129
+     - 0.073
+   * - rj_segment_ps
+     - 0.141
+     - 0.203
+     - 0.101
+   * - rj_white_ps
+     - 0.518
+     - 0.769
+     - 0.420
+   * - rj_slow_ps (flicker and the coupling node)
+     - 0.081
+     - 0.130
+     - 0.073
+   * - pd_sigma_ps
+     - 0.758
+     - 1.122
+     - 0.612
+   * - acin_slope_mv_ps
+     - 7.69
+     - 5.20
+     - 8.14
+   * - kick_floor_ps
+     - 0.009
+     - 0.014
+     - 0.011
+   * - bench_cpu_minutes
+     - 2.64
+     - 2.25
+     - 3.25
+
+The ss_hot run was also timed by ``/usr/bin/time -v`` around ``signoff sim``: 134.4 s user and 1.8 s system, 2.27 CPU minutes, in 2 minutes 16 s. ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes.
+
+``doc/plots/phase_noise.png`` was drawn from the ss_hot run's ``jitter_results.json`` by ``build/venv/bin/python scripts/plot_phase_noise.py``.
+
+Two changes to the input buffer and bias were tried on netlist copies outside the repository, with the bench unchanged, at ss_hot. Neither is in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist copy
+     - Commit of the bench
+     - rj_rms_ps
+     - rj_bias_ps
+     - rj_coupling_ps
+     - acin_slope_mv_ps
+   * - as drawn
+     - 61825cd
+     - 0.780
+     - 0.674
+     - 0.129
+     - 5.20
+   * - C1 = 40 fF, R3 = 25 kohm
+     - 2377ee2
+     - 0.790
+     - 0.696
+     - 0.063
+     - 5.34
+   * - 200 kohm and 200 fF on the bias output
+     - 2377ee2
+     - 0.395
+     - 0.009
+     - 0.129
+     - 5.20
+   * - both
+     - 61825cd
+     - 0.378
+     - 0.009
+     - 0.063
+     - 5.34

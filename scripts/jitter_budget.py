@@ -266,6 +266,7 @@ def main():
     for name, about in SOURCES.items():
         print(f"  {about:56s} {figures[f'rj_{name}_ps']:.4f} ps  {figures[f'rj_{name}_share_pct']:5.1f} %")
     print(f"largest source: {SOURCES[top]}")
+    print("pd_sigma_ps: detector inputs at one decision, without the sense amplifier's own input noise")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
