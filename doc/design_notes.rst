@@ -390,7 +390,7 @@ Mismatch bench
 Jitter bench
 ------------
 
-- Kicks on NBIAS still moved the edge four cycles later, because NBIAS settles over more than a period, so they shifted the empty cycles that the other kicks are read against. The bias block is read instead as its noise voltage on NBIAS, turned into tail current by the tail's gm and weighted by the tail's ISF.
+- Kicks on NBIAS 70 ps before the edge still moved it by a sixth of the largest shift, because NBIAS settles over more than its kick window, and what they leave on NBIAS shifts the later cycles that the other kicks are read against. The bias block is read instead as its noise voltage on NBIAS, turned into tail current by the tail's gm and weighted by the tail's ISF.
 - With kicks of 10 mV on each node, the fanout and ck_slave kicks at ff_cold moved the edge by 0.03 to 0.09 ps against a floor of 0.008 ps, and the check with twice the charge failed on that noise (ratio 1.8 on the fanout's middle node). The kicks now carry 30 mV of the node's estimated capacitance, and the check allows four times the floor besides its 15%.
 - An ISF's d.c. value would carry the CML pair's flicker to the edge in full, but C1 blocks d.c. and the trip replica restores ACIN within about 1 ns. The pair's flicker and the bias noise are therefore weighted by the high-pass from OUTP to ACIN, which the noise run measures on a copy of the coupling node.
 - A first fit of each device spectrum by least squares over three frequencies gave a negative flicker term for devices that are off, whose density rises by about 1% towards 10 GHz. The 1/f part now comes from 1 kHz and 1 MHz alone, and the density at 10 GHz must lie within 10% of the white floor that they leave.
