@@ -748,7 +748,7 @@ An edge shift passes through the later stages unchanged, so the variances of the
 - One transient gives the impulse sensitivity (ISF) of the edge to charge on each switching node: 20 kicks a node, one a cycle, at offsets stepped across a window about the node's own crossing (-30 to +12 ps, and -70 to +25 ps about the steepest rise of OUTP for the CML nodes). Each kick carries about 30 mV times the node's capacitance, estimated from the fins on it. One kick of twice the charge at the node's crossing must move the edge twice as far, within 15% and four times the bench's floor. Every fifth cycle has no kick, and those cycles give the reference edge and the floor (their scatter about each other, 0.009 to 0.014 ps).
 - One .noise run, with the sparse solver, puts a copy of every noisy device of the path between sources held at its terminal voltages of each kick instant and reads its drain current density at 1 kHz, 1 MHz and 10 GHz as white plus 1/f.
 
-A device between two nodes sees the difference of their ISFs. White noise of one-sided density S gives an edge variance of S/2 times the integral of ISF^2, and all of it falls in 1 MHz to 2 GHz, because the edges sample it at 4 GHz. Flicker goes through the ISF's d.c. value over 1 MHz to 2 GHz. Resistors add their thermal noise (4kT/R). The kit's BSIM-CMG cards set no noise parameter, so the model's defaults apply (TNOIMOD = 0, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, EF = 1, EM = 4.1e7, read with ``showmod`` for both device types), and a device's .noise falls as 1/f to a white floor near 10 MHz.
+A device between two nodes sees the difference of their ISFs. White noise of one-sided density S gives an edge variance of S/2 times the integral of ISF^2, and all of it falls in 1 MHz to 2 GHz, because the edges sample it at 4 GHz. Flicker goes through the ISF's d.c. value over 1 MHz to 2 GHz. Resistors add their thermal noise (4kT/R). The kit's BSIM-CMG cards set no noise parameter, so the model's defaults apply (TNOIMOD = 0, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, EF = 1, EM = 4.1e7, read with ``showmod`` for both device types), and a device's drain noise falls as 1/f to its white floor, which it meets between about 1 and 10 MHz depending on its bias.
 
 Two sources are slower than an edge and are read as voltages instead. The coupling node ACIN (C1, R3 and the trip replica) is read through the slope of ACIN where it crosses the trip level, with OUTP as a.c. ground. The bias block's noise on NBIAS, with the tail device as its load, is tail current (gm of the tail times the voltage) through the tail's ISF. The CML side reaches ACIN through C1 and R3 only, so below the coupling node's corner the pair's flicker and the bias noise are weighted by that high-pass. Noise above 2 GHz folds into the band.
 

@@ -3053,7 +3053,7 @@ The jitter bench ran at the three corners at commit 61825cd, each as ``signoff s
      - 2.25
      - 3.25
 
-The ss_hot run was also timed by ``/usr/bin/time -v`` around ``signoff sim``: 134.4 s user and 1.8 s system, 2.27 CPU minutes, in 2 minutes 16 s. ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes.
+The ss_hot run was also timed by ``/usr/bin/time -v`` around ``signoff sim``: 134.4 s user and 1.8 s system, 2.27 CPU minutes, in 2 minutes 16 s. Run again alone at f9307f1, which changes only a printed note, it gave the same figures in 118.6 s user and 1.8 s system (2.01 CPU minutes). ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes.
 
 ``doc/plots/phase_noise.png`` was drawn from the ss_hot run's ``jitter_results.json`` by ``build/venv/bin/python scripts/plot_phase_noise.py``.
 
