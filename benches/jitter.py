@@ -22,7 +22,7 @@ COMMON_MODE_V = 0.60
 SOURCE_OHMS = 50
 SETTLE_CYCLES = {"input": 12, "slave": 3}
 KICKS = 20                  # offsets a node
-KICK_VOLTS = 0.03           # kick charge over the node's estimated capacitance
+KICK_VOLTS = {"slow": 0.01, "fast": 0.03}  # kick charge over the node's estimated capacitance
 FIN_FARADS = 0.08e-15       # gate or junction capacitance a fin, for the kick size only
 NODE_FARADS = {"xinbuf.outp": 10e-15, "out90": 20e-15}     # coupling capacitor and output load
 LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7)  # edge read at these shares of the supply, and averaged
@@ -32,8 +32,10 @@ REFERENCE_EVERY = 5         # every fifth cycle carries no kick
 MAX_STEP = "1p"
 NOISE_POINTS = "dec 10 1e3 1e11"
 
-# Kick windows about each node's own crossing, in ps before and after it
-WINDOW_PS = {"slow": (-70.0, 25.0), "fast": (-30.0, 12.0)}
+# Kick windows: a switching node from 25 ps plus its own 10 to 90% time before its 10% point to 20 ps
+# after its 90% point, and a CML node from 70 ps before the steepest rise of OUTP to 5 ps after the edge
+WINDOW_PS = {"before": 25.0, "after": 20.0, "cml": 70.0, "past_edge": 5.0}
+WINDOW_EDGE = 0.25          # largest ISF at either end of a window against its peak, for nodes above the floor
 SLOW_NODES = ("xinbuf.outp", "xinbuf.outn", "xinbuf.tail")
 
 INPUT_NODES = ["xinbuf.outp", "xinbuf.outn", "xinbuf.tail", "xinbuf.mid1", "xinbuf.mid2",
@@ -303,45 +305,64 @@ def crossing_in_cycle(edges, cycle, start_ps):
     return later[0]
 
 
-def node_crossings(bench, table, nodes, cycle, edge_ps):
-    """Each node's own crossing of half the supply nearest before the measured edge of one cycle, in ps
-    from the cycle's start. Inverting stages alternate, so a crossing of either direction counts. The
-    CML nodes never cross it, and take the steepest rise of OUTP instead."""
+def node_windows(bench, table, nodes, cycle, edge_ps):
+    """Kick window (first and last offset, ps from the cycle's start) and crossing of each node, for its own
+    transition before the measured edge. Inverting stages alternate, so a transition of either direction
+    counts. The CML nodes never cross half the supply, and take the steepest rise of OUTP instead."""
     edge = cycle * PERIOD_PS + edge_ps
+    start = cycle * PERIOD_PS
     times = table["time"] * 1e12
     inside = (times > edge - PERIOD_PS) & (times <= edge)
-    slope = numpy.gradient(table["v(xinbuf.outp)"], times) if "v(xinbuf.outp)" in table else None
     found = {}
     for node in nodes:
         if node in SLOW_NODES:
-            if slope is None:
+            if "v(xinbuf.outp)" not in table:
                 raise BenchError("OUTP was not saved")
-            found[node] = times[inside][numpy.argmax(slope[inside])] - cycle * PERIOD_PS
+            slope = numpy.gradient(table["v(xinbuf.outp)"], times)
+            centre = times[inside][numpy.argmax(slope[inside])]
+            found[node] = (centre - WINDOW_PS["cml"] - start, edge + WINDOW_PS["past_edge"] - start, centre - start)
             continue
-        both = numpy.concatenate([bench.crossings(table, node, True), bench.crossings(table, node, False)])
-        before = both[(both <= edge + 1e-9) & (both > edge - PERIOD_PS)]
-        if not len(before):
+        best = None
+        for rising in (True, False):
+            middle = bench.crossings(table, node, rising)
+            middle = middle[(middle <= edge + 1e-9) & (middle > edge - PERIOD_PS)]
+            if len(middle) and (best is None or middle.max() > best[0]):
+                best = (middle.max(), rising)
+        if best is None:
             raise BenchError(f"{node} does not switch in the period before the edge")
-        found[node] = before.max() - cycle * PERIOD_PS
+        centre, rising = best
+        ends = []
+        for level in (0.1, 0.9):
+            near = bench.crossings(table, node, rising, level)
+            near = near[numpy.abs(near - centre) < PERIOD_PS / 4]
+            if not len(near):
+                raise BenchError(f"{node} does not reach {level:.0%} of the supply near its crossing")
+            ends.append(near[numpy.argmin(numpy.abs(near - centre))])
+        # A slow node's driver restores a kick slowly, so its window opens earlier by its own transition time.
+        span = max(ends) - min(ends)
+        found[node] = (min(ends) - WINDOW_PS["before"] - span - start, max(ends) + WINDOW_PS["after"] - start,
+                       centre - start)
     return found
 
 
-def plan_kicks(centres, charges, first_cycle):
+def plan_kicks(windows, charges, first_cycle):
     """Cycle schedule of the kicks: KICKS offsets a node across its window, one kick of twice the
-    charge at the node's own crossing, and every REFERENCE_EVERY-th cycle empty."""
+    charge at the node's own crossing, and every REFERENCE_EVERY-th cycle empty. Each node starts
+    after an empty cycle, because a CML node's kick leaves about 1% of its shift on the coupling
+    node for several cycles."""
     entries = []
-    for node, centre in centres.items():
-        before, after = WINDOW_PS["slow" if node in SLOW_NODES else "fast"]
-        offsets = list(centre + numpy.linspace(before, after, KICKS))
+    for node, (first, last, centre) in windows.items():
+        offsets = list(numpy.linspace(first, last, KICKS))
         offsets[int(numpy.argmin(numpy.abs(numpy.array(offsets) - centre)))] = centre
         entries += [(node, offset, charges[node]) for offset in offsets]
         entries.append((node, centre, 2 * charges[node]))
-    schedule, cycle = [], first_cycle
+    schedule, cycle, last = [], first_cycle, None
     for entry in entries:
-        while (cycle - first_cycle) % REFERENCE_EVERY == 0:
+        while (cycle - first_cycle) % REFERENCE_EVERY == 0 or (entry[0] != last and schedule[-1][1] is not None):
             schedule.append((cycle, None))
             cycle += 1
         schedule.append((cycle, entry))
+        last = entry[0]
         cycle += 1
     schedule.append((cycle, None))
     return schedule, cycle + 2
@@ -367,6 +388,18 @@ def kick_shifts(edges, schedule, edge_ps):
         phase = crossing_in_cycle(edges, cycle, edge_ps - PERIOD_PS / 2) - cycle * PERIOD_PS
         shifts.append((entry, 1e-12 * (phase - numpy.interp(cycle, cycles, phases))))
     return shifts, 1e-12 * float(numpy.sqrt(numpy.mean(numpy.square(floor))))
+
+
+def window_edges(times, values, charges, floor):
+    """Largest ISF at either end of any node's window as a share of its peak, over the nodes whose
+    peak shift is ten times the floor. A larger share means the window cuts the sensitivity off."""
+    worst = 0.0
+    for node in times:
+        magnitude = numpy.abs(values[node])
+        if magnitude.max() * charges[node] < 10 * floor:
+            continue
+        worst = max(worst, magnitude[0] / magnitude.max(), magnitude[-1] / magnitude.max())
+    return worst
 
 
 def gammas(shifts, charges, floor):
@@ -537,8 +570,8 @@ def measure_path(bench, name, circuit, nodes, edge_node, saved, charges):
     edges = bench.edges(table, edge_node)
     cycle = settle + 1
     edge_ps = crossing_in_cycle(edges, cycle, 0.0) - cycle * PERIOD_PS
-    centres = node_crossings(bench, table, nodes, cycle, edge_ps)
-    schedule, cycles = plan_kicks(centres, charges, settle)
+    windows = node_windows(bench, table, nodes, cycle, edge_ps)
+    schedule, cycles = plan_kicks(windows, charges, settle)
     kicks = {}
     for index, entry in schedule:
         if entry is not None:
@@ -547,10 +580,13 @@ def measure_path(bench, name, circuit, nodes, edge_node, saved, charges):
     kicked = bench.wave(f"{name}_kicks", transient_deck(f"{name} path, kicks", circuit, cycles, [edge_node], sources))
     shifts, floor = kick_shifts(bench.edges(kicked, edge_node), schedule, edge_ps)
     times, values, ratios = gammas(shifts, charges, floor)
+    edge = window_edges(times, values, charges, floor)
+    if edge > WINDOW_EDGE:
+        raise BenchError(f"a kick window of the {name} path ends at {edge:.2f} of its node's peak sensitivity")
     # ISF offsets go onto the reference run's own cycle, where the bias points are read
     times = {node: offsets + 1e-12 * cycle * PERIOD_PS for node, offsets in times.items()}
     return {"table": table, "cycle": cycle, "edge_ps": edge_ps, "times": times, "gamma": values,
-            "floor": floor, "linearity": ratios}
+            "floor": floor, "linearity": ratios, "window_edge": edge}
 
 
 def kick_charges(found, nodes):
@@ -566,7 +602,8 @@ def kick_charges(found, nodes):
                 fins[node] += int(count.group(1))
         if gate in fins:
             fins[gate] += int(count.group(1)) * int(length.group(1)) / 20
-    return {node: KICK_VOLTS * (FIN_FARADS * fins[node] + NODE_FARADS.get(node, 0.0) + 0.15e-15) for node in nodes}
+    return {node: KICK_VOLTS["slow" if node in SLOW_NODES else "fast"]
+            * (FIN_FARADS * fins[node] + NODE_FARADS.get(node, 0.0) + 0.15e-15) for node in nodes}
 
 
 def budget_source(instance, cell, device):
@@ -714,6 +751,7 @@ def main():
     print(f"jitter bench: the largest source is the {jb.SOURCES[top]} (estimate)", file=sys.stderr)
     print("jitter bench: pd_sigma_ps leaves out the sense amplifier's own input noise", file=sys.stderr)
     figures["kick_floor_ps"] = 1e12 * max(path["floor"] for path in paths.values())
+    figures["kick_window_edge"] = max(path["window_edge"] for path in paths.values())
     figures["acin_slope_mv_ps"] = slope * 1e-9
     figures["run_minutes"] = (time.time() - started) / 60
     figures["bench_cpu_minutes"] = mf.bench_cpu_minutes()

@@ -745,7 +745,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 An edge shift passes through the later stages unchanged, so the variances of the two paths add. Each path is measured in three steps:
 
 - A run without kicks gives each node's crossing before the measured edge and every device's terminal voltages through the cycle.
-- One transient gives the impulse sensitivity (ISF) of the edge to charge on each switching node: 20 kicks a node, one a cycle, at offsets stepped across a window about the node's own crossing (-30 to +12 ps, and -70 to +25 ps about the steepest rise of OUTP for the CML nodes). Each kick carries about 30 mV times the node's capacitance, estimated from the fins on it. One kick of twice the charge at the node's crossing must move the edge twice as far, within 15% and four times the bench's floor. Every fifth cycle has no kick, and those cycles give the reference edge and the floor (their scatter about each other, 0.009 to 0.014 ps).
+- One transient gives the impulse sensitivity (ISF) of the edge to charge on each switching node: 20 kicks a node, one a cycle, at offsets stepped across a window that opens 25 ps plus the node's own 10 to 90% time before its transition passes 10% of the supply and closes 20 ps after it passes 90% (for the CML nodes, from 70 ps before the steepest rise of OUTP to 5 ps after the measured edge). Each kick carries 30 mV (10 mV on the CML nodes) times the node's capacitance, estimated from the fins on it. One kick of twice the charge at the node's crossing must move the edge twice as far, within 15% and four times the bench's floor, and on every node that moves the edge by ten times the floor the ISF at either end of the window must stay under a quarter of its peak (kick_window_edge). Every fifth cycle has no kick, nor has the cycle before each node's first kick, and those cycles give the reference edge and the floor (their scatter about each other).
 - One .noise run, with the sparse solver, puts a copy of every noisy device of the path between sources held at its terminal voltages of each kick instant and reads its drain current density at 1 kHz, 1 MHz and 10 GHz as white plus 1/f.
 
 A device between two nodes sees the difference of their ISFs. White noise of one-sided density S gives an edge variance of S/2 times the integral of ISF^2, and all of it falls in 1 MHz to 2 GHz, because the edges sample it at 4 GHz. Flicker goes through the ISF's d.c. value over 1 MHz to 2 GHz. Resistors add their thermal noise (4kT/R). The kit's BSIM-CMG cards set no noise parameter, so the model's defaults apply (TNOIMOD = 0, NOIA = 6.25e39, NOIB = 3.125e24, NOIC = 8.75e7, EF = 1, EM = 4.1e7, read with ``showmod`` for both device types), and a device's drain noise falls as 1/f to its white floor, which it meets between about 1 and 10 MHz depending on its bias.

@@ -13,6 +13,7 @@ BAND_HZ = (1e6, 2e9)
 EDGE_RATE_HZ = 4e9
 FOLD_TOP_HZ = 1e11          # noise of slow nodes above half the edge rate folds into the band
 FIT_TOLERANCE = 0.1         # white floor of a device spectrum at its top frequency against below
+DENSITY_FLOOR = 1e-27       # A^2/Hz, the thermal noise of 16 Mohm, under which an off device's spectrum is not judged
 
 # Sources as the budget lists them, in the order printed
 SOURCES = {
@@ -138,7 +139,7 @@ def fit_white_flicker(frequencies, density):
     low, middle, high = frequencies
     flicker = max(density[0] - density[1], 0.0) / (1 / low - 1 / middle)
     white = density[1] - flicker / middle
-    if white <= 0 or abs(density[2] / white - 1) > FIT_TOLERANCE:
+    if white <= 0 or abs(density[2] - white) > FIT_TOLERANCE * white + DENSITY_FLOOR:
         raise BudgetError(f"device spectrum is not white plus 1/f ({density[2]:.3g} at {high:.3g} Hz, "
                           f"{white:.3g} expected)")
     return float(max(white, density[2])), float(flicker)

@@ -114,6 +114,23 @@ class Budget(unittest.TestCase):
             jb.report(results)
 
 
+class Windows(unittest.TestCase):
+    def test_worst_window_end_in_both_orders(self):
+        times = numpy.linspace(0, 40e-12, 5)
+        cut = numpy.array([0.4, 1.0, 0.5, 0.2, 0.0]) * 1e4
+        closed = numpy.array([0.1, 0.5, 1.0, 0.5, 0.0]) * 1e4
+        for order in (("cut", "closed"), ("closed", "cut")):
+            values = {name: {"cut": cut, "closed": closed}[name] for name in order}
+            found = jitter.window_edges({name: times for name in order}, values,
+                                        {name: 1e-17 for name in order}, 1e-15)
+            self.assertAlmostEqual(found, 0.4)
+
+    def test_node_under_the_floor_is_not_judged(self):
+        times = numpy.linspace(0, 40e-12, 5)
+        weak = numpy.array([1.0, 1.0, 1.0, 1.0, 1.0]) * 1e1
+        self.assertEqual(jitter.window_edges({"weak": times}, {"weak": weak}, {"weak": 1e-17}, 1e-15), 0.0)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_noise_line_fails(self):
         text = "noise d0 0 1e-11 1e-12 1e-12\nnoise d0 1 1e-11 1e-12 1e-12\n"
@@ -140,6 +157,8 @@ class BadInput(unittest.TestCase):
     def test_spectrum_that_is_not_white_at_the_top_fails(self):
         with self.assertRaises(jb.BudgetError):
             jb.fit_white_flicker([1e3, 1e6, 1e10], [1e-20, 1e-24, 3e-24])
+        white, _ = jb.fit_white_flicker([1e3, 1e6, 1e10], [1e-31, 8e-33, 9e-33])
+        self.assertEqual(white, 9e-33)
 
     def test_missing_kicked_edge_fails(self):
         edges = numpy.array([10.0, 260.0, 760.0])
