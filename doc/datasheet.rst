@@ -754,7 +754,7 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
 
 ``pd_sigma_ps`` estimates the random timing noise between the detector's inputs at one decision: the master path (fanout, replica, four segments at the same code) against the reference fanout, with the input buffer's white part counted twice because the two edges it compares leave it one period apart, and its slower part (flicker and the coupling node) taken as the difference of two samples one period apart. The replica is taken as one more fanout buffer, which it resembles. The sense amplifier's own input noise is not included.
 
-.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit 61825cd)
+.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit b27eb55)
    :header-rows: 1
 
    * - Source
@@ -762,43 +762,43 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - ss_hot
      - ff_cold
    * - input buffer CML pair, tail and loads
-     - 0.096
-     - 0.164
-     - 0.076
+     - 0.106
+     - 0.203
+     - 0.091
    * - bias block through the tail gate
-     - 0.466
-     - 0.674
-     - 0.386
+     - 0.467
+     - 0.689
+     - 0.399
    * - coupling node (C1, R3) and trip replica
      - 0.081
      - 0.129
      - 0.073
    * - input buffer inverter taper
-     - 0.130
-     - 0.235
-     - 0.091
+     - 0.131
+     - 0.237
+     - 0.092
    * - slave fanout buffer
-     - 0.044
-     - 0.070
-     - 0.033
+     - 0.042
+     - 0.067
+     - 0.028
    * - slave segment
-     - 0.141
-     - 0.203
+     - 0.144
+     - 0.206
      - 0.101
    * - OUT90 output buffer
      - 0.057
-     - 0.090
-     - 0.036
+     - 0.091
+     - 0.037
    * - total (rj_rms_ps)
-     - 0.524
-     - 0.780
-     - 0.426
+     - 0.528
+     - 0.803
+     - 0.440
    * - detector inputs (pd_sigma_ps)
-     - 0.758
-     - 1.122
-     - 0.612
+     - 0.764
+     - 1.155
+     - 0.630
 
-The specification's 0.35 ps at the slow corner is missed, and the bias block alone takes three quarters of the variance (``doc/design_notes.rst``, Input buffer and bias). Without it the path would reach about 0.39 ps at ss_hot. Flicker is under 0.01 ps for every source, because each device is in transition for a few ps only. The coupling node gives 0.129 ps at ss_hot, where the review's kT/C estimate gave 0.13 ps, and ACIN rises at 5.20 mV/ps there (inbuf bench 5.2 mV/ps). The bench takes 2.4 to 3.6 CPU minutes a corner (``doc/runs.rst``, Jitter bench).
+The specification's 0.35 ps at the slow corner is missed, and the bias block alone takes three quarters of the variance (``doc/design_notes.rst``, Input buffer and bias). Without it the path would reach about 0.41 ps at ss_hot. Flicker is under 0.01 ps for every source, because each device is in transition for a few ps only. The coupling node gives 0.129 ps at ss_hot, where the review's kT/C estimate gave 0.13 ps, and ACIN rises at 5.20 mV/ps there (inbuf bench 5.2 mV/ps). The bench takes 2.2 to 3.2 CPU minutes a corner (``doc/runs.rst``, Jitter bench).
 
 Wire load margins
 -----------------

@@ -2999,7 +2999,7 @@ The doubled load breaks two rows. The lowest-code segment delay at ss_hot is 58.
 Jitter bench
 ------------
 
-The jitter bench ran at the three corners at commit 61825cd, each as ``signoff sim signoff/cestrel.toml jitter --corner C --out build/sim/f_C``, the three side by side on a machine shared with other simulations. Every figure is an estimate from .noise and kick sensitivities on the schematic netlists, at 400 mVppd and 0.60 V common mode. The same figures came out of the runs at 2377ee2, which differs only in how the plot's spectra are folded.
+The jitter bench ran at the three corners at commit b27eb55, each as ``signoff sim signoff/cestrel.toml jitter --corner C``, side by side on a machine shared with other simulations. Every figure is an estimate from .noise and kick sensitivities on the schematic netlists, at 400 mVppd and 0.60 V common mode.
 
 .. list-table::
    :header-rows: 1
@@ -3009,86 +3009,85 @@ The jitter bench ran at the three corners at commit 61825cd, each as ``signoff s
      - ss_hot
      - ff_cold
    * - rj_rms_ps
-     - 0.524
-     - 0.780
-     - 0.426
+     - 0.528
+     - 0.803
+     - 0.440
    * - rj_inbuf_ps (pair, bias, coupling node and taper)
-     - 0.499
-     - 0.744
-     - 0.411
+     - 0.503
+     - 0.768
+     - 0.425
    * - rj_bias_ps
-     - 0.466
-     - 0.674
-     - 0.386
+     - 0.467
+     - 0.689
+     - 0.399
    * - rj_coupling_ps
      - 0.081
      - 0.129
      - 0.073
    * - rj_segment_ps
-     - 0.141
-     - 0.203
+     - 0.144
+     - 0.206
      - 0.101
    * - rj_white_ps
-     - 0.518
-     - 0.769
-     - 0.420
+     - 0.522
+     - 0.792
+     - 0.434
    * - rj_slow_ps (flicker and the coupling node)
      - 0.081
      - 0.130
      - 0.073
    * - pd_sigma_ps
-     - 0.758
-     - 1.122
-     - 0.612
+     - 0.764
+     - 1.155
+     - 0.630
    * - acin_slope_mv_ps
      - 7.69
      - 5.20
      - 8.14
    * - kick_floor_ps
-     - 0.009
-     - 0.014
-     - 0.011
+     - 0.006
+     - 0.006
+     - 0.010
+   * - kick_window_edge
+     - 0.13
+     - 0.07
+     - 0.12
    * - bench_cpu_minutes
-     - 2.64
-     - 2.25
-     - 3.25
+     - 2.59
+     - 2.22
+     - 3.19
 
-The ss_hot run was also timed by ``/usr/bin/time -v`` around ``signoff sim``: 134.4 s user and 1.8 s system, 2.27 CPU minutes, in 2 minutes 16 s. Run again alone at f9307f1, which changes only a printed note, it gave the same figures in 118.6 s user and 1.8 s system (2.01 CPU minutes). ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes.
+The ss_hot run was timed by ``/usr/bin/time -v`` around ``signoff sim``: 132.5 s user and 1.9 s system, 2.24 CPU minutes, in 2 minutes 14 s. ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes. The runs at 61825cd, with fixed kick windows of -30 to +12 ps, read 0.524, 0.780 and 0.426 ps (``doc/design_notes.rst``, Jitter bench).
 
 ``doc/plots/phase_noise.png`` was drawn from the ss_hot run's ``jitter_results.json`` by ``build/venv/bin/python scripts/plot_phase_noise.py``.
 
-Two changes to the input buffer and bias were tried on netlist copies outside the repository, with the bench unchanged, at ss_hot. Neither is in the design.
+Two changes to the input buffer and bias were tried on netlist copies outside the repository, at ss_hot with the bench at b27eb55. Neither is in the design.
 
 .. list-table::
    :header-rows: 1
 
    * - Netlist copy
-     - Commit of the bench
      - rj_rms_ps
      - rj_bias_ps
      - rj_coupling_ps
      - acin_slope_mv_ps
    * - as drawn
-     - 61825cd
-     - 0.780
-     - 0.674
+     - 0.803
+     - 0.689
      - 0.129
      - 5.20
    * - C1 = 40 fF, R3 = 25 kohm
-     - 2377ee2
-     - 0.790
-     - 0.696
+     - 0.812
+     - 0.710
      - 0.063
      - 5.34
    * - 200 kohm and 200 fF on the bias output
-     - 2377ee2
-     - 0.395
+     - 0.408
      - 0.009
      - 0.129
      - 5.20
    * - both
-     - 61825cd
-     - 0.378
+     - 0.390
      - 0.009
      - 0.063
      - 5.34
