@@ -222,11 +222,9 @@ def period_difference(frequencies, density, period=1 / EDGE_RATE_HZ, band=BAND_H
 
 
 # PHASE NOISE
-def phase_noise(frequencies, white, flicker, carrier=EDGE_RATE_HZ):
-    """Single-sideband phase noise (dBc/Hz) of an edge sequence whose jitter is white (s^2 in all of the
-    band up to half the edge rate) plus flicker/f (s^2)."""
-    frequencies = numpy.asarray(frequencies, dtype=float)
-    density = white / (carrier / 2) + flicker / frequencies
+def phase_noise(density, carrier=EDGE_RATE_HZ):
+    """Single-sideband phase noise (dBc/Hz) of an edge sequence from its one-sided timing density (s^2/Hz)."""
+    density = numpy.asarray(density, dtype=float)
     return 10 * numpy.log10((2 * math.pi * carrier) ** 2 * density / 2)
 
 

@@ -34,14 +34,13 @@ def main(argv):
     frequencies = numpy.geomspace(jb.BAND_HZ[0], jb.BAND_HZ[1], 300)
     gain = numpy.interp(numpy.log(frequencies), numpy.log(results["highpass"]["frequency"]),
                         results["highpass"]["gain"])
-    carrier = (2 * numpy.pi * jb.EDGE_RATE_HZ) ** 2 / 2
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     total = numpy.zeros_like(frequencies)
     for name, about in jb.SOURCES.items():
         density = timing_density(results["spectra"][name], frequencies, gain ** 2 if name == "pair" else None)
         total += density
-        axis.semilogx(frequencies, 10 * numpy.log10(carrier * density), linewidth=0.9, label=about)
-    axis.semilogx(frequencies, 10 * numpy.log10(carrier * total), color="black", linewidth=1.5, label="total")
+        axis.semilogx(frequencies, jb.phase_noise(density), linewidth=0.9, label=about)
+    axis.semilogx(frequencies, jb.phase_noise(total), color="black", linewidth=1.5, label="total")
     axis.set_xlabel("offset from the 4 GHz carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz), estimate")
     axis.set_title(f"OUT90 added phase noise at {results['corner']}", fontsize=10)

@@ -80,7 +80,7 @@ class WhiteAndFlicker(unittest.TestCase):
 
     def test_phase_noise_of_white_jitter(self):
         # 0.1 ps rms white over 2 GHz at a 4 GHz carrier: (2 pi f0)^2 sigma^2 / 2 GHz / 2
-        level = jb.phase_noise([1e8], 1e-26, 0.0)[0]
+        level = jb.phase_noise([1e-26 / 2e9])[0]
         expected = 10 * math.log10((2 * math.pi * 4e9) ** 2 * 1e-26 / 2e9 / 2)
         self.assertAlmostEqual(level, expected, places=6)
 
