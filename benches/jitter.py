@@ -686,8 +686,10 @@ def main():
     if not match or not float(match.group(1)) > 0:
         raise BenchError("no tail transconductance in the noise run")
     tail_gm = float(match.group(1))
+    # The kicks on the CML nodes already carry the divider of C1 against the gates on ACIN, so the
+    # high-pass is taken relative to its own top.
     frequency_highpass, gain = read_spectrum(folder / "highpass.txt", "gain")
-    gain = numpy.sqrt(gain)
+    gain = numpy.sqrt(gain) / numpy.sqrt(gain[-1])
     highpass = jb.highpass_weight(frequency_highpass, gain)
 
     # BUDGET
