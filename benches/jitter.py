@@ -31,6 +31,7 @@ KICK_FLAT_PS = 1.0
 REFERENCE_EVERY = 5         # every fifth cycle carries no kick
 MAX_STEP = "1p"
 NOISE_POINTS = "dec 10 1e3 1e11"
+WHITE_FLOOR_HZ = 200e6      # bias noise white above its flicker corner and below the NBIAS pole
 
 # Kick windows: a switching node from 25 ps plus its own 10 to 90% time before its 10% point to 20 ps
 # after its 90% point, and a CML node from 70 ps before the steepest rise of OUTP to 5 ps after the edge
@@ -720,7 +721,7 @@ def main():
     # bias block, its noise on NBIAS as tail current through the tail's ISF and the high-pass
     frequency, density = read_spectrum(folder / "bias.txt", "onoise_spectrum")
     current = density * tail_gm ** 2 * numpy.interp(frequency, frequency_highpass, gain) ** 2
-    floor = numpy.interp(jb.BAND_HZ[1], frequency, density) * tail_gm ** 2
+    floor = numpy.interp(WHITE_FLOOR_HZ, frequency, density) * tail_gm ** 2
     white, slow, grid, timing = stationary_parts(frequency, current, floor,
                                                  input_path["times"]["xinbuf.tail"],
                                                  input_path["gamma"]["xinbuf.tail"])
