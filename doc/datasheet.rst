@@ -754,7 +754,7 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
 
 ``pd_sigma_ps`` estimates the random timing noise between the detector's inputs at one decision: the master path (fanout, replica, four segments at the same code) against the reference fanout, with the input buffer's white part counted twice because the two edges it compares leave it one period apart, and its slower part (flicker and the coupling node) taken as the difference of two samples one period apart. The replica is taken as one more fanout buffer, which it resembles. The sense amplifier's own input noise is not included.
 
-.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit b27eb55)
+.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit db72b49)
    :header-rows: 1
 
    * - Source
@@ -766,9 +766,9 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - 0.203
      - 0.091
    * - bias block through the tail gate
-     - 0.467
-     - 0.689
-     - 0.399
+     - 0.490
+     - 0.718
+     - 0.424
    * - coupling node (C1, R3) and trip replica
      - 0.081
      - 0.129
@@ -790,15 +790,15 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - 0.091
      - 0.037
    * - total (rj_rms_ps)
-     - 0.528
-     - 0.803
-     - 0.440
+     - 0.549
+     - 0.827
+     - 0.463
    * - detector inputs (pd_sigma_ps)
-     - 0.764
-     - 1.155
-     - 0.630
+     - 0.793
+     - 1.189
+     - 0.662
 
-The specification's 0.35 ps at the slow corner is missed, and the bias block alone takes three quarters of the variance (``doc/design_notes.rst``, Input buffer and bias). Without it the path would reach about 0.41 ps at ss_hot. Flicker is under 0.01 ps for every source, because each device is in transition for a few ps only. The coupling node gives 0.129 ps at ss_hot, where the review's kT/C estimate gave 0.13 ps, and ACIN rises at 5.20 mV/ps there (inbuf bench 5.2 mV/ps). The bench takes 2.2 to 3.2 CPU minutes a corner (``doc/runs.rst``, Jitter bench).
+The specification's 0.35 ps at the slow corner is missed, and the bias block alone takes three quarters of the variance (``doc/design_notes.rst``, Input buffer and bias). Without it the path would reach about 0.41 ps at ss_hot. The flicker of every device on the path adds under 0.01 ps, because each is in transition for a few ps only. The coupling node gives 0.129 ps at ss_hot, where the review's kT/C estimate gave 0.13 ps, and ACIN rises at 5.20 mV/ps there (inbuf bench 5.2 mV/ps). The bench takes 2.1 to 3.1 CPU minutes a corner (``doc/runs.rst``, Jitter bench).
 
 Wire load margins
 -----------------

@@ -125,9 +125,9 @@ Input buffer and bias
 - A bias current set by a resistor from VDD spread by +30% and -21% over corners. A beta multiplier holds it to -2% and +2% (bias bench).
 - An slvt input pair at ss_hot and 0.60 V common mode went into triode, with a gain of 0.8. A 96-fin lvt pair with 800 ohm loads gives a gain of 1.96 there (inbuf bench).
 - The beta multiplier holds the tail current within 2% at the three sign-off corners only because their mobility and resistor spreads cancel. At ss and -40 C it gives 300.5 uA, at ff, 125 C and 0.665 V 635.2 uA, and at ff_cold with the passives at 1.15 308.0 uA, outside the 336 to 560 uA of the tail_current row (corner crossings, bias bench). Its current goes roughly as 1/(mu R^2), so cold silicon with high resistors and hot silicon with low resistors both add up. The input buffer still meets its duty-cycle and edge rows at all three. Not mended yet. A current set by a fraction of VDD across the resistor, held by a servo amplifier, would spread by about +24% and -17% over the resistor and supply ranges alone.
-- The jitter bench puts the added random jitter on OUT90 at 0.803 ps rms at ss_hot, against the specification's 0.35 ps, and three quarters of the variance is the bias block's noise (0.689 ps alone, estimate, schematic, jitter bench at b27eb55). NBIAS carries about 25 nV/sqrt(Hz) of device noise, flat to about 5 GHz, because nothing filters the beta multiplier's output. The tail (56 fins against the 4-fin diode) turns it into about 90 pA/sqrt(Hz) of tail current, and OUTP is read single-ended through C1, so the common-mode step that this current makes at OUTP reaches ACIN in full above the coupling node's corner. Not mended yet.
-- On a netlist copy of cestrel_bias with 200 kohm in series with its output and 200 fF from NBIAS to VSS (a corner of about 3 MHz at ss_hot, no d.c. change), the bias share falls to 0.009 ps and the total to 0.408 ps at ss_hot (jitter bench at b27eb55 on a netlist copy). The rest is white noise of the inverter taper (0.239 ps, mostly the first inverter, which its slow input keeps in transition), the slave segment (0.206 ps), the CML pair and loads (0.193 ps) and the coupling node (0.129 ps). Still over 0.35 ps.
-- On a netlist copy of cestrel_inbuf with C1 = 40 fF and R3 = 25 kohm, the coupling node falls from 0.129 to 0.063 ps at ss_hot and ACIN rises at 5.34 mV/ps instead of 5.20. With the bias copy above as well, the total is 0.390 ps at ss_hot, so the specification is still missed, by the white noise of the taper, the slave segment and the CML pair (jitter bench at b27eb55 on netlist copies, ``doc/runs.rst``, Jitter bench).
+- The jitter bench puts the added random jitter on OUT90 at 0.827 ps rms at ss_hot, against the specification's 0.35 ps, and three quarters of the variance is the bias block's noise (0.718 ps alone, estimate, schematic, jitter bench at db72b49). NBIAS carries about 25 nV/sqrt(Hz) of device noise, flat to about 5 GHz, because nothing filters the beta multiplier's output. The tail (56 fins against the 4-fin diode) turns it into about 90 pA/sqrt(Hz) of tail current, and OUTP is read single-ended through C1, so the common-mode step that this current makes at OUTP reaches ACIN in full above the coupling node's corner. Not mended yet.
+- On a netlist copy of cestrel_bias with 200 kohm in series with its output and 200 fF from NBIAS to VSS (a corner of about 3 MHz at ss_hot, no d.c. change), the bias share falls to 0.009 ps and the total to 0.408 ps at ss_hot (jitter bench at 02733db on a netlist copy). The rest is white noise of the inverter taper (0.239 ps, mostly the first inverter, which its slow input keeps in transition), the slave segment (0.206 ps), the CML pair and loads (0.193 ps) and the coupling node (0.129 ps). Still over 0.35 ps.
+- On a netlist copy of cestrel_inbuf with C1 = 40 fF and R3 = 25 kohm, the coupling node falls from 0.129 to 0.063 ps at ss_hot and ACIN rises at 5.34 mV/ps instead of 5.20. With the bias copy above as well, the total is 0.390 ps at ss_hot, so the specification is still missed, by the white noise of the taper, the slave segment and the CML pair (jitter bench at db72b49 on netlist copies, ``doc/runs.rst``, Jitter bench).
 
 Control logic
 -------------
@@ -396,3 +396,4 @@ Jitter bench
 - A first fit of each device spectrum by least squares over three frequencies gave a negative flicker term for devices that are off, whose density rises by about 1% towards 10 GHz. The 1/f part now comes from 1 kHz and 1 MHz alone, and the density at 10 GHz must lie within 10% of the white floor that they leave.
 - Kick windows of -30 to +12 ps about each node's crossing left up to half of the peak sensitivity at their ends at ss_hot (0.52 at the end of node B, 0.44 at the start of node C), and -40 to +35 ps still 0.28 at the start of C. C carries the bank units, so its 4-fin driver restores a kick over tens of ps and the sensitivity opens well before C moves. The window now opens 25 ps plus the node's own 10 to 90% time before its 10% point, and the bench fails on a window that ends above a quarter of its node's peak. The CML nodes' windows run to 5 ps past the edge. rj_rms_ps at ss_hot moved from 0.780 ps (61825cd) to 0.803 ps (b27eb55), most of it in the CML pair (0.164 to 0.203 ps).
 - A CML node's kick leaves about 1% of its edge shift on the coupling node for several cycles, which showed as a false sensitivity on the first kicks of the next node (0.03 ps on OUTN at tt). The CML nodes are kicked at 10 mV, and every node's kicks start after an empty cycle.
+- The high-pass from OUTP to ACIN was first applied as measured, whose top is 0.96 (C1 against the gates on ACIN). The CML kicks already carry that divider, so the bias noise was scaled by it twice (0.689 ps at ss_hot, b27eb55). The high-pass is now taken relative to its own top (0.718 ps, 02733db).

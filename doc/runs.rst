@@ -2999,7 +2999,7 @@ The doubled load breaks two rows. The lowest-code segment delay at ss_hot is 58.
 Jitter bench
 ------------
 
-The jitter bench ran at the three corners at commit b27eb55, each as ``signoff sim signoff/cestrel.toml jitter --corner C``, side by side on a machine shared with other simulations. Every figure is an estimate from .noise and kick sensitivities on the schematic netlists, at 400 mVppd and 0.60 V common mode.
+The jitter bench ran at the three corners at commit db72b49, each as ``signoff sim signoff/cestrel.toml jitter --corner C``, side by side on a machine shared with other simulations. Every figure is an estimate from .noise and kick sensitivities on the schematic netlists, at 400 mVppd and 0.60 V common mode.
 
 .. list-table::
    :header-rows: 1
@@ -3009,17 +3009,17 @@ The jitter bench ran at the three corners at commit b27eb55, each as ``signoff s
      - ss_hot
      - ff_cold
    * - rj_rms_ps
-     - 0.528
-     - 0.803
-     - 0.440
+     - 0.549
+     - 0.827
+     - 0.463
    * - rj_inbuf_ps (pair, bias, coupling node and taper)
-     - 0.503
-     - 0.768
-     - 0.425
+     - 0.524
+     - 0.793
+     - 0.449
    * - rj_bias_ps
-     - 0.467
-     - 0.689
-     - 0.399
+     - 0.490
+     - 0.718
+     - 0.424
    * - rj_coupling_ps
      - 0.081
      - 0.129
@@ -3029,17 +3029,17 @@ The jitter bench ran at the three corners at commit b27eb55, each as ``signoff s
      - 0.206
      - 0.101
    * - rj_white_ps
-     - 0.522
-     - 0.792
-     - 0.434
+     - 0.542
+     - 0.817
+     - 0.457
    * - rj_slow_ps (flicker and the coupling node)
      - 0.081
      - 0.130
      - 0.073
    * - pd_sigma_ps
-     - 0.764
-     - 1.155
-     - 0.630
+     - 0.793
+     - 1.189
+     - 0.662
    * - acin_slope_mv_ps
      - 7.69
      - 5.20
@@ -3053,40 +3053,47 @@ The jitter bench ran at the three corners at commit b27eb55, each as ``signoff s
      - 0.07
      - 0.12
    * - bench_cpu_minutes
-     - 2.59
-     - 2.22
-     - 3.19
+     - 2.50
+     - 2.06
+     - 3.07
 
-The ss_hot run was timed by ``/usr/bin/time -v`` around ``signoff sim``: 132.5 s user and 1.9 s system, 2.24 CPU minutes, in 2 minutes 14 s. ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes. The runs at 61825cd, with fixed kick windows of -30 to +12 ps, read 0.524, 0.780 and 0.426 ps (``doc/design_notes.rst``, Jitter bench).
+The ss_hot run of commit 02733db, which differs only in how the bias noise is split into its white and slow parts (rj_rms_ps is the same), was timed by ``/usr/bin/time -v`` around ``signoff sim`` beside two other runs of the bench: 124.6 s user and 1.7 s system, 2.11 CPU minutes, in 2 minutes 6 s. ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes.
+
+Earlier states of the bench read, at ss_hot, 0.780 ps with fixed kick windows of -30 to +12 ps (61825cd), 0.803 ps with windows that follow each node (b27eb55), and 0.827 ps once the coupling node's high-pass was taken relative to its own top (02733db), which the bias noise had been scaled by (``doc/design_notes.rst``, Jitter bench).
 
 ``doc/plots/phase_noise.png`` was drawn from the ss_hot run's ``jitter_results.json`` by ``build/venv/bin/python scripts/plot_phase_noise.py``.
 
-Two changes to the input buffer and bias were tried on netlist copies outside the repository, at ss_hot with the bench at b27eb55. Neither is in the design.
+Two changes to the input buffer and bias were tried on netlist copies outside the repository, at ss_hot. Neither is in the design.
 
 .. list-table::
    :header-rows: 1
 
    * - Netlist copy
+     - Commit of the bench
      - rj_rms_ps
      - rj_bias_ps
      - rj_coupling_ps
      - acin_slope_mv_ps
    * - as drawn
-     - 0.803
-     - 0.689
+     - db72b49
+     - 0.827
+     - 0.718
      - 0.129
      - 5.20
    * - C1 = 40 fF, R3 = 25 kohm
-     - 0.812
-     - 0.710
+     - 02733db
+     - 0.819
+     - 0.717
      - 0.063
      - 5.34
    * - 200 kohm and 200 fF on the bias output
+     - 02733db
      - 0.408
      - 0.009
      - 0.129
      - 5.20
    * - both
+     - db72b49
      - 0.390
      - 0.009
      - 0.063
