@@ -739,7 +739,7 @@ Random jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so rows random_jitter and random_jitter_stretch are estimates from device noise and simulated sensitivities (``benches/jitter.py`` with ``scripts/jitter_budget.py``). The OUT90 path is simulated in two decks, each block with its real load:
 
-- The input path holds the bias block and the input buffer, driven at 400 mVppd and 4.0 GHz through 50 ohm a side with 0.60 V common mode, where the input edge is slowest (inbuf bench). ck0 carries six fanout buffers, five into a segment input and the slave's own into a segment input. Its edge is the rising edge of the slave's fanout output.
+- The input path holds the bias block and the input buffer, driven at 400 mVppd and 4.0 GHz through 50 ohm a side with 0.60 V common mode, where the input edge is slowest (inbuf bench). ck0 carries six fanout buffers, each into a segment input, one of them the slave's. Its edge is the rising edge of the slave's fanout output.
 - The slave path holds a fanout buffer driven through 50 ohm, the slave segment at the corner's lock code (``LOCK_CODES`` of the line bench) with its select and bank lines held by sources and FINE at the level that cestrel_dac gives for the code at its operating point, and the output buffer into 20 fF. Its edge is the rising edge of OUT90.
 
 An edge shift passes through the later stages unchanged, so the variances of the two paths add. Each path is measured in three steps:
