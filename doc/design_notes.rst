@@ -208,6 +208,9 @@ We tried three other forms on edited copies of the cell netlist of 4f72a04 in th
    * - amplifier pair 16 fins, loads 8 fins
      - 367.9, 536.9
      - half the pair's offset, but 4% from the limit at ff, 125 C and 0.665 V
+- The jitter bench puts the added random jitter on OUT90 at 0.827 ps rms at ss_hot, against the specification's 0.35 ps, and three quarters of the variance is the bias block's noise (0.718 ps alone, estimate, schematic, jitter bench at db72b49). NBIAS carries about 25 nV/sqrt(Hz) of device noise, flat to about 5 GHz, because nothing filters the beta multiplier's output. The tail (56 fins against the 4-fin diode) turns it into about 90 pA/sqrt(Hz) of tail current, and OUTP is read single-ended through C1, so the common-mode step that this current makes at OUTP reaches ACIN in full above the coupling node's corner. Not mended yet.
+- On a netlist copy of cestrel_bias with 200 kohm in series with its output and 200 fF from NBIAS to VSS (a corner of about 3 MHz at ss_hot, no d.c. change), the bias share falls to 0.009 ps and the total to 0.408 ps at ss_hot (jitter bench at 02733db on a netlist copy). The rest is white noise of the inverter taper (0.239 ps, mostly the first inverter, which its slow input keeps in transition), the slave segment (0.206 ps), the CML pair and loads (0.193 ps) and the coupling node (0.129 ps). Still over 0.35 ps.
+- On a netlist copy of cestrel_inbuf with C1 = 40 fF and R3 = 25 kohm, the coupling node falls from 0.129 to 0.063 ps at ss_hot and ACIN rises at 5.34 mV/ps instead of 5.20. With the bias copy above as well, the total is 0.390 ps at ss_hot, so the specification is still missed, by the white noise of the taper, the slave segment and the CML pair (jitter bench at db72b49 on netlist copies, ``doc/runs.rst``, Jitter bench).
 
 Control logic
 -------------
@@ -466,3 +469,14 @@ Mismatch bench
 - The first run at tt swept 6 codes either side of the nominal lock code. seed25 put the detector flip 1.65 ps early and ckd 1.87 ps late, which moved its lock point 6 codes down onto the lowest code swept, and the bench stopped. The sweep now spans 12 codes either side, and the seeds of the recorded runs moved by at most 9.
 - At ff_cold the lines deck of seed21 aborted 18.5 ps into its transient with "Timestep too small" at ck0, after singular-matrix warnings on the drain node of a bank unit in the slave. The same deck ran with gmin at 1e-15, and on seed01, which runs either way, that gmin moved ckd and OUT90 by under 0.01 ps. A deck that aborts on its time step is now rerun once with that gmin, and the bench counts these reruns (retried_decks). A 0.5 ps step also ran, but it moved ckd by 0.75 ps against the same deck at 1 ps, and the nominal deck runs at 1 ps, so the step would have entered the seed's change.
 - In the whole CI run at b59965b the bench at tt read code 1/105, which put the lock point at 2/40 through the room step, while 2/40 put it at 1/107 and 1/107 at 2/40 again, and the bench stopped after three context runs. Near f = 107 the predicted room in the two settings differs by a code, so either setting is a lock point that the search could keep. The bench now keeps the lock point in the setting read when the choice swaps back. At ff_cold the nominal context deck aborted on its time step at ck0 and is now rerun with gmin at 1e-15 as the seed decks are.
+
+Jitter bench
+------------
+
+- Kicks on NBIAS 70 ps before the edge still moved it by a sixth of the largest shift, because NBIAS settles over more than its kick window, and what they leave on NBIAS shifts the later cycles that the other kicks are read against. The bias block is read instead as its noise voltage on NBIAS, turned into tail current by the tail's gm and weighted by the tail's ISF.
+- With kicks of 10 mV on each node, the fanout and ck_slave kicks at ff_cold moved the edge by 0.03 to 0.09 ps against a floor of 0.008 ps, and the check with twice the charge failed on that noise (ratio 1.8 on the fanout's middle node). The kicks now carry 30 mV of the node's estimated capacitance, and the check allows four times the floor besides its 15%.
+- An ISF's d.c. value would carry the CML pair's flicker to the edge in full, but C1 blocks d.c. and the trip replica restores ACIN within about 1 ns. The pair's flicker and the bias noise are therefore weighted by the high-pass from OUTP to ACIN, which the noise run measures on a copy of the coupling node.
+- A first fit of each device spectrum by least squares over three frequencies gave a negative flicker term for devices that are off, whose density rises by about 1% towards 10 GHz. The 1/f part now comes from 1 kHz and 1 MHz alone, and the density at 10 GHz must lie within 10% of the white floor that they leave.
+- Kick windows of -30 to +12 ps about each node's crossing left up to half of the peak sensitivity at their ends at ss_hot (0.52 at the end of node B, 0.44 at the start of node C), and -40 to +35 ps still 0.28 at the start of C. C carries the bank units, so its 4-fin driver restores a kick over tens of ps and the sensitivity opens well before C moves. The window now opens 25 ps plus the node's own 10 to 90% time before its 10% point, and the bench fails on a window that ends above a quarter of its node's peak. The CML nodes' windows run to 5 ps past the edge. rj_rms_ps at ss_hot moved from 0.780 ps (61825cd) to 0.803 ps (b27eb55), most of it in the CML pair (0.164 to 0.203 ps).
+- A CML node's kick leaves about 1% of its edge shift on the coupling node for several cycles, which showed as a false sensitivity on the first kicks of the next node (0.03 ps on OUTN at tt). The CML nodes are kicked at 10 mV, and every node's kicks start after an empty cycle.
+- The high-pass from OUTP to ACIN was first applied as measured, whose top is 0.96 (C1 against the gates on ACIN). The CML kicks already carry that divider, so the bias noise was scaled by it twice (0.689 ps at ss_hot, b27eb55). The high-pass is now taken relative to its own top (0.718 ps, 02733db).

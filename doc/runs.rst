@@ -3115,6 +3115,10 @@ Input buffer coupling capacitor
 -------------------------------
 
 The input buffer's coupling capacitor C1 went from 10 to 40 fF and its bias resistor R3 from 100 to 25 kohm at commit f8f9d7d. The inbuf bench ran at both commits, at the three sign-off corners with ``signoff sim signoff/cestrel.toml inbuf --corner C`` and at the four crossings of ``make crossings``, the first two with ``--at temp=-40`` and ``--at temp=125 --at vdd=0.665`` and the passive cases through ``python3 scripts/deck_corner.py``. The c4f8b9c runs came from an export of that commit. All figures are from the schematic netlists.
+Jitter bench
+------------
+
+The jitter bench ran at the three corners at commit db72b49, each as ``signoff sim signoff/cestrel.toml jitter --corner C``, side by side on a machine shared with other simulations. Every figure is an estimate from .noise and kick sensitivities on the schematic netlists, at 400 mVppd and 0.60 V common mode.
 
 .. list-table::
    :header-rows: 1
@@ -3216,6 +3220,66 @@ OUTP and OUTN edges
 ~~~~~~~~~~~~~~~~~~~
 
 A copy of the bench deck at ss_hot with measures added on the CML outputs read the edges below, 10 to 90% of each node's own swing, at 0.60 V common mode. The slopes are taken where OUTP crosses OUTN, and on ACIN where it crosses TRIP.
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - rj_rms_ps
+     - 0.549
+     - 0.827
+     - 0.463
+   * - rj_inbuf_ps (pair, bias, coupling node and taper)
+     - 0.524
+     - 0.793
+     - 0.449
+   * - rj_bias_ps
+     - 0.490
+     - 0.718
+     - 0.424
+   * - rj_coupling_ps
+     - 0.081
+     - 0.129
+     - 0.073
+   * - rj_segment_ps
+     - 0.144
+     - 0.206
+     - 0.101
+   * - rj_white_ps
+     - 0.542
+     - 0.817
+     - 0.457
+   * - rj_slow_ps (flicker and the coupling node)
+     - 0.081
+     - 0.130
+     - 0.073
+   * - pd_sigma_ps
+     - 0.793
+     - 1.189
+     - 0.662
+   * - acin_slope_mv_ps
+     - 7.69
+     - 5.20
+     - 8.14
+   * - kick_floor_ps
+     - 0.006
+     - 0.006
+     - 0.010
+   * - kick_window_edge
+     - 0.13
+     - 0.07
+     - 0.12
+   * - bench_cpu_minutes
+     - 2.50
+     - 2.06
+     - 3.07
+
+The ss_hot run of commit 02733db, which differs only in how the bias noise is split into its white and slow parts (rj_rms_ps is the same), was timed by ``/usr/bin/time -v`` around ``signoff sim`` beside two other runs of the bench: 124.6 s user and 1.7 s system, 2.11 CPU minutes, in 2 minutes 6 s. ff_cold costs most, because its lock code sits on coarse 3 and the segment's tap chain adds six kicked nodes. The three corners take about 8 CPU minutes, and the bench's time-out is 15 minutes.
+
+Earlier states of the bench read, at ss_hot, 0.780 ps with fixed kick windows of -30 to +12 ps (61825cd), 0.803 ps with windows that follow each node (b27eb55), and 0.827 ps once the coupling node's high-pass was taken relative to its own top (02733db), which the bias noise had been scaled by (``doc/design_notes.rst``, Jitter bench).
+
+``doc/plots/phase_noise.png`` was drawn from the ss_hot run's ``jitter_results.json`` by ``build/venv/bin/python scripts/plot_phase_noise.py``.
+
+Two changes to the input buffer and bias were tried on netlist copies outside the repository, at ss_hot. Neither is in the design.
 
 .. list-table::
    :header-rows: 1
@@ -3287,3 +3351,33 @@ Stand-in loads and the room step
 The decks that stand a few devices in for a block outside them (the divider's input on ``ck_div`` in the loop, model and mismatch decks, the logic and register loads on CKDIV in the exchange deck, the load on CLKOK in the clock detector deck) now carry the junction areas that the netlisted cells carry, and the mismatch bench's detector deck loads its reference clock with five dummy fanouts beside the reference branch, as ck0 carries six branches since the kick canceller. ``signoff sim signoff/cestrel.toml mismatch --corner ss_hot`` on the tree of 595d4c9 printed quarter_phase_sigma 0.998 ps (1.005 at cdf564d), worst seed28 at +2.388 ps and the nominal error -0.156 ps, with lock code 0/76, in 6.7 CPU minutes (schematic).
 
 The model bench fitted the lowest coarse setting whose ends span a quarter period, and its lock prediction and the dither run's start took the lowest setting that reaches the lock point. The search takes the setting above when the point lies above f = 107 and the setting above leaves more room (the room step), so with wire loads doubled at tt the bench fitted setting 0, placed the point at 0/142, and its drift crossed the top of f (dither_pp_ps 31.2, make margins at cdf564d). The fit, the prediction and the dither run's start now take the room step as well. ``signoff sim signoff/cestrel.toml model --corner tt --at wire_scale=2.0`` on the tree of 595d4c9 with the test bench's room step (model) fitted setting 1, predicted 1/67 with a quarter-phase error of -0.174 ps, and printed dither_pp_ps 0.474 ps crossing the boundary at f = 64, lock_time_3g0 832.6 ns, lock_time_4g0 616.9 ns and no relock failure, in 5.2 CPU minutes. None of the loop's lock points at the three corners at wire_scale = 1 lies above f = 107 (LOCK_CODES in ``benches/line.py``), so the fits there should not change; the whole CI run below shows them.
+   * - Netlist copy
+     - Commit of the bench
+     - rj_rms_ps
+     - rj_bias_ps
+     - rj_coupling_ps
+     - acin_slope_mv_ps
+   * - as drawn
+     - db72b49
+     - 0.827
+     - 0.718
+     - 0.129
+     - 5.20
+   * - C1 = 40 fF, R3 = 25 kohm
+     - 02733db
+     - 0.819
+     - 0.717
+     - 0.063
+     - 5.34
+   * - 200 kohm and 200 fF on the bias output
+     - 02733db
+     - 0.408
+     - 0.009
+     - 0.129
+     - 5.20
+   * - both
+     - db72b49
+     - 0.390
+     - 0.009
+     - 0.063
+     - 5.34
