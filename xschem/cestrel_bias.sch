@@ -36,7 +36,7 @@ T {14 fins: current density of one half
 of the 96-fin pair at balance} -120 -130 0 0 0.2 0.2 {}
 C {nfet.sym} -170 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -150 -30 0 1 {name=l13 lab=RTAIL}
-C {lab_pin.sym} -190 0 0 0 {name=l14 lab=NBIAS}
+C {lab_pin.sym} -190 0 0 0 {name=l14 lab=NSERVO}
 C {lab_pin.sym} -150 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -150 0 0 1 {name=l16 lab=VSS}
 T {4 fins: 1/14 of the 56-fin tail, with
@@ -48,7 +48,7 @@ C {lab_pin.sym} 60 -200 0 0 {name=l18 lab=MIRROR}
 C {lab_pin.sym} 100 -230 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 100 -200 0 1 {name=l20 lab=VDD}
 C {pfet.sym} 280 -200 0 0 {name=N6 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 300 -170 0 1 {name=l21 lab=NBIAS}
+C {lab_pin.sym} 300 -170 0 1 {name=l21 lab=NSERVO}
 C {lab_pin.sym} 260 -200 0 0 {name=l22 lab=MIRROR}
 C {lab_pin.sym} 300 -230 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 300 -200 0 1 {name=l24 lab=VDD}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 60 -100 0 0 {name=l26 lab=RLOAD}
 C {lab_pin.sym} 100 -70 0 1 {name=l27 lab=OTAIL}
 C {lab_pin.sym} 100 -100 0 1 {name=l28 lab=VSS}
 C {nfet.sym} 280 -100 0 0 {name=N4 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 300 -130 0 1 {name=l29 lab=NBIAS}
+C {lab_pin.sym} 300 -130 0 1 {name=l29 lab=NSERVO}
 C {lab_pin.sym} 260 -100 0 0 {name=l30 lab=REF}
 C {lab_pin.sym} 300 -70 0 1 {name=l31 lab=OTAIL}
 C {lab_pin.sym} 300 -100 0 1 {name=l32 lab=VSS}
@@ -73,8 +73,16 @@ T {20k: a resistor tail leaves no zero-current
 state. With NBIAS low, R4 holds RLOAD at VDD
 and the amplifier drives NBIAS up.} 230 20 0 0 0.2 0.2 {}
 C {capa.sym} 450 -100 0 0 {name=C1 value="\{50f*cap_scale\}"}
-C {lab_pin.sym} 450 -130 0 1 {name=l35 lab=NBIAS}
+C {lab_pin.sym} 450 -130 0 1 {name=l35 lab=NSERVO}
 C {lab_pin.sym} 450 -70 0 1 {name=l36 lab=VSS}
-T {50 fF: dominant pole at NBIAS, phase margin
+T {50 fF: dominant pole at NSERVO, phase margin
 over 85 degrees. Larger values slow the start-up
 after a fast supply ramp (4.7 ns at 100 fF, ss_hot)} 480 -120 0 0 0.2 0.2 {}
+C {res.sym} 560 -160 0 0 {name=R6 value="\{200k*res_scale\}"}
+C {lab_pin.sym} 560 -190 0 1 {name=l37 lab=NSERVO}
+C {lab_pin.sym} 560 -130 0 1 {name=l38 lab=NBIAS}
+C {capa.sym} 660 -100 0 0 {name=C2 value="\{200f*cap_scale\}"}
+C {lab_pin.sym} 660 -130 0 1 {name=l39 lab=NBIAS}
+C {lab_pin.sym} 660 -70 0 1 {name=l40 lab=VSS}
+T {200k, 200 fF: 3 MHz low-pass outside the servo loop,
+keeps the amplifier's noise off the CML tail} 540 -40 0 0 0.2 0.2 {}

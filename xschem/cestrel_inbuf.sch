@@ -41,11 +41,6 @@ T {lvt 96 fins: about 2.5 uA a fin for gm/Id near 18,
 lvt rather than slvt to keep headroom at 0.60 V
 common mode and ss_hot} -340 -260 0 0 0.2 0.2 {}
 T {56 fins: 14 times the replica tail of cestrel_bias, 430 uA at tt} 140 -50 0 0 0.2 0.2 {}
-C {capa.sym} -120 0 0 0 {name=C2 value="\{500f*cap_scale\}"}
-C {lab_pin.sym} -120 -30 0 0 {name=l90 lab=NBIAS}
-C {lab_pin.sym} -120 30 0 0 {name=l91 lab=VSS}
-T {500 fF: shunts the bias block's noise on NBIAS,
-which the tail turns into common-mode noise on OUTP} -330 50 0 0 0.2 0.2 {}
 C {capa.sym} 360 -240 0 0 {name=C1 value="\{40f*cap_scale\}"}
 C {lab_pin.sym} 360 -270 0 1 {name=l13 lab=OUTP}
 C {res.sym} 520 -240 0 0 {name=R3 value="\{25k*res_scale\}"}
