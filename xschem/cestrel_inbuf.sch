@@ -52,8 +52,8 @@ C {lab_wire.sym} 440 -210 0 1 {name=l15 lab=ACIN}
 T {40 fF: kT/C on ACIN 0.37 mV rms at 125 C,
 half that of 10 fF, and 98% of the swing reaches ACIN} 260 -120 0 0 0.2 0.2 {}
 T {25k: 1 ns with C1} 540 -190 0 0 0.2 0.2 {}
-C {pfet.sym} 720 -290 0 0 {name=N4 model=pmos_lvt l=20n nfin=4}
-C {nfet.sym} 720 -190 0 0 {name=N5 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 720 -290 0 0 {name=N4 model=pmos_lvt l=20n nfin=8}
+C {nfet.sym} 720 -190 0 0 {name=N5 model=nmos_lvt l=20n nfin=8}
 N 700 -290 700 -190 {lab=TRIP}
 N 740 -260 740 -220 {lab=TRIP}
 C {lab_pin.sym} 740 -320 0 1 {name=l16 lab=VDD}
@@ -64,16 +64,16 @@ C {lab_pin.sym} 700 -240 0 0 {name=l20 lab=TRIP}
 C {lab_pin.sym} 740 -240 0 1 {name=l21 lab=TRIP}
 T {replica of INV1, input tied to output,
 so TRIP sits on the INV1 threshold} 780 -330 0 0 0.2 0.2 {}
-C {pfet.sym} 600 -10 0 0 {name=N6 model=pmos_lvt l=20n nfin=4}
-C {nfet.sym} 600 90 0 0 {name=N7 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 600 -10 0 0 {name=N6 model=pmos_lvt l=20n nfin=8}
+C {nfet.sym} 600 90 0 0 {name=N7 model=nmos_lvt l=20n nfin=8}
 N 580 -10 580 90 {lab=ACIN}
 N 620 20 620 60 {lab=MID1}
 C {lab_pin.sym} 620 -40 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 620 -10 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 620 120 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 620 90 0 1 {name=l25 lab=VSS}
-C {pfet.sym} 760 -10 0 0 {name=N8 model=pmos_lvt l=20n nfin=7}
-C {nfet.sym} 760 90 0 0 {name=N9 model=nmos_lvt l=20n nfin=6}
+C {pfet.sym} 760 -10 0 0 {name=N8 model=pmos_lvt l=20n nfin=14}
+C {nfet.sym} 760 90 0 0 {name=N9 model=nmos_lvt l=20n nfin=12}
 N 740 -10 740 90 {lab=MID1}
 N 780 20 780 60 {lab=MID2}
 C {lab_pin.sym} 780 -40 0 1 {name=l26 lab=VDD}
@@ -103,9 +103,9 @@ N 940 40 1060 40 {lab=MID3}
 C {lab_wire.sym} 680 40 0 1 {name=l39 lab=MID1}
 C {lab_wire.sym} 840 40 0 1 {name=l40 lab=MID2}
 C {lab_wire.sym} 1000 40 0 1 {name=l41 lab=MID3}
-T {INV1, 4 fins: mismatch against the replica
-sets the duty error} 540 150 0 0 0.2 0.2 {}
-T {7/6 and 14/12: thresholds raised so that ck0 rests at a rail
+T {INV1 and replica, 8 fins: INV1's noise over the slow
+ACIN edge set the taper's jitter, 0.22 ps at 4 fins} 540 150 0 0 0.2 0.2 {}
+T {14/12 twice: thresholds raised so that ck0 rests at a rail
 without an input clock and the DC solution converges} 720 210 0 0 0.2 0.2 {}
 T {28 fins: five segment-input loads, five times
 the 6-fin segment output stage} 1040 150 0 0 0.2 0.2 {}
