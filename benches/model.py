@@ -40,6 +40,12 @@ def lock_setting(ends, quarter):
     raise mf.FitError("no coarse setting spans a quarter period")
 
 
+def detector_sigma(corner):
+    if corner not in mf.SIGMA_PS:
+        raise mf.FitError(f"no detector noise estimate for corner {corner}")
+    return mf.SIGMA_PS[corner]
+
+
 def measure(work, vdd, corner):
     started = time.time()
 
@@ -121,7 +127,7 @@ def measure(work, vdd, corner):
         "replica_ps": base["replica_ps"], "fanout_ps": base["fanout_ps"], "outbuf_ps": base["outbuf_ps"],
         "inbuf_ps": inbuf, "duty": duty, "pd_offset_ps": offset, "pd_window_ps": max(window, 0.1),
         "pd_resolve_ps": max(run["resolve_ps"] for run in runs), "jump_ps": swap["jump_ps"],
-        "dac_tau_ps": max(taus), "clkdet_timeout_ns": timeout, "sigma_ps": mf.SIGMA_PS,
+        "dac_tau_ps": max(taus), "clkdet_timeout_ns": timeout, "sigma_ps": detector_sigma(corner),
     }
     figures = {"fit_setting": setting, "fit_swept_codes": swept, "fit_context_fine": guess,
                "fit_context_runs": len(runs), "fit_slave_ps": base["slave_ps"], "fit_excess_ps": base["excess_ps"],

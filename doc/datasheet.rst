@@ -129,7 +129,7 @@ The model reads its parameters from the file named by the plusarg ``+cestrel_par
    * - clkdet_timeout_ns
      - time without CKDIV after which CLKOK falls
    * - sigma_ps
-     - rms timing error of every detector decision (0.3 ps until the jitter estimate exists)
+     - rms timing error of every detector decision, pd_sigma_ps of the jitter bench rounded up
 
 ``tests/cases/model_tt.params``, ``model_ss_hot.params`` and ``model_ff_cold.params`` are the sets that the model bench measured at the three corners, and the first line of each names its run. ``range_end_top.params`` and ``range_end_bottom.params``, written by ``tests/cases/range_end_params.py``, are the ff_cold and ss_hot sets with every tap scaled by one factor, so that the lock point lies on f = 142 of coarse 7 at 3.0 GHz and half way between f = 0 and 1 of coarse 0 at 4.0 GHz. The second has 0.1 ps of detector noise, because at 0.3 ps the first read of the scan, 0.32 ps of master delay below the lock point, reads "less" in about one search in ten (2 of 20 seeds), and the scan then arms only in the band above 3T/2. Each file's comment lines give the arithmetic. ``model_slow_budget.params`` is the slow line of design review R5, written by ``tests/cases/slow_budget_params.py``. It has the lowest code of ss_hot from the whole sign-off run in ``doc/datasheet_tables.rst``, the coarse step of the delay budget (18 ps) and a bank of 1.3 coarse steps, so coarse 3 spans two periods at 4.0 GHz. Its detector, DAC and clock detector entries are the recorded ss_hot figures, its buffer delays and metastability window are estimates, and its jump_ps is one fine step from the crossing budget.
 
@@ -754,7 +754,7 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
 
 ``pd_sigma_ps`` estimates the random timing noise between the detector's inputs at one decision: the master path (fanout, replica, four segments at the same code) against the reference fanout, with the input buffer's white part counted twice because the two edges it compares leave it one period apart, and its slower part (flicker and the coupling node) taken as the difference of two samples one period apart. The replica is taken as one more fanout buffer, which it resembles. The sense amplifier's own input noise is not included.
 
-.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, commit db72b49)
+.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, jitter bench on the tree of bc1e40d)
    :header-rows: 1
 
    * - Source
@@ -762,25 +762,25 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - ss_hot
      - ff_cold
    * - input buffer CML pair, tail and loads
-     - 0.106
-     - 0.203
-     - 0.091
+     - 0.098
+     - 0.159
+     - 0.084
    * - bias block through the tail gate
-     - 0.490
-     - 0.718
-     - 0.424
+     - 0.005
+     - 0.008
+     - 0.005
    * - coupling node (C1, R3) and trip replica
-     - 0.081
-     - 0.129
-     - 0.073
+     - 0.042
+     - 0.061
+     - 0.033
    * - input buffer inverter taper
-     - 0.131
-     - 0.237
-     - 0.092
+     - 0.096
+     - 0.162
+     - 0.064
    * - slave fanout buffer
      - 0.042
      - 0.067
-     - 0.028
+     - 0.029
    * - slave segment
      - 0.144
      - 0.206
@@ -790,15 +790,17 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - 0.091
      - 0.037
    * - total (rj_rms_ps)
-     - 0.549
-     - 0.827
-     - 0.463
+     - 0.215
+     - 0.332
+     - 0.157
    * - detector inputs (pd_sigma_ps)
-     - 0.793
-     - 1.189
-     - 0.662
+     - 0.356
+     - 0.536
+     - 0.257
 
-The specification's 0.35 ps at the slow corner is missed, and the bias block alone takes three quarters of the variance (``doc/design_notes.rst``, Input buffer and bias). Without it the path would reach about 0.41 ps at ss_hot. The flicker of every device on the path adds under 0.01 ps, because each is in transition for a few ps only. The coupling node gives 0.129 ps at ss_hot, where the review's kT/C estimate gave 0.13 ps, and ACIN rises at 5.20 mV/ps there (inbuf bench 5.2 mV/ps). The bench takes 2.1 to 3.1 CPU minutes a corner (``doc/runs.rst``, Jitter bench).
+The specification's 0.35 ps at the slow corner is met with 0.332 ps, and the 0.25 ps stretch row is met at tt and ff_cold only. The slave segment, the inverter taper and the CML pair now take most of the variance. The first estimate of the path, with the beta multiplier, 10 fF coupling capacitor and 4-fin first inverter, gave 0.827 ps at ss_hot, of which the bias block alone took 0.718 ps. Its noise on NBIAS reached the tail unfiltered and was read single-ended at OUTP. The replica bias now ends in a 200 kohm and 200 fF low-pass, the coupling capacitor is 40 fF and the first inverter 8 fins (``doc/design_notes.rst``, Input buffer and bias). The flicker of every device on the path adds under 0.01 ps, because each is in transition for a few ps only. ACIN rises at 5.54 mV/ps at ss_hot. The bench took 2.6 to 4.9 CPU minutes a corner, with other simulations on the machine (``doc/runs.rst``, Jitter bench on the mended input buffer).
+
+The model takes ``pd_sigma_ps`` of each corner, rounded up, as its detector noise (sigma_ps 0.36, 0.54 and 0.26 ps at tt, ss_hot and ff_cold), which leaves out the sense amplifier's own input noise.
 
 Wire load margins
 -----------------
@@ -807,7 +809,7 @@ Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by 
 
 The doubled load slows every node that is driven by small devices, and most of all the delay line, whose segment nodes carry little else. The lowest-code segment delay at ss_hot grows from 50.97 to 58.77 ps, which still meets row 1 (62.5 ps) but misses the 56 ps budget that keeps a false two-period start away up to 4.4 GHz. At 58.77 ps four segments stay below a period up to 4.25 GHz, above the 4.0 GHz input range. The bank over coarse ratio falls to 1.226, 0.026 above its row, because the bank units stay the same while each coarse step grows. The crossing jump grows to 1.81 fine steps and the DAC settling error to 0.240 of a step, and the detector's 4.0 GHz retiming margin falls to 63.5 ps, each still inside its row. The quarter-phase error of the whole loop grows from 0.16 to 0.34 ps and its spread under mismatch from 1.005 to 1.035 ps, because the slave and master slow together. The fine-line ripple stays over its row at both loads (0.63 and 0.52 of a step at ff_cold).
 
-The model bench at tt with the wire loads doubled printed a dither of 31.2 ps. The bench takes the first coarse setting whose range spans a quarter period, without the search's room step, and at tt with doubled loads that is setting 0 at f = 142. Its drift run then crossed the top of f, the search restarted and relocked at 1/50, and the 31.2 ps is that relock. The loop's own search locks at 1/66 there. The dither row is therefore listed as not measured at 2x in ``signoff/pending`` until the bench takes the room step, and the lowest-code budget is listed with its figure.
+The model bench at tt with the wire loads doubled printed a dither of 31.2 ps at cdf564d, because it took the first coarse setting whose range spans a quarter period without the search's room step, setting 0 at f = 142, and its drift run crossed the top of f and relocked. The bench's fit, lock prediction and dither start now take the room step, and ``signoff sim signoff/cestrel.toml model --corner tt --at wire_scale=2.0`` at df30ed8 fitted setting 1, predicted 1/67 and printed a dither of 0.474 ps (model, ``doc/runs.rst``, Stand-in loads and the room step). The margin table below still holds the figure of cdf564d. The lowest-code budget is listed in ``signoff/pending`` with its figure.
 
 Plots
 -----

@@ -3381,3 +3381,146 @@ The model bench fitted the lowest coarse setting whose ends span a quarter perio
      - 0.009
      - 0.063
      - 5.34
+
+Jitter bench on the mended input buffer
+---------------------------------------
+
+The jitter bench ran at ss_hot on three states of the tree after the coupling capacitor (40 fF, 25 kohm) and the replica bias were merged, each as ``signoff sim signoff/cestrel.toml jitter --corner ss_hot`` (estimate, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - rj_rms_ps
+     - bias block
+     - taper
+     - slave segment
+     - CML pair
+     - pd_sigma_ps
+     - CPU minutes
+   * - 1e92506, 500 fF on the input buffer's NBIAS
+     - 0.435
+     - 0.215
+     - 0.224
+     - 0.206
+     - 0.183
+     - 0.667
+     - 3.03
+   * - f52dd1d, 200 kohm and 200 fF low-pass in the bias, no capacitor in the input buffer
+     - 0.378
+     - 0.008
+     - 0.224
+     - 0.206
+     - 0.183
+     - 0.594
+     - 3.04
+   * - bc1e40d, INV1 and its replica at 8 fins, INV2 at 14/12
+     - 0.332
+     - 0.008
+     - 0.162
+     - 0.206
+     - 0.159
+     - 0.536
+     - 2.64
+
+Two other taper sizes were run on copies of f52dd1d at ss_hot: INV1 and its replica at 8 fins with INV2 at 14/12 and INV3 at 28/24 gave 0.333 ps (taper 0.159, pair 0.163), and INV1 at 12 fins with INV2 at 21/18 and INV3 at 28/24 gave 0.339 ps (taper 0.133, pair 0.195), because the larger gate slows ACIN. The inbuf bench on the same copies read ck0_edge 1.100, 1.002 and 0.991 at ss_hot.
+
+At bc1e40d the bench printed, at the three corners (the tt and ff_cold runs side by side with other simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - rj_rms_ps
+     - 0.215
+     - 0.332
+     - 0.157
+   * - rj_inbuf_ps
+     - 0.144
+     - 0.235
+     - 0.111
+   * - rj_segment_ps
+     - 0.144
+     - 0.206
+     - 0.101
+   * - rj_slow_ps
+     - 0.043
+     - 0.062
+     - 0.034
+   * - pd_sigma_ps
+     - 0.356
+     - 0.536
+     - 0.257
+   * - acin_slope_mv_ps
+     - 7.51
+     - 5.54
+     - 9.06
+   * - kick_floor_ps
+     - 0.007
+     - 0.006
+     - 0.009
+   * - bench_cpu_minutes
+     - 3.80
+     - 2.64
+     - 4.87
+
+``doc/plots/phase_noise.png`` is drawn from the ss_hot run of this table (``build/venv/bin/python scripts/plot_phase_noise.py`` on its ``jitter_results.json``).
+
+The inbuf and bias benches at bc1e40d, at the sign-off corners and at the crossings that ``make crossings`` runs (the passive cases through ``scripts/deck_corner.py``), read (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tail_current_ua
+     - duty 0.45 V (%)
+     - duty 0.60 V (%)
+     - ck0_edge ratio
+     - inbuf_power_mw
+   * - tt
+     - 431.9
+     - 50.43
+     - 49.98
+     - 1.101
+     - 0.400
+   * - ss_hot
+     - 372.6
+     - 50.54
+     - 50.25
+     - 1.100
+     - 0.332
+   * - ff_cold
+     - 521.3
+     - 50.34
+     - 49.92
+     - 1.101
+     - 0.511
+   * - ss, -40 C
+     - 365.0
+     - 50.60
+     - 50.12
+     - 1.116
+     - 0.314
+   * - ff, 125 C, 0.665 V
+     - 518.4
+     - 50.39
+     - 50.06
+     - 1.099
+     - 0.459
+   * - ss_hot, passives 0.85
+     - 491.9
+     - 50.94
+     - 50.25
+     - 1.100
+     - 0.440
+   * - ff_cold, passives 1.15
+     - 394.4
+     - 50.11
+     - 49.83
+     - 1.105
+     - 0.402
+
+The tail current at tt, ss_hot and ff_cold is that of the bias bench at f52dd1d, whose bias cell bc1e40d keeps. The inbuf_power row is held at tt only, and the buffer draws 0.511 mW at ff_cold.

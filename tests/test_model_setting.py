@@ -46,5 +46,15 @@ class LockSetting(unittest.TestCase):
             model.lock_setting(table, QUARTER_PS)
 
 
+class DetectorSigma(unittest.TestCase):
+    def test_corners_differ(self):
+        self.assertGreater(model.detector_sigma("ss_hot"), model.detector_sigma("tt"))
+        self.assertGreater(model.detector_sigma("tt"), model.detector_sigma("ff_cold"))
+
+    def test_unknown_corner(self):
+        with self.assertRaises(mf.FitError):
+            model.detector_sigma("ss_cold")
+
+
 if __name__ == "__main__":
     unittest.main()
