@@ -239,7 +239,7 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
      - 531 ns at (2, 60), 499 ns at (1, 60), 689 ns at (4, 61)
    * - restart_on_crossing
      - ss_hot
-     - lock point between f = 79 and 80 of coarse 1 at 3.25 GHz. RESTART is taken one edge after a move from 80 to 79, so the search's first load sets the DAC to 0 while the fine line is on the on rail. No model assertion fires, and the loop locks again (U5)
+     - lock point half way between f = 79 and 80 of coarse 1, at the input period that puts it there (about 3.3 GHz). RESTART is taken one edge after a move from 80 to 79, so the search's first load sets the DAC to 0 while the fine line is on the on rail. No model assertion fires, and the loop locks again (U5)
      - 417 ns after the write at (1, 80)
 
 The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a copy of the tree at commit a925005 with the patch applied, ``python3 benches/logic.py`` printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.

@@ -43,8 +43,8 @@ def top_set(folder):
 
 # BOTTOM OF COARSE 0 AT 4.0 GHZ
 # The lock point sits half way between f = 0 and 1. The first read of the scan is
-# then 0.32 ps of master delay from the lock point, so with the 0.3 ps placeholder
-# for detector noise it reads "less" about one search in ten, and the scan would arm
+# then about 0.3 ps of master delay from the lock point, so with the set's own 0.54 ps of
+# detector noise it reads "less" about one search in four, and the scan would arm
 # only in the band above 3T/2. sigma_ps is lowered to keep that read out of the noise.
 BOTTOM_SIGMA_PS = 0.1
 
@@ -54,14 +54,15 @@ def bottom_set(folder):
     tap, fine, values = modelfit.read_params(CASES / base)
     period, offset = 250.0, values["pd_offset_ps"]
     middle = 0.5 * (fine[0] + fine[1])
+    distance = 4 * (middle - fine[0])
     scale = ((period + offset) / 4.0 - middle) / tap[0]
     comments = [
         f"Every tap_ps is scaled by s = ((T + pd_offset_ps) / 4 - (fine_ps 0 + fine_ps 1) / 2) / tap_ps 0",
         f"= (({period:.4f} {offset:+.4f}) / 4 - {middle:.4f}) / {tap[0]:.4f} = {scale:.6f}, so that",
         f"4 (tap_ps 0 + fine_ps 0.5) - pd_offset_ps = T = {period:.4f} ps (4.0 GHz) and the lock point lies",
         "half way between f = 0 and 1 of coarse 0, within one code of the bottom of f.",
-        f"sigma_ps is {BOTTOM_SIGMA_PS} instead of the 0.3 ps placeholder, so that the first read of the",
-        "scan, 0.32 ps of master delay below the lock point (3.2 sigma), reads \"more\".",
+        f"sigma_ps is {BOTTOM_SIGMA_PS} instead of the set's {values['sigma_ps']:.2f} ps, so that the first read of the",
+        f"scan, {distance:.2f} ps of master delay below the lock point ({distance / BOTTOM_SIGMA_PS:.1f} sigma), reads \"more\".",
     ]
     write_set(folder / "range_end_bottom.params", base, comments, scale, {"sigma_ps": BOTTOM_SIGMA_PS})
     return scale

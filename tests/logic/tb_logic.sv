@@ -282,12 +282,12 @@ module tb_logic;
   // vfine while vfine is still far from its new level.
   task automatic restart_on_crossing;
     real period, point, start_ps;
-    int  previous;
+    int  previous, setting;
     bit  crossed, loaded, on_rail;
-    period = 1.0e6 / 3250.0;
+    place_lock_point(79.5, 1, setting, period);
     point = lock_point(1, period);
-    check(point > 79.0 && point < 80.0, $sformatf("lock point %0.2f of coarse 1 is not between 79 and 80, case is void",
-                                                  point));
+    check(setting == 1 && point > 79.0 && point < 80.0,
+          $sformatf("lock point %0.2f of coarse 1 is not between 79 and 80, case is void", point));
     power_up(period);
     expect_lock($realtime, "lock from reset");
 
