@@ -78,11 +78,24 @@ C {lab_pin.sym} 450 -70 0 1 {name=l36 lab=VSS}
 T {50 fF: dominant pole at NSERVO, phase margin
 over 85 degrees. Larger values slow the start-up
 after a fast supply ramp (4.7 ns at 100 fF, ss_hot)} 480 -120 0 0 0.2 0.2 {}
-C {res.sym} 560 -160 0 0 {name=R6 value="\{200k*res_scale\}"}
+C {res.sym} 560 -160 0 0 {name=R6 value="\{20k*res_scale\}"}
 C {lab_pin.sym} 560 -190 0 1 {name=l37 lab=NSERVO}
 C {lab_pin.sym} 560 -130 0 1 {name=l38 lab=NBIAS}
-C {capa.sym} 660 -100 0 0 {name=C2 value="\{200f*cap_scale\}"}
+C {capa.sym} 660 -100 0 0 {name=C2 value="\{50f*cap_scale\}"}
 C {lab_pin.sym} 660 -130 0 1 {name=l39 lab=NBIAS}
 C {lab_pin.sym} 660 -70 0 1 {name=l40 lab=VSS}
-T {200k, 200 fF: 3 MHz low-pass outside the servo loop,
-keeps the amplifier's noise off the CML tail} 540 -40 0 0 0.2 0.2 {}
+T {20k, 50 fF: low-pass outside the servo loop that keeps the
+amplifier's noise off the CML tail and settles in 10 ns;
+200k with 200 fF filtered more but took 256 ns at power-up} 540 -40 0 0 0.2 0.2 {}
+C {capa.sym} -520 -200 0 0 {name=C3 value="\{227f*cap_scale\}"}
+C {lab_pin.sym} -520 -230 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} -520 -170 0 0 {name=l42 lab=REF}
+C {capa.sym} -520 -100 0 0 {name=C4 value="\{500f*cap_scale\}"}
+C {lab_pin.sym} -520 -130 0 0 {name=l43 lab=REF}
+C {lab_pin.sym} -520 -70 0 0 {name=l44 lab=CMREP}
+C {capa.sym} -520 0 0 0 {name=C5 value="\{86f*cap_scale\}"}
+C {lab_pin.sym} -520 -30 0 0 {name=l45 lab=CMREP}
+C {lab_pin.sym} -520 30 0 0 {name=l46 lab=VSS}
+T {227f/500f/86f: same 10 ns on every resistor, so the caps
+share REF and CMREP as the resistors do from the first
+instant and shunt the divider's thermal noise} -720 80 0 0 0.2 0.2 {}

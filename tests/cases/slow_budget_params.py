@@ -22,7 +22,7 @@ BANK_OVER_COARSE = 1.3
 # at ss_hot. They cancel in every detector decision and in OUT90 - OUT0.
 BUFFERS = dict(replica_ps=11.2, fanout_ps=11.2, outbuf_ps=16.8, inbuf_ps=35.0)
 PD_WINDOW_PS = 0.1
-SIGMA_PS = 0.54            # detector noise of the jitter bench at ss_hot (scripts/modelfit.py)
+SIGMA_PS = 0.55            # detector noise of the jitter bench at ss_hot (scripts/modelfit.py)
 DAC_CHECK_PS = 1000.0
 
 
