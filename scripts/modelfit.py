@@ -18,7 +18,7 @@ ROOM_FINE = 107     # a lock point above this f tries the setting above, as the 
 DAC_CODES = 16
 STEP = "1p"                 # the whole loop's own maximum step
 SETTLE_CYCLES = 4           # context runs read the cycles after this many periods
-# Detector noise: pd_sigma_ps of the jitter bench at 71e4fd0 (estimate, schematic), rounded up. It
+# Detector noise: pd_sigma_ps of the jitter bench on the tree of 053b833 (estimate, schematic), rounded up. It
 # leaves out the sense amplifier's own input noise.
 SIGMA_PS = {"tt": 0.37, "ss_hot": 0.55, "ff_cold": 0.27}
 SKEW_SPAN_PS = 2.4          # aperture search either side of the held code's own ckd
