@@ -754,7 +754,7 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
 
 ``pd_sigma_ps`` estimates the random timing noise between the detector's inputs at one decision: the master path (fanout, replica, four segments at the same code) against the reference fanout, with the input buffer's white part counted twice because the two edges it compares leave it one period apart, and its slower part (flicker and the coupling node) taken as the difference of two samples one period apart. The replica is taken as one more fanout buffer, which it resembles. The sense amplifier's own input noise is not included.
 
-.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, jitter bench on the tree of bc1e40d)
+.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, jitter bench on the tree of 053b833)
    :header-rows: 1
 
    * - Source
@@ -763,12 +763,12 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - ff_cold
    * - input buffer CML pair, tail and loads
      - 0.098
-     - 0.159
-     - 0.084
+     - 0.160
+     - 0.083
    * - bias block through the tail gate
-     - 0.005
-     - 0.008
-     - 0.005
+     - 0.046
+     - 0.069
+     - 0.043
    * - coupling node (C1, R3) and trip replica
      - 0.042
      - 0.061
@@ -779,7 +779,7 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - 0.064
    * - slave fanout buffer
      - 0.042
-     - 0.067
+     - 0.068
      - 0.029
    * - slave segment
      - 0.144
@@ -790,17 +790,17 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
      - 0.091
      - 0.037
    * - total (rj_rms_ps)
-     - 0.215
-     - 0.332
-     - 0.157
+     - 0.220
+     - 0.340
+     - 0.162
    * - detector inputs (pd_sigma_ps)
-     - 0.356
-     - 0.536
-     - 0.257
+     - 0.362
+     - 0.545
+     - 0.264
 
-The specification's 0.35 ps at the slow corner is met with 0.332 ps, and the 0.25 ps stretch row is met at tt and ff_cold only. The slave segment, the inverter taper and the CML pair now take most of the variance. The first estimate of the path, with the beta multiplier, 10 fF coupling capacitor and 4-fin first inverter, gave 0.827 ps at ss_hot, of which the bias block alone took 0.718 ps. Its noise on NBIAS reached the tail unfiltered and was read single-ended at OUTP. The replica bias now ends in a 200 kohm and 200 fF low-pass, the coupling capacitor is 40 fF and the first inverter 8 fins (``doc/design_notes.rst``, Input buffer and bias). The flicker of every device on the path adds under 0.01 ps, because each is in transition for a few ps only. ACIN rises at 5.54 mV/ps at ss_hot. The bench took 2.6 to 4.9 CPU minutes a corner, with other simulations on the machine (``doc/runs.rst``, Jitter bench on the mended input buffer).
+The specification's 0.35 ps at the slow corner is met with 0.340 ps, and the 0.25 ps stretch row is met at tt and ff_cold only. The slave segment, the inverter taper and the CML pair take most of the variance. The first estimate of the path, with the beta multiplier, 10 fF coupling capacitor and 4-fin first inverter, gave 0.827 ps at ss_hot, of which the bias block alone took 0.718 ps. Its noise on NBIAS reached the tail unfiltered and was read single-ended at OUTP. The replica bias now ends in a 20 kohm and 50 fF low-pass behind a compensated divider, the coupling capacitor is 40 fF and the first inverter 8 fins (``doc/design_notes.rst``, Input buffer and bias). A slower low-pass (200 kohm, 200 fF) left the bias block 0.008 ps and the path 0.332 ps, but it kept NBIAS settling for 256 ns after power-up. The flicker of every device on the path adds under 0.01 ps, because each is in transition for a few ps only. ACIN rises at 5.54 mV/ps at ss_hot. The bench took 2.8 to 5.1 CPU minutes a corner, with other simulations on the machine (``doc/runs.rst``, Jitter bench on the mended input buffer).
 
-The model takes ``pd_sigma_ps`` of each corner, rounded up, as its detector noise (sigma_ps 0.36, 0.54 and 0.26 ps at tt, ss_hot and ff_cold), which leaves out the sense amplifier's own input noise.
+The model takes ``pd_sigma_ps`` of each corner, rounded up, as its detector noise (sigma_ps 0.37, 0.55 and 0.27 ps at tt, ss_hot and ff_cold), which leaves out the sense amplifier's own input noise.
 
 Wire load margins
 -----------------

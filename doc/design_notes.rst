@@ -128,7 +128,7 @@ Input buffer and bias
 - Fix: the tail is biased from a replica of one side of the CML stage, held at a fixed fraction of VDD by a servo amplifier. The tail current is 365.0 to 521.3 uA over the three sign-off corners and the four crossings (bias bench at 04f57d9, schematic), and every row of the inbuf bench holds there.
 - The 10 fF coupling capacitor with its 100 kohm bias resistor left kT/C noise on ACIN that took most of the buffer's 0.15 ps jitter share. We ran ``.noise`` on a copy of the inbuf deck at ss_hot, inputs balanced at 0.60 V common mode, and integrated the density on ACIN from 1 MHz to 2 GHz (outside CI, commit c4f8b9c). R3 gave 0.614 mV rms, found by running the copy again with R3 noiseless, which is 0.118 ps at the 5.21 mV/ps ACIN slope of the inbuf bench at that corner. C1 is now 40 fF and R3 25 kohm, so the time constant stays at 1 ns. At commit f8f9d7d the same run gives 0.314 mV from R3, and 98% of the OUTP swing now reaches ACIN instead of 94%, so the slope rises to 5.35 mV/ps and the term falls to 0.059 ps (schematic).
 - The larger capacitor adds about 0.04 fF to the load on OUTP, because it sits in series with the small input of INV1. At ss_hot and 0.60 V common mode the OUTP edge from 10 to 90% went from 57.16 to 57.22 ps rising and from 68.38 to 68.44 ps falling, and its slope at the crossing from 5.47 to 5.39 mV/ps (copy of the inbuf deck at c4f8b9c and f8f9d7d). OUTN carries only its wire load, so the two sides were not matched before the change and OUTN was left as it is. The duty-cycle rows moved by at most 0.07 points at the sign-off corners and 0.11 at the crossings, the edge ratio by at most 0.003 and the power by under 0.001 mW (``doc/runs.rst``, Input buffer coupling capacitor).
-- The same noise runs show a larger source that the change does not touch. NBIAS carries only its wire load, so the bias block's noise moves the tail current, which appears as common mode on OUTP and reaches ACIN through the single-ended take-off. With NBIAS held by an ideal source the noise on ACIN fell from 1.588 to 0.669 mV at c4f8b9c and from 1.604 to 0.423 mV at f8f9d7d, so the bias block adds about 1.55 mV, near 0.29 ps at 5.35 mV/ps (ss_hot, schematic). Most of it lies at high frequency, above the pole of the diode node. A 500 fF capacitor from NBIAS to VSS inside the input buffer brought the noise on ACIN to 0.454 mV, against 0.423 mV with NBIAS ideal (a copy of the deck at 125b91f, outside CI, integrated from 1 MHz to 2 GHz only). With the replica bias below it read 0.459 mV, but the jitter bench at 1e92506 still gave the bias block 0.215 ps of the 0.435 ps on OUT90 at ss_hot, because the noise above 2 GHz that the edges fold into the band passes a shunt capacitor on the servo's low output impedance. The capacitor was taken out again. A 200 kohm and 200 fF low-pass between the servo node (NSERVO) and NBIAS, outside the servo loop, then gave the bias block 0.008 ps (jitter bench at f52dd1d, ss_hot, estimate), but NBIAS came within 1% of its value only 256 ns after a 0.5 ns supply ramp at ss_hot and 192 ns at tt (a start-up deck of the bias and the input buffer outside CI). The whole-loop bench starts from zero with the supply ramping, because no operating point converges, so its loop ran on a tail current still settling. At tt it locked at 1/107 with a decision latency of 2 cycles (turns 2 and 3) against the model's 1, and model_agreement missed at 50% (loop bench at bc1e40d). The low-pass is now 20 kohm with 50 fF, and the divider that sets REF and CMREP carries a capacitor across each resistor (227, 500 and 86 fF, 10 ns on each), so that its thermal noise is shunted without slowing the start. NBIAS then settles within 1% in 10.0 ns at ss_hot, 6.7 ns at tt and 4.6 ns at ff_cold, before the loop bench's start code loads (12.6 to 13.8 ns), and the bias block gives 0.069 ps at ss_hot. Without the divider capacitors it gave 0.087 ps, 10 kohm with 50 fF 0.108 ps, 5 kohm and 10 kohm with 200 fF 0.050 and 0.040 ps but 17 and 23 ns of settling at ss_hot, and a 100 fF servo capacitor gained 0.002 ps (jitter bench and start-up deck on copies of 646a98f, ss_hot).
+- The same noise runs show a larger source that the change does not touch. NBIAS carries only its wire load, so the bias block's noise moves the tail current, which appears as common mode on OUTP and reaches ACIN through the single-ended take-off. With NBIAS held by an ideal source the noise on ACIN fell from 1.588 to 0.669 mV at c4f8b9c and from 1.604 to 0.423 mV at f8f9d7d, so the bias block adds about 1.55 mV, near 0.29 ps at 5.35 mV/ps (ss_hot, schematic). Most of it lies at high frequency, above the pole of the diode node. A 500 fF capacitor from NBIAS to VSS inside the input buffer brought the noise on ACIN to 0.454 mV, against 0.423 mV with NBIAS ideal (a copy of the deck at 125b91f, outside CI, integrated from 1 MHz to 2 GHz only). With the replica bias below it read 0.459 mV, but the jitter bench at 1e92506 still gave the bias block 0.215 ps of the 0.435 ps on OUT90 at ss_hot, because the noise above 2 GHz that the edges fold into the band passes a shunt capacitor on the servo's low output impedance. The capacitor was taken out again. A 200 kohm and 200 fF low-pass between the servo node (NSERVO) and NBIAS, outside the servo loop, then gave the bias block 0.008 ps (jitter bench at f52dd1d, ss_hot, estimate), but NBIAS came within 1% of its value only 256 ns after a 0.5 ns supply ramp at ss_hot and 192 ns at tt (a start-up deck of the bias and the input buffer outside CI). The whole-loop bench starts from zero with the supply ramping, because no operating point converges, so its loop ran on a tail current still settling. At tt it locked at 1/107 with a decision latency of 2 cycles (turns 2 and 3) against the model's 1, and model_agreement missed at 50% (loop bench at bc1e40d). The low-pass is now 20 kohm with 50 fF, and the divider that sets REF and CMREP carries a capacitor across each resistor (227, 500 and 86 fF, 10 ns on each), so that its thermal noise is shunted without slowing the start. NBIAS then settles within 1% in 10.0 ns at ss_hot, 6.7 ns at tt and 4.6 ns at ff_cold, before the loop bench's start code loads (12.6 to 13.8 ns), and the bias block gives 0.069 ps at ss_hot. Without the divider capacitors it gave 0.087 ps, 10 kohm with 50 fF 0.108 ps, 5 kohm and 10 kohm with 200 fF 0.050 and 0.040 ps but 17 and 23 ns of settling at ss_hot, and a 100 fF servo capacitor gained 0.002 ps (jitter bench and start-up deck on copies of d1c63bd, ss_hot).
 - At the ss, -40 C crossing the inbuf deck finds no operating point at 0.60 V common mode (``signoff sim signoff/cestrel.toml inbuf --corner ss_hot --at temp=-40``), at c4f8b9c as at f8f9d7d, so none of its rows is measured there. With no clock MID1 sits on the replica threshold, and at that corner the raised threshold of the second inverter is not enough to move MID2 off mid-rail (0.47 V), so gmin stepping fails and source stepping fails on the second common mode. A copy of the deck with ``.nodeset`` on MID3 and CK0 reaches the operating point by source stepping and reads duty 50.94 and 50.38% and edge ratio 1.131 at f8f9d7d (50.97, 50.37% and 1.131 at c4f8b9c). With the replica bias the deck itself converges there (duty 50.71 and 50.18%, edge ratio 1.131 at 04f57d9), so the case is measured again, though the raised threshold of the second inverter is still marginal at that corner.
 
 Replica bias

@@ -3467,7 +3467,71 @@ At bc1e40d the bench printed, at the three corners (the tt and ff_cold runs side
      - 2.64
      - 4.87
 
-``doc/plots/phase_noise.png`` is drawn from the ss_hot run of this table (``build/venv/bin/python scripts/plot_phase_noise.py`` on its ``jitter_results.json``).
+The whole-loop bench at tt on bc1e40d, whose bias still carried the 200 kohm and 200 fF low-pass, locked at 1/107 but missed model_agreement at 50%, because the loop runs from a supply ramp and NBIAS was still settling (``doc/design_notes.rst``, Input buffer and bias). The low-pass was then made faster on copies of d1c63bd, each run through the jitter bench at ss_hot and a start-up deck of the bias and the input buffer (NBIAS within 1% of its final value after a 0.5 ns supply ramp, ss_hot, tt and ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Low-pass and divider
+     - rj_rms_ps
+     - bias block
+     - settling (ns)
+   * - 200 kohm, 200 fF
+     - 0.332
+     - 0.008
+     - 256, 192, 138
+   * - 10 kohm, 200 fF
+     - 0.335
+     - 0.040
+     - 23.0, 14.7, 9.5
+   * - 5 kohm, 200 fF
+     - 0.336
+     - 0.050
+     - 17.1, 10.2, 6.2
+   * - 20 kohm, 50 fF
+     - 0.344
+     - 0.087
+     - 10.1, 6.8, 4.7
+   * - 10 kohm, 50 fF
+     - 0.350
+     - 0.108
+     - 7.2, 4.5, 3.0
+   * - 20 kohm, 50 fF, compensated divider (227, 500 and 86 fF)
+     - 0.340
+     - 0.069
+     - 10.0, 6.7, 4.6
+   * - the same with a 100 fF servo capacitor
+     - 0.340
+     - 0.067
+     - 11.2, 7.2, 4.8
+
+The loop bench at tt on the copy with 20 kohm and 50 fF (no divider capacitors) locked at 1/107 with a quarter-phase error of -0.088 ps and model_agreement 0%. The last design but one is the one kept (053b833), and on it the jitter bench printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - rj_rms_ps
+     - 0.220
+     - 0.340
+     - 0.162
+   * - rj_bias_ps
+     - 0.046
+     - 0.069
+     - 0.043
+   * - pd_sigma_ps
+     - 0.362
+     - 0.545
+     - 0.264
+   * - bench_cpu_minutes
+     - 3.39
+     - 2.80
+     - 5.07
+
+``doc/plots/phase_noise.png`` is drawn from the ss_hot run of this last table (``build/venv/bin/python scripts/plot_phase_noise.py`` on its ``jitter_results.json``).
 
 The inbuf and bias benches at bc1e40d, at the sign-off corners and at the crossings that ``make crossings`` runs (the passive cases through ``scripts/deck_corner.py``), read (schematic):
 
