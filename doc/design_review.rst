@@ -59,7 +59,7 @@ First review
      - The input buffer alone breaks the jitter budget at 150 mVppd.
      - moderate
      - The minimum swing is 400 mVppd, and the buffer gets 0.45 mW and a 0.15 ps sub-budget.
-     - inbuf bench at 400 mVppd; jitter bench at 400 mVppd with flicker, rows random_jitter and random_jitter_stretch (unmet, the bias block's noise through the tail dominates, ``doc/design_notes.rst``)
+     - inbuf bench at 400 mVppd; jitter bench at 400 mVppd with flicker, rows random_jitter and random_jitter_stretch: 0.340 ps at ss_hot once the bias noise was filtered and the first inverter enlarged (0.827 ps before, ``doc/design_notes.rst``, Input buffer and bias), stretch met at tt and ff_cold only
    * - R10
      - Tracking room after lock is 0.15 to 0.2 coarse step, about 20 C or 15 mV of drift.
      - moderate
@@ -170,7 +170,7 @@ Review of the search, the model and the CI budget
      - The input buffer's 10 fF coupling node may carry about 0.15 ps rms of kT/C noise at ss_hot, its whole sub-budget.
      - moderate
      - A larger coupling capacitor with the resistor scaled, if the jitter bench confirms it.
-     - jitter bench, source rj_coupling_ps (0.129 ps at ss_hot, see U9)
+     - jitter bench, source rj_coupling_ps (0.129 ps at ss_hot with 10 fF, 0.061 ps with 40 fF, see U9)
 
 Review of the search, model and corners landing
 -----------------------------------------------
@@ -229,8 +229,8 @@ The landing of the search, the model and the corners was reviewed from its resul
    * - U9
      - The input buffer's 10 fF coupling node carries about 0.13 ps rms of kT/C noise at ss_hot, 88% of the buffer's sub-budget, which confirms T9.
      - moderate
-     - C1 is 40 fF and R3 25 kohm at f8f9d7d. R3's share of the noise on ACIN fell from 0.614 to 0.314 mV rms at ss_hot (0.118 to 0.059 ps), and the OUTP edge moved by under 0.1 ps (``doc/design_notes.rst``, Input buffer and bias). The same noise runs put about 1.5 mV on ACIN from the bias block through the tail current, which is not mended.
-     - jitter bench, source rj_coupling_ps: 0.129 ps at ss_hot with 10 fF and 100 kohm, and 0.063 ps on a netlist copy with 40 fF and 25 kohm (``doc/runs.rst``, Jitter bench)
+     - C1 is 40 fF and R3 25 kohm at f8f9d7d. R3's share of the noise on ACIN fell from 0.614 to 0.314 mV rms at ss_hot (0.118 to 0.059 ps), and the OUTP edge moved by under 0.1 ps (``doc/design_notes.rst``, Input buffer and bias). The same noise runs put about 1.5 mV on ACIN from the bias block through the tail current, which the replica bias with its NBIAS low-pass now filters (0.069 ps at ss_hot, jitter bench at 053b833).
+     - jitter bench, source rj_coupling_ps: 0.129 ps at ss_hot with 10 fF and 100 kohm (db72b49), 0.061 ps with 40 fF and 25 kohm (053b833, ``doc/runs.rst``, Jitter bench on the mended input buffer)
    * - U10
      - The bias tail current reaches 300 and 635 uA at the corner crossings against 336 to 560 uA, because the beta multiplier goes as 1/(mobility R^2).
      - moderate
