@@ -160,7 +160,7 @@ Logic bench
 
 The logic bench (``benches/logic.py``, bench ``logic``) runs ``tests/logic/tb_logic.sv``, the RTL closed around the model, once for each case with a committed parameter set and a fixed seed. It measures nothing on transistors. Every case checks what the case is about and, where the loop should lock, that LOCK rises within 2 us, the code lies within 1.5 codes of the lock point of its setting, the mean OUT90 - OUT0 lies within 1 ps of T/4, LOCK holds with the code on at most three levels, CAL_FAIL stays low and no model assertion failed. A monitor fails any case in which LOCK is high while the master sits above 3T/2. Each bad parameter file in ``tests/cases/bad`` must stop the model, and the reset test ``tests/rtl/tb_reset.sv`` counts unknown outputs. The bench prints failures, cases and reset_unknown_outputs.
 
-The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic --corner tt`` at commit a925005 (model, 127 s of wall time and 119 s of CPU on one core), which printed failures = 0, cases = 33 and reset_unknown_outputs = 0. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. Every case also passed with seeds 101, 202 and 303 outside the bench, on the same compiled testbench (72 runs). At commit 959cceb the cases of that time had also passed on the first, provisional sets and on the measured tt set alone.
+The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic`` on the tree of 9f91cb6 with the parameter sets measured there (model, 0.73 CPU minutes), which printed failures = 0, cases = 33 and reset_unknown_outputs = 0. The earlier sets, with the 0.3 ps detector noise placeholder, gave the same verdicts at a925005. Lock times are counted from the release of RST_N, from the register write or from the event named. The nine bad parameter files were all rejected. With the earlier sets every case also passed with seeds 101, 202 and 303 outside the bench, on the same compiled testbench (72 runs), which was not repeated with the present sets. At commit 959cceb the cases of that time had also passed on the first, provisional sets and on the measured tt set alone.
 
 .. list-table::
    :header-rows: 1
@@ -172,19 +172,19 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - lock_3g0_slow, lock_4g0_slow
      - ss_hot
      - lock from reset at 3.0 and 4.0 GHz
-     - 567 ns at (2, 30), 289 ns at (0, 73)
+     - 705 ns at (2, 32), 329 ns at (0, 76)
    * - lock_3g0_fast, lock_4g0_fast
      - ff_cold
      - lock from reset at 3.0 and 4.0 GHz, the second after a room step
-     - 668 ns at (6, 67), 473 ns at (3, 79)
+     - 679 ns at (6, 67), 549 ns at (3, 79)
    * - lock_4g0_typical
      - tt
      - lock from reset at 4.0 GHz
-     - 333 ns at (1, 107)
+     - 321 ns at (1, 107)
    * - ff_cold_3g0_lowest_less
      - ff_cold
      - the lowest code reads "less" for 16 CKDIV cycles under reset at 3.0 GHz, then lock from reset (design review T1)
-     - 727 ns at (6, 67)
+     - 663 ns at (6, 66)
    * - cal_fail_slow_input
      - ff_cold
      - 2.5 GHz with every delay 10% short, so the line never reaches T. CAL_FAIL, LOCK low, line parked at the lowest code
@@ -204,19 +204,19 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - warm_coarse3_4g0_slow
      - slow_budget
      - checked warm start at coarse 3, f = 100 at 4.0 GHz, which lies in the band above 3T/2. LOCK falls at the write, never rises at 2T, and rises again at T (design review R5)
-     - 277 ns at (0, 71)
+     - 369 ns at (0, 70)
    * - warm_own_codes_fast
      - ff_cold
      - warm start after a reset with the codes that the search found after a room step. Only scan codes and codes within 4 of the written ones are seen, and lock stays in the written setting (T4)
-     - 224 ns at (3, 79)
+     - 300 ns at (3, 78)
    * - warm_eight_off
      - tt
      - warm start 8 codes below the lock point. The written codes reach the line, LOCK falls at the write and rises again, and no loss of lock is raised on the way (T4)
-     - 336 ns at (1, 105)
+     - 276 ns at (2, 40)
    * - clock_stop_restart
      - tt
      - clock stopped for 50 ns after lock at 4.0 GHz. LOCK falls within the time-out without a CKDIV edge, the sticky loss bit is set, and the loop locks again at 3.0 GHz (R6, T5)
-     - 681 ns after the restart at (4, 44)
+     - 697 ns after the restart at (4, 45)
    * - boundary_drift
      - tt
      - trusted start with the lock point on the boundary between f = 111 and 112, then drift that moves it 3 codes up, 6 down and back over 8 us. LOCK held and the code within 2 of the lock point at every cycle (R3)
@@ -224,23 +224,23 @@ The table gives the cases and the run ``signoff sim signoff/cestrel.toml logic -
    * - drift_past_top, drift_past_bottom
      - tt
      - lock point at f = 135 or 8, then drift that moves it 14 codes past the end. Loss of lock, a new search and lock in another setting within 2 us of the loss (S2)
-     - 446 ns at (2, 76) and 468 ns at (2, 69)
+     - 459 ns at (2, 76) and 515 ns at (2, 68)
    * - room_step
      - tt
      - lock point at f = 125 of coarse 1. Lock in coarse 2 (T6)
-     - 457 ns at (2, 58)
+     - 498 ns at (2, 58)
    * - register_writes
      - tt
      - writes of K, LOCK_COUNT, COARSE_SET and FINE_SET and reads of IDENT and STATUS during the search. Lock, and every register reads back
-     - 437 ns at (1, 107)
+     - 525 ns at (1, 107)
    * - noise_on_code
      - tt, ss_hot, ff_cold
-     - lock point exactly on a code with sigma_ps = 0.3, held for 1000 CKDIV cycles (S3)
-     - 531 ns at (2, 60), 499 ns at (1, 60), 689 ns at (4, 61)
+     - lock point exactly on a code with the set's detector noise (sigma_ps 0.37, 0.55 and 0.27 ps), held for 1000 CKDIV cycles (S3)
+     - 673 ns at (2, 60), 450 ns at (1, 61), 542 ns at (4, 61)
    * - restart_on_crossing
      - ss_hot
      - lock point half way between f = 79 and 80 of coarse 1, at the input period that puts it there (about 3.3 GHz). RESTART is taken one edge after a move from 80 to 79, so the search's first load sets the DAC to 0 while the fine line is on the on rail. No model assertion fires, and the loop locks again (U5)
-     - 417 ns after the write at (1, 80)
+     - 490 ns after the write at (1, 80)
 
 The logic fault ``tests/faults/warm_start_no_scan.patch`` makes a checked warm start load its codes and track at once, as a trusted warm start does. On a copy of the tree at commit a925005 with the patch applied, ``python3 benches/logic.py`` printed failures = 3, all in warm_coarse3_4g0_slow, where the logic locked with the master at 500.8 ps and OUT90 - OUT0 at 125.2 ps.
 

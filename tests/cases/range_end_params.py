@@ -43,7 +43,7 @@ def top_set(folder):
 
 # BOTTOM OF COARSE 0 AT 4.0 GHZ
 # The lock point sits half way between f = 0 and 1. The first read of the scan is
-# then about 0.3 ps of master delay from the lock point, so with the set's own 0.54 ps of
+# then about 0.3 ps of master delay from the lock point, so with the set's own 0.55 ps of
 # detector noise it reads "less" about one search in four, and the scan would arm
 # only in the band above 3T/2. sigma_ps is lowered to keep that read out of the noise.
 BOTTOM_SIGMA_PS = 0.1
