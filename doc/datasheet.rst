@@ -484,9 +484,9 @@ The model bench measures every parameter of the model at its corner and writes t
 
 The setting that holds the 4.0 GHz lock point is swept at DAC codes 0, 4, 8, 12 and 15 of every bank, and at every f of the two banks on either side of the boundary that the dither run crosses, 67 of its 144 codes. The other codes follow the mean shape of the sixteen DAC levels in the two full banks, scaled between the nearest measured codes of their own bank. Against a sweep of every f at commit 4a5abf3 the filled codes differ by at most 0.009 ps at tt, 0.008 ps at ss_hot and 0.013 ps at ff_cold, under a tenth of a fine step and about the sweep's own numerical error. Every bank boundary is measured on both sides, so a boundary that steps the delay back is kept as measured.
 
-The detector offset is an effective one. The reference branch alone is shifted to find the skew of ckd at which the decision flips, and the offset is set so that four slave segments reach the period plus the offset exactly where the master flips. After the run with the reference on time, two staircase runs move the reference edge by one skew a cycle, three skews a run, evenly inside the bracket left by the run before, after three warm-up cycles at the first skew. Every cycle read is a sample of its own, paired with the ckd excess of that cycle, and the first skew whose decision differs from the first run's closes the bracket. Two such runs leave the 0.15 ps bracket that four bisection runs of 2.4 ps reach. It therefore carries the master's own difference from four slaves, about -1.3 ps, which ``doc/design_notes.rst`` explains. The input buffer delay and duty cycle come from a CML input at 400 mVppd, the DAC time constant from the worst of four one-code steps into five segments' units, and the clock detector time-out from CKDIV stopping low. The metastable window is the last bracket of the flip search (at least 0.1 ps), and the detector noise is the 0.3 ps placeholder until the jitter estimate exists.
+The detector offset is an effective one. The reference branch alone is shifted to find the skew of ckd at which the decision flips, and the offset is set so that four slave segments reach the period plus the offset exactly where the master flips. After the run with the reference on time, two staircase runs move the reference edge by one skew a cycle, three skews a run, evenly inside the bracket left by the run before, after three warm-up cycles at the first skew. Every cycle read is a sample of its own, paired with the ckd excess of that cycle, and the first skew whose decision differs from the first run's closes the bracket. Two such runs leave the 0.15 ps bracket that four bisection runs of 2.4 ps reach. It therefore carries the master's own difference from four slaves, about -1.3 ps, which ``doc/design_notes.rst`` explains. The input buffer delay and duty cycle come from a CML input at 400 mVppd, the DAC time constant from the worst of four one-code steps into five segments' units, and the clock detector time-out from CKDIV stopping low. The metastable window is the last bracket of the flip search (at least 0.1 ps), and the detector noise is pd_sigma_ps of the jitter bench at the same corner, rounded up (``SIGMA_PS`` in ``scripts/modelfit.py``).
 
-Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build/signoff/jump_CORNER`` at commit c0fdbe7. Every entry other than jump_ps came out as in the runs at commit f5f2b28 to the digits given. Figures in this section come from the model with these parameters, or from the schematic where a row says so.
+Each run is ``signoff sim signoff/cestrel.toml model --corner CORNER --out build/signoff/jump_CORNER`` at commit c0fdbe7. Every entry other than jump_ps came out as in the runs at commit f5f2b28 to the digits given. The table below is from those runs, with the 0.3 ps placeholder for sigma_ps. The sets committed in ``tests/cases`` were measured again at 9f91cb6, after the input buffer and bias changes, with sigma_ps 0.37, 0.55 and 0.27 ps. Figures in this section come from the model with these parameters, or from the schematic where a row says so.
 
 .. list-table:: Parameters (ps unless stated)
    :header-rows: 1
