@@ -73,7 +73,7 @@ crossings: all
 # wire_scale for a deck that never names it, although the netlisted cells take it from the header, so the
 # copy step below is kept only for the decks that still draw none. Each runs as a copy with a .param line
 # that names it, from a copy of the configuration that points at the copies.
-MARGIN_BENCHES ?= line model inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac mismatch
+MARGIN_BENCHES ?= line model inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac mismatch jitter
 MARGIN_CORNERS ?= tt ss_hot ff_cold
 # Each bench runs one simulator at a time, so four benches take at most half of the 8 cores.
 MARGIN_JOBS ?= 4
