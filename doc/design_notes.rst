@@ -208,7 +208,7 @@ We tried three other forms on edited copies of the cell netlist of 4f72a04 in th
    * - amplifier pair 16 fins, loads 8 fins
      - 367.9, 536.9
      - half the pair's offset, but 4% from the limit at ff, 125 C and 0.665 V
-- The jitter bench puts the added random jitter on OUT90 at 0.827 ps rms at ss_hot, against the specification's 0.35 ps, and three quarters of the variance is the bias block's noise (0.718 ps alone, estimate, schematic, jitter bench at db72b49). NBIAS carries about 25 nV/sqrt(Hz) of device noise, flat to about 5 GHz, because nothing filters the beta multiplier's output. The tail (56 fins against the 4-fin diode) turns it into about 90 pA/sqrt(Hz) of tail current, and OUTP is read single-ended through C1, so the common-mode step that this current makes at OUTP reaches ACIN in full above the coupling node's corner. Not mended yet.
+- The jitter bench puts the added random jitter on OUT90 at 0.827 ps rms at ss_hot, against the specification's 0.35 ps, and three quarters of the variance is the bias block's noise (0.718 ps alone, estimate, schematic, jitter bench at db72b49). NBIAS carries about 25 nV/sqrt(Hz) of device noise, flat to about 5 GHz, because nothing filters the beta multiplier's output. The tail (56 fins against the 4-fin diode) turns it into about 90 pA/sqrt(Hz) of tail current, and OUTP is read single-ended through C1, so the common-mode step that this current makes at OUTP reaches ACIN in full above the coupling node's corner. It is mended by the replica bias and its NBIAS low-pass (below).
 - On a netlist copy of cestrel_bias with 200 kohm in series with its output and 200 fF from NBIAS to VSS (a corner of about 3 MHz at ss_hot, no d.c. change), the bias share falls to 0.009 ps and the total to 0.408 ps at ss_hot (jitter bench at 02733db on a netlist copy). The rest is white noise of the inverter taper (0.239 ps, mostly the first inverter, which its slow input keeps in transition), the slave segment (0.206 ps), the CML pair and loads (0.193 ps) and the coupling node (0.129 ps). Still over 0.35 ps.
 - On a netlist copy of cestrel_inbuf with C1 = 40 fF and R3 = 25 kohm, the coupling node falls from 0.129 to 0.063 ps at ss_hot and ACIN rises at 5.34 mV/ps instead of 5.20. With the bias copy above as well, the total is 0.390 ps at ss_hot, so the specification is still missed, by the white noise of the taper, the slave segment and the CML pair (jitter bench at db72b49 on netlist copies, ``doc/runs.rst``, Jitter bench).
 - Three changes were made in turn, each run through the jitter bench at ss_hot (estimate, schematic, ``doc/runs.rst``, Jitter bench on the mended input buffer):
@@ -479,6 +479,7 @@ Jitter bench
 ------------
 
 - Kicks on NBIAS 70 ps before the edge still moved it by a sixth of the largest shift, because NBIAS settles over more than its kick window, and what they leave on NBIAS shifts the later cycles that the other kicks are read against. The bias block is read instead as its noise voltage on NBIAS, turned into tail current by the tail's gm and weighted by the tail's ISF.
+- The bench splits the bias block's noise into a white part, read at 200 MHz (WHITE_FLOOR_HZ), and a slow rest. With the 20 kohm and 50 fF low-pass the pole of NBIAS lies near 100 MHz, so part of the white noise is counted as slow. The total on OUT90 does not depend on the split, but pd_sigma_ps takes slow noise as the difference of two samples one period apart and white noise twice, so it may read a little low. Taking the whole bias share of 0.069 ps at ss_hot as white would raise pd_sigma_ps from 0.545 to at most 0.554 ps, inside the rounding to the 0.55 ps that the model takes (estimate, not run). Not changed.
 - With kicks of 10 mV on each node, the fanout and ck_slave kicks at ff_cold moved the edge by 0.03 to 0.09 ps against a floor of 0.008 ps, and the check with twice the charge failed on that noise (ratio 1.8 on the fanout's middle node). The kicks now carry 30 mV of the node's estimated capacitance, and the check allows four times the floor besides its 15%.
 - An ISF's d.c. value would carry the CML pair's flicker to the edge in full, but C1 blocks d.c. and the trip replica restores ACIN within about 1 ns. The pair's flicker and the bias noise are therefore weighted by the high-pass from OUTP to ACIN, which the noise run measures on a copy of the coupling node.
 - A first fit of each device spectrum by least squares over three frequencies gave a negative flicker term for devices that are off, whose density rises by about 1% towards 10 GHz. The 1/f part now comes from 1 kHz and 1 MHz alone, and the density at 10 GHz must lie within 10% of the white floor that they leave.
