@@ -473,7 +473,7 @@ A seed whose lock point lies above f = 107 is kept in the nominal coarse setting
 
 Each run is ``signoff sim signoff/cestrel.toml mismatch --corner C --at wire_scale=S``, figures from the schematic netlists. The run with wire loads doubled was made at commit 29708fe, which differs from 3e8c763 only in the rerun of a deck that aborts on its time step, which that run did not need. The nominal lock codes are those of the loop bench's own runs (upper dither code 106, 74, 78 and 65, ``doc/datasheet_tables.rst``) within one code. The specification's 1.5 ps is met in every run, with the widest spread at ss_hot. The lock point's share of the spread, the change of flip less excess over four, has a sigma of 0.24 to 0.47 ps, and the rest comes from the OUT90 path against the OUT0 path at a held code (slave segment, its fanout buffer and output buffer against those of OUT0). The architecture's estimate was 1.0 ps with the detector and buffers, 0.8 ps of it from the slave against a quarter of the master.
 
-The runs above predate the kick canceller and the resized detector. In the whole CI run at cdf564d the bench read 0.804, 1.005 and 0.580 ps at tt, ss_hot and ff_cold, with the worst seed28 at +2.388 ps at ss_hot, and ``make margins`` on the same commit read 0.821, 1.035 and 0.625 ps with the wire loads doubled (``doc/runs.rst``, Whole CI run and Wire load margins at cdf564d).
+The runs above predate the kick canceller and the resized detector. In the whole CI run at cdf564d the bench read 0.804, 1.005 and 0.580 ps at tt, ss_hot and ff_cold, with the worst seed28 at +2.388 ps at ss_hot, and ``make margins`` on the same commit read 0.821, 1.035 and 0.625 ps with the wire loads doubled (``doc/runs.rst``, Whole CI run and Wire load margins at cdf564d). In the whole CI run at 284af6b, with the detector deck's fifth dummy fanout and the junction areas of the stand-in loads, it read 0.792, 0.998 and 0.584 ps, with the same worst seed28 at +2.388 ps.
 
 CPU minutes are those of the whole bench, with two bench runs side by side on a shared machine. About a fifth goes to the nominal lock point (sweeps, context deck and the nominal lines deck, which converges slowly without offsets) and the rest to the seeds.
 

@@ -225,7 +225,7 @@ The landing of the search, the model and the corners was reviewed from its resul
      - The whole CI took 302 CPU minutes before the mismatch, jitter, power and flow benches, over the 220 that a 2-core machine can run in CI's 120 minutes.
      - moderate
      - The whole CI stays within 300 CPU minutes and 50 minutes on 8 cores and aims at 220 CPU minutes, with the loop's cuts paying for the new benches.
-     - CPU minutes, wall time and each bench's share in the README from the whole run at 1764157, 215 CPU minutes and 36 minutes (``doc/runs.rst``, Whole CI run); ``ci_time`` stays listed for the 30 minutes that CI aims at
+     - CPU minutes, wall time and each bench's share in the README from the whole run at 284af6b, 166 CPU minutes and 29 minutes with nothing else on the machine (268 and 41 at cdf564d with ``make margins`` beside it, ``doc/runs.rst``, Whole CI run)
    * - U9
      - The input buffer's 10 fF coupling node carries about 0.13 ps rms of kT/C noise at ss_hot, 88% of the buffer's sub-budget, which confirms T9.
      - moderate

@@ -2013,6 +2013,60 @@ The lock codes rose by one or two codes against 1764157 and the quarter-phase er
 
 At tt the mismatch bench's room step swapped between 1/107 and 2/40, and the bench kept the lock point at 1/108 in the setting it had read. No step fell in context at any corner.
 
+The whole run was repeated in a fresh clone of commit 284af6b with an empty HOME, on the input buffer with its 40 fF coupling capacitor and 8-fin first inverter, the replica bias with its NBIAS low-pass and compensated divider, the jitter bench, the model's detector noise from it, and the third fault (outbuf_small_load). Nothing else ran on the machine. It ended SIGNOFF OPEN and exited 0 after 29.3 minutes and 165.6 CPU minutes (164.7 user, 0.9 system). The spec check took 19.8 minutes and the faults 9.1, and all three faults were caught (outbuf_small_load by out_edge, whose rising edge at ss_hot never reached 80% of the supply, warm_start_no_scan by logic_bench with 3 failures, segment_fine_unit by dither at 1.23 to 42.3 ps). The open rows are those of ``signoff/pending`` (power, the five flow rows and dac_ripple), and random_jitter is met with 0.340 ps at ss_hot, the only corner whose row the jitter bench serves, so signoff ran it there alone. The stretch row reads the same 0.340 ps against 0.25 ps.
+
+The bench costs are in the README's cost table: loop 61.3 CPU minutes, line 36.2, mismatch 17.5, model 14.3, dac 7.9 and jitter 3.3. A loop run took 7.0 to 10.4 CPU minutes against 12.1 to 15.6 at cdf564d. The loop, line and mismatch decks are those of cdf564d but for the input buffer and bias, so most of the fall is the load: ``make margins`` ran beside the run at cdf564d and shared the cores whenever CI left one idle, and nothing did here. ``make margins`` was started after this run had ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (284af6b)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - loop lock point
+     - 1, 107
+     - 0, 76
+     - 3, 79
+   * - quarter_phase_error (ps)
+     - 0.088
+     - 0.165
+     - 0.029
+   * - quarter_phase_error_wire2x (ps)
+     - 0.122
+     - 0.349
+     - 0.113
+   * - model_quarter_phase (ps)
+     - 0.052
+     - 0.103
+     - 0.054
+   * - quarter_phase_sigma (ps)
+     - 0.792
+     - 0.998
+     - 0.584
+   * - worst seed (ps)
+     - seed26, +1.871
+     - seed28, +2.388
+     - seed18, +1.486
+   * - dither (ps, model)
+     - 0.404
+     - 0.580
+     - 0.379
+   * - lock_time_3g0, lock_time_4g0 (ns, model)
+     - 949.7, 516.3
+     - 977.0, 528.4
+     - 897.1, 672.3
+   * - tail_current (uA)
+     - 431.9
+     - 372.6
+     - 521.3
+   * - dac_ripple (step)
+     - 0.428
+     - 0.267
+     - 0.629
+
+With the detector noise at 0.37, 0.55 and 0.27 ps instead of 0.3 ps, the worst lock time of 20 seeds at 3.0 GHz rose from 0.77 to 0.98 us at ss_hot (model bench at cdf564d and here), and dither from 0.529 to 0.580 ps, both well inside rows 5 and 7.
+
 Benches on drawn drivers and loads
 ----------------------------------
 
