@@ -805,11 +805,11 @@ The model takes ``pd_sigma_ps`` of each corner, rounded up, as its detector nois
 Wire load margins
 -----------------
 
-Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by doubling the 0.15 fF load on every local net (wire_scale = 2). CI runs the loop bench at both loads. ``make margins`` runs every other analog bench at wire_scale = 2 at the three corners, and ``scripts/datasheet.py`` sets the margin of every row at 1x and 2x side by side, at the corner with the least margin (``doc/datasheet_tables.rst``, Margins with wire loads doubled). The 1x figures and the loop's 2x figures come from the whole CI run at cdf564d, and the other 2x figures from ``make margins`` on the same commit, all on the schematic netlists (``doc/runs.rst``, Wire load margins at cdf564d).
+Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by doubling the 0.15 fF load on every local net (wire_scale = 2). CI runs the loop bench at both loads. ``make margins`` runs every other analog bench at wire_scale = 2 at the three corners, and ``scripts/datasheet.py`` sets the margin of every row at 1x and 2x side by side, at the corner with the least margin (``doc/datasheet_tables.rst``, Margins with wire loads doubled). The 1x figures and the loop's 2x figures come from the whole CI run at 284af6b, and the other 2x figures from ``make margins`` on the same code after that run, all on the schematic netlists (``doc/runs.rst``, Whole CI run, and Wire load margins at 284af6b).
 
-The doubled load slows every node that is driven by small devices, and most of all the delay line, whose segment nodes carry little else. The lowest-code segment delay at ss_hot grows from 50.97 to 58.77 ps, which still meets row 1 (62.5 ps) but misses the 56 ps budget that keeps a false two-period start away up to 4.4 GHz. At 58.77 ps four segments stay below a period up to 4.25 GHz, above the 4.0 GHz input range. The bank over coarse ratio falls to 1.226, 0.026 above its row, because the bank units stay the same while each coarse step grows. The crossing jump grows to 1.81 fine steps and the DAC settling error to 0.240 of a step, and the detector's 4.0 GHz retiming margin falls to 63.5 ps, each still inside its row. The quarter-phase error of the whole loop grows from 0.16 to 0.34 ps and its spread under mismatch from 1.005 to 1.035 ps, because the slave and master slow together. The fine-line ripple stays over its row at both loads (0.63 and 0.52 of a step at ff_cold).
+The doubled load slows every node that is driven by small devices, and most of all the delay line, whose segment nodes carry little else. The lowest-code segment delay at ss_hot grows from 50.97 to 58.77 ps, which still meets row 1 (62.5 ps) but misses the 56 ps budget that keeps a false two-period start away up to 4.4 GHz. At 58.77 ps four segments stay below a period up to 4.25 GHz, above the 4.0 GHz input range. The bank over coarse ratio falls to 1.226, 0.026 above its row, because the bank units stay the same while each coarse step grows. The crossing jump grows to 1.81 fine steps and the DAC settling error to 0.240 of a step, and the detector's 4.0 GHz retiming margin falls to 63.5 ps, each still inside its row. The quarter-phase error of the whole loop grows from 0.16 to 0.35 ps and its spread under mismatch from 0.998 to 1.054 ps, because the slave and master slow together. The added random jitter at ss_hot stays at 0.340 ps. The fine-line ripple stays over its row at both loads (0.63 and 0.52 of a step at ff_cold).
 
-The model bench at tt with the wire loads doubled printed a dither of 31.2 ps at cdf564d, because it took the first coarse setting whose range spans a quarter period without the search's room step, setting 0 at f = 142, and its drift run crossed the top of f and relocked. The bench's fit, lock prediction and dither start now take the room step, and ``signoff sim signoff/cestrel.toml model --corner tt --at wire_scale=2.0`` at df30ed8 fitted setting 1, predicted 1/67 and printed a dither of 0.474 ps (model, ``doc/runs.rst``, Stand-in loads and the room step). The margin table below still holds the figure of cdf564d. The lowest-code budget is listed in ``signoff/pending`` with its figure.
+The model bench at tt with the wire loads doubled printed a dither of 31.2 ps at cdf564d, because it took the first coarse setting whose range spans a quarter period without the search's room step, and its drift run crossed the top of f and relocked. The bench's fit, lock prediction and dither start now take the room step, and ``make margins`` at 284af6b gave 0.498 ps at tt. The lowest-code budget is listed in ``signoff/pending`` with its figure. The jitter bench at ff_cold with the wire loads doubled stopped on its own linearity check (a kick of twice the charge moved the edge by 0.338 ps against 0.141 ps for one), so no jitter figure exists there. The rows judge ss_hot, where it read 0.340 ps, and the case is listed in ``signoff/pending``.
 
 Plots
 -----

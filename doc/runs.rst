@@ -3642,3 +3642,8 @@ The inbuf and bias benches at bc1e40d, at the sign-off corners and at the crossi
      - 0.402
 
 The tail current at tt, ss_hot and ff_cold is that of the bias bench at f52dd1d, whose bias cell bc1e40d keeps. The inbuf_power row is held at tt only, and the buffer draws 0.511 mW at ff_cold.
+
+Wire load margins at 284af6b
+----------------------------
+
+``make margins`` ran in the main tree on the code of 284af6b after the whole CI run had ended, with nothing else on the machine, and took 32.7 minutes and 81.5 CPU minutes of user time (bash time). ``scripts/datasheet.py`` wrote the margin table of ``doc/datasheet_tables.rst`` from it and the CI run. Three rows are missed at 2x, as at cdf564d or as at 1x: segment_delay_min_budget at 58.77 ps at ss_hot, dac_ripple (0.316 and 0.517 of a step at tt and ff_cold), and inbuf_power at ff_cold (0.515 mW), which is held at tt only. The model bench at tt, with the room step, read dither 0.498 ps, lock_time_3g0 918 ns and lock_time_4g0 645 ns. The jitter bench read 0.229 ps at tt and 0.340 ps at ss_hot, and stopped at ff_cold on its own linearity check: the kick of twice the charge moved the edge by 0.338 ps against 0.141 ps for the single kick, so that run gave no figure (``build/margins/ff_cold/spec/jitter``). That case is listed in ``signoff/pending``.
