@@ -57,21 +57,10 @@ class BenchError(Exception):
 # NETLIST
 def cells(path):
     """Ports and body of every subcircuit, continuation lines joined and includes followed."""
-    lines, pending = [], [pathlib.Path(path)]
-    while pending:
-        current = pending.pop(0)
-        try:
-            text = current.read_text()
-        except OSError as error:
-            raise BenchError(f"cannot read {current}: {error}")
-        for raw in text.splitlines():
-            include = re.match(r'\s*\.include\s+"?([^"\s]+)"?', raw, re.I)
-            if include:
-                pending.append(pathlib.Path(include.group(1)))
-            elif raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:].strip()
-            else:
-                lines.append(raw.strip())
+    try:
+        lines = mf.spice_lines([path])
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
     found, name = {}, None
     for line in lines:
         tokens = line.split()

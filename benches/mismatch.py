@@ -45,22 +45,10 @@ class BenchError(Exception):
 def subcircuits(paths):
     """Subcircuit bodies by lower-case name, continuation lines joined, includes followed."""
     found, current = {}, None
-    pending = [pathlib.Path(path) for path in paths]
-    lines = []
-    while pending:
-        path = pending.pop(0)
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise BenchError(f"cannot read {path}: {error}")
-        for raw in text.splitlines():
-            include = re.match(r'\s*\.include\s+"?([^"\s]+)"?', raw, re.I)
-            if include:
-                pending.append(pathlib.Path(include.group(1)))
-            elif raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:].strip()
-            else:
-                lines.append(raw.strip())
+    try:
+        lines = modelfit.spice_lines(paths)
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
     for line in lines:
         tokens = line.split()
         if not tokens:

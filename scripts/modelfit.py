@@ -131,6 +131,23 @@ def header():
     return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
 
 
+# NETLIST FILES
+def spice_lines(paths):
+    """Lines of SPICE files in order, continuation lines joined and includes followed. A file that
+    cannot be read raises OSError."""
+    lines, pending = [], [pathlib.Path(path) for path in paths]
+    while pending:
+        for raw in pending.pop(0).read_text().splitlines():
+            include = re.match(r'\s*\.include\s+"?([^"\s]+)"?', raw, re.I)
+            if include:
+                pending.append(pathlib.Path(include.group(1)))
+            elif raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:].strip()
+            else:
+                lines.append(raw.strip())
+    return lines
+
+
 # EDGES
 def crossings(time, values, level, rising=True):
     found = []

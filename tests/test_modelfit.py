@@ -424,6 +424,19 @@ class Cost(unittest.TestCase):
         self.assertGreater(mf.bench_cpu_minutes(), before)
 
 
+class SpiceLines(unittest.TestCase):
+    def test_continuation_and_include(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        (folder / "inner.spice").write_text(".subckt inner A B\nR1 A B\n+ 1k\n.ends\n")
+        (folder / "top.spice").write_text(f'* top\n.include "{folder / "inner.spice"}"\nX1 a b inner\n')
+        lines = mf.spice_lines([folder / "top.spice"])
+        self.assertEqual(lines, ["* top", "X1 a b inner", ".subckt inner A B", "R1 A B 1k", ".ends"])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            mf.spice_lines([pathlib.Path(tempfile.mkdtemp()) / "none.spice"])
+
+
 if __name__ == "__main__":
     unittest.main()
 
