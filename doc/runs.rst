@@ -2015,7 +2015,7 @@ At tt the mismatch bench's room step swapped between 1/107 and 2/40, and the ben
 
 The whole run was repeated in a fresh clone of commit 284af6b with an empty HOME, on the input buffer with its 40 fF coupling capacitor and 8-fin first inverter, the replica bias with its NBIAS low-pass and compensated divider, the jitter bench, the model's detector noise from it, and the third fault (outbuf_small_load). Nothing else ran on the machine. It ended SIGNOFF OPEN and exited 0 after 29.3 minutes and 165.6 CPU minutes (164.7 user, 0.9 system). The spec check took 19.8 minutes and the faults 9.1, and all three faults were caught (outbuf_small_load by out_edge, whose rising edge at ss_hot never reached 80% of the supply, warm_start_no_scan by logic_bench with 3 failures, segment_fine_unit by dither at 1.23 to 42.3 ps). The open rows are those of ``signoff/pending`` (power, the five flow rows and dac_ripple), and random_jitter is met with 0.340 ps at ss_hot, the only corner whose row the jitter bench serves, so signoff ran it there alone. The stretch row reads the same 0.340 ps against 0.25 ps.
 
-The bench costs are in the README's cost table: loop 61.3 CPU minutes, line 36.2, mismatch 17.5, model 14.3, dac 7.9 and jitter 3.3. A loop run took 7.0 to 10.4 CPU minutes against 12.1 to 15.6 at cdf564d. The loop, line and mismatch decks are those of cdf564d but for the input buffer and bias, so most of the fall is the load: ``make margins`` ran beside the run at cdf564d and shared the cores whenever CI left one idle, and nothing did here. ``make margins`` was started after this run had ended.
+The bench costs are in the README's cost table: loop 61.3 CPU minutes, line 36.2, mismatch 17.5, model 14.3, dac 7.9 and jitter 3.3. A loop run took 7.0 to 10.4 CPU minutes against 12.1 to 15.6 at cdf564d. The loop, line and mismatch decks are those of cdf564d but for the input buffer and bias, so most of the fall is the load: ``make margins`` ran beside the run at cdf564d and shared the cores whenever CI left one idle, and nothing did here. ``make margins`` was started after this run had ended. The whole run was repeated in a fresh clone of cd5c36e, which reads the SPICE files of the jitter and mismatch benches through one function in ``scripts/modelfit.py``, with an empty HOME and nothing else on the machine. It ended SIGNOFF OPEN on the same rows and exited 0 after 26.3 minutes and 151.5 CPU minutes (150.7 user, 0.8 system), and every figure of the spec check but the CPU times was that of 284af6b, so the README's tables stand as written from 284af6b.
 
 .. list-table::
    :header-rows: 1
