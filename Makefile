@@ -33,6 +33,23 @@ build/rtl/synth.ok: $(RTL)
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top cestrel_ctrl; synth -top cestrel_ctrl; stat"
 	@touch $@
 
+# LOGIC FLOW
+# The old folder goes first, so that a failed run leaves no result for the flow bench to read.
+.PHONY: flow flow-plot
+NUM_CORES ?= 1
+FLOW_INPUTS := $(RTL) $(filter-out flow/report.tcl,$(wildcard flow/*))
+
+flow: build/flow/flow.ok
+
+build/flow/flow.ok: $(FLOW_INPUTS)
+	rm -rf build/flow
+	NUM_CORES=$(NUM_CORES) flow/flow.sh build/flow
+	@touch $@
+
+flow-plot: build/flow/flow.ok scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/flow/results/asap7/cestrel_ctrl/base/6_final.gds \
+	  $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/routed_logic.png
+
 # MAIN JOB
 setup:
 	$(PYTHON) -m venv --system-site-packages $(VENV)

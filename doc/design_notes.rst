@@ -486,3 +486,27 @@ Jitter bench
 - Kick windows of -30 to +12 ps about each node's crossing left up to half of the peak sensitivity at their ends at ss_hot (0.52 at the end of node B, 0.44 at the start of node C), and -40 to +35 ps still 0.28 at the start of C. C carries the bank units, so its 4-fin driver restores a kick over tens of ps and the sensitivity opens well before C moves. The window now opens 25 ps plus the node's own 10 to 90% time before its 10% point, and the bench fails on a window that ends above a quarter of its node's peak. The CML nodes' windows run to 5 ps past the edge. rj_rms_ps at ss_hot moved from 0.780 ps (61825cd) to 0.803 ps (b27eb55), most of it in the CML pair (0.164 to 0.203 ps).
 - A CML node's kick leaves about 1% of its edge shift on the coupling node for several cycles, which showed as a false sensitivity on the first kicks of the next node (0.03 ps on OUTN at tt). The CML nodes are kicked at 10 mV, and every node's kicks start after an empty cycle.
 - The high-pass from OUTP to ACIN was first applied as measured, whose top is 0.96 (C1 against the gates on ACIN). The CML kicks already carry that divider, so the bias noise was scaled by it twice (0.689 ps at ss_hot, b27eb55). The high-pass is now taken relative to its own top (0.718 ps, 02733db).
+
+Logic flow
+----------
+
+- The first SDC took LATE against the rising CKDIV edge with 600 ps of input delay, which gives the path 1400 ps. The detector's retiming flop launches LATE on the falling edge, so the path has about 900 ps, and the netlist routed with the wrong constraint missed setup at the slow corner by 31 ps from LATE into the search's fine code. LATE is now taken 100 ps after the falling edge, and the flow sizes that path to +151 ps of slack.
+- One empty site of padding beside every cell made the router's pin access 2.7 times faster, but two of seven runs ended with four M2 end-of-line violations that the guide passes left, and the router's last passes took 2 to 4 minutes more. The padding was dropped. M3 as the lowest routing layer left pins unreachable (DRT-0255), and M5 as the highest left violations of the same kind. Layer limits given only to the routing steps have no effect, because the floorplan step stores them in the database.
+- Lower utilisation (30 and 40%), a power grid without M2 rails and a lower M2 capacity in global routing did not shorten the detailed router's two full passes of about 2 minutes each. The router now reuses the pin access points of global routing, which saves about 48 s with the same routes.
+
+Gate-level check
+----------------
+
+- On the routed netlist the reset test failed 6869 of its 7005 checks. The test drives LATE unknown once reset is released, which the RTL's if conditions read as "less", while the gates carry the unknown into the search state and on to every output. On the netlist the test now gives LATE low at both releases, the level that the RTL reads, and LATE stays unknown while reset is held.
+- With zero-delay cell models one extra clock buffer ahead of a capturing flop makes it take the launching flop's new value on the same edge. The check therefore fails unless every flop sits at the same depth of the clock tree (3 cells in the routed netlist).
+- The model's check that no logic output is unknown after reset started on a falling rst_n. The logic bench holds reset from time zero through a declaration's initial value, which makes no event in Icarus, so the check never ran in any case of the bench but one. It now also starts on the first rising CKDIV edge with rst_n low, and the logic bench still passes every case.
+
+Power bench
+-----------
+
+- The operating point of the logic deck (about 20,000 devices) did not converge, with singular matrices on the cells' inner nodes and minutes of gmin stepping, whether the flops alone or every net were given as hints. The deck now starts from the netlist run's level on every net and on each flop's storage nodes (uic) with a 200 ps preamble that is not counted, and every flop and code output is compared with the netlist run at the window start and at the end of each cycle.
+- The kit's cell netlists give no junction areas, and with them as given the transient aborted on its time step within 6 ps because the cells' inner nodes had no diffusion capacitance. Every device now carries the per-fin junction areas of the project's own device symbols.
+- A largest time step of 10 ps or more aborted the logic deck between 16 ps and 1.9 ns on a singular matrix, with every option tried (gear, trtol, rshunt, gmin, itl4, reltol). The deck runs at 5 ps. At 2.5 ps the first cycle's energy moved by 1.4%.
+- Under trap the supply current rings from one time point to the next, and integrating between times that are not time points moved half a cycle's charge by 23%. A marker source puts a breakpoint on every cycle boundary.
+- The detector's own power at the lock code moved by 8% between a 1 ps and a 2 ps step, because its latch resolves near the threshold, while the analog total moved by under 0.01%. The analog deck keeps the loop's 1 ps step.
+- OpenSTA's read_vcd annotated only the 50 ports while the dump held only the module's nets, because it matches cell pins. The testbench dumps one level deeper, and every pin is annotated.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, S1 to S5 from a second reading of the plan and the specification, T1 to T9 from a review of the search, the model, the model agreement and the CI budget, with T8 read from the first closed loop's own results, and U1 to U11 from a review of the landing of the search, the model and the corners. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, S1 to S5 from a second reading of the plan and the specification, T1 to T9 from a review of the search, the model, the model agreement and the CI budget, with T8 read from the first closed loop's own results, U1 to U11 from a review of the landing of the search, the model and the corners, and V1 to V6 from a review of the landing of the wire loads, mismatch and jitter. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
 
 First review
 ------------
@@ -241,3 +241,50 @@ The landing of the search, the model and the corners was reviewed from its resul
      - serious
      - Every bench runs one simulator process at a time, and every time-out is at least twice the bench's wall time in the whole run.
      - the whole ``.ci/run`` with each bench's CPU minutes in the README; at 1764157 the longest bench run took 19 minutes against the 100-minute time-out (``doc/runs.rst``, Whole CI run)
+
+Review of the wire loads, mismatch and jitter landing
+-----------------------------------------------------
+
+The landing of the wire loads, the mismatch and jitter benches, the kick canceller and the replica bias was reviewed from a rerun of its CI in a fresh clone, from the loop bench's own records, and by reading the changes since revision 3. Findings V1 to V6 came from that review. V2 to V6 are not mended yet, and each stands in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The power plan took the logic's share from the kit's Liberty, while row power asks for transistors.
+     - serious
+     - The power bench runs the routed logic on the kit's cell transistor netlists, with each net's extracted capacitance and its own supply, over four CKDIV cycles in lock that hold a filter move, with its inputs and flop states from a run of the netlist around the model. The analog blocks run on transistors at the lock code that the bench's own search finds, each block on its own supply. The Liberty figure of the same activity is printed beside the logic's as a cross-check only.
+     - power bench, row power (POWER_FIGURES)
+   * - V2
+     - Row random_jitter passes by less than its own estimate's tolerance (0.340 ps against 0.35 ps at ss_hot), the sources outside the simulated path are not bounded, and with wire loads doubled the bench stops at ff_cold on its own linearity check.
+     - serious
+     - Not mended yet. The bench is to run its kicks at half the charge too and report the larger figure, bound the omitted sources, and give a figure at every corner and load.
+     - pending ``jitter_tolerance`` and ``wire2x_jitter_ff_cold``
+   * - V3
+     - The model agreement is taken on a one-code step from each run's own lock code, so a model with twice the fine step still passes the 20% row.
+     - moderate
+     - Not mended yet. The phase step is to be set in time: the model starts from the transistor loop's code, three codes below its lock point.
+     - pending ``step_response_in_time``
+   * - V4
+     - The tail current is judged at the 0.45 V input common mode only, and reads up to 582 uA at 0.60 V.
+     - moderate
+     - Not mended yet. The row is to judge the worse common mode, with the replica taking its gate from the input common mode, or stay listed with three attempts.
+     - pending ``tail_current_cm060``
+   * - V5
+     - dac_ripple was read at three DAC codes, which may not hold the worst.
+     - minor
+     - Not mended yet. The bench is to read every code, or at least 6, 8, 10, 12 and 15, before the row is set out of reach.
+     - pending ``dac_ripple_every_code`` (row dac_ripple stays pending)
+   * - V6
+     - The mismatch bench leaves out the kick canceller and its fanout.
+     - minor
+     - Not mended yet. Mismatch is to be put on the canceller and its fanout too.
+     - pending ``mismatch_kick_canceller``
+
+Two cases were named with no fault shown. The flow's SDC must bound FVF and D[3:0] within about 1 ns of the rising CKDIV edge to keep the bank crossing's make-before-break order, which ``flow/cestrel_ctrl.sdc`` now does (output delays of 1000 ps against a 2000 ps period, with the 5% derate, met at both corners by the flow bench). At rest without a clock the input buffer's designed offset of 4 to 8 mV can be swamped by mismatch, so a die could chatter on noise and hide a stopped clock. That case is pending as ``stopped_input_mismatch``.

@@ -245,7 +245,10 @@ module cestrel_model (
   // LOGIC OUTPUTS AFTER RESET
   bit reset_seen = 1'b0;
 
+  // A reset held from time zero by a declaration's initial value makes no negedge in Icarus, and the flops
+  // take it only on the first rising CKDIV edge, so the level is also read on that edge.
   always @(negedge rst_n) reset_seen = 1'b1;
+  always @(posedge ckdiv) if (rst_n === 1'b0) reset_seen = 1'b1;
 
   function automatic bit known(input logic [32:0] value);
     for (int i = 0; i < 33; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) return 1'b0;

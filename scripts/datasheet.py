@@ -74,6 +74,12 @@ def run_kind(row):
     about = row.get("about", "")
     if row.get("figure", "").startswith("loop."):
         return "model and " + WHOLE_LOOP if "model" in about.lower() else WHOLE_LOOP
+    if row.get("figure", "").startswith("power."):
+        return "schematic and the kit's cell netlists"
+    if row.get("figure", "").startswith("flow.gate_"):
+        return "routed netlist in Icarus"
+    if row.get("figure", "").startswith("flow."):
+        return "logic flow"
     for word in ("estimate", "model", "transistors", "schematic", "Icarus", "OpenROAD"):
         if word in about:
             return {"transistors": "schematic", "Icarus": "logic", "OpenROAD": "logic flow"}.get(word, word)

@@ -105,6 +105,14 @@ class RunKindTest(unittest.TestCase):
                                              "about": "Model against transistors (model and transistors)"}),
                          "model and whole loop on transistors")
 
+    def test_power_and_flow_rows_name_their_runs(self):
+        self.assertEqual(datasheet.run_kind({"figure": "power.total_mw", "about": "Power (transistors)"}),
+                         "schematic and the kit's cell netlists")
+        self.assertEqual(datasheet.run_kind({"figure": "flow.setup_slack_slow_ns", "about": "Worst setup slack"}),
+                         "logic flow")
+        self.assertEqual(datasheet.run_kind({"figure": "flow.gate_lock_failures", "about": "Lock (Icarus)"}),
+                         "routed netlist in Icarus")
+
     def test_other_rows_keep_their_kind(self):
         self.assertEqual(datasheet.run_kind({"figure": "model.dither_pp_ps", "about": "Dither (model)"}), "model")
         self.assertEqual(datasheet.run_kind({"figure": "pd.pd_offset_ps", "about": "Offset (pd bench, schematic)"}),

@@ -274,6 +274,8 @@ module tb_logic;
     check(lock_rises == 0, $sformatf("%s: LOCK rose %0d times", what, lock_rises));
   endtask
 
+  // Reads inner nets of the RTL, which a netlist does not keep.
+`ifndef GATE_LEVEL
   // At 3.25 GHz the ss_hot lock point lies between f = 79 and 80 of coarse 1,
   // so the dither crosses a bank boundary. RESTART is taken one edge after a
   // move from 80 to 79, and the search's first load lands on the last step of
@@ -320,6 +322,7 @@ module tb_logic;
     expect_lock(start_ps, "relock after a restart on a bank crossing");
     expect_locked("relock after a restart on a bank crossing");
   endtask
+`endif
 
   // A checked warm start at coarse 3 on the slow line puts the master near two
   // periods, where the detector reads "more".
@@ -538,9 +541,55 @@ module tb_logic;
     expect_locked("lock point on a code", 1000);
   endtask
 
+`ifdef GATE_LEVEL
+  // GATE-LEVEL OUTPUTS
+  // Every output bit is checked on every CKDIV edge from the release of reset.
+  // The codebuf retimes the bank and fine-line outputs on the falling edge, so
+  // an output must settle within half a CKDIV period of the rising edge.
+  logic [32:0] logic_outputs;
+  int          unknown_edges = 0;
+  real         edge_ps = -1.0;
+  real         rise_ps = -1.0;
+  real         half_period_ps = 1.0e15;
+  real         settle_ps = 0.0;
+
+  assign logic_outputs = {reg_rdata, model.coarse_sel, model.bank, model.fine_on, model.fine_off, model.fine_vfine,
+                          model.dac_gray, lock, cal_fail};
+
+  function automatic bit outputs_known;
+    for (int i = 0; i < 33; i++) if (logic_outputs[i] !== 1'b0 && logic_outputs[i] !== 1'b1) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  always @(ckdiv) begin
+    if (rst_n === 1'b1 && $realtime - edge_ps < half_period_ps) half_period_ps = $realtime - edge_ps;
+    edge_ps = $realtime;
+    if (ckdiv === 1'b1) rise_ps = $realtime;
+    if (rst_n === 1'b1 && !outputs_known()) begin
+      unknown_edges++;
+      if (unknown_edges <= 10)
+        $display("FAIL %s %0.1f ns: outputs %b unknown at a CKDIV edge", case_name, $realtime / 1000.0, logic_outputs);
+    end
+  end
+
+  always @(logic_outputs)
+    if (rst_n === 1'b1 && clk_ok === 1'b1 && rise_ps >= 0.0 && $realtime - rise_ps > settle_ps)
+      settle_ps = $realtime - rise_ps;
+
+  task automatic finish_gate_level;
+    check(unknown_edges == 0, $sformatf("outputs unknown at %0d CKDIV edges", unknown_edges));
+    check(settle_ps < half_period_ps,
+          $sformatf("outputs settle %0.1f ps after CKDIV rises, half period %0.1f ps", settle_ps, half_period_ps));
+    $display("case %s: %0d CKDIV edges with unknown outputs, settling %0.1f ps", case_name, unknown_edges, settle_ps);
+  endtask
+`endif
+
   // RUN
   task automatic finish_case;
     check(violations == 0, $sformatf("%0d model assertions failed", violations));
+`ifdef GATE_LEVEL
+    finish_gate_level();
+`endif
     $display("case %s: %0d checks, %0d failures", case_name, checks, failures);
     $finish;
   endtask
@@ -557,7 +606,9 @@ module tb_logic;
     else if (case_name == "cal_fail_stuck_high") cal_fail_stuck(1);
     else if (case_name == "cal_fail_top_3g0") cal_fail_range_end(1'b1);
     else if (case_name == "cal_fail_bottom_4g0") cal_fail_range_end(1'b0);
+`ifndef GATE_LEVEL
     else if (case_name == "restart_on_crossing") restart_on_crossing();
+`endif
     else if (case_name == "warm_coarse3_4g0_slow") warm_wrong_coarse();
     else if (case_name == "warm_own_codes_fast") warm_own_codes();
     else if (case_name == "warm_eight_off") warm_eight_off();
