@@ -328,10 +328,87 @@ lsb_max_ps and nonmonotonic_steps are the worse of the sweep and the context. Th
 
 The other segments' kicks on FINE and on the select and bank lines move single steps by at most 0.025 ps against the sweep, and no step falls, so rows segment_lsb and monotonic are still set by the sweep. The delay of a whole setting moves by up to 0.16 ps, about one fine step. At tt a code read on its second edge still sits about 0.03 ps above its settled delay, and its step within 0.006 ps of the settled step (``doc/runs.rst``, Line bench in context). Figures are from the schematic netlists, printed by the line bench under ``signoff sim`` at commit d686116 (tt, ss_hot) and d342e32 (ff_cold), ``doc/runs.rst``.
 
-Not built yet
--------------
+Power
+-----
 
-The first closed loop holds every analog block on transistors and the logic as RTL. The power bench, the logic flow and the second circuit fault are not built yet. Each is listed with its reason in ``signoff/pending``, and the rows they feed read "not measured" below.
+Row power is measured by the power bench (``benches/power.py``) at tt and 4.0 GHz. The analog blocks run on transistors at the lock code that the bench finds with the loop bench's own search code, with CKP and CKN behind 50 ohm, 20 fF on OUT0 and OUT90, and the code lines held at that code. Every instance of the analog top has its own supply, so each block's current is read on its own, averaged over two whole CKDIV cycles once NBIAS has settled. CKDIV, LATE and CLKOK carry the logic's input pins and their extracted nets.
+
+The routed logic runs in a separate deck on the kit's cell transistor netlists, each net carrying the capacitance that the flow extracted, with its own supply. Its inputs follow a run of the RTL around the model at tt from reset into lock (seed 1), and the routed netlist run the same way in Icarus gives the same LATE, code and LOCK up to the window and every flop's state at its start. The window is four CKDIV cycles (8 ns at 500 MHz), the first one at least 32 cycles into lock that holds exactly one filter move with LATE at both levels. In lock the run moves once every 11 cycles on average, so a window with one move in four cycles reads on the high side, and the row takes it as it stands. The bench also prints logic_lock_mw, which weights the move's extra energy by the measured move rate. Tap and decap cells, which the netlist leaves out, are counted from the routed database by their leakage.
+
+The table gives the run ``signoff sim signoff/cestrel.toml power --corner tt`` at commit 6b6ef56 (schematic netlists and the kit's cell netlists, 21.5 CPU minutes, of which the logic deck took 15.9). The search put the lock point at coarse 1, f = 107.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Share (%)
+     - Plan (mW)
+   * - input buffer and bias
+     - 0.422
+     - 36.4
+     - 0.50
+   * - master line with replica
+     - 0.278
+     - 24.0
+     - 0.45
+   * - slave segment and code buffer
+     - 0.071
+     - 6.1
+     - 0.15
+   * - two output buffers
+     - 0.102
+     - 8.8
+     - 0.25
+   * - pd, div8, DAC, clock detector
+     - 0.071
+     - 6.1
+     - 0.15
+   * - six ck0 fanout buffers and the kick canceller
+     - 0.048
+     - 4.1
+     -
+   * - control logic (transistors)
+     - 0.167
+     - 14.5
+     - 0.30
+   * - total (row power, at most 2.5 mW)
+     - 1.159
+     - 100
+     - 1.80
+
+The analog blocks draw 0.991 mW, against the 0.97 mW that the review estimated at a static lock code. The plan's figures were budgets with margin, and every group comes in under them. The fanout buffers and the kick canceller came after the plan and have no row of their own there. The logic draws 0.167 mW over the window (0.148 mW weighted by the move rate), about 335 fJ per CKDIV cycle.
+
+The kit's Liberty gives 0.305 mW for the same netlist, extracted capacitance and activity (OpenROAD report_power with the window's VCD), which is printed beside the transistor figure as a cross-check only. Most of the difference is internal power. A clocked DFFASRHQNx1 with D held reads 0.51 uW in the Liberty against 0.26 uW on its transistor netlist at the same load and slew, and for INVx1 the internal part reads 0.108 against 0.062 uW while the switching part agrees exactly, so report_power appears to count each internal power table once for VDD and once for VSS. The Liberty tables also come from extracted cell views with in-cell parasitics, which the transistor netlists lack, and the zero-delay activity has no glitches.
+
+Control logic flow
+------------------
+
+The control logic goes through the stock OpenROAD flow on ASAP7 (``flow/flow.sh``), synthesised at the slow corner and repaired at both the slow and the fast corner. CKDIV is constrained at 2 ns, the highest input frequency over 8, with a 5% derate. LATE is launched by the detector's retiming flop on the falling CKDIV edge and is taken 100 ps after it. The bank lines and the fine line's rail states must reach the code buffer's falling-edge flops 50 ps ahead of that edge. FVF and D[3:0], which drive the DAC directly, and the tap selects must settle within 1 ns of the rising edge, ahead of the falling edge on which the code buffer releases a rail, so that a bank crossing keeps its make-before-break order. The register port keeps half a cycle on each side. rst_n and clk_ok reach only the reset synchronisers' asynchronous clears.
+
+The flow bench (``benches/flow.py``) times the routed design with one corner loaded at a time, using the kit's slow and fast Liberty and the extracted parasitics. In ``signoff sim signoff/cestrel.toml flow`` at commit 6b6ef56 the logic held 2413 cells, 228 of them flops, on a die of 27.7 by 27.7 um, routed with no violation. The worst slacks were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - +0.151
+     - +0.052
+   * - fast
+     - +0.478
+     - +0.022
+
+The worst setup path runs from LATE through the search's fine-code update. The flow itself takes about 9 CPU minutes on one thread, most of it in detailed routing, and its result does not depend on the thread count.
+
+The same bench runs the reset test and the lock from reset at 4.0 GHz (case lock_4g0_typical on the tt set) on the flow's final netlist with the kit's cell models in Icarus, and fails on any output that is unknown at a CKDIV edge. The models carry no delays, so the bench also checks that every flop sits at the same depth of the clock tree. Both cases passed, and the netlist locked at 321 ns at coarse 1, f = 107, as the RTL does.
+
+.. image:: plots/routed_logic.png
+   :width: 50%
+
+The plot (``make flow-plot``) shows M2 in blue, M3 in red, M4 in green, M5 in orange, M6 in purple and the cell outlines in grey.
 
 Blocks
 ------
@@ -732,7 +809,7 @@ The phase at ss_hot lies on the flank of a second window. ``python3 benches/cros
      - -0.02
      - -0.05
 
-With the 6n/10p line drivers of that run, about 10 ps more divider or code buffer delay at ss_hot would therefore move an edge by about 1.3 ps, over the 1 ps of the dither row without any dither. The CKDIV load of the logic is a stand-in until the logic flow exists, and a heavier clock input delays CKDIV toward that window. The 20n/12p line drivers shrink that window. In netlist copies they left about 0.5 ps at +130 ps, and the model bench with them (``signoff sim signoff/cestrel.toml model --corner ss_hot``, commit 948ce62) put the update phase at +119.2 ps with a jump of 0.17 ps (1.13 mean fine steps) and dither_pp_ps = 0.525. The tables above are from the whole run and still show the earlier drivers.
+With the 6n/10p line drivers of that run, about 10 ps more divider or code buffer delay at ss_hot would therefore move an edge by about 1.3 ps, over the 1 ps of the dither row without any dither. The loop, model and divider decks load CKDIV with a stand-in for the logic's clock input, while the routed logic's input reads 3.40 fF with its extracted net at tt (power bench), and a heavier clock input delays CKDIV toward that window. The gap is listed in ``signoff/pending``. The 20n/12p line drivers shrink that window. In netlist copies they left about 0.5 ps at +130 ps, and the model bench with them (``signoff sim signoff/cestrel.toml model --corner ss_hot``, commit 948ce62) put the update phase at +119.2 ps with a jump of 0.17 ps (1.13 mean fine steps) and dither_pp_ps = 0.525. The tables above are from the whole run and still show the earlier drivers.
 
 Random jitter
 -------------
