@@ -335,7 +335,7 @@ Row power is measured by the power bench (``benches/power.py``) at tt and 4.0 GH
 
 The routed logic runs in a separate deck on the kit's cell transistor netlists, each net carrying the capacitance that the flow extracted, with its own supply. Its inputs follow a run of the RTL around the model at tt from reset into lock (seed 1), and the routed netlist run the same way in Icarus gives the same LATE, code and LOCK up to the window and every flop's state at its start. The window is four CKDIV cycles (8 ns at 500 MHz), the first one at least 32 cycles into lock that holds exactly one filter move with LATE at both levels. In lock the run moves once every 11 cycles on average, so a window with one move in four cycles reads on the high side, and the row takes it as it stands. The bench also prints logic_lock_mw, which weights the move's extra energy by the measured move rate. Tap and decap cells, which the netlist leaves out, are counted from the routed database by their leakage.
 
-The table gives the run ``signoff sim signoff/cestrel.toml power --corner tt`` at commit 6b6ef56 (schematic netlists and the kit's cell netlists, 21.5 CPU minutes, of which the logic deck took 15.9). The search put the lock point at coarse 1, f = 107.
+The table gives the power bench of the whole CI run at commit 0f8e203 (schematic netlists and the kit's cell netlists, 24.1 CPU minutes on the loaded machine, of which the logic deck took 17.3). ``signoff sim signoff/cestrel.toml power --corner tt`` alone at 6b6ef56 gave the same figures in 21.5 CPU minutes. The search put the lock point at coarse 1, f = 107.
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +386,7 @@ Control logic flow
 
 The control logic goes through the stock OpenROAD flow on ASAP7 (``flow/flow.sh``), synthesised at the slow corner and repaired at both the slow and the fast corner. CKDIV is constrained at 2 ns, the highest input frequency over 8, with a 5% derate. LATE is launched by the detector's retiming flop on the falling CKDIV edge and is taken 100 ps after it. The bank lines and the fine line's rail states must reach the code buffer's falling-edge flops 50 ps ahead of that edge. FVF and D[3:0], which drive the DAC directly, and the tap selects must settle within 1 ns of the rising edge, ahead of the falling edge on which the code buffer releases a rail, so that a bank crossing keeps its make-before-break order. The register port keeps half a cycle on each side. rst_n and clk_ok reach only the reset synchronisers' asynchronous clears.
 
-The flow bench (``benches/flow.py``) times the routed design with one corner loaded at a time, using the kit's slow and fast Liberty and the extracted parasitics. In ``signoff sim signoff/cestrel.toml flow`` at commit 6b6ef56 the logic held 2413 cells, 228 of them flops, on a die of 27.7 by 27.7 um, routed with no violation. The worst slacks were:
+The flow bench (``benches/flow.py``) times the routed design with one corner loaded at a time, using the kit's slow and fast Liberty and the extracted parasitics. In the whole CI run at commit 0f8e203 the logic held 2413 cells, 228 of them flops, on a die of 27.7 by 27.7 um, routed with no violation. The worst slacks were:
 
 .. list-table::
    :header-rows: 1

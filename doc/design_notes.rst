@@ -510,3 +510,8 @@ Power bench
 - Under trap the supply current rings from one time point to the next, and integrating between times that are not time points moved half a cycle's charge by 23%. A marker source puts a breakpoint on every cycle boundary.
 - The detector's own power at the lock code moved by 8% between a 1 ps and a 2 ps step, because its latch resolves near the threshold, while the analog total moved by under 0.01%. The analog deck keeps the loop's 1 ps step.
 - OpenSTA's read_vcd annotated only the 50 ports while the dump held only the module's nets, because it matches cell pins. The testbench dumps one level deeper, and every pin is annotated.
+
+Sign-off schedule
+-----------------
+
+- The first whole CI run with the power bench took 57 minutes, over the 50 that bound it. signoff starts the benches in the order of the configuration, and the power bench, the longest single run at about 24 CPU minutes, stood after the loop, line, model, mismatch and jitter benches. It started 17 minutes into the spec check and ran alone for its last 18 minutes. It now stands first in ``signoff/cestrel.toml``.

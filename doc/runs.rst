@@ -2067,6 +2067,10 @@ The bench costs are in the README's cost table: loop 61.3 CPU minutes, line 36.2
 
 With the detector noise at 0.37, 0.55 and 0.27 ps instead of 0.3 ps, the worst lock time of 20 seeds at 3.0 GHz rose from 0.77 to 0.98 us at ss_hot (model bench at cdf564d and here), and dither from 0.529 to 0.580 ps, both well inside rows 5 and 7.
 
+The whole run at 0f8e203, the first with the logic flow (built by ``make flow`` on the 8 cores before sign-off), the flow and power benches and the layout fault, was made in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF OPEN and exited 0 after 57.2 minutes and 235.2 CPU minutes (233.6 user, 1.6 system), over the 50 minutes that bound the run. The spec check took 41.0 minutes and the faults 12.3, and all four faults were caught (flow_default_corner by setup_slack_slow at -0.055 ns). Every row was met but dac_ripple, which is pending, and the worst figure of every row that 284af6b measured equalled its figure there to the four digits of the README, apart from the CPU times. The power bench read 1.159 mW at tt (24.1 CPU minutes) and the flow bench met its five rows and the three gate-level rows.
+
+signoff starts the benches in the order of ``signoff/cestrel.toml``, and the power bench stood after the jitter bench, so it started 17 minutes into the spec check, when the loop and line runs had ended, and ran alone for its last 18 minutes. The other benches had all ended 23 minutes into the check. The power bench now comes first in the configuration. Sign-off started 3.9 minutes into the run, after the netlists, the flow on 8 threads (8.7 CPU minutes) and the unit tests. Against the run at 284af6b the loop bench took 69.0 CPU minutes instead of 61.3, the line 41.2 instead of 36.2 and the model 17.8 instead of 14.3, with the flow and the power bench's logic deck on the machine. The part left for the build, tests, faults and signoff rose from 15.0 to 39.4 CPU minutes, most of it the flow in the build and again in the layout fault. The 235 CPU minutes are within the 300 that bound the run and over the 220 aimed at.
+
 Benches on drawn drivers and loads
 ----------------------------------
 
