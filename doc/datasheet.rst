@@ -335,6 +335,8 @@ Row power is measured by the power bench (``benches/power.py``) at tt and 4.0 GH
 
 The routed logic runs in a separate deck on the kit's cell transistor netlists, each net carrying the capacitance that the flow extracted, with its own supply. Its inputs follow a run of the RTL around the model at tt from reset into lock (seed 1), and the routed netlist run the same way in Icarus gives the same LATE, code and LOCK up to the window and every flop's state at its start. The window is four CKDIV cycles (8 ns at 500 MHz), the first one at least 32 cycles into lock that holds exactly one filter move with LATE at both levels. In lock the run moves once every 11 cycles on average, so a window with one move in four cycles reads on the high side, and the row takes it as it stands. The bench also prints logic_lock_mw, which weights the move's extra energy by the measured move rate. Tap and decap cells, which the netlist leaves out, are counted from the routed database by their leakage.
 
+The transient holds the cells with a pin on a net that changes in the window and the loads of any quiet output of a gate with two or more changing inputs, which could glitch: 739 of the 2413 cells, all 228 flops among them, with 11,164 devices. The nets that it reads from the rest are tied to the rail of their level. The rest of the logic holds its state over the window and adds its leakage, which the bench finds on transistors, cell by cell, at each cell's input levels (220 states of 1674 cells), checking every output against the netlist run. On the same window the whole logic in one transient gave cycle energies within 0.8% of the split's and a mean power 0.2% higher (``doc/runs.rst``, Power bench on the switching part).
+
 The table gives the power bench of the whole CI run at commit 0f8e203 (schematic netlists and the kit's cell netlists, 24.1 CPU minutes on the loaded machine, of which the logic deck took 17.3). ``signoff sim signoff/cestrel.toml power --corner tt`` alone at 6b6ef56 gave the same figures in 21.5 CPU minutes. The search put the lock point at coarse 1, f = 107.
 
 .. list-table::

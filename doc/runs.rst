@@ -2069,7 +2069,7 @@ With the detector noise at 0.37, 0.55 and 0.27 ps instead of 0.3 ps, the worst l
 
 The whole run at 0f8e203, the first with the logic flow (built by ``make flow`` on the 8 cores before sign-off), the flow and power benches and the layout fault, was made in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF OPEN and exited 0 after 57.2 minutes and 235.2 CPU minutes (233.6 user, 1.6 system), over the 50 minutes that bound the run. The spec check took 41.0 minutes and the faults 12.3, and all four faults were caught (flow_default_corner by setup_slack_slow at -0.055 ns). Every row was met but dac_ripple, which is pending, and the worst figure of every row that 284af6b measured equalled its figure there to the four digits of the README, apart from the CPU times. The power bench read 1.159 mW at tt (24.1 CPU minutes) and the flow bench met its five rows and the three gate-level rows.
 
-signoff starts the benches in the order of ``signoff/cestrel.toml``, and the power bench stood after the jitter bench, so it started 17 minutes into the spec check, when the loop and line runs had ended, and ran alone for its last 18 minutes. The other benches had all ended 23 minutes into the check. The power bench now comes first in the configuration. Sign-off started 3.9 minutes into the run, after the netlists, the flow on 8 threads (8.7 CPU minutes) and the unit tests. Against the run at 284af6b the loop bench took 69.0 CPU minutes instead of 61.3, the line 41.2 instead of 36.2 and the model 17.8 instead of 14.3, with the flow and the power bench's logic deck on the machine. The part left for the build, tests, faults and signoff rose from 15.0 to 39.4 CPU minutes, most of it the flow in the build and again in the layout fault. The 235 CPU minutes are within the 300 that bound the run and over the 220 aimed at.
+The power bench started 17 minutes into the spec check, when the loop and line runs had ended, and ran alone for its last 18 minutes. The other benches had all ended 23 minutes into the check. The run was repeated at a9bf80a with the power bench first in ``signoff/cestrel.toml``, and it started at the same point, 18 minutes in, because signoff takes the benches in the order in which their first row stands in the specification's rows. That run ended SIGNOFF OPEN with the same figures after 56.3 minutes and 240.9 CPU minutes (239.1 user, 1.7 system), with the spec check at 40.3 minutes and the faults at 11.0. Sign-off started 3.9 minutes into the run, after the netlists, the flow on 8 threads (8.7 CPU minutes) and the unit tests. Against the run at 284af6b the loop bench took 69.0 CPU minutes instead of 61.3, the line 41.2 instead of 36.2 and the model 17.8 instead of 14.3, with the flow and the power bench's logic deck on the machine. The part left for the build, tests, faults and signoff rose from 15.0 to 39.4 CPU minutes, most of it the flow in the build and again in the layout fault. The 235 CPU minutes are within the 300 that bound the run and over the 220 aimed at.
 
 Benches on drawn drivers and loads
 ----------------------------------
@@ -3651,3 +3651,42 @@ Wire load margins at 284af6b
 ----------------------------
 
 ``make margins`` ran in the main tree on the code of 284af6b after the whole CI run had ended, with nothing else on the machine, and took 32.7 minutes and 81.5 CPU minutes of user time (bash time). ``scripts/datasheet.py`` wrote the margin table of ``doc/datasheet_tables.rst`` from it and the CI run. Three rows are missed at 2x, as at cdf564d or as at 1x: segment_delay_min_budget at 58.77 ps at ss_hot, dac_ripple (0.316 and 0.517 of a step at tt and ff_cold), and inbuf_power at ff_cold (0.515 mW), which is held at tt only. The model bench at tt, with the room step, read dither 0.498 ps, lock_time_3g0 918 ns and lock_time_4g0 645 ns. The jitter bench read 0.229 ps at tt and 0.340 ps at ss_hot, and stopped at ff_cold on its own linearity check: the kick of twice the charge moved the edge by 0.338 ps against 0.141 ps for the single kick, so that run gave no figure (``build/margins/ff_cold/spec/jitter``). That case is listed in ``signoff/pending``.
+
+Power bench on the switching part
+---------------------------------
+
+The logic deck of the power bench was split into the cells that switch in the window, run as a transient, and the rest, which holds its state and adds its leakage. Each form ran at tt on the routed logic of ``make flow`` at a9bf80a (the same netlist, extraction and window as 0f8e203: lock at cycle 191, window from cycle 233, 483.282 ns, with the code change at 235), schematic netlists and the kit's cell netlists. The whole logic is the power bench of the whole CI run at 0f8e203. The first split kept every load of a net driven by a switching cell, and ran under ``signoff sim signoff/cestrel.toml power --corner tt`` (17.4 CPU minutes for the bench, total_mw 1.1626). Its leakage deck, a transient from the levels, read 4.25 uW, which was the cells' inner nodes still charging (doc/design_notes.rst, Sign-off schedule); the table gives the first split with the leakage of its static part found cell by cell instead, from the same transient log. The second split keeps only the loads of a quiet output behind two or more changing inputs, and ran through ``scripts/power_logic.py`` (``logic_power``) from a Python driver on the same files. The Liberty figure was 0.305 mW in all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic deck
+     - whole logic (0f8e203)
+     - first split
+     - second split
+   * - cells and devices in the transient
+     - 2413, 20,708
+     - 1331, 14,800
+     - 739, 11,164
+   * - leakage of the rest (uW)
+     - none
+     - 0.082
+     - 0.133
+   * - cycle energies (fJ)
+     - 363.8, 425.5, 286.2, 263.7
+     - 362.4, 425.3, 285.5, 264.5
+     - 361.0, 425.1, 285.8, 264.5
+   * - logic_mw
+     - 0.1674
+     - 0.1672
+     - 0.1671
+   * - logic_lock_mw
+     - 0.1482
+     - 0.1481
+     - 0.1481
+   * - ngspice CPU minutes of the transient
+     - 17.3 (in CI)
+     - 11.8
+     - 6.5
+
+The first cycle's energy falls as fewer cells start from 0 V on their inner nodes: those nodes charge through the preamble and on into the window. The other cycles agree within 0.3%. The leakage of the physical cells (0.015 uW) is the same in all three. The switching part's transient, 8.2 ns at a largest step of 5 ps, took 1742 time points and 6095 iterations for the first split; with reltol 3e-3 it took 1732 and 5372 and moved no cycle's charge by more than 0.5%, and trtol 14 changed nothing, so the step bound and not the tolerance sets the cost. The deck keeps the default tolerances.

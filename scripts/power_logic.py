@@ -570,9 +570,116 @@ def flop_states(netlist, flops, changes, at_ps):
     return states
 
 
-def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=None, code_pins=None):
-    """The ngspice deck of the routed logic over the window, and the figures it prints."""
-    instances = netlist.instances
+# SWITCHING AND STATIC PARTS
+CONSTANTS = {"1'b0": 0, "1'b1": 1}
+
+
+@dataclasses.dataclass
+class Partition:
+    switching: list     # instances of the transient
+    static: list        # instances of the leakage deck
+    levels: dict        # net: level at the start of the window, 0 or 1
+    changing: set       # nets that change in the window
+    driven: set         # nets of the transient that a switching cell or the testbench drives
+    tied: dict          # other nets of the transient: level
+    free: set           # nets that a static cell drives
+    boundary: dict      # other nets of the leakage deck: level
+
+
+def net_levels(nets, window):
+    """Level of every net at the start of the window, 0 or 1."""
+    levels = {}
+    for net in sorted(nets):
+        if net not in window.changes:
+            raise PowerError(f"net {net} is not in the dump")
+        level = value_at(window.changes[net], window.start_ps)
+        if level not in ("0", "1"):
+            raise PowerError(f"net {net} is {level} at the start of the window")
+        levels[net] = int(level)
+    return levels
+
+
+def changing_nets(nets, window):
+    """Nets that change in the window of the netlist run. The deck holds the levels of the window's start
+    through the preamble, so nothing changes there."""
+    stop = window.samples_ps[-1]
+    return {net for net in nets
+            if any(window.start_ps < when <= stop for when, _ in window.changes.get(net, []))}
+
+
+def is_sequential(instance):
+    base = instance.cell.rsplit("_ASAP7", 1)[0]
+    return base in FLOP_NODES or bool(SEQUENTIAL.match(base))
+
+
+def partition(netlist, models, window, sources):
+    """Split of the logic into the part that switches over the window and the part that holds its state.
+
+    The switching part holds every cell with a pin on a net that changes, and
+    every cell that loads a quiet output of a combinational cell with two or
+    more changing inputs, so that a glitch that the zero-delay run cannot show
+    meets its real loads. A quiet output with one changing input, or of a flop,
+    cannot glitch but only bump through the cell's coupling, and its loads hold
+    still. sources are the input ports that the testbench drives.
+    """
+    outputs, drivers, nets = {}, {}, set()
+    inputs = {netlist.net(port) for port in sources}
+    for instance in netlist.instances:
+        outputs[instance.name] = models[gatelevel.model_name(instance.cell)][1]
+        for pin, net in instance.pins.items():
+            if net is None:
+                raise PowerError(f"{instance.name}: pin {pin} is left open")
+            net = netlist.net(net)
+            nets.add(net)
+            if pin in outputs[instance.name]:
+                if net in drivers or net in inputs or net in CONSTANTS:
+                    raise PowerError(f"net {net} has a second driver in {instance.name}")
+                drivers[net] = instance.name
+    levels = net_levels(nets - set(CONSTANTS), window) | CONSTANTS
+    changing = changing_nets(nets, window)
+
+    def nets_of(instance, inputs_only=False):
+        return {netlist.net(net) for pin, net in instance.pins.items()
+                if not inputs_only or pin not in outputs[instance.name]}
+
+    first = {instance.name for instance in netlist.instances if nets_of(instance) & changing}
+    hazards = {net for instance in netlist.instances if instance.name in first and not is_sequential(instance)
+               and len(nets_of(instance, True) & changing) > 1
+               for net in nets_of(instance) - nets_of(instance, True) if net not in changing}
+    chosen = first | {instance.name for instance in netlist.instances if nets_of(instance, True) & hazards}
+    switching = [instance for instance in netlist.instances if instance.name in chosen]
+    static = [instance for instance in netlist.instances if instance.name not in chosen]
+
+    for instance in static:
+        if is_sequential(instance):
+            raise PowerError(f"{instance.name} ({instance.cell}) is outside the switching part")
+        if nets_of(instance) & changing:
+            raise PowerError(f"{instance.name} has a pin on a changing net and is in the static part")
+
+    driven, tied = set(), {}
+    for net in set().union(*(nets_of(instance) for instance in switching)):
+        if drivers.get(net) in chosen or net in inputs:
+            driven.add(net)
+        elif net in CONSTANTS or net in drivers:
+            if net in changing:
+                raise PowerError(f"net {net} changes, but no cell of the switching part drives it")
+            tied[net] = levels[net]
+        else:
+            raise PowerError(f"net {net} has no driver")
+    free, boundary = set(), {}
+    for net in set().union(*(nets_of(instance) for instance in static)):
+        if net in drivers and drivers[net] not in chosen:
+            free.add(net)
+        elif net in CONSTANTS or net in inputs or net in drivers:
+            boundary[net] = levels[net]
+        else:
+            raise PowerError(f"net {net} has no driver")
+    return Partition(switching, static, levels, changing, driven, tied, free, boundary)
+
+
+# DECK LINES
+def logic_nets(netlist, caps):
+    """Nets of the netlist without the constants, each checked against the extraction."""
     pins = {}
     for instance in netlist.instances:
         for pin, net in instance.pins.items():
@@ -581,7 +688,7 @@ def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=No
             pins[netlist.net(net)] = pins.get(netlist.net(net), 0) + 1
     for port in netlist.ports:
         pins[netlist.net(port)] = pins.get(netlist.net(port), 0) + 1
-    nets = set(pins) - {"1'b0", "1'b1"}
+    nets = set(pins) - set(CONSTANTS)
 
     # An output that drives nothing is not routed and has no extracted net.
     missing = sorted(net for net in nets if net not in caps and pins[net] > 1)
@@ -590,48 +697,93 @@ def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=No
     unknown = sorted(set(caps) - nets - set(netlist.aliases))
     if unknown:
         raise PowerError(f"{len(unknown)} extracted nets are not in the netlist, first {unknown[:5]}")
-    nodes = node_names(nets, netlist.ports)
-    nodes.update({"1'b0": "0", "1'b1": "vdd_logic"})
+    return nets
 
-    lines = ["* Cestrel control logic on the kit's cell netlists", f".include {header}", ""]
 
-    lines.append("* CELLS")
-    used, devices, skipped = {}, 0, 0
+def cell_lines(instances, cells, models, node, index_of):
+    """Subcircuits and instance lines of cells with devices, the count of their devices and of cells without."""
+    used = {}
     for instance in instances:
         if instance.cell not in cells:
             raise PowerError(f"{instance.name}: cell {instance.cell} has no subcircuit in the kit's CDL")
         if cells[instance.cell].devices:
             used[instance.cell] = cells[instance.cell]
-    for name in sorted(used):
-        lines.append(subcircuit_text(name, used[name]))
-
-    lines += ["", "* LOGIC"]
-    flops, names, open_outputs = [], {}, 0
-    for index, instance in enumerate(instances, start=1):
+    lines = [subcircuit_text(name, used[name]) for name in sorted(used)]
+    devices, skipped, open_outputs = 0, 0, 0
+    for instance in instances:
         cell = cells[instance.cell]
         if not cell.devices:
             skipped += 1
             continue
+        index = index_of[instance.name]
         outputs = models[gatelevel.model_name(instance.cell)][1] if instance.pins else ()
-        order = pin_order(cell, instance.pins, instance.name, outputs)
         terminals = []
-        for pin, net in zip(cell.pins, order):
+        for pin, net in zip(cell.pins, pin_order(cell, instance.pins, instance.name, outputs)):
             if net is None:
                 terminals.append(f"x{index}_{pin.lower()}")
                 open_outputs += 1
             else:
-                terminals.append("vdd_logic" if net == "VDD" else "0" if net == "VSS" else nodes[netlist.net(net)])
-        names[instance.name] = f"x{index}"
+                terminals.append("vdd_logic" if net == "VDD" else "0" if net == "VSS" else node(net))
         lines.append(f"x{index} {' '.join(terminals)} {instance.cell}")
         devices += len(cell.devices)
-        base = instance.cell.rsplit("_ASAP7", 1)[0]
-        if base in FLOP_NODES:
-            flops.append(instance)
-        elif SEQUENTIAL.match(base):
+    return lines, devices, skipped, open_outputs
+
+
+def output_loads(ports, node, loads, code_pins):
+    """Loads of output ports: each code output drives copies of the gates that it reaches in the code
+    buffer or the DAC, with the wire load that the block's netlist gives that pin, and the status and
+    register outputs carry the local wire load alone. Returns the lines and the count of devices."""
+    lines, devices = [], 0
+    for port in sorted(ports):
+        if port not in code_pins:
+            lines.append(f"c_load_{node(port)} {node(port)} 0 {WIRE}")
+            continue
+        block, pin = code_pins[port]
+        for number, (kind, model, rest) in enumerate(loads[block][pin], start=1):
+            if kind == "capacitor":
+                lines.append(f"c_load_{node(port)}_{number} {node(port)} 0 {model}")
+            else:
+                rail = "vdd_drive" if model[0].lower() == "p" else "0"
+                lines.append(f"Nload_{node(port)}_{number} {rail} {node(port)} {rail} {rail} {model} {rest}")
+                devices += 1
+    return lines, devices
+
+
+def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=None, code_pins=None, part=None):
+    """The ngspice deck of the switching part of the routed logic over the window, the figures it prints and
+    the checks of its nodes."""
+    held = HELD_INPUTS if held is None else held
+    code_pins = CODE_PINS if code_pins is None else code_pins
+    for port in held:
+        if port not in netlist.ports:
+            raise PowerError(f"the netlist has no input {port}")
+    nets = logic_nets(netlist, caps)
+    part = part or partition(netlist, models, window, set(held) | {"ckdiv", "late"})
+    for port in ("ckdiv", "late"):
+        if netlist.net(port) not in part.driven:
+            raise PowerError(f"no cell of the switching part loads {port}")
+    nodes = node_names(nets, netlist.ports)
+    index_of = {instance.name: index for index, instance in enumerate(netlist.instances, start=1)}
+
+    def node(net):
+        net = netlist.net(net)
+        if net in part.tied:
+            return "vdd_logic" if part.tied[net] else "0"
+        return nodes[net]
+
+    lines = ["* Cestrel control logic on the kit's cell netlists: the switching part", f".include {header}", ""]
+    cells_text, devices, skipped, open_outputs = cell_lines(part.switching, cells, models, node, index_of)
+    lines += ["* CELLS"] + cells_text
+    flops = [instance for instance in part.switching if is_sequential(instance)]
+    for instance in flops:
+        if instance.cell.rsplit("_ASAP7", 1)[0] not in FLOP_NODES:
             raise PowerError(f"{instance.name}: no state table for the sequential cell {instance.cell}")
 
+    # Nets that no cell of the switching part drives hold still and are tied
+    # to a rail, so their extracted capacitance never charges and is left out.
+    driven = sorted(part.driven, key=lambda net: nodes[net])
     lines += ["", "* EXTRACTED CAPACITANCE"]
-    for net in sorted(nets, key=lambda net: nodes[net]):
+    for net in driven:
         if caps.get(net, 0.0) > 0.0:
             lines.append(f"c_{nodes[net]} {nodes[net]} 0 {{{caps[net]:.6g}*cap_scale}}")
 
@@ -640,15 +792,12 @@ def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=No
     lines += ["", "* INPUTS"]
     shift = PREAMBLE_PS - window.start_ps
     stop_ps = window.samples_ps[-1] + shift
-    held = HELD_INPUTS if held is None else held
-    code_pins = CODE_PINS if code_pins is None else code_pins
     for port, level in held.items():
-        if port not in netlist.ports:
-            raise PowerError(f"the netlist has no input {port}")
         history = window.changes.get(port)
         if not history or {value for when, value in history if when <= window.samples_ps[-1]} != {level}:
             raise PowerError(f"{port} is not held at {level} over the window")
-        lines.append(f"v_{nodes[port]} {nodes[port]} 0 {vdd if level == '1' else 0}")
+        if netlist.net(port) in part.driven:
+            lines.append(f"v_{nodes[port]} {nodes[port]} 0 {vdd if level == '1' else 0}")
 
     # CKDIV through a copy of the divider's output inverter, from its own supply
     clock = [(0.0, 0 if value_at(window.changes["ckdiv"], window.start_ps) == "1" else vdd)]
@@ -666,46 +815,25 @@ def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=No
               f"Nckdiv_n {nodes['ckdiv']} ckdiv_in 0 0 nmos_lvt l=20n nfin=6 {junctions}",
               f"v_late {nodes['late']} 0 {pwl(late)}"]
 
-    # Each code output drives copies of the gates that it reaches in the code
-    # buffer or the DAC, with the wire load that the block's netlist gives that
-    # pin. The status and register outputs carry the local wire load alone.
-    lines += ["", "* OUTPUT LOADS"]
-    load_devices = 0
-    for port in sorted(port for port, kind in netlist.ports.items() if kind == "output"):
-        node = nodes[netlist.net(port)]
-        if node in ("0", "vdd_logic"):
-            continue
-        if port not in code_pins:
-            lines.append(f"c_load_{nodes[port]} {node} 0 {WIRE}")
-            continue
-        block, pin = code_pins[port]
-        for number, (kind, model, rest) in enumerate(loads[block][pin], start=1):
-            if kind == "capacitor":
-                lines.append(f"c_load_{nodes[port]}_{number} {node} 0 {model}")
-            else:
-                rail = "vdd_drive" if model[0].lower() == "p" else "0"
-                lines.append(f"Nload_{nodes[port]}_{number} {rail} {node} {rail} {rail} {model} {rest}")
-                load_devices += 1
+    # An output that the static part drives carries its loads in the leakage deck.
+    outputs = [port for port, kind in netlist.ports.items() if kind == "output" and netlist.net(port) in part.driven]
+    load_text, load_devices = output_loads(outputs, node, loads, code_pins)
+    lines += ["", "* OUTPUT LOADS"] + load_text
 
     # STATE AT THE START
-    # The operating point of the whole deck did not converge, with or without
+    # The operating point of the whole logic did not converge, with or without
     # nodesets, so the run starts from the netlist run's level on every net and
     # on the flops' storage nodes (uic). The cells' inner nodes start at 0 V and
     # settle in the preamble, whose supply charge is not counted.
     lines += ["", "* STATE AT THE START"]
-    for net in sorted(nets, key=lambda net: nodes[net]):
-        if net not in window.changes:
-            raise PowerError(f"net {net} is not in the dump")
-        level = value_at(window.changes[net], window.start_ps)
-        if level not in "01":
-            raise PowerError(f"net {net} is {level} at the start of the window")
-        lines.append(f".ic v({nodes[net]})={vdd if level == '1' else 0}")
+    for net in driven:
+        lines.append(f".ic v({nodes[net]})={vdd if part.levels[net] else 0}")
     states = flop_states(netlist, flops, window.changes, window.start_ps)
     for instance in flops:
         table = FLOP_NODES[instance.cell.rsplit("_ASAP7", 1)[0]]
         bit = states[instance.name]
-        levels = " ".join(f"v({names[instance.name]}.{node.lower()})={vdd if value == bit else 0}"
-                          for node, value in sorted(table.items()))
+        levels = " ".join(f"v(x{index_of[instance.name]}.{name.lower()})={vdd if value == bit else 0}"
+                          for name, value in sorted(table.items()))
         lines.append(f".ic {levels}")
 
     # The supply current rings from step to step under trap, so each cycle's
@@ -719,15 +847,15 @@ def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=No
     for cycle, (begin, end) in enumerate(zip(bounds, bounds[1:]), start=1):
         lines.append(f".meas tran charge_{cycle} integ i(vlogic) from={begin:.4f}p to={end:.4f}p")
         figures.append(f"charge_{cycle}")
-    # The flops and code outputs are checked where the window starts, after
-    # the preamble, and at the end of every cycle.
+    # The flops and the code outputs of the switching part are checked where
+    # the window starts, after the preamble, and at the end of every cycle.
     checks = {}
     watched = {instance.name: netlist.net(instance.pins["QN"]) for instance in flops}
-    watched |= {port: netlist.net(port) for port in code_pins}
+    watched |= {port: netlist.net(port) for port in code_pins if netlist.net(port) in part.driven}
     for cycle, sample in enumerate([window.start_ps] + window.samples_ps):
         for label, net in sorted(watched.items()):
             level = value_at(window.changes[net], sample)
-            if level not in "01":
+            if level not in ("0", "1"):
                 raise PowerError(f"{net} is {level} at {sample} ps")
             name = f"level_{cycle}_{nodes[net]}"
             if name not in checks:
@@ -737,8 +865,123 @@ def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=No
     lines += [".save " + " ".join(saved[index:index + 16]) for index in range(0, len(saved), 16)]
     lines += [".end", ""]
     deck = {"devices": devices, "load_devices": load_devices, "skipped": skipped, "flops": len(flops),
-            "cells": len(instances) - skipped, "open_outputs": open_outputs, "bounds_ps": bounds}
+            "cells": len(part.switching) - skipped, "open_outputs": open_outputs, "bounds_ps": bounds,
+            "tied": len(part.tied), "changing": len(part.changing), "partition": part}
     return "\n".join(lines), figures, checks, deck
+
+
+def static_deck(netlist, cells, models, part, vdd, header, physical):
+    """Control deck of the static part's leakage: one small circuit for each cell at each state of its
+    inputs in the window, and one for each kind of physical cell with devices, run one after the other.
+
+    The operating point of the part as wired did not converge within minutes of
+    gmin stepping, nor with its inputs tied to the rails cell by cell, and a
+    transient from the levels (uic) was still charging the cells' inner nodes
+    after 3 ns at four times the leakage. One cell converges alone. Each
+    circuit prints its cell's supply current, the gate current of its inputs at
+    1 and the level of each output, which is checked against the netlist run.
+    An input at 1 from a testbench port sits on the drive supply, whose current
+    is not counted, as in the transient.
+
+    Returns the deck, the checks, the states (name, count and cell), the
+    circuits of the physical cells by cell and the size of the part.
+    """
+    def input_node(net):
+        net = netlist.net(net)
+        if not part.levels[net]:
+            return "0"
+        return "vdd_drive" if netlist.ports.get(net) == "input" else "vdd_in"
+
+    states, order, skipped, devices = {}, [], 0, 0
+    for instance in part.static:
+        if instance.cell not in cells:
+            raise PowerError(f"{instance.name}: cell {instance.cell} has no subcircuit in the kit's CDL")
+        cell = cells[instance.cell]
+        if not cell.devices:
+            skipped += 1
+            continue
+        outputs = models[gatelevel.model_name(instance.cell)][1]
+        terminals, levels = [], {}
+        for pin, net in zip(cell.pins, pin_order(cell, instance.pins, instance.name, outputs)):
+            if net in ("VDD", "VSS"):
+                terminals.append("vdd_logic" if net == "VDD" else "0")
+            elif pin.upper() in {output.upper() for output in outputs}:
+                terminals.append(f"out_{pin.lower()}")
+                if net is not None:
+                    levels[pin.lower()] = part.levels[netlist.net(net)]
+            else:
+                terminals.append(input_node(net))
+        key = (instance.cell, tuple(terminals))
+        if key not in states:
+            states[key] = {"count": 0, "levels": {}}
+            order.append(key)
+        state = states[key]
+        for pin, level in levels.items():
+            if state["levels"].setdefault(pin, level) != level:
+                raise PowerError(f"{instance.name}: output {pin} of {instance.cell} differs between cells "
+                                 "whose inputs stand at the same levels")
+        state["count"] += 1
+        devices += len(cell.devices)
+
+    lines = ["* Cestrel control logic: leakage of the static part and of the physical cells", ".control"]
+
+    def circuit(title, name, subcircuit, instance, levels, gate):
+        lines.extend(f"circbyline {line}" for line in
+                     [f"* {title}", f".include {header}"] + subcircuit.splitlines()
+                     + [f"vlogic vdd_logic 0 {vdd}", f"vin vdd_in 0 {vdd}", f"vdrive vdd_drive 0 {vdd}",
+                        instance, ".options klu", ".end"])
+        lines.extend(["op", "let leak = vlogic#branch", f"echo leak_{name} = $&leak"])
+        if gate:
+            lines.extend(["let gate = vin#branch", f"echo gate_{name} = $&gate"])
+        for pin in sorted(levels):
+            lines.extend([f"let level = v(out_{pin})", f"echo level_{name}_{pin} = $&level"])
+        lines.extend(["destroy all", "remcirc"])
+
+    checks, listed = {}, []
+    for number, key in enumerate(order, start=1):
+        cell, terminals = key
+        name = f"s{number}"
+        state = states[key]
+        circuit(f"{cell}, {state['count']} in the part", name, subcircuit_text(cell, cells[cell]),
+                f"x1 {' '.join(terminals)} {cell}", state["levels"], True)
+        for pin, level in state["levels"].items():
+            checks[f"level_{name}_{pin}"] = (f"{cell} state {name}", pin, level)
+        listed.append((name, state["count"], cell))
+    supplies = {}
+    for number, cell in enumerate(sorted({instance.cell for instance in physical if cells[instance.cell].devices}),
+                                  start=1):
+        terminals = ["vdd_logic" if pin.upper() == "VDD" else "0" for pin in pin_order(cells[cell], {}, cell)]
+        circuit(cell, f"p{number}", subcircuit_text(cell, cells[cell]), f"x1 {' '.join(terminals)} {cell}", {},
+                False)
+        supplies[cell] = f"p{number}"
+    lines += [".endc", ".end", ""]
+    size = {"cells": len(part.static) - skipped, "devices": devices, "skipped": skipped, "states": len(order)}
+    return "\n".join(lines), checks, listed, supplies, size
+
+
+def supply_current(values, name, what):
+    """Current in amperes that a circuit's supply delivers, from its branch current."""
+    current = -values[f"leak_{name}"]
+    if not 0.0 <= current < 1e-3:
+        raise PowerError(f"{what}: the supply delivers {current} A")
+    return current
+
+
+def static_leakage(text, checks, states, vdd):
+    """Leakage power in watts of the static part, after its outputs are checked against the netlist run:
+    each state's cell and input gate current, as often as the state stands in the part."""
+    names = set(checks) | {f"{kind}_{name}" for name, count, cell in states for kind in ("leak", "gate")}
+    values = meas_values(text, names)
+    failed = level_failures(values, checks, vdd)
+    if failed:
+        raise PowerError(f"static deck: {len(failed)} outputs leave the netlist run: " + "; ".join(failed[:8]))
+    total = 0.0
+    for name, count, cell in states:
+        gate = -values[f"gate_{name}"]
+        if not -1e-6 < gate < 1e-6:
+            raise PowerError(f"static deck: the inputs of {cell} ({name}) draw {gate} A")
+        total += count * (supply_current(values, name, f"{cell} ({name})") + gate)
+    return total * vdd
 
 
 # LIBERTY CROSS-CHECK
@@ -832,38 +1075,12 @@ def physical_cells(netlist, database, cells):
 # PHYSICAL CELLS
 # The tap, filler and decap cells of the database connect to the supplies
 # alone, so in lock they draw leakage only. One of each kind with devices is
-# run at its operating point and counted as often as it is placed, which keeps
-# the decaps' 2,600 devices out of the transient.
-def spacer_deck(physical, cells, vdd, header):
-    """DC deck of one of each physical cell that has devices, each on a supply of its own, and the
-    supplies by cell."""
-    kinds = sorted({instance.cell for instance in physical if cells[instance.cell].devices})
-    lines = ["* Cestrel control logic: leakage of the physical cells", f".include {header}", ""]
-    lines += [subcircuit_text(name, cells[name]) for name in kinds]
-    supplies = {}
-    for index, name in enumerate(kinds, start=1):
-        order = pin_order(cells[name], {}, name)
-        terminals = [f"s{index}" if pin == "VDD" else "0" for pin in order]
-        lines += [f"v{index} s{index} 0 {vdd}", f"x{index} {' '.join(terminals)} {name}"]
-        supplies[name] = f"v{index}"
-    lines += [".control", "op"] + [f"print {source}#branch" for source in supplies.values()]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines), supplies
-
-
+# run in the static deck and counted as often as it is
+# placed, which keeps the decaps' 2,600 devices out of the transient.
 def spacer_leakage(text, supplies, physical, vdd):
-    """Leakage power in watts of every physical cell, from the supply currents of the spacer deck."""
-    currents = {}
-    for name, source in supplies.items():
-        found = re.findall(rf"^{source}#branch\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise PowerError(f"spacer deck: {len(found)} currents of {name}")
-        try:
-            currents[name] = -float(found[0])
-        except ValueError:
-            raise PowerError(f"spacer deck: current {found[0]} of {name}") from None
-        if not 0.0 <= currents[name] < 1e-3 or math.isnan(currents[name]):
-            raise PowerError(f"spacer deck: {name} draws {currents[name]} A")
+    """Leakage power in watts of every physical cell, from the supply currents of the static deck."""
+    values = meas_values(text, {f"leak_{source}" for source in supplies.values()})
+    currents = {name: supply_current(values, source, name) for name, source in supplies.items()}
     return sum(currents[instance.cell] * vdd for instance in physical if instance.cell in currents)
 
 
@@ -983,6 +1200,7 @@ def liberty_power(files, vcd, folder, cpu):
 
 
 def write_decks(files, gate, choice, vcd, database, folder, vdd):
+    """The transient deck of the switching part and the leakage deck of the static part, with what each prints."""
     try:
         netlist = gatelevel.read_netlist(files["v"].read_text(), files["v"].name)
         models = gatelevel.cell_models()[1]
@@ -991,8 +1209,6 @@ def write_decks(files, gate, choice, vcd, database, folder, vdd):
     cells = read_cdl(CDL_FILES)
     physical, fillers = physical_cells(netlist, database, cells)
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    spacers, supplies = spacer_deck(physical, cells, vdd, header)
-    (folder / "spacers.sp").write_text(spacers)
     caps = read_spef(files["spef"].read_text()).capacitance
     changes = read_vcd(vcd.read_text(), SCOPE)
     start, end = choice["start"], choice["start"] + WINDOW_CYCLES
@@ -1003,16 +1219,24 @@ def write_decks(files, gate, choice, vcd, database, folder, vdd):
     lines = modelfit.spice_lines([os.environ["SIGNOFF_NETLIST"]])
     loads = {block: block_loads(lines, block, [pin for owner, pin in CODE_PINS.values() if owner == block])
              for block in ("cestrel_codebuf", "cestrel_dac")}
-    text, figures, checks, deck = logic_deck(netlist, cells, models, caps, loads, window, vdd, header)
+    part = partition(netlist, models, window, set(HELD_INPUTS) | {"ckdiv", "late"})
+    text, figures, checks, deck = logic_deck(netlist, cells, models, caps, loads, window, vdd, header, part=part)
     deck_path = folder / "logic.sp"
     deck_path.write_text(text)
+    text, static_checks, states, supplies, size = static_deck(netlist, cells, models, part, vdd, header, physical)
+    static_path = folder / "static.sp"
+    static_path.write_text(text)
     modelfit.spiceinit(folder)
-    deck["physical"] = physical
-    deck["supplies"] = supplies
+    deck.update({"static_path": static_path, "static_checks": static_checks, "supplies": supplies,
+                 "states": states, "static_states": size["states"],
+                 "physical": physical, "static_cells": size["cells"], "static_devices": size["devices"],
+                 "all_cells": deck["cells"] + size["cells"], "all_devices": deck["devices"] + size["devices"]})
     spaced = sum(1 for instance in physical if cells[instance.cell].devices)
-    print(f"power_logic: {deck['cells']} cells with {deck['devices']} devices and {deck['flops']} flops in the "
-          f"transient, {spaced} physical cells in the leakage deck, {len(physical) - spaced} without devices and "
-          f"{fillers} fillers left out", file=sys.stderr)
+    print(f"power_logic: {len(part.changing)} nets change in the window; {deck['cells']} cells with "
+          f"{deck['devices']} devices and {deck['flops']} flops in the transient, {len(part.tied)} nets tied; "
+          f"{size['cells']} cells with {size['devices']} devices at {size['states']} input states and {spaced} "
+          f"physical cells in the leakage deck, "
+          f"{len(physical) - spaced} without devices and {fillers} fillers left out", file=sys.stderr)
     return deck_path, figures, checks, deck
 
 
@@ -1028,6 +1252,16 @@ def transistor_run(deck_path, figures, checks, vdd, cpu):
     if failed:
         raise PowerError(f"{len(failed)} nodes of the transistor run leave the netlist run: " + "; ".join(failed[:8]))
     return [-values[name] * vdd for name in figures]
+
+
+def static_run(deck, vdd, cpu):
+    """Leakage power in watts of the static part and of the physical cells."""
+    path = deck["static_path"]
+    code, text, cpu["static"] = run_tool(["ngspice", "-b", path.name], path.with_suffix(".log"), path.parent)
+    if code != 0 or ERROR.search(text):
+        raise PowerError(f"ngspice failed on {path.name}, log in {path.with_suffix('.log')}")
+    return (static_leakage(text, deck["static_checks"], deck["states"], vdd),
+            spacer_leakage(text, deck["supplies"], deck["physical"], vdd))
 
 
 def logic_power(flow_dir, folder, vdd):
@@ -1046,29 +1280,38 @@ def logic_power(flow_dir, folder, vdd):
     started = time.process_time()
     deck_path, figures, checks, deck = write_decks(files, gate, choice, vcd, database, folder, vdd)
     cpu["deck"] = (time.process_time() - started) / 60
-    code, text, cpu["spacers"] = run_tool(["ngspice", "-b", "spacers.sp"], folder / "spacers.log", folder)
-    if code != 0 or ERROR.search(text):
-        raise PowerError(f"ngspice failed on spacers.sp, log in {folder / 'spacers.log'}")
-    spacer_w = spacer_leakage(text, deck["supplies"], deck["physical"], vdd)
-    energies = transistor_run(deck_path, figures, checks, vdd, cpu)
+    static_w, spacer_w = static_run(deck, vdd, cpu)
+    switching = transistor_run(deck_path, figures, checks, vdd, cpu)
 
-    span_ps = deck["bounds_ps"][-1] - deck["bounds_ps"][0]
+    # The static part holds still, so it adds its leakage over each cycle.
+    bounds = deck["bounds_ps"]
+    energies = [energy + static_w * (end - begin) * 1e-12
+                for energy, begin, end in zip(switching, bounds, bounds[1:])]
+    span_ps = bounds[-1] - bounds[0]
     start = choice["start"]
     result = {
         "logic_mw": (sum(energies) / (span_ps * 1e-12) + spacer_w) * 1e3,
         "logic_lock_mw": (lock_energy(energies, choice["move_rate"]) / (span_ps / WINDOW_CYCLES * 1e-12)
                           + spacer_w) * 1e3,
         "logic_spacer_uw": spacer_w * 1e6,
+        "logic_static_uw": static_w * 1e6,
         "logic_liberty_mw": liberty_w * 1e3,
         "window_ns": span_ps / 1e3,
         "window_start_ns": gate[start].time_ps / 1e3,
         "cycles": WINDOW_CYCLES,
         "moves_in_window": len([move for move in moves(gate) if start < move <= start + WINDOW_CYCLES]),
         "lock_move_rate": choice["move_rate"],
-        "logic_devices": deck["devices"],
+        "logic_devices": deck["all_devices"],
         "logic_load_devices": deck["load_devices"],
-        "logic_cells": deck["cells"],
+        "logic_cells": deck["all_cells"],
         "logic_flops": deck["flops"],
+        "logic_changing_nets": deck["changing"],
+        "logic_tied_nets": deck["tied"],
+        "logic_switching_cells": deck["cells"],
+        "logic_switching_devices": deck["devices"],
+        "logic_static_cells": deck["static_cells"],
+        "logic_static_devices": deck["static_devices"],
+        "logic_static_states": deck["static_states"],
         "liberty_unannotated_pins": unannotated,
     }
     for cycle, energy in enumerate(energies, start=1):

@@ -406,15 +406,11 @@ class DeckTest(unittest.TestCase):
         self.assertEqual([instance.name for instance in physical], ["DECAP_1", "TAP_1"])
         self.assertEqual(fillers, 1)
         physical.append(gl.Instance("DECAPx1_ASAP7_75t_R", "DECAP_2", {}))
-        text, supplies = pl.spacer_deck(physical, self.cells, 0.7, "header.spice")
-        self.assertEqual(supplies, {"DECAPx1_ASAP7_75t_R": "v1"})
-        self.assertIn("x1 s1 0 DECAPx1_ASAP7_75t_R", text.splitlines())
-        self.assertNotIn("TAPCELL", text)
-        leakage = pl.spacer_leakage("v1#branch = -2.5e-12\n", supplies, physical, 0.7)
+        leakage = pl.spacer_leakage("leak_v1 = -2.5e-12\n", {"DECAPx1_ASAP7_75t_R": "v1"}, physical, 0.7)
         self.assertAlmostEqual(leakage, 2 * 2.5e-12 * 0.7, delta=1e-18)
-        for broken in ("", "v1#branch = x\n", "v1#branch = 2.5e-12\nv1#branch = 2.5e-12\n"):
+        for broken in ("", "leak_v1 = x\n", "leak_v1 = 2.5e-12\n", "leak_v1 = -2.5e-12\nleak_v1 = -2.5e-12\n"):
             with self.assertRaises(pl.PowerError):
-                pl.spacer_leakage(broken, supplies, physical, 0.7)
+                pl.spacer_leakage(broken, {"DECAPx1_ASAP7_75t_R": "v1"}, physical, 0.7)
         with self.assertRaises(pl.PowerError):
             pl.physical_cells(self.netlist, database | {"X_1": ("ICGx1_ASAP7_75t_R", "CORE")}, self.cells)
         with self.assertRaises(pl.PowerError):
@@ -430,6 +426,265 @@ class DeckTest(unittest.TestCase):
         del self.cells["INVx1_ASAP7_75t_R"]
         with self.assertRaises(pl.PowerError):
             self.deck()
+
+
+# Four cells hold still: _102_ and _103_ follow the held input mode, and _108_
+# follows _103_. The flop held clocks on ckdiv with its data from _103_, so it
+# switches and ties the nets of the static part; _105_ loads its output, which
+# holds still and cannot glitch. _106_ has two changing inputs and a quiet
+# output, so _107_, which loads it, switches too. _103_ and _105_ stand at the
+# same state.
+PART_NETLIST = r"""module cestrel_ctrl (ckdiv, late, mode, lock);
+ input ckdiv;
+ input late;
+ input mode;
+ output lock;
+
+ wire _0001_;
+ wire _0002_;
+ wire _0003_;
+ wire _0005_;
+ wire _0006_;
+ wire _0007_;
+ wire _0008_;
+ wire held;
+ wire sum;
+
+ INVx1_ASAP7_75t_R _100_ (.A(late),
+    .Y(_0001_));
+ DFFASRHQNx1_ASAP7_75t_R sum$_DFF_PN0_  (.CLK(ckdiv),
+    .D(_0001_),
+    .QN(sum),
+    .RESETN(ckdiv),
+    .SETN(late));
+ INVx1_ASAP7_75t_R _101_ (.A(sum),
+    .Y(lock));
+ INVx1_ASAP7_75t_R _102_ (.A(mode),
+    .Y(_0002_));
+ INVx1_ASAP7_75t_R _103_ (.A(_0002_),
+    .Y(_0003_));
+ DFFASRHQNx1_ASAP7_75t_R held$_DFF_PN0_  (.CLK(ckdiv),
+    .D(_0003_),
+    .QN(held),
+    .RESETN(_0003_),
+    .SETN(_0003_));
+ INVx1_ASAP7_75t_R _105_ (.A(held),
+    .Y(_0005_));
+ NAND2x1_ASAP7_75t_R _106_ (.A(late),
+    .B(ckdiv),
+    .Y(_0006_));
+ INVx1_ASAP7_75t_R _107_ (.A(_0006_),
+    .Y(_0007_));
+ INVx1_ASAP7_75t_R _108_ (.A(_0003_),
+    .Y(_0008_));
+endmodule
+"""
+
+PART_VCD = r"""$timescale
+	1fs
+$end
+$scope module tb_power_logic $end
+$scope module model $end
+$scope module u_ctrl $end
+$var wire 1 ! ckdiv $end
+$var wire 1 " late $end
+$var wire 1 # mode $end
+$var wire 1 $ _0001_ $end
+$var wire 1 % sum $end
+$var wire 1 & lock $end
+$var wire 1 ' _0002_ $end
+$var wire 1 ( _0003_ $end
+$var wire 1 ) held $end
+$var wire 1 * _0005_ $end
+$var wire 1 + _0006_ $end
+$var wire 1 , _0007_ $end
+$var wire 1 - _0008_ $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#1000000
+$dumpvars
+1!
+0"
+1#
+1$
+0%
+1&
+0'
+1(
+0)
+1*
+1+
+0,
+0-
+$end
+#1500000
+0!
+#2000000
+1"
+0$
+#2500000
+1!
+1%
+0&
+"""
+
+PART_SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+*D_NET _0001_ 0.0001
+*END
+*D_NET _0002_ 0.0002
+*END
+*D_NET _0003_ 0.0003
+*END
+*D_NET _0005_ 0.0001
+*END
+*D_NET _0006_ 0.0001
+*END
+*D_NET held 0.0004
+*END
+*D_NET sum 0.0002
+*END
+*D_NET ckdiv 0.0005
+*END
+*D_NET late 0.0002
+*END
+*D_NET mode 0.0001
+*END
+*D_NET lock 0.0001
+*END
+"""
+
+
+NAND2_CDL = """.SUBCKT NAND2x1_ASAP7_75t_R A B VDD VSS Y
+MM0 net1 B VSS VSS nmos_rvt w=81.0n l=20n nfin=3
+MM1 Y A net1 VSS nmos_rvt w=81.0n l=20n nfin=3
+MM2 Y A VDD VDD pmos_rvt w=81.0n l=20n nfin=3
+MM3 Y B VDD VDD pmos_rvt w=81.0n l=20n nfin=3
+.ENDS
+"""
+
+
+class PartitionTest(unittest.TestCase):
+    def setUp(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "cells.cdl"
+            path.write_text(CDL + NAND2_CDL)
+            self.cells = pl.read_cdl([path])
+        self.netlist = gl.read_netlist(PART_NETLIST)
+        self.models = {"INVx1_ASAP7_75t_R": ({"A"}, {"Y"}), "NAND2x1_ASAP7_75t_R": ({"A", "B"}, {"Y"}),
+                       "DFFASRHQNx1_ASAP7_75t_R": ({"CLK", "D", "RESETN", "SETN"}, {"QN"})}
+        self.window = pl.Window(1000.0, [3000.0], pl.read_vcd(PART_VCD, "tb_power_logic.model.u_ctrl"))
+        self.caps = pl.read_spef(PART_SPEF).capacitance
+
+    def part(self, window=None, netlist=None):
+        return pl.partition(netlist or self.netlist, self.models, window or self.window, {"ckdiv", "late", "mode"})
+
+    def window_with(self, **levels):
+        changes = dict(self.window.changes)
+        for net, level in levels.items():
+            changes[net] = [(1000.0, level)]
+        return pl.Window(1000.0, [3000.0], changes)
+
+    def test_split(self):
+        part = self.part()
+        self.assertEqual([instance.name for instance in part.switching],
+                         ["_100_", "sum$_DFF_PN0_", "_101_", "held$_DFF_PN0_", "_106_", "_107_"])
+        self.assertEqual([instance.name for instance in part.static], ["_102_", "_103_", "_105_", "_108_"])
+        self.assertEqual(part.changing, {"ckdiv", "late", "_0001_", "sum", "lock"})
+        self.assertEqual(part.tied, {"_0003_": 1})
+        self.assertEqual(part.free, {"_0002_", "_0003_", "_0005_", "_0008_"})
+        self.assertEqual(part.boundary, {"mode": 1, "held": 0})
+        self.assertEqual(part.driven, {"ckdiv", "late", "_0001_", "sum", "lock", "held", "_0006_", "_0007_"})
+
+    def test_glitch_loads(self):
+        # with one changing input _106_ cannot glitch, and _107_ holds still
+        netlist = gl.read_netlist(PART_NETLIST.replace(".B(ckdiv)", ".B(mode)"))
+        part = self.part(netlist=netlist)
+        self.assertIn("_106_", [instance.name for instance in part.switching])
+        self.assertIn("_107_", [instance.name for instance in part.static])
+        # a flop's quiet output has no glitch either: _105_ holds still above,
+        # but not behind a gate with two changing inputs
+        netlist = gl.read_netlist(PART_NETLIST.replace("_105_ (.A(held)", "_105_ (.A(_0006_)"))
+        self.assertIn("_105_", [instance.name for instance in self.part(netlist=netlist).switching])
+
+    def test_decks(self):
+        part = self.part()
+        text, figures, checks, deck = pl.logic_deck(self.netlist, self.cells, self.models, self.caps, {},
+                                                    self.window, 0.7, "header.spice", held={}, code_pins={},
+                                                    part=part)
+        lines = text.splitlines()
+        nodes = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("x")}
+        self.assertEqual(sorted(nodes), ["x1", "x2", "x3", "x6", "x8", "x9"])
+        # held's data, reset and set come from _103_ and are tied to the supply
+        self.assertEqual(nodes["x6"][:2], ["ckdiv", "vdd_logic"])
+        self.assertEqual(nodes["x6"][3:5], ["vdd_logic", "vdd_logic"])
+        self.assertFalse(any(line.startswith("c_") and " n3 " in line for line in lines))
+        self.assertEqual(deck["cells"], 6)
+        self.assertEqual(deck["devices"], 2 + 2 + 2 + 2 + 4 + 2)
+
+        text, checks, states, supplies, size = pl.static_deck(self.netlist, self.cells, self.models, part, 0.7,
+                                                              "header.spice", [])
+        lines = text.splitlines()
+        instances = [line.split()[2:] for line in lines if line.startswith("circbyline x1 ")]
+        # mode from the testbench sits on the drive supply, _0003_ on a supply of
+        # its own, and _103_ and _105_ share a circuit
+        self.assertEqual(instances, [["vdd_drive", "vdd_logic", "0", "out_y", "INVx1_ASAP7_75t_R"],
+                                     ["0", "vdd_logic", "0", "out_y", "INVx1_ASAP7_75t_R"],
+                                     ["vdd_in", "vdd_logic", "0", "out_y", "INVx1_ASAP7_75t_R"]])
+        self.assertEqual(states, [("s1", 1, "INVx1_ASAP7_75t_R"), ("s2", 2, "INVx1_ASAP7_75t_R"),
+                                  ("s3", 1, "INVx1_ASAP7_75t_R")])
+        self.assertEqual(size, {"cells": 4, "devices": 8, "skipped": 0, "states": 3})
+        self.assertEqual({name: level for name, (label, net, level) in checks.items()},
+                         {"level_s1_y": 0, "level_s2_y": 1, "level_s3_y": 0})
+        self.assertEqual(lines[1], ".control")
+        self.assertEqual(lines[-2:], [".endc", ".end"])
+        self.assertEqual(lines.count("op"), 3)
+        self.assertIn("echo leak_s2 = $&leak", lines)
+        self.assertIn("echo gate_s3 = $&gate", lines)
+        self.assertIn("echo level_s1_y = $&level", lines)
+
+        printed = ("leak_s1 = -4e-11\ngate_s1 = -1e-12\nlevel_s1_y = 0.001\n"
+                   "leak_s2 = -5e-11\ngate_s2 = 0\nlevel_s2_y = 0.699\n"
+                   "leak_s3 = -7e-11\ngate_s3 = -2e-12\nlevel_s3_y = 0.002\n")
+        leakage = pl.static_leakage(printed, checks, states, 0.7)
+        self.assertAlmostEqual(leakage, (4.1e-11 + 2 * 5e-11 + 7.2e-11) * 0.7, delta=1e-18)
+        for broken in (printed.replace("leak_s2 = -5e-11\n", ""),
+                       printed.replace("level_s2_y = 0.699", "level_s2_y = 0.001"),
+                       printed.replace("level_s1_y = 0.001", "level_s1_y = 0.35"),
+                       printed.replace("leak_s3 = -7e-11", "leak_s3 = 7e-11"),
+                       printed.replace("leak_s1 = -4e-11", "leak_s1 = x"),
+                       printed.replace("gate_s3 = -2e-12", "gate_s3 = -2e-3"),
+                       printed + "leak_s1 = -4e-11\n",
+                       ""):
+            with self.assertRaises(pl.PowerError):
+                pl.static_leakage(broken, checks, states, 0.7)
+
+    def test_static_states_disagree(self):
+        # _103_ and _105_ stand at the same state, so their outputs must agree
+        part = self.part(self.window_with(_0005_="0"))
+        with self.assertRaises(pl.PowerError):
+            pl.static_deck(self.netlist, self.cells, self.models, part, 0.7, "header.spice", [])
+
+    def test_changes_and_faults(self):
+        changes = dict(self.window.changes)
+        # a change on _0003_ takes its driver and its loads into the switching part
+        changes["_0003_"] = changes["_0003_"] + [(2200.0, "0")]
+        part = self.part(pl.Window(1000.0, [3000.0], changes))
+        self.assertEqual([instance.name for instance in part.static], ["_102_", "_105_"])
+        self.assertEqual(part.tied, {"_0002_": 0})
+        # a net unknown where the window starts
+        with self.assertRaises(pl.PowerError):
+            self.part(self.window_with(_0002_="x"))
+        # a net missing from the dump
+        changes = {net: history for net, history in self.window.changes.items() if net != "_0005_"}
+        with self.assertRaises(pl.PowerError):
+            self.part(pl.Window(1000.0, [3000.0], changes))
+        # a second driver on a net
+        netlist = gl.read_netlist(PART_NETLIST.replace(".Y(_0005_)", ".Y(_0002_)"))
+        with self.assertRaises(pl.PowerError):
+            self.part(netlist=netlist)
 
 
 class LoadTest(unittest.TestCase):
