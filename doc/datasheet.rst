@@ -337,7 +337,7 @@ The routed logic runs in a separate deck on the kit's cell transistor netlists, 
 
 The transient holds the cells with a pin on a net that changes in the window and the loads of any quiet output of a gate with two or more changing inputs, which could glitch: 739 of the 2413 cells, all 228 flops among them, with 11,164 devices. The nets that it reads from the rest are tied to the rail of their level. The rest of the logic holds its state over the window and adds its leakage, which the bench finds on transistors, cell by cell, at each cell's input levels (220 states of 1674 cells), checking every output against the netlist run. On the same window the whole logic in one transient gave cycle energies within 0.8% of the split's and a mean power 0.2% higher (``doc/runs.rst``, Power bench on the switching part).
 
-The table gives the power bench of the whole CI run at commit 0f8e203 (schematic netlists and the kit's cell netlists, 24.1 CPU minutes on the loaded machine, of which the logic deck took 17.3). ``signoff sim signoff/cestrel.toml power --corner tt`` alone at 6b6ef56 gave the same figures in 21.5 CPU minutes. The search put the lock point at coarse 1, f = 107.
+The table gives the power bench of the whole CI run at commit a84353d (schematic netlists and the kit's cell netlists, 11.0 CPU minutes, of which the logic's transient took 5.9). The whole CI run at 0f8e203, with the whole logic in one transient, gave 1.159 mW in 24.1 CPU minutes. The search put the lock point at coarse 1, f = 107.
 
 .. list-table::
    :header-rows: 1
@@ -372,14 +372,14 @@ The table gives the power bench of the whole CI run at commit 0f8e203 (schematic
      -
    * - control logic (transistors)
      - 0.167
-     - 14.5
+     - 14.4
      - 0.30
    * - total (row power, at most 2.5 mW)
-     - 1.159
+     - 1.158
      - 100
      - 1.80
 
-The analog blocks draw 0.991 mW, against the 0.97 mW that the review estimated at a static lock code. The plan's figures were budgets with margin, and every group comes in under them. The fanout buffers and the kick canceller came after the plan and have no row of their own there. The logic draws 0.167 mW over the window (0.148 mW weighted by the move rate), about 335 fJ per CKDIV cycle.
+The analog blocks draw 0.991 mW, against the 0.97 mW that the review estimated at a static lock code. The plan's figures were budgets with margin, and every group comes in under them. The fanout buffers and the kick canceller came after the plan and have no row of their own there. The logic draws 0.167 mW over the window (0.148 mW weighted by the move rate), about 334 fJ per CKDIV cycle. The part of the logic that holds still leaks 0.13 uW and the tap and decap cells 0.015 uW.
 
 The kit's Liberty gives 0.305 mW for the same netlist, extracted capacitance and activity (OpenROAD report_power with the window's VCD), which is printed beside the transistor figure as a cross-check only. Most of the difference is internal power. A clocked DFFASRHQNx1 with D held reads 0.51 uW in the Liberty against 0.26 uW on its transistor netlist at the same load and slew, and for INVx1 the internal part reads 0.108 against 0.062 uW while the switching part agrees exactly, so report_power appears to count each internal power table once for VDD and once for VSS. The Liberty tables also come from extracted cell views with in-cell parasitics, which the transistor netlists lack, and the zero-delay activity has no glitches.
 
@@ -388,7 +388,7 @@ Control logic flow
 
 The control logic goes through the stock OpenROAD flow on ASAP7 (``flow/flow.sh``), synthesised at the slow corner and repaired at both the slow and the fast corner. CKDIV is constrained at 2 ns, the highest input frequency over 8, with a 5% derate. LATE is launched by the detector's retiming flop on the falling CKDIV edge and is taken 100 ps after it. The bank lines and the fine line's rail states must reach the code buffer's falling-edge flops 50 ps ahead of that edge. FVF and D[3:0], which drive the DAC directly, and the tap selects must settle within 1 ns of the rising edge, ahead of the falling edge on which the code buffer releases a rail, so that a bank crossing keeps its make-before-break order. The register port keeps half a cycle on each side. rst_n and clk_ok reach only the reset synchronisers' asynchronous clears.
 
-The flow bench (``benches/flow.py``) times the routed design with one corner loaded at a time, using the kit's slow and fast Liberty and the extracted parasitics. In the whole CI run at commit 0f8e203 the logic held 2413 cells, 228 of them flops, on a die of 27.7 by 27.7 um, routed with no violation. The worst slacks were:
+The flow bench (``benches/flow.py``) times the routed design with one corner loaded at a time, using the kit's slow and fast Liberty and the extracted parasitics. In the whole CI run at commit a84353d, as at 0f8e203, the logic held 2413 cells, 228 of them flops, on a die of 27.7 by 27.7 um, routed with no violation. The worst slacks were:
 
 .. list-table::
    :header-rows: 1

@@ -514,6 +514,6 @@ Power bench
 Sign-off schedule
 -----------------
 
-- The first whole CI run with the power bench took 57 minutes, over the 50 that bound it. The power bench, the longest single run at about 24 CPU minutes, started 17 minutes into the spec check, when eight runs of the loop and line benches had ended, and ran alone for its last 18 minutes. signoff starts the benches in the order in which their first row stands in the specification's rows, so the power bench always follows the loop, line, mismatch, model and jitter runs. Moving its entry first in ``signoff/cestrel.toml`` changed nothing (56 minutes at a9bf80a). A larger time step does not help the logic deck either: at 7 ps it cost more than at 5 ps, through rejected steps, and at 10 ps it aborted within 30 ps. Looser tolerances barely help, because the 5 ps bound sets the time points (1742 for 8.2 ns): reltol 3e-3 saved 8% of the CPU time and trtol 14 nothing. The logic deck now simulates only the cells with a pin on a net that changes in the window and the loads of a quiet output that could glitch, 739 of the 2413 cells, with the rest as its leakage at its state (doc/runs.rst, Power bench on the switching part). Its ngspice run took 6.5 CPU minutes, against 16 to 17.5 for the whole logic and 9.5 to 11.8 for the first split below. The tests now run beside the flow in the build.
+- The first whole CI run with the power bench took 57 minutes, over the 50 that bound it. The power bench, the longest single run at about 24 CPU minutes, started 17 minutes into the spec check, when eight runs of the loop and line benches had ended, and ran alone for its last 18 minutes. signoff starts the benches in the order in which their first row stands in the specification's rows, so the power bench always follows the loop, line, mismatch, model and jitter runs. Moving its entry first in ``signoff/cestrel.toml`` changed nothing (56 minutes at a9bf80a). A larger time step does not help the logic deck either: at 7 ps it cost more than at 5 ps, through rejected steps, and at 10 ps it aborted within 30 ps. Looser tolerances barely help, because the 5 ps bound sets the time points (1742 for 8.2 ns): reltol 3e-3 saved 8% of the CPU time and trtol 14 nothing. The logic deck now simulates only the cells with a pin on a net that changes in the window and the loads of a quiet output that could glitch, 739 of the 2413 cells, with the rest as its leakage at its state (doc/runs.rst, Power bench on the switching part). Its ngspice run took 6.5 CPU minutes, against 16 to 17.5 for the whole logic and 9.5 to 11.8 for the first split below. The tests now run beside the flow in the build. The whole CI run at a84353d took 38.1 minutes, and the power bench, at 11.0 CPU minutes, ended its spec check 25.6 minutes in.
 - The first split kept every load of a net driven by a switching cell, 1331 cells with 14,800 devices, and saved only 4 of the bench's 21.5 CPU minutes. A quiet output whose cell has one changing input, or a flop's, cannot glitch, only bump through the cell's coupling, so its loads now hold still; the first cycle's energy moved by 0.4% against the first split.
 - The leakage of the static part first ran as a deck of the part as wired. Its operating point did not converge within minutes of gmin stepping, and a transient from the netlist run's levels (uic) read 6.1 uA at 200 to 300 ps, falling as 1/t to 0.64 uA at 3 ns, because the cells' inner nodes between two off devices charge through leakage; the part's true leakage is about 0.1 uA. With each cell's inputs on the rails the operating point of the whole part still failed on singular matrices at the model's internal nodes. One cell converges alone, so the deck now runs one small circuit for each cell at each state of its inputs, one after the other in one ngspice process (220 circuits in under 3 CPU seconds), and checks each output against the netlist run.

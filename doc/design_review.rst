@@ -259,8 +259,8 @@ The landing of the wire loads, the mismatch and jitter benches, the kick cancell
    * - V1
      - The power plan took the logic's share from the kit's Liberty, while row power asks for transistors.
      - serious
-     - The power bench runs the routed logic on the kit's cell transistor netlists, with each net's extracted capacitance and its own supply, over four CKDIV cycles in lock that hold a filter move, with its inputs and flop states from a run of the netlist around the model. The analog blocks run on transistors at the lock code that the bench's own search finds, each block on its own supply. The Liberty figure of the same activity is printed beside the logic's as a cross-check only.
-     - power bench, row power (1.159 mW at tt, of which the logic 0.167 mW on transistors and 0.305 mW in the Liberty cross-check, whole CI run at 0f8e203); flow bench rows gate_level_reset, gate_level_reset_checks and gate_level_lock for the routed netlist that the power bench runs
+     - The power bench runs the routed logic on the kit's cell transistor netlists, with each net's extracted capacitance and its own supply, over four CKDIV cycles in lock that hold a filter move, with its inputs and flop states from a run of the netlist around the model. The cells that switch in the window run in the transient, and the rest adds its leakage, found on transistors cell by cell at its input levels. The analog blocks run on transistors at the lock code that the bench's own search finds, each block on its own supply. The Liberty figure of the same activity is printed beside the logic's as a cross-check only.
+     - power bench, row power (1.158 mW at tt, of which the logic 0.167 mW on transistors and 0.305 mW in the Liberty cross-check, whole CI run at a84353d); flow bench rows gate_level_reset, gate_level_reset_checks and gate_level_lock for the routed netlist that the power bench runs
    * - V2
      - Row random_jitter passes by less than its own estimate's tolerance (0.340 ps against 0.35 ps at ss_hot), the sources outside the simulated path are not bounded, and with wire loads doubled the bench stops at ff_cold on its own linearity check.
      - serious

@@ -2071,6 +2071,8 @@ The whole run at 0f8e203, the first with the logic flow (built by ``make flow`` 
 
 The power bench started 17 minutes into the spec check, when the loop and line runs had ended, and ran alone for its last 18 minutes. The other benches had all ended 23 minutes into the check. The run was repeated at a9bf80a with the power bench first in ``signoff/cestrel.toml``, and it started at the same point, 18 minutes in, because signoff takes the benches in the order in which their first row stands in the specification's rows. That run ended SIGNOFF OPEN with the same figures after 56.3 minutes and 240.9 CPU minutes (239.1 user, 1.7 system), with the spec check at 40.3 minutes and the faults at 11.0. Sign-off started 3.9 minutes into the run, after the netlists, the flow on 8 threads (8.7 CPU minutes) and the unit tests. Against the run at 284af6b the loop bench took 69.0 CPU minutes instead of 61.3, the line 41.2 instead of 36.2 and the model 17.8 instead of 14.3, with the flow and the power bench's logic deck on the machine. The part left for the build, tests, faults and signoff rose from 15.0 to 39.4 CPU minutes, most of it the flow in the build and again in the layout fault. The 235 CPU minutes are within the 300 that bound the run and over the 220 aimed at.
 
+The whole run at a84353d, whose power bench runs only the switching part of the logic in its transient (below, Power bench on the switching part) and whose build runs the unit tests beside the flow, was made in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF OPEN and exited 0 after 38.1 minutes and 189.4 CPU minutes (187.4 user, 2.0 system), within the 50 minutes and the 300 CPU minutes that bound the run and the 220 aimed at. Sign-off started 3.7 minutes into the run, the spec check took 25.6 minutes and the faults 8.8, and all four faults were caught (segment_fine_unit by dither at 1.234 to 42.321 ps, warm_start_no_scan by logic_bench with 3 failures, outbuf_small_load by out_edge with no rising edge at ss_hot, flow_default_corner by setup_slack_slow at -0.055 ns). Every row was met but dac_ripple, which is pending. Against 0f8e203 the README's tables changed in the power row, 1.158 mW against 1.159, and the CPU times alone. The power bench started 14.6 minutes into the spec check and took 11.0 CPU minutes, of which the logic's transient took 5.9, and it ended the spec check, 7 minutes after the loop run at ff_cold with doubled wire loads. The loop bench took 60.9 CPU minutes, the line 36.9 and the model 14.1, and the part left for the build, tests, faults and signoff 30.9.
+
 Benches on drawn drivers and loads
 ----------------------------------
 
@@ -3689,4 +3691,4 @@ The logic deck of the power bench was split into the cells that switch in the wi
      - 11.8
      - 6.5
 
-The first cycle's energy falls as fewer cells start from 0 V on their inner nodes: those nodes charge through the preamble and on into the window. The other cycles agree within 0.3%. The leakage of the physical cells (0.015 uW) is the same in all three. The switching part's transient, 8.2 ns at a largest step of 5 ps, took 1742 time points and 6095 iterations for the first split; with reltol 3e-3 it took 1732 and 5372 and moved no cycle's charge by more than 0.5%, and trtol 14 changed nothing, so the step bound and not the tolerance sets the cost. The deck keeps the default tolerances.
+The first cycle's energy falls as fewer cells start from 0 V on their inner nodes: those nodes charge through the preamble and on into the window. The other cycles agree within 0.3%. The leakage of the physical cells (0.015 uW) is the same in all three. The switching part's transient, 8.2 ns at a largest step of 5 ps, took 1742 time points and 6095 iterations for the first split; with reltol 3e-3 it took 1732 and 5372 and moved no cycle's charge by more than 0.5%, and trtol 14 changed nothing, so the step bound and not the tolerance sets the cost. The deck keeps the default tolerances. The power bench of the whole CI run at a84353d gave the second split's figures to the digits shown, with 5.9 CPU minutes for its transient.
