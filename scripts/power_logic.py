@@ -582,8 +582,6 @@ class Partition:
     changing: set       # nets that change in the window
     driven: set         # nets of the transient that a switching cell or the testbench drives
     tied: dict          # other nets of the transient: level
-    free: set           # nets that a static cell drives
-    boundary: dict      # other nets of the leakage deck: level
 
 
 def net_levels(nets, window):
@@ -666,15 +664,10 @@ def partition(netlist, models, window, sources):
             tied[net] = levels[net]
         else:
             raise PowerError(f"net {net} has no driver")
-    free, boundary = set(), {}
     for net in set().union(*(nets_of(instance) for instance in static)):
-        if net in drivers and drivers[net] not in chosen:
-            free.add(net)
-        elif net in CONSTANTS or net in inputs or net in drivers:
-            boundary[net] = levels[net]
-        else:
+        if net not in drivers and net not in CONSTANTS and net not in inputs:
             raise PowerError(f"net {net} has no driver")
-    return Partition(switching, static, levels, changing, driven, tied, free, boundary)
+    return Partition(switching, static, levels, changing, driven, tied)
 
 
 # DECK LINES
@@ -815,7 +808,8 @@ def logic_deck(netlist, cells, models, caps, loads, window, vdd, header, held=No
               f"Nckdiv_n {nodes['ckdiv']} ckdiv_in 0 0 nmos_lvt l=20n nfin=6 {junctions}",
               f"v_late {nodes['late']} 0 {pwl(late)}"]
 
-    # An output that the static part drives carries its loads in the leakage deck.
+    # An output that the static part drives holds still, and its loads' gates
+    # leak on the blocks' supply, so it carries no load in either deck.
     outputs = [port for port, kind in netlist.ports.items() if kind == "output" and netlist.net(port) in part.driven]
     load_text, load_devices = output_loads(outputs, node, loads, code_pins)
     lines += ["", "* OUTPUT LOADS"] + load_text
@@ -1075,8 +1069,8 @@ def physical_cells(netlist, database, cells):
 # PHYSICAL CELLS
 # The tap, filler and decap cells of the database connect to the supplies
 # alone, so in lock they draw leakage only. One of each kind with devices is
-# run in the static deck and counted as often as it is
-# placed, which keeps the decaps' 2,600 devices out of the transient.
+# run in the static deck and counted as often as it is placed, which keeps the
+# decaps' 2,600 devices out of the transient.
 def spacer_leakage(text, supplies, physical, vdd):
     """Leakage power in watts of every physical cell, from the supply currents of the static deck."""
     values = meas_values(text, {f"leak_{source}" for source in supplies.values()})

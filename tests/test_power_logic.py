@@ -594,8 +594,6 @@ class PartitionTest(unittest.TestCase):
         self.assertEqual([instance.name for instance in part.static], ["_102_", "_103_", "_105_", "_108_"])
         self.assertEqual(part.changing, {"ckdiv", "late", "_0001_", "sum", "lock"})
         self.assertEqual(part.tied, {"_0003_": 1})
-        self.assertEqual(part.free, {"_0002_", "_0003_", "_0005_", "_0008_"})
-        self.assertEqual(part.boundary, {"mode": 1, "held": 0})
         self.assertEqual(part.driven, {"ckdiv", "late", "_0001_", "sum", "lock", "held", "_0006_", "_0007_"})
 
     def test_glitch_loads(self):
@@ -681,6 +679,10 @@ class PartitionTest(unittest.TestCase):
         changes = {net: history for net, history in self.window.changes.items() if net != "_0005_"}
         with self.assertRaises(pl.PowerError):
             self.part(pl.Window(1000.0, [3000.0], changes))
+        # a static cell that reads a net with no driver
+        netlist = gl.read_netlist(PART_NETLIST.replace("_108_ (.A(_0003_)", "_108_ (.A(_0009_)"))
+        with self.assertRaises(pl.PowerError):
+            self.part(self.window_with(_0009_="1"), netlist=netlist)
         # a second driver on a net
         netlist = gl.read_netlist(PART_NETLIST.replace(".Y(_0005_)", ".Y(_0002_)"))
         with self.assertRaises(pl.PowerError):
