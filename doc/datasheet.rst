@@ -337,47 +337,7 @@ The routed logic runs in a separate deck on the kit's cell transistor netlists, 
 
 The transient holds the cells with a pin on a net that changes in the window and the loads of any quiet output of a gate with two or more changing inputs, which could glitch: 739 of the 2413 cells, all 228 flops among them, with 11,164 devices. The nets that it reads from the rest are tied to the rail of their level. The rest of the logic holds its state over the window and adds its leakage, which the bench finds on transistors, cell by cell, at each cell's input levels (220 states of 1674 cells), checking every output against the netlist run. On the same window the whole logic in one transient gave cycle energies within 0.8% of the split's and a mean power 0.2% higher (``doc/runs.rst``, Power bench on the switching part).
 
-The table gives the power bench of the whole CI run at commit a84353d (schematic netlists and the kit's cell netlists, 11.0 CPU minutes, of which the logic's transient took 5.9). The whole CI run at 0f8e203, with the whole logic in one transient, gave 1.159 mW in 24.1 CPU minutes. The search put the lock point at coarse 1, f = 107.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Power (mW)
-     - Share (%)
-     - Plan (mW)
-   * - input buffer and bias
-     - 0.422
-     - 36.4
-     - 0.50
-   * - master line with replica
-     - 0.278
-     - 24.0
-     - 0.45
-   * - slave segment and code buffer
-     - 0.071
-     - 6.1
-     - 0.15
-   * - two output buffers
-     - 0.102
-     - 8.8
-     - 0.25
-   * - pd, div8, DAC, clock detector
-     - 0.071
-     - 6.1
-     - 0.15
-   * - six ck0 fanout buffers and the kick canceller
-     - 0.048
-     - 4.1
-     -
-   * - control logic (transistors)
-     - 0.167
-     - 14.4
-     - 0.30
-   * - total (row power, at most 2.5 mW)
-     - 1.158
-     - 100
-     - 1.80
+The tables under Power by block (``doc/datasheet_tables.rst``, written by ``scripts/datasheet.py``) give the power bench of the last whole CI run by the groups of the plan's power table, and its other figures. The figures below are those of the whole CI run at commit a84353d (schematic netlists and the kit's cell netlists, 11.0 CPU minutes, of which the logic's transient took 5.9): 1.158 mW in all, of which the control logic 0.167 mW (14.4%). The whole CI run at 0f8e203, with the whole logic in one transient, gave 1.159 mW in 24.1 CPU minutes. The search put the lock point at coarse 1, f = 107.
 
 The analog blocks draw 0.991 mW, against the 0.97 mW that the review estimated at a static lock code. The plan's figures were budgets with margin, and every group comes in under them. The fanout buffers and the kick canceller came after the plan and have no row of their own there. The logic draws 0.167 mW over the window (0.148 mW weighted by the move rate), about 334 fJ per CKDIV cycle. The part of the logic that holds still leaks 0.13 uW and the tap and decap cells 0.015 uW.
 

@@ -377,5 +377,75 @@ class MarginRunTest(unittest.TestCase):
         self.assertIn("     - none\n     -  \n     - none\n     - not measured", table)
 
 
+POWER_LOG = """power_logic: window from cycle 233
+total_mw = 1.72
+analog_mw = 1.32
+bias_mw = 0.05
+inbuf_mw = 0.35
+master_mw = 0.4
+slave_mw = 0.06
+codebuf_mw = 0.04
+out0_mw = 0.1
+out90_mw = 0.12
+pd_mw = 0.02
+div_mw = 0.01
+dac_mw = 0.05
+clkdet_mw = 0.02
+fan_master_mw = 0.01
+fan_slave_mw = 0.01
+fan_ref_mw = 0.01
+fan_div_mw = 0.01
+fan_out0_mw = 0.01
+fan_cancel_mw = 0.01
+cancel_mw = 0.04
+logic_mw = 0.4
+logic_lock_mw = 0.3
+logic_liberty_mw = 0.6
+logic_static_uw = 0.2
+logic_spacer_uw = 0.02
+logic_switching_cells = 700
+logic_cells = 2400
+logic_static_states = 200
+bench_cpu_minutes = 11
+"""
+
+
+class PowerTableTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_groups_add_blocks(self):
+        write_run(self.folder, "power", "tt", "command.log", POWER_LOG)
+        groups, total, figures = datasheet.power_groups(self.folder)
+        power = {name: value for name, value, plan in groups}
+        self.assertAlmostEqual(power["input buffer and bias"], 0.40)
+        self.assertAlmostEqual(power["two output buffers"], 0.22)
+        self.assertAlmostEqual(power["six ck0 fanout buffers and the kick canceller"], 0.10)
+        self.assertEqual(total, 1.72)
+        self.assertEqual(figures["logic_liberty_mw"], 0.6)
+        table = datasheet.power_table(groups, total, figures)
+        self.assertIn("   * - control logic (transistors)\n     - 0.400\n     - 23.3\n     - 0.30\n", table)
+        self.assertIn("   * - total (row power)\n     - 1.720\n     - 100\n     - 1.80\n", table)
+
+    def test_blocks_that_do_not_add_up_fail(self):
+        for text in (POWER_LOG.replace("total_mw = 1.72", "total_mw = 1.75"),
+                     POWER_LOG.replace("dac_mw = 0.05\n", ""),
+                     POWER_LOG + "spare_mw = 0.0\n",
+                     POWER_LOG.replace("logic_mw = 0.4", "logic_mw = x"),
+                     POWER_LOG.replace("logic_static_uw = 0.2\n", "")):
+            write_run(self.folder, "power", "tt", "command.log", text)
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.power_groups(self.folder)
+
+    def test_one_power_run(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.power_groups(self.folder)
+        write_run(self.folder, "power", "tt", "command.log", POWER_LOG)
+        write_run(self.folder, "power", "ss_hot", "command.log", POWER_LOG)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.power_groups(self.folder)
+
+
 if __name__ == "__main__":
     unittest.main()
