@@ -2073,6 +2073,8 @@ The power bench started 17 minutes into the spec check, when the loop and line r
 
 The whole run at a84353d, whose power bench runs only the switching part of the logic in its transient (below, Power bench on the switching part) and whose build runs the unit tests beside the flow, was made in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF OPEN and exited 0 after 38.1 minutes and 189.4 CPU minutes (187.4 user, 2.0 system), within the 50 minutes and the 300 CPU minutes that bound the run and the 220 aimed at. Sign-off started 3.7 minutes into the run, the spec check took 25.6 minutes and the faults 8.8, and all four faults were caught (segment_fine_unit by dither at 1.234 to 42.321 ps, warm_start_no_scan by logic_bench with 3 failures, outbuf_small_load by out_edge with no rising edge at ss_hot, flow_default_corner by setup_slack_slow at -0.055 ns). Every row was met but dac_ripple, which is pending. Against 0f8e203 the README's tables changed in the power row, 1.158 mW against 1.159, and the CPU times alone. The power bench started 14.6 minutes into the spec check and took 11.0 CPU minutes, of which the logic's transient took 5.9, and it ended the spec check, 7 minutes after the loop run at ff_cold with doubled wire loads. The loop bench took 60.9 CPU minutes, the line 36.9 and the model 14.1, and the part left for the build, tests, faults and signoff 30.9.
 
+The whole run was repeated at ee61706, which drops two unused net sets from the power bench's partition and writes the datasheet's power table from the bench's run, in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF OPEN and exited 0 after 36.7 minutes and 191.0 CPU minutes (189.1 user, 1.9 system), with the spec check at 26.3 minutes and the faults at 7.2, and all four faults were caught. Every figure of the README's row table equalled that of a84353d but the CPU rows, and the power bench printed total_mw 1.1583 and logic_mw 0.167062 again, in 10.9 CPU minutes. The README's tables and ``doc/datasheet_tables.rst`` come from this run.
+
 Benches on drawn drivers and loads
 ----------------------------------
 
