@@ -22,8 +22,13 @@ cwire_nbias nbias 0 {0.15f*wire_scale*cap_scale}
 cwire_ck0 ck0 0 {0.15f*wire_scale*cap_scale}
 
 .dc vcm 0.45 0.60 0.05
-.meas dc tail_current_ua find par('1e6*(2*vdd - v(xinbuf.outp) - v(xinbuf.outn))/(rload*res_scale)') at=0.45
+.meas dc tail_current_cm045_ua find par('1e6*(2*vdd - v(xinbuf.outp) - v(xinbuf.outn))/(rload*res_scale)') at=0.45
 .meas dc tail_current_cm060_ua find par('1e6*(2*vdd - v(xinbuf.outp) - v(xinbuf.outn))/(rload*res_scale)') at=0.60
+
+* The row's band is centred on tail_centre_ua, so the common mode farther from it
+* has the smaller margin. A failed end leaves tail_current_ua failed as well.
+.param tail_centre_ua=448
+.meas dc tail_current_ua param='abs(tail_current_cm060_ua - tail_centre_ua) > abs(tail_current_cm045_ua - tail_centre_ua) ? tail_current_cm060_ua : tail_current_cm045_ua'
 .meas dc nbias_mv find par('1e3*v(nbias)') at=0.45
 .meas dc bias_power_mw find par('-1e3*vdd*i(vddbias)') at=0.45
 
