@@ -12,7 +12,7 @@ vcm cm 0 0.45
 rckp cm ckp 50
 rckn cm ckn 50
 
-xbias nbias vddbias 0 cestrel_bias
+xbias ckp ckn nbias vddbias 0 cestrel_bias
 xinbuf ckp ckn nbias ck0 vdd 0 cestrel_inbuf
 
 * WIRE LOADS

@@ -12,7 +12,7 @@ rckp srcp ckp 50
 rckn srcn ckn 50
 
 * DUT AND BIAS
-xbias nbias vddbias 0 cestrel_bias
+xbias ckp ckn nbias vddbias 0 cestrel_bias
 xinbuf ckp ckn nbias ck0 vddin 0 cestrel_inbuf
 
 * CK0 LOAD: SIX FANOUT BUFFERS, EACH INTO A SEGMENT INPUT

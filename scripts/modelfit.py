@@ -604,7 +604,7 @@ def inbuf_deck(period_ps):
         "rckn srcn ckn 50",
         "cwireckp ckp 0 {0.15f*wire_scale*cap_scale}",
         "cwireckn ckn 0 {0.15f*wire_scale*cap_scale}",
-        "xbias nbias vdd 0 cestrel_bias",
+        "xbias ckp ckn nbias vdd 0 cestrel_bias",
         "xinbuf ckp ckn nbias ck0 vdd 0 cestrel_inbuf",
         "cwire ck0 0 {0.15f*wire_scale*cap_scale}",
     ] + [f"xfan{k} ck0 branch{k} vdd 0 cestrel_fanout" for k in range(6)] + [

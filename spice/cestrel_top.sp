@@ -2,7 +2,7 @@
 
 .subckt cestrel_top CKP CKN OUT0 OUT90 CKDIV LATE CLKOK C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 B5 B6
 + B7 FON FOFF FVF D0 D1 D2 D3 VDD VSS
-Xbias nbias VDD VSS cestrel_bias
+Xbias CKP CKN nbias VDD VSS cestrel_bias
 Xinbuf CKP CKN nbias ck0 VDD VSS cestrel_inbuf
 
 * CK0 FANOUT

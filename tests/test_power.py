@@ -77,14 +77,14 @@ class SupplySplit(unittest.TestCase):
             self.assertEqual(line.split().count(f"vdd_{block}"), 1, line)
 
     def test_block_added_to_the_top_is_picked_up(self):
-        body = ["Xbias nbias VDD VSS cestrel_bias", "Xspare a b VDD VSS cestrel_fanout", "Cwire a VSS 1f"]
+        body = ["Xbias CKP CKN nbias VDD VSS cestrel_bias", "Xspare a b VDD VSS cestrel_fanout", "Cwire a VSS 1f"]
         lines, supplies = power.split_supplies(body)
         self.assertEqual(supplies, {"bias": "vdd_bias", "spare": "vdd_spare"})
         self.assertEqual(lines[1], "Xspare a b vdd_spare VSS cestrel_fanout")
         self.assertEqual(lines[2], "Cwire a VSS 1f")
 
     def test_decoupling_on_the_supply_gets_its_own(self):
-        _, supplies = power.split_supplies(["Xbias nbias VDD VSS cestrel_bias", "Cdecap VDD VSS 10f"])
+        _, supplies = power.split_supplies(["Xbias CKP CKN nbias VDD VSS cestrel_bias", "Cdecap VDD VSS 10f"])
         self.assertEqual(supplies["cdecap"], "vdd_cdecap")
 
     def test_subcircuit_name_is_no_supply(self):
@@ -93,13 +93,13 @@ class SupplySplit(unittest.TestCase):
 
     def test_instance_on_no_supply_fails(self):
         with self.assertRaises(power.BenchError):
-            power.split_supplies(["Xbias nbias VDD VSS cestrel_bias", "Xdiv ck_div CKDIV VCC VSS cestrel_div8"])
+            power.split_supplies(["Xbias CKP CKN nbias VDD VSS cestrel_bias", "Xdiv ck_div CKDIV VCC VSS cestrel_div8"])
 
     def test_garbled_instance_fails(self):
         with self.assertRaises(power.BenchError):
             power.split_supplies(["Xbias"])
         with self.assertRaises(power.BenchError):
-            power.split_supplies(["Xbias nbias VDD VSS cestrel_bias", "xBIAS n VDD VSS cestrel_bias"])
+            power.split_supplies(["Xbias CKP CKN nbias VDD VSS cestrel_bias", "xBIAS n VDD VSS cestrel_bias"])
 
     def test_top_without_subcircuit_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {CML tail bias, replica half-circuit servoed to a fraction of VDD} -640 -400 0 0 0.3 0.3 {}
+T {CML tail bias, replica half-circuit servoed to a fraction of VDD} -640 -480 0 0 0.3 0.3 {}
+C {ipin.sym} -640 -400 0 0 {name=p4 lab=CKP}
+C {ipin.sym} -640 -360 0 0 {name=p5 lab=CKN}
 C {opin.sym} -640 -320 0 0 {name=p1 lab=NBIAS}
 C {iopin.sym} -640 -280 0 1 {name=p2 lab=VDD}
 C {iopin.sym} -640 -240 0 1 {name=p3 lab=VSS}
@@ -12,15 +14,11 @@ T {DIVIDER} -460 -300 0 0 0.25 0.25 {}
 C {res.sym} -400 -200 0 0 {name=R1 value="\{44k*res_scale\}"}
 C {lab_pin.sym} -400 -230 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -400 -170 0 1 {name=l2 lab=REF}
-C {res.sym} -400 -100 0 0 {name=R2 value="\{20k*res_scale\}"}
+C {res.sym} -400 -100 0 0 {name=R2 value="\{136k*res_scale\}"}
 C {lab_pin.sym} -400 -130 0 1 {name=l3 lab=REF}
-C {lab_pin.sym} -400 -70 0 1 {name=l4 lab=CMREP}
-C {res.sym} -400 0 0 0 {name=R3 value="\{116k*res_scale\}"}
-C {lab_pin.sym} -400 -30 0 1 {name=l5 lab=CMREP}
-C {lab_pin.sym} -400 30 0 1 {name=l6 lab=VSS}
-T {44k/20k/116k: REF at 0.756 VDD, so the replica
-drops 0.244 VDD, and CMREP at 0.644 VDD, the
-0.45 V input common mode at 0.7 V; 3.9 uA} -620 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -400 -70 0 1 {name=l4 lab=VSS}
+T {44k/136k: REF at 0.756 VDD, so the replica
+drops 0.244 VDD; 3.9 uA} -620 60 0 0 0.2 0.2 {}
 T {REPLICA} -210 -300 0 0 0.25 0.25 {}
 C {res.sym} -150 -200 0 0 {name=R4 value="\{5.6k*res_scale\}"}
 C {lab_pin.sym} -150 -230 0 1 {name=l7 lab=VDD}
@@ -33,7 +31,8 @@ C {lab_pin.sym} -190 -100 0 0 {name=l10 lab=CMREP}
 C {lab_pin.sym} -150 -70 0 1 {name=l11 lab=RTAIL}
 C {lab_pin.sym} -150 -100 0 1 {name=l12 lab=VSS}
 T {14 fins: current density of one half
-of the 96-fin pair at balance} -120 -130 0 0 0.2 0.2 {}
+of the 96-fin pair at balance, gate on the input
+common mode so its source follows the CML tail} -120 -130 0 0 0.2 0.2 {}
 C {nfet.sym} -170 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -150 -30 0 1 {name=l13 lab=RTAIL}
 C {lab_pin.sym} -190 0 0 0 {name=l14 lab=NSERVO}
@@ -90,12 +89,26 @@ amplifier's noise off the CML tail and settles in 10 ns;
 C {capa.sym} -520 -200 0 0 {name=C3 value="\{227f*cap_scale\}"}
 C {lab_pin.sym} -520 -230 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} -520 -170 0 0 {name=l42 lab=REF}
-C {capa.sym} -520 -100 0 0 {name=C4 value="\{500f*cap_scale\}"}
+C {capa.sym} -520 -100 0 0 {name=C4 value="\{73.5f*cap_scale\}"}
 C {lab_pin.sym} -520 -130 0 0 {name=l43 lab=REF}
-C {lab_pin.sym} -520 -70 0 0 {name=l44 lab=CMREP}
-C {capa.sym} -520 0 0 0 {name=C5 value="\{86f*cap_scale\}"}
-C {lab_pin.sym} -520 -30 0 0 {name=l45 lab=CMREP}
-C {lab_pin.sym} -520 30 0 0 {name=l46 lab=VSS}
-T {227f/500f/86f: same 10 ns on every resistor, so the caps
-share REF and CMREP as the resistors do from the first
+C {lab_pin.sym} -520 -70 0 0 {name=l44 lab=VSS}
+T {227f/73.5f: 10 ns on each resistor, so the caps
+share REF as the resistors do from the first
 instant and shunt the divider's thermal noise} -720 80 0 0 0.2 0.2 {}
+T {INPUT COMMON MODE} -460 160 0 0 0.25 0.25 {}
+C {res.sym} -400 240 0 0 {name=R7 value="\{20k*res_scale\}"}
+C {lab_pin.sym} -400 210 0 1 {name=l47 lab=CKP}
+C {lab_pin.sym} -400 270 0 1 {name=l48 lab=CMREP}
+C {res.sym} -300 240 0 0 {name=R8 value="\{20k*res_scale\}"}
+C {lab_pin.sym} -300 210 0 1 {name=l49 lab=CKN}
+C {lab_pin.sym} -300 270 0 1 {name=l50 lab=CMREP}
+T {20k a side: 40k across the 100 ohm source,
+0.25% of the swing. Equal, so the clock cancels on CMREP} -260 200 0 0 0.2 0.2 {}
+C {capa.sym} -400 340 0 0 {name=C6 value="\{100f*cap_scale\}"}
+C {lab_pin.sym} -400 310 0 1 {name=l51 lab=CMREP}
+C {lab_pin.sym} -400 370 0 1 {name=l52 lab=VSS}
+T {100 fF: 1 ns with the two resistors, so NBIAS settles
+as fast after power-up as with a fixed tap. A pole below
+1 MHz would hold the tail near 1 mA for microseconds.
+Their noise barely reaches NBIAS (0.04 V/V), because the
+servo holds the replica current whatever its gate does} -360 330 0 0 0.2 0.2 {}
