@@ -134,16 +134,20 @@ Input buffer and bias
 Replica bias
 ~~~~~~~~~~~~
 
-The replica carries 1/14 of the tail current through R4 (5.6 kohm, 14 times the 400 ohm that one 800 ohm load looks like at balance, scaled by res_scale as the loads are), a 14-fin device at the pair's current density and a 4-fin tail device on NBIAS, 1/14 of the 56-fin tail. A five-transistor amplifier with an NMOS pair drives NBIAS until the drop across R4 equals that of a divider tap (REF, 0.244 VDD below VDD). The current is then close to k VDD / R, with k set by a resistor ratio, and the swing at the pair's outputs is held to the same fraction of VDD. The spread of VDD / R alone is 0.83 to 1.24 of its value at tt.
+The replica carries 1/14 of the tail current through R4 (5.6 kohm, 14 times the 400 ohm that one 800 ohm load looks like at balance, scaled by res_scale as the loads are), a 14-fin device at the pair's current density and a 4-fin tail device on NBIAS, 1/14 of the 56-fin tail. A five-transistor amplifier with an NMOS pair drives NBIAS until the drop across R4 equals that of a divider tap (REF, 0.244 VDD below VDD, from 44 and 136 kohm). The replica's pair device takes its gate from the input common mode (CMREP, 20 kohm from CKP and from CKN with 100 fF to VSS), so that the replica's tail device sees the drain voltage of the CML tail at any common mode. The current is then close to k VDD / R, with k set by a resistor ratio, and the swing at the pair's outputs is held to the same fraction of VDD. The spread of VDD / R alone is 0.83 to 1.24 of its value at tt.
 
-- The replica's pair device has its gate on a second tap at 0.644 VDD (0.45 V at 0.7 V), so that the replica's tail device sees about the drain voltage of the CML tail at 0.45 V common mode. The tail sits near the knee there, and its current still rises by about 11% from 0.45 to 0.60 V common mode. Without the pair device the replica's tail drain sat at about 0.5 V, and the current reached 330.8 uA at ss and -40 C.
-- The tap follows VDD while the input common mode does not. The replica's tail drain therefore rises with the supply and trims the current at high VDD, so the spread over the seven cases is 1.43 rather than 1.50.
+- The replica's pair device first had its gate on a second divider tap at 0.644 VDD (0.45 V at 0.7 V). Its tail device then saw the drain voltage of the CML tail at the 0.45 V common mode only. The real pair follows the input common mode up to 0.60 V, where its tail device has about 0.15 V more drain voltage, and the tail current rose by about 11%. Row tail_current read 0.45 V only and was met, but at 0.60 V the tail reached 580.8 uA at ff_cold, 582.3 uA at ss_hot with the passives at 0.85 and 568.5 uA at ff, 125 C and 0.665 V, over the 560 uA limit (bias bench at 3a29cbb, schematic). Without the pair device the replica's tail drain sat at about 0.5 V, and the current reached 330.8 uA at ss and -40 C.
+- Fix: the row judges the worse of the two common modes, and the replica's gate follows the input common mode through R7 and R8 (20 kohm each) onto CMREP, with C6 (100 fF) to VSS. The divider keeps only REF, so R2 and R3 are merged into one 136 kohm resistor and its compensating capacitor is 73.5 fF (10 ns, as on R1). The tail now moves by 0.5 to 1.5% between 0.45 and 0.60 V, and it lies within 348.0 to 538.5 uA at both common modes over the three sign-off corners and the four crossings (bias bench at 641b512, schematic).
+- With the fixed tap gone, the replica's tail drain no longer rises with the supply, so the current is no longer trimmed at high VDD. The spread over the seven cases at 0.45 V grows from 1.43 to 1.54. The closest cases are ss at -40 C (348.0 uA, 12.0 uA above the lower limit) and ff_cold (538.5 uA at 0.60 V, 21.5 uA below the upper limit).
+- R7 and R8 put 40 kohm across the 100 ohm differential source, which takes 0.25% of the swing. The clock cancels on CMREP, which ripples by 1.7 and 4.7 uV peak to peak at the 0.45 and 0.60 V common modes (copy of the inbuf deck at tt).
+- C6 was first drawn at 200 fF (2 ns). After a 0.5 ns supply ramp the tail came within 1% of its value only 14.2 ns after the start at ss_hot, and at ff_cold it overshot to 695 uA because CMREP was still low, while the loop bench loads its start code at 12.6 to 13.8 ns. Fix: 100 fF, with the tail within 1% at 8.0, 11.4 and 5.6 ns at tt, ss_hot and ff_cold and no overshoot (start-up deck of the bias and the input buffer, outside CI, netlists of 641b512). A filter pole below 1 MHz is not used for the same reason: with 160 pF the tail still read 769 uA at ss_hot 100 ns after the ramp.
+- The noise of R7 and R8 hardly reaches the tail, because the servo holds the replica current whatever its gate does and CMREP moves NBIAS only through the replica tail's output conductance (0.038 V/V at low frequency). At ss_hot the two resistors give 15.9 nV/sqrt(Hz) on CMREP, 5.3 uV rms of the 337.75 uV rms on NBIAS from 1 MHz to 2 GHz, and at most 0.001 ps of jitter. The jitter bench counts them, because its bias noise run reads the whole cell's noise on NBIAS.
 - The amplifier's tail is a 20 kohm resistor, so the bias has no zero-current state. With NBIAS low, R4 holds RLOAD at VDD and the amplifier drives NBIAS up.
 - The servo's DC loop gain is only 16.5 to 28.7 dB, so the drop across R4 exceeds that of the divider by 9.3 mV at ff, 125 C and 0.665 V and falls 2.5 mV short of it at ss and -40 C, about +6% and -1.5% of the current. The figures below include it.
 - The bias draws 24.6 to 43.1 uW, 33.1 uW at tt, against 52.3 uW for the beta multiplier at tt.
 - Not simulated (estimate): the amplifier pair's threshold mismatch, 10.6 mV sigma for two 4-fin devices, moves the current by about 6% sigma, and the 4-fin replica tail against the 56-fin tail moves it by about as much as the old 4-fin diode did. No row reads the bias under mismatch.
 
-The figures come from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and from ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 04f57d9 for the replica, schematic). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures.
+The figures come from ``signoff sim signoff/cestrel.toml bias inbuf`` at the corners named and from ``python3 scripts/deck_corner.py`` for the two passive cases, as ``make crossings`` runs them (commit c4f8b9c for the beta multiplier and 04f57d9 for the replica on its fixed tap, schematic, at the 0.45 V common mode). ``doc/runs.rst`` (Replica bias at the corners and crossings) holds the inbuf figures, and its section Replica bias on the input common mode holds those of commit 641b512.
 
 .. list-table::
    :header-rows: 1

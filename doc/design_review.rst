@@ -274,8 +274,8 @@ The landing of the wire loads, the mismatch and jitter benches, the kick cancell
    * - V4
      - The tail current is judged at the 0.45 V input common mode only, and reads up to 582 uA at 0.60 V.
      - moderate
-     - Not mended yet. The row is to judge the worse common mode, with the replica taking its gate from the input common mode, or stay listed with three attempts.
-     - pending ``tail_current_cm060``
+     - The bias bench's tail_current_ua is the worse of the 0.45 and 0.60 V common modes, and the replica pair's gate follows the input common mode (20 kohm from CKP and from CKN onto 100 fF), so the replica's tail drain tracks the CML tail's. The tail reads 348.0 to 538.5 uA over the three corners and the four crossings at both common modes (bias bench at 641b512, schematic).
+     - bias bench, row tail_current at both common modes; ``tests/test_bias_deck.py`` runs the deck's own measurement on stand-in cells with known currents, with the worse common mode in both orders, and fails when either common mode is missing
    * - V5
      - dac_ripple was read at three DAC codes, which may not hold the worst.
      - minor

@@ -3694,3 +3694,146 @@ The logic deck of the power bench was split into the cells that switch in the wi
      - 6.5
 
 The first cycle's energy falls as fewer cells start from 0 V on their inner nodes: those nodes charge through the preamble and on into the window. The other cycles agree within 0.3%. The leakage of the physical cells (0.015 uW) is the same in all three. The switching part's transient, 8.2 ns at a largest step of 5 ps, took 1742 time points and 6095 iterations for the first split; with reltol 3e-3 it took 1732 and 5372 and moved no cycle's charge by more than 0.5%, and trtol 14 changed nothing, so the step bound and not the tolerance sets the cost. The deck keeps the default tolerances. The power bench of the whole CI run at a84353d gave the second split's figures to the digits shown, with 5.9 CPU minutes for its transient.
+
+Replica bias on the input common mode
+-------------------------------------
+
+The bias, inbuf, jitter, loop and model benches ran on the schematic netlists of 641b512, whose bias takes the replica's gate from the input common mode, and the bias, inbuf and jitter benches again on an export of 3a29cbb for comparison. Each ran alone with one ngspice process. The sign-off corners and the first two crossings ran through ``signoff sim signoff/cestrel.toml BENCH --corner C --at wire_scale=W [--at temp=-40 | --at temp=125 --at vdd=0.665] --out build/sim/NAME``, and the two passive cases through ``python3 scripts/deck_corner.py --process P --vdd V --temp T --param res_scale=S --param cap_scale=S --out build/sim/NAME bias inbuf``, as ``make crossings`` runs them. The bias bench's tail_current_ua is the worse of the two common modes from 63df942 on.
+
+Tail current (bias bench, schematic, wire_scale 1). Each cell gives the fixed tap's figure first and the tracking replica's (641b512) second. The fixed tap's figures at the sign-off corners are from the bias bench on 3a29cbb and 63df942, and those at the crossings are the recorded runs at 04f57d9 (Replica bias at the corners and crossings), whose cell has the same d.c. circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_current_cm045_ua
+     - tail_current_cm060_ua
+     - tail_current_ua (336 to 560)
+     - bias power (uW)
+   * - tt
+     - 431.9, 432.5
+     - 482.3, 435.4
+     - 482.3, 432.5
+     - 33.1, 33.1
+   * - ss_hot
+     - 372.6, 361.0
+     - 416.6, 364.5
+     - 372.6, 361.0
+     - 26.3, 26.3
+   * - ff_cold
+     - 521.3, 535.7
+     - 580.8, 538.5
+     - 580.8, 538.5
+     - 43.1, 43.0
+   * - ss, -40 C
+     - 365.0, 348.0
+     - 416.1, 349.6
+     - 365.0, 348.0
+     - 24.6, 24.6
+   * - ff, 125 C, 0.665 V
+     - 518.4, 506.5
+     - 568.5, 512.5
+     - 568.5, 512.5
+     - 36.9, 37.0
+   * - ss_hot, passives 0.85
+     - 491.9, 469.9
+     - 582.3, 477.1
+     - 582.3, 477.1
+     - 34.3, 34.4
+   * - ff_cold, passives 1.15
+     - 394.4, 402.4
+     - 431.5, 404.2
+     - 394.4, 402.4
+     - 32.4, 32.4
+
+
+The fixed tap's tail_current_ua is its worse common mode as the bench now reads it, from the bench at 63df942 at the sign-off corners and taken from the two recorded columns at the crossings. With every wire load doubled (``--at wire_scale=2.0``) the tracking replica reads exactly the 1x figures at ff_cold (538.52 uA), ss_hot (360.98 uA) and ss at -40 C (348.01 uA). A bias run takes 0.03 to 0.15 s of ngspice elapsed time, 0.15 s for the three sign-off corners before and 0.20 s after, so the bench stays at 0.0 CPU minutes.
+
+Input buffer (inbuf bench, schematic, wire_scale 1). Each cell gives 3a29cbb and then 641b512. The crossings have the new figures only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ck0_duty_cm045_pct (47 to 53)
+     - ck0_duty_cm060_pct (47 to 53)
+     - ck0_edge_ratio (0.8 to 1.2)
+     - inbuf_power_mw (0.45 at tt)
+   * - tt
+     - 50.468, 50.469
+     - 49.974, 50.019
+     - 1.1001, 1.1040
+     - 0.4004, 0.3752
+   * - ss_hot
+     - 50.569, 50.573
+     - 50.224, 50.254
+     - 1.0997, 1.0995
+     - 0.3317, 0.3003
+   * - ff_cold
+     - 50.394, 50.408
+     - 49.929, 49.976
+     - 1.1017, 1.1045
+     - 0.5100, 0.4901
+   * - ss, -40 C
+     - 50.600
+     - 50.153
+     - 1.1185
+     - 0.2792
+   * - ff, 125 C, 0.665 V
+     - 50.425
+     - 50.072
+     - 1.0985
+     - 0.4225
+   * - ss_hot, passives 0.85
+     - 50.952
+     - 50.349
+     - 1.0982
+     - 0.3765
+   * - ff_cold, passives 1.15
+     - 50.175
+     - 49.878
+     - 1.1040
+     - 0.3881
+
+
+Every inbuf row holds. inbuf_power is the larger of the two common modes and falls at tt from 0.400 to 0.375 mW, because the tail no longer rises at 0.60 V. An inbuf run took 10.3 to 11.3 s of ngspice elapsed time at 3a29cbb. On 641b512 the runs above took 12.3 to 16.8 s beside other work, and a repeat at tt on a quiet machine took 10.5 s, so the bench's cost does not change.
+
+Random jitter (jitter bench at ss_hot, wire_scale 1, estimate, ``signoff sim signoff/cestrel.toml jitter --corner ss_hot --at wire_scale=1.0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 3a29cbb
+     - 641b512
+   * - rj_rms_ps (random_jitter, 0.35)
+     - 0.3400
+     - 0.3410
+   * - rj_pair_ps
+     - 0.1602
+     - 0.1639
+   * - rj_bias_ps
+     - 0.0691
+     - 0.0607
+   * - rj_coupling_ps
+     - 0.0611
+     - 0.0626
+   * - rj_taper_ps
+     - 0.1617
+     - 0.1629
+   * - rj_segment_ps
+     - 0.206
+     - 0.206
+   * - acin_slope_mv_ps
+     - 5.542
+     - 5.409
+   * - bench_cpu_minutes
+     - 3.10
+     - 2.87
+
+
+The same bench with C6 at 200 fF (the first drawing, not committed) read 0.3410 ps with rj_bias_ps 0.060679 in 3.09 CPU minutes.
+
+Whole loop and model at ss_hot on 641b512 (``signoff sim signoff/cestrel.toml loop --corner ss_hot --at wire_scale=1.0``, and the same for model, schematic and model). The loop locked at 0/76 as the model predicted, with a quarter-phase error of -0.167 ps, model_quarter_phase 0.101 ps, model_agreement 0% and model_lock_code 0. loop_run_cpu was 6.45 and bench_cpu_minutes 8.41. The model bench gave dither 0.58 ps, lock_time_3g0 977.0 ns, lock_time_4g0 528.4 ns and model_relock 0, with inbuf_ps 32.76 and duty 0.5062, in 5.14 CPU minutes. Neither ran at tt or ff_cold or with the wire loads doubled, and the power bench did not run.
+
+Noise of R7 and R8 (outside CI, estimate): the bias part of the jitter bench's noise deck at ss_hot on the netlist of 641b512, ``.noise`` on NBIAS from 1 kHz to 100 GHz at 10 points a decade, once as netlisted and once with R7 and R8 set ``noisy=0``, and an ``.ac`` run from the input common mode to CMREP and NBIAS. Figures in the design note above.
