@@ -16,13 +16,17 @@ FREQUENCY = 4.0e9
 PERIOD = 1.0 / FREQUENCY
 FINE_MAX = 143
 ROOM_FINE = modelfit.ROOM_FINE
-# The trusted start is one code below the searched lock point. There it asks for more delay, as the search's
-# lowest code before the load does, so the first move does not depend on how fast the line settles after the
-# load. The moves alone then cannot show a loop latency one cycle off, so the response also carries the
-# decision latency, the lesser of the turns after the first move and after the reversal (doc/design_notes.rst).
-WARM_OFFSET = 1
-RUN_NS = 85.0       # longest run, the monitor stops it once lock has held
+# The trusted start lies three codes below the searched lock point, and the model starts from the same code, so
+# both answer the same phase step in time. The three moves up to the lock point then stand apart from the
+# reversal, and a model whose step or lock point differs makes another number of them. Both start codes and
+# the lowest code that the line holds before the load ask for more delay, so the first move does not race the
+# settling after the load.
+WARM_OFFSET = 3
 HOLD_CYCLES = 3     # LOCK rises on the reversal, so the run shows the decisions that turn after it
+MOVE_CYCLES = 6     # K = 4 decisions and the two skipped after a move
+LOAD_NS = 15.0      # latest load of the start code, with the supply ramp and the preset
+SPARE_MOVES = 2     # a lock point this many codes off still locks inside the run
+CKDIV_NS = 8 / FREQUENCY * 1e9
 SEED = 1
 LEVELS = ["spice/cestrel_master.sp", "spice/cestrel_slave.sp", "spice/cestrel_top.sp"]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -133,8 +137,15 @@ def search_deck(coarse, fine, standins, power_up=False):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(coarse, fine, standins, vvp):
-    """The whole loop from a trusted start at (coarse, fine), ended HOLD_CYCLES after LOCK."""
+def run_ns(offset, reversals):
+    """Longest run: the load, the moves up to the lock point, the reversals and the hold, with spare moves."""
+    moves = offset + 1 + reversals + SPARE_MOVES
+    return LOAD_NS + CKDIV_NS * (MOVE_CYCLES * moves + HOLD_CYCLES)
+
+
+def loop_deck(coarse, fine, standins, vvp, offset=WARM_OFFSET, reversals=0):
+    """The whole loop from a trusted start at (coarse, fine), ended HOLD_CYCLES after LOCK, or after
+    LOCK has held through the given number of reversals."""
     outputs = ([f"C{i}" for i in range(7, -1, -1)] + [f"B{i}" for i in range(7, -1, -1)]
                + ["FON", "FOFF", "FVF", "D3", "D2", "D1", "D0", "mon_lock", "mon_cal_fail"]
                + CODE_NAMES + ["mon_move", "mon_done"])
@@ -142,7 +153,7 @@ def loop_deck(coarse, fine, standins, vvp):
     c = " ".join(f"C{i}" for i in range(8))
     b = " ".join(f"B{i}" for i in range(8))
     saved = ["v(OUT0)", "v(OUT90)", "v(CKDIV)", "v(mon_lock)", "v(mon_done)"] + [f"v({name})" for name in CODE_NAMES]
-    arguments = [str(vvp), f"+coarse={coarse}", f"+fine={fine}", f"+hold={HOLD_CYCLES}"]
+    arguments = [str(vvp), f"+coarse={coarse}", f"+fine={fine}", f"+hold={HOLD_CYCLES}", f"+reversals={reversals}"]
     lines = ["* Cestrel whole loop"] + header_lines(standins) + [
         "vdd vdd 0 pwl(0 0 0.5n {vdd})",
 
@@ -178,7 +189,7 @@ def loop_deck(coarse, fine, standins, vvp):
         "set wr_singlescale",
         "set wr_vecnames",
         f"stop when v(mon_done) > {float(os.environ['SIGNOFF_VDD']) / 2:.4g}",
-        f"tran 1p {RUN_NS}n uic",
+        f"tran 1p {run_ns(offset, reversals):.0f}n uic",
         "wrdata loop.txt " + " ".join(saved),
         "quit",
         ".endc",
@@ -501,8 +512,8 @@ def compile_logic(vvp, bench, model=False):
 
 # MODEL RUN
 FIT_SPAN = 8         # codes either side of the searched code that the fit sweeps
-RESPONSE = ("first_move", "second_move", "reversal", "decision_latency")
-TURNS = ("first_turn", "reversal_turn")
+RESPONSE = ("first_move", "second_move", "moves_to_reversal", "reversal", "decision_latency")
+TURNS = ("arrival_turn", "reversal_turn")
 FITTED = ("pd_offset_ps", "pd_resolve_ps", "replica_ps", "fanout_ps", "outbuf_ps", "dac_tau_ps")
 
 
@@ -564,35 +575,66 @@ def model_params(work, corner, fit, coarse, fine):
     return path
 
 
-def run_model(work, params, coarse, warm_offset):
+def compile_model(work):
     vvp = work / "model.vvp"
     compile_logic(vvp, MODEL_BENCH, model=True)
-    moves = work / "model_moves.txt"
-    decisions = work / "model_decisions.txt"
+    return vvp
+
+
+def run_model(work, params, coarse, fine, reversals=0, name="model", vvp=None):
+    """Model run from a trusted start at (coarse, fine), logged to NAME_moves.txt and NAME_decisions.txt."""
+    vvp = compile_model(work) if vvp is None else vvp
+    moves = work / f"{name}_moves.txt"
+    decisions = work / f"{name}_decisions.txt"
     command = ["vvp", "-n", str(vvp), f"+cestrel_params={params}", f"+cestrel_seed={SEED}",
                f"+period_ps={PERIOD * 1e12:.6g}", "+max_cycles=400", f"+hold={HOLD_CYCLES}",
-               f"+coarse={coarse}", f"+warm_offset={warm_offset}", f"+moves={moves}", f"+decisions={decisions}"]
+               f"+reversals={reversals}", f"+coarse={coarse}", f"+fine={fine}", f"+moves={moves}",
+               f"+decisions={decisions}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=work)
-    (work / "model.log").write_text(result.stdout + result.stderr)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or ERROR.search(result.stdout + result.stderr):
-        raise BenchError("model run failed, see model.log")
+        raise BenchError(f"model run failed, see {name}.log")
     figures = {}
-    for name in ("model_lock_coarse", "model_lock_fine", "model_locked", "model_violations"):
-        match = re.search(rf"^{name} = ([-+0-9.eE]+)$", result.stdout, re.M)
+    for figure in ("model_lock_coarse", "model_lock_fine", "model_locked", "model_violations"):
+        match = re.search(rf"^{figure} = ([-+0-9.eE]+)$", result.stdout, re.M)
         if not match:
-            raise BenchError(f"model run printed no {name}, see model.log")
-        figures[name] = float(match.group(1))
+            raise BenchError(f"model run printed no {figure}, see {name}.log")
+        figures[figure] = float(match.group(1))
     if figures["model_violations"]:
-        raise BenchError(f"{figures['model_violations']:.0f} model assertions failed, see model.log")
+        raise BenchError(f"{figures['model_violations']:.0f} model assertions failed, see {name}.log")
     return figures
 
 
 def response(moves_path, decisions_path):
-    """CKDIV cycles to the first move, the second move and the first reversal, the decision latency,
-    and the turn latencies after the first move and after the reversal."""
+    """The response that model_error_pct compares, and the turn latencies after the move onto the
+    first reversal's code and after the reversal."""
     moves = measure.read_moves(moves_path)
-    first, after_reversal, latency = measure.decision_latencies(moves, measure.read_decisions(decisions_path))
-    return measure.response_cycles(moves) + (latency,), (first, after_reversal)
+    arrival, after_reversal, latency = measure.decision_latencies(moves, measure.read_decisions(decisions_path))
+    return measure.response_cycles(moves) + (latency,), (arrival, after_reversal)
+
+
+def code_trace(moves, start, cycles):
+    """Fine code held after each CKDIV edge from the load to cycles, from a move log."""
+    applied = {cycle: fine + (1 if up else -1) for cycle, up, fine in moves}
+    code = start
+    trace = []
+    for cycle in range(cycles + 1):
+        code = applied.get(cycle, code)
+        trace.append(code)
+    return trace
+
+
+def write_step_response(path, start, transistor_moves, model_moves):
+    """The fine code of both runs after each CKDIV edge from the load, with 1 where a run reverses."""
+    last = max(transistor_moves[-1][0], model_moves[-1][0]) + HOLD_CYCLES
+    runs = (transistor_moves, model_moves)
+    traces = [code_trace(moves, start, last) for moves in runs]
+    reversals = [set(measure.reversal_cycles(moves)) for moves in runs]
+    lines = ["cycle transistor_f model_f transistor_reversal model_reversal"]
+    for cycle in range(last + 1):
+        lines.append(f"{cycle} {traces[0][cycle]} {traces[1][cycle]} "
+                     f"{int(cycle in reversals[0])} {int(cycle in reversals[1])}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 # TRANSISTOR RUN
@@ -606,7 +648,11 @@ def loop_table(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="cells replaced by design-aid stand-ins")
+    parser.add_argument("--start-offset", type=int, default=WARM_OFFSET, help="start codes below the lock point")
+    parser.add_argument("--reversals", type=int, default=0, help="reversals that LOCK must hold through")
     args = parser.parse_args()
+    if args.start_offset < 1 or args.reversals < 0:
+        raise BenchError("the start must lie below the lock point and the reversals must not be negative")
     standins = design_aids([cell for cell in args.behavioural.split(",") if cell])
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
                  "SIGNOFF_WIRE_SCALE"):
@@ -638,7 +684,9 @@ def main():
     for (setting, fine), (more, excess) in sorted(predicted.items()):
         print(f"search: coarse {setting} f {fine} predicted {'more' if more else 'less'}, "
               f"4 D_seg - T {excess:+.1f} ps", file=sys.stderr)
-    warm = max(0, lock_fine - WARM_OFFSET)
+    warm = lock_fine - args.start_offset
+    if warm < 0:
+        raise BenchError(f"a start {args.start_offset} codes below f = {lock_fine} lies below f = 0")
     search_minutes = (time.time() - started) / 60
     search_cpu = measure.own_cpu_minutes()
 
@@ -657,16 +705,17 @@ def main():
 
     # TRANSISTOR LOOP
     deck = work / "loop.sp"
-    deck.write_text(loop_deck(coarse, warm, standins, compile_host(work)))
+    deck.write_text(loop_deck(coarse, warm, standins, compile_host(work), args.start_offset, args.reversals))
     _, loop_cpu = run_ngspice(deck, work / "loop.log")
     table = loop_table(work)
     figures = measure.loop_figures(table, vdd, PERIOD, CODE_NAMES)
     figures.update({"search_runs": len(seen), "search_predicted": len(predicted), "lock_coarse": coarse,
-                    "lock_fine": lock_fine, "warm_fine": warm, "run_ns": table["time"][-1] * 1e9})
+                    "lock_fine": lock_fine, "warm_fine": warm, "start_offset": args.start_offset,
+                    "run_ns": table["time"][-1] * 1e9})
 
     problems = []
     if compare:
-        problems += compare_model(work, figures, fit, params, coarse, warm)
+        problems += compare_model(work, figures, fit, params, coarse, warm, args.reversals)
     else:
         print(f"loop bench: no model fit or model run at wire_scale={os.environ['SIGNOFF_WIRE_SCALE']}, "
               "where no row sets the model beside the loop", file=sys.stderr)
@@ -681,18 +730,13 @@ def main():
     return 0
 
 
-def compare_model(work, figures, fit, params, coarse, warm):
-    """Model run from the loop's start offset, its response against the loop's and the fit's predictions.
+def compare_model(work, figures, fit, params, coarse, warm, reversals=0):
+    """Model run from the loop's start code, its response against the loop's and the fit's predictions.
 
-    The static search can differ from the running loop by a code, so the model
-    starts as far from its own lock code as the loop started from the upper
-    code it dithers on. Gives the figures it could not make, with the reason.
+    Gives the figures it could not make, with the reason.
     """
     problems = []
-    offset = int(figures["code_max"]) - warm if figures["locked"] else WARM_OFFSET
-    model = run_model(work, params, coarse, offset)
-    figures.update(model)
-    figures["start_offset"] = offset
+    figures.update(run_model(work, params, coarse, warm, reversals))
     figures.update({"fit_lock_coarse": fit["lock_coarse"], "fit_lock_fine": fit["lock_fine"],
                     "fit_qerr_ps": fit["qerr_ps"], "fit_pd_offset_ps": fit["pd_offset_ps"]})
 
@@ -704,6 +748,13 @@ def compare_model(work, figures, fit, params, coarse, warm):
         for prefix, cycles, turns in (("response", transistor_cycles, transistor_turns),
                                       ("model_response", model_cycles, model_turns)):
             figures.update({f"{prefix}_{name}": count for name, count in zip(RESPONSE + TURNS, cycles + turns)})
+        if reversals:
+            transistor_moves = measure.read_moves(work / "moves.txt")
+            model_moves = measure.read_moves(work / "model_moves.txt")
+            write_step_response(work / "step_response.txt", warm, transistor_moves, model_moves)
+            for prefix, moves in (("response", transistor_moves), ("model_response", model_moves)):
+                for index, cycle in enumerate(measure.reversal_cycles(moves)[:reversals + 1], start=1):
+                    figures[f"{prefix}_reversal_{index}"] = cycle
     except measure.MeasureError as error:
         problems.append(f"no model_error_pct: {error}")
 

@@ -183,15 +183,26 @@ def read_moves(path):
     return moves
 
 
-def response_cycles(moves):
-    """Cycles from the start to the first move, the second move and the first reversal."""
+def first_reversal(moves):
+    """Index of the first move against the one before it."""
     if len(moves) < 2:
         raise MeasureError(f"{len(moves)} moves, the response needs two and a reversal")
-    reversal = next((cycle for (cycle, up, _), (_, previous, _) in zip(moves[1:], moves) if up != previous),
-                    None)
+    reversal = next((index for index in range(1, len(moves)) if moves[index][1] != moves[index - 1][1]), None)
     if reversal is None:
         raise MeasureError("the code never reverses")
-    return moves[0][0], moves[1][0], reversal
+    return reversal
+
+
+def response_cycles(moves):
+    """Cycles from the start to the first move and the second move, the moves made before the first
+    reversal (negative where they go down), and the cycles to that reversal."""
+    reversal = first_reversal(moves)
+    return moves[0][0], moves[1][0], reversal if moves[0][1] else -reversal, moves[reversal][0]
+
+
+def reversal_cycles(moves):
+    """Cycles from the start to every reversal."""
+    return [cycle for (cycle, up, _), (_, previous, _) in zip(moves[1:], moves) if up != previous]
 
 
 def read_decisions(path):
@@ -226,34 +237,41 @@ def turn_latency(moves, decisions, index):
 
 
 def decision_latencies(moves, decisions):
-    """Turn latencies after the first move and after the first reversal, and the lesser of the two.
+    """Turn latencies after the move that reaches the first reversal's code and after the reversal,
+    and the lesser of the two.
 
-    The detector threshold lies somewhere between the two dither codes, so one
-    of the two moves takes the line across it in at most half a step, which the
-    DAC covers well inside half a cycle. The lesser count is then the loop's own
-    latency, while the other also depends on where the threshold lies.
+    Only those two moves take the line across the detector threshold, because
+    the moves before them walk towards it. The threshold lies somewhere between
+    the two dither codes, so one of the two crosses it in at most half a step,
+    which the DAC covers well inside half a cycle. The lesser count is then the
+    loop's own latency, while the other also depends on where the threshold lies.
     """
-    if len(moves) < 2:
-        raise MeasureError(f"{len(moves)} moves, the decision latency needs a move and a reversal")
-    reversal = next((index for index in range(1, len(moves)) if moves[index][1] != moves[index - 1][1]), None)
-    if reversal is None:
-        raise MeasureError("the code never reverses")
-    first = turn_latency(moves, decisions, 0)
+    reversal = first_reversal(moves)
+    for cycle, up, _ in moves:
+        if decisions.get(cycle - 1) != up:
+            raise MeasureError(f"the decision before the move at cycle {cycle} does not read {'more' if up else 'less'}")
+    arrival = turn_latency(moves, decisions, reversal - 1)
     after_reversal = turn_latency(moves, decisions, reversal)
-    return first, after_reversal, min(first, after_reversal)
+    return arrival, after_reversal, min(arrival, after_reversal)
 
 
 def model_error_pct(transistor, model):
     """Largest relative difference of the model's response from the transistor run, in %.
 
-    A response is the cycles to the first move, the second move and the first
-    reversal, optionally followed by the decision latency.
+    A response is the cycles to the first move and to the second move, the
+    moves before the first reversal, the cycles to that reversal and the
+    decision latency. The phase step is the same in time on both runs, so a
+    model whose lock point or step differs makes a different number of moves.
+    The moves are counted negative where they go down, so a model that sets off
+    the other way differs by more than 100%.
     """
-    if len(transistor) not in (3, 4) or len(model) != len(transistor):
-        raise MeasureError("a response is three cycle counts, or four with the decision latency, on both runs")
-    if any(count <= 0 for count in transistor):
-        raise MeasureError("transistor response cycles must be positive")
-    return max(abs(m - t) / t for t, m in zip(transistor, model)) * 100
+    if len(transistor) != 5 or len(model) != 5:
+        raise MeasureError("a response is four counts and the decision latency, on both runs")
+    if transistor[2] == 0 or min(transistor[:2] + transistor[3:]) <= 0:
+        raise MeasureError("a transistor response needs moves and positive cycle counts")
+    if min(model[:2] + model[3:]) < 0:
+        raise MeasureError("model cycle counts must not be negative")
+    return max(abs(m - t) / abs(t) for t, m in zip(transistor, model)) * 100
 
 
 # CPU TIME

@@ -168,13 +168,17 @@ def moves_at(cycles, directions):
 
 
 class ResponseTest(unittest.TestCase):
-    def test_cycles_to_moves_and_reversal(self):
-        moves = moves_at([8, 16, 24, 32], [True, True, False, True])
-        self.assertEqual(measure.response_cycles(moves), (8, 16, 24))
+    def test_moves_to_the_reversal(self):
+        moves = moves_at([6, 12, 18, 24, 30], [True, True, True, False, True])
+        self.assertEqual(measure.response_cycles(moves), (6, 12, 3, 24))
 
-    def test_reversal_downward(self):
+    def test_reversal_on_the_second_move(self):
+        moves = moves_at([6, 12, 18], [True, False, True])
+        self.assertEqual(measure.response_cycles(moves), (6, 12, 1, 12))
+
+    def test_moves_down_count_negative(self):
         moves = moves_at([6, 12, 18, 30], [False, False, False, True])
-        self.assertEqual(measure.response_cycles(moves), (6, 12, 30))
+        self.assertEqual(measure.response_cycles(moves), (6, 12, -3, 30))
 
     def test_no_reversal_fails(self):
         with self.assertRaises(measure.MeasureError):
@@ -184,75 +188,67 @@ class ResponseTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.response_cycles(moves_at([8], [True]))
 
-    # The transistor loop answers a start one code below its lock code with moves at cycles 6 and 12,
-    # the second one the reversal. The model responses are those of copies of the model with one, two
-    # or three more retiming flops after the detector, or with none, from the same start at tt, ss_hot
-    # and ff_cold.
-    def test_three_extra_latency_cycles_fail(self):
-        for model in ((6, 16, 16), (10, 20, 20)):
-            self.assertGreater(measure.model_error_pct((6, 12, 12), model), 20)
-        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12), (6, 16, 16)), 100 / 3)
+    def test_every_reversal(self):
+        moves = moves_at([6, 12, 18, 24, 30, 36, 42], [True, True, True, False, True, False, False])
+        self.assertEqual(measure.reversal_cycles(moves), [24, 30, 36])
+        self.assertEqual(measure.reversal_cycles(moves_at([6, 12], [True, True])), [])
 
-    def test_two_extra_latency_cycles(self):
-        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12), (6, 14, 14)), 100 / 6)
-        self.assertGreater(measure.model_error_pct((6, 12, 12), (8, 16, 16)), 20)
 
-    @unittest.expectedFailure
-    def test_extra_latency_cycle_fails(self):
-        # Listed miss: the filter skips the two samples after a move that one more cycle would spoil.
-        self.assertGreater(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 20)
-
-    @unittest.expectedFailure
-    def test_missing_latency_cycle_fails(self):
-        # Listed miss: the samples that a shorter latency makes fresh are the ones the filter skips.
-        self.assertGreater(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 20)
-
-    # With the decision latency the response sees the slip: the copies with one more flop give (6, 12, 12, 2)
-    # against (6, 12, 12, 1) as drawn at every parameter set. One cycle less would need a latency of 0.
-    def test_extra_latency_cycle_fails_with_decision_latency(self):
-        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 1), (6, 12, 12, 2)), 100.0)
-        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 2), (6, 14, 14, 3)), 50.0)
-
-    def test_missing_latency_cycle_fails_with_decision_latency(self):
-        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 2), (6, 12, 12, 1)), 50.0)
-        self.assertAlmostEqual(measure.model_error_pct((6, 12, 12, 1), (6, 12, 12, 0)), 100.0)
-
-    def test_combined_worst_in_both_orders(self):
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (9, 16, 24, 6)), 50.0)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (12, 16, 24, 5)), 50.0)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (8, 16, 24, 3)), 25.0)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 4), (8, 12, 24, 4)), 25.0)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24, 2), (7, 16, 24, 2)), 12.5)
-
-    def test_latency_on_one_run_only_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.model_error_pct((6, 12, 12, 1), (6, 12, 12))
-        with self.assertRaises(measure.MeasureError):
-            measure.model_error_pct((6, 12, 12), (6, 12, 12, 1))
-
-    def test_zero_transistor_latency_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.model_error_pct((6, 12, 12, 0), (6, 12, 12, 1))
+class ModelErrorTest(unittest.TestCase):
+    # The loop starts three codes below its lock point: three moves up at 6, 12 and 18, the reversal at 24,
+    # and a decision latency of 1, as the tt model answers it (tests/test_step_response.py).
+    LOOP = (6, 12, 3, 24, 1)
 
     def test_same_response_is_zero(self):
-        self.assertEqual(measure.model_error_pct((6, 12, 12), (6, 12, 12)), 0.0)
+        self.assertEqual(measure.model_error_pct(self.LOOP, self.LOOP), 0.0)
+
+    def test_lock_point_one_code_off_in_both_orders(self):
+        self.assertAlmostEqual(measure.model_error_pct(self.LOOP, (6, 12, 4, 30, 1)), 100 / 3)
+        self.assertAlmostEqual(measure.model_error_pct(self.LOOP, (6, 12, 2, 18, 1)), 100 / 3)
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 2, 18, 1), self.LOOP), 50.0)
+
+    def test_eight_code_start_one_code_off(self):
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 8, 54, 1), (6, 12, 7, 48, 1)), 12.5)
+
+    def test_other_direction_fails(self):
+        self.assertAlmostEqual(measure.model_error_pct(self.LOOP, (6, 12, -3, 24, 1)), 200.0)
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, -3, 24, 1), (6, 12, -2, 18, 1)), 100 / 3)
+
+    # Copies of the model with one more flop after the detector's retiming flop, from three codes below
+    # the lock point, gave (6, 12, 3, 26, 2) with the tt and ss_hot sets and (6, 12, 3, 24, 2) with the
+    # ff_cold set, where the moves alone match the drawn model.
+    def test_extra_latency_cycle_fails(self):
+        self.assertAlmostEqual(measure.model_error_pct(self.LOOP, (6, 12, 3, 26, 2)), 100.0)
+        self.assertAlmostEqual(measure.model_error_pct(self.LOOP, (6, 12, 3, 24, 2)), 100.0)
+
+    def test_missing_latency_cycle_fails(self):
+        self.assertAlmostEqual(measure.model_error_pct((6, 12, 3, 26, 2), self.LOOP), 50.0)
+        self.assertAlmostEqual(measure.model_error_pct(self.LOOP, (6, 12, 3, 24, 0)), 100.0)
 
     def test_worst_in_both_orders(self):
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (9, 16, 24)), 12.5)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (8, 16, 21)), 12.5)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (6, 16, 27)), 25.0)
-        self.assertAlmostEqual(measure.model_error_pct((8, 16, 24), (8, 20, 24)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 3, 32, 4), (9, 16, 3, 32, 6)), 50.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 3, 32, 4), (12, 16, 3, 32, 5)), 50.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 4, 32, 4), (8, 16, 3, 32, 4)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 4, 32, 4), (8, 12, 4, 32, 4)), 25.0)
+        self.assertAlmostEqual(measure.model_error_pct((8, 16, 4, 32, 2), (7, 16, 4, 32, 2)), 12.5)
 
     def test_relative_to_transistors(self):
-        self.assertAlmostEqual(measure.model_error_pct((10, 20, 30), (8, 16, 24)), 20.0)
+        self.assertAlmostEqual(measure.model_error_pct((10, 20, 5, 40, 5), (8, 16, 4, 32, 4)), 20.0)
 
     def test_short_response_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.model_error_pct((8, 16), (8, 16))
-
-    def test_zero_transistor_count_fails(self):
+            measure.model_error_pct((6, 12, 3, 24), (6, 12, 3, 24))
         with self.assertRaises(measure.MeasureError):
-            measure.model_error_pct((0, 16, 24), (8, 16, 24))
+            measure.model_error_pct(self.LOOP, (6, 12, 3, 24))
+
+    def test_zero_transistor_counts_fail(self):
+        for transistor in ((0, 12, 3, 24, 1), (6, 12, 0, 24, 1), (6, 12, 3, 24, 0)):
+            with self.assertRaises(measure.MeasureError):
+                measure.model_error_pct(transistor, self.LOOP)
+
+    def test_negative_model_cycles_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error_pct(self.LOOP, (6, 12, 3, -24, 1))
 
 
 def decisions_at(turns):
@@ -269,50 +265,58 @@ def decisions_at(turns):
 
 
 class DecisionLatencyTest(unittest.TestCase):
-    # Moves up at 6, down at 12 (the reversal) and up at 18, as the loop answers a start one code below.
-    MOVES = moves_at([6, 12, 18], [True, False, True])
+    # Moves up at 6, 12 and 18 onto the lock point, down at 24 (the reversal) and up at 30.
+    MOVES = moves_at([6, 12, 18, 24, 30], [True, True, True, False, True])
 
     def test_known_latencies(self):
-        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([7, 13, 19])), (1, 1, 1))
-        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([9, 15, 21])), (3, 3, 3))
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([19, 25, 31])), (1, 1, 1))
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([21, 27, 33])), (3, 3, 3))
 
     def test_lesser_turn_in_both_orders(self):
-        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([8, 13, 19])), (2, 1, 1))
-        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([7, 14, 19])), (1, 2, 1))
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([20, 25, 31])), (2, 1, 1))
+        self.assertEqual(measure.decision_latencies(self.MOVES, decisions_at([19, 26, 31])), (1, 2, 1))
 
-    def test_downward_first_move(self):
-        moves = moves_at([6, 12, 18], [False, True, False])
-        decisions = {cycle: not more for cycle, more in decisions_at([8, 15, 19]).items()}
+    def test_reversal_on_the_second_move(self):
+        moves = moves_at([6, 12, 18], [True, False, True])
+        self.assertEqual(measure.decision_latencies(moves, decisions_at([8, 13, 19])), (2, 1, 1))
+
+    def test_downward_moves(self):
+        moves = moves_at([6, 12, 18], [False, False, True])
+        decisions = {cycle: not more for cycle, more in decisions_at([14, 21, 23]).items()}
         self.assertEqual(measure.decision_latencies(moves, decisions), (2, 3, 2))
 
     def test_turn_after_reversal_read_to_the_end_of_the_log(self):
         # The run can stop before the move after the reversal.
-        moves = moves_at([6, 12], [True, False])
-        decisions = decisions_at([8, 14, 17])
-        self.assertEqual(measure.decision_latencies(moves, decisions), (2, 2, 2))
+        moves = moves_at([6, 12, 18, 24], [True, True, True, False])
+        self.assertEqual(measure.decision_latencies(moves, decisions_at([20, 26, 29])), (2, 2, 2))
 
     def test_swapped_sign_fails(self):
-        swapped = {cycle: not more for cycle, more in decisions_at([7, 13, 19]).items()}
+        swapped = {cycle: not more for cycle, more in decisions_at([19, 25, 31]).items()}
         with self.assertRaises(measure.MeasureError):
             measure.decision_latencies(self.MOVES, swapped)
 
-    def test_no_turn_before_second_move_fails(self):
+    def test_no_turn_before_the_reversal_fails(self):
         # The decisions still read "more" when the reversal comes: a failure and never a latency of zero.
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latencies(self.MOVES, decisions_at([12, 19]))
+            measure.decision_latencies(self.MOVES, decisions_at([24, 31]))
+
+    def test_turn_before_the_lock_point_fails(self):
+        # A turn after the first of three moves up cannot lead to a second move up.
+        with self.assertRaises(measure.MeasureError):
+            measure.decision_latencies(self.MOVES, decisions_at([7, 12, 19, 25, 31]))
 
     def test_no_turn_after_reversal_fails(self):
-        moves = moves_at([6, 12], [True, False])
+        moves = moves_at([6, 12, 18, 24], [True, True, True, False])
         with self.assertRaises(measure.MeasureError):
-            measure.decision_latencies(moves, {cycle: cycle < 7 for cycle in range(1, 16)})
+            measure.decision_latencies(moves, {cycle: cycle < 19 for cycle in range(1, 28)})
 
     def test_no_reversal_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.decision_latencies(moves_at([6, 12], [True, True]), decisions_at([7, 13]))
 
     def test_missing_cycle_fails(self):
-        decisions = decisions_at([9, 13, 19])
-        del decisions[7]
+        decisions = decisions_at([21, 25, 31])
+        del decisions[19]
         with self.assertRaises(measure.MeasureError):
             measure.decision_latencies(self.MOVES, decisions)
 

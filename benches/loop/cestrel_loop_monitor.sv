@@ -10,10 +10,11 @@ module cestrel_loop_monitor (
   input  logic       lock,
   input  logic [7:0] fine_code,
   output logic       move_toggle,
-  output logic       done           // LOCK has been high for +hold cycles
+  output logic       done           // LOCK has been high for +hold cycles, after +reversals reversals in lock
 );
 
   int    hold_cycles;
+  int    reversals_wanted;
   int    moves_file;
   int    decisions_file;
   string moves_path;
@@ -23,12 +24,14 @@ module cestrel_loop_monitor (
     move_toggle = 1'b0;
     done        = 1'b0;
     if (!$value$plusargs("hold=%d", hold_cycles)) $fatal(1, "cestrel_loop_monitor: +hold=N missing");
+    if (!$value$plusargs("reversals=%d", reversals_wanted)) reversals_wanted = 0;
     // ngspice reads a name after "=" in d_cosim arguments as a parameter, so the
     // cosimulated run leaves +moves and +decisions out and logs to moves.txt and
     // decisions.txt in its folder.
     if (!$value$plusargs("moves=%s", moves_path))         moves_path = "moves.txt";
     if (!$value$plusargs("decisions=%s", decisions_path)) decisions_path = "decisions.txt";
     if (hold_cycles < 1) $fatal(1, "cestrel_loop_monitor: +hold=%0d below 1", hold_cycles);
+    if (reversals_wanted < 0) $fatal(1, "cestrel_loop_monitor: +reversals=%0d below 0", reversals_wanted);
     moves_file = $fopen(moves_path, "w");
     if (moves_file == 0) $fatal(1, "cestrel_loop_monitor: cannot open %0s", moves_path);
     decisions_file = $fopen(decisions_path, "w");
@@ -41,6 +44,9 @@ module cestrel_loop_monitor (
   int cycle;
   int lock_cycles;
   bit loaded;
+  bit last_up;
+  bit moved;
+  int lock_reversals;
 
   always @(posedge ckdiv or negedge rst_n)
     if (!rst_n) begin
@@ -49,6 +55,8 @@ module cestrel_loop_monitor (
       loaded      <= 1'b0;
       cycle       <= 0;
       lock_cycles <= 0;
+      moved       <= 1'b0;
+      lock_reversals <= 0;
     end else begin
       if (load) begin
         loaded <= 1'b1;
@@ -70,12 +78,29 @@ module cestrel_loop_monitor (
                  move_up ? "up" : "down", fine_code);
         $fdisplay(moves_file, "%0d %0s %0d", cycle + 1, move_up ? "up" : "down", fine_code);
         $fflush(moves_file);
+        moved   <= 1'b1;
+        last_up <= move_up;
       end
 
-      lock_cycles <= lock ? lock_cycles + 1 : 0;
-      if (lock && lock_cycles + 1 >= hold_cycles && !done) begin
+      // REVERSALS IN LOCK
+      // A reversal counts once LOCK was high before it, so the one that raises
+      // LOCK does not. The hold is counted again from the last reversal wanted.
+      if (!lock) begin
+        lock_cycles    <= 0;
+        lock_reversals <= 0;
+      end else if (loaded && moved && (move_up || move_down) && move_up != last_up
+                   && lock_reversals < reversals_wanted) begin
+        lock_cycles    <= 0;
+        lock_reversals <= lock_reversals + 1;
+        $display("monitor: %0.3f ns cycle %0d reversal %0d in lock", $realtime / 1000.0, cycle + 1,
+                 lock_reversals + 1);
+      end else begin
+        lock_cycles <= lock_cycles + 1;
+      end
+      if (lock && lock_reversals >= reversals_wanted && lock_cycles + 1 >= hold_cycles && !done) begin
         done <= 1'b1;
-        $display("monitor: %0.3f ns LOCK held %0d cycles", $realtime / 1000.0, hold_cycles);
+        $display("monitor: %0.3f ns LOCK held %0d cycles, %0d reversals in lock", $realtime / 1000.0,
+                 hold_cycles, reversals_wanted);
       end
     end
 

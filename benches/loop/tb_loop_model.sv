@@ -1,9 +1,8 @@
-// Model run of the loop bench: trusted warm start a given number of codes below the model's own lock point.
+// Model run of the loop bench: trusted warm start from the code at which the transistor loop started.
 `timescale 1ps/1fs
 module tb_loop_model;
 
   localparam int FINE_MAX    = 143;
-  localparam int ROOM_FINE   = 107;
 
   logic       rst_n = 1'b1;
   logic [3:0] reg_addr;
@@ -59,53 +58,35 @@ module tb_loop_model;
     return -1;
   endfunction
 
-  function automatic int room(input int f);
-    return (f < FINE_MAX - f) ? f : FINE_MAX - f;
-  endfunction
-
   real period;
   int  max_cycles;
-  int  warm_offset;
   int  setting;
+  int  start;
   int  target;
-  int  above;
   int  cycles;
 
   initial begin
     if (!$value$plusargs("period_ps=%f", period))      $fatal(1, "tb_loop_model: +period_ps=P missing");
     if (!$value$plusargs("max_cycles=%d", max_cycles)) $fatal(1, "tb_loop_model: +max_cycles=N missing");
-    if (!$value$plusargs("warm_offset=%d", warm_offset)) $fatal(1, "tb_loop_model: +warm_offset=N missing");
+    if (!$value$plusargs("coarse=%d", setting))        $fatal(1, "tb_loop_model: +coarse=N missing");
+    if (!$value$plusargs("fine=%d", start))            $fatal(1, "tb_loop_model: +fine=F missing");
+    if (setting < 0 || setting > 7)   $fatal(1, "tb_loop_model: +coarse=%0d outside 0 to 7", setting);
+    if (start < 0 || start > FINE_MAX) $fatal(1, "tb_loop_model: +fine=%0d outside 0 to %0d", start, FINE_MAX);
 
-    // The lock point in the given setting, else by the search of the logic,
-    // with the room rule, on the model's own delays.
-    if ($value$plusargs("coarse=%d", setting)) begin
-      if (setting < 0 || setting > 7) $fatal(1, "tb_loop_model: +coarse=%0d outside 0 to 7", setting);
-      target = lowest_less(setting, period);
-      if (target < 0) $fatal(1, "tb_loop_model: no lock point in coarse setting %0d", setting);
-    end else begin
-      setting = 0;
-      while (setting < 8 && lowest_less(setting, period) < 0) setting++;
-      if (setting == 8) $fatal(1, "tb_loop_model: no lock point at %0.1f ps", period);
-      target = lowest_less(setting, period);
-      if (target > ROOM_FINE && setting < 7) begin
-        above = lowest_less(setting + 1, period);
-        if (above >= 0 && room(above) > room(target)) begin
-          setting = setting + 1;
-          target  = above;
-        end
-      end
-    end
-    if (target - warm_offset < 0 || target - warm_offset > FINE_MAX)
-      $fatal(1, "tb_loop_model: a warm start %0d codes below f %0d lies outside 0 to %0d", warm_offset, target, FINE_MAX);
+    // The model's own lock point in the start setting is printed for the record
+    // only. The run starts from the transistor loop's code, so the phase step is
+    // the same in time and the model finds its own way to its lock point.
+    target = lowest_less(setting, period);
     $display("model_lock_coarse = %0d", setting);
     $display("model_lock_fine = %0d", target);
-    $display("model: master at the lock code %0.3f ps over the period, one code below %0.3f ps",
-             model.lock_period_ps(setting, target) - period, model.lock_period_ps(setting, target - 1) - period);
+    if (target > 0)
+      $display("model: master at the lock code %0.3f ps over the period, at the start %0.3f ps",
+               model.lock_period_ps(setting, target) - period, model.lock_period_ps(setting, start) - period);
 
     // START
     // Reset falls at once and rises before the first CKDIV edge, as in the transistor run.
     coarse_start = 3'(setting);
-    fine_start   = 8'(target - warm_offset);
+    fine_start   = 8'(start);
     rst_n = 1'b0;
     model.clock_start(period);
     @(posedge ckp);
