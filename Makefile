@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/devices/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl setup loop test signoff crossings margins clean
+.PHONY: all netlists rtl setup loop test signoff crossings margins step clean
 
 all: netlists rtl
 
@@ -116,6 +116,25 @@ margins: all $(MARGIN_CONFIG)
 	    --out $(MARGIN_OUT)/$$corner || status=1; \
 	done; \
 	exit $$status
+
+# STEP RESPONSE
+# The loop bench at tt from eight codes below the lock point, held until LOCK has stayed high through four
+# reversals, with the model from the same code. Its run folder holds step_response.txt, the codes of both
+# runs by CKDIV cycle. The run is about three times as long as CI's, so the copied configuration gives the
+# bench a longer time-out, and the CPU rows of the loop are expected to read over their limits here.
+STEP_OUT := build/step
+STEP_CONFIG := $(STEP_OUT)/config/cestrel.toml
+STEP_ARGS := --start-offset 8 --reversals 4
+
+$(STEP_CONFIG): signoff/cestrel.toml
+	@mkdir -p $(@D)
+	sed -e 's|"python3 benches/loop.py"|"python3 benches/loop.py $(STEP_ARGS)"|' \
+	  -e '/^name = "loop"/,/^minutes/s|^minutes = [0-9]*|minutes = 300|' signoff/cestrel.toml > $@.new
+	grep -q -- "$(STEP_ARGS)" $@.new
+	mv $@.new $@
+
+step: all $(STEP_CONFIG)
+	signoff sim $(STEP_CONFIG) loop --corner tt --at wire_scale=1.0 --out $(STEP_OUT)/tt
 
 # TESTS
 test: all

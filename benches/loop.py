@@ -22,7 +22,9 @@ ROOM_FINE = modelfit.ROOM_FINE
 # the lowest code that the line holds before the load ask for more delay, so the first move does not race the
 # settling after the load.
 WARM_OFFSET = 3
-HOLD_CYCLES = 3     # LOCK rises on the reversal, so the run shows the decisions that turn after it
+# LOCK rises on the reversal, and the decisions turn 1 or 2 cycles after it. The decision taken on the edge
+# that raises the done flag is logged before ngspice stops, so a hold of 2 shows a turn of 2.
+HOLD_CYCLES = 2
 MOVE_CYCLES = 6     # K = 4 decisions and the two skipped after a move
 LOAD_NS = 15.0      # latest load of the start code, with the supply ramp and the preset
 SPARE_MOVES = 2     # a lock point this many codes off still locks inside the run
