@@ -29,7 +29,15 @@ LEVELS = (0.3, 0.4, 0.5, 0.6, 0.7)  # edge read at these shares of the supply, a
 KICK_RAMP_PS = 0.5
 KICK_FLAT_PS = 1.0
 REFERENCE_EVERY = 5         # every fifth cycle carries no kick
-MAX_STEP = "1p"
+MAX_STEP_PS = 1.0
+STEPS_PER_TRANSITION = 6    # kick runs resolve the fastest kicked node's 10 to 90% time in this many steps
+STEP_GRID_PS = 0.05
+KICK_CHARGES = {"full": 1.0, "half": 0.5}
+SUPPLY_STEP_V = 0.005
+SUPPLY_LEAD_PS = 100.0      # the fast supply step leads the input path's edge by this much
+LINE_NOISE_POINTS = "dec 10 1e6 1e11"
+BIAS_SLOT_PS = 100.0        # one bias point of a held-line device in the lines deck's transient
+OPERATING_VALUES = ("didsdvg", "didsdvd", "didsdvs", "cgs", "cgd", "cdg", "csg", "csd", "cds")
 NOISE_POINTS = "dec 10 1e3 1e11"
 WHITE_FLOOR_HZ = 200e6      # bias noise white above its flicker corner and below the NBIAS pole
 
@@ -46,6 +54,7 @@ SLAVE_EDGE = "out90"
 COUPLING = ("c1", "r3", "n4", "n5", "n6", "n7")     # coupling node, trip replica and the gate it drives
 PAIR_DEVICES = ("n1", "n2", "n3", "r1", "r2")
 
+NOISE_FREQUENCIES = numpy.array([1e3, 1e6, 1e10])   # the points parse_noise reads
 OPTIONS = ".options method=trap rshunt=1e10"
 NOISE_LINE = re.compile(r"^noise (d\d+) (\d+)((?: \S+)+)\s*$", re.M)
 
@@ -149,11 +158,12 @@ def segment_input():
             ".ends"]
 
 
-def input_circuit():
-    """Bias, input buffer at the minimum swing, ck0 with its six fanouts, the slave's fanout into a segment input."""
+def input_circuit(supply="{vdd}"):
+    """Bias, input buffer at the minimum swing, ck0 with its six fanouts, the slave's fanout into a segment input.
+    supply is the value of the supply source."""
     amplitude = SWING_V / 4
     frequency = 1e12 / PERIOD_PS
-    lines = ["vvdd vdd 0 {vdd}",
+    lines = [f"vvdd vdd 0 {supply}",
              f"vckp srcp 0 sin({COMMON_MODE_V} {amplitude} {frequency:.6g})",
              f"vckn srcn 0 sin({COMMON_MODE_V} {-amplitude} {frequency:.6g})",
              f"rckp srcp ckp {SOURCE_OHMS}",
@@ -172,24 +182,32 @@ def input_circuit():
     return lines + segment_input()
 
 
-def line_sources(coarse, fine, vfine):
+def held_lines(coarse, fine):
+    """Share of the supply at which each control line of the slave sits for a code, FINE aside."""
+    units = fine // mf.DAC_CODES
+    shares = {}
+    for k in range(8):
+        shares[f"sel{k}"] = int(k == coarse)
+        shares[f"selb{k}"] = int(k != coarse)
+        shares[f"bank{k}"] = int(k >= units)
+    return shares
+
+
+def line_sources(coarse, fine, vfine, supply="vdd"):
     sel = " ".join(f"sel{k}" for k in range(8))
     selb = " ".join(f"selb{k}" for k in range(8))
     bank = " ".join(f"bank{k}" for k in range(8))
-    units = fine // mf.DAC_CODES
     lines = [f"xseg ck_slave ck90 {sel} {selb} {bank} fine vdd 0 cestrel_segment"]
-    for k in range(8):
-        lines.append(f"vsel{k} sel{k} 0 {{{int(k == coarse)}*vdd}}")
-        lines.append(f"vselb{k} selb{k} 0 {{{int(k != coarse)}*vdd}}")
-        lines.append(f"vbank{k} bank{k} 0 {{{int(k >= units)}*vdd}}")
+    lines += [f"v{name} {name} 0 {{{share}*({supply})}}" for name, share in held_lines(coarse, fine).items()]
     lines.append(f"vfine fine 0 {vfine:.6f}")
     return lines
 
 
-def slave_circuit(coarse, fine, vfine):
-    """Fanout into the slave segment at the lock setting, output buffer into 20 fF."""
-    lines = ["vvdd vdd 0 {vdd}",
-             f"vck src 0 pulse(0 {{vdd}} 20p 15p 15p {PERIOD_PS / 2 - 15:.4g}p {PERIOD_PS:.4g}p)",
+def slave_circuit(coarse, fine, vfine, supply="vdd"):
+    """Fanout into the slave segment at the lock setting, output buffer into 20 fF. supply is an expression
+    for the supply, which the clock and the held lines follow."""
+    lines = [f"vvdd vdd 0 {{{supply}}}",
+             f"vck src 0 pulse(0 {{{supply}}} 20p 15p 15p {PERIOD_PS / 2 - 15:.4g}p {PERIOD_PS:.4g}p)",
              f"rck src ckin {SOURCE_OHMS}",
              "xdrive ckin ck_slave vdd 0 cestrel_fanout",
              "xout ck90 out90 vdd 0 cestrel_outbuf",
@@ -198,7 +216,7 @@ def slave_circuit(coarse, fine, vfine):
              "cwire_ck_slave ck_slave 0 {0.15f*wire_scale*cap_scale}",
              "cwire_ck90 ck90 0 {0.15f*wire_scale*cap_scale}",
              "cwire_out90 out90 0 {0.15f*wire_scale*cap_scale}"]
-    return lines + line_sources(coarse, fine, vfine)
+    return lines + line_sources(coarse, fine, vfine, supply)
 
 
 def slave_nodes(coarse):
@@ -219,7 +237,7 @@ def dac_deck(fine):
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(title, circuit, cycles, saved, kicks=None):
+def transient_deck(title, circuit, cycles, saved, kicks=None, step_ps=MAX_STEP_PS):
     """cycles periods of the circuit, optionally with kick current sources (node: PWL points), saving saved."""
     lines = [f"* {title}"] + header() + circuit
     for index, (node, points) in enumerate(sorted((kicks or {}).items())):
@@ -230,7 +248,7 @@ def transient_deck(title, circuit, cycles, saved, kicks=None):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 0.5p {stop:.1f}p 0 {MAX_STEP}",
+              f"tran 0.5p {stop:.1f}p 0 {step_ps:g}p",
               "wrdata wave.txt " + " ".join(f"v({node})" for node in saved),
               "quit",
               ".endc",
@@ -296,9 +314,10 @@ def crossing_in_cycle(edges, cycle, start_ps):
 
 
 def node_windows(bench, table, nodes, cycle, edge_ps):
-    """Kick window (first and last offset, ps from the cycle's start) and crossing of each node, for its own
-    transition before the measured edge. Inverting stages alternate, so a transition of either direction
-    counts. The CML nodes never cross half the supply, and take the steepest rise of OUTP instead."""
+    """Kick window (first and last offset, ps from the cycle's start), crossing and 10 to 90% time of each
+    node, for its own transition before the measured edge. Inverting stages alternate, so a transition of
+    either direction counts. The CML nodes never cross half the supply, and take the steepest rise of
+    OUTP instead, with no transition time."""
     edge = cycle * PERIOD_PS + edge_ps
     start = cycle * PERIOD_PS
     times = table["time"] * 1e12
@@ -310,7 +329,8 @@ def node_windows(bench, table, nodes, cycle, edge_ps):
                 raise BenchError("OUTP was not saved")
             slope = numpy.gradient(table["v(xinbuf.outp)"], times)
             centre = times[inside][numpy.argmax(slope[inside])]
-            found[node] = (centre - WINDOW_PS["cml"] - start, edge + WINDOW_PS["past_edge"] - start, centre - start)
+            found[node] = (centre - WINDOW_PS["cml"] - start, edge + WINDOW_PS["past_edge"] - start, centre - start,
+                           None)
             continue
         best = None
         for rising in (True, False):
@@ -331,8 +351,20 @@ def node_windows(bench, table, nodes, cycle, edge_ps):
         # A slow node's driver restores a kick slowly, so its window opens earlier by its own transition time.
         span = max(ends) - min(ends)
         found[node] = (min(ends) - WINDOW_PS["before"] - span - start, max(ends) + WINDOW_PS["after"] - start,
-                       centre - start)
+                       centre - start, span)
     return found
+
+
+def kick_step(windows):
+    """Largest time step (ps) of a kick run: the fastest switching node's 10 to 90% time over
+    STEPS_PER_TRANSITION, on a grid of STEP_GRID_PS and never above MAX_STEP_PS."""
+    spans = [window[3] for window in windows.values() if window[3] is not None]
+    if not spans or not all(math.isfinite(span) and span > 0 for span in spans):
+        raise BenchError("no switching node with a transition time to set the kick run's step")
+    step = math.floor(min(spans) / STEPS_PER_TRANSITION / STEP_GRID_PS + 1e-9) * STEP_GRID_PS
+    if step < STEP_GRID_PS:
+        raise BenchError(f"a node switches in {min(spans):.2f} ps, too fast for the kick run's step")
+    return min(step, MAX_STEP_PS)
 
 
 def plan_kicks(windows, charges, first_cycle):
@@ -341,7 +373,7 @@ def plan_kicks(windows, charges, first_cycle):
     after an empty cycle, because a CML node's kick leaves about 1% of its shift on the coupling
     node for several cycles."""
     entries = []
-    for node, (first, last, centre) in windows.items():
+    for node, (first, last, centre, _) in windows.items():
         offsets = list(numpy.linspace(first, last, KICKS))
         offsets[int(numpy.argmin(numpy.abs(numpy.array(offsets) - centre)))] = centre
         entries += [(node, offset, charges[node]) for offset in offsets]
@@ -406,7 +438,10 @@ def gammas(shifts, charges, floor):
         matched = [shift for offset, shift in single if abs(offset - double[0][0]) < 1e-9]
         if len(matched) != 1:
             raise BenchError(f"{node}: no single kick at the linearity kick's offset")
-        ratios[node] = jb.check_linear(matched[0], double[0][1], floor)
+        try:
+            ratios[node] = jb.check_linear(matched[0], double[0][1], floor)
+        except jb.BudgetError as error:
+            raise BenchError(f"{node}: {error}")
         times[node] = 1e-12 * numpy.array([offset for offset, _ in single])
         values[node] = jb.sensitivity([shift for _, shift in single], charges[node])
     return times, values, ratios
@@ -552,31 +587,205 @@ def interpolate(frequency, density, values):
     return numpy.exp(numpy.interp(numpy.log(values), numpy.log(frequency), numpy.log(density)))
 
 
+# HELD LINES
+def line_drivers(library, port, share):
+    """Devices of the code buffer that drive one of its ports, each as (parameters, source, bulk, gate
+    share), with the gate at the share of the supply that holds the port at share."""
+    if "cestrel_codebuf" not in library:
+        raise BenchError("no subcircuit cestrel_codebuf in the netlist")
+    rails = {"vdd": "vdd", "vss": "0"}
+    found = []
+    for line in library["cestrel_codebuf"][1]:
+        tokens = line.split()
+        if not tokens[0].lower().startswith("n") or tokens[1].lower() != port:
+            continue
+        source, bulk = tokens[3].lower(), tokens[4].lower()
+        if source not in rails or bulk not in rails:
+            raise BenchError(f"the driver {tokens[0]} of {port} does not sit on the rails")
+        found.append((" ".join(tokens[5:]), rails[source], rails[bulk], 1 - share))
+    if not found:
+        raise BenchError(f"no driver of {port} in cestrel_codebuf")
+    return found
+
+
+def coupled_devices(found, lines):
+    """Path devices with a terminal on a held line, as (name, parameters, drain, gate, source, bulk)."""
+    coupled = []
+    for instance, _, (name, kind, drain, gate, source, bulk, parameters) in found:
+        if kind != "mos" or not {drain, gate, source} & set(lines):
+            continue
+        if bulk in lines:
+            raise BenchError(f"{instance}.{name} has its bulk on a held line")
+        coupled.append((f"{instance}.{name}", parameters, drain, gate, source, bulk))
+    return coupled
+
+
+def lines_deck(drivers, fine, devices):
+    """Voltage noise of each held line on its own driver with its wire load, FINE from the DAC at the
+    lock code, and the operating values of each device on a held line at each of its bias points.
+    drivers maps a line to its driving devices, devices holds (parameters, bias points). The bias
+    points are stepped through in one transient, one slot each, which costs far less than an
+    operating point each."""
+    lines = ["* held lines"] + header() + ["vvdd vdd 0 {vdd}"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, found in drivers.items():
+        node = f"l_{name}"
+        lines.append(f"c{node} {node} 0 {{0.15f*wire_scale*cap_scale}}")
+        for index, (parameters, source, bulk, gate) in enumerate(found):
+            lines += [f"v{node}_{index} {node}_{index} 0 dc {{{gate}*vdd}} ac {int(index == 0)}",
+                      f"N{node}_{index} {node} {node}_{index} {source} {bulk} {parameters}"]
+        control += [f"noise v({node}) v{node}_0 {LINE_NOISE_POINTS}", "setplot noise1",
+                    f"wrdata {node}.txt onoise_spectrum", "destroy all"]
+
+    # DAC
+    levels = mf.line_levels(0, fine)
+    lines += ["xdac d0 d1 d2 d3 fvf l_dac vdd 0 cestrel_dac", "cl_dac l_dac 0 {0.15f*wire_scale*cap_scale}"]
+    lines += [f"v{name} {name} 0 dc {{{levels[name.upper()]}*vdd}} ac {int(name == 'd0')}"
+              for name in ("d0", "d1", "d2", "d3", "fvf")]
+    control += [f"noise v(l_dac) vd0 {LINE_NOISE_POINTS}", "setplot noise1", "wrdata l_dac.txt onoise_spectrum",
+                "destroy all"]
+
+    # OPERATING VALUES
+    saved = []
+    slots = max((len(points) for _, points in devices), default=0)
+    for index, (parameters, points) in enumerate(devices):
+        tag = f"h{index}"
+        for terminal, values in zip("dgsb", zip(*points)):
+            wave = [f"0 {values[0]:.6f}"]
+            for step, value in enumerate(values[1:], start=1):
+                wave += [f"{step * BIAS_SLOT_PS:g}p {values[step - 1]:.6f}", f"{step * BIAS_SLOT_PS + 1:g}p {value:.6f}"]
+            lines.append(f"v{tag}{terminal} {tag}_{terminal} 0 pwl(" + " ".join(wave) + ")")
+        lines.append(f"N{tag} {tag}_d {tag}_g {tag}_s {tag}_b {parameters}")
+        saved += [f"@n{tag}[{name}]" for name in OPERATING_VALUES]
+    # A .save line would hold back the noise spectra too, so the operating values are saved only
+    # ahead of the transient.
+    if saved:
+        control += ["save " + " ".join(saved), f"tran 10p {slots * BIAS_SLOT_PS:g}p 0 {BIAS_SLOT_PS / 2:g}p",
+                    "wrdata bias.txt " + " ".join(saved)]
+    return "\n".join(lines + [OPTIONS] + control + ["quit", ".endc", ".end"]) + "\n"
+
+
+def operating_values(table, counts):
+    """Operating values (OPERATING_VALUES) of each held-line device at each of its bias points, read in
+    the middle of each slot of the lines deck's transient."""
+    if "time" not in table:
+        raise BenchError("the lines deck wrote no operating values")
+    times = numpy.asarray(table["time"]) * 1e12
+    found = {}
+    for index, count in enumerate(counts):
+        columns = []
+        for name in OPERATING_VALUES:
+            key = f"@nh{index}[{name}]"
+            if key not in table:
+                raise BenchError(f"no {name} of held-line device {index}")
+            columns.append(numpy.asarray(table[key], dtype=float))
+        for step in range(count):
+            centre = (step + 0.5) * BIAS_SLOT_PS
+            if times[-1] < centre:
+                raise BenchError(f"no operating values for held-line device {index} at point {step}")
+            values = [float(numpy.interp(centre, times, column)) for column in columns]
+            if not all(math.isfinite(value) for value in values):
+                raise BenchError(f"operating values of held-line device {index} at point {step} are not numbers")
+            found[(index, step)] = values
+    return found
+
+
+def terminal_grid(times_by_node, nodes):
+    grids = [numpy.asarray(times_by_node[node]) for node in nodes if node in times_by_node]
+    return numpy.unique(numpy.concatenate(grids)) if grids else None
+
+
+def line_terms(device, instants, values, times_by_node, gamma_by_node, line):
+    """Responses of the edge to the voltage of one held line through one device. values holds the
+    device's OPERATING_VALUES at each instant. A terminal on the line moves the charge of the others
+    and the drain current."""
+    _, _, drain, gate, source, _ = device
+    table = {name: numpy.array([point[k] for point in values]) for k, name in enumerate(OPERATING_VALUES)}
+    terminals = {"g": gate, "d": drain, "s": source}
+    capacitance, conductance = {}, numpy.zeros(len(instants))
+    for terminal, node in terminals.items():
+        if node != line:
+            continue
+        conductance = conductance + table[f"didsdv{terminal}"]
+        for other, other_node in terminals.items():
+            if other_node != line and other_node in times_by_node:
+                capacitance[other_node] = capacitance.get(other_node, 0.0) + table[f"c{other}{terminal}"]
+    terms = [jb.capacitive_term(times_by_node[node], gamma_by_node[node], instants, charge)
+             for node, charge in sorted(capacitance.items()) if numpy.any(charge != 0)]
+
+    def isf(node):
+        if node not in times_by_node:
+            return numpy.zeros(len(instants))
+        return numpy.interp(instants, times_by_node[node], gamma_by_node[node], left=0.0, right=0.0)
+
+    difference = isf(drain) - isf(source)
+    if numpy.any(difference * conductance != 0):
+        terms.append(jb.conductance_term(instants, difference, conductance))
+    return terms
+
+
+def line_budget(couplings, spectra, times_by_node, gamma_by_node):
+    """Variance bound (s^2) of each held line on the slave path's edge. couplings maps a line to its
+    (device, instants, operating values), spectra maps it to (frequency, density)."""
+    found = {}
+    for line, entries in couplings.items():
+        terms = []
+        for device, instants, values in entries:
+            terms += line_terms(device, instants, values, times_by_node, gamma_by_node, line)
+        if line not in spectra:
+            raise BenchError(f"no noise spectrum of {line}")
+        found[line] = jb.line_variance(*spectra[line], terms)
+    return found
+
+
+def line_group(line):
+    """Budget source of a held line."""
+    for prefix, name in (("sel", "select"), ("bank", "bank"), ("fine", "fine")):
+        if line.startswith(prefix):
+            return name
+    raise BenchError(f"{line} is no held line")
+
+
+# SUPPLY
+def edge_time(bench, table, node, cycle):
+    return crossing_in_cycle(bench.edges(table, node), cycle, 0.0)
+
+
 # MAIN
 def measure_path(bench, name, circuit, nodes, edge_node, saved, charges):
-    """Reference run, kick run and ISF of every kicked node of one path."""
+    """Reference run, then one kick run at each share of the charge in KICK_CHARGES, and the ISF of
+    every kicked node of one path at each."""
     settle = SETTLE_CYCLES[name]
     table = bench.wave(f"{name}_reference", transient_deck(f"{name} path, no kick", circuit, settle + 2, saved))
     edges = bench.edges(table, edge_node)
     cycle = settle + 1
     edge_ps = crossing_in_cycle(edges, cycle, 0.0) - cycle * PERIOD_PS
     windows = node_windows(bench, table, nodes, cycle, edge_ps)
-    schedule, cycles = plan_kicks(windows, charges, settle)
-    kicks = {}
-    for index, entry in schedule:
-        if entry is not None:
-            kicks.setdefault(entry[0], []).append((index, entry[1], entry[2]))
-    sources = {node: kick_points(entries) for node, entries in kicks.items()}
-    kicked = bench.wave(f"{name}_kicks", transient_deck(f"{name} path, kicks", circuit, cycles, [edge_node], sources))
-    shifts, floor = kick_shifts(bench.edges(kicked, edge_node), schedule, edge_ps)
-    times, values, ratios = gammas(shifts, charges, floor)
-    edge = window_edges(times, values, charges, floor)
-    if edge > WINDOW_EDGE:
-        raise BenchError(f"a kick window of the {name} path ends at {edge:.2f} of its node's peak sensitivity")
-    # ISF offsets go onto the reference run's own cycle, where the bias points are read
-    times = {node: offsets + 1e-12 * cycle * PERIOD_PS for node, offsets in times.items()}
-    return {"table": table, "cycle": cycle, "edge_ps": edge_ps, "times": times, "gamma": values,
-            "floor": floor, "linearity": ratios, "window_edge": edge}
+    step_ps = kick_step(windows)
+    kicks, times = {}, None
+    for label, share in KICK_CHARGES.items():
+        scaled = {node: share * charge for node, charge in charges.items()}
+        schedule, cycles = plan_kicks(windows, scaled, settle)
+        by_node = {}
+        for index, entry in schedule:
+            if entry is not None:
+                by_node.setdefault(entry[0], []).append((index, entry[1], entry[2]))
+        sources = {node: kick_points(entries) for node, entries in by_node.items()}
+        kicked = bench.wave(f"{name}_kicks_{label}", transient_deck(f"{name} path, {label} kicks", circuit, cycles,
+                                                                    [edge_node], sources, step_ps))
+        shifts, floor = kick_shifts(bench.edges(kicked, edge_node), schedule, edge_ps)
+        try:
+            offsets, values, ratios = gammas(shifts, scaled, floor)
+        except BenchError as error:
+            raise BenchError(f"{name} path, {label} kicks, {error}")
+        edge = window_edges(offsets, values, scaled, floor)
+        if edge > WINDOW_EDGE:
+            raise BenchError(f"a kick window of the {name} path ends at {edge:.2f} of its node's peak sensitivity "
+                             f"({label} kicks)")
+        # ISF offsets go onto the reference run's own cycle, where the bias points are read
+        times = {node: seconds + 1e-12 * cycle * PERIOD_PS for node, seconds in offsets.items()}
+        kicks[label] = {"gamma": values, "floor": floor, "linearity": ratios, "window_edge": edge}
+    return {"table": table, "cycle": cycle, "edge_ps": edge_ps, "step_ps": step_ps, "times": times, "kicks": kicks}
 
 
 def kick_charges(found, nodes):
@@ -605,14 +814,19 @@ def budget_source(instance, cell, device):
 # Devices are silent in a transient, so the OUT90 edge is never timed in a noisy run. Small charge
 # kicks, one a cycle at stepped offsets about each node's own transition, give the impulse
 # sensitivity of the edge to charge on that node (ISF, s/C), and a kick of twice the charge checks
-# that it is linear. .noise of every device at its bias point at each kick instant (the operating
+# that it is linear. The kicks are run twice, at the full and at half the charge, and the larger of
+# the two estimates is reported, because a bent response moves the two apart where the check at
+# twice the charge may still pass. .noise of every device at its bias point at each kick instant (the operating
 # point held there, sparse solver, flicker included) gives its drain current density, white plus
 # 1/f. A device between two nodes sees the difference of their ISFs. White noise adds
 # S/2 * integral of ISF^2, which all falls in 1 MHz to 2 GHz because the edges sample it at 4 GHz,
 # and flicker goes through the ISF's d.c. value over 1 MHz to 2 GHz. Two nodes are slower than an
 # edge and are read as voltages instead: the coupling node ACIN through its slope at the trip level,
 # and the bias on NBIAS as tail current through the tail's ISF. The CML side reaches ACIN through
-# C1 and R3 only, so its flicker and the bias noise are weighted by that high-pass.
+# C1 and R3 only, so its flicker and the bias noise are weighted by that high-pass. The slave's
+# select, bank and fine lines are ideal sources in its deck, and each is bounded from its own
+# driver's noise through the devices that hang on it (HELD LINES). The supply is ideal, and the
+# bench prints the edge's sensitivity to it instead.
 def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
                  "SIGNOFF_WIRE_SCALE"):
@@ -639,27 +853,51 @@ def main():
     # SENSITIVITIES
     circuits = {"input": (input_circuit(), INPUT_NODES, INPUT_EDGE),
                 "slave": (slave_circuit(coarse, fine, vfine), slave_nodes(coarse), SLAVE_EDGE)}
-    paths, devices = {}, []
+    paths, devices, found_by_path = {}, [], {}
     for name, (circuit, nodes, edge_node) in circuits.items():
-        found = path_devices(library, circuit)
+        found = found_by_path[name] = path_devices(library, circuit)
         saved = {node for _, _, device in found for node in (device[2], device[3], device[4], device[5]) if node}
         saved |= set(nodes) | {edge_node}
         if name == "input":
             saved |= {"xinbuf.acin", "xinbuf.trip"}
-        paths[name] = measure_path(bench, name, circuit, nodes, edge_node, sorted(saved - {"0", "vdd"}),
-                                   kick_charges(found, nodes))
+        path = paths[name] = measure_path(bench, name, circuit, nodes, edge_node, sorted(saved - {"0", "vdd"}),
+                                          kick_charges(found, nodes))
         for instance, cell, device in found:
             if cell == "cestrel_bias" or (cell == "cestrel_inbuf" and device[0] in COUPLING[1:4]) \
                     or device[2] == device[4]:
                 continue
-            if device[2] not in paths[name]["times"] and device[4] not in paths[name]["times"]:
+            if device[2] not in path["times"] and device[4] not in path["times"]:
                 continue
-            times, gamma = jb.device_gamma(paths[name]["times"], paths[name]["gamma"], device[2], device[4])
-            points = [tuple(level(paths[name]["table"], node, instant, vdd)
+            gamma = {}
+            for label, kicks in path["kicks"].items():
+                times, gamma[label] = jb.device_gamma(path["times"], kicks["gamma"], device[2], device[4])
+            points = [tuple(level(path["table"], node, instant, vdd)
                             for node in (device[2], device[3], device[4], device[5])) for instant in times]
             devices.append({"name": f"{instance}.{device[0]}", "kind": device[1], "parameters": device[6],
                             "source": budget_source(instance, cell, device[0]), "times": times, "gamma": gamma,
                             "points": points})
+
+    # SUPPLY
+    # Both paths are run again with the supply, and every line level with it, 5 mV higher from the
+    # start, and the input path once more with the step 100 ps ahead of its edge, where the coupling
+    # capacitor still passes it to ACIN in full.
+    raised = Bench(work, vdd + SUPPLY_STEP_V)
+    supply = f"{{vdd+{SUPPLY_STEP_V}}}"
+    nominal, static = [], []
+    for name, circuit, edge_node in (
+            ("input", input_circuit(supply), INPUT_EDGE),
+            ("slave", slave_circuit(coarse, fine, vfine * (1 + SUPPLY_STEP_V / vdd), f"vdd+{SUPPLY_STEP_V}"),
+             SLAVE_EDGE)):
+        path = paths[name]
+        nominal.append(edge_time(bench, path["table"], edge_node, path["cycle"]))
+        table = raised.wave(f"{name}_supply", transient_deck(f"{name} path, supply raised", circuit, path["cycle"] + 1,
+                                                             [edge_node]))
+        static.append(edge_time(raised, table, edge_node, path["cycle"]))
+    step_at = paths["input"]["cycle"] * PERIOD_PS + paths["input"]["edge_ps"] - SUPPLY_LEAD_PS
+    circuit = input_circuit(f"pwl(0 {{vdd}} {step_at:.1f}p {{vdd}} {step_at + 5:.1f}p {{vdd+{SUPPLY_STEP_V}}})")
+    table = raised.wave("input_supply_step", transient_deck("input path, supply stepped", circuit,
+                                                            paths["input"]["cycle"] + 1, [INPUT_EDGE]))
+    fast = [edge_time(raised, table, INPUT_EDGE, paths["input"]["cycle"]), static[1]]
 
     # DEVICE NOISE
     coupling = [instance_parameters(library, "cestrel_inbuf", device) for device in COUPLING]
@@ -681,26 +919,109 @@ def main():
     frequency_highpass, gain = read_spectrum(folder / "highpass.txt", "gain")
     gain = numpy.sqrt(gain) / numpy.sqrt(gain[-1])
     highpass = jb.highpass_weight(frequency_highpass, gain)
+    frequency_bias, density_bias = read_spectrum(folder / "bias.txt", "onoise_spectrum")
+    frequency_coupling, density_coupling = read_spectrum(folder / "coupling.txt", "onoise_spectrum")
+    fits = [[jb.fit_white_flicker(NOISE_FREQUENCIES, densities[(index, step)]) for step in range(len(d["points"]))]
+            for index, d in enumerate(devices)]
+
+    # HELD LINES
+    # The slave's select, bank and fine lines are held by sources in its deck. Each is bounded here
+    # from its own driver's noise: the code buffer's output stage for the select and bank lines, the
+    # DAC at the lock code for FINE, and the code buffer's rail driver for FINE on a rail.
+    shares = held_lines(coarse, fine)
+    slave = paths["slave"]
+    coupled = coupled_devices(found_by_path["slave"], list(shares) + ["fine"])
+    drivers = {line: line_drivers(library, line, share) for line, share in shares.items()}
+    drivers["rail"] = line_drivers(library, "fine", 0)
+    entries = []
+    for device in coupled:
+        instants = terminal_grid(slave["times"], device[2:5])
+        if instants is None:
+            continue
+        points = [tuple(level(slave["table"], node, instant, vdd) for node in device[2:6]) for instant in instants]
+        entries.append((device, instants, points))
+    folder, log = bench.run("lines", lines_deck(drivers, fine, [(device[1], points) for device, _, points in entries]))
+    operating = operating_values(mf.read_table(folder / "bias.txt"), [len(points) for _, _, points in entries])
+    couplings = {}
+    for index, (device, instants, points) in enumerate(entries):
+        values = [operating[(index, step)] for step in range(len(points))]
+        for line in {device[2], device[3], device[4]} & (set(shares) | {"fine"}):
+            couplings.setdefault(line, []).append((device, instants, values))
+    spectra = {line: read_spectrum(folder / f"l_{line}.txt", "onoise_spectrum") for line in shares}
+    spectra["fine"] = read_spectrum(folder / "l_dac.txt", "onoise_spectrum")
+    rail_spectrum = read_spectrum(folder / "l_rail.txt", "onoise_spectrum")
 
     # BUDGET
-    # Below the coupling node's corner the CML side reaches the edge through C1 and R3 only, so the
-    # flicker of the pair and the bias is weighted by that high-pass.
-    frequencies = numpy.array([1e3, 1e6, 1e10])
+    estimates, reports = {}, {}
+    for label in KICK_CHARGES:
+        gamma = {name: path["kicks"][label]["gamma"] for name, path in paths.items()}
+        lines = line_budget(couplings, spectra, slave["times"], gamma["slave"])
+        rail = line_budget({"fine": couplings.get("fine", [])}, {"fine": rail_spectrum}, slave["times"],
+                           gamma["slave"])["fine"]
+        groups = {name: sum(value for line, value in lines.items() if line_group(line) == name)
+                  for name in ("select", "bank", "fine")}
+        estimates[label] = estimate(devices, fits, label, gamma["input"], input_path,
+                                    ((frequency_highpass, gain), highpass), tail_gm,
+                                    (frequency_bias, density_bias), (frequency_coupling, density_coupling), groups)
+        estimates[label]["rail_s2"] = rail
+        reports[label] = jb.report(estimates[label])
+    label, figures, top = jb.larger_estimate(reports)
+    results = dict(estimates[label])
+    results.update({"corner": corner, "lock_code": [coarse, fine], "vfine_v": vfine, "kicks": label,
+                    "tail_gm_s": tail_gm,
+                    "highpass": {"frequency": list(frequency_highpass), "gain": list(gain)},
+                    "rj_rms_by_kicks_ps": {name: report[0]["rj_rms_ps"] for name, report in reports.items()},
+                    "kick_step_ps": {name: path["step_ps"] for name, path in paths.items()},
+                    "kick_floor_s": {name: {label: path["kicks"][label]["floor"] for label in KICK_CHARGES}
+                                     for name, path in paths.items()},
+                    "linearity": {label: {node: ratio for path in paths.values()
+                                          for node, ratio in path["kicks"][label]["linearity"].items()}
+                                  for label in KICK_CHARGES},
+                    "isf": {label: {node: {"time_s": list(path["times"][node]),
+                                           "gamma_s_per_c": list(path["kicks"][label]["gamma"][node])}
+                                    for path in paths.values() for node in path["times"]}
+                            for label in KICK_CHARGES},
+                    "supply_edges_ps": {"nominal": nominal, "raised": static, "stepped": fast}})
+    (work / "jitter_results.json").write_text(json.dumps(results, indent=1))
+    print(f"jitter bench: the largest source is the {jb.SOURCES[top]} (estimate, {label} kicks)", file=sys.stderr)
+    print("jitter bench: pd_sigma_ps leaves out the sense amplifier's own input noise", file=sys.stderr)
+    for name in KICK_CHARGES:
+        figures[f"rj_rms_{name}_ps"] = reports[name][0]["rj_rms_ps"]
+    figures["rj_fine_rail_ps"] = math.sqrt(estimates[label]["rail_s2"]) * 1e12
+    figures["supply_ps_per_mv"] = jb.supply_sensitivity(nominal, static, SUPPLY_STEP_V)
+    figures["supply_fast_ps_per_mv"] = jb.supply_sensitivity(nominal, fast, SUPPLY_STEP_V)
+    figures["kick_step_ps"] = min(path["step_ps"] for path in paths.values())
+    figures["kick_floor_ps"] = 1e12 * max(kicks["floor"] for path in paths.values() for kicks in path["kicks"].values())
+    figures["kick_window_edge"] = max(kicks["window_edge"] for path in paths.values()
+                                      for kicks in path["kicks"].values())
+    figures["acin_slope_mv_ps"] = results["acin_slope_v_per_s"] * 1e-9
+    figures["run_minutes"] = (time.time() - started) / 60
+    figures["bench_cpu_minutes"] = mf.bench_cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def estimate(devices, fits, label, input_gamma, input_path, highpass, tail_gm, bias, coupling, held):
+    """Budget by source (white and slow variance, s^2) from the ISFs of one kick charge. highpass holds
+    the gain from OUTP to ACIN against frequency and its weight over the band, held the bound of each
+    group of held lines."""
+    (frequency_highpass, gain), weight = highpass
     white_by = {name: 0.0 for name in jb.SOURCES}
     slow_by = dict(white_by)
     spectra = {name: {"white_s2": 0.0, "flicker_s2": 0.0} for name in jb.SOURCES}
     detector_white, detector_slow, rows = 0.0, 0.0, []
     factor = difference_factor()
-    for index, device in enumerate(devices):
-        fits = [jb.fit_white_flicker(frequencies, densities[(index, step)]) for step in range(len(device["points"]))]
+    for device, device_fits in zip(devices, fits):
         source = device["source"]
-        white = jb.white_variance(device["times"], device["gamma"], [fit[0] for fit in fits])
-        flicker = jb.flicker_variance(device["times"], device["gamma"], [fit[1] for fit in fits],
-                                      weight=highpass if source == "pair" else None)
+        gamma = device["gamma"][label]
+        white = jb.white_variance(device["times"], gamma, [fit[0] for fit in device_fits])
+        flicker = jb.flicker_variance(device["times"], gamma, [fit[1] for fit in device_fits],
+                                      weight=weight if source == "pair" else None)
         white_by[source] += white
         slow_by[source] += flicker
         spectra[source]["white_s2"] += white
-        spectra[source]["flicker_s2"] += flicker / (highpass if source == "pair" else
+        spectra[source]["flicker_s2"] += flicker / (weight if source == "pair" else
                                                     math.log(jb.BAND_HZ[1] / jb.BAND_HZ[0]))
         rows.append({"device": device["name"], "source": source, "white_s2": white, "flicker_s2": flicker})
         if source in jb.INBUF:
@@ -708,12 +1029,11 @@ def main():
             detector_slow += flicker * factor
 
     # bias block, its noise on NBIAS as tail current through the tail's ISF and the high-pass
-    frequency, density = read_spectrum(folder / "bias.txt", "onoise_spectrum")
+    frequency, density = bias
     current = density * tail_gm ** 2 * numpy.interp(frequency, frequency_highpass, gain) ** 2
     floor = numpy.interp(WHITE_FLOOR_HZ, frequency, density) * tail_gm ** 2
-    white, slow, grid, timing = stationary_parts(frequency, current, floor,
-                                                 input_path["times"]["xinbuf.tail"],
-                                                 input_path["gamma"]["xinbuf.tail"])
+    white, slow, grid, timing = stationary_parts(frequency, current, floor, input_path["times"]["xinbuf.tail"],
+                                                 input_gamma["xinbuf.tail"])
     white_by["bias"], slow_by["bias"] = white, slow
     spectra["bias"].update({"frequency": list(grid), "density_s2_per_hz": list(timing)})
     detector_white += white
@@ -721,7 +1041,7 @@ def main():
 
     # coupling node, its voltage read through the slope of ACIN at the trip level
     slope = acin_slope(input_path["table"], input_path["cycle"], input_path["edge_ps"])
-    frequency, density = read_spectrum(folder / "coupling.txt", "onoise_spectrum")
+    frequency, density = coupling
     timing = density / slope ** 2
     slow_by["coupling"] = jb.sampled_variance(frequency, timing)
     grid = numpy.geomspace(jb.BAND_HZ[0], jb.BAND_HZ[1], 200)
@@ -729,28 +1049,12 @@ def main():
                                 list(jb.folded(grid, lambda values: interpolate(frequency, timing, values)))})
     detector_slow += jb.period_difference(frequency, timing)
 
-    results = {"corner": corner, "lock_code": [coarse, fine], "vfine_v": vfine, "acin_slope_v_per_s": slope,
-               "sources": {name: [white_by[name], slow_by[name]] for name in jb.SOURCES},
-               "detector": {"inbuf_white": detector_white, "inbuf_pairs": detector_slow},
-               "spectra": spectra, "devices": rows, "tail_gm_s": tail_gm,
-               "highpass": {"frequency": list(frequency_highpass), "gain": list(gain)},
-               "kick_floor_s": {name: path["floor"] for name, path in paths.items()},
-               "linearity": {node: ratio for path in paths.values() for node, ratio in path["linearity"].items()},
-               "isf": {node: {"time_s": list(path["times"][node]), "gamma_s_per_c": list(path["gamma"][node])}
-                       for path in paths.values() for node in path["times"]}}
-    (work / "jitter_results.json").write_text(json.dumps(results, indent=1))
-    figures, top = jb.report(results)
-    print(f"jitter bench: the largest source is the {jb.SOURCES[top]} (estimate)", file=sys.stderr)
-    print("jitter bench: pd_sigma_ps leaves out the sense amplifier's own input noise", file=sys.stderr)
-    figures["kick_floor_ps"] = 1e12 * max(path["floor"] for path in paths.values())
-    figures["kick_window_edge"] = max(path["window_edge"] for path in paths.values())
-    figures["acin_slope_mv_ps"] = slope * 1e-9
-    figures["run_minutes"] = (time.time() - started) / 60
-    figures["bench_cpu_minutes"] = mf.bench_cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    # held lines, bounds
+    for name, variance in held.items():
+        white_by[name] = spectra[name]["white_s2"] = variance
+    return {"sources": {name: [white_by[name], slow_by[name]] for name in jb.SOURCES},
+            "detector": {"inbuf_white": detector_white, "inbuf_pairs": detector_slow},
+            "spectra": spectra, "devices": rows, "acin_slope_v_per_s": slope}
 
 if __name__ == "__main__":
     try:

@@ -24,8 +24,12 @@ SOURCES = {
     "fanout": "slave fanout buffer",
     "segment": "slave segment",
     "outbuf": "OUT90 output buffer",
+    "select": "code buffer's held select lines (bound)",
+    "bank": "code buffer's held bank lines (bound)",
+    "fine": "FINE from the DAC string and switch (bound)",
 }
 INBUF = ("pair", "bias", "coupling", "taper")
+SHARED = ("select", "bank", "fine")  # every segment hangs on the same lines
 
 
 class BudgetError(Exception):
@@ -180,6 +184,66 @@ def device_gamma(times_by_node, gamma_by_node, drain, source):
     return times, total
 
 
+# HELD LINES
+# A line held at a static level by a driver reaches the edge only through the devices that hang on it.
+# To first order a line voltage v(t) moves the charge of a node n of such a device by c(t) v(t), with c
+# the device's transcapacitance from the line to n, so the edge moves by the integral of
+# ISF_n'(t) c(t) v(t). A gate on the line also moves the drain current by its transconductance g(t),
+# which the edge sees through the difference of the drain and source ISFs. Each term is an impulse
+# response h(t) of the edge to the line voltage, and the terms of one line are added by magnitude
+# at every frequency, so their signs and any correlation between them can only raise the bound.
+def isf_slope(times, gamma):
+    """Derivative (s/C/s) of an ISF on its own samples, taken to zero one sample spacing outside its
+    window, where the kicks found it small."""
+    times, gamma = arrays(times, gamma)
+    first, last = times[1] - times[0], times[-1] - times[-2]
+    padded = numpy.concatenate([[times[0] - first], times, [times[-1] + last]])
+    values = numpy.concatenate([[0.0], gamma, [0.0]])
+    return padded, numpy.gradient(values, padded)
+
+
+def capacitive_term(times, gamma, instants, capacitance):
+    """Response (1/s per V) of the edge to a line coupled into a node of ISF gamma through a
+    transcapacitance sampled at instants."""
+    instants, capacitance = arrays(instants, capacitance)
+    padded, slope = isf_slope(times, gamma)
+    return padded, slope * numpy.interp(padded, instants, capacitance)
+
+
+def conductance_term(instants, gamma_difference, conductance):
+    """Response (1/s per V) of the edge to a line that moves a drain current by conductance (A/V),
+    with gamma_difference the drain ISF minus the source ISF at the same instants."""
+    instants, gamma_difference, conductance = arrays(instants, gamma_difference, conductance)
+    return instants, gamma_difference * conductance
+
+
+def line_variance(frequencies, density, terms, band=BAND_HZ, top=FOLD_TOP_HZ):
+    """Bound on the edge variance (s^2) from a line of one-sided voltage density (V^2/Hz), from the
+    low end of the band to top, with every term's response added by magnitude."""
+    if not terms:
+        raise BudgetError("a held line with no coupling term")
+    duration = max(times[-1] - times[0] for times, _ in terms)
+    grid = transform_grid(band[0], top, duration)
+    _, values = resample(frequencies, density, band[0], top, grid=grid)
+    magnitude = numpy.zeros_like(grid)
+    for times, response in terms:
+        times, response = arrays(times, response)
+        magnitude += numpy.abs(transform(times, response, grid))
+    return float(numpy.trapezoid(values * magnitude ** 2, grid))
+
+
+# SUPPLY
+def supply_sensitivity(nominal_ps, raised_ps, step_volts):
+    """Edge shift (ps) per mV of supply from the edge times of each path at the nominal supply and at
+    the supply raised by step_volts. The paths are in series, so their shifts add."""
+    if step_volts <= 0 or len(nominal_ps) != len(raised_ps) or not nominal_ps:
+        raise BudgetError("supply step not measured")
+    values = list(nominal_ps) + list(raised_ps)
+    if not all(math.isfinite(value) for value in values):
+        raise BudgetError("a supply step edge is not a number")
+    return sum(raised - nominal for nominal, raised in zip(nominal_ps, raised_ps)) / (step_volts * 1e3)
+
+
 # BUDGET
 def combine(variances):
     """Total rms (s) and each source's share of the variance, sources given as name: (white, flicker)."""
@@ -201,18 +265,20 @@ def largest(shares):
     return max(sorted(shares), key=lambda name: shares[name])
 
 
-def detector_variance(inbuf_white, inbuf_pairs, fanout, segment, replica):
+def detector_variance(inbuf_white, inbuf_pairs, fanout, segment, replica, shared=0.0):
     """Timing noise (s^2) between the detector's inputs at one decision.
 
     The two compared edges leave the input buffer one period apart, so its white part
     counts twice. inbuf_pairs holds its flicker and slow parts already weighted by the
     difference of two samples one period apart. The master path holds a fanout, the
-    replica and four segments, and the reference path its own fanout.
+    replica and four segments, and the reference path its own fanout. shared is the
+    bound of one segment from the lines that all four master segments hang on, taken
+    as fully correlated between them.
     """
-    parts = (inbuf_white, inbuf_pairs, fanout, segment, replica)
+    parts = (inbuf_white, inbuf_pairs, fanout, segment, replica, shared)
     if any(not math.isfinite(part) or part < 0 for part in parts):
         raise BudgetError("detector source without a valid variance")
-    return 2 * inbuf_white + inbuf_pairs + 2 * fanout + 4 * segment + replica
+    return 2 * inbuf_white + inbuf_pairs + 2 * fanout + 4 * segment + replica + 16 * shared
 
 
 def period_difference(frequencies, density, period=1 / EDGE_RATE_HZ, band=BAND_HZ, top=FOLD_TOP_HZ):
@@ -245,10 +311,25 @@ def report(results):
     figures["rj_white_ps"] = math.sqrt(sum(parts[0] for parts in variances.values())) * 1e12
     figures["rj_slow_ps"] = math.sqrt(sum(parts[1] for parts in variances.values())) * 1e12
     detector = results["detector"]
+    figures["rj_path_ps"] = math.sqrt(sum(sum(variances[name]) for name in SOURCES if name not in SHARED)) * 1e12
     figures["pd_sigma_ps"] = math.sqrt(detector_variance(
         detector["inbuf_white"], detector["inbuf_pairs"], sum(variances["fanout"]),
-        sum(variances["segment"]), sum(variances["fanout"]))) * 1e12
+        sum(variances["segment"]), sum(variances["fanout"]),
+        sum(sum(variances[name]) for name in SHARED))) * 1e12
     return figures, largest(shares)
+
+
+def larger_estimate(reports):
+    """The report (figures, largest source) of the kick charge whose rj_rms_ps is larger, with
+    every charge's rj_rms_ps, keyed by its label, for the record."""
+    if len(reports) < 2:
+        raise BudgetError("the estimate needs kicks at two charges")
+    for label, (figures, _) in reports.items():
+        if not math.isfinite(figures.get("rj_rms_ps", float("nan"))):
+            raise BudgetError(f"no rj_rms_ps for the {label} kicks")
+    label = max(sorted(reports), key=lambda name: reports[name][0]["rj_rms_ps"])
+    figures, top = reports[label]
+    return label, dict(figures), top
 
 
 def main():

@@ -11,8 +11,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import jitter  # noqa: E402
 import jitter_budget as jb  # noqa: E402
+import modelfit  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
+CASES = ROOT / "tests" / "cases"
 
 
 def window(gamma, width, points=201):
@@ -98,6 +100,40 @@ class Budget(unittest.TestCase):
         found = jb.detector_variance(inbuf_white=1.0, inbuf_pairs=0.5, fanout=2.0, segment=3.0, replica=4.0)
         self.assertEqual(found, 2 * 1.0 + 0.5 + 2 * 2.0 + 4 * 3.0 + 4.0)
 
+    def test_detector_takes_the_shared_lines_as_correlated(self):
+        # four master segments on the same lines add in amplitude, 4^2 in variance
+        base = jb.detector_variance(1.0, 0.5, 2.0, 3.0, 4.0)
+        self.assertEqual(jb.detector_variance(1.0, 0.5, 2.0, 3.0, 4.0, shared=0.25), base + 4.0)
+        with self.assertRaises(jb.BudgetError):
+            jb.detector_variance(1.0, 0.5, 2.0, 3.0, 4.0, shared=float("nan"))
+
+    def test_larger_estimate_in_both_orders(self):
+        low = ({"rj_rms_ps": 0.30, "rj_segment_ps": 0.1}, "segment")
+        high = ({"rj_rms_ps": 0.33, "rj_segment_ps": 0.2}, "taper")
+        for order in (("full", "half"), ("half", "full")):
+            reports = {name: {"full": low, "half": high}[name] for name in order}
+            label, figures, top = jb.larger_estimate(reports)
+            self.assertEqual((label, figures["rj_segment_ps"], top), ("half", 0.2, "taper"))
+
+    def test_larger_estimate_needs_both_charges(self):
+        with self.assertRaises(jb.BudgetError):
+            jb.larger_estimate({"full": ({"rj_rms_ps": 0.3}, "segment")})
+        with self.assertRaises(jb.BudgetError):
+            jb.larger_estimate({"full": ({"rj_rms_ps": 0.3}, "segment"), "half": ({}, "segment")})
+
+    def test_supply_sensitivity_adds_both_paths(self):
+        found = jb.supply_sensitivity([100.0, 200.0], [99.5, 199.8], 0.005)
+        self.assertAlmostEqual(found, -0.14)
+        self.assertAlmostEqual(jb.supply_sensitivity([200.0, 100.0], [199.8, 99.5], 0.005), -0.14)
+
+    def test_supply_sensitivity_without_a_step_fails(self):
+        with self.assertRaises(jb.BudgetError):
+            jb.supply_sensitivity([100.0], [99.0, 199.0], 0.005)
+        with self.assertRaises(jb.BudgetError):
+            jb.supply_sensitivity([100.0], [float("nan")], 0.005)
+        with self.assertRaises(jb.BudgetError):
+            jb.supply_sensitivity([100.0], [99.0], 0.0)
+
     def test_period_difference_of_an_rc_node(self):
         # one-sided Lorentzian of variance sigma^2 and time constant tau: two samples one period apart
         # differ by 2 sigma^2 (1 - exp(-T / tau))
@@ -112,6 +148,122 @@ class Budget(unittest.TestCase):
                    "detector": {"inbuf_white": 0.0, "inbuf_pairs": 0.0}}
         with self.assertRaises(jb.BudgetError):
             jb.report(results)
+
+
+def bump(peak, width, points=401):
+    """An ISF of sin^2 shape, peak (s/C) over width (s), whose slope has a known square integral."""
+    times = numpy.linspace(0, width, points)
+    return times, peak * numpy.sin(math.pi * times / width) ** 2
+
+
+class HeldLines(unittest.TestCase):
+    def test_capacitive_term_is_the_isf_slope_times_the_capacitance(self):
+        peak, width, capacitance = 1e4, 40e-12, 0.8e-15
+        times, gamma = bump(peak, width)
+        grid, response = jb.capacitive_term(times, gamma, times, numpy.full_like(times, capacitance))
+        found = numpy.trapezoid(response ** 2, grid)
+        expected = capacitance ** 2 * peak ** 2 * math.pi ** 2 / (2 * width)
+        self.assertAlmostEqual(found / expected, 1.0, delta=0.01)
+
+    def test_white_line_gives_half_the_density_times_the_square_integral(self):
+        times, gamma = bump(1e4, 40e-12)
+        term = jb.capacitive_term(times, gamma, times, numpy.full_like(times, 0.8e-15))
+        frequencies = numpy.geomspace(1e5, 2e11, 60)
+        density = numpy.full_like(frequencies, 1e-18)
+        found = jb.line_variance(frequencies, density, [term])
+        expected = 0.5 * 1e-18 * numpy.trapezoid(term[1] ** 2, term[0])
+        self.assertAlmostEqual(found / expected, 1.0, delta=0.03)
+
+    def test_terms_of_one_line_add_by_magnitude_whatever_their_sign(self):
+        times, gamma = bump(1e4, 40e-12)
+        term = jb.capacitive_term(times, gamma, times, numpy.full_like(times, 0.8e-15))
+        flipped = (term[0], -term[1])
+        frequencies = numpy.geomspace(1e5, 2e11, 60)
+        density = numpy.full_like(frequencies, 1e-18)
+        one = jb.line_variance(frequencies, density, [term])
+        self.assertAlmostEqual(jb.line_variance(frequencies, density, [term, term]) / one, 4.0, places=6)
+        self.assertAlmostEqual(jb.line_variance(frequencies, density, [term, flipped]) / one, 4.0, places=6)
+
+    def test_line_without_a_term_or_spectrum_fails(self):
+        with self.assertRaises(jb.BudgetError):
+            jb.line_variance([1e5, 1e12], [1e-18, 1e-18], [])
+        times, gamma = bump(1e4, 40e-12)
+        term = jb.capacitive_term(times, gamma, times, numpy.full_like(times, 0.8e-15))
+        with self.assertRaises(jb.BudgetError):
+            jb.line_variance([1e7, 1e12], [1e-18, 1e-18], [term])
+
+    def test_unit_on_a_line_couples_through_both_of_its_capacitances(self):
+        times, gamma = bump(1e4, 40e-12)
+        device = ("xseg.n9", "", "bank0", "xseg.c", "bank0", "0")
+        values = [[0.0, 0.0, 0.0, 0.3e-15, 0.5e-15, 0.0, 0.0, 0.0, 0.0]] * len(times)
+        terms = jitter.line_terms(device, times, values, {"xseg.c": times}, {"xseg.c": gamma}, "bank0")
+        self.assertEqual(len(terms), 1)
+        grid, response = terms[0]
+        _, alone = jb.capacitive_term(times, gamma, times, numpy.full_like(times, 0.8e-15))
+        self.assertTrue(numpy.allclose(response, alone))
+
+    def test_pass_gate_on_a_line_takes_its_current_through_drain_minus_source(self):
+        times = numpy.linspace(0, 40e-12, 201)
+        isf = {"t": numpy.full_like(times, 3e3), "m": numpy.full_like(times, 1e3)}
+        values = [[2e-4, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]] * len(times)
+        for drain, source, sign in (("t", "m", 1.0), ("m", "t", -1.0)):
+            device = ("xseg.n48", "", drain, "sel0", source, "0")
+            terms = jitter.line_terms(device, times, values, {"t": times, "m": times}, isf, "sel0")
+            self.assertEqual(len(terms), 1)
+            self.assertTrue(numpy.allclose(terms[0][1], sign * 2e-4 * 2e3))
+
+    def test_line_drivers_hold_the_line_through_the_opposite_gate(self):
+        library = {"cestrel_codebuf": (["bank0"], [
+            "N16 BANK0 bank0_drive VDD VDD pmos_lvt l=20n nfin=12",
+            "N17 BANK0 bank0_drive VSS VSS nmos_lvt l=20n nfin=20",
+            "N18 other x VSS VSS nmos_lvt l=20n nfin=2"])}
+        found = jitter.line_drivers(library, "bank0", 0)
+        self.assertEqual([(source, gate) for _, source, _, gate in found], [("vdd", 1), ("0", 1)])
+        self.assertEqual([gate for *_, gate in jitter.line_drivers(library, "bank0", 1)], [0, 0])
+        with self.assertRaises(jitter.BenchError):
+            jitter.line_drivers(library, "bank1", 0)
+        library["cestrel_codebuf"][1].append("N19 BANK0 g mid VSS nmos_lvt l=20n nfin=2")
+        with self.assertRaises(jitter.BenchError):
+            jitter.line_drivers(library, "bank0", 0)
+
+    def test_operating_values_are_read_per_device_and_point(self):
+        table = modelfit.read_table(CASES / "jitter_bias.txt")
+        found = jitter.operating_values(table, [2, 1])
+        self.assertEqual(found[(0, 0)][0], 1.0e-05)
+        self.assertEqual(found[(0, 1)][0], 1.1e-05)
+        self.assertEqual(found[(0, 1)][3], 4.3e-16)
+        self.assertEqual(found[(1, 0)][4], 4.35e-16)
+
+    def test_missing_or_garbled_operating_values_fail(self):
+        table = modelfit.read_table(CASES / "jitter_bias.txt")
+        with self.assertRaises(jitter.BenchError):
+            jitter.operating_values(table, [3, 1])
+        with self.assertRaises(jitter.BenchError):
+            jitter.operating_values(table, [2, 1, 1])
+        broken = dict(table)
+        broken["@nh1[cgd]"] = [float("nan")] * len(table["time"])
+        with self.assertRaises(jitter.BenchError):
+            jitter.operating_values(broken, [2, 1])
+        with self.assertRaises(jitter.BenchError):
+            jitter.operating_values({}, [1])
+
+
+class KickStep(unittest.TestCase):
+    def test_step_follows_the_fastest_node_in_both_orders(self):
+        fast, slow = (0.0, 50.0, 30.0, 4.1), (0.0, 80.0, 40.0, 20.7)
+        for order in (("a", "b"), ("b", "a")):
+            windows = {name: {"a": fast, "b": slow}[name] for name in order}
+            self.assertAlmostEqual(jitter.kick_step(windows), 0.65)
+        self.assertAlmostEqual(jitter.kick_step({"a": (0.0, 50.0, 30.0, 5.7)}), 0.95)
+        self.assertAlmostEqual(jitter.kick_step({"a": (0.0, 50.0, 30.0, 20.0), "outp": (0, 1, 0, None)}), 1.0)
+
+    def test_no_switching_node_or_one_too_fast_fails(self):
+        with self.assertRaises(jitter.BenchError):
+            jitter.kick_step({"outp": (0.0, 50.0, 30.0, None)})
+        with self.assertRaises(jitter.BenchError):
+            jitter.kick_step({"a": (0.0, 50.0, 30.0, 0.2)})
+        with self.assertRaises(jitter.BenchError):
+            jitter.kick_step({"a": (0.0, 50.0, 30.0, float("nan"))})
 
 
 class Windows(unittest.TestCase):
