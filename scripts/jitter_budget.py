@@ -312,10 +312,11 @@ def report(results):
     figures["rj_slow_ps"] = math.sqrt(sum(parts[1] for parts in variances.values())) * 1e12
     detector = results["detector"]
     figures["rj_path_ps"] = math.sqrt(sum(sum(variances[name]) for name in SOURCES if name not in SHARED)) * 1e12
-    figures["pd_sigma_ps"] = math.sqrt(detector_variance(
-        detector["inbuf_white"], detector["inbuf_pairs"], sum(variances["fanout"]),
-        sum(variances["segment"]), sum(variances["fanout"]),
-        sum(sum(variances[name]) for name in SHARED))) * 1e12
+    parts = (detector["inbuf_white"], detector["inbuf_pairs"], sum(variances["fanout"]), sum(variances["segment"]),
+             sum(variances["fanout"]))
+    figures["pd_sigma_ps"] = math.sqrt(detector_variance(*parts)) * 1e12
+    figures["pd_sigma_bound_ps"] = math.sqrt(detector_variance(
+        *parts, shared=sum(sum(variances[name]) for name in SHARED))) * 1e12
     return figures, largest(shares)
 
 
@@ -347,6 +348,7 @@ def main():
         print(f"  {about:56s} {figures[f'rj_{name}_ps']:.4f} ps  {figures[f'rj_{name}_share_pct']:5.1f} %")
     print(f"largest source: {SOURCES[top]}")
     print("pd_sigma_ps: detector inputs at one decision, without the sense amplifier's own input noise")
+    print("pd_sigma_bound_ps: the same with the held lines' bounds, correlated over the four master segments")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -143,6 +143,18 @@ class Budget(unittest.TestCase):
         expected = 2 * sigma2 * (1 - math.exp(-250e-12 / tau))
         self.assertAlmostEqual(jb.period_difference(frequencies, density) / expected, 1.0, delta=0.02)
 
+    def test_report_keeps_the_held_lines_out_of_pd_sigma_only(self):
+        sources = {name: [0.0, 0.0] for name in jb.SOURCES}
+        sources["segment"] = [1e-26, 0.0]
+        sources["select"] = [1e-28, 0.0]
+        results = {"sources": sources, "detector": {"inbuf_white": 0.0, "inbuf_pairs": 0.0}}
+        figures, top = jb.report(results)
+        self.assertEqual(top, "segment")
+        self.assertAlmostEqual(figures["rj_rms_ps"], math.sqrt(1.01e-26) * 1e12)
+        self.assertAlmostEqual(figures["rj_path_ps"], 0.1)
+        self.assertAlmostEqual(figures["pd_sigma_ps"], 0.2)
+        self.assertAlmostEqual(figures["pd_sigma_bound_ps"], math.sqrt(4e-26 + 16e-28) * 1e12)
+
     def test_report_needs_every_source(self):
         results = {"sources": {name: [1e-28, 1e-28] for name in jb.SOURCES if name != "coupling"},
                    "detector": {"inbuf_white": 0.0, "inbuf_pairs": 0.0}}
