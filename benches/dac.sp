@@ -74,7 +74,6 @@ cin in VSS {0.15f*wire_scale*cap_scale}
 .ends
 
 .control
-set crossing_nodes = ( xseg1.xseg.c xseg2.xseg.c xseg3.xseg.c xseg4.xseg.c xslave.xseg.c )
 let vhi = @vdd[dc]
 compose g0 values 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0
 compose g1 values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0
@@ -85,24 +84,14 @@ compose g3 values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1
 * that let creates in an analysis plot.
 
 * LEVELS AND POWER
+* The string taps go to benches/dacripple.py, which takes the smallest step from them.
 op
 let power = -1e6 * vhi * i(vdac)
-let lowest = v(vdd) - v(xdac.v1)
-let k = 1
-while k < 15
-  let next = k + 1
-  let step = v(xdac.v$&k) - v(xdac.v$&next)
-  if step < lowest
-    let lowest = step
-  end
-  let k = k + 1
-end
-if v(xdac.v15) < lowest
-  let lowest = v(xdac.v15)
-end
-let lowest = 1000 * lowest
+set wr_singlescale
+set wr_vecnames
+wrdata dac_levels.txt v(vdd) v(xdac.v1) v(xdac.v2) v(xdac.v3) v(xdac.v4) v(xdac.v5) v(xdac.v6) v(xdac.v7)
++ v(xdac.v8) v(xdac.v9) v(xdac.v10) v(xdac.v11) v(xdac.v12) v(xdac.v13) v(xdac.v14) v(xdac.v15)
 set keep_power = "$&power"
-set keep_step = "$&lowest"
 destroy all
 
 * ONE-CODE SETTLING
@@ -152,20 +141,16 @@ end
 set keep_settle = "$&settle"
 
 * RIPPLE ON THE FINE LINE
-* v(fine) is sampled wherever a node C crosses half the supply, on both edges, over the four periods
-* from 1.5 ns, once vfine has settled (windows from 1.5 and 2.5 ns agree within 1%). The spread of
-* those samples is what the units see as they switch. Without the canceller the spread grows with the
-* code to its top, and with it the worst lies in the middle, so three codes cover both. vfine behind
-* the switch is kept for the record.
+* Every code runs from its own operating point with the segments idle, and FINE, vfine and each
+* node C are written for one period, 1.285 to 1.535 ns, whose ends lie between the crossings at
+* every corner. benches/dacripple.py samples FINE wherever a node C crosses half the supply, on both
+* edges. Each code's spread is within 0.18 mV of the one read a period from 2.235 ns, and a 0.5 ps
+* step moves it by 0.02 mV.
 alter @vph0[pulse] = [ 0 $&vhi 20e-12 15e-12 15e-12 110e-12 250e-12 ]
 alter @vph1[pulse] = [ 0 $&vhi 82.5e-12 15e-12 15e-12 110e-12 250e-12 ]
 alter @vph2[pulse] = [ 0 $&vhi 145e-12 15e-12 15e-12 110e-12 250e-12 ]
 alter @vph3[pulse] = [ 0 $&vhi 207.5e-12 15e-12 15e-12 110e-12 250e-12 ]
-set failed = 0
-let ripple = 0
-let ripple_code = -1
-let vfine_ripple = 0
-foreach code 6 10 15
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let z0 = g0[$code] * vhi
   let z1 = g1[$code] * vhi
   let z2 = g2[$code] * vhi
@@ -174,67 +159,15 @@ foreach code 6 10 15
   alter @vd1[pwl] = [ 0 $&z1 100e-12 $&z1 115e-12 $&z1 ]
   alter @vd2[pwl] = [ 0 $&z2 100e-12 $&z2 115e-12 $&z2 ]
   alter @vd3[pwl] = [ 0 $&z3 100e-12 $&z3 115e-12 $&z3 ]
-  tran 1p 2.5n
-  let half = vhi / 2
-  let low = 10
-  let high = -10
-  foreach node $crossing_nodes
-    foreach edge rise fall
-      foreach n 1 2 3 4
-        let sample = 99
-        meas tran sample find v(fine) when v($node)=$&half $edge=$n td=1.5n
-        if sample > 50
-          echo "dac bench: no $edge $n of $node at code $code"
-          set failed = 1
-        else
-          if sample < low
-            let low = sample
-          end
-          if sample > high
-            let high = sample
-          end
-        end
-      end
-    end
-  end
-  let vfine_high = -10
-  let vfine_low = 10
-  meas tran vfine_high max v(xdac.vfine) from=1.5n to=2.5n
-  meas tran vfine_low min v(xdac.vfine) from=1.5n to=2.5n
-  let spread = 1000 * (high - low)
-  let swing = 1000 * (vfine_high - vfine_low)
-  echo "dac bench: code $code, fine line $&spread mV at the crossings, vfine $&swing mV"
-  set keep_spread = "$&spread"
-  set keep_swing = "$&swing"
+  tran 1p 1.535n 1.285n
+  set table = dac_ripple_code{$code}.txt
+  wrdata $table v(fine) v(xdac.vfine) v(xseg1.xseg.c) v(xseg2.xseg.c) v(xseg3.xseg.c) v(xseg4.xseg.c)
+  + v(xslave.xseg.c)
   destroy all
-  let spread = $keep_spread
-  let swing = $keep_swing
-  if spread > ripple
-    let ripple = spread
-    let ripple_code = $code
-  end
-  if swing > vfine_ripple
-    let vfine_ripple = swing
-  end
 end
-if $failed > 0
-  echo dac bench: a crossing was not found
-  quit 1
-end
-set keep_ripple = "$&ripple"
-set keep_code = "$&ripple_code"
-set keep_vfine = "$&vfine_ripple"
-
-let ripple_ratio = $keep_ripple / $keep_step
-set keep_ratio = "$&ripple_ratio"
 
 echo "dac_power_uw = $keep_power"
-echo "dac_step_min_mv = $keep_step"
 echo "dac_settle_worst = $keep_settle"
-echo "dac_ripple_fine_mv = $keep_ripple"
-echo "dac_ripple_code = $keep_code"
-echo "dac_ripple_vfine_mv = $keep_vfine"
-echo "dac_ripple_over_step = $keep_ratio"
 * elapsed time, added up by scripts/datasheet.py
 rusage totalcputime
 .endc

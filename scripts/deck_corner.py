@@ -5,10 +5,21 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 FAILURE = re.compile(r"error|abort|too small|converge|\bnan\b|failed", re.IGNORECASE)
+
+
+def bench_post(bench):
+    """The post command that signoff/cestrel.toml gives the bench, or None."""
+    with open(ROOT / "signoff" / "cestrel.toml", "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    for entry in benches:
+        if entry.get("name") == bench:
+            return entry.get("post")
+    return None
 
 
 def run_deck(bench, process, vdd, temp, params, out):
@@ -38,6 +49,16 @@ def run_deck(bench, process, vdd, temp, params, out):
     for line in text.splitlines():
         if FAILURE.search(line) and "meas_failed" not in line and "gmin stepping failed" not in line:
             raise RuntimeError(f"{bench}: {line.strip()}")
+
+    # POST
+    post = bench_post(bench)
+    if post:
+        result = subprocess.run(post, shell=True, cwd=ROOT, capture_output=True, text=True,
+                                env=dict(os.environ, SIGNOFF_DIR=str(folder.resolve())))
+        (folder / "post.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise RuntimeError(f"{bench}: {post} exited with {result.returncode}")
+        text += result.stdout
     return text
 
 
