@@ -71,9 +71,9 @@ xfine4 fine seg4 unit
 xfine5 fine seg1 unit
 xfine6 fine cancel unit
 
-* DAC switch, open, with vfine at the off level, both devices at the 8 fins of cestrel_dac
-nswitch fine 0 vdd 0 nmos_lvt l=20n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={8*2.7e-08+5.4e-08} pdej={8*2.7e-08+5.4e-08}
-nswitchb fine vdd vdd vdd pmos_lvt l=20n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={8*2.7e-08+5.4e-08} pdej={8*2.7e-08+5.4e-08}
+* DAC switch, open, with vfine at the off level, both devices at the 48 fins of cestrel_dac
+nswitch fine 0 vdd 0 nmos_lvt l=20n nfin=48 asej={48*7.29e-16} adej={48*7.29e-16} psej={48*2.7e-08+5.4e-08} pdej={48*2.7e-08+5.4e-08}
+nswitchb fine vdd vdd vdd pmos_lvt l=20n nfin=48 asej={48*7.29e-16} adej={48*7.29e-16} psej={48*2.7e-08+5.4e-08} pdej={48*2.7e-08+5.4e-08}
 
 * TAP SELECT GATES ON BIT 1
 xtap1 sel1 selb1 seg1 seg1 vdd tapgate

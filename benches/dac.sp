@@ -20,8 +20,8 @@ rfvf fvfs fvf 1k
 
 * REST OF THE FINE LINE
 * The code buffer's line drivers are held off, as while the line sits on vfine.
-Nfinedrvn fine 0 0 0 nmos_lvt l=20n nfin=20 asej={20*7.29e-16} adej={20*7.29e-16} psej={20*2.7e-08+5.4e-08} pdej={20*2.7e-08+5.4e-08}
-Nfinedrvp fine vdd vdd vdd pmos_lvt l=20n nfin=12 asej={12*7.29e-16} adej={12*7.29e-16} psej={12*2.7e-08+5.4e-08} pdej={12*2.7e-08+5.4e-08}
+Nfinedrvn fine 0 0 0 nmos_lvt l=20n nfin=26 asej={26*7.29e-16} adej={26*7.29e-16} psej={26*2.7e-08+5.4e-08} pdej={26*2.7e-08+5.4e-08}
+Nfinedrvp fine vdd vdd vdd pmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={16*2.7e-08+5.4e-08} pdej={16*2.7e-08+5.4e-08}
 cwirefine fine 0 {0.3f*wire_scale*cap_scale}
 
 * SEGMENTS AT THE LOCK PHASES

@@ -417,17 +417,17 @@ C {lab_pin.sym} 1440 100 0 1 {name=l302 lab=VDD}
 T {leaf G (the Gray word D3..D0) takes tap gray-to-binary(G),} 400 -160 0 0 0.2 0.2 {}
 T {so every code step moves one select bit and one tap} 400 -140 0 0 0.2 0.2 {}
 T {slvt 8 fins: four in series settle with the decap in 1 ns at ss_hot} 400 -120 0 0 0.2 0.2 {}
-C {capa.sym} 1700 200 0 0 {name=C1 value="\{60f*cap_scale\}" m=1}
+C {capa.sym} 1700 200 0 0 {name=C1 value="\{50f*cap_scale\}" m=1}
 C {lab_pin.sym} 1700 170 0 1 {name=l303 lab=VFINE}
 C {lab_pin.sym} 1700 230 0 1 {name=l304 lab=VSS}
-T {60 fF: kickback ripple against settling (dac bench)} 1640 300 0 0 0.2 0.2 {}
-T {8 fins: holds FINE against the units' kick} 1860 420 0 0 0.2 0.2 {}
-C {nfet.sym} 1900 200 0 0 {name=N71 model=nmos_lvt l=20n nfin=8}
+T {50 fF: settles in 1 ns at ss_hot with the switch's junctions (dac bench)} 1640 300 0 0 0.2 0.2 {}
+T {48 fins: ties FINE to vfine within the 5 ps between paired kicks (dac bench)} 1860 420 0 0 0.2 0.2 {}
+C {nfet.sym} 1900 200 0 0 {name=N71 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 1920 170 0 1 {name=l305 lab=VFINE}
 C {lab_pin.sym} 1880 200 0 0 {name=l306 lab=FVF}
 C {lab_pin.sym} 1920 230 0 1 {name=l307 lab=FINE}
 C {lab_pin.sym} 1920 200 0 1 {name=l308 lab=VSS}
-C {pfet.sym} 1900 300 0 0 {name=N72 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 1900 300 0 0 {name=N72 model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 1920 270 0 1 {name=l309 lab=FINE}
 C {lab_pin.sym} 1880 300 0 0 {name=l310 lab=FVFB}
 C {lab_pin.sym} 1920 330 0 1 {name=l311 lab=VFINE}
