@@ -20,6 +20,7 @@ SIGMA_ONE_FIN_V = 0.015     # threshold sigma of a one-fin device, scaled by 1/s
 SEEDS = {f"seed{index:02d}": 4000 + index for index in range(1, 41)}
 MISMATCHED = ("xfan_master", "xfan_slave", "xfan_ref", "xfan_div", "xfan_out0", "xmaster", "xslave", "xpd",
               "xout90", "xout0")
+CANCELLER = ("xfan_cancel", "xcancel")
 DETECTOR = ("xfan_ref", "xpd")
 SPAN = 12                   # codes either side of the nominal code swept for the fine characteristic
 STEP_RATIO = (0.4, 2.5)     # every step of the span against its mean, or the span is not taken as linear
@@ -116,11 +117,19 @@ def threshold_offsets(devices_found, normals):
             for (path, fins), normal in zip(devices_found, normals)}
 
 
-def seed_offsets(devices_found, seed):
-    return threshold_offsets(devices_found, numpy.random.default_rng(seed).standard_normal(len(devices_found)))
+def seed_offsets(devices_found, seed, stream=0):
+    """Offsets of one seed. Each later group of blocks draws from a stream of its own, so that adding
+    a group leaves the draws of the groups before it as they were."""
+    generator = numpy.random.default_rng(seed if stream == 0 else [seed, stream])
+    return threshold_offsets(devices_found, generator.standard_normal(len(devices_found)))
 
 
-def alter_lines(offsets, blocks=MISMATCHED):
+def inside(path, blocks):
+    """Whether a device path lies under one of blocks, each an instance path or a device path."""
+    return any(path == block or path.startswith(block + ".") for block in blocks)
+
+
+def alter_lines(offsets, blocks=MISMATCHED + CANCELLER):
     """ngspice alter commands for the offsets of the devices under blocks.
 
     The kit's BSIM-CMG lowers the threshold magnitude of both device types by
@@ -128,7 +137,7 @@ def alter_lines(offsets, blocks=MISMATCHED):
     written with its sign turned.
     """
     return [f"alter @n.{path}[delvtrand] = {-offset:.6e}" for path, offset in sorted(offsets.items())
-            if path.split(".")[0] in blocks]
+            if inside(path, blocks)]
 
 
 def known_answer_deck():
@@ -352,6 +361,7 @@ class Bench:
         self.vdd = vdd
         self.cells = subcircuits([os.environ["SIGNOFF_NETLIST"]] + [ROOT / level for level in modelfit.LEVELS])
         self.devices = mismatched_devices(lines_body(), self.cells)
+        self.canceller = mismatched_devices(lines_body(), self.cells, CANCELLER)
         self.retried = 0
 
     def run(self, name, text):
@@ -479,6 +489,7 @@ def main():
     errors, shifts = {}, {}
     for name, seed in SEEDS.items():
         offsets = seed_offsets(bench.devices, seed)
+        offsets.update(seed_offsets(bench.canceller, seed, 1))
         (work / f"{name}.delvtrand").write_text(
             "".join(f"{path} {offset:.6e}\n" for path, offset in sorted(offsets.items())))
         excess, quarter = bench.lines(name, coarse, code, alter_lines(offsets))

@@ -7,6 +7,7 @@ import unittest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import mismatch  # noqa: E402
 import modelfit  # noqa: E402
+import numpy  # noqa: E402
 
 VDD = 0.7
 
@@ -97,6 +98,27 @@ class Writer(unittest.TestCase):
         self.assertNotEqual(mismatch.seed_offsets(devices, 4001), mismatch.seed_offsets(devices, 4002))
         self.assertEqual(len(mismatch.SEEDS), 40)
         self.assertEqual(len(set(mismatch.SEEDS.values())), 40)
+
+    def test_streams_keep_the_first_draws(self):
+        devices = [(f"xpd.n{k}", 4.0) for k in range(6)]
+        first = mismatch.seed_offsets(devices, 4003)
+        self.assertEqual(first, mismatch.threshold_offsets(
+            devices, numpy.random.default_rng(4003).standard_normal(len(devices))))
+        self.assertEqual(mismatch.seed_offsets(devices, 4003, 1), mismatch.seed_offsets(devices, 4003, 1))
+        self.assertNotEqual(mismatch.seed_offsets(devices, 4003, 1), first)
+        self.assertNotEqual(mismatch.seed_offsets(devices, 4003, 1), mismatch.seed_offsets(devices, 4003, 2))
+
+    def test_blocks_by_instance_or_device(self):
+        offsets = mismatch.threshold_offsets([("xdiv.ninp", 4.0), ("xdiv.nt11", 2.0), ("xdivider.n1", 4.0),
+                                              ("xinbuf.n6", 8.0)], [1.0, 1.0, 1.0, 1.0])
+        self.assertEqual(sorted(alter_values(mismatch.alter_lines(offsets, ("xdiv.ninp", "xinbuf")))),
+                         ["xdiv.ninp", "xinbuf.n6"])
+        self.assertEqual(sorted(alter_values(mismatch.alter_lines(offsets, ("xdiv",)))), ["xdiv.ninp", "xdiv.nt11"])
+
+    def test_canceller_is_written_by_default(self):
+        offsets = mismatch.threshold_offsets([("xcancel.n9", 4.0), ("xfan_cancel.n1", 4.0), ("xinbuf.n6", 8.0)],
+                                             [1.0, 1.0, 1.0])
+        self.assertEqual(sorted(alter_values(mismatch.alter_lines(offsets))), ["xcancel.n9", "xfan_cancel.n1"])
 
     def test_draw_count_must_match(self):
         with self.assertRaises(mismatch.BenchError):
@@ -198,6 +220,7 @@ class LockPoint(unittest.TestCase):
         flat[9] = flat[8]
         with self.assertRaises(mismatch.BenchError):
             mismatch.check_linear(flat)
+
 
 
 if __name__ == "__main__":
