@@ -34,7 +34,36 @@ EDGE_PS = 10.0              # first ck0 edge
 LINES_STOP_PS = EDGE_PS + PERIOD_PS + 60.0
 TRIAL_STOP_PS = EDGE_PS + PERIOD_PS / 2 + 70.0
 
+# STOPPED INPUT
+PARKED = ("xbias", "xinbuf", "xfan_div", "xdiv", "xclkdet")
+# The divider's TSPC stages keep nominal devices. With their clock held they only keep their state, and
+# their offsets leave the parked deck without an operating point that ngspice finds.
+HELD = ("xbias", "xinbuf", "xfan_div", "xdiv.ninp", "xdiv.ninn", "xclkdet")
+COMMON_MODES_V = (0.45, 0.60)
+ACIN = "xinbuf.acin"
+ALIVE = "xclkdet.alive"
+MIN_NODES = 20
+NOISE_BAND_HZ = (1e6, 50e9)   # the inverter chain does not follow ACIN above this
+NOISE_SIGMAS = 6.0          # a 6 sigma excursion of the noise on ACIN is rare even at tens of GHz
+PROBE_A = 0.1e-6            # d.c. probe into ACIN either way, for the resistance it sees
+RESISTANCE_OHM = (5e3, 100e3)
+PUSH_SIGNS = (-1, 1, -1, 1)
+PUSH_NS = 5.0               # five time constants of ACIN
+EDGE_NS = 0.1
+HOLD_A = 2e-6               # about 50 mV on ACIN
+HOLD_NS = (1.0, 3.0)        # held, then released
+QUIET_NS = 10.0             # ACIN settled after the release
+REST_NS = 45.0
+SETTLE_NS = 2.0
+FLAG_LIMIT_NS = 40.0
+RAIL_SHARE = 0.1
+STOPPED_STEP = "250p"
+
 OPTIONS = ".options method=trap rshunt=1e10 klu"
+# The default charge tolerance of 1e-14 C is above every charge of these decks, so the time step would
+# follow no device and the trapezoidal rule would stall where the chain or the clock detector switches
+# from a slow input. At 1e-20 C the wire loads and devices steer the step.
+PARKED_OPTIONS = OPTIONS + " chgtol=1e-20 trtol=1"
 TRIAL = re.compile(r"^trial (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -354,6 +383,204 @@ def spread(errors):
     return sigma, mean, worst, errors[worst]
 
 
+# STOPPED INPUT
+def parked_body(path=modelfit.TOP):
+    """Bias, input buffer, ck0 fanout, divider and clock detector with their wire loads, as cestrel_top holds them."""
+    try:
+        lines = modelfit.spice_lines([path])
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    body, within = [], False
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            within = len(tokens) > 1 and tokens[1].lower() == "cestrel_top"
+        elif head == ".ends":
+            within = False
+        elif within:
+            body.append(line)
+    kept = [line for line in body if line.split()[0].lower() in PARKED or line.split()[0].lower().startswith("xfan_")]
+    missing = [block for block in PARKED if not any(line.split()[0].lower() == block for line in kept)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not in cestrel_top")
+    nets = {token.lower() for line in kept for token in line.split()[1:-1] if "=" not in token}
+    return kept + [line for line in body if line.split()[0].lower().startswith("cwire_")
+                   and line.split()[1].lower() in nets]
+
+
+def parked_circuit(detector, path=modelfit.TOP):
+    """The input path parked at the first common mode, each output loaded by its next stage.
+
+    Every ck0 fanout but the divider's drives a stand-in segment input. Without the
+    detector, as in the noise deck, the divider's fanout drives one too, because the
+    divider's dynamic nodes make the operating point hard to find.
+    """
+    body = parked_body(path)
+    if not detector:
+        body = [line for line in body if line.split()[0].lower() not in ("xdiv", "xclkdet")]
+    inputs = {token.lower() for line in body if line.split()[0].lower() in ("xdiv", "xclkdet")
+              for token in line.split()[1:2]}
+    outputs = [line.split()[2] for line in body if line.split()[0].lower().startswith("xfan_")
+               and line.split()[2].lower() not in inputs]
+    lines = ["vvdd VDD 0 {vdd}", "vvss VSS 0 0",
+             f"vckp ckp_source 0 dc {COMMON_MODES_V[0]} ac 1", f"vckn ckn_source 0 dc {COMMON_MODES_V[0]}",
+             "rckp ckp_source CKP 50", "rckn ckn_source CKN 50",
+             "* INPUT PATH", *body, "* NEXT STAGES"]
+    for net in outputs + (["CKDIV"] if detector else []):
+        for kind, rail in (("p", "VDD"), ("n", "VSS")):
+            lines.append(f"Nload_{net.lower()}_{kind} load_{net.lower()} {net} {rail} {rail} {kind}mos_lvt l=20n "
+                         f"nfin=4 {modelfit.LOAD_JUNCTIONS}")
+    if detector:
+        for kind, rail in (("p", "VDD"), ("n", "VSS")):
+            lines.append(f"Nload_clkok_{kind} load_clkok CLKOK {rail} {rail} {kind}mos_lvt l=20n nfin=2 "
+                         "asej={2*7.29e-16} adej={2*7.29e-16} psej={2*2.7e-08+5.4e-08} pdej={2*2.7e-08+5.4e-08}")
+    return lines
+
+
+def cm_tag(common_mode):
+    return f"cm{round(common_mode * 100):03d}"
+
+
+def common_mode_lines(common_mode):
+    return [f"alter @vckp[dc] = {common_mode}", f"alter @vckn[dc] = {common_mode}"]
+
+
+def noise_deck():
+    """Noise on ACIN and the resistance that a current into ACIN sees, at each common mode, input parked,
+    nominal devices."""
+    lines = ["* stopped input, noise on ACIN"] + includes() + parked_circuit(detector=False) + [
+        f"iprobe VSS {ACIN} dc 0", "* .noise needs the sparse solver", ".options method=trap rshunt=1e10",
+        ".control"]
+    for common_mode in COMMON_MODES_V:
+        tag = cm_tag(common_mode)
+        lines += common_mode_lines(common_mode)
+        for name, amps in (("plus", PROBE_A), ("minus", -PROBE_A)):
+            lines += [f"alter @iprobe[dc] = {amps:.4e}", "op", f"let acin_{name}_{tag} = v({ACIN})",
+                      f"print acin_{name}_{tag}"]
+        lines += ["alter @iprobe[dc] = 0",
+                  f"noise v({ACIN}) vckp dec 20 {NOISE_BAND_HZ[0]:.4g} {NOISE_BAND_HZ[1]:.4g} 0",
+                  f"let noise_{tag} = onoise_total", f"print noise_{tag}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_figures(text):
+    """rms noise on ACIN (V) and the resistance that a current into ACIN sees (ohm), each the worse of the
+    common modes."""
+    names = [f"{kind}_{cm_tag(common_mode)}" for common_mode in COMMON_MODES_V
+             for kind in ("acin_plus", "acin_minus", "noise")]
+    try:
+        values = modelfit.parse_figures(text, names)
+    except modelfit.FitError as error:
+        raise BenchError(f"noise deck: {error}")
+    sigma, resistance = 0.0, math.inf
+    for common_mode in COMMON_MODES_V:
+        tag = cm_tag(common_mode)
+        ohms = (values[f"acin_plus_{tag}"] - values[f"acin_minus_{tag}"]) / (2 * PROBE_A)
+        if not RESISTANCE_OHM[0] < ohms < RESISTANCE_OHM[1]:
+            raise BenchError(f"ACIN shows {ohms:.4g} ohm at {common_mode} V, so the probe moved its state")
+        if not 0 < values[f"noise_{tag}"] < 0.1:
+            raise BenchError(f"noise on ACIN reads {values[f'noise_{tag}']:.4g} V at {common_mode} V")
+        sigma = max(sigma, values[f"noise_{tag}"])
+        resistance = min(resistance, ohms)
+    return sigma, resistance
+
+
+def push_points(amps):
+    """PWL current into ACIN: a hold toward ck0 low for the operating point, released, nothing while the
+    clock detector times out, then pushes either way."""
+    points = [f"0 {-HOLD_A:.4e}", f"{HOLD_NS[0]:g}n {-HOLD_A:.4e}", f"{HOLD_NS[1]:g}n 0", f"{REST_NS:g}n 0"]
+    for index, sign in enumerate(PUSH_SIGNS):
+        start = REST_NS + index * PUSH_NS
+        points += [f"{start + EDGE_NS:g}n {sign * amps:.4e}", f"{start + PUSH_NS:g}n {sign * amps:.4e}"]
+    points.append(f"{REST_NS + len(PUSH_SIGNS) * PUSH_NS + EDGE_NS:g}n 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def parked_deck(title, vdd, common_mode, push_amps, alters, nodesets):
+    """The input parked at one common mode, from the operating point with the clock detector's node
+    preset to the supply as after a running clock, then pushes on ACIN.
+
+    ngspice names the flattened node xinbuf.acin, so the current reaches ACIN without a
+    port. It holds the chain in one state for the operating point, because with hysteresis
+    the operating point could otherwise settle between the two rest states. nodesets, the
+    nominal operating point, lead each seed's operating point, which neither gmin nor source
+    stepping finds at every seed on its own. Without them the deck writes every node for
+    the seeds to take.
+    """
+    stop = REST_NS + len(PUSH_SIGNS) * PUSH_NS + SETTLE_NS
+    nodes = sorted(nodesets.items())
+    lines = [f"* {title}, input parked"] + includes() + parked_circuit(detector=True) + [
+        f"iprobe VSS {ACIN} {push_points(push_amps)}", f".ic v({ALIVE})={vdd:.4g}"]
+    lines += [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[index:index + 6])
+              for index in range(0, len(nodes), 6)]
+    lines += [PARKED_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", *alters,
+              *common_mode_lines(common_mode), f"tran 100p {stop:g}n 0 {STOPPED_STEP}",
+              f"wrdata {title}.txt v(ck0) v(ckdiv) v(clkok)"]
+    if not nodesets:
+        lines.append(f"wrdata {title}_nodes.txt all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_nodesets(table):
+    """Node voltages at the start of a nominal parked run, less the devices' inner nodes."""
+    found = {name: values[0] for name, values in table.items() if name != "time" and "#" not in name and values}
+    if len(found) < MIN_NODES or not all(math.isfinite(value) for value in found.values()):
+        raise BenchError(f"the nominal parked run gave {len(found)} node voltages")
+    return found
+
+
+def stopped_faults(table, vdd):
+    """Why one run with the input parked fails (an empty list when it passes), and its CLKOK flag in ns
+    after the last CKDIV edge.
+
+    Once the released chain has settled, ck0 must sit within a tenth of the supply from a
+    rail and neither it nor CKDIV may cross half the supply until the pushes. CLKOK must
+    fall within the clock detector's 40 ns. Under the pushes ck0 may change once, from a
+    weak rest state to a strong one, but a second change means that neither state holds
+    against the push.
+    """
+    half = vdd / 2
+    try:
+        time = [t * 1e9 for t in table["time"]]
+        ck0, ckdiv, clkok = table["v(ck0)"], table["v(ckdiv)"], table["v(clkok)"]
+    except KeyError as error:
+        raise BenchError(f"stopped-input table has no {error}")
+    if not time or time[-1] < REST_NS + len(PUSH_SIGNS) * PUSH_NS:
+        raise BenchError("the stopped-input run ended early")
+
+    def changes(values, start, stop):
+        return sorted(t for t in modelfit.crossings(time, values, half) + modelfit.crossings(time, values, half, False)
+                      if start <= t <= stop)
+
+    faults = []
+    resting = [value for t, value in zip(time, ck0) if QUIET_NS <= t <= REST_NS]
+    if not resting:
+        raise BenchError("no time point between the release and the pushes")
+    if any(RAIL_SHARE * vdd < value < (1 - RAIL_SHARE) * vdd for value in resting):
+        faults.append(f"ck0 between the rails at rest ({min(resting):.3f} to {max(resting):.3f} V)")
+    for name, values in (("ck0", ck0), ("CKDIV", ckdiv)):
+        moves = changes(values, QUIET_NS, REST_NS)
+        if moves:
+            faults.append(f"{name} crosses half the supply at {moves[0]:.2f} ns with the input parked")
+    if clkok[0] < half:
+        faults.append("CLKOK starts low")
+    falls = modelfit.crossings(time, clkok, half, False)
+    flag = math.inf
+    if falls:
+        flag = falls[0] - max([0.0] + changes(ckdiv, 0.0, falls[0]))
+    if flag > FLAG_LIMIT_NS:
+        faults.append(f"CLKOK flagged {flag:.2f} ns after CKDIV stopped" if falls else "CLKOK not flagged")
+    pushed = changes(ck0, REST_NS, time[-1])
+    if len(pushed) > 1:
+        faults.append(f"ck0 changes {len(pushed)} times under pushes of {NOISE_SIGMAS:g} sigma on ACIN")
+    return faults, flag
+
+
 # RUNS
 class Bench:
     def __init__(self, work, vdd):
@@ -362,6 +589,8 @@ class Bench:
         self.cells = subcircuits([os.environ["SIGNOFF_NETLIST"]] + [ROOT / level for level in modelfit.LEVELS])
         self.devices = mismatched_devices(lines_body(), self.cells)
         self.canceller = mismatched_devices(lines_body(), self.cells, CANCELLER)
+        self.parked = [device for device in mismatched_devices(parked_body(), self.cells, PARKED)
+                       if inside(device[0], HELD)]
         self.retried = 0
 
     def run(self, name, text):
@@ -382,6 +611,23 @@ class Bench:
             return modelfit.run_ngspice(deck)
         except modelfit.FitError as error:
             raise BenchError(str(error))
+
+    def stopped(self, name, push_amps, alters, nodesets):
+        """Faults of one case with the input parked, at every common mode, and its latest CLKOK flag.
+
+        nodesets holds the nominal operating point by common mode, or nothing for the nominal run.
+        """
+        faults, latest = [], 0.0
+        for common_mode in COMMON_MODES_V:
+            title = f"{name}_parked_{cm_tag(common_mode)}"
+            self.run(title, parked_deck(title, self.vdd, common_mode, push_amps, alters,
+                                        nodesets.get(common_mode, {})))
+            found, flag = stopped_faults(modelfit.read_table(self.work / f"{title}.txt"), self.vdd)
+            faults += [f"{common_mode:.2f} V: {fault}" for fault in found]
+            latest = max(latest, flag)
+        for fault in faults:
+            print(f"mismatch bench: {name} with the input parked: {fault}", file=sys.stderr)
+        return faults, latest
 
     def lines(self, name, coarse, fine, alters):
         return lines_figures(self.run(f"{name}_lines", lines_deck(name, coarse, fine, self.vdd, alters)))
@@ -485,13 +731,25 @@ def main():
           f"quarter-phase error {context_quarter:+.4f} ps; lines deck excess {nominal_excess:+.3f} ps, "
           f"quarter-phase error {nominal_quarter:+.4f} ps", file=sys.stderr)
 
+    # STOPPED INPUT, NOMINAL
+    noise_v, acin_ohm = noise_figures(bench.run("stopped_noise", noise_deck()))
+    push_amps = NOISE_SIGMAS * noise_v / acin_ohm
+    faults, latest_flag = bench.stopped("nominal", push_amps, [], {})
+    nodesets = {common_mode: operating_nodesets(modelfit.read_table(
+        work / f"nominal_parked_{cm_tag(common_mode)}_nodes.txt")) for common_mode in COMMON_MODES_V}
+    stopped_failures = int(bool(faults))
+
     # SEEDS
     errors, shifts = {}, {}
     for name, seed in SEEDS.items():
         offsets = seed_offsets(bench.devices, seed)
         offsets.update(seed_offsets(bench.canceller, seed, 1))
+        parked = seed_offsets(bench.parked, seed, 2)
         (work / f"{name}.delvtrand").write_text(
-            "".join(f"{path} {offset:.6e}\n" for path, offset in sorted(offsets.items())))
+            "".join(f"{path} {offset:.6e}\n" for path, offset in sorted({**offsets, **parked}.items())))
+        faults, flag = bench.stopped(name, push_amps, alter_lines(parked, HELD), nodesets)
+        stopped_failures += bool(faults)
+        latest_flag = max(latest_flag, flag)
         excess, quarter = bench.lines(name, coarse, code, alter_lines(offsets))
         seed_flip, _ = bench.flip(name, alter_lines(offsets, DETECTOR), centre=flip - skew_offset)
         excess = context["excess_ps"] + excess - nominal_excess
@@ -524,6 +782,10 @@ def main():
         "detector_flip_ps": flip,
         "retried_decks": bench.retried,
         "context_excess_ps": context["excess_ps"],
+        "stopped_input_failures": stopped_failures,
+        "stopped_flag_max_ns": latest_flag,
+        "stopped_noise_mv": noise_v * 1e3,
+        "stopped_push_mv": NOISE_SIGMAS * noise_v * 1e3,
         "bench_cpu_minutes": measure.own_cpu_minutes(),
     }
     for key, value in figures.items():

@@ -3,6 +3,7 @@ import pathlib
 import sys
 import tempfile
 import unittest
+import unittest.mock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import mismatch  # noqa: E402
@@ -10,6 +11,7 @@ import modelfit  # noqa: E402
 import numpy  # noqa: E402
 
 VDD = 0.7
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 NETLIST = """\
 .subckt inv IN OUT VDD VSS
@@ -221,6 +223,150 @@ class LockPoint(unittest.TestCase):
         with self.assertRaises(mismatch.BenchError):
             mismatch.check_linear(flat)
 
+
+
+def parked_table(ck0, ckdiv=0.0, clkok_fall_ns=21.0, step_ns=0.25, end_ns=67.0):
+    """A parked run: ck0 as a function of ns, CKDIV as a constant or a function, CLKOK falling at clkok_fall_ns."""
+    time = [index * step_ns for index in range(int(end_ns / step_ns) + 1)]
+    level = ckdiv if callable(ckdiv) else (lambda t: ckdiv)
+    fall = clkok_fall_ns if clkok_fall_ns is not None else 1e9
+    return {"time": [t * 1e-9 for t in time], "v(ck0)": [ck0(t) for t in time],
+            "v(ckdiv)": [level(t) for t in time],
+            "v(clkok)": [VDD if t < fall - 0.5 else 0.0 if t > fall + 0.5 else VDD * (fall + 0.5 - t) for t in time]}
+
+
+class StoppedInput(unittest.TestCase):
+    def test_rest_and_flag_pass(self):
+        faults, flag = mismatch.stopped_faults(parked_table(lambda t: 0.0), VDD)
+        self.assertEqual(faults, [])
+        self.assertAlmostEqual(flag, 21.0, places=6)
+
+    def test_one_change_under_the_pushes_passes(self):
+        faults, _ = mismatch.stopped_faults(parked_table(lambda t: VDD if t > 50.5 else 0.0), VDD)
+        self.assertEqual(faults, [])
+
+    def test_toggling_under_the_pushes_fails(self):
+        def toggling(t):
+            return VDD if 50.5 < t < 55.5 or t > 60.5 else 0.0
+        faults, _ = mismatch.stopped_faults(parked_table(toggling), VDD)
+        self.assertEqual(len(faults), 1)
+        self.assertIn("3 times", faults[0])
+
+    def test_mid_rail_or_moving_ck0_fails(self):
+        faults, _ = mismatch.stopped_faults(parked_table(lambda t: 0.3), VDD)
+        self.assertTrue(any("between the rails" in fault for fault in faults))
+        faults, _ = mismatch.stopped_faults(parked_table(lambda t: VDD if 20 < t < 21 else 0.0), VDD)
+        self.assertTrue(any("ck0 crosses" in fault and "20.12 ns" in fault for fault in faults))
+
+    def test_settling_before_the_quiet_window_passes(self):
+        faults, _ = mismatch.stopped_faults(parked_table(lambda t: VDD if t > 4.0 else 0.0), VDD)
+        self.assertEqual(faults, [])
+
+    def test_ckdiv_moving_at_rest_fails(self):
+        faults, _ = mismatch.stopped_faults(parked_table(lambda t: 0.0, lambda t: VDD if t > 30 else 0.0), VDD)
+        self.assertTrue(any("CKDIV crosses" in fault for fault in faults))
+
+    def test_flag_counts_from_the_last_ckdiv_edge(self):
+        faults, flag = mismatch.stopped_faults(
+            parked_table(lambda t: 0.0, lambda t: VDD if t > 5.0 else 0.0, clkok_fall_ns=30.0), VDD)
+        self.assertEqual(faults, [])
+        self.assertAlmostEqual(flag, 25.0, delta=0.2)
+
+    def test_late_missing_or_low_flag_fails(self):
+        faults, flag = mismatch.stopped_faults(parked_table(lambda t: 0.0, clkok_fall_ns=41.0), VDD)
+        self.assertAlmostEqual(flag, 41.0, places=6)
+        self.assertEqual(len(faults), 1)
+        faults, flag = mismatch.stopped_faults(parked_table(lambda t: 0.0, clkok_fall_ns=None), VDD)
+        self.assertEqual(flag, math.inf)
+        self.assertIn("CLKOK not flagged", faults)
+        table = parked_table(lambda t: 0.0)
+        table["v(clkok)"][0] = 0.0
+        self.assertIn("CLKOK starts low", mismatch.stopped_faults(table, VDD)[0])
+
+    def test_missing_column_or_short_run_fails(self):
+        table = parked_table(lambda t: 0.0)
+        del table["v(ckdiv)"]
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.stopped_faults(table, VDD)
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.stopped_faults(parked_table(lambda t: 0.0, end_ns=50.0), VDD)
+
+    NOISE = ("acin_plus_cm045 = 3.2458e-01\nacin_minus_cm045 = 3.1958e-01\nnoise_cm045 = 1.2e-03\n"
+             "acin_plus_cm060 = 3.2460e-01\nacin_minus_cm060 = 3.1940e-01\nnoise_cm060 = 1.3e-03\n")
+
+    def test_noise_known_answer(self):
+        sigma, ohms = mismatch.noise_figures(self.NOISE)
+        self.assertAlmostEqual(sigma, 1.3e-3, places=12)
+        self.assertAlmostEqual(ohms, 25.0e3, delta=1.0)
+        swapped = self.NOISE.replace("cm045", "cmX").replace("cm060", "cm045").replace("cmX", "cm060")
+        sigma, ohms = mismatch.noise_figures(swapped)
+        self.assertAlmostEqual(sigma, 1.3e-3, places=12)
+        self.assertAlmostEqual(ohms, 25.0e3, delta=1.0)
+
+    def test_noise_missing_garbled_or_flipped_fails(self):
+        for text in (self.NOISE.replace("noise_cm060", "noise_cm06"), self.NOISE.replace("1.3e-03", "1.3e-0x"),
+                     self.NOISE.replace("3.1958e-01", "2.9e-01"), self.NOISE.replace("1.2e-03", "0")):
+            with self.assertRaises(mismatch.BenchError):
+                mismatch.noise_figures(text)
+
+    def test_push_points(self):
+        self.assertEqual(mismatch.push_points(3e-7),
+                         "pwl(0 -2.0000e-06 1n -2.0000e-06 3n 0 45n 0 45.1n -3.0000e-07 50n -3.0000e-07 "
+                         "50.1n 3.0000e-07 55n 3.0000e-07 55.1n -3.0000e-07 60n -3.0000e-07 60.1n 3.0000e-07 "
+                         "65n 3.0000e-07 65.1n 0)")
+
+    def test_nodesets_leave_inner_nodes_and_need_a_whole_point(self):
+        table = {"time": [0.0, 1e-12], "n.xinbuf.n1#di": [0.1, 0.1], "vvdd#branch": [1e-4, 1e-4]}
+        table.update({f"node{k}": [0.01 * k, 0.5] for k in range(mismatch.MIN_NODES)})
+        found = mismatch.operating_nodesets(table)
+        self.assertEqual(len(found), mismatch.MIN_NODES)
+        self.assertEqual(found["node3"], 0.03)
+        del table["node3"]
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.operating_nodesets(table)
+        table["node3"] = [float("nan")]
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.operating_nodesets(table)
+
+    def test_parked_body_from_the_top(self):
+        body = mismatch.parked_body(CASES / "parked_top.sp")
+        names = [line.split()[0].lower() for line in body]
+        self.assertEqual(names, ["xbias", "xinbuf", "xfan_master", "xfan_div", "xdiv", "xclkdet", "cwire_nbias",
+                                 "cwire_ck0", "cwire_ck_div"])
+        self.assertIn("Xclkdet CKDIV CLKOK VDD VSS cestrel_clkdet", body)
+
+    def test_parked_circuit_loads_each_output(self):
+        lines = mismatch.parked_circuit(True, CASES / "parked_top.sp")
+        loads = sorted(line.split()[2] for line in lines if line.startswith("Nload_"))
+        self.assertEqual(loads, ["CKDIV", "CKDIV", "CLKOK", "CLKOK", "ck_master", "ck_master"])
+        lines = mismatch.parked_circuit(False, CASES / "parked_top.sp")
+        self.assertFalse(any(line.split()[0].lower() in ("xdiv", "xclkdet") for line in lines))
+        loads = sorted(line.split()[2] for line in lines if line.startswith("Nload_"))
+        self.assertEqual(loads, ["ck_div", "ck_div", "ck_master", "ck_master"])
+
+    def test_parked_deck_takes_the_nominal_point(self):
+        environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+        with unittest.mock.patch.dict("os.environ", environment):
+            nominal = mismatch.parked_deck("nominal_parked_cm060", VDD, 0.6, 3e-7, [], {})
+            seed = mismatch.parked_deck("seed01_parked_cm060", VDD, 0.6, 3e-7, ["alter @n.xinbuf.n6[delvtrand] = 1e-3"],
+                                        {"ck0": 0.0, "xinbuf.acin": 0.3})
+        self.assertIn("wrdata nominal_parked_cm060_nodes.txt all", nominal)
+        self.assertNotIn(".nodeset", nominal)
+        self.assertIn(".nodeset v(ck0)=0 v(xinbuf.acin)=0.3", seed)
+        self.assertNotIn("_nodes.txt", seed)
+        for deck in (nominal, seed):
+            self.assertIn("alter @vckp[dc] = 0.6", deck)
+            self.assertIn("iprobe VSS xinbuf.acin pwl(0 -2.0000e-06", deck)
+            self.assertIn(".ic v(xclkdet.alive)=0.7", deck)
+        self.assertLess(seed.index("alter @n.xinbuf.n6"), seed.index("tran "))
+
+    def test_parked_body_missing_block_or_file_fails(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        (folder / "top.sp").write_text((CASES / "parked_top.sp").read_text().replace("Xdiv ck_div", "Xdivider ck_div"))
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.parked_body(folder / "top.sp")
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.parked_body(folder / "none.sp")
 
 
 if __name__ == "__main__":
