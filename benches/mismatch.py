@@ -216,8 +216,19 @@ def lines_body():
     return body
 
 
-def lines_deck(title, coarse, fine, vdd, alters):
-    """One rising ck0 edge through the top at a held code, code lines on their rails."""
+def nodeset_lines(nodesets):
+    nodes = sorted(nodesets.items())
+    return [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[index:index + 6])
+            for index in range(0, len(nodes), 6)]
+
+
+def lines_deck(title, coarse, fine, vdd, alters, nodesets=None):
+    """One rising ck0 edge through the top at a held code, code lines on their rails.
+
+    A seed's operating point starts from nodesets, the nominal one, because with the
+    canceller's offsets too some seeds' operating points were not found at ff_cold. The
+    nominal deck, given none, writes every node for the seeds to take.
+    """
     levels = modelfit.line_levels(coarse, fine)
     units = fine // modelfit.DAC_CODES
     half = vdd / 2
@@ -239,8 +250,11 @@ def lines_deck(title, coarse, fine, vdd, alters):
         lines.append(f"vbank{k} BANK{k} 0 {{{int(k >= units)}*vdd}}")
     for name in ("D0", "D1", "D2", "D3", "FVF"):
         lines.append(f"v{name.lower()} {name} 0 {{{levels[name]}*vdd}}")
+    lines += nodeset_lines(nodesets or {})
     lines += [OPTIONS, ".control", *alters,
               f"tran 0.5p {LINES_STOP_PS:.1f}p 0 {modelfit.STEP}"]
+    if nodesets is None:
+        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {title}_lines_nodes.txt all"]
     for name, node, edge in (("ckref1_t", "ck_ref", 1), ("ckref2_t", "ck_ref", 2), ("ckd_t", "ckd", 1),
                              ("out0_t", "OUT0", 1), ("out90_t", "OUT90", 1)):
         lines += [f"let {name} = -1", f"meas tran {name} when v({node})={half:.5g} rise={edge}"]
@@ -512,11 +526,9 @@ def parked_deck(title, vdd, common_mode, push_amps, alters, nodesets):
     the seeds to take.
     """
     stop = REST_NS + len(PUSH_SIGNS) * PUSH_NS + SETTLE_NS
-    nodes = sorted(nodesets.items())
     lines = [f"* {title}, input parked"] + includes() + parked_circuit(detector=True) + [
         f"iprobe VSS {ACIN} {push_points(push_amps)}", f".ic v({ALIVE})={vdd:.4g}"]
-    lines += [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[index:index + 6])
-              for index in range(0, len(nodes), 6)]
+    lines += nodeset_lines(nodesets)
     lines += [PARKED_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", *alters,
               *common_mode_lines(common_mode), f"tran 100p {stop:g}n 0 {STOPPED_STEP}",
               f"wrdata {title}.txt v(ck0) v(ckdiv) v(clkok)"]
@@ -527,10 +539,10 @@ def parked_deck(title, vdd, common_mode, push_amps, alters, nodesets):
 
 
 def operating_nodesets(table):
-    """Node voltages at the start of a nominal parked run, less the devices' inner nodes."""
+    """Node voltages at the start of a nominal run, less the devices' inner nodes."""
     found = {name: values[0] for name, values in table.items() if name != "time" and "#" not in name and values}
     if len(found) < MIN_NODES or not all(math.isfinite(value) for value in found.values()):
-        raise BenchError(f"the nominal parked run gave {len(found)} node voltages")
+        raise BenchError(f"the nominal run gave {len(found)} node voltages")
     return found
 
 
@@ -629,8 +641,8 @@ class Bench:
             print(f"mismatch bench: {name} with the input parked: {fault}", file=sys.stderr)
         return faults, latest
 
-    def lines(self, name, coarse, fine, alters):
-        return lines_figures(self.run(f"{name}_lines", lines_deck(name, coarse, fine, self.vdd, alters)))
+    def lines(self, name, coarse, fine, alters, nodesets=None):
+        return lines_figures(self.run(f"{name}_lines", lines_deck(name, coarse, fine, self.vdd, alters, nodesets)))
 
     def flip(self, name, alters, centre=None):
         """Detector flip (ckd excess over the reference edge) in ps, and the excess less the source skew.
@@ -726,18 +738,21 @@ def main():
         raise BenchError(f"the context run reads {'more' if context['more'] else 'less'} at an excess of "
                          f"{context['excess_ps']:.2f} ps against a flip of {flip:.2f} ps")
     nominal_excess, nominal_quarter = bench.lines("nominal", coarse, code, [])
+    lines_nodesets = operating_nodesets(modelfit.read_table(work / "nominal_lines_nodes.txt"))
     context_quarter = context["quarter_ps"] - PERIOD_PS / 4
     print(f"mismatch: nominal at {coarse}/{code}: context excess {context['excess_ps']:+.3f} ps, flip {flip:+.3f} ps, "
           f"quarter-phase error {context_quarter:+.4f} ps; lines deck excess {nominal_excess:+.3f} ps, "
           f"quarter-phase error {nominal_quarter:+.4f} ps", file=sys.stderr)
 
     # STOPPED INPUT, NOMINAL
+    started = measure.own_cpu_minutes()
     noise_v, acin_ohm = noise_figures(bench.run("stopped_noise", noise_deck()))
     push_amps = NOISE_SIGMAS * noise_v / acin_ohm
     faults, latest_flag = bench.stopped("nominal", push_amps, [], {})
     nodesets = {common_mode: operating_nodesets(modelfit.read_table(
         work / f"nominal_parked_{cm_tag(common_mode)}_nodes.txt")) for common_mode in COMMON_MODES_V}
     stopped_failures = int(bool(faults))
+    stopped_minutes = measure.own_cpu_minutes() - started
 
     # SEEDS
     errors, shifts = {}, {}
@@ -747,10 +762,12 @@ def main():
         parked = seed_offsets(bench.parked, seed, 2)
         (work / f"{name}.delvtrand").write_text(
             "".join(f"{path} {offset:.6e}\n" for path, offset in sorted({**offsets, **parked}.items())))
+        started = measure.own_cpu_minutes()
         faults, flag = bench.stopped(name, push_amps, alter_lines(parked, HELD), nodesets)
         stopped_failures += bool(faults)
         latest_flag = max(latest_flag, flag)
-        excess, quarter = bench.lines(name, coarse, code, alter_lines(offsets))
+        stopped_minutes += measure.own_cpu_minutes() - started
+        excess, quarter = bench.lines(name, coarse, code, alter_lines(offsets), lines_nodesets)
         seed_flip, _ = bench.flip(name, alter_lines(offsets, DETECTOR), centre=flip - skew_offset)
         excess = context["excess_ps"] + excess - nominal_excess
         quarter = context_quarter + quarter - nominal_quarter
@@ -786,6 +803,7 @@ def main():
         "stopped_flag_max_ns": latest_flag,
         "stopped_noise_mv": noise_v * 1e3,
         "stopped_push_mv": NOISE_SIGMAS * noise_v * 1e3,
+        "stopped_cpu_minutes": stopped_minutes,
         "bench_cpu_minutes": measure.own_cpu_minutes(),
     }
     for key, value in figures.items():

@@ -360,6 +360,16 @@ class StoppedInput(unittest.TestCase):
             self.assertIn(".ic v(xclkdet.alive)=0.7", deck)
         self.assertLess(seed.index("alter @n.xinbuf.n6"), seed.index("tran "))
 
+    def test_lines_deck_takes_the_nominal_point(self):
+        environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+        with unittest.mock.patch.dict("os.environ", environment):
+            nominal = mismatch.lines_deck("nominal", 1, 107, VDD, [])
+            seed = mismatch.lines_deck("seed01", 1, 107, VDD, [], {"ckd": 0.7, "ck0": 0.0})
+        self.assertIn("wrdata nominal_lines_nodes.txt all", nominal)
+        self.assertNotIn(".nodeset", nominal)
+        self.assertIn(".nodeset v(ck0)=0 v(ckd)=0.7", seed)
+        self.assertNotIn("_nodes.txt", seed)
+
     def test_parked_body_missing_block_or_file_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         (folder / "top.sp").write_text((CASES / "parked_top.sp").read_text().replace("Xdiv ck_div", "Xdivider ck_div"))
