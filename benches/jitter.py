@@ -30,6 +30,7 @@ KICK_RAMP_PS = 0.5
 KICK_FLAT_PS = 1.0
 REFERENCE_EVERY = 5         # every fifth cycle carries no kick
 MAX_STEP_PS = 1.0
+CML_STEP_PS = 0.8           # largest kick-run step of a path with CML nodes
 STEPS_PER_TRANSITION = 6    # kick runs resolve the fastest kicked node's 10 to 90% time in this many steps
 STEP_GRID_PS = 0.05
 KICK_CHARGES = {"full": 1.0, "half": 0.5}
@@ -357,14 +358,18 @@ def node_windows(bench, table, nodes, cycle, edge_ps):
 
 def kick_step(windows):
     """Largest time step (ps) of a kick run: the fastest switching node's 10 to 90% time over
-    STEPS_PER_TRANSITION, on a grid of STEP_GRID_PS and never above MAX_STEP_PS."""
+    STEPS_PER_TRANSITION, on a grid of STEP_GRID_PS, never above MAX_STEP_PS, and never above
+    CML_STEP_PS where CML nodes are kicked. A CML kick reaches the edge through the coupling node,
+    and at 1 ps its response near the trip point came out up to 30% low at ss_hot, while 0.8, 0.6
+    and 0.3 ps agreed within 0.3%."""
     spans = [window[3] for window in windows.values() if window[3] is not None]
     if not spans or not all(math.isfinite(span) and span > 0 for span in spans):
         raise BenchError("no switching node with a transition time to set the kick run's step")
     step = math.floor(min(spans) / STEPS_PER_TRANSITION / STEP_GRID_PS + 1e-9) * STEP_GRID_PS
     if step < STEP_GRID_PS:
         raise BenchError(f"a node switches in {min(spans):.2f} ps, too fast for the kick run's step")
-    return min(step, MAX_STEP_PS)
+    cml = any(window[3] is None for window in windows.values())
+    return min(step, CML_STEP_PS if cml else MAX_STEP_PS)
 
 
 def plan_kicks(windows, charges, first_cycle):

@@ -267,7 +267,9 @@ class KickStep(unittest.TestCase):
             windows = {name: {"a": fast, "b": slow}[name] for name in order}
             self.assertAlmostEqual(jitter.kick_step(windows), 0.65)
         self.assertAlmostEqual(jitter.kick_step({"a": (0.0, 50.0, 30.0, 5.7)}), 0.95)
-        self.assertAlmostEqual(jitter.kick_step({"a": (0.0, 50.0, 30.0, 20.0), "outp": (0, 1, 0, None)}), 1.0)
+        self.assertAlmostEqual(jitter.kick_step({"a": (0.0, 50.0, 30.0, 20.0)}), 1.0)
+        self.assertAlmostEqual(jitter.kick_step({"a": (0.0, 50.0, 30.0, 20.0), "outp": (0, 1, 0, None)}), 0.8)
+        self.assertAlmostEqual(jitter.kick_step({"a": (0.0, 50.0, 30.0, 4.1), "outp": (0, 1, 0, None)}), 0.65)
 
     def test_no_switching_node_or_one_too_fast_fails(self):
         with self.assertRaises(jitter.BenchError):
