@@ -686,9 +686,8 @@ def main():
     for (setting, fine), (more, excess) in sorted(predicted.items()):
         print(f"search: coarse {setting} f {fine} predicted {'more' if more else 'less'}, "
               f"4 D_seg - T {excess:+.1f} ps", file=sys.stderr)
-    warm = lock_fine - args.start_offset
-    if warm < 0:
-        raise BenchError(f"a start {args.start_offset} codes below f = {lock_fine} lies below f = 0")
+    # A lock point low in its setting starts the run from f = 0, and the model from the same code.
+    warm = max(0, lock_fine - args.start_offset)
     search_minutes = (time.time() - started) / 60
     search_cpu = measure.own_cpu_minutes()
 
@@ -707,12 +706,12 @@ def main():
 
     # TRANSISTOR LOOP
     deck = work / "loop.sp"
-    deck.write_text(loop_deck(coarse, warm, standins, compile_host(work), args.start_offset, args.reversals))
+    deck.write_text(loop_deck(coarse, warm, standins, compile_host(work), lock_fine - warm, args.reversals))
     _, loop_cpu = run_ngspice(deck, work / "loop.log")
     table = loop_table(work)
     figures = measure.loop_figures(table, vdd, PERIOD, CODE_NAMES)
     figures.update({"search_runs": len(seen), "search_predicted": len(predicted), "lock_coarse": coarse,
-                    "lock_fine": lock_fine, "warm_fine": warm, "start_offset": args.start_offset,
+                    "lock_fine": lock_fine, "warm_fine": warm, "start_offset": lock_fine - warm,
                     "run_ns": table["time"][-1] * 1e9})
 
     problems = []
