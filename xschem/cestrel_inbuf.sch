@@ -105,7 +105,14 @@ C {lab_wire.sym} 840 40 0 1 {name=l40 lab=MID2}
 C {lab_wire.sym} 1000 40 0 1 {name=l41 lab=MID3}
 T {INV1 and replica, 8 fins: INV1's noise over the slow
 ACIN edge set the taper's jitter, 0.22 ps at 4 fins} 540 150 0 0 0.2 0.2 {}
-T {14/12 twice: thresholds raised so that ck0 rests at a rail
-without an input clock and the DC solution converges} 720 210 0 0 0.2 0.2 {}
+T {14/12 twice: thresholds raised so that the DC solution
+with the input parked converges} 720 210 0 0 0.2 0.2 {}
 T {28 fins: five segment-input loads, five times
 the 6-fin segment output stage} 1040 150 0 0 0.2 0.2 {}
+C {res.sym} 1000 -250 0 0 {name=R4 value="\{500k*res_scale\}"}
+C {lab_pin.sym} 1000 -280 0 1 {name=l42 lab=MID2}
+C {lab_pin.sym} 1000 -220 0 1 {name=l43 lab=ACIN}
+T {500k from MID2: with the input parked each rest state holds
+about 14 mV on ACIN, against 8 mV for six times its noise at
+ss_hot. INV1-to-replica mismatch only sets which state is the
+stronger. C1 holds ACIN at 4 GHz, where the feedback is under 1 mV} 1030 -330 0 0 0.2 0.2 {}
