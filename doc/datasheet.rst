@@ -16,7 +16,7 @@ Each segment is tuned in three steps, after the coarse tuning of an LC synthesiz
 
 Every unit kicks its drive line as node C switches. The master segments switch in pairs half a period apart, so their kicks cancel, and the kick canceller switches a copy of the slave's loaded node in antiphase to take back the slave's own kick on FINE and the bank lines.
 
-The ripple that the fine units see is read on FINE at every node-C crossing of the five segments (dac bench, schematic). Before the canceller it spread over 1.07 of the smallest DAC step at tt (26.9 mV against 25.1 mV, commit 2bca4d4), and with it 0.44 (a583dff). In the whole CI run at cdf564d it reads 0.43, 0.27 and 0.63 of a step at tt, ss_hot and ff_cold, still over the quarter step of row dac_ripple, which stays open after the three attempts of ``doc/design_notes.rst``. The slave switches about 7 ps ahead of segment 1, inside the dip that each pair of master segments leaves on FINE, so its cancelled kick still shows. The ripple offsets the slave by up to 0.65 of a fine step, about 0.12 ps (estimate), which the whole-loop figure of row 2 already contains.
+The ripple that the fine units see is read on FINE at every node-C crossing of the five segments, at every DAC code from 1 to 15 (dac bench, schematic). Before the canceller it spread over 1.07 of the smallest DAC step at tt (commit 2bca4d4). Read at every code, the canceller alone left 0.43, 0.28 and 0.63 of a step at tt, ss_hot and ff_cold (codes 11, 13 and 9), because antiphase master segments cross 5 to 7 ps apart and each pair leaves a dip on FINE. FINE is now tied to vfine through a 48-fin switch, with a 26n/16p fine-line driver in the code buffer to keep the bank exchange and a 50 fF decoupling capacitor to keep the settling, and the worst code reads 0.142, 0.093 and 0.234 of a step (dac bench at b71bdb6), inside the quarter step of row dac_ripple. The slave's unit meets FINE within 2.8 mV of the level at the master crossings at the tt lock code, about 0.02 ps of delay (estimate), which the whole-loop figure of row 2 already contains.
 
 The loop tracks with one fine code a coarse setting, f = 16 b + d, where b counts the bank units on and d is the DAC code. A bank boundary is crossed in five steps, one CKDIV cycle each, so no edge moves by more than one fine step. The code buffer retimes the bank lines and the two rail states of the fine line on its own CKDIV branch, so a bank unit and the fine line exchange on one edge whatever the skew of the routed logic. The DAC code is Gray coded, so every fine move changes one select bit.
 
@@ -457,7 +457,7 @@ The bench reads the CPU time (user and system) of the loop run from the finished
 Mismatch
 --------
 
-Row quarter_phase_sigma is measured by the mismatch bench (``benches/mismatch.py``) at each corner. Every transistor of the master line with its replica, the slave segment, the five fanout buffers, the phase detector and both output buffers gets its own threshold offset, drawn from a Gaussian of 15 mV / sqrt(nfin) sigma and written as the BSIM-CMG instance parameter DELVTRAND. The code buffer and the DAC keep nominal devices. The 40 seeds are fixed and named seed01 to seed40 (NumPy default generator seeded 4001 to 4040), and each one leaves its offsets (``seedNN.delvtrand``), decks and logs in the run folder under its name.
+Row quarter_phase_sigma is measured by the mismatch bench (``benches/mismatch.py``) at each corner. Every transistor of the master line with its replica, the slave segment, the six fanout buffers, the kick canceller, the phase detector and both output buffers gets its own threshold offset, drawn from a Gaussian of 15 mV / sqrt(nfin) sigma and written as the BSIM-CMG instance parameter DELVTRAND. The code buffer and the DAC keep nominal devices. The 40 seeds are fixed and named seed01 to seed40 (NumPy default generator seeded 4001 to 4040), and each one leaves its offsets (``seedNN.delvtrand``), decks and logs in the run folder under its name.
 
 DELVTRAND is in volts and lowers the threshold magnitude of both device types in the kit's BSIM-CMG. On a one-fin device at half the supply, DELVTRAND = 0.01 gives exactly the drain current of the same device with 10 mV more gate drive (7.44 against 6.60 uA for NMOS and 5.67 against 5.03 uA for PMOS at tt). The bench runs this six-device deck before the seeds, fails unless it holds, and writes every offset with its sign turned.
 
@@ -515,6 +515,8 @@ Each run is ``signoff sim signoff/cestrel.toml mismatch --corner C --at wire_sca
 The runs above predate the kick canceller and the resized detector. In the whole CI run at cdf564d the bench read 0.804, 1.005 and 0.580 ps at tt, ss_hot and ff_cold, with the worst seed28 at +2.388 ps at ss_hot, and ``make margins`` on the same commit read 0.821, 1.035 and 0.625 ps with the wire loads doubled (``doc/runs.rst``, Whole CI run and Wire load margins at cdf564d). In the whole CI run at 284af6b, with the detector deck's fifth dummy fanout and the junction areas of the stand-in loads, it read 0.792, 0.998 and 0.584 ps, with the same worst seed28 at +2.388 ps.
 
 CPU minutes are those of the whole bench, with two bench runs side by side on a shared machine. About a fifth goes to the nominal lock point (sweeps, context deck and the nominal lines deck, which converges slowly without offsets) and the rest to the seeds.
+
+The same bench parks the input. For the nominal devices and each seed, with offsets on the bias, the input buffer, the divider's fanout and input inverter and the clock detector (the divider's TSPC stages keep nominal devices), CKP and CKN sit at 0.45 V and then at 0.60 V with no clock. Each run starts from the operating point with the clock detector's node at the supply, as after a running clock, and must leave ck0 within a tenth of the supply from a rail and CKDIV still, with CLKOK falling within 40 ns. Then four pushes of current into ACIN, 5 ns each and alternately down and up, move ACIN by six times its rms noise from 1 MHz to 50 GHz (``.noise`` on the nominal devices, the larger common mode). ck0 may change once, from a weak rest state to the strong one, and a second change fails the case. Row stopped_input counts the failing cases, 0 at the three corners with the input buffer's hysteresis resistor (mismatch bench at e58efbd, schematic), and the kick canceller and its fanout carry offsets too.
 
 Model fit
 ---------
@@ -793,53 +795,92 @@ Two sources are slower than an edge and are read as voltages instead. The coupli
 
 ``pd_sigma_ps`` estimates the random timing noise between the detector's inputs at one decision: the master path (fanout, replica, four segments at the same code) against the reference fanout, with the input buffer's white part counted twice because the two edges it compares leave it one period apart, and its slower part (flicker and the coupling node) taken as the difference of two samples one period apart. The replica is taken as one more fanout buffer, which it resembles. The sense amplifier's own input noise is not included.
 
-.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, jitter bench on the tree of 053b833)
+.. list-table:: Added random jitter on OUT90, 1 MHz to 2 GHz, ps rms (estimate, schematic, jitter bench at ccbb5ce, wire_scale 1, before the replica bias on the input common mode and the input buffer's hysteresis)
    :header-rows: 1
 
    * - Source
      - tt
      - ss_hot
      - ff_cold
+     - How
    * - input buffer CML pair, tail and loads
-     - 0.098
-     - 0.160
-     - 0.083
+     - 0.120
+     - 0.186
+     - 0.095
+     - simulated
    * - bias block through the tail gate
-     - 0.046
-     - 0.069
-     - 0.043
+     - 0.050
+     - 0.068
+     - 0.039
+     - simulated
    * - coupling node (C1, R3) and trip replica
      - 0.042
      - 0.061
      - 0.033
+     - simulated
    * - input buffer inverter taper
      - 0.096
      - 0.162
      - 0.064
+     - simulated
    * - slave fanout buffer
-     - 0.042
-     - 0.068
-     - 0.029
+     - 0.044
+     - 0.067
+     - 0.030
+     - simulated
    * - slave segment
      - 0.144
      - 0.206
-     - 0.101
+     - 0.100
+     - simulated
    * - OUT90 output buffer
      - 0.057
      - 0.091
-     - 0.037
-   * - total (rj_rms_ps)
-     - 0.220
-     - 0.340
-     - 0.162
+     - 0.036
+     - simulated
+   * - code buffer's held select lines
+     - 0.028
+     - 0.044
+     - 0.016
+     - bound
+   * - code buffer's held bank lines
+     - 0.004
+     - 0.005
+     - 0.003
+     - bound
+   * - FINE from the DAC string and switch
+     - 0.003
+     - 0.004
+     - 0.003
+     - bound
+   * - total (rj_rms_ps, the larger of the two kick charges)
+     - 0.233
+     - 0.356
+     - 0.168
+     - 
+   * - simulated path alone (rj_path_ps)
+     - 0.232
+     - 0.353
+     - 0.167
+     - 
    * - detector inputs (pd_sigma_ps)
-     - 0.362
-     - 0.545
-     - 0.264
+     - 0.376
+     - 0.562
+     - 0.270
+     - simulated
+   * - supply sensitivity, static and 100 ps ahead of the edge (ps/mV)
+     - -0.171, -0.234
+     - -0.233, -0.335
+     - -0.124, -0.171
+     - simulated, not in the total
 
-The specification's 0.35 ps at the slow corner is met with 0.340 ps, and the 0.25 ps stretch row is met at tt and ff_cold only. The slave segment, the inverter taper and the CML pair take most of the variance. The first estimate of the path, with the beta multiplier, 10 fF coupling capacitor and 4-fin first inverter, gave 0.827 ps at ss_hot, of which the bias block alone took 0.718 ps. Its noise on NBIAS reached the tail unfiltered and was read single-ended at OUTP. The replica bias now ends in a 20 kohm and 50 fF low-pass behind a compensated divider, the coupling capacitor is 40 fF and the first inverter 8 fins (``doc/design_notes.rst``, Input buffer and bias). A slower low-pass (200 kohm, 200 fF) left the bias block 0.008 ps and the path 0.332 ps, but it kept NBIAS settling for 256 ns after power-up. The flicker of every device on the path adds under 0.01 ps, because each is in transition for a few ps only. ACIN rises at 5.54 mV/ps at ss_hot. The bench took 2.8 to 5.1 CPU minutes a corner, with other simulations on the machine (``doc/runs.rst``, Jitter bench on the mended input buffer).
+The specification's 0.35 ps at the slow corner is missed at 0.356 ps and listed in ``signoff/pending``, and the 0.25 ps stretch row is met at tt and ff_cold only. The 0.340 ps recorded before came from kick runs at a 1 ps step, at which the ISF of the CML nodes at ACIN's crossing read up to 30% low. The kick runs now take their largest step from the fastest kicked node (a sixth of its 10 to 90% time, at most 0.8 ps on a path with CML nodes), and they run at the full and at half the charge, whose estimates agree within 1% at every corner and wire load. The whole CI run gives the figure of the released tree at ss_hot (``doc/runs.rst``). With every wire load doubled the bench read 0.2329 and 0.3542 ps at tt and ss_hot (jitter bench at ccbb5ce) and 0.1688 ps at ff_cold (at 5dd4ac2), so a figure exists at every corner and load.
 
-The model takes ``pd_sigma_ps`` of each corner, rounded up, as its detector noise (sigma_ps 0.37, 0.55 and 0.27 ps at tt, ss_hot and ff_cold), which leaves out the sense amplifier's own input noise.
+The held lines are bounded from their own drivers' noise. A line voltage moves the charge of every device on it through its transcapacitances and, on a gate, the drain current through its transconductance, and the edge sees each through the kick ISFs of the same run. The responses of one line's terms are added by magnitude at every frequency, so signs and correlation can only raise the bound (``scripts/jitter_budget.py``, HELD LINES). The select lines lead because their 2-fin drivers are the weakest. The supply is ideal in every bench and the specification gives no noise on it, so the bench prints the edge's sensitivity instead. At -0.33 ps per mV, 1 mV rms of supply noise in the band adds about as much as the whole budget, so the IP's supply must carry well under that from 1 MHz to 2 GHz.
+
+The slave segment, the CML pair and the inverter taper take most of the variance. The first estimate of the path, with the beta multiplier, 10 fF coupling capacitor and 4-fin first inverter, gave 0.827 ps at ss_hot, of which the bias block alone took 0.718 ps. The replica bias now ends in a 20 kohm and 50 fF low-pass behind a compensated divider, the coupling capacitor is 40 fF and the first inverter 8 fins (``doc/design_notes.rst``, Input buffer and bias). The flicker of every device on the path adds under 0.01 ps, because each is in transition for a few ps only. The bench took 5.6 CPU minutes at ss_hot, 6.9 at tt and 11.5 at ff_cold (jitter bench at ccbb5ce, with other simulations on the machine).
+
+The model takes ``pd_sigma_ps`` of each corner, rounded up, as its detector noise (sigma_ps 0.37, 0.55 and 0.27 ps at tt, ss_hot and ff_cold), which leaves out the sense amplifier's own input noise. With the resolved kick step pd_sigma_ps reads 0.376 and 0.562 ps at tt and ss_hot, about 2% over the model's figure, which is listed in ``signoff/pending``.
 
 Wire load margins
 -----------------
@@ -848,7 +889,7 @@ Nothing analog is drawn on ASAP7, so the margin left for layout is estimated by 
 
 The doubled load slows every node that is driven by small devices, and most of all the delay line, whose segment nodes carry little else. The lowest-code segment delay at ss_hot grows from 50.97 to 58.77 ps, which still meets row 1 (62.5 ps) but misses the 56 ps budget that keeps a false two-period start away up to 4.4 GHz. At 58.77 ps four segments stay below a period up to 4.25 GHz, above the 4.0 GHz input range. The bank over coarse ratio falls to 1.226, 0.026 above its row, because the bank units stay the same while each coarse step grows. The crossing jump grows to 1.81 fine steps and the DAC settling error to 0.240 of a step, and the detector's 4.0 GHz retiming margin falls to 63.5 ps, each still inside its row. The quarter-phase error of the whole loop grows from 0.16 to 0.35 ps and its spread under mismatch from 0.998 to 1.054 ps, because the slave and master slow together. The added random jitter at ss_hot stays at 0.340 ps. The fine-line ripple stays over its row at both loads (0.63 and 0.52 of a step at ff_cold).
 
-The model bench at tt with the wire loads doubled printed a dither of 31.2 ps at cdf564d, because it took the first coarse setting whose range spans a quarter period without the search's room step, and its drift run crossed the top of f and relocked. The bench's fit, lock prediction and dither start now take the room step, and ``make margins`` at 284af6b gave 0.498 ps at tt. The lowest-code budget is listed in ``signoff/pending`` with its figure. The jitter bench at ff_cold with the wire loads doubled stopped on its own linearity check (a kick of twice the charge moved the edge by 0.338 ps against 0.141 ps for one), so no jitter figure exists there. The rows judge ss_hot, where it read 0.340 ps, and the case is listed in ``signoff/pending``.
+The model bench at tt with the wire loads doubled printed a dither of 31.2 ps at cdf564d, because it took the first coarse setting whose range spans a quarter period without the search's room step, and its drift run crossed the top of f and relocked. The bench's fit, lock prediction and dither start now take the room step, and ``make margins`` at 284af6b gave 0.498 ps at tt. The lowest-code budget is listed in ``signoff/pending`` with its figure. The jitter bench at ff_cold with the wire loads doubled stopped on its own linearity check at 284af6b, because the slave's node A bent numerically at a 1 ps step. The kick runs now take their step from the fastest kicked node, and the bench reads 0.1688 ps there (Random jitter, above).
 
 Plots
 -----

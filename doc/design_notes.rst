@@ -17,10 +17,25 @@ Delay segment and DAC
 - Attempt 1, kept: a kick canceller (cestrel_kickcancel) behind a sixth ck0 fanout. Its first inverter carries a 4+4-fin dummy load, so two inversions take about as long as the slave's three, and node D is driven like node C and loaded like it, with a tap-inverter gate, eight bank units on the bank lines and a fine unit on FINE. At tt D falls 5 ps after the slave's C rises and rises 9 ps before it falls. With it the bench reads 10.9 mV at code 10 at tt (0.44 of a step), 6.3 mV at ss_hot (0.26) and 17.0 mV at ff_cold (0.65), and vfine moves by 4.3, 2.7 and 7.2 mV (dac bench at a583dff). Other timings of D did not do better at every code. A 6-fin PMOS and 3-fin NMOS D driver read 6.3 mV at code 15 but 12.1 mV at code 8 at tt, D within 1.3 ps of C read 12.7 mV at code 15, and a whole segment in antiphase read 17.4 mV at ff_cold (copies of the bench deck, ``doc/runs.rst``).
 - Attempt 2, dropped: a stronger vfine switch shortens the dip. With the canceller, lvt switches of 24, 32 and 48 fins read 8.4, 7.6 and 6.1 mV at ff_cold (0.23 of a step at 48 fins), and 24 fins alone read 8.7 mV at code 8 at tt against 21.2 mV at 8 fins. The switch's junctions load FINE in the bank exchange, though. The codebuf bench at ff_cold, with the canceller's units and the switch as drawn, read exchange_skew 4.79 ps at 8 fins, 5.03 ps at 16 and 5.99 ps at 48, against 5 ps, so the switch stays at 8 fins.
 - Attempt 3, dropped: an slvt switch of 8 fins has the junctions of the lvt one and more drive at mid-rail, but with the canceller it read 16.6 mV at code 10 at ff_cold, no better than lvt.
-- Row dac_ripple stays pending at 0.65 of a step (ff_cold). The spread is a fixed pattern that repeats every period, so the slave's unit meets FINE up to 0.65 of a DAC step away from the level at the master crossings, about 0.12 ps of slave delay at the 0.19 ps mean fine step of the slow corner (estimate). Row 2 carries it, because the whole-loop run switches all five segments and the canceller on FINE, and with the canceller the quarter-phase error at tt moved from -0.278 to -0.247 ps (loop bench at a583dff). The spread moves by at most 1.7 mV a code between the codes read at ff_cold, under 0.07 of a fine step a code, so rows 4 and 5, which depend on the steps between codes, move by well under their margins (estimate).
+- Row dac_ripple then stayed pending at 0.65 of a step (ff_cold, three codes read at a583dff). The spread is a fixed pattern that repeats every period, so the slave's unit meets FINE up to 0.65 of a DAC step away from the level at the master crossings, about 0.12 ps of slave delay at the 0.19 ps mean fine step of the slow corner (estimate). Row 2 carries it, because the whole-loop run switches all five segments and the canceller on FINE, and with the canceller the quarter-phase error at tt moved from -0.278 to -0.247 ps (loop bench at a583dff). The spread moves by at most 1.7 mV a code between the codes read at ff_cold, under 0.07 of a fine step a code, so rows 4 and 5, which depend on the steps between codes, move by well under their margins (estimate).
 - In the line bench, turning units on while node C was high dragged C down by 200 mV and read the unit step 6% low. The drive edge now waits until the lines and C have settled, and the bench fails if they have not.
 - The first DAC crossing deck moved its code 1 ns after the operating point, while vfine was still recovering from the code buffer's undefined fine-line driver, and the recovery added 0.08 ps an edge at tt. The crossing decks now hold one CKDIV cycle before the first move and take jumps from the next falling CKDIV edge.
 - At ss and -40 C the code-buffer pass of the line bench diverged in its first time steps, because the flop nodes of cestrel_codebuf float at the operating point. The buffer pass and the crossing decks give every node 10 Gohm to ground, as the codebuf bench does.
+
+- The dac bench read the ripple at codes 6, 10 and 15, and the worst code lies elsewhere. Read at every code from 1 to 15, the design of 3a29cbb spreads FINE by 10.77 mV at code 11 at tt (0.430 of the smallest step), 6.69 mV at code 13 at ss_hot (0.280) and 16.69 mV at code 9 at ff_cold (0.634), against 0.428, 0.267 and 0.629 from the three codes. The bench now runs every code for 1.535 ns from its own operating point and writes one period of FINE, vfine and the five nodes C from 1.285 ns, and ``benches/dacripple.py`` samples FINE at the crossings. Each code's spread is within 0.18 mV of the one a period from 2.235 ns, and a 0.5 ps step moves it by 0.02 mV.
+- The four master segments were thought to cancel each other's kick, because without the slave they spread FINE by 0.9 mV. That figure was read at codes 1 and 15 only, where every unit takes little charge. At the middle codes the masters alone spread FINE by 7.19 mV at tt (code 9, 0.29 of a step) and 10.55 mV at ff_cold (code 8, 0.40). Node C falls more slowly than it rises, because it carries the units' channel charge while it is high, so in each antiphase pair the falling crossing of one segment comes 5 to 7 ps after the rising crossing of the other (6.5 ps at tt, 5.2 ps at ss_hot and 7.4 ps at ff_cold at the worst code). Each pair pulls FINE down at its rising crossing and lets it back up by its falling one. Segments 2 and 4, which switch 60 ps from the slave and the canceller, alone read -1.3 and +5.8 mV at ff_cold and code 9 (0.27 of a step), so no timing or size of the canceller could meet the row. With the phase clocks high for 132 ps of the 250 ps period instead of 125, so that the pairs cross together, the same pair read 0.5 mV (copy of the bench deck, ff_cold, code 9).
+- The 8-fin vfine switch left FINE to follow each kick for the 5 to 7 ps between the two crossings of a pair. A 48-fin lvt switch ties FINE to vfine's 50 fF closely enough to hold the worst code to 0.142, 0.093 and 0.234 of a step at tt, ss_hot and ff_cold (dac bench, b71bdb6). The slave's node C now crosses 2.8 mV below the mean of the master crossings at the tt lock code, against 10.2 mV before.
+- The switch's junctions load FINE while the code buffer drives it in a bank exchange. With the 48-fin switch and the 20n/12p fine-line driver, the fine line rose 6.0 ps after bank 3 fell at ff_cold (exchange_skew 5.99 ps, codebuf deck). The fine-line driver is now 26n/16p, and the predriver dummies are cut from 12p/20n to 6p/16n, so each fine predriver still sees the 32 fins of a bank predriver. exchange_skew reads 4.36, 3.68 and 4.88 ps at tt, ss_hot and ff_cold, and the falling line still leads in both exchanges (by 4.3, 2.6 and 4.5 ps at the least). crossing_jump reads 1.05, 1.37 and 1.03 fine steps (line bench, b71bdb6), against 1.00, 1.15 and 1.00 in the CI run at ee61706.
+- The switch's junctions also load vfine, and the larger driver's load FINE. The error left 1 ns after a code step at ss_hot rose from 0.230 to 0.249 of a step with the switch alone and to 0.250 with the driver as well. The decoupling capacitor is now 50 fF instead of 60 (0.202 of a step at ss_hot). The smaller capacitor lets vfine move more with the kicks (5.1 mV against 4.4 mV at tt), which the spread at the crossings already contains.
+
+Ripple against rows 2, 4 and 5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ripple is a fixed pattern that repeats every period at a held code, so it adds no edge-to-edge jitter. It acts on the rows through the level that each segment's unit meets as its node C switches.
+
+- Row 2 (quarter-phase error, 3 ps). The slave's unit meets FINE at a level offset from the mean of the four master units, and the slave's delay moves by that offset times the fine step per volt. The delay edge is set by the falling node C. Before the mend the slave's falling crossing sat 10.2, 5.9 and 6.4 mV below the masters' at the lock codes of tt (1/107, DAC code 11), ss_hot (0/76, code 12) and ff_cold (3/79, code 15), about 0.064, 0.036 and 0.038 ps with the model bench's fine steps there (0.157, 0.146 and 0.159 ps at 9f91cb6, ``tests/cases/model_*.params``) over string steps of 25.1, 23.9 and 26.9 mV (estimate). The most at any code was 14.5 mV at ff_cold and code 9, about 0.09 ps. With the mend the offsets are 2.8, 1.8 and 1.8 mV (0.018, 0.011 and 0.011 ps, estimate). The whole-loop run switches all five segments and the canceller on FINE, so the row's figure contains this term. It read 0.088, 0.165 and 0.029 ps in the CI run at ee61706, and the whole CI run with the mend is in ``doc/runs.rst``. The canceller, which took the ripple at tt from 1.07 to 0.44 of a step, moved the tt figure by 0.031 ps (a583dff). Either way the ripple's share is under 4% of the 3 ps row.
+- Row 4 (segment LSB 0.3 ps at ss_hot, monotonic). From one code to the next, the level that a unit meets moves by the string step plus the change of the ripple at its crossing. Over every crossing, edge and code at the three corners, that step was 0.91 to 1.12 of the string step before the mend and is 0.93 to 1.04 with it. A step would have to fall by the whole string step to break monotonicity, and the largest grows by at most 12%. The line bench reads both rows on the analog top with every segment switching at two banks of the lock setting, which holds every DAC code. In context the largest step is 0.168, 0.162 and 0.177 ps at tt, ss_hot and ff_cold with the mend (0.167, 0.162 and 0.176 ps at 284af6b), and no step falls in context or in the sweep.
+- Row 5 (dither 1 ps peak to peak). With K = 4 the lock code dithers over two fine steps, and the model takes its steps from the static sweep, so the ripple's change of a step is not in its figure. At the 12% above, the dither of 0.580 ps at ss_hot could read up to 0.65 ps before the mend, and up to 0.60 ps at 4% with it (estimate). The whole CI run with the mend gives the model bench's figure (``doc/runs.rst``).
 
 Code buffer and clock detector
 ------------------------------
@@ -220,6 +235,13 @@ We tried three other forms on edited copies of the cell netlist of 4f72a04 in th
   - C1 at 40 fF with R3 at 25 kohm (f8f9d7d) halves the coupling node's term, 0.129 to 0.059 ps.
   - The replica bias with its NBIAS low-pass (f52dd1d, 200 kohm and 200 fF) takes the bias block from 0.718 to 0.008 ps. The total is then 0.378 ps, still over the row, with the taper at 0.224 ps as the largest term. The low-pass was later made faster for the start-up (above), which leaves the bias block 0.069 ps.
   - INV1 and its replica at 8 fins and INV2 at 14/12 (from 4 and 7/6) halve the variance of the first inverter, which its slow input keeps in transition for longest. The total falls to 0.332 ps, and to 0.340 ps with the faster low-pass, with the slave segment (0.206 ps), the taper (0.162 ps) and the CML pair (0.159 ps) as the largest terms. Scaling INV3 to 28/24 as well gave 0.333 ps, and INV1 at 12 fins 0.339 ps, because its gate slows ACIN and raises the pair's term.
+
+Parked input
+~~~~~~~~~~~~
+
+- With the input parked at its common mode and no clock, ACIN sits on TRIP and the first inverter on its own threshold. The raised thresholds of the next two inverters left only about 0.2 mV on ACIN before ck0 changed (a d.c. sweep of a current into ACIN on the nominal devices at tt, a scratch deck at 3a29cbb), against 1.2 mV rms of noise on ACIN from 1 MHz to 50 GHz. The parked input therefore toggled ck0 on noise even without mismatch, and the clock detector could have missed a stopped clock. The mismatch bench's parked check on that buffer failed the nominal devices and 28 of the 40 seeds at tt, each by ck0 changing two to four times under pushes of six times the noise (``doc/runs.rst``, Parked input under mismatch).
+- Fix: R4, 500 kohm from MID2 back to ACIN, gives the buffer hysteresis at rest. Each rest state then holds about 14 mV on ACIN (the same sweep at tt, 13.6 mV for the stronger state of the nominal devices), against 6.7 to 8.0 mV for six times the noise at the three corners, and mismatch between INV1 and its replica only sets which state is the stronger. At 4 GHz C1 holds ACIN and the feedback moves it by under 1 mV. A low-pass in the feedback (2 x 250 kohm with 20 fF) was tried and dropped, because the jitter bench read about the same with it (0.355 ps against 0.357 ps). The inbuf rows moved by at most 0.22 points of duty, 0.003 of edge ratio and 0.001 mW (inbuf bench at 952d544), and every seed passes the parked check at the three corners.
+- With R4 the jitter bench reads rj_rms_ps 0.357 ps at ss_hot, against 0.340 ps without it, so row random_jitter is missed. The bench starts its input run from the parked operating point and kicks from the 12th cycle, 3 ns in. With R4, ACIN starts from a rest state 14 mV off its running level and settles with the 1 ns time constant of C1 and R3, so the first kicks fall on a drifting edge, the floor of the empty cycles rose from 5.9 to 13.6 fs, and the pair's share from 0.160 to 0.194 ps. A copy of the bench with the kicks from the 40th cycle (10 ns) read 0.3531 ps without R4 and 0.3534 ps with it, with floors of 6.1 and 6.6 fs. R4 therefore leaves the jitter as it was, but the estimate moves by 0.013 ps with the cycle at which its kicks start, and with a settled start it is over the 0.35 ps of the specification with or without R4. R4's own current noise is a twentieth of R3's in power, which bounds it under 0.014 ps and 0.0003 ps of the total at ss_hot (arithmetic, the bench leaves R4 out of its coupling noise). The kick step was also found to hold the estimate low (Jitter bench, below), and with it resolved the bench reads 0.356 ps at ss_hot without R4. Row random_jitter is listed in ``signoff/pending``.
 
 Control logic
 -------------
@@ -455,6 +477,18 @@ The loop monitor logs the decision that the logic takes on every CKDIV edge afte
 - A model one cycle slower than the transistor loop now fails at every parameter set. The copy without the retiming flop is not a cycle faster. The logic then takes the latch on the next rising edge, half a cycle after the retiming flop would have, and both see the new code wherever the line crosses within half a cycle. With the first turn alone it read 1 against 2 at the fitted ss_hot set, which is the threshold effect above and not a latency. A model one cycle faster than a loop that turns after 1 cycle would need a latency of 0, which no model can show, and the known-answer tests hold that case failing at 100%.
 - The repaired logic takes CLKOK through the lock detector's clear synchroniser and a two-flop synchroniser, and the sequencer holds a trusted start until the synchronised flag is high. Run alone in Icarus with the loop host, the start loads on the sixth CKDIV edge only if CLKOK is high before the first edge, and on the seventh if it rises before the third. The transistor clock detector raises CLKOK once CKDIV has pumped its node, so the start now loads on the seventh edge on transistors (12.6 ns at tt, 12.9 ns at ss_hot, 13.8 ns at ff_cold), one edge later than at 5979c7b. The model's clock detector raises CLKOK on the first CKDIV edge, so the model run still loads on the sixth. The responses count from the load, so the two runs still compare. The register script's own wait for CLKOK never held a write (the writes fell on the same edges as at 5979c7b), and with the same RTL it gives the same load edge for every CLKOK time tried, so it was removed. The later load adds 2 ns to the loop run, about 4% of its CPU time.
 
+Step response in time
+---------------------
+
+The loop bench starts the transistor loop three codes below the lock point that its search finds (the upper dither code), and the model run starts from the same code, coarse and fine, through the same trusted start. Both runs answer the same phase step in time, and each walks to its own lock point. The response that model_error_pct compares is the cycles from the load to the first and the second move, the moves made before the first reversal (negative where they go down), the cycles to that reversal, and the decision latency.
+
+- The model used to start as far below its own lock code as the transistor loop had started below its upper dither code. A bang-bang loop started N codes below its own lock point makes N moves whatever its step, so the two runs agreed whatever the model's fine step was, and model_error_pct read 0% at every corner. With the model started from the transistor loop's code, a model whose lock point or step differs makes another number of moves. On the committed tt set, made noiseless as the bench runs it, the model from three codes below its lock point at 1/107 answers 6, 12, 3, 24 and 1. With every fine step doubled about the start code, so that the delay at the start is unchanged, it answers 6, 12, 2, 18 and 1 (33%). With the lock point one code lower it gives the same (33%), and with every fine step doubled on the same taps its lock point falls to f = 54 and it walks 51 codes down (over 1,000%). ``tests/test_step_response.py`` runs these cases in Icarus in about 1.5 s.
+- The reversal cycle alone moves by 6 cycles for one code of lock point from a three-code start (25%), but by only 12.5% from an eight-code start. The response therefore also counts the moves before the first reversal, which a one-code difference moves by 33% from three codes below. The count is signed, because a model that sets off the other way would otherwise match a loop that walks up by the same count.
+- From three codes below, the decisions do not turn after the first move, because the line is still two codes short of the detector threshold, so the turn after the first move no longer gives a latency and the old measure failed on it. The decision latency is now the lesser of the turns after the move that reaches the reversal's code and after the reversal, the two moves that carry the line across the threshold. From a one-code start these are the same two moves as before. Every move must also follow a decision that reads its way, so a decision log of another run fails.
+- A model with one more flop after the detector's retiming flop (a patched copy outside the repository, committed tt, ss_hot and ff_cold sets made noiseless) answered 6, 12, 3, 26 and 2 at tt and ss_hot and 6, 12, 3, 24 and 2 at ff_cold from three codes below, against 6, 12, 3, 24 and 1 as drawn. At ff_cold the moves alone match, and the decision latency alone catches the slip (100%), as it did from one code below.
+- The run from three codes below is 12 CKDIV cycles (24 ns) longer than from one code below. The hold after LOCK is cut from 3 cycles to 2. The decision taken on the edge that raises the monitor's done flag is logged before ngspice stops, so a hold of 2 still shows a turn of 2 cycles after the reversal. On the tables of the three-code runs with a hold of 3, cut 2 ns earlier, the quarter-phase error moved by at most 0.0006 ps and the latencies were unchanged. The run's upper bound is no longer a fixed 85 ns but follows from the start offset: 15 ns for the load, then 6 cycles a move for the moves to the lock point, the reversals asked for and two spare moves, and the hold.
+- ``make step`` runs the bench at tt from eight codes below the lock point, until LOCK has held through four reversals after the one that raises it, with the model from the same code. The monitor counts a reversal only once LOCK was high before it, and holds the run 2 cycles after the last one. The run folder holds ``step_response.txt``, the fine code of both runs at every CKDIV cycle from the load, with their reversals marked. From eight codes below one code of lock point moves the count by 12.5%, so the target is a record, and no row reads it.
+
 Line, DAC and detector benches
 ------------------------------
 
@@ -478,6 +512,10 @@ Mismatch bench
 - The first run at tt swept 6 codes either side of the nominal lock code. seed25 put the detector flip 1.65 ps early and ckd 1.87 ps late, which moved its lock point 6 codes down onto the lowest code swept, and the bench stopped. The sweep now spans 12 codes either side, and the seeds of the recorded runs moved by at most 9.
 - At ff_cold the lines deck of seed21 aborted 18.5 ps into its transient with "Timestep too small" at ck0, after singular-matrix warnings on the drain node of a bank unit in the slave. The same deck ran with gmin at 1e-15, and on seed01, which runs either way, that gmin moved ckd and OUT90 by under 0.01 ps. A deck that aborts on its time step is now rerun once with that gmin, and the bench counts these reruns (retried_decks). A 0.5 ps step also ran, but it moved ckd by 0.75 ps against the same deck at 1 ps, and the nominal deck runs at 1 ps, so the step would have entered the seed's change.
 - In the whole CI run at b59965b the bench at tt read code 1/105, which put the lock point at 2/40 through the room step, while 2/40 put it at 1/107 and 1/107 at 2/40 again, and the bench stopped after three context runs. Near f = 107 the predicted room in the two settings differs by a code, so either setting is a lock point that the search could keep. The bench now keeps the lock point in the setting read when the choice swaps back. At ff_cold the nominal context deck aborted on its time step at ck0 and is now rerun with gmin at 1e-15 as the seed decks are.
+- Offsets on the kick canceller and its fanout (21 devices) move a seed's quarter-phase error by 0.0002 ps rms and at most 0.0007 ps at ss_hot, and its ckd excess by at most 0.004 ps, against the 0.02 ps that was estimated. The periodic context deck of the whole top, with the code buffer on the bank lines, gave the same (seed28, seed07 and seed19 moved by at most 0.0007 ps). The canceller draws from a stream of its own for each seed, so the other blocks' draws and figures are those of before.
+- With the canceller's offsets too, the operating point of seed17's lines deck at ff_cold was found neither by gmin nor by source stepping, even with gmin at 1e-15, and the bench stopped. The nominal lines deck now writes every node and each seed's deck takes them as nodesets. Where both ways converge, the edges agree to the printed digit (seed03 and seed16 at ff_cold), and the decks run in about two thirds of the time.
+- The parked check runs the bias, the input buffer, the six ck0 fanouts, the divider and the clock detector as ``cestrel_top`` holds them, so a change of the bias cell's ports is taken from there. ngspice in these decks stalled with "time step too small" wherever the chain or the clock detector switched from a slow input, because the default charge tolerance of 1e-14 C is above every charge of the deck and no device steered the step. With chgtol at 1e-20 C and trtol at 1 the step follows the wire loads and devices, and every seed runs with 250 ps steps in the quiet parts. A first version of the check measured the margins by d.c. sweeps of a current into ACIN, which lost their solution at the fold for some seeds (seed14 at tt), and was dropped for the pushes.
+- The parked operating point with hysteresis has three solutions. ngspice found the one between the two rest states on a test deck of the chain, and at some seeds the run stopped in its first nanoseconds. A current of 2 uA into ACIN holds the chain toward ck0 low for the operating point and is released from 1 to 3 ns. With offsets on the divider's TSPC stages the operating point was not found at some seeds, so the divider keeps nominal devices but for its input inverter, and each seed starts from the nominal operating point of its common mode as nodesets.
 
 Jitter bench
 ------------
@@ -490,6 +528,11 @@ Jitter bench
 - Kick windows of -30 to +12 ps about each node's crossing left up to half of the peak sensitivity at their ends at ss_hot (0.52 at the end of node B, 0.44 at the start of node C), and -40 to +35 ps still 0.28 at the start of C. C carries the bank units, so its 4-fin driver restores a kick over tens of ps and the sensitivity opens well before C moves. The window now opens 25 ps plus the node's own 10 to 90% time before its 10% point, and the bench fails on a window that ends above a quarter of its node's peak. The CML nodes' windows run to 5 ps past the edge. rj_rms_ps at ss_hot moved from 0.780 ps (61825cd) to 0.803 ps (b27eb55), most of it in the CML pair (0.164 to 0.203 ps).
 - A CML node's kick leaves about 1% of its edge shift on the coupling node for several cycles, which showed as a false sensitivity on the first kicks of the next node (0.03 ps on OUTN at tt). The CML nodes are kicked at 10 mV, and every node's kicks start after an empty cycle.
 - The high-pass from OUTP to ACIN was first applied as measured, whose top is 0.96 (C1 against the gates on ACIN). The CML kicks already carry that divider, so the bias noise was scaled by it twice (0.689 ps at ss_hot, b27eb55). The high-pass is now taken relative to its own top (0.718 ps, 02733db).
+- With every wire load doubled the bench stopped at ff_cold on its linearity check. The node that bends is the slave segment's node A, whose fall takes 4.1 ps there, and the bend is numerical: at the 1 ps maximum step a quarter, half, one and two times the kick charge at A's crossing moved the edge by 0.004, 0.095, 0.142 and 0.169 ps per unit charge, while a 0.25 ps step gave 0.177 to 0.186 and 0.125 ps gave 0.180 to 0.186 at every charge. Tighter trtol or reltol changed nothing. The kick runs now take their largest step from the fastest kicked node's 10 to 90% time (a sixth of it, on a 0.05 ps grid, at most 1 ps), so ff_cold runs its slave path at 0.55 to 0.65 ps. NODE_FARADS, whose 10 fF on OUTP predates the 40 fF C1, was not the cause and is unchanged.
+- At ss_hot the input path still ran at 1 ps, where every node switches in 7 ps or more. A copy of the bench with the step set from 12 and from 24 steps a transition (input path 0.6 and 0.3 ps) put the CML pair at 0.186 ps against 0.160 ps, and the total at 0.3553 and 0.3552 ps against 0.340 ps. A kick on OUTP reaches the edge through ACIN near the trip point, and at 1 ps its ISF there came out up to 30% low, while 0.8, 0.6 and 0.3 ps agreed within 0.3%. The slave path's figures at 1 ps matched those at 0.25 ps. A path with CML nodes now runs its kicks at 0.8 ps at most. The earlier 0.340 ps at ss_hot was low by this error, and the row is missed at 0.356 ps.
+- The kicks now run at the full charge and at half of it, and rj_rms_ps is the larger estimate. The two agree within 0.2% at ss_hot (0.3557 and 0.3552 ps) and within 1% at every corner and load, so the kick size does not bias the figure by more than that. The linearity check with twice the charge still runs in both.
+- A ``.save`` line in the held-line deck held back the noise spectra of its ``.noise`` runs as well, and ``wrdata`` found no onoise_spectrum. The operating values are saved by a ``save`` command ahead of the transient instead.
+- pd_sigma_ps keeps its old definition (the simulated path only) and now reads 0.376, 0.562 and 0.270 ps at tt, ss_hot and ff_cold, over the model's SIGMA_PS of 0.37 and 0.55 ps at tt and ss_hot, because the CML pair's term grew. pd_sigma_bound_ps adds the held lines' bounds, taken as fully correlated over the four master segments (0.393, 0.589 and 0.278 ps). SIGMA_PS in ``scripts/modelfit.py`` was not changed.
 
 Logic flow
 ----------

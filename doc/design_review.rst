@@ -245,7 +245,7 @@ The landing of the search, the model and the corners was reviewed from its resul
 Review of the wire loads, mismatch and jitter landing
 -----------------------------------------------------
 
-The landing of the wire loads, the mismatch and jitter benches, the kick canceller and the replica bias was reviewed from a rerun of its CI in a fresh clone, from the loop bench's own records, and by reading the changes since revision 3. Findings V1 to V6 came from that review. V2 to V6 are not mended yet, and each stands in ``signoff/pending`` under the key given.
+The landing of the wire loads, the mismatch and jitter benches, the kick canceller and the replica bias was reviewed from a rerun of its CI in a fresh clone, from the loop bench's own records, and by reading the changes since revision 3. Findings V1 to V6 came from that review. V3 to V6 are mended and V2 is built, each with the test or run given in the table. V2's figure misses row random_jitter, which stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -264,13 +264,13 @@ The landing of the wire loads, the mismatch and jitter benches, the kick cancell
    * - V2
      - Row random_jitter passes by less than its own estimate's tolerance (0.340 ps against 0.35 ps at ss_hot), the sources outside the simulated path are not bounded, and with wire loads doubled the bench stops at ff_cold on its own linearity check.
      - serious
-     - Not mended yet. The bench is to run its kicks at half the charge too and report the larger figure, bound the omitted sources, and give a figure at every corner and load.
-     - pending ``jitter_tolerance`` and ``wire2x_jitter_ff_cold``
+     - The kick runs take their time step from the fastest kicked node (a sixth of its 10 to 90% time, at most 0.8 ps where CML nodes are kicked), because at 1 ps the slave's node A bent at ff_cold with doubled wire loads and the CML pair read 14% low at ss_hot. The kicks run at the full and at half the charge and the larger estimate is reported, and the two agree within 1% at every corner and load. The held select, bank and fine lines are bounded from their own drivers' noise through the devices on them (0.044, 0.005 and 0.004 ps at ss_hot), and the supply's sensitivity is printed (-0.23 ps per mV static, -0.33 ps per mV fast). With these the row reads 0.356 ps at ss_hot and is missed, so the path is still to be mended at its largest sources (the slave segment, the CML pair and the taper).
+     - jitter bench, rows random_jitter and random_jitter_stretch, run at tt, ss_hot and ff_cold at both wire loads (jitter bench at ccbb5ce and 5dd4ac2); ``tests/test_jitter.py``; pending ``cestrel:spec:random_jitter``
    * - V3
      - The model agreement is taken on a one-code step from each run's own lock code, so a model with twice the fine step still passes the 20% row.
      - moderate
-     - Not mended yet. The phase step is to be set in time: the model starts from the transistor loop's code, three codes below its lock point.
-     - pending ``step_response_in_time``
+     - The transistor loop starts three codes below its searched lock point and the model from the same code, so the phase step is the same in time and each run walks to its own lock point. The response counts the moves before the first reversal, and the decision latency is taken after the two moves that cross the detector threshold. ``make step`` runs the same comparison at tt from eight codes below, through four reversals in lock.
+     - loop bench, rows model_agreement and loop_run_cpu at every corner and wire load (whole CI run, ``doc/runs.rst``); ``tests/test_step_response.py``, where the tt model with every fine step doubled reads 33% against itself from the same code
    * - V4
      - The tail current is judged at the 0.45 V input common mode only, and reads up to 582 uA at 0.60 V.
      - moderate
@@ -279,12 +279,12 @@ The landing of the wire loads, the mismatch and jitter benches, the kick cancell
    * - V5
      - dac_ripple was read at three DAC codes, which may not hold the worst.
      - minor
-     - Not mended yet. The bench is to read every code, or at least 6, 8, 10, 12 and 15, before the row is set out of reach.
-     - pending ``dac_ripple_every_code`` (row dac_ripple stays pending)
+     - The dac bench reads every code from 1 to 15 and judges the worst. The worst codes were 11, 13 and 9 at tt, ss_hot and ff_cold (0.430, 0.280 and 0.634 of a step), and the masters alone spread FINE by up to 0.40 of a step at the middle codes, because antiphase segments cross 5 to 7 ps apart, which no canceller timing can cure. A 48-fin vfine switch with a 26n/16p fine-line driver and a 50 fF decoupling capacitor holds the worst code to 0.142, 0.093 and 0.234 of a step, with exchange_skew, crossing_jump and dac_settle kept (benches at b71bdb6, schematic). The ripple's effect on rows 2, 4 and 5 is given in figures in ``doc/design_notes.rst``.
+     - dac bench, row dac_ripple at every code; ``tests/test_dac_ripple.py``; codebuf, codebuf3g0 and line benches, rows exchange_skew, exchange_skew_3g0, crossing_jump, segment_lsb and monotonic
    * - V6
      - The mismatch bench leaves out the kick canceller and its fanout.
      - minor
-     - Not mended yet. Mismatch is to be put on the canceller and its fanout too.
-     - pending ``mismatch_kick_canceller``
+     - The mismatch bench puts threshold offsets on the kick canceller and its fanout with the same seeds. quarter_phase_sigma read 0.9978 ps at ss_hot, 0.7924 ps at tt and 0.5836 ps at ff_cold (mismatch bench on the branch of 952d544, schematic), the figures of the CI run at ee61706 without them to four digits. That is as the estimate expects, because an offset of 0.02 ps added in quadrature to a spread of 1 ps moves it by 0.0002 ps.
+     - mismatch bench, row quarter_phase_sigma
 
-Two cases were named with no fault shown. The flow's SDC must bound FVF and D[3:0] within about 1 ns of the rising CKDIV edge to keep the bank crossing's make-before-break order, which ``flow/cestrel_ctrl.sdc`` now does (output delays of 1000 ps against a 2000 ps period, with the 5% derate, met at both corners by the flow bench). At rest without a clock the input buffer's designed offset of 4 to 8 mV can be swamped by mismatch, so a die could chatter on noise and hide a stopped clock. That case is pending as ``stopped_input_mismatch``.
+Two cases were named with no fault shown. The flow's SDC must bound FVF and D[3:0] within about 1 ns of the rising CKDIV edge to keep the bank crossing's make-before-break order, which ``flow/cestrel_ctrl.sdc`` now does (output delays of 1000 ps against a 2000 ps period, with the 5% derate, met at both corners by the flow bench). At rest without a clock the input buffer's designed offset left only about 0.2 mV on ACIN, against 1.2 mV rms of noise there, so a die could chatter on noise and hide a stopped clock even without mismatch. The buffer now has hysteresis at rest (R4, 500 kohm from MID2 to ACIN), which holds either rest state against about 14 mV. The mismatch bench parks the input at 0.45 and 0.60 V for the nominal devices and each of its 40 seeds, with offsets on the input buffer, its bias, the divider's fanout and input stage and the clock detector, and row stopped_input counts the cases where ck0 leaves a rail, CKDIV moves, CLKOK is not flagged within 40 ns, or ck0 toggles under pushes on ACIN of six times its noise (0 at the three corners, mismatch bench at e58efbd; 29 failures at tt without R4).

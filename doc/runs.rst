@@ -3837,3 +3837,812 @@ The same bench with C6 at 200 fF (the first drawing, not committed) read 0.3410 
 Whole loop and model at ss_hot on 641b512 (``signoff sim signoff/cestrel.toml loop --corner ss_hot --at wire_scale=1.0``, and the same for model, schematic and model). The loop locked at 0/76 as the model predicted, with a quarter-phase error of -0.167 ps, model_quarter_phase 0.101 ps, model_agreement 0% and model_lock_code 0. loop_run_cpu was 6.45 and bench_cpu_minutes 8.41. The model bench gave dither 0.58 ps, lock_time_3g0 977.0 ns, lock_time_4g0 528.4 ns and model_relock 0, with inbuf_ps 32.76 and duty 0.5062, in 5.14 CPU minutes. Neither ran at tt or ff_cold or with the wire loads doubled, and the power bench did not run.
 
 Noise of R7 and R8 (outside CI, estimate): the bias part of the jitter bench's noise deck at ss_hot on the netlist of 641b512, ``.noise`` on NBIAS from 1 kHz to 100 GHz at 10 points a decade, once as netlisted and once with R7 and R8 set ``noisy=0``, and an ``.ac`` run from the input common mode to CMREP and NBIAS. Figures in the design note above.
+
+Fine-line ripple at every code
+------------------------------
+
+Bench runs are ``signoff sim signoff/cestrel.toml BENCH --corner C --out build/sim/NAME`` at wire_scale 1, one simulator at a time on one core while four other jobs shared the 8 cores. All figures are from the schematic netlists. CPU minutes are the elapsed time that ngspice writes at the end of each run.log, or the user time under ``/usr/bin/time`` for the copies of the deck. The copies of the deck hold the ripple part of the dac bench at 543c5bc under the header that signoff writes for the corner, run with ngspice outside signoff, and were read at the bench's window.
+
+Spread of FINE at the node-C crossings in mV by DAC code, and the worst over the smallest string step (25.067, 23.929 and 26.316 mV at tt, ss_hot and ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - Worst (step)
+     - Run
+     - CPU min
+   * - canceller, 8-fin switch (3a29cbb)
+     - tt
+     - 3.06
+     - 3.25
+     - 5.66
+     - 7.24
+     - 8.09
+     - 8.55
+     - 9.15
+     - 9.69
+     - 10.27
+     - 10.69
+     - 10.77
+     - 10.47
+     - 9.76
+     - 8.68
+     - 7.46
+     - 11: 0.430
+     - dac bench at 543c5bc
+     - 4.03
+   * - masters alone, no slave or canceller
+     - tt
+     - 0.88
+     - 0.44
+     - 1.94
+     - 3.68
+     - 5.22
+     - 6.22
+     - 6.84
+     - 7.19
+     - 7.19
+     - 6.73
+     - 5.85
+     - 4.72
+     - 3.48
+     - 2.21
+     - 1.02
+     - 9: 0.287
+     - copy of the deck
+     - 2.32
+   * - masters alone, no slave or canceller
+     - ff_cold
+     - 1.14
+     - 0.82
+     - 3.49
+     - 6.31
+     - 8.10
+     - 9.21
+     - 10.11
+     - 10.55
+     - 10.33
+     - 9.45
+     - 7.87
+     - 5.89
+     - 3.92
+     - 2.01
+     - 0.25
+     - 8: 0.401
+     - copy of the deck
+     - 2.42
+   * - attempt 2: canceller, 48-fin lvt switch
+     - tt
+     - 0.77
+     - 0.89
+     - 1.59
+     - 2.21
+     - 2.58
+     - 2.79
+     - 3.10
+     - 3.31
+     - 3.38
+     - 3.37
+     - 3.39
+     - 3.28
+     - 3.03
+     - 2.71
+     - 2.79
+     - 11: 0.135
+     - copy of the deck
+     - 3.51
+   * - attempt 2: canceller, 48-fin lvt switch
+     - ss_hot
+     - 0.74
+     - 1.15
+     - 1.43
+     - 1.64
+     - 1.76
+     - 1.82
+     - 1.87
+     - 1.98
+     - 2.03
+     - 2.12
+     - 2.19
+     - 2.23
+     - 2.23
+     - 2.19
+     - 2.12
+     - 13: 0.093
+     - copy of the deck
+     - 3.79
+   * - attempt 2: canceller, 48-fin lvt switch
+     - ff_cold
+     - 0.94
+     - 1.27
+     - 1.52
+     - 2.69
+     - 3.71
+     - 4.45
+     - 4.99
+     - 5.35
+     - 5.65
+     - 5.85
+     - 5.68
+     - 5.14
+     - 4.52
+     - 4.42
+     - 4.24
+     - 10: 0.222
+     - copy of the deck
+     - 3.11
+   * - attempt 3: canceller, 8-fin slvt switch
+     - ff_cold
+     - 2.70
+     - 2.21
+     - 4.58
+     - 7.72
+     - 9.97
+     - 11.72
+     - 13.32
+     - 14.85
+     - 15.81
+     - 15.85
+     - 14.86
+     - 13.30
+     - 11.55
+     - 9.75
+     - 8.12
+     - 10: 0.602
+     - copy of the deck
+     - 3.32
+   * - mend: canceller, 48-fin switch, 50 fF, 26n/16p fine driver (b71bdb6)
+     - tt
+     - 0.81
+     - 0.98
+     - 1.63
+     - 2.27
+     - 2.65
+     - 2.96
+     - 3.28
+     - 3.49
+     - 3.56
+     - 3.47
+     - 3.47
+     - 3.37
+     - 3.13
+     - 2.92
+     - 3.15
+     - 9: 0.142
+     - dac bench at b71bdb6
+     - 3.98
+   * - mend
+     - ss_hot
+     - 0.76
+     - 1.16
+     - 1.43
+     - 1.65
+     - 1.77
+     - 1.83
+     - 1.96
+     - 2.11
+     - 2.15
+     - 2.11
+     - 2.18
+     - 2.21
+     - 2.22
+     - 2.17
+     - 2.16
+     - 13: 0.093
+     - dac bench at b71bdb6
+     - 3.58
+   * - mend
+     - ff_cold
+     - 0.99
+     - 1.39
+     - 1.70
+     - 2.87
+     - 3.94
+     - 4.71
+     - 5.26
+     - 5.65
+     - 5.96
+     - 6.16
+     - 5.99
+     - 5.44
+     - 5.03
+     - 4.90
+     - 4.69
+     - 10: 0.234
+     - dac bench at b71bdb6
+     - 4.30
+
+
+The recorded figures of attempts 2 and 3 at a583dff (8.4 mV at code 8 with 24 fins at ff_cold, 6.1 mV at code 10 with 48 fins, 16.6 mV at code 10 with the slvt switch) were read over four periods from 1.5 ns. At every code, attempt 2 with 48 fins meets the ripple row at every corner (worst 0.222 of a step at ff_cold and code 10), so it was dropped for exchange_skew alone, and attempt 3 still misses by more than twice the row at ff_cold (code 10, with code 9 at 15.81 mV). Attempt 1 as kept misses at every corner at its worst code, ss_hot included, where the three codes read before gave 0.267.
+
+The window was chosen on the same copies run for 2.5 ns at every code. The spread over the period from 1.285 ns differed from that over the period from 2.235 ns by at most 0.14 mV at tt, 0.18 mV at ss_hot and 0.09 mV at ff_cold, and read higher at every code but the middle ones at ff_cold (by at most 0.06 mV). At tt and code 10 a 0.5 ps step read 10.705 mV against 10.687 mV at 1 ps, and a 2 ps step 0.17 mV less, so the bench keeps 1 ps. The 2.5 ns copies took 5.2, 5.4 and 6.1 CPU minutes at tt, ss_hot and ff_cold.
+
+Cause of the masters' spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the same copies, FINE at each crossing against the mean of the master crossings, at the worst code, in mV (r: node C rising, f: falling):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - seg 3 r / seg 1 f
+     - seg 1 r / seg 3 f
+     - seg 4 r / seg 2 f
+     - seg 2 r / seg 4 f
+     - slave f, r
+   * - tt, 11
+     - -5.7 / +3.5 (6.5 ps apart)
+     - -4.9 / +3.8
+     - -1.2 / +2.7 (6.4 ps)
+     - -1.1 / +2.9
+     - -7.0, -1.7
+   * - ss_hot, 13
+     - -3.1 / +1.3 (5.2 ps)
+     - -1.8 / +2.0
+     - -0.4 / +1.0 (5.1 ps)
+     - -0.2 / +1.1
+     - -4.7, -0.5
+   * - ff_cold, 9
+     - -10.4 / +6.1 (7.4 ps)
+     - -10.6 / +6.0
+     - -1.3 / +5.7 (7.3 ps)
+     - -1.2 / +5.8
+     - -8.7, -2.7
+
+
+A copy at ff_cold and code 9 with the four phase clocks high for 132 ps of the period instead of 125 (pulse width 117 ps) moved each falling crossing onto its partner's rising one (25.7 and 26.1 ps, 88.2 and 88.5 ps into the window), and segments 2 and 4 then read +1.9 and +2.4 mV. The slave and canceller, timed for the old crossings, spread FINE by 21.0 mV there, so this shows the cause and is no mend. With the clocks high for 118 ps the spread was 18.9 mV. These two copies ran one code each and were not timed.
+
+The mend on the other benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All at commit b71bdb6 (the tree before that commit for the copies), schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Before (CI run at ee61706)
+     - Run, CPU minutes
+   * - dac_settle_worst (step)
+     - 0.1034
+     - 0.2018
+     - 0.0441
+     - 0.1165, 0.2296, 0.0471
+     - dac bench, 3.98, 3.58, 4.30
+   * - dac_ripple_over_step
+     - 0.1421
+     - 0.0926
+     - 0.2341
+     - 0.4282, 0.2674, 0.6286
+     - dac bench
+   * - dac_ripple_vfine_mv
+     - 5.08
+     - 3.26
+     - 8.29
+     - 
+     - dac bench
+   * - dac_power_uw
+     - 40.83
+     - 32.50
+     - 52.92
+     - unchanged
+     - dac bench
+   * - exchange_skew (ps)
+     - 4.364
+     - 3.678
+     - 4.878
+     - 4.358, 3.042, 4.79
+     - codebuf bench, 0.71, 0.76, 0.62
+   * - skew_up_ps, skew_down_ps
+     - -4.360, 4.291
+     - -3.671, 2.553
+     - -4.524, 4.878
+     - -4.354, 4.318; -3.033, 2.953; -4.789, 4.754
+     - codebuf bench
+   * - exchange_skew_3g0 (ps)
+     - 4.313
+     - 3.966
+     - 4.845
+     - 4.306, 3.59, 4.763
+     - codebuf3g0 bench, 0.94, 0.90, 0.83
+   * - crossing_jump (fine steps)
+     - 1.045
+     - 1.371
+     - 1.027
+     - 0.9995, 1.146, 1.004
+     - line bench, 12.05, 10.46, 12.42
+   * - crossing_dac78_steps
+     - 0.472
+     - 0.415
+     - 0.613
+     - 
+     - line bench
+   * - segment_lsb, lsb_max_static_ps
+     - 0.1691
+     - 0.1654
+     - 0.1776
+     - 0.1698, 0.1713, 0.1781 (284af6b)
+     - line bench
+   * - lsb_max_context_ps
+     - 0.1676
+     - 0.1617
+     - 0.1766
+     - 0.1673, 0.1621, 0.1764 (284af6b)
+     - line bench
+   * - monotonic (static, context)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - line bench
+   * - segment_delay_min (ps)
+     - 36.754
+     - 50.976
+     - 27.307
+     - 36.75, 50.97, 27.3
+     - line bench
+   * - segment_delay_max (ps)
+     - 128.06
+     - 168.53
+     - 103.24
+     - 128.1, 168.5, 103.2
+     - line bench
+   * - bank_overlap
+     - 1.899
+     - 1.391
+     - 2.644
+     - 1.899, 1.391, 2.644
+     - line bench
+
+
+Copies of the codebuf deck at ff_cold with the switch at 48 fins (run with ngspice on the deck of 3a29cbb, 0.6 CPU minutes each) gave the sizing of the fine-line driver. The figures are exchange_skew, skew_up_ps and skew_down_ps in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Fine driver n/p
+     - Dummies p/n
+     - exchange_skew
+     - skew_up
+     - skew_down
+   * - 8
+     - 20/12
+     - 12/20
+     - 4.790
+     - -4.789
+     - 4.754
+   * - 48
+     - 20/12
+     - 12/20
+     - 5.994
+     - -5.992
+     - 3.631
+   * - 48
+     - 20/20
+     - 12/12
+     - 3.209
+     - -3.131
+     - 3.209
+   * - 48
+     - 20/16
+     - 12/16
+     - 4.321
+     - -4.318
+     - 3.446
+   * - 48
+     - 26/16
+     - 6/16
+     - 4.878
+     - -4.524
+     - 4.878
+   * - 48
+     - 26/17
+     - 6/15
+     - 4.810
+     - -4.198
+     - 4.810
+   * - 48
+     - 28/16
+     - 4/16
+     - 5.298
+     - -4.605
+     - 5.298
+
+
+26n/16p keeps the lead of the falling line closest to that of the drawn 20n/12p at ff_cold and tt, because crossing_jump rests on that lead, while 20n/20p halves the skew and takes most of the lead away. A copy of the dac deck's settling part at ss_hot read 0.2296 of a step as drawn, 0.2492 with the 48-fin switch, 0.2501 with the 26n/16p driver as well, and 0.2018 with the capacitor at 50 fF (1.0 to 1.1 CPU minutes each).
+
+Bench cost
+~~~~~~~~~~
+
+The dac bench took 1.95 CPU minutes at tt at 3a29cbb (116.8 s, ngspice elapsed time) and 2.5 CPU minutes at most a corner, 6.7 for the three corners, in the CI run at ee61706. At b71bdb6 it takes 3.98, 3.58 and 4.30 CPU minutes at tt, ss_hot and ff_cold, 11.9 in all, so the whole CI should grow by about 5 CPU minutes to about 196. The settling part is unchanged (about 1 CPU minute a corner), and the fifteen codes take about 12 to 17 s each. The post step reads the fifteen tables in under a second.
+
+Jitter bench with two kick charges and the held lines
+-----------------------------------------------------
+
+All runs are ``signoff sim signoff/cestrel.toml jitter --corner C --at wire_scale=W --out build/sim/NAME``, one at a time on one core, with four other workers on the machine. CPU minutes are the bench's own bench_cpu_minutes. Figures are estimates on the schematic netlists.
+
+Source table at ss_hot, wire_scale 1 (jitter bench at ccbb5ce, the full-charge kicks, which gave the larger figure) is in ``doc/datasheet.rst``, Random jitter.
+
+Before the change (commit 3a29cbb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wire scale
+     - rj_rms_ps
+     - CPU minutes
+     - Note
+   * - ss_hot
+     - 1
+     - 0.340
+     - 3.07
+     - as recorded at 284af6b
+   * - ff_cold
+     - 2
+     - none
+     - 2.48 (bash time)
+     - stopped: twice the charge at xseg.a moved the edge by 0.338 ps against 0.141 ps
+
+
+After the change (commit ccbb5ce):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1
+     - ss_hot, 1
+     - ff_cold, 1
+   * - rj_rms_ps
+     - 0.2333
+     - 0.3557
+     - 0.1680
+   * - rj_rms_full_ps
+     - 0.2329
+     - 0.3557
+     - 0.1676
+   * - rj_rms_half_ps
+     - 0.2333
+     - 0.3552
+     - 0.1680
+   * - rj_path_ps
+     - 0.2316
+     - 0.3529
+     - 0.1671
+   * - rj_segment_ps
+     - 0.1438
+     - 0.2060
+     - 0.1002
+   * - rj_pair_ps
+     - 0.1196
+     - 0.1864
+     - 0.0950
+   * - rj_taper_ps
+     - 0.0963
+     - 0.1619
+     - 0.0637
+   * - rj_outbuf_ps
+     - 0.0568
+     - 0.0911
+     - 0.0363
+   * - rj_bias_ps
+     - 0.0503
+     - 0.0677
+     - 0.0385
+   * - rj_fanout_ps
+     - 0.0435
+     - 0.0672
+     - 0.0302
+   * - rj_coupling_ps
+     - 0.0419
+     - 0.0611
+     - 0.0333
+   * - rj_select_ps (bound)
+     - 0.0278
+     - 0.0438
+     - 0.0161
+   * - rj_bank_ps (bound)
+     - 0.0042
+     - 0.0050
+     - 0.0029
+   * - rj_fine_ps (bound)
+     - 0.0030
+     - 0.0042
+     - 0.0026
+   * - rj_fine_rail_ps (bound)
+     - 0.0015
+     - 0.0022
+     - 0.0014
+   * - pd_sigma_ps
+     - 0.376
+     - 0.562
+     - 0.270
+   * - pd_sigma_bound_ps
+     - 0.393
+     - 0.589
+     - 0.278
+   * - supply_ps_per_mv
+     - -0.171
+     - -0.233
+     - -0.124
+   * - supply_fast_ps_per_mv
+     - -0.234
+     - -0.335
+     - -0.171
+   * - kick_step_ps (input, slave)
+     - 0.8, 0.75
+     - 0.8, 1.0
+     - 0.65, 0.55
+   * - larger estimate
+     - half
+     - full
+     - half
+   * - kick_floor_ps
+     - 0.0045
+     - 0.0051
+     - 0.0046
+   * - kick_window_edge
+     - 0.127
+     - 0.073
+     - 0.074
+   * - acin_slope_mv_ps
+     - 7.52
+     - 5.54
+     - 9.06
+   * - bench_cpu_minutes
+     - 6.89
+     - 5.57
+     - 11.45
+
+
+The bench's CPU cost at ss_hot, the only corner that CI runs, went from 3.07 to 5.57 minutes: the half-charge kicks add about 2.1, the 0.8 ps step on the input path about 0.3, and the supply runs and the held-line deck about 0.15 together. The whole CI then costs about 193.5 CPU minutes against the 191 recorded. The bench's 15-minute time-out covers 11.5 CPU minutes at ff_cold, which no CI row runs.
+
+Runs outside CI, for the step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Corner, wire scale
+     - Result
+   * - kick probe on xseg.a at its crossing, 0.25 to 2 times the charge, steps 1, 0.75, 0.65, 0.5, 0.25 and 0.125 ps, and 1 ps with trtol=1 or reltol=1e-4 (deck copies from the bench's slave circuit)
+     - 3a29cbb
+     - ff_cold, 2
+     - per unit charge at 1 ps: 0.004 to 0.169 ps; at 0.25 ps: 0.177 to 0.186 ps; tolerances: no change
+   * - the same probe on xseg.a, xseg.m and out90 at 1 and 0.25 ps
+     - 3a29cbb
+     - ss_hot, 1
+     - within 2% (xseg.a), 0.1% (xseg.m) and 1.4% (out90)
+   * - bench with the step from 12 steps a transition (input 0.6 ps, slave 0.5 ps), through a wrapper outside the repository
+     - 5dd4ac2
+     - ss_hot, 1
+     - rj_rms_ps 0.3553, pair 0.186, 8.0 CPU minutes
+   * - the same with 24 steps (input 0.3 ps, slave 0.25 ps)
+     - 5dd4ac2
+     - ss_hot, 1
+     - rj_rms_ps 0.3552, pair 0.186, 15.4 CPU minutes
+   * - the bench's own input kick deck at 0.8 ps
+     - 5dd4ac2
+     - ss_hot, 1
+     - OUTP's ISF within 0.3% of the 0.6 ps run
+   * - bench at 58920a1 (input path at 1 ps)
+     - 58920a1
+     - ss_hot, 1
+     - rj_rms_ps 0.3429, half 0.3423, 5.00 CPU minutes
+
+
+With every wire load doubled the bench read 0.2329 ps at tt (0.2323 at half charge) and 0.3542 ps at ss_hot (0.3532 at half charge) at ccbb5ce, with the select-line bound at 0.028 and 0.045 ps, in 6.3 and 5.0 CPU minutes. At ff_cold it read 0.1688 ps (0.1681 full charge) at 5dd4ac2, whose kick runs already took their step from the fastest kicked node. The run at ccbb5ce with doubled loads at ff_cold had not ended when this was written.
+
+Kick canceller and parked input in the mismatch bench
+-----------------------------------------------------
+
+Each run is ``signoff sim signoff/cestrel.toml mismatch --corner C --at wire_scale=1.0 --out build/sim/NAME``, one run at a time on one core while four other jobs shared the 8 cores (load about 4), figures from the schematic netlists. The parked-input noise is an estimate from ``.noise``, and the rest is schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - qphase_sigma_ps at 3a29cbb
+     - 0.79240
+     - 0.99783
+     - 0.58364
+   * - qphase_sigma_ps at 13f605d (canceller)
+     - 
+     - 0.99782
+     - 
+   * - qphase_sigma_ps at e58efbd
+     - 0.79238
+     - 0.99782
+     - 0.58363
+   * - qphase_mean_ps at e58efbd
+     - +0.0606
+     - -0.0127
+     - +0.0819
+   * - qphase_nominal_ps at e58efbd
+     - -0.0839
+     - -0.1559
+     - -0.0408
+   * - worst seed at e58efbd
+     - seed26, +1.8711
+     - seed28, +2.3875
+     - seed18, +1.4858
+   * - lock code (coarse, f)
+     - 1, 107
+     - 0, 76
+     - 3, 79
+   * - stopped_input_failures at e58efbd
+     - 0
+     - 0
+     - 0
+   * - stopped_flag_max_ns
+     - 22.25
+     - 31.95
+     - 16.47
+   * - stopped_noise_mv (1 MHz to 50 GHz, estimate)
+     - 1.223
+     - 1.337
+     - 1.125
+   * - stopped_push_mv
+     - 7.34
+     - 8.02
+     - 6.75
+   * - retried_decks
+     - 0
+     - 0
+     - 0
+   * - stopped_cpu_minutes
+     - 0.82
+     - 0.90
+     - 0.94
+   * - bench_cpu_minutes at 3a29cbb
+     - 4.58
+     - 4.43
+     - 4.48
+   * - bench_cpu_minutes at 13f605d
+     - 
+     - 4.60
+     - 
+   * - bench_cpu_minutes at e58efbd
+     - 4.95
+     - 4.98
+     - 5.47
+
+
+Over the three corners the bench took 13.49 CPU minutes at 3a29cbb and 15.40 at e58efbd, 1.91 more. The parked runs take 2.66 of them, and the nodesets of the lines decks save about 0.75. The whole CI run at ee61706 gave 0.7924, 0.9978 and 0.5836 ps and 17.2 CPU minutes over the three runs, with eight benches at a time on the 8 cores. A first run at 952d544, before the lines decks took nodesets, gave the same figures at tt and ss_hot in 6.34 and 6.75 CPU minutes, and stopped at ff_cold on seed17 (see the design note).
+
+The canceller's share was read from the per-seed logs of the runs at 3a29cbb and 13f605d at ss_hot, which differ only by the canceller's offsets: the quarter-phase error moved by 0.0002 ps rms and at most 0.0007 ps, the excess by 0.0017 ps rms and at most 0.004 ps, and no seed's lock code moved. A script outside CI (not committed) ran the periodic context deck of the whole top at 0/76, ss_hot, with the header and cells of the 13f605d run, for seed28, seed07 and seed19 with and without the canceller's offsets: the quarter-phase error at the held code moved by 0.0004, 0.0007 and 0.0006 ps and the excess by 0.0002, 0.0007 and 0.0035 ps.
+
+Parked input under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same bench at 437d88a at tt, on the input buffer without R4, gave stopped_input_failures = 29, the nominal devices and 28 seeds (all but seed02, seed08, seed10, seed11, seed20, seed23, seed24, seed27, seed28, seed30, seed33 and seed38), each by ck0 changing two to four times under the pushes at both common modes (``signoff sim signoff/cestrel.toml mismatch --corner tt --at wire_scale=1.0``, 8.29 CPU minutes). Its noise on ACIN read 1.229 mV and its pushes 7.37 mV. ck0 rested on a rail and CLKOK fell within 22.0 ns in every case, so without noise the parked input looks healthy, and only the pushes show the missing margin.
+
+The inbuf bench (``signoff sim signoff/cestrel.toml inbuf --corner C``), schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, 3a29cbb
+     - tt, 952d544
+     - ss_hot, 3a29cbb
+     - ss_hot, 952d544
+     - ff_cold, 3a29cbb
+     - ff_cold, 952d544
+   * - ck0_duty_cm045 (%)
+     - 50.468
+     - 50.474
+     - 50.569
+     - 50.417
+     - 50.394
+     - 50.467
+   * - ck0_duty_cm060 (%)
+     - 49.974
+     - 49.958
+     - 50.224
+     - 50.001
+     - 49.929
+     - 49.982
+   * - ck0_edge (ratio)
+     - 1.1001
+     - 1.1000
+     - 1.0997
+     - 1.0994
+     - 1.1017
+     - 1.1042
+   * - inbuf_power (mW)
+     - 0.4004
+     - 0.4002
+     - 0.3317
+     - 0.3319
+     - 0.5099
+     - 0.5107
+
+
+Row inbuf_power is judged at tt only. The inbuf and jitter benches run at 4.0 GHz and 400 mVppd, the specification's minimum swing; nothing was run at 3.0 GHz.
+
+The jitter bench at ss_hot (``signoff sim signoff/cestrel.toml jitter --corner ss_hot``), estimate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - rj_rms_ps
+     - rj_pair_ps
+     - rj_taper_ps
+     - rj_coupling_ps
+     - rj_inbuf_ps
+     - kick_floor_ps
+     - CPU minutes
+   * - without R4 (tree of 3a29cbb)
+     - 0.33998
+     - 0.16015
+     - 0.16167
+     - 0.06114
+     - 0.24557
+     - 0.0059
+     - 2.89
+   * - with R4, 952d544
+     - 0.35729
+     - 0.19398
+     - 0.16234
+     - 0.06128
+     - 0.26888
+     - 0.0136
+     - 2.50
+   * - with R4 through a 2 x 250 kohm, 20 fF low-pass (netlist copy)
+     - 0.35544
+     - 0.19146
+     - 0.16092
+     - 0.06119
+     - 0.26632
+     - 0.0167
+     - 2.70
+   * - without R4, kicks from cycle 40 (bench copy)
+     - 0.35312
+     - 0.18647
+     - 0.16182
+     - 
+     - 0.26359
+     - 0.0061
+     - 
+   * - with R4, kicks from cycle 40 (bench copy)
+     - 0.35338
+     - 0.18645
+     - 0.16237
+     - 
+     - 0.26391
+     - 0.0066
+     - 
+
+
+The last two ran a copy of ``benches/jitter.py`` with ``SETTLE_CYCLES["input"]`` at 40 instead of 12, directly with the ss_hot header and cells of the 952d544 run, outside CI and not committed.
+
+Not run: the loop, model and power benches, which hold the input buffer too, on 952d544 or later; the mismatch, inbuf and jitter benches with the wire loads doubled; and the parked check at the corner crossings.
