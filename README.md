@@ -122,7 +122,7 @@ The main job lints and synthesises the control logic, then runs it closed around
 
 `make setup` makes a Python environment in `build/venv` that adds matplotlib to the system packages, for the plots.
 
-The loop bench runs the whole loop on transistors at every corner and wire load, in CI as well: a static search for the lock point on the analog top, the fit of the model at that code, then the closed loop in ngspice with the control logic in Icarus, from preset codes one code below the searched lock point until LOCK has held for 3 CKDIV cycles, and last the model from the same start. With the wire loads doubled the fit and the model run are left out, because no row compares the model there. Each step runs one simulator at a time, and the bench prints the CPU minutes of its closed-loop run (`loop_run_cpu`) and of the whole bench (`bench_cpu_minutes`). In the whole CI run at commit 284af6b, a loop run took 7.0 to 10.4 CPU minutes and the whole bench 8.0 to 11.5 (`doc/runs.rst`, Whole CI run). At cdf564d, with `make margins` running beside CI, they took 12.1 to 15.6 and 13.8 to 20.5. One corner, on its own:
+The loop bench runs the whole loop on transistors at every corner and wire load, in CI as well: a static search for the lock point on the analog top, the fit of the model at that code, then the closed loop in ngspice with the control logic in Icarus, from preset codes three codes below the searched lock point until LOCK has held for 2 CKDIV cycles, and last the model from the same code, so that both answer the same phase step in time. `make step` runs the same comparison at tt from eight codes below, until LOCK has held through four reversals. With the wire loads doubled the fit and the model run are left out, because no row compares the model there. Each step runs one simulator at a time, and the bench prints the CPU minutes of its closed-loop run (`loop_run_cpu`) and of the whole bench (`bench_cpu_minutes`). In the whole CI run at commit 284af6b, a loop run took 7.0 to 10.4 CPU minutes and the whole bench 8.0 to 11.5 (`doc/runs.rst`, Whole CI run). At cdf564d, with `make margins` running beside CI, they took 12.1 to 15.6 and 13.8 to 20.5. One corner, on its own:
 
     signoff sim signoff/cestrel.toml loop --corner tt --at wire_scale=1.0 --out build/sim/loop_tt
 
