@@ -427,7 +427,7 @@ Benches
    * - Bench
      - What it runs
    * - loop
-     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The whole loop then runs on transistors (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF, from preset codes one fine step below the searched code, until LOCK has been high for 3 CKDIV cycles. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change, from the code held as LOCK rose to the end of the run. The static search and the running loop can disagree by a code, so the table of loop runs gives the start code (warm_fine) next to the codes the loop dithered on (code_min, code_max). Between the search and the loop run, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the loop run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from as many codes below its own lock code as the transistor loop started below the upper code it dithered on (1 where the search and the loop agree). The CKDIV cycles from the load to its first move, second move and first reversal, and from a move to the first detector decision that the logic takes the other way, are compared with those of the transistor loop (model_error_pct, the largest relative difference of the four). Every step runs one simulator at a time.
+     - A static lock-point search on the analog top with the code held, which follows the search of the logic (coarse scan up from the lowest code, lowest f that reads "less", and the room rule above f = 107). One segment swept in the slave's place predicts the decision at every code, offset onto the nearest code read on the analog top, and only codes predicted within 5 ps of the detector threshold are read, always including the two codes on either side of the lock point. The whole loop then runs on transistors (see Loop runs below), with the logic in Icarus through d_cosim, K = 4, lock count 2, input at 400 mVppd behind 50 ohm a side, OUT0 and OUT90 loaded with 20 fF, from preset codes three fine steps below the searched code, until LOCK has been high for 2 CKDIV cycles. The quarter-phase error is the mean of the two dither codes' own errors, each taken from OUT0 edges at least four edges after a code change, from the code held as LOCK rose to the end of the run. The static search and the running loop can disagree by a code, so the table of loop runs gives the start code (warm_fine) next to the codes the loop dithered on (code_min, code_max). Between the search and the loop run, ``scripts/modelfit.py`` measures the fine steps, the detector offset and the delays around the searched code, and predicts the lock code and the quarter-phase error, which the bench sets beside those of the loop run. The real-number model, with the fitted timing parameters, segment delay and fine steps and with a noiseless detector, is run in the loop's coarse setting from the same code as the transistor loop, so both answer the same phase step in time and a model whose step or lock point differs makes another number of moves. The CKDIV cycles from the load to its first move, second move and first reversal, and from a move to the first detector decision that the logic takes the other way, are compared with those of the transistor loop (model_error_pct, the largest relative difference of the four). Every step runs one simulator at a time.
    * - line
      - One segment driven by a fanout buffer and loaded by a segment input, with the other four segments' units on every line and every line driven by cestrel_codebuf. Full fine sweeps at the lowest and highest tap and the ends of every tap, each code a run from its own operating point with the fine line on vfine (the on rail at f = 144) and the code buffer's flops started in the code's state, then the same at two banks of the lock setting on the analog top with every segment switching (Line in context above), and the bank crossing and DAC move described above.
    * - pd
