@@ -4650,4 +4650,4 @@ Not run: the loop, model and power benches, which hold the input buffer too, on 
 Step response from eight codes below
 ------------------------------------
 
-``make step`` ran at tt on the tree of 10cf895 (loop bench from eight codes below the searched lock point, schematic netlists, whole loop on transistors with the logic in Icarus, and the model from the same code with the parameters fitted in the same run). The search put the lock point at 1/107, and the loop started at 1/99. The transistor loop and the model moved at the same cycles: the first move 6 CKDIV cycles after the load, the second at 12, eight moves up before the first reversal at cycle 54, and reversals at 54, 60, 66, 72 and 78, so LOCK held through four reversals after the one that raised it. model_error_pct read 0%, and the decision latency was 1 cycle in both (the turn after the move onto the reversal's code was 2 cycles on transistors and 1 in the model, and the lesser of the two turns is compared). The loop dithered between 106 and 107 with a quarter-phase error of 0.088 ps. The run lasted 166.6 ns, and took 35.9 CPU minutes of closed-loop run and 38.8 for the bench, with other simulations on the machine. From eight codes below, one code of lock-point difference would move the reversal by 6 cycles (11%), so agreement here shows that the model's step and lock point match the transistors' to within one code, as row model_lock_code says at every corner.
+``make step`` ran at tt on the tree of 10cf895 (loop bench from eight codes below the searched lock point, schematic netlists, whole loop on transistors with the logic in Icarus, and the model from the same code with the parameters fitted in the same run). The search put the lock point at 1/107, and the loop started at 1/99. The transistor loop and the model moved at the same cycles: the first move 6 CKDIV cycles after the load, the second at 12, eight moves up before the first reversal at cycle 54, and reversals at 54, 60, 66, 72 and 78, so LOCK held through four reversals after the one that raised it. model_error_pct read 0%, and the decision latency was 1 cycle in both (the turn after the move onto the reversal's code was 2 cycles on transistors and 1 in the model, and the lesser of the two turns is compared). The loop dithered between 106 and 107 with a quarter-phase error of 0.088 ps. The run lasted 166.6 ns, and took 35.9 CPU minutes of closed-loop run and 38.8 for the bench, with other simulations on the machine. Because the target runs the bench under the whole configuration, signoff judged the four loop_run_cpu rows on this 35.9-minute run, printed them as missed and ``make step`` exited with an error, although the run ended normally. From eight codes below, one code of lock-point difference would move the reversal by 6 cycles (11%), so agreement here shows that the model's step and lock point match the transistors' to within one code, as row model_lock_code says at every corner.
