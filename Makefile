@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/devices/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl setup loop test signoff crossings margins step clean
+.PHONY: all netlists rtl setup loop test signoff crossings margins step clockstop-phases clean
 
 all: netlists rtl
 
@@ -63,7 +63,7 @@ loop: rtl
 # sign-off corners: slow and cold, fast and hot at low supply, and passives against transistors.
 # signoff refuses res_scale and cap_scale for a deck that does not name them, so the deck
 # benches take those two cases from scripts/deck_corner.py, which writes the header the same way.
-CROSSING_DECKS ?= inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac
+CROSSING_DECKS ?= inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac clockstop
 CROSSING_JOBS ?= 2
 CROSSING_OUT := build/crossings
 CROSSING_SIM = signoff sim signoff/cestrel.toml -j $(CROSSING_JOBS)
@@ -90,7 +90,7 @@ crossings: all
 # wire_scale for a deck that never names it, although the netlisted cells take it from the header, so the
 # copy step below is kept only for the decks that still draw none. Each runs as a copy with a .param line
 # that names it, from a copy of the configuration that points at the copies.
-MARGIN_BENCHES ?= line model inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac mismatch jitter
+MARGIN_BENCHES ?= line model inbuf bias outbuf codebuf codebuf3g0 clkdet pd div8 dac clockstop mismatch jitter
 MARGIN_CORNERS ?= tt ss_hot ff_cold
 # Each bench runs one simulator at a time, so four benches take at most half of the 8 cores.
 MARGIN_JOBS ?= 4
@@ -135,6 +135,16 @@ $(STEP_CONFIG): signoff/cestrel.toml
 
 step: all $(STEP_CONFIG)
 	signoff sim $(STEP_CONFIG) loop --corner tt --at wire_scale=1.0 --out $(STEP_OUT)/tt
+
+# CLOCK STOP PHASES
+# The clockstop deck with its stop moved over eight input cycles from the 24th, both levels in each run, at the
+# three sign-off corners and the two crossings above, one folder a run under build/clockstop_phases. Each run is
+# one ngspice process on one thread. The count at the stop decides which divider nodes are left floating, so
+# this shows whether the bench's own stop is the worst one. Outside CI: the 40 runs take about 45 CPU minutes.
+PHASE_JOBS ?= $(shell nproc)
+
+clockstop-phases: netlists
+	$(PYTHON) scripts/clockstop_phases.py --jobs $(PHASE_JOBS) --out build/clockstop_phases
 
 # TESTS
 test: all

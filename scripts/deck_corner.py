@@ -22,10 +22,9 @@ def bench_post(bench):
     return None
 
 
-def run_deck(bench, process, vdd, temp, params, out):
-    """Run one deck bench with a header written as signoff writes it, for a corner that signoff
-    refuses to place the deck at. Returns the log text."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+def corner_deck(deck, process, vdd, temp, params):
+    """The lines of a deck with a header written as signoff writes it, for a corner that signoff
+    refuses to place the deck at."""
     cells = sorted((ROOT / "build" / "netlist").glob("cestrel_*.spice"))
     settings = [f".param vdd={vdd:g}"] + [f".param {name}={value:g}" for name, value in params.items()]
     body = [line for line in deck[1:] if line.strip().lower() != ".end"]
@@ -33,13 +32,22 @@ def run_deck(bench, process, vdd, temp, params, out):
              + ", ".join(f"{name} {value:g}" for name, value in params.items()),
              f".include {pathlib.Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'asap7/models/ngspice' / MODELS[process]}",
              ".option seed=1", f".temp {temp:g}"] + settings
-    lines += [f'.include "{cell}"' for cell in cells] + body + settings + [".end"]
+    return lines + [f'.include "{cell}"' for cell in cells] + body + settings + [".end"]
 
-    folder = out / bench
+
+def write_run(folder, lines):
+    """A run folder with the deck as run.sp and a start-up file for one thread and the kit's OSDI model."""
     folder.mkdir(parents=True, exist_ok=True)
     osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(bench, process, vdd, temp, params, out):
+    """Run one deck bench at a corner that signoff refuses to place it at. Returns the log text."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    folder = out / bench
+    write_run(folder, corner_deck(deck, process, vdd, temp, params))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / "run.log").write_text(text)
