@@ -1,8 +1,9 @@
 Cestrel clock stop: CKDIV and CLKOK after ck0 stops high and after it stops low at 4.0 GHz
 
 * The count at the stop sets which stage nodes of the divider are left holding a level. After
-* 25 input cycles from power-up both stops leave a node floating at ss_hot, and CKDIV runs again
-* (make clockstop-phases moves the stop over eight cycles).
+* 25 input cycles from power-up, Q2 of stage 2 floats at ss_hot when ck0 stops high and Q1 of
+* stage 1 when it stops low. Each leaks toward mid-rail and CKDIV runs again (make clockstop-phases
+* moves the stop over eight cycles).
 .param per=250p stop_cycles=25 stop_high=1
 
 * The default chgtol of 1e-14 C is above every node charge here, so the step would sit at its limit

@@ -4651,3 +4651,174 @@ Step response from eight codes below
 ------------------------------------
 
 ``make step`` ran at tt on the tree of 10cf895 (loop bench from eight codes below the searched lock point, schematic netlists, whole loop on transistors with the logic in Icarus, and the model from the same code with the parameters fitted in the same run). The search put the lock point at 1/107, and the loop started at 1/99. The transistor loop and the model moved at the same cycles: the first move 6 CKDIV cycles after the load, the second at 12, eight moves up before the first reversal at cycle 54, and reversals at 54, 60, 66, 72 and 78, so LOCK held through four reversals after the one that raised it. model_error_pct read 0%, and the decision latency was 1 cycle in both (the turn after the move onto the reversal's code was 2 cycles on transistors and 1 in the model, and the lesser of the two turns is compared). The loop dithered between 106 and 107 with a quarter-phase error of 0.088 ps. The run lasted 166.6 ns, and took 35.9 CPU minutes of closed-loop run and 38.8 for the bench, with other simulations on the machine. Because the target runs the bench under the whole configuration, signoff judged the four loop_run_cpu rows on this 35.9-minute run, printed them as missed and ``make step`` exited with an error, although the run ended normally. From eight codes below, one code of lock-point difference would move the reversal by 6 cycles (11%), so agreement here shows that the model's step and lock point match the transistors' to within one code, as row model_lock_code says at every corner.
+
+Clock stop bench
+----------------
+
+The clockstop bench drives cestrel_fanout and cestrel_div8 from a 4.0 GHz source behind 50 ohm, with CKDIV loaded by cestrel_pd, the logic stand-in inverters of the div8 deck and the real cestrel_clkdet, and CLKOK by a 2-fin inverter. The supply ramps from zero and the run starts with uic. The clock stops after 25 input cycles, once high and once low, and each run goes on for 220 ns after the stop. The bench ran at commit 45d00e4 with ``signoff sim signoff/cestrel.toml clockstop --corner C --out build/sim/clockstop_C``, three corners side by side, while another designer's eight ngspice runs shared the 8 cores (schematic netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ckdiv_edges_stop_high
+     - ckdiv_edges_stop_low
+     - clkok_max_stop_high_v
+     - clkok_max_stop_low_v
+     - ngspice CPU seconds
+   * - tt
+     - 0
+     - 509
+     - 1.0e-6
+     - 0.700
+     - 84.5
+   * - ss_hot
+     - 450
+     - 257
+     - 0.665
+     - 0.665
+     - 98.1
+   * - ff_cold
+     - 0
+     - 0
+     - 2.0e-8
+     - 2.0e-8
+     - 67.4
+
+All four rows are missed at ss_hot, and the two rows of the low stop at tt. They are listed in ``signoff/pending``. Probes of a copy of the deck at ss_hot show Q2 of stage 2 rising from 0.1 mV at the stop to 0.32 V 60 ns later when ck0 stops high, and Q1 of stage 1 from 13 mV to 0.46 V when it stops low. CLKOK is back at the supply in every run that counts more than a few edges.
+
+The step settings were chosen on copies of the deck outside CI, with the clock stopped high at ss_hot. They ran on an earlier form of the deck without the junction areas and wire loads, stopped after 26 cycles. With the default chgtol of 1e-14 C, which is above every node charge of the divider, the step never leaves its limit, so the step limit alone sets the cost, at about 0.9 ms a time point. Larger limits break down at the ramp, at the first edges or where the self-oscillation starts, and gear with a large limit damps the oscillation away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CKDIV edges
+     - CPU seconds a run
+   * - trap, 1 ps limit
+     - 429
+     - 205
+   * - trap, 2 ps limit
+     - 425
+     - 106
+   * - trap, 3 ps limit
+     - 431
+     - 73
+   * - trap, 5 ps limit
+     - aborted at 44 ns (time step too small)
+     - 
+   * - gear and itl4=100, 5 ps limit
+     - aborted at 0.58 ns
+     - 
+   * - gear and itl4=100, 10 ps limit
+     - 0, from another divider state at the stop
+     - 22
+   * - gear, klu, chgtol=1e-16, trtol=1, 5 ps limit
+     - 432
+     - 62
+   * - gear, klu, chgtol=1e-16, trtol=1, 10 ps limit
+     - 433
+     - 49
+   * - gear, klu, chgtol=1e-16, trtol=0.5, 20 ps limit
+     - 194
+     - 35
+   * - gear, klu, chgtol=1e-16, trtol=1, 100 ps limit
+     - 1
+     - 8
+   * - trap, klu, chgtol=1e-16, trtol=1, 10 ps limit
+     - aborted at 0.73 ns
+     - 
+
+The bench keeps gear, klu, chgtol=1e-16, trtol=1 and the 10 ps limit. Against copies of the bench with a 1 ps limit and the default options, it counts the same edges within 2% at ss_hot and 14% at tt, and the same CLKOK maxima to 1 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop, corner
+     - Edges high and low, bench
+     - Edges high and low, 1 ps
+     - CPU seconds, bench and 1 ps
+   * - 25 cycles, ss_hot
+     - 450, 257
+     - 447, 263
+     - 98, 410
+   * - 25 cycles, tt
+     - 0, 509
+     - 0, 446
+     - 85, 398
+   * - 26 cycles, ss_hot
+     - 432, 1
+     - 427, 1
+     - 75, 404
+   * - 26 cycles, tt
+     - 1, 1
+     - 1, 1
+     - 53, 391
+   * - 26 cycles, ff_cold
+     - 0, 0
+     - 0, 0
+     - 74, 567
+
+At 25 cycles and ss_hot, trtol=2 counted 452 and 261 edges in 91 CPU seconds, which saves little, and a 20 ps limit counted only 214 and 185.
+
+The stop phase was swept with ``make clockstop-phases PHASE_JOBS=4`` on the deck of 45d00e4, just before that commit and differing from it only in comments and in the form of one check. It ran 40 runs of both stops, four at a time beside the other designer's runs, for 53 CPU minutes in all (``build/clockstop_phases/table.txt``). Each cell gives the CKDIV edges after the stop high and after the stop low. The crossings are ss at -40 C and ff at 125 C and 0.665 V, as in ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop (input cycles)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+   * - 24
+     - 27, 0
+     - 0, 9
+     - 0, 0
+     - 0, 0
+     - 1, 7
+   * - 25
+     - 0, 509
+     - 450, 257
+     - 0, 0
+     - 0, 0
+     - 901, 521
+   * - 26
+     - 1, 1
+     - 432, 1
+     - 0, 0
+     - 0, 0
+     - 873, 1
+   * - 27
+     - 0, 0
+     - 457, 231
+     - 0, 0
+     - 0, 0
+     - 902, 493
+   * - 28
+     - 28, 0
+     - 1, 8
+     - 0, 0
+     - 0, 0
+     - 0, 6
+   * - 29
+     - 0, 223
+     - 451, 252
+     - 0, 0
+     - 0, 0
+     - 900, 514
+   * - 30
+     - 0, 0
+     - 433, 0
+     - 0, 0
+     - 0, 0
+     - 874, 0
+   * - 31
+     - 0, 0
+     - 456, 232
+     - 0, 0
+     - 0, 0
+     - 903, 490
+
+CLKOK rose back to the supply in every run with 27 edges or more, and stayed below 0.041 V in the others (below 0.1 uV at the two cold corners). The failure follows leakage, so it is worst hot and absent cold. The bench's stop at 25 cycles is one of the four at which both stops fail at ss_hot.
