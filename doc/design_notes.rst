@@ -243,6 +243,16 @@ Parked input
 - Fix: R4, 500 kohm from MID2 back to ACIN, gives the buffer hysteresis at rest. Each rest state then holds about 14 mV on ACIN (the same sweep at tt, 13.6 mV for the stronger state of the nominal devices), against 6.7 to 8.0 mV for six times the noise at the three corners, and mismatch between INV1 and its replica only sets which state is the stronger. At 4 GHz C1 holds ACIN and the feedback moves it by under 1 mV. A low-pass in the feedback (2 x 250 kohm with 20 fF) was tried and dropped, because the jitter bench read about the same with it (0.355 ps against 0.357 ps). The inbuf rows moved by at most 0.22 points of duty, 0.003 of edge ratio and 0.001 mW (inbuf bench at 952d544), and every seed passes the parked check at the three corners.
 - With R4 the jitter bench reads rj_rms_ps 0.357 ps at ss_hot, against 0.340 ps without it, so row random_jitter is missed. The bench starts its input run from the parked operating point and kicks from the 12th cycle, 3 ns in. With R4, ACIN starts from a rest state 14 mV off its running level and settles with the 1 ns time constant of C1 and R3, so the first kicks fall on a drifting edge, the floor of the empty cycles rose from 5.9 to 13.6 fs, and the pair's share from 0.160 to 0.194 ps. A copy of the bench with the kicks from the 40th cycle (10 ns) read 0.3531 ps without R4 and 0.3534 ps with it, with floors of 6.1 and 6.6 fs. R4 therefore leaves the jitter as it was, but the estimate moves by 0.013 ps with the cycle at which its kicks start, and with a settled start it is over the 0.35 ps of the specification with or without R4. R4's own current noise is a twentieth of R3's in power, which bounds it under 0.014 ps and 0.0003 ps of the total at ss_hot (arithmetic, the bench leaves R4 out of its coupling noise). The kick step was also found to hold the estimate low (Jitter bench, below), and with it resolved the bench reads 0.356 ps at ss_hot without R4. Row random_jitter is listed in ``signoff/pending``.
 
+Stopped clock in the divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- When the forwarded clock stopped with ck0 high, INB held stage 1 evaluating. In the count where Q1 stayed low, stage 2 held with both clocked devices on Q2 off and B2 high, so Q2 floated. At ss_hot it leaked up, and stage 3, clocked by that mid-rail Q2, ran as a three-node ring. CKDIV then kept running without an input and the clock detector raised CLKOK again. A stop after 26 input cycles from power-up gave 324 CKDIV edges in the 60 ns after the stop, and six of the eight stop counts gave 1 to 324 (scratch deck of the fanout, divider, clock detector and CKDIV loads at 08d3368, 2 ps step, schematic).
+- Leakage sets the drift. A 2-fin lvt PMOS leaks 2.8 times as much as the NMOS when off at ss_hot (12.4 against 4.5 nA), and the NMOS 3.5 times the PMOS at ff_cold (31 against 9 pA), so a floating node rises when hot and falls when cold. Every dynamic node of a TSPC stage floats in one phase or the other: Q while the stage holds, B and sometimes A while it evaluates.
+- A first mend held only the Q nodes through their hold phase. At ss_hot the B nodes of the evaluating stages, left low after a toggle, rose by about 30 mV/ns, and Q2 and then Q1 drifted through mid-rail. Four of the eight stop counts still ran, with 14 to 18 edges in 60 ns (same deck, netlist copy).
+- A Q keeper that took A as the inverse of Q in the hold phase flipped the stage at the start of hold, because A is still at its evaluation level then and its own pull-up weakens as Q moves. The divider stopped dividing, so every Q keeper has its own inverter (Q3 uses the output buffer's Q3B).
+- Fix: each stage holds A, B and Q in both phases with 1-fin keepers, 40 devices in all. The Q keepers act only while the stage holds, the B and A keepers only while it evaluates, and each B and A keeper is driven from an inverter of its own node, so it turns on only once the node has settled and never fights an evaluation. With the keepers the same deck counts no CKDIV edge in 220 ns after a stop at any of the eight counts, with ck0 stopped high or low, at tt, ss_hot, ff_cold and the two crossings, and CLKOK stays low from 40 ns after the stop (``doc/runs.rst``, Divider with a stopped clock).
+- The keepers' load delayed CKDIV by 31 ps at ss_hot (119.2 against 87.9 ps after a rising IN edge, div8 bench on a netlist copy), which would have moved the code buffer's update phase and the detector's retiming. Floating nodes no longer matter once every node is held, so the stages use slvt devices, and the Q1 pull-up and the B2 and B3 discharge devices have 3 fins. The divider delay is then 83.6, 60.7 and 46.1 ps for a rising CKDIV and 75.8, 55.4 and 42.5 ps for a falling one at ss_hot, tt and ff_cold, against 87.9, 62.2 and 45.9 ps and 75.8, 54.3 and 40.5 ps before (div8 bench at 4.0 GHz, ``signoff sim`` on each netlist). The input inverter stays lvt, because it is the copy of a segment input that loads its fanout branch. The divider draws 12 uW at 4.0 GHz at tt, against 6 uW before.
+
 Control logic
 -------------
 
