@@ -22,6 +22,8 @@ The loop tracks with one fine code a coarse setting, f = 16 b + d, where b count
 
 Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction once LOCK has risen, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
 
+When the forwarded clock stops, ck0 rests at either level and the divider stops with it. Every node of the divider's three TSPC stages is held by a keeper in the phase where it would otherwise float, so no stage clock drifts toward mid-rail and CKDIV stays still for as long as the input is stopped. The clock detector then clears LOCK within its time-out, and a new search starts when CKDIV returns. The clockstop bench stops ck0 high and low from 4.0 GHz and counts CKDIV edges for 220 ns after the stop (rows clockstop_edges_high and clockstop_edges_low), with CLKOK held low from 40 ns after the stop (rows clockstop_clkok_high and clockstop_clkok_low). The figures of the whole CI run are in ``doc/datasheet_tables.rst``. Stops over eight consecutive input cycles at the three corners and the two temperature crossings gave no CKDIV edge (``make clockstop-phases`` at e87f491, schematic, ``doc/runs.rst``).
+
 Search and start-up
 -------------------
 
@@ -404,7 +406,7 @@ Blocks
      - segment-input buffers, StrongARM with the complement of the data as reference, SR latch, half-cycle latch, retiming flop on the falling CKDIV edge
    * - Divider
      - cestrel_div8
-     - three TSPC divide-by-2 stages and an output buffer
+     - three TSPC divide-by-2 stages with keepers on every node, and an output buffer
    * - Clock detector
      - cestrel_clkdet
      - CKDIV-pumped RC node and a threshold inverter
@@ -438,6 +440,8 @@ Benches
      - The DAC into the fine units of five drawn segments and the kick canceller, with the code buffer's released line drivers and the wires on FINE. Settling is read with every segment idle. For the ripple each master segment sits behind its own fanout buffer and detector replica at its lock phase at 4.0 GHz, and the slave and the canceller behind their own fanout buffers, and FINE is sampled wherever a node C crosses half the supply, at DAC codes 6, 10 and 15.
    * - codebuf, clkdet, div8, inbuf, bias, outbuf
      - One block with its real load each, as named in the rows below.
+   * - clockstop
+     - The divider and the clock detector behind a ck0 fanout buffer, with the CKDIV loads of the div8 bench, from 4.0 GHz until ck0 stops high and, in a second run, low after 25 input cycles. It counts CKDIV edges from 1 ns after the stop to 220 ns after it and takes the highest CLKOK from 40 ns after the stop.
    * - mismatch
      - The quarter-phase error of 40 fixed seeds of threshold mismatch on the master with its replica, the slave, the fanout buffers, the detector and the output buffers, each at its own lock point (see Mismatch below).
    * - jitter

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, S1 to S5 from a second reading of the plan and the specification, T1 to T9 from a review of the search, the model, the model agreement and the CI budget, with T8 read from the first closed loop's own results, U1 to U11 from a review of the landing of the search, the model and the corners, and V1 to V6 from a review of the landing of the wire loads, mismatch and jitter. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, with concrete cases worked through it at the worst corner. Findings R1 to R12 came from the first review, S1 to S5 from a second reading of the plan and the specification, T1 to T9 from a review of the search, the model, the model agreement and the CI budget, with T8 read from the first closed loop's own results, U1 to U11 from a review of the landing of the search, the model and the corners, V1 to V6 from a review of the landing of the wire loads, mismatch and jitter, and the W rows from faults found after the reviews. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the table gives its key in ``signoff/pending``.
 
 First review
 ------------
@@ -288,3 +288,21 @@ The landing of the wire loads, the mismatch and jitter benches, the kick cancell
      - mismatch bench, row quarter_phase_sigma
 
 Two cases were named with no fault shown. The flow's SDC must bound FVF and D[3:0] within about 1 ns of the rising CKDIV edge to keep the bank crossing's make-before-break order, which ``flow/cestrel_ctrl.sdc`` now does (output delays of 1000 ps against a 2000 ps period, with the 5% derate, met at both corners by the flow bench). At rest without a clock the input buffer's designed offset left only about 0.2 mV on ACIN, against 1.2 mV rms of noise there, so a die could chatter on noise and hide a stopped clock even without mismatch. The buffer now has hysteresis at rest (R4, 500 kohm from MID2 to ACIN), which holds either rest state against about 14 mV. The mismatch bench parks the input at 0.45 and 0.60 V for the nominal devices and each of its 40 seeds, with offsets on the input buffer, its bias, the divider's fanout and input stage and the clock detector, and row stopped_input counts the cases where ck0 leaves a rail, CKDIV moves, CLKOK is not flagged within 40 ns, or ck0 toggles under pushes on ACIN of six times its noise (0 at the three corners, mismatch bench at e58efbd; 29 failures at tt without R4).
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - ck0 stopped high leaves Q2 floating, stage 3 oscillates, CKDIV runs and CLKOK returns.
+     - serious
+     - Gated keepers hold every divider node in both phases. slvt stages keep the delay.
+     - clockstop bench, four clockstop rows; ``make clockstop-phases``

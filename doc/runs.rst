@@ -4655,7 +4655,7 @@ Step response from eight codes below
 Clock stop bench
 ----------------
 
-The clockstop bench drives cestrel_fanout and cestrel_div8 from a 4.0 GHz source behind 50 ohm, with CKDIV loaded by cestrel_pd, the logic stand-in inverters of the div8 deck and the real cestrel_clkdet, and CLKOK by a 2-fin inverter. The supply ramps from zero and the run starts with uic. The clock stops after 25 input cycles, once high and once low, and each run goes on for 220 ns after the stop. The bench ran at commit 45d00e4 with ``signoff sim signoff/cestrel.toml clockstop --corner C --out build/sim/clockstop_C``, three corners side by side, while another designer's eight ngspice runs shared the 8 cores (schematic netlists).
+The clockstop bench drives cestrel_fanout and cestrel_div8 from a 4.0 GHz source behind 50 ohm, with CKDIV loaded by cestrel_pd, the logic stand-in inverters of the div8 deck and the real cestrel_clkdet, and CLKOK by a 2-fin inverter. The supply ramps from zero and the run starts with uic. The clock stops after 25 input cycles, once high and once low, and each run goes on for 220 ns after the stop. The bench ran at commit 45d00e4 with ``signoff sim signoff/cestrel.toml clockstop --corner C --out build/sim/clockstop_C``, three corners side by side, while eight other ngspice runs shared the 8 cores (schematic netlists).
 
 .. list-table::
    :header-rows: 1
@@ -4761,7 +4761,7 @@ The bench keeps gear, klu, chgtol=1e-16, trtol=1 and the 10 ps limit. Against co
 
 At 25 cycles and ss_hot, trtol=2 counted 452 and 261 edges in 91 CPU seconds, which saves little, and a 20 ps limit counted only 214 and 185.
 
-The stop phase was swept with ``make clockstop-phases PHASE_JOBS=4`` on the deck of 45d00e4, just before that commit and differing from it only in comments and in the form of one check. It ran 40 runs of both stops, four at a time beside the other designer's runs, for 53 CPU minutes in all (``build/clockstop_phases/table.txt``). Each cell gives the CKDIV edges after the stop high and after the stop low. The crossings are ss at -40 C and ff at 125 C and 0.665 V, as in ``make crossings``.
+The stop phase was swept with ``make clockstop-phases PHASE_JOBS=4`` on the deck of 45d00e4, just before that commit and differing from it only in comments and in the form of one check. It ran 40 runs of both stops, four at a time beside other simulations on the machine, for 53 CPU minutes in all (``build/clockstop_phases/table.txt``). Each cell gives the CKDIV edges after the stop high and after the stop low. The crossings are ss at -40 C and ff at 125 C and 0.665 V, as in ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -4822,3 +4822,54 @@ The stop phase was swept with ``make clockstop-phases PHASE_JOBS=4`` on the deck
      - 903, 490
 
 CLKOK rose back to the supply in every run with 27 edges or more, and stayed below 0.041 V in the others (below 0.1 uV at the two cold corners). The failure follows leakage, so it is worst hot and absent cold. The bench's stop at 25 cycles is one of the four at which both stops fail at ss_hot.
+
+Divider with a stopped clock
+----------------------------
+
+The keepers of cestrel_div8 were chosen on copies of the divider netlist, in a scratch deck of the fanout buffer, the divider, the clock detector and the CKDIV loads without junction areas or wire loads, with the trap method and a 2 ps step limit (a 1 ps limit at ff_cold, where 2 ps aborted in the supply ramp). Each run stopped ck0 after 24 to 31 input cycles and went on for 60 or 220 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist copy
+     - Result at ss_hot
+   * - keepers on Q1, Q2 and Q3 in their hold phase only
+     - four of the eight stops high still ran, with 14 to 18 CKDIV edges in 60 ns, because B2 and B3 of the evaluating stages rose by about 30 mV/ns
+   * - the same keepers with A as the inverse of Q
+     - no division, because the stage flipped at the start of its hold phase
+   * - keepers on A, B and Q in both phases, lvt
+     - no edge at any of the 16 stops, high and low; CKDIV 119.2 ps after a rising IN edge in the div8 deck, against 87.9 ps before
+   * - the same in slvt, input inverter lvt, 3 fins on the Q1 pull-up and the B2 and B3 discharge
+     - no edge at any of the 16 stops at ss_hot, tt, ss at -40 C, ff at 125 C and 0.665 V, and ff at 125 C and 0.735 V, nor at the eight stops high at ff_cold (the stops low there were not run in this deck), and CLKOK under 0.1 mV from 40 ns after the stop
+
+The last copy is the product netlist of commit e87f491. On that commit, with the signoff corners and ``signoff sim`` (schematic netlists, other simulations sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - clockstop: edges high and low, highest CLKOK (V)
+     - 0, 0, 1.0e-6
+     - 0, 0, 8.0e-5
+     - 0, 0, 2.0e-8
+   * - div8: CKDIV delay after a rising IN edge, rising and falling CKDIV (ps)
+     - 60.66, 55.35
+     - 83.56, 75.79
+     - 46.14, 42.49
+   * - div8: the same before the keepers, at 08d3368 (ps)
+     - 62.19, 54.28
+     - 87.87, 75.79
+     - 45.91, 40.55
+   * - div8: power at 4.0 GHz (uW)
+     - 12.5
+     - 11.9
+     - 14.2
+   * - pd: pd_retime_margin_4g0_ps
+     - 88.80
+     - 76.06
+     - 96.76
+
+The clockstop bench took 95 to 100 ngspice CPU seconds a corner. The div8 bench passes its rows at the two temperature crossings too (70.66 and 64.14 ps at ss and -40 C, 58.08 and 53.47 ps at ff, 125 C and 0.665 V). ``make clockstop-phases PHASE_JOBS=3`` on e87f491 ran the 40 stops of both levels at the five corners with no CKDIV edge, and CLKOK read at most 9.8e-5 V from 40 ns after the stop, in 65 to 100 CPU seconds a run (``build/clockstop_phases/table.txt``). Against the runs before the keepers, the model bench at ss_hot put the update phase at 118.89 ps with a jump of 0.009 ps and dither_pp_ps = 0.567 ps, the mismatch bench at tt read quarter_phase_sigma 0.791 ps with stopped_input 0, and the loop bench at tt with wire_scale = 1 locked from warm_fine 104, dithered on codes 106 and 107 with a quarter-phase error of 0.077 ps, model_agreement 0% and loop_run_cpu 11.6 minutes. The power bench was not run outside the whole CI run, which also runs every other bench at every corner.
