@@ -454,7 +454,7 @@ The loop was first closed on the design-aid stand-ins in ``spice/behavioural`` a
 Loop runs
 ---------
 
-The loop run holds every analog block of the top on transistors, and the control logic is the RTL in Icarus inside the ngspice process. The whole loop has no operating point, so the run starts from zero with the supply ramping over 0.5 ns. It starts from preset codes. Once RST_N is released and CLKOK is high, the loop host sets the logic's reset and clock-flag synchronisers through, puts the start codes and a lock count of 2 in their registers and leaves a trusted start pending, so the start loads on the next CKDIV edge. The reset path, the register writes and the held start that this preset stands in for are tested in the logic bench and the unit benches. LOCK rises on the first reversal, 12 CKDIV cycles after the load, and the run stops 3 cycles later, once the decisions after the reversal have turned.
+The loop run holds every analog block of the top on transistors, and the control logic is the RTL in Icarus inside the ngspice process. The whole loop has no operating point, so the run starts from zero with the supply ramping over 0.5 ns. It starts from preset codes. Once RST_N is released and CLKOK is high at a falling CKDIV edge without having fallen since the edge before, the loop host sets the logic's reset and clock-flag synchronisers through, puts the start codes and a lock count of 2 in their registers and leaves a trusted start pending, so the start loads on the next CKDIV edge. The reset path, the register writes and the held start that this preset stands in for are tested in the logic bench and the unit benches. LOCK rises on the first reversal, 12 CKDIV cycles after the load, and the run stops 3 cycles later, once the decisions after the reversal have turned.
 
 The bench reads the CPU time (user and system) of the loop run from the finished ngspice process and prints it as loop_run_cpu, beside bench_cpu_minutes for the whole bench. The project rows loop_run_cpu and loop_run_cpu_wire2x hold it to 30 minutes at every corner and wire load, and loop_run_cpu_aim and loop_run_cpu_aim_wire2x to 25 minutes. The figures of every run are in the table of loop bench runs (``doc/datasheet_tables.rst``).
 

@@ -282,6 +282,7 @@ Whole-loop bench
 - With the provisional ff_cold taps and fine table, the model's own lock code in setting 3 was 80, the first code of a bank. Its move onto that code took the five-step crossing, the reversal came 4 cycles late against the loop's, and model_error_pct read 33 %. The model run now takes the segment delay and the fine steps that the fit measures at the searched code, and looks for its lock code in the loop's own setting, so it settles where the fit predicts.
 - A move log passed to the cosimulated logic as ``+moves=moves.txt`` stopped ngspice with "Undefined parameter [moves.txt]", because ngspice reads a name after ``=`` in the d_cosim arguments as a parameter. The monitor logs to ``moves.txt`` in the run folder when the argument is left out.
 - With the provisional tt parameter set, the model's lock code lay 0.02 ps above the period, inside the 0.1 ps metastability window, so its first reversal came 18, 24 or 52 cycles after the start depending on the seed, against a deterministic transistor run. The model run of the loop bench uses no detector noise and no metastability window, because the transistor transient has neither.
+- In the whole CI run at 3e519b1 the loop at ff_cold locked, but model_agreement gave no value, because the start code loaded twice (5.32 and 15.32 ns) and the decision log started again at the second load. With the keepers the divider's CKDIV rose 0.32 ns into the supply ramp and first fell at 2.32 ns. That one pulse lifted the clock detector's node from 0 V to only 0.364 V, about its threshold, so CLKOK rose at 2.45 ns and fell again at 3.61 ns until the second pulse at 4.32 ns (a 9 ns copy of the loop deck with CLKOK probed). The host had preset on the first rise of CLKOK, and the logic held the start across the loss that followed and loaded it again, as it is built to. The host now presets at the first falling CKDIV edge where CLKOK is high and has not fallen since the edge before. The detector's short first CLKOK pulse from a discharged node is listed in ``signoff/pending``.
 
 Sign-off configuration
 ----------------------

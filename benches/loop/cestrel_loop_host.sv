@@ -50,16 +50,29 @@ module cestrel_loop_host (
 
   // PRESET
   // The closed loop starts from preset codes. Once RST_N is released and CLKOK
-  // is high, the reset and clock synchronisers are set through, the start codes
+  // is settled, the reset and clock synchronisers are set through, the start codes
   // and lock count are put in their registers and a trusted start is left
   // pending, so the start loads on the next CKDIV edge instead of the seventh.
   assign reg_addr  = '0;
   assign reg_wdata = '0;
   assign reg_we    = 1'b0;
 
+  // CLKOK counts as settled at a falling CKDIV edge where it is high and has not
+  // fallen since the edge before. The first CKDIV pulse into a discharged clock
+  // detector can raise CLKOK for about a nanosecond only (ff_cold), and a preset
+  // taken then is undone by the loss that follows.
+  bit clk_ok_fell;
+
+  always @(negedge clk_ok) clk_ok_fell = 1'b1;
+
   initial begin
-    wait (rst_n === 1'b1 && clk_ok === 1'b1);
-    if (ckdiv === 1'b1) @(negedge ckdiv);
+    bit settled;
+    settled = 1'b0;
+    while (!settled) begin
+      @(negedge ckdiv);
+      settled = rst_n === 1'b1 && clk_ok === 1'b1 && !clk_ok_fell;
+      clk_ok_fell = 1'b0;
+    end
     {u_ctrl.u_reset_sync.sync_n, u_ctrl.u_reset_sync.stage} = 2'b11;
     {u_ctrl.u_lock_clear.sync_n, u_ctrl.u_lock_clear.stage} = 2'b11;
     {u_ctrl.u_clock_hold.sync_n, u_ctrl.u_clock_hold.stage} = 2'b11;
