@@ -4873,3 +4873,28 @@ The last copy is the product netlist of commit e87f491. On that commit, with the
      - 96.76
 
 The clockstop bench took 95 to 100 ngspice CPU seconds a corner. The div8 bench passes its rows at the two temperature crossings too (70.66 and 64.14 ps at ss and -40 C, 58.08 and 53.47 ps at ff, 125 C and 0.665 V). ``make clockstop-phases PHASE_JOBS=3`` on e87f491 ran the 40 stops of both levels at the five corners with no CKDIV edge, and CLKOK read at most 9.8e-5 V from 40 ns after the stop, in 65 to 100 CPU seconds a run (``build/clockstop_phases/table.txt``). Against the runs before the keepers, the model bench at ss_hot put the update phase at 118.89 ps with a jump of 0.009 ps and dither_pp_ps = 0.567 ps, the mismatch bench at tt read quarter_phase_sigma 0.791 ps with stopped_input 0, and the loop bench at tt with wire_scale = 1 locked from warm_fine 104, dithered on codes 106 and 107 with a quarter-phase error of 0.077 ps, model_agreement 0% and loop_run_cpu 11.6 minutes. The power bench was not run outside the whole CI run, which also runs every other bench at every corner.
+
+Whole CI run at 89f87ec
+-----------------------
+
+``bash .ci/run`` in a fresh clone with an empty HOME, timed by bash, with no other simulation of this project on the 8 cores. It ended SIGNOFF OPEN. The spec check passed 56 of 57 items and missed only random_jitter (0.3532 ps at ss_hot), which is listed in ``signoff/pending``, and the four faults were caught. ``scripts/datasheet.py`` wrote the results tables of ``README.md`` and ``doc/datasheet_tables.rst`` from this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (min)
+     - CPU minutes
+   * - whole ``.ci/run``
+     - 44.4
+     - 255.9 (253.6 user, 2.3 system)
+   * - spec check
+     - 32.7
+     - 226.0 over the benches
+   * - faults
+     - 8.7
+     - in the 29.9 left for build, tests, faults and signoff
+
+The loop bench locked at every corner and wire load (quarter-phase error -0.077, -0.155 and -0.013 ps at tt, ss_hot and ff_cold, and -0.120, -0.340 and -0.106 ps with the wire loads doubled, model_agreement 0% at the three corners). Its runs simulated 60.4 to 61.5 ns in 14.0 to 17.4 CPU minutes each. The clockstop bench counted no CKDIV edge at any corner and took 80 to 100 CPU seconds a corner.
+
+The CPU time per simulated nanosecond was higher in this run than in the run before it. The whole CI run at 3e519b1, the same circuits with the loop host presetting on the first rise of CLKOK, took 33.7 minutes and 193.1 CPU minutes and missed model_agreement at ff_cold (see ``doc/design_notes.rst``, Whole-loop bench). Its ff_cold loop simulated 67.4 ns in 13.9 CPU minutes, against 61.4 ns in 17.4 here, and the jitter bench, which no change touched, took 6.1 CPU minutes here against 2.9 in the run at ee61706. The run stays inside the 50 minutes and 300 CPU minutes of the budget and is over the 220 CPU minutes that CI aims at.
