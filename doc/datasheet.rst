@@ -22,7 +22,7 @@ The loop tracks with one fine code a coarse setting, f = 16 b + d, where b count
 
 Lock is declared when the code has stayed within three adjacent levels over the last N moves (reset value 8) with at least one reversal. Loss of lock is declared after eight moves in one direction once LOCK has risen, when f reaches either end, or when the clock detector finds CKDIV stopped. The registers are listed in ``doc/registers.rst``.
 
-When the forwarded clock stops, ck0 rests at either level and the divider stops with it. Every node of the divider's three TSPC stages is held by a keeper in the phase where it would otherwise float, so no stage clock drifts toward mid-rail and CKDIV stays still for as long as the input is stopped. The clock detector then clears LOCK within its time-out, and a new search starts when CKDIV returns. The clockstop bench stops ck0 high and low from 4.0 GHz and counts CKDIV edges for 220 ns after the stop (rows clockstop_edges_high and clockstop_edges_low), with CLKOK held low from 40 ns after the stop (rows clockstop_clkok_high and clockstop_clkok_low). The figures of the whole CI run are in ``doc/datasheet_tables.rst``. Stops over eight consecutive input cycles at the three corners and the two temperature crossings gave no CKDIV edge (``make clockstop-phases`` at e87f491, schematic, ``doc/runs.rst``).
+When the forwarded clock stops, ck0 rests at either level and the divider stops with it. Every node of the divider's three TSPC stages is held by a keeper in the phase where it would otherwise float, so no stage clock drifts toward mid-rail and CKDIV stays still while the input is stopped (simulated for 220 ns after each stop). The clock detector then clears LOCK within its time-out, and a new search starts when CKDIV returns. The clockstop bench stops ck0 high and low from 4.0 GHz and counts CKDIV edges for 220 ns after the stop (rows clockstop_edges_high and clockstop_edges_low), with CLKOK held low from 40 ns after the stop (rows clockstop_clkok_high and clockstop_clkok_low). The figures of the whole CI run are in ``doc/datasheet_tables.rst``. Stops over eight consecutive input cycles at the three corners and the two temperature crossings gave no CKDIV edge (``make clockstop-phases`` at e87f491, schematic, ``doc/runs.rst``).
 
 Search and start-up
 -------------------
